@@ -1,0 +1,95 @@
+# ---------------------------------------------------------------------------
+# cli.py  the snag command
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import sys
+
+from .config import DEFAULT_CELLS, DEFAULT_CORNERS, SnagError, cell_names, corner_names, load_corners
+
+
+def selection(args):
+    corners = load_corners()
+    cells = cell_names(args.cells.split(",")) if args.cells else list(DEFAULT_CELLS)
+    names = corner_names(args.corners.split(","), corners) if args.corners else list(DEFAULT_CORNERS)
+    return cells, names, corners
+
+
+def step_netlists(args):
+    from . import netlists
+    cells, _, _ = selection(args)
+    netlists.build(cells)
+
+
+def step_vth(args):
+    from . import vth
+    cells, _, corners = selection(args)
+    vth.build(cells, corners)
+
+
+def step_law(args):
+    from . import law
+    _, _, corners = selection(args)
+    law.build(corners)
+
+
+def step_age(args):
+    from . import age
+    cells, _, corners = selection(args)
+    age.build(cells, corners)
+
+
+def step_characterize(args):
+    from . import characterize
+    cells, names, corners = selection(args)
+    characterize.build(cells, [corners[n] for n in names], corners, jobs=args.jobs)
+
+
+def step_liberty(args):
+    from . import liberty
+    cells, names, corners = selection(args)
+    liberty.build(cells, [corners[n] for n in names])
+
+
+def step_run(args):
+    for step in (step_netlists, step_vth, step_law, step_age, step_characterize, step_liberty):
+        step(args)
+
+
+def step_bench(args):
+    from . import bench
+    return bench.main(args.bench)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="snag", description="NBTI ageing of sky130_fd_sc_hd cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    steps = {
+        "netlists": (step_netlists, "plain cell netlists from the kit's SPICE view"),
+        "vth": (step_vth, "threshold sweep of every device size"),
+        "law": (step_law, "NBTI law and the shift table"),
+        "age": (step_age, "aged netlists of every corner"),
+        "characterize": (step_characterize, "ngspice characterisation"),
+        "liberty": (step_liberty, "Liberty files"),
+        "run": (step_run, "every step on the default cells and corners"),
+    }
+    for name, (function, text) in steps.items():
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("--cells", help="comma-separated cell names (default: the default set)")
+        sub.add_argument("--corners", help="comma-separated corner names (default: tt,tt_10y)")
+        sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+        sub.set_defaults(function=function)
+    bench = commands.add_parser("bench", help="a signoff command bench")
+    bench.add_argument("bench", choices=["ageing"])
+    bench.set_defaults(function=step_bench)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.function(args) or 0
+    except SnagError as err:
+        print(f"snag: error: {err}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

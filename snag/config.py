@@ -1,0 +1,181 @@
+# ---------------------------------------------------------------------------
+# config.py  cells, corners, kit paths and tools
+# ---------------------------------------------------------------------------
+import os
+import shutil
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class SnagError(Exception):
+    """A stop with a message for the user (missing file, bad name, failed run)."""
+
+
+LIMITS = Path("signoff/snag.limits.toml")
+BUILD = Path("build")
+PREFIX = "sky130_fd_sc_hd__"
+
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+# Functions are written in Liberty's syntax. Output pins not listed are none.
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    role: str
+    functions: dict
+    three_state: dict
+
+
+CELLS = {
+    cell.name: cell
+    for cell in [
+        Cell(PREFIX + "mux2i_1", "graded", {"Y": "!((A0&!S)|(A1&S))"}, {}),
+        Cell(PREFIX + "a2bb2o_4", "graded", {"X": "(!A1_N&!A2_N)|(B1&B2)"}, {}),
+        Cell(PREFIX + "fa_1", "graded",
+             {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "(A^B)^CIN"}, {}),
+        Cell(PREFIX + "o311ai_2", "graded", {"Y": "!((A1|A2|A3)&B1&C1)"}, {}),
+        Cell(PREFIX + "ebufn_8", "graded", {"Z": "A"}, {"Z": "TE_B"}),
+        Cell(PREFIX + "nand3b_1", "graded", {"Y": "!(!A_N&B&C)"}, {}),
+        Cell(PREFIX + "inv_1", "support", {"Y": "!A"}, {}),
+        Cell(PREFIX + "buf_1", "support", {"X": "A"}, {}),
+        Cell(PREFIX + "nand2_1", "support", {"Y": "!(A&B)"}, {}),
+    ]
+}
+
+# Cells that the flow builds today; the rest are listed in signoff/pending
+DEFAULT_CELLS = [PREFIX + "inv_1", PREFIX + "nand3b_1"]
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+def cell_names(names):
+    """Full cell names for short or full names, refusing unknown ones."""
+    out = []
+    for name in names:
+        full = name if name.startswith(PREFIX) else PREFIX + name
+        if full not in CELLS:
+            known = ", ".join(sorted(CELLS))
+            raise SnagError(f"unknown cell '{name}'; known cells: {known}")
+        out.append(full)
+    return out
+
+
+def short(cell):
+    return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
+
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+# Process, supply and temperature come from the locked specification. The
+# ageing of each corner (scheme and life) is the project's own table.
+
+TEN_YEARS = 10 * 365.25 * 86400.0
+
+AGEING = {
+    "tt":         None,
+    "ss":         None,
+    "ff":         None,
+    "tt_10y":     ("cdm", TEN_YEARS),
+    "ss_cdm_10y": ("cdm", TEN_YEARS),
+    "ss_vdm_10y": ("vdm", TEN_YEARS),
+    "ff_cdm_10y": ("cdm", TEN_YEARS),
+    "ff_vdm_10y": ("vdm", TEN_YEARS),
+}
+
+DEFAULT_CORNERS = ["tt", "tt_10y"]
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    scheme: str | None
+    life: float | None
+
+    @property
+    def fresh(self):
+        return self.scheme is None
+
+
+def load_corners(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise SnagError(f"missing specification file {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise SnagError(f"{path}: {err}") from err
+    corners = {}
+    for entry in data.get("corner", []):
+        name = entry["name"]
+        if name not in AGEING:
+            raise SnagError(f"{path}: corner '{name}' has no ageing entry in snag.config")
+        scheme, life = AGEING[name] or (None, None)
+        corners[name] = Corner(name, entry["process"], float(entry["vdd"]),
+                               float(entry["temp"]), scheme, life)
+    if not corners:
+        raise SnagError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def corner_names(names, corners=None):
+    corners = corners or load_corners()
+    for name in names:
+        if name not in corners:
+            known = ", ".join(corners)
+            raise SnagError(f"unknown corner '{name}'; known corners: {known}")
+    return list(names)
+
+
+def fresh_corner(corner, corners):
+    """The fresh corner of the same process as an aged corner."""
+    for other in corners.values():
+        if other.fresh and other.process == corner.process:
+            return other
+    raise SnagError(f"no fresh corner for process {corner.process}")
+
+
+# ---------------------------------------------------------------------------
+# Kit and tools
+# ---------------------------------------------------------------------------
+
+def pdk_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SnagError("PDK_ROOT is not set")
+    path = Path(root) / os.environ.get("PDK", "sky130A")
+    if not path.is_dir():
+        raise SnagError(f"missing PDK folder {path}")
+    return path
+
+
+def kit_file(*parts):
+    path = pdk_path().joinpath(*parts)
+    if not path.exists():
+        raise SnagError(f"missing PDK file {path}")
+    return path
+
+
+def kit_spice():
+    return kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
+
+def kit_lef():
+    return kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+
+
+def model_lib():
+    return kit_file("libs.tech", "combined", "sky130.lib.spice")
+
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise SnagError(f"missing tool '{name}' on PATH")
+    return path

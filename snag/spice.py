@@ -1,0 +1,176 @@
+# ---------------------------------------------------------------------------
+# spice.py  SPICE netlist parsing and ngspice runs
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .config import SnagError, model_lib, tool
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?[a-zA-Z]*$",
+                    re.IGNORECASE)
+
+
+def number(text):
+    """A SPICE number with its scale suffix ('520000u' is 0.52)."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a SPICE number: '{text}'")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * SUFFIX.get(suffix, 1.0)
+
+
+# ---------------------------------------------------------------------------
+# Subcircuits
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+    line: int
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    path: str = ""
+    line: int = 0
+
+
+def logical_lines(text):
+    """Lines with '+' continuations joined, each with its first line number."""
+    out = []
+    for number_, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+") and out:
+            out[-1][1] += " " + line[1:].strip()
+        else:
+            out.append([number_, line])
+    return out
+
+
+def parse_subckts(text, path="<text>"):
+    """Every .subckt of a netlist, with its X devices. Garbled lines fail with file and line."""
+    found = {}
+    current = None
+    for line_no, line in logical_lines(text):
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise SnagError(f"{path}:{line_no}: .subckt inside {current.name}")
+            if len(words) < 2:
+                raise SnagError(f"{path}:{line_no}: .subckt without a name")
+            current = Subckt(words[1], [w for w in words[2:] if "=" not in w], path=path, line=line_no)
+        elif head == ".ends":
+            if current is None:
+                raise SnagError(f"{path}:{line_no}: .ends without .subckt")
+            found[current.name] = current
+            current = None
+        elif current is not None:
+            if head.startswith("x"):
+                current.devices.append(parse_instance(words, path, line_no))
+            elif head[0] in "rclvie":
+                raise SnagError(f"{path}:{line_no}: element '{words[0]}' in a plain cell netlist")
+            elif not head.startswith("."):
+                raise SnagError(f"{path}:{line_no}: cannot read '{line}'")
+    if current is not None:
+        raise SnagError(f"{path}:{current.line}: .subckt {current.name} has no .ends")
+    return found
+
+
+def parse_instance(words, path, line_no):
+    nodes = [w for w in words[1:] if "=" not in w]
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            try:
+                params[key.lower()] = number(value)
+            except ValueError as err:
+                raise SnagError(f"{path}:{line_no}: {err}") from err
+    if len(nodes) < 2:
+        raise SnagError(f"{path}:{line_no}: instance '{words[0]}' has no model")
+    return Device(words[0], nodes[:-1], nodes[-1], params, line_no)
+
+
+def read_subckt(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise SnagError(f"missing netlist {path}")
+    subckts = parse_subckts(path.read_text(), str(path))
+    if name not in subckts:
+        raise SnagError(f"{path}: no .subckt {name}")
+    return subckts[name]
+
+
+# ---------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------
+# One thread per run and one folder per run. The time-out only stops a hung
+# run, and a run stopped by it is a failed run.
+
+TIMEOUT_S = 1800
+ERRORS = re.compile(r"^(error|.*\berror:|.*timestep too small|.*singular matrix|"
+                    r".*no convergence|.*measure .* failed|.*failed to converge)",
+                    re.IGNORECASE | re.MULTILINE)
+
+
+def model_include(process):
+    return f".lib {model_lib()} {process}"
+
+
+def run_ngspice(deck, folder, name="run"):
+    """Run a deck text in its folder; returns the log text or fails with the log path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([tool("ngspice"), "-b", deck_path.name], cwd=folder,
+                                capture_output=True, text=True, timeout=TIMEOUT_S, env=env)
+    except subprocess.TimeoutExpired as err:
+        raise SnagError(f"ngspice timed out after {TIMEOUT_S} s: {log_path}") from err
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SnagError(f"ngspice exited with {result.returncode}: {log_path}")
+    match = ERRORS.search(log)
+    if match:
+        raise SnagError(f"ngspice reported '{match.group(0).strip()}': {log_path}")
+    return log
+
+
+def read_table(path, columns):
+    """Whitespace columns written by wrdata or echo; garbled rows fail with file and line."""
+    path = Path(path)
+    if not path.is_file():
+        raise SnagError(f"missing ngspice output {path}")
+    rows = []
+    for line_no, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != columns:
+            raise SnagError(f"{path}:{line_no}: expected {columns} columns, found {len(words)}")
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError as err:
+            raise SnagError(f"{path}:{line_no}: {err}") from err
+    if not rows:
+        raise SnagError(f"{path}: no data")
+    return rows
