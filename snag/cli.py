@@ -56,6 +56,19 @@ def step_run(args):
         step(args)
 
 
+def step_pending(args):
+    from . import pending
+    rows = pending.check()
+    for _, key, reason in rows:
+        print(f"{key:48} {reason}")
+
+
+def step_report(args):
+    from . import report
+    cells, names, corners = selection(args)
+    report.build(args.report, cells, names)
+
+
 def step_bench(args):
     from . import bench
     return bench.main(args.bench)
@@ -79,6 +92,13 @@ def main(argv=None):
         sub.add_argument("--corners", help="comma-separated corner names (default: tt,tt_10y)")
         sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
         sub.set_defaults(function=function)
+    report = commands.add_parser("report", help="short reports under reports/")
+    report.add_argument("report", choices=["characterisation", "reference"])
+    report.add_argument("--cells", help="comma-separated cell names")
+    report.add_argument("--corners", help="comma-separated corner names")
+    report.set_defaults(function=step_report)
+    pending = commands.add_parser("pending", help="print signoff/pending, refusing accuracy rows")
+    pending.set_defaults(function=step_pending)
     bench = commands.add_parser("bench", help="a signoff command bench")
     bench.add_argument("bench", choices=["ageing"])
     bench.set_defaults(function=step_bench)

@@ -1,0 +1,844 @@
+# ---------------------------------------------------------------------------
+# liberty.py  Liberty writer, reader and table lookup
+# ---------------------------------------------------------------------------
+import bisect
+import json
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import lef
+from .config import BUILD, CELLS, SnagError
+
+CHAR = BUILD / "char"
+LIB = BUILD / "lib"
+LIBRARY_PREFIX = "snag_sky130_fd_sc_hd__"
+
+UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW"}
+DUTY_CYCLE = 0.5
+SCHEMES = {"cdm": "constant-degradation model", "vdm": "variation-dependent model"}
+MAX_TRANSITION = 1.5
+YEAR_S = 365.25 * 86400.0
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SLEW_TABLES = ("rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+CONDITION_WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]")
+
+# Relative agreement asked of a table read back, well above the ten digits written
+READ_BACK_TOLERANCE = 1e-8
+
+
+# ---------------------------------------------------------------------------
+# Numbers and names
+# ---------------------------------------------------------------------------
+
+def number(value):
+    """Fixed-point text with ten significant digits and no exponent."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite number: {value}")
+    if value == 0:
+        return "0.0"
+    digits = max(1, 9 - math.floor(math.log10(abs(value))))
+    text = f"{value:.{digits}f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
+def condition_name(corner):
+    """Operating condition named as the kit names its corners (tt_025C_1v80, ff_n40C_1v95)."""
+    temp = round(corner.temp)
+    temp_text = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+    return f"{corner.process}_{temp_text}C_{corner.vdd:.2f}".replace(".", "v")
+
+
+def library_name(corner):
+    return LIBRARY_PREFIX + corner.name
+
+
+def sdf_condition(when):
+    text = when.replace("&", " && ").replace("|", " || ").replace("^", " ^ ")
+    return " ".join(text.split())
+
+
+def quote(text):
+    return f'"{text}"'
+
+
+# ---------------------------------------------------------------------------
+# Characterisation input
+# ---------------------------------------------------------------------------
+
+@dataclass
+class CellData:
+    name: str
+    path: Path
+    data: dict
+    area: float
+
+
+def load_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except json.JSONDecodeError as err:
+        raise SnagError(f"{path}:{err.lineno}: garbled JSON ({err.msg})") from err
+    except UnicodeDecodeError as err:
+        raise SnagError(f"{path}: garbled JSON ({err})") from err
+
+
+def need(condition, path, message):
+    if not condition:
+        raise SnagError(f"{path}: {message}")
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_axis(axis, path, label):
+    need(isinstance(axis, list) and axis and all(finite(v) and v > 0 for v in axis), path,
+         f"{label} must be a list of positive numbers")
+    need(all(b > a for a, b in zip(axis, axis[1:])), path, f"{label} must rise strictly")
+
+
+def check_table(table, rows, columns, path, label):
+    need(isinstance(table, list) and len(table) == rows, path,
+         f"{label} has {len(table) if isinstance(table, list) else 'no'} rows, index_1 has {rows}")
+    for row_no, row in enumerate(table):
+        need(isinstance(row, list) and len(row) == columns, path,
+             f"{label} row {row_no} has {len(row) if isinstance(row, list) else 'no'} values, "
+             f"index_2 has {columns}")
+        need(all(finite(v) for v in row), path, f"{label} row {row_no} holds a value that is not a number")
+
+
+def condition_ok(when, inputs):
+    """Names, 0 and 1 joined by single &, | and ^, with ! and parentheses."""
+    words = CONDITION_WORD.findall(when)
+    if "".join(words) != when.replace(" ", ""):
+        return False
+    operand, depth = True, 0
+    for word in words:
+        if operand:
+            if word == "(":
+                depth += 1
+            elif word in inputs or word in ("0", "1"):
+                operand = False
+            elif word != "!":
+                return False
+        elif word == ")" and depth > 0:
+            depth -= 1
+        elif word in ("&", "|", "^"):
+            operand = True
+        else:
+            return False
+    return not operand and depth == 0
+
+
+def check_condition(when, inputs, path, label):
+    need(when is None or (isinstance(when, str) and condition_ok(when, inputs)), path,
+         f"{label} has an unreadable condition {when!r}")
+
+
+def check_cell(data, path, cell, corner, macro):
+    need(isinstance(data, dict), path, "top level is not an object")
+    for key in ("cell", "corner", "vdd", "temp", "units", "pins", "arcs", "leakage", "cell_leakage_power"):
+        need(key in data, path, f"missing '{key}'")
+    need(data["cell"] == cell, path, f"holds cell {data['cell']}, expected {cell}")
+    need(data["corner"] == corner.name, path, f"holds corner {data['corner']}, expected {corner.name}")
+    need(finite(data["vdd"]) and abs(data["vdd"] - corner.vdd) < 1e-6, path,
+         f"vdd {data['vdd']} differs from corner {corner.name} ({corner.vdd})")
+    need(finite(data["temp"]) and abs(data["temp"] - corner.temp) < 1e-6, path,
+         f"temp {data['temp']} differs from corner {corner.name} ({corner.temp})")
+    units = data["units"]
+    need(isinstance(units, dict) and all(units.get(k) == v for k, v in UNITS.items()), path,
+         f"units must be {UNITS}")
+
+    # pins against the LEF
+    pins = data["pins"]
+    need(isinstance(pins, dict) and pins, path, "no pins")
+    lef_pins = macro.signal_pins()
+    need(set(pins) == set(lef_pins), path,
+         f"pins {sorted(pins)} differ from the LEF pins {sorted(lef_pins)}")
+    three_state = CELLS[cell].three_state
+    for name, pin in pins.items():
+        direction = pin.get("direction") if isinstance(pin, dict) else None
+        need(direction in ("input", "output"), path, f"pin {name} has direction {direction!r}")
+        need((lef_pins[name] or "").lower().startswith(direction), path,
+             f"pin {name} is {direction} here and {lef_pins[name]} in the LEF")
+        if direction == "input":
+            for key in ("rise_capacitance", "fall_capacitance"):
+                need(finite(pin.get(key)) and pin[key] > 0, path, f"pin {name} has no positive {key}")
+        else:
+            need(finite(pin.get("max_capacitance")) and pin["max_capacitance"] > 0, path,
+                 f"pin {name} has no positive max_capacitance")
+            if name in three_state:
+                need(finite(pin.get("capacitance")) and pin["capacitance"] > 0, path,
+                     f"three-state pin {name} has no capacitance measured with the driver off")
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            need(key not in pin or (finite(pin[key]) and pin[key] > 0), path, f"pin {name} {key} is not positive")
+
+    # arcs
+    inputs = {name for name, pin in pins.items() if pin["direction"] == "input"}
+    need(isinstance(data["arcs"], list) and data["arcs"], path, "no arcs")
+    timings, powers = set(), set()
+    for arc_no, arc in enumerate(data["arcs"]):
+        need(isinstance(arc, dict), path, f"arc {arc_no} is not an object")
+        label = f"arc {arc_no} ({arc.get('input')} to {arc.get('output')})"
+        need(pins.get(arc.get("input"), {}).get("direction") == "input", path, f"{label} has no input pin")
+        need(pins.get(arc.get("output"), {}).get("direction") == "output", path, f"{label} has no output pin")
+        need(arc.get("sense") in SENSES, path, f"{label} has sense {arc.get('sense')!r}")
+        kind = arc.get("timing_type", "combinational")
+        need(kind in TIMING_TYPES, path, f"{label} has timing_type {kind!r}")
+        check_condition(arc.get("when"), inputs, path, label)
+        key = (arc["input"], arc["output"], arc.get("when"), kind)
+        need(key not in timings, path, f"{label} repeats the timing group of an earlier arc")
+        timings.add(key)
+        check_axis(arc.get("index_1"), path, f"{label} index_1")
+        check_axis(arc.get("index_2"), path, f"{label} index_2")
+        rows, columns = len(arc["index_1"]), len(arc["index_2"])
+        required = DELAY_TABLES if kind == "combinational" else ()
+        for name in required:
+            need(name in arc, path, f"{label} has no {name}")
+        need(any(name in arc for name in DELAY_TABLES), path, f"{label} has no delay table")
+        for name in DELAY_TABLES + POWER_TABLES:
+            if name in arc:
+                check_table(arc[name], rows, columns, path, f"{label} {name}")
+        for name in SLEW_TABLES:
+            if name in arc:
+                need(all(v > 0 for row in arc[name] for v in row), path, f"{label} {name} is not positive")
+        has_power = [name in arc for name in POWER_TABLES]
+        if kind == "combinational":
+            for name in POWER_TABLES:
+                need(name in arc, path, f"{label} has no {name}")
+        need(all(has_power) or not any(has_power), path, f"{label} has only one power table")
+        if all(has_power):
+            key = (arc["input"], arc["output"], arc.get("when"))
+            need(key not in powers, path, f"{label} repeats the internal power of an earlier arc")
+            powers.add(key)
+
+    # leakage
+    leakage = data["leakage"]
+    need(isinstance(leakage, list) and leakage, path, "no leakage states")
+    for state in leakage:
+        need(isinstance(state, dict) and finite(state.get("power")), path, f"leakage state {state!r} has no power")
+        check_condition(state.get("when"), inputs, path, "a leakage state")
+    need(finite(data["cell_leakage_power"]), path, "cell_leakage_power is not a number")
+
+
+def load_cell(path, cell, corner, lef_path=None):
+    if cell not in CELLS:
+        raise SnagError(f"unknown cell '{cell}'")
+    macro = lef.macro(cell, lef_path)
+    data = load_json(path)
+    check_cell(data, path, cell, corner, macro)
+    return CellData(cell, Path(path), data, macro.area)
+
+
+# ---------------------------------------------------------------------------
+# Writer
+# ---------------------------------------------------------------------------
+
+class Text:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("    " * self.depth + text if text else "")
+
+    def attribute(self, name, value):
+        self.line(f"{name} : {value};")
+
+    def open(self, head):
+        self.line(head + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, kind, template, index_1, index_2, values):
+        self.open(f"{kind} ({quote(template)})")
+        self.line(f"index_1 ({quote(', '.join(number(v) for v in index_1))});")
+        self.line(f"index_2 ({quote(', '.join(number(v) for v in index_2))});")
+        rows = [quote(", ".join(number(v) for v in row)) for row in values]
+        pad = " " * len("values (")
+        if len(rows) == 1:
+            self.line(f"values ({rows[0]});")
+        else:
+            self.line(f"values ({rows[0]}, \\")
+            for row in rows[1:-1]:
+                self.line(f"{pad}{row}, \\")
+            self.line(f"{pad}{rows[-1]});")
+        self.close()
+
+
+def delay_template(rows, columns):
+    return f"delay_template_{rows}x{columns}"
+
+
+def power_template(rows, columns):
+    return f"power_template_{rows}x{columns}"
+
+
+def header(text, corner, cells, source):
+    text.line(f"/* Generated by `snag liberty` from SNAG's own ngspice runs ({source}). */")
+    text.open(f"library ({quote(library_name(corner))})")
+
+    # ageing
+    if not corner.fresh:
+        years = corner.life / YEAR_S
+        scheme = SCHEMES.get(corner.scheme, corner.scheme)
+        text.line(f"/* PMOS thresholds aged by dynamic NBTI, scheme {corner.scheme} ({scheme}). */")
+        text.line(f"/* Life {number(corner.life)} s ({years:g} years), duty cycle {DUTY_CYCLE}. */")
+
+    # units
+    text.line('technology ("cmos");')
+    text.attribute("delay_model", quote("table_lookup"))
+    text.attribute("time_unit", quote("1ns"))
+    text.attribute("voltage_unit", quote("1V"))
+    text.attribute("current_unit", quote("1mA"))
+    text.attribute("leakage_power_unit", quote("1nW"))
+    text.attribute("pulling_resistance_unit", quote("1kohm"))
+    text.line('capacitive_load_unit (1, "pf");')
+
+    # thresholds
+    for name, value in [("input_threshold_pct_rise", 50.0),
+                        ("input_threshold_pct_fall", 50.0),
+                        ("output_threshold_pct_rise", 50.0),
+                        ("output_threshold_pct_fall", 50.0),
+                        ("slew_lower_threshold_pct_rise", 20.0),
+                        ("slew_lower_threshold_pct_fall", 20.0),
+                        ("slew_upper_threshold_pct_rise", 80.0),
+                        ("slew_upper_threshold_pct_fall", 80.0),
+                        ("slew_derate_from_library", 1.0),
+                        ("default_max_transition", MAX_TRANSITION)]:
+        text.attribute(name, number(value))
+
+    # operating conditions
+    text.attribute("nom_process", number(1.0))
+    text.attribute("nom_voltage", number(corner.vdd))
+    text.attribute("nom_temperature", number(corner.temp))
+    text.open(f"operating_conditions ({quote(condition_name(corner))})")
+    text.attribute("process", number(1.0))
+    text.attribute("voltage", number(corner.vdd))
+    text.attribute("temperature", number(corner.temp))
+    text.attribute("tree_type", quote("balanced_tree"))
+    text.close()
+    text.attribute("default_operating_conditions", quote(condition_name(corner)))
+    for supply, volts in [("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)]:
+        text.line(f"voltage_map ({quote(supply)}, {number(volts)});")
+
+    # templates
+    sizes = sorted({(len(arc["index_1"]), len(arc["index_2"]))
+                    for cell in cells for arc in cell.data["arcs"]})
+    for rows, columns in sizes:
+        text.open(f"lu_table_template ({quote(delay_template(rows, columns))})")
+        text.attribute("variable_1", quote("input_net_transition"))
+        text.attribute("variable_2", quote("total_output_net_capacitance"))
+        text.close()
+    for rows, columns in sizes:
+        text.open(f"power_lut_template ({quote(power_template(rows, columns))})")
+        text.attribute("variable_1", quote("input_transition_time"))
+        text.attribute("variable_2", quote("total_output_net_capacitance"))
+        text.close()
+
+
+PG_PINS = [("VGND", "primary_ground", "VNB"),
+           ("VNB",  "pwell",          None),
+           ("VPB",  "nwell",          None),
+           ("VPWR", "primary_power",  "VPB")]
+
+
+def write_cell(text, cell):
+    data = cell.data
+    text.line("")
+    text.open(f"cell ({quote(cell.name)})")
+    text.attribute("area", number(cell.area))
+
+    # leakage
+    text.attribute("cell_leakage_power", number(data["cell_leakage_power"]))
+    for state in data["leakage"]:
+        text.open("leakage_power ()")
+        text.attribute("value", number(state["power"]))
+        if state.get("when"):
+            text.attribute("when", quote(state["when"]))
+        text.attribute("related_pg_pin", quote("VPWR"))
+        text.close()
+
+    # supplies
+    for name, kind, bias in PG_PINS:
+        text.open(f"pg_pin ({quote(name)})")
+        text.attribute("pg_type", quote(kind))
+        text.attribute("voltage_name", quote(name))
+        if bias:
+            text.attribute("related_bias_pin", quote(bias))
+        else:
+            text.attribute("physical_connection", quote("device_layer"))
+        text.close()
+
+    # signal pins
+    functions = CELLS[cell.name].functions
+    three_state = CELLS[cell.name].three_state
+    for name, pin in data["pins"].items():
+        text.open(f"pin ({quote(name)})")
+        text.attribute("direction", quote(pin["direction"]))
+        text.attribute("related_power_pin", quote("VPWR"))
+        text.attribute("related_ground_pin", quote("VGND"))
+        capacitance = pin.get("capacitance")
+        if capacitance is None and pin["direction"] == "input":
+            capacitance = (pin["rise_capacitance"] + pin["fall_capacitance"]) / 2
+        if capacitance is not None:
+            text.attribute("capacitance", number(capacitance))
+        for key in ("rise_capacitance", "fall_capacitance"):
+            if key in pin:
+                text.attribute(key, number(pin[key]))
+        if pin["direction"] == "output":
+            if name in functions:
+                text.attribute("function", quote(functions[name]))
+            if name in three_state:
+                text.attribute("three_state", quote(three_state[name]))
+            text.attribute("max_capacitance", number(pin["max_capacitance"]))
+            arcs = [arc for arc in data["arcs"] if arc["output"] == name]
+            for arc in arcs:
+                write_timing(text, arc)
+            for arc in arcs:
+                if "rise_power" in arc:
+                    write_power(text, arc)
+        text.close()
+    text.close()
+
+
+def write_timing(text, arc):
+    rows, columns = len(arc["index_1"]), len(arc["index_2"])
+    text.open("timing ()")
+    text.attribute("related_pin", quote(arc["input"]))
+    text.attribute("timing_sense", quote(arc["sense"]))
+    text.attribute("timing_type", quote(arc.get("timing_type", "combinational")))
+    if arc.get("when"):
+        text.attribute("when", quote(arc["when"]))
+        text.attribute("sdf_cond", quote(sdf_condition(arc["when"])))
+    for name in DELAY_TABLES:
+        if name in arc:
+            text.table(name, delay_template(rows, columns), arc["index_1"], arc["index_2"], arc[name])
+    text.close()
+
+
+def write_power(text, arc):
+    rows, columns = len(arc["index_1"]), len(arc["index_2"])
+    text.open("internal_power ()")
+    text.attribute("related_pin", quote(arc["input"]))
+    if arc.get("when"):
+        text.attribute("when", quote(arc["when"]))
+    for name in POWER_TABLES:
+        text.table(name, power_template(rows, columns), arc["index_1"], arc["index_2"], arc[name])
+    text.close()
+
+
+def library_text(corner, cells, source):
+    text = Text()
+    header(text, corner, cells, source)
+    for cell in cells:
+        write_cell(text, cell)
+    text.close()
+    return "\n".join(text.lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Reader
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Complex:
+    name: str
+    args: list
+    line: int
+    arg_lines: list
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list
+    line: int
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    line: int
+    attributes: dict = field(default_factory=dict)
+    attribute_lines: dict = field(default_factory=dict)
+    complex: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+    comments: list = field(default_factory=list)
+    table: Table = None
+
+    @property
+    def name(self):
+        return self.args[0] if self.args else None
+
+    def groups_of(self, kind):
+        return [g for g in self.groups if g.kind == kind]
+
+    def group(self, kind, name=None):
+        for g in self.groups:
+            if g.kind == kind and (name is None or g.name == name):
+                return g
+        return None
+
+    def complex_of(self, name):
+        return [c for c in self.complex if c.name == name]
+
+
+TOKEN = re.compile(r"""
+    (?P<space>[ \t\r\f]+|\\\r?\n) |
+    (?P<newline>\n) |
+    (?P<comment>/\*.*?\*/) |
+    (?P<string>"(?:[^"\\\n]|\\.|\\\n)*") |
+    (?P<punct>[{}():;,]) |
+    (?P<word>[^\s{}():;,"]+)
+""", re.VERBOSE | re.DOTALL)
+
+
+def tokens(text, path):
+    line, position = 1, 0
+    while position < len(text):
+        unclosed = text.startswith("/*", position) and text.find("*/", position + 2) < 0
+        match = None if unclosed else TOKEN.match(text, position)
+        if not match:
+            what = "comment" if text.startswith("/*", position) else "string" if text[position] == '"' else "text"
+            raise SnagError(f"{path}:{line}: unterminated {what}")
+        kind, value = match.lastgroup, match.group()
+        if kind == "string":
+            yield "string", value[1:-1].replace("\\\n", ""), line
+        elif kind == "comment":
+            yield "comment", value[2:-2].strip(), line
+        elif kind in ("punct", "word"):
+            yield kind, value, line
+        line += value.count("\n")
+        position = match.end()
+    yield "end", "", line
+
+
+def simple_value(kind, value):
+    if kind == "word":
+        try:
+            return float(value)
+        except ValueError:
+            return value
+    return value
+
+
+class Parser:
+    def __init__(self, text, path):
+        self.path = path
+        self.stream = tokens(text, path)
+        self.comments = []
+        self.advance()
+
+    def advance(self):
+        kind, value, line = next(self.stream)
+        while kind == "comment":
+            self.comments.append((value, line))
+            kind, value, line = next(self.stream)
+        self.kind, self.value, self.line = kind, value, line
+
+    def fail(self, line, message):
+        raise SnagError(f"{self.path}:{line}: {message}")
+
+    def expect(self, punct, after):
+        if self.kind != "punct" or self.value != punct:
+            found = self.value or "end of file"
+            self.fail(self.line, f"expected '{punct}' {after}, found '{found}'")
+        self.advance()
+
+    def body(self, group):
+        while True:
+            self.flush_comments(group)
+            if self.kind == "end":
+                if group.kind is not None:
+                    self.fail(group.line, f"group {group.kind} ({', '.join(map(str, group.args))}) "
+                                          f"is never closed")
+                return
+            if self.kind == "punct" and self.value == "}":
+                if group.kind is None:
+                    self.fail(self.line, "'}' without an open group")
+                self.advance()
+                return
+            if group.kind is None and group.groups:
+                self.fail(self.line, f"'{self.value}' after the end of group {group.groups[0].kind}")
+            self.statement(group)
+
+    def flush_comments(self, group):
+        group.comments += [text for text, _ in self.comments]
+        self.comments = []
+
+    def statement(self, group):
+        if self.kind != "word":
+            self.fail(self.line, f"expected a name, found '{self.value or 'end of file'}'")
+        name, line = self.value, self.line
+        self.advance()
+
+        # simple attribute
+        if self.kind == "punct" and self.value == ":":
+            self.advance()
+            if self.kind not in ("word", "string"):
+                self.fail(self.line, f"attribute {name} has no value")
+            value, value_line = simple_value(self.kind, self.value), self.line
+            self.advance()
+            if self.kind != "punct" or self.value != ";":
+                self.fail(value_line, f"missing ';' after attribute {name}")
+            self.advance()
+            group.attributes[name] = value
+            group.attribute_lines[name] = line
+            return
+
+        # complex attribute or group
+        self.expect("(", f"or ':' after {name}")
+        args, arg_lines = [], []
+        while not (self.kind == "punct" and self.value == ")"):
+            if self.kind not in ("word", "string"):
+                self.fail(self.line, f"bad argument '{self.value or 'end of file'}' of {name}")
+            args.append(simple_value(self.kind, self.value))
+            arg_lines.append(self.line)
+            self.advance()
+            if self.kind == "punct" and self.value == ",":
+                self.advance()
+            elif not (self.kind == "punct" and self.value == ")"):
+                self.fail(self.line, f"expected ',' or ')' in {name}, found '{self.value or 'end of file'}'")
+        close_line = self.line
+        self.advance()
+        if self.kind == "punct" and self.value == "{":
+            self.advance()
+            child = Group(name, args, line)
+            self.body(child)
+            group.groups.append(child)
+        elif self.kind == "punct" and self.value == ";":
+            self.advance()
+            group.complex.append(Complex(name, args, line, arg_lines))
+        else:
+            self.fail(close_line, f"missing ';' after {name} (...)")
+
+
+def parse_numbers(text, line, path, what):
+    words = [w.strip() for w in str(text).split(",")]
+    try:
+        return [float(w) for w in words]
+    except ValueError:
+        bad = next(w for w in words if not is_float(w))
+        raise SnagError(f"{path}:{line}: bad number '{bad}' in {what}") from None
+
+
+def is_float(text):
+    try:
+        float(text)
+        return True
+    except ValueError:
+        return False
+
+
+def index_of(group, name, template, path):
+    for source in (group, template):
+        if source is None:
+            continue
+        entries = source.complex_of(name)
+        if entries:
+            entry = entries[-1]
+            if len(entry.args) != 1:
+                raise SnagError(f"{path}:{entry.line}: {name} must hold one string")
+            return parse_numbers(entry.args[0], entry.line, path, name)
+    return None
+
+
+def attach_tables(group, templates, path):
+    for child in group.groups:
+        attach_tables(child, templates, path)
+    values = group.complex_of("values")
+    if not values:
+        return
+    entry = values[-1]
+    template = templates.get(group.name)
+    index_1 = index_of(group, "index_1", template, path)
+    index_2 = index_of(group, "index_2", template, path)
+    rows = [parse_numbers(arg, line, path, "values") for arg, line in zip(entry.args, entry.arg_lines)]
+    if index_1 is None:
+        shape_ok = len(rows) == 1 and len(rows[0]) == 1
+    elif index_2 is None:
+        shape_ok = len(rows) == 1 and len(rows[0]) == len(index_1)
+    else:
+        shape_ok = len(rows) == len(index_1) and all(len(row) == len(index_2) for row in rows)
+    if not shape_ok:
+        sizes = "/".join(str(len(row)) for row in rows)
+        raise SnagError(f"{path}:{entry.line}: {group.kind} table has {len(rows)} rows of {sizes} values, "
+                        f"index_1 has {len(index_1 or [])} and index_2 {len(index_2 or [])}")
+    group.table = Table(index_1, index_2 or [], rows, entry.line)
+
+
+def parse(text, path="<text>"):
+    root = Group(None, [], 0)
+    parser = Parser(text, path)
+    parser.body(root)
+    parser.flush_comments(root)
+    libraries = root.groups_of("library")
+    if len(libraries) != 1 or len(root.groups) != 1 or root.attributes or root.complex:
+        raise SnagError(f"{path}:1: expected exactly one library group at the top level")
+    library = libraries[0]
+    library.comments = root.comments + library.comments
+    templates = {g.name: g for g in library.groups
+                 if g.kind in ("lu_table_template", "power_lut_template")}
+    attach_tables(library, templates, path)
+    return library
+
+
+def read(path):
+    """The library group of a Liberty file; garbled text fails with file and line."""
+    path = Path(path)
+    if not path.is_file():
+        raise SnagError(f"missing Liberty file {path}")
+    return parse(path.read_text(), str(path))
+
+
+# ---------------------------------------------------------------------------
+# Lookup
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Lookup:
+    value: float
+    outside: bool
+
+
+def axis_weight(axis, x):
+    if len(axis) == 1:
+        return 0, 0, 0.0, x != axis[0]
+    i = min(max(bisect.bisect_right(axis, x) - 1, 0), len(axis) - 2)
+    t = (x - axis[i]) / (axis[i + 1] - axis[i])
+    return i, i + 1, t, x < axis[0] or x > axis[-1]
+
+
+def lookup(table, slew, load):
+    """Bilinear on the table's own indices; outside the grid the edge cells are extended linearly."""
+    if isinstance(table, dict):
+        table = Table(table["index_1"], table.get("index_2") or [], table["values"], 0)
+    values = table.values
+    if not table.index_2:
+        values = [[v] for v in values[0]] if len(values) == 1 else values
+        index_2 = [load]
+    else:
+        index_2 = table.index_2
+    i0, i1, t, out_1 = axis_weight(table.index_1, slew)
+    j0, j1, u, out_2 = axis_weight(index_2, load)
+    value = ((1 - t) * (1 - u) * values[i0][j0] + (1 - t) * u * values[i0][j1]
+             + t * (1 - u) * values[i1][j0] + t * u * values[i1][j1])
+    return Lookup(value, out_1 or out_2)
+
+
+# ---------------------------------------------------------------------------
+# Read-back check
+# ---------------------------------------------------------------------------
+
+def close_to(a, b):
+    return abs(a - b) <= READ_BACK_TOLERANCE * max(abs(a), abs(b), 1e-12)
+
+
+def same_list(read_back, source):
+    return len(read_back) == len(source) and all(close_to(a, b) for a, b in zip(read_back, source))
+
+
+def compare(library, cells, path):
+    for cell in cells:
+        group = library.group("cell", cell.name)
+        where = f"{path}: cell {cell.name}"
+        need(group is not None, where, "missing on reading back")
+        need(close_to(group.attributes.get("area", -1), cell.area), where, "area differs on reading back")
+        data = cell.data
+        for name, pin in data["pins"].items():
+            pin_group = group.group("pin", name)
+            need(pin_group is not None, where, f"pin {name} missing on reading back")
+            for key in ("rise_capacitance", "fall_capacitance", "capacitance", "max_capacitance"):
+                if key in pin:
+                    need(close_to(pin_group.attributes.get(key, -1), pin[key]), where,
+                         f"pin {name} {key} differs from {cell.path}")
+        for arc in data["arcs"]:
+            label = f"arc {arc['input']} to {arc['output']} when {arc.get('when')}"
+            pin_group = group.group("pin", arc["output"])
+            timing = [g for g in pin_group.groups_of("timing")
+                      if g.attributes.get("related_pin") == arc["input"]
+                      and g.attributes.get("when") == (arc.get("when") or None)
+                      and g.attributes.get("timing_type") == arc.get("timing_type", "combinational")]
+            need(len(timing) == 1, where, f"{label} has {len(timing)} timing groups on reading back")
+            power = [g for g in pin_group.groups_of("internal_power")
+                     if g.attributes.get("related_pin") == arc["input"]
+                     and g.attributes.get("when") == (arc.get("when") or None)]
+            pairs = [(name, timing[0]) for name in DELAY_TABLES if name in arc]
+            if "rise_power" in arc:
+                need(len(power) == 1, where, f"{label} has {len(power)} internal_power groups on reading back")
+                pairs += [(name, power[0]) for name in POWER_TABLES]
+            for name, owner in pairs:
+                table = owner.group(name)
+                need(table is not None and table.table is not None, where, f"{label} {name} missing on reading back")
+                table = table.table
+                same = (same_list(table.index_1, arc["index_1"]) and same_list(table.index_2, arc["index_2"])
+                        and len(table.values) == len(arc[name])
+                        and all(same_list(a, b) for a, b in zip(table.values, arc[name])))
+                need(same, where, f"{label} {name} differs from {cell.path} on reading back")
+        leakage = [(g.attributes.get("when"), g.attributes.get("value")) for g in group.groups_of("leakage_power")]
+        source = [(s.get("when") or None, s["power"]) for s in data["leakage"]]
+        need(len(leakage) == len(source) and all(a[0] == b[0] and close_to(a[1], b[1])
+                                                 for a, b in zip(leakage, source)),
+             where, f"leakage differs from {cell.path} on reading back")
+
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Written:
+    path: Path
+    cells: list
+    missing: list
+
+
+def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None):
+    """Write LIB/CORNER.lib for every corner from CHAR/CORNER/CELL.json and read it back."""
+    written = {}
+    empty = []
+    for corner in corners:
+        present, missing = [], []
+        for cell in cells:
+            path = Path(char_folder) / corner.name / f"{cell}.json"
+            if not path.is_file():
+                missing.append(cell)
+                print(f"snag liberty: {corner.name}: {cell} left out, missing {path}", file=sys.stderr)
+                continue
+            present.append(load_cell(path, cell, corner, lef_path))
+
+        out = Path(lib_folder) / f"{corner.name}.lib"
+        if not present:
+            # A stale library of an earlier run would otherwise pass for this one
+            if out.exists():
+                out.unlink()
+            empty.append(corner.name)
+            continue
+
+        out.parent.mkdir(parents=True, exist_ok=True)
+        temporary = out.with_suffix(".lib.tmp")
+        temporary.write_text(library_text(corner, present, Path(char_folder) / corner.name))
+        os.replace(temporary, out)
+
+        compare(read(out), present, out)
+        written[corner.name] = Written(out, [c.name for c in present], missing)
+        print(f"snag liberty: wrote {out} ({len(present)} cells)", file=sys.stderr)
+
+    if empty:
+        raise SnagError(f"no characterised cell for corner {', '.join(empty)} in {char_folder}")
+    return written
