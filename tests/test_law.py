@@ -1,0 +1,192 @@
+# ---------------------------------------------------------------------------
+# test_law.py  NBTI law constants, schemes and shift table
+# ---------------------------------------------------------------------------
+import math
+
+import pytest
+
+from snag import law
+from snag.config import Corner, SnagError
+
+TEN_YEARS = 10 * 365.25 * 86400.0
+FIVE_YEARS = TEN_YEARS / 2
+
+
+# ---------------------------------------------------------------------------
+# Constants and laws against hand values
+# ---------------------------------------------------------------------------
+
+def test_constants_hand_values():
+    assert law.N == pytest.approx(0.16812, abs=1e-5)
+    assert law.A == pytest.approx(3.7248e-3, rel=1e-4)
+    assert law.B == pytest.approx(3.6594e-3, rel=1e-4)
+
+
+def test_static_stated_points():
+    assert law.static(TEN_YEARS) == pytest.approx(0.100, rel=1e-9)
+    assert law.static(FIVE_YEARS) == pytest.approx(0.089, rel=1e-9)
+
+
+def test_dynamic_ten_years():
+    assert law.dynamic(TEN_YEARS) == pytest.approx(0.089 * 0.97, rel=1e-9)
+    assert law.dynamic(TEN_YEARS) == pytest.approx(0.08633, rel=1e-6)
+
+
+def test_dynamic_second_life():
+    # hand value from the rounded constants; a doubled exponent gives 0.052
+    by_hand = 3.7248e-3 * 5e7 ** 0.16812 * (1 - 3.6594e-3 * math.log10(5e7))
+    assert law.dynamic(1e8) == pytest.approx(by_hand, rel=2e-4)
+    assert law.dynamic(1e8) == pytest.approx(0.0713, abs=5e-5)
+
+
+def test_relaxation():
+    assert law.relax(0.1, 10.0) == pytest.approx(0.1 * (1 - law.B))
+    assert law.relax(0.1, FIVE_YEARS) == pytest.approx(0.1 * 0.97, rel=1e-9)
+
+
+def test_relaxation_clamp_continuous_at_one_second():
+    assert law.relax_factor(0.5) == 1.0
+    assert law.relax_factor(1.0) == 1.0
+    assert law.relax_factor(1.0 + 1e-6) == pytest.approx(1.0, abs=1e-8)
+    assert law.relax_factor(1.0 + 1e-6) < 1.0
+    below, above = law.dynamic(2.0 - 1e-9), law.dynamic(2.0 + 1e-9)
+    assert below == pytest.approx(above, rel=1e-8)
+    assert law.dynamic(2.0) == pytest.approx(law.static(1.0))
+
+
+@pytest.mark.parametrize("value", [-1.0, math.nan, math.inf])
+def test_bad_time_refused(value):
+    with pytest.raises(SnagError, match="not a finite non-negative"):
+        law.static(value)
+
+
+@pytest.mark.parametrize("duty", [0.0, 1.0, 1.5])
+def test_bad_duty_refused(duty):
+    with pytest.raises(SnagError, match="duty cycle"):
+        law.dynamic(TEN_YEARS, duty)
+
+
+# ---------------------------------------------------------------------------
+# Schemes
+# ---------------------------------------------------------------------------
+
+EXPECTED_FACTORS = {("cdm", "ss"): 1.0, ("cdm", "tt"): 1.0, ("cdm", "ff"): 1.0,
+                    ("vdm", "ss"): 0.3, ("vdm", "tt"): 1.0, ("vdm", "ff"): 3.0}
+
+
+def factors_match(factor):
+    return all(factor(s, p) == pytest.approx(v, rel=1e-9) for (s, p), v in EXPECTED_FACTORS.items())
+
+
+def test_scheme_factors():
+    assert factors_match(law.factor)
+    assert law.factor("vdm", "ss") < law.factor("vdm", "tt") < law.factor("vdm", "ff")
+
+
+def test_swapped_factors_fail(monkeypatch):
+    monkeypatch.setitem(law.TABLE_II_STATIC, "ss", 0.30)
+    monkeypatch.setitem(law.TABLE_II_STATIC, "ff", 0.03)
+    assert not factors_match(law.factor)
+
+
+def test_unknown_scheme_refused():
+    with pytest.raises(SnagError, match="known schemes: cdm, vdm"):
+        law.factor("hdm", "tt")
+
+
+def test_unknown_process_refused():
+    with pytest.raises(SnagError, match="known processes: ss, tt, ff"):
+        law.factor("vdm", "sf")
+
+
+def test_ages_pmos_only():
+    assert law.ages("sky130_fd_pr__pfet_01v8_hvt")
+    assert not law.ages("sky130_fd_pr__nfet_01v8")
+
+
+def test_shift_scales():
+    assert law.shift(0.9, "vdm", "ff", TEN_YEARS) == pytest.approx(3 * 0.08633 * 0.9, rel=1e-6)
+    assert law.shift(0.9, "vdm", "ss", TEN_YEARS) == pytest.approx(0.3 * 0.08633 * 0.9, rel=1e-6)
+    assert law.shift(0.9, "cdm", "ss", TEN_YEARS) == pytest.approx(0.08633 * 0.9, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Threshold and shift tables
+# ---------------------------------------------------------------------------
+
+VTH_TEXT = """process,temp_c,vdd_v,model,w_um,l_um,vth_v
+tt,25,1.8,sky130_fd_pr__nfet_01v8,0.65,0.15,0.69
+tt,25,1.8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,0.9
+ff,-40,1.95,sky130_fd_pr__pfet_01v8_hvt,1,0.15,0.97
+"""
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.8, 25.0, None, None),
+    "tt_10y": Corner("tt_10y", "tt", 1.8, 25.0, "cdm", TEN_YEARS),
+    "ff_vdm_10y": Corner("ff_vdm_10y", "ff", 1.95, -40.0, "vdm", TEN_YEARS),
+}
+
+
+def write(tmp_path, text, name="vth.csv"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_shift_rows(tmp_path):
+    rows = law.shift_rows(CORNERS, law.read_vth(write(tmp_path, VTH_TEXT)))
+    table = {(r[0], r[4]): float(r[-1]) for r in rows}
+    assert table[("tt", "sky130_fd_pr__pfet_01v8_hvt")] == 0.0
+    assert table[("tt_10y", "sky130_fd_pr__nfet_01v8")] == 0.0
+    assert table[("tt_10y", "sky130_fd_pr__pfet_01v8_hvt")] == pytest.approx(0.08633 * 0.9, rel=1e-6)
+    assert table[("ff_vdm_10y", "sky130_fd_pr__pfet_01v8_hvt")] == pytest.approx(3 * 0.08633 * 0.97,
+                                                                                 rel=1e-6)
+    assert len(rows) == 5
+
+
+def test_shift_table_round_trip(tmp_path):
+    rows = law.shift_rows(CORNERS, law.read_vth(write(tmp_path, VTH_TEXT)))
+    lines = [",".join(law.SHIFT_COLUMNS)] + [",".join(r) for r in rows]
+    table = law.read_shifts(write(tmp_path, "\n".join(lines) + "\n", "shift.csv"))
+    key = law.size_key("sky130_fd_pr__pfet_01v8_hvt", 1, 0.15)
+    assert table["tt_10y"][key] == pytest.approx(0.08633 * 0.9, rel=1e-6)
+
+
+def test_sweep_conditions_must_match_corner(tmp_path):
+    text = VTH_TEXT.replace("tt,25,1.8,sky130_fd_pr__pfet", "tt,27,1.8,sky130_fd_pr__pfet")
+    with pytest.raises(SnagError, match="several conditions"):
+        law.shift_rows(CORNERS, law.read_vth(write(tmp_path, text)))
+    text = VTH_TEXT.replace("tt,25,1.8", "tt,27,1.8")
+    with pytest.raises(SnagError, match="not at corner tt"):
+        law.shift_rows(CORNERS, law.read_vth(write(tmp_path, text)))
+
+
+def test_missing_process_fails(tmp_path):
+    text = "\n".join(line for line in VTH_TEXT.splitlines() if not line.startswith("ff"))
+    with pytest.raises(SnagError, match="no threshold rows for process ff"):
+        law.shift_rows(CORNERS, law.read_vth(write(tmp_path, text)))
+
+
+@pytest.mark.parametrize("bad, where", [
+    ("tt,25,1.8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,abc", ":3:"),
+    ("tt,25,1.8,sky130_fd_pr__pfet_01v8_hvt,1,0.15", ":3:"),
+    ("tt,25,1.8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,-0.9", ":3:"),
+])
+def test_garbled_vth_fails(tmp_path, bad, where):
+    lines = VTH_TEXT.splitlines()
+    lines[2] = bad
+    with pytest.raises(SnagError, match=f"vth.csv{where}"):
+        law.read_vth(write(tmp_path, "\n".join(lines)))
+
+
+def test_missing_vth_fails(tmp_path):
+    with pytest.raises(SnagError, match="missing threshold table"):
+        law.read_vth(tmp_path / "vth.csv")
+    with pytest.raises(SnagError, match=":1: expected columns"):
+        law.read_vth(write(tmp_path, "model,vth\n"))
+
+
+def test_garbled_shift_fails(tmp_path):
+    text = ",".join(law.SHIFT_COLUMNS) + "\ntt_10y,tt,cdm,1,m,1,0.15,0.9,1,x\n"
+    with pytest.raises(SnagError, match="shift.csv:2:"):
+        law.read_shifts(write(tmp_path, text, "shift.csv"))
