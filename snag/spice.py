@@ -82,8 +82,10 @@ def parse_subckts(text, path="<text>"):
         elif current is not None:
             if head.startswith("x"):
                 current.devices.append(parse_instance(words, path, line_no))
-            elif head[0] in "rclvie":
+            elif head[0] in "rcl":
                 raise SnagError(f"{path}:{line_no}: element '{words[0]}' in a plain cell netlist")
+            elif head[0] == "v":
+                continue
             elif not head.startswith("."):
                 raise SnagError(f"{path}:{line_no}: cannot read '{line}'")
     if current is not None:

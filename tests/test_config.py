@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# test_config.py  names, corners, kit and tool look-up
+# ---------------------------------------------------------------------------
+import pytest
+
+from snag import cli, config
+from snag.config import SnagError
+
+
+def test_unknown_cell_refused_with_known_names():
+    with pytest.raises(SnagError, match="unknown cell 'nokit_inv'.*sky130_fd_sc_hd__inv_1"):
+        config.cell_names(["inv_1", "nokit_inv"])
+
+
+def test_unknown_corner_refused_with_known_names():
+    with pytest.raises(SnagError, match="unknown corner 'tt_20y'; known corners: tt, ss, ff, tt_10y"):
+        config.corner_names(["tt", "tt_20y"])
+
+
+def test_corners_from_specification():
+    corners = config.load_corners()
+    assert list(corners) == ["tt", "ss", "ff", "tt_10y", "ss_cdm_10y", "ss_vdm_10y",
+                             "ff_cdm_10y", "ff_vdm_10y"]
+    assert (corners["ss"].vdd, corners["ss"].temp) == (1.6, 100.0)
+    assert corners["ff_vdm_10y"].scheme == "vdm" and not corners["ff_vdm_10y"].fresh
+    assert config.fresh_corner(corners["ff_vdm_10y"], corners).name == "ff"
+
+
+def test_missing_or_garbled_specification_fails(tmp_path):
+    with pytest.raises(SnagError, match="missing specification"):
+        config.load_corners(tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(SnagError, match="bad.toml"):
+        config.load_corners(bad)
+
+
+def test_missing_pdk_stops(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(SnagError, match="missing PDK folder .*nokit"):
+        config.kit_spice()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SnagError, match="PDK_ROOT is not set"):
+        config.model_lib()
+
+
+def test_missing_tool_stops(monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(SnagError, match="missing tool 'ngspice'"):
+        config.tool("ngspice")
+
+
+def test_cli_refuses_unknown_names(capsys):
+    assert cli.main(["netlists", "--cells", "nokit_inv"]) == 1
+    assert "known cells" in capsys.readouterr().err
+    assert cli.main(["characterize", "--corners", "tt_20y"]) == 1
+    assert "known corners" in capsys.readouterr().err
