@@ -9,16 +9,21 @@ from .spice import logical_lines, parse_subckts
 NETLISTS = BUILD / "netlists"
 
 # The source raises the internal gate by dvth, which for a PMOS raises |Vth|
-# by exactly dvth as far as the channel current is concerned.
+# by exactly dvth as far as the channel current is concerned. The kit device
+# gets literal sizes, one wrapper per size, because under the kit's ngspice
+# settings a size passed as {w} can fall in another model bin than the same
+# literal (W = 1 um at ff moved |Vth| by 3.9 mV).
 WRAPPER = """\
-.subckt {name} d g s b w=1 l=0.15 dvth=0
+.subckt {name} d g s b w={w} l={l} dvth=0
 vshift gi g dc {{dvth}}
-xdev d gi s b {model} w={{w}} l={{l}}
+xdev d gi s b {model} w={w} l={l}
 .ends {name}"""
 
 
-def wrapper_name(cell, model):
-    return f"{cell}__nbti_{model}"
+def wrapper_name(cell, model, w, l):
+    def size(value):
+        return f"{value:g}".replace(".", "p")
+    return f"{cell}__nbti_{model}_w{size(w)}_l{size(l)}"
 
 
 def shifts_for(process, scheme, life, vth_path=law.VTH_CSV):
@@ -53,7 +58,8 @@ def age_text(fresh_text, cell, shifts, notes, path="<text>"):
                                 f"which the ageing wrapper does not pass on")
             aged[device.line] = (device, shifts[key])
 
-    models = sorted({device.model for device, _ in aged.values()})
+    sizes = sorted({(device.model, device.params["w"], device.params["l"])
+                    for device, _ in aged.values()})
     lines = [f"* {cell} aged by python3 -m snag age"]
     lines += [f"* {label}: {value}" for label, value in notes]
     inside = False
@@ -61,14 +67,16 @@ def age_text(fresh_text, cell, shifts, notes, path="<text>"):
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt" and words[1] == cell:
-            lines += [WRAPPER.format(name=wrapper_name(cell, model), model=model) for model in models]
+            lines += [WRAPPER.format(name=wrapper_name(cell, model, w, l), model=model, w=f"{w:g}",
+                                     l=f"{l:g}") for model, w, l in sizes]
             inside = True
         elif head == ".ends":
             inside = False
         if inside and line_no in aged:
             device, dvth = aged[line_no]
-            lines.append(f"{device.name} {' '.join(device.nodes)} {wrapper_name(cell, device.model)} "
-                         f"w={device.params['w']:g} l={device.params['l']:g} dvth={dvth:.9g}")
+            w, l = device.params["w"], device.params["l"]
+            lines.append(f"{device.name} {' '.join(device.nodes)} "
+                         f"{wrapper_name(cell, device.model, w, l)} w={w:g} l={l:g} dvth={dvth:.9g}")
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .config import SnagError, model_lib, tool
+from .config import SnagError, kit_file, model_lib, tool
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -134,6 +134,24 @@ def model_include(process):
     return f".lib {model_lib()} {process}"
 
 
+def kit_init():
+    """The kit's own ngspice settings (HSPICE compatibility, no model check), one thread."""
+    lines = [line.strip() for line in kit_file("libs.tech", "ngspice", "spinit").read_text().splitlines()
+             if line.strip() and not line.lstrip().startswith("*")]
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
+
+
+def ngspice_env(folder):
+    """Write the run folder's .spiceinit and point ngspice at it.
+
+    The kit's models are written for ngbehavior=hsa. Without it a size of
+    W = 1 um lands in another model bin, and |Vth| moves by several mV.
+    """
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(kit_init())
+    return dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+
+
 def run_ngspice(deck, folder, name="run"):
     """Run a deck text in its folder; returns the log text or fails with the log path."""
     folder = Path(folder)
@@ -141,7 +159,7 @@ def run_ngspice(deck, folder, name="run"):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = ngspice_env(folder)
     try:
         result = subprocess.run([tool("ngspice"), "-b", deck_path.name], cwd=folder,
                                 capture_output=True, text=True, timeout=TIMEOUT_S, env=env)

@@ -40,13 +40,13 @@ def fresh(cell):
 def test_pmos_wrapped_nmos_unchanged():
     text = age.age_text(fresh(INV), INV, SHIFTS, NOTES)
     lines = text.splitlines()
-    wrapper = f"{INV}__nbti_{PFET}"
+    wrapper = f"{INV}__nbti_{PFET}_w1_l0p15"
     assert f"X1 VPWR A Y VPB {wrapper} w=1 l=0.15 dvth=0.0774" in lines
     assert "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in lines
     assert lines.index(f".subckt {wrapper} d g s b w=1 l=0.15 dvth=0") < lines.index(
         f".subckt {INV} A VGND VNB VPB VPWR Y")
     assert "vshift gi g dc {dvth}" in lines
-    assert f"xdev d gi s b {PFET} w={{w}} l={{l}}" in lines
+    assert f"xdev d gi s b {PFET} w=1 l=0.15" in lines
 
 
 def test_notes_on_top():
@@ -58,11 +58,12 @@ def test_notes_on_top():
 
 def test_every_pmos_of_a_cell_wrapped():
     text = age.age_text(fresh(NAND), NAND, SHIFTS, NOTES)
-    wrapper = f"{NAND}__nbti_{PFET}"
-    assert text.count(f" {wrapper} w=") == 4
-    assert f"X2 a_53_93 A_N VPWR VPB {wrapper} w=0.42 l=0.15 dvth=0.0751" in text
+    small, large = (f"{NAND}__nbti_{PFET}_w0p42_l0p15", f"{NAND}__nbti_{PFET}_w1_l0p15")
+    assert text.count(f" {small} w=") == 1 and text.count(f" {large} w=") == 3
+    assert f"X2 a_53_93 A_N VPWR VPB {small} w=0.42 l=0.15 dvth=0.0751" in text
     assert text.count(f" {NFET} w=") == 4
-    assert text.count(f".subckt {wrapper} ") == 1
+    assert text.count(f".subckt {small} ") == 1 and text.count(f".subckt {large} ") == 1
+    assert f"xdev d gi s b {PFET} w=0.42 l=0.15" in text
 
 
 def test_wrappers_unique_per_cell():
@@ -70,7 +71,7 @@ def test_wrappers_unique_per_cell():
     two = age.age_text(fresh(NAND), NAND, SHIFTS, NOTES)
     names = [line.split()[1] for text in (one, two) for line in text.splitlines()
              if line.startswith(".subckt")]
-    assert len(names) == len(set(names)) == 4
+    assert len(names) == len(set(names)) == 5
 
 
 def test_missing_pmos_size_names_device():

@@ -140,7 +140,7 @@ def test_instances_of_aged_netlist(tmp_path):
     path.write_text(age.age_text((CASES / f"{INV}.spice").read_text(), INV, SHIFTS, []))
     found = {item.kind: item for item in bench.instances(path)}
     assert set(found) == {"pmos", "nmos"}
-    assert found["pmos"].model == f"{INV}__nbti_{PFET}" and found["pmos"].kit_model == PFET
+    assert found["pmos"].model == f"{INV}__nbti_{PFET}_w1_l0p15" and found["pmos"].kit_model == PFET
     assert found["pmos"].dvth == pytest.approx(0.0774) and found["pmos"].w == 1.0
     assert found["nmos"].model == NFET and found["nmos"].dvth == 0.0
 

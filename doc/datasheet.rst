@@ -1,0 +1,105 @@
+=============
+SNAG datasheet
+=============
+
+1. Design
+=========
+
+SNAG ages the PMOS devices of sky130_fd_sc_hd cell netlists by the NBTI laws of *Circuit performance degradation on FPGAs considering NBTI and process variations* (section III) and characterises the fresh and aged netlists in ngspice. Every threshold, delay, slew, capacitance, energy and leakage value in its Liberty files comes from its own ngspice runs on the kit's plain SPICE view with the kit's combined device models.
+
+The flow runs in the order below, and each step reads only what the steps above it wrote.
+
+========================  ==========================================  ======================================
+Step                      Reads                                       Writes
+========================  ==========================================  ======================================
+``snag netlists``         kit SPICE view                              ``build/netlists/fresh/CELL.spice``
+``snag vth``              fresh netlists, sky130_fd_pr models         ``build/vth.csv``, ``reports/vth.csv``
+``snag law``              stated points, ``build/vth.csv``            ``build/shift.csv``, ``reports/nbti.csv``
+``snag age``              fresh netlists, ``build/shift.csv``         ``build/netlists/CORNER/CELL.spice``
+``snag characterize``     corner netlists, ``decks/``                 ``build/char/CORNER/CELL.json``
+``snag liberty``          characterisation results, kit LEF           ``build/lib/CORNER.lib``
+========================  ==========================================  ======================================
+
+This release builds sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand3b_1 at the corners tt and tt_10y. Every other cell, corner and study of the plan stands on ``signoff/pending``.
+
+2. NBTI model
+=============
+
+The stress law is ΔVth = A·t\ :sup:`n` and the relaxation law is ΔVth = ΔVth0·(1 − B·log10(t)), both as a fraction of the fresh threshold magnitude of the same device at the same corner. The constants are fitted to the paper's stated points (10% after 10 years of stress, 8.9% after 5 years, 3% recovery after 5 years of relaxation, with one year of 365.25 days). Dynamic stress at duty cycle 0.5 gives f(t) = A·(t/2)\ :sup:`n`·(1 − B·log10(t/2)), with the relaxation factor held at 1 below 1 s of relaxation. The constants below are printed by ``snag law`` into ``reports/nbti.csv``.
+
+==========  ==============  =========================================
+Constant    Value           Stated points
+==========  ==============  =========================================
+n           0.16812         10% at 10 y and 8.9% at 5 y
+A           3.7248e-3 s^-n  10% at 10 y
+B           3.6594e-3       3% recovery after 5 y
+f(10 y)     0.08633         0.089 × 0.97
+f(1e8 s)    0.071296
+==========  ==============  =========================================
+
+The constant-degradation model (CDM) scales f by 1 at every corner. The variation-dependent model (VDM) scales it by the static column of the paper's Table II over its TT row, which is 0.3 at ss, 1 at tt and 3 at ff. The law has no temperature or voltage term and is applied unchanged at each corner's own temperature and supply.
+
+The paper's Table I gives 3% dynamic degradation per decade. The rise of f from 1 to 10 years is 2.75 points with the fitted constants (3.21 points static, against the paper's 10%). ``reports/nbti.csv`` places both figures side by side, and the laws are not adjusted toward the paper's.
+
+3. Thresholds
+=============
+
+Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) at each fresh corner's own temperature and supply.
+
+============================  =====  =========  ==========  ==========
+Device                        W um   tt 25 C    ss 100 C    ff −40 C
+============================  =====  =========  ==========  ==========
+sky130_fd_pr__nfet_01v8       0.42   0.7012     0.7167      0.7069
+sky130_fd_pr__nfet_01v8       0.65   0.6938     0.6757      0.7108
+sky130_fd_pr__pfet_01v8_hvt   0.42   0.8697     0.8601      0.8758
+sky130_fd_pr__pfet_01v8_hvt   1.00   0.8970     0.8268      0.9681
+============================  =====  =========  ==========  ==========
+
+The ss and ff corners differ from tt in temperature as well as process, so their ratios to tt (0.92 and 1.08 for the 1 um PMOS) do not follow the paper's INIT column (1.08 and 0.92), which compares processes at one temperature. The maximum-transconductance extrapolation gives 0.8627 V for the 1 um PMOS at tt, 34 mV below the constant-current value (``tests/test_vth.py``).
+
+4. Ageing
+=========
+
+An aged netlist replaces every PMOS instance with a wrapper subcircuit that places a DC source of ΔVth in series with the gate and then instantiates the kit device with the same W and L. For the channel current this is a threshold shift of exactly ΔVth. NMOS instances are copied unchanged. The 10-year PMOS shifts in mV are listed below, from ``build/shift.csv`` of the same run.
+
+==============  ========  ========
+Corner          W 0.42    W 1.00
+==============  ========  ========
+tt_10y          75.08     77.44
+ss_cdm_10y      74.26     71.38
+ss_vdm_10y      22.28     21.41
+ff_cdm_10y      75.60     83.57
+ff_vdm_10y      226.81    250.72
+==============  ========  ========
+
+5. Characterisation
+===================
+
+The conditions follow the kit's libraries so that the tables can be compared with them.
+
+======================  =====================================================
+Quantity                Value
+======================  =====================================================
+delay thresholds        50% of the supply, input and output
+slew thresholds         20% and 80%, slew_derate_from_library 1.0
+input waveform          linear ramp, full swing in slew/0.6
+units                   1 ns, 1 pF, 1 V, 1 nW, 1 mA, 1 kohm
+======================  =====================================================
+
+6. Corners
+==========
+
+The library corners of the specification are listed below. The fresh corners match the kit's tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
+
+============  =======  ==========  =========  ==============================
+Corner        Process  Supply V    Temp C     Ageing
+============  =======  ==========  =========  ==============================
+tt            tt       1.80        25         none
+ss            ss       1.60        100        none
+ff            ff       1.95        −40        none
+tt_10y        tt       1.80        25         10 y, factor 1 (CDM and VDM)
+ss_cdm_10y    ss       1.60        100        10 y, CDM factor 1
+ss_vdm_10y    ss       1.60        100        10 y, VDM factor 0.3
+ff_cdm_10y    ff       1.95        −40        10 y, CDM factor 1
+ff_vdm_10y    ff       1.95        −40        10 y, VDM factor 3
+============  =======  ==========  =========  ==============================

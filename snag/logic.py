@@ -1,0 +1,228 @@
+# ---------------------------------------------------------------------------
+# logic.py  Liberty functions, side states and arc senses
+# ---------------------------------------------------------------------------
+import itertools
+import re
+from dataclasses import dataclass, field
+
+from .config import SnagError
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&|^()]))")
+
+
+# ---------------------------------------------------------------------------
+# Expressions
+# ---------------------------------------------------------------------------
+# Liberty binds ^ tighter than &, so the order from high to low is
+# !, ^, &, |. Trees are nested tuples: ("pin", name), ("const", 0 or 1),
+# ("not", x) and (op, x, y).
+
+def tokens(text):
+    out = []
+    position = 0
+    text = text.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise SnagError(f"function '{text}': cannot read '{text[position:].strip()}' "
+                            f"at character {position + 1}")
+        name, constant, symbol = match.groups()
+        if name:
+            out.append(("pin", name))
+        elif constant:
+            out.append(("const", int(constant)))
+        else:
+            out.append((symbol, None))
+        position = match.end()
+    return out
+
+
+class Parser:
+    def __init__(self, text):
+        self.text = text
+        self.tokens = tokens(text)
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position][0] if self.position < len(self.tokens) else None
+
+    def take(self):
+        token = self.tokens[self.position]
+        self.position += 1
+        return token
+
+    def fail(self, message):
+        raise SnagError(f"function '{self.text}': {message} at token {self.position + 1}")
+
+    def parse(self):
+        if not self.tokens:
+            self.fail("empty expression")
+        tree = self.either()
+        if self.position != len(self.tokens):
+            self.fail(f"unexpected '{self.describe()}'")
+        return tree
+
+    def describe(self):
+        kind, value = self.tokens[self.position]
+        return str(value) if value is not None else kind
+
+    def binary(self, symbol, operand, name):
+        tree = operand()
+        while self.peek() == symbol:
+            self.take()
+            tree = (name, tree, operand())
+        return tree
+
+    def either(self):
+        return self.binary("|", self.both, "or")
+
+    def both(self):
+        return self.binary("&", self.exclusive, "and")
+
+    def exclusive(self):
+        return self.binary("^", self.unary, "xor")
+
+    def unary(self):
+        kind = self.peek()
+        if kind is None:
+            self.fail("expression ends early")
+        if kind == "!":
+            self.take()
+            return ("not", self.unary())
+        if kind == "(":
+            self.take()
+            tree = self.either()
+            if self.peek() != ")":
+                self.fail("missing ')'")
+            self.take()
+            return tree
+        if kind in ("pin", "const"):
+            return self.take()
+        self.fail(f"unexpected '{self.describe()}'")
+
+
+def parse(text):
+    if not isinstance(text, str):
+        raise SnagError(f"function {text!r} is not text")
+    return Parser(text).parse()
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "pin":
+        if tree[1] not in values:
+            raise SnagError(f"no value for pin {tree[1]}")
+        return 1 if values[tree[1]] else 0
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], values)
+    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
+    if kind == "and":
+        return left & right
+    if kind == "or":
+        return left | right
+    return left ^ right
+
+
+def names(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(names(branch) for branch in tree[1:]))
+
+
+# ---------------------------------------------------------------------------
+# States and conditions
+# ---------------------------------------------------------------------------
+
+def states(pins):
+    """Every assignment of the pins, counting up with the first pin as the MSB."""
+    return [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
+
+
+def term(state):
+    """One state as a Liberty condition, such as 'A&!B'."""
+    if not state:
+        return None
+    return "&".join(pin if level else "!" + pin for pin, level in state.items())
+
+
+def when(state_list):
+    """A Liberty condition that holds in exactly the listed states."""
+    terms = [term(state) for state in state_list]
+    if not terms or None in terms:
+        return None
+    if len(terms) == 1:
+        return terms[0]
+    return "|".join(f"({text})" if "&" in text else text for text in terms)
+
+
+# ---------------------------------------------------------------------------
+# Arcs
+# ---------------------------------------------------------------------------
+
+SENSES = {1: "positive_unate", -1: "negative_unate"}
+
+
+@dataclass
+class Group:
+    sense: str
+    when: str | None
+    states: list
+
+
+@dataclass
+class Arc:
+    input: str
+    output: str
+    function: str
+    states: list = field(default_factory=list)
+    senses: list = field(default_factory=list)
+
+    @property
+    def unate(self):
+        return len(set(self.senses)) == 1
+
+    @property
+    def sense(self):
+        return SENSES[self.senses[0]] if self.unate else "non_unate"
+
+    def groups(self):
+        """One group without a condition for a unate arc, else one for each sense."""
+        if self.unate:
+            return [Group(self.sense, None, list(self.states))]
+        out = []
+        for direction in (1, -1):
+            chosen = [s for s, d in zip(self.states, self.senses) if d == direction]
+            out.append(Group(SENSES[direction], when(chosen), chosen))
+        return out
+
+
+def side_states(tree, pin, inputs):
+    """(state of the other inputs, +1 or -1) for each state in which pin steers the output."""
+    others = [name for name in inputs if name != pin]
+    found = []
+    for state in states(others):
+        low = evaluate(tree, {**state, pin: 0})
+        high = evaluate(tree, {**state, pin: 1})
+        if low != high:
+            found.append((state, 1 if high else -1))
+    return found
+
+
+def cell_arcs(functions, inputs):
+    """Every arc of a combinational cell, with its side states and senses."""
+    arcs = []
+    for output, text in functions.items():
+        tree = parse(text)
+        unknown = names(tree) - set(inputs)
+        if unknown:
+            raise SnagError(f"function {output} = '{text}' uses {', '.join(sorted(unknown))}, "
+                            f"which are not input pins ({', '.join(inputs)})")
+        for pin in inputs:
+            found = side_states(tree, pin, inputs)
+            if found:
+                arcs.append(Arc(pin, output, text, [s for s, _ in found], [d for _, d in found]))
+    return arcs

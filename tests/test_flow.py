@@ -1,0 +1,48 @@
+# ---------------------------------------------------------------------------
+# test_flow.py  checks on what the flow built
+# ---------------------------------------------------------------------------
+import json
+
+from snag import config
+from snag.config import BUILD
+
+# These read build/ and so run after `snag run` (tests/run keeps that order);
+# a missing result fails.
+
+
+def characterised(corner, cell):
+    path = BUILD / "char" / corner / f"{cell}.json"
+    assert path.is_file(), f"{path} is missing: run snag run first"
+    return json.loads(path.read_text())
+
+
+def test_shared_grid():
+    corners = config.load_corners()
+    for name in config.DEFAULT_CORNERS:
+        corner = corners[name]
+        if corner.fresh:
+            continue
+        fresh = config.fresh_corner(corner, corners).name
+        for cell in config.DEFAULT_CELLS:
+            aged_arcs = {(a["input"], a["output"], a["when"]): a for a in characterised(name, cell)["arcs"]}
+            fresh_arcs = {(a["input"], a["output"], a["when"]): a for a in characterised(fresh, cell)["arcs"]}
+            assert aged_arcs.keys() == fresh_arcs.keys()
+            for key, arc in aged_arcs.items():
+                assert arc["index_1"] == fresh_arcs[key]["index_1"], (cell, key)
+                assert arc["index_2"] == fresh_arcs[key]["index_2"], (cell, key)
+
+
+def test_aged_pmos_slower_nmos_edge_unchanged():
+    # inv_1: the aged PMOS slows the rising output, while the falling output,
+    # driven by the unchanged NMOS, moves by well under the slowdown.
+    cell = "sky130_fd_sc_hd__inv_1"
+    fresh, aged = characterised("tt", cell)["arcs"][0], characterised("tt_10y", cell)["arcs"][0]
+    rows, columns = len(fresh["index_1"]), len(fresh["index_2"])
+    for i in range(rows):
+        for j in range(columns):
+            assert aged["cell_rise"][i][j] > fresh["cell_rise"][i][j]
+    middle = (rows // 2, columns // 2)
+    rise = aged["cell_rise"][middle[0]][middle[1]] / fresh["cell_rise"][middle[0]][middle[1]] - 1
+    fall = aged["cell_fall"][middle[0]][middle[1]] / fresh["cell_fall"][middle[0]][middle[1]] - 1
+    assert rise > 0.03
+    assert abs(fall) < rise / 4
