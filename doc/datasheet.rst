@@ -103,3 +103,60 @@ ss_vdm_10y    ss       1.60        100        10 y, VDM factor 0.3
 ff_cdm_10y    ff       1.95        −40        10 y, CDM factor 1
 ff_vdm_10y    ff       1.95        −40        10 y, VDM factor 3
 ============  =======  ==========  =========  ==============================
+
+7. Characterisation method
+==========================
+
+Every sensitising side state of an arc is simulated, and a timing group without ``when`` holds at each grid point the slowest of them. Each grid point is one transient in which the input makes both edges. One ngspice process holds one cell at one corner, loads the models once and steps through the side states and grid points with ``alterparam`` and ``reset``. Every run loads the PDK's own ngspice settings (``libs.tech/ngspice/spinit``).
+
+One grid serves an arc at the fresh corner and at the aged corners of the same process. Input slew runs from 10 ps to 1.5 ns and load from 0.5 fF to the load at which the most aged corner's output slew reaches 1.5 ns, both geometric with 8 points. The middle of each grid cell is then simulated at the fresh and the most aged corner, and where it differs from bilinear interpolation by more than 2.5% or 1 ps, whichever is larger, a point is added to the axis with the larger bend. At most four points are added to each axis. max_capacitance is the load at which the corner's own output slew reaches 1.5 ns, capped at the grid's top load.
+
+Pin capacitance is charge over swing for a rising and a falling ramp. Internal energy is the supply charge over an output edge less the load's C·V² on a rising output and less leakage over the window. Leakage is taken at every input state, and cell_leakage_power is the mean of the states.
+
+8. Results
+==========
+
+The results below come from ``snag run`` and ``signoff run signoff/ci.toml`` at commit d0f0c26, as written to ``reports/kit_median.md`` and ``reports/characterisation.md``.
+
+The kit median error, signoff's pooled median over every comparable delay and slew entry of both cells at tt, is 7.79% against the specification's 25% for plain netlists. The groups of the same entries are listed below and are not judged.
+
+===================  =========  ==========
+Group                Entries    Median %
+===================  =========  ==========
+inv_1                576        11.29
+nand3b_1             1440       7.06
+output rising        1008       8.21
+output falling       1008       7.46
+===================  =========  ==========
+
+The final grids are 12 × 12 for inv_1 A to Y and nand3b_1 B and C to Y, and 9 × 8 for nand3b_1 A_N to Y. The characterisation of both cells at tt and tt_10y took 14 model loads and 2152 transients, at about 8 core-seconds per model load and 0.07 to 0.16 core-seconds per transient.
+
+9. Verification
+===============
+
+``signoff run signoff/ci.toml`` is the sign-off of this release, and only a last line of ``SIGNOFF PASS`` is signed off. signoff reads the Liberty files with OpenSTA and Yosys, checks the logic of every cell in ngspice, simulates every delay and slew table again at a grid point and between grid points (5% or 2 ps), and compares the tt tables with the kit's. The ``ageing`` bench runs at all eight corners and holds the specification rows below.
+
+===================  =========================================================  =========
+Row                  Figure                                                     Limit
+===================  =========================================================  =========
+pmos_shift           measured PMOS shift less 0.08633·k·|Vth0| at 10 years      ±1 mV
+nmos_shift           measured NMOS shift                                        ±1 mV
+pmos_shift_1e8s      PMOS shift at 1e8 s, both schemes, less 0.0713·k·|Vth0|    ±1 mV
+===================  =========================================================  =========
+
+The bench takes its expected values from the stated points and its own corner table, not from SNAG's law code. It measures every device size of the corner's netlists beside a plain kit device of the same size. The three planted faults below are patches in ``tests/faults/``, and each turns a passing row into a failing one in signoff's faults check.
+
+==========================  ==================================  ===================
+Fault                       Change                              Row that fails
+==========================  ==================================  ===================
+nmos_instead_of_pmos        the shift goes to NMOS, not PMOS    nmos_shift
+reversed_sign               the wrapper source is turned round  pmos_shift
+exponent_doubled            the time exponent n is doubled      pmos_shift_1e8s
+==========================  ==================================  ===================
+
+Figures that signoff does not simulate again are compared at one point with a second calculation in the tests. The law constants are held to hand values, the constant-current threshold to the maximum-transconductance extrapolation, one grid point of inv_1 to a separate hand-written deck (within 0.5 ps), the pin capacitance of inv_1 A to an ngspice AC analysis averaged over the swing (within 10%), and the fastest tt point of inv_1 to a run at half the step (within 0.2 ps).
+
+10. Open items
+==============
+
+Every corner, cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. The ring rows of the specification fail until the ring bench is built. No release is cut while the list holds a row.

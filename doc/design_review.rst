@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was read for faults by reviewers who had no part in it, and each finding below comes with a failing case. R1 to R12 are the first review and the measurement after it. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was read for faults by reviewers who had no part in it, and each finding below comes with a failing case. R1 to R12 are the first review and the measurement after it. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, not from a review reading. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding, its severity, the fix and the test or run that covers it.
 
@@ -93,3 +93,8 @@ The table gives each finding, its severity, the fix and the test or run that cov
      - medium
      - Test aged ≤ (1 + D)·fresh with no allowance beyond the measured noise of the aged-to-fresh difference, and give the additive margin otherwise.
      - Not built yet: ``plan:grading`` holds the rule.
+   * - R16
+     - One ageing wrapper per model passed W and L to the kit device as parameters. Under the kit's ngspice settings (``ngbehavior=hsa`` from the PDK's ``spinit``, which signoff's benches use) the 1 um PMOS then fell in another model bin than the same literal size, so at ff its |Vth| moved by 3.9 mV and pmos_shift failed at ff_vdm_10y by 4.9 mV. SNAG's own runs did not load the kit's settings, so its sweep disagreed with signoff's by the same amount.
+     - high
+     - Every SNAG ngspice run loads the PDK's ``spinit`` through a ``.spiceinit`` in its run folder, and the ageing step writes one wrapper per device size with literal W and L.
+     - ``spec:pmos_shift`` and ``spec:pmos_shift_1e8s`` at every corner in ``signoff run signoff/ci.toml`` (errors within ±0.001 mV), ``tests/test_age.py::test_every_pmos_of_a_cell_wrapped``.

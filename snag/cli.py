@@ -76,6 +76,7 @@ def step_bench(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="snag", description="NBTI ageing of sky130_fd_sc_hd cells")
+    cores = len(os.sched_getaffinity(0))
     commands = parser.add_subparsers(dest="command", required=True)
     steps = {
         "netlists": (step_netlists, "plain cell netlists from the kit's SPICE view"),
@@ -90,7 +91,8 @@ def main(argv=None):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--cells", help="comma-separated cell names (default: the default set)")
         sub.add_argument("--corners", help="comma-separated corner names (default: tt,tt_10y)")
-        sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+        sub.add_argument("--jobs", type=int, default=cores,
+                         help="ngspice workers (default: the cores this process may use)")
         sub.set_defaults(function=function)
     report = commands.add_parser("report", help="short reports under reports/")
     report.add_argument("report", choices=["characterisation", "reference"])

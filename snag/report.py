@@ -17,7 +17,9 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        # the flow rewrites its own committed reports, which do not count as changes
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                ".", ":!reports", ":!liberty"],
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown commit"
@@ -48,7 +50,11 @@ def characterisation(cells, corners):
                 raise SnagError(f"{BUILD / 'char' / corner / cell}.json has no runs entry")
             loads, transients = runs["model_loads"], runs["transients"]
             total, per_load = runs["core_seconds"], runs["model_load_seconds"]
-            per_transient = (total - loads * per_load) / transients if transients else float("nan")
+            if not transients or total <= loads * per_load:
+                raise SnagError(f"{BUILD / 'char' / corner / cell}.json: {loads} model loads of "
+                                f"{per_load:.2f} s leave no time for {transients} transients in "
+                                f"{total:.2f} core-s (more workers than cores?)")
+            per_transient = (total - loads * per_load) / transients
             rows.append((corner, short(cell), loads, transients, total, per_load, per_transient))
 
     total = sum(row[4] for row in rows)
@@ -56,8 +62,9 @@ def characterisation(cells, corners):
         "# Characterisation cost",
         "",
         f"Written by `snag report characterisation` from `build/char/*/*.json` of the flow run at "
-        f"commit {commit()}. Core-seconds are the sum of ngspice wall times, one thread each. The "
-        "per-transient figure is the batch time less its model loads, over its transients.",
+        f"commit {commit()}. Core-seconds are the CPU time of the ngspice processes, one thread each. The "
+        "model load time is ngspice's own netloadtime, and the per-transient figure is the "
+        "batch time less its model loads, over its transients.",
         "",
         "| corner | cell | model loads | transients | core-s | core-s per load | core-s per transient |",
         "|---|---|---|---|---|---|---|",

@@ -46,3 +46,17 @@ def test_aged_pmos_slower_nmos_edge_unchanged():
     fall = aged["cell_fall"][middle[0]][middle[1]] / fresh["cell_fall"][middle[0]][middle[1]] - 1
     assert rise > 0.03
     assert abs(fall) < rise / 4
+
+
+def test_top_load_reaches_the_slew_limit():
+    # The grid's top load is where the most aged corner's output slew reaches
+    # 1.5 ns; read back from the tables, whose points are direct runs.
+    for cell in config.DEFAULT_CELLS:
+        aged, fresh = characterised("tt_10y", cell), characterised("tt", cell)
+        for data, low, high in ((aged, 1.47, 1.53), (fresh, 0.0, 1.5)):
+            for arc in data["arcs"]:
+                worst = max(row[-1] for name in ("rise_transition", "fall_transition")
+                            for row in arc[name])
+                assert low <= worst <= high, (cell, data["corner"], arc["input"], worst)
+                pin = data["pins"][arc["output"]]
+                assert pin["max_capacitance"] <= arc["index_2"][-1]

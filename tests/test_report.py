@@ -56,3 +56,19 @@ def test_garbled_row_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(SnagError, match="missing signoff reference table"):
         report.read_reference(tmp_path / "reference.tt.csv")
+
+
+def test_characterisation_cost_without_transient_time_fails(tmp_path, monkeypatch):
+    import json
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "build" / "char" / "tt"
+    folder.mkdir(parents=True)
+    runs = {"model_loads": 3, "transients": 300, "core_seconds": 44.9, "model_load_seconds": 16.3}
+    (folder / "sky130_fd_sc_hd__inv_1.json").write_text(json.dumps({"runs": runs}))
+    with pytest.raises(SnagError, match="leave no time for 300 transients"):
+        report.characterisation(["sky130_fd_sc_hd__inv_1"], ["tt"])
+    runs["model_load_seconds"] = 8.0
+    (folder / "sky130_fd_sc_hd__inv_1.json").write_text(json.dumps({"runs": runs}))
+    report.characterisation(["sky130_fd_sc_hd__inv_1"], ["tt"])
+    text = (tmp_path / "reports" / "characterisation.md").read_text()
+    assert "| tt | inv_1 | 3 | 300 | 44.9 | 8.00 | 0.070 |" in text
