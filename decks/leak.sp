@@ -1,6 +1,6 @@
 * leak.sp  supply power at every input state
-* Included by arc.sp. The default gmin of 1e-12 S is kept, as in a plain
-* ngspice run, and it sets most of the leakage of small hvt cells at tt.
+* Included by arc.sp, so it runs last on the batch circuit. The steps set
+* gmin to 1e-15 S first, because the default carries most of the off current.
 .control
 $steps
 .endc

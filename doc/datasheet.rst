@@ -111,7 +111,7 @@ Every sensitising side state of an arc is simulated, and a timing group without 
 
 One grid serves an arc at the fresh corner and at the aged corners of the same process. Input slew runs from 10 ps to 1.5 ns and load from 0.5 fF to the load at which the most aged corner's output slew reaches 1.5 ns, both geometric with 8 points. The middle of each grid cell is then simulated at the fresh and the most aged corner, and where it differs from bilinear interpolation by more than 2.5% or 1 ps, whichever is larger, a point is added to the axis with the larger bend. At most four points are added to each axis. max_capacitance is the load at which the corner's own output slew reaches 1.5 ns, capped at the grid's top load.
 
-Pin capacitance is charge over swing for a rising and a falling ramp. Internal energy is the supply charge over an output edge less the load's C·V² on a rising output and less leakage over the window. Leakage is taken at every input state, and cell_leakage_power is the mean of the states.
+Pin capacitance is charge over swing for a rising and a falling ramp. Internal energy is the supply charge over an output edge less the load's C·V² on a rising output and less leakage over the window. Leakage is taken at every input state with gmin at 1e-15 S, because ngspice's default of 1e-12 S carries most of the off current of the hvt devices (60 times the device leakage of nand3b_1 in its all-low state). ``signoff/ci.toml`` sets the same gmin. cell_leakage_power is the mean of the states.
 
 8. Results
 ==========
@@ -160,3 +160,5 @@ Figures that signoff does not simulate again are compared at one point with a se
 ==============
 
 Every corner, cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. The ring rows of the specification fail until the ring bench is built. No release is cut while the list holds a row.
+
+The gate-series source of the ageing wrapper holds the internal gate of an off PMOS above the rail, which a shift of the model's own threshold would not do. Aged leakage therefore rises in some states where a higher |Vth| should lower it (nand3b_1 with A_N low and B and C high, 8.26 pW at tt and 11.86 pW at tt_10y). Aged leakage_power is written as simulated and is not a finding. Delay and slew are not affected in this way, because a switching PMOS has its gate inside the rails.

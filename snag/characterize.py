@@ -36,6 +36,11 @@ RETRY     = 3.0
 STEP_MIN  = 0.0005
 STEP_MAX  = 0.010
 
+# Leakage runs at a gmin far below ngspice's default of 1e-12 S, which would
+# otherwise carry most of the off current of small hvt cells at tt (about 60
+# times the device leakage of nand3b_1). signoff/ci.toml sets the same gmin.
+LEAK_GMIN = 1e-15
+
 # Top-load search, in pF
 PROBE_LOADS  = [0.001, 0.003, 0.01, 0.03, 0.1, 0.3, 1.0]
 PROBE_EXTEND = 10.0
@@ -307,7 +312,9 @@ def leak_steps(batch):
         levels = {pin: state[pin] * vdd for pin in plan.inputs}
         lines += [f"* state {state_key(state)}"]
         lines += level_lines(plan, levels)
+        # reset restores the deck's options, so gmin is set after it
         lines += ["reset",
+                  f"option gmin={LEAK_GMIN:g}",
                   "op",
                   f"let snag_power = -{vdd:.6g} * (i(vpwr) + i(vpb))",
                   f'echo "{number} $&snag_power" >> leakage.txt',

@@ -52,8 +52,17 @@ def step_liberty(args):
 
 
 def step_run(args):
-    for step in (step_netlists, step_vth, step_law, step_age, step_characterize, step_liberty):
+    for step in (step_netlists, step_vth, step_law, step_age):
         step(args)
+
+    # A failed cell corner is left out of the Liberty files, which are still
+    # written for the rest, and the run then fails naming it.
+    try:
+        step_characterize(args)
+    except SnagError:
+        step_liberty(args)
+        raise
+    step_liberty(args)
 
 
 def step_pending(args):
