@@ -116,7 +116,7 @@ Pin capacitance is charge over swing for a rising and a falling ramp. Internal e
 8. Results
 ==========
 
-The results below come from ``snag run`` and ``signoff run signoff/ci.toml`` at commit d0f0c26, as written to ``reports/kit_median.md`` and ``reports/characterisation.md``.
+The results below come from ``.ci/run`` on a clean clone at commit eedecbc, limited to 2 cores, as written to ``reports/kit_median.md`` and ``reports/characterisation.md``. That run took 6 minutes 51 seconds in all.
 
 The kit median error, signoff's pooled median over every comparable delay and slew entry of both cells at tt, is 7.79% against the specification's 25% for plain netlists. The groups of the same entries are listed below and are not judged.
 
@@ -129,7 +129,7 @@ output rising        1008       8.21
 output falling       1008       7.46
 ===================  =========  ==========
 
-The final grids are 12 × 12 for inv_1 A to Y and nand3b_1 B and C to Y, and 9 × 8 for nand3b_1 A_N to Y. The characterisation of both cells at tt and tt_10y took 14 model loads and 2152 transients, at about 8 core-seconds per model load and 0.07 to 0.16 core-seconds per transient.
+The final grids are 12 × 12 for inv_1 A to Y and nand3b_1 B and C to Y, and 9 × 8 for nand3b_1 A_N to Y. The characterisation of both cells at tt and tt_10y took 14 model loads and 2152 transients in 6.3 core-minutes, at 7.4 to 8.8 core-seconds per model load and 0.07 (inv_1) to 0.15 (nand3b_1) core-seconds per transient.
 
 9. Verification
 ===============
@@ -161,4 +161,4 @@ Figures that signoff does not simulate again are compared at one point with a se
 
 Every corner, cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. The ring rows of the specification fail until the ring bench is built. No release is cut while the list holds a row.
 
-The gate-series source of the ageing wrapper holds the internal gate of an off PMOS above the rail, which a shift of the model's own threshold would not do. Aged leakage therefore rises in some states where a higher |Vth| should lower it (nand3b_1 with A_N low and B and C high, 8.26 pW at tt and 11.86 pW at tt_10y). Aged leakage_power is written as simulated and is not a finding. Delay and slew are not affected in this way, because a switching PMOS has its gate inside the rails.
+The gate-series source of the ageing wrapper holds the internal gate of an off PMOS above the rail, which a shift of the model's own threshold would not do. Aged leakage therefore rises in some states where a higher |Vth| should lower it (nand3b_1 with A_N low and B and C high, 8.26 pW at tt and 11.86 pW at tt_10y). Aged leakage_power is written as simulated and is not a finding. The currents that differ are of a few pA against switching currents of tens of uA, so they are not expected to move delay or slew, but this was not measured separately.

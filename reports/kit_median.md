@@ -1,6 +1,6 @@
 # Kit median error
 
-Written by `snag report reference` from `build/signoff/ci/report.json` and signoff's reference tables of the run of `signoff run signoff/ci.toml` at commit d0f0c26. The pooled median is signoff's own figure and the gate. The per-cell medians and the medians of rising and falling outputs are taken from the same rows and are not judged.
+Written by `snag report reference` from `build/signoff/ci/report.json` and signoff's reference tables of the run of `signoff run signoff/ci.toml` at commit eedecbc. The pooled median is signoff's own figure and the gate. The per-cell medians and the medians of rising and falling outputs are taken from the same rows and are not judged.
 
 ## tt
 
