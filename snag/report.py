@@ -2,11 +2,11 @@
 # report.py  short committed reports
 # ---------------------------------------------------------------------------
 import csv
-import json
 import statistics
 import subprocess
 from pathlib import Path
 
+from . import liberty
 from .config import BUILD, SnagError, load_corners, short
 
 REPORTS = Path("reports")
@@ -30,10 +30,7 @@ def load_json(path):
     path = Path(path)
     if not path.is_file():
         raise SnagError(f"missing {path}")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as err:
-        raise SnagError(f"{path}:{err.lineno}: {err.msg}") from err
+    return liberty.load_json(path)
 
 
 # ---------------------------------------------------------------------------
@@ -44,14 +41,14 @@ def characterisation(cells, corners):
     rows = []
     for corner in corners:
         for cell in cells:
-            data = load_json(BUILD / "char" / corner / f"{cell}.json")
-            runs = data.get("runs")
+            path = BUILD / "char" / corner / f"{cell}.json"
+            runs = load_json(path).get("runs")
             if not runs:
-                raise SnagError(f"{BUILD / 'char' / corner / cell}.json has no runs entry")
+                raise SnagError(f"{path} has no runs entry")
             loads, transients = runs["model_loads"], runs["transients"]
             total, per_load = runs["core_seconds"], runs["model_load_seconds"]
             if not transients or total <= loads * per_load:
-                raise SnagError(f"{BUILD / 'char' / corner / cell}.json: {loads} model loads of "
+                raise SnagError(f"{path}: {loads} model loads of "
                                 f"{per_load:.2f} s leave no time for {transients} transients in "
                                 f"{total:.2f} core-s (more workers than cores?)")
             per_transient = (total - loads * per_load) / transients

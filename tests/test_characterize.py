@@ -423,6 +423,18 @@ def test_fastest_point_step_halving(inverter):
         assert abs(first[name] - second[name]) < 0.0002, name
 
 
+def inverter_header(title):
+    """Title, tt models, the inv_1 netlist and its supplies for a hand-written deck."""
+    return f"""* {title}
+{model_include("tt")}
+.include {ch.netlist_path(TT, INV).resolve()}
+.temp 25
+vpwr VPWR 0 1.8
+vpb VPB 0 1.8
+vgnd VGND 0 0
+vnb VNB 0 0"""
+
+
 @pytest.mark.flow
 def test_grid_point_against_direct_deck(inverter):
     plan, estimates, work, root = inverter
@@ -434,14 +446,7 @@ def test_grid_point_against_direct_deck(inverter):
 
     # hand deck: one ramp up at 0.1 ns and one down at 2 ns, a fixed 0.2 ps step
     ramp = slew / 0.6
-    deck = f"""* inv_1 direct transient
-{model_include("tt")}
-.include {ch.netlist_path(TT, INV).resolve()}
-.temp 25
-vpwr VPWR 0 1.8
-vpb VPB 0 1.8
-vgnd VGND 0 0
-vnb VNB 0 0
+    deck = f"""{inverter_header("inv_1 direct transient")}
 vin A 0 pwl(0 0 0.1n 0 {0.1 + ramp}n 1.8 2n 1.8 {2 + ramp}n 0)
 cy Y 0 {load * 1000}f
 x1 A VGND VNB VPB VPWR Y {INV}
@@ -472,14 +477,7 @@ def test_capacitance_against_ac(inverter):
 
     # small-signal capacitance at 1 MHz over 37 bias points, averaged over the swing
     biases = [round(0.05 * k, 2) for k in range(37)]
-    deck = f"""* inv_1 input capacitance by AC analysis
-{model_include("tt")}
-.include {ch.netlist_path(TT, INV).resolve()}
-.temp 25
-vpwr VPWR 0 1.8
-vpb VPB 0 1.8
-vgnd VGND 0 0
-vnb VNB 0 0
+    deck = f"""{inverter_header("inv_1 input capacitance by AC analysis")}
 vin A 0 dc 0 ac 1
 x1 A VGND VNB VPB VPWR Y {INV}
 .control
