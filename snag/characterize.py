@@ -15,7 +15,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import grid, logic
-from .config import BUILD, CELLS, SUPPLY_PINS, SnagError, fresh_corner, short, tool
+from .config import BUILD, CELLS, MAX_TRANSITION_NS, SUPPLY_PINS, SnagError, fresh_corner, short, tool
 from .law import factor
 from .spice import ERRORS, TIMEOUT_S, kit_init, model_include, ngspice_env, read_subckt, read_table
 
@@ -130,10 +130,10 @@ class Estimate:
     fast_slope: float = 20.0
 
     def slew(self, slew, load):
-        return self.intercept * slew / grid.TOP_SLEW_NS + self.slope * load + 0.002
+        return self.intercept * slew / MAX_TRANSITION_NS + self.slope * load + 0.002
 
     def fast_slew(self, slew, load):
-        return self.fast_intercept * slew / grid.TOP_SLEW_NS + self.fast_slope * load + 0.002
+        return self.fast_intercept * slew / MAX_TRANSITION_NS + self.fast_slope * load + 0.002
 
 
 @dataclass(frozen=True)
@@ -658,7 +658,7 @@ def search_top_load(plan, aged, runner, record):
                 for edge in ("1", "2"):
                     slews = [row["slew_" + edge] for row in rows]
                     output = "rise" if (edge == "1") == (rows[0]["sense"] > 0) else "fall"
-                    crossings.append(grid.crossing(loads, slews, grid.TOP_SLEW_NS))
+                    crossings.append(grid.crossing(loads, slews, MAX_TRANSITION_NS))
                     slopes[output].append((slews[-1] - slews[0]) / (loads[-1] - loads[0]))
                     intercepts[output].append(slews[0])
                     delays.append(rows[0]["delay_" + edge])
@@ -668,7 +668,7 @@ def search_top_load(plan, aged, runner, record):
             top = min(crossings)
             if top <= grid.LOAD_LOW_PF * 2:
                 raise SnagError(f"{plan.name} {arc_key(arc)} at {aged.name}: output slew reaches "
-                                f"{grid.TOP_SLEW_NS} ns at {top * 1000:.3g} fF, below the load axis")
+                                f"{MAX_TRANSITION_NS} ns at {top * 1000:.3g} fF, below the load axis")
             edges = sorted((max(slopes[e]), max(intercepts[e])) for e in ("rise", "fall"))
             found[arc_key(arc)] = (float(f"{top:.4g}"),
                                    Estimate(round(edges[1][1], 4), round(edges[1][0], 3),
@@ -676,7 +676,7 @@ def search_top_load(plan, aged, runner, record):
                                             round(edges[0][1], 4), round(edges[0][0], 3)))
     missing = [key for key in (arc_key(arc) for arc in plan.arcs) if key not in found]
     if missing:
-        raise SnagError(f"{plan.name} at {aged.name}: output slew stays below {grid.TOP_SLEW_NS} ns "
+        raise SnagError(f"{plan.name} at {aged.name}: output slew stays below {MAX_TRANSITION_NS} ns "
                         f"up to {max(probes[missing[0]]):g} pF on {', '.join(missing)}")
     return found
 
@@ -897,7 +897,7 @@ def max_capacitance(output, arcs_out):
         for state in arc["states"]:
             for name in ("rise_transition", "fall_transition"):
                 for row in state[name]:
-                    load = grid.crossing(arc["index_2"], row, grid.TOP_SLEW_NS)
+                    load = grid.crossing(arc["index_2"], row, MAX_TRANSITION_NS)
                     value = min(load if load is not None else top, top)
                     limit = value if limit is None else min(limit, value)
     if limit is None:

@@ -16,6 +16,17 @@ LIMITS = Path("signoff/snag.limits.toml")
 BUILD = Path("build")
 PREFIX = "sky130_fd_sc_hd__"
 
+# Units of the characterisation results and of every written library
+UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW"}
+
+# Largest slew of the library: the top of the input slew axis, the output
+# slew that sets the top load, and default_max_transition
+MAX_TRANSITION_NS = 1.5
+
+YEAR_S = 365.25 * 86400.0
+DUTY = 0.5
+SCHEMES = {"cdm": "constant-degradation model", "vdm": "variation-dependent model"}
+
 
 # ---------------------------------------------------------------------------
 # Cells
@@ -73,7 +84,7 @@ def short(cell):
 # Process, supply and temperature come from the locked specification. The
 # ageing of each corner (scheme and life) is the project's own table.
 
-TEN_YEARS = 10 * 365.25 * 86400.0
+TEN_YEARS = 10 * YEAR_S
 
 AGEING = {
     "tt":         None,

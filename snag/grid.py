@@ -4,13 +4,12 @@
 import bisect
 from dataclasses import dataclass, field
 
-from .config import SnagError
+from .config import MAX_TRANSITION_NS, SnagError
 
 # Tables are in ns and pF. Axis 0 is index_1 (input slew), axis 1 is index_2 (load).
 SLEW_LOW_NS   = 0.010
-SLEW_HIGH_NS  = 1.5
+SLEW_HIGH_NS  = MAX_TRANSITION_NS
 LOAD_LOW_PF   = 0.0005
-TOP_SLEW_NS   = 1.5
 POINTS        = 8
 ADD_LIMIT     = 4
 ROUND_LIMIT   = 2

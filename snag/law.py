@@ -5,11 +5,9 @@ import csv
 import math
 from pathlib import Path
 
-from .config import BUILD, SnagError
+from .config import BUILD, DUTY, SCHEMES, YEAR_S, SnagError
 from .report import commit
 
-YEAR_S = 365.25 * 86400.0
-DUTY = 0.5
 
 # Stated points of the reference paper (section III)
 STATIC_10Y = 0.100
@@ -22,7 +20,6 @@ B = RECOVERY_5Y / math.log10(5 * YEAR_S)
 
 # Table II static degradation per decade, taken over its TT row for VDM
 TABLE_II_STATIC = {"ss": 0.03, "tt": 0.10, "ff": 0.30}
-SCHEMES = ("cdm", "vdm")
 PROCESSES = ("ss", "tt", "ff")
 
 # Paper's Table I per-decade figures, reported beside SNAG's own

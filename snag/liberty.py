@@ -11,17 +11,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import lef
-from .config import BUILD, CELLS, SnagError
+from .config import BUILD, CELLS, DUTY, MAX_TRANSITION_NS, SCHEMES, UNITS, YEAR_S, SnagError
 
 CHAR = BUILD / "char"
 LIB = BUILD / "lib"
 LIBRARY_PREFIX = "snag_sky130_fd_sc_hd__"
 
-UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW"}
-DUTY_CYCLE = 0.5
-SCHEMES = {"cdm": "constant-degradation model", "vdm": "variation-dependent model"}
-MAX_TRANSITION = 1.5
-YEAR_S = 365.25 * 86400.0
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SLEW_TABLES = ("rise_transition", "fall_transition")
@@ -295,7 +290,7 @@ def header(text, corner, cells, source):
         years = corner.life / YEAR_S
         scheme = SCHEMES.get(corner.scheme, corner.scheme)
         text.line(f"/* PMOS thresholds aged by dynamic NBTI, scheme {corner.scheme} ({scheme}). */")
-        text.line(f"/* Life {number(corner.life)} s ({years:g} years), duty cycle {DUTY_CYCLE}. */")
+        text.line(f"/* Life {number(corner.life)} s ({years:g} years), duty cycle {DUTY}. */")
 
     # units
     text.line('technology ("cmos");')
@@ -317,7 +312,7 @@ def header(text, corner, cells, source):
                         ("slew_upper_threshold_pct_rise", 80.0),
                         ("slew_upper_threshold_pct_fall", 80.0),
                         ("slew_derate_from_library", 1.0),
-                        ("default_max_transition", MAX_TRANSITION)]:
+                        ("default_max_transition", MAX_TRANSITION_NS)]:
         text.attribute(name, number(value))
 
     # operating conditions
