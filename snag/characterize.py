@@ -19,7 +19,7 @@ from .config import BUILD, CELLS, MAX_TRANSITION_NS, SUPPLY_PINS, SnagError, fre
 from .law import factor
 from .spice import ERRORS, TIMEOUT_S, kit_init, model_include, ngspice_env, read_subckt, read_table
 
-DECKS     = Path("decks")
+DECKS     = Path(__file__).resolve().parent / "decks"
 CHAR      = BUILD / "char"
 GRIDS     = CHAR / "grid"
 RUNS      = CHAR / "run"

@@ -13,7 +13,7 @@ from .netlists import FRESH
 from .report import commit
 from .spice import model_include, parse_subckts, read_table, run_ngspice
 
-DECK = Path(__file__).resolve().parent.parent / "decks" / "vth.sp"
+DECK = Path(__file__).resolve().parent / "decks" / "vth.sp"
 REPORT = Path("reports/vth.csv")
 RUNS = BUILD / "vth"
 

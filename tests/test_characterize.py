@@ -30,7 +30,7 @@ def build(tmp_path, monkeypatch):
         shutil.copy(CASES / f"{cell}.spice", folder / f"{cell}.spice")
     monkeypatch.setattr(ch, "NETLISTS", tmp_path / "netlists")
     monkeypatch.setattr(ch, "RUNS", tmp_path / "run")
-    monkeypatch.setattr(ch, "DECKS", Path(__file__).parent.parent / "decks")
+    monkeypatch.setattr(ch, "DECKS", Path(__file__).parent.parent / "snag" / "decks")
     return tmp_path
 
 
@@ -47,7 +47,7 @@ def inverter(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(ch, "NETLISTS", root / "netlists")
         patch.setattr(ch, "RUNS", root / "run")
-        patch.setattr(ch, "DECKS", Path(__file__).parent.parent / "decks")
+        patch.setattr(ch, "DECKS", Path(__file__).parent.parent / "snag" / "decks")
         plan = ch.plan_cell(INV, TT)
         work = runner()
         estimate = ch.search_top_load(plan, TT, work, {"batches": []})["A>Y"][1]
