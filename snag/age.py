@@ -2,11 +2,10 @@
 # age.py  aged netlists with gate-shifted PMOS wrappers
 # ---------------------------------------------------------------------------
 from . import law
-from .config import BUILD, SnagError
+from .config import NETLISTS, SnagError
 from .netlists import FRESH
 from .spice import logical_lines, parse_subckts
 
-NETLISTS = BUILD / "netlists"
 
 # The source raises the internal gate by dvth, which for a PMOS raises |Vth|
 # by exactly dvth as far as the channel current is concerned. The kit device

@@ -14,6 +14,8 @@ class SnagError(Exception):
 
 LIMITS = Path("signoff/snag.limits.toml")
 BUILD = Path("build")
+NETLISTS = BUILD / "netlists"
+CHAR = BUILD / "char"
 PREFIX = "sky130_fd_sc_hd__"
 
 # Units of the characterisation results and of every written library

@@ -3,10 +3,10 @@
 # ---------------------------------------------------------------------------
 from pathlib import Path
 
-from .config import BUILD, SnagError, kit_spice
+from .config import NETLISTS, SnagError, kit_spice
 from .spice import parse_subckts
 
-FRESH = BUILD / "netlists" / "fresh"
+FRESH = NETLISTS / "fresh"
 
 
 def node(name):

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # spice.py  SPICE netlist parsing and ngspice runs
 # ---------------------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
@@ -121,10 +122,11 @@ def read_subckt(path, name):
 # ---------------------------------------------------------------------------
 # ngspice
 # ---------------------------------------------------------------------------
-# One thread per run and one folder per run. The time-out only stops a hung
-# run, and a run stopped by it is a failed run.
+# One thread per run and one folder per run. A run is bounded by the time
+# points and iteration limits of its deck, not by the clock. The child is
+# reaped with os.wait4 so that its own CPU time is known even when several
+# runs go at once.
 
-TIMEOUT_S = 1800
 ERRORS = re.compile(r"^(error|.*\berror:|.*timestep too small|.*singular matrix|"
                     r".*no convergence|.*measure .* failed|.*failed to converge)",
                     re.IGNORECASE | re.MULTILINE)
@@ -152,27 +154,44 @@ def ngspice_env(folder):
     return dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
 
 
-def run_ngspice(deck, folder, name="run"):
-    """Run a deck text in its folder; returns the log text or fails with the log path."""
+@dataclass
+class Run:
+    log: str
+    core_seconds: float
+    peak_memory_mb: float
+
+
+def run_deck(folder, texts, deck="run.sp"):
+    """Write texts ({file name: text}) into folder and run one of them in ngspice.
+
+    The log goes to the deck's name with .log. A non-zero exit or an error
+    line in the log fails with the log's path and line.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
+    for name, text in texts.items():
+        (folder / name).write_text(text)
+    log_path = folder / (Path(deck).stem + ".log")
     env = ngspice_env(folder)
-    try:
-        result = subprocess.run([tool("ngspice"), "-b", deck_path.name], cwd=folder,
-                                capture_output=True, text=True, timeout=TIMEOUT_S, env=env)
-    except subprocess.TimeoutExpired as err:
-        raise SnagError(f"ngspice timed out after {TIMEOUT_S} s: {log_path}") from err
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-    if result.returncode != 0:
-        raise SnagError(f"ngspice exited with {result.returncode}: {log_path}")
-    match = ERRORS.search(log)
+    with open(log_path, "w") as log:
+        process = subprocess.Popen([tool("ngspice"), "-b", deck], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=env)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SnagError(f"ngspice exited with {process.returncode}: {log_path}")
+    match = ERRORS.search(text)
     if match:
-        raise SnagError(f"ngspice reported '{match.group(0).strip()}': {log_path}")
-    return log
+        line_no = text.count("\n", 0, match.start()) + 1
+        line = text[match.start():].splitlines()[0].strip()
+        raise SnagError(f"{log_path}:{line_no}: ngspice reported '{line}'")
+    return Run(text, usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024.0)
+
+
+def run_ngspice(deck, folder, name="run"):
+    """Run one deck text in its folder; returns the log text."""
+    return run_deck(folder, {f"{name}.sp": deck}, f"{name}.sp").log
 
 
 def read_table(path, columns):
@@ -188,9 +207,12 @@ def read_table(path, columns):
         if len(words) != columns:
             raise SnagError(f"{path}:{line_no}: expected {columns} columns, found {len(words)}")
         try:
-            rows.append([float(w) for w in words])
+            values = [float(w) for w in words]
         except ValueError as err:
             raise SnagError(f"{path}:{line_no}: {err}") from err
+        if not all(math.isfinite(v) for v in values):
+            raise SnagError(f"{path}:{line_no}: value that is not finite in '{line.strip()}'")
+        rows.append(values)
     if not rows:
         raise SnagError(f"{path}: no data")
     return rows

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_characterize.py  batches, results and ngspice cross-checks
+# test_characterize.py  tables, plans and ngspice cross-checks
 # ---------------------------------------------------------------------------
 import io
 import math
@@ -9,10 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from snag import batch as bt
 from snag import characterize as ch
-from snag import grid, logic
+from snag import deck, grid, logic, plan, refine
 from snag.config import SnagError, load_corners
-from snag.spice import model_include, run_ngspice
+from snag.spice import model_include, run_deck, run_ngspice
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -28,14 +29,13 @@ def build(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     for cell in (INV, NAND):
         shutil.copy(CASES / f"{cell}.spice", folder / f"{cell}.spice")
-    monkeypatch.setattr(ch, "NETLISTS", tmp_path / "netlists")
-    monkeypatch.setattr(ch, "RUNS", tmp_path / "run")
-    monkeypatch.setattr(ch, "DECKS", Path(__file__).parent.parent / "snag" / "decks")
+    monkeypatch.setattr(plan, "NETLISTS", tmp_path / "netlists")
+    monkeypatch.setattr(bt, "RUNS", tmp_path / "run")
     return tmp_path
 
 
 def runner():
-    return ch.Runner(2, ch.Progress(io.StringIO()))
+    return bt.Runner(2, bt.Progress(io.StringIO()))
 
 
 @pytest.fixture(scope="module")
@@ -45,118 +45,19 @@ def inverter(tmp_path_factory):
     (root / "netlists" / "tt").mkdir(parents=True)
     shutil.copy(CASES / f"{INV}.spice", root / "netlists" / "tt" / f"{INV}.spice")
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(ch, "NETLISTS", root / "netlists")
-        patch.setattr(ch, "RUNS", root / "run")
-        patch.setattr(ch, "DECKS", Path(__file__).parent.parent / "snag" / "decks")
-        plan = ch.plan_cell(INV, TT)
+        patch.setattr(plan, "NETLISTS", root / "netlists")
+        patch.setattr(bt, "RUNS", root / "run")
+        cell_plan = plan.plan_cell(INV, TT)
         work = runner()
-        estimate = ch.search_top_load(plan, TT, work, {"batches": []})["A>Y"][1]
-        yield plan, {"A>Y": estimate}, work, root
+        estimate = refine.search_top_load(cell_plan, TT, work, {"batches": []})["A>Y"][1]
+        yield cell_plan, {"A>Y": estimate}, work, root
         work.close()
 
 
 def xor_plan():
     arcs = logic.cell_arcs({"Y": "A^B"}, ["A", "B"])
-    return ch.CellPlan("xor", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B"], ["Y"],
+    return plan.CellPlan("xor", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B"], ["Y"],
                        {"Y": "A^B"}, arcs)
-
-
-# ---------------------------------------------------------------------------
-# ngspice output files
-# ---------------------------------------------------------------------------
-
-def test_rows_in_order(tmp_path):
-    path = tmp_path / "points.txt"
-    path.write_text("1 2.0 3.0\n\n0 4.0 5.0\n")
-    assert ch.numbered_rows(path, 2, 2) == [[4.0, 5.0], [2.0, 3.0]]
-
-
-def test_missing_output_fails(tmp_path):
-    with pytest.raises(SnagError, match="missing ngspice output"):
-        ch.numbered_rows(tmp_path / "points.txt", 2, 1)
-
-
-@pytest.mark.parametrize("text, message", [
-    ("0 1.0 2.0\n1 1.0 oops\n", r"points.txt:2: .*oops"),
-    ("0 1.0 2.0\n1 1.0\n", r"points.txt:2: expected 3 columns"),
-    ("0 1.0 2.0\n0 1.0 2.0\n", r"points.txt:2: row 0 repeats"),
-    ("0 1.0 2.0\n\n7 1.0 2.0\n", r"points.txt:3: row index 7"),
-    ("0 1.0 2.0\n1.5 1.0 2.0\n", r"points.txt:2: row index 1.5"),
-])
-def test_garbled_output_names_file_and_line(tmp_path, text, message):
-    path = tmp_path / "points.txt"
-    path.write_text(text)
-    with pytest.raises(SnagError, match=message):
-        ch.numbered_rows(path, 2, 2)
-
-
-def test_short_output_fails(tmp_path):
-    path = tmp_path / "points.txt"
-    path.write_text("0 1.0 2.0\n")
-    with pytest.raises(SnagError, match="no result for step 1"):
-        ch.numbered_rows(path, 2, 3)
-
-
-def test_model_load_time():
-    assert ch.load_seconds("x\nNetlist loading time= 8.06064\n", "run.log") == pytest.approx(8.06064)
-    with pytest.raises(SnagError, match="run.log: no 'Netlist loading time'"):
-        ch.load_seconds("Total elapsed time (seconds) = 8.2\n", "run.log")
-
-
-def one_point_batch(plan, corner, slew=0.01, load=0.0005):
-    point = ch.Point("A", "Y", (), slew, load, "grid")
-    return ch.Batch(plan, corner, "test", [point], {"A>Y": ch.Estimate()})
-
-
-def inverter_plan():
-    return ch.CellPlan(INV, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], ["Y"], {"Y": "!A"},
-                       logic.cell_arcs({"Y": "!A"}, ["A"]))
-
-
-@pytest.mark.parametrize("level_1, level_2, settled", [
-    (0.035, 1.765, True),      # within 2% of the rails
-    (0.037, 1.765, False),     # output not yet low at the second edge
-    (0.035, 1.763, False),     # output not yet high at the end
-])
-def test_unsettled_edge_is_a_window_error(tmp_path, level_1, level_2, settled):
-    batch = one_point_batch(inverter_plan(), TT)
-    (tmp_path / "points.txt").write_text(f"0 1e-11 5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 {level_1} {level_2}\n")
-    if settled:
-        values = ch.point_results(batch, tmp_path)
-        point = values[batch.points[0].key]
-        assert point["delay_1"] == pytest.approx(0.010)
-        assert point["energy_2"] == pytest.approx(1.8 * 3e-15 / 1e-12)
-    else:
-        with pytest.raises(ch.WindowError, match="ends its window"):
-            ch.point_results(batch, tmp_path)
-
-
-def test_negative_slew_fails(tmp_path):
-    batch = one_point_batch(inverter_plan(), TT)
-    (tmp_path / "points.txt").write_text("0 1e-11 -5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 0 1.8\n")
-    with pytest.raises(SnagError, match="slew"):
-        ch.point_results(batch, tmp_path)
-
-
-# ---------------------------------------------------------------------------
-# Windows and steps
-# ---------------------------------------------------------------------------
-
-def test_step_limits():
-    fast = ch.Estimate(0.0, 20.0, 0.0, 0.0, 20.0)
-    # expected slews of 9.8 ps and 10.2 ps under a 0.6 ns ramp, just either side of the floor
-    assert ch.timing(fast, 0.36, 0.00039)[2] == pytest.approx(0.0005)
-    assert ch.timing(fast, 0.36, 0.00041)[2] == pytest.approx(0.0102 / 20)
-    slow = ch.Estimate(0.0, 10.0, 0.0, 0.0, 10.0)
-    assert ch.timing(slow, 1.5, 0.0198)[2] == pytest.approx(0.010)
-    assert ch.timing(slow, 1.5, 0.0196)[2] == pytest.approx(0.198 / 20)
-    # the step follows the faster output edge and the window the slower one
-    both = ch.Estimate(0.0, 10.0, 0.0, 0.0, 4.0)
-    assert ch.timing(both, 1.5, 0.0196)[2] == pytest.approx((4.0 * 0.0196 + 0.002) / 20)
-    assert ch.timing(both, 1.5, 0.0196)[1] == pytest.approx(4 * 0.198 + 0.03)
-    # the retry scale stretches the window, never the step
-    assert ch.timing(slow, 1.5, 0.01, scale=3)[1] == pytest.approx(3 * ch.timing(slow, 1.5, 0.01)[1])
-    assert ch.timing(slow, 1.5, 0.01, scale=3)[2] == ch.timing(slow, 1.5, 0.01)[2]
 
 
 # ---------------------------------------------------------------------------
@@ -164,135 +65,29 @@ def test_step_limits():
 # ---------------------------------------------------------------------------
 
 def test_most_aged_corner():
-    assert ch.most_aged(CORNERS["tt"], CORNERS).name == "tt_10y"
-    assert ch.most_aged(CORNERS["ss"], CORNERS).name == "ss_cdm_10y"
-    assert ch.most_aged(CORNERS["ff"], CORNERS).name == "ff_vdm_10y"
+    assert plan.most_aged(CORNERS["tt"], CORNERS).name == "tt_10y"
+    assert plan.most_aged(CORNERS["ss"], CORNERS).name == "ss_cdm_10y"
+    assert plan.most_aged(CORNERS["ff"], CORNERS).name == "ff_vdm_10y"
     fresh_only = {name: corner for name, corner in CORNERS.items() if corner.fresh}
-    assert ch.most_aged(CORNERS["tt"], fresh_only) is None
+    assert plan.most_aged(CORNERS["tt"], fresh_only) is None
 
 
 def test_three_state_cell_is_refused():
     with pytest.raises(SnagError, match="three-state output Z"):
-        ch.plan_cell("sky130_fd_sc_hd__ebufn_8", TT)
+        plan.plan_cell("sky130_fd_sc_hd__ebufn_8", TT)
 
 
 def test_missing_netlist_is_named(build):
     with pytest.raises(SnagError, match=r"missing netlist .*tt_10y.*inv_1"):
-        ch.need_netlist(CORNERS["tt_10y"], INV)
+        plan.need_netlist(CORNERS["tt_10y"], INV)
 
 
 def test_nand3b_plan(build):
-    plan = ch.plan_cell(NAND, TT)
-    assert plan.inputs == ["A_N", "B", "C"]
-    assert plan.outputs == ["Y"]
-    assert [(a.input, a.sense) for a in plan.arcs] == [
+    cell_plan = plan.plan_cell(NAND, TT)
+    assert cell_plan.inputs == ["A_N", "B", "C"]
+    assert cell_plan.outputs == ["Y"]
+    assert [(a.input, a.sense) for a in cell_plan.arcs] == [
         ("A_N", "positive_unate"), ("B", "negative_unate"), ("C", "negative_unate")]
-
-
-# ---------------------------------------------------------------------------
-# Decks and batches
-# ---------------------------------------------------------------------------
-
-def test_batch_deck(build):
-    plan = ch.plan_cell(NAND, TT)
-    points = ch.arc_points(plan, plan.arcs[1], [0.01, 1.5], [0.0005], "grid")
-    batch = ch.Batch(plan, TT, "test", points, {ch.arc_key(a): ch.Estimate() for a in plan.arcs},
-                     capacitance=True, leakage=True)
-    texts = ch.deck_texts(batch)
-    run = texts["run.sp"]
-    assert run.startswith("* arc.sp")
-    assert model_include("tt") in run
-    assert "set num_threads=1" in run
-    assert run.count("\nreset\n") == 2 and run.count("\ntran ") == 2
-    assert ".include cap.sp" in run and ".include leak.sp" in run
-    assert "xcell A_N B C VGND VNB VPB VPWR Y sky130_fd_sc_hd__nand3b_1" in run
-    # B switches with A_N low and C high, so Y falls on the rising edge
-    first = run[run.index("* point 0"):run.index("* point 1")]
-    assert "alterparam hi_A_N=0\n" in first and "alterparam hi_C=1.8\n" in first
-    assert "alterparam lo_B=0\n" in first and "alterparam hi_B=1.8\n" in first
-    assert re.search(r"meas tran delay_1 trig v\(B\) .* rise=1 .* targ v\(Y\) .* fall=1", first)
-    assert texts["cap.sp"].startswith("* cap.sp") and texts["cap.sp"].count("\ntran ") == 3
-    assert texts["leak.sp"].startswith("* leak.sp") and texts["leak.sp"].count("\nop\n") == 8
-
-
-def test_template_with_a_missing_field_fails(build, tmp_path, monkeypatch):
-    decks = tmp_path / "decks"
-    decks.mkdir()
-    (decks / "arc.sp").write_text("* arc.sp\n$unknown_field\n")
-    monkeypatch.setattr(ch, "DECKS", decks)
-    with pytest.raises(SnagError, match="arc.sp: cannot fill"):
-        ch.render("arc.sp", models="")
-    with pytest.raises(SnagError, match="missing deck template"):
-        ch.render("cap.sp")
-
-
-class FakeNgspice:
-    """Writes the echo files that a batch expects, with unsettled edges on request."""
-
-    def __init__(self, unsettled=0):
-        self.calls = 0
-        self.unsettled = unsettled
-
-    def __call__(self, folder, texts):
-        self.calls += 1
-        folder.mkdir(parents=True, exist_ok=True)
-        for name, text in texts.items():
-            (folder / name).write_text(text)
-        count = texts["run.sp"].count("* point ")
-        level = 0.5 if self.calls <= self.unsettled else 0.0
-        (folder / "points.txt").write_text("".join(
-            f"{k} 1e-11 5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 {level} 1.8\n" for k in range(count)))
-        (folder / "run.log").write_text("Netlist loading time= 7.0\n")
-        return "Netlist loading time= 7.0\n", 9.5, 80.0
-
-
-def test_finished_batch_is_not_run_again(build, monkeypatch):
-    fake = FakeNgspice()
-    monkeypatch.setattr(ch, "run_deck", fake)
-    plan = inverter_plan()
-    batch = one_point_batch(plan, TT)
-    first = ch.execute(batch)
-    assert first["reused"] is False and fake.calls == 1
-    assert (batch.folder / "result.json").is_file()
-    assert not (batch.folder / "result.tmp").exists()
-    again = ch.execute(one_point_batch(plan, TT))
-    assert again["reused"] is True and fake.calls == 1
-    assert again["points"] == first["points"]
-
-    # a changed netlist makes the batch stale
-    netlist = ch.netlist_path(TT, INV)
-    netlist.write_text(netlist.read_text() + "* edited\n")
-    assert ch.execute(one_point_batch(plan, TT))["reused"] is False
-    assert fake.calls == 2
-
-
-def test_window_retry_is_logged(build, monkeypatch):
-    fake = FakeNgspice(unsettled=1)
-    monkeypatch.setattr(ch, "run_deck", fake)
-    batch = one_point_batch(inverter_plan(), TT)
-    result = ch.execute(batch)
-    assert fake.calls == 2
-    assert result["runs"]["retries"] == 1
-    assert "ends its window" in (batch.folder / "retry.log").read_text()
-
-
-def test_second_failure_fails_the_batch(build, monkeypatch):
-    monkeypatch.setattr(ch, "run_deck", FakeNgspice(unsettled=2))
-    batch = one_point_batch(inverter_plan(), TT)
-    with pytest.raises(SnagError, match=r"retry with windows x3: .*points.txt"):
-        ch.execute(batch)
-    assert not (batch.folder / "result.json").exists()
-
-
-def test_progress_line():
-    stream = io.StringIO()
-    progress = ch.Progress(stream)
-    progress.add(5)
-    for _ in range(3):
-        progress.finish("tt inv_1 round1")
-    line = stream.getvalue().split("\r")[-1]
-    assert "3/5 batches, 2 left" in line
-    assert line.count("#") == ch.Progress.WIDTH * 3 // 5
 
 
 # ---------------------------------------------------------------------------
@@ -332,15 +127,15 @@ def test_max_capacitance_rule():
     assert ch.max_capacitance("Y", [reaching, below]) == pytest.approx(0.055)
 
 
-def xor_values(plan, index_1, index_2, base):
+def xor_values(cell_plan, index_1, index_2, base):
     """Point values whose delays encode the state and edge, so a swap shows."""
     values = {}
-    for arc in plan.arcs:
+    for arc in cell_plan.arcs:
         for state, sense in zip(arc.states, arc.senses):
             offset = base[(arc.input, logic.term(state))]
             for slew in index_1:
                 for load in index_2:
-                    key = ch.point_key(arc.input, arc.output, state, slew, load)
+                    key = plan.point_key(arc.input, arc.output, state, slew, load)
                     values[key] = {"window": 1.0, "delay_1": offset + 0.001, "slew_1": offset + 0.002,
                                    "delay_2": offset + 0.003, "slew_2": offset + 0.004,
                                    "energy_1": 0.01, "energy_2": 0.02, "sense": sense}
@@ -348,15 +143,15 @@ def xor_values(plan, index_1, index_2, base):
 
 
 def test_non_unate_groups_and_edges(tmp_path):
-    plan = xor_plan()
+    cell_plan = xor_plan()
     index_1, index_2 = [0.01, 1.5], [0.0005, 0.1]
     base = {("A", "!B"): 0.1, ("A", "B"): 0.2, ("B", "!A"): 0.3, ("B", "A"): 0.4}
-    settled = {"arcs": {ch.arc_key(a): {"index_1": index_1, "index_2": index_2} for a in plan.arcs},
-               "estimates": {ch.arc_key(a): ch.Estimate() for a in plan.arcs},
-               "path": tmp_path / "grid.json"}
+    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2} for a in cell_plan.arcs},
+                 "estimates": {plan.arc_key(a): deck.Estimate() for a in cell_plan.arcs},
+                 "path": tmp_path / "grid.json"}
     leakage = [{"state": state, "power": 1.0} for state in logic.states(["A", "B"])]
     capacitance = {pin: {"rise_capacitance": 0.002, "fall_capacitance": 0.002} for pin in "AB"}
-    document = ch.assemble(plan, TT, settled, xor_values(plan, index_1, index_2, base),
+    document = ch.assemble(cell_plan, TT, cell_grid, xor_values(cell_plan, index_1, index_2, base),
                            capacitance, leakage, {})
     groups = {(a["input"], a["sense"]): a for a in document["arcs"]}
     assert set(groups) == {("A", "positive_unate"), ("A", "negative_unate"),
@@ -379,18 +174,6 @@ def test_non_unate_groups_and_edges(tmp_path):
     assert [entry["when"] for entry in document["leakage"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
 
 
-def test_run_totals():
-    results = [{"runs": {"model_loads": 1, "transients": 100, "core_seconds": 15.0,
-                         "model_load_seconds": 7.0}, "reused": True},
-               {"runs": {"model_loads": 1, "transients": 50, "core_seconds": 12.0,
-                         "model_load_seconds": 8.0, "retries": 1}, "reused": False}]
-    totals = ch.run_totals(results)
-    assert totals["model_loads"] == 2 and totals["transients"] == 150
-    assert totals["core_seconds"] == pytest.approx(27.0)
-    assert totals["model_load_seconds"] == pytest.approx(7.5)
-    assert totals["reused"] == 1 and totals["retries"] == 1
-
-
 # ---------------------------------------------------------------------------
 # ngspice runs
 # ---------------------------------------------------------------------------
@@ -403,21 +186,21 @@ def measured(log, name):
 
 @pytest.mark.flow
 def test_failed_measure_names_log_and_line(tmp_path):
-    deck = "\n".join(["* failing measure", "vin a 0 pulse(0 1 1n 1n 1n 5n 20n)", "r1 a 0 1k",
+    text = "\n".join(["* failing measure", "vin a 0 pulse(0 1 1n 1n 1n 5n 20n)", "r1 a 0 1k",
                       ".control", "tran 0.1n 10n",
                       "meas tran never trig v(a) val=2 rise=1 targ v(a) val=0.5 fall=1", ".endc", ".end"])
     with pytest.raises(SnagError, match=r"run.log:\d+: ngspice reported 'Error"):
-        ch.run_deck(tmp_path, {"run.sp": deck})
+        run_deck(tmp_path, {"run.sp": text})
 
 
 @pytest.mark.flow
 def test_fastest_point_step_halving(inverter):
     # R7: at 10 ps and 0.5 fF the step sits at its 0.5 ps floor
-    plan, estimates, work, _ = inverter
-    assert ch.timing(estimates["A>Y"], 0.01, 0.0005)[2] == pytest.approx(0.0005)
-    point = ch.Point("A", "Y", (), 0.01, 0.0005, "grid")
-    normal = ch.Batch(plan, TT, "step", [point], estimates)
-    halved = ch.Batch(plan, TT, "half_step", [point], estimates, step_scale=0.5)
+    cell_plan, estimates, work, _ = inverter
+    assert deck.timing(estimates["A>Y"], 0.01, 0.0005)[2] == pytest.approx(0.0005)
+    point = plan.Point("A", "Y", (), 0.01, 0.0005, "grid")
+    normal = bt.Batch(cell_plan, TT, "step", [point], estimates)
+    halved = bt.Batch(cell_plan, TT, "half_step", [point], estimates, step_scale=0.5)
     first, second = [r["points"][point.key] for r in work.run_all([normal, halved])]
     for name in ("delay_1", "slew_1", "delay_2", "slew_2"):
         assert abs(first[name] - second[name]) < 0.0002, name
@@ -427,7 +210,7 @@ def inverter_header(title):
     """Title, tt models, the inv_1 netlist and its supplies for a hand-written deck."""
     return f"""* {title}
 {model_include("tt")}
-.include {ch.netlist_path(TT, INV).resolve()}
+.include {plan.netlist_path(TT, INV).resolve()}
 .temp 25
 vpwr VPWR 0 1.8
 vpb VPB 0 1.8
@@ -437,12 +220,12 @@ vnb VNB 0 0"""
 
 @pytest.mark.flow
 def test_grid_point_against_direct_deck(inverter):
-    plan, estimates, work, root = inverter
+    cell_plan, estimates, work, root = inverter
     slew = grid.geometric(0.01, 1.5, 8)[2]
     load = grid.geometric(0.0005, 0.1267, 8)[3]
-    point = ch.Point("A", "Y", (), slew, load, "grid")
-    result = work.run_all([ch.Batch(plan, TT, "direct", [point], estimates)])[0]
-    tables = ch.edge_values(result["points"][point.key])
+    point = plan.Point("A", "Y", (), slew, load, "grid")
+    result = work.run_all([bt.Batch(cell_plan, TT, "direct", [point], estimates)])[0]
+    tables = refine.edge_values(result["points"][point.key])
 
     # hand deck: one ramp up at 0.1 ns and one down at 2 ns, a fixed 0.2 ps step
     ramp = slew / 0.6
@@ -471,8 +254,8 @@ meas tran rise_slew trig v(Y) val=0.36 rise=1 targ v(Y) val=1.44 rise=1
 
 @pytest.mark.flow
 def test_capacitance_against_ac(inverter):
-    plan, estimates, work, root = inverter
-    result = work.run_all([ch.Batch(plan, TT, "capacitance", [], estimates, capacitance=True)])[0]
+    cell_plan, estimates, work, root = inverter
+    result = work.run_all([bt.Batch(cell_plan, TT, "capacitance", [], estimates, capacitance=True)])[0]
     charge = result["capacitance"]["A"]
 
     # small-signal capacitance at 1 MHz over 37 bias points, averaged over the swing
@@ -501,3 +284,61 @@ end
     assert charge["rise_capacitance"] == pytest.approx(average, rel=0.10)
     assert charge["fall_capacitance"] == pytest.approx(average, rel=0.10)
     assert 0.0005 < average < 0.01
+
+
+@pytest.mark.flow
+def test_energy_and_leakage_against_direct_deck(inverter):
+    cell_plan, estimates, work, root = inverter
+    slew, load = 0.1, 0.01
+    point = plan.Point("A", "Y", (), slew, load, "grid")
+    result = work.run_all([bt.Batch(cell_plan, TT, "energy", [point], estimates,
+                                    capacitance=True, leakage=True)])[0]
+    cell_grid = {"arcs": {"A>Y": {"index_1": [slew], "index_2": [load]}}, "path": root / "grid.json"}
+    document = ch.assemble(cell_plan, TT, cell_grid, result["points"], result["capacitance"],
+                           result["leakage"], {})
+    arc = document["arcs"][0]
+    leakage = {entry["when"]: entry["power"] for entry in document["leakage"]}
+
+    # hand deck: input up at 0.1 ns and down at 3 ns, supply charge of each
+    # output edge over 2.9 ns, then the DC supply power of each input state
+    ramp = slew / 0.6
+    deck_text = f"""{inverter_header("inv_1 supply charge and leakage")}
+.options gmin=1e-15
+vin A 0 pwl(0 0 0.1n 0 {0.1 + ramp}n 1.8 3n 1.8 {3 + ramp}n 0)
+cy Y 0 {load * 1000}f
+x1 A VGND VNB VPB VPWR Y {INV}
+.control
+set num_threads=1
+tran 1p 5.9n 0 1p
+let supply = -1.8 * (i(vpwr) + i(vpb))
+meas tran energy_fall integ supply from=0.1n to=3n
+meas tran energy_rise integ supply from=3n to=5.9n
+alter vin dc = 0
+op
+print -1.8 * (i(vpwr) + i(vpb))
+alter vin dc = 1.8
+op
+print -1.8 * (i(vpwr) + i(vpb))
+.endc
+.end
+"""
+    log = run_ngspice(deck_text, root / "energy", "energy")
+    powers = [float(value) for value in re.findall(r"^-1\.8 \* \(i\(vpwr\) \+ i\(vpb\)\)\s*=\s*(\S+)",
+                                                   log, re.MULTILINE)]
+    assert len(powers) == 2
+    low_nw, high_nw = powers[0] * 1e9, powers[1] * 1e9
+
+    # leakage per state, which differ by far more than 1%
+    assert leakage["!A"] == pytest.approx(low_nw, rel=0.01)
+    assert leakage["A"] == pytest.approx(high_nw, rel=0.01)
+    assert abs(low_nw - high_nw) > 0.1 * max(low_nw, high_nw)
+    assert document["cell_leakage_power"] == pytest.approx((low_nw + high_nw) / 2, rel=0.01)
+
+    # internal energy in pJ: a rising output less the load's C*V^2, both less
+    # the leakage of the state after the edge over the 2.9 ns window
+    rise = measured(log, "energy_rise") * 1e12 - load * 1.8 ** 2 - low_nw * 2.9 * 1e-6
+    fall = measured(log, "energy_fall") * 1e12 - high_nw * 2.9 * 1e-6
+    assert arc["rise_power"][0][0] == pytest.approx(rise, rel=0.05, abs=0.0002)
+    assert arc["fall_power"][0][0] == pytest.approx(fall, rel=0.05, abs=0.0002)
+    # the edges differ by far more than the bound, so a swap cannot pass
+    assert abs(rise - fall) > 0.001

@@ -1,8 +1,13 @@
-* arc.sp  delay, slew and supply charge of sensitised arcs
-* $cell at $corner, written by $command
+* SNAG batch deck: $cell at $corner, written by $command
+* ---------------------------------------------------------------------------
+* arc.sp  delay, slew, charge and leakage of one cell
+* ---------------------------------------------------------------------------
 $models
 .include $netlist
 .temp $temp
+
+* ngspice's own iteration limits, stated because they bound every run
+.options itl1=100 itl2=50 itl4=10
 
 .param snag_vdd=$vdd snag_start=$start snag_ramp=$ramp snag_width=$width snag_period=$period
 $levels
@@ -25,5 +30,4 @@ set num_threads=1
 rusage netloadtime
 $steps
 .endc
-$includes
 .end

@@ -1,4 +1,7 @@
-* vth.sp  constant-current threshold sweep, drain at 50 mV, bulk at source
+* SNAG threshold sweep, drain at 50 mV, bulk at source
+* ---------------------------------------------------------------------------
+* vth.sp  constant-current threshold sweep
+* ---------------------------------------------------------------------------
 $header
 
 * gate drive, inverted for PMOS

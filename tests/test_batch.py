@@ -1,0 +1,314 @@
+# ---------------------------------------------------------------------------
+# test_batch.py  batch results, reuse and retries
+# ---------------------------------------------------------------------------
+import io
+import shutil
+from pathlib import Path
+
+import pytest
+
+from snag import batch as bt
+from snag import deck, logic, plan
+from snag.config import SnagError, load_corners
+from snag.spice import Run
+
+CASES = Path(__file__).parent / "cases" / "netlists"
+INV = "sky130_fd_sc_hd__inv_1"
+NAND = "sky130_fd_sc_hd__nand3b_1"
+TT = load_corners()["tt"]
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """Netlists of the tt corner from tests/cases and a run folder of the test's own."""
+    folder = tmp_path / "netlists" / "tt"
+    folder.mkdir(parents=True)
+    for cell in (INV, NAND):
+        shutil.copy(CASES / f"{cell}.spice", folder / f"{cell}.spice")
+    monkeypatch.setattr(plan, "NETLISTS", tmp_path / "netlists")
+    monkeypatch.setattr(bt, "RUNS", tmp_path / "run")
+    return tmp_path
+
+
+def inverter_plan():
+    return plan.CellPlan(INV, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], ["Y"], {"Y": "!A"},
+                         logic.cell_arcs({"Y": "!A"}, ["A"]))
+
+
+def nand_plan():
+    return plan.CellPlan(NAND, ["A_N", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A_N", "B", "C"],
+                         ["Y"], {"Y": "!(!A_N&B&C)"}, logic.cell_arcs({"Y": "!(!A_N&B&C)"}, ["A_N", "B", "C"]))
+
+
+def one_point_batch(cell_plan, corner, slew=0.01, load=0.0005):
+    point = plan.Point("A", "Y", (), slew, load, "grid")
+    return bt.Batch(cell_plan, corner, "test", [point], {"A>Y": deck.Estimate()})
+
+
+# ---------------------------------------------------------------------------
+# Echo files
+# ---------------------------------------------------------------------------
+
+def test_rows_in_order(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("1 2.0 3.0\n\n0 4.0 5.0\n")
+    assert bt.numbered_rows(path, 2, 2) == [(3, [4.0, 5.0]), (1, [2.0, 3.0])]
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(SnagError, match="missing ngspice output"):
+        bt.numbered_rows(tmp_path / "points.txt", 2, 1)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 1.0 2.0\n1 1.0 oops\n", r"points.txt:2: .*oops"),
+    ("0 1.0 2.0\n1 1.0\n", r"points.txt:2: expected 3 columns"),
+    ("0 1.0 2.0\n0 1.0 2.0\n", r"points.txt:2: row 0 repeats"),
+    ("0 1.0 2.0\n\n7 1.0 2.0\n", r"points.txt:3: row index 7"),
+    ("0 1.0 2.0\n1.5 1.0 2.0\n", r"points.txt:2: row index 1.5"),
+    ("0 1.0 2.0\n1 nan 2.0\n", r"points.txt:2: value that is not finite"),
+    ("0 1.0 inf\n1 1.0 2.0\n", r"points.txt:1: value that is not finite"),
+])
+def test_garbled_output_names_file_and_line(tmp_path, text, message):
+    path = tmp_path / "points.txt"
+    path.write_text(text)
+    with pytest.raises(SnagError, match=message):
+        bt.numbered_rows(path, 2, 2)
+
+
+def test_short_output_fails(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("0 1.0 2.0\n")
+    with pytest.raises(SnagError, match="no result for step 1"):
+        bt.numbered_rows(path, 2, 3)
+
+
+def test_model_load_time():
+    assert bt.load_seconds("x\nNetlist loading time= 8.06064\n", "run.log") == pytest.approx(8.06064)
+    with pytest.raises(SnagError, match="run.log: no 'Netlist loading time'"):
+        bt.load_seconds("Total elapsed time (seconds) = 8.2\n", "run.log")
+
+
+# ---------------------------------------------------------------------------
+# Point results
+# ---------------------------------------------------------------------------
+
+POINT = "0 1e-11 5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 {level_1} {level_2}\n"
+
+
+@pytest.mark.parametrize("level_1, level_2, settled", [
+    (0.035, 1.765, True),      # within 2% of the rails
+    (0.037, 1.765, False),     # output not yet low at the second edge
+    (0.035, 1.763, False),     # output not yet high at the end
+])
+def test_unsettled_edge_is_a_window_error(tmp_path, level_1, level_2, settled):
+    batch = one_point_batch(inverter_plan(), TT)
+    (tmp_path / "points.txt").write_text(POINT.format(level_1=level_1, level_2=level_2))
+    if settled:
+        values = bt.point_results(batch, tmp_path)
+        point = values[batch.points[0].key]
+        assert point["delay_1"] == pytest.approx(0.010)
+        assert point["delay_2"] == pytest.approx(0.017)
+        assert point["slew_2"] == pytest.approx(0.011)
+        assert point["energy_1"] == pytest.approx(-1.8 * 1e-15 / 1e-12)
+        assert point["energy_2"] == pytest.approx(1.8 * 3e-15 / 1e-12)
+    else:
+        with pytest.raises(bt.WindowError, match=r"points.txt:1: .* ends its window"):
+            bt.point_results(batch, tmp_path)
+
+
+@pytest.mark.parametrize("row, message", [
+    ("0 1e-11 -5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 0 1.8\n", r"points.txt:1: .*slew_1 -5e-12 s, not positive"),
+    ("0 1e-11 5e-12 1.7e-11 0 1e-15 -3e-15 0 1.8\n", r"points.txt:1: .*slew_2 0 s, not positive"),
+    ("0 1e-11 nan 1.7e-11 1.1e-11 1e-15 -3e-15 0 1.8\n", r"points.txt:1: value that is not finite"),
+    ("0 1e-11 5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 nan 1.8\n", r"points.txt:1: value that is not finite"),
+    ("0 1e-11 5e-12 1.7e-11 1.1e-11 nan -3e-15 0 1.8\n", r"points.txt:1: value that is not finite"),
+    ("0 1e-6 5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 0 1.8\n", r"points.txt:1: .*delay_1 1e-06 s, longer than its window"),
+    ("0 1e-11 5e-12 -1e-6 1.1e-11 1e-15 -3e-15 0 1.8\n", r"points.txt:1: .*delay_2 -1e-06 s, longer than its window"),
+])
+def test_impossible_point_fails(tmp_path, row, message):
+    batch = one_point_batch(inverter_plan(), TT)
+    (tmp_path / "points.txt").write_text(row)
+    with pytest.raises(SnagError, match=message):
+        bt.point_results(batch, tmp_path)
+
+
+def test_delay_just_inside_its_window(tmp_path):
+    batch = one_point_batch(inverter_plan(), TT)
+    ramp, tail, _ = deck.timing(batch.estimates["A>Y"], 0.01, 0.0005)
+    window_s = (ramp + tail) * 1e-9
+    (tmp_path / "points.txt").write_text(f"0 {window_s * 0.999:.9g} 5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 0 1.8\n")
+    assert bt.point_results(batch, tmp_path)[batch.points[0].key]["delay_1"] == pytest.approx(
+        (ramp + tail) * 0.999, rel=1e-6)
+    (tmp_path / "points.txt").write_text(f"0 {window_s * 1.001:.9g} 5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 0 1.8\n")
+    with pytest.raises(SnagError, match="longer than its window"):
+        bt.point_results(batch, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Capacitance and leakage results
+# ---------------------------------------------------------------------------
+
+def capacitance_batch():
+    return bt.Batch(nand_plan(), TT, "test", [], {}, capacitance=True)
+
+
+def test_capacitance_per_pin(tmp_path):
+    # 1.8 V swing: -3.6e-15 C in on the rise is 2 fF, 5.4e-15 C out on the fall is 3 fF
+    (tmp_path / "capacitance.txt").write_text("0 -3.6e-15 5.4e-15\n1 -1.8e-15 1.8e-15\n2 -7.2e-15 3.6e-15\n")
+    values = bt.capacitance_results(capacitance_batch(), tmp_path)
+    assert list(values) == ["A_N", "B", "C"]
+    assert values["A_N"]["rise_capacitance"] == pytest.approx(0.002)
+    assert values["A_N"]["fall_capacitance"] == pytest.approx(0.003)
+    assert values["C"] == pytest.approx({"rise_capacitance": 0.004, "fall_capacitance": 0.002})
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("0 -3.6e-15 5.4e-15\n1 1e-21 1.8e-15\n2 -7.2e-15 3.6e-15\n", r"capacitance.txt:2: pin B rise_capacitance"),
+    ("0 -3.6e-15 5.4e-15\n1 -1.8e-15 -1e-21\n2 -7.2e-15 3.6e-15\n", r"capacitance.txt:2: pin B fall_capacitance"),
+    ("0 -3.6e-15 5.4e-15\n1 -1.8e-15 0\n2 -7.2e-15 3.6e-15\n", r"capacitance.txt:2: pin B fall_capacitance 0 pF"),
+    ("0 -3.6e-15 5.4e-15\n1 -1.8e-15 nan\n2 -7.2e-15 3.6e-15\n", r"capacitance.txt:2: value that is not finite"),
+    ("0 -3.6e-15 5.4e-15\n2 -7.2e-15 3.6e-15\n", r"capacitance.txt: no result for step 1"),
+])
+def test_capacitance_just_past_positive_fails(tmp_path, rows, message):
+    (tmp_path / "capacitance.txt").write_text(rows)
+    with pytest.raises(SnagError, match=message):
+        bt.capacitance_results(capacitance_batch(), tmp_path)
+
+
+def test_capacitance_just_inside_positive(tmp_path):
+    (tmp_path / "capacitance.txt").write_text("0 -3.6e-15 5.4e-15\n1 -1e-21 1e-21\n2 -7.2e-15 3.6e-15\n")
+    values = bt.capacitance_results(capacitance_batch(), tmp_path)
+    assert values["B"]["rise_capacitance"] > 0 and values["B"]["fall_capacitance"] > 0
+
+
+def leakage_batch():
+    return bt.Batch(inverter_plan(), TT, "test", [], {}, leakage=True)
+
+
+def test_leakage_per_state(tmp_path):
+    (tmp_path / "leakage.txt").write_text("1 1.18e-11\n0 2.7e-12\n")
+    values = bt.leakage_results(leakage_batch(), tmp_path)
+    assert values == [{"state": {"A": 0}, "power": pytest.approx(0.0027)},
+                      {"state": {"A": 1}, "power": pytest.approx(0.0118)}]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 2.7e-12\n1 1.1.8e-11\n", r"leakage.txt:2: "),
+    ("0 2.7e-12 1\n1 1.18e-11\n", r"leakage.txt:1: expected 2 columns"),
+    ("0 2.7e-12\n", r"leakage.txt: no result for step 1"),
+    ("0 2.7e-12\n1 nan\n", r"leakage.txt:2: value that is not finite"),
+    ("0 2.7e-12\n1 -1e-20\n", r"leakage.txt:2: leakage power -1e-20 W is not positive"),
+    ("0 0\n1 1.18e-11\n", r"leakage.txt:1: leakage power 0 W is not positive"),
+    ("", r"leakage.txt: no data"),
+])
+def test_garbled_leakage_fails(tmp_path, text, message):
+    (tmp_path / "leakage.txt").write_text(text)
+    with pytest.raises(SnagError, match=message):
+        bt.leakage_results(leakage_batch(), tmp_path)
+
+
+def test_missing_leakage_fails(tmp_path):
+    with pytest.raises(SnagError, match="missing ngspice output .*leakage.txt"):
+        bt.leakage_results(leakage_batch(), tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Reuse and retries
+# ---------------------------------------------------------------------------
+
+class FakeNgspice:
+    """Writes the echo files that a batch expects, with unsettled edges on request."""
+
+    def __init__(self, unsettled=0):
+        self.calls = 0
+        self.unsettled = unsettled
+
+    def __call__(self, folder, texts):
+        self.calls += 1
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, text in texts.items():
+            (folder / name).write_text(text)
+        count = texts["run.sp"].count("* point ")
+        level = 0.5 if self.calls <= self.unsettled else 0.0
+        (folder / "points.txt").write_text("".join(
+            f"{k} 1e-11 5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 {level} 1.8\n" for k in range(count)))
+        (folder / "run.log").write_text("Netlist loading time= 7.0\n")
+        return Run("Netlist loading time= 7.0\n", 9.5, 80.0)
+
+
+def test_finished_batch_is_not_run_again(build, monkeypatch):
+    fake = FakeNgspice()
+    monkeypatch.setattr(bt, "run_deck", fake)
+    cell_plan = inverter_plan()
+    batch = one_point_batch(cell_plan, TT)
+    first = bt.execute(batch)
+    assert first["reused"] is False and fake.calls == 1
+    assert first["runs"]["core_seconds"] == 9.5 and first["runs"]["model_load_seconds"] == 7.0
+    assert (batch.folder / "result.json").is_file()
+    assert not (batch.folder / "result.tmp").exists()
+    again = bt.execute(one_point_batch(cell_plan, TT))
+    assert again["reused"] is True and fake.calls == 1
+    assert again["points"] == first["points"]
+
+    # a changed netlist makes the batch stale
+    netlist = plan.netlist_path(TT, INV)
+    netlist.write_text(netlist.read_text() + "* edited\n")
+    assert bt.execute(one_point_batch(cell_plan, TT))["reused"] is False
+    assert fake.calls == 2
+
+
+def test_window_retry_is_logged(build, monkeypatch):
+    fake = FakeNgspice(unsettled=1)
+    monkeypatch.setattr(bt, "run_deck", fake)
+    batch = one_point_batch(inverter_plan(), TT)
+    result = bt.execute(batch)
+    assert fake.calls == 2
+    assert result["runs"]["retries"] == 1
+    assert "ends its window" in (batch.folder / "retry.log").read_text()
+
+
+def test_second_failure_fails_the_batch(build, monkeypatch):
+    monkeypatch.setattr(bt, "run_deck", FakeNgspice(unsettled=2))
+    batch = one_point_batch(inverter_plan(), TT)
+    with pytest.raises(SnagError, match=r"retry with windows x3: .*points.txt"):
+        bt.execute(batch)
+    assert not (batch.folder / "result.json").exists()
+
+
+def test_stale_echo_file_is_not_read(build, monkeypatch):
+    # a run that writes nothing must not pick up the points of an earlier run
+    def silent(folder, texts):
+        for name, text in texts.items():
+            (folder / name).write_text(text)
+        return Run("Netlist loading time= 7.0\n", 1.0, 10.0)
+
+    batch = one_point_batch(inverter_plan(), TT)
+    batch.folder.mkdir(parents=True)
+    (batch.folder / "points.txt").write_text("0 1e-11 5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 0 1.8\n")
+    monkeypatch.setattr(bt, "run_deck", silent)
+    with pytest.raises(SnagError, match="missing ngspice output"):
+        bt.execute(batch)
+
+
+def test_progress_line():
+    stream = io.StringIO()
+    progress = bt.Progress(stream)
+    progress.add(5)
+    for _ in range(3):
+        progress.finish("tt inv_1 round1")
+    line = stream.getvalue().split("\r")[-1]
+    assert "3/5 batches, 2 left" in line
+    assert line.count("#") == bt.Progress.WIDTH * 3 // 5
+
+
+def test_run_totals():
+    results = [{"runs": {"model_loads": 1, "transients": 100, "core_seconds": 15.0,
+                         "model_load_seconds": 7.0}, "reused": True},
+               {"runs": {"model_loads": 1, "transients": 50, "core_seconds": 12.0,
+                         "model_load_seconds": 8.0, "retries": 1}, "reused": False}]
+    totals = bt.run_totals(results)
+    assert totals["model_loads"] == 2 and totals["transients"] == 150
+    assert totals["core_seconds"] == pytest.approx(27.0)
+    assert totals["model_load_seconds"] == pytest.approx(7.5)
+    assert totals["reused"] == 1 and totals["retries"] == 1
