@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
-# liberty.py  Liberty writer, reader and table lookup
+# liberty.py  Liberty writer, reader and read-back check
 # ---------------------------------------------------------------------------
-import bisect
 import json
 import math
 import os
@@ -11,9 +10,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import lef
-from .config import BUILD, CELLS, DUTY, MAX_TRANSITION_NS, SCHEMES, UNITS, YEAR_S, SnagError
+from .config import BUILD, CELLS, CHAR, DUTY, MAX_TRANSITION_NS, SCHEMES, UNITS, YEAR_S, SnagError
+from .pending import PENDING, read as read_pending
 
-CHAR = BUILD / "char"
 LIB = BUILD / "lib"
 LIBRARY_PREFIX = "snag_sky130_fd_sc_hd__"
 
@@ -27,6 +26,10 @@ CONDITION_WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]")
 
 # Relative agreement asked of a table read back, well above the ten digits written
 READ_BACK_TOLERANCE = 1e-8
+
+# Relative gap allowed between cell_leakage_power and the mean of the states.
+# Both are written to six significant digits, each rounded by up to 5e-6.
+LEAKAGE_MEAN_TOLERANCE = 1e-5
 
 
 # ---------------------------------------------------------------------------
@@ -174,8 +177,9 @@ def check_cell(data, path, cell, corner, macro):
             if name in three_state:
                 need(finite(pin.get("capacitance")) and pin["capacitance"] > 0, path,
                      f"three-state pin {name} has no capacitance measured with the driver off")
-        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            need(key not in pin or (finite(pin[key]) and pin[key] > 0), path, f"pin {name} {key} is not positive")
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+            need(key not in pin or (finite(pin[key]) and pin[key] > 0), path,
+                 f"pin {name} {key} is not a positive number")
 
     # arcs
     inputs = {name for name, pin in pins.items() if pin["direction"] == "input"}
@@ -206,6 +210,13 @@ def check_cell(data, path, cell, corner, macro):
         for name in SLEW_TABLES:
             if name in arc:
                 need(all(v > 0 for row in arc[name] for v in row), path, f"{label} {name} is not positive")
+        states = arc.get("states", [])
+        need(isinstance(states, list), path, f"{label} states is not a list")
+        for state_no, state in enumerate(states):
+            need(isinstance(state, dict), path, f"{label} state {state_no} is not an object")
+            for name in DELAY_TABLES + POWER_TABLES:
+                if name in state:
+                    check_table(state[name], rows, columns, path, f"{label} state {state_no} {name}")
         has_power = [name in arc for name in POWER_TABLES]
         if kind == "combinational":
             for name in POWER_TABLES:
@@ -221,8 +232,14 @@ def check_cell(data, path, cell, corner, macro):
     need(isinstance(leakage, list) and leakage, path, "no leakage states")
     for state in leakage:
         need(isinstance(state, dict) and finite(state.get("power")), path, f"leakage state {state!r} has no power")
+        need(state["power"] > 0, path,
+             f"leakage state {state.get('when') or '(no when)'} has power {state['power']} nW, not positive")
         check_condition(state.get("when"), inputs, path, "a leakage state")
-    need(finite(data["cell_leakage_power"]), path, "cell_leakage_power is not a number")
+    total = data["cell_leakage_power"]
+    need(finite(total), path, "cell_leakage_power is not a number")
+    mean = sum(state["power"] for state in leakage) / len(leakage)
+    need(abs(total - mean) <= LEAKAGE_MEAN_TOLERANCE * mean, path,
+         f"cell_leakage_power {total} nW is not the mean {mean:.6g} nW of the leakage states")
 
 
 def load_cell(path, cell, corner, lef_path=None):
@@ -702,41 +719,6 @@ def read(path):
 
 
 # ---------------------------------------------------------------------------
-# Lookup
-# ---------------------------------------------------------------------------
-
-@dataclass
-class Lookup:
-    value: float
-    outside: bool
-
-
-def axis_weight(axis, x):
-    if len(axis) == 1:
-        return 0, 0, 0.0, x != axis[0]
-    i = min(max(bisect.bisect_right(axis, x) - 1, 0), len(axis) - 2)
-    t = (x - axis[i]) / (axis[i + 1] - axis[i])
-    return i, i + 1, t, x < axis[0] or x > axis[-1]
-
-
-def lookup(table, slew, load):
-    """Bilinear on the table's own indices; outside the grid the edge cells are extended linearly."""
-    if isinstance(table, dict):
-        table = Table(table["index_1"], table.get("index_2") or [], table["values"], 0)
-    values = table.values
-    if not table.index_2:
-        values = [[v] for v in values[0]] if len(values) == 1 else values
-        index_2 = [load]
-    else:
-        index_2 = table.index_2
-    i0, i1, t, out_1 = axis_weight(table.index_1, slew)
-    j0, j1, u, out_2 = axis_weight(index_2, load)
-    value = ((1 - t) * (1 - u) * values[i0][j0] + (1 - t) * u * values[i0][j1]
-             + t * (1 - u) * values[i1][j0] + t * u * values[i1][j1])
-    return Lookup(value, out_1 or out_2)
-
-
-# ---------------------------------------------------------------------------
 # Read-back check
 # ---------------------------------------------------------------------------
 
@@ -803,19 +785,40 @@ class Written:
     missing: list
 
 
-def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None):
+def wildcard(pattern, text):
+    return re.fullmatch(".*".join(re.escape(part) for part in pattern.split("*")), text) is not None
+
+
+def pending_row(rows, cell, corner):
+    """The row NAME:liberty:CELL/CORNER/present that lets a cell be left out of a corner, or None."""
+    item = f"{cell}/{corner}/present"
+    for row in rows:
+        parts = row[1].split(":", 2)
+        if len(parts) == 3 and parts[1] == "liberty" and wildcard(parts[2], item):
+            return row
+    return None
+
+
+def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pending=PENDING):
     """Write LIB/CORNER.lib for every corner from CHAR/CORNER/CELL.json and read it back."""
+    rows = read_pending(pending)
     written = {}
-    empty = []
+    empty, unlisted = [], []
     for corner in corners:
         present, missing = [], []
         for cell in cells:
             path = Path(char_folder) / corner.name / f"{cell}.json"
-            if not path.is_file():
-                missing.append(cell)
-                print(f"snag liberty: {corner.name}: {cell} left out, missing {path}", file=sys.stderr)
+            if path.is_file():
+                present.append(load_cell(path, cell, corner, lef_path))
                 continue
-            present.append(load_cell(path, cell, corner, lef_path))
+            row = pending_row(rows, cell, corner.name)
+            if row is None:
+                unlisted.append(f"{cell} at corner {corner.name} ({path} is missing)")
+                continue
+            line_no, key, reason = row
+            missing.append(cell)
+            print(f"snag liberty: {corner.name}: {cell} left out, {key} on {pending}:{line_no}: {reason}",
+                  file=sys.stderr)
 
         out = Path(lib_folder) / f"{corner.name}.lib"
         if not present:
@@ -825,6 +828,8 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None):
             empty.append(corner.name)
             continue
 
+        # An unlisted missing cell fails the step only after every library is
+        # written, so `snag run` still leaves the libraries of what was characterised.
         out.parent.mkdir(parents=True, exist_ok=True)
         temporary = out.with_suffix(".lib.tmp")
         temporary.write_text(library_text(corner, present, Path(char_folder) / corner.name))
@@ -834,6 +839,12 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None):
         written[corner.name] = Written(out, [c.name for c in present], missing)
         print(f"snag liberty: wrote {out} ({len(present)} cells)", file=sys.stderr)
 
+    problems = []
+    if unlisted:
+        problems.append(f"no characterisation and no row NAME:liberty:CELL/CORNER/present on {pending} for "
+                        + ", ".join(unlisted))
     if empty:
-        raise SnagError(f"no characterised cell for corner {', '.join(empty)} in {char_folder}")
+        problems.append(f"no characterised cell for corner {', '.join(empty)} in {char_folder}")
+    if problems:
+        raise SnagError("; ".join(problems))
     return written

@@ -70,10 +70,42 @@ def test_interpolation_in_last_interval():
     assert grid.interpolate(SLEWS, LOADS, PLANE, 1.5, 0.1) == pytest.approx(plane(1.5, 0.1))
 
 
-@pytest.mark.parametrize("x, y", [(0.009, 0.001), (1.51, 0.001), (0.1, 0.0004), (0.1, 0.11)])
+@pytest.mark.parametrize("x, y", [(0.009, 0.001), (1.51, 0.001), (0.1, 0.0004), (0.1, 0.11), (1.51, 0.11)])
 def test_interpolation_off_the_table_fails(x, y):
     with pytest.raises(SnagError, match="outside"):
         grid.interpolate(SLEWS, LOADS, PLANE, x, y)
+
+
+# A table that is not bilinear over its whole range, so a wrong interval or a
+# swapped axis gives another value. The four corners differ in every cell.
+
+UNEVEN_SLEWS = [0.1, 0.3, 1.0]
+UNEVEN_LOADS = [0.01, 0.05, 0.2]
+UNEVEN = [[1.0, 2.0, 4.0],
+          [3.0, 5.0, 9.0],
+          [6.0, 10.0, 17.0]]
+
+
+@pytest.mark.parametrize("x, y, value", [
+    (0.2,  0.01,  2.0),     # slew only, first interval, (1 + 3) / 2
+    (0.65, 0.2,   13.0),    # slew only, last interval, (9 + 17) / 2
+    (0.1,  0.02,  1.25),    # load only, first interval, 1 + 0.25 * (2 - 1)
+    (1.0,  0.125, 13.5),    # load only, last interval, (10 + 17) / 2
+    (0.2,  0.03,  2.75),    # middle of the first cell, (1 + 2 + 3 + 5) / 4
+    (0.65, 0.125, 10.25),   # middle of the last cell, (5 + 9 + 10 + 17) / 4
+    (0.15, 0.03,  2.125),   # first cell, a quarter in slew and half in load: 1.5 + 0.25 * (4 - 1.5)
+    (0.44, 0.125, 8.3),     # last cell, a fifth in slew and half in load: 7 + 0.2 * (13.5 - 7)
+    (0.2,  0.125, 5.0),     # cell (0, 1), (2 + 4 + 5 + 9) / 4
+    (0.65, 0.03,  6.0),     # cell (1, 0), (3 + 5 + 6 + 10) / 4
+])
+def test_interpolation_hand_values_off_the_grid(x, y, value):
+    assert grid.interpolate(UNEVEN_SLEWS, UNEVEN_LOADS, UNEVEN, x, y) == pytest.approx(value, abs=1e-12)
+
+
+@pytest.mark.parametrize("x, y", [(1.35, 0.2), (0.1, 0.0), (0.05, 0.3)])
+def test_uneven_table_refuses_points_off_it(x, y):
+    with pytest.raises(SnagError, match="outside"):
+        grid.interpolate(UNEVEN_SLEWS, UNEVEN_LOADS, UNEVEN, x, y)
 
 
 def test_crossing():
@@ -115,6 +147,77 @@ def test_zero_crossing():
 # ---------------------------------------------------------------------------
 
 AXIS = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0]
+
+# Bend of q(x) = 0.02 + 0.3 x + 0.8 x^2 on uneven lines, by hand:
+#   k = 0, mid 0.03:   q = 0.02972,  (0.02308 + 0.037) / 2 = 0.03004,  miss -0.00032
+#   k = 2, mid 0.4:    q = 0.268,    (0.112 + 0.488) / 2   = 0.3,      miss -0.032
+#   k = 3, mid 1.05:   q = 1.217,    (0.488 + 2.27) / 2    = 1.379,    miss -0.162
+# Lines outside the three that the fit must use hold 5.0, so a wrong clamp shows.
+BEND_AXIS = [0.01, 0.05, 0.2, 0.6, 1.5]
+
+
+@pytest.mark.parametrize("k, values, miss", [
+    (0, [0.02308, 0.037, 0.112, 5.0, 5.0], -0.00032),
+    (2, [5.0, 0.037, 0.112, 0.488, 5.0], -0.032),
+    (3, [5.0, 5.0, 0.112, 0.488, 2.27], -0.162),
+])
+def test_bend_of_a_quadratic(k, values, miss):
+    assert grid.bend(BEND_AXIS, values, k) == pytest.approx(miss, rel=1e-9)
+
+
+# Surfaces with their own curvature along each axis, a cross term and, for the
+# averaging cases, a curvature that changes from one bounding line to the next.
+# The bend of c x^2 over an interval of width h is c h^2 / 4.
+#   first cell (0, 0):  slew h = 0.2,  0.01 a      load h = 0.01,  0.000025 b
+#   last cell (2, 2):   slew h = 0.8,  0.16 a      load h = 0.05,  0.000625 b
+BENT_SLEWS = [0.1, 0.3, 0.7, 1.5]
+BENT_LOADS = [0.01, 0.02, 0.05, 0.1]
+
+
+def bent(a, b, e=0.0, g=0.0):
+    def f(x, y):
+        return 0.05 + 0.2 * x + 3.0 * y + 4.0 * x * y + a * x * x + b * y * y + e * x * x * y + g * x * y * y
+
+    table = [[f(x, y) for y in BENT_LOADS] for x in BENT_SLEWS]
+    for i in range(len(BENT_SLEWS) - 1):
+        for j in range(len(BENT_LOADS) - 1):
+            assert len({table[i][j], table[i][j + 1], table[i + 1][j], table[i + 1][j + 1]}) == 4
+    return table
+
+
+@pytest.mark.parametrize("a, b, e, g, cell, axis", [
+    (1.0, 100.0,  0.0,  0.0,    (0, 0), 0),   # 0.01 against 0.0025
+    (1.0, 100.0,  0.0,  0.0,    (2, 2), 0),   # 0.16 against 0.0625
+    (0.1, 1000.0, 0.0,  0.0,    (0, 0), 1),   # 0.001 against 0.025
+    (0.1, 1000.0, 0.0,  0.0,    (2, 2), 1),   # 0.016 against 0.625
+    (1.0, 300.0,  0.0,  0.0,    (0, 0), 0),   # 0.01 against 0.0075
+    (1.0, 300.0,  0.0,  0.0,    (2, 2), 1),   # 0.16 against 0.1875
+    (0.0, 160.0,  10.0, 0.0,    (2, 2), 0),   # slew lines 0.08 and 0.16, mean 0.12, against 0.1
+    (0.0, 224.0,  10.0, 0.0,    (2, 2), 1),   # mean 0.12 against 0.14
+    (0.8, 0.0,    0.0,  2000.0, (0, 0), 1),   # 0.008 against load lines 0.005 and 0.015, mean 0.01
+    (1.2, 0.0,    0.0,  2000.0, (0, 0), 0),   # 0.012 against mean 0.01
+])
+def test_axis_of_the_larger_bend(a, b, e, g, cell, axis):
+    assert grid.axis_of(BENT_SLEWS, BENT_LOADS, bent(a, b, e, g), *cell) == axis
+
+
+# Equal bends, exactly: lines 2 apart in slew and 4 apart in load carry
+# 4 x^2 and y^2, so both bends are 4, and on these whole numbers the
+# quadratic fit is exact in floating point.
+TIE_SLEWS = [1.0, 3.0, 5.0, 7.0]
+TIE_LOADS = [1.0, 5.0, 9.0, 13.0]
+NUDGE = 2.0 ** -20
+
+
+@pytest.mark.parametrize("a, b, axis", [
+    (4.0,         1.0,         0),
+    (4.0,         1.0 + NUDGE, 1),
+    (4.0 + NUDGE, 1.0,         0),
+])
+@pytest.mark.parametrize("cell", [0, 2])
+def test_axis_of_at_a_tie(a, b, axis, cell):
+    table = [[a * x * x + b * y * y + 3.0 * x * y + x + 2.0 * y + 1.0 for y in TIE_LOADS] for x in TIE_SLEWS]
+    assert grid.axis_of(TIE_SLEWS, TIE_LOADS, table, cell, cell) == axis
 
 
 def slew_bent(values):

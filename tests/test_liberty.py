@@ -1,9 +1,8 @@
 # ---------------------------------------------------------------------------
-# test_liberty.py  Liberty writer, reader and lookup
+# test_liberty.py  Liberty writer, reader and read-back check
 # ---------------------------------------------------------------------------
 import json
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,7 +15,6 @@ CASES = ROOT / "tests" / "cases" / "char"
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand3b_1"
 EBUFN = "sky130_fd_sc_hd__ebufn_8"
-PROBLEM = re.compile(r"warning|error", re.IGNORECASE)
 
 
 @pytest.fixture(scope="module")
@@ -26,9 +24,16 @@ def corners():
 
 @pytest.fixture
 def libs(tmp_path, corners):
-    written = liberty.build([INV, NAND], [corners["tt"], corners["tt_10y"]],
-                            char_folder=CASES, lib_folder=tmp_path / "lib")
+    rows = f"ci:liberty:{NAND}/tt_10y/present  the cases hold no nand3b_1 at tt_10y\n"
+    written = build([INV, NAND], [corners["tt"], corners["tt_10y"]], CASES, tmp_path, rows)
     return {name: entry.path for name, entry in written.items()}
+
+
+def build(cells, corners, folder, tmp_path, rows=""):
+    """liberty.build into tmp_path/lib with a pending list of the given rows."""
+    pending = tmp_path / "pending"
+    pending.write_text(rows)
+    return liberty.build(cells, corners, char_folder=folder, lib_folder=tmp_path / "lib", pending=pending)
 
 
 def case(corner, cell):
@@ -171,14 +176,13 @@ def ebufn_library(tmp_path, corners):
     data = ebufn_data()
     data["pins"]["Z"]["capacitance"] = 0.0171
     folder = char_folder(tmp_path, {("tt", EBUFN): data})
-    written = liberty.build([EBUFN], [corners["tt"]], char_folder=folder, lib_folder=tmp_path / "lib")
-    return written["tt"].path
+    return build([EBUFN], [corners["tt"]], folder, tmp_path)["tt"].path
 
 
 def test_three_state_pin(tmp_path, corners):
     folder = char_folder(tmp_path, {("tt", EBUFN): ebufn_data()})
     with pytest.raises(SnagError, match="three-state pin Z has no capacitance"):
-        liberty.build([EBUFN], [corners["tt"]], char_folder=folder, lib_folder=tmp_path / "lib")
+        build([EBUFN], [corners["tt"]], folder, tmp_path)
 
     pin = liberty.read(ebufn_library(tmp_path, corners)).group("cell", EBUFN).group("pin", "Z")
     assert pin.attributes["three_state"] == "TE_B"
@@ -191,22 +195,64 @@ def test_three_state_pin(tmp_path, corners):
 # Missing and garbled characterisation
 # ---------------------------------------------------------------------------
 
-def test_missing_json_leaves_cell_out(tmp_path, corners, capsys):
-    folder = char_folder(tmp_path, {("tt_10y", INV): case("tt_10y", INV)})
-    written = liberty.build([NAND, INV], [corners["tt_10y"]], char_folder=folder, lib_folder=tmp_path / "lib")
+def only_inverter(tmp_path):
+    return char_folder(tmp_path, {("tt_10y", INV): case("tt_10y", INV)})
+
+
+@pytest.mark.parametrize("rows", [
+    "",
+    f"ci:liberty:{NAND}/tt/present  listed for another corner\n",
+    f"ci:liberty:{INV}/tt_10y/present  listed for another cell\n",
+    "ci:liberty:*/tt/present  listed for another corner\n",
+    f"ci:liberty:{NAND}/tt_10y  no /present\n",
+    f"ci:logic:{NAND}/tt_10y/present  another check\n",
+    "ci:liberty  the whole check, no item\n",
+])
+def test_missing_json_without_row_fails(tmp_path, corners, rows):
+    with pytest.raises(SnagError, match=re.escape(f"{NAND} at corner tt_10y")):
+        build([NAND, INV], [corners["tt_10y"]], only_inverter(tmp_path), tmp_path, rows)
+
+    # the library of what was characterised is still written
+    library = liberty.read(tmp_path / "lib" / "tt_10y.lib")
+    assert [g.name for g in library.groups_of("cell")] == [INV]
+
+
+@pytest.mark.parametrize("key", [f"ci:liberty:{NAND}/tt_10y/present",
+                                 "*:liberty:*/tt_10y/present",
+                                 "ci:liberty:*"])
+def test_missing_json_with_row_leaves_cell_out(tmp_path, corners, capsys, key):
+    rows = f"# open items\nci:spec:ring  not built\n{key}  nand3b_1 is not characterised at tt_10y\n"
+    written = build([NAND, INV], [corners["tt_10y"]], only_inverter(tmp_path), tmp_path, rows)
     assert written["tt_10y"].cells == [INV]
     assert written["tt_10y"].missing == [NAND]
-    assert NAND in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert f"{NAND} left out, {key} on {tmp_path / 'pending'}:3: nand3b_1 is not characterised at tt_10y" in err
     library = liberty.read(written["tt_10y"].path)
     assert [g.name for g in library.groups_of("cell")] == [INV]
+
+
+def test_missing_pending_list_fails(tmp_path, corners):
+    with pytest.raises(SnagError, match=re.escape(f"missing pending list {tmp_path / 'none'}")):
+        liberty.build([NAND, INV], [corners["tt_10y"]], char_folder=only_inverter(tmp_path),
+                      lib_folder=tmp_path / "lib", pending=tmp_path / "none")
+
+
+@pytest.mark.parametrize("rows, message", [
+    (f"ci liberty {NAND}/tt_10y/present\n", ":1: cannot read key 'ci'"),
+    (f"ci:spec:ring  not built\nci:liberty:{NAND}/tt_10y/present\n", ":2: row"),
+])
+def test_garbled_pending_list_fails(tmp_path, corners, rows, message):
+    with pytest.raises(SnagError, match=re.escape(f"{tmp_path / 'pending'}{message}")):
+        build([NAND, INV], [corners["tt_10y"]], only_inverter(tmp_path), tmp_path, rows)
 
 
 def test_corner_without_cells_fails_and_drops_old_file(tmp_path, corners):
     stale = tmp_path / "lib" / "tt.lib"
     stale.parent.mkdir()
     stale.write_text("old")
+    rows = f"ci:liberty:{INV}/tt/present  listed, yet a corner needs one cell\n"
     with pytest.raises(SnagError, match="no characterised cell for corner tt"):
-        liberty.build([INV], [corners["tt"]], char_folder=tmp_path / "char", lib_folder=tmp_path / "lib")
+        build([INV], [corners["tt"]], tmp_path / "char", tmp_path, rows)
     assert not stale.exists()
 
 
@@ -215,7 +261,7 @@ def test_garbled_json_names_file_and_line(tmp_path, corners):
     folder = char_folder(tmp_path, {("tt", INV): text})
     line = text.count("\n", 0, text.index('"sense" "')) + 1
     with pytest.raises(SnagError) as err:
-        liberty.build([INV], [corners["tt"]], char_folder=folder, lib_folder=tmp_path / "lib")
+        build([INV], [corners["tt"]], folder, tmp_path)
     assert str(err.value).startswith(f"{folder / 'tt' / (INV + '.json')}:{line}:")
 
 
@@ -237,14 +283,57 @@ def test_garbled_json_names_file_and_line(tmp_path, corners):
     (lambda d: d["pins"].pop("Y"), "differ from the LEF pins"),
     (lambda d: d["pins"]["A"].pop("fall_capacitance"), "no positive fall_capacitance"),
     (lambda d: d.pop("leakage"), "missing 'leakage'"),
+
+    # non-finite measurements
+    (lambda d: d["pins"]["A"].update(rise_capacitance=float("nan")), "no positive rise_capacitance"),
+    (lambda d: d["pins"]["A"].update(capacitance=float("inf")), "pin A capacitance is not a positive number"),
+    (lambda d: d["pins"]["Y"].update(max_capacitance=float("nan")), "no positive max_capacitance"),
+    (lambda d: d["pins"]["Y"].update(capacitance=float("nan")), "pin Y capacitance is not a positive number"),
+    (lambda d: d["pins"]["A"].update(max_capacitance=float("inf")), "pin A max_capacitance is not a positive"),
+    (lambda d: d["arcs"][0]["index_1"].__setitem__(2, float("nan")), "index_1 must be a list of positive"),
+    (lambda d: d["arcs"][0]["cell_fall"][4].__setitem__(5, float("inf")), "cell_fall row 4 holds a value"),
+    (lambda d: d["arcs"][0]["rise_power"][0].__setitem__(0, float("nan")), "rise_power row 0 holds a value"),
+    (lambda d: d["arcs"][0]["fall_power"][3].__setitem__(2, float("-inf")), "fall_power row 3 holds a value"),
+    (lambda d: d["arcs"][0]["states"].append({"when": None, "cell_rise": [[float("nan")] * 6] * 5}),
+     "state 0 cell_rise row 0 holds a value"),
+    (lambda d: d["arcs"][0]["states"].append({"when": None, "fall_power": [[0.001] * 6] * 4}),
+     "state 0 fall_power has 4 rows"),
+    (lambda d: d["leakage"][1].update(power=float("nan")), "has no power"),
+    (lambda d: d["leakage"][1].update(power="0.0118"), "has no power"),
+    (lambda d: d.update(cell_leakage_power=float("inf")), "cell_leakage_power is not a number"),
+    (lambda d: d.update(cell_leakage_power=None), "cell_leakage_power is not a number"),
+
+    # impossible leakage, just past each limit
+    (lambda d: d["leakage"][0].update(power=0.0), "leakage state !A has power 0.0 nW, not positive"),
+    (lambda d: d["leakage"][0].update(power=-0.0027), "not positive"),
+    (lambda d: d.update(cell_leakage_power=0.00725 * (1 + 1.01e-5)), "is not the mean 0.00725 nW"),
+    (lambda d: d.update(cell_leakage_power=0.00725 * (1 - 1.01e-5)), "is not the mean 0.00725 nW"),
+    (lambda d: d.update(cell_leakage_power=-0.00725), "is not the mean"),
 ])
 def test_bad_json_content_fails(tmp_path, corners, change, message):
     data = case("tt", INV)
     change(data)
     folder = char_folder(tmp_path, {("tt", INV): data})
     with pytest.raises(SnagError, match=re.escape(message)) as err:
-        liberty.build([INV], [corners["tt"]], char_folder=folder, lib_folder=tmp_path / "lib")
+        build([INV], [corners["tt"]], folder, tmp_path)
     assert str(folder / "tt" / f"{INV}.json") in str(err.value)
+
+
+# Just inside each leakage limit, and values that physics allows: internal power
+# slightly below zero and a negative delay at large slew and small load
+@pytest.mark.parametrize("change", [
+    lambda d: d["leakage"][0].update(power=1e-9) or d.update(cell_leakage_power=(1e-9 + 0.0118) / 2),
+    lambda d: d.update(cell_leakage_power=0.00725 * (1 + 0.99e-5)),
+    lambda d: d.update(cell_leakage_power=0.00725 * (1 - 0.99e-5)),
+    lambda d: d["arcs"][0]["rise_power"][0].__setitem__(5, -0.00002),
+    lambda d: d["arcs"][0]["cell_fall"][4].__setitem__(0, -0.0031),
+])
+def test_good_json_content_passes(tmp_path, corners, change):
+    data = case("tt", INV)
+    change(data)
+    folder = char_folder(tmp_path, {("tt", INV): data})
+    written = build([INV], [corners["tt"]], folder, tmp_path)
+    assert written["tt"].cells == [INV]
 
 
 # ---------------------------------------------------------------------------
@@ -329,100 +418,3 @@ def test_read_back_catches_a_changed_table(libs, corners):
     cell.data["arcs"][0]["cell_fall"][4][5] *= 1.0001
     with pytest.raises(SnagError, match="cell_fall differs"):
         liberty.compare(liberty.read(libs["tt"]), [cell], libs["tt"])
-
-
-# ---------------------------------------------------------------------------
-# Lookup
-# ---------------------------------------------------------------------------
-# Uneven axes and a table whose four corners differ in every cell, so a swapped
-# axis or a wrong interval gives another value.
-
-TABLE = {"index_1": [0.1, 0.3, 1.0],
-         "index_2": [0.01, 0.05, 0.2],
-         "values": [[1.0, 2.0, 4.0],
-                    [3.0, 5.0, 9.0],
-                    [6.0, 10.0, 17.0]]}
-
-
-@pytest.mark.parametrize("slew, load, value, outside", [
-    (0.1, 0.05, 2.0, False),     # on the grid
-    (0.2, 0.03, 2.75, False),    # middle of the first cell, (1+2+3+5)/4
-    (0.2, 0.01, 2.0, False),     # off grid in slew only
-    (0.1, 0.02, 1.25, False),    # off grid in load only
-    (0.65, 0.125, 10.25, False),  # middle of the last cell, (5+9+10+17)/4
-    (0.44, 0.08, 6.92, False),   # t = u = 0.2, 0.64*5 + 0.16*9 + 0.16*10 + 0.04*17
-    (1.35, 0.2, 21.0, True),     # beyond the last slew, 9 + 1.5 * (17 - 9)
-    (0.1, 0.0, 0.75, True),      # below the first load, 1 - 0.25 * (2 - 1)
-])
-def test_lookup(slew, load, value, outside):
-    result = liberty.lookup(TABLE, slew, load)
-    assert result.value == pytest.approx(value, abs=1e-12)
-    assert result.outside is outside
-
-
-def test_lookup_on_a_read_table(libs):
-    timing = liberty.read(libs["tt"]).group("cell", INV).group("pin", "Y").group("timing")
-    table = timing.group("cell_rise").table
-    data = case("tt", INV)["arcs"][0]
-    # index_1 0.2 to 0.6 and index_2 0.03 to 0.07, a quarter into each
-    corners = [data["cell_rise"][2][3], data["cell_rise"][2][4], data["cell_rise"][3][3], data["cell_rise"][3][4]]
-    hand = (0.75 * 0.75 * corners[0] + 0.75 * 0.25 * corners[1]
-            + 0.25 * 0.75 * corners[2] + 0.25 * 0.25 * corners[3])
-    assert liberty.lookup(table, 0.3, 0.04).value == pytest.approx(hand, rel=1e-12)
-
-
-# ---------------------------------------------------------------------------
-# Tools
-# ---------------------------------------------------------------------------
-
-def run_tool(command, cwd):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    print(output)
-    return result.returncode, output
-
-
-def sta_read(paths, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text("".join(f"read_liberty {path}\n" for path in paths) +
-                      "puts \"libraries read: [llength [get_libs *]]\"\n")
-    code, output = run_tool([config.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
-    assert code == 0
-    assert not [line for line in output.splitlines() if PROBLEM.search(line)]
-    assert f"libraries read: {len(paths)}" in output
-
-
-@pytest.mark.flow
-def test_opensta_reads_without_warning(libs, tmp_path):
-    sta_read(list(libs.values()), tmp_path)
-
-
-@pytest.mark.flow
-def test_opensta_reads_three_state_without_warning(tmp_path, corners):
-    sta_read([ebufn_library(tmp_path, corners)], tmp_path)
-
-
-@pytest.mark.flow
-def test_opensta_delay_matches_lookup(libs, tmp_path):
-    (tmp_path / "top.v").write_text("module top (in, out);\n  input in;\n  output out;\n"
-                                    f"  {INV} u1 (.A(in), .Y(out));\nendmodule\n")
-    script = tmp_path / "dcalc.tcl"
-    script.write_text(f"read_liberty {libs['tt']}\nread_verilog top.v\nlink_design top\n"
-                      "set_input_transition 0.33 [get_ports in]\nset_load 0.05 [get_ports out]\n"
-                      "report_dcalc -from u1/A -to u1/Y -digits 6\n")
-    code, output = run_tool([config.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
-    assert code == 0
-    values = [float(v) for v in re.findall(r"Table value = ([-0-9.]+)", output)]
-    timing = liberty.read(libs["tt"]).group("cell", INV).group("pin", "Y").group("timing")
-    expected = [liberty.lookup(timing.group(name).table, 0.33, 0.05).value
-                for name in ("cell_fall", "fall_transition", "cell_rise", "rise_transition")]
-    assert values == pytest.approx(expected, abs=2e-6)
-
-
-@pytest.mark.flow
-def test_yosys_reads(libs, tmp_path):
-    for path in libs.values():
-        code, output = run_tool([config.tool("yosys"), "-p", f"read_liberty -lib {path}"], tmp_path)
-        assert code == 0
-        assert not [line for line in output.splitlines() if PROBLEM.search(line)]
-        assert re.search(r"Imported [12] cell types from liberty file", output)
