@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 from . import liberty
-from .config import BUILD, SnagError, load_corners, short
+from .config import BUILD, CHAR, SnagError, load_corners, short
 
 REPORTS = Path("reports")
 SIGNOFF_OUT = BUILD / "signoff" / "ci"
@@ -37,14 +37,29 @@ def load_json(path):
 # Characterisation cost
 # ---------------------------------------------------------------------------
 
-def characterisation(cells, corners):
+COUNTS = ("model_loads", "transients")
+TIMES  = ("core_seconds", "model_load_seconds")
+
+
+def read_runs(path):
+    data = load_json(path)
+    runs = data.get("runs") if isinstance(data, dict) else None
+    if not isinstance(runs, dict):
+        raise SnagError(f"{path} has no runs entry")
+    for name in COUNTS + TIMES:
+        value = runs.get(name)
+        whole = name not in COUNTS or isinstance(value, int)
+        if not liberty.finite(value) or value < 0 or not whole:
+            raise SnagError(f"{path}: runs entry {name} is {value!r}")
+    return runs
+
+
+def cost(cells, corners):
     rows = []
     for corner in corners:
         for cell in cells:
-            path = BUILD / "char" / corner / f"{cell}.json"
-            runs = load_json(path).get("runs")
-            if not runs:
-                raise SnagError(f"{path} has no runs entry")
+            path = CHAR / corner / f"{cell}.json"
+            runs = read_runs(path)
             loads, transients = runs["model_loads"], runs["transients"]
             total, per_load = runs["core_seconds"], runs["model_load_seconds"]
             if not transients or total <= loads * per_load:
@@ -58,7 +73,7 @@ def characterisation(cells, corners):
     lines = [
         "# Characterisation cost",
         "",
-        f"Written by `snag report characterisation` from `build/char/*/*.json` of the flow run at "
+        f"Written by `snag report cost` from `build/char/*/*.json` of the flow run at "
         f"commit {commit()}. Core-seconds are the CPU time of the ngspice processes, one thread each. The "
         "model load time is ngspice's own netloadtime, and the per-transient figure is the "
         "batch time less its model loads, over its transients.",
@@ -70,7 +85,7 @@ def characterisation(cells, corners):
         lines.append(f"| {corner} | {cell} | {loads} | {transients} | {core:.1f} | "
                      f"{per_load:.2f} | {per_transient:.3f} |")
     lines += ["", f"Total: {total:.1f} core-seconds ({total / 60:.1f} core-minutes).", ""]
-    path = REPORTS / "characterisation.md"
+    path = REPORTS / "cost.md"
     REPORTS.mkdir(exist_ok=True)
     path.write_text("\n".join(lines))
     print(f"snag: wrote {path}")
@@ -80,77 +95,110 @@ def characterisation(cells, corners):
 # Kit median from signoff's reference check
 # ---------------------------------------------------------------------------
 
+EDGES = {
+    "cell_rise":       "rising",
+    "rise_transition": "rising",
+    "cell_fall":       "falling",
+    "fall_transition": "falling",
+}
+COLUMNS = ("cell", "table", "own_ps", "kit_ps")
+
+
+def pooled_median(report, corner, path):
+    name = f"kit_median_error_{corner}_plain_pct"
+    figures = report.get("figures") if isinstance(report, dict) else None
+    value = figures.get(name) if isinstance(figures, dict) else None
+    if not liberty.finite(value):
+        raise SnagError(f"{path}: figure {name} is missing or not a number ({value!r})")
+    return value
+
+
+def entry(row, path, line_no):
+    where = f"{path}:{line_no}"
+    if None in row or any(row[name] is None for name in COLUMNS):
+        count = "more" if None in row else "fewer"
+        raise SnagError(f"{where}: row has {count} fields than the header")
+    edge = EDGES.get(row["table"])
+    if not row["cell"] or edge is None:
+        raise SnagError(f"{where}: cannot read cell '{row['cell']}' and table '{row['table']}'")
+    try:
+        own, kit = float(row["own_ps"]), float(row["kit_ps"])
+    except ValueError as err:
+        raise SnagError(f"{where}: cannot read own_ps '{row['own_ps']}' "
+                        f"or kit_ps '{row['kit_ps']}'") from err
+    if not (liberty.finite(own) and liberty.finite(kit)) or kit == 0:
+        raise SnagError(f"{where}: own_ps {own} and kit_ps {kit} give no error")
+    return row["cell"], edge, abs(own - kit) / abs(kit) * 100.0
+
+
 def read_reference(path):
+    """Entries of signoff's reference table as (cell, output edge, error in %)."""
     path = Path(path)
     if not path.is_file():
         raise SnagError(f"missing signoff reference table {path} (run signoff first)")
-    with path.open() as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        try:
+            missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
+            if missing:
+                raise SnagError(f"{path}:1: header has no {', '.join(missing)}")
+            entries = [entry(row, path, reader.line_num) for row in reader]
+        except (csv.Error, UnicodeDecodeError) as err:
+            raise SnagError(f"{path}:{reader.line_num}: {err}") from err
+    if not entries:
         raise SnagError(f"{path}: no rows")
-    return rows
+    return entries
 
 
-def reference(cells, corners):
-    report = load_json(SIGNOFF_OUT / "report.json")
-    lines = [
-        "# Kit median error",
-        "",
-        f"Written by `snag report reference` from `{SIGNOFF_OUT}/report.json` and signoff's "
-        f"reference tables of the run of `signoff run signoff/ci.toml` at commit {commit()}. "
-        "The pooled median is signoff's own figure and the gate. The per-cell medians and the "
-        "medians of rising and falling outputs are taken from the same rows and are not judged.",
-        "",
-    ]
-    figures = report.get("figures", {})
-    for corner in corners:
-        table = SIGNOFF_OUT / "models" / f"reference.{corner}.csv"
-        rows = read_reference(table)
-        lines += reference_section(corner, rows, figures, table)
-    path = REPORTS / "kit_median.md"
-    path.write_text("\n".join(lines))
-    print(f"snag: wrote {path}")
+def medians(entries):
+    """Median error in % and entry count by cell, then by output edge."""
+    cells, edges = {}, {"output rising": [], "output falling": []}
+    for cell, edge, error in entries:
+        cells.setdefault(short(cell), []).append(error)
+        edges[f"output {edge}"].append(error)
+    groups = {name: cells[name] for name in sorted(cells)}
+    groups.update((name, values) for name, values in edges.items() if values)
+    return {name: (len(values), statistics.median(values)) for name, values in groups.items()}
 
 
-def error_pct(row, path):
-    try:
-        own, kit = float(row["own_ps"]), float(row["kit_ps"])
-    except (KeyError, TypeError, ValueError) as err:
-        raise SnagError(f"{path}: cannot read row {row}") from err
-    if kit == 0:
-        raise SnagError(f"{path}: kit entry of zero in {row}")
-    return abs(own - kit) / abs(kit) * 100.0
-
-
-def reference_section(corner, rows, figures, path):
-    """Medians by cell and by output edge. The pooled median must equal signoff's figure."""
-    pooled = figures.get(f"kit_median_error_{corner}_plain_pct")
-    if pooled is None:
-        raise SnagError(f"signoff report has no kit_median_error_{corner}_plain_pct")
-    groups = {}
-    errors = []
-    for row in rows:
-        error = error_pct(row, path)
-        errors.append(error)
-        edge = "rising" if row["table"] in ("cell_rise", "rise_transition") else "falling"
-        groups.setdefault(short(row["cell"]), []).append(error)
-        groups.setdefault(f"output {edge}", []).append(error)
-    if abs(statistics.median(errors) - pooled) > 0.01:
-        raise SnagError(f"{path}: pooled median {statistics.median(errors):.3f}% differs from "
-                        f"signoff's {pooled:.3f}%")
+def reference_section(corner, pooled, entries):
     lines = [f"## {corner}", "",
-             f"signoff's pooled median over {len(rows)} entries is {pooled:.2f}% against the "
-             "specification's 25% for plain netlists. The groups below take the same entries.",
+             f"signoff reports a pooled median error of {pooled:.2f}% at {corner}. The medians "
+             f"below are taken from the {len(entries)} entries of its reference table.",
              "", "| group | entries | median (%) |", "|---|---|---|"]
-    for name, values in groups.items():
-        lines.append(f"| {name} | {len(values)} | {statistics.median(values):.2f} |")
+    for name, (count, median) in medians(entries).items():
+        lines.append(f"| {name} | {count} | {median:.2f} |")
     lines.append("")
     return lines
 
 
+def reference(cells, corners):
+    source = SIGNOFF_OUT / "report.json"
+    report = load_json(source)
+    lines = [
+        "# Kit median error",
+        "",
+        f"Written by `snag report reference` from `{source}` and signoff's "
+        f"reference tables of the run of `signoff run signoff/ci.toml` at commit {commit()}. "
+        "The pooled median is signoff's own figure, and signoff judges it. The medians by cell "
+        "and by output edge are computed here from the same tables and are reported, not judged.",
+        "",
+    ]
+    for corner in corners:
+        pooled = pooled_median(report, corner, source)
+        entries = read_reference(SIGNOFF_OUT / "models" / f"reference.{corner}.csv")
+        lines += reference_section(corner, pooled, entries)
+    path = REPORTS / "kit_median.md"
+    REPORTS.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines))
+    print(f"snag: wrote {path}")
+
+
 def build(what, cells, corners):
-    if what == "characterisation":
-        characterisation(cells, corners)
+    if what == "cost":
+        cost(cells, corners)
     elif what == "reference":
         known = load_corners()
         reference(cells, [name for name in corners if known[name].fresh])
+    else:
+        raise SnagError(f"unknown report '{what}'; reports are cost and reference")

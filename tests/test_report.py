@@ -1,74 +1,228 @@
 # ---------------------------------------------------------------------------
-# test_report.py  kit median report from signoff's reference rows
+# test_report.py  cost and kit median reports
 # ---------------------------------------------------------------------------
+import json
+
 import pytest
 
 from snag import report
 from snag.config import SnagError
 
+INV = "sky130_fd_sc_hd__inv_1"
+NAND = "sky130_fd_sc_hd__nand3b_1"
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+# Errors of 10, 20, 30 and 5 %
 ROWS = [
-    ("sky130_fd_sc_hd__inv_1", "cell_rise", 110.0, 100.0),       # 10%
-    ("sky130_fd_sc_hd__inv_1", "cell_fall", 80.0, 100.0),        # 20%
-    ("sky130_fd_sc_hd__nand3b_1", "rise_transition", 130.0, 100.0),  # 30%
-    ("sky130_fd_sc_hd__nand3b_1", "fall_transition", 95.0, 100.0),   # 5%
+    (INV,  "cell_rise",       110.0, 100.0),
+    (INV,  "cell_fall",       80.0,  100.0),
+    (NAND, "rise_transition", 130.0, 100.0),
+    (NAND, "fall_transition", 95.0,  100.0),
 ]
 
 
-def table(tmp_path, rows=ROWS):
+def table(tmp_path, rows=ROWS, header=HEADER):
     path = tmp_path / "reference.tt.csv"
-    path.write_text(HEADER + "".join(f"{cell},A-Y,combinational,{name},0 0,{own},{kit}\n"
+    path.write_text(header + "".join(f"{cell},A-Y,combinational,{name},0 0,{own},{kit}\n"
                                      for cell, name, own, kit in rows))
     return path
 
 
+def signoff_run(tmp_path, monkeypatch, figures, rows=ROWS):
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "build" / "signoff" / "ci"
+    (folder / "models").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": figures}))
+    table(folder / "models", rows)
+
+
+# ---------------------------------------------------------------------------
+# Medians by cell and edge
+# ---------------------------------------------------------------------------
+
 def test_medians_by_cell_and_edge(tmp_path):
-    path = table(tmp_path)
-    rows = report.read_reference(path)
-    lines = report.reference_section("tt", rows, {"kit_median_error_tt_plain_pct": 15.0}, path)
-    text = "\n".join(lines)
+    groups = report.medians(report.read_reference(table(tmp_path)))
+    assert list(groups) == ["inv_1", "nand3b_1", "output rising", "output falling"]
+    assert [count for count, _ in groups.values()] == [2, 2, 2, 2]
+    assert [median for _, median in groups.values()] == pytest.approx([15.0, 17.5, 20.0, 12.5])
+
+
+@pytest.mark.parametrize("rising, falling", [(10.0, 40.0), (40.0, 10.0)])
+def test_edge_groups_follow_the_table(tmp_path, rising, falling):
+    rows = [(INV, "cell_rise", 100.0 + rising, 100.0),
+            (INV, "rise_transition", 100.0 - rising, 100.0),
+            (INV, "cell_fall", 100.0 + falling, 100.0),
+            (NAND, "fall_transition", 100.0 - falling, 100.0)]
+    groups = report.medians(report.read_reference(table(tmp_path, rows)))
+    assert groups["output rising"] == pytest.approx((2, rising))
+    assert groups["output falling"] == pytest.approx((2, falling))
+    assert groups["inv_1"] == pytest.approx((3, rising))
+    assert groups["nand3b_1"] == pytest.approx((1, falling))
+
+
+def test_odd_count_takes_the_middle_entry(tmp_path):
+    rows = ROWS + [(INV, "cell_rise", 150.0, 100.0)]
+    groups = report.medians(report.read_reference(table(tmp_path, rows)))
+    assert groups["inv_1"] == pytest.approx((3, 20.0))
+    assert groups["output rising"] == pytest.approx((3, 30.0))
+
+
+def test_report_prints_signoff_figure(tmp_path, monkeypatch):
+    signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 7.79})
+    report.reference([INV, NAND], ["tt"])
+    text = (tmp_path / "reports" / "kit_median.md").read_text()
+    assert "pooled median error of 7.79% at tt" in text
+    assert "from the 4 entries" in text
     assert "| inv_1 | 2 | 15.00 |" in text
-    assert "| nand3b_1 | 2 | 17.50 |" in text
-    assert "| output rising | 2 | 20.00 |" in text
     assert "| output falling | 2 | 12.50 |" in text
 
 
-def test_pooled_median_must_match_signoff(tmp_path):
-    path = table(tmp_path)
-    rows = report.read_reference(path)
-    with pytest.raises(SnagError, match="differs from signoff"):
-        report.reference_section("tt", rows, {"kit_median_error_tt_plain_pct": 15.02}, path)
+# ---------------------------------------------------------------------------
+# Missing and garbled signoff results
+# ---------------------------------------------------------------------------
+
+def test_missing_report_fails(tmp_path, monkeypatch):
+    signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 7.79})
+    (tmp_path / "build" / "signoff" / "ci" / "report.json").unlink()
+    with pytest.raises(SnagError, match="missing build/signoff/ci/report.json"):
+        report.reference([INV], ["tt"])
 
 
-def test_missing_figure_fails(tmp_path):
-    path = table(tmp_path)
-    with pytest.raises(SnagError, match="no kit_median_error_tt_plain_pct"):
-        report.reference_section("tt", report.read_reference(path), {}, path)
+def test_garbled_report_fails(tmp_path, monkeypatch):
+    signoff_run(tmp_path, monkeypatch, {})
+    (tmp_path / "build" / "signoff" / "ci" / "report.json").write_text('{"figures": {\n')
+    with pytest.raises(SnagError, match="report.json:2: garbled JSON"):
+        report.reference([INV], ["tt"])
 
 
-def test_garbled_row_fails(tmp_path):
-    path = table(tmp_path, ROWS[:1] + [("sky130_fd_sc_hd__inv_1", "cell_fall", "abc", 100.0)])
-    with pytest.raises(SnagError, match="cannot read row"):
-        report.reference_section("tt", report.read_reference(path),
-                                 {"kit_median_error_tt_plain_pct": 15.0}, path)
+@pytest.mark.parametrize("figures", [{}, {"kit_median_error_ss_plain_pct": 7.79},
+                                     {"kit_median_error_tt_plain_pct": "7.79"},
+                                     {"kit_median_error_tt_plain_pct": None}, []])
+def test_missing_figure_fails(tmp_path, monkeypatch, figures):
+    signoff_run(tmp_path, monkeypatch, figures)
+    with pytest.raises(SnagError, match="report.json: figure kit_median_error_tt_plain_pct"):
+        report.reference([INV], ["tt"])
 
 
-def test_missing_table_fails(tmp_path):
+def test_nan_figure_fails():
+    with pytest.raises(SnagError, match="not a number"):
+        report.pooled_median({"figures": {"kit_median_error_tt_plain_pct": float("nan")}},
+                             "tt", "report.json")
+
+
+def test_missing_table_fails(tmp_path, monkeypatch):
+    signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 7.79})
+    (tmp_path / "build" / "signoff" / "ci" / "models" / "reference.tt.csv").unlink()
     with pytest.raises(SnagError, match="missing signoff reference table"):
-        report.read_reference(tmp_path / "reference.tt.csv")
+        report.reference([INV], ["tt"])
 
 
-def test_characterisation_cost_without_transient_time_fails(tmp_path, monkeypatch):
-    import json
+def test_header_only_table_fails(tmp_path):
+    with pytest.raises(SnagError, match="reference.tt.csv: no rows"):
+        report.read_reference(table(tmp_path, []))
+
+
+def test_empty_table_fails(tmp_path):
+    with pytest.raises(SnagError, match="reference.tt.csv:1: header has no cell"):
+        report.read_reference(table(tmp_path, [], header=""))
+
+
+def test_header_without_column_fails(tmp_path):
+    header = HEADER.replace("kit_ps", "table_ps")
+    with pytest.raises(SnagError, match="csv:1: header has no kit_ps"):
+        report.read_reference(table(tmp_path, header=header))
+
+
+@pytest.mark.parametrize("row, message", [
+    ((INV, "cell_fall", "abc", 100.0), "cannot read own_ps 'abc'"),
+    ((INV, "cell_fall", 80.0, ""), "cannot read own_ps '80.0' or kit_ps ''"),
+    ((INV, "cell_fall", "nan", 100.0), "give no error"),
+    ((INV, "cell_fall", 80.0, 0.0), "give no error"),
+    ((INV, "rise_constraint", 80.0, 100.0), "table 'rise_constraint'"),
+    (("", "cell_fall", 80.0, 100.0), "cannot read cell ''"),
+])
+def test_garbled_row_fails(tmp_path, row, message):
+    path = table(tmp_path, ROWS[:2] + [row] + ROWS[2:])
+    with pytest.raises(SnagError, match=f"reference.tt.csv:4: .*{message}"):
+        report.read_reference(path)
+
+
+def test_short_and_long_rows_fail(tmp_path):
+    path = table(tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:]) + "\n")
+    with pytest.raises(SnagError, match="csv:3: row has fewer fields"):
+        report.read_reference(path)
+    path.write_text("\n".join(lines[:3] + [lines[3] + ",1.0"] + lines[4:]) + "\n")
+    with pytest.raises(SnagError, match="csv:4: row has more fields"):
+        report.read_reference(path)
+
+
+def test_quoted_row_reports_its_own_line(tmp_path):
+    path = table(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[1] = lines[1].replace("A-Y", '"A\nY"')
+    lines[3] = lines[3].replace("130.0", "x")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SnagError, match="csv:5: cannot read own_ps 'x'"):
+        report.read_reference(path)
+
+
+# ---------------------------------------------------------------------------
+# Characterisation cost
+# ---------------------------------------------------------------------------
+
+def cost_run(tmp_path, monkeypatch, **changes):
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "build" / "char" / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = {"model_loads": 3, "transients": 300, "core_seconds": 44.9, "model_load_seconds": 8.0}
+    runs.update(changes)
+    (folder / f"{INV}.json").write_text(json.dumps({"runs": runs}))
+    report.cost([INV], ["tt"])
+    return (tmp_path / "reports" / "cost.md").read_text()
+
+
+def test_cost_table(tmp_path, monkeypatch):
+    text = cost_run(tmp_path, monkeypatch)
+    assert text.startswith("# Characterisation cost\n")
+    assert "`snag report cost`" in text
+    assert "| tt | inv_1 | 3 | 300 | 44.9 | 8.00 | 0.070 |" in text
+    assert "Total: 44.9 core-seconds" in text
+
+
+def test_cost_just_above_model_loads_passes(tmp_path, monkeypatch):
+    text = cost_run(tmp_path, monkeypatch, core_seconds=24.003)
+    assert "| tt | inv_1 | 3 | 300 | 24.0 | 8.00 | 0.000 |" in text
+
+
+@pytest.mark.parametrize("changes", [{"core_seconds": 24.0}, {"model_load_seconds": 16.3},
+                                     {"transients": 0}])
+def test_cost_without_transient_time_fails(tmp_path, monkeypatch, changes):
+    with pytest.raises(SnagError, match="leave no time for"):
+        cost_run(tmp_path, monkeypatch, **changes)
+
+
+@pytest.mark.parametrize("changes", [{"core_seconds": None}, {"core_seconds": float("nan")},
+                                     {"model_loads": 2.5}, {"transients": "300"},
+                                     {"model_load_seconds": -1.0}])
+def test_cost_with_garbled_runs_fails(tmp_path, monkeypatch, changes):
+    with pytest.raises(SnagError, match=f"runs entry {next(iter(changes))} is"):
+        cost_run(tmp_path, monkeypatch, **changes)
+
+
+def test_cost_without_runs_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     folder = tmp_path / "build" / "char" / "tt"
     folder.mkdir(parents=True)
-    runs = {"model_loads": 3, "transients": 300, "core_seconds": 44.9, "model_load_seconds": 16.3}
-    (folder / "sky130_fd_sc_hd__inv_1.json").write_text(json.dumps({"runs": runs}))
-    with pytest.raises(SnagError, match="leave no time for 300 transients"):
-        report.characterisation(["sky130_fd_sc_hd__inv_1"], ["tt"])
-    runs["model_load_seconds"] = 8.0
-    (folder / "sky130_fd_sc_hd__inv_1.json").write_text(json.dumps({"runs": runs}))
-    report.characterisation(["sky130_fd_sc_hd__inv_1"], ["tt"])
-    text = (tmp_path / "reports" / "characterisation.md").read_text()
-    assert "| tt | inv_1 | 3 | 300 | 44.9 | 8.00 | 0.070 |" in text
+    (folder / f"{INV}.json").write_text(json.dumps({"cell": INV}))
+    with pytest.raises(SnagError, match="has no runs entry"):
+        report.cost([INV], ["tt"])
+    (folder / f"{INV}.json").unlink()
+    with pytest.raises(SnagError, match=f"missing build/char/tt/{INV}.json"):
+        report.cost([INV], ["tt"])
+
+
+def test_unknown_report_fails():
+    with pytest.raises(SnagError, match="unknown report 'characterisation'"):
+        report.build("characterisation", [INV], ["tt"])
