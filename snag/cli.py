@@ -24,7 +24,7 @@ def step_netlists(args):
 def step_vth(args):
     from . import vth
     cells, _, corners = selection(args)
-    vth.build(cells, corners)
+    vth.build(cells, corners, args.jobs)
 
 
 def step_law(args):
@@ -55,12 +55,15 @@ def step_run(args):
     for step in (step_netlists, step_vth, step_law, step_age):
         step(args)
 
-    # A failed cell corner is left out of the Liberty files, which are still
-    # written for the rest, and the run then fails naming it.
+    # Liberty is still written for the cells that were characterised, so
+    # that a failed cell and corner can be looked at beside the rest.
     try:
         step_characterize(args)
-    except SnagError:
-        step_liberty(args)
+    except SnagError as err:
+        try:
+            step_liberty(args)
+        except SnagError as liberty_error:
+            raise SnagError(f"{err}\nsnag liberty: {liberty_error}") from err
         raise
     step_liberty(args)
 
@@ -104,7 +107,7 @@ def main(argv=None):
                          help="ngspice workers (default: the cores this process may use)")
         sub.set_defaults(function=function)
     report = commands.add_parser("report", help="short reports under reports/")
-    report.add_argument("report", choices=["characterisation", "reference"])
+    report.add_argument("report", choices=["cost", "reference"])
     report.add_argument("--cells", help="comma-separated cell names")
     report.add_argument("--corners", help="comma-separated corner names")
     report.set_defaults(function=step_report)

@@ -20,7 +20,6 @@ RUNS = BUILD / "vth"
 DRAIN_V = 0.05
 STEP_V = 0.001
 CURRENT_PER_SQUARE = 100e-9
-MAX_NGSPICE = 3
 
 # Paper's Table I INIT column, threshold over TT
 PAPER_INIT = {"ss": 1.08, "tt": 1.0, "ff": 0.92}
@@ -151,12 +150,14 @@ def sweep_corner(corner, sizes):
             for (model, w, l), (vgs, ids) in zip(sizes, curves)]
 
 
-def build(cells, corners):
+def build(cells, corners, jobs):
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise SnagError(f"jobs must be a positive count of workers, not {jobs!r}")
     sizes = devices([FRESH / f"{cell}.spice" for cell in cells])
     fresh = [corner for corner in corners.values() if corner.fresh]
     if not fresh:
         raise SnagError("no fresh corner to sweep")
-    with ThreadPoolExecutor(max_workers=MAX_NGSPICE) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = [row for rows in pool.map(lambda c: sweep_corner(c, sizes), fresh) for row in rows]
 
     VTH_CSV.parent.mkdir(parents=True, exist_ok=True)

@@ -37,20 +37,31 @@ def test_closed_form_agrees_with_law(life):
     assert bench.hand_fraction(life) == pytest.approx(law.dynamic(life), rel=1e-12)
 
 
-EXPECTED_CORNERS = {"tt": 0, "ss": 0, "ff": 0, "tt_10y": 1, "ss_cdm_10y": 1, "ss_vdm_10y": 0.3,
-                    "ff_cdm_10y": 1, "ff_vdm_10y": 3}
+CORNER_FACTORS = [("tt", 0.0), ("ss", 0.0), ("ff", 0.0), ("tt_10y", 1.0), ("ss_cdm_10y", 1.0),
+                  ("ss_vdm_10y", 0.3), ("ff_cdm_10y", 1.0), ("ff_vdm_10y", 3.0)]
 
 
 def test_corner_table():
-    assert {name: bench.corner_factor(name) for name in EXPECTED_CORNERS} == EXPECTED_CORNERS
+    assert list(bench.CORNER_FACTOR) == [name for name, _ in CORNER_FACTORS]
     assert bench.SCHEME_FACTOR == {"cdm": {"ss": 1, "tt": 1, "ff": 1},
                                    "vdm": {"ss": 0.3, "tt": 1, "ff": 3}}
 
 
-def test_corner_table_swapped_fails(monkeypatch):
-    monkeypatch.setitem(bench.CORNER_FACTOR, "ss_vdm_10y", 3.0)
-    monkeypatch.setitem(bench.CORNER_FACTOR, "ff_vdm_10y", 0.3)
-    assert {name: bench.corner_factor(name) for name in EXPECTED_CORNERS} != EXPECTED_CORNERS
+@pytest.mark.parametrize("corner, factor", CORNER_FACTORS)
+def test_corner_factor(corner, factor):
+    assert bench.corner_factor(corner) == pytest.approx(factor, rel=1e-12, abs=1e-12)
+
+
+# The sweep is replaced by a measured shift of 0.08633 * 0.3 * 0.9 or 0.08633 * 3 * 0.9 V,
+# worked by hand, so the error that the bench prints must be zero.
+@pytest.mark.parametrize("corner, process, shift", [("ss_vdm_10y", "ss", 0.0233091),
+                                                    ("ff_vdm_10y", "ff", 0.233091)])
+def test_expected_shift_by_hand(tmp_path, monkeypatch, corner, process, shift):
+    device = bench.Instance("pmos", PFET, PFET, "w=1 l=0.15", 1.0, 0.15, 0.0, "cell.spice:1 X0")
+    monkeypatch.setattr(bench, "measure", lambda *args: [(device, 0.9, shift)])
+    _, printed = bench.ageing(bench.settings(environment(tmp_path, corner, process)))
+    error, = figures(printed)["pmos_dvth_error_mv"]
+    assert abs(error) < 1e-6
 
 
 def test_unknown_corner_refused():

@@ -70,23 +70,12 @@ def test_bad_duty_refused(duty):
 # Schemes
 # ---------------------------------------------------------------------------
 
-EXPECTED_FACTORS = {("cdm", "ss"): 1.0, ("cdm", "tt"): 1.0, ("cdm", "ff"): 1.0,
-                    ("vdm", "ss"): 0.3, ("vdm", "tt"): 1.0, ("vdm", "ff"): 3.0}
-
-
-def factors_match(factor):
-    return all(factor(s, p) == pytest.approx(v, rel=1e-9) for (s, p), v in EXPECTED_FACTORS.items())
-
-
-def test_scheme_factors():
-    assert factors_match(law.factor)
-    assert law.factor("vdm", "ss") < law.factor("vdm", "tt") < law.factor("vdm", "ff")
-
-
-def test_swapped_factors_fail(monkeypatch):
-    monkeypatch.setitem(law.TABLE_II_STATIC, "ss", 0.30)
-    monkeypatch.setitem(law.TABLE_II_STATIC, "ff", 0.03)
-    assert not factors_match(law.factor)
+@pytest.mark.parametrize("scheme, process, value", [
+    ("cdm", "ss", 1.0), ("cdm", "tt", 1.0), ("cdm", "ff", 1.0),
+    ("vdm", "ss", 0.3), ("vdm", "tt", 1.0), ("vdm", "ff", 3.0),
+])
+def test_scheme_factor(scheme, process, value):
+    assert law.factor(scheme, process) == pytest.approx(value, rel=1e-9)
 
 
 def test_unknown_scheme_refused():
@@ -105,9 +94,11 @@ def test_ages_pmos_only():
 
 
 def test_shift_scales():
-    assert law.shift(0.9, "vdm", "ff", TEN_YEARS) == pytest.approx(3 * 0.08633 * 0.9, rel=1e-6)
-    assert law.shift(0.9, "vdm", "ss", TEN_YEARS) == pytest.approx(0.3 * 0.08633 * 0.9, rel=1e-6)
-    assert law.shift(0.9, "cdm", "ss", TEN_YEARS) == pytest.approx(0.08633 * 0.9, rel=1e-6)
+    # 0.08633 * 0.9 = 0.077697 V, times 0.3 at ss and 3 at ff
+    assert law.shift(0.9, "vdm", "ss", TEN_YEARS) == pytest.approx(0.0233091, rel=1e-6)
+    assert law.shift(0.9, "vdm", "ff", TEN_YEARS) == pytest.approx(0.233091, rel=1e-6)
+    assert law.shift(0.9, "cdm", "ss", TEN_YEARS) == pytest.approx(0.077697, rel=1e-6)
+    assert law.shift(0.9, "cdm", "ff", TEN_YEARS) == pytest.approx(0.077697, rel=1e-6)
 
 
 # ---------------------------------------------------------------------------

@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
 # test_logic.py  Liberty functions, side states and senses
 # ---------------------------------------------------------------------------
+import itertools
+
 import pytest
 
 from snag import logic
-from snag.config import CELLS, SnagError
+from snag.config import CELLS, SnagError, short
 
 
 def arcs_by_input(function, inputs, output="Y"):
@@ -53,10 +55,54 @@ def test_unknown_pin_fails():
         logic.cell_arcs({"Y": "A&Q"}, ["A", "B"])
 
 
-def test_every_configured_function_parses():
-    for cell in CELLS.values():
-        for text in cell.functions.values():
-            logic.parse(text)
+# ---------------------------------------------------------------------------
+# Configured cells against their documented logic
+# ---------------------------------------------------------------------------
+
+DOCUMENTED = {
+    ("mux2i_1", "Y"):      (["A0", "A1", "S"], lambda a0, a1, s: 1 - (a1 if s else a0)),
+    ("a2bb2o_4", "X"):     (["A1_N", "A2_N", "B1", "B2"],
+                            lambda a1_n, a2_n, b1, b2: int((not a1_n and not a2_n) or (b1 and b2))),
+    ("fa_1", "COUT"):      (["A", "B", "CIN"], lambda a, b, cin: int(a + b + cin >= 2)),
+    ("fa_1", "SUM"):       (["A", "B", "CIN"], lambda a, b, cin: (a + b + cin) % 2),
+    ("o311ai_2", "Y"):     (["A1", "A2", "A3", "B1", "C1"],
+                            lambda a1, a2, a3, b1, c1: 0 if (a1 or a2 or a3) and b1 and c1 else 1),
+    ("ebufn_8", "Z"):      (["A"], lambda a: a),
+    ("nand3b_1", "Y"):     (["A_N", "B", "C"], lambda a_n, b, c: 0 if a_n == 0 and b and c else 1),
+    ("inv_1", "Y"):        (["A"], lambda a: 1 - a),
+    ("buf_1", "X"):        (["A"], lambda a: a),
+    ("nand2_1", "Y"):      (["A", "B"], lambda a, b: 1 - a * b),
+}
+
+
+def configured(table):
+    return {(short(cell.name), output): text
+            for cell in CELLS.values() for output, text in getattr(cell, table).items()}
+
+
+def truth_table(text, pins):
+    tree = logic.parse(text)
+    assert logic.names(tree) == set(pins)
+    rows = [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
+    return {tuple(row.values()): logic.evaluate(tree, row) for row in rows}
+
+
+def test_configured_outputs_are_documented():
+    assert set(configured("functions")) == set(DOCUMENTED)
+    assert set(configured("three_state")) == {("ebufn_8", "Z")}
+
+
+@pytest.mark.parametrize("cell, output", list(DOCUMENTED))
+def test_configured_function_truth_table(cell, output):
+    pins, documented = DOCUMENTED[cell, output]
+    table = truth_table(configured("functions")[cell, output], pins)
+    assert table == {bits: documented(*bits) for bits in table}
+
+
+def test_configured_three_state_truth_table():
+    # ebufn_8 leaves Z at high impedance while TE_B is high
+    table = truth_table(configured("three_state")["ebufn_8", "Z"], ["TE_B"])
+    assert table == {(0,): 0, (1,): 1}
 
 
 # ---------------------------------------------------------------------------

@@ -1,13 +1,15 @@
 # ---------------------------------------------------------------------------
 # test_vth.py  threshold extraction and sweep deck
 # ---------------------------------------------------------------------------
+import csv
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from snag import vth
-from snag.config import SnagError
+from snag.config import Corner, SnagError
 from snag.spice import model_include
 
 CASES = Path(__file__).parent / "cases" / "netlists"
@@ -137,6 +139,96 @@ def test_deck_drives_each_type():
     assert "vd0 d0 0 dc -0.05" in deck and "xdut0 d0 gp 0 0 sky130_fd_pr__pfet_01v8_hvt" in deck
     assert "vd1 d1 0 dc 0.05" in deck and "xdut1 d1 g 0 0 sky130_fd_pr__nfet_01v8" in deck
     assert "dc vg 0 1.8 0.001" in deck and "wrdata out.dat i(vd0) i(vd1)" in deck
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+NFET = "sky130_fd_pr__nfet_01v8"
+FRESH = {
+    "tt": Corner("tt", "tt", 1.80,  25.0, None, None),
+    "ss": Corner("ss", "ss", 1.60, 100.0, None, None),
+    "ff": Corner("ff", "ff", 1.95, -40.0, None, None),
+}
+
+
+def report_rows(tmp_path, monkeypatch, thresholds):
+    """reports/vth.csv for {(model, w, l): {process: vth}}, as its comment line and rows."""
+    monkeypatch.setattr(vth, "REPORT", tmp_path / "vth.csv")
+    results = [(FRESH[process], model, w, l, value)
+               for (model, w, l), values in thresholds.items()
+               for process, value in values.items()]
+    vth.write_report(results, list(FRESH.values()))
+    comment, *lines = (tmp_path / "vth.csv").read_text().splitlines()
+    return comment, list(csv.reader(lines))
+
+
+def test_report_values_and_ratios(tmp_path, monkeypatch):
+    # listed ff first to show that columns follow the process, not the order
+    comment, rows = report_rows(tmp_path, monkeypatch, {
+        (PFET, 1.0, 0.15): {"ff": 0.972, "tt": 0.900, "ss": 0.828},
+        (NFET, 0.65, 0.15): {"ff": 0.630, "tt": 0.700, "ss": 0.770},
+    })
+    assert "tt 25 C 1.8 V, ss 100 C 1.6 V, ff -40 C 1.95 V" in comment
+    assert rows == [
+        ["model", "w_um", "l_um", "tt_v", "ss_v", "ff_v", "ss_over_tt", "ff_over_tt",
+         "paper_ss_over_tt", "paper_ff_over_tt"],
+        [NFET, "0.65", "0.15", "0.7000", "0.7700", "0.6300", "1.1000", "0.9000", "1.08", "0.92"],
+        [PFET, "1", "0.15", "0.9000", "0.8280", "0.9720", "0.9200", "1.0800", "1.08", "0.92"],
+    ]
+
+
+def test_report_missing_corner_leaves_cells_empty(tmp_path, monkeypatch):
+    _, rows = report_rows(tmp_path, monkeypatch, {
+        (PFET, 1.0, 0.15): {"tt": 0.900, "ss": 0.828},
+        (PFET, 0.42, 0.15): {"ss": 0.828, "ff": 0.972},
+    })
+    assert rows[1] == [PFET, "0.42", "0.15", "", "0.8280", "0.9720", "", "", "1.08", "0.92"]
+    assert rows[2] == [PFET, "1", "0.15", "0.9000", "0.8280", "", "0.9200", "", "1.08", "0.92"]
+
+
+# ---------------------------------------------------------------------------
+# Workers
+# ---------------------------------------------------------------------------
+
+def fake_build(tmp_path, monkeypatch):
+    """Route build's outputs to tmp_path and replace ngspice by a straight-line sweep."""
+    pools, sweeps = [], []
+
+    class Pool(ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            pools.append(max_workers)
+            super().__init__(max_workers=max_workers)
+
+    def sweep(header, tests, vdd, folder, name):
+        sweeps.append(Path(folder).name)
+        vgs = [k * 0.01 for k in range(round(vdd / 0.01) + 1)]
+        return [(vgs, [1e-6 * v for v in vgs]) for _ in tests]
+
+    monkeypatch.setattr(vth, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(vth, "sweep", sweep)
+    monkeypatch.setattr(vth, "devices", lambda paths: [(PFET, 1.0, 0.15)])
+    monkeypatch.setattr(vth, "VTH_CSV", tmp_path / "build_vth.csv")
+    monkeypatch.setattr(vth, "REPORT", tmp_path / "vth.csv")
+    return pools, sweeps
+
+
+@pytest.mark.parametrize("jobs", [1, 5])
+def test_build_pool_takes_jobs(tmp_path, monkeypatch, jobs):
+    pools, sweeps = fake_build(tmp_path, monkeypatch)
+    vth.build(["sky130_fd_sc_hd__inv_1"], FRESH, jobs)
+    assert pools == [jobs]
+    assert sorted(sweeps) == ["ff", "ss", "tt"]
+
+
+@pytest.mark.parametrize("jobs", [0, -1, 2.5, None])
+def test_build_refuses_bad_jobs(tmp_path, monkeypatch, jobs):
+    pools, sweeps = fake_build(tmp_path, monkeypatch)
+    with pytest.raises(SnagError, match="positive count of workers"):
+        vth.build(["sky130_fd_sc_hd__inv_1"], FRESH, jobs)
+    assert pools == [] and sweeps == []
 
 
 # ---------------------------------------------------------------------------
