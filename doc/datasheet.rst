@@ -1,6 +1,6 @@
-=============
+==============
 SNAG datasheet
-=============
+==============
 
 1. Design
 =========
@@ -16,7 +16,7 @@ Step                      Reads                                       Writes
 ``snag vth``              fresh netlists, sky130_fd_pr models         ``build/vth.csv``, ``reports/vth.csv``
 ``snag law``              stated points, ``build/vth.csv``            ``build/shift.csv``, ``reports/nbti.csv``
 ``snag age``              fresh netlists, ``build/shift.csv``         ``build/netlists/CORNER/CELL.spice``
-``snag characterize``     corner netlists, ``decks/``                 ``build/char/CORNER/CELL.json``
+``snag characterize``     corner netlists, ``snag/decks/``            ``build/char/CORNER/CELL.json``
 ``snag liberty``          characterisation results, kit LEF           ``build/lib/CORNER.lib``
 ========================  ==========================================  ======================================
 
@@ -109,16 +109,30 @@ ff_vdm_10y    ff       1.95        −40        10 y, VDM factor 3
 
 Every sensitising side state of an arc is simulated, and a timing group without ``when`` holds at each grid point the slowest of them. Each grid point is one transient in which the input makes both edges. One ngspice process holds one cell at one corner, loads the models once and steps through the side states and grid points with ``alterparam`` and ``reset``. Every run loads the PDK's own ngspice settings (``libs.tech/ngspice/spinit``).
 
-One grid serves an arc at the fresh corner and at the aged corners of the same process. Input slew runs from 10 ps to 1.5 ns and load from 0.5 fF to the load at which the most aged corner's output slew reaches 1.5 ns, both geometric with 8 points. The middle of each grid cell is then simulated at the fresh and the most aged corner, and where it differs from bilinear interpolation by more than 2.5% or 1 ps, whichever is larger, a point is added to the axis with the larger bend. At most four points are added to each axis. max_capacitance is the load at which the corner's own output slew reaches 1.5 ns, capped at the grid's top load.
+Fresh and aged tables are compared at simulated points, so each arc has one grid per process. The grid is set by the values below.
+
+======================================  ==========================================================
+Parameter                               Value
+======================================  ==========================================================
+input slew axis                         10 ps to 1.5 ns, geometric, 8 points
+load axis                               0.5 fF to the top load, geometric, 8 points
+top load                                load at which the most aged corner of the process reaches
+                                        an output slew of 1.5 ns
+refinement tolerance at a cell centre   max(2.5%, 1 ps) against bilinear interpolation
+added points                            at most 4 per axis, at most 2 per axis in one round
+shared by                               the fresh corner and its aged corners
+======================================  ==========================================================
+
+The centre of every grid cell is simulated at the fresh and the most aged corner. A centre outside the tolerance adds the midpoint of its interval to the axis with the larger bend, worst first. max_capacitance is the load at which the corner's own output slew reaches 1.5 ns, capped at the top load.
 
 Pin capacitance is charge over swing for a rising and a falling ramp. Internal energy is the supply charge over an output edge less the load's C·V² on a rising output and less leakage over the window. Leakage is taken at every input state with gmin at 1e-15 S, because ngspice's default of 1e-12 S carries most of the off current of the hvt devices (60 times the device leakage of nand3b_1 in its all-low state). ``signoff/ci.toml`` sets the same gmin. cell_leakage_power is the mean of the states.
 
 8. Results
 ==========
 
-The results below come from ``.ci/run`` on a clean clone at commit eedecbc, limited to 2 cores, as written to ``reports/kit_median.md`` and ``reports/characterisation.md``. That run took 6 minutes 51 seconds in all.
+The results below come from ``.ci/run`` on a clean clone at commit eedecbc, limited to 2 cores, as written to ``reports/kit_median.md`` (``snag report reference``) and ``reports/cost.md`` (``snag report cost``). That run took 6 minutes 51 seconds in all.
 
-The kit median error, signoff's pooled median over every comparable delay and slew entry of both cells at tt, is 7.79% against the specification's 25% for plain netlists. The groups of the same entries are listed below and are not judged.
+The kit median error, signoff's pooled median over every comparable delay and slew entry of both cells at tt as printed in its report, is 7.79% against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, as listed below, and these groups are not judged.
 
 ===================  =========  ==========
 Group                Entries    Median %
@@ -136,13 +150,13 @@ The final grids are 12 × 12 for inv_1 A to Y and nand3b_1 B and C to Y, and 9 �
 
 ``signoff run signoff/ci.toml`` is the sign-off of this release, and only a last line of ``SIGNOFF PASS`` is signed off. signoff reads the Liberty files with OpenSTA and Yosys, checks the logic of every cell in ngspice, simulates every delay and slew table again at a grid point and between grid points (5% or 2 ps), and compares the tt tables with the kit's. The ``ageing`` bench runs at all eight corners and holds the specification rows below.
 
-===================  =========================================================  =========
-Row                  Figure                                                     Limit
-===================  =========================================================  =========
-pmos_shift           measured PMOS shift less 0.08633·k·|Vth0| at 10 years      ±1 mV
-nmos_shift           measured NMOS shift                                        ±1 mV
-pmos_shift_1e8s      PMOS shift at 1e8 s, both schemes, less 0.0713·k·|Vth0|    ±1 mV
-===================  =========================================================  =========
+===================  ============================================================  =========
+Row                  Figure                                                        Limit
+===================  ============================================================  =========
+pmos_shift           measured PMOS shift less 0.08633·k·\|Vth0\| at 10 years       ±1 mV
+nmos_shift           measured NMOS shift                                           ±1 mV
+pmos_shift_1e8s      PMOS shift at 1e8 s, both schemes, less 0.0713·k·\|Vth0\|     ±1 mV
+===================  ============================================================  =========
 
 The bench takes its expected values from the stated points and its own corner table, not from SNAG's law code. It measures every device size of the corner's netlists beside a plain kit device of the same size. The three planted faults below are patches in ``tests/faults/``, and each turns a passing row into a failing one in signoff's faults check.
 
@@ -159,6 +173,6 @@ Figures that signoff does not simulate again are compared at one point with a se
 10. Open items
 ==============
 
-Every corner, cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. The ring rows of the specification fail until the ring bench is built. No release is cut while the list holds a row.
+Every corner, cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The ring rows of the specification fail until the ring bench is built. No release is cut while the list holds a row.
 
-The gate-series source of the ageing wrapper holds the internal gate of an off PMOS above the rail, which a shift of the model's own threshold would not do. Aged leakage therefore rises in some states where a higher |Vth| should lower it (nand3b_1 with A_N low and B and C high, 8.26 pW at tt and 11.86 pW at tt_10y). Aged leakage_power is written as simulated and is not a finding. The currents that differ are of a few pA against switching currents of tens of uA, so they are not expected to move delay or slew, but this was not measured separately.
+The gate-series source of the ageing wrapper holds the internal gate of an off PMOS above the rail, which a shift of the model's own threshold would not do. Aged leakage therefore rises in some states where a higher threshold magnitude should lower it (nand3b_1 with A_N low and B and C high, 8.26 pW at tt and 11.86 pW at tt_10y). Aged leakage_power is written as simulated and is not a finding. The currents that differ are of a few pA against switching currents of tens of uA, so they are not expected to move delay or slew, but this was not measured separately.

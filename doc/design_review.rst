@@ -5,9 +5,9 @@ Design review
 1. Findings
 ===========
 
-The plan was read for faults by reviewers who had no part in it, and each finding below comes with a failing case. R1 to R12 are the first review and the measurement after it. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, not from a review reading. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
-The table gives each finding, its severity, the fix and the test or run that covers it.
+The table gives each finding with its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -37,37 +37,37 @@ The table gives each finding, its severity, the fix and the test or run that cov
      - The 2.5% refinement rule had no absolute floor and chased zero crossings at 0.04 ps.
      - medium
      - Refine on max(2.5%, 1 ps), with at most four added points per axis.
-     - ``tests/test_grid.py`` (just past each limit, at a zero crossing, the cap of four).
+     - ``tests/test_grid.py``: ``test_relative_limit``, ``test_absolute_floor``, ``test_zero_crossing``, ``test_refine_adds_the_midpoint_just_past_the_limit``, ``test_refine_at_a_zero_crossing``, ``test_two_points_a_round_and_four_in_all`` and ``test_four_points_at_most_over_rounds``.
    * - R5
      - The sweep listed sizes before the netlists were read, so buf_1's 0.79 um PMOS had no threshold and an NMOS fault crashed instead of failing.
      - medium
      - Netlists first, every (model, W, L) swept, NMOS rows of zero in the shift table, and ``snag age`` stops on an unswept size.
-     - ``tests/test_age.py`` (unswept size named), the ``nmos_instead_of_pmos`` fault of ``signoff/ci.toml``.
+     - ``tests/test_vth.py::test_devices_of_netlists``, ``tests/test_age.py::test_missing_pmos_size_names_device`` and ``tests/test_age.py::test_missing_nmos_size_names_device``. The ``nmos_instead_of_pmos`` fault of ``signoff run signoff/ci.toml`` fails ``spec:nmos_shift``.
    * - R6
      - 504 batches for the default library cost 84 core-minutes of model loads alone.
      - medium
      - One batch per cell and corner, per-point windows and counted budgets.
-     - ``reports/characterisation.md`` gives the measured cost of the CI cells. The whole library is not built yet: ``plan:cell:*``.
+     - ``snag report cost`` writes the measured cost of the CI cells from the flow run of ``bash tests/run`` to ``reports/cost.md``. The whole library is not built yet: ``plan:cell:*``.
    * - R7
      - A fixed 10 ps step cannot resolve 2 ps at the fastest points, and a fixed 1 ps step costs too much.
      - medium
      - Step and window per point, crossings by ``.meas``.
-     - ``tests/test_characterize.py`` step-halving test at the fastest tt point of inv_1.
+     - ``tests/test_characterize.py::test_fastest_point_step_halving`` at the fastest tt point of inv_1 (10 ps, 0.5 fF), within 0.2 ps. The fastest ff point is not built yet: ``plan:corner:ff``.
    * - R8
      - A support or path cell that misses leaves a library that ABC cannot map and a path that cannot be linked.
      - medium
      - Such a miss leaves the whole corner out, and the mapping and path checks fail on an absent cell.
      - Not built yet: ``plan:yosys-map``, ``plan:path-replay``. See R13.
    * - R9
-     - With the exponent doubled or halved and A fitted at 10 y, the 10-year shift can still land on a stated point.
+     - The exponent fault was checked only at 10 y. With the exponent doubled or halved and A refitted to 10% at 10 y, the 10-year dynamic shift moves to 0.07683 or 0.09151 of \|Vth0\| (−8.5 mV or +4.6 mV for the 1 um PMOS at tt_10y, whose 10-year shift is 77.44 mV). A law fitted at 5 y instead holds A·(5 y)\ :sup:`n` = 0.089 for any n, so f(10 y) = 0.089 × 0.97 whatever n is, and a wrong exponent escapes a check at 10 y only.
      - medium
-     - The ageing bench also ages the fresh netlists to 1e8 s with both schemes (row pmos_shift_1e8s).
-     - The ``exponent_doubled`` fault of ``signoff/ci.toml`` fails ``spec:pmos_shift_1e8s``.
+     - The ageing bench also ages the fresh netlists to 1e8 s with both schemes and compares the shift with 0.0713·k·\|Vth0\| (row pmos_shift_1e8s). A doubled or halved exponent moves that shift by −27% or +17% with A fitted at 10 y, and by −18% or +10% with A fitted at 5 y.
+     - The ``exponent_doubled`` fault of ``signoff run signoff/ci.toml`` fails ``spec:pmos_shift_1e8s``. ``tests/test_bench.py::test_hand_value_second_life`` holds the bench's hand value at 1e8 s. A halved exponent is not planted.
    * - R10
      - Layout-extracted netlists miss the 10% kit median at ss and ff, which would drop the ff corner and with it the VDM factor 3.
      - high
      - The kit's plain SPICE view is the fresh netlist, held to the specification's 25% for plain netlists. The Magic extraction stays as a second view for arcs that age on an internal node.
-     - signoff's reference check at tt in every CI run, with the medians in ``reports/kit_median.md``. The ss and ff corners and the wired view are not built yet: ``plan:corner:*``, ``plan:wired-view``.
+     - The reference check of ``signoff run signoff/ci.toml`` at tt. ``snag report reference`` writes signoff's pooled median to ``reports/kit_median.md`` with per-cell and rise/fall medians, which are not judged. The ss and ff corners and the wired view are not built yet: ``plan:corner:ss``, ``plan:corner:ff``, ``plan:wired-view``.
    * - R11
      - Plain-view pin capacitances lack wiring and junctions, and ebufn_8 Z depends on the level of A.
      - medium
@@ -79,22 +79,42 @@ The table gives each finding, its severity, the fix and the test or run that cov
      - Magic is in the tool check, and the cross-check is in the budget.
      - ``.ci/run`` tool check. The wired cross-check is not built yet: ``plan:wired-view``.
    * - R13
-     - Every graded cell runs through ``path.v``, so all nine cells count as path cells, and one graded cell that misses at ss removes the ss corner and the findings of its two aged corners for five cells whose models pass.
-     - medium
-     - One replayed path per graded cell, built from support cells. A graded cell's miss then removes that cell and its path only, and only a support-cell miss removes a corner.
+     - ``path.v`` ran through all six graded cells, so every graded cell was a path cell. One fa_1 arc that misses 5% at ss would then remove the whole ss corner and the findings of its aged corners for five cells whose models pass, while CI, which does not build fa_1, stays green.
+     - high
+     - One replayed path per graded cell, built from that cell and the support cells. A graded cell that misses removes only itself, its findings and its path, and only a support cell that misses removes a corner.
      - Not built yet: ``plan:path-replay`` holds the rule.
    * - R14
-     - The derate verdict uses only the plain netlist, which understates the slowdown of arcs that age on an internal node (nand3b_1 A_N to Y fall), so a wired netlist can miss the derate where the plain one is covered.
-     - medium
-     - For arcs that age on an internal node, the derate test is also applied to the wired fresh and aged runs, grid extremes included, and "covered" needs both.
-     - Not built yet: ``plan:grading`` holds the rule.
+     - The derate verdict used only the plain netlist, which understates ageing on an internal node. With illustrative figures, nand3b_1 A_N to Y fall passes on the plain netlist (104 ps against 107 ps) and misses on the wired one (134 ps against 133.25 ps).
+     - high
+     - For arcs that age on an internal node the derate test also runs on the wired fresh and aged runs (grid corners and one inner point), and "covered" needs both. Until the wired view exists such an arc reads "open (wired view)".
+     - Not built yet: ``plan:grading`` holds the rule, and the wired view is ``plan:wired-view``.
    * - R15
-     - The 2 ps floor lets an arc at 40 ps fresh and 43.5 ps aged pass a 5% derate (limit 44 ps) that STA applies as 42 ps. The error is systematic and adds along a path.
-     - medium
-     - Test aged ≤ (1 + D)·fresh with no allowance beyond the measured noise of the aged-to-fresh difference, and give the additive margin otherwise.
+     - The 2 ps allowance let an arc at 40 ps fresh and 43.5 ps aged pass a 5% derate (allowed 44 ps) that STA applies as 42 ps. The error adds along a path, and twenty such stages miss by 30 ps.
+     - high
+     - An arc is covered only where aged ≤ (1 + D)·fresh + ε, with ε the measured noise of the aged-to-fresh difference (about 0.2 ps). Otherwise the additive margin is given.
      - Not built yet: ``plan:grading`` holds the rule.
    * - R16
-     - One ageing wrapper per model passed W and L to the kit device as parameters. Under the kit's ngspice settings (``ngbehavior=hsa`` from the PDK's ``spinit``, which signoff's benches use) the 1 um PMOS then fell in another model bin than the same literal size, so at ff its |Vth| moved by 3.9 mV and pmos_shift failed at ff_vdm_10y by 4.9 mV. SNAG's own runs did not load the kit's settings, so its sweep disagreed with signoff's by the same amount.
+     - SNAG's runs did not load the kit's ``spinit`` (``ngbehavior=hsa``), which signoff's benches use, and one ageing wrapper per model passed W and L to the kit device as parameters. The 1 um PMOS then fell in another model bin than the same literal size, so at ff its threshold moved by 3.9 mV and pmos_shift failed at ff_vdm_10y by 4.9 mV.
      - high
      - Every SNAG ngspice run loads the PDK's ``spinit`` through a ``.spiceinit`` in its run folder, and the ageing step writes one wrapper per device size with literal W and L.
-     - ``spec:pmos_shift`` and ``spec:pmos_shift_1e8s`` at every corner in ``signoff run signoff/ci.toml`` (errors within ±0.001 mV), ``tests/test_age.py::test_every_pmos_of_a_cell_wrapped``.
+     - ``spec:pmos_shift`` at all eight corners and ``spec:pmos_shift_1e8s`` at tt, ss and ff of ``signoff run signoff/ci.toml``, and ``tests/test_age.py::test_every_pmos_of_a_cell_wrapped``.
+   * - R17
+     - OpenSTA 3.1 stops with a segmentation fault (exit 139, empty deck) in ``write_path_spice`` for any path through ebufn_8 TE_B, so a CI path through TE_B could never run and would fail CI. An unconstrained path through TE_B is the disable arc in any case.
+     - high
+     - The ebufn_8 path goes through A with TE_B low, and the enable arcs are held by signoff's arcs check. A replay whose OpenSTA run crashes or whose deck is empty fails.
+     - Not built yet: ``plan:cell:sky130_fd_sc_hd__ebufn_8``, ``plan:path-replay``.
+   * - R18
+     - ebufn_8 (38 devices) costs about four times nand3b_1 per transient. The CI sample at eight corners came to 82 to 92 core-minutes, and CI to 63 to 69 minutes on 2 cores against its bound of 60.
+     - high
+     - Parallel devices are merged with ``m`` (ebufn_8 from 38 to 8, delays equal to seven digits at a quarter of the CPU time), the models are loaded from the five files that the logic cells need (0.21 s against 11 s), and the budgets are recomputed.
+     - Not built yet: ``plan:merged-devices`` and ``plan:trimmed-models``, which serve ``plan:cell:sky130_fd_sc_hd__ebufn_8`` and the other ``plan:cell:*`` rows.
+   * - R19
+     - The whole-library budget of 150 core-minutes was 1.75 to 4.7 times too low. fa_1 (28 devices, 18 side states) alone is about half of the total.
+     - medium
+     - A budget of 300 core-minutes with merged devices, held by a measured run of the whole library in the cost report.
+     - Not built yet: ``plan:cell:*``, ``plan:release-config``.
+   * - R20
+     - signoff's arcs check skips three_state_disable arcs, so the disable tables had no check against direct runs. A disabled Z floats at 0.45 V (A low) or 1.34 V (A high) at tt, so an enable run from the operating point does not start at the other rail.
+     - medium
+     - SNAG's own gate checks every disable table against direct runs at points that the characterisation never used, to 5% or 2 ps, and fails CI when missed. Enable runs set Z to the other rail by an initial condition.
+     - Not built yet: ``plan:cell:sky130_fd_sc_hd__ebufn_8``. Until then the characterisation step refuses a three-state cell (``tests/test_characterize.py::test_three_state_cell_is_refused``).
