@@ -2,8 +2,6 @@
 # test_batch.py  batch results, reuse and retries
 # ---------------------------------------------------------------------------
 import io
-import shutil
-from pathlib import Path
 
 import pytest
 
@@ -12,22 +10,9 @@ from snag import deck, logic, plan
 from snag.config import SnagError, load_corners
 from snag.spice import Run
 
-CASES = Path(__file__).parent / "cases" / "netlists"
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand3b_1"
 TT = load_corners()["tt"]
-
-
-@pytest.fixture
-def build(tmp_path, monkeypatch):
-    """Netlists of the tt corner from tests/cases and a run folder of the test's own."""
-    folder = tmp_path / "netlists" / "tt"
-    folder.mkdir(parents=True)
-    for cell in (INV, NAND):
-        shutil.copy(CASES / f"{cell}.spice", folder / f"{cell}.spice")
-    monkeypatch.setattr(plan, "NETLISTS", tmp_path / "netlists")
-    monkeypatch.setattr(bt, "RUNS", tmp_path / "run")
-    return tmp_path
 
 
 def inverter_plan():
@@ -237,7 +222,7 @@ class FakeNgspice:
         return Run("Netlist loading time= 7.0\n", 9.5, 80.0)
 
 
-def test_finished_batch_is_not_run_again(build, monkeypatch):
+def test_finished_batch_is_not_run_again(tt_netlists, monkeypatch):
     fake = FakeNgspice()
     monkeypatch.setattr(bt, "run_deck", fake)
     cell_plan = inverter_plan()
@@ -258,7 +243,7 @@ def test_finished_batch_is_not_run_again(build, monkeypatch):
     assert fake.calls == 2
 
 
-def test_window_retry_is_logged(build, monkeypatch):
+def test_window_retry_is_logged(tt_netlists, monkeypatch):
     fake = FakeNgspice(unsettled=1)
     monkeypatch.setattr(bt, "run_deck", fake)
     batch = one_point_batch(inverter_plan(), TT)
@@ -268,7 +253,7 @@ def test_window_retry_is_logged(build, monkeypatch):
     assert "ends its window" in (batch.folder / "retry.log").read_text()
 
 
-def test_second_failure_fails_the_batch(build, monkeypatch):
+def test_second_failure_fails_the_batch(tt_netlists, monkeypatch):
     monkeypatch.setattr(bt, "run_deck", FakeNgspice(unsettled=2))
     batch = one_point_batch(inverter_plan(), TT)
     with pytest.raises(SnagError, match=r"retry with windows x3: .*points.txt"):
@@ -276,7 +261,7 @@ def test_second_failure_fails_the_batch(build, monkeypatch):
     assert not (batch.folder / "result.json").exists()
 
 
-def test_stale_echo_file_is_not_read(build, monkeypatch):
+def test_stale_echo_file_is_not_read(tt_netlists, monkeypatch):
     # a run that writes nothing must not pick up the points of an earlier run
     def silent(folder, texts):
         for name, text in texts.items():

@@ -22,18 +22,6 @@ CORNERS = load_corners()
 TT = CORNERS["tt"]
 
 
-@pytest.fixture
-def build(tmp_path, monkeypatch):
-    """Netlists of the tt corner from tests/cases and a run folder of the test's own."""
-    folder = tmp_path / "netlists" / "tt"
-    folder.mkdir(parents=True)
-    for cell in (INV, NAND):
-        shutil.copy(CASES / f"{cell}.spice", folder / f"{cell}.spice")
-    monkeypatch.setattr(plan, "NETLISTS", tmp_path / "netlists")
-    monkeypatch.setattr(bt, "RUNS", tmp_path / "run")
-    return tmp_path
-
-
 def runner():
     return bt.Runner(2, bt.Progress(io.StringIO()))
 
@@ -77,12 +65,12 @@ def test_three_state_cell_is_refused():
         plan.plan_cell("sky130_fd_sc_hd__ebufn_8", TT)
 
 
-def test_missing_netlist_is_named(build):
+def test_missing_netlist_is_named(tt_netlists):
     with pytest.raises(SnagError, match=r"missing netlist .*tt_10y.*inv_1"):
         plan.need_netlist(CORNERS["tt_10y"], INV)
 
 
-def test_nand3b_plan(build):
+def test_nand3b_plan(tt_netlists):
     cell_plan = plan.plan_cell(NAND, TT)
     assert cell_plan.inputs == ["A_N", "B", "C"]
     assert cell_plan.outputs == ["Y"]
@@ -218,6 +206,15 @@ vgnd VGND 0 0
 vnb VNB 0 0"""
 
 
+def inverter_pulse(title, slew, load, fall_ns):
+    """A hand-written deck of inv_1 whose input rises at 0.1 ns and falls at fall_ns."""
+    ramp = slew / 0.6
+    return f"""{inverter_header(title)}
+vin A 0 pwl(0 0 0.1n 0 {0.1 + ramp}n 1.8 {fall_ns}n 1.8 {fall_ns + ramp}n 0)
+cy Y 0 {load * 1000}f
+x1 A VGND VNB VPB VPWR Y {INV}"""
+
+
 @pytest.mark.flow
 def test_grid_point_against_direct_deck(inverter):
     cell_plan, estimates, work, root = inverter
@@ -228,11 +225,7 @@ def test_grid_point_against_direct_deck(inverter):
     tables = refine.edge_values(result["points"][point.key])
 
     # hand deck: one ramp up at 0.1 ns and one down at 2 ns, a fixed 0.2 ps step
-    ramp = slew / 0.6
-    deck = f"""{inverter_header("inv_1 direct transient")}
-vin A 0 pwl(0 0 0.1n 0 {0.1 + ramp}n 1.8 2n 1.8 {2 + ramp}n 0)
-cy Y 0 {load * 1000}f
-x1 A VGND VNB VPB VPWR Y {INV}
+    text = f"""{inverter_pulse("inv_1 direct transient", slew, load, 2)}
 .control
 set num_threads=1
 tran 0.2p 4n 0 0.2p
@@ -243,7 +236,7 @@ meas tran rise_slew trig v(Y) val=0.36 rise=1 targ v(Y) val=1.44 rise=1
 .endc
 .end
 """
-    log = run_ngspice(deck, root / "direct", "direct")
+    log = run_ngspice(text, root / "direct", "direct")
     hand = {"cell_fall": measured(log, "fall_delay"), "cell_rise": measured(log, "rise_delay"),
             "fall_transition": measured(log, "fall_slew"), "rise_transition": measured(log, "rise_slew")}
     for name, value in hand.items():
@@ -260,7 +253,7 @@ def test_capacitance_against_ac(inverter):
 
     # small-signal capacitance at 1 MHz over 37 bias points, averaged over the swing
     biases = [round(0.05 * k, 2) for k in range(37)]
-    deck = f"""{inverter_header("inv_1 input capacitance by AC analysis")}
+    text = f"""{inverter_header("inv_1 input capacitance by AC analysis")}
 vin A 0 dc 0 ac 1
 x1 A VGND VNB VPB VPWR Y {INV}
 .control
@@ -275,7 +268,7 @@ end
 .endc
 .end
 """
-    run_ngspice(deck, root / "ac", "ac")
+    run_ngspice(text, root / "ac", "ac")
     rows = [[float(w) for w in line.split()] for line in (root / "ac" / "ac.txt").read_text().splitlines()]
     assert [row[0] for row in rows] == biases
     area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(rows, rows[1:]))
@@ -301,12 +294,8 @@ def test_energy_and_leakage_against_direct_deck(inverter):
 
     # hand deck: input up at 0.1 ns and down at 3 ns, supply charge of each
     # output edge over 2.9 ns, then the DC supply power of each input state
-    ramp = slew / 0.6
-    deck_text = f"""{inverter_header("inv_1 supply charge and leakage")}
+    text = f"""{inverter_pulse("inv_1 supply charge and leakage", slew, load, 3)}
 .options gmin=1e-15
-vin A 0 pwl(0 0 0.1n 0 {0.1 + ramp}n 1.8 3n 1.8 {3 + ramp}n 0)
-cy Y 0 {load * 1000}f
-x1 A VGND VNB VPB VPWR Y {INV}
 .control
 set num_threads=1
 tran 1p 5.9n 0 1p
@@ -322,7 +311,7 @@ print -1.8 * (i(vpwr) + i(vpb))
 .endc
 .end
 """
-    log = run_ngspice(deck_text, root / "energy", "energy")
+    log = run_ngspice(text, root / "energy", "energy")
     powers = [float(value) for value in re.findall(r"^-1\.8 \* \(i\(vpwr\) \+ i\(vpb\)\)\s*=\s*(\S+)",
                                                    log, re.MULTILINE)]
     assert len(powers) == 2

@@ -2,8 +2,6 @@
 # test_deck.py  windows, steps and rendered batch decks
 # ---------------------------------------------------------------------------
 import re
-import shutil
-from pathlib import Path
 
 import pytest
 
@@ -12,18 +10,8 @@ from snag import deck, plan
 from snag.config import SnagError, load_corners
 from snag.spice import model_include
 
-CASES = Path(__file__).parent / "cases" / "netlists"
 NAND = "sky130_fd_sc_hd__nand3b_1"
 TT = load_corners()["tt"]
-
-
-@pytest.fixture
-def netlists(tmp_path, monkeypatch):
-    folder = tmp_path / "netlists" / "tt"
-    folder.mkdir(parents=True)
-    shutil.copy(CASES / f"{NAND}.spice", folder / f"{NAND}.spice")
-    monkeypatch.setattr(plan, "NETLISTS", tmp_path / "netlists")
-    return tmp_path
 
 
 # ---------------------------------------------------------------------------
@@ -68,7 +56,7 @@ def nand_batch(**options):
                     **options)
 
 
-def test_batch_deck(netlists):
+def test_batch_deck(tt_netlists):
     run = deck.deck_text(nand_batch(capacitance=True, leakage=True))
     assert run.startswith(f"* SNAG batch deck: {NAND} at tt")
     assert "* arc.sp  delay, slew, charge and leakage of one cell" in run
@@ -96,7 +84,7 @@ def test_batch_deck(netlists):
     assert 'echo "0 $&delay_1 $&slew_1 $&delay_2 $&slew_2 $&charge_1 $&charge_2 $&level_1 $&level_2"' in first
 
 
-def test_windows_in_the_deck(netlists):
+def test_windows_in_the_deck(tt_netlists):
     batch = nand_batch()
     run = deck.deck_text(batch)
     second = run[run.index("* point 1"):]
