@@ -44,32 +44,32 @@ The paper's Table I gives 3% dynamic degradation per decade. The rise of f from 
 3. Thresholds
 =============
 
-Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) at each fresh corner's own temperature and supply.
+Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) in the CI run at commit 952d0a4, at each fresh corner's own temperature and supply.
 
 ============================  =====  =========  ==========  ==========
 Device                        W um   tt 25 C    ss 100 C    ff −40 C
 ============================  =====  =========  ==========  ==========
-sky130_fd_pr__nfet_01v8       0.42   0.7012     0.7167      0.7069
+sky130_fd_pr__nfet_01v8       0.42   0.7012     0.7166      0.7069
 sky130_fd_pr__nfet_01v8       0.65   0.6938     0.6757      0.7108
-sky130_fd_pr__pfet_01v8_hvt   0.42   0.8697     0.8601      0.8758
-sky130_fd_pr__pfet_01v8_hvt   1.00   0.8970     0.8268      0.9681
+sky130_fd_pr__pfet_01v8_hvt   0.42   0.8697     0.8601      0.8757
+sky130_fd_pr__pfet_01v8_hvt   1.00   0.8970     0.8275      0.9642
 ============================  =====  =========  ==========  ==========
 
-The ss and ff corners differ from tt in temperature as well as process, so their ratios to tt (0.92 and 1.08 for the 1 um PMOS) do not follow the paper's INIT column (1.08 and 0.92), which compares processes at one temperature. The maximum-transconductance extrapolation gives 0.8627 V for the 1 um PMOS at tt, 34 mV below the constant-current value (``tests/test_vth.py``).
+The ss and ff corners differ from tt in temperature as well as process, so their ratios to tt (0.92 and 1.07 for the 1 um PMOS) do not follow the paper's INIT column (1.08 and 0.92), which compares processes at one temperature. The sweep of ``tests/test_vth.py::test_pmos_threshold_two_methods``, run at commit 952d0a4, gave 0.8627 V by maximum-transconductance extrapolation for the 1 um PMOS at tt, 34 mV below the constant-current value. The test holds the two methods within 60 mV.
 
 4. Ageing
 =========
 
-An aged netlist replaces every PMOS instance with a wrapper subcircuit that places a DC source of ΔVth in series with the gate and then instantiates the kit device with the same W and L. For the channel current this is a threshold shift of exactly ΔVth. NMOS instances are copied unchanged. The 10-year PMOS shifts in mV are listed below, from ``build/shift.csv`` of the same run.
+An aged netlist replaces every PMOS instance with a wrapper subcircuit that places a DC source of ΔVth in series with the gate and then instantiates the kit device with the same W and L. For the channel current this is a threshold shift of exactly ΔVth. NMOS instances are copied unchanged. The 10-year PMOS shifts in mV are listed below, from ``build/shift.csv`` of the same CI run.
 
 ==============  ========  ========
 Corner          W 0.42    W 1.00
 ==============  ========  ========
 tt_10y          75.08     77.44
-ss_cdm_10y      74.26     71.38
-ss_vdm_10y      22.28     21.41
-ff_cdm_10y      75.60     83.57
-ff_vdm_10y      226.81    250.72
+ss_cdm_10y      74.26     71.44
+ss_vdm_10y      22.28     21.43
+ff_cdm_10y      75.60     83.24
+ff_vdm_10y      226.81    249.71
 ==============  ========  ========
 
 5. Characterisation
@@ -125,12 +125,12 @@ shared by                               the fresh corner and its aged corners
 
 The centre of every grid cell is simulated at the fresh and the most aged corner. A centre outside the tolerance adds the midpoint of its interval to the axis with the larger bend, worst first. max_capacitance is the load at which the corner's own output slew reaches 1.5 ns, capped at the top load.
 
-Pin capacitance is charge over swing for a rising and a falling ramp. Internal energy is the supply charge over an output edge less the load's C·V² on a rising output and less leakage over the window. Leakage is taken at every input state with gmin at 1e-15 S, because ngspice's default of 1e-12 S carries most of the off current of the hvt devices (60 times the device leakage of nand3b_1 in its all-low state). ``signoff/ci.toml`` sets the same gmin. cell_leakage_power is the mean of the states.
+Pin capacitance is charge over swing for a rising and a falling ramp. Internal energy is the supply charge over an output edge less the load's C·V² on a rising output and less leakage over the window. Leakage is taken at every input state with gmin at 1e-15 S, because ngspice's default of 1e-12 S carries most of the off current of the hvt devices. ``signoff/ci.toml`` sets the same gmin. cell_leakage_power is the mean of the states.
 
 8. Results
 ==========
 
-The results below come from ``.ci/run`` on a clean clone at commit eedecbc, limited to 2 cores, as written to ``reports/kit_median.md`` (``snag report reference``) and ``reports/cost.md`` (``snag report cost``). That run took 6 minutes 51 seconds in all.
+The results below come from ``.ci/run`` on a clean clone at commit 952d0a4 with an empty HOME, limited to 2 cores, as written to ``reports/kit_median.md`` (``snag report reference``, run after it on the same build) and ``reports/cost.md`` (``snag report cost``). That run took 6 minutes 24 seconds in all and ended ``SIGNOFF OPEN`` with only the two ring rows open.
 
 The kit median error, signoff's pooled median over every comparable delay and slew entry of both cells at tt as printed in its report, is 7.79% against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, as listed below, and these groups are not judged.
 
@@ -143,7 +143,7 @@ output rising        1008       8.21
 output falling       1008       7.46
 ===================  =========  ==========
 
-The final grids are 12 × 12 for inv_1 A to Y and nand3b_1 B and C to Y, and 9 × 8 for nand3b_1 A_N to Y. The characterisation of both cells at tt and tt_10y took 14 model loads and 2152 transients in 6.3 core-minutes, at 7.4 to 8.8 core-seconds per model load and 0.07 (inv_1) to 0.15 (nand3b_1) core-seconds per transient.
+The final grids are 12 × 12 for inv_1 A to Y and nand3b_1 B and C to Y, and 9 × 8 for nand3b_1 A_N to Y. The characterisation of both cells at tt and tt_10y took 14 model loads and 2152 transients in 6.2 core-minutes, at 7.1 to 8.4 core-seconds per model load and 0.06 (inv_1) to 0.15 (nand3b_1) core-seconds per transient.
 
 9. Verification
 ===============
@@ -168,11 +168,11 @@ reversed_sign               the wrapper source is turned round  pmos_shift
 exponent_doubled            the time exponent n is doubled      pmos_shift_1e8s
 ==========================  ==================================  ===================
 
-Figures that signoff does not simulate again are compared at one point with a second calculation in the tests. The law constants are held to hand values, the constant-current threshold to the maximum-transconductance extrapolation, one grid point of inv_1 to a separate hand-written deck (within 0.5 ps), the pin capacitance of inv_1 A to an ngspice AC analysis averaged over the swing (within 10%), and the fastest tt point of inv_1 to a run at half the step (within 0.2 ps).
+Figures that signoff does not simulate again are compared at one point with a second calculation in the tests. The law constants are held to hand values, the constant-current threshold to the maximum-transconductance extrapolation, one grid point of inv_1 to a separate hand-written deck (within 0.5 ps), the pin capacitance of inv_1 A to an ngspice AC analysis averaged over the swing (within 10%), the fastest tt point of inv_1 to a run at half the step (within 0.2 ps), and the internal energy of each output edge and the leakage of each input state of inv_1 at 0.1 ns and 10 fF to a hand-written deck that integrates the supply current and solves the operating point (within 5% or 0.2 fJ, and 1%). The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``.
 
 10. Open items
 ==============
 
 Every corner, cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The ring rows of the specification fail until the ring bench is built. No release is cut while the list holds a row.
 
-The gate-series source of the ageing wrapper holds the internal gate of an off PMOS above the rail, which a shift of the model's own threshold would not do. Aged leakage therefore rises in some states where a higher threshold magnitude should lower it (nand3b_1 with A_N low and B and C high, 8.26 pW at tt and 11.86 pW at tt_10y). Aged leakage_power is written as simulated and is not a finding. The currents that differ are of a few pA against switching currents of tens of uA, so they are not expected to move delay or slew, but this was not measured separately.
+The gate-series source of the ageing wrapper holds the internal gate of an off PMOS above the rail, which a shift of the model's own threshold would not do. Aged leakage therefore rises in some states where a higher threshold magnitude should lower it (nand3b_1 with A_N low and B and C high, 8.26 pW at tt and 11.86 pW at tt_10y in the CI run at commit 952d0a4). Aged leakage_power is written as simulated and is not a finding. The currents that differ are of a few pA against switching currents of tens of uA, so they are not expected to move delay or slew, but this was not measured separately.
