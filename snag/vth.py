@@ -5,15 +5,14 @@ import csv
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from string import Template
 
 from .config import BUILD, SnagError
+from .deck import render as render_template
 from .law import VTH_COLUMNS, VTH_CSV, size_key
 from .netlists import FRESH
 from .report import commit
 from .spice import model_include, parse_subckts, read_table, run_ngspice
 
-DECK = Path(__file__).resolve().parent / "decks" / "vth.sp"
 REPORT = Path("reports/vth.csv")
 RUNS = BUILD / "vth"
 
@@ -62,20 +61,16 @@ def devices(paths):
 # and bulk at 0 V. PMOS gates take the inverted sweep, so one DC sweep of vg
 # serves both types and the sweep value is |Vgs| for every device.
 
-def render(header, tests, vdd, output, template=DECK):
+def render(header, tests, vdd, output):
     """Deck text for tests given as (polarity, model, parameter text)."""
-    template = Path(template)
-    if not template.is_file():
-        raise SnagError(f"missing deck template {template}")
     lines = []
     for index, (sign, model, params) in enumerate(tests):
         gate = "gp" if sign < 0 else "g"
         lines.append(f"vd{index} d{index} 0 dc {sign * DRAIN_V:g}")
         lines.append(f"xdut{index} d{index} {gate} 0 0 {model} {params}")
     currents = " ".join(f"i(vd{index})" for index in range(len(tests)))
-    return Template(template.read_text()).substitute(
-        header=header, devices="\n".join(lines), stop=f"{vdd:.6g}", step=f"{STEP_V:g}",
-        output=output, currents=currents)
+    return render_template("vth.sp", header=header, devices="\n".join(lines), stop=f"{vdd:.6g}",
+                           step=f"{STEP_V:g}", output=output, currents=currents)
 
 
 def sweep(header, tests, vdd, folder, name):
