@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .config import CHAR, SnagError, short
+from .config import CHAR, SnagError, replace_file, short
 from .deck import COMMAND, NS, PF, batch_hash, deck_text, timing
 from .plan import capacitance_states, leakage_states, point_sense
 from .spice import read_table, run_deck
@@ -208,9 +208,7 @@ def execute(batch):
         })
         if attempts:
             record["runs"]["failed_attempts"] = attempts
-        temporary = result_path.with_suffix(".tmp")
-        temporary.write_text(json.dumps(record))
-        os.replace(temporary, result_path)
+        replace_file(result_path, json.dumps(record))
         record["reused"] = False
         return record
 

@@ -2,14 +2,13 @@
 # characterize.py  tables, pins and leakage of each cell and corner
 # ---------------------------------------------------------------------------
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import grid, logic
 from .batch import Batch, Progress, Runner, run_totals
-from .config import CHAR, MAX_TRANSITION_NS, UNITS, SnagError, fresh_corner, short
+from .config import CHAR, MAX_TRANSITION_NS, UNITS, SnagError, fresh_corner, replace_file, short
 from .deck import COMMAND
 from .plan import arc_key, arc_points, most_aged, need_netlist, netlist_path, plan_cell, point_key, state_key
 from .refine import TABLES, SharedGrids, state_tables
@@ -159,10 +158,7 @@ def characterize_cell(plan, corner, cell_grid, runner):
 
     document = assemble(plan, corner, cell_grid, values, capacitance, leakage, run_totals(results))
     path = CHAR / corner.name / f"{plan.name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(document, indent=1))
-    os.replace(temporary, path)
+    replace_file(path, json.dumps(document, indent=1))
     return path, document
 
 

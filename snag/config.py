@@ -187,6 +187,15 @@ def model_lib():
     return kit_file("libs.tech", "combined", "sky130.lib.spice")
 
 
+def replace_file(path, text):
+    """Write text through a temporary file, so that no reader sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
 def tool(name):
     path = shutil.which(name)
     if not path:

@@ -3,14 +3,13 @@
 # ---------------------------------------------------------------------------
 import json
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import lef
-from .config import BUILD, CELLS, CHAR, DUTY, MAX_TRANSITION_NS, SCHEMES, UNITS, YEAR_S, SnagError
+from .config import BUILD, CELLS, CHAR, DUTY, MAX_TRANSITION_NS, SCHEMES, UNITS, YEAR_S, SnagError, replace_file
 from .pending import PENDING, read as read_pending
 
 LIB = BUILD / "lib"
@@ -830,10 +829,7 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
 
         # An unlisted missing cell fails the step only after every library is
         # written, so `snag run` still leaves the libraries of what was characterised.
-        out.parent.mkdir(parents=True, exist_ok=True)
-        temporary = out.with_suffix(".lib.tmp")
-        temporary.write_text(library_text(corner, present, Path(char_folder) / corner.name))
-        os.replace(temporary, out)
+        replace_file(out, library_text(corner, present, Path(char_folder) / corner.name))
 
         compare(read(out), present, out)
         written[corner.name] = Written(out, [c.name for c in present], missing)

@@ -2,14 +2,13 @@
 # refine.py  top-load search and grid refinement runs
 # ---------------------------------------------------------------------------
 import json
-import os
 import threading
 from concurrent.futures import Future
 from dataclasses import asdict
 
 from . import grid
 from .batch import Batch
-from .config import CHAR, MAX_TRANSITION_NS, SnagError, fresh_corner
+from .config import CHAR, MAX_TRANSITION_NS, SnagError, fresh_corner, replace_file
 from .deck import COMMAND, Estimate
 from .plan import Point, arc_key, arc_points, most_aged, point_key, state_key
 
@@ -235,10 +234,7 @@ def shared_grid(plan, fresh, aged, runner):
         "runs": {"search_transients": transients, "rounds": round_no, **counts},
     }
     path = GRIDS / fresh.process / f"{plan.name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(document, indent=1))
-    os.replace(temporary, path)
+    replace_file(path, json.dumps(document, indent=1))
     return {"arcs": {arc_key(arc): a for arc, a in zip(plan.arcs, arcs)}, "estimates": estimates,
             "values": values, "record": record, "path": path}
 

@@ -231,7 +231,7 @@ def test_finished_batch_is_not_run_again(tt_netlists, monkeypatch):
     assert first["reused"] is False and fake.calls == 1
     assert first["runs"]["core_seconds"] == 9.5 and first["runs"]["model_load_seconds"] == 7.0
     assert (batch.folder / "result.json").is_file()
-    assert not (batch.folder / "result.tmp").exists()
+    assert not (batch.folder / "result.json.tmp").exists()
     again = bt.execute(one_point_batch(cell_plan, TT))
     assert again["reused"] is True and fake.calls == 1
     assert again["points"] == first["points"]
