@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -96,8 +96,8 @@ The table gives each finding with its severity, the fix and the test or run that
    * - R16
      - SNAG's runs did not load the kit's ``spinit`` (``ngbehavior=hsa``), which signoff's benches use, and one ageing wrapper per model passed W and L to the kit device as parameters. The 1 um PMOS then fell in another model bin than the same literal size, so at ff its threshold moved by 3.9 mV and pmos_shift failed at ff_vdm_10y by 4.9 mV.
      - high
-     - Every SNAG ngspice run loads the PDK's ``spinit`` through a ``.spiceinit`` in its run folder, and the ageing step writes one wrapper per device size with literal W and L.
-     - ``spec:pmos_shift`` at all eight corners and ``spec:pmos_shift_1e8s`` at tt, ss and ff of ``signoff run signoff/ci.toml``, and ``tests/test_age.py::test_every_pmos_of_a_cell_wrapped``.
+     - Every SNAG ngspice run loads the PDK's ``spinit`` through a ``.spiceinit`` in its run folder, and every aged instance carries its literal W and L (since R21 on the aged model copy).
+     - ``spec:pmos_shift`` at all eight corners and ``spec:pmos_shift_1e8s`` at tt, ss and ff of ``signoff run signoff/ci.toml``, and ``tests/test_age.py::test_every_pmos_of_a_cell_aged``.
    * - R17
      - OpenSTA 3.1 stops with a segmentation fault (exit 139, empty deck) in ``write_path_spice`` for any path through ebufn_8 TE_B, so a CI path through TE_B could never run and would fail CI. An unconstrained path through TE_B is the disable arc in any case.
      - high
@@ -118,3 +118,18 @@ The table gives each finding with its severity, the fix and the test or run that
      - medium
      - SNAG's own gate checks every disable table against direct runs at points that the characterisation never used, to 5% or 2 ps, and fails CI when missed. Enable runs set Z to the other rail by an initial condition.
      - Not built yet: ``plan:cell:sky130_fd_sc_hd__ebufn_8``. Until then the characterisation step refuses a three-state cell (``tests/test_characterize.py::test_three_state_cell_is_refused``).
+   * - R21
+     - The ageing source in series with the PMOS gate and a shift of the model's own threshold give the same measured shift (77.44 mV for the 1 um PMOS at tt_10y) but not the same slowdown. inv_1 rise at 0.1 ns and 10 fF aged by +12.85 ps against +15.67 ps, and at 0.01 ns and 126.7 fF by +111.3 ps against +152.3 ps, so the source understated the slowdown by up to 27% and could turn a derate verdict to covered. It also raised aged leakage of inv_1 with A high by 44% through the n-well.
+     - high
+     - ``snag age`` generates a renamed copy of the kit's PMOS subcircuit with ``nbti_delvto`` added to its own ``delvto``, and every aged PMOS instance uses it. The source comparison stays in the datasheet as a measured note.
+     - ``spec:pmos_shift`` at all eight corners of ``signoff run signoff/ci.toml``, and ``tests/test_aged_delay.py::test_aged_rise_against_global_threshold`` (inv_1 rise at the three points against a hand-written deck that shifts the kit's global threshold parameter, within 0.5 ps).
+   * - R22
+     - A ``delvto`` change equal to the law's shift moves the measured threshold by only 0.91 to 0.94 of it (71.39 mV for 77.44 mV at tt_10y, W = 1 um), so pmos_shift would fail by −6 mV at tt_10y and −17 mV at ff_vdm_10y for W = 0.42 um, and one factor per size still misses ff_vdm_10y by +10.5 mV. A faultless build would then fail the same row as the faults.
+     - high
+     - The measured constant-current shift is what equals the law. ``snag age`` solves the ``delvto`` change of every row of the law table by secant steps of the threshold sweep until the measured shift is within 0.1 mV, and writes both to ``build/shift.csv``.
+     - ``spec:pmos_shift`` at all eight corners and ``spec:pmos_shift_1e8s`` at tt, ss and ff of ``signoff run signoff/ci.toml``, ``tests/test_age.py::test_ff_vdm_small_pmos_meets_law`` and the solver tests of ``tests/test_age.py``.
+   * - R23
+     - A deck that includes two aged netlists (any path through two aged cells) stops in ngspice, because the copied subcircuit's inner ``.param`` lines break on the second include. The NMOS copy that the ``nmos_instead_of_pmos`` fault makes then failed as well, because ngspice misreads a ``.subckt`` line default that holds a comma (the kit's NMOS mismatch term) on the second include.
+     - high
+     - The generator moves the subcircuit's ``.param`` defaults onto its ``.subckt`` line and writes a default that holds a comma into the ``delvto`` expression. A second include then only warns, and the currents are those of the kit's device.
+     - ``tests/test_age.py::test_two_aged_cells_in_one_deck``, ``tests/test_age.py::test_copies_at_no_shift_equal_the_kit`` (both copies included twice, within 1e-6 of the kit's devices) and the ``nmos_instead_of_pmos`` fault of ``signoff run signoff/ci.toml``.

@@ -1,48 +1,128 @@
 # ---------------------------------------------------------------------------
-# age.py  aged netlists with gate-shifted PMOS wrappers
+# age.py  model threshold shifts and aged netlists
 # ---------------------------------------------------------------------------
-from . import law
-from .config import NETLISTS, SnagError
+import csv
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import aged_model, law
+from .config import BUILD, NETLISTS, SnagError
 from .netlists import FRESH
-from .spice import logical_lines, parse_subckts
+from .report import commit
+from .spice import logical_lines, model_include, parse_subckts
+from .vth import polarity, sweep, threshold
+
+RUNS = BUILD / "age"
+REPORT = Path("reports/shift.csv")
+
+# The measured shift must equal the law's within the specification's 0.1 mV.
+# A delvto change moves the measured threshold by 0.91 to 0.94 of itself, so
+# the first guess is the law's shift over INITIAL_RATIO.
+TOLERANCE_V = 1e-4
+INITIAL_RATIO = 0.92
+ROUNDS = 8
 
 
-# The source raises the internal gate by dvth, which for a PMOS raises |Vth|
-# by exactly dvth as far as the channel current is concerned. The kit device
-# gets literal sizes, one wrapper per size, because under the kit's ngspice
-# settings a size passed as {w} can fall in another model bin than the same
-# literal (W = 1 um at ff moved |Vth| by 3.9 mV).
-WRAPPER = """\
-.subckt {name} d g s b w={w} l={l} dvth=0
-vshift gi g dc {{dvth}}
-xdev d gi s b {model} w={w} l={l}
-.ends {name}"""
+# ---------------------------------------------------------------------------
+# Solver
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Target:
+    model: str
+    w: float
+    l: float
+    dvth: float
+    delvto: float = 0.0
+    measured: float = 0.0
+
+    @property
+    def error(self):
+        return self.measured - self.dvth
 
 
-def wrapper_name(cell, model, w, l):
-    def size(value):
-        return f"{value:g}".replace(".", "p")
-    return f"{cell}__nbti_{model}_w{size(w)}_l{size(l)}"
+def solve(targets, measure, tolerance=TOLERANCE_V, rounds=ROUNDS):
+    """Set delvto of every target so that measure() gives its dvth within tolerance.
+
+    measure takes [(model, w, l, delvto)] and returns the measured shifts in V,
+    |Vth| of the shifted device less that of the kit's own, in the same order.
+    Targets with no shift keep delvto 0. Each round sweeps every open target
+    once and takes a secant step, the first one from delvto 0, which is the
+    kit's own device and has no shift.
+    """
+    open_ = [t for t in targets if t.dvth != 0.0]
+    history = {id(t): [(0.0, 0.0)] for t in open_}
+    for t in open_:
+        t.delvto = polarity(t.model) * t.dvth / INITIAL_RATIO
+    for _ in range(rounds):
+        if not open_:
+            return targets
+        shifts = measure([(t.model, t.w, t.l, t.delvto) for t in open_])
+        if len(shifts) != len(open_):
+            raise SnagError(f"threshold sweep gave {len(shifts)} shifts for {len(open_)} devices")
+        still = []
+        for t, measured in zip(open_, shifts):
+            t.measured = measured
+            if abs(t.error) <= tolerance:
+                continue
+            points = history[id(t)]
+            points.append((t.delvto, measured))
+            (x0, s0), (x1, s1) = points[-2], points[-1]
+            if s1 == s0:
+                raise SnagError(f"{t.model} w={t.w:g} l={t.l:g}: the threshold shift stayed at "
+                                f"{s1 * 1e3:.4f} mV for delvto {x0:.6g} V and {x1:.6g} V")
+            t.delvto = x1 + (t.dvth - s1) * (x1 - x0) / (s1 - s0)
+            still.append(t)
+        open_ = still
+    if open_:
+        worst = max(open_, key=lambda t: abs(t.error))
+        raise SnagError(f"{len(open_)} threshold shifts still miss the law by more than "
+                        f"{tolerance * 1e3:g} mV after {rounds} rounds; worst {worst.model} "
+                        f"w={worst.w:g} l={worst.l:g}: {worst.measured * 1e3:.4f} mV measured, "
+                        f"{worst.dvth * 1e3:.4f} mV by the law")
+    return targets
 
 
-def shifts_for(process, scheme, life, vth_path=law.VTH_CSV):
-    """{(model, w_um, l_um): dvth_v} for every swept device of one process."""
-    rows = law.process_rows(law.read_vth(vth_path), process, vth_path)
-    return {law.size_key(row["model"], row["w_um"], row["l_um"]):
-            law.shift(row["vth_v"], scheme, process, life) if law.ages(row["model"]) else 0.0
-            for row in rows}
+def sweep_shifts(corner, model_file, folder):
+    """A measure function for solve(): one sweep deck per round at the corner's conditions."""
+    header = "\n".join([model_include(corner.process), f".temp {corner.temp:g}",
+                        f'.include "{Path(model_file).resolve()}"'])
+    rounds = []
+
+    def measure(devices):
+        sizes = sorted({(model, w, l) for model, w, l, _ in devices})
+        tests = [(polarity(model), model, f"w={w:g} l={l:g}") for model, w, l in sizes]
+        tests += [(polarity(model), aged_model.aged_name(model),
+                   f"w={w:g} l={l:g} {aged_model.PARAMETER}={delvto:.9g}")
+                  for model, w, l, delvto in devices]
+        rounds.append(len(rounds))
+        curves = sweep(header, tests, corner.vdd, folder, f"round{len(rounds)}")
+        fresh = {size: threshold(vgs, ids, size[1], size[2])
+                 for size, (vgs, ids) in zip(sizes, curves)}
+        return [threshold(vgs, ids, w, l) - fresh[(model, w, l)]
+                for (model, w, l, _), (vgs, ids) in zip(devices, curves[len(sizes):])]
+
+    return measure
 
 
-def age_text(fresh_text, cell, shifts, notes, path="<text>"):
-    """Aged netlist text of one cell; notes are (label, value) pairs for the comment lines."""
+# ---------------------------------------------------------------------------
+# Aged netlist text
+# ---------------------------------------------------------------------------
+
+def age_text(fresh_text, cell, shifts, notes, path="<text>", include=None):
+    """Aged netlist text of one cell.
+
+    shifts maps (model, w, l) to delvto; a device with a shift uses the aged
+    copy of its model, which the netlist includes by the path include.
+    """
     subckts = parse_subckts(fresh_text, path)
     if cell not in subckts:
         raise SnagError(f"{path}: no .subckt {cell}")
-    subckt = subckts[cell]
 
-    # shifts of the wrapped instances
     aged = {}
-    for device in subckt.devices:
+    for device in subckts[cell].devices:
         w, l = device.params.get("w"), device.params.get("l")
         if w is None or l is None:
             raise SnagError(f"{path}:{device.line}: {device.name} has no w or l")
@@ -50,61 +130,137 @@ def age_text(fresh_text, cell, shifts, notes, path="<text>"):
         if key not in shifts:
             raise SnagError(f"{path}:{device.line}: no swept threshold for {device.name} "
                             f"({device.model}, w={w:g} um, l={l:g} um)")
-        if law.ages(device.model):
-            extra = sorted(set(device.params) - {"w", "l"})
-            if extra:
-                raise SnagError(f"{path}:{device.line}: {device.name} carries {', '.join(extra)}, "
-                                f"which the ageing wrapper does not pass on")
+        if aged_model.PARAMETER in device.params:
+            raise SnagError(f"{path}:{device.line}: {device.name} already sets {aged_model.PARAMETER}")
+        if shifts[key] != 0.0:
             aged[device.line] = (device, shifts[key])
+    if aged and include is None:
+        raise SnagError(f"{path}: {cell} has aged devices but no model file to include")
 
-    sizes = sorted({(device.model, device.params["w"], device.params["l"])
-                    for device, _ in aged.values()})
     lines = [f"* {cell} aged by python3 -m snag age"]
     lines += [f"* {label}: {value}" for label, value in notes]
-    inside = False
     for line_no, line in logical_lines(fresh_text):
         words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and words[1] == cell:
-            lines += [WRAPPER.format(name=wrapper_name(cell, model, w, l), model=model, w=f"{w:g}",
-                                     l=f"{l:g}") for model, w, l in sizes]
-            inside = True
-        elif head == ".ends":
-            inside = False
-        if inside and line_no in aged:
-            device, dvth = aged[line_no]
-            w, l = device.params["w"], device.params["l"]
-            lines.append(f"{device.name} {' '.join(device.nodes)} "
-                         f"{wrapper_name(cell, device.model, w, l)} w={w:g} l={l:g} dvth={dvth:.9g}")
+        if aged and words and words[0].lower() == ".subckt" and words[1] == cell:
+            lines.append(f'.include "{include}"')
+        if line_no in aged:
+            device, delvto = aged[line_no]
+            params = " ".join(word for word in words[1:] if "=" in word)
+            lines.append(f"{device.name} {' '.join(device.nodes)} {aged_model.aged_name(device.model)} "
+                         f"{params} {aged_model.PARAMETER}={delvto:.9g}")
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
 
 
+def include_path(model_file, target):
+    """The model file as seen from the folder of the netlist target."""
+    return os.path.relpath(Path(model_file).resolve(), Path(target).resolve().parent)
+
+
+def write_aged(source, target, cell, shifts, notes, model_file):
+    source, target = Path(source), Path(target)
+    text = age_text(source.read_text(), cell, shifts, notes, str(source),
+                    include_path(model_file, target))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
 def notes_for(corner):
     return [("corner", corner.name), ("process", corner.process), ("scheme", corner.scheme),
             ("life_s", f"{corner.life:.6g}"), ("duty", f"{law.DUTY:g}"), ("A", f"{law.A:.6g}"),
-            ("n", f"{law.N:.6g}"), ("B", f"{law.B:.6g}")]
+            ("n", f"{law.N:.6g}"), ("B", f"{law.B:.6g}"),
+            ("shift", f"delvto of each PMOS solved so that its measured shift equals the law "
+                      f"(see {law.SHIFT_CSV})")]
 
 
-def build(cells, corners):
-    table = None
+# ---------------------------------------------------------------------------
+# Step
+# ---------------------------------------------------------------------------
+
+def solve_table(rows, corners, model_file, jobs):
+    """Solve delvto of every law row, one worker per process; returns the shift rows."""
+    by_process = {}
+    for row in rows:
+        by_process.setdefault(row["process"], []).append(row)
+    conditions = {}
+    for corner in corners.values():
+        conditions.setdefault(corner.process, corner)
+
+    def work(process):
+        if process not in conditions:
+            raise SnagError(f"{law.LAW_CSV}: rows of process {process}, which no corner has")
+        targets = {}
+        for row in by_process[process]:
+            key = (row["model"], row["w_um"], row["l_um"], row["dvth_v"])
+            targets.setdefault(key, Target(*key))
+        folder = RUNS / process
+        folder.mkdir(parents=True, exist_ok=True)
+        solve(list(targets.values()), sweep_shifts(conditions[process], model_file, folder))
+        return process, targets
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        solved = dict(pool.map(work, sorted(by_process)))
+    out = []
+    for row in rows:
+        target = solved[row["process"]][(row["model"], row["w_um"], row["l_um"], row["dvth_v"])]
+        out.append(row["text"] + [f"{target.delvto:.9g}", f"{target.measured:.9g}"])
+    return out
+
+
+def build(cells, corners, jobs):
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise SnagError(f"jobs must be a positive count of workers, not {jobs!r}")
+    rows = law.read_law(law.LAW_CSV)
+    names = {row["corner"] for row in rows}
+    missing = [name for name in corners if name not in names]
+    if missing:
+        raise SnagError(f"{law.LAW_CSV}: no rows for corner {', '.join(missing)} (run snag law)")
+
+    # aged copies of the shifted models, then the shift of every row
+    models = sorted({row["model"] for row in rows if row["dvth_v"] != 0.0})
+    model_file = aged_model.write(models, aged_model.MODEL_FILE)
+    shift_rows = solve_table(rows, corners, model_file, jobs)
+    law.SHIFT_CSV.parent.mkdir(parents=True, exist_ok=True)
+    with law.SHIFT_CSV.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(law.SHIFT_COLUMNS)
+        writer.writerows(shift_rows)
+    write_report(shift_rows)
+    table = law.read_shifts(law.SHIFT_CSV)
+
+    # netlists of every corner
     written = []
     for corner in corners.values():
-        folder = NETLISTS / corner.name
-        folder.mkdir(parents=True, exist_ok=True)
         if not corner.fresh:
-            table = table or law.read_shifts(law.SHIFT_CSV)
-            if corner.name not in table:
-                raise SnagError(f"{law.SHIFT_CSV}: no rows for corner {corner.name} (run snag law)")
+            shifts = law.shifts_of(table, corner.name, corner.scheme, corner.life)
         for cell in cells:
             source = FRESH / f"{cell}.spice"
             if not source.is_file():
                 raise SnagError(f"missing netlist {source} (run snag netlists)")
-            text = source.read_text()
-            if not corner.fresh:
-                text = age_text(text, cell, table[corner.name], notes_for(corner), str(source))
-            target = folder / f"{cell}.spice"
-            target.write_text(text)
+            target = NETLISTS / corner.name / f"{cell}.spice"
+            if corner.fresh:
+                target.parent.mkdir(parents=True, exist_ok=True)
+                target.write_text(source.read_text())
+            else:
+                write_aged(source, target, cell, shifts, notes_for(corner), model_file)
             written.append(target)
     return written
+
+
+def write_report(shift_rows):
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    with REPORT.open("w", newline="") as handle:
+        handle.write(f"# written by python3 -m snag age at commit {commit()}, shifts in mV, "
+                     f"ratio is the measured shift over the delvto change\n")
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "scheme", "life_s", "model", "w_um", "l_um", "law_mv",
+                         "delvto_mv", "measured_mv", "ratio"])
+        for row in shift_rows:
+            corner, _, scheme, life, model, w, l, _, _, dvth, delvto, measured = row
+            if float(dvth) == 0.0:
+                continue
+            writer.writerow([corner, scheme, life, model, w, l, f"{float(dvth) * 1e3:.4f}",
+                             f"{float(delvto) * 1e3:.4f}", f"{float(measured) * 1e3:.4f}",
+                             f"{abs(float(measured) / float(delvto)):.4f}"])

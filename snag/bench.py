@@ -3,13 +3,12 @@
 # ---------------------------------------------------------------------------
 import math
 import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import age
+from . import age, aged_model, law
 from .config import SnagError
-from .spice import logical_lines, number
+from .spice import INCLUDE, included_files, logical_lines, parse_instance
 from .vth import sweep, threshold
 
 # ---------------------------------------------------------------------------
@@ -87,9 +86,6 @@ def settings(environ=None):
     return values
 
 
-INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
-
-
 def netlist_folder(path):
     """The one folder named by the .include lines of signoff's netlist file."""
     path = Path(path)
@@ -125,12 +121,12 @@ class Instance:
     params: str
     w: float
     l: float
-    dvth: float
+    delvto: float
     where: str
 
     @property
     def key(self):
-        return (self.model, round(self.w, 6), round(self.l, 6), round(self.dvth, 12))
+        return (self.model, round(self.w, 6), round(self.l, 6), round(self.delvto, 12))
 
 
 def kind_of(model):
@@ -143,9 +139,14 @@ def kind_of(model):
 
 
 def instances(path):
-    """Device instances of the cell subcircuits in one netlist file, with the kit model behind each."""
+    """Device instances of the cell subcircuits in one netlist file, with the kit model behind each.
+
+    An aged instance names the aged copy of a kit subcircuit, which the file
+    includes; the plain device that it is compared with is the kit's own.
+    """
     path = Path(path)
-    bodies = {}
+    included_files(path)
+    found = []
     current = None
     for line_no, line in logical_lines(path.read_text()):
         if not line or line.startswith("*"):
@@ -154,54 +155,35 @@ def instances(path):
         head = words[0].lower()
         if head == ".subckt" and len(words) >= 2 and current is None:
             current = words[1]
-            bodies[current] = []
         elif head == ".ends" and current is not None:
             current = None
-        elif current is not None and head[0] in "xv":
-            bodies[current].append((line_no, words))
+        elif head == ".include" and current is None:
+            continue
+        elif current is not None and head[0] == "x":
+            found.append(instance(path, line_no, words))
         else:
             raise SnagError(f"{path}:{line_no}: cannot read '{line}'")
     if current is not None:
         raise SnagError(f"{path}: .subckt {current} has no .ends")
-
-    def split(line_no, words):
-        nodes = [word for word in words[1:] if "=" not in word]
-        if len(nodes) != 5:
-            raise SnagError(f"{path}:{line_no}: {words[0]} has {len(nodes) - 1} nodes, expected 4")
-        return nodes[-1], [word for word in words[1:] if "=" in word]
-
-    def parse(line_no, params):
-        values = {}
-        for word in params:
-            key, _, value = word.partition("=")
-            try:
-                values[key.lower()] = number(value)
-            except ValueError as err:
-                raise SnagError(f"{path}:{line_no}: {err}") from err
-        return values
-
-    used = {split(n, w)[0] for body in bodies.values() for n, w in body if w[0][0] in "xX"}
-    found = []
-    for name, body in bodies.items():
-        if name in used:
-            continue
-        for line_no, words in body:
-            if words[0][0] not in "xX":
-                raise SnagError(f"{path}:{line_no}: source '{words[0]}' in cell {name}")
-            model, params = split(line_no, words)
-            values = parse(line_no, params)
-            kit_model = model
-            if model in bodies:
-                inner = [(n, w) for n, w in bodies[model] if w[0][0] in "xX"]
-                if len(inner) != 1:
-                    raise SnagError(f"{path}:{line_no}: wrapper {model} holds {len(inner)} devices")
-                kit_model = split(*inner[0])[0]
-            if "w" not in values or "l" not in values:
-                raise SnagError(f"{path}:{line_no}: {words[0]} has no w or l")
-            found.append(Instance(kind_of(kit_model), model, kit_model, " ".join(params),
-                                  values["w"], values["l"], values.get("dvth", 0.0),
-                                  f"{path.name}:{line_no} {words[0]}"))
     return found
+
+
+def instance(path, line_no, words):
+    device = parse_instance(words, path, line_no)
+    if len(device.nodes) != 4:
+        raise SnagError(f"{path}:{line_no}: {words[0]} has {len(device.nodes)} nodes, expected 4")
+    if "w" not in device.params or "l" not in device.params:
+        raise SnagError(f"{path}:{line_no}: {words[0]} has no w or l")
+    kit_model = aged_model.kit_name(device.model)
+    aged = aged_model.PARAMETER in device.params
+    if (device.model != kit_model) != aged:
+        raise SnagError(f"{path}:{line_no}: {words[0]} is {device.model} with "
+                        f"{'' if aged else 'no '}{aged_model.PARAMETER}")
+    # the multiplier scales current, not the threshold, so the device is swept alone
+    params = [word for word in words[1:] if "=" in word and word.partition("=")[0].lower() != "m"]
+    return Instance(kind_of(kit_model), device.model, kit_model, " ".join(params),
+                    device.params["w"], device.params["l"], device.params.get(aged_model.PARAMETER, 0.0),
+                    f"{path.name}:{line_no} {words[0]}")
 
 
 # ---------------------------------------------------------------------------
@@ -265,17 +247,15 @@ def ageing(values):
 
     # fresh netlists aged to the second life by the ageing step
     if k == 0.0:
+        table = law.read_shifts(law.SHIFT_CSV)
         for scheme in SCHEME_FACTOR:
-            shifts = age.shifts_for(process, scheme, SECOND_LIFE_S)
+            shifts = law.shifts_of(table, corner, scheme, SECOND_LIFE_S)
             aged_folder = folder / f"aged_1e8s_{scheme}"
-            aged_folder.mkdir(parents=True, exist_ok=True)
             aged = []
             for path in files:
                 notes = [("scheme", scheme), ("life_s", f"{SECOND_LIFE_S:g}"), ("process", process)]
-                text = age.age_text(path.read_text(), path.stem, shifts, notes, str(path))
-                target = aged_folder / path.name
-                target.write_text(text)
-                aged.append(target)
+                aged.append(age.write_aged(path, aged_folder / path.name, path.stem, shifts, notes,
+                                           aged_model.MODEL_FILE))
             scale = hand_fraction(SECOND_LIFE_S) * SCHEME_FACTOR[scheme][process]
             for item, vth0, dvth in measure(aged, values["header"], values["vdd"], folder,
                                             f"ageing_1e8s_{scheme}"):

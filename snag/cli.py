@@ -36,7 +36,7 @@ def step_law(args):
 def step_age(args):
     from . import age
     cells, _, corners = selection(args)
-    age.build(cells, corners)
+    age.build(cells, corners, args.jobs)
 
 
 def step_characterize(args):

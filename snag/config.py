@@ -29,6 +29,9 @@ YEAR_S = 365.25 * 86400.0
 DUTY = 0.5
 SCHEMES = {"cdm": "constant-degradation model", "vdm": "variation-dependent model"}
 
+# Second life of the ageing bench at each fresh corner, off the law's stated points
+SECOND_LIFE_S = 1e8
+
 
 # ---------------------------------------------------------------------------
 # Cells

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import grid
 from .config import SnagError
 from .plan import capacitance_states, leakage_states, need_netlist, point_sense, state_key
-from .spice import kit_init, model_include
+from .spice import included_files, kit_init, model_include
 
 DECKS   = Path(__file__).resolve().parent / "decks"
 COMMAND = "python3 -m snag characterize"
@@ -220,7 +220,9 @@ def deck_text(batch, scale=1.0):
 def batch_hash(batch):
     digest = hashlib.sha256(kit_init().encode())
     digest.update(deck_text(batch).encode())
-    digest.update(need_netlist(batch.corner, batch.plan.name).read_bytes())
+    netlist = need_netlist(batch.corner, batch.plan.name)
+    for path in [netlist] + included_files(netlist):
+        digest.update(path.read_bytes())
     corner = batch.corner
     digest.update(repr((corner.name, corner.process, corner.vdd, corner.temp,
                         corner.scheme, corner.life)).encode())

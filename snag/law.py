@@ -5,7 +5,7 @@ import csv
 import math
 from pathlib import Path
 
-from .config import BUILD, DUTY, SCHEMES, YEAR_S, SnagError
+from .config import BUILD, DUTY, SCHEMES, SECOND_LIFE_S, YEAR_S, SnagError
 from .report import commit
 
 
@@ -26,11 +26,15 @@ PROCESSES = ("ss", "tt", "ff")
 PAPER_STATIC_DECADE = 0.10
 PAPER_DYNAMIC_DECADE = 0.03
 
+LAW_CSV = BUILD / "law.csv"
 SHIFT_CSV = BUILD / "shift.csv"
 VTH_CSV = BUILD / "vth.csv"
 REPORT = Path("reports/nbti.csv")
-SHIFT_COLUMNS = ["corner", "process", "scheme", "life_s", "model", "w_um", "l_um",
-                 "vth0_v", "factor", "dvth_v"]
+LAW_COLUMNS = ["corner", "process", "scheme", "life_s", "model", "w_um", "l_um",
+               "vth0_v", "factor", "dvth_v"]
+LAW_NUMBERS = ["life_s", "w_um", "l_um", "vth0_v", "factor", "dvth_v"]
+SHIFT_COLUMNS = LAW_COLUMNS + ["delvto_v", "measured_dvth_v"]
+SHIFT_NUMBERS = LAW_NUMBERS + ["delvto_v", "measured_dvth_v"]
 
 
 # ---------------------------------------------------------------------------
@@ -81,7 +85,7 @@ def factor(scheme, process):
 
 
 def ages(model):
-    """True for the device type that NBTI shifts. Both the shift table and the wrapper follow it."""
+    """True for the device type that NBTI shifts; the law table gives every other type no shift."""
     return "pfet" in model.lower()
 
 
@@ -143,10 +147,13 @@ def process_rows(rows, process, path=VTH_CSV):
 
 
 # ---------------------------------------------------------------------------
-# Shift table and report
+# Law table and report
 # ---------------------------------------------------------------------------
+# One row per corner and device size at the corner's own life, and at each
+# fresh corner one row per scheme at the ageing bench's second life. The age
+# step solves the model shift of every row and adds it in build/shift.csv.
 
-def shift_rows(corners, vth_rows, path=VTH_CSV):
+def law_rows(corners, vth_rows, path=VTH_CSV):
     out = []
     for corner in corners.values():
         rows = process_rows(vth_rows, corner.process, path)
@@ -156,45 +163,76 @@ def shift_rows(corners, vth_rows, path=VTH_CSV):
                                 f"{row['vdd_v']:g} V, not at corner {corner.name}'s {corner.temp:g} C, "
                                 f"{corner.vdd:g} V")
             if corner.fresh:
-                scheme, life, scale, dvth = "none", 0.0, 0.0, 0.0
+                lives = [("none", 0.0)] + [(scheme, SECOND_LIFE_S) for scheme in SCHEMES]
             else:
-                scheme, life = corner.scheme, corner.life
-                scale = factor(scheme, corner.process)
-                dvth = shift(row["vth_v"], scheme, corner.process, life) if ages(row["model"]) else 0.0
-            out.append([corner.name, corner.process, scheme, f"{life:.6g}", row["model"],
-                        f"{row['w_um']:g}", f"{row['l_um']:g}", f"{row['vth_v']:.7g}",
-                        f"{scale:g}", f"{dvth:.9g}"])
+                lives = [(corner.scheme, corner.life)]
+            for scheme, life in lives:
+                if scheme == "none":
+                    scale, dvth = 0.0, 0.0
+                else:
+                    scale = factor(scheme, corner.process)
+                    dvth = shift(row["vth_v"], scheme, corner.process, life) if ages(row["model"]) else 0.0
+                out.append([corner.name, corner.process, scheme, f"{life:.6g}", row["model"],
+                            f"{row['w_um']:g}", f"{row['l_um']:g}", f"{row['vth_v']:.7g}",
+                            f"{scale:g}", f"{dvth:.9g}"])
     return out
 
 
-def read_shifts(path=SHIFT_CSV):
-    """{corner: {(model, w, l): dvth}} from build/shift.csv."""
+def read_table(path, columns, numbers, what, step):
+    """Rows of one of the build tables as dicts; garbled rows fail with file and line."""
     path = Path(path)
     if not path.is_file():
-        raise SnagError(f"missing shift table {path} (run snag law)")
-    table = {}
+        raise SnagError(f"missing {what} {path} (run snag {step})")
+    rows = []
     with path.open(newline="") as handle:
         reader = csv.reader(handle)
-        if next(reader, None) != SHIFT_COLUMNS:
-            raise SnagError(f"{path}:1: expected columns {','.join(SHIFT_COLUMNS)}")
+        if next(reader, None) != columns:
+            raise SnagError(f"{path}:1: expected columns {','.join(columns)}")
         for row in reader:
             if not row:
                 continue
-            if len(row) != len(SHIFT_COLUMNS):
-                raise SnagError(f"{path}:{reader.line_num}: expected {len(SHIFT_COLUMNS)} fields, "
-                                f"found {len(row)}")
-            entry = dict(zip(SHIFT_COLUMNS, row))
+            line = reader.line_num
+            if len(row) != len(columns):
+                raise SnagError(f"{path}:{line}: expected {len(columns)} fields, found {len(row)}")
+            entry = dict(zip(columns, row))
+            entry["text"] = row
             try:
-                key = size_key(entry["model"], entry["w_um"], entry["l_um"])
-                dvth = float(entry["dvth_v"])
+                for key in numbers:
+                    entry[key] = float(entry[key])
             except ValueError as err:
-                raise SnagError(f"{path}:{reader.line_num}: {err}") from err
-            if not math.isfinite(dvth):
-                raise SnagError(f"{path}:{reader.line_num}: shift {dvth} is not finite")
-            table.setdefault(entry["corner"], {})[key] = dvth
-    if not table:
-        raise SnagError(f"{path}: no shift rows")
-    return table
+                raise SnagError(f"{path}:{line}: {err}") from err
+            bad = [key for key in numbers if not math.isfinite(entry[key])]
+            if bad:
+                raise SnagError(f"{path}:{line}: {bad[0]} {entry[bad[0]]} is not finite")
+            entry["line"] = line
+            rows.append(entry)
+    if not rows:
+        raise SnagError(f"{path}: no rows")
+    return rows
+
+
+def read_law(path=LAW_CSV):
+    return read_table(path, LAW_COLUMNS, LAW_NUMBERS, "law table", "law")
+
+
+def read_shifts(path=SHIFT_CSV):
+    return read_table(path, SHIFT_COLUMNS, SHIFT_NUMBERS, "shift table", "age")
+
+
+def row_key(row):
+    """(corner, scheme, life) of a table row, with the life as the table prints it."""
+    return (row["corner"], row["scheme"], float(f"{float(row['life_s']):.6g}"))
+
+
+def shifts_of(rows, corner, scheme, life, path=SHIFT_CSV):
+    """{(model, w, l): delvto} of one corner, scheme and life of the shift table."""
+    key = (corner, scheme, float(f"{life:.6g}"))
+    chosen = {size_key(row["model"], row["w_um"], row["l_um"]): row["delvto_v"]
+              for row in rows if row_key(row) == key}
+    if not chosen:
+        raise SnagError(f"{path}: no rows for corner {corner}, scheme {scheme}, life {life:.6g} s "
+                        f"(run snag law and snag age)")
+    return chosen
 
 
 LIVES = [10.0 ** k for k in range(10)] + [10 * YEAR_S]
@@ -218,11 +256,11 @@ def report_rows():
 
 def build(corners):
     vth_rows = read_vth(VTH_CSV)
-    rows = shift_rows(corners, vth_rows)
-    SHIFT_CSV.parent.mkdir(parents=True, exist_ok=True)
-    with SHIFT_CSV.open("w", newline="") as handle:
+    rows = law_rows(corners, vth_rows)
+    LAW_CSV.parent.mkdir(parents=True, exist_ok=True)
+    with LAW_CSV.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(SHIFT_COLUMNS)
+        writer.writerow(LAW_COLUMNS)
         writer.writerows(rows)
 
     REPORT.parent.mkdir(parents=True, exist_ok=True)
@@ -231,4 +269,4 @@ def build(corners):
         writer = csv.writer(handle)
         writer.writerow(["quantity", "life_s", "value", "paper", "note"])
         writer.writerows(report_rows())
-    return SHIFT_CSV
+    return LAW_CSV

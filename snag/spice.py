@@ -109,6 +109,23 @@ def parse_instance(words, path, line_no):
     return Device(words[0], nodes[:-1], nodes[-1], params, line_no)
 
 
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+
+
+def included_files(path):
+    """Files named by the .include lines of a netlist, resolved from its folder."""
+    path = Path(path)
+    found = []
+    for line_no, line in logical_lines(path.read_text()):
+        if line.lower().startswith(".include"):
+            match = INCLUDE.match(line)
+            included = path.parent / match.group(1) if match else None
+            if included is None or not included.is_file():
+                raise SnagError(f"{path}:{line_no}: missing included file in '{line}'")
+            found.append(included)
+    return found
+
+
 def read_subckt(path, name):
     path = Path(path)
     if not path.is_file():

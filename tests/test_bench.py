@@ -1,13 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_bench.py  ageing bench for signoff
 # ---------------------------------------------------------------------------
-import csv
+import os
 import re
 from pathlib import Path
 
 import pytest
 
-from snag import age, bench, law, vth
+from snag import age, aged_model, bench, law
 from snag.config import SnagError
 from snag.spice import model_include
 
@@ -143,32 +143,49 @@ def test_missing_netlist_fails(tmp_path):
 # Instances
 # ---------------------------------------------------------------------------
 
-SHIFTS = {law.size_key(PFET, 1, 0.15): 0.0774, law.size_key(NFET, 0.65, 0.15): 0.0}
+SHIFTS = {law.size_key(PFET, 1, 0.15): -0.0839, law.size_key(NFET, 0.65, 0.15): 0.0}
+AGED = PFET + "__nbti"
+
+
+def aged_inverter(tmp_path, old=None, new=None):
+    model = tmp_path / "nbti" / "nbti_models.spice"
+    model.parent.mkdir(exist_ok=True)
+    model.write_text("* aged models\n")
+    path = tmp_path / "tt_10y" / f"{INV}.spice"
+    age.write_aged(CASES / f"{INV}.spice", path, INV, SHIFTS, [], model)
+    if old is not None:
+        text = path.read_text()
+        assert old in text
+        path.write_text(text.replace(old, new, 1))
+    return path
 
 
 def test_instances_of_aged_netlist(tmp_path):
-    path = tmp_path / f"{INV}.spice"
-    path.write_text(age.age_text((CASES / f"{INV}.spice").read_text(), INV, SHIFTS, []))
-    found = {item.kind: item for item in bench.instances(path)}
+    found = {item.kind: item for item in bench.instances(aged_inverter(tmp_path))}
     assert set(found) == {"pmos", "nmos"}
-    assert found["pmos"].model == f"{INV}__nbti_{PFET}_w1_l0p15" and found["pmos"].kit_model == PFET
-    assert found["pmos"].dvth == pytest.approx(0.0774) and found["pmos"].w == 1.0
-    assert found["nmos"].model == NFET and found["nmos"].dvth == 0.0
+    assert found["pmos"].model == AGED and found["pmos"].kit_model == PFET
+    assert found["pmos"].delvto == pytest.approx(-0.0839) and found["pmos"].w == 1.0
+    assert found["pmos"].params == "w=1 l=0.15 nbti_delvto=-0.0839"
+    assert found["nmos"].model == NFET and found["nmos"].delvto == 0.0
+
+
+def test_multiplier_not_swept(tmp_path):
+    path = aged_inverter(tmp_path, "l=0.15 nbti", "l=0.15 m=3 nbti")
+    pmos, = [item for item in bench.instances(path) if item.kind == "pmos"]
+    assert pmos.params == "w=1 l=0.15 nbti_delvto=-0.0839"
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("X0 VGND A Y VNB", "X0 VGND A Y", r":\d+: X0 has 3 nodes"),
     ("w=0.65", "w=0.6q5", r":\d+: not a SPICE number"),
-    ("xdev d gi s b", "xdev d gi s b sky130_fd_pr__pfet_01v8_hvt w=1 l=1\nxdev2 d gi s b",
-     r"holds 2 devices"),
     (".ends\n", "R1 a b 1k\n.ends\n", r":\d+: cannot read 'R1"),
     ("w=0.65 l=0.15", "", r"X0 has no w or l"),
+    (" nbti_delvto=-0.0839", "", r"X1 is sky130_fd_pr__pfet_01v8_hvt__nbti with no nbti_delvto"),
+    (AGED, PFET, r"X1 is sky130_fd_pr__pfet_01v8_hvt with nbti_delvto"),
+    ("../nbti/", "../none/", r":\d+: missing included file"),
 ])
 def test_garbled_instances_fail(tmp_path, old, new, message):
-    text = age.age_text((CASES / f"{INV}.spice").read_text(), INV, SHIFTS, [])
-    assert old in text
-    path = tmp_path / f"{INV}.spice"
-    path.write_text(text.replace(old, new, 1))
+    path = aged_inverter(tmp_path, old, new)
     with pytest.raises(SnagError, match=message):
         bench.instances(path)
 
@@ -187,56 +204,40 @@ def figures(lines):
     return out
 
 
-def threshold_table(tmp_path):
-    """build/vth.csv of inv_1 at tt, from its own sweep."""
-    sizes = [(NFET, 0.65, 0.15), (PFET, 1.0, 0.15)]
-    tests = [(vth.polarity(m), m, f"w={w:g} l={l:g}") for m, w, l in sizes]
-    curves = vth.sweep(f"{model_include('tt')}\n.temp 25", tests, 1.8, tmp_path / "vth", "vth")
-    path = tmp_path / "build" / "vth.csv"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(law.VTH_COLUMNS)
-        for (model, w, l), (vgs, ids) in zip(sizes, curves):
-            writer.writerow(["tt", "25", "1.8", model, f"{w:g}", f"{l:g}",
-                             f"{vth.threshold(vgs, ids, w, l):.7f}"])
-    return path
+# These read the netlists and shift table that the flow built under build/.
+
+def built(corner):
+    cell = (Path("build") / "netlists" / corner / f"{INV}.spice").resolve()
+    assert cell.is_file()
+    return cell
 
 
 @pytest.mark.flow
 def test_ten_year_corner(tmp_path):
-    # measured error -0.0008 mV
-    shifts = age.shifts_for("tt", "cdm", TEN_YEARS, threshold_table(tmp_path))
-    folder = tmp_path / "netlists" / "tt_10y"
-    folder.mkdir(parents=True)
-    cell = folder / f"{INV}.spice"
-    cell.write_text(age.age_text((CASES / f"{INV}.spice").read_text(), INV, shifts, []))
+    # within the age step's 0.1 mV of the law, which the bench's hand value
+    # matches to 1e-12
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(f'.include "{cell}"\n')
+    netlist.write_text(f'.include "{built("tt_10y")}"\n')
     _, printed = bench.ageing(bench.settings(environment(tmp_path, netlist=netlist)))
     found = figures(printed)
-    assert len(found["pmos_dvth_error_mv"]) == 1 and len(found["nmos_dvth_mv"]) == 1
-    assert abs(found["pmos_dvth_error_mv"][0]) < 0.05
-    assert found["nmos_dvth_mv"] == [0.0]
+    # every cell of the corner's folder: PMOS of 1 and 0.42 um, NMOS of 0.65 and 0.42 um
+    assert len(found["pmos_dvth_error_mv"]) == 2 and len(found["nmos_dvth_mv"]) == 2
+    assert all(abs(value) <= 0.1 for value in found["pmos_dvth_error_mv"])
+    assert found["nmos_dvth_mv"] == [0.0, 0.0]
     assert "pmos_dvth_1e8s_error_mv" not in found
 
 
 @pytest.mark.flow
-def test_fresh_corner_second_life(tmp_path, monkeypatch):
-    # measured errors 0.00015 mV for both schemes
-    threshold_table(tmp_path)
-    folder = tmp_path / "netlists" / "tt"
-    folder.mkdir(parents=True)
-    cell = folder / f"{INV}.spice"
-    cell.write_text((CASES / f"{INV}.spice").read_text())
+def test_fresh_corner_second_life(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(f'.include "{cell}"\n')
-    monkeypatch.chdir(tmp_path)
+    netlist.write_text(f'.include "{built("tt")}"\n')
     _, printed = bench.ageing(bench.settings(environment(tmp_path, corner="tt", netlist=netlist)))
     found = figures(printed)
-    assert found["pmos_dvth_error_mv"] == [0.0] and found["nmos_dvth_mv"] == [0.0]
-    assert len(found["pmos_dvth_1e8s_error_mv"]) == 2
-    assert all(abs(value) < 0.05 for value in found["pmos_dvth_1e8s_error_mv"])
+    assert found["pmos_dvth_error_mv"] == [0.0, 0.0] and found["nmos_dvth_mv"] == [0.0, 0.0]
+    assert len(found["pmos_dvth_1e8s_error_mv"]) == 4
+    assert all(abs(value) <= 0.1 for value in found["pmos_dvth_1e8s_error_mv"])
+    aged = (tmp_path / "aged_1e8s_vdm" / f"{INV}.spice").read_text()
+    assert f'.include "{os.path.relpath(aged_model.MODEL_FILE.resolve(), tmp_path / "aged_1e8s_vdm")}"' in aged
 
 
 @pytest.mark.flow

@@ -124,38 +124,57 @@ def write(tmp_path, text, name="vth.csv"):
     return path
 
 
-def test_shift_rows(tmp_path):
-    rows = law.shift_rows(CORNERS, law.read_vth(write(tmp_path, VTH_TEXT)))
-    table = {(r[0], r[4]): float(r[-1]) for r in rows}
-    assert table[("tt", "sky130_fd_pr__pfet_01v8_hvt")] == 0.0
-    assert table[("tt_10y", "sky130_fd_pr__nfet_01v8")] == 0.0
-    assert table[("tt_10y", "sky130_fd_pr__pfet_01v8_hvt")] == pytest.approx(0.08633 * 0.9, rel=1e-6)
-    assert table[("ff_vdm_10y", "sky130_fd_pr__pfet_01v8_hvt")] == pytest.approx(3 * 0.08633 * 0.97,
-                                                                                 rel=1e-6)
-    assert len(rows) == 5
+def test_law_rows(tmp_path):
+    rows = law.law_rows(CORNERS, law.read_vth(write(tmp_path, VTH_TEXT)))
+    table = {(r[0], r[2], float(r[3]), r[4]): float(r[9]) for r in rows}
+    pfet, nfet = "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8"
+    assert table[("tt", "none", 0.0, pfet)] == 0.0
+    assert table[("tt_10y", "cdm", 3.15576e8, nfet)] == 0.0
+    assert table[("tt_10y", "cdm", 3.15576e8, pfet)] == pytest.approx(0.08633 * 0.9, rel=1e-6)
+    assert table[("ff_vdm_10y", "vdm", 3.15576e8, pfet)] == pytest.approx(3 * 0.08633 * 0.97,
+                                                                           rel=1e-6)
+    # second life of the ageing bench at the fresh corner, both schemes
+    assert table[("tt", "cdm", 1e8, pfet)] == pytest.approx(0.0713 * 0.9, rel=1e-3)
+    assert table[("tt", "vdm", 1e8, pfet)] == pytest.approx(0.0713 * 0.9, rel=1e-3)
+    assert table[("tt", "vdm", 1e8, nfet)] == 0.0
+    assert len(rows) == 2 * 3 + 2 + 1
+
+
+def shift_table(tmp_path, rows):
+    lines = [",".join(law.SHIFT_COLUMNS)] + [",".join(r + ["-0.0839", "0.0774"]) for r in rows]
+    return law.read_shifts(write(tmp_path, "\n".join(lines) + "\n", "shift.csv"))
 
 
 def test_shift_table_round_trip(tmp_path):
-    rows = law.shift_rows(CORNERS, law.read_vth(write(tmp_path, VTH_TEXT)))
-    lines = [",".join(law.SHIFT_COLUMNS)] + [",".join(r) for r in rows]
-    table = law.read_shifts(write(tmp_path, "\n".join(lines) + "\n", "shift.csv"))
+    rows = law.law_rows(CORNERS, law.read_vth(write(tmp_path, VTH_TEXT)))
+    table = shift_table(tmp_path, rows)
     key = law.size_key("sky130_fd_pr__pfet_01v8_hvt", 1, 0.15)
-    assert table["tt_10y"][key] == pytest.approx(0.08633 * 0.9, rel=1e-6)
+    shifts = law.shifts_of(table, "tt_10y", "cdm", TEN_YEARS)
+    assert shifts[key] == -0.0839 and len(shifts) == 2
+    assert law.shifts_of(table, "tt", "vdm", 1e8)[key] == -0.0839
+
+
+def test_shifts_of_missing_rows_fail(tmp_path):
+    table = shift_table(tmp_path, law.law_rows(CORNERS, law.read_vth(write(tmp_path, VTH_TEXT))))
+    with pytest.raises(SnagError, match="no rows for corner tt_10y, scheme vdm"):
+        law.shifts_of(table, "tt_10y", "vdm", TEN_YEARS)
+    with pytest.raises(SnagError, match="no rows for corner tt, scheme cdm, life 1e\\+09"):
+        law.shifts_of(table, "tt", "cdm", 1e9)
 
 
 def test_sweep_conditions_must_match_corner(tmp_path):
     text = VTH_TEXT.replace("tt,25,1.8,sky130_fd_pr__pfet", "tt,27,1.8,sky130_fd_pr__pfet")
     with pytest.raises(SnagError, match="several conditions"):
-        law.shift_rows(CORNERS, law.read_vth(write(tmp_path, text)))
+        law.law_rows(CORNERS, law.read_vth(write(tmp_path, text)))
     text = VTH_TEXT.replace("tt,25,1.8", "tt,27,1.8")
     with pytest.raises(SnagError, match="not at corner tt"):
-        law.shift_rows(CORNERS, law.read_vth(write(tmp_path, text)))
+        law.law_rows(CORNERS, law.read_vth(write(tmp_path, text)))
 
 
 def test_missing_process_fails(tmp_path):
     text = "\n".join(line for line in VTH_TEXT.splitlines() if not line.startswith("ff"))
     with pytest.raises(SnagError, match="no threshold rows for process ff"):
-        law.shift_rows(CORNERS, law.read_vth(write(tmp_path, text)))
+        law.law_rows(CORNERS, law.read_vth(write(tmp_path, text)))
 
 
 @pytest.mark.parametrize("bad, where", [
@@ -177,7 +196,19 @@ def test_missing_vth_fails(tmp_path):
         law.read_vth(write(tmp_path, "model,vth\n"))
 
 
-def test_garbled_shift_fails(tmp_path):
-    text = ",".join(law.SHIFT_COLUMNS) + "\ntt_10y,tt,cdm,1,m,1,0.15,0.9,1,x\n"
-    with pytest.raises(SnagError, match="shift.csv:2:"):
+@pytest.mark.parametrize("last, message", [("x", "could not convert"), ("nan", "measured_dvth_v nan is not finite"),
+                                           ("", "expected 12 fields, found 11")])
+def test_garbled_shift_fails(tmp_path, last, message):
+    row = "tt_10y,tt,cdm,1,m,1,0.15,0.9,1,0.07,-0.08" + (f",{last}" if last else "")
+    text = ",".join(law.SHIFT_COLUMNS) + "\n" + row + "\n"
+    with pytest.raises(SnagError, match=f"shift.csv:2: {message}"):
         law.read_shifts(write(tmp_path, text, "shift.csv"))
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(SnagError, match="missing law table .*run snag law"):
+        law.read_law(tmp_path / "law.csv")
+    with pytest.raises(SnagError, match="missing shift table .*run snag age"):
+        law.read_shifts(tmp_path / "shift.csv")
+    with pytest.raises(SnagError, match="law.csv:1: expected columns"):
+        law.read_law(write(tmp_path, ",".join(law.SHIFT_COLUMNS) + "\n", "law.csv"))

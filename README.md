@@ -35,8 +35,8 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 |---|---|
 | `snag netlists` | `build/netlists/fresh/CELL.spice` |
 | `snag vth` | `build/vth.csv`, `reports/vth.csv` |
-| `snag law` | `build/shift.csv`, `reports/nbti.csv` |
-| `snag age` | `build/netlists/CORNER/CELL.spice` for all eight corners |
+| `snag law` | `build/law.csv`, `reports/nbti.csv` |
+| `snag age` | `build/netlists/nbti/nbti_models.spice`, `build/shift.csv`, `reports/shift.csv`, and `build/netlists/CORNER/CELL.spice` for all eight corners |
 | `snag characterize` | `build/char/CORNER/CELL.json`, from the deck templates in `snag/decks/` |
 | `snag liberty` | `build/lib/CORNER.lib` |
 | `snag report cost` | `reports/cost.md` |
