@@ -2,6 +2,7 @@
 # age.py  model threshold shifts and aged netlists
 # ---------------------------------------------------------------------------
 import csv
+import itertools
 import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -10,7 +11,7 @@ from pathlib import Path
 from . import aged_model, law
 from .config import BUILD, NETLISTS, SnagError
 from .netlists import FRESH
-from .report import commit
+from .report import write_csv
 from .spice import logical_lines, model_include, parse_subckts
 from .vth import polarity, sweep, threshold
 
@@ -18,7 +19,7 @@ RUNS = BUILD / "age"
 REPORT = Path("reports/shift.csv")
 
 # The measured shift must equal the law's within the specification's 0.1 mV.
-# A delvto change moves the measured threshold by 0.91 to 0.94 of itself, so
+# A delvto change moves the measured threshold by 0.90 to 0.96 of itself, so
 # the first guess is the law's shift over INITIAL_RATIO.
 TOLERANCE_V = 1e-4
 INITIAL_RATIO = 0.92
@@ -89,7 +90,7 @@ def sweep_shifts(corner, model_file, folder):
     """A measure function for solve(): one sweep deck per round at the corner's conditions."""
     header = "\n".join([model_include(corner.process), f".temp {corner.temp:g}",
                         f'.include "{Path(model_file).resolve()}"'])
-    rounds = []
+    rounds = itertools.count(1)
 
     def measure(devices):
         sizes = sorted({(model, w, l) for model, w, l, _ in devices})
@@ -97,8 +98,7 @@ def sweep_shifts(corner, model_file, folder):
         tests += [(polarity(model), aged_model.aged_name(model),
                    f"w={w:g} l={l:g} {aged_model.PARAMETER}={delvto:.9g}")
                   for model, w, l, delvto in devices]
-        rounds.append(len(rounds))
-        curves = sweep(header, tests, corner.vdd, folder, f"round{len(rounds)}")
+        curves = sweep(header, tests, corner.vdd, folder, f"round{next(rounds)}")
         fresh = {size: threshold(vgs, ids, size[1], size[2])
                  for size, (vgs, ids) in zip(sizes, curves)}
         return [threshold(vgs, ids, w, l) - fresh[(model, w, l)]
@@ -250,17 +250,14 @@ def build(cells, corners, jobs):
 
 
 def write_report(shift_rows):
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    with REPORT.open("w", newline="") as handle:
-        handle.write(f"# written by python3 -m snag age at commit {commit()}, shifts in mV, "
-                     f"ratio is the measured shift over the delvto change\n")
-        writer = csv.writer(handle)
-        writer.writerow(["corner", "scheme", "life_s", "model", "w_um", "l_um", "law_mv",
-                         "delvto_mv", "measured_mv", "ratio"])
-        for row in shift_rows:
-            corner, _, scheme, life, model, w, l, _, _, dvth, delvto, measured = row
-            if float(dvth) == 0.0:
-                continue
-            writer.writerow([corner, scheme, life, model, w, l, f"{float(dvth) * 1e3:.4f}",
-                             f"{float(delvto) * 1e3:.4f}", f"{float(measured) * 1e3:.4f}",
-                             f"{abs(float(measured) / float(delvto)):.4f}"])
+    rows = []
+    for row in shift_rows:
+        corner, _, scheme, life, model, w, l, _, _, dvth, delvto, measured = row
+        if float(dvth) == 0.0:
+            continue
+        rows.append([corner, scheme, life, model, w, l, f"{float(dvth) * 1e3:.4f}",
+                     f"{float(delvto) * 1e3:.4f}", f"{float(measured) * 1e3:.4f}",
+                     f"{abs(float(measured) / float(delvto)):.4f}"])
+    write_csv(REPORT, "age", ["corner", "scheme", "life_s", "model", "w_um", "l_um", "law_mv",
+                              "delvto_mv", "measured_mv", "ratio"], rows,
+              "shifts in mV, ratio is the measured shift over the delvto change")

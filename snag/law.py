@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 from .config import BUILD, DUTY, SCHEMES, SECOND_LIFE_S, YEAR_S, SnagError
-from .report import commit
+from .report import write_csv
 
 
 # Stated points of the reference paper (section III)
@@ -263,10 +263,5 @@ def build(corners):
         writer.writerow(LAW_COLUMNS)
         writer.writerows(rows)
 
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    with REPORT.open("w", newline="") as handle:
-        handle.write(f"# written by python3 -m snag law at commit {commit()}\n")
-        writer = csv.writer(handle)
-        writer.writerow(["quantity", "life_s", "value", "paper", "note"])
-        writer.writerows(report_rows())
+    write_csv(REPORT, "law", ["quantity", "life_s", "value", "paper", "note"], report_rows())
     return LAW_CSV

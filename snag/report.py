@@ -26,6 +26,19 @@ def commit():
     return f"{head} with uncommitted changes" if dirty else head
 
 
+def write_csv(path, step, columns, rows, note=""):
+    """A committed CSV report whose first line names the step and commit that wrote it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(f"# written by python3 -m snag {step} at commit {commit()}"
+                     f"{', ' + note if note else ''}\n")
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        writer.writerows(rows)
+    return path
+
+
 def load_json(path):
     path = Path(path)
     if not path.is_file():

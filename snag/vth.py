@@ -10,7 +10,7 @@ from .config import BUILD, SnagError
 from .deck import render as render_template
 from .law import VTH_COLUMNS, VTH_CSV, size_key
 from .netlists import FRESH
-from .report import commit
+from .report import write_csv
 from .spice import model_include, parse_subckts, read_table, run_ngspice
 
 REPORT = Path("reports/vth.csv")
@@ -172,17 +172,14 @@ def write_report(results, fresh):
     for corner, model, w, l, vth in results:
         table.setdefault((model, w, l), {})[corner.process] = vth
     conditions = ", ".join(f"{c.process} {c.temp:g} C {c.vdd:g} V" for c in fresh)
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    with REPORT.open("w", newline="") as handle:
-        handle.write(f"# written by python3 -m snag vth at commit {commit()}, thresholds in V at "
-                     f"{conditions}, so the ratios hold temperature as well as process\n")
-        writer = csv.writer(handle)
-        writer.writerow(["model", "w_um", "l_um", "tt_v", "ss_v", "ff_v", "ss_over_tt",
-                         "ff_over_tt", "paper_ss_over_tt", "paper_ff_over_tt"])
-        for (model, w, l), values in sorted(table.items()):
-            tt, ss, ff = (values.get(p) for p in ("tt", "ss", "ff"))
-            writer.writerow([model, f"{w:g}", f"{l:g}",
-                             *(f"{x:.4f}" if x is not None else "" for x in (tt, ss, ff)),
-                             f"{ss / tt:.4f}" if tt and ss else "",
-                             f"{ff / tt:.4f}" if tt and ff else "",
-                             f"{PAPER_INIT['ss']:g}", f"{PAPER_INIT['ff']:g}"])
+    rows = []
+    for (model, w, l), values in sorted(table.items()):
+        tt, ss, ff = (values.get(p) for p in ("tt", "ss", "ff"))
+        rows.append([model, f"{w:g}", f"{l:g}",
+                     *(f"{x:.4f}" if x is not None else "" for x in (tt, ss, ff)),
+                     f"{ss / tt:.4f}" if tt and ss else "",
+                     f"{ff / tt:.4f}" if tt and ff else "",
+                     f"{PAPER_INIT['ss']:g}", f"{PAPER_INIT['ff']:g}"])
+    write_csv(REPORT, "vth", ["model", "w_um", "l_um", "tt_v", "ss_v", "ff_v", "ss_over_tt",
+                              "ff_over_tt", "paper_ss_over_tt", "paper_ff_over_tt"], rows,
+              f"thresholds in V at {conditions}, so the ratios hold temperature as well as process")
