@@ -14,8 +14,8 @@ Step                      Reads                                       Writes
 ========================  ==========================================  ======================================
 ``snag netlists``         kit SPICE view                              ``build/netlists/fresh/CELL.spice``
 ``snag vth``              fresh netlists, sky130_fd_pr models         ``build/vth.csv``, ``reports/vth.csv``
-``snag law``              stated points, ``build/vth.csv``            ``build/shift.csv``, ``reports/nbti.csv``
-``snag age``              fresh netlists, ``build/shift.csv``         ``build/netlists/CORNER/CELL.spice``
+``snag law``              stated points, ``build/vth.csv``            ``build/law.csv``, ``reports/nbti.csv``
+``snag age``              fresh netlists, ``build/law.csv``           ``build/shift.csv``, ``build/netlists/``
 ``snag characterize``     corner netlists, ``snag/decks/``            ``build/char/CORNER/CELL.json``
 ``snag liberty``          characterisation results, kit LEF           ``build/lib/CORNER.lib``
 ========================  ==========================================  ======================================
@@ -44,7 +44,7 @@ The paper's Table I gives 3% dynamic degradation per decade. The rise of f from 
 3. Thresholds
 =============
 
-Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) in the CI run at commit 952d0a4, at each fresh corner's own temperature and supply.
+Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) in the CI run at commit 725026f, at each fresh corner's own temperature and supply.
 
 ============================  =====  =========  ==========  ==========
 Device                        W um   tt 25 C    ss 100 C    ff −40 C
@@ -60,17 +60,53 @@ The ss and ff corners differ from tt in temperature as well as process, so their
 4. Ageing
 =========
 
-An aged netlist replaces every PMOS instance with a wrapper subcircuit that places a DC source of ΔVth in series with the gate and then instantiates the kit device with the same W and L. For the channel current this is a threshold shift of exactly ΔVth. NMOS instances are copied unchanged. The 10-year PMOS shifts in mV are listed below, from ``build/shift.csv`` of the same CI run.
+An aged netlist moves the threshold of every PMOS inside the device model, where the paper moves VTH0. The kit's subcircuit ``sky130_fd_pr__pfet_01v8_hvt`` holds its binned models and sets its inner device's ``delvto`` from the kit's threshold parameters, so ``snag age`` copies that subcircuit from the kit's ``models_fet.spice`` into ``build/netlists/nbti/nbti_models.spice`` as ``sky130_fd_pr__pfet_01v8_hvt__nbti``. The copy adds the instance parameter ``nbti_delvto`` to the kit's ``delvto`` expression and carries the kit's ``.param`` defaults on its ``.subckt`` line, because ngspice stops on a deck that includes a subcircuit with inner ``.param`` lines twice. The file is written on every run, names the kit file and lines it came from, and is not committed. Every aged PMOS instance uses the copy with its literal W and L, any multiplier ``m`` and its own ``nbti_delvto``, and each aged netlist includes the copy by a path relative to itself. NMOS instances are copied unchanged.
 
-==============  ========  ========
-Corner          W 0.42    W 1.00
-==============  ========  ========
-tt_10y          75.08     77.44
-ss_cdm_10y      74.26     71.44
-ss_vdm_10y      22.28     21.43
-ff_cdm_10y      75.60     83.24
-ff_vdm_10y      226.81    249.71
-==============  ========  ========
+The measured constant-current threshold shift of section 3 is the quantity that equals the law. A ``delvto`` change moves it by only 0.90 to 0.96 of the change, depending on size, corner and magnitude. ``snag age`` therefore solves the change of every row of the law table (size, corner, scheme and life) with the threshold sweep of section 3, by secant steps that start from the law's shift over 0.92, until the measured shift is within 0.1 mV of the law's. The law's shift, the solved change and the measured shift are written to ``build/shift.csv``, and their ratios to ``reports/shift.csv``. The 10-year PMOS shifts and the solved changes in mV are listed below, from ``reports/shift.csv`` of the CI run at commit 725026f. In that run's ageing bench every PMOS row was within 0.053 mV of the bench's own hand value at all eight corners, and every second-life row within 0.063 mV.
+
+==============  ===========  ===============  ===========  ===============
+Corner          W 0.42 law   W 0.42 delvto    W 1.00 law   W 1.00 delvto
+==============  ===========  ===============  ===========  ===============
+tt_10y          75.08        −82.42           77.44        −83.93
+ss_cdm_10y      74.26        −81.41           71.44        −78.25
+ss_vdm_10y      22.28        −24.63           21.43        −23.64
+ff_cdm_10y      75.60        −83.19           83.24        −89.23
+ff_vdm_10y      226.81       −244.79          249.71       −260.43
+==============  ===========  ===============  ===========  ===============
+
+The ageing step is compared with a second calculation in ``tests/test_aged_delay.py``. A hand-written deck of inv_1 sets the kit's global parameter ``sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc`` to the solved change over the size terms of the kit's ``delvto`` expression (3.0373 for W = 1 um and L = 0.15 um) and uses the kit's own device. The test checks that this value gives the law's measured shift within 0.1 mV, and that the rise delays of the characterisation path at tt and tt_10y and their difference agree with the hand deck within 0.5 ps at three points. The hand deck gave the rise delays below on the build of the CI run at commit 725026f.
+
+=================  ==========  ===========  =========  ==========================
+Slew, load         tt (ps)     tt_10y (ps)  Δ (ps)     Δ by gate source (R21)
+=================  ==========  ===========  =========  ==========================
+0.1 ns, 10 fF      130.11      145.78       +15.66     +12.85
+0.01 ns, 126.7 fF  949.35      1101.59      +152.23    +111.3
+1.5 ns, 0.5 fF     244.81      311.71       +66.90     +68.8
+=================  ==========  ===========  =========  ==========================
+
+The first release placed a DC source of the shift in series with each PMOS gate. The last column gives that method's slowdowns at the same measured shift of 77.44 mV, from the independent second simulation that led to design review R21, and was not run again here. The source understated the slowdown by up to 27%.
+
+4.1 Aged leakage
+----------------
+
+With the shift inside the model, aged leakage is the device's own. It differs from fresh by less than 0.3% in every state of inv_1 and nand3b_1 (at most 0.27% lower and 0.004% higher), as listed below in pW from ``build/lib/tt.lib`` and ``build/lib/tt_10y.lib`` of the CI run at commit 725026f. The last column is tt_10y with the gate source, from the CI run at commit 952d0a4, where the source lifted the gate of an off PMOS above the rail and the extra current flowed in the n-well.
+
+==========  ============  ========  ========  ===========
+Cell        State         tt        tt_10y    gate source
+==========  ============  ========  ========  ===========
+inv_1       !A            0.2249    0.2250    0.2250
+inv_1       A             2.7278    2.7203    3.9277
+nand3b_1    !A_N&!B&!C    0.1766    0.1766    0.1767
+nand3b_1    !A_N&!B&C     0.2925    0.2925    0.2926
+nand3b_1    !A_N&B&!C     0.3280    0.3280    0.3280
+nand3b_1    !A_N&B&C      8.2591    8.2367    11.8585
+nand3b_1    A_N&!B&!C     4.1324    4.1285    5.8765
+nand3b_1    A_N&!B&C      4.1352    4.1313    5.8793
+nand3b_1    A_N&B&!C      4.1541    4.1503    5.8982
+nand3b_1    A_N&B&C       4.2981    4.2943    6.0422
+==========  ============  ========  ========  ===========
+
+A threshold magnitude 77 mV higher is expected to cut the subthreshold current of an off PMOS several times over, so the nearly unchanged states must be held by other currents of the kit's model. Which currents these are was not measured.
 
 5. Characterisation
 ===================
@@ -130,20 +166,20 @@ Pin capacitance is charge over swing for a rising and a falling ramp. Internal e
 8. Results
 ==========
 
-The results below come from ``.ci/run`` on a clean clone at commit 952d0a4 with an empty HOME, limited to 2 cores, as written to ``reports/kit_median.md`` (``snag report reference``, run after it on the same build) and ``reports/cost.md`` (``snag report cost``). That run took 6 minutes 24 seconds in all and ended ``SIGNOFF OPEN`` with only the two ring rows open.
+The results below come from ``.ci/run`` on a clean clone at commit 725026f with an empty HOME, limited to 2 cores, as written to ``reports/kit_median.md`` (``snag report reference``, run after it on the same build) and ``reports/cost.md`` (``snag report cost``). That run took 10 minutes 40 seconds in all and ended ``SIGNOFF OPEN`` with only the two ring rows open.
 
-The kit median error, signoff's pooled median over every comparable delay and slew entry of both cells at tt as printed in its report, is 7.79% against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, as listed below, and these groups are not judged.
+The kit median error, signoff's pooled median over every comparable delay and slew entry of both cells at tt as printed in its report, is 7.72% against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, as listed below, and these groups are not judged.
 
 ===================  =========  ==========
 Group                Entries    Median %
 ===================  =========  ==========
-inv_1                576        11.29
-nand3b_1             1440       7.06
-output rising        1008       8.21
-output falling       1008       7.46
+inv_1                576        11.27
+nand3b_1             1440       7.10
+output rising        1008       8.11
+output falling       1008       7.44
 ===================  =========  ==========
 
-The final grids are 12 × 12 for inv_1 A to Y and nand3b_1 B and C to Y, and 9 × 8 for nand3b_1 A_N to Y. The characterisation of both cells at tt and tt_10y took 14 model loads and 2152 transients in 6.2 core-minutes, at 7.1 to 8.4 core-seconds per model load and 0.06 (inv_1) to 0.15 (nand3b_1) core-seconds per transient.
+The final grids are 12 × 12 for inv_1 A to Y and nand3b_1 B and C to Y, and 9 × 8 for nand3b_1 A_N to Y. The characterisation of both cells at tt and tt_10y took 14 model loads and 2156 transients in 6.5 core-minutes, at 8.3 to 9.3 core-seconds per model load and 0.07 (inv_1) to 0.15 (nand3b_1) core-seconds per transient.
 
 9. Verification
 ===============
@@ -164,15 +200,13 @@ The bench takes its expected values from the stated points and its own corner ta
 Fault                       Change                              Row that fails
 ==========================  ==================================  ===================
 nmos_instead_of_pmos        the shift goes to NMOS, not PMOS    nmos_shift
-reversed_sign               the wrapper source is turned round  pmos_shift
+reversed_sign               the law's shift changes sign        pmos_shift
 exponent_doubled            the time exponent n is doubled      pmos_shift_1e8s
 ==========================  ==================================  ===================
 
-Figures that signoff does not simulate again are compared at one point with a second calculation in the tests. The law constants are held to hand values, the constant-current threshold to the maximum-transconductance extrapolation, one grid point of inv_1 to a separate hand-written deck (within 0.5 ps), the pin capacitance of inv_1 A to an ngspice AC analysis averaged over the swing (within 10%), the fastest tt point of inv_1 to a run at half the step (within 0.2 ps), and the internal energy of each output edge and the leakage of each input state of inv_1 at 0.1 ns and 10 fF to a hand-written deck that integrates the supply current and solves the operating point (within 5% or 0.2 fJ, and 1%). The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``.
+Figures that signoff does not simulate again are compared at one point with a second calculation in the tests. The law constants are held to hand values, the constant-current threshold to the maximum-transconductance extrapolation, one grid point of inv_1 to a separate hand-written deck (within 0.5 ps), the pin capacitance of inv_1 A to an ngspice AC analysis averaged over the swing (within 10%), the fastest tt point of inv_1 to a run at half the step (within 0.2 ps), and the internal energy of each output edge and the leakage of each input state of inv_1 at 0.1 ns and 10 fF to a hand-written deck that integrates the supply current and solves the operating point (within 5% or 0.2 fJ, and 1%). The rise delay of inv_1 at tt and tt_10y is compared at three points with a hand-written deck that shifts the kit's global threshold parameter (section 4, within 0.5 ps), and the solved shift of the 0.42 um PMOS at ff_vdm_10y with a sweep of its own (within 0.1 mV). The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``.
 
 10. Open items
 ==============
 
 Every corner, cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The ring rows of the specification fail until the ring bench is built. No release is cut while the list holds a row.
-
-The gate-series source of the ageing wrapper holds the internal gate of an off PMOS above the rail, which a shift of the model's own threshold would not do. Aged leakage therefore rises in some states where a higher threshold magnitude should lower it (nand3b_1 with A_N low and B and C high, 8.26 pW at tt and 11.86 pW at tt_10y in the CI run at commit 952d0a4). Aged leakage_power is written as simulated and is not a finding. The currents that differ are of a few pA against switching currents of tens of uA, so they are not expected to move delay or slew, but this was not measured separately.
