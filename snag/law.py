@@ -100,34 +100,45 @@ def shift(vth0_abs, scheme, process, life):
 VTH_COLUMNS = ["process", "temp_c", "vdd_v", "model", "w_um", "l_um", "vth_v"]
 
 
-def read_vth(path=VTH_CSV):
-    """Rows of build/vth.csv as dicts with numbers; garbled rows fail with file and line."""
+def read_table(path, columns, numbers, what, step):
+    """Rows of one of the build tables as dicts; garbled rows fail with file and line."""
     path = Path(path)
     if not path.is_file():
-        raise SnagError(f"missing threshold table {path} (run snag vth)")
+        raise SnagError(f"missing {what} {path} (run snag {step})")
     rows = []
     with path.open(newline="") as handle:
         reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != VTH_COLUMNS:
-            raise SnagError(f"{path}:1: expected columns {','.join(VTH_COLUMNS)}")
+        if next(reader, None) != columns:
+            raise SnagError(f"{path}:1: expected columns {','.join(columns)}")
         for row in reader:
-            line = reader.line_num
             if not row:
                 continue
-            if len(row) != len(VTH_COLUMNS):
-                raise SnagError(f"{path}:{line}: expected {len(VTH_COLUMNS)} fields, found {len(row)}")
-            entry = dict(zip(VTH_COLUMNS, row))
+            line = reader.line_num
+            if len(row) != len(columns):
+                raise SnagError(f"{path}:{line}: expected {len(columns)} fields, found {len(row)}")
+            entry = dict(zip(columns, row))
+            entry["text"] = row
             try:
-                for key in ("temp_c", "vdd_v", "w_um", "l_um", "vth_v"):
+                for key in numbers:
                     entry[key] = float(entry[key])
             except ValueError as err:
                 raise SnagError(f"{path}:{line}: {err}") from err
-            if not (math.isfinite(entry["vth_v"]) and entry["vth_v"] > 0):
-                raise SnagError(f"{path}:{line}: threshold {entry['vth_v']} is not a positive magnitude")
+            bad = [key for key in numbers if not math.isfinite(entry[key])]
+            if bad:
+                raise SnagError(f"{path}:{line}: {bad[0]} {entry[bad[0]]} is not finite")
+            entry["line"] = line
             rows.append(entry)
     if not rows:
-        raise SnagError(f"{path}: no threshold rows")
+        raise SnagError(f"{path}: no rows")
+    return rows
+
+
+def read_vth(path=VTH_CSV):
+    rows = read_table(path, VTH_COLUMNS, ["temp_c", "vdd_v", "w_um", "l_um", "vth_v"],
+                      "threshold table", "vth")
+    for row in rows:
+        if row["vth_v"] <= 0:
+            raise SnagError(f"{path}:{row['line']}: threshold {row['vth_v']} is not a positive magnitude")
     return rows
 
 
@@ -176,39 +187,6 @@ def law_rows(corners, vth_rows, path=VTH_CSV):
                             f"{row['w_um']:g}", f"{row['l_um']:g}", f"{row['vth_v']:.7g}",
                             f"{scale:g}", f"{dvth:.9g}"])
     return out
-
-
-def read_table(path, columns, numbers, what, step):
-    """Rows of one of the build tables as dicts; garbled rows fail with file and line."""
-    path = Path(path)
-    if not path.is_file():
-        raise SnagError(f"missing {what} {path} (run snag {step})")
-    rows = []
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        if next(reader, None) != columns:
-            raise SnagError(f"{path}:1: expected columns {','.join(columns)}")
-        for row in reader:
-            if not row:
-                continue
-            line = reader.line_num
-            if len(row) != len(columns):
-                raise SnagError(f"{path}:{line}: expected {len(columns)} fields, found {len(row)}")
-            entry = dict(zip(columns, row))
-            entry["text"] = row
-            try:
-                for key in numbers:
-                    entry[key] = float(entry[key])
-            except ValueError as err:
-                raise SnagError(f"{path}:{line}: {err}") from err
-            bad = [key for key in numbers if not math.isfinite(entry[key])]
-            if bad:
-                raise SnagError(f"{path}:{line}: {bad[0]} {entry[bad[0]]} is not finite")
-            entry["line"] = line
-            rows.append(entry)
-    if not rows:
-        raise SnagError(f"{path}: no rows")
-    return rows
 
 
 def read_law(path=LAW_CSV):

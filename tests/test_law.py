@@ -181,12 +181,20 @@ def test_missing_process_fails(tmp_path):
     ("tt,25,1.8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,abc", ":3:"),
     ("tt,25,1.8,sky130_fd_pr__pfet_01v8_hvt,1,0.15", ":3:"),
     ("tt,25,1.8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,-0.9", ":3:"),
+    ("tt,25,1.8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,0", ":3: threshold 0.0 is not a positive"),
+    ("tt,25,1.8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,nan", ":3: vth_v nan is not finite"),
 ])
 def test_garbled_vth_fails(tmp_path, bad, where):
     lines = VTH_TEXT.splitlines()
     lines[2] = bad
     with pytest.raises(SnagError, match=f"vth.csv{where}"):
         law.read_vth(write(tmp_path, "\n".join(lines)))
+
+
+def test_smallest_positive_threshold_read(tmp_path):
+    lines = VTH_TEXT.splitlines()
+    lines[2] = "tt,25,1.8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,1e-9"
+    assert law.read_vth(write(tmp_path, "\n".join(lines)))[1]["vth_v"] == 1e-9
 
 
 def test_missing_vth_fails(tmp_path):
