@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # age.py  model threshold shifts and aged netlists
 # ---------------------------------------------------------------------------
-import csv
 import itertools
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -222,11 +221,7 @@ def build(cells, corners, jobs):
     models = sorted({row["model"] for row in rows if row["dvth_v"] != 0.0})
     model_file = aged_model.write(models, aged_model.MODEL_FILE)
     shift_rows = solve_table(rows, corners, model_file, jobs)
-    law.SHIFT_CSV.parent.mkdir(parents=True, exist_ok=True)
-    with law.SHIFT_CSV.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(law.SHIFT_COLUMNS)
-        writer.writerows(shift_rows)
+    law.write_table(law.SHIFT_CSV, law.SHIFT_COLUMNS, shift_rows)
     write_report(shift_rows)
     table = law.read_shifts(law.SHIFT_CSV)
 

@@ -133,6 +133,17 @@ def read_table(path, columns, numbers, what, step):
     return rows
 
 
+def write_table(path, columns, rows):
+    """Write one of the build tables that read_table reads."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        writer.writerows(rows)
+    return path
+
+
 def read_vth(path=VTH_CSV):
     rows = read_table(path, VTH_COLUMNS, ["temp_c", "vdd_v", "w_um", "l_um", "vth_v"],
                       "threshold table", "vth")
@@ -234,12 +245,6 @@ def report_rows():
 
 def build(corners):
     vth_rows = read_vth(VTH_CSV)
-    rows = law_rows(corners, vth_rows)
-    LAW_CSV.parent.mkdir(parents=True, exist_ok=True)
-    with LAW_CSV.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(LAW_COLUMNS)
-        writer.writerows(rows)
-
+    write_table(LAW_CSV, LAW_COLUMNS, law_rows(corners, vth_rows))
     write_csv(REPORT, "law", ["quantity", "life_s", "value", "paper", "note"], report_rows())
     return LAW_CSV

@@ -1,14 +1,13 @@
 # ---------------------------------------------------------------------------
 # vth.py  threshold sweep of every device size
 # ---------------------------------------------------------------------------
-import csv
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .config import BUILD, SnagError
 from .deck import render as render_template
-from .law import VTH_COLUMNS, VTH_CSV, size_key
+from .law import VTH_COLUMNS, VTH_CSV, size_key, write_table
 from .netlists import FRESH
 from .report import write_csv
 from .spice import model_include, parse_subckts, read_table, run_ngspice
@@ -155,13 +154,9 @@ def build(cells, corners, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = [row for rows in pool.map(lambda c: sweep_corner(c, sizes), fresh) for row in rows]
 
-    VTH_CSV.parent.mkdir(parents=True, exist_ok=True)
-    with VTH_CSV.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(VTH_COLUMNS)
-        for corner, model, w, l, vth in results:
-            writer.writerow([corner.process, f"{corner.temp:g}", f"{corner.vdd:g}", model,
-                             f"{w:g}", f"{l:g}", f"{vth:.7f}"])
+    write_table(VTH_CSV, VTH_COLUMNS,
+                [[corner.process, f"{corner.temp:g}", f"{corner.vdd:g}", model, f"{w:g}", f"{l:g}",
+                  f"{vth:.7f}"] for corner, model, w, l, vth in results])
 
     write_report(results, fresh)
     return VTH_CSV
