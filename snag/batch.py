@@ -12,8 +12,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .config import CHAR, SnagError, replace_file, short
-from .deck import COMMAND, NS, PF, batch_hash, deck_text, timing
-from .plan import capacitance_states, leakage_states, point_sense
+from .deck import COMMAND, NS, PF, batch_hash, deck_text, disable_target, split_points, timing
+from .law import read_shifts
+from .plan import capacitance_states, leakage_states, off_capacitance_states, point_sense
 from .spice import read_table, run_deck
 
 RUNS = CHAR / "run"
@@ -26,7 +27,8 @@ LEVEL_TOLERANCE = 0.02
 RETRY_SCALE = 3.0
 
 COLUMNS = ["delay_1", "slew_1", "delay_2", "slew_2", "charge_1", "charge_2", "level_1", "level_2"]
-OUTPUTS = ("points.txt", "capacitance.txt", "leakage.txt")
+THREE_STATE_COLUMNS = ["delay_1", "slew_1", "delay_2", "level_1", "level_2"]
+OUTPUTS = ("points.txt", "three_state.txt", "capacitance.txt", "off_capacitance.txt", "leakage.txt")
 LOAD_TIME = re.compile(r"^Netlist loading time\s*=\s*(\S+)", re.MULTILINE)
 
 
@@ -85,13 +87,29 @@ def numbered_rows(path, columns, count):
 
 def point_results(batch, folder, scale=1.0):
     """Measured values of every point, in ns, pJ and V; unsettled edges raise WindowError."""
-    if not batch.points:
-        return {}
+    data, three_state = split_points(batch)
+    out = {}
+    if data:
+        out.update(data_results(batch, data, folder, scale))
+    if three_state:
+        out.update(three_state_results(batch, three_state, folder, scale))
+    return out
+
+
+def check_delays(batch, point, values, names, where, scale):
+    ramp, tail, _ = timing(batch.estimates[f"{point.input}>{point.output}"], point.slew, point.load, scale)
+    for delay in names:
+        if abs(values[delay]) > (ramp + tail) * NS:
+            raise SnagError(f"{where} has {delay} {values[delay]:g} s, longer than its window")
+    return ramp + tail
+
+
+def data_results(batch, points, folder, scale):
     path = folder / "points.txt"
-    rows = numbered_rows(path, len(COLUMNS), len(batch.points))
+    rows = numbered_rows(path, len(COLUMNS), len(points))
     vdd = batch.corner.vdd
     out = {}
-    for point, (line_no, row) in zip(batch.points, rows):
+    for point, (line_no, row) in zip(points, rows):
         values = dict(zip(COLUMNS, row))
         where = f"{path}:{line_no}: point {point.key}"
         sense = point_sense(batch.plan, point)
@@ -102,15 +120,40 @@ def point_results(batch, folder, scale=1.0):
         for slew in ("slew_1", "slew_2"):
             if values[slew] <= 0:
                 raise SnagError(f"{where} has {slew} {values[slew]:g} s, not positive")
-        ramp, tail, _ = timing(batch.estimates[f"{point.input}>{point.output}"], point.slew, point.load, scale)
-        for delay in ("delay_1", "delay_2"):
-            if abs(values[delay]) > (ramp + tail) * NS:
-                raise SnagError(f"{where} has {delay} {values[delay]:g} s, longer than its window")
+        window = check_delays(batch, point, values, ("delay_1", "delay_2"), where, scale)
         out[point.key] = {
-            "window": ramp + tail,
+            "window": window,
             "delay_1": values["delay_1"] / NS, "slew_1": values["slew_1"] / NS,
             "delay_2": values["delay_2"] / NS, "slew_2": values["slew_2"] / NS,
             "energy_1": -vdd * values["charge_1"] / PF, "energy_2": -vdd * values["charge_2"] / PF,
+            "sense": sense,
+        }
+    return out
+
+
+def three_state_results(batch, points, folder, scale):
+    """Enable delay and slew, and the disable delay to the supply device's threshold."""
+    path = folder / "three_state.txt"
+    rows = numbered_rows(path, len(THREE_STATE_COLUMNS), len(points))
+    vdd = batch.corner.vdd
+    thresholds = read_shifts()
+    out = {}
+    for point, (line_no, row) in zip(points, rows):
+        values = dict(zip(THREE_STATE_COLUMNS, row))
+        where = f"{path}:{line_no}: point {point.key}"
+        sense = point_sense(batch.plan, point)
+        _, _, _, off_rail = disable_target(batch.plan, batch.corner, point, thresholds)
+        for level, rail, what in (("level_1", vdd if sense > 0 else 0.0, "the output"),
+                                  ("level_2", off_rail, "the supply device's gate")):
+            if abs(values[level] - rail) > LEVEL_TOLERANCE * vdd:
+                raise WindowError(f"{where}: {what} ends its window at {values[level]:.4g} V, not at {rail:g} V")
+        if values["slew_1"] <= 0:
+            raise SnagError(f"{where} has slew_1 {values['slew_1']:g} s, not positive")
+        window = check_delays(batch, point, values, ("delay_1", "delay_2"), where, scale)
+        out[point.key] = {
+            "window": window, "three_state": True,
+            "delay_1": values["delay_1"] / NS, "slew_1": values["slew_1"] / NS,
+            "delay_2": values["delay_2"] / NS,
             "sense": sense,
         }
     return out
@@ -129,6 +172,24 @@ def capacitance_results(batch, folder):
             if value <= 0:
                 raise SnagError(f"{path}:{line_no}: pin {pin} {key} {value:g} pF is not positive")
         out[pin] = values
+    return out
+
+
+def off_capacitance_results(batch, folder):
+    """Charge over swing of each three-state output with its driver off, in pF, by state."""
+    pairs = off_capacitance_states(batch.plan)
+    if not pairs:
+        return None
+    path = folder / "off_capacitance.txt"
+    rows = numbered_rows(path, 2, len(pairs))
+    vdd = batch.corner.vdd
+    out = []
+    for (output, state), (line_no, (rise, fall)) in zip(pairs, rows):
+        values = {"rise_capacitance": -rise / vdd / PF, "fall_capacitance": fall / vdd / PF}
+        for key, value in values.items():
+            if value <= 0:
+                raise SnagError(f"{path}:{line_no}: output {output} off-state {key} {value:g} pF is not positive")
+        out.append({"output": output, "state": state, **values})
     return out
 
 
@@ -174,6 +235,7 @@ def execute(batch):
             record = {
                 "points": point_results(batch, folder, scale),
                 "capacitance": capacitance_results(batch, folder) if batch.capacitance else None,
+                "off_capacitance": off_capacitance_results(batch, folder) if batch.capacitance else None,
                 "leakage": leakage_results(batch, folder) if batch.leakage else None,
             }
         except SnagError as err:
@@ -188,7 +250,8 @@ def execute(batch):
             with open(folder / "retry.log", "a") as note:
                 note.write(f"{attempts[-1]}\nrunning again with windows x{RETRY_SCALE:g}\n")
             continue
-        transients = len(batch.points) + (len(batch.plan.inputs) if batch.capacitance else 0)
+        transients = len(batch.points) + (len(batch.plan.inputs) + len(off_capacitance_states(batch.plan))
+                                          if batch.capacitance else 0)
         record.update({
             "hash": digest,
             "cell": batch.plan.name,
@@ -214,16 +277,21 @@ def execute(batch):
 
 
 def run_totals(results):
-    """Cost of the batches behind one cell and corner. model_load_seconds is the mean of one load."""
+    """Cost of the batches behind one cell and corner.
+
+    model_load_seconds is the mean of one load and peak_memory_mb the largest
+    resident size of one ngspice process.
+    """
     totals = {"model_loads": 0, "transients": 0, "core_seconds": 0.0, "model_load_seconds": 0.0,
               "operating_points": 0, "batches": len(results),
-              "reused": sum(1 for r in results if r.get("reused")), "retries": 0}
+              "reused": sum(1 for r in results if r.get("reused")), "retries": 0, "peak_memory_mb": 0.0}
     load_total = 0.0
     for result in results:
         runs = result["runs"]
         for key in ("model_loads", "transients", "operating_points", "retries"):
             totals[key] += runs.get(key, 0)
         totals["core_seconds"] += runs["core_seconds"]
+        totals["peak_memory_mb"] = max(totals["peak_memory_mb"], runs["peak_memory_mb"])
         load_total += runs["model_load_seconds"]
     totals["core_seconds"] = round(totals["core_seconds"], 2)
     totals["model_load_seconds"] = round(load_total / totals["model_loads"], 2) if totals["model_loads"] else 0.0
@@ -237,8 +305,9 @@ def run_totals(results):
 class Progress:
     WIDTH = 30
 
-    def __init__(self, stream=sys.stderr):
+    def __init__(self, stream=sys.stderr, label="characterize"):
         self.stream = stream
+        self.label = label
         self.lock = threading.Lock()
         self.total = 0
         self.done = 0
@@ -258,7 +327,7 @@ class Progress:
     def draw(self):
         filled = self.WIDTH * self.done // max(self.total, 1)
         bar = "#" * filled + "." * (self.WIDTH - filled)
-        self.stream.write(f"\rcharacterize [{bar}] {self.done}/{self.total} batches, "
+        self.stream.write(f"\r{self.label} [{bar}] {self.done}/{self.total} batches, "
                           f"{self.total - self.done} left  {self.last:<40.40}")
         self.stream.flush()
 

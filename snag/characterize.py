@@ -39,6 +39,8 @@ def internal_energy(point, edge, load, vdd, leakage_nw, window_ns):
 def state_record(values, plan, arc, state, index_1, index_2, corner, leakage):
     """Delay, slew and internal energy tables of one side state."""
     tables = state_tables(values, arc, state, index_1, index_2)
+    if arc.three_state:
+        return tables
     after = {"1": order(plan, {**state, arc.input: 1}), "2": order(plan, {**state, arc.input: 0})}
     for name in POWERS:
         tables[name] = []
@@ -78,7 +80,7 @@ def max_capacitance(output, arcs_out):
         top = arc["index_2"][-1]
         for state in arc["states"]:
             for name in ("rise_transition", "fall_transition"):
-                for row in state[name]:
+                for row in state.get(name, []):
                     load = grid.crossing(arc["index_2"], row, MAX_TRANSITION_NS)
                     value = min(load if load is not None else top, top)
                     limit = value if limit is None else min(limit, value)
@@ -87,7 +89,33 @@ def max_capacitance(output, arcs_out):
     return limit
 
 
-def assemble(plan, corner, cell_grid, values, capacitance, leakage, runs):
+def three_state_entries(arc, per_state, index_1, index_2, three_state):
+    """The enable and the disable timing group of a three-state arc."""
+    enabling = logic.enabling_level(arc, three_state)
+    senses = ("positive_unate", "negative_unate") if enabling else ("negative_unate", "positive_unate")
+    states = list(per_state.values())
+    out = []
+    for kind, sense, names in (("three_state_enable", senses[0],
+                                {"cell_rise": "cell_rise", "cell_fall": "cell_fall",
+                                 "rise_transition": "rise_transition", "fall_transition": "fall_transition"}),
+                               ("three_state_disable", senses[1],
+                                {"cell_rise": "disable_rise", "cell_fall": "disable_fall"})):
+        entry = {"input": arc.input, "output": arc.output, "sense": sense, "when": None,
+                 "timing_type": kind, "index_1": index_1, "index_2": index_2}
+        for name, source in names.items():
+            tables = [s[source] for s in states if source in s]
+            if not tables:
+                raise SnagError(f"{arc.input} to {arc.output}: no state gives {source}")
+            entry[name] = rounded(worst(tables))
+        if kind == "three_state_disable":
+            entry["zero_transitions"] = True
+        entry["states"] = [{key: value for key, value in s.items()
+                            if key in ("state", "when", "sense") or key in names.values()} for s in states]
+        out.append(entry)
+    return out
+
+
+def assemble(plan, corner, cell_grid, values, capacitance, leakage, runs, off_capacitance=None):
     arcs = []
     for arc in plan.arcs:
         shared = cell_grid["arcs"][arc_key(arc)]
@@ -98,6 +126,9 @@ def assemble(plan, corner, cell_grid, values, capacitance, leakage, runs):
             per_state[state_key(state)] = {"state": state, "when": logic.term(state),
                                            "sense": logic.SENSES[sense],
                                            **{name: rounded(tables[name]) for name in tables}}
+        if arc.three_state:
+            arcs += three_state_entries(arc, per_state, index_1, index_2, plan.three_state[arc.output])
+            continue
         for group in arc.groups():
             states = [per_state[state_key(s)] for s in group.states]
             entry = {"input": arc.input, "output": arc.output, "sense": group.sense, "when": group.when,
@@ -116,6 +147,8 @@ def assemble(plan, corner, cell_grid, values, capacitance, leakage, runs):
             limit = max_capacitance(pin, [entry for entry in arcs if entry["output"] == pin])
             pins[pin] = {"direction": "output", "function": plan.functions[pin],
                          "max_capacitance": float(f"{limit:.6g}")}
+            if pin in plan.three_state:
+                pins[pin].update(off_state_capacitance(pin, off_capacitance))
 
     states = [{"when": logic.term(entry["state"]), "power": float(f"{entry['power']:.6g}")}
               for entry in leakage]
@@ -135,11 +168,25 @@ def assemble(plan, corner, cell_grid, values, capacitance, leakage, runs):
     }
 
 
+def off_state_capacitance(pin, measured):
+    """The larger off-state capacitance of a three-state output over its states, with each state's."""
+    states = [entry for entry in (measured or []) if entry["output"] == pin]
+    if not states:
+        raise SnagError(f"three-state output {pin} has no capacitance measured with the driver off")
+    values = [(entry["rise_capacitance"] + entry["fall_capacitance"]) / 2 for entry in states]
+    return {"three_state": True, "capacitance": float(f"{max(values):.6g}"),
+            "off_capacitance": [{"when": logic.term(entry["state"]), "capacitance": float(f"{value:.6g}"),
+                                 "rise_capacitance": float(f"{entry['rise_capacitance']:.6g}"),
+                                 "fall_capacitance": float(f"{entry['fall_capacitance']:.6g}")}
+                                for entry, value in zip(states, values)]}
+
+
 def characterize_cell(plan, corner, cell_grid, runner):
     record = cell_grid["record"]
     results = list(record["by_corner"].get(corner.name, []))
     values = dict(cell_grid["values"].get(corner.name, {}))
     capacitance = next((r["capacitance"] for r in results if r.get("capacitance")), None)
+    off_capacitance = next((r.get("off_capacitance") for r in results if r.get("capacitance")), None)
     leakage = next((r["leakage"] for r in results if r.get("leakage")), None)
 
     points = []
@@ -153,10 +200,12 @@ def characterize_cell(plan, corner, cell_grid, runner):
         result = runner.run_all([batch])[0]
         results.append(result)
         values.update(result["points"])
-        capacitance = capacitance or result["capacitance"]
+        if capacitance is None:
+            capacitance, off_capacitance = result["capacitance"], result["off_capacitance"]
         leakage = leakage or result["leakage"]
 
-    document = assemble(plan, corner, cell_grid, values, capacitance, leakage, run_totals(results))
+    document = assemble(plan, corner, cell_grid, values, capacitance, leakage, run_totals(results),
+                        off_capacitance)
     path = CHAR / corner.name / f"{plan.name}.json"
     replace_file(path, json.dumps(document, indent=1))
     return path, document

@@ -68,6 +68,18 @@ def step_run(args):
     step_liberty(args)
 
 
+def step_map(args):
+    from . import mapping
+    _, names, _ = selection(args)
+    mapping.build(names)
+
+
+def step_disable(args):
+    from . import disable
+    cells, names, corners = selection(args)
+    disable.build(cells, [corners[n] for n in names], args.jobs)
+
+
 def step_pending(args):
     from . import pending
     rows = pending.check()
@@ -98,11 +110,13 @@ def main(argv=None):
         "characterize": (step_characterize, "ngspice characterisation"),
         "liberty": (step_liberty, "Liberty files"),
         "run": (step_run, "every step on the default cells and corners"),
+        "map": (step_map, "Yosys mapping of map.v with every written library"),
+        "disable": (step_disable, "three_state_disable tables against direct runs"),
     }
     for name, (function, text) in steps.items():
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--cells", help="comma-separated cell names (default: the default set)")
-        sub.add_argument("--corners", help="comma-separated corner names (default: tt,tt_10y)")
+        sub.add_argument("--corners", help="comma-separated corner names (default: all eight)")
         sub.add_argument("--jobs", type=int, default=cores,
                          help="ngspice workers (default: the cores this process may use)")
         sub.set_defaults(function=function)

@@ -37,6 +37,9 @@ SECOND_LIFE_S = 1e8
 # Cells
 # ---------------------------------------------------------------------------
 # Functions are written in Liberty's syntax. Output pins not listed are none.
+# A three-state output names, for each level it is driven to, the kit
+# instance that joins its output stage to the supply. The disable arc ends
+# when that device's gate reaches its threshold.
 
 @dataclass(frozen=True)
 class Cell:
@@ -44,6 +47,7 @@ class Cell:
     role: str
     functions: dict
     three_state: dict
+    enable_devices: dict = None
 
 
 CELLS = {
@@ -54,7 +58,7 @@ CELLS = {
         Cell(PREFIX + "fa_1", "graded",
              {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "(A^B)^CIN"}, {}),
         Cell(PREFIX + "o311ai_2", "graded", {"Y": "!((A1|A2|A3)&B1&C1)"}, {}),
-        Cell(PREFIX + "ebufn_8", "graded", {"Z": "A"}, {"Z": "TE_B"}),
+        Cell(PREFIX + "ebufn_8", "graded", {"Z": "A"}, {"Z": "TE_B"}, {"Z": {1: "X1", 0: "X8"}}),
         Cell(PREFIX + "nand3b_1", "graded", {"Y": "!(!A_N&B&C)"}, {}),
         Cell(PREFIX + "inv_1", "support", {"Y": "!A"}, {}),
         Cell(PREFIX + "buf_1", "support", {"X": "A"}, {}),
@@ -63,7 +67,7 @@ CELLS = {
 }
 
 # Cells that the flow builds today; the rest are listed in signoff/pending
-DEFAULT_CELLS = [PREFIX + "inv_1", PREFIX + "nand3b_1"]
+DEFAULT_CELLS = [PREFIX + name for name in ("inv_1", "buf_1", "nand2_1", "nand3b_1", "ebufn_8")]
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -102,7 +106,7 @@ AGEING = {
     "ff_vdm_10y": ("vdm", TEN_YEARS),
 }
 
-DEFAULT_CORNERS = ["tt", "tt_10y"]
+DEFAULT_CORNERS = list(AGEING)
 
 
 @dataclass(frozen=True)

@@ -199,9 +199,13 @@ def check_cell(data, path, cell, corner, macro):
         check_axis(arc.get("index_1"), path, f"{label} index_1")
         check_axis(arc.get("index_2"), path, f"{label} index_2")
         rows, columns = len(arc["index_1"]), len(arc["index_2"])
-        required = DELAY_TABLES if kind == "combinational" else ()
+        required = {"combinational": DELAY_TABLES, "three_state_enable": DELAY_TABLES,
+                    "three_state_disable": ("cell_rise", "cell_fall")}[kind]
         for name in required:
             need(name in arc, path, f"{label} has no {name}")
+        if kind == "three_state_disable":
+            need(arc.get("zero_transitions") is True and not any(name in arc for name in SLEW_TABLES), path,
+                 f"{label} must have zero transitions and no transition table")
         need(any(name in arc for name in DELAY_TABLES), path, f"{label} has no delay table")
         for name in DELAY_TABLES + POWER_TABLES:
             if name in arc:
@@ -346,18 +350,22 @@ def header(text, corner, cells, source):
         text.line(f"voltage_map ({quote(supply)}, {number(volts)});")
 
     # templates
-    sizes = sorted({(len(arc["index_1"]), len(arc["index_2"]))
-                    for cell in cells for arc in cell.data["arcs"]})
-    for rows, columns in sizes:
-        text.open(f"lu_table_template ({quote(delay_template(rows, columns))})")
-        text.attribute("variable_1", quote("input_net_transition"))
-        text.attribute("variable_2", quote("total_output_net_capacitance"))
-        text.close()
-    for rows, columns in sizes:
-        text.open(f"power_lut_template ({quote(power_template(rows, columns))})")
-        text.attribute("variable_1", quote("input_transition_time"))
-        text.attribute("variable_2", quote("total_output_net_capacitance"))
-        text.close()
+    # Each template carries the axes of the first table of its size, because
+    # ABC's Liberty reader crashes on a template without indices. Every table
+    # states its own.
+    sizes = {}
+    for cell in cells:
+        for arc in cell.data["arcs"]:
+            sizes.setdefault((len(arc["index_1"]), len(arc["index_2"])), (arc["index_1"], arc["index_2"]))
+    for kind, name, variable_1 in (("lu_table_template", delay_template, "input_net_transition"),
+                                   ("power_lut_template", power_template, "input_transition_time")):
+        for (rows, columns), (index_1, index_2) in sorted(sizes.items()):
+            text.open(f"{kind} ({quote(name(rows, columns))})")
+            text.attribute("variable_1", quote(variable_1))
+            text.attribute("variable_2", quote("total_output_net_capacitance"))
+            text.line(f"index_1 ({quote(', '.join(number(v) for v in index_1))});")
+            text.line(f"index_2 ({quote(', '.join(number(v) for v in index_2))});")
+            text.close()
 
 
 PG_PINS = [("VGND", "primary_ground", "VNB"),
@@ -437,6 +445,11 @@ def write_timing(text, arc):
     for name in DELAY_TABLES:
         if name in arc:
             text.table(name, delay_template(rows, columns), arc["index_1"], arc["index_2"], arc[name])
+    if arc.get("zero_transitions"):
+        for name in SLEW_TABLES:
+            text.open(f"{name} ({quote('scalar')})")
+            text.line(f"values ({quote(number(0.0))});")
+            text.close()
     text.close()
 
 
@@ -755,6 +768,11 @@ def compare(library, cells, path):
                      if g.attributes.get("related_pin") == arc["input"]
                      and g.attributes.get("when") == (arc.get("when") or None)]
             pairs = [(name, timing[0]) for name in DELAY_TABLES if name in arc]
+            if arc.get("zero_transitions"):
+                for name in SLEW_TABLES:
+                    table = timing[0].group(name)
+                    need(table is not None and table.table is not None and table.table.values == [[0.0]],
+                         where, f"{label} {name} is not a scalar zero on reading back")
             if "rise_power" in arc:
                 need(len(power) == 1, where, f"{label} has {len(power)} internal_power groups on reading back")
                 pairs += [(name, power[0]) for name in POWER_TABLES]
@@ -798,18 +816,55 @@ def pending_row(rows, cell, corner):
     return None
 
 
+def corner_row(rows, corner):
+    """The row NAME:liberty:CORNER/present that lets a whole corner be left out, or None."""
+    item = f"{corner}/present"
+    for row in rows:
+        parts = row[1].split(":", 2)
+        if len(parts) == 3 and parts[1] == "liberty" and wildcard(parts[2], item):
+            return row
+    return None
+
+
 def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pending=PENDING):
-    """Write LIB/CORNER.lib for every corner from CHAR/CORNER/CELL.json and read it back."""
+    """Write LIB/CORNER.lib for every corner from CHAR/CORNER/CELL.json and read it back.
+
+    A graded cell without a result leaves only itself out of its corner. A
+    support cell without one leaves the whole corner out, because mapping and
+    paths need every support cell. Either way the gap must stand on the
+    pending list.
+    """
     rows = read_pending(pending)
     written = {}
     empty, unlisted = [], []
     for corner in corners:
-        present, missing = [], []
+        out = Path(lib_folder) / f"{corner.name}.lib"
+        present, absent = [], []
         for cell in cells:
             path = Path(char_folder) / corner.name / f"{cell}.json"
             if path.is_file():
                 present.append(load_cell(path, cell, corner, lef_path))
+            else:
+                absent.append((cell, path))
+
+        support = [cell for cell, _ in absent if CELLS[cell].role == "support"]
+        if support:
+            # a stale library of an earlier run would otherwise pass for this one
+            if out.exists():
+                out.unlink()
+            row = corner_row(rows, corner.name)
+            names = ", ".join(support)
+            if row is None:
+                unlisted.append(f"support cell {names} at corner {corner.name}, which leaves the corner "
+                                f"out (no row NAME:liberty:{corner.name}/present)")
                 continue
+            line_no, key, reason = row
+            print(f"snag liberty: {corner.name}: corner left out for support cell {names}, "
+                  f"{key} on {pending}:{line_no}: {reason}", file=sys.stderr)
+            continue
+
+        missing = []
+        for cell, path in absent:
             row = pending_row(rows, cell, corner.name)
             if row is None:
                 unlisted.append(f"{cell} at corner {corner.name} ({path} is missing)")
@@ -819,7 +874,6 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
             print(f"snag liberty: {corner.name}: {cell} left out, {key} on {pending}:{line_no}: {reason}",
                   file=sys.stderr)
 
-        out = Path(lib_folder) / f"{corner.name}.lib"
         if not present:
             # A stale library of an earlier run would otherwise pass for this one
             if out.exists():
@@ -837,8 +891,7 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
 
     problems = []
     if unlisted:
-        problems.append(f"no characterisation and no row NAME:liberty:CELL/CORNER/present on {pending} for "
-                        + ", ".join(unlisted))
+        problems.append(f"no characterisation and no pending row on {pending} for " + "; ".join(unlisted))
     if empty:
         problems.append(f"no characterised cell for corner {', '.join(empty)} in {char_folder}")
     if problems:

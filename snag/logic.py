@@ -180,6 +180,7 @@ class Arc:
     function: str
     states: list = field(default_factory=list)
     senses: list = field(default_factory=list)
+    three_state: bool = False
 
     @property
     def unate(self):
@@ -212,8 +213,16 @@ def side_states(tree, pin, inputs):
     return found
 
 
-def cell_arcs(functions, inputs):
-    """Every arc of a combinational cell, with its side states and senses."""
+def cell_arcs(functions, inputs, three_state=None):
+    """Every arc of a combinational cell, with its side states and senses.
+
+    An output with a three_state condition (disabled while it holds) gets its
+    data arcs only in enabled states, and one arc from each pin of the
+    condition. The states of that arc are the levels of the other inputs in
+    which the pin alone enables the output, and its sense is the level the
+    output is driven to (+1 high, -1 low).
+    """
+    three_state = three_state or {}
     arcs = []
     for output, text in functions.items():
         tree = parse(text)
@@ -221,8 +230,31 @@ def cell_arcs(functions, inputs):
         if unknown:
             raise SnagError(f"function {output} = '{text}' uses {', '.join(sorted(unknown))}, "
                             f"which are not input pins ({', '.join(inputs)})")
+        disabled = parse(three_state[output]) if output in three_state else ("const", 0)
+        unknown = names(disabled) - set(inputs)
+        if unknown:
+            raise SnagError(f"three_state {output} = '{three_state[output]}' uses "
+                            f"{', '.join(sorted(unknown))}, which are not input pins")
         for pin in inputs:
-            found = side_states(tree, pin, inputs)
+            found = [(state, sense) for state, sense in side_states(tree, pin, inputs)
+                     if not evaluate(disabled, {**state, pin: 0})
+                     and not evaluate(disabled, {**state, pin: 1})]
             if found:
                 arcs.append(Arc(pin, output, text, [s for s, _ in found], [d for _, d in found]))
+        for pin in sorted(names(disabled)):
+            found = []
+            for state in states([name for name in inputs if name != pin]):
+                if evaluate(disabled, {**state, pin: 1}) != evaluate(disabled, {**state, pin: 0}):
+                    enabled = {**state, pin: 0 if evaluate(disabled, {**state, pin: 1}) else 1}
+                    found.append((state, 1 if evaluate(tree, enabled) else -1))
+            if found:
+                arcs.append(Arc(pin, output, text, [s for s, _ in found], [d for _, d in found],
+                                three_state=True))
     return arcs
+
+
+def enabling_level(arc, three_state):
+    """Level of a three-state arc's pin that enables the output."""
+    disabled = parse(three_state)
+    state = arc.states[0]
+    return 0 if evaluate(disabled, {**state, arc.input: 1}) else 1

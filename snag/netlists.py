@@ -1,10 +1,11 @@
 # ---------------------------------------------------------------------------
 # netlists.py  plain cell netlists from the kit's SPICE view
 # ---------------------------------------------------------------------------
+from dataclasses import replace
 from pathlib import Path
 
 from .config import NETLISTS, SnagError, kit_spice
-from .spice import parse_subckts
+from .spice import model_names, parse_subckts
 
 FRESH = NETLISTS / "fresh"
 
@@ -20,6 +21,37 @@ def device_line(device, model=None, nodes=None):
     return f"{device.name} {' '.join(nodes)} {model or device.model} {params}"
 
 
+def merge(devices):
+    """Parallel devices as one instance each, with the count in m.
+
+    Devices merge when model, size, gate and bulk are the same and source and
+    drain join the same two nets. With no junction areas or parasitics in the
+    view this is exact, and ngspice's m scales every current.
+    """
+    merged, order = {}, []
+    for device in devices:
+        if len(device.nodes) != 4:
+            raise SnagError(f"{device.name} at line {device.line} has {len(device.nodes)} nodes, expected 4")
+        drain, gate, source, bulk = (node(n) for n in device.nodes)
+        size = tuple(sorted((k, v) for k, v in device.params.items() if k != "m"))
+        key = (device.model, size, gate, bulk, frozenset((drain, source)))
+        count = device.params.get("m", 1.0)
+        if key in merged:
+            first = merged[key]
+            merged[key] = replace(first, params={**first.params, "m": first.params.get("m", 1.0) + count})
+        else:
+            merged[key] = device
+            order.append(key)
+    return [merged[key] for key in order]
+
+
+def check_models(subckt, known):
+    for device in subckt.devices:
+        if device.model not in known:
+            raise SnagError(f"{subckt.path}:{device.line}: {device.name} of {subckt.name} uses "
+                            f"{device.model}, which the five model files of the kit do not define")
+
+
 def write_fresh(subckt, folder=FRESH):
     names = {}
     for device in subckt.devices:
@@ -28,9 +60,9 @@ def write_fresh(subckt, folder=FRESH):
             if names.setdefault(clean, original) != original:
                 raise SnagError(f"{subckt.path}:{device.line}: nodes {original} and "
                                 f"{names[clean]} both become {clean}")
-    lines = [f"* {subckt.name}: kit SPICE view, sizes in um",
+    lines = [f"* {subckt.name}: kit SPICE view, sizes in um, parallel devices merged with m",
              f".subckt {subckt.name} {' '.join(subckt.ports)}"]
-    lines += [device_line(device) for device in subckt.devices]
+    lines += [device_line(device) for device in merge(subckt.devices)]
     lines += [".ends", ""]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -42,9 +74,11 @@ def write_fresh(subckt, folder=FRESH):
 def build(cells, folder=FRESH):
     source = kit_spice()
     subckts = parse_subckts(source.read_text(), str(source))
+    known = model_names()
     paths = []
     for cell in cells:
         if cell not in subckts:
             raise SnagError(f"{source}: no .subckt {cell}")
+        check_models(subckts[cell], known)
         paths.append(write_fresh(subckts[cell], folder))
     return paths

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # plan.py  pins, arcs, side states and points of a cell
 # ---------------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import logic
 from .config import CELLS, NETLISTS, SUPPLY_PINS, SnagError
@@ -21,6 +21,23 @@ class CellPlan:
     outputs: list
     functions: dict
     arcs: list
+    three_state: dict = field(default_factory=dict)
+    enable_devices: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class EnableDevice:
+    """The device that joins a three-state output stage to its supply."""
+    name: str
+    gate: str
+    model: str
+    w: float
+    l: float
+    polarity: int
+
+    def probe(self, ports):
+        """The gate node as a vector of the deck, which places the cell as xcell."""
+        return f"v({self.gate})" if self.gate in ports else f"v(xcell.{self.gate})"
 
 
 def netlist_path(corner, cell):
@@ -37,10 +54,6 @@ def need_netlist(corner, cell):
 def plan_cell(cell, corner):
     """Pins and arcs of a cell, with its ports read from the plain netlist of a fresh corner."""
     definition = CELLS[cell]
-    if definition.three_state:
-        pins = ", ".join(definition.three_state)
-        raise SnagError(f"{cell}: three-state output {pins} needs three_state_enable and "
-                        f"three_state_disable arcs, which characterisation does not support yet")
     path = need_netlist(corner, cell)
     subckt = read_subckt(path, cell)
     outputs = list(definition.functions)
@@ -48,10 +61,32 @@ def plan_cell(cell, corner):
     if missing:
         raise SnagError(f"{path}: .subckt {cell} has no port {', '.join(missing)}")
     inputs = [pin for pin in subckt.ports if pin not in outputs and pin not in SUPPLY_PINS]
-    arcs = logic.cell_arcs(definition.functions, inputs)
+    arcs = logic.cell_arcs(definition.functions, inputs, definition.three_state)
     if not arcs:
         raise SnagError(f"{cell}: the functions give no timing arc")
-    return CellPlan(cell, list(subckt.ports), inputs, outputs, dict(definition.functions), arcs)
+    enable = {output: enable_devices(subckt, path, output, levels)
+              for output, levels in (definition.enable_devices or {}).items()}
+    missing = [pin for pin in definition.three_state if pin not in enable]
+    if missing:
+        raise SnagError(f"{cell}: three-state output {', '.join(missing)} names no enable devices")
+    return CellPlan(cell, list(subckt.ports), inputs, outputs, dict(definition.functions), arcs,
+                    dict(definition.three_state), enable)
+
+
+def enable_devices(subckt, path, output, levels):
+    """{level: EnableDevice} of a three-state output, each with one terminal on its supply."""
+    found = {}
+    for level, name in levels.items():
+        device = next((d for d in subckt.devices if d.name == name), None)
+        if device is None:
+            raise SnagError(f"{path}: no device {name} for the output stage of {output}")
+        polarity = -1 if "pfet" in device.model else 1
+        stage, supply = ("pull-up", "VPWR") if level == 1 else ("pull-down", "VGND")
+        if (polarity < 0) != (level == 1) or supply not in (device.nodes[0], device.nodes[2]):
+            raise SnagError(f"{path}:{device.line}: {name} does not join {output}'s {stage} to {supply}")
+        found[level] = EnableDevice(name, device.nodes[1], device.model, device.params["w"],
+                                    device.params["l"], polarity)
+    return found
 
 
 def most_aged(corner, corners):
@@ -97,6 +132,13 @@ def arc_points(arc, slews, loads, kind):
             for state in arc.states for slew in slews for load in loads]
 
 
+def point_arc(plan, point):
+    for arc in plan.arcs:
+        if arc.input == point.input and arc.output == point.output:
+            return arc
+    raise SnagError(f"{plan.name}: no arc from {point.input} to {point.output}")
+
+
 def point_sense(plan, point):
     """+1 when the output follows the input in the point's side state, -1 when it inverts."""
     state = dict(point.state)
@@ -106,6 +148,17 @@ def point_sense(plan, point):
                 if other == state:
                     return sense
     raise SnagError(f"{plan.name}: {point.input} does not steer {point.output} in state {state_key(state)}")
+
+
+def off_capacitance_states(plan):
+    """(output, state) pairs that measure a three-state output with its driver off."""
+    pairs = []
+    for output, condition in plan.three_state.items():
+        tree = logic.parse(condition)
+        for state in logic.states(plan.inputs):
+            if logic.evaluate(tree, state):
+                pairs.append((output, state))
+    return pairs
 
 
 def capacitance_states(plan):

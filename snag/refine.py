@@ -31,7 +31,7 @@ def top_load(label, arc, loads, rows):
 
     rows holds, for each side state of the arc, the point values at each
     probe load. The top load is the least load at which any state and edge
-    reaches an output slew of 1.5 ns; None when one never does. The window
+    reaches an output slew of 1.5 ns; None when none does. The window
     follows the slower output edge and the step the faster one, each by the
     greatest slope and intercept over the states.
     """
@@ -40,19 +40,23 @@ def top_load(label, arc, loads, rows):
     intercepts = {"rise": [], "fall": []}
     for state_rows in rows:
         for edge in ("1", "2"):
+            delays.append(state_rows[0]["delay_" + edge])
+            if "slew_" + edge not in state_rows[0]:
+                continue
             slews = [row["slew_" + edge] for row in state_rows]
             output = "rise" if (edge == "1") == (state_rows[0]["sense"] > 0) else "fall"
             crossings.append(grid.crossing(loads, slews, MAX_TRANSITION_NS))
             slopes[output].append((slews[-1] - slews[0]) / (loads[-1] - loads[0]))
             intercepts[output].append(slews[0])
-            delays.append(state_rows[0]["delay_" + edge])
-    if any(crossing is None for crossing in crossings):
+    reached = [crossing for crossing in crossings if crossing is not None]
+    if not reached:
         return None
-    top = min(crossings)
+    top = min(reached)
     if top <= grid.LOAD_LOW_PF * 2:
         raise SnagError(f"{label}: output slew reaches {MAX_TRANSITION_NS} ns at {top * 1000:.3g} fF, "
                         f"below the load axis")
-    fast, slow = sorted((max(slopes[e]), max(intercepts[e])) for e in ("rise", "fall"))
+    edges = sorted((max(slopes[e]), max(intercepts[e])) for e in ("rise", "fall") if slopes[e])
+    fast, slow = edges[0], edges[-1]
     return (float(f"{top:.4g}"),
             Estimate(round(slow[1], 4), round(slow[0], 3), round(max(max(delays), 0.0), 4),
                      round(fast[1], 4), round(fast[0], 3)))
@@ -107,20 +111,28 @@ def centre_points(arc, index_1, index_2, cells):
 
 def state_tables(values, arc, state, index_1, index_2):
     """Per-state delay and slew tables (output edge names) from point values."""
-    tables = {name: [] for name in TABLES}
+    tables = {}
     for slew in index_1:
-        rows = {name: [] for name in TABLES}
+        rows = {}
         for load in index_2:
             point = values[point_key(arc.input, arc.output, state, slew, load)]
             for name, value in edge_values(point).items():
-                if name in rows:
-                    rows[name].append(value)
-        for name in TABLES:
-            tables[name].append(rows[name])
+                rows.setdefault(name, []).append(value)
+        for name, row in rows.items():
+            tables.setdefault(name, []).append(row)
     return tables
 
 
 def edge_values(point):
+    """Tables of one point by output edge. A three-state point gives its enable
+    edge and the disable edge from the level it was driven to (disable_fall
+    from high, disable_rise from low)."""
+    if point.get("three_state"):
+        if point["sense"] > 0:
+            return {"cell_rise": point["delay_1"], "rise_transition": point["slew_1"],
+                    "disable_fall": point["delay_2"]}
+        return {"cell_fall": point["delay_1"], "fall_transition": point["slew_1"],
+                "disable_rise": point["delay_2"]}
     rising, falling = ("1", "2") if point["sense"] > 0 else ("2", "1")
     return {"cell_rise": point["delay_" + rising], "rise_transition": point["slew_" + rising],
             "cell_fall": point["delay_" + falling], "fall_transition": point["slew_" + falling]}
@@ -136,14 +148,14 @@ def refinement_checks(values, corners, arc, index_1, index_2):
     for corner in corners:
         for state in arc.states:
             tables = state_tables(values[corner.name], arc, state, index_1, index_2)
-            centres = {name: {} for name in TABLES}
+            centres = {name: {} for name in tables}
             for i, j in cells_of(index_1, index_2):
                 point = values[corner.name][point_key(
                     arc.input, arc.output, state, grid.midpoint(index_1[i], index_1[i + 1]),
                     grid.midpoint(index_2[j], index_2[j + 1]))]
                 for name, value in edge_values(point).items():
                     centres[name][(i, j)] = value
-            for name in TABLES:
+            for name in tables:
                 checks.append((f"{corner.name} {state_key(state)} {name}", tables[name], centres[name]))
     return checks
 

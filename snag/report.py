@@ -51,7 +51,9 @@ def load_json(path):
 # ---------------------------------------------------------------------------
 
 COUNTS = ("model_loads", "transients")
-TIMES  = ("core_seconds", "model_load_seconds")
+TIMES  = ("core_seconds", "model_load_seconds", "peak_memory_mb")
+CI_WALL = REPORTS / "ci_wall.csv"
+CI_WALL_COLUMNS = ["commit", "cores", "wall_s", "exit", "verdict"]
 
 
 def read_runs(path):
@@ -67,7 +69,34 @@ def read_runs(path):
     return runs
 
 
-def cost(cells, corners):
+def read_ci_wall(path=CI_WALL):
+    """Timed CI runs as dicts, from the table that tests/time_ci appends to."""
+    path = Path(path)
+    if not path.is_file():
+        raise SnagError(f"missing {path} (run bash tests/time_ci)")
+    lines = [(n, line) for n, line in enumerate(path.read_text().splitlines(), 1)
+             if line.strip() and not line.startswith("#")]
+    if not lines or lines[0][1].split(",") != CI_WALL_COLUMNS:
+        raise SnagError(f"{path}:{lines[0][0] if lines else 1}: header is not {','.join(CI_WALL_COLUMNS)}")
+    rows = []
+    for line_no, line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != len(CI_WALL_COLUMNS):
+            raise SnagError(f"{path}:{line_no}: expected {len(CI_WALL_COLUMNS)} fields, found {len(fields)}")
+        row = dict(zip(CI_WALL_COLUMNS, fields))
+        try:
+            row["cores"], row["wall_s"], row["exit"] = int(row["cores"]), float(row["wall_s"]), int(row["exit"])
+        except ValueError as err:
+            raise SnagError(f"{path}:{line_no}: {err}") from err
+        if row["cores"] < 1 or not row["wall_s"] > 0:
+            raise SnagError(f"{path}:{line_no}: {row['cores']} cores and {row['wall_s']} s is no timed run")
+        rows.append(row)
+    if not rows:
+        raise SnagError(f"{path}: no timed run")
+    return rows
+
+
+def cost(cells, corners, ci_wall=CI_WALL):
     rows = []
     for corner in corners:
         for cell in cells:
@@ -80,24 +109,49 @@ def cost(cells, corners):
                                 f"{per_load:.2f} s leave no time for {transients} transients in "
                                 f"{total:.2f} core-s (more workers than cores?)")
             per_transient = (total - loads * per_load) / transients
-            rows.append((corner, short(cell), loads, transients, total, per_load, per_transient))
+            rows.append((corner, short(cell), loads, transients, total, per_load, per_transient,
+                         runs["peak_memory_mb"]))
+    timed = read_ci_wall(ci_wall)
 
     total = sum(row[4] for row in rows)
+    loads = sum(row[2] for row in rows)
+    transients = sum(row[3] for row in rows)
+    load_seconds = sum(row[2] * row[5] for row in rows)
     lines = [
         "# Characterisation cost",
         "",
         f"Written by `snag report cost` from `build/char/*/*.json` of the flow run at "
         f"commit {commit()}. Core-seconds are the CPU time of the ngspice processes, one thread each. The "
         "model load time is ngspice's own netloadtime, and the per-transient figure is the "
-        "batch time less its model loads, over its transients.",
+        "batch time less its model loads, over its transients. Peak memory is the largest resident "
+        "size of one ngspice process.",
         "",
-        "| corner | cell | model loads | transients | core-s | core-s per load | core-s per transient |",
-        "|---|---|---|---|---|---|---|",
+        "| corner | cell | model loads | transients | core-s | core-s per load | core-s per transient | peak MB |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for corner, cell, loads, transients, core, per_load, per_transient in rows:
-        lines.append(f"| {corner} | {cell} | {loads} | {transients} | {core:.1f} | "
-                     f"{per_load:.2f} | {per_transient:.3f} |")
-    lines += ["", f"Total: {total:.1f} core-seconds ({total / 60:.1f} core-minutes).", ""]
+    for corner, cell, count, steps, core, per_load, per_transient, memory in rows:
+        lines.append(f"| {corner} | {cell} | {count} | {steps} | {core:.1f} | "
+                     f"{per_load:.2f} | {per_transient:.3f} | {memory:.0f} |")
+    lines += ["", "The totals by corner and by cell are given below.", "",
+              "| group | core-s |", "|---|---|"]
+    for index, names in ((0, list(dict.fromkeys(row[0] for row in rows))),
+                         (1, list(dict.fromkeys(row[1] for row in rows)))):
+        for name in names:
+            lines.append(f"| {name} | {sum(row[4] for row in rows if row[index] == name):.1f} |")
+    lines += ["",
+              f"Total: {total:.1f} core-seconds ({total / 60:.1f} core-minutes) in {loads} model loads "
+              f"({load_seconds / loads:.2f} s each) and {transients} transients "
+              f"({(total - load_seconds) / transients:.3f} core-s each). Peak memory "
+              f"{max(row[7] for row in rows):.0f} MB.",
+              "",
+              f"Timed runs of `.ci/run` on a clean clone with an empty HOME, from `{ci_wall}`, which "
+              "`bash tests/time_ci CORES` appends to:",
+              "",
+              "| commit | cores | wall time | exit | verdict |", "|---|---|---|---|---|"]
+    for row in timed:
+        lines.append(f"| {row['commit']} | {row['cores']} | {row['wall_s'] / 60:.1f} min | {row['exit']} | "
+                     f"{row['verdict']} |")
+    lines.append("")
     path = REPORTS / "cost.md"
     REPORTS.mkdir(exist_ok=True)
     path.write_text("\n".join(lines))

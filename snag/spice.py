@@ -149,8 +149,81 @@ ERRORS = re.compile(r"^(error|.*\berror:|.*timestep too small|.*singular matrix|
                     re.IGNORECASE | re.MULTILINE)
 
 
-def model_include(process):
+# ---------------------------------------------------------------------------
+# Kit models
+# ---------------------------------------------------------------------------
+# Logic cells need five files of the kit's combined .lib section. The rest of
+# the section (bipolars, diodes, resistors, capacitors and the legacy discrete
+# models) takes most of its 11 s load, so runs include the five files in place
+# after the section's own .param lines.
+
+TRIMMED = ("parameters_fet_{process}.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice",
+           "models_global.spice", "models_fet.spice")
+LIB_SECTION = re.compile(r"^\.lib\s+(\S+)\s*$", re.IGNORECASE)
+END_SECTION = re.compile(r"^\.endl\b", re.IGNORECASE)
+
+
+def full_section(process):
+    """The whole .lib section of the kit's combined models, as signoff loads it."""
     return f".lib {model_lib()} {process}"
+
+
+def section_lines(process, path=None):
+    """(line number, text) of one .lib section of the combined model file."""
+    path = Path(path or model_lib())
+    lines, inside = [], False
+    for line_no, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        match = LIB_SECTION.match(text)
+        if match and match.group(1).lower() == process.lower():
+            inside = True
+        elif inside and END_SECTION.match(text):
+            return lines
+        elif inside:
+            lines.append((line_no, text))
+    raise SnagError(f"{path}: no complete .lib section '{process}'")
+
+
+def model_include(process, path=None):
+    """The section's .param lines and the five files that logic cells need, in the order of TRIMMED."""
+    path = Path(path or model_lib())
+    wanted = [name.format(process=process) for name in TRIMMED]
+    params, found = [], {}
+    for line_no, text in section_lines(process, path):
+        words = text.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".param":
+            params.append(text)
+        elif head == ".include":
+            target = (path.parent / words[-1].strip('"')).resolve()
+            if target.name in wanted and target.name not in found:
+                if not target.is_file():
+                    raise SnagError(f"{path}:{line_no}: missing included file {target}")
+                found[target.name] = target
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise SnagError(f"{path}: section {process} includes no {', '.join(missing)}")
+    if not params:
+        raise SnagError(f"{path}: section {process} has no .param line")
+    return "\n".join(params + [f'.include "{found[name]}"' for name in wanted])
+
+
+def model_names(process="tt", path=None):
+    """Subcircuits that the trimmed include defines, which are all a netlist may use."""
+    include = model_include(process, path)
+    names = set()
+    for line in include.splitlines():
+        if line.startswith(".include") and line.endswith('models_fet.spice"'):
+            fet = Path(line.split('"')[1])
+            for line_no, text in logical_lines(fet.read_text()):
+                words = text.split()
+                if len(words) > 1 and words[0].lower() == ".subckt":
+                    names.add(words[1])
+    if not names:
+        raise SnagError(f"no .subckt in the models_fet.spice of section {process}")
+    return names
 
 
 def kit_init():

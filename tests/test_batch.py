@@ -287,13 +287,16 @@ def test_progress_line():
     assert line.count("#") == bt.Progress.WIDTH * 3 // 5
 
 
-def test_run_totals():
+@pytest.mark.parametrize("memories", [(60.0, 45.5), (45.5, 60.0)])
+def test_run_totals(memories):
     results = [{"runs": {"model_loads": 1, "transients": 100, "core_seconds": 15.0,
-                         "model_load_seconds": 7.0}, "reused": True},
+                         "model_load_seconds": 7.0, "peak_memory_mb": memories[0]}, "reused": True},
                {"runs": {"model_loads": 1, "transients": 50, "core_seconds": 12.0,
-                         "model_load_seconds": 8.0, "retries": 1}, "reused": False}]
+                         "model_load_seconds": 8.0, "retries": 1, "peak_memory_mb": memories[1]},
+                "reused": False}]
     totals = bt.run_totals(results)
     assert totals["model_loads"] == 2 and totals["transients"] == 150
     assert totals["core_seconds"] == pytest.approx(27.0)
     assert totals["model_load_seconds"] == pytest.approx(7.5)
+    assert totals["peak_memory_mb"] == 60.0
     assert totals["reused"] == 1 and totals["retries"] == 1

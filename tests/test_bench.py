@@ -218,13 +218,19 @@ def test_ten_year_corner(tmp_path):
     # matches to 1e-12
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f'.include "{built("tt_10y")}"\n')
-    _, printed = bench.ageing(bench.settings(environment(tmp_path, netlist=netlist)))
+    lines, printed = bench.ageing(bench.settings(environment(tmp_path, netlist=netlist)))
     found = figures(printed)
-    # every cell of the corner's folder: PMOS of 1 and 0.42 um, NMOS of 0.65 and 0.42 um
-    assert len(found["pmos_dvth_error_mv"]) == 2 and len(found["nmos_dvth_mv"]) == 2
+    # every size of the corner's folder, buf_1's 0.79 um and ebufn_8's 0.94 um PMOS among them
+    assert widths(lines, PFET) == {0.42, 0.79, 0.94, 1.0} and widths(lines, NFET) == {0.42, 0.52, 0.65}
+    assert len(found["pmos_dvth_error_mv"]) == 4 and len(found["nmos_dvth_mv"]) == 3
     assert all(abs(value) <= 0.1 for value in found["pmos_dvth_error_mv"])
-    assert found["nmos_dvth_mv"] == [0.0, 0.0]
+    assert found["nmos_dvth_mv"] == [0.0, 0.0, 0.0]
     assert "pmos_dvth_1e8s_error_mv" not in found
+
+
+def widths(lines, model):
+    return {float(match) for line in lines if f" {model}" in line
+            for match in re.findall(r" w=([0-9.]+) ", line)}
 
 
 @pytest.mark.flow
@@ -233,8 +239,8 @@ def test_fresh_corner_second_life(tmp_path):
     netlist.write_text(f'.include "{built("tt")}"\n')
     _, printed = bench.ageing(bench.settings(environment(tmp_path, corner="tt", netlist=netlist)))
     found = figures(printed)
-    assert found["pmos_dvth_error_mv"] == [0.0, 0.0] and found["nmos_dvth_mv"] == [0.0, 0.0]
-    assert len(found["pmos_dvth_1e8s_error_mv"]) == 4
+    assert found["pmos_dvth_error_mv"] == [0.0] * 4 and found["nmos_dvth_mv"] == [0.0] * 3
+    assert len(found["pmos_dvth_1e8s_error_mv"]) == 8
     assert all(abs(value) <= 0.1 for value in found["pmos_dvth_1e8s_error_mv"])
     aged = (tmp_path / "aged_1e8s_vdm" / f"{INV}.spice").read_text()
     assert f'.include "{os.path.relpath(aged_model.MODEL_FILE.resolve(), tmp_path / "aged_1e8s_vdm")}"' in aged

@@ -13,7 +13,7 @@ from snag import batch as bt
 from snag import characterize as ch
 from snag import deck, grid, logic, plan, refine
 from snag.config import SnagError, load_corners
-from snag.spice import model_include, run_deck, run_ngspice
+from snag.spice import model_include, read_subckt, run_deck, run_ngspice
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -60,9 +60,32 @@ def test_most_aged_corner():
     assert plan.most_aged(CORNERS["tt"], fresh_only) is None
 
 
-def test_three_state_cell_is_refused():
-    with pytest.raises(SnagError, match="three-state output Z"):
-        plan.plan_cell("sky130_fd_sc_hd__ebufn_8", TT)
+EBUFN = "sky130_fd_sc_hd__ebufn_8"
+
+
+def test_three_state_plan(tt_netlists):
+    cell_plan = plan.plan_cell(EBUFN, TT)
+    assert [(a.input, a.states, a.senses, a.three_state) for a in cell_plan.arcs] == [
+        ("A", [{"TE_B": 0}], [1], False),
+        ("TE_B", [{"A": 0}, {"A": 1}], [-1, 1], True)]
+    assert cell_plan.three_state == {"Z": "TE_B"}
+    up, down = cell_plan.enable_devices["Z"][1], cell_plan.enable_devices["Z"][0]
+    assert (up.name, up.gate, up.polarity, up.w) == ("X1", "TE_B", -1, 0.94)
+    assert (down.name, down.gate, down.polarity, down.w) == ("X8", "a_301_47", 1, 0.65)
+    assert up.probe(cell_plan.ports) == "v(TE_B)"
+    assert down.probe(cell_plan.ports) == "v(xcell.a_301_47)"
+    assert plan.off_capacitance_states(cell_plan) == [("Z", {"A": 0, "TE_B": 1}), ("Z", {"A": 1, "TE_B": 1})]
+
+
+@pytest.mark.parametrize("levels, message", [
+    ({1: "X8", 0: "X1"}, "X8 does not join Z's pull-up to VPWR"),
+    ({1: "X0", 0: "X8"}, "X0 does not join Z's pull-up to VPWR"),
+    ({1: "X1", 0: "X99"}, "no device X99"),
+])
+def test_wrong_enable_device_is_refused(tt_netlists, levels, message):
+    subckt = read_subckt(tt_netlists / "netlists" / "tt" / f"{EBUFN}.spice", EBUFN)
+    with pytest.raises(SnagError, match=message):
+        plan.enable_devices(subckt, "ebufn_8.spice", "Z", levels)
 
 
 def test_missing_netlist_is_named(tt_netlists):
@@ -183,13 +206,22 @@ def test_failed_measure_names_log_and_line(tmp_path):
 
 @pytest.mark.flow
 def test_fastest_point_step_halving(inverter):
-    # R7: at 10 ps and 0.5 fF the step sits at its 0.5 ps floor
-    cell_plan, estimates, work, _ = inverter
-    assert deck.timing(estimates["A>Y"], 0.01, 0.0005)[2] == pytest.approx(0.0005)
-    point = plan.Point("A", "Y", (), 0.01, 0.0005, "grid")
-    normal = bt.Batch(cell_plan, TT, "step", [point], estimates)
-    halved = bt.Batch(cell_plan, TT, "half_step", [point], estimates, step_scale=0.5)
-    first, second = [r["points"][point.key] for r in work.run_all([normal, halved])]
+    # R7: the fastest point of the library is inv_1 at ff, 10 ps and 0.5 fF,
+    # where the step sits at its 0.5 ps floor
+    _, _, work, root = inverter
+    ff = CORNERS["ff"]
+    (root / "netlists" / "ff").mkdir(exist_ok=True)
+    shutil.copy(CASES / f"{INV}.spice", root / "netlists" / "ff" / f"{INV}.spice")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(plan, "NETLISTS", root / "netlists")
+        patch.setattr(bt, "RUNS", root / "run")
+        cell_plan = plan.plan_cell(INV, ff)
+        estimates = {"A>Y": refine.search_top_load(cell_plan, ff, work, {"batches": []})["A>Y"][1]}
+        assert deck.timing(estimates["A>Y"], 0.01, 0.0005)[2] == pytest.approx(0.0005)
+        point = plan.Point("A", "Y", (), 0.01, 0.0005, "grid")
+        normal = bt.Batch(cell_plan, ff, "step", [point], estimates)
+        halved = bt.Batch(cell_plan, ff, "half_step", [point], estimates, step_scale=0.5)
+        first, second = [r["points"][point.key] for r in work.run_all([normal, halved])]
     for name in ("delay_1", "slew_1", "delay_2", "slew_2"):
         assert abs(first[name] - second[name]) < 0.0002, name
 

@@ -55,6 +55,8 @@ def test_top_load_reaches_the_slew_limit():
         aged, fresh = characterised("tt_10y", cell), characterised("tt", cell)
         for data, low, high in ((aged, 1.47, 1.53), (fresh, 0.0, 1.5)):
             for arc in data["arcs"]:
+                if arc.get("zero_transitions"):
+                    continue
                 worst = max(row[-1] for name in ("rise_transition", "fall_transition")
                             for row in arc[name])
                 assert low <= worst <= high, (cell, data["corner"], arc["input"], worst)

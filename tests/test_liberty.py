@@ -231,6 +231,33 @@ def test_missing_json_with_row_leaves_cell_out(tmp_path, corners, capsys, key):
     assert [g.name for g in library.groups_of("cell")] == [INV]
 
 
+def only_nand(tmp_path):
+    return char_folder(tmp_path, {("tt", NAND): case("tt", NAND)})
+
+
+@pytest.mark.parametrize("rows", [
+    "",
+    f"ci:liberty:{INV}/tt/present  a cell row does not leave a support cell out\n",
+    "ci:liberty:tt_10y/present  listed for another corner\n",
+])
+def test_missing_support_cell_without_corner_row_fails(tmp_path, corners, rows):
+    stale = tmp_path / "lib" / "tt.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("stale")
+    with pytest.raises(SnagError, match=re.escape(f"support cell {INV} at corner tt, which leaves the corner out")):
+        build([NAND, INV], [corners["tt"]], only_nand(tmp_path), tmp_path, rows)
+    assert not stale.exists()
+
+
+@pytest.mark.parametrize("key", ["ci:liberty:tt/present", "ci:liberty:t*/present"])
+def test_missing_support_cell_leaves_the_corner_out(tmp_path, corners, capsys, key):
+    rows = f"{key}  inv_1 missed at tt\n"
+    written = build([NAND, INV], [corners["tt"]], only_nand(tmp_path), tmp_path, rows)
+    assert written == {}
+    assert not (tmp_path / "lib" / "tt.lib").exists()
+    assert f"tt: corner left out for support cell {INV}, {key} on" in capsys.readouterr().err
+
+
 def test_missing_pending_list_fails(tmp_path, corners):
     with pytest.raises(SnagError, match=re.escape(f"missing pending list {tmp_path / 'none'}")):
         liberty.build([NAND, INV], [corners["tt_10y"]], char_folder=only_inverter(tmp_path),
@@ -250,9 +277,9 @@ def test_corner_without_cells_fails_and_drops_old_file(tmp_path, corners):
     stale = tmp_path / "lib" / "tt.lib"
     stale.parent.mkdir()
     stale.write_text("old")
-    rows = f"ci:liberty:{INV}/tt/present  listed, yet a corner needs one cell\n"
+    rows = f"ci:liberty:{NAND}/tt/present  listed, yet a corner needs one cell\n"
     with pytest.raises(SnagError, match="no characterised cell for corner tt"):
-        build([INV], [corners["tt"]], tmp_path / "char", tmp_path, rows)
+        build([NAND], [corners["tt"]], tmp_path / "char", tmp_path, rows)
     assert not stale.exists()
 
 
@@ -274,8 +301,14 @@ def test_garbled_json_names_file_and_line(tmp_path, corners):
     (lambda d: d["arcs"][0]["index_2"].reverse(), "index_2 must rise strictly"),
     (lambda d: d["arcs"][0]["rise_transition"][0].__setitem__(1, float("nan")), "not a number"),
     (lambda d: d["arcs"][0].pop("fall_power"), "has no fall_power"),
-    (lambda d: d["arcs"][0].update(timing_type="three_state_disable", rise_power=None) or
-     d["arcs"][0].pop("rise_power"), "only one power table"),
+    (lambda d: [d["arcs"][0].pop(name) for name in ("rise_power", "rise_transition", "fall_transition")]
+     and d["arcs"][0].update(timing_type="three_state_disable", zero_transitions=True),
+     "only one power table"),
+    (lambda d: d["arcs"][0].update(timing_type="three_state_disable", zero_transitions=True),
+     "must have zero transitions and no transition table"),
+    (lambda d: [d["arcs"][0].pop(name) for name in ("rise_transition", "fall_transition")]
+     and d["arcs"][0].update(timing_type="three_state_disable"),
+     "must have zero transitions and no transition table"),
     (lambda d: d["arcs"][0].update(timing_type="clear"), "has timing_type 'clear'"),
     (lambda d: d["arcs"].append(d["arcs"][0]), "repeats the timing group"),
     (lambda d: d["arcs"][0].update(when="A&&A"), "unreadable condition"),

@@ -44,16 +44,21 @@ def test_least_crossing_over_edges(order):
 
 
 def test_slew_just_short_of_the_limit_asks_for_more_loads():
-    assert refine.top_load("inv_1", ARC, LOADS, [state([0.1, 0.5, 1.4999], [0.1, 0.5, 1.5])]) is None
-    top, _ = refine.top_load("inv_1", ARC, LOADS, [state([0.1, 0.5, 1.5], [0.1, 0.5, 1.5])])
+    assert refine.top_load("inv_1", ARC, LOADS, [state([0.1, 0.5, 1.4999], [0.1, 0.5, 1.4999])]) is None
+    top, _ = refine.top_load("inv_1", ARC, LOADS, [state([0.1, 0.5, 1.4999], [0.1, 0.5, 1.5])])
     assert top == pytest.approx(0.1)
 
 
-def test_a_state_that_never_reaches_the_limit_asks_for_more_loads():
+@pytest.mark.parametrize("order", [0, 1])
+def test_one_state_reaching_the_limit_sets_the_top_load(order):
+    # ebufn_8 at tt_10y: the rising output reaches 1.5 ns near 0.45 pF, the
+    # falling one not below 1 pF, and the top load follows the rising one
     reaching = state([0.1, 1.0, 2.0], [0.1, 1.0, 2.0])
-    short = state([0.1, 0.5, 1.0], [0.1, 1.0, 2.0])
-    assert refine.top_load("nand3b_1", ARC, LOADS, [reaching, short]) is None
-    assert refine.top_load("nand3b_1", ARC, LOADS, [short, reaching]) is None
+    short = state([0.1, 0.5, 1.0], [0.1, 0.5, 1.0])
+    rows = [reaching, short] if order == 0 else [short, reaching]
+    top, _ = refine.top_load("nand3b_1", ARC, LOADS, rows)
+    assert top == pytest.approx(0.055)
+    assert refine.top_load("nand3b_1", ARC, LOADS, [short, short]) is None
 
 
 def test_top_load_just_above_the_axis_floor():

@@ -2,6 +2,7 @@
 # test_report.py  cost and kit median reports
 # ---------------------------------------------------------------------------
 import json
+import re
 
 import pytest
 
@@ -172,28 +173,54 @@ def test_quoted_row_reports_its_own_line(tmp_path):
 # Characterisation cost
 # ---------------------------------------------------------------------------
 
-def cost_run(tmp_path, monkeypatch, **changes):
+def cost_run(tmp_path, monkeypatch, wall_text=None, **changes):
+    wall_text = WALL if wall_text is None else wall_text
     monkeypatch.chdir(tmp_path)
     folder = tmp_path / "build" / "char" / "tt"
     folder.mkdir(parents=True, exist_ok=True)
-    runs = {"model_loads": 3, "transients": 300, "core_seconds": 44.9, "model_load_seconds": 8.0}
+    runs = {"model_loads": 3, "transients": 300, "core_seconds": 44.9, "model_load_seconds": 8.0,
+            "peak_memory_mb": 120.0}
     runs.update(changes)
     (folder / f"{INV}.json").write_text(json.dumps({"runs": runs}))
-    report.cost([INV], ["tt"])
+    wall = tmp_path / "ci_wall.csv"
+    wall.write_text(wall_text)
+    report.cost([INV], ["tt"], wall)
     return (tmp_path / "reports" / "cost.md").read_text()
+
+
+WALL = "# timed runs\ncommit,cores,wall_s,exit,verdict\nabc1234,2,600,0,SIGNOFF OPEN\n"
 
 
 def test_cost_table(tmp_path, monkeypatch):
     text = cost_run(tmp_path, monkeypatch)
     assert text.startswith("# Characterisation cost\n")
     assert "`snag report cost`" in text
-    assert "| tt | inv_1 | 3 | 300 | 44.9 | 8.00 | 0.070 |" in text
+    assert "| tt | inv_1 | 3 | 300 | 44.9 | 8.00 | 0.070 | 120 |" in text
     assert "Total: 44.9 core-seconds" in text
+    assert "| abc1234 | 2 | 10.0 min | 0 | SIGNOFF OPEN |" in text
+
+
+@pytest.mark.parametrize("wall_text, message", [
+    ("", "header is not"),
+    ("commit,cores,wall_s,exit,verdict\n", "no timed run"),
+    ("commit,cores,wall_s,exit,verdict\nabc,2,600,0\n", ":2: expected 5 fields, found 4"),
+    ("commit,cores,wall_s,exit,verdict\nabc,two,600,0,SIGNOFF OPEN\n", ":2: invalid literal"),
+    ("commit,cores,wall_s,exit,verdict\nabc,2,0,0,SIGNOFF OPEN\n", ":2: 2 cores and 0.0 s is no timed run"),
+])
+def test_cost_with_garbled_ci_times_fails(tmp_path, monkeypatch, wall_text, message):
+    with pytest.raises(SnagError, match=re.escape(message)):
+        cost_run(tmp_path, monkeypatch, wall_text)
+
+
+def test_cost_without_ci_times_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SnagError, match="missing .*none.csv"):
+        report.read_ci_wall(tmp_path / "none.csv")
 
 
 def test_cost_just_above_model_loads_passes(tmp_path, monkeypatch):
     text = cost_run(tmp_path, monkeypatch, core_seconds=24.003)
-    assert "| tt | inv_1 | 3 | 300 | 24.0 | 8.00 | 0.000 |" in text
+    assert "| tt | inv_1 | 3 | 300 | 24.0 | 8.00 | 0.000 | 120 |" in text
 
 
 @pytest.mark.parametrize("changes", [{"core_seconds": 24.0}, {"model_load_seconds": 16.3},
@@ -205,7 +232,7 @@ def test_cost_without_transient_time_fails(tmp_path, monkeypatch, changes):
 
 @pytest.mark.parametrize("changes", [{"core_seconds": None}, {"core_seconds": float("nan")},
                                      {"model_loads": 2.5}, {"transients": "300"},
-                                     {"model_load_seconds": -1.0}])
+                                     {"model_load_seconds": -1.0}, {"peak_memory_mb": None}])
 def test_cost_with_garbled_runs_fails(tmp_path, monkeypatch, changes):
     with pytest.raises(SnagError, match=f"runs entry {next(iter(changes))} is"):
         cost_run(tmp_path, monkeypatch, **changes)

@@ -63,8 +63,8 @@ def test_node_clash_fails(tmp_path):
         netlists.write_fresh(parse_subckts(clash, "clash.spice")["cell"], tmp_path)
 
 
-def test_kit_order_and_sizes():
-    path = netlists.build(["sky130_fd_sc_hd__nand3b_1"], netlists.FRESH)[0]
+def test_kit_order_and_sizes(tmp_path):
+    path = netlists.build(["sky130_fd_sc_hd__nand3b_1"], tmp_path)[0]
     cell = parse_subckts(path.read_text())["sky130_fd_sc_hd__nand3b_1"]
     assert cell.ports == ["A_N", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
     sizes = sorted({(d.model, d.params["w"]) for d in cell.devices})

@@ -22,6 +22,7 @@ vnb  VNB  0 0
 * inputs and loads
 $sources
 $loads
+$three_state
 
 xcell $ports $cell
 

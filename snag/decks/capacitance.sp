@@ -9,6 +9,7 @@ alterparam snag_width=$width
 alterparam snag_period=$period
 $levels
 $loads
+$initial
 reset
 tran $step $stop 0 $step
 meas tran charge_rise integ i(vin_$pin) from=$start_1 to=$start_2

@@ -7,6 +7,7 @@
 
 * state $state
 $levels
+$initial
 reset
 option gmin=$gmin
 op

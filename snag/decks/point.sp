@@ -10,6 +10,7 @@ alterparam snag_width=$width
 alterparam snag_period=$period
 $levels
 $loads
+$initial
 reset
 tran $step $stop 0 $step
 meas tran delay_1 trig v($input) val=$half rise=1 td=$start_1 targ v($output) val=$half $edge_1=1 td=$start_1

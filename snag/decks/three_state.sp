@@ -1,0 +1,25 @@
+* ---------------------------------------------------------------------------
+* three_state.sp  enable and disable of one three-state point
+* ---------------------------------------------------------------------------
+* The pin enables the output at start_1 and disables it at start_2. The
+* output starts at the other rail by its initial condition, because a
+* disabled output that drives only its load floats between the rails. The
+* disable edge ends when the gate of the stage's supply device reaches that
+* device's threshold, which stops the stage driving.
+
+* point $number: $input to $output, state $state, slew $slew ns, load $load pF
+alterparam snag_ramp=$ramp
+alterparam snag_width=$width
+alterparam snag_period=$period
+$levels
+$loads
+$initial
+reset
+tran $step $stop 0 $step
+meas tran delay_1 trig v($input) val=$half $in_1=1 td=$start_1 targ v($output) val=$half $edge_1=1 td=$start_1
+meas tran slew_1 trig v($output) val=$from_1 $edge_1=1 td=$start_1 targ v($output) val=$to_1 $edge_1=1 td=$start_1
+meas tran delay_2 trig v($input) val=$half $in_2=1 td=$start_2 targ $gate val=$off $gate_edge=1 td=$start_2
+meas tran level_1 find v($output) at=$start_2
+meas tran level_2 find $gate at=$end
+echo "$number $$&delay_1 $$&slew_1 $$&delay_2 $$&level_1 $$&level_2" >> three_state.txt
+destroy all

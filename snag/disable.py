@@ -1,0 +1,422 @@
+# ---------------------------------------------------------------------------
+# disable.py  three_state_disable tables against direct runs
+# ---------------------------------------------------------------------------
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import batch, grid, liberty, logic, refine
+from .config import CELLS, SnagError, fresh_corner, load_corners, short
+from .deck import Estimate
+from .pending import PENDING, check as check_pending
+from .plan import Point, arc_key, plan_cell
+from .report import commit
+
+COMMAND = "python3 -m snag disable"
+REPORT  = Path("reports/disable.md")
+BATCH   = "disable_check"
+
+# Limit of a disable table against its direct run
+RELATIVE = 0.05
+FLOOR_NS = 0.002
+
+# Off-grid points
+# Each table is checked in five intervals: (first, first), (middle, middle),
+# (last, last), (first, last) and (last, first) of (slew, load), so the last
+# interval of both axes is covered. Inside an interval the point lies 0.3 of
+# the way along the slew and 0.7 along the load, in log space, rounded to the
+# six digits that the decks and point keys carry. Refinement ran grid lines
+# and arithmetic centres only, and a point that still meets a key of the
+# characterisation's runs fails.
+SLEW_FRACTION = 0.3
+LOAD_FRACTION = 0.7
+
+# A disable edge from a high output gives cell_fall, from a low one cell_rise
+TABLE_OF_SENSE = {1: "cell_fall", -1: "cell_rise"}
+TABLES = ("cell_rise", "cell_fall")
+
+
+# ---------------------------------------------------------------------------
+# Limit and points
+# ---------------------------------------------------------------------------
+
+def judge(table_ns, direct_ns):
+    """(error, limit, passed) in ns; a value that is not finite never passes."""
+    error = abs(table_ns - direct_ns)
+    limit = max(RELATIVE * abs(direct_ns), FLOOR_NS)
+    passed = math.isfinite(error) and math.isfinite(limit) and error <= limit
+    return error, limit, passed
+
+
+def inside(axis, k, fraction, label):
+    low, high = axis[k], axis[k + 1]
+    value = float(f"{low * (high / low) ** fraction:.6g}")
+    if not low < value < high:
+        raise SnagError(f"{label} point {value:g} is not strictly inside {low:g} to {high:g}")
+    if value == grid.midpoint(low, high):
+        raise SnagError(f"{label} point {value:g} is the centre of {low:g} to {high:g}")
+    return value
+
+
+def check_axis(axis, label):
+    if len(axis) < 2:
+        raise SnagError(f"{label} {list(axis)} has fewer than two points, so it has no interval to check")
+    if not all(math.isfinite(v) and v > 0 for v in axis):
+        raise SnagError(f"{label} {list(axis)} holds a value that is not a positive number")
+    if not all(b > a for a, b in zip(axis, axis[1:])):
+        raise SnagError(f"{label} {list(axis)} does not rise strictly")
+
+
+def pick_points(index_1, index_2):
+    """(slew, load) pairs off the grid of a table, in a fixed order."""
+    check_axis(index_1, "index_1")
+    check_axis(index_2, "index_2")
+    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
+    intervals = [(0, 0), (last_1 // 2, last_2 // 2), (last_1, last_2), (0, last_2), (last_1, 0)]
+    points = []
+    for i, j in dict.fromkeys(intervals):
+        points.append((inside(index_1, i, SLEW_FRACTION, "index_1"),
+                       inside(index_2, j, LOAD_FRACTION, "index_2")))
+    return points
+
+
+# ---------------------------------------------------------------------------
+# Liberty tables
+# ---------------------------------------------------------------------------
+
+@dataclass
+class DisableTable:
+    corner: object
+    cell: str
+    output: str
+    pin: str
+    name: str
+    table: object
+    path: Path
+
+
+def corner_row(rows, corner):
+    """The row NAME:liberty:CORNER/present that leaves a whole corner out, or None."""
+    for row in rows:
+        parts = row[1].split(":", 2)
+        if len(parts) == 3 and parts[1] == "liberty" and liberty.wildcard(parts[2], f"{corner}/present"):
+            return row
+    return None
+
+
+def cell_tables(group, cell, corner, path):
+    found = []
+    for output, condition in CELLS[cell].three_state.items():
+        pin_group = group.group("pin", output)
+        if pin_group is None:
+            raise SnagError(f"{path}:{group.line}: cell {cell} has no pin {output}")
+        for pin in sorted(logic.names(logic.parse(condition))):
+            timings = [t for t in pin_group.groups_of("timing")
+                       if t.attributes.get("timing_type") == "three_state_disable"
+                       and t.attributes.get("related_pin") == pin]
+            if len(timings) != 1:
+                raise SnagError(f"{path}:{pin_group.line}: {cell} pin {output} has {len(timings)} "
+                                f"three_state_disable groups from {pin}, expected one")
+            for name in TABLES:
+                table_group = timings[0].group(name)
+                if table_group is None or table_group.table is None:
+                    raise SnagError(f"{path}:{timings[0].line}: {cell} three_state_disable from {pin} "
+                                    f"to {output} has no {name} table")
+                table = table_group.table
+                where = f"{path}:{table.line}: {cell} three_state_disable {name}"
+                if not table.index_1 or not table.index_2:
+                    raise SnagError(f"{where} is not a table over input slew and load")
+                if not all(math.isfinite(v) for row in table.values for v in row):
+                    raise SnagError(f"{where} holds a value that is not finite")
+                found.append(DisableTable(corner, cell, output, pin, name, table, path))
+    return found
+
+
+def library_tables(cells, corners, lib_folder, pending=PENDING):
+    """Disable tables of every written library, the cells left out on pending rows, and the problems."""
+    rows = check_pending(pending)
+    tables, notes, problems = [], [], []
+    for corner in corners:
+        path = Path(lib_folder) / f"{corner.name}.lib"
+        if not path.is_file():
+            row = corner_row(rows, corner.name)
+            if row is not None:
+                notes.append(f"corner {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
+                continue
+            unlisted = []
+            for cell in cells:
+                row = liberty.pending_row(rows, cell, corner.name)
+                if row is None:
+                    unlisted.append(short(cell))
+                else:
+                    notes.append(f"{short(cell)} at {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
+            if unlisted:
+                problems.append(f"missing Liberty file {path}, and no row NAME:liberty:{corner.name}/present "
+                                f"on {pending} (needed for {', '.join(unlisted)})")
+            continue
+
+        try:
+            library = liberty.read(path)
+        except SnagError as err:
+            problems.append(str(err))
+            continue
+        for cell in cells:
+            group = library.group("cell", cell)
+            if group is None:
+                row = liberty.pending_row(rows, cell, corner.name)
+                if row is None:
+                    problems.append(f"{path}: no cell {cell}, and no row NAME:liberty:{cell}/{corner.name}/present "
+                                    f"on {pending}")
+                else:
+                    notes.append(f"{short(cell)} at {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
+                continue
+            try:
+                tables += cell_tables(group, cell, corner, path)
+            except SnagError as err:
+                problems.append(str(err))
+    return tables, notes, problems
+
+
+# ---------------------------------------------------------------------------
+# Direct runs
+# ---------------------------------------------------------------------------
+
+def read_estimates(plan, corner):
+    path = refine.GRIDS / corner.process / f"{plan.name}.json"
+    if not path.is_file():
+        raise SnagError(f"missing grid file {path} (run python3 -m snag characterize)")
+    data = liberty.load_json(path)
+    estimates = {}
+    try:
+        for arc in data["arcs"]:
+            estimates[f"{arc['input']}>{arc['output']}"] = Estimate(**arc["estimate"])
+    except (KeyError, TypeError) as err:
+        raise SnagError(f"{path}: cannot read the arc estimates ({err})") from err
+    missing = [arc_key(arc) for arc in plan.arcs if arc_key(arc) not in estimates]
+    if missing:
+        raise SnagError(f"{path}: no estimate for arc {', '.join(missing)}")
+    return estimates
+
+
+def run_keys(corner, cell):
+    """Point keys of every batch that the characterisation ran for a cell and corner."""
+    folder = batch.RUNS / corner.name / cell
+    keys = set()
+    paths = sorted(p for p in folder.glob("*/result.json") if p.parent.name != BATCH)
+    if not paths:
+        raise SnagError(f"no characterisation run under {folder}, so the points cannot be shown unseen")
+    for path in paths:
+        data = liberty.load_json(path)
+        points = data.get("points") if isinstance(data, dict) else None
+        if not isinstance(points, dict):
+            raise SnagError(f"{path}: no points")
+        keys.update(points)
+    return keys
+
+
+@dataclass
+class Check:
+    table: DisableTable
+    slew: float
+    load: float
+    points: list
+
+
+def cell_batch(corner, cell, tables, corners_all):
+    """The batch of one cell and corner and the checks that read it."""
+    plan = plan_cell(cell, fresh_corner(corner, corners_all))
+    estimates = read_estimates(plan, corner)
+    checks, points = [], {}
+    for table in tables:
+        arc = next((a for a in plan.arcs if a.three_state and a.input == table.pin and a.output == table.output),
+                   None)
+        if arc is None:
+            raise SnagError(f"{cell}: the plan has no three-state arc from {table.pin} to {table.output}")
+        states = [state for state, sense in zip(arc.states, arc.senses) if TABLE_OF_SENSE[sense] == table.name]
+        if not states:
+            raise SnagError(f"{cell}: no state of {arc_key(arc)} gives the disable {table.name}")
+        try:
+            picked = pick_points(table.table.index_1, table.table.index_2)
+        except SnagError as err:
+            raise SnagError(f"{table.path}:{table.table.line}: {cell} three_state_disable {table.name}: {err}") from err
+        for slew, load in picked:
+            check = Check(table, slew, load, [Point(arc.input, arc.output, tuple(sorted(state.items())),
+                                                    slew, load, "check") for state in states])
+            checks.append(check)
+            points.update((point.key, point) for point in check.points)
+
+    seen = run_keys(corner, cell)
+    coincide = sorted(key for key in points if key in seen)
+    if coincide:
+        raise SnagError(f"{cell} at {corner.name}: point {', '.join(coincide)} was run by the characterisation")
+    return batch.Batch(plan, corner, BATCH, list(points.values()), estimates), checks
+
+
+@dataclass
+class Row:
+    corner: str
+    cell: str
+    table: str
+    slew: float
+    load: float
+    table_ns: float
+    direct_ns: float
+    error: float
+    limit: float
+    passed: bool
+
+    @property
+    def ratio(self):
+        return self.error / self.limit if math.isfinite(self.error) and self.limit > 0 else math.inf
+
+
+def compare(checks, result):
+    rows, problems = [], []
+    for check in checks:
+        table = check.table
+        folder = batch.RUNS / table.corner.name / table.cell / BATCH
+        values = []
+        for point in check.points:
+            value = result["points"].get(point.key, {}).get("delay_2")
+            if not liberty.finite(value):
+                problems.append(f"{folder}: no disable time for point {point.key}")
+                break
+            values.append(value)
+        else:
+            direct = max(values)
+            estimate = grid.interpolate(table.table.index_1, table.table.index_2, table.table.values,
+                                        check.slew, check.load)
+            error, limit, passed = judge(estimate, direct)
+            rows.append(Row(table.corner.name, table.cell, table.name, check.slew, check.load,
+                            estimate, direct, error, limit, passed))
+    return rows, problems
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+def ps(value):
+    return f"{value * 1000:.2f}" if math.isfinite(value) else str(value)
+
+
+def report_text(rows, notes, problems, misses):
+    lines = [
+        "# Disable-arc accuracy",
+        "",
+        f"Written by `{COMMAND}` at commit {commit()}.",
+        "",
+        "## 1. Rule",
+        "",
+        "Every three_state_disable table (cell_rise and cell_fall) is simulated directly at points "
+        "between its grid lines that the characterisation never ran. The points lie 0.3 of the way "
+        "along the slew interval and 0.7 along the load interval in log space, in the first, middle "
+        "and last intervals of both axes and in the two intervals that pair the first of one axis with "
+        "the last of the other. The bilinear interpolation of the written table must agree with the "
+        f"direct run within {RELATIVE:.0%} of the direct value or {FLOOR_NS * 1000:g} ps, whichever is "
+        "larger. The disable time runs from the 50% crossing of the enable pin to the threshold "
+        "crossing at the gate of the output stage's supply device.",
+        "",
+        "## 2. Results",
+        "",
+    ]
+    if rows:
+        header = ["corner", "cell", "table", "slew (ns)", "load (pF)", "table (ps)", "direct (ps)",
+                  "error (ps)", "limit (ps)", "result"]
+        body = [[row.corner, short(row.cell), row.table, f"{row.slew:.6g}", f"{row.load:.6g}",
+                 ps(row.table_ns), ps(row.direct_ns), ps(row.error), ps(row.limit),
+                 "pass" if row.passed else "miss"] for row in rows]
+        widths = [max(len(r[k]) for r in [header] + body) for k in range(len(header))]
+        lines += ["The points checked are listed in the table below.", ""]
+        lines.append("| " + " | ".join(h.ljust(w) for h, w in zip(header, widths)) + " |")
+        lines.append("|" + "|".join("-" * (w + 2) for w in widths) + "|")
+        for r in body:
+            lines.append("| " + " | ".join(v.ljust(w) for v, w in zip(r, widths)) + " |")
+        worst = max(rows, key=lambda row: row.ratio)
+        lines += ["", f"The worst error is {ps(worst.error)} ps against a limit of {ps(worst.limit)} ps "
+                      f"({worst.ratio:.2f} of the limit), in {worst.table} of {short(worst.cell)} at "
+                      f"{worst.corner}, slew {worst.slew:.6g} ns and load {worst.load:.6g} pF."]
+    else:
+        lines.append("No point was checked.")
+    lines.append("")
+
+    section = 3
+    if notes:
+        lines += [f"## {section}. Left out", "", "The following were left out on rows of the pending list.", ""]
+        lines += [f"- {note}" for note in notes] + [""]
+        section += 1
+    if problems or misses:
+        lines += [f"## {section}. Failures", "", "The gate fails on the following.", ""]
+        lines += [f"- {text}" for text in problems + misses] + [""]
+    return "\n".join(lines)
+
+
+def miss_text(row):
+    return (f"{row.corner} {short(row.cell)} {row.table} at slew {row.slew:.6g} ns, load {row.load:.6g} pF: "
+            f"table {ps(row.table_ns)} ps, direct {ps(row.direct_ns)} ps, error {ps(row.error)} ps "
+            f"over the limit of {ps(row.limit)} ps")
+
+
+# ---------------------------------------------------------------------------
+# Step
+# ---------------------------------------------------------------------------
+
+def build(cells, corners, jobs, lib_folder=liberty.LIB, report=REPORT, pending=PENDING):
+    """Check every disable table of the written libraries; any miss or failed run raises after the report."""
+    three_state = [cell for cell in cells if CELLS[cell].three_state]
+    try:
+        tables, notes, problems = library_tables(three_state, corners, lib_folder, pending)
+    except SnagError as err:
+        tables, notes, problems = [], [], [str(err)]
+    if not three_state:
+        problems.append(f"no three-state cell among {', '.join(short(c) for c in cells) or 'no cells'}")
+
+    # one batch for each corner and cell
+    groups = {}
+    for table in tables:
+        groups.setdefault((table.corner, table.cell), []).append(table)
+    batches = []
+    for (corner, cell), found in groups.items():
+        try:
+            corners_all = {**load_corners(), corner.name: corner}
+            batches.append(cell_batch(corner, cell, found, corners_all))
+        except SnagError as err:
+            problems.append(str(err))
+
+    rows = []
+    if batches:
+        progress = batch.Progress(label="disable")
+        runner = batch.Runner(jobs, progress)
+        try:
+            futures = [(runner.submit(job), checks) for job, checks in batches]
+            for future, checks in futures:
+                try:
+                    result = future.result()
+                except SnagError as err:
+                    problems.append(str(err))
+                    continue
+                found, missing = compare(checks, result)
+                rows += found
+                problems += missing
+        finally:
+            runner.close()
+            progress.close()
+    if not rows and not problems:
+        problems.append("no three_state_disable table was checked")
+
+    misses = [miss_text(row) for row in rows if not row.passed]
+    report = Path(report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(report_text(rows, notes, problems, misses))
+
+    if rows:
+        worst = max(rows, key=lambda row: row.ratio)
+        summary = (f"{len(rows)} points, worst error {ps(worst.error)} ps of {ps(worst.limit)} ps "
+                   f"({worst.ratio:.2f} of the limit), {len(misses)} missed")
+    else:
+        summary = "no point checked"
+    print(f"snag disable: {summary}, {len(problems)} problems, wrote {report}", file=sys.stderr)
+    if problems or misses:
+        raise SnagError("disable_accuracy fails: " + "; ".join(problems + misses))
+    return rows
