@@ -20,7 +20,9 @@ Step                      Reads                                       Writes
 ``snag liberty``          characterisation results, kit LEF           ``build/lib/CORNER.lib``
 ========================  ==========================================  ======================================
 
-This release builds sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand3b_1 at the corners tt and tt_10y. Every other cell, corner and study of the plan stands on ``signoff/pending``.
+This release builds the CI sample at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The other four graded cells of the default library and every study not built stand on ``signoff/pending``.
+
+Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag disable`` holds every three_state_disable table to direct runs (section 7.1).
 
 2. NBTI model
 =============
@@ -62,7 +64,7 @@ The ss and ff corners differ from tt in temperature as well as process, so their
 
 An aged netlist moves the threshold of every PMOS inside the device model, where the paper moves VTH0. The kit's subcircuit ``sky130_fd_pr__pfet_01v8_hvt`` holds its binned models and sets its inner device's ``delvto`` from the kit's threshold parameters, so ``snag age`` copies that subcircuit from the kit's ``models_fet.spice`` into ``build/netlists/nbti/nbti_models.spice`` as ``sky130_fd_pr__pfet_01v8_hvt__nbti``. The copy adds the instance parameter ``nbti_delvto`` to the kit's ``delvto`` expression and carries the kit's ``.param`` defaults on its ``.subckt`` line, because ngspice stops on a deck that includes a subcircuit with inner ``.param`` lines twice. The file is written on every run, names the kit file and lines it came from, and is not committed. Every aged PMOS instance uses the copy with its literal W and L, any multiplier ``m`` and its own ``nbti_delvto``, and each aged netlist includes the copy by a path relative to itself. NMOS instances are copied unchanged.
 
-The measured constant-current threshold shift of section 3 is the quantity that equals the law. A ``delvto`` change moves it by only 0.90 to 0.96 of the change, depending on size, corner and magnitude. ``snag age`` therefore solves the change of every row of the law table (size, corner, scheme and life) with the threshold sweep of section 3, by secant steps that start from the law's shift over 0.92, until the measured shift is within 0.1 mV of the law's. The law's shift, the solved change and the measured shift are written to ``build/shift.csv``, and their ratios to ``reports/shift.csv``. The 10-year PMOS shifts and the solved changes in mV are listed below, from ``reports/shift.csv`` of the CI run at commit 725026f. In that run's ageing bench every PMOS row was within 0.053 mV of the bench's own hand value at all eight corners, and every second-life row within 0.063 mV.
+The measured constant-current threshold shift of section 3 is the quantity that equals the law. A ``delvto`` change moves it by only 0.90 to 0.96 of the change, depending on size, corner and magnitude. ``snag age`` therefore solves the change of every row of the law table (size, corner, scheme and life) with the threshold sweep of section 3, by secant steps that start from the law's shift over 0.92, until the measured shift is within 0.1 mV of the law's. The law's shift, the solved change and the measured shift are written to ``build/shift.csv``, and their ratios to ``reports/shift.csv``. The 10-year PMOS shifts and the solved changes in mV of the smallest and the largest PMOS are listed below, from ``reports/shift.csv`` of the CI run at commit 5ee2663, which also holds the 0.79 um (buf_1) and 0.94 um (ebufn_8) devices. In that run's ageing bench every PMOS row was within 0.098 mV of the bench's own hand value at all eight corners, and every second-life row within 0.062 mV.
 
 ==============  ===========  ===============  ===========  ===============
 Corner          W 0.42 law   W 0.42 delvto    W 1.00 law   W 1.00 delvto
@@ -122,6 +124,8 @@ input waveform          linear ramp, full swing in slew/0.6
 units                   1 ns, 1 pF, 1 V, 1 nW, 1 mA, 1 kohm
 ======================  =====================================================
 
+The fresh netlist of a cell is the kit's SPICE view with parallel devices merged into one instance with ngspice's multiplier ``m``. Devices merge when model, size, gate and bulk are the same and source and drain join the same two nets. The view holds no junction areas or parasitics, so the merge is exact, and ebufn_8 is simulated as 8 instances instead of 38. Every run includes, in place from the PDK, the ``.param`` lines of the process's section of ``libs.tech/combined/sky130.lib.spice`` and five of its files (``parameters_fet_PROCESS``, ``parameters_res_nom``, ``parameters_cap_nom``, ``models_global`` and ``models_fet``). These load in about 0.2 s, against several seconds for the whole section. A netlist with a device that these files do not define is refused with the device's name. signoff loads the whole section.
+
 6. Corners
 ==========
 
@@ -163,28 +167,60 @@ The centre of every grid cell is simulated at the fresh and the most aged corner
 
 Pin capacitance is charge over swing for a rising and a falling ramp. Internal energy is the supply charge over an output edge less the load's C·V² on a rising output and less leakage over the window. Leakage is taken at every input state with gmin at 1e-15 S, because ngspice's default of 1e-12 S carries most of the off current of the hvt devices. ``signoff/ci.toml`` sets the same gmin. cell_leakage_power is the mean of the states.
 
+7.1 Three-state outputs
+-----------------------
+
+ebufn_8 drives Z with function ``A`` while TE_B is low and releases it while TE_B is high (``three_state : "TE_B"``). Its timing groups are listed below. Each three-state grid point is one transient in which TE_B falls (enable) and rises again (disable) with A held, so one run gives an enable edge and a disable edge.
+
+====================  ===========  ===================================  =====================================
+Timing group          Related pin  Side state                           Tables
+====================  ===========  ===================================  =====================================
+combinational         A            TE_B low                             delay and transition, rise and fall
+three_state_enable    TE_B         A high (Z rises), A low (Z falls)    delay and transition, rise and fall
+three_state_disable   TE_B         A low (cell_rise), A high            cell_rise and cell_fall, transitions
+                                   (cell_fall)                          scalar zero
+====================  ===========  ===================================  =====================================
+
+A disabled Z that drives only its load floats between the rails, at 0.448 V with A low and 1.345 V with A high at tt, on the side of its enabled level. An enable edge from there would never cross 50%, so the deck starts Z at the other rail with an initial condition, as signoff's arcs check starts it. The enable delay runs from TE_B's 50% crossing to Z's.
+
+A disable edge is timed from TE_B's 50% crossing to the moment the output stage stops driving. That moment is taken as the gate of the stage's supply device reaching the device's threshold: the header PMOS X1 (gate TE_B, 0.94 um) at VDD − \|Vth\| when Z was high, and the footer NMOS X8 (gate a_301_47, 0.65 um) at Vth when Z was low. The threshold is the constant-current value of section 3 for that size at the corner, with the measured shift at an aged corner (``build/shift.csv``). The header's gate is TE_B itself, so cell_fall is only TE_B's own ramp from 50% to VDD − \|Vth\|, whatever the load. The hvt threshold lies close to half the supply, so cell_fall is at most 10 ps at tt and 19 ps at ff and is negative wherever \|Vth\| exceeds VDD/2, which holds at ss and at every aged corner (down to −300 ps at ff_vdm_10y and 1.5 ns). These values are written as measured. cell_rise follows the inverter that drives a_301_47 and runs from 24 ps (ff_vdm_10y) to 335 ps (ss).
+
+The criterion was checked at tt, 0.1 ns and 10 fF in ``tests/test_three_state.py``. cell_fall was 0.658 ps against 0.658 ps from the ramp by hand (ramp × ((VDD − \|Vth\|)/VDD − 0.5) with \|Vth\| = 0.8929 V). cell_rise was 72.90 ps against 73.09 ps read from the waveform of a hand-written deck. The enable delays were 137.62 ps (A low) and 89.87 ps (A high) against 137.71 ps and 89.83 ps from hand-written decks with the same initial condition.
+
+Z carries the capacitance measured by charge over swing with TE_B high, at both levels of A, and the larger is written. At tt it is 10.13 fF with A low and 12.25 fF with A high, each the mean of the rising and the falling value. An ngspice AC analysis averaged over the swing gives 10.50 fF and 12.45 fF. The falling value with A high was 12.12 fF in the characterisation and 11.77 fF in the test's run, whose window is longer. The cause of that difference was not measured.
+
+signoff's arcs check does not simulate three_state_disable tables, so ``snag disable`` simulates each of them directly at five points between its grid lines. The points lie 0.3 of the way along the slew interval and 0.7 along the load interval in log space, in the first, middle and last intervals of both axes and in the two intervals that pair the first of one axis with the last of the other. None of them is a point that the characterisation ran. Every interpolated table value must agree with the direct run within 5% or 2 ps, whichever is larger. This is an accuracy gate, so a miss fails CI, and it never stands on ``signoff/pending``.
+
 8. Results
 ==========
 
-The results below come from ``.ci/run`` on a clean clone at commit 725026f with an empty HOME, limited to 2 cores, as written to ``reports/kit_median.md`` (``snag report reference``, run after it on the same build) and ``reports/cost.md`` (``snag report cost``). That run took 10 minutes 40 seconds in all and ended ``SIGNOFF OPEN`` with only the two ring rows open.
+The results below come from ``.ci/run`` on a clean clone at commit 5ee2663 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md`` and ``reports/disable.md``. That run took 25.0 minutes in all (21.4 minutes of characterisation, 1.1 minutes of tests) and ended ``SIGNOFF OPEN`` with only the two ring rows open. signoff's liberty, logic, reference, arcs (820 items) and faults checks passed for the five cells at all eight corners.
 
-The kit median error, signoff's pooled median over every comparable delay and slew entry of both cells at tt as printed in its report, is 7.72% against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, as listed below, and these groups are not judged.
+signoff's pooled kit median error over every comparable delay and slew entry of a fresh corner is given below against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, and these groups are reported, not judged.
 
-===================  =========  ==========
-Group                Entries    Median %
-===================  =========  ==========
-inv_1                576        11.27
-nand3b_1             1440       7.10
-output rising        1008       8.11
-output falling       1008       7.44
-===================  =========  ==========
+===================  ==========  ==========  ==========
+Group                tt %        ss %        ff %
+===================  ==========  ==========  ==========
+pooled (signoff)     8.44        21.58       12.49
+inv_1                11.27       17.24       15.35
+buf_1                11.88       23.55       8.25
+nand2_1              6.26        15.93       13.40
+nand3b_1             7.10        22.83       11.67
+ebufn_8              20.58       30.48       14.67
+output rising        10.15       12.69       15.35
+output falling       7.04        25.53       10.11
+===================  ==========  ==========  ==========
 
-The final grids are 12 × 12 for inv_1 A to Y and nand3b_1 B and C to Y, and 9 × 8 for nand3b_1 A_N to Y. The characterisation of both cells at tt and tt_10y took 14 model loads and 2156 transients in 6.5 core-minutes, at 8.3 to 9.3 core-seconds per model load and 0.07 (inv_1) to 0.15 (nand3b_1) core-seconds per transient.
+The ss margin is thin, as the plan expected, and ebufn_8 alone is above 25% at ss. The falling outputs carry the ss error.
+
+In the same run every three_state_disable table met its direct runs at the 80 points of ``snag disable``, the worst at 1.71 ps against a limit of 5.11 ps (tt_10y, cell_rise), and ``map.v`` mapped onto every library as one each of buf_1, inv_1, nand2_1 and nand3b_1 and was proven equal to the design.
+
+The final grids run from 8 × 8 points (ebufn_8 A to Z and nand3b_1 A_N to Y at ss) to 12 × 12, and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 at tt). The characterisation of the five cells at eight corners took 107 model loads and 16463 transients in 41.7 core-minutes, at 0.22 core-seconds per model load and 0.150 core-seconds per transient on average (0.055 for inv_1 at ss to 0.284 for ebufn_8 at ff). ebufn_8 took 17.2 core-minutes of it and nand3b_1 12.9. No ngspice process used more than 54 MB.
 
 9. Verification
 ===============
 
-``signoff run signoff/ci.toml`` is the sign-off of this release, and only a last line of ``SIGNOFF PASS`` is signed off. signoff reads the Liberty files with OpenSTA and Yosys, checks the logic of every cell in ngspice, simulates every delay and slew table again at a grid point and between grid points (5% or 2 ps), and compares the tt tables with the kit's. The ``ageing`` bench runs at all eight corners and holds the specification rows below.
+``signoff run signoff/ci.toml`` is the sign-off of this release, and only a last line of ``SIGNOFF PASS`` is signed off. signoff reads the Liberty files with OpenSTA and Yosys, checks the logic of every cell in ngspice, simulates every delay and slew table again at a grid point and between grid points (5% or 2 ps), except the three_state_disable tables, and compares the tables of tt, ss and ff with the kit's. The ``ageing`` bench runs at all eight corners and holds the specification rows below.
 
 ===================  ============================================================  =========
 Row                  Figure                                                        Limit
@@ -204,9 +240,13 @@ reversed_sign               the law's shift changes sign        pmos_shift
 exponent_doubled            the time exponent n is doubled      pmos_shift_1e8s
 ==========================  ==================================  ===================
 
-Figures that signoff does not simulate again are compared at one point with a second calculation in the tests. The law constants are held to hand values, the constant-current threshold to the maximum-transconductance extrapolation, one grid point of inv_1 to a separate hand-written deck (within 0.5 ps), the pin capacitance of inv_1 A to an ngspice AC analysis averaged over the swing (within 10%), the fastest tt point of inv_1 to a run at half the step (within 0.2 ps), and the internal energy of each output edge and the leakage of each input state of inv_1 at 0.1 ns and 10 fF to a hand-written deck that integrates the supply current and solves the operating point (within 5% or 0.2 fJ, and 1%). The rise delay of inv_1 at tt and tt_10y is compared at three points with a hand-written deck that shifts the kit's global threshold parameter (section 4, within 0.5 ps), and the solved shift of the 0.42 um PMOS at ff_vdm_10y with a sweep of its own (within 0.1 mV). The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``.
+SNAG's own checks run in CI beside it. ``snag disable`` is the accuracy gate of the disable tables (section 7.1). ``snag map`` maps ``tests/cases/designs/map.v`` onto each written library with ABC, places buf_1 on the output that the design takes straight from an input, and requires a netlist of that library's cells only, which Yosys's ``sat`` then proves equal to the design with the cells built from their Liberty functions. A library without buf_1 or nand2_1 fails the check. A support cell that misses at a corner leaves the corner out of the written libraries, listed as ``NAME:liberty:CORNER/present``, and a graded cell that misses leaves only itself out.
+
+The two cost reductions are held exact by tests. ebufn_8 merged and unmerged (8 and 38 instances) gave equal delays and slews, within the six digits that the decks print, at one point of each arc at tt and tt_10y. The trimmed model include and the whole section gave equal drain currents for every swept size at tt, ss and ff at 15 bias points each.
+
+Figures that signoff does not simulate again are compared at one point with a second calculation in the tests. The law constants are held to hand values, the constant-current threshold to the maximum-transconductance extrapolation, one grid point of inv_1 to a separate hand-written deck (within 0.5 ps), the pin capacitance of inv_1 A to an ngspice AC analysis averaged over the swing (within 10%), the fastest point of the library (inv_1 at ff, 10 ps and 0.5 fF) to a run at half the step (within 0.2 ps, 0.005 ps measured), and the internal energy of each output edge and the leakage of each input state of inv_1 at 0.1 ns and 10 fF to a hand-written deck that integrates the supply current and solves the operating point (within 5% or 0.2 fJ, and 1%). The rise delay of inv_1 at tt and tt_10y is compared at three points with a hand-written deck that shifts the kit's global threshold parameter (section 4, within 0.5 ps), and the solved shift of the 0.42 um PMOS at ff_vdm_10y with a sweep of its own (within 0.1 mV). The three-state criterion, the enable start and Z's off-state capacitance are held as given in section 7.1. The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``.
 
 10. Open items
 ==============
 
-Every corner, cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The ring rows of the specification fail until the ring bench is built. No release is cut while the list holds a row.
+Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The ring rows of the specification fail until the ring bench is built. No release is cut while the list holds a row.

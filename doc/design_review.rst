@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -47,17 +47,17 @@ The table gives each finding with its severity, the fix and the test or run that
      - 504 batches for the default library cost 84 core-minutes of model loads alone.
      - medium
      - One batch per cell and corner, per-point windows and counted budgets.
-     - ``snag report cost`` writes the measured cost of the CI cells from the flow run of ``bash tests/run`` to ``reports/cost.md``. The whole library is not built yet: ``plan:cell:*``.
+     - ``snag report cost`` writes the measured cost of the CI sample at eight corners from the flow run of ``bash tests/run`` to ``reports/cost.md``, with the timed ``.ci/run`` of ``reports/ci_wall.csv``. The whole library is not built yet: ``plan:cell:*``.
    * - R7
      - A fixed 10 ps step cannot resolve 2 ps at the fastest points, and a fixed 1 ps step costs too much.
      - medium
      - Step and window per point, crossings by ``.meas``.
-     - ``tests/test_characterize.py::test_fastest_point_step_halving`` at the fastest tt point of inv_1 (10 ps, 0.5 fF), within 0.2 ps. The fastest ff point is not built yet: ``plan:corner:ff``.
+     - ``tests/test_characterize.py::test_fastest_point_step_halving`` at the fastest point of the library, inv_1 at ff (10 ps, 0.5 fF), within 0.2 ps.
    * - R8
      - A support or path cell that misses leaves a library that ABC cannot map and a path that cannot be linked.
      - medium
      - Such a miss leaves the whole corner out, and the mapping and path checks fail on an absent cell.
-     - Not built yet: ``plan:yosys-map``, ``plan:path-replay``. See R13.
+     - ``tests/test_liberty.py``: ``test_missing_support_cell_without_corner_row_fails`` and ``test_missing_support_cell_leaves_the_corner_out`` (a corner without inv_1 is not written, and stands listed as NAME:liberty:CORNER/present or fails). ``tests/test_mapping.py`` fails the mapping check on a library without nand2_1 or buf_1, and ``snag map`` in ``tests/run`` maps all eight libraries. The path check is not built yet: ``plan:path-replay``. See R13.
    * - R9
      - The exponent fault was checked only at 10 y. With the exponent doubled or halved and A refitted to 10% at 10 y, the 10-year dynamic shift moves to 0.07683 or 0.09151 of \|Vth0\| (−8.5 mV or +4.6 mV for the 1 um PMOS at tt_10y, whose 10-year shift is 77.44 mV). A law fitted at 5 y instead holds A·(5 y)\ :sup:`n` = 0.089 for any n, so f(10 y) = 0.089 × 0.97 whatever n is, and a wrong exponent escapes a check at 10 y only.
      - medium
@@ -67,12 +67,12 @@ The table gives each finding with its severity, the fix and the test or run that
      - Layout-extracted netlists miss the 10% kit median at ss and ff, which would drop the ff corner and with it the VDM factor 3.
      - high
      - The kit's plain SPICE view is the fresh netlist, held to the specification's 25% for plain netlists. The Magic extraction stays as a second view for arcs that age on an internal node.
-     - The reference check of ``signoff run signoff/ci.toml`` at tt. ``snag report reference`` writes signoff's pooled median to ``reports/kit_median.md`` with per-cell and rise/fall medians, which are not judged. The ss and ff corners and the wired view are not built yet: ``plan:corner:ss``, ``plan:corner:ff``, ``plan:wired-view``.
+     - The reference check of ``signoff run signoff/ci.toml`` at tt, ss and ff. ``snag report reference`` writes signoff's pooled medians to ``reports/kit_median.md`` with per-cell and rise/fall medians, which are not judged. The whole library and the wired view are not built yet: ``plan:cell:*``, ``plan:wired-view``.
    * - R11
      - Plain-view pin capacitances lack wiring and junctions, and ebufn_8 Z depends on the level of A.
      - medium
      - Capacitances come from the timing netlist with wired values beside them, and Z is measured at both levels of A.
-     - Not built yet: ``plan:cell:sky130_fd_sc_hd__ebufn_8``, ``plan:wired-view``.
+     - ``tests/test_three_state.py::test_off_capacitance_against_ac`` (Z with TE_B high at both levels of A against an AC analysis averaged over the swing, within 10%). The larger value is written as Z's capacitance. The wired values are not built yet: ``plan:wired-view``.
    * - R12
      - Magic was used by the flow but not in the CI tool check, and the wired cross-check had no budget.
      - low
@@ -102,12 +102,12 @@ The table gives each finding with its severity, the fix and the test or run that
      - OpenSTA 3.1 stops with a segmentation fault (exit 139, empty deck) in ``write_path_spice`` for any path through ebufn_8 TE_B, so a CI path through TE_B could never run and would fail CI. An unconstrained path through TE_B is the disable arc in any case.
      - high
      - The ebufn_8 path goes through A with TE_B low, and the enable arcs are held by signoff's arcs check. A replay whose OpenSTA run crashes or whose deck is empty fails.
-     - Not built yet: ``plan:cell:sky130_fd_sc_hd__ebufn_8``, ``plan:path-replay``.
+     - The enable arcs of ebufn_8 pass signoff's arcs check at all eight corners of ``signoff run signoff/ci.toml``. The path replay is not built yet: ``plan:path-replay``.
    * - R18
      - ebufn_8 (38 devices) costs about four times nand3b_1 per transient. The CI sample at eight corners came to 82 to 92 core-minutes, and CI to 63 to 69 minutes on 2 cores against its bound of 60.
      - high
      - Parallel devices are merged with ``m`` (ebufn_8 from 38 to 8, delays equal to seven digits at a quarter of the CPU time), the models are loaded from the five files that the logic cells need (0.21 s against 11 s), and the budgets are recomputed.
-     - Not built yet: ``plan:merged-devices`` and ``plan:trimmed-models``, which serve ``plan:cell:sky130_fd_sc_hd__ebufn_8`` and the other ``plan:cell:*`` rows.
+     - ``tests/test_merge.py::test_merged_ebufn_8_times_as_unmerged`` (one point of each arc at tt and tt_10y, every delay and slew within 1 fs), ``tests/test_models.py::test_trimmed_include_matches_full_section`` (every swept size at tt, ss and ff, 15 bias points each, within 1e-6 relative) and ``test_device_outside_the_five_files_is_refused``. The timed ``.ci/run`` on 2 cores is in ``reports/cost.md``.
    * - R19
      - The whole-library budget of 150 core-minutes was 1.75 to 4.7 times too low. fa_1 (28 devices, 18 side states) alone is about half of the total.
      - medium
@@ -117,7 +117,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - signoff's arcs check skips three_state_disable arcs, so the disable tables had no check against direct runs. A disabled Z floats at 0.45 V (A low) or 1.34 V (A high) at tt, so an enable run from the operating point does not start at the other rail.
      - medium
      - SNAG's own gate checks every disable table against direct runs at points that the characterisation never used, to 5% or 2 ps, and fails CI when missed. Enable runs set Z to the other rail by an initial condition.
-     - Not built yet: ``plan:cell:sky130_fd_sc_hd__ebufn_8``. Until then the characterisation step refuses a three-state cell (``tests/test_characterize.py::test_three_state_cell_is_refused``).
+     - ``snag disable`` in ``tests/run`` at all eight corners, written to ``reports/disable.md``. ``tests/test_disable.py`` fails a library with one disable entry made 30% wrong and holds the limit just past 5% and 2 ps on both sides. ``tests/test_three_state.py::test_enable_starts_at_the_other_rail`` starts Z at each rail and shows the floating levels without the initial condition.
    * - R21
      - The ageing source in series with the PMOS gate and a shift of the model's own threshold give the same measured shift (77.44 mV for the 1 um PMOS at tt_10y) but not the same slowdown. inv_1 rise at 0.1 ns and 10 fF aged by +12.85 ps against +15.67 ps, and at 0.01 ns and 126.7 fF by +111.3 ps against +152.3 ps, so the source understated the slowdown by up to 27% and could turn a derate verdict to covered. It also raised aged leakage of inv_1 with A high by 44% through the n-well.
      - high
@@ -133,3 +133,8 @@ The table gives each finding with its severity, the fix and the test or run that
      - high
      - The generator moves the subcircuit's ``.param`` defaults onto its ``.subckt`` line and writes a default that holds a comma into the ``delvto`` expression. A second include then only warns, and the currents are those of the kit's device.
      - ``tests/test_age.py::test_two_aged_cells_in_one_deck``, ``tests/test_age.py::test_copies_at_no_shift_equal_the_kit`` (both copies included twice, within 1e-6 of the kit's devices) and the ``nmos_instead_of_pmos`` fault of ``signoff run signoff/ci.toml``.
+   * - R24
+     - The top-load search asked every state and output edge to reach 1.5 ns before it took the least crossing. ebufn_8's falling Z stays below 1.5 ns up to 1 pF at tt_10y, so the search went on to 1, 3 and 10 pF, where the rising edge was already past 1.5 ns at the first load, and the top load came out at 1 pF instead of about 0.47 pF.
+     - medium
+     - The top load is the least load at which any state and edge reaches 1.5 ns, and the search extends only when none does.
+     - ``tests/test_refine.py::test_one_state_reaching_the_limit_sets_the_top_load`` (both orders of the states) and ``test_slew_just_short_of_the_limit_asks_for_more_loads``. ``tests/test_flow.py::test_top_load_reaches_the_slew_limit`` reads the top of every arc of the CI sample at tt_10y back from the tables.

@@ -96,15 +96,6 @@ class DisableTable:
     path: Path
 
 
-def corner_row(rows, corner):
-    """The row NAME:liberty:CORNER/present that leaves a whole corner out, or None."""
-    for row in rows:
-        parts = row[1].split(":", 2)
-        if len(parts) == 3 and parts[1] == "liberty" and liberty.wildcard(parts[2], f"{corner}/present"):
-            return row
-    return None
-
-
 def cell_tables(group, cell, corner, path):
     found = []
     for output, condition in CELLS[cell].three_state.items():
@@ -140,7 +131,7 @@ def library_tables(cells, corners, lib_folder, pending=PENDING):
     for corner in corners:
         path = Path(lib_folder) / f"{corner.name}.lib"
         if not path.is_file():
-            row = corner_row(rows, corner.name)
+            row = liberty.corner_row(rows, corner.name)
             if row is not None:
                 notes.append(f"corner {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
                 continue

@@ -806,24 +806,23 @@ def wildcard(pattern, text):
     return re.fullmatch(".*".join(re.escape(part) for part in pattern.split("*")), text) is not None
 
 
-def pending_row(rows, cell, corner):
-    """The row NAME:liberty:CELL/CORNER/present that lets a cell be left out of a corner, or None."""
-    item = f"{cell}/{corner}/present"
+def present_row(rows, item):
+    """The row NAME:liberty:ITEM that lets a cell or corner be left out, or None."""
     for row in rows:
         parts = row[1].split(":", 2)
         if len(parts) == 3 and parts[1] == "liberty" and wildcard(parts[2], item):
             return row
     return None
+
+
+def pending_row(rows, cell, corner):
+    """The row NAME:liberty:CELL/CORNER/present that lets a cell be left out of a corner, or None."""
+    return present_row(rows, f"{cell}/{corner}/present")
 
 
 def corner_row(rows, corner):
     """The row NAME:liberty:CORNER/present that lets a whole corner be left out, or None."""
-    item = f"{corner}/present"
-    for row in rows:
-        parts = row[1].split(":", 2)
-        if len(parts) == 3 and parts[1] == "liberty" and wildcard(parts[2], item):
-            return row
-    return None
+    return present_row(rows, f"{corner}/present")
 
 
 def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pending=PENDING):

@@ -54,16 +54,6 @@ def top_module(design):
     return names[0]
 
 
-def pending_row(rows, corner):
-    """The row NAME:liberty:CORNER/present that lets a corner's library be missing, or None."""
-    item = f"{corner}/present"
-    for row in rows:
-        parts = row[1].split(":", 2)
-        if len(parts) == 3 and parts[1] == "liberty" and liberty.wildcard(parts[2], item):
-            return row
-    return None
-
-
 # ---------------------------------------------------------------------------
 # Yosys
 # ---------------------------------------------------------------------------
@@ -188,7 +178,7 @@ def build(corners, lib_folder=LIB, design=DESIGN, pending=PENDING, work=WORK):
     for corner in corners:
         library = Path(lib_folder) / f"{corner}.lib"
         if not library.is_file():
-            row = pending_row(rows, corner)
+            row = liberty.corner_row(rows, corner)
             if row is None:
                 failed.append(f"{corner}: missing library {library} and no row "
                               f"NAME:liberty:{corner}/present on {pending}")

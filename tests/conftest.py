@@ -21,3 +21,13 @@ def tt_netlists(tmp_path, monkeypatch):
     monkeypatch.setattr(plan, "NETLISTS", tmp_path / "netlists")
     monkeypatch.setattr(batch, "RUNS", tmp_path / "run")
     return tmp_path
+
+
+def case_netlists(patch, root, corner, cells):
+    """Netlists of tests/cases for one corner under root, with plan and batch pointed there."""
+    folder = root / "netlists" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        shutil.copy(CASES / f"{cell}.spice", folder / f"{cell}.spice")
+    patch.setattr(plan, "NETLISTS", root / "netlists")
+    patch.setattr(batch, "RUNS", root / "run")

@@ -4,7 +4,6 @@
 import io
 import math
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -14,6 +13,8 @@ from snag import characterize as ch
 from snag import deck, grid, logic, plan, refine
 from snag.config import SnagError, load_corners
 from snag.spice import model_include, read_subckt, run_deck, run_ngspice
+
+from conftest import case_netlists
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -30,11 +31,8 @@ def runner():
 def inverter(tmp_path_factory):
     """inv_1 at tt with the window estimate of its own top-load search."""
     root = tmp_path_factory.mktemp("inverter")
-    (root / "netlists" / "tt").mkdir(parents=True)
-    shutil.copy(CASES / f"{INV}.spice", root / "netlists" / "tt" / f"{INV}.spice")
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(plan, "NETLISTS", root / "netlists")
-        patch.setattr(bt, "RUNS", root / "run")
+        case_netlists(patch, root, "tt", [INV])
         cell_plan = plan.plan_cell(INV, TT)
         work = runner()
         estimate = refine.search_top_load(cell_plan, TT, work, {"batches": []})["A>Y"][1]
@@ -210,11 +208,8 @@ def test_fastest_point_step_halving(inverter):
     # where the step sits at its 0.5 ps floor
     _, _, work, root = inverter
     ff = CORNERS["ff"]
-    (root / "netlists" / "ff").mkdir(exist_ok=True)
-    shutil.copy(CASES / f"{INV}.spice", root / "netlists" / "ff" / f"{INV}.spice")
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(plan, "NETLISTS", root / "netlists")
-        patch.setattr(bt, "RUNS", root / "run")
+        case_netlists(patch, root, "ff", [INV])
         cell_plan = plan.plan_cell(INV, ff)
         estimates = {"A>Y": refine.search_top_load(cell_plan, ff, work, {"batches": []})["A>Y"][1]}
         assert deck.timing(estimates["A>Y"], 0.01, 0.0005)[2] == pytest.approx(0.0005)

@@ -2,7 +2,6 @@
 # test_three_state.py  ebufn_8 enable, disable and off-state capacitance
 # ---------------------------------------------------------------------------
 import io
-import shutil
 from pathlib import Path
 
 import pytest
@@ -11,6 +10,8 @@ from snag import batch as bt
 from snag import deck, law, plan
 from snag.config import SnagError, load_corners
 from snag.spice import model_include, run_ngspice
+
+from conftest import case_netlists
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 EBUFN = "sky130_fd_sc_hd__ebufn_8"
@@ -25,11 +26,8 @@ def buffer(tmp_path_factory):
     if not law.SHIFT_CSV.is_file():
         raise SnagError(f"missing {law.SHIFT_CSV}: run python3 -m snag run first")
     root = tmp_path_factory.mktemp("buffer")
-    (root / "netlists" / "tt").mkdir(parents=True)
-    shutil.copy(CASES / f"{EBUFN}.spice", root / "netlists" / "tt" / f"{EBUFN}.spice")
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(plan, "NETLISTS", root / "netlists")
-        patch.setattr(bt, "RUNS", root / "run")
+        case_netlists(patch, root, "tt", [EBUFN])
         cell_plan = plan.plan_cell(EBUFN, TT)
         estimates = {plan.arc_key(arc): deck.Estimate() for arc in cell_plan.arcs}
         work = bt.Runner(2, bt.Progress(io.StringIO()))

@@ -8,28 +8,30 @@ This release builds the parts below.
 
 | part | built for |
 |---|---|
-| plain netlists | sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3b_1 |
+| plain netlists, parallel devices merged | inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8 (the CI sample) |
 | threshold sweep of every device size | tt, ss, ff |
 | NBTI law and shift table | all eight corners |
 | aged netlists | all eight corners |
-| characterisation and Liberty | inv_1 and nand3b_1 at tt and tt_10y |
+| characterisation and Liberty, with ebufn_8's three-state arcs | the CI sample at all eight corners |
+| Yosys mapping of `tests/cases/designs/map.v` | every written library |
+| disable-arc accuracy gate | every three_state_disable table |
 | ageing bench and the three planted faults | all eight corners, under `signoff run signoff/ci.toml` |
 
-Every other cell, corner and study (grading, the `report_dcalc` comparison, the path replay, the Yosys mapping, the ring oscillator and the wired view) stands on `signoff/pending`, one row each with its reason.
+Every other cell and study (mux2i_1, a2bb2o_4, fa_1 and o311ai_2, grading, the `report_dcalc` comparison, the path replay, the ring oscillator and the wired view) stands on `signoff/pending`, one row each with its reason.
 
 ## 2. Commands
 
-On a fresh machine with the tools below, the main job on the default cells and corners (inv_1 and nand3b_1 at tt and tt_10y) is
+On a fresh machine with the tools below, the main job on the default cells and corners (the CI sample at all eight corners) is
 
     python3 -m pip install -e . && snag run
 
-and the tests, the flow on the CI cells, the cost report and the sign-off run are
+and the flow on the CI cells, SNAG's own checks, the cost report, the tests and the sign-off run are
 
     bash tests/run
 
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 
-The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. The last four commands are not part of `snag run`.
+The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. The commands after `snag liberty` are not part of `snag run`. `bash tests/run` calls `snag map`, `snag disable` and both reports.
 
 | command | writes |
 |---|---|
@@ -39,15 +41,17 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag age` | `build/netlists/nbti/nbti_models.spice`, `build/shift.csv`, `reports/shift.csv`, and `build/netlists/CORNER/CELL.spice` for all eight corners |
 | `snag characterize` | `build/char/CORNER/CELL.json`, from the deck templates in `snag/decks/` |
 | `snag liberty` | `build/lib/CORNER.lib` |
-| `snag report cost` | `reports/cost.md` |
+| `snag map` | `build/map/CORNER/`, and fails unless `map.v` maps onto each library's cells and is proven equal to it |
+| `snag disable` | `reports/disable.md`, and fails when a three_state_disable table misses a direct run by more than 5% or 2 ps |
+| `snag report cost` | `reports/cost.md`, with the timed CI runs of `reports/ci_wall.csv` |
 | `snag report reference` | `reports/kit_median.md`, from the last `signoff run signoff/ci.toml` |
 | `snag pending` | prints `signoff/pending` and refuses an accuracy gate on it |
 | `snag bench ageing` | the ageing bench that signoff runs at every corner |
 
-`snag liberty` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on `signoff/pending`.
+`snag liberty` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on `signoff/pending`. A support cell (inv_1, buf_1, nand2_1) without a result leaves its whole corner out, which must then stand on the list as `NAME:liberty:CORNER/present`. `bash tests/time_ci 0,1` runs `.ci/run` on a clean clone of HEAD pinned to cores 0 and 1 (`all` for every core) and appends its wall time to `reports/ci_wall.csv`.
 
 ## 3. Tools
 
-The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI cells) on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
+The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI cells) on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, and `snag map` runs Yosys with its built-in ABC. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts it, but it is not a sign-off. The ring rows of the specification fail until the ring bench is built, so this release cannot end in `SIGNOFF PASS`.

@@ -1,6 +1,6 @@
 # Disable-arc accuracy
 
-Written by `python3 -m snag disable` at commit 9c577f6 with uncommitted changes.
+Written by `python3 -m snag disable` at commit 5ee2663.
 
 ## 1. Rule
 
