@@ -194,7 +194,7 @@ signoff's arcs check does not simulate three_state_disable tables, so ``snag dis
 8. Results
 ==========
 
-The results below come from ``.ci/run`` on a clean clone at commit 5ee2663 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md`` and ``reports/disable.md``. That run took 25.0 minutes in all (21.4 minutes of characterisation, 1.1 minutes of tests) and ended ``SIGNOFF OPEN`` with only the two ring rows open. signoff's liberty, logic, reference, arcs (820 items) and faults checks passed for the five cells at all eight corners.
+The results below come from ``.ci/run`` on a clean clone at commit 5ee2663 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md`` and ``reports/disable.md``. That run took 25.0 minutes in all (21.4 minutes of characterisation, 1.1 minutes of tests) and ended ``SIGNOFF OPEN`` with only the two ring rows open. The same run on all 8 cores at commit ec10c75, which adds only documents and reports, took 8.8 minutes. signoff's liberty, logic, reference, arcs (820 items) and faults checks passed for the five cells at all eight corners.
 
 signoff's pooled kit median error over every comparable delay and slew entry of a fresh corner is given below against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, and these groups are reported, not judged.
 

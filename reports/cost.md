@@ -70,3 +70,5 @@ Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wa
 | commit | cores | wall time | exit | verdict |
 |---|---|---|---|---|
 | 9c577f6 | 2 | 9.3 min | 0 | SIGNOFF OPEN |
+| 5ee2663 | 2 | 25.0 min | 0 | SIGNOFF OPEN |
+| ec10c75 | 8 | 8.8 min | 0 | SIGNOFF OPEN |
