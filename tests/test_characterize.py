@@ -358,3 +358,51 @@ print -1.8 * (i(vpwr) + i(vpb))
     assert arc["fall_power"][0][0] == pytest.approx(fall, rel=0.05, abs=0.0002)
     # the edges differ by far more than the bound, so a swap cannot pass
     assert abs(rise - fall) > 0.001
+
+
+# ---------------------------------------------------------------------------
+# Three-state groups
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_off_state_capacitance_takes_the_larger_state(order):
+    low = {"output": "Z", "state": {"A": 0, "TE_B": 1}, "rise_capacitance": 0.010, "fall_capacitance": 0.012}
+    high = {"output": "Z", "state": {"A": 1, "TE_B": 1}, "rise_capacitance": 0.013, "fall_capacitance": 0.010}
+    measured = [low, high] if order == 0 else [high, low]
+    pin = ch.off_state_capacitance("Z", measured)
+    assert pin["capacitance"] == pytest.approx(0.0115)
+    assert sorted(entry["when"] for entry in pin["off_capacitance"]) == ["!A&TE_B", "A&TE_B"]
+    with pytest.raises(SnagError, match="three-state output Z has no capacitance measured with the driver off"):
+        ch.off_state_capacitance("Z", [])
+
+
+def test_three_state_groups_take_each_edge_from_its_state():
+    arc = logic.cell_arcs({"Z": "A"}, ["A", "TE_B"], {"Z": "TE_B"})[1]
+    per_state = {
+        "!A": {"state": {"A": 0}, "when": "!A", "sense": "negative_unate", "cell_fall": [[0.11]],
+               "fall_transition": [[0.12]], "disable_rise": [[0.13]]},
+        "A": {"state": {"A": 1}, "when": "A", "sense": "positive_unate", "cell_rise": [[0.21]],
+              "rise_transition": [[0.22]], "disable_fall": [[0.23]]},
+    }
+    enable, disable = ch.three_state_entries(arc, per_state, [0.01], [0.001], "TE_B")
+    assert (enable["timing_type"], enable["sense"]) == ("three_state_enable", "negative_unate")
+    assert (enable["cell_rise"], enable["rise_transition"]) == ([[0.21]], [[0.22]])
+    assert (enable["cell_fall"], enable["fall_transition"]) == ([[0.11]], [[0.12]])
+    assert (disable["timing_type"], disable["sense"]) == ("three_state_disable", "positive_unate")
+    assert (disable["cell_rise"], disable["cell_fall"]) == ([[0.13]], [[0.23]])
+    assert disable["zero_transitions"] and "rise_transition" not in disable
+    per_state["A"].pop("disable_fall")
+    with pytest.raises(SnagError, match="no state gives disable_fall"):
+        ch.three_state_entries(arc, per_state, [0.01], [0.001], "TE_B")
+
+
+def test_enable_high_pin():
+    data, enable = logic.cell_arcs({"Z": "A"}, ["A", "EN"], {"Z": "!EN"})
+    assert data.states == [{"EN": 1}]
+    assert (enable.input, enable.states, enable.senses) == ("EN", [{"A": 0}, {"A": 1}], [-1, 1])
+    assert logic.enabling_level(enable, "!EN") == 1
+    groups = ch.three_state_entries(enable, {
+        "!A": {"state": {"A": 0}, "cell_fall": [[1.0]], "fall_transition": [[1.0]], "disable_rise": [[1.0]]},
+        "A": {"state": {"A": 1}, "cell_rise": [[1.0]], "rise_transition": [[1.0]], "disable_fall": [[1.0]]}},
+        [0.01], [0.001], "!EN")
+    assert [g["sense"] for g in groups] == ["positive_unate", "negative_unate"]
