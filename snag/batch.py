@@ -12,8 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .config import CHAR, SnagError, replace_file, short
-from .deck import COMMAND, NS, PF, batch_hash, deck_text, disable_target, split_points, timing
-from .law import read_shifts
+from .deck import COMMAND, NS, PF, batch_hash, deck_text, disable_device, off_rail, split_points, timing
 from .plan import capacitance_states, leakage_states, off_capacitance_states, point_sense
 from .spice import read_table, run_deck
 
@@ -136,15 +135,14 @@ def three_state_results(batch, points, folder, scale):
     path = folder / "three_state.txt"
     rows = numbered_rows(path, len(THREE_STATE_COLUMNS), len(points))
     vdd = batch.corner.vdd
-    thresholds = read_shifts()
     out = {}
     for point, (line_no, row) in zip(points, rows):
         values = dict(zip(THREE_STATE_COLUMNS, row))
         where = f"{path}:{line_no}: point {point.key}"
         sense = point_sense(batch.plan, point)
-        _, _, _, off_rail = disable_target(batch.plan, batch.corner, point, thresholds)
+        gate_rail = off_rail(disable_device(batch.plan, point), batch.corner)
         for level, rail, what in (("level_1", vdd if sense > 0 else 0.0, "the output"),
-                                  ("level_2", off_rail, "the supply device's gate")):
+                                  ("level_2", gate_rail, "the supply device's gate")):
             if abs(values[level] - rail) > LEVEL_TOLERANCE * vdd:
                 raise WindowError(f"{where}: {what} ends its window at {values[level]:.4g} V, not at {rail:g} V")
         if values["slew_1"] <= 0:

@@ -166,17 +166,27 @@ def three_state_lines(plan):
     return "\n".join(lines)
 
 
+def disable_device(plan, point):
+    """The supply device of the stage that drove the output before a disable edge."""
+    return plan.enable_devices[point.output][1 if point_sense(plan, point) > 0 else 0]
+
+
+def off_rail(device, corner):
+    """Level at which the gate of a supply device holds it off."""
+    return corner.vdd if device.polarity < 0 else 0.0
+
+
 def disable_target(plan, corner, point, thresholds):
-    """(probe, crossing level, edge, off rail) of a disable edge.
+    """(probe, crossing level, edge) of a disable edge.
 
     The stage stops driving when the gate of its supply device reaches the
     device's threshold: VDD - |Vth| rising for a PMOS, Vth falling for an NMOS.
     """
-    device = plan.enable_devices[point.output][1 if point_sense(plan, point) > 0 else 0]
+    device = disable_device(plan, point)
     vth = law.corner_threshold(thresholds, corner, device.model, device.w, device.l)
     if device.polarity < 0:
-        return device.probe(plan.ports), corner.vdd - vth, "rise", corner.vdd
-    return device.probe(plan.ports), vth, "fall", 0.0
+        return device.probe(plan.ports), corner.vdd - vth, "rise"
+    return device.probe(plan.ports), vth, "fall"
 
 
 # ---------------------------------------------------------------------------
@@ -229,7 +239,7 @@ def point_steps(batch, scale):
             lows = {**{pin: state.get(pin, 0) * vdd for pin in plan.inputs}, point.input: (1 - enabling) * vdd}
             highs = {**lows, point.input: enabling * vdd}
             in_1, in_2 = ("rise", "fall") if enabling else ("fall", "rise")
-            gate, off, gate_edge, _ = disable_target(plan, corner, point, thresholds)
+            gate, off, gate_edge = disable_target(plan, corner, point, thresholds)
             starts = {point.output: 0 if sense > 0 else 1}
             texts.append(fragment(
                 template, levels=level_lines(plan, highs, lows),
