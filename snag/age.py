@@ -36,10 +36,12 @@ class Target:
     l: float
     dvth: float
     delvto: float = 0.0
-    measured: float = 0.0
+    measured: float | None = None
 
     @property
     def error(self):
+        if self.measured is None:
+            raise SnagError(f"{self.model} w={self.w:g} l={self.l:g}: no measured shift")
         return self.measured - self.dvth
 
 
@@ -204,7 +206,10 @@ def solve_table(rows, corners, model_file, jobs):
     out = []
     for row in rows:
         target = solved[row["process"]][(row["model"], row["w_um"], row["l_um"], row["dvth_v"])]
-        out.append(row["text"] + [f"{target.delvto:.9g}", f"{target.measured:.9g}"])
+        if target.measured is None:
+            out.append(row["text"] + [f"{target.delvto:.9g}", "", law.UNSWEPT_NOTE])
+        else:
+            out.append(row["text"] + [f"{target.delvto:.9g}", f"{target.measured:.9g}", ""])
     return out
 
 
@@ -247,7 +252,7 @@ def build(cells, corners, jobs):
 def write_report(shift_rows):
     rows = []
     for row in shift_rows:
-        corner, _, scheme, life, model, w, l, _, _, dvth, delvto, measured = row
+        corner, _, scheme, life, model, w, l, _, _, dvth, delvto, measured, _ = row
         if float(dvth) == 0.0:
             continue
         rows.append([corner, scheme, life, model, w, l, f"{float(dvth) * 1e3:.4f}",

@@ -33,8 +33,12 @@ REPORT = Path("reports/nbti.csv")
 LAW_COLUMNS = ["corner", "process", "scheme", "life_s", "model", "w_um", "l_um",
                "vth0_v", "factor", "dvth_v"]
 LAW_NUMBERS = ["life_s", "w_um", "l_um", "vth0_v", "factor", "dvth_v"]
-SHIFT_COLUMNS = LAW_COLUMNS + ["delvto_v", "measured_dvth_v"]
+SHIFT_COLUMNS = LAW_COLUMNS + ["delvto_v", "measured_dvth_v", "note"]
 SHIFT_NUMBERS = LAW_NUMBERS + ["delvto_v", "measured_dvth_v"]
+
+# A row that the law does not shift is never swept, so its measured shift is
+# left empty and the note gives the reason
+UNSWEPT_NOTE = "not swept because the law gives no shift"
 
 
 # ---------------------------------------------------------------------------
@@ -100,8 +104,11 @@ def shift(vth0_abs, scheme, process, life):
 VTH_COLUMNS = ["process", "temp_c", "vdd_v", "model", "w_um", "l_um", "vth_v"]
 
 
-def read_table(path, columns, numbers, what, step):
-    """Rows of one of the build tables as dicts; garbled rows fail with file and line."""
+def read_table(path, columns, numbers, what, step, optional=()):
+    """Rows of one of the build tables as dicts; garbled rows fail with file and line.
+
+    A field named in optional may be empty and is then None.
+    """
     path = Path(path)
     if not path.is_file():
         raise SnagError(f"missing {what} {path} (run snag {step})")
@@ -120,10 +127,10 @@ def read_table(path, columns, numbers, what, step):
             entry["text"] = row
             try:
                 for key in numbers:
-                    entry[key] = float(entry[key])
+                    entry[key] = None if key in optional and entry[key] == "" else float(entry[key])
             except ValueError as err:
-                raise SnagError(f"{path}:{line}: {err}") from err
-            bad = [key for key in numbers if not math.isfinite(entry[key])]
+                raise SnagError(f"{path}:{line}: {key} {err}") from err
+            bad = [key for key in numbers if entry[key] is not None and not math.isfinite(entry[key])]
             if bad:
                 raise SnagError(f"{path}:{line}: {bad[0]} {entry[bad[0]]} is not finite")
             entry["line"] = line
@@ -205,7 +212,14 @@ def read_law(path=LAW_CSV):
 
 
 def read_shifts(path=SHIFT_CSV):
-    return read_table(path, SHIFT_COLUMNS, SHIFT_NUMBERS, "shift table", "age")
+    rows = read_table(path, SHIFT_COLUMNS, SHIFT_NUMBERS, "shift table", "age", optional=["measured_dvth_v"])
+    for row in rows:
+        unshifted = row["dvth_v"] == 0.0 and row["delvto_v"] == 0.0
+        if row["measured_dvth_v"] is None and not unshifted:
+            raise SnagError(f"{path}:{row['line']}: measured_dvth_v is empty on a shifted row")
+        if row["measured_dvth_v"] is None and row["note"] != UNSWEPT_NOTE:
+            raise SnagError(f"{path}:{row['line']}: measured_dvth_v is empty without the note '{UNSWEPT_NOTE}'")
+    return rows
 
 
 def row_key(row):
@@ -218,7 +232,14 @@ def corner_threshold(rows, corner, model, w, l, path=SHIFT_CSV):
     key = (corner.name, corner.scheme or "none", float(f"{(corner.life or 0.0):.6g}"))
     for row in rows:
         if row_key(row) == key and size_key(row["model"], row["w_um"], row["l_um"]) == size_key(model, w, l):
-            return row["vth0_v"] + row["measured_dvth_v"]
+            if row["measured_dvth_v"] is not None:
+                return row["vth0_v"] + row["measured_dvth_v"]
+
+            # the kit's own device, never swept with a shift
+            if row["dvth_v"] == 0.0 and row["delvto_v"] == 0.0:
+                return row["vth0_v"]
+            raise SnagError(f"{path}:{row['line']}: {model} w={w:g} l={l:g} at corner {corner.name} "
+                            f"is shifted but has no measured shift")
     raise SnagError(f"{path}: no row for {model} w={w:g} l={l:g} at corner {corner.name} "
                     f"(run snag law and snag age)")
 

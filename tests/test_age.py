@@ -127,12 +127,18 @@ def test_solver_meets_every_target():
                age.Target(NFET, 0.65, 0.15, 0.0), age.Target(NFET, 0.42, 0.15, 0.05)]
     age.solve(targets, fake_measure(calls))
     for target in targets:
-        assert abs(target.measured - target.dvth) <= age.TOLERANCE_V
+        assert target.dvth == 0.0 or abs(target.measured - target.dvth) <= age.TOLERANCE_V
     assert targets[0].delvto < 0 and targets[1].delvto < targets[0].delvto
-    assert targets[2].delvto == 0.0 and targets[2].measured == 0.0
+    assert targets[2].delvto == 0.0 and targets[2].measured is None
     assert targets[3].delvto > 0
     assert all(device[0] != NFET or device[2] != 0.65 for call in calls for device in call)
     assert 1 < len(calls) <= 4
+
+
+def test_unswept_target_has_no_error():
+    target = age.Target(NFET, 0.65, 0.15, 0.0)
+    with pytest.raises(SnagError, match="no measured shift"):
+        target.error
 
 
 def test_solver_stops_just_inside_tolerance():

@@ -141,7 +141,10 @@ def test_law_rows(tmp_path):
 
 
 def shift_table(tmp_path, rows):
-    lines = [",".join(law.SHIFT_COLUMNS)] + [",".join(r + ["-0.0839", "0.0774"]) for r in rows]
+    lines = [",".join(law.SHIFT_COLUMNS)]
+    for row in rows:
+        shifted = float(row[9]) != 0.0
+        lines.append(",".join(row + (["-0.0839", "0.0774", ""] if shifted else ["0", "", law.UNSWEPT_NOTE])))
     return law.read_shifts(write(tmp_path, "\n".join(lines) + "\n", "shift.csv"))
 
 
@@ -152,6 +155,8 @@ def test_shift_table_round_trip(tmp_path):
     shifts = law.shifts_of(table, "tt_10y", "cdm", TEN_YEARS)
     assert shifts[key] == -0.0839 and len(shifts) == 2
     assert law.shifts_of(table, "tt", "vdm", 1e8)[key] == -0.0839
+    nfet = law.size_key("sky130_fd_pr__nfet_01v8", 0.65, 0.15)
+    assert law.shifts_of(table, "tt_10y", "cdm", TEN_YEARS)[nfet] == 0.0
 
 
 def test_shifts_of_missing_rows_fail(tmp_path):
@@ -204,13 +209,56 @@ def test_missing_vth_fails(tmp_path):
         law.read_vth(write(tmp_path, "model,vth\n"))
 
 
-@pytest.mark.parametrize("last, message", [("x", "could not convert"), ("nan", "measured_dvth_v nan is not finite"),
-                                           ("", "expected 12 fields, found 11")])
+@pytest.mark.parametrize("last, message", [("x,", "measured_dvth_v could not convert"),
+                                           ("nan,", "measured_dvth_v nan is not finite"),
+                                           (",", "measured_dvth_v is empty on a shifted row"),
+                                           ("0.07", "expected 13 fields, found 12"),
+                                           (None, "expected 13 fields, found 11")])
 def test_garbled_shift_fails(tmp_path, last, message):
-    row = "tt_10y,tt,cdm,1,m,1,0.15,0.9,1,0.07,-0.08" + (f",{last}" if last else "")
+    row = "tt_10y,tt,cdm,1,m,1,0.15,0.9,1,0.07,-0.08" + (f",{last}" if last is not None else "")
     text = ",".join(law.SHIFT_COLUMNS) + "\n" + row + "\n"
     with pytest.raises(SnagError, match=f"shift.csv:2: {message}"):
         law.read_shifts(write(tmp_path, text, "shift.csv"))
+
+
+def unshifted_row(note=law.UNSWEPT_NOTE, measured=""):
+    return f"tt_10y,tt,cdm,3.15576e+08,sky130_fd_pr__nfet_01v8,0.42,0.15,0.7012,1,0,0,{measured},{note}"
+
+
+def test_unswept_row_reads_as_none(tmp_path):
+    text = ",".join(law.SHIFT_COLUMNS) + "\n" + unshifted_row() + "\n"
+    row, = law.read_shifts(write(tmp_path, text, "shift.csv"))
+    assert row["measured_dvth_v"] is None and row["delvto_v"] == 0.0
+
+
+def test_empty_measurement_needs_its_reason(tmp_path):
+    text = ",".join(law.SHIFT_COLUMNS) + "\n" + unshifted_row(note="") + "\n"
+    with pytest.raises(SnagError, match="shift.csv:2: measured_dvth_v is empty without the note"):
+        law.read_shifts(write(tmp_path, text, "shift.csv"))
+
+
+@pytest.mark.parametrize("dvth, delvto", [("1e-12", "0"), ("0", "-1e-12")])
+def test_empty_measurement_on_a_barely_shifted_row_fails(tmp_path, dvth, delvto):
+    row = unshifted_row().split(",")
+    row[9], row[10] = dvth, delvto
+    text = ",".join(law.SHIFT_COLUMNS) + "\n" + ",".join(row) + "\n"
+    with pytest.raises(SnagError, match="shift.csv:2: measured_dvth_v is empty on a shifted row"):
+        law.read_shifts(write(tmp_path, text, "shift.csv"))
+
+
+def test_corner_threshold_of_shifted_and_unshifted_rows(tmp_path):
+    shifted = "tt_10y,tt,cdm,3.15576e+08,sky130_fd_pr__pfet_01v8_hvt,1,0.15,0.897,1,0.0774,-0.0839,0.07745,"
+    text = ",".join(law.SHIFT_COLUMNS) + "\n" + unshifted_row() + "\n" + shifted + "\n"
+    rows = law.read_shifts(write(tmp_path, text, "shift.csv"))
+    corner = CORNERS["tt_10y"]
+    assert law.corner_threshold(rows, corner, "sky130_fd_pr__nfet_01v8", 0.42, 0.15) == 0.7012
+    assert law.corner_threshold(rows, corner, "sky130_fd_pr__pfet_01v8_hvt", 1, 0.15) == \
+        pytest.approx(0.897 + 0.07745, abs=1e-12)
+
+    # a row built without the reader's check still needs its measurement
+    rows[1]["measured_dvth_v"] = None
+    with pytest.raises(SnagError, match="is shifted but has no measured shift"):
+        law.corner_threshold(rows, corner, "sky130_fd_pr__pfet_01v8_hvt", 1, 0.15)
 
 
 def test_missing_tables_fail(tmp_path):
