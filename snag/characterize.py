@@ -145,10 +145,11 @@ def assemble(plan, corner, cell_grid, values, capacitance, leakage, runs, off_ca
                          **{key: float(f"{value:.6g}") for key, value in capacitance[pin].items()}}
         elif pin in plan.outputs:
             limit = max_capacitance(pin, [entry for entry in arcs if entry["output"] == pin])
-            pins[pin] = {"direction": "output", "function": plan.functions[pin],
-                         "max_capacitance": float(f"{limit:.6g}")}
+            pins[pin] = {"direction": "output", "function": plan.functions[pin]}
             if pin in plan.three_state:
                 pins[pin].update(off_state_capacitance(pin, off_capacitance))
+                limit += total_load_offset(pin, pins[pin], arcs)
+            pins[pin]["max_capacitance"] = float(f"{limit:.6g}")
 
     states = [{"when": logic.term(entry["state"]), "power": float(f"{entry['power']:.6g}")}
               for entry in leakage]
@@ -179,6 +180,22 @@ def off_state_capacitance(pin, measured):
                                  "rise_capacitance": float(f"{entry['rise_capacitance']:.6g}"),
                                  "fall_capacitance": float(f"{entry['fall_capacitance']:.6g}")}
                                 for entry, value in zip(states, values)]}
+
+
+def total_load_offset(pin, entry, arcs):
+    """Index the tables of a three-state output by total net capacitance.
+
+    OpenSTA adds the output's own pin capacitance to the net that it drives,
+    as the kit's tables assume, so every table of the pin is indexed by the
+    simulated external load plus that capacitance. The simulated loads are
+    kept as external_loads. Returns the offset in pF.
+    """
+    offset = entry["capacitance"]
+    for arc in arcs:
+        if arc["output"] == pin:
+            arc["external_loads"] = list(arc["index_2"])
+            arc["index_2"] = [load + offset for load in arc["index_2"]]
+    return offset
 
 
 def characterize_cell(plan, corner, cell_grid, runner):

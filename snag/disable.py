@@ -21,20 +21,13 @@ BATCH   = "disable_check"
 RELATIVE = 0.05
 FLOOR_NS = 0.002
 
-# Off-grid points
-# Each table is checked in five intervals: (first, first), (middle, middle),
-# (last, last), (first, last) and (last, first) of (slew, load), so the last
-# interval of both axes is covered. Inside an interval the point lies 0.3 of
-# the way along the slew and 0.7 along the load, in log space, rounded to the
-# six digits that the decks and point keys carry. Refinement ran grid lines
-# and arithmetic centres only, and a point that still meets a key of the
-# characterisation's runs fails.
+# Off-grid points, as a share of each interval in log space
 SLEW_FRACTION = 0.3
 LOAD_FRACTION = 0.7
 
 # A disable edge from a high output gives cell_fall, from a low one cell_rise
 TABLE_OF_SENSE = {1: "cell_fall", -1: "cell_rise"}
-TABLES = ("cell_rise", "cell_fall")
+TABLES         = ("cell_rise", "cell_fall")
 
 
 # ---------------------------------------------------------------------------
@@ -94,6 +87,15 @@ class DisableTable:
     name: str
     table: object
     path: Path
+    offset: float = 0.0
+
+    def external(self, load):
+        """The simulated external load of a total net capacitance of the index."""
+        value = float(f"{load - self.offset:.6g}")
+        if not value > 0:
+            raise SnagError(f"{self.path}:{self.table.line}: {self.cell} {self.name} load {load:g} pF "
+                            f"less the pin capacitance {self.offset:g} pF is not a positive load")
+        return value
 
 
 def cell_tables(group, cell, corner, path):
@@ -102,6 +104,10 @@ def cell_tables(group, cell, corner, path):
         pin_group = group.group("pin", output)
         if pin_group is None:
             raise SnagError(f"{path}:{group.line}: cell {cell} has no pin {output}")
+        offset = pin_group.attributes.get("capacitance")
+        if not (liberty.finite(offset) and offset > 0):
+            raise SnagError(f"{path}:{pin_group.line}: three-state pin {output} of {cell} has no "
+                            f"positive capacitance")
         for pin in sorted(logic.names(logic.parse(condition))):
             timings = [t for t in pin_group.groups_of("timing")
                        if t.attributes.get("timing_type") == "three_state_disable"
@@ -120,7 +126,7 @@ def cell_tables(group, cell, corner, path):
                     raise SnagError(f"{where} is not a table over input slew and load")
                 if not all(math.isfinite(v) for row in table.values for v in row):
                     raise SnagError(f"{where} holds a value that is not finite")
-                found.append(DisableTable(corner, cell, output, pin, name, table, path))
+                found.append(DisableTable(corner, cell, output, pin, name, table, path, offset))
     return found
 
 
@@ -232,8 +238,9 @@ def cell_batch(corner, cell, tables, corners_all):
         except SnagError as err:
             raise SnagError(f"{table.path}:{table.table.line}: {cell} three_state_disable {table.name}: {err}") from err
         for slew, load in picked:
+            external = table.external(load)
             check = Check(table, slew, load, [Point(arc.input, arc.output, tuple(sorted(state.items())),
-                                                    slew, load, "check") for state in states])
+                                                    slew, external, "check") for state in states])
             checks.append(check)
             points.update((point.key, point) for point in check.points)
 
@@ -304,7 +311,9 @@ def report_text(rows, notes, problems, misses):
         "between its grid lines that the characterisation never ran. The points lie 0.3 of the way "
         "along the slew interval and 0.7 along the load interval in log space, in the first, middle "
         "and last intervals of both axes and in the two intervals that pair the first of one axis with "
-        "the last of the other. The bilinear interpolation of the written table must agree with the "
+        "the last of the other. The load index is the total net capacitance, so each direct run "
+        "drives the index less the output's written pin capacitance as its external load. "
+        "The bilinear interpolation of the written table must agree with the "
         f"direct run within {RELATIVE:.0%} of the direct value or {FLOOR_NS * 1000:g} ps, whichever is "
         "larger. The disable time runs from the 50% crossing of the enable pin to the threshold "
         "crossing at the gate of the output stage's supply device.",
@@ -313,7 +322,7 @@ def report_text(rows, notes, problems, misses):
         "",
     ]
     if rows:
-        header = ["corner", "cell", "table", "slew (ns)", "load (pF)", "table (ps)", "direct (ps)",
+        header = ["corner", "cell", "table", "slew (ns)", "net load (pF)", "table (ps)", "direct (ps)",
                   "error (ps)", "limit (ps)", "result"]
         body = [[row.corner, short(row.cell), row.table, f"{row.slew:.6g}", f"{row.load:.6g}",
                  ps(row.table_ns), ps(row.direct_ns), ps(row.error), ps(row.limit),

@@ -26,6 +26,10 @@ CONDITION_WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]")
 # Relative agreement asked of a table read back, well above the ten digits written
 READ_BACK_TOLERANCE = 1e-8
 
+# Relative gap allowed between a three-state output's total load index and
+# its external load plus pin capacitance, far below the six digits simulated
+INDEX_TOLERANCE = 1e-9
+
 # Relative gap allowed between cell_leakage_power and the mean of the states.
 # Both are written to six significant digits, each rounded by up to 5e-6.
 LEAKAGE_MEAN_TOLERANCE = 1e-5
@@ -199,6 +203,10 @@ def check_cell(data, path, cell, corner, macro):
         check_axis(arc.get("index_1"), path, f"{label} index_1")
         check_axis(arc.get("index_2"), path, f"{label} index_2")
         rows, columns = len(arc["index_1"]), len(arc["index_2"])
+        if arc["output"] in three_state:
+            check_total_index(arc, pins[arc["output"]], path, label)
+        else:
+            need("external_loads" not in arc, path, f"{label} has external loads but drives no three-state pin")
         required = {"combinational": DELAY_TABLES, "three_state_enable": DELAY_TABLES,
                     "three_state_disable": ("cell_rise", "cell_fall")}[kind]
         for name in required:
@@ -243,6 +251,18 @@ def check_cell(data, path, cell, corner, macro):
     mean = sum(state["power"] for state in leakage) / len(leakage)
     need(abs(total - mean) <= LEAKAGE_MEAN_TOLERANCE * mean, path,
          f"cell_leakage_power {total} nW is not the mean {mean:.6g} nW of the leakage states")
+
+
+def check_total_index(arc, pin, path, label):
+    """The load index of a three-state output is its external load plus the pin's capacitance."""
+    loads = arc.get("external_loads")
+    need(isinstance(loads, list) and len(loads) == len(arc["index_2"]), path,
+         f"{label} has no external load for each index_2 entry")
+    for total, load in zip(arc["index_2"], loads):
+        need(finite(load) and load > 0, path, f"{label} external load {load!r} is not a positive number")
+        need(abs(total - load - pin["capacitance"]) <= INDEX_TOLERANCE * total, path,
+             f"{label} index_2 entry {total} is not the external load {load} plus the pin "
+             f"capacitance {pin['capacitance']}")
 
 
 def load_cell(path, cell, corner, lef_path=None):

@@ -406,3 +406,15 @@ def test_enable_high_pin():
         "A": {"state": {"A": 1}, "cell_rise": [[1.0]], "rise_transition": [[1.0]], "disable_fall": [[1.0]]}},
         [0.01], [0.001], "!EN")
     assert [g["sense"] for g in groups] == ["positive_unate", "negative_unate"]
+
+
+def test_total_load_offset_moves_only_the_three_state_tables():
+    arcs = [{"output": "Z", "index_2": [0.0005, 0.01, 0.2]},
+            {"output": "Z", "index_2": [0.0005, 0.02]},
+            {"output": "Y", "index_2": [0.0005, 0.01]}]
+    offset = ch.total_load_offset("Z", {"capacitance": 0.0122534}, arcs)
+    assert offset == 0.0122534
+    assert arcs[0]["external_loads"] == [0.0005, 0.01, 0.2]
+    assert arcs[0]["index_2"] == pytest.approx([0.0127534, 0.0222534, 0.2122534], rel=1e-12)
+    assert arcs[1]["index_2"] == pytest.approx([0.0127534, 0.0322534], rel=1e-12)
+    assert arcs[2] == {"output": "Y", "index_2": [0.0005, 0.01]}

@@ -200,7 +200,7 @@ def test_missing_cell_fails(tmp_path):
 def test_garbled_library_fails(tmp_path):
     text = CASE.read_text()
     folder = library_folder(tmp_path, text[:len(text) // 2])
-    with pytest.raises(SnagError, match=r"tt\.lib:\d+: .*never closed"):
+    with pytest.raises(SnagError, match=r"tt\.lib:\d+: (.*never closed|bad argument 'end of file')"):
         disable.build([EBUFN], [TT], 1, lib_folder=folder, report=tmp_path / "disable.md",
                       pending=pending_file(tmp_path))
 
@@ -243,7 +243,7 @@ def test_batch_holds_both_levels_of_a(case_runs):
 
 def test_point_run_by_the_characterisation_fails(case_runs):
     slew, load = disable.pick_points(case_runs[0].table.index_1, case_runs[0].table.index_2)[2]
-    key = Point("TE_B", "Z", (("A", 1),), slew, load, "centre").key
+    key = Point("TE_B", "Z", (("A", 1),), slew, case_runs[0].external(load), "centre").key
     write_run("round2", [key])
     with pytest.raises(SnagError, match=r"point TE_B>Z\|A\|.* was run by the characterisation"):
         disable.cell_batch(TT, EBUFN, case_runs, CORNERS)

@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 import json
 
-from snag import config
+import pytest
+
+from snag import config, liberty
 from snag.config import BUILD
 
 # These read build/ and so run after `snag run` (tests/run keeps that order);
@@ -29,7 +31,36 @@ def test_shared_grid():
             assert aged_arcs.keys() == fresh_arcs.keys()
             for key, arc in aged_arcs.items():
                 assert arc["index_1"] == fresh_arcs[key]["index_1"], (cell, key)
-                assert arc["index_2"] == fresh_arcs[key]["index_2"], (cell, key)
+                assert simulated(arc) == simulated(fresh_arcs[key]), (cell, key)
+
+
+def simulated(arc):
+    """The simulated loads of an arc; a three-state output's index adds its own capacitance."""
+    return arc.get("external_loads", arc["index_2"])
+
+
+def test_three_state_index_is_simulated_load_plus_pin_capacitance():
+    cell = "sky130_fd_sc_hd__ebufn_8"
+    corners = config.load_corners()
+    for name in config.DEFAULT_CORNERS:
+        data = characterised(name, cell)
+        grid_path = BUILD / "char" / "grid" / corners[name].process / f"{cell}.json"
+        grids = {(a["input"], a["output"]): a for a in json.loads(grid_path.read_text())["arcs"]}
+        library = liberty.read(BUILD / "lib" / f"{name}.lib")
+        pin = library.group("cell", cell).group("pin", "Z")
+        capacitance = pin.attributes["capacitance"]
+        assert capacitance == data["pins"]["Z"]["capacitance"] > 0.005
+        loads = {}
+        for timing in pin.groups_of("timing"):
+            table = timing.group("cell_rise").table
+            loads[timing.attributes["related_pin"]] = [total - capacitance for total in table.index_2]
+        assert set(loads) == {"A", "TE_B"}
+        for related, external in loads.items():
+            assert external == pytest.approx(grids[(related, "Z")]["index_2"], rel=1e-9, abs=1e-12), name
+
+        # max_capacitance is on the same total as the index
+        top = max(grids[key]["index_2"][-1] for key in grids)
+        assert capacitance < pin.attributes["max_capacitance"] <= top + capacitance
 
 
 def test_aged_pmos_slower_nmos_edge_unchanged():

@@ -172,11 +172,61 @@ def ebufn_data():
     return data
 
 
+def total_index(data, capacitance=0.0171):
+    """Index the Z tables by external load plus Z's capacitance, as the characterisation does."""
+    data["pins"]["Z"]["capacitance"] = capacitance
+    for arc in data["arcs"]:
+        arc["external_loads"] = list(arc["index_2"])
+        arc["index_2"] = [load + capacitance for load in arc["index_2"]]
+    return data
+
+
 def ebufn_library(tmp_path, corners):
-    data = ebufn_data()
-    data["pins"]["Z"]["capacitance"] = 0.0171
-    folder = char_folder(tmp_path, {("tt", EBUFN): data})
+    folder = char_folder(tmp_path, {("tt", EBUFN): total_index(ebufn_data())})
     return build([EBUFN], [corners["tt"]], folder, tmp_path)["tt"].path
+
+
+def test_three_state_index_is_total_net_capacitance(tmp_path, corners):
+    data = total_index(ebufn_data())
+    library = liberty.read(ebufn_library(tmp_path, corners))
+    pin = library.group("cell", EBUFN).group("pin", "Z")
+    for timing, arc in zip(pin.groups_of("timing"), data["arcs"]):
+        table = timing.group("cell_rise").table
+        assert [total - pin.attributes["capacitance"] for total in table.index_2] == \
+            pytest.approx(arc["external_loads"], rel=1e-9)
+        assert table.index_2[0] == pytest.approx(arc["external_loads"][0] + 0.0171, rel=1e-12)
+
+
+@pytest.mark.parametrize("error, passes", [(0.99e-9, True), (1.01e-9, False), (-1.01e-9, False)])
+def test_total_index_just_past_its_tolerance(tmp_path, corners, error, passes):
+    data = total_index(ebufn_data())
+    last = data["arcs"][0]["index_2"][-1]
+    data["arcs"][0]["index_2"][-1] = last * (1 + error)
+    folder = char_folder(tmp_path, {("tt", EBUFN): data})
+    if passes:
+        build([EBUFN], [corners["tt"]], folder, tmp_path)
+    else:
+        with pytest.raises(SnagError, match="is not the external load .* plus the pin capacitance 0.0171"):
+            build([EBUFN], [corners["tt"]], folder, tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arc: arc.pop("external_loads"), "has no external load for each index_2 entry"),
+    (lambda arc: arc["external_loads"].pop(), "has no external load for each index_2 entry"),
+    (lambda arc: arc["external_loads"].__setitem__(0, "x"), "external load 'x' is not a positive number"),
+])
+def test_missing_or_garbled_external_loads_fail(tmp_path, corners, change, message):
+    data = total_index(ebufn_data())
+    change(data["arcs"][1])
+    with pytest.raises(SnagError, match=message):
+        build([EBUFN], [corners["tt"]], char_folder(tmp_path, {("tt", EBUFN): data}), tmp_path)
+
+
+def test_external_loads_on_a_two_state_output_fail(tmp_path, corners):
+    data = case("tt", INV)
+    data["arcs"][0]["external_loads"] = list(data["arcs"][0]["index_2"])
+    with pytest.raises(SnagError, match="has external loads but drives no three-state pin"):
+        build([INV], [corners["tt"]], char_folder(tmp_path, {("tt", INV): data}), tmp_path)
 
 
 def test_three_state_pin(tmp_path, corners):
