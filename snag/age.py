@@ -14,15 +14,14 @@ from .report import write_csv
 from .spice import logical_lines, model_include, parse_subckts
 from .vth import polarity, sweep, threshold
 
-RUNS = BUILD / "age"
+RUNS   = BUILD / "age"
 REPORT = Path("reports/shift.csv")
 
-# The measured shift must equal the law's within the specification's 0.1 mV.
-# A delvto change moves the measured threshold by 0.90 to 0.96 of itself, so
-# the first guess is the law's shift over INITIAL_RATIO.
-TOLERANCE_V = 1e-4
+# Solver. A delvto change moves the measured threshold by only 0.90 to 0.96
+# of itself, so the first guess is the law's shift over INITIAL_RATIO.
+TOLERANCE_V   = 1e-4
 INITIAL_RATIO = 0.92
-ROUNDS = 8
+ROUNDS        = 8
 
 
 # ---------------------------------------------------------------------------

@@ -7,12 +7,12 @@ from pathlib import Path
 from .config import NETLISTS, SnagError, kit_file
 from .report import commit
 
-SUFFIX = "__nbti"
-PARAMETER = "nbti_delvto"
+SUFFIX     = "__nbti"
+PARAMETER  = "nbti_delvto"
 MODEL_FILE = NETLISTS / "nbti" / "nbti_models.spice"
 
 DEFAULT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}=]+)")
-DELVTO = re.compile(r"^\+\s*delvto\s*=\s*\{(?P<expression>.*)\}\s*$", re.IGNORECASE)
+DELVTO  = re.compile(r"^\+\s*delvto\s*=\s*\{(?P<expression>.*)\}\s*$", re.IGNORECASE)
 
 
 def kit_models():

@@ -38,8 +38,7 @@ SECOND_LIFE_S = 1e8
 # ---------------------------------------------------------------------------
 # Functions are written in Liberty's syntax. Output pins not listed are none.
 # A three-state output names, for each level it is driven to, the kit
-# instance that joins its output stage to the supply. The disable arc ends
-# when that device's gate reaches its threshold.
+# instance that joins its output stage to the supply.
 
 @dataclass(frozen=True)
 class Cell:

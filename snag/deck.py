@@ -177,11 +177,7 @@ def off_rail(device, corner):
 
 
 def disable_target(plan, corner, point, thresholds):
-    """(probe, crossing level, edge) of a disable edge.
-
-    The stage stops driving when the gate of its supply device reaches the
-    device's threshold: VDD - |Vth| rising for a PMOS, Vth falling for an NMOS.
-    """
+    """(probe, crossing level, edge) of a disable edge at the supply device's gate."""
     device = disable_device(plan, point)
     vth = law.corner_threshold(thresholds, corner, device.model, device.w, device.l)
     if device.polarity < 0:

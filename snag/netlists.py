@@ -22,12 +22,7 @@ def device_line(device, model=None, nodes=None):
 
 
 def merge(devices):
-    """Parallel devices as one instance each, with the count in m.
-
-    Devices merge when model, size, gate and bulk are the same and source and
-    drain join the same two nets. With no junction areas or parasitics in the
-    view this is exact, and ngspice's m scales every current.
-    """
+    """Parallel devices as one instance each, with the count in m."""
     merged, order = {}, []
     for device in devices:
         if len(device.nodes) != 4:

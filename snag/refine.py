@@ -30,10 +30,7 @@ def top_load(label, arc, loads, rows):
     """Top load and window estimate of an arc from probe runs at the top input slew.
 
     rows holds, for each side state of the arc, the point values at each
-    probe load. The top load is the least load at which any state and edge
-    reaches an output slew of 1.5 ns; None when none does. The window
-    follows the slower output edge and the step the faster one, each by the
-    greatest slope and intercept over the states.
+    probe load. Returns None when no state and edge reaches 1.5 ns.
     """
     crossings, delays = [], []
     slopes = {"rise": [], "fall": []}

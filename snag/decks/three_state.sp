@@ -1,11 +1,8 @@
 * ---------------------------------------------------------------------------
 * three_state.sp  enable and disable of one three-state point
 * ---------------------------------------------------------------------------
-* The pin enables the output at start_1 and disables it at start_2. The
-* output starts at the other rail by its initial condition, because a
-* disabled output that drives only its load floats between the rails. The
-* disable edge ends when the gate of the stage's supply device reaches that
-* device's threshold, which stops the stage driving.
+* The output starts at the other rail by its initial condition, because a
+* disabled output that drives only its load floats between the rails.
 
 * point $number: $input to $output, state $state, slew $slew ns, load $load pF
 alterparam snag_ramp=$ramp
