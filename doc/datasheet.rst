@@ -240,7 +240,7 @@ reversed_sign               the law's shift changes sign        pmos_shift
 exponent_doubled            the time exponent n is doubled      pmos_shift_1e8s
 ==========================  ==================================  ===================
 
-SNAG's own checks run in CI beside it. ``snag disable`` is the accuracy gate of the disable tables (section 7.1). ``snag map`` maps ``tests/cases/designs/map.v`` onto each written library with ABC, places buf_1 on the output that the design takes straight from an input, and requires a netlist of that library's cells only, which Yosys's ``sat`` then proves equal to the design with the cells built from their Liberty functions. A library without buf_1 or nand2_1 fails the check. A support cell that misses at a corner leaves the corner out of the written libraries, listed as ``NAME:liberty:CORNER/present``, and a graded cell that misses leaves only itself out.
+SNAG's own checks run in CI beside it. ``snag disable`` is the accuracy gate of the disable tables (section 7.1). ``snag map`` maps ``tests/cases/designs/map.v`` onto each written library with ABC, places buf_1 on the output that the design takes straight from an input, and requires a netlist of that library's cells only, which Yosys's ``sat`` then proves equal to the design with the cells built from their Liberty functions. A library without buf_1 or nand2_1 fails the check. A support cell that misses at a corner leaves the corner out of the written libraries, listed as ``NAME:liberty:CORNER/present``, and a graded cell that misses leaves only itself out. ``snag map`` fails when no library was mapped, as when every corner stands on the pending list, and when a mapped netlist holds no cells.
 
 The two cost reductions are held exact by tests. ebufn_8 merged and unmerged (8 and 38 instances) gave equal delays and slews, within the six digits that the decks print, at one point of each arc at tt and tt_10y. The trimmed model include and the whole section gave equal drain currents for every swept size at tt, ss and ff at 15 bias points each.
 

@@ -18,8 +18,6 @@ DESIGN  = Path("tests/cases/designs/map.v")
 WORK    = Path("build/map")
 SUPPORT = (PREFIX + "buf_1", PREFIX + "nand2_1")
 
-YOSYS_TIMEOUT_S = 300
-
 MODULE = re.compile(r"^\s*module\s+([A-Za-z_][A-Za-z0-9_$]*)", re.MULTILINE)
 ERROR  = re.compile(r"^.*\bERROR:.*$", re.MULTILINE)
 PROVEN = "SAT proof finished - no model found: SUCCESS!"
@@ -58,6 +56,15 @@ def top_module(design):
 # Yosys
 # ---------------------------------------------------------------------------
 
+def yosys_environment():
+    # ABC hangs with a long TMPDIR or without a usable TERM, so both are set
+    # here and not left to the caller's shell.
+    env = dict(os.environ, TMPDIR="/tmp")
+    if env.get("TERM", "dumb") == "dumb":
+        env["TERM"] = "xterm"
+    return env
+
+
 def run_yosys(folder, name, text):
     """Write a script into folder and run it; returns the log text."""
     folder = Path(folder)
@@ -66,14 +73,9 @@ def run_yosys(folder, name, text):
     replace_file(script, text)
     log_path.unlink(missing_ok=True)
 
-    # ABC hangs under a long TMPDIR when no terminal is attached
-    env = dict(os.environ, TMPDIR="/tmp")
     command = [tool("yosys"), "-q", "-l", log_path.name, "-s", script.name]
-    try:
-        process = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                                 capture_output=True, text=True, timeout=YOSYS_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SnagError(f"{script}: yosys did not finish in {YOSYS_TIMEOUT_S} s") from None
+    process = subprocess.run(command, cwd=folder, env=yosys_environment(), stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True)
 
     text = log_path.read_text(errors="replace") if log_path.is_file() else ""
     match = ERROR.search(text)
@@ -129,6 +131,8 @@ def netlist_cells(path, top, cells, library):
     instances = modules[top].get("cells") if isinstance(modules[top], dict) else None
     if not isinstance(instances, dict):
         raise SnagError(f"{path}: module {top} has no cells object")
+    if not instances:
+        raise SnagError(f"{path}: module {top} holds no cells, so nothing was mapped")
 
     counts = Counter()
     for name, instance in instances.items():
@@ -174,7 +178,7 @@ def build(corners, lib_folder=LIB, design=DESIGN, pending=PENDING, work=WORK):
     rows = read_pending(pending)
     top = top_module(design)
 
-    results, failed = {}, []
+    results, failed, left_out = {}, [], []
     for corner in corners:
         library = Path(lib_folder) / f"{corner}.lib"
         if not library.is_file():
@@ -185,6 +189,7 @@ def build(corners, lib_folder=LIB, design=DESIGN, pending=PENDING, work=WORK):
                 print(f"snag map: {corner}: missing library {library}", file=sys.stderr)
                 continue
             line_no, key, reason = row
+            left_out.append(f"{corner}: {key} on {pending}:{line_no}")
             print(f"snag map: {corner}: left out, {key} on {pending}:{line_no}: {reason}", file=sys.stderr)
             continue
 
@@ -201,4 +206,7 @@ def build(corners, lib_folder=LIB, design=DESIGN, pending=PENDING, work=WORK):
 
     if failed:
         raise SnagError(f"mapping failed at {len(failed)} of {len(corners)} corners:\n" + "\n".join(failed))
+    if not results:
+        raise SnagError("no library was mapped, every corner is left out on the pending list:\n"
+                        + "\n".join(left_out))
     return results

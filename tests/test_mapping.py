@@ -4,6 +4,7 @@
 import json
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -72,9 +73,17 @@ def test_missing_library_fails(tmp_path):
 
 
 @pytest.mark.parametrize("row", ["ci:liberty:tt/present", "plan:liberty:t*/present"])
-def test_missing_library_with_pending_row_is_left_out(tmp_path, capsys, row):
-    assert build(tmp_path, {}, ["tt"], f"{row}   no tt library in this run\n") == {}
+def test_every_corner_left_out_fails(tmp_path, capsys, row):
+    with pytest.raises(SnagError, match="no library was mapped") as caught:
+        build(tmp_path, {}, ["tt"], f"{row}   no tt library in this run\n")
+    assert f"tt: {row} on {tmp_path / 'pending'}:1" in str(caught.value)
     assert f"tt: left out, {row} on {tmp_path / 'pending'}:1" in capsys.readouterr().err
+
+
+def test_corner_left_out_beside_a_mapped_one(tmp_path, capsys):
+    results = build(tmp_path, {"tt": "full"}, ["tt", "ss"], "ci:liberty:ss/present   no ss library in this run\n")
+    assert list(results) == ["tt"]
+    assert f"ss: left out, ci:liberty:ss/present on {tmp_path / 'pending'}:1" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("row", ["ci:liberty:ss/present", "ci:liberty:sky130_fd_sc_hd__inv_1/tt/present"])
@@ -107,6 +116,52 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SnagError, match="missing tool 'yosys'"):
         build(tmp_path, {"tt": "full"})
+
+
+@pytest.mark.parametrize("text, count", [
+    ("sat -verify -prove-asserts\n", 0),
+    (f"{mapping.PROVEN}\n{mapping.PROVEN}\n", 2),
+])
+def test_proof_log_without_exactly_one_result_fails(text, count):
+    with pytest.raises(SnagError, match=rf"map\.log: expected one sat result .*, found {count}"):
+        mapping.proven(text, "map.log")
+
+
+def test_proof_log_with_one_result():
+    mapping.proven(f"Solving problem\n{mapping.PROVEN}\n", "map.log")
+
+
+@pytest.fixture
+def yosys_calls(tmp_path, monkeypatch):
+    """Options of every subprocess.run call, with a log that yosys would have written."""
+    calls = []
+
+    def fake_run(command, **options):
+        calls.append(options)
+        (tmp_path / "map.log").write_text(f"{mapping.PROVEN}\n")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(subprocess, "run", fake_run)
+    return calls
+
+
+@pytest.mark.parametrize("term", [None, "dumb"])
+def test_yosys_gets_short_tmpdir_and_a_terminal(tmp_path, monkeypatch, yosys_calls, term):
+    monkeypatch.setenv("TMPDIR", str(tmp_path / ("long" * 40)))
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    mapping.run_yosys(tmp_path, "map.ys", "stat\n")
+    assert yosys_calls[0]["env"]["TMPDIR"] == "/tmp"
+    assert yosys_calls[0]["env"]["TERM"] == "xterm"
+    assert "timeout" not in yosys_calls[0]
+
+
+def test_yosys_keeps_a_usable_term(tmp_path, monkeypatch, yosys_calls):
+    monkeypatch.setenv("TERM", "screen-256color")
+    mapping.run_yosys(tmp_path, "map.ys", "stat\n")
+    assert yosys_calls[0]["env"]["TERM"] == "screen-256color"
 
 
 def test_planted_wrong_mapping_fails_the_proof(tmp_path):
@@ -148,6 +203,12 @@ def test_library_cells_are_counted(tmp_path):
 def test_foreign_cell_fails(tmp_path, foreign):
     path = netlist(tmp_path, [NAND, foreign])
     with pytest.raises(SnagError, match=rf"mapped\.json:\d+: cell {re.escape(foreign)} is not in full\.lib"):
+        mapping.netlist_cells(path, "map", cell_names("full"), "full.lib")
+
+
+def test_empty_netlist_fails(tmp_path):
+    path = netlist(tmp_path, [])
+    with pytest.raises(SnagError, match=rf"{re.escape(str(path))}: module map holds no cells"):
         mapping.netlist_cells(path, "map", cell_names("full"), "full.lib")
 
 
