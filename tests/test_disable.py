@@ -5,6 +5,7 @@ import json
 import math
 import os
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -263,6 +264,37 @@ def test_point_without_result_fails(case_runs):
     rows, problems = disable.compare(checks, {"points": values})
     assert len(rows) == 9
     assert problems == [f"{batch.RUNS / 'tt' / EBUFN / 'disable_check'}: no disable time for point {missing}"]
+
+
+def two_state_check():
+    table = SimpleNamespace(index_1=[0.01, 0.1], index_2=[0.001, 0.01], values=[[0.15, 0.15], [0.15, 0.15]], line=1)
+    disable_table = disable.DisableTable(TT, EBUFN, "Z", "TE_B", "cell_rise", table, Path("tt.lib"))
+    points = [Point("TE_B", "Z", (("A", level),), 0.02, 0.005, "check") for level in (0, 1)]
+    return disable.Check(disable_table, 0.02, 0.005, points)
+
+
+@pytest.mark.parametrize("reverse_points", [False, True])
+@pytest.mark.parametrize("delays", [(0.120, 0.150), (0.150, 0.120)])
+def test_check_takes_the_slower_state(delays, reverse_points):
+    check = two_state_check()
+    if reverse_points:
+        check.points.reverse()
+    result = {"points": {point.key: {"delay_2": delay} for point, delay in zip(check.points, delays)}}
+
+    rows, problems = disable.compare([check], result)
+    assert problems == []
+    assert [row.direct_ns for row in rows] == [0.150]
+    assert rows[0].table_ns == pytest.approx(0.150) and rows[0].passed
+
+
+@pytest.mark.parametrize("value", [math.nan, "0.150", None])
+def test_garbled_disable_time_fails(value):
+    check = two_state_check()
+    result = {"points": {check.points[0].key: {"delay_2": 0.150}, check.points[1].key: {"delay_2": value}}}
+    rows, problems = disable.compare([check], result)
+    assert rows == []
+    assert problems == [f"{batch.RUNS / 'tt' / EBUFN / 'disable_check'}: no disable time for point "
+                        f"{check.points[1].key}"]
 
 
 # ---------------------------------------------------------------------------
