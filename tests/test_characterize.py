@@ -401,11 +401,18 @@ def test_enable_high_pin():
     assert data.states == [{"EN": 1}]
     assert (enable.input, enable.states, enable.senses) == ("EN", [{"A": 0}, {"A": 1}], [-1, 1])
     assert logic.enabling_level(enable, "!EN") == 1
-    groups = ch.three_state_entries(enable, {
-        "!A": {"state": {"A": 0}, "cell_fall": [[1.0]], "fall_transition": [[1.0]], "disable_rise": [[1.0]]},
-        "A": {"state": {"A": 1}, "cell_rise": [[1.0]], "rise_transition": [[1.0]], "disable_fall": [[1.0]]}},
-        [0.01], [0.001], "!EN")
-    assert [g["sense"] for g in groups] == ["positive_unate", "negative_unate"]
+    per_state = {
+        "!A": {"state": {"A": 0}, "cell_fall": [[0.31]], "fall_transition": [[0.32]], "disable_rise": [[0.33]]},
+        "A": {"state": {"A": 1}, "cell_rise": [[0.41]], "rise_transition": [[0.42]], "disable_fall": [[0.43]]},
+    }
+    enable_group, disable_group = ch.three_state_entries(enable, per_state, [0.01], [0.001], "!EN")
+
+    assert (enable_group["timing_type"], enable_group["sense"]) == ("three_state_enable", "positive_unate")
+    assert (enable_group["cell_rise"], enable_group["rise_transition"]) == ([[0.41]], [[0.42]])
+    assert (enable_group["cell_fall"], enable_group["fall_transition"]) == ([[0.31]], [[0.32]])
+    assert (disable_group["timing_type"], disable_group["sense"]) == ("three_state_disable", "negative_unate")
+    assert (disable_group["cell_rise"], disable_group["cell_fall"]) == ([[0.33]], [[0.43]])
+    assert "rise_transition" not in disable_group and "fall_transition" not in disable_group
 
 
 def test_total_load_offset_moves_only_the_three_state_tables():
