@@ -311,16 +311,26 @@ class Progress:
         self.done = 0
         self.last = ""
 
+        # A stream that is not a terminal gets one line for each finished
+        # batch, because a CI log keeps every carriage-return update
+        isatty = getattr(stream, "isatty", None)
+        self.terminal = bool(isatty and isatty())
+
     def add(self, count=1):
         with self.lock:
             self.total += count
-            self.draw()
+            if self.terminal:
+                self.draw()
 
     def finish(self, label):
         with self.lock:
             self.done += 1
             self.last = label
-            self.draw()
+            if self.terminal:
+                self.draw()
+            else:
+                self.stream.write(f"{self.label}: {self.last}, {self.done}/{self.total} batches\n")
+                self.stream.flush()
 
     def draw(self):
         filled = self.WIDTH * self.done // max(self.total, 1)
@@ -330,8 +340,9 @@ class Progress:
         self.stream.flush()
 
     def close(self):
-        self.stream.write("\n")
-        self.stream.flush()
+        if self.terminal:
+            self.stream.write("\n")
+            self.stream.flush()
 
 
 class Runner:

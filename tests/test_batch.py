@@ -276,8 +276,13 @@ def test_stale_echo_file_is_not_read(tt_netlists, monkeypatch):
         bt.execute(batch)
 
 
-def test_progress_line():
-    stream = io.StringIO()
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def test_progress_bar_on_a_terminal():
+    stream = Terminal()
     progress = bt.Progress(stream)
     progress.add(5)
     for _ in range(3):
@@ -285,6 +290,22 @@ def test_progress_line():
     line = stream.getvalue().split("\r")[-1]
     assert "3/5 batches, 2 left" in line
     assert line.count("#") == bt.Progress.WIDTH * 3 // 5
+    assert "\n" not in stream.getvalue()
+    progress.close()
+    assert stream.getvalue().endswith("\n")
+
+
+def test_progress_lines_in_a_log():
+    stream = io.StringIO()
+    progress = bt.Progress(stream, label="disable")
+    progress.add(3)
+    progress.finish("tt inv_1 round1")
+    progress.add()
+    progress.finish("ss ebufn_8 final")
+    progress.close()
+    assert "\r" not in stream.getvalue() and "#" not in stream.getvalue()
+    assert stream.getvalue().splitlines() == ["disable: tt inv_1 round1, 1/3 batches",
+                                              "disable: ss ebufn_8 final, 2/4 batches"]
 
 
 @pytest.mark.parametrize("memories", [(60.0, 45.5), (45.5, 60.0)])
