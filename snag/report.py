@@ -2,12 +2,13 @@
 # report.py  short committed reports
 # ---------------------------------------------------------------------------
 import csv
+import math
 import statistics
 import subprocess
 from pathlib import Path
 
-from . import liberty
-from .config import BUILD, CHAR, SnagError, load_corners, short
+from . import grid, liberty, logic
+from .config import BUILD, CELLS, CHAR, SnagError, kit_file, load_corners, short
 
 REPORTS = Path("reports")
 SIGNOFF_OUT = BUILD / "signoff" / "ci"
@@ -255,10 +256,128 @@ def reference(cells, corners):
         pooled = pooled_median(report, corner, source)
         entries = read_reference(SIGNOFF_OUT / "models" / f"reference.{corner}.csv")
         lines += reference_section(corner, pooled, entries)
+    lines += disable_section(cells, corners)
     path = REPORTS / "kit_median.md"
     REPORTS.mkdir(exist_ok=True)
     path.write_text("\n".join(lines))
     print(f"snag: wrote {path}")
+
+
+# ---------------------------------------------------------------------------
+# Disable tables against the kit
+# ---------------------------------------------------------------------------
+
+DISABLE_TABLES = ("cell_rise", "cell_fall")
+
+
+def kit_library(corner):
+    """The kit's own Liberty file of a fresh corner (sky130_fd_sc_hd__tt_025C_1v80.lib)."""
+    return kit_file("libs.ref", "sky130_fd_sc_hd", "lib",
+                    f"sky130_fd_sc_hd__{liberty.condition_name(corner)}.lib")
+
+
+def disable_tables(path, cell, output, pin):
+    """cell_rise and cell_fall of one three_state_disable group, read for comparison only."""
+    library = liberty.read(path)
+    group = library.group("cell", cell)
+    if group is None:
+        raise SnagError(f"{path}:{library.line}: no cell {cell}")
+    pin_group = group.group("pin", output)
+    if pin_group is None:
+        raise SnagError(f"{path}:{group.line}: cell {cell} has no pin {output}")
+    timings = [t for t in pin_group.groups_of("timing")
+               if t.attributes.get("timing_type") == "three_state_disable"
+               and t.attributes.get("related_pin") == pin]
+    if len(timings) != 1:
+        raise SnagError(f"{path}:{pin_group.line}: {cell} pin {output} has {len(timings)} "
+                        f"three_state_disable groups from {pin}, expected one")
+    tables = {}
+    for name in DISABLE_TABLES:
+        table_group = timings[0].group(name)
+        if table_group is None or table_group.table is None:
+            raise SnagError(f"{path}:{timings[0].line}: {cell} three_state_disable from {pin} has no {name} table")
+        table = table_group.table
+        where = f"{path}:{table.line}: {cell} three_state_disable {name}"
+        if not table.index_1 or not table.index_2:
+            raise SnagError(f"{where} is not a table over input slew and load")
+        for label, axis in (("index_1", table.index_1), ("index_2", table.index_2)):
+            if not all(math.isfinite(v) for v in axis) or not all(b > a for a, b in zip(axis, axis[1:])):
+                raise SnagError(f"{where} {label} does not rise strictly")
+        if not all(math.isfinite(v) for row in table.values for v in row):
+            raise SnagError(f"{where} holds a value that is not finite")
+        tables[name] = table
+    return tables
+
+
+def table_offsets(ours, kit, where):
+    """(ours - kit in ns, the same over |kit|, kit points left out) at the kit's grid points.
+
+    Our table is interpolated bilinearly at every kit point inside both of
+    its index ranges. Points outside are left out and counted.
+    """
+    absolute, relative, outside = [], [], 0
+    for slew, row in zip(kit.index_1, kit.values):
+        for load, value in zip(kit.index_2, row):
+            if not (ours.index_1[0] <= slew <= ours.index_1[-1] and ours.index_2[0] <= load <= ours.index_2[-1]):
+                outside += 1
+                continue
+            if value == 0:
+                raise SnagError(f"{where}: kit value 0 at slew {slew:g} ns and load {load:g} pF "
+                                f"gives no relative error")
+            offset = grid.interpolate(ours.index_1, ours.index_2, ours.values, slew, load) - value
+            absolute.append(offset)
+            relative.append(offset / abs(value))
+    if not absolute:
+        raise SnagError(f"{where}: no kit point lies inside our index ranges")
+    return absolute, relative, outside
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign; on equal magnitude the first."""
+    return max(values, key=abs)
+
+
+def disable_rows(cells, corners, lib_folder=None, kit=None):
+    lib_folder = liberty.LIB if lib_folder is None else lib_folder
+    kit = kit or (lambda name: kit_library(load_corners()[name]))
+    rows = []
+    for cell in cells:
+        for output, condition in CELLS[cell].three_state.items():
+            for pin in sorted(logic.names(logic.parse(condition))):
+                for name in corners:
+                    ours_path = Path(lib_folder) / f"{name}.lib"
+                    kit_path = kit(name)
+                    ours = disable_tables(ours_path, cell, output, pin)
+                    theirs = disable_tables(kit_path, cell, output, pin)
+                    for table in DISABLE_TABLES:
+                        where = f"{ours_path}: {short(cell)} {table} against {kit_path}"
+                        absolute, relative, outside = table_offsets(ours[table], theirs[table], where)
+                        rows.append((name, short(cell), table, len(absolute), outside,
+                                     statistics.median(absolute) * 1000, largest(absolute) * 1000,
+                                     statistics.median(relative) * 100, largest(relative) * 100))
+    return rows
+
+
+def disable_section(cells, corners, lib_folder=None, kit=None):
+    if not any(CELLS[cell].three_state for cell in cells):
+        return []
+    lib_folder = liberty.LIB if lib_folder is None else lib_folder
+    rows = disable_rows(cells, corners, lib_folder, kit)
+    lines = ["## Disable tables", "",
+             f"The three_state_disable tables of `{lib_folder}` are compared with the kit's at every kit "
+             "grid point inside our index ranges, by bilinear interpolation of our table. Kit points "
+             "outside those ranges are counted and left out. An offset is ours minus the kit's, so a "
+             "disable time earlier than the kit's is negative, and the percentage is taken of the kit's "
+             "magnitude. The largest offset is the one of largest magnitude. The offsets are given below.",
+             "",
+             "| corner | cell | table | compared | left out | median (ps) | largest (ps) | median (%) | "
+             "largest (%) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, cell, table, count, outside, median_ps, largest_ps, median_pct, largest_pct in rows:
+        lines.append(f"| {corner} | {cell} | {table} | {count} | {outside} | {median_ps:.2f} | "
+                     f"{largest_ps:.2f} | {median_pct:.2f} | {largest_pct:.2f} |")
+    lines.append("")
+    return lines
 
 
 def build(what, cells, corners):

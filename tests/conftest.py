@@ -31,3 +31,19 @@ def case_netlists(patch, root, corner, cells):
         shutil.copy(CASES / f"{cell}.spice", folder / f"{cell}.spice")
     patch.setattr(plan, "NETLISTS", root / "netlists")
     patch.setattr(batch, "RUNS", root / "run")
+
+
+def disable_library(tables, cell="sky130_fd_sc_hd__ebufn_8", timing_type="three_state_disable"):
+    """Liberty text of one cell whose Z pin holds the given TE_B tables ({name: (index_1, index_2, rows)})."""
+    lines = ['library ("case") {', '    delay_model : "table_lookup";', f'    cell ("{cell}") {{',
+             '        pin ("Z") {', '            direction : "output";', '            timing () {',
+             '                related_pin : "TE_B";', f'                timing_type : "{timing_type}";']
+    for name, (index_1, index_2, rows) in tables.items():
+        lines += [f'                {name} ("table") {{',
+                  f'                    index_1 ("{", ".join(f"{v:g}" for v in index_1)}");',
+                  f'                    index_2 ("{", ".join(f"{v:g}" for v in index_2)}");',
+                  '                    values (' + ", \\\n                            ".join(
+                      '"' + ", ".join(f"{v:g}" for v in row) + '"' for row in rows) + ");",
+                  '                }']
+    lines += ['            }', '        }', '    }', '}', '']
+    return "\n".join(lines)

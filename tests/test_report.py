@@ -3,14 +3,19 @@
 # ---------------------------------------------------------------------------
 import json
 import re
+import shutil
+from pathlib import Path
 
 import pytest
 
 from snag import report
 from snag.config import SnagError
 
+from conftest import disable_library
+
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand3b_1"
+ROOT = Path(__file__).resolve().parents[1]
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
 # Errors of 10, 20, 30 and 5 %
@@ -253,3 +258,114 @@ def test_cost_without_runs_fails(tmp_path, monkeypatch):
 def test_unknown_report_fails():
     with pytest.raises(SnagError, match="unknown report 'characterisation'"):
         report.build("characterisation", [INV], ["tt"])
+
+
+# ---------------------------------------------------------------------------
+# Disable tables against the kit
+# ---------------------------------------------------------------------------
+# Our table's four corners differ in every cell, and the kit points lie 0.3
+# and 0.7 of the way along the first and last intervals, so swapped axes or
+# a wrong interval would move the result. Kit slew 2.0 and load 0.2 lie
+# outside our ranges. Bilinear values by hand: 0.1311, 0.1656, 0.4307, 0.5282.
+
+EBUFN = "sky130_fd_sc_hd__ebufn_8"
+OURS = ([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], [[0.10, 0.12, 0.20], [0.15, 0.18, 0.30], [0.50, 0.56, 0.90]])
+THEIRS = ([0.037, 0.73, 2.0], [0.0073, 0.037, 0.2], [[0.1261, 0.1756, 0.3], [0.4507, 0.5032, 0.9], [1, 1, 1]])
+
+
+def disable_case(tmp_path, ours=OURS, theirs=THEIRS):
+    folder = tmp_path / "lib"
+    folder.mkdir(exist_ok=True)
+    (folder / "tt.lib").write_text(disable_library({"cell_rise": ours, "cell_fall": ours}))
+    kit = tmp_path / "kit.lib"
+    kit.write_text(disable_library({"cell_rise": theirs, "cell_fall": theirs}))
+    return folder, lambda name: kit
+
+
+def test_offsets_at_kit_points_inside_our_ranges(tmp_path):
+    folder, kit = disable_case(tmp_path)
+    rows = report.disable_rows([EBUFN], ["tt"], folder, kit)
+    assert [row[:5] for row in rows] == [("tt", "ebufn_8", "cell_rise", 4, 5), ("tt", "ebufn_8", "cell_fall", 4, 5)]
+    # ours - kit: +5, -10, -20 and +25 ps
+    assert rows[0][5:7] == pytest.approx((-2.5, 25.0))
+    # +3.965, -5.695, -4.438 and +4.968 %
+    assert rows[0][7:9] == pytest.approx((-0.2362, -5.6948), abs=1e-4)
+
+
+def test_section_states_the_sign(tmp_path):
+    folder, kit = disable_case(tmp_path)
+    text = "\n".join(report.disable_section([EBUFN], ["tt"], folder, kit))
+    assert text.startswith("## Disable tables")
+    assert "ours minus the kit's" in text
+    assert "| tt | ebufn_8 | cell_fall | 4 | 5 | -2.50 | 25.00 | -0.24 | -5.69 |" in text
+
+
+def test_no_three_state_cell_gives_no_section(tmp_path):
+    assert report.disable_section([INV, NAND], ["tt"], tmp_path / "absent") == []
+
+
+@pytest.mark.parametrize("values, expected", [([5.0, -7.0], -7.0), ([-5.0, 7.0], 7.0),
+                                              ([5.0, -5.0], 5.0), ([-5.0, 5.0], -5.0)])
+def test_largest_keeps_its_sign(values, expected):
+    assert report.largest(values) == expected
+
+
+def test_kit_point_on_our_edge_is_compared(tmp_path):
+    theirs = ([0.01, 1.0], [0.001, 0.1], [[0.2, 0.3], [0.6, 1.8]])
+    folder, kit = disable_case(tmp_path, theirs=theirs)
+    rows = report.disable_rows([EBUFN], ["tt"], folder, kit)
+    assert rows[0][3:5] == (4, 0)
+    assert rows[0][6] == pytest.approx(-900.0)
+
+
+def test_no_kit_point_inside_fails(tmp_path):
+    folder, kit = disable_case(tmp_path, theirs=([2.0, 3.0], [0.2, 0.3], [[1, 1], [1, 1]]))
+    with pytest.raises(SnagError, match="no kit point lies inside our index ranges"):
+        report.disable_rows([EBUFN], ["tt"], folder, kit)
+
+
+def test_zero_kit_entry_fails(tmp_path):
+    folder, kit = disable_case(tmp_path, theirs=(THEIRS[0], THEIRS[1], [[0.1, 0.0, 0.3]] + THEIRS[2][1:]))
+    with pytest.raises(SnagError, match="kit value 0 at slew 0.037 ns and load 0.037 pF"):
+        report.disable_rows([EBUFN], ["tt"], folder, kit)
+
+
+def test_garbled_table_fails(tmp_path):
+    folder, kit = disable_case(tmp_path)
+    path = folder / "tt.lib"
+    path.write_text(path.read_text().replace('"0.5, 0.56, 0.9"', '"0.5, 0.56"', 1))
+    with pytest.raises(SnagError, match=r"tt.lib:\d+: cell_rise table has 3 rows of 3/3/2 values"):
+        report.disable_rows([EBUFN], ["tt"], folder, kit)
+
+
+def test_unsorted_axis_fails(tmp_path):
+    folder, kit = disable_case(tmp_path, ours=([0.1, 0.01, 1.0],) + OURS[1:])
+    with pytest.raises(SnagError, match=r"tt.lib:\d+: .* cell_rise index_1 does not rise strictly"):
+        report.disable_rows([EBUFN], ["tt"], folder, kit)
+
+
+def test_missing_library_fails(tmp_path):
+    folder, kit = disable_case(tmp_path)
+    (folder / "tt.lib").unlink()
+    with pytest.raises(SnagError, match="missing Liberty file .*tt.lib"):
+        report.disable_rows([EBUFN], ["tt"], folder, kit)
+
+
+def test_missing_table_in_ours_fails(tmp_path):
+    folder, kit = disable_case(tmp_path)
+    (folder / "tt.lib").write_text(disable_library({"cell_rise": OURS}))
+    with pytest.raises(SnagError, match=r"tt.lib:6: .* has no cell_fall table"):
+        report.disable_rows([EBUFN], ["tt"], folder, kit)
+
+
+def test_reference_report_holds_the_section(tmp_path, monkeypatch):
+    signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 7.79})
+    folder, kit = disable_case(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "snag.limits.toml", tmp_path / "signoff")
+    monkeypatch.setattr(report.liberty, "LIB", folder)
+    monkeypatch.setattr(report, "kit_library", kit)
+    report.reference([INV, EBUFN], ["tt"])
+    text = (tmp_path / "reports" / "kit_median.md").read_text()
+    assert "## Disable tables" in text
+    assert "| tt | ebufn_8 | cell_rise | 4 | 5 |" in text
