@@ -80,6 +80,11 @@ def step_disable(args):
     disable.build(cells, [corners[n] for n in names], args.jobs)
 
 
+def step_criterion(args):
+    from . import criterion
+    criterion.build(args.jobs)
+
+
 def step_pending(args):
     from . import pending
     rows = pending.check()
@@ -125,6 +130,10 @@ def main(argv=None):
     report.add_argument("--cells", help="comma-separated cell names")
     report.add_argument("--corners", help="comma-separated corner names")
     report.set_defaults(function=step_report)
+    criterion = commands.add_parser("criterion", help="disable criterion search against the kit's ebufn_8 tables")
+    criterion.add_argument("--jobs", type=int, default=cores,
+                           help="ngspice workers (default: the cores this process may use)")
+    criterion.set_defaults(function=step_criterion)
     pending = commands.add_parser("pending", help="print signoff/pending, refusing accuracy rows")
     pending.set_defaults(function=step_pending)
     bench = commands.add_parser("bench", help="a signoff command bench")
