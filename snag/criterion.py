@@ -9,7 +9,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import deck, report
-from .batch import numbered_rows
 from .config import BUILD, PREFIX, SnagError, load_corners
 from .plan import need_netlist
 from .spice import model_include, read_subckt, run_deck
@@ -41,6 +40,11 @@ START_NS  = 0.05
 SETTLE_NS = 1.0
 TAU_COUNT = 8
 PIN_PF    = 0.025
+
+# A voltage threshold that lies beyond the opposite rail from Z's enabled
+# level is never crossed. The deck then skips its measure and writes this
+# word, and the candidate is listed but not ranked.
+UNREACHABLE = "unreachable"
 
 # The tail after the ramp is SETTLE_NS plus TAU_COUNT time constants of the
 # pull against the load and PIN_PF, which stands above the 12.25 fF that Z
@@ -97,7 +101,13 @@ class Score:
     medians: dict
 
     @property
+    def reachable(self):
+        return all(value is not None for value in self.medians.values())
+
+    @property
     def largest(self):
+        if not self.reachable:
+            raise SnagError(f"{self.candidate.label} has no median where its threshold is unreachable")
         return max(self.medians.values())
 
 
@@ -121,10 +131,15 @@ def entry_errors(ours, kit, where):
 
 
 def corner_median(ours, kit, where):
-    """Median error over every entry of both tables; ours and kit are keyed by table name."""
+    """Median error over every entry of both tables, or None where a time is unreachable.
+
+    ours and kit are keyed by table name.
+    """
     missing = [name for name in TABLES if name not in ours or name not in kit]
     if missing:
         raise SnagError(f"{where}: no {', '.join(missing)} to compare")
+    if any(value is None for name in TABLES for value in ours[name]):
+        return None
     errors = []
     for name in TABLES:
         errors += entry_errors(ours[name], kit[name], f"{where} {name}")
@@ -139,14 +154,18 @@ def score(candidate, medians, corners=CORNERS):
 
 
 def ranked(scores):
-    """Least largest-corner median first; ties go to the candidate first in the search order."""
-    return sorted(scores, key=lambda s: (s.largest, s.candidate.order))
+    """Reachable candidates, least largest-corner median first.
+
+    Ties go to the candidate first in the search order.
+    """
+    return sorted((s for s in scores if s.reachable), key=lambda s: (s.largest, s.candidate.order))
 
 
 def pick(scores):
-    if not scores:
-        raise SnagError("no candidate to pick from")
-    return ranked(scores)[0]
+    ordered = ranked(scores)
+    if not ordered:
+        raise SnagError(f"no reachable candidate among {len(scores)} to pick from")
+    return ordered[0]
 
 
 def adopted(best, bound=BOUND):
@@ -184,21 +203,37 @@ def window(step):
     return ramp, stop, time_step
 
 
+def shift(threshold, corner):
+    """Distance in V that Z moves for a voltage threshold, as the deck writes it."""
+    return float(deck.volts(threshold.percent / 100 * corner.vdd))
+
+
+def reachable(threshold, corner, high, level):
+    """Whether Z, starting from its enabled level, can move by the threshold before the opposite rail."""
+    if high:
+        return level - shift(threshold, corner) > 0
+    return level + shift(threshold, corner) < corner.vdd
+
+
 def measure_lines(corner, high):
     half = deck.volts(corner.vdd / 2)
-    trig = f"trig v({ENABLE}) val={half} rise=1 td={deck.seconds(START_NS)}"
+    start = deck.seconds(START_NS)
+    trig = f"trig v({ENABLE}) val={half} rise=1 td={start}"
     lines = []
     for threshold in THRESHOLDS:
-        fraction = threshold.percent / 100
+        name = threshold.name
         if threshold.kind == "current":
-            level, probe, edge = f"on_current * {fraction:g}", "i(vprobe)", "fall"
-        else:
-            shift = deck.volts(fraction * corner.vdd)
-            level = f"on_level {'-' if high else '+'} {shift}"
-            probe, edge = f"v({OUTPUT})", "fall" if high else "rise"
-        lines += [f"let cut_{threshold.name} = {level}",
-                  f"meas tran {threshold.name} {trig} targ {probe} val=$&cut_{threshold.name} {edge}=1 "
-                  f"td={deck.seconds(START_NS)}"]
+            lines += [f"let cut_{name} = on_current * {threshold.percent / 100:g}",
+                      f"meas tran {name} {trig} targ i(vprobe) val=$&cut_{name} fall=1 td={start}"]
+            continue
+        distance = deck.volts(shift(threshold, corner))
+        edge, sign, test = ("fall", "-", "> 0") if high else ("rise", "+", f"< {deck.volts(corner.vdd)}")
+        lines += [f"let cut_{name} = on_level {sign} {distance}",
+                  f"set text_{name} = {UNREACHABLE}",
+                  f"if cut_{name} {test}",
+                  f"meas tran {name} {trig} targ v({OUTPUT}) val=$&cut_{name} {edge}=1 td={start}",
+                  f'set text_{name} = "$&{name}"',
+                  "end"]
     return "\n".join(lines)
 
 
@@ -211,7 +246,7 @@ def step_text(number, step, corner, high):
         period=deck.seconds(4 * stop), ohm=f"{step.kohm * 1000:g}", farad=deck.farads(step.load_ff / 1000),
         step=deck.seconds(time_step), stop=deck.seconds(stop), start=deck.seconds(START_NS),
         output=OUTPUT, measures=measure_lines(corner, high),
-        values=" ".join(f"$&{threshold.name}" for threshold in THRESHOLDS))
+        values=" ".join(f"$&{t.name}" if t.kind == "current" else f"$text_{t.name}" for t in THRESHOLDS))
 
 
 def deck_text(corner, high, steps):
@@ -237,16 +272,58 @@ def deck_text(corner, high, steps):
 COLUMNS = ["on_current", "on_level"] + [threshold.name for threshold in THRESHOLDS]
 
 
-def read_results(path, steps):
-    """{threshold name: ns} of every step; a missing, garbled or undriven row fails."""
-    out = []
-    for step, (line_no, row) in zip(steps, numbered_rows(path, len(COLUMNS), len(steps))):
-        values = dict(zip(COLUMNS, row))
-        if values["on_current"] <= 0:
-            raise SnagError(f"{path}:{line_no}: enabled current {values['on_current']:g} A is not positive, "
-                            f"so Z was not driven against the pull")
-        out.append({threshold.name: values[threshold.name] / deck.NS for threshold in THRESHOLDS})
-    return out
+def result_row(words, line_no, path, corner, high):
+    """(step number, {threshold name: ns, or None where unreachable}) of one echoed row."""
+    where = f"{path}:{line_no}"
+    if len(words) != len(COLUMNS) + 1:
+        raise SnagError(f"{where}: expected {len(COLUMNS) + 1} columns, found {len(words)}")
+    values = {}
+    for name, word in zip(["step"] + COLUMNS, words):
+        if word == UNREACHABLE and name.startswith("voltage_"):
+            values[name] = None
+            continue
+        try:
+            values[name] = float(word)
+        except ValueError:
+            raise SnagError(f"{where}: {name} '{word}' is not a number") from None
+        if not math.isfinite(values[name]):
+            raise SnagError(f"{where}: {name} {word} is not finite")
+    if values["on_current"] <= 0:
+        raise SnagError(f"{where}: enabled current {values['on_current']:g} A is not positive, "
+                        f"so Z was not driven against the pull")
+    times = {}
+    for threshold in THRESHOLDS:
+        value = values[threshold.name]
+        if threshold.kind == "voltage":
+            expected = reachable(threshold, corner, high, values["on_level"])
+            if (value is not None) != expected:
+                raise SnagError(f"{where}: {threshold.name} is {'measured' if value is not None else UNREACHABLE}, "
+                                f"but from an enabled level of {values['on_level']:g} V it is "
+                                f"{'reachable' if expected else UNREACHABLE}")
+        times[threshold.name] = None if value is None else value / deck.NS
+    return values["step"], times
+
+
+def read_results(path, steps, corner, high):
+    """Times of every step, in step order; a missing, repeated, garbled or undriven row fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SnagError(f"missing ngspice output {path}")
+    found = {}
+    for line_no, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        number, times = result_row(line.split(), line_no, path, corner, high)
+        if number != int(number) or not 0 <= number < len(steps):
+            raise SnagError(f"{path}:{line_no}: row index {number:g} is not a step of this batch")
+        if int(number) in found:
+            raise SnagError(f"{path}:{line_no}: row {int(number)} repeats")
+        found[int(number)] = times
+    missing = [k for k in range(len(steps)) if k not in found]
+    if missing:
+        raise SnagError(f"{path}: no result for step {missing[0]}"
+                        + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    return [found[k] for k in range(len(steps))]
 
 
 def slews(kit, corner, high):
@@ -262,7 +339,7 @@ def run_batch(corner, high, steps, folder):
     folder = Path(folder)
     (folder / "search.txt").unlink(missing_ok=True)
     run = run_deck(folder, {"run.sp": deck_text(corner, high, steps)})
-    return read_results(folder / "search.txt", steps), run.core_seconds
+    return read_results(folder / "search.txt", steps, corner, high), run.core_seconds
 
 
 def search(corners, kit, jobs):
@@ -305,19 +382,24 @@ def scores(times, kit, corners):
 # ---------------------------------------------------------------------------
 
 def pct(value):
-    return f"{value * 100:.1f}"
+    return UNREACHABLE if value is None else f"{value * 100:.1f}"
 
 
-def csv_rows(ordered, times, corners):
+def ps(value):
+    return UNREACHABLE if value is None else f"{value * 1000:.2f}"
+
+
+def csv_rows(ordered, unranked, times, corners):
     rows = []
-    for rank, entry in enumerate(ordered, 1):
+    for rank, entry in [(k, e) for k, e in enumerate(ordered, 1)] + [("", e) for e in unranked]:
         candidate = entry.candidate
         row = [rank, f"{candidate.kohm:g}", f"{candidate.load_ff:g}", candidate.threshold.name]
-        row += [pct(entry.medians[corner]) for corner in corners] + [pct(entry.largest)]
+        row += [pct(entry.medians[corner]) for corner in corners]
+        row.append(pct(entry.largest) if entry.reachable else UNREACHABLE)
         for corner in corners:
             for name in TABLES:
                 series = times[(corner, name)][(candidate.kohm, candidate.load_ff)]
-                row += [f"{series[k][candidate.threshold.name] * 1000:.2f}" for k in (0, -1)]
+                row += [ps(series[k][candidate.threshold.name]) for k in (0, -1)]
         rows.append(row)
     return rows
 
@@ -331,6 +413,19 @@ def csv_columns(corners):
     return columns
 
 
+def unreachable_places(times):
+    """{(threshold, pull): [corner and table]} of every threshold that Z never reached."""
+    places = {}
+    for (corner, name), series in times.items():
+        for (kohm, _), results in series.items():
+            for threshold in THRESHOLDS:
+                if any(result[threshold.name] is None for result in results):
+                    found = places.setdefault((threshold, kohm), [])
+                    if f"{corner} {name}" not in found:
+                        found.append(f"{corner} {name}")
+    return places
+
+
 def verdict_text(best, adopt):
     if adopt:
         return (f"{best.candidate.label} would be adopted, with a largest corner median of "
@@ -339,8 +434,8 @@ def verdict_text(best, adopt):
             f"{pct(best.largest)}%, above {BOUND:.0%}, so the present criterion stays.")
 
 
-def table_lines(entries, corners, first_column):
-    lines = [f"| {first_column} | pull (kohm) | load (fF) | threshold | "
+def table_lines(entries, corners):
+    lines = ["| rank | pull (kohm) | load (fF) | threshold | "
              + " | ".join(f"{corner} (%)" for corner in corners) + " | largest (%) |",
              "|---" * (5 + len(corners)) + "|"]
     for key, entry in entries:
@@ -351,13 +446,13 @@ def table_lines(entries, corners, first_column):
     return lines
 
 
-def summary_text(ordered, corners, transients, core_seconds, adopt):
+def summary_text(ordered, unranked, times, corners, transients, core_seconds, adopt):
     best = ordered[0]
-    rank = {id(entry): number for number, entry in enumerate(ordered, 1)}
     each = []
     for threshold in THRESHOLDS:
-        entry = next(e for e in ordered if e.candidate.threshold == threshold)
-        each.append((rank[id(entry)], entry))
+        found = [(number, e) for number, e in enumerate(ordered, 1) if e.candidate.threshold == threshold]
+        if found:
+            each.append(found[0])
     lines = [
         "# Disable criterion search",
         "",
@@ -389,10 +484,25 @@ def summary_text(ordered, corners, transients, core_seconds, adopt):
         "The ten candidates of least largest corner median are given below.",
         "",
     ]
-    lines += table_lines([(number, entry) for number, entry in enumerate(ordered[:10], 1)], corners, "rank")
-    lines += ["", "## 3. Best of each threshold", "", "The best candidate of each threshold is given below.", ""]
-    lines += table_lines(each, corners, "rank")
-    lines += ["", "## 4. Verdict", "", verdict_text(best, adopt), ""]
+    lines += table_lines([(number, entry) for number, entry in enumerate(ordered[:10], 1)], corners)
+    lines += ["", "## 3. Best of each threshold", "",
+              "The best ranked candidate of each threshold is given below.", ""]
+    lines += table_lines(each, corners)
+    lines += [""]
+    section = 4
+    if unranked:
+        places = unreachable_places(times)
+        lines += [f"## {section}. Unreachable thresholds", "",
+                  f"{len(unranked)} candidates are not ranked. Against these pulls Z's enabled level lies "
+                  "closer to the opposite rail than the voltage threshold, so Z never moves that far and "
+                  "no time exists. They are listed below by threshold and pull, with the corners and "
+                  "tables concerned.", ""]
+        lines += [f"- {threshold.label} at {kohm:g} kohm: {', '.join(found)}"
+                  for (threshold, kohm), found in sorted(places.items(),
+                                                         key=lambda item: (item[0][0].name, item[0][1]))]
+        lines += [""]
+        section += 1
+    lines += [f"## {section}. Verdict", "", verdict_text(best, adopt), ""]
     return "\n".join(lines)
 
 
@@ -405,13 +515,15 @@ def build(jobs):
     corners = [known[name] for name in CORNERS]
     kit = kit_tables(corners)
     times, transients, core_seconds = search(corners, kit, jobs)
-    ordered = ranked(scores(times, kit, CORNERS))
-    best = ordered[0]
+    found = scores(times, kit, CORNERS)
+    best = pick(found)
     adopt = adopted(best)
+    ordered = ranked(found)
+    unranked = [entry for entry in found if not entry.reachable]
 
-    report.write_csv(CSV, STEP, csv_columns(CORNERS), csv_rows(ordered, times, CORNERS))
+    report.write_csv(CSV, STEP, csv_columns(CORNERS), csv_rows(ordered, unranked, times, CORNERS))
     SUMMARY.parent.mkdir(parents=True, exist_ok=True)
-    SUMMARY.write_text(summary_text(ordered, CORNERS, transients, core_seconds, adopt))
+    SUMMARY.write_text(summary_text(ordered, unranked, times, CORNERS, transients, core_seconds, adopt))
     print(f"snag criterion: {transients} transients, {core_seconds:.1f} core-s, wrote {CSV} and {SUMMARY}",
           file=sys.stderr)
     print(verdict_text(best, adopt))

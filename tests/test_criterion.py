@@ -14,6 +14,7 @@ from conftest import case_netlists, disable_library
 
 EBUFN = criterion.CELL
 TT = load_corners()["tt"]
+UNREACHABLE = criterion.UNREACHABLE
 CANDIDATE = criterion.Candidate(1, 10.25, criterion.Threshold("current", 10))
 
 # Kit tables of two slews and two loads
@@ -148,8 +149,26 @@ def test_tie_goes_to_the_search_order(reverse):
 
 
 def test_pick_of_nothing_fails():
-    with pytest.raises(SnagError, match="no candidate"):
+    with pytest.raises(SnagError, match="no reachable candidate among 0"):
         criterion.pick([])
+
+
+def test_unreachable_candidate_is_not_ranked():
+    unreachable = scored({"tt": 0.01, "ss": None, "ff": 0.01},
+                         criterion.Candidate(1, 0, criterion.Threshold("voltage", 20)))
+    reachable = scored({"tt": 0.3, "ss": 0.3, "ff": 0.3})
+    for entries in ([unreachable, reachable], [reachable, unreachable]):
+        assert criterion.pick(entries) is reachable
+        assert criterion.ranked(entries) == [reachable]
+    with pytest.raises(SnagError, match="no reachable candidate among 1"):
+        criterion.pick([unreachable])
+    with pytest.raises(SnagError, match="no median where its threshold is unreachable"):
+        unreachable.largest
+
+
+def test_unreachable_time_gives_no_median():
+    ours = {"cell_rise": [0.11, None], "cell_fall": [0.06, 0.1]}
+    assert criterion.corner_median(ours, KIT, "case") is None
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -176,7 +195,7 @@ ROW = "1e-4 1.7 " + " ".join(["2e-11"] * len(criterion.THRESHOLDS))
 def test_results_in_ns(tmp_path):
     path = tmp_path / "search.txt"
     path.write_text(f"0 {ROW}\n1 {ROW}\n")
-    results = criterion.read_results(path, STEPS)
+    results = criterion.read_results(path, STEPS, TT, True)
     assert len(results) == 2
     assert results[1] == pytest.approx({t.name: 0.02 for t in criterion.THRESHOLDS})
 
@@ -186,14 +205,14 @@ def test_failed_measure_fails(tmp_path):
     path = tmp_path / "search.txt"
     path.write_text(f"0 {ROW}\n1 {ROW.rsplit(' ', 1)[0]}\n")
     with pytest.raises(SnagError, match="search.txt:2: expected 11 columns, found 10"):
-        criterion.read_results(path, STEPS)
+        criterion.read_results(path, STEPS, TT, True)
 
 
 def test_missing_step_fails(tmp_path):
     path = tmp_path / "search.txt"
     path.write_text(f"0 {ROW}\n")
     with pytest.raises(SnagError, match="search.txt: no result for step 1"):
-        criterion.read_results(path, STEPS)
+        criterion.read_results(path, STEPS, TT, True)
 
 
 @pytest.mark.parametrize("current", ["0", "-1e-4"])
@@ -201,7 +220,53 @@ def test_undriven_output_fails(tmp_path, current):
     path = tmp_path / "search.txt"
     path.write_text(f"0 {ROW}\n1 {current} {ROW.split(' ', 1)[1]}\n")
     with pytest.raises(SnagError, match="search.txt:2: enabled current .* is not positive"):
-        criterion.read_results(path, STEPS)
+        criterion.read_results(path, STEPS, TT, True)
+
+
+# At tt the voltage thresholds move Z by 0.09, 0.18 and 0.36 V
+CURRENTS = " ".join(["2e-11"] * len(criterion.CURRENT_PCT))
+
+
+@pytest.mark.parametrize("high, level, text, reached", [
+    (True, "0.3", "2e-11 2e-11 unreachable", [True, True, False]),
+    (True, "0.36", "2e-11 2e-11 unreachable", [True, True, False]),
+    (True, "0.360001", "2e-11 2e-11 2e-11", [True, True, True]),
+    (False, "1.5", "2e-11 2e-11 unreachable", [True, True, False]),
+    (False, "1.440001", "2e-11 2e-11 unreachable", [True, True, False]),
+    (False, "1.439999", "2e-11 2e-11 2e-11", [True, True, True]),
+])
+def test_unreachable_voltage_threshold(tmp_path, high, level, text, reached):
+    path = tmp_path / "search.txt"
+    path.write_text(f"0 1e-4 {level} {CURRENTS} {text}\n")
+    times = criterion.read_results(path, STEPS[:1], TT, high)[0]
+    assert [times[f"voltage_{p}"] is not None for p in criterion.VOLTAGE_PCT] == reached
+    assert times["current_1"] == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("high, level, text, message", [
+    (True, "0.3", "2e-11 2e-11 2e-11", "voltage_20 is measured, but from an enabled level of 0.3 V it is unreachable"),
+    (True, "0.360001", "2e-11 2e-11 unreachable", "voltage_20 is unreachable, but .* it is reachable"),
+    (False, "1.440001", "2e-11 2e-11 2e-11", "voltage_20 is measured, but from an enabled level of 1.44 V"),
+])
+def test_unreachable_word_must_match_the_level(tmp_path, high, level, text, message):
+    path = tmp_path / "search.txt"
+    path.write_text(f"0 1e-4 {level} {CURRENTS} {text}\n")
+    with pytest.raises(SnagError, match=f"search.txt:1: {message}"):
+        criterion.read_results(path, STEPS[:1], TT, high)
+
+
+def test_unreachable_current_fails(tmp_path):
+    path = tmp_path / "search.txt"
+    path.write_text(f"0 1e-4 0.3 unreachable {CURRENTS.split(' ', 1)[1]} 2e-11 2e-11 unreachable\n")
+    with pytest.raises(SnagError, match="search.txt:1: current_1 'unreachable' is not a number"):
+        criterion.read_results(path, STEPS[:1], TT, True)
+
+
+def test_repeated_row_fails(tmp_path):
+    path = tmp_path / "search.txt"
+    path.write_text(f"0 {ROW}\n0 {ROW}\n")
+    with pytest.raises(SnagError, match="search.txt:2: row 0 repeats"):
+        criterion.read_results(path, STEPS, TT, True)
 
 
 def test_window_beyond_the_point_count_is_refused(monkeypatch):
@@ -214,15 +279,19 @@ def test_window_beyond_the_point_count_is_refused(monkeypatch):
 # Reports
 # ---------------------------------------------------------------------------
 # Every candidate takes 1 ns except 2 kohm, 5 fF and voltage 10%, which takes
-# the kit's first load at every slew and so has a median error of 0.
+# the kit's first load at every slew and so has a median error of 0, and
+# voltage 20% at 1 kohm, which Z never reaches with A high at ss.
 
 def fake_batch(corner, high, steps, folder):
     table = KIT[criterion.TABLE_OF_LEVEL[int(high)]]
     results = []
     for step in steps:
         exact = table.values[table.index_1.index(step.slew)][0]
-        results.append({t.name: exact if (step.kohm, step.load_ff, t.name) == (2, 5, "voltage_10") else 1.0
-                        for t in criterion.THRESHOLDS})
+        times = {t.name: exact if (step.kohm, step.load_ff, t.name) == (2, 5, "voltage_10") else 1.0
+                 for t in criterion.THRESHOLDS}
+        if (corner.name, high, step.kohm) == ("ss", True, 1):
+            times["voltage_20"] = None
+        results.append(times)
     return results, 0.5
 
 
@@ -240,11 +309,18 @@ def test_reports_of_a_search(tmp_path, monkeypatch):
     assert lines[1].startswith("rank,pull_kohm,load_ff,threshold,tt_median_pct,ss_median_pct,ff_median_pct,")
     assert len(lines) == 2 + 6 * 3 * 8
     assert lines[2].startswith("1,2,5,voltage_10,0.0,0.0,0.0,0.0,100.00,400.00,50.00,200.00,")
+    unranked = [line for line in lines[2:] if line.startswith(",")]
+    assert [line.split(",")[1:4] for line in unranked] == [["1", load, "voltage_20"] for load in ("0", "5", "10.25")]
+    assert unranked[0].split(",")[4:8] == ["400.0", UNREACHABLE, "400.0", UNREACHABLE]
+    assert unranked[0].split(",")[-8:-4] == ["1000.00", "1000.00", UNREACHABLE, UNREACHABLE]
 
     text = (tmp_path / criterion.SUMMARY).read_text()
     assert "ran 216 transients in 3.0 core-seconds" in text
     assert "| 1 | 2 | 5 | voltage 10% of the supply moved | 0.0 | 0.0 | 0.0 | 0.0 |" in text
     assert "would be adopted" in text
+    assert "## 4. Unreachable thresholds" in text
+    assert "- voltage 20% of the supply moved at 1 kohm: ss cell_fall" in text
+    assert "## 5. Verdict" in text
 
 
 # ---------------------------------------------------------------------------
@@ -272,3 +348,13 @@ def test_threshold_past_the_window_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(criterion, "TAU_COUNT", 1)
     with pytest.raises(SnagError, match=r"run\.log:\d+: ngspice reported 'Error: measure  current_1"):
         criterion.run_batch(TT, True, [criterion.Step(20, 10.25, 0.05)], tmp_path / "run")
+
+
+@pytest.mark.flow
+def test_unreachable_threshold_in_ngspice(tmp_path, monkeypatch):
+    # at ss a 1 kohm pull holds Z near 0.29 V, so it never falls by 0.32 V
+    case_netlists(monkeypatch, tmp_path, "ss", [EBUFN])
+    ss = load_corners()["ss"]
+    times = criterion.run_batch(ss, True, [criterion.Step(1, 0, 0.01)], tmp_path / "run")[0][0]
+    assert times["voltage_20"] is None
+    assert times["voltage_10"] > times["voltage_5"]
