@@ -1,15 +1,22 @@
 # ---------------------------------------------------------------------------
 # test_second_calculation.py  built results checked by a second calculation
 # ---------------------------------------------------------------------------
+import json
 import math
+import os
 import re
+import resource
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from snag import liberty
-from snag.config import SnagError, load_corners
+from snag import liberty, report
+from snag.batch import load_seconds
+from snag.config import CHAR, SnagError, load_corners, tool
 from snag.plan import need_netlist
-from snag.spice import model_include, run_deck
+from snag.spice import ERRORS, model_include, run_deck
 
 INV     = "sky130_fd_sc_hd__inv_1"
 CORNERS = load_corners()
@@ -179,3 +186,182 @@ def test_swapped_terminals_fail(inverter_currents):
                for name, values in inverter_currents.items()}
     problems = leakage_problems(swapped, written_inverter_leakage(), CORNERS["tt"].vdd)
     assert len(problems) == 1 and problems[0].startswith("I(VPWR) falls")
+
+
+# ---------------------------------------------------------------------------
+# Batch cost timed from outside
+# ---------------------------------------------------------------------------
+# The flow takes each batch's CPU time from os.wait4 on its own ngspice
+# process. Here the batch's deck runs again under subprocess.run, timed by
+# the change in getrusage(RUSAGE_CHILDREN) around it.
+
+COST_BATCH = CHAR / "run" / "tt" / INV / "round2"
+COST_MATCH = 0.20          # recorded core_seconds against the CPU time timed here
+LOAD_SHARE = (0.1, 1.0)    # parsed load time over the CPU time of a load-only run
+
+# The first lines of COST_BATCH's run.log from the flow run at commit 92b9445
+EXCERPT = Path(__file__).parent / "cases" / "logs" / "run_excerpt.log"
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed_ngspice(folder, deck):
+    """(CPU seconds, log) of one ngspice run of a deck that is already in folder with its .spiceinit."""
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+    log_path = folder / (Path(deck).stem + ".log")
+    before = child_seconds()
+    with open(log_path, "w") as log:
+        completed = subprocess.run([tool("ngspice"), "-b", deck], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=env)
+    seconds = child_seconds() - before
+    text = log_path.read_text(errors="replace")
+    if completed.returncode != 0:
+        raise SnagError(f"ngspice exited with {completed.returncode}: {log_path}")
+    match = ERRORS.search(text)
+    if match:
+        raise SnagError(f"{log_path}: ngspice reported '{text[match.start():].splitlines()[0].strip()}'")
+    return seconds, text
+
+
+def local_deck(text, corner, cell, path):
+    """A batch deck with its netlist include pointed at this checkout's build.
+
+    The flow writes the include as an absolute path, which names the
+    checkout that ran it.
+    """
+    netlist = f"netlists/{corner}/{cell}.spice"
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines)
+             if line.lower().startswith(".include") and line.rstrip().strip('"').endswith(netlist)]
+    if len(found) != 1:
+        raise SnagError(f"{path}: {len(found)} includes of {netlist}, not one")
+    lines[found[0]] = f".include {need_netlist(CORNERS[corner], cell).resolve()}"
+    return "\n".join(lines) + "\n"
+
+
+def cost_problems(recorded, outside):
+    if not abs(recorded - outside) <= COST_MATCH * outside:
+        return [f"recorded {recorded:.4g} core-s against {outside:.4g} s timed from outside"]
+    return []
+
+
+def load_problems(parsed, outside):
+    low, high = LOAD_SHARE
+    if not low * outside <= parsed <= high * outside:
+        return [f"model load time {parsed:.4g} s is not within {low:g} and {high:g} of the "
+                f"{outside:.4g} s that a load-only run took"]
+    return []
+
+
+def read_excerpt(path=EXCERPT):
+    if not Path(path).is_file():
+        raise SnagError(f"missing log excerpt {path}")
+    return load_seconds(Path(path).read_text(), path)
+
+
+def load_deck(corner):
+    vdd = f"{corner.vdd:g}"
+    return f"""* model load only, {corner.name} models and inv_1
+{model_include(corner.process)}
+.include {need_netlist(corner, INV).resolve()}
+.temp {corner.temp:g}
+vpwr VPWR 0 {vdd}
+x1 VPWR 0 0 VPWR VPWR Y {INV}
+.control
+rusage netloadtime
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("scale, passes", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
+def test_cost_limit(scale, passes):
+    assert (cost_problems(4.0 * scale, 4.0) == []) == passes
+
+
+@pytest.mark.parametrize("share, passes", [(0.101, True), (0.099, False), (0.999, True), (1.001, False)])
+def test_load_share_limit(share, passes):
+    assert (load_problems(0.2 * share, 0.2) == []) == passes
+
+
+@pytest.mark.parametrize("runs, message", [
+    (None, "has no runs entry"),
+    ({"model_loads": 1, "transients": 88, "model_load_seconds": 0.19, "peak_memory_mb": 57.1},
+     "runs entry core_seconds is None"),
+    ({"model_loads": 1, "transients": 88, "core_seconds": "4.9", "model_load_seconds": 0.19,
+      "peak_memory_mb": 57.1}, "runs entry core_seconds is '4.9'"),
+])
+def test_unreadable_recorded_cost_fails(tmp_path, runs, message):
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps({"runs": runs}))
+    with pytest.raises(SnagError, match=message):
+        report.read_runs(path)
+
+
+def test_unreadable_load_time_fails(tmp_path):
+    assert read_excerpt() == pytest.approx(0.187811)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text(EXCERPT.read_text().replace("= 0.187811", "= 0.18.7811"))
+    with pytest.raises(SnagError, match="unreadable model load time '0.18.7811'"):
+        read_excerpt(garbled)
+    cut = tmp_path / "cut.log"
+    cut.write_text("".join(line for line in EXCERPT.read_text().splitlines(True) if "loading" not in line))
+    with pytest.raises(SnagError, match="no 'Netlist loading time' line"):
+        read_excerpt(cut)
+    with pytest.raises(SnagError, match="missing log excerpt"):
+        read_excerpt(tmp_path / "run.log")
+
+
+def test_batch_deck_include_is_found(tmp_path):
+    text = ".include \"/pdk/models_fet.spice\"\n.include /elsewhere/build/netlists/tt/x.spice\n"
+    with pytest.raises(SnagError, match="0 includes of netlists/tt/.*inv_1.spice, not one"):
+        local_deck(text, "tt", INV, "run.sp")
+
+
+@pytest.fixture(scope="module")
+def batch_cost(tmp_path_factory):
+    """Recorded and outside CPU time of COST_BATCH, and the outside CPU time of a model load."""
+    root = tmp_path_factory.mktemp("cost")
+    deck_path = COST_BATCH / "run.sp"
+    if not deck_path.is_file():
+        raise SnagError(f"missing batch deck {deck_path}")
+    recorded = report.read_runs(COST_BATCH / "result.json")["core_seconds"]
+    shutil.copy(COST_BATCH / ".spiceinit", root / ".spiceinit")
+    (root / "run.sp").write_text(local_deck(deck_path.read_text(), "tt", INV, deck_path))
+    outside, _ = timed_ngspice(root, "run.sp")
+
+    # the same deck and netlist must give the batch's own results
+    if (root / "points.txt").read_text() != (COST_BATCH / "points.txt").read_text():
+        raise SnagError(f"{root / 'points.txt'} differs from {COST_BATCH / 'points.txt'}")
+
+    (root / "load.sp").write_text(load_deck(CORNERS["tt"]))
+    load, _ = timed_ngspice(root, "load.sp")
+    return recorded, outside, load
+
+
+@pytest.mark.flow
+def test_recorded_cost_against_outside_timing(batch_cost):
+    recorded, outside, _ = batch_cost
+    assert cost_problems(recorded, outside) == []
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("factor", [1000.0, 0.001])
+def test_cost_off_by_1000_fails(batch_cost, factor):
+    recorded, outside, _ = batch_cost
+    assert cost_problems(recorded * factor, outside) != []
+
+
+@pytest.mark.flow
+def test_load_time_against_outside_timing(batch_cost):
+    assert load_problems(read_excerpt(), batch_cost[2]) == []
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("factor", [1000.0, 0.001])
+def test_load_time_off_by_1000_fails(batch_cost, factor):
+    assert load_problems(read_excerpt() * factor, batch_cost[2]) != []
