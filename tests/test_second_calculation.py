@@ -14,11 +14,12 @@ import pytest
 
 from snag import liberty, report
 from snag.batch import load_seconds
-from snag.config import CHAR, SnagError, load_corners, tool
+from snag.config import CHAR, MAX_TRANSITION_NS, SnagError, load_corners, tool
 from snag.plan import need_netlist
-from snag.spice import ERRORS, model_include, run_deck
+from snag.spice import ERRORS, model_include, read_subckt, run_deck
 
 INV     = "sky130_fd_sc_hd__inv_1"
+EBUFN   = "sky130_fd_sc_hd__ebufn_8"
 CORNERS = load_corners()
 
 
@@ -365,3 +366,261 @@ def test_load_time_against_outside_timing(batch_cost):
 @pytest.mark.parametrize("factor", [1000.0, 0.001])
 def test_load_time_off_by_1000_fails(batch_cost, factor):
     assert load_problems(read_excerpt() * factor, batch_cost[2]) != []
+
+
+# ---------------------------------------------------------------------------
+# max_capacitance by a direct run
+# ---------------------------------------------------------------------------
+# signoff does not check max_capacitance. The transition row that is slowest
+# at the written limit runs again in a hand-written deck at the load that the
+# limit stands for, beside a second instance at 1.2 times the limit.
+
+LIMIT_CORNER = "ff_vdm_10y"
+SLEW_MATCH   = 0.03    # direct output slew at the limit against 1.5 ns
+OVER_LIMIT   = 1.2     # the limit of the wrong input, as a multiple of the written one
+STEP_NS      = 0.001
+TAIL_NS      = 8.0     # simulated time after the input ramp
+
+
+def table_slew(axis, values, load):
+    """One table row at a load on its axis, by linear interpolation."""
+    if not axis[0] <= load <= axis[-1]:
+        raise SnagError(f"load {load:g} pF is off the axis {axis[0]:g} to {axis[-1]:g} pF")
+    for k in range(len(axis) - 1):
+        if load <= axis[k + 1]:
+            share = (load - axis[k]) / (axis[k + 1] - axis[k])
+            return values[k] + share * (values[k + 1] - values[k])
+    return values[-1]
+
+
+def slowest_row(arcs, load):
+    """(table slew, arc, state, edge, input slew) of the transition row slowest at a load.
+
+    When a row reaches 1.5 ns inside every arc's load axis, the row slowest
+    at max_capacitance is the one that reaches it first. When max_capacitance
+    is capped at an arc's top load, it is the row that comes closest.
+    """
+    best = None
+    for arc in arcs:
+        for state in arc["states"]:
+            for edge in ("rise_transition", "fall_transition"):
+                for slew, row in zip(arc["index_1"], state.get(edge, [])):
+                    value = table_slew(arc["index_2"], row, load)
+                    if best is None or value > best[0]:
+                        best = (value, arc, state, edge, slew)
+    if best is None:
+        raise SnagError("no transition table to the output")
+    return best
+
+
+def output_pin(library, cell, path):
+    group = library.group("cell", cell)
+    if group is None:
+        raise SnagError(f"{path}: no cell {cell}")
+    pins = [pin for pin in group.groups_of("pin") if pin.attributes.get("direction") == "output"]
+    if len(pins) != 1:
+        raise SnagError(f"{path}: cell {cell} has {len(pins)} output pins, not one")
+    return pins[0]
+
+
+def external_load(pin, limit, where):
+    """The load outside the pin that a max_capacitance of limit stands for, in pF.
+
+    The limit of a three-state output must count the pin's own capacitance,
+    because OpenSTA sums the net, so the pin's capacitance attribute is
+    taken off.
+    """
+    if not liberty.finite(limit) or limit <= 0:
+        raise SnagError(f"{where}: pin {pin.name} max_capacitance is {limit!r}")
+    if "three_state" not in pin.attributes:
+        return limit
+    own = pin.attributes.get("capacitance")
+    if not liberty.finite(own) or not 0 < own < limit:
+        raise SnagError(f"{where}: three-state pin {pin.name} capacitance is {own!r}")
+    return limit - own
+
+
+def enabling_level(three_state, pin):
+    """The level of pin that enables a three-state output ('EN' or '!EN' only)."""
+    if three_state == pin:
+        return 0
+    if three_state == f"!{pin}":
+        return 1
+    raise SnagError(f"three_state \"{three_state}\" is not {pin} or !{pin}")
+
+
+def log_value(log, name, path):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        raise SnagError(f"{path}: no {name}")
+    try:
+        value = float(match.group(1))
+    except ValueError as err:
+        raise SnagError(f"{path}: unreadable {name} '{match.group(1)}'") from err
+    if not math.isfinite(value):
+        raise SnagError(f"{path}: {name} is {value}")
+    return value
+
+
+def slew_problems(slew):
+    if not abs(slew - MAX_TRANSITION_NS) <= SLEW_MATCH * MAX_TRANSITION_NS:
+        return [f"output slew {slew:.4g} ns at max_capacitance, not within "
+                f"{SLEW_MATCH:.0%} of {MAX_TRANSITION_NS:g} ns"]
+    return []
+
+
+def limit_deck(corner, cell, pin, row, loads):
+    """Two instances driven by the row's input edge, the first at loads[0] and the second at loads[1]."""
+    _, arc, state, edge, slew = row
+    vdd = corner.vdd
+    netlist = need_netlist(corner, cell).resolve()
+    ports = read_subckt(netlist, cell).ports
+    output, rising = pin.name, edge == "rise_transition"
+    if arc.get("timing_type", "combinational") == "three_state_enable":
+        enabling = enabling_level(pin.attributes.get("three_state"), arc["input"])
+        start, end = (1 - enabling) * vdd, enabling * vdd
+    elif arc.get("timing_type", "combinational") == "combinational":
+        input_rises = rising == (state["sense"] == "positive_unate")
+        start, end = (0.0, vdd) if input_rises else (vdd, 0.0)
+    else:
+        raise SnagError(f"{cell}: no input edge for a {arc['timing_type']} arc")
+
+    # inputs
+    ramp = slew / 0.6
+    sources = [f"v{arc['input']} {arc['input']} 0 pwl(0 {start:g} 0.1n {start:g} {0.1 + ramp:.6g}n {end:g})"]
+    for name in ports:
+        if name in (arc["input"], output) or name in ("VGND", "VNB", "VPB", "VPWR"):
+            continue
+        if name not in state["state"]:
+            raise SnagError(f"{cell}: state {state['when']} holds no level of {name}")
+        sources.append(f"v{name} {name} 0 {state['state'][name] * vdd:g}")
+
+    # instances and loads
+    nets = [output, f"{output}_over"]
+    instances = [f"x{k} {' '.join(net if port == output else port for port in ports)} {cell}"
+                 for k, net in enumerate(nets)]
+    capacitors = [f"c{k} {net} 0 {load:.6g}p" for k, (net, load) in enumerate(zip(nets, loads))]
+    initial = ""
+    if arc.get("timing_type") == "three_state_enable":
+        rail = 0.0 if rising else vdd
+        initial = ".ic " + " ".join(f"v({net})={rail:g}" for net in nets)
+
+    # 20% to 80% output slew of each instance
+    low, high = 0.2 * vdd, 0.8 * vdd
+    span, direction = ((low, high), "rise") if rising else ((high, low), "fall")
+    measures = [f"meas tran slew_{k} trig v({net}) val={span[0]:.6g} {direction}=1 "
+                f"targ v({net}) val={span[1]:.6g} {direction}=1" for k, net in enumerate(nets)]
+    stop = 0.1 + ramp + TAIL_NS
+    return "\n".join([
+        f"* {cell} {arc['input']} to {output} {edge} at max_capacitance, {corner.name}",
+        model_include(corner.process),
+        f".include {netlist}",
+        f".temp {corner.temp:g}",
+        f"vpwr VPWR 0 {vdd:g}", f"vpb  VPB  0 {vdd:g}", "vgnd VGND 0 0", "vnb  VNB  0 0",
+        *sources, *instances, *capacitors, initial,
+        ".control", "set num_threads=1", f"tran {STEP_NS}n {stop:.6g}n 0 {STEP_NS}n", *measures,
+        ".endc", ".end", ""])
+
+
+def table_arc(index_2, rows, edge="rise_transition"):
+    return {"index_1": [0.01 * (k + 1) for k in range(len(rows))], "index_2": index_2,
+            "states": [{"when": None, edge: rows}]}
+
+
+@pytest.mark.parametrize("slew, passes", [(1.5 * 1.0299, True), (1.5 * 1.0301, False),
+                                          (1.5 * 0.9701, True), (1.5 * 0.9699, False)])
+def test_slew_limit(slew, passes):
+    assert (slew_problems(slew) == []) == passes
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_row_in_both_orders(order):
+    slow = table_arc([0.01, 0.1], [[0.2, 1.6]])
+    fast = table_arc([0.01, 0.1], [[0.2, 1.2]], "fall_transition")
+    arcs = [slow, fast] if order == 0 else [fast, slow]
+    value, found, _, edge, _ = slowest_row(arcs, 0.055)
+    assert (value, found, edge) == (pytest.approx(0.9), slow, "rise_transition")
+    rows = table_arc([0.01, 0.1], [[0.2, 1.2], [0.3, 1.6]] if order == 0 else [[0.3, 1.6], [0.2, 1.2]])
+    assert slowest_row([rows], 0.1)[4] == (0.02 if order == 0 else 0.01)
+
+
+def test_slowest_row_refuses_a_load_off_the_axis():
+    with pytest.raises(SnagError, match="load 0.2 pF is off the axis 0.01 to 0.1 pF"):
+        slowest_row([table_arc([0.01, 0.1], [[0.2, 1.6]])], 0.2)
+    with pytest.raises(SnagError, match="no transition table"):
+        slowest_row([{"index_1": [0.01], "index_2": [0.01], "states": [{"when": None}]}], 0.01)
+
+
+def pin_group(text):
+    library = liberty.parse(f'library ("x") {{\n cell ("c") {{\n  pin ("Z") {{\n{text}  }}\n }}\n}}\n')
+    return output_pin(library, "c", "x.lib")
+
+
+def test_external_load_of_each_pin_kind():
+    plain = pin_group("   direction : output;\n   capacitance : 0.01;\n   max_capacitance : 0.4;\n")
+    assert external_load(plain, 0.4, "x.lib") == 0.4
+    three_state = pin_group('   direction : output;\n   three_state : "TE_B";\n   capacitance : 0.01;\n'
+                            '   max_capacitance : 0.4;\n')
+    assert external_load(three_state, 0.4, "x.lib") == pytest.approx(0.39)
+    assert external_load(three_state, 0.48, "x.lib") == pytest.approx(0.47)
+
+
+@pytest.mark.parametrize("text, limit, message", [
+    ('   direction : output;\n   three_state : "TE_B";\n   max_capacitance : 0.4;\n', 0.4,
+     "three-state pin Z capacitance is None"),
+    ('   direction : output;\n   three_state : "TE_B";\n   capacitance : 0.5;\n', 0.4,
+     "three-state pin Z capacitance is 0.5"),
+    ('   direction : output;\n   max_capacitance : big;\n', "big", "pin Z max_capacitance is 'big'"),
+    ("   direction : output;\n", None, "pin Z max_capacitance is None"),
+])
+def test_unreadable_limit_fails(text, limit, message):
+    with pytest.raises(SnagError, match=message):
+        external_load(pin_group(text), limit, "x.lib")
+
+
+def test_unreadable_measure_fails():
+    line = "slew_0              =  1.499027e-09 targ=  3.968888e-09 trig=  2.469860e-09\n"
+    assert log_value(line, "slew_0", "run.log") == 1.499027e-09
+    with pytest.raises(SnagError, match="run.log: no slew_1"):
+        log_value("slew_0 = 1.49e-09\n", "slew_1", "run.log")
+    with pytest.raises(SnagError, match="unreadable slew_0 'failed'"):
+        log_value("slew_0 = failed\n", "slew_0", "run.log")
+
+
+def test_enabling_level():
+    assert (enabling_level("TE_B", "TE_B"), enabling_level("!EN", "EN")) == (0, 1)
+    with pytest.raises(SnagError, match='three_state "TE_B&A" is not TE_B or !TE_B'):
+        enabling_level("TE_B&A", "TE_B")
+
+
+@pytest.fixture(scope="module")
+def limit_runs(tmp_path_factory):
+    """Direct output slew of each cell at its written max_capacitance and 1.2 times it, in ns."""
+    root = tmp_path_factory.mktemp("limit")
+    corner = CORNERS[LIMIT_CORNER]
+    path = liberty.LIB / f"{LIMIT_CORNER}.lib"
+    library = liberty.read(path)
+    runs = {}
+    for cell in (INV, EBUFN):
+        pin = output_pin(library, cell, path)
+        limit = pin.attributes.get("max_capacitance")
+        loads = [external_load(pin, limit, path), external_load(pin, OVER_LIMIT * limit, path)]
+        data = report.load_json(CHAR / LIMIT_CORNER / f"{cell}.json")
+        row = slowest_row([entry for entry in data["arcs"] if entry["output"] == pin.name], limit)
+        folder = root / cell
+        log = run_deck(folder, {"run.sp": limit_deck(corner, cell, pin, row, loads)}).log
+        runs[cell] = {"limit": limit, "loads": loads, "row": row,
+                      "slews": [log_value(log, f"slew_{k}", folder / "run.log") * 1e9 for k in range(2)]}
+    return runs
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("cell", [INV, EBUFN])
+def test_max_capacitance_against_direct_run(limit_runs, cell):
+    assert slew_problems(limit_runs[cell]["slews"][0]) == []
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("cell", [INV, EBUFN])
+def test_max_capacitance_too_high_fails(limit_runs, cell):
+    assert slew_problems(limit_runs[cell]["slews"][1]) != []
