@@ -12,8 +12,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .config import CHAR, SnagError, replace_file, short
-from .deck import COMMAND, NS, PF, batch_hash, deck_text, disable_device, off_rail, split_points, timing
-from .plan import capacitance_states, leakage_states, off_capacitance_states, point_sense
+from .deck import (COMMAND, NS, PF, batch_hash, deck_text, disable_keys, disable_timing, split_points,
+                   timing)
+from .plan import Point, capacitance_states, leakage_states, off_capacitance_states, point_sense, state_key
 from .spice import read_table, run_deck
 
 RUNS = CHAR / "run"
@@ -26,8 +27,14 @@ LEVEL_TOLERANCE = 0.02
 RETRY_SCALE = 3.0
 
 COLUMNS = ["delay_1", "slew_1", "delay_2", "slew_2", "charge_1", "charge_2", "level_1", "level_2"]
-THREE_STATE_COLUMNS = ["delay_1", "slew_1", "delay_2", "level_1", "level_2"]
-OUTPUTS = ("points.txt", "three_state.txt", "capacitance.txt", "off_capacitance.txt", "leakage.txt")
+THREE_STATE_COLUMNS = ["delay_1", "slew_1", "level_1"]
+DISABLE_COLUMNS = ["current", "settled", "delay", "level"]
+OUTPUTS = ("points.txt", "three_state.txt", "disable.txt", "capacitance.txt", "off_capacitance.txt",
+           "leakage.txt")
+
+# The enabled current of a disable step must have settled within this share
+# between the middle and the end of its settling time
+SETTLE_TOLERANCE = 0.01
 LOAD_TIME = re.compile(r"^Netlist loading time\s*=\s*(\S+)", re.MULTILINE)
 
 
@@ -131,29 +138,61 @@ def data_results(batch, points, folder, scale):
 
 
 def three_state_results(batch, points, folder, scale):
-    """Enable delay and slew, and the disable delay to the supply device's threshold."""
+    """Enable delay and slew of each point, with the disable delay of its slew."""
     path = folder / "three_state.txt"
     rows = numbered_rows(path, len(THREE_STATE_COLUMNS), len(points))
+    disabled = disable_results(batch, points, folder, scale)
     vdd = batch.corner.vdd
     out = {}
     for point, (line_no, row) in zip(points, rows):
         values = dict(zip(THREE_STATE_COLUMNS, row))
         where = f"{path}:{line_no}: point {point.key}"
         sense = point_sense(batch.plan, point)
-        gate_rail = off_rail(disable_device(batch.plan, point), batch.corner)
-        for level, rail, what in (("level_1", vdd if sense > 0 else 0.0, "the output"),
-                                  ("level_2", gate_rail, "the supply device's gate")):
-            if abs(values[level] - rail) > LEVEL_TOLERANCE * vdd:
-                raise WindowError(f"{where}: {what} ends its window at {values[level]:.4g} V, not at {rail:g} V")
+        rail = vdd if sense > 0 else 0.0
+        if abs(values["level_1"] - rail) > LEVEL_TOLERANCE * vdd:
+            raise WindowError(f"{where}: the output ends its window at {values['level_1']:.4g} V, not at {rail:g} V")
         if values["slew_1"] <= 0:
             raise SnagError(f"{where} has slew_1 {values['slew_1']:g} s, not positive")
-        window = check_delays(batch, point, values, ("delay_1", "delay_2"), where, scale)
+        window = check_delays(batch, point, values, ("delay_1",), where, scale)
         out[point.key] = {
             "window": window, "three_state": True,
             "delay_1": values["delay_1"] / NS, "slew_1": values["slew_1"] / NS,
-            "delay_2": values["delay_2"] / NS,
+            "delay_2": disabled[(point.input, point.output, point.state, point.slew)],
             "sense": sense,
         }
+    return out
+
+
+def disable_results(batch, points, folder, scale):
+    """Disable delay in ns of each (input, output, state, slew) of the three-state points.
+
+    The enabled current must have settled and the output must end at the
+    rail that the pull holds it at.
+    """
+    path = folder / "disable.txt"
+    keys = disable_keys(points)
+    rows = numbered_rows(path, len(DISABLE_COLUMNS), len(keys))
+    vdd = batch.corner.vdd
+    out = {}
+    for key, (line_no, row) in zip(keys, rows):
+        values = dict(zip(DISABLE_COLUMNS, row))
+        input_pin, output, state, slew = key
+        where = f"{path}:{line_no}: disable {input_pin}>{output}|{state_key(dict(state))}|{slew:.6g}"
+        high = point_sense(batch.plan, Point(input_pin, output, state, slew, 0.0, "disable")) > 0
+        current, settled = values["current"], values["settled"]
+        if (current > 0) != high or current == 0:
+            raise SnagError(f"{where}: enabled current {current:g} A does not flow "
+                            f"{'out of' if high else 'into'} the output")
+        if abs(current - settled) > SETTLE_TOLERANCE * abs(current):
+            raise SnagError(f"{where}: enabled current moved from {settled:g} A to {current:g} A "
+                            f"before the edge, so the output had not settled")
+        rail = 0.0 if high else vdd
+        if abs(values["level"] - rail) > LEVEL_TOLERANCE * vdd:
+            raise WindowError(f"{where}: the output ends its window at {values['level']:.4g} V, not at {rail:g} V")
+        ramp, stop, _ = disable_timing(slew, scale)
+        if abs(values["delay"]) > stop * NS:
+            raise SnagError(f"{where} has delay {values['delay']:g} s, longer than its window")
+        out[key] = values["delay"] / NS
     return out
 
 
@@ -248,8 +287,9 @@ def execute(batch):
             with open(folder / "retry.log", "a") as note:
                 note.write(f"{attempts[-1]}\nrunning again with windows x{RETRY_SCALE:g}\n")
             continue
-        transients = len(batch.points) + (len(batch.plan.inputs) + len(off_capacitance_states(batch.plan))
-                                          if batch.capacitance else 0)
+        transients = len(batch.points) + len(disable_keys(split_points(batch)[1]))
+        if batch.capacitance:
+            transients += len(batch.plan.inputs) + len(off_capacitance_states(batch.plan))
         record.update({
             "hash": digest,
             "cell": batch.plan.name,

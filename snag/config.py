@@ -37,8 +37,6 @@ SECOND_LIFE_S = 1e8
 # Cells
 # ---------------------------------------------------------------------------
 # Functions are written in Liberty's syntax. Output pins not listed are none.
-# A three-state output names, for each level it is driven to, the kit
-# instance that joins its output stage to the supply.
 
 @dataclass(frozen=True)
 class Cell:
@@ -46,7 +44,6 @@ class Cell:
     role: str
     functions: dict
     three_state: dict
-    enable_devices: dict = None
 
 
 CELLS = {
@@ -57,7 +54,7 @@ CELLS = {
         Cell(PREFIX + "fa_1", "graded",
              {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "(A^B)^CIN"}, {}),
         Cell(PREFIX + "o311ai_2", "graded", {"Y": "!((A1|A2|A3)&B1&C1)"}, {}),
-        Cell(PREFIX + "ebufn_8", "graded", {"Z": "A"}, {"Z": "TE_B"}, {"Z": {1: "X1", 0: "X8"}}),
+        Cell(PREFIX + "ebufn_8", "graded", {"Z": "A"}, {"Z": "TE_B"}),
         Cell(PREFIX + "nand3b_1", "graded", {"Y": "!(!A_N&B&C)"}, {}),
         Cell(PREFIX + "inv_1", "support", {"Y": "!A"}, {}),
         Cell(PREFIX + "buf_1", "support", {"X": "A"}, {}),

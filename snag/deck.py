@@ -6,7 +6,7 @@ import string
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import grid, law, logic
+from . import grid, logic
 from .config import SnagError
 from .plan import (capacitance_states, leakage_states, need_netlist, off_capacitance_states, point_arc,
                    point_sense, state_key)
@@ -31,6 +31,17 @@ MAX_TIME_POINTS = 200000
 # capacitance is measured
 DRIVE_OPEN_OHM = 1e15
 DRIVE_ON_OHM   = 1.0
+
+# Disable criterion: the current out of a three-state output, against a pull
+# to the opposite rail and a fixed load, falls to a share of its enabled value
+DISABLE_PULL_OHM      = 1000.0
+DISABLE_LOAD_PF       = 0.005
+DISABLE_CURRENT_SHARE = 0.05
+
+# The deck's .ic holds the output at its rail while the operating point is
+# solved, so the disable edge waits until the pull has settled it
+DISABLE_SETTLE_NS = 0.6
+DISABLE_TAIL_NS   = 1.0
 
 # Leakage runs at a gmin far below ngspice's default of 1e-12 S, which would
 # otherwise carry most of the off current of small hvt cells at tt (about 60
@@ -151,38 +162,48 @@ def initial_lines(plan, state, vdd, starts=None, drive=None):
         start = (starts or {}).get(output, level if level is not None else 0)
         low, high, ohm = (0.0, vdd, DRIVE_ON_OHM) if output == drive else (0.0, 0.0, DRIVE_OPEN_OHM)
         lines += [f"alterparam ic_{output}={volts(start * vdd)}", f"alterparam rd_{output}={ohm:g}",
-                  f"alterparam dl_{output}={volts(low)}", f"alterparam dh_{output}={volts(high)}"]
+                  f"alterparam dl_{output}={volts(low)}", f"alterparam dh_{output}={volts(high)}",
+                  f"alterparam rp_{output}={DRIVE_OPEN_OHM:g}", f"alterparam vp_{output}=0"]
     return "\n".join(lines)
 
 
 def three_state_lines(plan):
+    """Initial condition, drive, pull and current probe of each three-state output."""
     lines = []
     for output in plan.three_state:
         lines += [f".param ic_{output}=0 rd_{output}={DRIVE_OPEN_OHM:g} dl_{output}=0 dh_{output}=0",
+                  f".param rp_{output}={DRIVE_OPEN_OHM:g} vp_{output}=0",
                   f".ic v({output})={{ic_{output}}}",
+                  f"vprobe_{output} {cell_pin(plan, output)} {output} 0",
                   f"rdrive_{output} {output} drive_{output} {{rd_{output}}}",
                   f"vdrive_{output} drive_{output} 0 pulse({{dl_{output}}} {{dh_{output}}} {{snag_start}} "
-                  f"{{snag_ramp}} {{snag_ramp}} {{snag_width}} {{snag_period}})"]
+                  f"{{snag_ramp}} {{snag_ramp}} {{snag_width}} {{snag_period}})",
+                  f"rpull_{output} {output} pull_{output} {{rp_{output}}}",
+                  f"vpull_{output} pull_{output} 0 {{vp_{output}}}"]
     return "\n".join(lines)
 
 
-def disable_device(plan, point):
-    """The supply device of the stage that drove the output before a disable edge."""
-    return plan.enable_devices[point.output][1 if point_sense(plan, point) > 0 else 0]
+def cell_pin(plan, port):
+    """The node of a cell port; a three-state output reaches its net through a current probe."""
+    return f"pin_{port}" if port in plan.three_state else port
 
 
-def off_rail(device, corner):
-    """Level at which the gate of a supply device holds it off."""
-    return corner.vdd if device.polarity < 0 else 0.0
+def disable_keys(points):
+    """(input, output, state, slew) of each disable step, in the order of the three-state points.
+
+    The disable edge runs at the fixed load of the criterion, so one step
+    serves every load of a slew.
+    """
+    return list(dict.fromkeys((p.input, p.output, p.state, p.slew) for p in points))
 
 
-def disable_target(plan, corner, point, thresholds):
-    """(probe, crossing level, edge) of a disable edge at the supply device's gate."""
-    device = disable_device(plan, point)
-    vth = law.corner_threshold(thresholds, corner, device.model, device.w, device.l)
-    if device.polarity < 0:
-        return device.probe(plan.ports), corner.vdd - vth, "rise"
-    return device.probe(plan.ports), vth, "fall"
+def disable_timing(slew, scale=1.0):
+    """(ramp, stop, step) in ns of a disable step."""
+    ramp = slew / 0.6
+    stop = DISABLE_SETTLE_NS + ramp + scale * DISABLE_TAIL_NS
+    tau = DISABLE_PULL_OHM * DISABLE_LOAD_PF * 1e-3
+    step = min(max(min(ramp, tau) / 20.0, STEP_MIN_NS), STEP_MAX_NS)
+    return ramp, stop, step
 
 
 # ---------------------------------------------------------------------------
@@ -200,7 +221,6 @@ def split_points(batch):
 def point_steps(batch, scale):
     plan, corner, vdd = batch.plan, batch.corner, batch.corner.vdd
     data, three_state = split_points(batch)
-    thresholds = law.read_shifts() if three_state else None
     texts = []
     for template, points in (("point.sp", data), ("three_state.sp", three_state)):
         for number, point in enumerate(points):
@@ -234,13 +254,42 @@ def point_steps(batch, scale):
             enabling = logic.enabling_level(point_arc(plan, point), plan.three_state[point.output])
             lows = {**{pin: state.get(pin, 0) * vdd for pin in plan.inputs}, point.input: (1 - enabling) * vdd}
             highs = {**lows, point.input: enabling * vdd}
-            in_1, in_2 = ("rise", "fall") if enabling else ("fall", "rise")
-            gate, off, gate_edge = disable_target(plan, corner, point, thresholds)
             starts = {point.output: 0 if sense > 0 else 1}
+            fields.update(stop=seconds(second), end=seconds(second - time_step / 2))
             texts.append(fragment(
                 template, levels=level_lines(plan, highs, lows),
                 initial=initial_lines(plan, {**state, point.input: 1 - enabling}, vdd, starts),
-                in_1=in_1, in_2=in_2, gate=gate, off=volts(off), gate_edge=gate_edge, **fields))
+                in_1="rise" if enabling else "fall", **fields))
+    texts += disable_steps(batch, three_state, scale)
+    return texts
+
+
+def disable_steps(batch, points, scale):
+    plan, vdd = batch.plan, batch.corner.vdd
+    texts = []
+    for number, (input_pin, output, state_items, slew) in enumerate(disable_keys(points)):
+        state = dict(state_items)
+        ramp, stop, time_step = disable_timing(slew, scale)
+        bounded(time_step, stop, f"{plan.name} disable {input_pin}>{output}|{state_key(state)}|{slew:.6g}")
+        arc = next(a for a in plan.arcs if a.input == input_pin and a.output == output)
+        enabling = logic.enabling_level(arc, plan.three_state[output])
+        lows = {**{pin: state.get(pin, 0) * vdd for pin in plan.inputs}, input_pin: enabling * vdd}
+        highs = {**lows, input_pin: (1 - enabling) * vdd}
+        driven = {**state, input_pin: enabling}
+        high = output_level(plan, output, driven)
+        if high is None:
+            raise SnagError(f"{plan.name}: {input_pin} at {enabling} leaves {output} off in state {state_key(state)}")
+        texts.append(fragment(
+            "disable.sp", number=number, input=input_pin, output=output, state=state_key(state),
+            slew=f"{slew:.6g}", settle=seconds(DISABLE_SETTLE_NS), start=seconds(START_NS),
+            ramp=seconds(ramp), width=seconds(stop), period=seconds(4 * stop),
+            levels=level_lines(plan, highs, lows), loads=load_lines(plan, {output: DISABLE_LOAD_PF}),
+            initial=initial_lines(plan, driven, vdd),
+            pull=f"alterparam rp_{output}={DISABLE_PULL_OHM:g}\nalterparam vp_{output}={volts(0.0 if high else vdd)}",
+            step=seconds(time_step), stop=seconds(stop), end=seconds(stop - time_step / 2),
+            start_1=seconds(DISABLE_SETTLE_NS), before=seconds(DISABLE_SETTLE_NS / 2),
+            half=volts(vdd / 2), in_1="fall" if enabling else "rise", share=f"{DISABLE_CURRENT_SHARE:g}",
+            current_edge="fall" if high else "rise"))
     return texts
 
 
@@ -309,7 +358,7 @@ def deck_text(batch, scale=1.0):
                           for pin in plan.inputs),
         loads="\n".join(f"cload_{pin} {pin} 0 {{cl_{pin}}}" for pin in plan.outputs),
         three_state=three_state_lines(plan),
-        ports=" ".join(plan.ports),
+        ports=" ".join(cell_pin(plan, port) for port in plan.ports),
         cell=plan.name,
         corner=corner.name,
         command=COMMAND,

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import batch, grid, liberty, logic, refine
+from . import batch, deck, grid, liberty, logic, refine
 from .config import CELLS, SnagError, fresh_corner, load_corners, short
 from .deck import Estimate
 from .pending import PENDING, check as check_pending
@@ -315,8 +315,10 @@ def report_text(rows, notes, problems, misses):
         "drives the index less the output's written pin capacitance as its external load. "
         "The bilinear interpolation of the written table must agree with the "
         f"direct run within {RELATIVE:.0%} of the direct value or {FLOOR_NS * 1000:g} ps, whichever is "
-        "larger. The disable time runs from the 50% crossing of the enable pin to the threshold "
-        "crossing at the gate of the output stage's supply device.",
+        "larger. The disable time runs from the 50% crossing of the enable pin to the moment the "
+        f"current out of the output falls to {deck.DISABLE_CURRENT_SHARE:.0%} of its enabled value, "
+        f"against a {deck.DISABLE_PULL_OHM / 1000:g} kohm pull to the opposite rail and a fixed load of "
+        f"{deck.DISABLE_LOAD_PF * 1000:g} fF.",
         "",
         "## 2. Results",
         "",

@@ -22,22 +22,6 @@ class CellPlan:
     functions: dict
     arcs: list
     three_state: dict = field(default_factory=dict)
-    enable_devices: dict = field(default_factory=dict)
-
-
-@dataclass(frozen=True)
-class EnableDevice:
-    """The device that joins a three-state output stage to its supply."""
-    name: str
-    gate: str
-    model: str
-    w: float
-    l: float
-    polarity: int
-
-    def probe(self, ports):
-        """The gate node as a vector of the deck, which places the cell as xcell."""
-        return f"v({self.gate})" if self.gate in ports else f"v(xcell.{self.gate})"
 
 
 def netlist_path(corner, cell):
@@ -64,29 +48,8 @@ def plan_cell(cell, corner):
     arcs = logic.cell_arcs(definition.functions, inputs, definition.three_state)
     if not arcs:
         raise SnagError(f"{cell}: the functions give no timing arc")
-    enable = {output: enable_devices(subckt, path, output, levels)
-              for output, levels in (definition.enable_devices or {}).items()}
-    missing = [pin for pin in definition.three_state if pin not in enable]
-    if missing:
-        raise SnagError(f"{cell}: three-state output {', '.join(missing)} names no enable devices")
     return CellPlan(cell, list(subckt.ports), inputs, outputs, dict(definition.functions), arcs,
-                    dict(definition.three_state), enable)
-
-
-def enable_devices(subckt, path, output, levels):
-    """{level: EnableDevice} of a three-state output, each with one terminal on its supply."""
-    found = {}
-    for level, name in levels.items():
-        device = next((d for d in subckt.devices if d.name == name), None)
-        if device is None:
-            raise SnagError(f"{path}: no device {name} for the output stage of {output}")
-        polarity = -1 if "pfet" in device.model else 1
-        stage, supply = ("pull-up", "VPWR") if level == 1 else ("pull-down", "VGND")
-        if (polarity < 0) != (level == 1) or supply not in (device.nodes[0], device.nodes[2]):
-            raise SnagError(f"{path}:{device.line}: {name} does not join {output}'s {stage} to {supply}")
-        found[level] = EnableDevice(name, device.nodes[1], device.model, device.params["w"],
-                                    device.params["l"], polarity)
-    return found
+                    dict(definition.three_state))
 
 
 def most_aged(corner, corners):

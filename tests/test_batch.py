@@ -131,6 +131,105 @@ def test_delay_just_inside_its_window(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Three-state results
+# ---------------------------------------------------------------------------
+
+EBUFN = "sky130_fd_sc_hd__ebufn_8"
+
+
+def buffer_batch(slews=(0.01,), loads=(0.0005, 0.01)):
+    functions, three_state = {"Z": "A"}, {"Z": "TE_B"}
+    cell_plan = plan.CellPlan(EBUFN, ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"], ["A", "TE_B"], ["Z"],
+                              functions, logic.cell_arcs(functions, ["A", "TE_B"], three_state), three_state)
+    points = [plan.Point("TE_B", "Z", (("A", level),), slew, load, "grid")
+              for level in (0, 1) for slew in slews for load in loads]
+    estimates = {"A>Z": deck.Estimate(), "TE_B>Z": deck.Estimate()}
+    return bt.Batch(cell_plan, TT, "test", points, estimates)
+
+
+def enable_rows(count):
+    # Z starts at the other rail and ends at its driven one: A low ends at 0 V, A high at 1.8 V
+    return "".join(f"{k} 9e-11 4e-11 {0.0 if k < count // 2 else 1.8}\n" for k in range(count))
+
+
+DISABLE = "0 -7.0e-4 -7.0e-4 6.9e-11 1.8\n1 2.9e-4 2.9e-4 5.5e-11 0.0\n"
+
+
+def test_disable_step_serves_every_load_of_its_slew(tmp_path):
+    batch = buffer_batch()
+    assert deck.disable_keys(batch.points) == [("TE_B", "Z", (("A", 0),), 0.01), ("TE_B", "Z", (("A", 1),), 0.01)]
+    (tmp_path / "three_state.txt").write_text(enable_rows(4))
+    (tmp_path / "disable.txt").write_text(DISABLE)
+    values = bt.point_results(batch, tmp_path)
+    delays = [values[point.key]["delay_2"] for point in batch.points]
+    assert delays == pytest.approx([0.069, 0.069, 0.055, 0.055])
+    assert [values[point.key]["delay_1"] for point in batch.points] == pytest.approx([0.09] * 4)
+
+
+@pytest.mark.parametrize("row, message", [
+    ("0 7.0e-4 7.0e-4 6.9e-11 1.8", "enabled current 0.0007 A does not flow into the output"),
+    ("0 0 0 6.9e-11 1.8", "enabled current 0 A does not flow into the output"),
+    ("0 -7.0e-4 -6.92e-4 6.9e-11 1.8", "had not settled"),
+    ("0 -7.0e-4 -7.0e-4 6.9e-6 1.8", "longer than its window"),
+    ("0 -7.0e-4 -7.0e-4 nan 1.8", "value that is not finite"),
+    ("0 -7.0e-4 -7.0e-4 6.9e-11", "expected 5 columns, found 4"),
+])
+def test_impossible_disable_fails(tmp_path, row, message):
+    (tmp_path / "three_state.txt").write_text(enable_rows(4))
+    (tmp_path / "disable.txt").write_text(row + "\n" + DISABLE.splitlines()[1] + "\n")
+    with pytest.raises(SnagError, match=message):
+        bt.point_results(buffer_batch(), tmp_path)
+
+
+def test_driven_high_output_must_source_current(tmp_path):
+    (tmp_path / "three_state.txt").write_text(enable_rows(4))
+    (tmp_path / "disable.txt").write_text(DISABLE.splitlines()[0] + "\n1 -2.9e-4 -2.9e-4 5.5e-11 0.0\n")
+    with pytest.raises(SnagError, match="does not flow out of the output"):
+        bt.point_results(buffer_batch(), tmp_path)
+
+
+@pytest.mark.parametrize("settled, passes", [(-7.0e-4 * 1.0099, True), (-7.0e-4 * 1.0101, False),
+                                            (-7.0e-4 * 0.9899, False)])
+def test_settling_just_past_its_limit(tmp_path, settled, passes):
+    (tmp_path / "three_state.txt").write_text(enable_rows(4))
+    (tmp_path / "disable.txt").write_text(f"0 -7.0e-4 {settled:.9g} 6.9e-11 1.8\n" + DISABLE.splitlines()[1] + "\n")
+    if passes:
+        bt.point_results(buffer_batch(), tmp_path)
+    else:
+        with pytest.raises(SnagError, match="had not settled"):
+            bt.point_results(buffer_batch(), tmp_path)
+
+
+@pytest.mark.parametrize("level, settled", [(1.8 * 0.981, True), (1.8 * 0.979, False)])
+def test_disabled_output_must_reach_the_pull_rail(tmp_path, level, settled):
+    (tmp_path / "three_state.txt").write_text(enable_rows(4))
+    (tmp_path / "disable.txt").write_text(f"0 -7.0e-4 -7.0e-4 6.9e-11 {level:.6g}\n" + DISABLE.splitlines()[1] + "\n")
+    if settled:
+        bt.point_results(buffer_batch(), tmp_path)
+    else:
+        with pytest.raises(bt.WindowError, match="disable.txt:1: .* ends its window"):
+            bt.point_results(buffer_batch(), tmp_path)
+
+
+def test_missing_disable_output_fails(tmp_path):
+    (tmp_path / "three_state.txt").write_text(enable_rows(4))
+    with pytest.raises(SnagError, match="missing ngspice output .*disable.txt"):
+        bt.point_results(buffer_batch(), tmp_path)
+
+
+def test_disable_deck_step(tmp_path):
+    batch = buffer_batch(slews=(0.1,), loads=(0.0005,))
+    high = deck.disable_steps(batch, batch.points, 1.0)[1]
+    assert "alterparam rp_Z=1000" in high and "alterparam vp_Z=0" in high
+    assert "alterparam cl_Z=5e-15" in high
+    assert "alterparam snag_start=6e-10" in high and high.rstrip().splitlines()[-2] == "alterparam snag_start=1e-11"
+    assert "let snag_cut = current * 0.05" in high
+    assert "trig v(TE_B) val=0.9 rise=1 td=6e-10 targ i(vprobe_Z) val=$&snag_cut fall=1" in high
+    low = deck.disable_steps(batch, batch.points, 1.0)[0]
+    assert "alterparam vp_Z=1.8" in low and "val=$&snag_cut rise=1" in low
+
+
+# ---------------------------------------------------------------------------
 # Capacitance and leakage results
 # ---------------------------------------------------------------------------
 

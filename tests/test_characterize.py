@@ -2,7 +2,6 @@
 # test_characterize.py  tables, plans and ngspice cross-checks
 # ---------------------------------------------------------------------------
 import io
-import math
 import re
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from snag import batch as bt
 from snag import characterize as ch
 from snag import deck, grid, logic, plan, refine
 from snag.config import SnagError, load_corners
-from snag.spice import model_include, read_subckt, run_deck, run_ngspice
+from snag.spice import model_include, run_deck, run_ngspice
 
 from conftest import case_netlists
 
@@ -67,23 +66,8 @@ def test_three_state_plan(tt_netlists):
         ("A", [{"TE_B": 0}], [1], False),
         ("TE_B", [{"A": 0}, {"A": 1}], [-1, 1], True)]
     assert cell_plan.three_state == {"Z": "TE_B"}
-    up, down = cell_plan.enable_devices["Z"][1], cell_plan.enable_devices["Z"][0]
-    assert (up.name, up.gate, up.polarity, up.w) == ("X1", "TE_B", -1, 0.94)
-    assert (down.name, down.gate, down.polarity, down.w) == ("X8", "a_301_47", 1, 0.65)
-    assert up.probe(cell_plan.ports) == "v(TE_B)"
-    assert down.probe(cell_plan.ports) == "v(xcell.a_301_47)"
     assert plan.off_capacitance_states(cell_plan) == [("Z", {"A": 0, "TE_B": 1}), ("Z", {"A": 1, "TE_B": 1})]
-
-
-@pytest.mark.parametrize("levels, message", [
-    ({1: "X8", 0: "X1"}, "X8 does not join Z's pull-up to VPWR"),
-    ({1: "X0", 0: "X8"}, "X0 does not join Z's pull-up to VPWR"),
-    ({1: "X1", 0: "X99"}, "no device X99"),
-])
-def test_wrong_enable_device_is_refused(tt_netlists, levels, message):
-    subckt = read_subckt(tt_netlists / "netlists" / "tt" / f"{EBUFN}.spice", EBUFN)
-    with pytest.raises(SnagError, match=message):
-        plan.enable_devices(subckt, "ebufn_8.spice", "Z", levels)
+    assert [deck.cell_pin(cell_plan, port) for port in ("A", "TE_B", "Z")] == ["A", "TE_B", "pin_Z"]
 
 
 def test_missing_netlist_is_named(tt_netlists):

@@ -2,7 +2,6 @@
 # test_criterion.py  disable criterion search
 # ---------------------------------------------------------------------------
 import math
-from pathlib import Path
 
 import pytest
 
@@ -358,3 +357,16 @@ def test_unreachable_threshold_in_ngspice(tmp_path, monkeypatch):
     times = criterion.run_batch(ss, True, [criterion.Step(1, 0, 0.01)], tmp_path / "run")[0][0]
     assert times["voltage_20"] is None
     assert times["voltage_10"] > times["voltage_5"]
+
+
+def test_characterisation_uses_the_adopted_candidate():
+    # The characterisation's criterion is the first of the committed search,
+    # which the adoption rule accepted
+    rows = [line.split(",") for line in report.REPORTS.joinpath("disable_criterion.csv").read_text().splitlines()
+            if not line.startswith("#")]
+    header, first = rows[0], dict(zip(rows[0], rows[1]))
+    assert first["rank"] == "1" and float(first["largest_pct"]) <= 100 * criterion.BOUND
+    assert float(first["pull_kohm"]) * 1000 == deck.DISABLE_PULL_OHM
+    assert float(first["load_ff"]) / 1000 == pytest.approx(deck.DISABLE_LOAD_PF, rel=1e-12)
+    assert first["threshold"] == f"current_{deck.DISABLE_CURRENT_SHARE * 100:g}"
+    assert "would be adopted" in criterion.SUMMARY.read_text().split("## 5. Verdict")[1]

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from snag import batch as bt
-from snag import deck, law, plan
-from snag.config import SnagError, load_corners
+from snag import deck, plan
+from snag.config import load_corners
 from snag.spice import model_include, run_ngspice
 
 from conftest import case_netlists
@@ -23,8 +23,6 @@ SLEW, LOAD = 0.1, 0.01
 @pytest.fixture(scope="module")
 def buffer(tmp_path_factory):
     """ebufn_8 at tt with default window estimates and run folders of its own."""
-    if not law.SHIFT_CSV.is_file():
-        raise SnagError(f"missing {law.SHIFT_CSV}: run python3 -m snag run first")
     root = tmp_path_factory.mktemp("buffer")
     with pytest.MonkeyPatch.context() as patch:
         case_netlists(patch, root, "tt", [EBUFN])
@@ -56,37 +54,42 @@ def crossing(times, values, level, rising, after):
 # ---------------------------------------------------------------------------
 # Disable criterion
 # ---------------------------------------------------------------------------
-# The disable edge ends when the gate of the output stage's supply device
-# reaches its threshold: the header PMOS X1 (gate TE_B) for Z driven high,
-# the footer NMOS X8 (gate a_301_47) for Z driven low.
+
+def disable_by_hand(root, level, slew):
+    """Disable time in ns read from a hand deck's waveform: TE_B's 50% crossing
+    to the current out of Z falling to 5% of its enabled value, against a
+    1 kohm pull to the opposite rail and 5 fF."""
+    ramp = slew / 0.6
+    rail = 0 if level else VDD
+    lines = [f"va A 0 {level * VDD}", f"vte TE_B 0 pwl(0 0 1n 0 {1 + ramp}n {VDD})",
+             "vprobe Zcell Z 0", f"rpull Z pull 1k", f"vpull pull 0 {rail}", "cz Z 0 5f"]
+    control = [f"tran 0.25p {1.5 + ramp}n 0 0.25p", "wrdata wave.txt v(TE_B) i(vprobe)"]
+    folder = root / f"hand{level}_{slew:g}"
+    text = hand_deck("ebufn_8 disable by hand", lines, control).replace(f"VPWR Z {EBUFN}", f"VPWR Zcell {EBUFN}")
+    run_ngspice(text, folder, "hand")
+    rows = [[float(w) for w in line.split()] for line in (folder / "wave.txt").read_text().splitlines()]
+    times, pin, current = [r[0] for r in rows], [r[1] for r in rows], [r[3] for r in rows]
+    enabled = current[max(k for k, t in enumerate(times) if t <= 1e-9)]
+    start = crossing(times, pin, VDD / 2, True, 0.5e-9)
+    stop = crossing(times, current, 0.05 * enabled, enabled < 0, 1e-9)
+    return (stop - start) * 1e9, enabled
+
 
 @pytest.mark.flow
 def test_disable_against_hand_calculation(buffer):
     cell_plan, estimates, work, root = buffer
     points = [plan.Point("TE_B", "Z", (("A", level),), SLEW, LOAD, "grid") for level in (0, 1)]
     values = work.run_all([bt.Batch(cell_plan, TT, "disable", points, estimates)])[0]["points"]
-    low, high = (values[p.key] for p in points)
-    rows = law.read_shifts()
-    header = law.corner_threshold(rows, TT, "sky130_fd_pr__pfet_01v8_hvt", 0.94, 0.15)
-    footer = law.corner_threshold(rows, TT, "sky130_fd_pr__nfet_01v8", 0.65, 0.15)
+    for point, level in zip(points, (0, 1)):
+        by_hand, enabled = disable_by_hand(root, level, SLEW)
 
-    # Z driven high: TE_B's linear ramp passes 50% and then VDD - |Vth| of the header
-    ramp = SLEW / 0.6
-    by_hand = ramp * ((VDD - header) / VDD - 0.5)
-    assert high["delay_2"] == pytest.approx(by_hand, abs=0.0001)
+        # Z driven high sources current into the pull to ground, Z driven low sinks it
+        assert (enabled > 0) == bool(level)
+        assert values[point.key]["delay_2"] == pytest.approx(by_hand, abs=0.0005)
 
-    # Z driven low: the footer's gate from a hand deck's waveform, TE_B rising at 1 ns
-    control = ["tran 0.5p 2n 0 0.5p", "wrdata wave.txt v(TE_B) v(x1.a_301_47)"]
-    lines = ["va A 0 0", f"vte TE_B 0 pwl(0 0 1n 0 {1 + ramp}n {VDD})", f"cz Z 0 {LOAD}p"]
-    run_ngspice(hand_deck("ebufn_8 disable by hand", lines, control), root / "hand", "hand")
-    rows = [[float(w) for w in line.split()] for line in (root / "hand" / "wave.txt").read_text().splitlines()]
-    times, pin, gate = [r[0] for r in rows], [r[1] for r in rows], [r[3] for r in rows]
-    start = crossing(times, pin, VDD / 2, True, 0.5e-9)
-    stop = crossing(times, gate, footer, False, 0.5e-9)
-    assert low["delay_2"] == pytest.approx((stop - start) * 1e9, abs=0.0005)
-
-    # the two edges differ far more than the bound, so a swap cannot pass
-    assert low["delay_2"] - high["delay_2"] > 0.02
+    # the two levels differ far more than the bound, so a swap cannot pass
+    low, high = (values[p.key]["delay_2"] for p in points)
+    assert low - high > 0.02
 
 
 # ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* three_state.sp  enable and disable of one three-state point
+* three_state.sp  enable edge of one three-state point
 * ---------------------------------------------------------------------------
 * The output starts at the other rail by its initial condition, because a
 * disabled output that drives only its load floats between the rails.
@@ -15,8 +15,6 @@ reset
 tran $step $stop 0 $step
 meas tran delay_1 trig v($input) val=$half $in_1=1 td=$start_1 targ v($output) val=$half $edge_1=1 td=$start_1
 meas tran slew_1 trig v($output) val=$from_1 $edge_1=1 td=$start_1 targ v($output) val=$to_1 $edge_1=1 td=$start_1
-meas tran delay_2 trig v($input) val=$half $in_2=1 td=$start_2 targ $gate val=$off $gate_edge=1 td=$start_2
-meas tran level_1 find v($output) at=$start_2
-meas tran level_2 find $gate at=$end
-echo "$number $$&delay_1 $$&slew_1 $$&delay_2 $$&level_1 $$&level_2" >> three_state.txt
+meas tran level_1 find v($output) at=$end
+echo "$number $$&delay_1 $$&slew_1 $$&level_1" >> three_state.txt
 destroy all
