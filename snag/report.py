@@ -54,7 +54,7 @@ def load_json(path):
 COUNTS = ("model_loads", "transients")
 TIMES  = ("core_seconds", "model_load_seconds", "peak_memory_mb")
 CI_WALL = REPORTS / "ci_wall.csv"
-CI_WALL_COLUMNS = ["commit", "cores", "wall_s", "exit", "verdict"]
+CI_WALL_COLUMNS = ["commit", "cores", "wall_s", "exit", "verdict", "timed_by"]
 
 
 def read_runs(path):
@@ -91,6 +91,8 @@ def read_ci_wall(path=CI_WALL):
             raise SnagError(f"{path}:{line_no}: {err}") from err
         if row["cores"] < 1 or not row["wall_s"] > 0:
             raise SnagError(f"{path}:{line_no}: {row['cores']} cores and {row['wall_s']} s is no timed run")
+        if not row["timed_by"].strip():
+            raise SnagError(f"{path}:{line_no}: the row does not say how it was timed")
         rows.append(row)
     if not rows:
         raise SnagError(f"{path}: no timed run")
@@ -148,10 +150,10 @@ def cost(cells, corners, ci_wall=CI_WALL):
               f"Timed runs of `.ci/run` on a clean clone with an empty HOME, from `{ci_wall}`, which "
               "`bash tests/time_ci CORES` appends to:",
               "",
-              "| commit | cores | wall time | exit | verdict |", "|---|---|---|---|---|"]
+              "| commit | cores | wall time | exit | verdict | timed by |", "|---|---|---|---|---|---|"]
     for row in timed:
         lines.append(f"| {row['commit']} | {row['cores']} | {row['wall_s'] / 60:.1f} min | {row['exit']} | "
-                     f"{row['verdict']} |")
+                     f"{row['verdict']} | {row['timed_by']} |")
     lines.append("")
     path = REPORTS / "cost.md"
     REPORTS.mkdir(exist_ok=True)

@@ -193,7 +193,7 @@ def cost_run(tmp_path, monkeypatch, wall_text=None, **changes):
     return (tmp_path / "reports" / "cost.md").read_text()
 
 
-WALL = "# timed runs\ncommit,cores,wall_s,exit,verdict\nabc1234,2,600,0,SIGNOFF OPEN\n"
+WALL = "# timed runs\ncommit,cores,wall_s,exit,verdict,timed_by\nabc1234,2,600,0,SIGNOFF OPEN,tests/time_ci\n"
 
 
 def test_cost_table(tmp_path, monkeypatch):
@@ -202,15 +202,16 @@ def test_cost_table(tmp_path, monkeypatch):
     assert "`snag report cost`" in text
     assert "| tt | inv_1 | 3 | 300 | 44.9 | 8.00 | 0.070 | 120 |" in text
     assert "Total: 44.9 core-seconds" in text
-    assert "| abc1234 | 2 | 10.0 min | 0 | SIGNOFF OPEN |" in text
+    assert "| abc1234 | 2 | 10.0 min | 0 | SIGNOFF OPEN | tests/time_ci |" in text
 
 
 @pytest.mark.parametrize("wall_text, message", [
     ("", "header is not"),
-    ("commit,cores,wall_s,exit,verdict\n", "no timed run"),
-    ("commit,cores,wall_s,exit,verdict\nabc,2,600,0\n", ":2: expected 5 fields, found 4"),
-    ("commit,cores,wall_s,exit,verdict\nabc,two,600,0,SIGNOFF OPEN\n", ":2: invalid literal"),
-    ("commit,cores,wall_s,exit,verdict\nabc,2,0,0,SIGNOFF OPEN\n", ":2: 2 cores and 0.0 s is no timed run"),
+    ("commit,cores,wall_s,exit,verdict,timed_by\n", "no timed run"),
+    ("commit,cores,wall_s,exit,verdict,timed_by\nabc,2,600,0,SIGNOFF OPEN\n", ":2: expected 6 fields, found 5"),
+    ("commit,cores,wall_s,exit,verdict,timed_by\nabc,two,600,0,SIGNOFF OPEN,x\n", ":2: invalid literal"),
+    ("commit,cores,wall_s,exit,verdict,timed_by\nabc,2,0,0,SIGNOFF OPEN,x\n", ":2: 2 cores and 0.0 s is no timed run"),
+    ("commit,cores,wall_s,exit,verdict,timed_by\nabc,2,600,0,SIGNOFF OPEN, \n", ":2: the row does not say how"),
 ])
 def test_cost_with_garbled_ci_times_fails(tmp_path, monkeypatch, wall_text, message):
     with pytest.raises(SnagError, match=re.escape(message)):
