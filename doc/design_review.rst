@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -138,3 +138,38 @@ The table gives each finding with its severity, the fix and the test or run that
      - medium
      - The top load is the least load at which any state and edge reaches 1.5 ns, and the search extends only when none does.
      - ``tests/test_refine.py::test_one_state_reaching_the_limit_sets_the_top_load`` (both orders of the states) and ``test_slew_just_short_of_the_limit_asks_for_more_loads``. ``tests/test_flow.py::test_top_load_reaches_the_slew_limit`` reads the top of every arc of the CI sample at tt_10y back from the tables.
+   * - R25
+     - The disable criterion (TE_B's 50% crossing to the gate of the output stage's supply device reaching its threshold) passed SNAG's own disable gate but was far from the kit's ebufn_8 tables: at tt, cell_fall (1 to Z) was 0.07 ps at 10 ps slew against the kit's 51.5 ps, and cell_rise (0 to Z) 39.4 ps against 70.5 ps. signoff's reference comparison leaves disable tables out, so the gap went unreported.
+     - medium
+     - The criterion is chosen by a stated search on the kit's own slew points at tt, ss and ff over pull resistance, fixed load and current or voltage threshold. The candidate with the lowest largest corner median is adopted only if that median is at most 25% at every fresh corner. The search adopted a 1 kΩ pull to the opposite rail, 5 fF and the current out of Z falling to 5% of its enabled value (datasheet section 7.1). The disable tables' offset from the kit is reported per corner and table.
+     - ``python3 -m snag criterion`` (``reports/disable_criterion.md`` and ``.csv``), ``tests/test_criterion.py`` (the adoption rule just past 25%, the least pick in both orders, and ``test_characterisation_uses_the_adopted_candidate``), ``tests/test_three_state.py::test_disable_against_hand_calculation`` (both levels of A against a hand deck's waveform, within 0.5 ps), and the disable section of ``reports/kit_median.md`` at tt, ss and ff from ``snag report reference`` in ``tests/run``.
+   * - R26
+     - Aged leakage moved by less than 0.3% although a threshold about 84 mV higher should cut the off PMOS's subthreshold current about tenfold, and the datasheet called the cause unmeasured.
+     - low
+     - The datasheet states the mechanism with a split of inv_1's leakage by supply terminal: the off PMOS's leakage is its n-well current, which a threshold shift does not change.
+     - ``tests/test_second_calculation.py::test_aged_leakage_by_terminal`` (inv_1 at tt and tt_10y with A high: the VPWR current falls at least fivefold, and the VPWR and VPB currents times the supply equal the written leakage within 1%) and ``test_swapped_terminals_fail``.
+   * - R27
+     - OpenSTA adds ebufn_8's own Z capacitance (12.25 fF at tt, driver off) to the net that Z drives, while SNAG indexed the Z tables by external load alone. The ebufn_8 fall path at tt then timed 347.9 ps against 314.0 ps replayed (−9.7% of the 10% gate), and 310.3 ps with Z's capacitance zeroed in a copy of the library. The kit indexes by total net capacitance (its first Z timing load, 0.0102496 pF, is its first power-table load plus its Z capacitance).
+     - high
+     - Every table of a three-state output is indexed by the simulated external load plus the pin's own written capacitance, and its max_capacitance is on the same total. signoff's arcs check applies the index as the external load and so fails the Z tables; that fault of the tool stands on ``signoff/pending`` as a ``tool:`` row, and SNAG's own direct-run gate of every Z table at the external load stands in and fails CI when missed.
+     - ``tests/test_liberty.py``: ``test_three_state_index_is_total_net_capacitance`` and ``test_total_index_just_past_its_tolerance``. ``tests/test_flow.py::test_three_state_index_is_simulated_load_plus_pin_capacitance`` at all eight corners. ``snag tristate`` in ``tests/run``. The path replay is not built yet: ``plan:path-replay``.
+   * - R28
+     - An aged merged ebufn_8 (instances with ``m``) and an aged inv_1 in one deck stop ngspice ("Undefined parameter [m]"), so every aged ebufn_8 path would crash at the five aged corners.
+     - high
+     - Any set of aged cells must load in one deck, while signoff still runs each aged netlist as it is.
+     - Not built yet: ``plan:path-replay``.
+   * - R29
+     - The deck that ``write_path_spice`` writes is not the path that OpenSTA timed: it has no output load, no ``.temp``, 1e-4 Ω net resistors that stop the ebufn_8 fall path, and a stop time 8% after the output crossing.
+     - high
+     - ``snag path`` adds the load and the corner's temperature, raises the net resistors to 1 Ω and sets the stop time from OpenSTA's arrival.
+     - Not built yet: ``plan:path-replay``.
+   * - R30
+     - The test that a wrong library fails the path gate scaled one nand3b_1 table by 1.3, which moves a 321 ps path by only 8.1%, so it could not fail the 10% gate.
+     - medium
+     - The test scales every delay table of the graded cell by a factor computed from its share of the path, so the path moves by at least 15%.
+     - Not built yet: ``plan:path-replay``.
+   * - R31
+     - The wired second calculation took only the internal node's capacitors (0.825 fF on nand3b_1 a_53_93) and gave 10.69 ps of slowdown against 12.59 ps wired at 20 ps and 1 fF (−15%), because it left out the junction geometry of the node's drains.
+     - medium
+     - The hand deck adds the node's capacitors and its drains' junction geometry, at 0.3 ns and 5 fF.
+     - Not built yet: ``plan:wired-view``.
