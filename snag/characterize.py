@@ -144,12 +144,14 @@ def assemble(plan, corner, cell_grid, values, capacitance, leakage, runs, off_ca
             pins[pin] = {"direction": "input",
                          **{key: float(f"{value:.6g}") for key, value in capacitance[pin].items()}}
         elif pin in plan.outputs:
-            limit = max_capacitance(pin, [entry for entry in arcs if entry["output"] == pin])
+            limit = float(f"{max_capacitance(pin, [entry for entry in arcs if entry['output'] == pin]):.6g}")
             pins[pin] = {"direction": "output", "function": plan.functions[pin]}
             if pin in plan.three_state:
                 pins[pin].update(off_state_capacitance(pin, off_capacitance))
+
+                # unrounded like the index, so that a limit at the top load stays on the table
                 limit += total_load_offset(pin, pins[pin], arcs)
-            pins[pin]["max_capacitance"] = float(f"{limit:.6g}")
+            pins[pin]["max_capacitance"] = limit
 
     states = [{"when": logic.term(entry["state"]), "power": float(f"{entry['power']:.6g}")}
               for entry in leakage]
