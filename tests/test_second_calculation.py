@@ -7,7 +7,9 @@ import os
 import re
 import resource
 import shutil
+import statistics
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -194,11 +196,14 @@ def test_swapped_terminals_fail(inverter_currents):
 # ---------------------------------------------------------------------------
 # The flow takes each batch's CPU time from os.wait4 on its own ngspice
 # process. Here the batch's deck runs again under subprocess.run, timed by
-# the change in getrusage(RUSAGE_CHILDREN) around it.
+# the change in getrusage(RUSAGE_CHILDREN) around it. ngspice's netloadtime
+# is elapsed time, so a load-only run is checked against its own elapsed
+# time, taken with time.monotonic around the same subprocess.
 
 COST_BATCH = CHAR / "run" / "tt" / INV / "round2"
 COST_MATCH = 0.20          # recorded core_seconds against the CPU time timed here
-LOAD_SHARE = (0.1, 1.0)    # parsed load time over the CPU time of a load-only run
+COST_RUNS  = 3             # outside runs of the batch deck, of which the median is taken
+LOAD_SHARE = (0.1, 1.0)    # parsed load time over the elapsed time of the same load-only run
 
 # The first lines of COST_BATCH's run.log from the flow run at commit 92b9445
 EXCERPT = Path(__file__).parent / "cases" / "logs" / "run_excerpt.log"
@@ -210,21 +215,21 @@ def child_seconds():
 
 
 def timed_ngspice(folder, deck):
-    """(CPU seconds, log) of one ngspice run of a deck that is already in folder with its .spiceinit."""
+    """(CPU seconds, elapsed seconds, log) of one ngspice run of a deck in folder with its .spiceinit."""
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     log_path = folder / (Path(deck).stem + ".log")
-    before = child_seconds()
     with open(log_path, "w") as log:
+        before, started = child_seconds(), time.monotonic()
         completed = subprocess.run([tool("ngspice"), "-b", deck], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=env)
-    seconds = child_seconds() - before
+        elapsed, seconds = time.monotonic() - started, child_seconds() - before
     text = log_path.read_text(errors="replace")
     if completed.returncode != 0:
         raise SnagError(f"ngspice exited with {completed.returncode}: {log_path}")
     match = ERRORS.search(text)
     if match:
         raise SnagError(f"{log_path}: ngspice reported '{text[match.start():].splitlines()[0].strip()}'")
-    return seconds, text
+    return seconds, elapsed, text
 
 
 def local_deck(text, corner, cell, path):
@@ -249,12 +254,18 @@ def cost_problems(recorded, outside):
     return []
 
 
-def load_problems(parsed, outside):
+def load_problems(parsed, elapsed):
     low, high = LOAD_SHARE
-    if not low * outside <= parsed <= high * outside:
+    if not low * elapsed <= parsed <= high * elapsed:
         return [f"model load time {parsed:.4g} s is not within {low:g} and {high:g} of the "
-                f"{outside:.4g} s that a load-only run took"]
+                f"{elapsed:.4g} s that the load-only run took"]
     return []
+
+
+def median_seconds(runs):
+    if len(runs) != COST_RUNS:
+        raise SnagError(f"{len(runs)} outside runs of the batch deck, not {COST_RUNS}")
+    return statistics.median(runs)
 
 
 def read_excerpt(path=EXCERPT):
@@ -323,9 +334,22 @@ def test_batch_deck_include_is_found(tmp_path):
         local_deck(text, "tt", INV, "run.sp")
 
 
+@pytest.mark.parametrize("runs, middle", [
+    ([3.0, 4.0, 9.0], 4.0), ([9.0, 4.0, 3.0], 4.0), ([4.0, 9.0, 3.0], 4.0), ([3.0, 9.0, 4.0], 4.0),
+])
+def test_median_of_outside_runs(runs, middle):
+    assert median_seconds(runs) == middle
+
+
+@pytest.mark.parametrize("runs", [[4.0, 4.1], [4.0, 4.1, 4.2, 4.3]])
+def test_wrong_count_of_outside_runs_fails(runs):
+    with pytest.raises(SnagError, match=f"{len(runs)} outside runs of the batch deck, not 3"):
+        median_seconds(runs)
+
+
 @pytest.fixture(scope="module")
 def batch_cost(tmp_path_factory):
-    """Recorded and outside CPU time of COST_BATCH, and the outside CPU time of a model load."""
+    """Recorded CPU time of COST_BATCH and the median CPU time of its deck run again here."""
     root = tmp_path_factory.mktemp("cost")
     deck_path = COST_BATCH / "run.sp"
     if not deck_path.is_file():
@@ -333,39 +357,55 @@ def batch_cost(tmp_path_factory):
     recorded = report.read_runs(COST_BATCH / "result.json")["core_seconds"]
     shutil.copy(COST_BATCH / ".spiceinit", root / ".spiceinit")
     (root / "run.sp").write_text(local_deck(deck_path.read_text(), "tt", INV, deck_path))
-    outside, _ = timed_ngspice(root, "run.sp")
 
-    # the same deck and netlist must give the batch's own results
-    if (root / "points.txt").read_text() != (COST_BATCH / "points.txt").read_text():
-        raise SnagError(f"{root / 'points.txt'} differs from {COST_BATCH / 'points.txt'}")
+    # A run made while parallel runs load the other cores can take more CPU
+    # time than the flow recorded. The median of three drops one such run.
+    runs = []
+    for _ in range(COST_RUNS):
+        (root / "points.txt").unlink(missing_ok=True)
+        seconds, _, _ = timed_ngspice(root, "run.sp")
+        runs.append(seconds)
 
+        # same deck and netlist, same results
+        if (root / "points.txt").read_text() != (COST_BATCH / "points.txt").read_text():
+            raise SnagError(f"{root / 'points.txt'} differs from {COST_BATCH / 'points.txt'}")
+    return recorded, median_seconds(runs)
+
+
+@pytest.fixture(scope="module")
+def model_load(tmp_path_factory):
+    """Parsed netloadtime and outside elapsed time of one load-only run, in s."""
+    root = tmp_path_factory.mktemp("load")
+    shutil.copy(COST_BATCH / ".spiceinit", root / ".spiceinit")
     (root / "load.sp").write_text(load_deck(CORNERS["tt"]))
-    load, _ = timed_ngspice(root, "load.sp")
-    return recorded, outside, load
+    _, elapsed, log = timed_ngspice(root, "load.sp")
+    return load_seconds(log, root / "load.log"), elapsed
 
 
 @pytest.mark.flow
 def test_recorded_cost_against_outside_timing(batch_cost):
-    recorded, outside, _ = batch_cost
+    recorded, outside = batch_cost
     assert cost_problems(recorded, outside) == []
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("factor", [1000.0, 0.001])
 def test_cost_off_by_1000_fails(batch_cost, factor):
-    recorded, outside, _ = batch_cost
+    recorded, outside = batch_cost
     assert cost_problems(recorded * factor, outside) != []
 
 
 @pytest.mark.flow
-def test_load_time_against_outside_timing(batch_cost):
-    assert load_problems(read_excerpt(), batch_cost[2]) == []
+def test_load_time_against_outside_timing(model_load):
+    parsed, elapsed = model_load
+    assert load_problems(parsed, elapsed) == []
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("factor", [1000.0, 0.001])
-def test_load_time_off_by_1000_fails(batch_cost, factor):
-    assert load_problems(read_excerpt() * factor, batch_cost[2]) != []
+def test_load_time_off_by_1000_fails(model_load, factor):
+    parsed, elapsed = model_load
+    assert load_problems(parsed * factor, elapsed) != []
 
 
 # ---------------------------------------------------------------------------
