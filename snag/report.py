@@ -123,11 +123,12 @@ def cost(cells, corners, ci_wall=CI_WALL):
         "",
         f"Written by `snag report cost` from `build/char/*/*.json` of the flow run at "
         f"commit {commit()}. Core-seconds are the CPU time of the ngspice processes, one thread each. The "
-        "model load time is ngspice's own netloadtime, and the per-transient figure is the "
-        "batch time less its model loads, over its transients. Peak memory is the largest resident "
-        "size of one ngspice process.",
+        "model load time is ngspice's own netloadtime, which is elapsed time, not CPU time. The "
+        "per-transient figure is the batch's CPU time less the elapsed time of its model loads, over "
+        "its transients, so it is approximate. Peak memory is the largest resident size of one "
+        "ngspice process.",
         "",
-        "| corner | cell | model loads | transients | core-s | core-s per load | core-s per transient | peak MB |",
+        "| corner | cell | model loads | transients | core-s | s per load | core-s per transient | peak MB |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for corner, cell, count, steps, core, per_load, per_transient, memory in rows:
@@ -142,7 +143,7 @@ def cost(cells, corners, ci_wall=CI_WALL):
     lines += ["",
               f"Total: {total:.1f} core-seconds ({total / 60:.1f} core-minutes) in {loads} model loads "
               f"({load_seconds / loads:.2f} s each) and {transients} transients "
-              f"({(total - load_seconds) / transients:.3f} core-s each). Peak memory "
+              f"(about {(total - load_seconds) / transients:.3f} core-s each). Peak memory "
               f"{max(row[7] for row in rows):.0f} MB.",
               "",
               f"Timed runs of `.ci/run` on a clean clone with an empty HOME, from `{ci_wall}`, which "
