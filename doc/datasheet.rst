@@ -215,7 +215,7 @@ The ss margin is thin, as the plan expected, and ebufn_8 alone is above 25% at s
 
 In the same run every three_state_disable table met its direct runs at the 80 points of ``snag disable``, the worst at 1.71 ps against a limit of 5.11 ps (tt_10y, cell_rise), and ``map.v`` mapped onto every library as one each of buf_1, inv_1, nand2_1 and nand3b_1 and was proven equal to the design.
 
-The final grids run from 8 × 8 points (ebufn_8 A to Z and nand3b_1 A_N to Y at ss) to 12 × 12, and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 at tt). The characterisation of the five cells at eight corners took 107 model loads and 16463 transients in 41.7 core-minutes, at 0.22 core-seconds per model load and 0.150 core-seconds per transient on average (0.055 for inv_1 at ss to 0.284 for ebufn_8 at ff). ebufn_8 took 17.2 core-minutes of it and nand3b_1 12.9. No ngspice process used more than 54 MB.
+The final grids run from 8 × 8 points (ebufn_8 A to Z and nand3b_1 A_N to Y at ss) to 12 × 12, and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 at tt). The characterisation of the five cells at eight corners took 107 model loads and 16463 transients in 41.7 core-minutes. A model load took 0.22 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.150 core-seconds per transient on average (0.055 for inv_1 at ss to 0.284 for ebufn_8 at ff). ebufn_8 took 17.2 core-minutes of it and nand3b_1 12.9. No ngspice process used more than 54 MB.
 
 9. Verification
 ===============
