@@ -316,17 +316,23 @@ def table_offsets(ours, kit, where):
     """(ours - kit in ns, the same over |kit|, kit points left out) at the kit's grid points.
 
     Our table is interpolated bilinearly at every kit point inside both of
-    its index ranges. Points outside are left out and counted.
+    its index ranges. Points outside are left out and counted. A table whose
+    rows do not change with load (a disable criterion at a fixed load) is
+    read at the nearest load, so only the slew range limits it.
     """
+    flat = all(max(row) == min(row) for row in ours.values)
+    low, high = ours.index_2[0], ours.index_2[-1]
     absolute, relative, outside = [], [], 0
     for slew, row in zip(kit.index_1, kit.values):
         for load, value in zip(kit.index_2, row):
-            if not (ours.index_1[0] <= slew <= ours.index_1[-1] and ours.index_2[0] <= load <= ours.index_2[-1]):
+            inside = ours.index_1[0] <= slew <= ours.index_1[-1] and (flat or low <= load <= high)
+            if not inside:
                 outside += 1
                 continue
             if value == 0:
                 raise SnagError(f"{where}: kit value 0 at slew {slew:g} ns and load {load:g} pF "
                                 f"gives no relative error")
+            load = min(max(load, low), high)
             offset = grid.interpolate(ours.index_1, ours.index_2, ours.values, slew, load) - value
             absolute.append(offset)
             relative.append(offset / abs(value))
@@ -368,7 +374,8 @@ def disable_section(cells, corners, lib_folder=None, kit=None):
     rows = disable_rows(cells, corners, lib_folder, kit)
     lines = ["## Disable tables", "",
              f"The three_state_disable tables of `{lib_folder}` are compared with the kit's at every kit "
-             "grid point inside our index ranges, by bilinear interpolation of our table. Kit points "
+             "grid point inside our index ranges, by bilinear interpolation of our table. A table that "
+             "does not change with load is read at the nearest load of its range. Kit points "
              "outside those ranges are counted and left out. An offset is ours minus the kit's, so a "
              "disable time earlier than the kit's is negative, and the percentage is taken of the kit's "
              "magnitude. The largest offset is the one of largest magnitude. The offsets are given below.",

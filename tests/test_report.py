@@ -370,3 +370,21 @@ def test_reference_report_holds_the_section(tmp_path, monkeypatch):
     text = (tmp_path / "reports" / "kit_median.md").read_text()
     assert "## Disable tables" in text
     assert "| tt | ebufn_8 | cell_rise | 4 | 5 |" in text
+
+
+def test_table_flat_in_load_is_read_at_the_nearest_load(tmp_path):
+    # rows constant along load: the kit's load 0.2 pF, beyond our 0.1 pF, is
+    # read at 0.1 pF, while the kit's slew of 2.0 ns stays out
+    flat = (OURS[0], OURS[1], [[0.10] * 3, [0.15] * 3, [0.50] * 3])
+    folder, kit = disable_case(tmp_path, ours=flat)
+    rows = report.disable_rows([EBUFN], ["tt"], folder, kit)
+    assert rows[0][3:5] == (6, 3)
+
+    # ours at slew 0.037: 0.115, at 0.73: 0.395; offsets -11.1, -60.6, -185.0, -55.7, -108.2, -505.0 ps
+    assert rows[0][5:7] == pytest.approx((-84.4, -505.0), abs=1e-6)
+
+
+def test_table_not_quite_flat_keeps_its_load_range(tmp_path):
+    almost = (OURS[0], OURS[1], [[0.10, 0.10, 0.10], [0.15, 0.15, 0.15], [0.50, 0.50, 0.5001]])
+    folder, kit = disable_case(tmp_path, ours=almost)
+    assert report.disable_rows([EBUFN], ["tt"], folder, kit)[0][3:5] == (4, 5)
