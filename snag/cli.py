@@ -74,10 +74,10 @@ def step_map(args):
     mapping.build(names)
 
 
-def step_disable(args):
-    from . import disable
+def step_tristate(args):
+    from . import tristate
     cells, names, corners = selection(args)
-    disable.build(cells, [corners[n] for n in names], args.jobs)
+    tristate.build(cells, [corners[n] for n in names], args.jobs)
 
 
 def step_criterion(args):
@@ -116,7 +116,7 @@ def main(argv=None):
         "liberty": (step_liberty, "Liberty files"),
         "run": (step_run, "every step on the default cells and corners"),
         "map": (step_map, "Yosys mapping of map.v with every written library"),
-        "disable": (step_disable, "three_state_disable tables against direct runs"),
+        "tristate": (step_tristate, "three-state output tables against direct runs"),
     }
     for name, (function, text) in steps.items():
         sub = commands.add_parser(name, help=text)

@@ -16,8 +16,8 @@ KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*.-]+(:\S+)?$")
 # the gate, and stay allowed.
 
 GATES = {
-    "path_accuracy":    "replayed timed paths within 10% of OpenSTA",
-    "disable_accuracy": "three_state_disable tables within 5% or 2 ps at unseen points",
+    "path_accuracy":     "replayed timed paths within 10% of OpenSTA",
+    "tristate_accuracy": "three-state output tables within 5% or 2 ps at unseen points, at the external load",
 }
 
 

@@ -60,8 +60,8 @@ def test_missing_list_fails(tmp_path):
 @pytest.mark.parametrize("key", ["plan:path_accuracy", "plan:path_accuracy:tt",
                                  "plan:replay:path_accuracy", "plan:replay:path_accuracy/tt",
                                  "*:path_accuracy",
-                                 "plan:disable_accuracy", "ci:disable_accuracy:ebufn_8",
-                                 "plan:arcs:disable_accuracy", "*:bench:disable_accuracy"])
+                                 "plan:tristate_accuracy", "ci:tristate_accuracy:ebufn_8",
+                                 "plan:arcs:tristate_accuracy", "*:bench:tristate_accuracy"])
 def test_gate_row_fails(tmp_path, key):
     path = write(tmp_path, f"ci:spec:ring_cdm  no ring bench yet\n{key}  missed\n")
     with pytest.raises(SnagError, match=f"pending:2: {key.replace('*', '[*]')}"):
@@ -76,9 +76,9 @@ def test_other_rows_pass(tmp_path, key):
 
 
 def test_every_gate_row_is_named(tmp_path):
-    path = write(tmp_path, "plan:path_accuracy  a\nplan:grading  b\nplan:disable_accuracy  c\n")
+    path = write(tmp_path, "plan:path_accuracy  a\nplan:grading  b\nplan:tristate_accuracy  c\n")
     with pytest.raises(SnagError) as caught:
         pending.check(path)
     assert "pending:1: plan:path_accuracy" in str(caught.value)
-    assert "pending:3: plan:disable_accuracy" in str(caught.value)
+    assert "pending:3: plan:tristate_accuracy" in str(caught.value)
     assert "grading" not in str(caught.value)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# disable.py  three_state_disable tables against direct runs
+# tristate.py  three-state output tables against direct runs
 # ---------------------------------------------------------------------------
 import math
 import sys
@@ -10,14 +10,19 @@ from . import batch, deck, grid, liberty, logic, refine
 from .config import CELLS, SnagError, fresh_corner, load_corners, short
 from .deck import Estimate
 from .pending import PENDING, check as check_pending
-from .plan import Point, arc_key, plan_cell
+from .plan import Point, arc_key, plan_cell, state_key
 from .report import commit
 
-COMMAND = "python3 -m snag disable"
-REPORT  = Path("reports/disable.md")
-BATCH   = "disable_check"
+COMMAND = "python3 -m snag tristate"
+REPORT  = Path("reports/tristate.md")
+BATCH   = "tristate_check"
+GATE    = "tristate_accuracy"
 
-# Limit of a disable table against its direct run
+# Run folders of this check, under its earlier name as well, are left out of
+# the characterisation's points, because an old build can still hold them.
+CHECK_BATCHES = (BATCH, "disable_check")
+
+# Limit of a table against its direct run
 RELATIVE = 0.05
 FLOOR_NS = 0.002
 
@@ -25,9 +30,13 @@ FLOOR_NS = 0.002
 SLEW_FRACTION = 0.3
 LOAD_FRACTION = 0.7
 
-# A disable edge from a high output gives cell_fall, from a low one cell_rise
-TABLE_OF_SENSE = {1: "cell_fall", -1: "cell_rise"}
-TABLES         = ("cell_rise", "cell_fall")
+# Checked tables of each timing group
+DELAYS_AND_SLEWS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+GROUP_TABLES = {
+    "combinational":       DELAYS_AND_SLEWS,
+    "three_state_enable":  DELAYS_AND_SLEWS,
+    "three_state_disable": ("cell_rise", "cell_fall"),
+}
 
 
 # ---------------------------------------------------------------------------
@@ -79,28 +88,65 @@ def pick_points(index_1, index_2):
 # ---------------------------------------------------------------------------
 
 @dataclass
-class DisableTable:
+class Table:
     corner: object
     cell: str
     output: str
+    kind: str
     pin: str
+    when: str
     name: str
     table: object
     path: Path
     offset: float = 0.0
 
+    @property
+    def source(self):
+        """The name of this table among refine.edge_values of a point."""
+        if self.kind == "three_state_disable":
+            return self.name.replace("cell_", "disable_")
+        return self.name
+
+    @property
+    def group(self):
+        return f"{self.kind} when {self.when}" if self.when else self.kind
+
+    @property
+    def where(self):
+        return f"{self.path}:{self.table.line}: {self.cell} {self.group} {self.name} from {self.pin}"
+
     def external(self, load):
         """The simulated external load of a total net capacitance of the index."""
         value = float(f"{load - self.offset:.6g}")
         if not value > 0:
-            raise SnagError(f"{self.path}:{self.table.line}: {self.cell} {self.name} load {load:g} pF "
-                            f"less the pin capacitance {self.offset:g} pF is not a positive load")
+            raise SnagError(f"{self.where}: load {load:g} pF less the pin capacitance {self.offset:g} pF "
+                            f"is not a positive load")
         return value
+
+
+def timing_type(timing):
+    return timing.attributes.get("timing_type", "combinational")
+
+
+def expected_groups(pin_group, cell, output, path):
+    """One enable and one disable group from each pin of the three_state condition, and a
+    combinational group from each pin of the function."""
+    definition = CELLS[cell]
+    timings = pin_group.groups_of("timing")
+    for pin in sorted(logic.names(logic.parse(definition.three_state[output]))):
+        for kind in ("three_state_enable", "three_state_disable"):
+            count = sum(1 for t in timings if timing_type(t) == kind and t.attributes.get("related_pin") == pin)
+            if count != 1:
+                raise SnagError(f"{path}:{pin_group.line}: {cell} pin {output} has {count} {kind} groups "
+                                f"from {pin}, expected one")
+    for pin in sorted(logic.names(logic.parse(definition.functions[output]))):
+        if not any(timing_type(t) == "combinational" and t.attributes.get("related_pin") == pin for t in timings):
+            raise SnagError(f"{path}:{pin_group.line}: {cell} pin {output} has no combinational group from {pin}")
 
 
 def cell_tables(group, cell, corner, path):
     found = []
-    for output, condition in CELLS[cell].three_state.items():
+    for output in CELLS[cell].three_state:
         pin_group = group.group("pin", output)
         if pin_group is None:
             raise SnagError(f"{path}:{group.line}: cell {cell} has no pin {output}")
@@ -108,30 +154,30 @@ def cell_tables(group, cell, corner, path):
         if not (liberty.finite(offset) and offset > 0):
             raise SnagError(f"{path}:{pin_group.line}: three-state pin {output} of {cell} has no "
                             f"positive capacitance")
-        for pin in sorted(logic.names(logic.parse(condition))):
-            timings = [t for t in pin_group.groups_of("timing")
-                       if t.attributes.get("timing_type") == "three_state_disable"
-                       and t.attributes.get("related_pin") == pin]
-            if len(timings) != 1:
-                raise SnagError(f"{path}:{pin_group.line}: {cell} pin {output} has {len(timings)} "
-                                f"three_state_disable groups from {pin}, expected one")
-            for name in TABLES:
-                table_group = timings[0].group(name)
+        expected_groups(pin_group, cell, output, path)
+
+        for timing in pin_group.groups_of("timing"):
+            kind = timing_type(timing)
+            if kind not in GROUP_TABLES:
+                continue
+            pin, when = timing.attributes.get("related_pin"), timing.attributes.get("when")
+            label = f"{cell} {kind} from {pin} to {output}"
+            for name in GROUP_TABLES[kind]:
+                table_group = timing.group(name)
                 if table_group is None or table_group.table is None:
-                    raise SnagError(f"{path}:{timings[0].line}: {cell} three_state_disable from {pin} "
-                                    f"to {output} has no {name} table")
+                    raise SnagError(f"{path}:{timing.line}: {label} has no {name} table")
                 table = table_group.table
-                where = f"{path}:{table.line}: {cell} three_state_disable {name}"
+                where = f"{path}:{table.line}: {label} {name}"
                 if not table.index_1 or not table.index_2:
                     raise SnagError(f"{where} is not a table over input slew and load")
                 if not all(math.isfinite(v) for row in table.values for v in row):
                     raise SnagError(f"{where} holds a value that is not finite")
-                found.append(DisableTable(corner, cell, output, pin, name, table, path, offset))
+                found.append(Table(corner, cell, output, kind, pin, when, name, table, path, offset))
     return found
 
 
 def library_tables(cells, corners, lib_folder, pending=PENDING):
-    """Disable tables of every written library, the cells left out on pending rows, and the problems."""
+    """Three-state output tables of every written library, the cells left out on pending rows, and the problems."""
     rows = check_pending(pending)
     tables, notes, problems = [], [], []
     for corner in corners:
@@ -200,7 +246,7 @@ def run_keys(corner, cell):
     """Point keys of every batch that the characterisation ran for a cell and corner."""
     folder = batch.RUNS / corner.name / cell
     keys = set()
-    paths = sorted(p for p in folder.glob("*/result.json") if p.parent.name != BATCH)
+    paths = sorted(p for p in folder.glob("*/result.json") if p.parent.name not in CHECK_BATCHES)
     if not paths:
         raise SnagError(f"no characterisation run under {folder}, so the points cannot be shown unseen")
     for path in paths:
@@ -212,9 +258,33 @@ def run_keys(corner, cell):
     return keys
 
 
+def table_arc(plan, table):
+    three_state = table.kind != "combinational"
+    for arc in plan.arcs:
+        if arc.three_state == three_state and arc.input == table.pin and arc.output == table.output:
+            return arc
+    kind = "three-state" if three_state else "data"
+    raise SnagError(f"{table.where}: the plan of {plan.name} has no {kind} arc from {table.pin} to {table.output}")
+
+
+def group_states(arc, table):
+    """The side states of an arc that a group's when condition admits, all of them without one."""
+    if not table.when:
+        return list(arc.states)
+    try:
+        condition = logic.parse(table.when)
+        chosen = [state for state in arc.states if logic.evaluate(condition, state)]
+    except SnagError as err:
+        raise SnagError(f"{table.where}: when '{table.when}': {err}") from err
+    if not chosen:
+        raise SnagError(f"{table.where}: no side state of {arc_key(arc)} "
+                        f"({', '.join(state_key(s) for s in arc.states)}) satisfies when '{table.when}'")
+    return chosen
+
+
 @dataclass
 class Check:
-    table: DisableTable
+    table: Table
     slew: float
     load: float
     points: list
@@ -226,17 +296,12 @@ def cell_batch(corner, cell, tables, corners_all):
     estimates = read_estimates(plan, corner)
     checks, points = [], {}
     for table in tables:
-        arc = next((a for a in plan.arcs if a.three_state and a.input == table.pin and a.output == table.output),
-                   None)
-        if arc is None:
-            raise SnagError(f"{cell}: the plan has no three-state arc from {table.pin} to {table.output}")
-        states = [state for state, sense in zip(arc.states, arc.senses) if TABLE_OF_SENSE[sense] == table.name]
-        if not states:
-            raise SnagError(f"{cell}: no state of {arc_key(arc)} gives the disable {table.name}")
+        arc = table_arc(plan, table)
+        states = group_states(arc, table)
         try:
             picked = pick_points(table.table.index_1, table.table.index_2)
         except SnagError as err:
-            raise SnagError(f"{table.path}:{table.table.line}: {cell} three_state_disable {table.name}: {err}") from err
+            raise SnagError(f"{table.where}: {err}") from err
         for slew, load in picked:
             external = table.external(load)
             check = Check(table, slew, load, [Point(arc.input, arc.output, tuple(sorted(state.items())),
@@ -255,6 +320,8 @@ def cell_batch(corner, cell, tables, corners_all):
 class Row:
     corner: str
     cell: str
+    group: str
+    pin: str
     table: str
     slew: float
     load: float
@@ -269,25 +336,43 @@ class Row:
         return self.error / self.limit if math.isfinite(self.error) and self.limit > 0 else math.inf
 
 
+def direct_value(check, result, folder):
+    """(largest value over the side states that give the table, problem)."""
+    table = check.table
+    values = []
+    for point in check.points:
+        found = result["points"].get(point.key)
+        try:
+            edges = refine.edge_values(found) if isinstance(found, dict) else None
+        except KeyError:
+            edges = None
+        if edges is None:
+            return None, f"{folder}: no result for point {point.key}"
+        if table.source in edges:
+            value = edges[table.source]
+            if not liberty.finite(value):
+                return None, f"{folder}: no {table.source} for point {point.key}"
+            values.append(value)
+    if not values:
+        return None, (f"{folder}: no side state of {table.pin}>{table.output} gives {table.group} "
+                      f"{table.name} at slew {check.slew:.6g} ns, load {check.load:.6g} pF")
+    return max(values), None
+
+
 def compare(checks, result):
     rows, problems = [], []
     for check in checks:
         table = check.table
         folder = batch.RUNS / table.corner.name / table.cell / BATCH
-        values = []
-        for point in check.points:
-            value = result["points"].get(point.key, {}).get("delay_2")
-            if not liberty.finite(value):
-                problems.append(f"{folder}: no disable time for point {point.key}")
-                break
-            values.append(value)
-        else:
-            direct = max(values)
-            estimate = grid.interpolate(table.table.index_1, table.table.index_2, table.table.values,
-                                        check.slew, check.load)
-            error, limit, passed = judge(estimate, direct)
-            rows.append(Row(table.corner.name, table.cell, table.name, check.slew, check.load,
-                            estimate, direct, error, limit, passed))
+        direct, problem = direct_value(check, result, folder)
+        if problem:
+            problems.append(problem)
+            continue
+        estimate = grid.interpolate(table.table.index_1, table.table.index_2, table.table.values,
+                                    check.slew, check.load)
+        error, limit, passed = judge(estimate, direct)
+        rows.append(Row(table.corner.name, table.cell, table.group, table.pin, table.name, check.slew,
+                        check.load, estimate, direct, error, limit, passed))
     return rows, problems
 
 
@@ -301,33 +386,36 @@ def ps(value):
 
 def report_text(rows, notes, problems, misses):
     lines = [
-        "# Disable-arc accuracy",
+        "# Three-state output accuracy",
         "",
         f"Written by `{COMMAND}` at commit {commit()}.",
         "",
         "## 1. Rule",
         "",
-        "Every three_state_disable table (cell_rise and cell_fall) is simulated directly at points "
-        "between its grid lines that the characterisation never ran. The points lie 0.3 of the way "
-        "along the slew interval and 0.7 along the load interval in log space, in the first, middle "
-        "and last intervals of both axes and in the two intervals that pair the first of one axis with "
-        "the last of the other. The load index is the total net capacitance, so each direct run "
-        "drives the index less the output's written pin capacitance as its external load. "
-        "The bilinear interpolation of the written table must agree with the "
-        f"direct run within {RELATIVE:.0%} of the direct value or {FLOOR_NS * 1000:g} ps, whichever is "
-        "larger. The disable time runs from the 50% crossing of the enable pin to the moment the "
-        f"current out of the output falls to {deck.DISABLE_CURRENT_SHARE:.0%} of its enabled value, "
-        f"against a {deck.DISABLE_PULL_OHM / 1000:g} kohm pull to the opposite rail and a fixed load of "
-        f"{deck.DISABLE_LOAD_PF * 1000:g} fF.",
+        "Every delay and slew table of a three-state output is simulated directly at points between its "
+        "grid lines that the characterisation never ran. These are cell_rise, cell_fall, rise_transition "
+        "and fall_transition of the combinational and three_state_enable groups, and cell_rise and "
+        "cell_fall of the three_state_disable group, whose transitions are scalar zero and are not "
+        "checked. The points lie 0.3 of the way along the slew interval and 0.7 along the load interval "
+        "in log space, in the first, middle and last intervals of both axes and in the two intervals "
+        "that pair the first of one axis with the last of the other. The load index is the total net "
+        "capacitance, so each direct run drives the index less the output's written pin capacitance as "
+        "its external load. The direct value is the largest over the side states that give the table, "
+        "within the group's when condition if it has one. The bilinear interpolation of the written "
+        f"table must agree with it within {RELATIVE:.0%} of the direct value or {FLOOR_NS * 1000:g} ps, "
+        "whichever is larger. The disable time runs from the 50% crossing of the enable pin to the "
+        f"moment the current out of the output falls to {deck.DISABLE_CURRENT_SHARE:.0%} of its enabled "
+        f"value, against a {deck.DISABLE_PULL_OHM / 1000:g} kohm pull to the opposite rail and a fixed "
+        f"load of {deck.DISABLE_LOAD_PF * 1000:g} fF.",
         "",
         "## 2. Results",
         "",
     ]
     if rows:
-        header = ["corner", "cell", "table", "slew (ns)", "net load (pF)", "table (ps)", "direct (ps)",
-                  "error (ps)", "limit (ps)", "result"]
-        body = [[row.corner, short(row.cell), row.table, f"{row.slew:.6g}", f"{row.load:.6g}",
-                 ps(row.table_ns), ps(row.direct_ns), ps(row.error), ps(row.limit),
+        header = ["corner", "cell", "timing type", "related pin", "table", "slew (ns)", "net load (pF)",
+                  "table (ps)", "direct (ps)", "error (ps)", "limit (ps)", "result"]
+        body = [[row.corner, short(row.cell), row.group, row.pin, row.table, f"{row.slew:.6g}",
+                 f"{row.load:.6g}", ps(row.table_ns), ps(row.direct_ns), ps(row.error), ps(row.limit),
                  "pass" if row.passed else "miss"] for row in rows]
         widths = [max(len(r[k]) for r in [header] + body) for k in range(len(header))]
         lines += ["The points checked are listed in the table below.", ""]
@@ -337,8 +425,9 @@ def report_text(rows, notes, problems, misses):
             lines.append("| " + " | ".join(v.ljust(w) for v, w in zip(r, widths)) + " |")
         worst = max(rows, key=lambda row: row.ratio)
         lines += ["", f"The worst error is {ps(worst.error)} ps against a limit of {ps(worst.limit)} ps "
-                      f"({worst.ratio:.2f} of the limit), in {worst.table} of {short(worst.cell)} at "
-                      f"{worst.corner}, slew {worst.slew:.6g} ns and load {worst.load:.6g} pF."]
+                      f"({worst.ratio:.2f} of the limit), in the {worst.group} {worst.table} from "
+                      f"{worst.pin} of {short(worst.cell)} at {worst.corner}, slew {worst.slew:.6g} ns "
+                      f"and load {worst.load:.6g} pF."]
     else:
         lines.append("No point was checked.")
     lines.append("")
@@ -355,9 +444,9 @@ def report_text(rows, notes, problems, misses):
 
 
 def miss_text(row):
-    return (f"{row.corner} {short(row.cell)} {row.table} at slew {row.slew:.6g} ns, load {row.load:.6g} pF: "
-            f"table {ps(row.table_ns)} ps, direct {ps(row.direct_ns)} ps, error {ps(row.error)} ps "
-            f"over the limit of {ps(row.limit)} ps")
+    return (f"{row.corner} {short(row.cell)} {row.group} {row.table} from {row.pin} at slew {row.slew:.6g} ns, "
+            f"load {row.load:.6g} pF: table {ps(row.table_ns)} ps, direct {ps(row.direct_ns)} ps, "
+            f"error {ps(row.error)} ps over the limit of {ps(row.limit)} ps")
 
 
 # ---------------------------------------------------------------------------
@@ -365,7 +454,7 @@ def miss_text(row):
 # ---------------------------------------------------------------------------
 
 def build(cells, corners, jobs, lib_folder=liberty.LIB, report=REPORT, pending=PENDING):
-    """Check every disable table of the written libraries; any miss or failed run raises after the report."""
+    """Check every table of the written three-state outputs; any miss or failed run raises after the report."""
     three_state = [cell for cell in cells if CELLS[cell].three_state]
     try:
         tables, notes, problems = library_tables(three_state, corners, lib_folder, pending)
@@ -388,7 +477,7 @@ def build(cells, corners, jobs, lib_folder=liberty.LIB, report=REPORT, pending=P
 
     rows = []
     if batches:
-        progress = batch.Progress(label="disable")
+        progress = batch.Progress(label="tristate")
         runner = batch.Runner(jobs, progress)
         try:
             futures = [(runner.submit(job), checks) for job, checks in batches]
@@ -405,7 +494,7 @@ def build(cells, corners, jobs, lib_folder=liberty.LIB, report=REPORT, pending=P
             runner.close()
             progress.close()
     if not rows and not problems:
-        problems.append("no three_state_disable table was checked")
+        problems.append("no three-state output table was checked")
 
     misses = [miss_text(row) for row in rows if not row.passed]
     report = Path(report)
@@ -418,7 +507,7 @@ def build(cells, corners, jobs, lib_folder=liberty.LIB, report=REPORT, pending=P
                    f"({worst.ratio:.2f} of the limit), {len(misses)} missed")
     else:
         summary = "no point checked"
-    print(f"snag disable: {summary}, {len(problems)} problems, wrote {report}", file=sys.stderr)
+    print(f"snag tristate: {summary}, {len(problems)} problems, wrote {report}", file=sys.stderr)
     if problems or misses:
-        raise SnagError("disable_accuracy fails: " + "; ".join(problems + misses))
+        raise SnagError(f"{GATE} fails: " + "; ".join(problems + misses))
     return rows
