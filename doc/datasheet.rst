@@ -22,7 +22,7 @@ Step                      Reads                                       Writes
 
 This release builds the CI sample at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The other four graded cells of the default library and every study not built stand on ``signoff/pending``.
 
-Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag disable`` holds every three_state_disable table to direct runs (section 7.1).
+Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag tristate`` holds every delay and slew table of a three-state output to direct runs (section 7.1).
 
 2. NBTI model
 =============
@@ -189,7 +189,7 @@ The criterion was checked at tt, 0.1 ns and 10 fF in ``tests/test_three_state.py
 
 Z carries the capacitance measured by charge over swing with TE_B high, at both levels of A, and the larger is written. At tt it is 10.13 fF with A low and 12.25 fF with A high, each the mean of the rising and the falling value. An ngspice AC analysis averaged over the swing gives 10.50 fF and 12.45 fF. The falling value with A high was 12.12 fF in the characterisation and 11.77 fF in the test's run, whose window is longer. The cause of that difference was not measured.
 
-signoff's arcs check does not simulate three_state_disable tables, so ``snag disable`` simulates each of them directly at five points between its grid lines. The points lie 0.3 of the way along the slew interval and 0.7 along the load interval in log space, in the first, middle and last intervals of both axes and in the two intervals that pair the first of one axis with the last of the other. None of them is a point that the characterisation ran. Every interpolated table value must agree with the direct run within 5% or 2 ps, whichever is larger. This is an accuracy gate, so a miss fails CI, and it never stands on ``signoff/pending``.
+signoff's arcs check drives the load index of Z as the external load and does not simulate the three_state_disable tables, so ``snag tristate`` holds the tables of Z to direct runs of its own. Every delay and slew table of the combinational, three_state_enable and three_state_disable groups is simulated at five points between its grid lines. The points lie 0.3 of the way along the slew interval and 0.7 along the load interval in log space, in the first, middle and last intervals of both axes and in the two intervals that pair the first of one axis with the last of the other. None of them is a point that the characterisation ran. Each direct run drives the index less Z's written pin capacitance as its external load, and the direct value is the largest over the side states that give the table. Every interpolated table value must agree with the direct run within 5% or 2 ps, whichever is larger. This is an accuracy gate, so a miss fails CI, and it never stands on ``signoff/pending``.
 
 8. Results
 ==========
@@ -240,7 +240,7 @@ reversed_sign               the law's shift changes sign        pmos_shift
 exponent_doubled            the time exponent n is doubled      pmos_shift_1e8s
 ==========================  ==================================  ===================
 
-SNAG's own checks run in CI beside it. ``snag disable`` is the accuracy gate of the disable tables (section 7.1). ``snag map`` maps ``tests/cases/designs/map.v`` onto each written library with ABC, places buf_1 on the output that the design takes straight from an input, and requires a netlist of that library's cells only, which Yosys's ``sat`` then proves equal to the design with the cells built from their Liberty functions. A library without buf_1 or nand2_1 fails the check. A support cell that misses at a corner leaves the corner out of the written libraries, listed as ``NAME:liberty:CORNER/present``, and a graded cell that misses leaves only itself out. ``snag map`` fails when no library was mapped, as when every corner stands on the pending list, and when a mapped netlist holds no cells.
+SNAG's own checks run in CI beside it. ``snag tristate`` is the accuracy gate of the three-state output tables (section 7.1). ``snag map`` maps ``tests/cases/designs/map.v`` onto each written library with ABC, places buf_1 on the output that the design takes straight from an input, and requires a netlist of that library's cells only, which Yosys's ``sat`` then proves equal to the design with the cells built from their Liberty functions. A library without buf_1 or nand2_1 fails the check. A support cell that misses at a corner leaves the corner out of the written libraries, listed as ``NAME:liberty:CORNER/present``, and a graded cell that misses leaves only itself out. ``snag map`` fails when no library was mapped, as when every corner stands on the pending list, and when a mapped netlist holds no cells.
 
 The two cost reductions are held exact by tests. ebufn_8 merged and unmerged (8 and 38 instances) gave equal delays and slews, within the six digits that the decks print, at one point of each arc at tt and tt_10y. The trimmed model include and the whole section gave equal drain currents for every swept size at tt, ss and ff at 15 bias points each.
 

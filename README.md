@@ -14,7 +14,7 @@ This release builds the parts below.
 | aged netlists | all eight corners |
 | characterisation and Liberty, with ebufn_8's three-state arcs | the CI sample at all eight corners |
 | Yosys mapping of `tests/cases/designs/map.v` | every written library |
-| disable-arc accuracy gate | every three_state_disable table |
+| three-state accuracy gate | every delay and slew table of ebufn_8's Z, at the external load |
 | ageing bench and the three planted faults | all eight corners, under `signoff run signoff/ci.toml` |
 
 Every other cell and study (mux2i_1, a2bb2o_4, fa_1 and o311ai_2, grading, the `report_dcalc` comparison, the path replay, the ring oscillator and the wired view) stands on `signoff/pending`, one row each with its reason.
@@ -31,7 +31,7 @@ and the flow on the CI cells, SNAG's own checks, the cost report, the tests and 
 
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 
-The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. The commands after `snag liberty` are not part of `snag run`. `bash tests/run` calls `snag map`, `snag disable` and both reports.
+The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. The commands after `snag liberty` are not part of `snag run`. `bash tests/run` calls `snag map`, `snag tristate` and both reports.
 
 | command | writes |
 |---|---|
@@ -42,7 +42,7 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag characterize` | `build/char/CORNER/CELL.json`, from the deck templates in `snag/decks/` |
 | `snag liberty` | `build/lib/CORNER.lib` |
 | `snag map` | `build/map/CORNER/`, and fails unless `map.v` maps onto each library's cells and is proven equal to it |
-| `snag disable` | `reports/disable.md`, and fails when a three_state_disable table misses a direct run by more than 5% or 2 ps |
+| `snag tristate` | `reports/tristate.md`, and fails when a delay or slew table of a three-state output misses a direct run at its external load by more than 5% or 2 ps |
 | `snag report cost` | `reports/cost.md`, with the timed CI runs of `reports/ci_wall.csv` |
 | `snag report reference` | `reports/kit_median.md`, from the last `signoff run signoff/ci.toml` |
 | `snag pending` | prints `signoff/pending` and refuses an accuracy gate on it |
