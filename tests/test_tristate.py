@@ -509,15 +509,15 @@ def test_written_tt_library_passes(tmp_path):
     assert text.count("| tt ") == 50
 
 
-def wrong_entry(tmp_path, library, kind, name):
-    """A copy of the written tt library with the grid entry that weighs most in the
-    first point of one table made 30% larger, and that point."""
+def wrong_entry(tmp_path, library, kind, name, number):
+    """A copy of the written tt library with the grid entry that weighs most in one
+    checked point of a table made 30% larger, and that point."""
     timing = next(t for t in library.group("cell", EBUFN).group("pin", "Z").groups_of("timing")
                   if t.attributes.get("timing_type") == kind)
     group = timing.group(name)
     table = group.table
 
-    slew, load = tristate.pick_points(table.index_1, table.index_2)[0]
+    slew, load = tristate.pick_points(table.index_1, table.index_2)[number]
     i, j = grid.interval(table.index_1, slew), grid.interval(table.index_2, load)
     x = (slew - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i])
     y = (load - table.index_2[j]) / (table.index_2[j + 1] - table.index_2[j])
@@ -540,11 +540,13 @@ def wrong_entry(tmp_path, library, kind, name):
 
 
 @pytest.mark.flow
-@pytest.mark.parametrize("kind, pin, name", [("three_state_disable", "TE_B", "cell_rise"),
-                                             ("three_state_enable", "TE_B", "cell_fall"),
-                                             ("combinational", "A", "rise_transition")])
-def test_wrong_entry_fails(tmp_path, kind, pin, name):
-    folder, slew, load = wrong_entry(tmp_path, flow_library(), kind, name)
+@pytest.mark.parametrize("kind, pin, name, number", [("three_state_disable", "TE_B", "cell_rise", 0),
+                                                     ("three_state_enable", "TE_B", "cell_fall", 0),
+                                                     ("combinational", "A", "rise_transition", 1)])
+def test_wrong_entry_fails(tmp_path, kind, pin, name, number):
+    # A to Z's rise_transition is about 22 ps at the first point, where 30% moves it
+    # less than twice the 2 ps floor, so its middle point is used
+    folder, slew, load = wrong_entry(tmp_path, flow_library(), kind, name, number)
     report = tmp_path / "tristate.md"
     with pytest.raises(SnagError, match=rf"tt ebufn_8 {kind} {name} from {pin} at slew {slew:g} ns, "
                                         rf"load {load:g} pF"):
