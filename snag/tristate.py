@@ -412,17 +412,30 @@ def report_text(rows, notes, problems, misses):
         "",
     ]
     if rows:
-        header = ["corner", "cell", "timing type", "related pin", "table", "slew (ns)", "net load (pF)",
-                  "table (ps)", "direct (ps)", "error (ps)", "limit (ps)", "result"]
-        body = [[row.corner, short(row.cell), row.group, row.pin, row.table, f"{row.slew:.6g}",
-                 f"{row.load:.6g}", ps(row.table_ns), ps(row.direct_ns), ps(row.error), ps(row.limit),
-                 "pass" if row.passed else "miss"] for row in rows]
-        widths = [max(len(r[k]) for r in [header] + body) for k in range(len(header))]
-        lines += ["The points checked are listed in the table below.", ""]
-        lines.append("| " + " | ".join(h.ljust(w) for h, w in zip(header, widths)) + " |")
-        lines.append("|" + "|".join("-" * (w + 2) for w in widths) + "|")
-        for r in body:
-            lines.append("| " + " | ".join(v.ljust(w) for v, w in zip(r, widths)) + " |")
+        lines += [f"{len(rows)} points were checked and {sum(not row.passed for row in rows)} missed. "
+                  "The worst point of each table over the corners is given below, with its error as a "
+                  "share of its limit. Every point that misses is listed under Failures.", ""]
+        groups = {}
+        for row in rows:
+            groups.setdefault((short(row.cell), row.group, row.pin, row.table), []).append(row)
+        header = ["cell", "timing type", "related pin", "table", "points", "worst corner", "slew (ns)",
+                  "net load (pF)", "error (ps)", "limit (ps)", "share"]
+        body = []
+        for (cell, group, pin, table), found in groups.items():
+            worst = max(found, key=lambda row: row.ratio)
+            body.append([cell, group, pin, table, str(len(found)), worst.corner, f"{worst.slew:.6g}",
+                         f"{worst.load:.6g}", ps(worst.error), ps(worst.limit), f"{worst.ratio:.2f}"])
+        lines += table_lines(header, body)
+        lines += ["", "The worst point of each corner is given below.", ""]
+        corners = {}
+        for row in rows:
+            corners.setdefault(row.corner, []).append(row)
+        body = []
+        for corner, found in corners.items():
+            worst = max(found, key=lambda row: row.ratio)
+            body.append([corner, str(len(found)), f"{worst.group} {worst.table} from {worst.pin}",
+                         ps(worst.error), ps(worst.limit), f"{worst.ratio:.2f}"])
+        lines += table_lines(["corner", "points", "worst table", "error (ps)", "limit (ps)", "share"], body)
         worst = max(rows, key=lambda row: row.ratio)
         lines += ["", f"The worst error is {ps(worst.error)} ps against a limit of {ps(worst.limit)} ps "
                       f"({worst.ratio:.2f} of the limit), in the {worst.group} {worst.table} from "
@@ -441,6 +454,13 @@ def report_text(rows, notes, problems, misses):
         lines += [f"## {section}. Failures", "", "The gate fails on the following.", ""]
         lines += [f"- {text}" for text in problems + misses] + [""]
     return "\n".join(lines)
+
+
+def table_lines(header, body):
+    widths = [max(len(r[k]) for r in [header] + body) for k in range(len(header))]
+    lines = ["| " + " | ".join(h.ljust(w) for h, w in zip(header, widths)) + " |",
+             "|" + "|".join("-" * (w + 2) for w in widths) + "|"]
+    return lines + ["| " + " | ".join(v.ljust(w) for v, w in zip(r, widths)) + " |" for r in body]
 
 
 def miss_text(row):

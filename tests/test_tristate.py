@@ -506,7 +506,8 @@ def test_written_tt_library_passes(tmp_path):
                                                       ("three_state_disable", "TE_B")}
     text = report.read_text()
     assert "`python3 -m snag tristate`" in text.splitlines()[2]
-    assert text.count("| tt ") == 50
+    assert "50 points were checked and 0 missed" in text
+    assert text.count("| ebufn_8 ") == 10 and text.count("| tt ") == 1
 
 
 def wrong_entry(tmp_path, library, kind, name, number):
@@ -551,4 +552,5 @@ def test_wrong_entry_fails(tmp_path, kind, pin, name, number):
     with pytest.raises(SnagError, match=rf"tt ebufn_8 {kind} {name} from {pin} at slew {slew:g} ns, "
                                         rf"load {load:g} pF"):
         tristate.build([EBUFN], [TT], jobs(), lib_folder=folder, report=report)
-    assert "| miss" in report.read_text()
+    text = report.read_text()
+    assert "and 1 missed" in text and f"- tt ebufn_8 {kind} {name} from {pin}" in text
