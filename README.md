@@ -14,6 +14,7 @@ This release builds the parts below.
 | aged netlists | all eight corners |
 | characterisation and Liberty, with ebufn_8's three-state arcs | the CI sample at all eight corners |
 | Yosys mapping of `tests/cases/designs/map.v` | every written library |
+| disable criterion search against the kit's ebufn_8 tables | tt, ss, ff |
 | three-state accuracy gate | every delay and slew table of ebufn_8's Z, at the external load |
 | ageing bench and the three planted faults | all eight corners, under `signoff run signoff/ci.toml` |
 
@@ -45,6 +46,7 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag tristate` | `reports/tristate.md`, and fails when a delay or slew table of a three-state output misses a direct run at its external load by more than 5% or 2 ps |
 | `snag report cost` | `reports/cost.md`, with the timed CI runs of `reports/ci_wall.csv` |
 | `snag report reference` | `reports/kit_median.md`, from the last `signoff run signoff/ci.toml` |
+| `snag criterion` | `reports/disable_criterion.md` and `.csv`, the search that chose the disable criterion (not part of `tests/run`) |
 | `snag pending` | prints `signoff/pending` and refuses an accuracy gate on it |
 | `snag bench ageing` | the ageing bench that signoff runs at every corner |
 
@@ -54,4 +56,4 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 
 The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI cells) on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, and `snag map` runs Yosys with its built-in ABC. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts it, but it is not a sign-off. The ring rows of the specification fail until the ring bench is built, so this release cannot end in `SIGNOFF PASS`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts it, but it is not a sign-off. The ring rows of the specification fail until the ring bench is built, so this release cannot end in `SIGNOFF PASS`. Two more rows hold the arcs items of ebufn_8's Z delay and slew tables, because signoff drives a three-state output's load index as the external load while SNAG's index is the total net capacitance, as OpenSTA's is. `snag tristate` checks those tables in its place.
