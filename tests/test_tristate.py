@@ -507,7 +507,7 @@ def test_written_tt_library_passes(tmp_path):
     text = report.read_text()
     assert "`python3 -m snag tristate`" in text.splitlines()[2]
     assert "50 points were checked and 0 missed" in text
-    assert text.count("| ebufn_8 ") == 10 and text.count("| tt ") == 1
+    assert text.count("| ebufn_8 ") == 10 and text.count("| tt ") == 11
 
 
 def wrong_entry(tmp_path, library, kind, name, number):
