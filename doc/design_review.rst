@@ -117,7 +117,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - signoff's arcs check skips three_state_disable arcs, so the disable tables had no check against direct runs. A disabled Z floats at 0.45 V (A low) or 1.34 V (A high) at tt, so an enable run from the operating point does not start at the other rail.
      - medium
      - SNAG's own gate checks every disable table against direct runs at points that the characterisation never used, to 5% or 2 ps, and fails CI when missed. Enable runs set Z to the other rail by an initial condition.
-     - ``snag disable`` in ``tests/run`` at all eight corners, written to ``reports/disable.md``. ``tests/test_disable.py`` fails a library with one disable entry made 30% wrong and holds the limit just past 5% and 2 ps on both sides. ``tests/test_three_state.py::test_enable_starts_at_the_other_rail`` starts Z at each rail and shows the floating levels without the initial condition.
+     - ``snag tristate`` in ``tests/run`` at all eight corners, written to ``reports/tristate.md``, which since R27 checks every delay and slew table of a three-state output. ``tests/test_tristate.py`` fails a library with one disable, enable or A to Z entry made 30% wrong and holds the limit just past 5% and 2 ps on both sides. ``tests/test_three_state.py::test_enable_starts_at_the_other_rail`` starts Z at each rail and shows the floating levels without the initial condition.
    * - R21
      - The ageing source in series with the PMOS gate and a shift of the model's own threshold give the same measured shift (77.44 mV for the 1 um PMOS at tt_10y) but not the same slowdown. inv_1 rise at 0.1 ns and 10 fF aged by +12.85 ps against +15.67 ps, and at 0.01 ns and 126.7 fF by +111.3 ps against +152.3 ps, so the source understated the slowdown by up to 27% and could turn a derate verdict to covered. It also raised aged leakage of inv_1 with A high by 44% through the n-well.
      - high

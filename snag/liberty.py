@@ -672,6 +672,23 @@ class Parser:
             self.fail(close_line, f"missing ';' after {name} (...)")
 
 
+def table_of(owner, name, path, label):
+    """The two-axis table name of a group, with finite values and rising axes, or a stop."""
+    table_group = owner.group(name)
+    if table_group is None or table_group.table is None:
+        raise SnagError(f"{path}:{owner.line}: {label} has no {name} table")
+    table = table_group.table
+    where = f"{path}:{table.line}: {label} {name}"
+    if not table.index_1 or not table.index_2:
+        raise SnagError(f"{where} is not a table over input slew and load")
+    for axis_name, axis in (("index_1", table.index_1), ("index_2", table.index_2)):
+        if not all(math.isfinite(v) for v in axis) or not all(b > a for a, b in zip(axis, axis[1:])):
+            raise SnagError(f"{where} {axis_name} does not rise strictly")
+    if not all(math.isfinite(v) for row in table.values for v in row):
+        raise SnagError(f"{where} holds a value that is not finite")
+    return table
+
+
 def parse_numbers(text, line, path, what):
     words = [w.strip() for w in str(text).split(",")]
     try:

@@ -2,7 +2,6 @@
 # report.py  short committed reports
 # ---------------------------------------------------------------------------
 import csv
-import math
 import statistics
 import subprocess
 from pathlib import Path
@@ -294,22 +293,8 @@ def disable_tables(path, cell, output, pin):
     if len(timings) != 1:
         raise SnagError(f"{path}:{pin_group.line}: {cell} pin {output} has {len(timings)} "
                         f"three_state_disable groups from {pin}, expected one")
-    tables = {}
-    for name in DISABLE_TABLES:
-        table_group = timings[0].group(name)
-        if table_group is None or table_group.table is None:
-            raise SnagError(f"{path}:{timings[0].line}: {cell} three_state_disable from {pin} has no {name} table")
-        table = table_group.table
-        where = f"{path}:{table.line}: {cell} three_state_disable {name}"
-        if not table.index_1 or not table.index_2:
-            raise SnagError(f"{where} is not a table over input slew and load")
-        for label, axis in (("index_1", table.index_1), ("index_2", table.index_2)):
-            if not all(math.isfinite(v) for v in axis) or not all(b > a for a, b in zip(axis, axis[1:])):
-                raise SnagError(f"{where} {label} does not rise strictly")
-        if not all(math.isfinite(v) for row in table.values for v in row):
-            raise SnagError(f"{where} holds a value that is not finite")
-        tables[name] = table
-    return tables
+    label = f"{cell} three_state_disable from {pin}"
+    return {name: liberty.table_of(timings[0], name, path, label) for name in DISABLE_TABLES}
 
 
 def table_offsets(ours, kit, where):

@@ -163,15 +163,7 @@ def cell_tables(group, cell, corner, path):
             pin, when = timing.attributes.get("related_pin"), timing.attributes.get("when")
             label = f"{cell} {kind} from {pin} to {output}"
             for name in GROUP_TABLES[kind]:
-                table_group = timing.group(name)
-                if table_group is None or table_group.table is None:
-                    raise SnagError(f"{path}:{timing.line}: {label} has no {name} table")
-                table = table_group.table
-                where = f"{path}:{table.line}: {label} {name}"
-                if not table.index_1 or not table.index_2:
-                    raise SnagError(f"{where} is not a table over input slew and load")
-                if not all(math.isfinite(v) for row in table.values for v in row):
-                    raise SnagError(f"{where} holds a value that is not finite")
+                table = liberty.table_of(timing, name, path, label)
                 found.append(Table(corner, cell, output, kind, pin, when, name, table, path, offset))
     return found
 
