@@ -189,7 +189,7 @@ def disable_results(batch, points, folder, scale):
         rail = 0.0 if high else vdd
         if abs(values["level"] - rail) > LEVEL_TOLERANCE * vdd:
             raise WindowError(f"{where}: the output ends its window at {values['level']:.4g} V, not at {rail:g} V")
-        ramp, stop, _ = disable_timing(slew, scale)
+        _, stop, _ = disable_timing(slew, scale)
         if abs(values["delay"]) > stop * NS:
             raise SnagError(f"{where} has delay {values['delay']:g} s, longer than its window")
         out[key] = values["delay"] / NS

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import grid, logic
 from .config import SnagError
-from .plan import (capacitance_states, leakage_states, need_netlist, off_capacitance_states, point_arc,
+from .plan import (Point, capacitance_states, leakage_states, need_netlist, off_capacitance_states, point_arc,
                    point_sense, state_key)
 from .spice import included_files, kit_init, model_include
 
@@ -271,7 +271,7 @@ def disable_steps(batch, points, scale):
         state = dict(state_items)
         ramp, stop, time_step = disable_timing(slew, scale)
         bounded(time_step, stop, f"{plan.name} disable {input_pin}>{output}|{state_key(state)}|{slew:.6g}")
-        arc = next(a for a in plan.arcs if a.input == input_pin and a.output == output)
+        arc = point_arc(plan, Point(input_pin, output, state_items, slew, DISABLE_LOAD_PF, "disable"))
         enabling = logic.enabling_level(arc, plan.three_state[output])
         lows = {**{pin: state.get(pin, 0) * vdd for pin in plan.inputs}, input_pin: enabling * vdd}
         highs = {**lows, input_pin: (1 - enabling) * vdd}

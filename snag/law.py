@@ -227,23 +227,6 @@ def row_key(row):
     return (row["corner"], row["scheme"], float(f"{float(row['life_s']):.6g}"))
 
 
-def corner_threshold(rows, corner, model, w, l, path=SHIFT_CSV):
-    """|Vth| of one device size at a corner, with the measured shift of an aged corner."""
-    key = (corner.name, corner.scheme or "none", float(f"{(corner.life or 0.0):.6g}"))
-    for row in rows:
-        if row_key(row) == key and size_key(row["model"], row["w_um"], row["l_um"]) == size_key(model, w, l):
-            if row["measured_dvth_v"] is not None:
-                return row["vth0_v"] + row["measured_dvth_v"]
-
-            # the kit's own device, never swept with a shift
-            if row["dvth_v"] == 0.0 and row["delvto_v"] == 0.0:
-                return row["vth0_v"]
-            raise SnagError(f"{path}:{row['line']}: {model} w={w:g} l={l:g} at corner {corner.name} "
-                            f"is shifted but has no measured shift")
-    raise SnagError(f"{path}: no row for {model} w={w:g} l={l:g} at corner {corner.name} "
-                    f"(run snag law and snag age)")
-
-
 def shifts_of(rows, corner, scheme, life, path=SHIFT_CSV):
     """{(model, w, l): delvto} of one corner, scheme and life of the shift table."""
     key = (corner, scheme, float(f"{life:.6g}"))

@@ -246,21 +246,6 @@ def test_empty_measurement_on_a_barely_shifted_row_fails(tmp_path, dvth, delvto)
         law.read_shifts(write(tmp_path, text, "shift.csv"))
 
 
-def test_corner_threshold_of_shifted_and_unshifted_rows(tmp_path):
-    shifted = "tt_10y,tt,cdm,3.15576e+08,sky130_fd_pr__pfet_01v8_hvt,1,0.15,0.897,1,0.0774,-0.0839,0.07745,"
-    text = ",".join(law.SHIFT_COLUMNS) + "\n" + unshifted_row() + "\n" + shifted + "\n"
-    rows = law.read_shifts(write(tmp_path, text, "shift.csv"))
-    corner = CORNERS["tt_10y"]
-    assert law.corner_threshold(rows, corner, "sky130_fd_pr__nfet_01v8", 0.42, 0.15) == 0.7012
-    assert law.corner_threshold(rows, corner, "sky130_fd_pr__pfet_01v8_hvt", 1, 0.15) == \
-        pytest.approx(0.897 + 0.07745, abs=1e-12)
-
-    # a row built without the reader's check still needs its measurement
-    rows[1]["measured_dvth_v"] = None
-    with pytest.raises(SnagError, match="is shifted but has no measured shift"):
-        law.corner_threshold(rows, corner, "sky130_fd_pr__pfet_01v8_hvt", 1, 0.15)
-
-
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(SnagError, match="missing law table .*run snag law"):
         law.read_law(tmp_path / "law.csv")
