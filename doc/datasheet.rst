@@ -46,7 +46,7 @@ The paper's Table I gives 3% dynamic degradation per decade. The rise of f from 
 3. Thresholds
 =============
 
-Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) in the CI run at commit 90e1e08, at each fresh corner's own temperature and supply.
+Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) in the CI run at commit 3a11610, at each fresh corner's own temperature and supply.
 
 ============================  =====  =========  ==========  ==========
 Device                        W um   tt 25 C    ss 100 C    ff −40 C
@@ -57,14 +57,14 @@ sky130_fd_pr__pfet_01v8_hvt   0.42   0.8697     0.8601      0.8757
 sky130_fd_pr__pfet_01v8_hvt   1.00   0.8970     0.8275      0.9642
 ============================  =====  =========  ==========  ==========
 
-The ss and ff corners differ from tt in temperature as well as process, so their ratios to tt (0.92 and 1.07 for the 1 um PMOS) do not follow the paper's INIT column (1.08 and 0.92), which compares processes at one temperature. The sweep of ``tests/test_vth.py::test_pmos_threshold_two_methods``, run on the build of the CI run at commit 90e1e08, gave 0.8627 V by maximum-transconductance extrapolation for the 1 um PMOS at tt, 34 mV below the constant-current value. The test holds the two methods within 60 mV.
+The ss and ff corners differ from tt in temperature as well as process, so their ratios to tt (0.92 and 1.07 for the 1 um PMOS) do not follow the paper's INIT column (1.08 and 0.92), which compares processes at one temperature. The sweep of ``tests/test_vth.py::test_pmos_threshold_two_methods``, run on the build of the CI run at commit 3a11610, gave 0.8627 V by maximum-transconductance extrapolation for the 1 um PMOS at tt, 34 mV below the constant-current value. The test holds the two methods within 60 mV.
 
 4. Ageing
 =========
 
 An aged netlist moves the threshold of every PMOS inside the device model, where the paper moves VTH0. The kit's subcircuit ``sky130_fd_pr__pfet_01v8_hvt`` holds its binned models and sets its inner device's ``delvto`` from the kit's threshold parameters, so ``snag age`` copies that subcircuit from the kit's ``models_fet.spice`` into ``build/netlists/nbti/nbti_models.spice`` as ``sky130_fd_pr__pfet_01v8_hvt__nbti``. The copy adds the instance parameter ``nbti_delvto`` to the kit's ``delvto`` expression and carries the kit's ``.param`` defaults on its ``.subckt`` line, because ngspice stops on a deck that includes a subcircuit with inner ``.param`` lines twice. The file is written on every run, names the kit file and lines it came from, and is not committed. Every aged PMOS instance uses the copy with its literal W and L, any multiplier ``m`` and its own ``nbti_delvto``, and each aged netlist includes the copy by a path relative to itself. NMOS instances are copied unchanged.
 
-The measured constant-current threshold shift of section 3 is the quantity that equals the law. A ``delvto`` change moves it by only 0.90 to 0.96 of the change, depending on size, corner and magnitude. ``snag age`` therefore solves the change of every row of the law table (size, corner, scheme and life) with the threshold sweep of section 3, by secant steps that start from the law's shift over 0.92, until the measured shift is within 0.1 mV of the law's. The law's shift, the solved change and the measured shift are written to ``build/shift.csv``, and their ratios to ``reports/shift.csv``. The 10-year PMOS shifts and the solved changes in mV of the smallest and the largest PMOS are listed below, from ``reports/shift.csv`` of the CI run at commit 90e1e08, which also holds the 0.79 um (buf_1) and 0.94 um (ebufn_8) devices. In that run's ageing bench every PMOS row was within 0.098 mV of the bench's own hand value at all eight corners, and every second-life row within 0.062 mV.
+The measured constant-current threshold shift of section 3 is the quantity that equals the law. A ``delvto`` change moves it by only 0.90 to 0.96 of the change, depending on size, corner and magnitude. ``snag age`` therefore solves the change of every row of the law table (size, corner, scheme and life) with the threshold sweep of section 3, by secant steps that start from the law's shift over 0.92, until the measured shift is within 0.1 mV of the law's. The law's shift, the solved change and the measured shift are written to ``build/shift.csv``, and their ratios to ``reports/shift.csv``. The 10-year PMOS shifts and the solved changes in mV of the smallest and the largest PMOS are listed below, from ``reports/shift.csv`` of the CI run at commit 3a11610, which also holds the 0.79 um (buf_1) and 0.94 um (ebufn_8) devices. In that run's ageing bench every PMOS row was within 0.098 mV of the bench's own hand value at all eight corners, and every second-life row within 0.062 mV.
 
 ==============  ===========  ===============  ===========  ===============
 Corner          W 0.42 law   W 0.42 delvto    W 1.00 law   W 1.00 delvto
@@ -76,7 +76,7 @@ ff_cdm_10y      75.60        −83.19           83.24        −89.23
 ff_vdm_10y      226.81       −244.79          249.71       −260.43
 ==============  ===========  ===============  ===========  ===============
 
-The ageing step is compared with a second calculation in ``tests/test_aged_delay.py``. A hand-written deck of inv_1 sets the kit's global parameter ``sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc`` to the solved change over the size terms of the kit's ``delvto`` expression (3.0373 for W = 1 um and L = 0.15 um) and uses the kit's own device. The test checks that this value gives the law's measured shift within 0.1 mV, and that the rise delays of the characterisation path at tt and tt_10y and their difference agree with the hand deck within 0.5 ps at three points. The hand deck gave the rise delays below on the build of the CI run at commit 90e1e08.
+The ageing step is compared with a second calculation in ``tests/test_aged_delay.py``. A hand-written deck of inv_1 sets the kit's global parameter ``sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc`` to the solved change over the size terms of the kit's ``delvto`` expression (3.0373 for W = 1 um and L = 0.15 um) and uses the kit's own device. The test checks that this value gives the law's measured shift within 0.1 mV, and that the rise delays of the characterisation path at tt and tt_10y and their difference agree with the hand deck within 0.5 ps at three points. The hand deck gave the rise delays below on the build of the CI run at commit 3a11610.
 
 =================  ==========  ===========  =========  ==========================
 Slew, load         tt (ps)     tt_10y (ps)  Δ (ps)     Δ by gate source (R21)
@@ -91,7 +91,7 @@ The first release placed a DC source of the shift in series with each PMOS gate.
 4.1 Aged leakage
 ----------------
 
-With the shift inside the model, aged leakage is the device's own. It differs from fresh by less than 0.3% in every state of inv_1 and nand3b_1 (at most 0.27% lower and 0.004% higher), as listed below in pW from ``build/lib/tt.lib`` and ``build/lib/tt_10y.lib`` of the CI run at commit 90e1e08. The last column is tt_10y with the gate source of the first release, from its CI run at commit 952d0a4, which was not run again because that method is no longer in the flow. The source lifted the gate of an off PMOS above the rail, and the extra current flowed in the n-well.
+With the shift inside the model, aged leakage is the device's own. It differs from fresh by less than 0.3% in every state of inv_1 and nand3b_1 (at most 0.27% lower and 0.004% higher), as listed below in pW from ``build/lib/tt.lib`` and ``build/lib/tt_10y.lib`` of the CI run at commit 3a11610. The last column is tt_10y with the gate source of the first release, from its CI run at commit 952d0a4, which was not run again because that method is no longer in the flow. The source lifted the gate of an off PMOS above the rail, and the extra current flowed in the n-well.
 
 ==========  ============  ========  ========  ===========
 Cell        State         tt        tt_10y    gate source
@@ -108,7 +108,7 @@ nand3b_1    A_N&B&!C      4.1541    4.1503    5.8982
 nand3b_1    A_N&B&C       4.2981    4.2943    6.0422
 ==========  ============  ========  ========  ===========
 
-A threshold magnitude 77 mV higher cuts the subthreshold current of an off PMOS about tenfold, yet these states hardly move, because the off PMOS's leakage is its n-well current. ``tests/test_second_calculation.py::test_aged_leakage_by_terminal`` splits the leakage of inv_1 with A high (PMOS off) by supply terminal in a hand-written deck on SNAG's own tt and tt_10y netlists. The DC currents below were printed by the test's functions on the build of the CI run at commit 90e1e08.
+A threshold magnitude 77 mV higher cuts the subthreshold current of an off PMOS about tenfold, yet these states hardly move, because the off PMOS's leakage is its n-well current. ``tests/test_second_calculation.py::test_aged_leakage_by_terminal`` splits the leakage of inv_1 with A high (PMOS off) by supply terminal in a hand-written deck on SNAG's own tt and tt_10y netlists. The DC currents below were printed by the test's functions on the build of the CI run at commit 3a11610.
 
 =============================  ============  ============
 Quantity                       tt            tt_10y
@@ -201,7 +201,7 @@ OpenSTA adds the capacitance of a three-state output pin to the net that the pin
 
 A disable arc is timed from TE_B's 50% crossing to the moment the current out of Z falls to 5% of its enabled value, while Z drives a 1 kΩ pull to the opposite rail (to ground when Z was high, to VDD when it was low) and a fixed load of 5 fF. A 0 V source in series with the cell's Z pin measures that current. Each disable transient runs at the fixed load, so one transient serves every load of its input slew, and the disable tables are constant along the load index, as the kit's are. The deck's initial condition holds Z at its rail while the operating point is solved, so the edge waits 0.6 ns for the pull to settle Z, and the enabled current must move by less than 1% over the second half of that wait. At the end of its window Z must lie within 2% of the supply from the pull's rail.
 
-The criterion was chosen by ``python3 -m snag criterion`` on the kit's own slew points. The search runs the fresh netlists of tt, ss and ff at every input slew of the kit's ebufn_8 disable tables with pulls of 1, 2, 5, 10, 20 and 50 kΩ and fixed loads of 0, 5 and 10.25 fF, and times the current out of Z falling to 1, 5, 10, 20 and 50% of its enabled value and Z moving by 5, 10 and 20% of the supply, in 756 transients. A candidate's error at a corner is the median of \|ours − kit\| / \|kit\| over every entry of the kit's cell_rise and cell_fall tables. The candidate with the lowest largest corner median is adopted only if that median is at most the specification's 25% at every fresh corner. Three candidates (1 kΩ with a move of 20% of the supply) cannot be timed, because a 1 kΩ pull holds Z at 0.286 V at ss with A high, closer to ground than 20% of the supply, and they are listed as unreachable and not ranked. The ten best candidates are listed below from ``reports/disable_criterion.md``, written by the search at commit 90e1e08 on the build of the CI run of that commit (the same ranking as its first run at commit b0650e4).
+The criterion was chosen by ``python3 -m snag criterion`` on the kit's own slew points. The search runs the fresh netlists of tt, ss and ff at every input slew of the kit's ebufn_8 disable tables with pulls of 1, 2, 5, 10, 20 and 50 kΩ and fixed loads of 0, 5 and 10.25 fF, and times the current out of Z falling to 1, 5, 10, 20 and 50% of its enabled value and Z moving by 5, 10 and 20% of the supply, in 756 transients. A candidate's error at a corner is the median of \|ours − kit\| / \|kit\| over every entry of the kit's cell_rise and cell_fall tables. The candidate with the lowest largest corner median is adopted only if that median is at most the specification's 25% at every fresh corner. Three candidates (1 kΩ with a move of 20% of the supply) cannot be timed, because a 1 kΩ pull holds Z at 0.286 V at ss with A high, closer to ground than 20% of the supply, and they are listed as unreachable and not ranked. The ten best candidates are listed below from ``reports/disable_criterion.md``, written by the search at commit 3a11610 on the build of the CI run of that commit (the same ranking as its first run at commit b0650e4).
 
 ======  =======  =======  ===========  ======  ======  ======
 Rank    Pull kΩ  Load fF  Threshold    tt %    ss %    ff %
@@ -244,7 +244,7 @@ signoff's arcs check drives the load index of Z as the external load and does no
 8. Results
 ==========
 
-The results below come from ``.ci/run`` on a clean clone at commit 90e1e08 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md`` and ``reports/tristate.md``. That run took 25.4 minutes in all (20.7 minutes of characterisation, 1.6 minutes of tests) and ended ``SIGNOFF OPEN``. signoff's liberty (152 items), logic (40), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 721 of 820 items, and the 99 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 9). The spec check was open only on the two ring rows.
+The results below come from ``.ci/run`` on a clean clone at commit 3a11610 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md`` and ``reports/tristate.md``. That run took 25.8 minutes in all (20.8 minutes of characterisation, 1.7 minutes of tests) and ended ``SIGNOFF OPEN``. signoff's liberty (152 items), logic (40), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 721 of 820 items, and the 99 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 9). The spec check was open only on the two ring rows.
 
 signoff's pooled kit median error over every comparable delay and slew entry of a fresh corner is given below against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, and these groups are reported, not judged.
 
@@ -280,7 +280,7 @@ At the median, cell_rise (0 to Z) is early at tt and ss, by 28 ps at ss, and so 
 
 ``snag tristate`` checked 400 points of ebufn_8's Z tables at the eight corners, 50 at each, and none missed. The worst was 5.45 ps against a limit of 16.61 ps (0.33 of the limit), in the A to Z cell_rise at ss_cdm_10y. The disable tables came to at most 0.22 of their limit. ``map.v`` mapped onto every library as one each of buf_1, inv_1, nand2_1 and nand3b_1 and was proven equal to the design.
 
-The final grids run from 8 × 8 points (nand3b_1 A_N to Y at ss) to 12 × 12 (inv_1 at tt), and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 A to Z at tt). The characterisation of the five cells at eight corners took 109 model loads and 17299 transients in 40.6 core-minutes. A model load took 0.21 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.139 core-seconds per transient on average (0.056 for inv_1 at tt to 0.244 for ebufn_8 at ss_vdm_10y). ebufn_8 took 15.7 core-minutes of it and nand3b_1 13.6. No ngspice process used more than 55 MB.
+The final grids run from 8 × 8 points (nand3b_1 A_N to Y at ss) to 12 × 12 (inv_1 at tt), and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 A to Z at tt). The characterisation of the five cells at eight corners took 109 model loads and 17299 transients in 40.8 core-minutes. A model load took 0.22 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.140 core-seconds per transient on average (0.054 for inv_1 at ss to 0.209 for ebufn_8 at ss_cdm_10y). ebufn_8 took 16.3 core-minutes of it and nand3b_1 13.1. No ngspice process used more than 54 MB.
 
 The figures of the second calculations below were printed by the tests' own functions on the build of the same run. At tt, 0.1 ns and 10 fF the disable times were 101.441 ps (A low) and 48.996 ps (A high) against 101.440 ps and 48.996 ps from the hand deck's waveform, and the enable times 137.624 ps and 89.867 ps against 137.714 ps and 89.827 ps. At ff_vdm_10y inv_1's max_capacitance of 99.28 fF gave an output slew of 1.499 ns, and ebufn_8's 401.09 fF (390.80 fF external) 1.491 ns, and 20% more load gave 1.788 ns for both. Both limits lie at the top load of their grids, where the slowest row of the table stands at 1.499 ns and 1.491 ns.
 
@@ -338,7 +338,7 @@ three-state load index         index less Z's capacitance against the           
                                simulated loads, all eight corners
 =============================  ===============================================  ===================  ==============================================================
 
-The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``. The fastest point moved by 0.005 ps at half the step on the build of the CI run at commit 90e1e08.
+The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``. The fastest point moved by 0.005 ps at half the step on the build of the CI run at commit 3a11610.
 
 10. Open items
 ==============

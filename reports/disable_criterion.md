@@ -1,6 +1,6 @@
 # Disable criterion search
 
-Written by `python3 -m snag criterion` at commit 90e1e08.
+Written by `python3 -m snag criterion` at commit 3a11610.
 
 ## 1. Method
 
@@ -8,7 +8,7 @@ ebufn_8 drives Z against a pull resistor to the other rail (to ground with A hig
 
 A candidate is one pull, load and threshold. At each corner its error is |ours − kit| / |kit| over every entry of the kit's three_state_disable cell_rise and cell_fall tables, where ours is the time at the entry's slew, and the corner's median is taken. Candidates are ranked by their largest corner median, and ties go to the smaller pull, then the smaller load, then current before voltage, then the smaller percentage. The first is adopted only if its median is at most 25% at every corner.
 
-The search ran 756 transients in 143.8 core-seconds. Every candidate is listed in `reports/disable_criterion.csv`.
+The search ran 756 transients in 147.9 core-seconds. Every candidate is listed in `reports/disable_criterion.csv`.
 
 ## 2. Best candidates
 

@@ -1,6 +1,6 @@
 # Three-state output accuracy
 
-Written by `python3 -m snag tristate` at commit 90e1e08.
+Written by `python3 -m snag tristate` at commit 3a11610.
 
 ## 1. Rule
 
