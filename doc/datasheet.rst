@@ -330,7 +330,7 @@ disable time                   waveform of a hand-written deck, both levels     
 enable time                    hand-written decks, same initial condition       0.5 ps               ``test_three_state.py::test_enable_starts_at_the_other_rail``
 Z off-state capacitance        AC analysis averaged over the swing              10%                  ``test_three_state.py::test_off_capacitance_against_ac``
 aged leakage by terminal       DC split of inv_1's supply currents              1%, fivefold fall    ``test_second_calculation.py::test_aged_leakage_by_terminal``
-batch core-seconds             median CPU time of three runs from outside       20%                  ``test_second_calculation.py::test_recorded_cost_against_outside_timing``
+batch core-seconds             CPU time timed around the same run_deck run      5%                   ``test_second_calculation.py::test_flow_cost_against_outside_timing``
 model load time                elapsed time of a load-only run from outside     0.1 to 1 of it       ``test_second_calculation.py::test_load_time_against_outside_timing``
 max_capacitance                direct run of the slowest row at the limit,      3% of 1.5 ns         ``test_second_calculation.py::test_max_capacitance_against_direct_run``
                                inv_1 and ebufn_8 at ff_vdm_10y

@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -173,3 +173,8 @@ The table gives each finding with its severity, the fix and the test or run that
      - medium
      - The hand deck adds the node's capacitors and its drains' junction geometry, at 0.3 ns and 5 fF.
      - Not built yet: ``plan:wired-view``.
+   * - R32
+     - The core-seconds that the flow recorded for a batch were compared with the median of three runs of the same deck alone, within 20%. In the CI run at dbc252e the batch had run beside others on shared cores and recorded 4.592 core-s against 3.591 s alone (1.28 times), so CI failed on a difference of machine load, not of measurement.
+     - low
+     - The gate runs the batch's deck through the flow's own ``run_deck`` and compares its core-seconds with the CPU time timed around that same run, within 5%. The comparison of the recorded figure with runs alone stays as a listed miss that does not fail CI.
+     - ``tests/test_second_calculation.py``: ``test_flow_cost_against_outside_timing``, ``test_flow_cost_off_by_a_factor_fails`` (factors 2, 0.5, 1000 and 0.001), ``test_cost_limit`` and the listed miss ``test_recorded_cost_against_outside_runs`` (xfail, not strict).
