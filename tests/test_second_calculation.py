@@ -705,3 +705,217 @@ def test_max_capacitance_against_direct_run(limit_runs, cell):
 @pytest.mark.parametrize("cell", [INV, EBUFN])
 def test_max_capacitance_too_high_fails(limit_runs, cell):
     assert slew_problems(limit_runs[cell]["slews"][1]) != []
+
+
+# ---------------------------------------------------------------------------
+# Ageing change by two direct runs
+# ---------------------------------------------------------------------------
+# The change Δ = aged - fresh of inv_1 A to Y at the middle grid point of
+# the written tt and tt_10y tables runs again in hand-written decks of the
+# fresh and the aged netlist. As in the flow's point deck, the input rises
+# and then falls once the output has settled, so cell_fall is timed from
+# the rising input and cell_rise from the falling one. inv_1 has no side
+# state, so each written value is that of its one simulated state.
+
+DELTA_CORNERS = ("tt", "tt_10y")
+DELTA_MATCH   = 0.5       # ps, direct change against the written change
+DELTA_LEAST   = 2.0       # ps, least written rise change at the chosen point
+EDGE_GAP      = 1.0       # ps, least gap between the rise and the fall change
+DELTA_STEP_NS = 0.0002
+SETTLE_NS     = 2.0       # time after each input ramp
+DELAY_TABLES  = ("cell_rise", "cell_fall")
+
+
+def written_delays(path, cell, pin, related):
+    """cell_rise and cell_fall of the one timing group from related to pin, as liberty.Table."""
+    group = liberty.read(path).group("cell", cell)
+    if group is None:
+        raise SnagError(f"{path}: no cell {cell}")
+    output = group.group("pin", pin)
+    if output is None:
+        raise SnagError(f"{path}: cell {cell} has no pin {pin}")
+    timings = [t for t in output.groups_of("timing") if t.attributes.get("related_pin") == related]
+    if len(timings) != 1:
+        raise SnagError(f"{path}: cell {cell} has {len(timings)} timing groups from {related} to {pin}, not one")
+    label = f"{cell} {related} to {pin}"
+    return {name: liberty.table_of(timings[0], name, path, label) for name in DELAY_TABLES}
+
+
+def written_change(fresh, aged, where):
+    """(slew, load, {table: (fresh, aged, aged - fresh)}) at the middle grid point, in ns, pF and ps.
+
+    Tables whose indices differ are refused.
+    """
+    first = fresh[DELAY_TABLES[0]]
+    for name in DELAY_TABLES:
+        for axis in ("index_1", "index_2"):
+            if not getattr(fresh[name], axis) == getattr(aged[name], axis) == getattr(first, axis):
+                raise SnagError(f"{where}: {name} {axis} differs between the fresh and the aged table")
+    i, j = len(first.index_1) // 2, len(first.index_2) // 2
+    change = {}
+    for name in DELAY_TABLES:
+        before, after = fresh[name].values[i][j], aged[name].values[i][j]
+        change[name] = (before, after, (after - before) * 1000)
+    return first.index_1[i], first.index_2[j], change
+
+
+def delta_deck(corner, slew, load):
+    """inv_1 at one slew and load, the input rising at 0.1 ns and falling after the output settles."""
+    vdd, ramp = corner.vdd, slew / 0.6
+    fall = 0.1 + ramp + SETTLE_NS
+    stop = fall + ramp + SETTLE_NS
+    half = vdd / 2
+    return f"""* inv_1 A to Y at {slew:g} ns and {load:g} pF, {corner.name} netlist
+{model_include(corner.process)}
+.include {need_netlist(corner, INV).resolve()}
+.temp {corner.temp:g}
+vpwr VPWR 0 {vdd:g}
+vpb  VPB  0 {vdd:g}
+vgnd VGND 0 0
+vnb  VNB  0 0
+vin  A    0 pwl(0 0 0.1n 0 {0.1 + ramp:.9g}n {vdd:g} {fall:.9g}n {vdd:g} {fall + ramp:.9g}n 0)
+cy   Y    0 {load:.9g}p
+x1 A VGND VNB VPB VPWR Y {INV}
+.control
+set num_threads=1
+tran {DELTA_STEP_NS}n {stop:.9g}n 0 {DELTA_STEP_NS}n
+meas tran cell_fall trig v(A) val={half:g} rise=1 targ v(Y) val={half:g} fall=1
+meas tran cell_rise trig v(A) val={half:g} fall=1 targ v(Y) val={half:g} rise=1
+.endc
+.end
+"""
+
+
+def delta_problems(direct, written, match=DELTA_MATCH):
+    if not abs(direct - written) <= match:
+        return [f"direct change {direct:.4g} ps against {written:.4g} ps from the written tables, "
+                f"more than {match:g} ps apart"]
+    return []
+
+
+def point_problems(change):
+    """Why a grid point cannot show a factor of 2 or a swapped edge; an empty list is a usable point."""
+    rise, fall = change["cell_rise"][2], change["cell_fall"][2]
+    problems = []
+    if not rise >= DELTA_LEAST:
+        problems.append(f"cell_rise changes by {rise:.4g} ps, less than {DELTA_LEAST:g} ps")
+    if not abs(rise - fall) > EDGE_GAP:
+        problems.append(f"cell_rise and cell_fall change by {rise:.4g} and {fall:.4g} ps, "
+                        f"not more than {EDGE_GAP:g} ps apart")
+    return problems
+
+
+def delay_table(rows, index_1=(0.01, 0.1, 1.0), index_2=(0.001, 0.01, 0.1)):
+    return liberty.Table(list(index_1), list(index_2), rows, 1)
+
+
+def delay_tables(rise_middle, fall_middle):
+    return {"cell_rise": delay_table([[0.01] * 3, [0.02, rise_middle, 0.03], [0.04] * 3]),
+            "cell_fall": delay_table([[0.01] * 3, [0.02, fall_middle, 0.03], [0.04] * 3])}
+
+
+@pytest.mark.parametrize("direct, passes", [(10.501, False), (10.499, True), (9.499, False), (9.501, True)])
+def test_delta_limit(direct, passes):
+    assert (delta_problems(direct, 10.0) == []) == passes
+
+
+def test_written_change_at_the_middle_point():
+    slew, load, change = written_change(delay_tables(0.050, 0.040), delay_tables(0.0625, 0.0395), "x.lib")
+    assert (slew, load) == (0.1, 0.01)
+    assert change["cell_rise"] == (0.050, 0.0625, pytest.approx(12.5))
+    assert change["cell_fall"] == (0.040, 0.0395, pytest.approx(-0.5))
+    assert point_problems(change) == []
+
+
+@pytest.mark.parametrize("rise, fall, passes", [
+    (0.05201, 0.040, True), (0.05199, 0.040, False),
+    (0.053, 0.04199, True), (0.053, 0.04201, False),
+])
+def test_point_limits(rise, fall, passes):
+    _, _, change = written_change(delay_tables(0.050, 0.040), delay_tables(rise, fall), "x.lib")
+    assert (point_problems(change) == []) == passes
+
+
+def test_point_that_cannot_show_a_swap_is_named():
+    _, _, change = written_change(delay_tables(0.050, 0.040), delay_tables(0.0519, 0.0411), "x.lib")
+    assert point_problems(change) == ["cell_rise changes by 1.9 ps, less than 2 ps",
+                                      "cell_rise and cell_fall change by 1.9 and 1.1 ps, not more than 1 ps apart"]
+
+
+def test_written_change_refuses_different_indices():
+    aged = delay_tables(0.06, 0.04)
+    aged["cell_fall"] = delay_table(aged["cell_fall"].values, index_2=(0.001, 0.011, 0.1))
+    with pytest.raises(SnagError, match="x.lib: cell_fall index_2 differs between the fresh and the aged table"):
+        written_change(delay_tables(0.05, 0.04), aged, "x.lib")
+
+
+def arc_library(tables, related="A"):
+    lines = ['library ("x") {', ' cell ("c") {', '  pin ("Y") {', '   direction : output;',
+             '   timing () {', f'    related_pin : "{related}";']
+    for name, rows in tables.items():
+        lines += [f'    {name} ("t") {{', '     index_1 ("0.01, 0.1");', '     index_2 ("0.001, 0.01");',
+                  '     values (' + ", ".join(f'"{row}"' for row in rows) + ');', '    }']
+    return "\n".join(lines + ['   }', '  }', ' }', '}', ''])
+
+
+def test_unreadable_written_delays_fail(tmp_path):
+    path = tmp_path / "tt.lib"
+    path.write_text(arc_library({"cell_rise": ["0.1, 0.2", "0.3, 0.4"], "cell_fall": ["0.1, 0.2", "0.3, 0.4"]}))
+    assert written_delays(path, "c", "Y", "A")["cell_fall"].values == [[0.1, 0.2], [0.3, 0.4]]
+    with pytest.raises(SnagError, match="no cell d"):
+        written_delays(path, "d", "Y", "A")
+    with pytest.raises(SnagError, match="cell c has no pin Z"):
+        written_delays(path, "c", "Z", "A")
+    with pytest.raises(SnagError, match="cell c has 0 timing groups from B to Y, not one"):
+        written_delays(path, "c", "Y", "B")
+    path.write_text(arc_library({"cell_rise": ["0.1, 0.2", "0.3, 0.4"]}))
+    with pytest.raises(SnagError, match="c A to Y has no cell_fall table"):
+        written_delays(path, "c", "Y", "A")
+    path.write_text(arc_library({"cell_rise": ["0.1, 0.2", "0.3"], "cell_fall": ["0.1, 0.2", "0.3, 0.4"]}))
+    with pytest.raises(SnagError, match=r"tt.lib:\d+: cell_rise table has 2 rows of 2/1 values"):
+        written_delays(path, "c", "Y", "A")
+    with pytest.raises(SnagError, match="missing Liberty file"):
+        written_delays(tmp_path / "tt_10y.lib", "c", "Y", "A")
+
+
+@pytest.fixture(scope="module")
+def ageing_change(tmp_path_factory):
+    """Written and direct fresh and aged delays of inv_1 at the middle grid point, in ns."""
+    root = tmp_path_factory.mktemp("delta")
+    paths = [liberty.LIB / f"{name}.lib" for name in DELTA_CORNERS]
+    fresh, aged = [written_delays(path, INV, "Y", "A") for path in paths]
+    slew, load, written = written_change(fresh, aged, f"{paths[0]} and {paths[1]}")
+    direct = {}
+    for name in DELTA_CORNERS:
+        folder = root / name
+        log = run_deck(folder, {"run.sp": delta_deck(CORNERS[name], slew, load)}).log
+        direct[name] = {table: log_value(log, table, folder / "run.log") for table in DELAY_TABLES}
+    return slew, load, written, direct
+
+
+def direct_change(direct, table):
+    fresh, aged = (direct[name][table] * 1e9 for name in DELTA_CORNERS)
+    return (aged - fresh) * 1000
+
+
+@pytest.mark.flow
+def test_ageing_change_against_direct_runs(ageing_change):
+    slew, load, written, direct = ageing_change
+    print(f"\ninv_1 A to Y at {slew:g} ns and {load:g} pF (ns, change in ps)")
+    for table in DELAY_TABLES:
+        before, after, change = written[table]
+        print(f"{table:<10} written {before:.6f} {after:.6f} {change:8.3f}   direct "
+              f"{direct['tt'][table] * 1e9:.6f} {direct['tt_10y'][table] * 1e9:.6f} "
+              f"{direct_change(direct, table):8.3f}")
+    assert point_problems(written) == []
+    assert delta_problems(direct_change(direct, "cell_rise"), written["cell_rise"][2]) == []
+    assert delta_problems(direct_change(direct, "cell_fall"), written["cell_fall"][2]) == []
+
+
+@pytest.mark.flow
+def test_doubled_or_swapped_change_fails(ageing_change):
+    _, _, written, direct = ageing_change
+    rise = direct_change(direct, "cell_rise")
+    assert delta_problems(rise, 2 * written["cell_rise"][2]) != []
+    assert delta_problems(rise, written["cell_fall"][2]) != []
+    assert delta_problems(direct_change(direct, "cell_fall"), written["cell_rise"][2]) != []
