@@ -1,0 +1,385 @@
+# ---------------------------------------------------------------------------
+# dcalc.py  OpenSTA report_dcalc of the graded arcs
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import liberty
+from .config import BUILD, SnagError, tool
+
+SCRIPT = Path("sta/dcalc.tcl")
+DESIGN = Path("tests/cases/designs/grade_ci.v")
+DCALC  = BUILD / "dcalc"
+REPORT = "dcalc.rpt"
+LOG    = "sta.log"
+
+# A run takes about a second, so the bound only catches a hung sta
+TIMEOUT_S = 300
+
+ARC_TYPES = {
+    "combinational":    "combinational",
+    "tristate enable":  "three_state_enable",
+    "tristate disable": "three_state_disable",
+}
+
+# Table edge of each output transition in the report. A disable arc reads
+# cell_rise for 0Z and cell_fall for 1Z, as OpenSTA's printed tables show.
+EDGES = {
+    "combinational":       {"^": "rise", "v": "fall"},
+    "three_state_enable":  {"Z1": "rise", "Z0": "fall"},
+    "three_state_disable": {"0Z": "rise", "1Z": "fall"},
+}
+
+STA_PROBLEM = re.compile(r"^\s*(warning|error)\b.*$", re.IGNORECASE | re.MULTILINE)
+INSTANCE = re.compile(r"^\s*(\w+)\s+(g_\w+)\s*\(", re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Delay:
+    delay_ns: float
+    slew_ns: float | None
+    input_slew_ns: float
+    load_pf: float
+    path: Path
+    line: int
+
+
+# ---------------------------------------------------------------------------
+# Report reader
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Block:
+    instance: str
+    library: str
+    cell: str
+    sense: str
+    timing_type: str
+    related_pin: str
+    output: str
+    transition: str
+    delay: Delay
+
+    @property
+    def edge(self):
+        return EDGES[self.timing_type][self.transition]
+
+
+NUMBER = r"(\S+)"
+CALL = re.compile(r"^dcalc (\S+)/(\S+) (\S+)/(\S+)$")
+END = re.compile(r"^dcalc end (\S+)$")
+TRANSITION = re.compile(r"^(\S+) ([\^v]) -> (\S+) (\S+)$")
+CONDITIONS = re.compile(rf"^P = {NUMBER} V = {NUMBER} T = {NUMBER}$")
+SLEW_AXIS = re.compile(rf"^-+ input_net_transition = {NUMBER}$")
+LOAD_AXIS = re.compile(rf"^\|\s+total_output_net_capacitance = {NUMBER}$")
+LOAD_INDEX = re.compile(r"^\|((?:\s+\S+)+)$")
+RULE = re.compile(r"^v\s+-+$")
+ROW = re.compile(r"^(\S+) \|((?:\s+\S+)+)$")
+TABLE_VALUE = re.compile(rf"^Table value = {NUMBER}$")
+CONSTANT = re.compile(rf"^Table value constant = {NUMBER}$")
+SCALE = re.compile(rf"^PVT scale factor = {NUMBER}$")
+DOTS = re.compile(r"^\.{10,}$")
+
+
+class Lines:
+    def __init__(self, text, path):
+        self.path = Path(path)
+        self.lines = text.splitlines()
+        self.position = 0
+
+    @property
+    def line_no(self):
+        return self.position + 1
+
+    def peek(self):
+        return self.lines[self.position] if self.position < len(self.lines) else None
+
+    def fail(self, message, line_no=None):
+        raise SnagError(f"{self.path}:{line_no or self.line_no}: {message}")
+
+    def take(self, pattern, what):
+        text = self.peek()
+        if text is None:
+            self.fail(f"report cut short, expected {what}")
+        match = pattern.match(text)
+        if not match:
+            self.fail(f"expected {what}, found '{text}'")
+        self.position += 1
+        return match
+
+    def take_text(self, prefix, what):
+        return self.take(re.compile(rf"^{re.escape(prefix)} (\S.*)$"), what).group(1)
+
+    def number(self, text, what, line_no=None):
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            self.fail(f"bad number '{text}' in {what}", line_no or self.line_no - 1)
+        return value
+
+    def blank(self, what):
+        self.take(re.compile(r"^$"), f"an empty line {what}")
+
+
+def read_table(lines, result):
+    """The numbers of one delay or slew block ending in 'RESULT = x'.
+
+    Returns (value, input slew, load, constant); slew and load are None for a
+    constant table.
+    """
+    if lines.peek() is not None and CONSTANT.match(lines.peek()):
+        constant = lines.number(lines.take(CONSTANT, "a constant table").group(1), "a constant table")
+        slew = load = None
+    else:
+        constant = None
+        slew = lines.number(lines.take(SLEW_AXIS, "input_net_transition").group(1), "input_net_transition")
+        load = lines.number(lines.take(LOAD_AXIS, "total_output_net_capacitance").group(1),
+                            "total_output_net_capacitance")
+        columns = len(lines.take(LOAD_INDEX, "the load index").group(1).split())
+        lines.take(RULE, "the rule under the load index")
+        rows = 0
+        while lines.peek() is not None and ROW.match(lines.peek()):
+            match = lines.take(ROW, "a table row")
+            line_no = lines.line_no - 1
+            values = match.group(2).split()
+            if len(values) != columns:
+                lines.fail(f"table row has {len(values)} values, the load index has {columns}", line_no)
+            for text in [match.group(1)] + values:
+                lines.number(text, "a table row", line_no)
+            rows += 1
+        if rows == 0:
+            lines.fail("table has no rows")
+        lines.number(lines.take(TABLE_VALUE, "'Table value ='").group(1), "the table value")
+    lines.number(lines.take(SCALE, "'PVT scale factor ='").group(1), "the PVT scale factor")
+    value = lines.number(lines.take(re.compile(rf"^{result} = {NUMBER}$"), f"'{result} ='").group(1), result)
+    return value, slew, load, constant
+
+
+def read_arc(lines, header, instance, pins):
+    """One arc of a report_dcalc call, from its transition line to its row of dots."""
+    line_no = lines.line_no
+    related, _, output, transition = lines.take(TRANSITION, "a transition line 'A ^ -> Y v'").groups()
+    if (related, output) != pins:
+        lines.fail(f"arc {related} to {output} under the call for {pins[0]} to {pins[1]}", line_no)
+    timing_type = header["timing_type"]
+    if transition not in EDGES[timing_type]:
+        lines.fail(f"output transition '{transition}' on a {timing_type} arc", line_no)
+    for text, what in zip(lines.take(CONDITIONS, "the P V T line").groups(), ("P", "V", "T")):
+        lines.number(text, what)
+
+    delay, slew, load, _ = read_table(lines, "Delay")
+    if slew is None:
+        lines.fail("delay block has no input_net_transition and total_output_net_capacitance")
+    lines.blank("after the delay block")
+    output_slew, _, _, constant = read_table(lines, "Slew")
+    lines.number(lines.take_text("Driver waveform slew =", "'Driver waveform slew ='"), "the driver slew")
+    lines.blank("after the slew block")
+    lines.take(DOTS, "a row of dots")
+    lines.blank("after the row of dots")
+
+    if constant == 0.0 and output_slew == 0.0:
+        if timing_type != "three_state_disable":
+            lines.fail(f"constant zero slew on a {timing_type} arc", line_no)
+        output_slew = None
+    return Block(instance, header["library"], header["cell"], header["sense"], timing_type, related, output,
+                 transition, Delay(delay, output_slew, slew, load, lines.path, line_no))
+
+
+def read_header(lines):
+    header = {"library": lines.take_text("Library:", "'Library:'"),
+              "cell": lines.take_text("Cell:", "'Cell:'"),
+              "sense": lines.take_text("Arc sense:", "'Arc sense:'")}
+    line_no = lines.line_no
+    kind = lines.take_text("Arc type:", "'Arc type:'")
+    if kind not in ARC_TYPES:
+        lines.fail(f"unknown arc type '{kind}'", line_no)
+    header["timing_type"] = ARC_TYPES[kind]
+    return header
+
+
+def parse(text, path):
+    """Every arc of a report written by sta/dcalc.tcl; garbled or cut text fails with file and line."""
+    lines = Lines(text, path)
+    blocks, calls = [], 0
+    while True:
+        text = lines.peek()
+        if text is None:
+            lines.fail("report cut short, no closing 'dcalc end' line")
+        end = END.match(text)
+        if end:
+            count = end.group(1)
+            if not count.isdigit() or int(count) != calls:
+                lines.fail(f"closing line counts {count} calls, the report holds {calls}")
+            rest = enumerate(lines.lines[lines.position + 1:], lines.line_no + 1)
+            after = [line_no for line_no, line in rest if line.strip()]
+            if after:
+                lines.fail("text after the closing 'dcalc end' line", after[0])
+            return blocks
+
+        instance, related, same, output = lines.take(CALL, "a call line 'dcalc INST/PIN INST/PIN'").groups()
+        if instance != same:
+            lines.fail(f"call from {instance} to another instance {same}", lines.line_no - 1)
+        calls += 1
+        header = None
+        while lines.peek() is not None and not CALL.match(lines.peek()) and not END.match(lines.peek()):
+            if lines.peek().startswith("Library:"):
+                header = read_header(lines)
+            elif header is None:
+                lines.fail(f"expected 'Library:', found '{lines.peek()}'")
+            blocks.append(read_arc(lines, header, instance, (related, output)))
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SnagError(f"missing report_dcalc report {path}")
+    return parse(path.read_text(errors="replace"), path)
+
+
+# ---------------------------------------------------------------------------
+# Expected arcs
+# ---------------------------------------------------------------------------
+
+def library_arcs(library, cell, path):
+    """(related_pin, output, timing_type, edge) of every delay table of a cell."""
+    group = library.group("cell", cell)
+    if group is None:
+        raise SnagError(f"{path}: no cell {cell}")
+    arcs, seen = set(), set()
+    for pin in group.groups_of("pin"):
+        for timing in pin.groups_of("timing"):
+            related = timing.attributes.get("related_pin")
+            kind = timing.attributes.get("timing_type", "combinational")
+            if kind not in EDGES:
+                raise SnagError(f"{path}:{timing.line}: {cell} timing_type {kind} is not graded")
+            if (related, kind) in seen:
+                # Two groups of one pin and type differ only by their when
+                # condition, which report_dcalc does not print
+                raise SnagError(f"{path}:{timing.line}: {cell} has more than one {kind} group from "
+                                f"{related} to {pin.name}")
+            seen.add((related, kind))
+            for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
+                if timing.group(table) is not None:
+                    arcs.add((related, pin.name, kind, edge))
+    return arcs
+
+
+def placed_cells(design=DESIGN):
+    """{cell: instance} of the graded instances (g_*) of the design."""
+    design = Path(design)
+    if not design.is_file():
+        raise SnagError(f"missing grading design {design}")
+    placed = {}
+    for cell, instance in INSTANCE.findall(design.read_text()):
+        if cell in placed:
+            raise SnagError(f"{design}: {cell} is graded twice ({placed[cell]} and {instance})")
+        placed[cell] = instance
+    return placed
+
+
+def design_cells(design=DESIGN):
+    """Every cell that the design places, graded or support."""
+    text = Path(design).read_text()
+    return sorted(set(re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\w+\s*\(", text, re.MULTILINE)))
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def run_sta(library_path, folder):
+    """Run sta/dcalc.tcl on one library in folder; returns the report path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not SCRIPT.is_file():
+        raise SnagError(f"missing OpenSTA script {SCRIPT}")
+    report, log_path = folder / REPORT, folder / LOG
+    report.unlink(missing_ok=True)
+    env = dict(os.environ, SNAG_LIBERTY=str(Path(library_path).resolve()),
+               SNAG_DCALC_REPORT=str(report.resolve()))
+    command = [tool("sta"), "-no_init", "-no_splash", "-exit", str(SCRIPT.resolve())]
+    with open(log_path, "w") as log:
+        try:
+            process = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=log,
+                                     stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise SnagError(f"sta ran longer than {TIMEOUT_S} s: {log_path}") from None
+    check_log(log_path, process.returncode)
+    if not report.is_file():
+        raise SnagError(f"sta wrote no report {report}: {log_path}")
+    return report
+
+
+def check_log(log_path, returncode):
+    text = Path(log_path).read_text(errors="replace")
+    if returncode != 0:
+        raise SnagError(f"sta exited with {returncode}: {log_path}")
+    match = STA_PROBLEM.search(text)
+    if match:
+        line_no = text.count("\n", 0, match.start()) + 1
+        raise SnagError(f"{log_path}:{line_no}: sta reported '{match.group().strip()}'")
+
+
+def corner_delays(corner_name, cells, library_path, folder, design=DESIGN):
+    """{(corner, cell, related_pin, output, timing_type, edge): Delay} of one library."""
+    library_path = Path(library_path)
+    library = liberty.read(library_path)
+    placed = placed_cells(design)
+    for cell in cells:
+        if cell not in placed:
+            raise SnagError(f"{design} places no graded instance of {cell}")
+    missing = [cell for cell in design_cells(design) if library.group("cell", cell) is None]
+    if missing:
+        raise SnagError(f"{library_path}: no cell {', '.join(missing)}, which {design} places")
+
+    report = run_sta(library_path, folder)
+    return collect(corner_name, cells, library, library_path, read(report), report, placed)
+
+
+def collect(corner_name, cells, library, library_path, blocks, report, placed):
+    """Parsed arcs keyed for the grader; a library arc that the report lacks fails."""
+    found = {}
+    for block in blocks:
+        where = f"{block.delay.path}:{block.delay.line}"
+        if block.library != library.name:
+            raise SnagError(f"{where}: library {block.library}, not {library.name} of {library_path}")
+        if placed.get(block.cell) != block.instance:
+            raise SnagError(f"{where}: instance {block.instance} holds {block.cell}, which the design "
+                            f"grades as {placed.get(block.cell)}")
+        key = (block.cell, block.related_pin, block.output, block.timing_type, block.edge)
+        if key in found:
+            raise SnagError(f"{where}: {' '.join(key)} reported twice, "
+                            f"first on line {found[key].line}")
+        found[key] = block.delay
+
+    out = {}
+    for cell in cells:
+        expected = {(cell,) + arc for arc in library_arcs(library, cell, library_path)}
+        reported = {key for key in found if key[0] == cell}
+        absent = sorted(expected - reported)
+        if absent:
+            raise SnagError(f"{report}: no report_dcalc arc "
+                            + "; ".join(" ".join(key) for key in absent) + f" of {library_path}")
+        extra = sorted(reported - expected)
+        if extra:
+            raise SnagError(f"{found[extra[0]].path}:{found[extra[0]].line}: arc {' '.join(extra[0])} "
+                            f"has no delay table in {library_path}")
+        for key in sorted(expected):
+            out[(corner_name,) + key] = found[key]
+    return out
+
+
+def delays(cells, corners, lib_folder=liberty.LIB):
+    """report_dcalc delays of every arc of cells in LIB/CORNER.lib, each run in build/dcalc/CORNER."""
+    out = {}
+    for corner in corners:
+        name = getattr(corner, "name", corner)
+        path = Path(lib_folder) / f"{name}.lib"
+        out.update(corner_delays(name, cells, path, DCALC / name))
+    return out

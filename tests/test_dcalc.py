@@ -1,0 +1,537 @@
+# ---------------------------------------------------------------------------
+# test_dcalc.py  report_dcalc reader, sta runs and a direct run
+# ---------------------------------------------------------------------------
+import bisect
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from snag import dcalc, liberty, tristate
+from snag.config import DEFAULT_CELLS, SnagError, load_corners
+from snag.plan import need_netlist
+from snag.spice import model_include, run_deck
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases" / "dcalc"
+DESIGN  = ROOT / "tests" / "cases" / "designs" / "grade_ci.v"
+INV     = "sky130_fd_sc_hd__inv_1"
+NAND3B  = "sky130_fd_sc_hd__nand3b_1"
+EBUFN   = "sky130_fd_sc_hd__ebufn_8"
+CORNERS = load_corners(ROOT / "signoff" / "snag.limits.toml")
+TT      = CORNERS["tt"]
+
+# tt.lib is build/lib/tt.lib of the main tree's flow run, and tt.rpt is what
+# `sta -no_init -no_splash -exit sta/dcalc.tcl` wrote from it.
+CASE_LIB    = CASES / "tt.lib"
+CASE_REPORT = CASES / "tt.rpt"
+
+# Gap allowed between a printed delay and the Liberty table at the printed
+# slew and load, which are rounded to 1e-6 ns and 1e-6 pF
+TABLE_MATCH_NS = 2e-5
+
+
+@pytest.fixture(autouse=True)
+def repository_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def case_text():
+    return CASE_REPORT.read_text()
+
+
+def case_blocks():
+    return dcalc.parse(case_text(), CASE_REPORT)
+
+
+def collect(blocks, cells=DEFAULT_CELLS, library_path=CASE_LIB):
+    return dcalc.collect("tt", cells, liberty.read(library_path), library_path, blocks, CASE_REPORT,
+                         dcalc.placed_cells(DESIGN))
+
+
+def lines_of(text):
+    return text.splitlines(keepends=True)
+
+
+def replace_line(text, line_no, new):
+    lines = lines_of(text)
+    assert lines[line_no - 1].strip(), "the case edits an empty line"
+    lines[line_no - 1] = new + "\n" if new is not None else ""
+    return "".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Liberty tables
+# ---------------------------------------------------------------------------
+
+def bracket(axis, value):
+    k = max(0, min(len(axis) - 2, bisect.bisect_right(axis, value) - 1))
+    return k, (value - axis[k]) / (axis[k + 1] - axis[k])
+
+
+def interpolate(table, slew, load):
+    """Bilinear value of a two-axis table, extrapolated from the end intervals."""
+    i, s = bracket(table.index_1, slew)
+    j, t = bracket(table.index_2, load)
+    v = table.values
+    return ((1 - s) * (1 - t) * v[i][j] + s * (1 - t) * v[i + 1][j]
+            + (1 - s) * t * v[i][j + 1] + s * t * v[i + 1][j + 1])
+
+
+def timing_group(library, cell, related, output, kind):
+    pin = library.group("cell", cell).group("pin", output)
+    groups = [g for g in pin.groups_of("timing") if g.attributes.get("related_pin") == related
+              and g.attributes.get("timing_type", "combinational") == kind]
+    assert len(groups) == 1
+    return groups[0]
+
+
+def table_misses(library, block):
+    """Problems of a block against the Liberty tables of its edge and of the other edge."""
+    timing = timing_group(library, block.cell, block.related_pin, block.output, block.timing_type)
+    other = {"rise": "fall", "fall": "rise"}[block.edge]
+    delay = block.delay
+    problems = []
+    value = interpolate(timing.group(f"cell_{block.edge}").table, delay.input_slew_ns, delay.load_pf)
+    if abs(value - delay.delay_ns) > TABLE_MATCH_NS:
+        problems.append(f"delay {delay.delay_ns} is not cell_{block.edge} {value:.6f}")
+    wrong = interpolate(timing.group(f"cell_{other}").table, delay.input_slew_ns, delay.load_pf)
+    if abs(wrong - delay.delay_ns) <= TABLE_MATCH_NS:
+        problems.append(f"delay {delay.delay_ns} also matches cell_{other}")
+    if block.timing_type == "three_state_disable":
+        if delay.slew_ns is not None:
+            problems.append(f"disable slew {delay.slew_ns} is not the constant zero")
+    else:
+        value = interpolate(timing.group(f"{block.edge}_transition").table, delay.input_slew_ns, delay.load_pf)
+        if abs(value - delay.slew_ns) > TABLE_MATCH_NS:
+            problems.append(f"slew {delay.slew_ns} is not {block.edge}_transition {value:.6f}")
+    return problems
+
+
+# ---------------------------------------------------------------------------
+# Saved report
+# ---------------------------------------------------------------------------
+
+def test_saved_report_reads():
+    found = collect(case_blocks())
+    assert len(found) == 20
+    rise = found[("tt", INV, "A", "Y", "combinational", "rise")]
+    assert (rise.delay_ns, rise.slew_ns, rise.input_slew_ns, rise.load_pf, rise.line) == (
+        0.073875, 0.083336, 0.018522, 0.007365, 238)
+    assert rise.path == CASE_REPORT
+    disable = found[("tt", EBUFN, "TE_B", "Z", "three_state_disable", "fall")]
+    assert (disable.delay_ns, disable.slew_ns, disable.load_pf, disable.line) == (0.048496, None, 0.073321, 135)
+
+
+def test_only_the_cells_asked_for():
+    found = collect(case_blocks(), [NAND3B])
+    assert sorted({key[2] for key in found}) == ["A_N", "B", "C"]
+    assert {key[1] for key in found} == {NAND3B}
+
+
+@pytest.mark.parametrize("kind, transition, edge", [
+    ("combinational", "^", "rise"), ("combinational", "v", "fall"),
+    ("three_state_enable", "Z1", "rise"), ("three_state_enable", "Z0", "fall"),
+    ("three_state_disable", "0Z", "rise"), ("three_state_disable", "1Z", "fall")])
+def test_each_transition_names_its_table(kind, transition, edge):
+    library = liberty.read(CASE_LIB)
+    blocks = [b for b in case_blocks() if (b.timing_type, b.transition) == (kind, transition)]
+    assert blocks and all(b.edge == edge for b in blocks)
+    for block in blocks:
+        assert table_misses(library, block) == [], f"{block.cell} {block.related_pin} line {block.delay.line}"
+
+
+def test_table_check_catches_a_swapped_edge():
+    library = liberty.read(CASE_LIB)
+    for block in case_blocks():
+        block.transition = {"^": "v", "v": "^", "Z1": "Z0", "Z0": "Z1", "0Z": "1Z", "1Z": "0Z"}[block.transition]
+        assert table_misses(library, block) != [], f"line {block.delay.line}"
+
+
+@pytest.mark.parametrize("line_no, new, message", [
+    (213, "A ^ -> Y Z1", r":213: output transition 'Z1' on a combinational arc"),
+    (135, "TE_B ^ -> Z Z0", r":135: output transition 'Z0' on a three_state_disable arc"),
+    (158, "TE_B v -> Z 1Z", r":158: output transition '1Z' on a three_state_enable arc"),
+    (213, "A ^ -> Y ^^", r":213: output transition '\^\^'"),
+    (212, "Arc type: tristate", r":212: unknown arc type 'tristate'"),
+])
+def test_transition_that_does_not_fit_the_arc_type_fails(line_no, new, message):
+    with pytest.raises(SnagError, match=re.escape(str(CASE_REPORT)) + message):
+        dcalc.parse(replace_line(case_text(), line_no, new), CASE_REPORT)
+
+
+# ---------------------------------------------------------------------------
+# Garbled and cut reports
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("line_no, new, message", [
+    (223, None, r":223: expected 'Delay =', found ''"),
+    (223, "Delay = 0.0423O7", r":223: bad number '0.0423O7' in Delay"),
+    (223, "Delay = nan", r":223: bad number 'nan' in Delay"),
+    (233, "Slew =", r":233: expected 'Slew =', found 'Slew ='"),
+    (216, "|       total_output_net_capacitance = 0.00737.8", r":216: bad number '0.00737.8'"),
+    (220, "0.041854 | 0.038263", r":220: table row has 1 values, the load index has 2"),
+    (219, "0.020458 | 0.030271     0.04049O", r":219: bad number '0.04049O' in a table row"),
+    (215, None, r":215: expected input_net_transition, found '|       total_output"),
+    (231, None, r":231: expected 'Table value =', found 'PVT scale factor"),
+    (210, "Library: snag_sky130_fd_sc_hd__tt", r":210: expected 'Cell:', found 'Library:"),
+    (238, "Cell: sky130_fd_sc_hd__inv_1", r":238: expected a transition line 'A \^ -> Y v', found 'Cell:"),
+    (209, "Cell: sky130_fd_sc_hd__inv_1", r":209: expected 'Library:', found 'Cell:"),
+    (214, "P = 1.000000 V = 1.8x T = 25.000000", r":214: bad number '1.8x' in V"),
+    (236, "A v -> Y ^", r":236: expected a row of dots, found 'A v -> Y \^'"),
+    (238, "B v -> Y ^", r":238: arc B to Y under the call for A to Y"),
+    (208, "dcalc g_inv_1/A g_buf_1/Y", r":208: call from g_inv_1 to another instance g_buf_1"),
+    (208, "report g_inv_1/A g_inv_1/Y", r":208: expected a transition line .*, found 'report g_inv_1"),
+    (1, "Library: snag_sky130_fd_sc_hd__tt", r":1: expected a call line"),
+    (538, "dcalc end 8", r":538: closing line counts 8 calls, the report holds 9"),
+    (538, "dcalc end 10", r":538: closing line counts 10 calls, the report holds 9"),
+    (538, "dcalc end nine", r":538: closing line counts nine calls"),
+])
+def test_garbled_report_fails_with_line(line_no, new, message):
+    with pytest.raises(SnagError, match=re.escape(str(CASE_REPORT)) + message):
+        dcalc.parse(replace_line(case_text(), line_no, new), CASE_REPORT)
+
+
+@pytest.mark.parametrize("keep, message", [
+    (0, r":1: report cut short, no closing 'dcalc end' line"),
+    (230, r":231: report cut short, expected 'Table value ='"),
+    (223, r":224: report cut short, expected an empty line after the delay block"),
+    (237, r":238: report cut short, no closing 'dcalc end' line"),
+    (537, r":538: report cut short, no closing 'dcalc end' line"),
+])
+def test_cut_report_fails_with_line(keep, message):
+    text = "".join(lines_of(case_text())[:keep])
+    with pytest.raises(SnagError, match=re.escape(str(CASE_REPORT)) + message):
+        dcalc.parse(text, CASE_REPORT)
+
+
+@pytest.mark.parametrize("tail, line_no", [("A ^ -> Y v\n", 539), ("\n\nA ^ -> Y v\n", 541)])
+def test_text_after_the_end_fails(tail, line_no):
+    with pytest.raises(SnagError, match=rf"tt.rpt:{line_no}: text after the closing 'dcalc end' line"):
+        dcalc.parse(case_text() + tail, CASE_REPORT)
+
+
+def test_empty_lines_after_the_end_pass():
+    assert len(dcalc.parse(case_text() + "\n\n", CASE_REPORT)) == 20
+
+
+def test_zero_slew_of_a_driven_arc_fails():
+    lines = lines_of(case_text())
+    # the constant zero slew block of the 0Z arc in place of the slew table of inv_1 A rise
+    text = "".join(lines[:249] + lines[127:131] + lines[259:])
+    with pytest.raises(SnagError, match=r"tt.rpt:238: constant zero slew on a combinational arc"):
+        dcalc.parse(text, CASE_REPORT)
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(SnagError, match="missing report_dcalc report .*none.rpt"):
+        dcalc.read(tmp_path / "none.rpt")
+
+
+# ---------------------------------------------------------------------------
+# Expected arcs
+# ---------------------------------------------------------------------------
+
+def without_lines(text, first, last):
+    lines = lines_of(text)
+    return "".join(lines[:first - 1] + lines[last:])
+
+
+def test_missing_arc_fails():
+    # the 1Z arc of TE_B, from its transition line to the empty line after its dots
+    blocks = dcalc.parse(without_lines(case_text(), 135, 153), CASE_REPORT)
+    with pytest.raises(SnagError, match=rf"tt.rpt: no report_dcalc arc {EBUFN} TE_B Z three_state_disable fall"):
+        collect(blocks)
+
+
+def test_missing_call_fails():
+    # the call of nand3b_1 C to Y, counted out of the closing line too
+    text = without_lines(case_text(), 483, 538) + "dcalc end 8\n"
+    blocks = dcalc.parse(text, CASE_REPORT)
+    with pytest.raises(SnagError, match=rf"no report_dcalc arc {NAND3B} C Y combinational fall; "
+                                        rf"{NAND3B} C Y combinational rise"):
+        collect(blocks)
+    assert len(collect(blocks, [INV])) == 2
+
+
+def test_arc_reported_twice_fails():
+    lines = lines_of(case_text())
+    text = "".join(lines[:262] + lines[237:262] + lines[262:])
+    with pytest.raises(SnagError, match=rf"tt.rpt:263: {INV} A Y combinational rise reported twice, "
+                                        r"first on line 238"):
+        collect(dcalc.parse(text, CASE_REPORT))
+
+
+def test_arc_without_a_library_table_fails(tmp_path):
+    text = CASE_LIB.read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__inv_1")')
+    head, tail = text[:start], text[start:]
+    tail = tail.replace("cell_rise (", "cell_rose (", 1)
+    path = tmp_path / "tt.lib"
+    path.write_text(head + tail)
+    with pytest.raises(SnagError, match=rf"tt.rpt:238: arc {INV} A Y combinational rise has no delay table"):
+        collect(case_blocks(), [INV], path)
+
+
+def test_other_library_name_fails(tmp_path):
+    path = tmp_path / "tt.lib"
+    path.write_text(CASE_LIB.read_text().replace('library ("snag_sky130_fd_sc_hd__tt")',
+                                                 'library ("snag_sky130_fd_sc_hd__ss")'))
+    with pytest.raises(SnagError, match="tt.rpt:6: library snag_sky130_fd_sc_hd__tt, not "
+                                        "snag_sky130_fd_sc_hd__ss"):
+        collect(case_blocks(), DEFAULT_CELLS, path)
+
+
+def test_instance_of_another_cell_fails():
+    text = case_text().replace("dcalc g_inv_1/A g_inv_1/Y", "dcalc g_buf_1/A g_buf_1/Y")
+    with pytest.raises(SnagError, match=f"tt.rpt:213: instance g_buf_1 holds {INV}, which the design "
+                                        "grades as g_inv_1"):
+        collect(dcalc.parse(text, CASE_REPORT))
+
+
+def test_two_timing_groups_of_one_type_fail(tmp_path):
+    library = liberty.parse("""library ("x") {
+    cell ("c") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                when : "B";
+            }
+            timing () {
+                related_pin : "A";
+                when : "!B";
+            }
+        }
+    }
+}
+""", "x.lib")
+    with pytest.raises(SnagError, match="x.lib:9: c has more than one combinational group from A to Y"):
+        dcalc.library_arcs(library, "c", "x.lib")
+
+
+def test_ungraded_timing_type_fails():
+    library = liberty.parse('library ("x") {\n cell ("c") {\n  pin ("Y") {\n   timing () {\n'
+                            '    related_pin : "A";\n    timing_type : "setup_rising";\n   }\n  }\n }\n}\n',
+                            "x.lib")
+    with pytest.raises(SnagError, match="x.lib:4: c timing_type setup_rising is not graded"):
+        dcalc.library_arcs(library, "c", "x.lib")
+
+
+# ---------------------------------------------------------------------------
+# Design and library before sta
+# ---------------------------------------------------------------------------
+
+def test_design_grades_every_cell_once():
+    assert dcalc.placed_cells(DESIGN) == {cell: "g_" + cell.split("__")[1] for cell in DEFAULT_CELLS}
+    assert dcalc.design_cells(DESIGN) == sorted(DEFAULT_CELLS)
+
+
+def test_cell_graded_twice_fails(tmp_path):
+    design = tmp_path / "grade_ci.v"
+    design.write_text(DESIGN.read_text().replace("l_inv_1_0 (", "g_inv_1_again ("))
+    with pytest.raises(SnagError, match=f"{INV} is graded twice"):
+        dcalc.placed_cells(design)
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(SnagError, match="missing grading design"):
+        dcalc.placed_cells(tmp_path / "grade_ci.v")
+
+
+def test_cell_not_in_the_design_fails(tmp_path):
+    with pytest.raises(SnagError, match="places no graded instance of sky130_fd_sc_hd__mux2i_1"):
+        dcalc.corner_delays("tt", ["sky130_fd_sc_hd__mux2i_1"], CASE_LIB, tmp_path, DESIGN)
+
+
+def test_cell_missing_from_the_library_fails(tmp_path, monkeypatch):
+    text = CASE_LIB.read_text()
+    start = text.index(f'    cell ("{NAND3B}")')
+    end = text.index(f'    cell ("{EBUFN}")')
+    path = tmp_path / "tt.lib"
+    path.write_text(text[:start] + text[end:])
+    monkeypatch.setattr(dcalc, "run_sta", lambda *args: pytest.fail("sta ran"))
+    with pytest.raises(SnagError, match=f"tt.lib: no cell {NAND3B}, which .*grade_ci.v places"):
+        dcalc.corner_delays("tt", [INV], path, tmp_path / "run", DESIGN)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(SnagError, match="missing Liberty file .*tt.lib"):
+        dcalc.delays(DEFAULT_CELLS, [TT], tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# sta runs
+# ---------------------------------------------------------------------------
+
+def test_script_writes_the_saved_report(tmp_path):
+    report = dcalc.run_sta(CASE_LIB, tmp_path)
+    assert report.read_text() == case_text()
+    assert (tmp_path / "sta.log").read_text() == ""
+
+
+def test_library_warning_fails(tmp_path):
+    path = tmp_path / "tt.lib"
+    path.write_text(CASE_LIB.read_text().replace('related_pin : "A";', 'related_pin : "AX";', 1))
+    with pytest.raises(SnagError, match=r"sta.log:1: sta reported 'Warning \d+: .*port AX not found"):
+        dcalc.run_sta(path, tmp_path / "run")
+
+
+def test_sta_error_fails(tmp_path):
+    with pytest.raises(SnagError, match=r"sta exited with 1: .*sta.log"):
+        dcalc.run_sta(tmp_path / "none.lib", tmp_path / "run")
+
+
+@pytest.mark.parametrize("text, returncode, message", [
+    ("", 2, r"sta exited with 2: .*sta.log"),
+    ("read\nError: no such file\n", 0, r"sta.log:2: sta reported 'Error: no such file'"),
+    ("read\n  warning: late\n", 0, r"sta.log:2: sta reported 'warning: late'"),
+])
+def test_sta_log_problems_fail(tmp_path, text, returncode, message):
+    log = tmp_path / "sta.log"
+    log.write_text(text)
+    with pytest.raises(SnagError, match=message):
+        dcalc.check_log(log, returncode)
+
+
+def test_clean_sta_log_passes(tmp_path):
+    log = tmp_path / "sta.log"
+    log.write_text("OpenSTA 3.1.0\nlink_design grade_ci\n")
+    dcalc.check_log(log, 0)
+
+
+def fake_sta(tmp_path, body):
+    path = tmp_path / "sta"
+    path.write_text(f"#!/bin/sh\n{body}\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def test_sta_without_a_report_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dcalc, "tool", lambda name: fake_sta(tmp_path, "exit 0"))
+    with pytest.raises(SnagError, match=r"sta wrote no report .*dcalc.rpt"):
+        dcalc.run_sta(CASE_LIB, tmp_path / "run")
+
+
+def test_sta_time_out_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dcalc, "tool", lambda name: fake_sta(tmp_path, "exec sleep 10"))
+    monkeypatch.setattr(dcalc, "TIMEOUT_S", 0.5)
+    with pytest.raises(SnagError, match=r"sta ran longer than 0.5 s: .*sta.log"):
+        dcalc.run_sta(CASE_LIB, tmp_path / "run")
+
+
+def test_missing_sta_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SnagError, match="missing tool 'sta'"):
+        dcalc.run_sta(CASE_LIB, tmp_path / "run")
+
+
+def test_missing_script_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dcalc, "SCRIPT", tmp_path / "dcalc.tcl")
+    with pytest.raises(SnagError, match="missing OpenSTA script"):
+        dcalc.run_sta(CASE_LIB, tmp_path / "run")
+
+
+def test_stale_report_is_not_read(tmp_path, monkeypatch):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy(CASE_REPORT, folder / "dcalc.rpt")
+    monkeypatch.setattr(dcalc, "tool", lambda name: fake_sta(tmp_path, "exit 0"))
+    with pytest.raises(SnagError, match="sta wrote no report"):
+        dcalc.run_sta(CASE_LIB, folder)
+
+
+# ---------------------------------------------------------------------------
+# Built library
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def built_delays():
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        return dcalc.delays(DEFAULT_CELLS, [TT])
+
+
+@pytest.mark.flow
+def test_built_tt_library_against_its_tables(built_delays):
+    assert len(built_delays) == 20
+    library = liberty.read(ROOT / liberty.LIB / "tt.lib")
+    blocks = dcalc.read(ROOT / dcalc.DCALC / "tt" / dcalc.REPORT)
+    assert {(b.cell, b.related_pin, b.output, b.timing_type, b.edge) for b in blocks} == {
+        key[1:] for key in built_delays}
+    for block in blocks:
+        assert table_misses(library, block) == [], f"{block.cell} {block.related_pin} line {block.delay.line}"
+
+
+# ---------------------------------------------------------------------------
+# report_dcalc delay by a direct run
+# ---------------------------------------------------------------------------
+# inv_1 A falling to Y rising at tt, at the input slew and lumped load that
+# OpenSTA used. Its rise and fall delays differ by about 30 ps, far more than
+# the 5% or 2 ps bound.
+
+SECOND_ARC = ("tt", INV, "A", "Y", "combinational", "rise")
+OPPOSITE   = ("tt", INV, "A", "Y", "combinational", "fall")
+
+
+def direct_deck(corner, slew, load):
+    vdd = corner.vdd
+    ramp = slew / 0.6
+    return f"""* inv_1 A fall to Y rise at the slew and load of report_dcalc, {corner.name}
+{model_include(corner.process)}
+.include {need_netlist(corner, INV).resolve()}
+.temp {corner.temp:g}
+vpwr VPWR 0 {vdd:g}
+vpb  VPB  0 {vdd:g}
+vgnd VGND 0 0
+vnb  VNB  0 0
+vin  A    0 pwl(0 {vdd:g} 0.1n {vdd:g} {0.1 + ramp:.6g}n 0)
+cy   Y    0 {load * 1000:.6g}f
+x1 A VGND VNB VPB VPWR Y {INV}
+.control
+set num_threads=1
+tran 0.2p 1.5n 0 0.2p
+meas tran rise_delay trig v(A) val={vdd / 2:g} fall=1 targ v(Y) val={vdd / 2:g} rise=1
+meas tran rise_slew trig v(Y) val={0.2 * vdd:g} rise=1 targ v(Y) val={0.8 * vdd:g} rise=1
+.endc
+.end
+"""
+
+
+def log_value(log, name, path):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        raise SnagError(f"{path}: no {name}")
+    return float(match.group(1))
+
+
+@pytest.fixture(scope="module")
+def direct_run(built_delays, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dcalc_direct")
+    arc = built_delays[SECOND_ARC]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        log = run_deck(folder, {"run.sp": direct_deck(TT, arc.input_slew_ns, arc.load_pf)}).log
+    return {name: log_value(log, name, folder / "run.log") * 1e9 for name in ("rise_delay", "rise_slew")}
+
+
+@pytest.mark.flow
+def test_dcalc_delay_against_direct_run(built_delays, direct_run):
+    arc = built_delays[SECOND_ARC]
+    error, limit, passed = tristate.judge(arc.delay_ns, direct_run["rise_delay"])
+    assert passed, f"dcalc {arc.delay_ns:.6f} ns, direct {direct_run['rise_delay']:.6f} ns, limit {limit:.6f} ns"
+
+
+@pytest.mark.flow
+def test_dcalc_slew_against_direct_run(built_delays, direct_run):
+    arc = built_delays[SECOND_ARC]
+    error, limit, passed = tristate.judge(arc.slew_ns, direct_run["rise_slew"])
+    assert passed, f"dcalc {arc.slew_ns:.6f} ns, direct {direct_run['rise_slew']:.6f} ns, limit {limit:.6f} ns"
+
+
+@pytest.mark.flow
+def test_swapped_or_doubled_dcalc_delay_misses(built_delays, direct_run):
+    direct = direct_run["rise_delay"]
+    assert not tristate.judge(built_delays[OPPOSITE].delay_ns, direct)[2]
+    assert not tristate.judge(2 * built_delays[SECOND_ARC].delay_ns, direct)[2]
