@@ -17,9 +17,6 @@ DCALC  = BUILD / "dcalc"
 REPORT = "dcalc.rpt"
 LOG    = "sta.log"
 
-# A run takes about a second, so the bound only catches a hung sta
-TIMEOUT_S = 300
-
 ARC_TYPES = {
     "combinational":    "combinational",
     "tristate enable":  "three_state_enable",
@@ -305,11 +302,8 @@ def run_sta(library_path, folder):
                SNAG_DCALC_REPORT=str(report.resolve()))
     command = [tool("sta"), "-no_init", "-no_splash", "-exit", str(SCRIPT.resolve())]
     with open(log_path, "w") as log:
-        try:
-            process = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=log,
-                                     stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise SnagError(f"sta ran longer than {TIMEOUT_S} s: {log_path}") from None
+        process = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=log,
+                                 stderr=subprocess.STDOUT)
     check_log(log_path, process.returncode)
     if not report.is_file():
         raise SnagError(f"sta wrote no report {report}: {log_path}")

@@ -414,13 +414,6 @@ def test_sta_without_a_report_fails(tmp_path, monkeypatch):
         dcalc.run_sta(CASE_LIB, tmp_path / "run")
 
 
-def test_sta_time_out_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(dcalc, "tool", lambda name: fake_sta(tmp_path, "exec sleep 10"))
-    monkeypatch.setattr(dcalc, "TIMEOUT_S", 0.5)
-    with pytest.raises(SnagError, match=r"sta ran longer than 0.5 s: .*sta.log"):
-        dcalc.run_sta(CASE_LIB, tmp_path / "run")
-
-
 def test_missing_sta_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SnagError, match="missing tool 'sta'"):
