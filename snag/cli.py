@@ -2,10 +2,12 @@
 # cli.py  the snag command
 # ---------------------------------------------------------------------------
 import argparse
+import importlib
 import os
 import sys
 
-from .config import DEFAULT_CELLS, DEFAULT_CORNERS, SnagError, cell_names, corner_names, load_corners
+from .config import (DEFAULT_CELLS, DEFAULT_CORNERS, SnagError, cell_names, corner_names, fresh_corner,
+                     load_corners)
 
 
 def selection(args):
@@ -66,6 +68,38 @@ def step_run(args):
             raise SnagError(f"{err}\nsnag liberty: {liberty_error}") from err
         raise
     step_liberty(args)
+    if not args.no_grade:
+        return step_grade(args)
+
+
+def step_grade(args):
+    from . import grade, liberty
+    from .pending import read as read_pending
+    cells, names, corners = selection(args)
+    aged = [corners[name] for name in names if not corners[name].fresh]
+    if not aged:
+        raise SnagError(f"no aged corner among {', '.join(names)} to grade (snag run --no-grade stops before "
+                        f"grading)")
+
+    # The report_dcalc reader is built apart from the grader. Until it is in
+    # the tree the column stays empty, and only while plan:dcalc stands open.
+    try:
+        dcalc = importlib.import_module("snag.dcalc")
+    except ModuleNotFoundError as err:
+        if err.name != "snag.dcalc":
+            raise
+        if not any(row[1] == "plan:dcalc" for row in read_pending()):
+            raise SnagError("snag.dcalc is missing and plan:dcalc is not on the pending list") from err
+        print("snag grade: no report_dcalc column, plan:dcalc is open", file=sys.stderr)
+        delays, note = None, "snag.dcalc is not built (plan:dcalc on the pending list)"
+    else:
+        graded = {corner.name for corner in aged} | {fresh_corner(corner, corners).name for corner in aged}
+        delays = dcalc.delays(cells, [c for c in corners.values() if c.name in graded], liberty.LIB)
+        note = ""
+    findings = grade.build(cells, aged, corners, getattr(args, "derate", grade.DERATE), delays, note)
+    if getattr(args, "strict", False) and any(row.verdict != grade.COVERED for row in findings.rows):
+        return 1
+    return 0
 
 
 def step_map(args):
@@ -125,6 +159,14 @@ def main(argv=None):
         sub.add_argument("--jobs", type=int, default=cores,
                          help="ngspice workers (default: the cores this process may use)")
         sub.set_defaults(function=function)
+        if name == "run":
+            sub.add_argument("--no-grade", action="store_true", help="stop after the Liberty files")
+    grade = commands.add_parser("grade", help="aged against fresh tables and the derate verdict")
+    grade.add_argument("--cells", help="comma-separated cell names (default: the default set)")
+    grade.add_argument("--corners", help="comma-separated corner names; aged ones are graded (default: all)")
+    grade.add_argument("--derate", type=float, default=0.05, help="flat late derate D (default: 0.05)")
+    grade.add_argument("--strict", action="store_true", help="exit 1 when any row is not covered")
+    grade.set_defaults(function=step_grade)
     report = commands.add_parser("report", help="short reports under reports/")
     report.add_argument("report", choices=["cost", "reference"])
     report.add_argument("--cells", help="comma-separated cell names")

@@ -1,0 +1,464 @@
+# ---------------------------------------------------------------------------
+# test_grade.py  grading of aged against fresh Liberty tables
+# ---------------------------------------------------------------------------
+import csv
+import shutil
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from snag import cli, config, grade
+from snag.config import SnagError
+from snag.spice import parse_subckts
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "grade"
+NETLISTS = ROOT / "tests" / "cases" / "netlists"
+CORNERS = config.load_corners(ROOT / "signoff" / "snag.limits.toml")
+TT, TT_10Y = CORNERS["tt"], CORNERS["tt_10y"]
+PREFIX = "sky130_fd_sc_hd__"
+CELLS = [PREFIX + name for name in ("inv_1", "nand2_1", "buf_1", "nand3b_1", "ebufn_8")]
+
+
+def folders(tmp_path, aged="tt_10y.lib", fresh="tt.lib", rows=""):
+    """Library, netlist and pending folders of one case under tmp_path."""
+    lib = tmp_path / "build" / "lib"
+    lib.mkdir(parents=True, exist_ok=True)
+    for source, name in ((fresh, "tt.lib"), (aged, "tt_10y.lib")):
+        if source:
+            shutil.copy(CASES / source, lib / name)
+    netlists = tmp_path / "build" / "netlists" / "tt"
+    netlists.mkdir(parents=True, exist_ok=True)
+    for path in NETLISTS.glob("*.spice"):
+        shutil.copy(path, netlists / path.name)
+    pending = tmp_path / "signoff" / "pending"
+    pending.parent.mkdir(parents=True, exist_ok=True)
+    pending.write_text("# rows of the test\n" + rows)
+    return {"lib_folder": lib, "netlists": netlists.parent, "pending": pending}
+
+
+def run(tmp_path, cells=CELLS, derate=grade.DERATE, delays=None, **case):
+    return grade.grade(cells, [TT_10Y], CORNERS, derate, delays, **folders(tmp_path, **case))
+
+
+def row_of(findings, cell, arc, edge):
+    found = [row for row in findings.rows if row.cell == PREFIX + cell and row.arc == arc and row.edge == edge]
+    assert len(found) == 1, (cell, arc, edge)
+    return found[0]
+
+
+# ---------------------------------------------------------------------------
+# Figures of one table pair
+# ---------------------------------------------------------------------------
+
+SLEWS, LOADS = [0.01, 1.5], [0.0005, 0.05]
+
+
+@pytest.mark.parametrize("fresh_ps, has_percent", [(10.0, True), (9.999, False), (0.5, False), (-121.0, False)])
+def test_percentage_only_from_ten_ps(fresh_ps, has_percent):
+    assert (grade.percent(1.0, fresh_ps) is not None) is has_percent
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_change_in_both_orders(swap):
+    fresh = [[0.100, 0.200], [0.300, 0.400]]
+    aged = [[0.101, 0.208], [0.303, 0.404]]
+    if swap:
+        fresh, aged = [row[::-1] for row in fresh[::-1]], [row[::-1] for row in aged[::-1]]
+    found = grade.figures(fresh, aged, SLEWS, LOADS)
+    point = (1.5, 0.0005) if swap else (0.01, 0.05)
+    assert found.worst_ps == pytest.approx(8.0)
+    assert found.worst_point == point
+    assert found.worst_pct == pytest.approx(4.0)
+    assert found.top_pct == pytest.approx(4.0)
+    assert found.top_point == point
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_percentage_apart_from_worst_change(swap):
+    # 3 ps on 20 ps is the worst share, 6 ps on 300 ps the worst change
+    fresh = [[0.020, 0.300]]
+    aged = [[0.023, 0.306]]
+    slews, loads = [0.01], [0.0005, 0.05]
+    if swap:
+        fresh, aged, loads = [fresh[0][::-1]], [aged[0][::-1]], [0.05, 0.0005]
+    found = grade.figures(fresh, aged, slews, loads)
+    assert found.worst_ps == pytest.approx(6.0)
+    assert found.worst_point == (0.01, 0.05)
+    assert found.worst_pct == pytest.approx(2.0)
+    assert found.top_pct == pytest.approx(15.0)
+    assert found.top_point == (0.01, 0.0005)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0], [2, 0, 3, 1]])
+def test_median_of_even_and_odd_counts_in_any_order(order):
+    deltas = [1.0, 2.0, 4.0, 9.0]
+    fresh = [[0.1] * 4]
+    aged = [[0.1 + deltas[k] / 1000 for k in order]]
+    found = grade.figures(fresh, aged, [0.01], [1.0, 2.0, 3.0, 4.0])
+    assert found.median_ps == pytest.approx(3.0)
+    assert found.median_pct == pytest.approx(3.0)
+    odd = grade.figures([[0.1] * 3], [[0.1 + deltas[k] / 1000 for k in order if k < 3]], [0.01], [1.0, 2.0, 3.0])
+    assert odd.median_ps == pytest.approx(2.0)
+
+
+def test_median_percentage_skips_small_fresh_values():
+    found = grade.figures([[0.0005, 0.1, 0.2]], [[0.0105, 0.101, 0.206]], [0.01], [1.0, 2.0, 3.0])
+    assert found.median_ps == pytest.approx(6.0)
+    assert found.median_pct == pytest.approx(2.0)
+    none = grade.figures([[0.0005]], [[0.0015]], [0.01], [1.0])
+    assert none.top_pct is None and none.top_point is None and none.median_pct is None
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_margin_in_both_orders(swap):
+    fresh = [[0.100, 0.200]]
+    aged = [[0.110, 0.212]]
+    if swap:
+        fresh, aged = [fresh[0][::-1]], [aged[0][::-1]]
+    excess, point = grade.margin(fresh, aged, [0.01], LOADS[::-1] if swap else LOADS, 0.05)
+    assert excess == pytest.approx(5.0)
+    assert point == (0.01, 0.0005)
+
+
+def test_negative_delay_is_scaled_by_the_derate():
+    # (1 + D)·fresh of −121 ps is −127.05 ps: −130 ps is covered, −125 ps is not
+    assert grade.margin([[-0.121]], [[-0.130]], [1.5], [0.0005], 0.05)[0] == pytest.approx(-2.95)
+    assert grade.margin([[-0.121]], [[-0.125]], [1.5], [0.0005], 0.05)[0] == pytest.approx(2.05)
+
+
+@pytest.mark.parametrize("past, expected", [(1e-9, grade.NOT_COVERED), (-1e-9, grade.COVERED)])
+def test_verdict_just_past_the_noise(past, expected):
+    assert grade.verdict(grade.NOISE_PS + past, wired=False) == expected
+    assert grade.verdict(grade.NOISE_PS + past, wired=True) == (
+        grade.NOT_COVERED if expected == grade.NOT_COVERED else grade.OPEN_WIRED)
+
+
+def test_sort_order_in_both_orders():
+    def row(top_pct, worst_ps):
+        return SimpleNamespace(order=grade.Row.order.fget(SimpleNamespace(
+            delay=SimpleNamespace(top_pct=top_pct, worst_ps=worst_ps))))
+    rows = [row(None, 50.0), row(2.0, 1.0), row(None, 80.0), row(9.0, 0.5)]
+    for ordered in (rows, rows[::-1]):
+        keys = sorted(r.order for r in ordered)
+        assert keys == [(0, -9.0, -0.5), (0, -2.0, -1.0), (1, -80.0, 0.0), (1, -50.0, 0.0)]
+
+
+# ---------------------------------------------------------------------------
+# Library pairs
+# ---------------------------------------------------------------------------
+
+def test_negative_fresh_delay_getting_more_negative_is_covered(tmp_path):
+    fall = row_of(run(tmp_path), "inv_1", "A to Y", "fall")
+    assert fall.verdict == grade.COVERED
+    assert fall.margin_ps == pytest.approx(-0.5)
+    assert fall.delay.median_ps == pytest.approx(0.0)
+
+
+def test_half_ps_fresh_delay_has_no_percentage(tmp_path):
+    rise = row_of(run(tmp_path), "inv_1", "A to Y", "rise")
+    assert rise.delay.worst_ps == pytest.approx(3.0)
+    assert rise.delay.worst_point == (0.01, 0.0005)
+    assert rise.delay.worst_pct is None
+    assert rise.delay.top_pct == pytest.approx(100 / 30)
+    assert rise.delay.top_point == (0.01, 0.05)
+    assert rise.delay.median_ps == pytest.approx(1.0)
+    assert rise.delay.median_pct == pytest.approx(1.0)
+    assert rise.slew.worst_ps == pytest.approx(3.0)
+    assert rise.slew.worst_pct == pytest.approx(7.5)
+    assert rise.verdict == grade.NOT_COVERED
+    assert rise.margin_ps == pytest.approx(2.975)
+
+
+def test_just_past_the_noise_on_each_side(tmp_path):
+    findings = run(tmp_path)
+    under = row_of(findings, "nand2_1", "A to Y", "rise")
+    over = row_of(findings, "nand2_1", "B to Y", "rise")
+    assert under.verdict == grade.COVERED
+    assert under.margin_ps == pytest.approx(0.19)
+    assert over.verdict == grade.NOT_COVERED
+    assert over.margin_ps == pytest.approx(0.21)
+    assert over.margin_point == (0.01, 0.0005)
+
+
+def test_every_group_and_edge_is_graded(tmp_path):
+    findings = run(tmp_path)
+    arcs = {(row.cell[len(PREFIX):], row.arc, row.edge) for row in findings.rows}
+    expected = {("inv_1", "A to Y"), ("nand2_1", "A to Y"), ("nand2_1", "B to Y"), ("buf_1", "A to X"),
+                ("nand3b_1", "A_N to Y"), ("nand3b_1", "B to Y"), ("nand3b_1", "C to Y"),
+                ("ebufn_8", "A to Z"), ("ebufn_8", "TE_B to Z enable"), ("ebufn_8", "TE_B to Z disable")}
+    assert arcs == {(cell, arc, edge) for cell, arc in expected for edge in ("rise", "fall")}
+    assert all(row.corner == "tt_10y" and row.fresh == "tt" and row.scheme == "cdm" for row in findings.rows)
+    assert all(row.life_years == pytest.approx(10.0) for row in findings.rows)
+    keys = [row.order for row in findings.rows]
+    assert keys == sorted(keys)
+
+
+def test_three_state_loads_compared_as_external_load(tmp_path):
+    findings = run(tmp_path)
+    data = row_of(findings, "ebufn_8", "A to Z", "rise")
+    assert data.external
+    assert data.delay.worst_ps == pytest.approx(10.0)
+    assert data.delay.top_point == (0.01, 0.0005)
+    assert data.slew.worst_ps == pytest.approx(2.0)
+    enable = row_of(findings, "ebufn_8", "TE_B to Z enable", "rise")
+    assert enable.delay.worst_ps == pytest.approx(20.0)
+    assert enable.verdict == grade.NOT_COVERED
+    disable = row_of(findings, "ebufn_8", "TE_B to Z disable", "fall")
+    assert disable.slew is None
+    assert disable.verdict == grade.OPEN_WIRED
+
+
+@pytest.mark.parametrize("aged, cell, arc, table", [
+    ("tt_10y_index_1.lib", "inv_1", "A to Y", "cell_rise index_1"),
+    ("tt_10y_index_2.lib", "nand2_1", "B to Y", "cell_fall index_2"),
+    ("tt_10y_external.lib", "ebufn_8", "TE_B to Z enable", "cell_rise external loads"),
+])
+def test_different_indices_are_refused(tmp_path, aged, cell, arc, table):
+    with pytest.raises(SnagError) as err:
+        run(tmp_path, aged=aged)
+    message = str(err.value)
+    name, axis = table.split(" ", 1)
+    assert f"{cell} {arc} {name}" in message
+    assert axis in message
+    assert str(tmp_path / "build" / "lib" / "tt_10y.lib") in message
+    assert str(tmp_path / "build" / "lib" / "tt.lib") in message
+
+
+@pytest.mark.parametrize("fresh, aged, side", [("tt.lib", "tt_10y_no_group.lib", "tt_10y.lib"),
+                                               ("tt_10y_no_group.lib", "tt.lib", "tt.lib")])
+def test_group_on_one_side_only_fails(tmp_path, fresh, aged, side):
+    with pytest.raises(SnagError, match=rf"nand2_1 B to Y.*no such timing group in .*{side}"):
+        run(tmp_path, fresh=fresh, aged=aged)
+
+
+def test_missing_aged_library_fails(tmp_path):
+    with pytest.raises(SnagError, match=r"missing Liberty file .*tt_10y\.lib"):
+        run(tmp_path, aged=None)
+
+
+def test_missing_aged_library_on_pending_is_noted(tmp_path):
+    rows = "ci:liberty:tt_10y/present  the case leaves the corner out\n"
+    with pytest.raises(SnagError, match="no arc was graded"):
+        run(tmp_path, aged=None, rows=rows)
+    findings = grade.Findings()
+    opened = grade.open_library(TT_10Y, CELLS, tmp_path / "build" / "lib",
+                                [(2, "ci:liberty:tt_10y/present", "the case leaves the corner out")],
+                                "pending", findings.notes, [])
+    assert opened == (None, set(CELLS))
+    assert findings.notes == ["corner tt_10y left out, ci:liberty:tt_10y/present on pending:2: "
+                              "the case leaves the corner out"]
+
+
+def test_garbled_table_fails_with_file_and_line(tmp_path):
+    with pytest.raises(SnagError, match=r"tt_10y\.lib:20: bad number '0\.O31'"):
+        run(tmp_path, aged="tt_10y_garbled.lib")
+
+
+def edited_aged(tmp_path, old, new):
+    """The aged case with one piece of text replaced, as a case name under tmp_path."""
+    text = (CASES / "tt_10y.lib").read_text()
+    assert old in text
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_group_without_related_pin_fails(tmp_path):
+    aged = edited_aged(tmp_path, 'related_pin : "A";\n', "")
+    with pytest.raises(SnagError, match=r"tt_10y\.lib:13: a timing group of inv_1 pin Y has no related_pin"):
+        run(tmp_path, aged=aged)
+
+
+def test_scalar_transition_on_one_side_fails(tmp_path):
+    table = ('rise_transition ("delay_template_2x2") {\n index_1 ("0.01, 1.5");\n index_2 ("0.0121897, 0.0616897");\n'
+             ' values ("0.01, 0.01", "0.01, 0.01");\n')
+    aged = edited_aged(tmp_path, 'rise_transition ("scalar") {\n                    values ("0.0");\n', table)
+    with pytest.raises(SnagError, match=r"ebufn_8 TE_B to Z disable rise_transition is scalar in .*tt\.lib only"):
+        run(tmp_path, aged=aged)
+
+
+def test_cell_left_out_on_pending_is_noted(tmp_path):
+    rows = f"ci:liberty:{PREFIX}nand3b_1/tt_10y/present  the case leaves it out\n"
+    findings = run(tmp_path, aged="tt_10y_no_nand3b.lib", rows=rows)
+    assert not any(row.cell == PREFIX + "nand3b_1" for row in findings.rows)
+    assert len(findings.notes) == 1 and findings.notes[0].startswith("nand3b_1 at tt_10y left out")
+
+
+def test_cell_missing_without_pending_row_fails(tmp_path):
+    with pytest.raises(SnagError, match=rf"tt_10y\.lib: no cell {PREFIX}nand3b_1, and no row"):
+        run(tmp_path, aged="tt_10y_no_nand3b.lib")
+
+
+def test_bad_derate_is_refused(tmp_path):
+    for derate in (-0.01, 1.0, float("nan")):
+        with pytest.raises(SnagError, match="derate"):
+            run(tmp_path, derate=derate)
+
+
+# ---------------------------------------------------------------------------
+# Wired view
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, internal", [("buf_1", {"A"}), ("nand3b_1", {"A_N"}), ("ebufn_8", {"A", "TE_B"}),
+                                            ("inv_1", set()), ("nand2_1", set())])
+def test_arcs_that_age_on_an_internal_node(cell, internal):
+    assert grade.internal_pins(PREFIX + cell, NETLISTS / f"{PREFIX}{cell}.spice") == internal
+
+
+def test_pmos_behind_an_internal_gate_counts():
+    # the PMOS on the internal node is gated through an NMOS-only first stage
+    subckt = parse_subckts(""".subckt chain A VGND VNB VPB VPWR Y
+X0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 VPWR n2 n3 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X3 n3 A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+""")["chain"]
+    assert grade.ages_internally(subckt, "A")
+    assert not grade.ages_internally(parse_subckts(""".subckt plain A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+""")["plain"], "A")
+
+
+def test_garbled_or_missing_netlist_fails(tmp_path):
+    subckt = parse_subckts(".subckt odd A VPWR Y\nX0 Y A sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n",
+                           "odd.spice")["odd"]
+    with pytest.raises(SnagError, match=r"odd\.spice:2: X0 has 2 nodes"):
+        grade.ages_internally(subckt, "A")
+    with pytest.raises(SnagError, match="has no port B"):
+        grade.ages_internally(subckt, "B")
+    with pytest.raises(SnagError, match="missing netlist"):
+        grade.internal_pins(PREFIX + "inv_1", tmp_path / "none.spice")
+
+
+def test_internal_arc_reads_open_when_plain_passes_and_not_covered_when_it_misses(tmp_path):
+    findings = run(tmp_path)
+    rise = row_of(findings, "buf_1", "A to X", "rise")
+    fall = row_of(findings, "buf_1", "A to X", "fall")
+    assert rise.wired and rise.verdict == grade.OPEN_WIRED
+    assert fall.wired and fall.verdict == grade.NOT_COVERED
+    assert fall.margin_ps == pytest.approx(15.0)
+    assert row_of(findings, "nand3b_1", "A_N to Y", "rise").verdict == grade.OPEN_WIRED
+    assert row_of(findings, "nand3b_1", "A_N to Y", "fall").verdict == grade.NOT_COVERED
+    assert row_of(findings, "nand3b_1", "B to Y", "rise").verdict == grade.COVERED
+    assert findings.wired == [("buf_1", "A to X"), ("ebufn_8", "A to Z"), ("ebufn_8", "TE_B to Z"),
+                              ("nand3b_1", "A_N to Y")]
+
+
+# ---------------------------------------------------------------------------
+# report_dcalc column
+# ---------------------------------------------------------------------------
+
+def stub_delays(findings_rows, fresh_ps, aged_ps, leave_out=None):
+    delays = {}
+    for row in findings_rows:
+        for corner, value in (("tt", fresh_ps), ("tt_10y", aged_ps)):
+            key = (corner, row.cell, row.pin, row.output, row.kind, row.edge)
+            if key != leave_out:
+                delays[key] = SimpleNamespace(delay_ns=value / 1000)
+    return delays
+
+
+def test_dcalc_percentage_from_a_mapping(tmp_path):
+    rows = run(tmp_path).rows
+    findings = run(tmp_path / "again", delays=stub_delays(rows, 100.0, 112.0))
+    assert all(row.dcalc_pct == pytest.approx(12.0) for row in findings.rows)
+    small = run(tmp_path / "small", delays=stub_delays(rows, 9.0, 12.0))
+    assert all(row.dcalc and row.dcalc_pct is None for row in small.rows)
+
+
+def test_row_missing_from_dcalc_fails(tmp_path):
+    rows = run(tmp_path).rows
+    key = ("tt_10y", PREFIX + "ebufn_8", "TE_B", "Z", "three_state_disable", "fall")
+    with pytest.raises(SnagError, match="report_dcalc gives no fall delay of ebufn_8 TE_B to Z disable at tt_10y"):
+        run(tmp_path / "again", delays=stub_delays(rows, 100.0, 112.0, leave_out=key))
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def command_folder(tmp_path, monkeypatch, rows="plan:dcalc  report_dcalc is not built\n"):
+    folders(tmp_path, rows=rows)
+    shutil.copy(ROOT / "signoff" / "snag.limits.toml", tmp_path / "signoff" / "snag.limits.toml")
+    monkeypatch.chdir(tmp_path)
+
+
+def dcalc_module(fresh_ps=100.0, aged_ps=104.0):
+    def delays(cells, corners, lib_folder):
+        assert [corner.name for corner in corners] == ["tt", "tt_10y"]
+        found = {}
+        for cell in cells:
+            for pin, output, kind in (("A", "Y", "combinational"), ("B", "Y", "combinational"),
+                                      ("A", "X", "combinational")):
+                for edge in ("rise", "fall"):
+                    found[("tt", cell, pin, output, kind, edge)] = SimpleNamespace(delay_ns=fresh_ps / 1000)
+                    found[("tt_10y", cell, pin, output, kind, edge)] = SimpleNamespace(delay_ns=aged_ps / 1000)
+        return found
+    return SimpleNamespace(delays=delays)
+
+
+@pytest.mark.parametrize("cells, derate, strict, code", [
+    ("nand2_1", "0.2", False, 0), ("nand2_1", "0.2", True, 0),
+    ("nand2_1", "0.05", False, 0), ("nand2_1", "0.05", True, 1),
+    ("buf_1", "0.2", True, 1),
+])
+def test_strict_exit_codes(tmp_path, monkeypatch, cells, derate, strict, code):
+    command_folder(tmp_path, monkeypatch)
+    monkeypatch.setitem(sys.modules, "snag.dcalc", dcalc_module())
+    argv = ["grade", "--cells", cells, "--corners", "tt,tt_10y", "--derate", derate]
+    argv += ["--strict"] if strict else []
+    assert cli.main(argv) == code
+
+
+def test_command_writes_findings(tmp_path, monkeypatch, capsys):
+    command_folder(tmp_path, monkeypatch)
+    monkeypatch.setitem(sys.modules, "snag.dcalc", dcalc_module())
+    assert cli.main(["grade", "--cells", "nand2_1,buf_1", "--corners", "tt_10y"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].split()[:3] == ["cell", "arc", "edge"]
+    assert len(printed) == 1 + 6
+
+    lines = (tmp_path / "reports" / "findings.csv").read_text().splitlines()
+    assert lines[0].startswith("# written by python3 -m snag grade at commit ")
+    table = list(csv.DictReader(lines[1:]))
+    assert len(table) == 6
+    assert {row["scheme"] for row in table} == {"cdm"} and {row["life_years"] for row in table} == {"10"}
+    assert all(row["dcalc_pct"] == "4.000" for row in table)
+    assert [row["verdict"] for row in table if row["arc"] == "B to Y" and row["edge"] == "rise"] == ["not covered"]
+
+    text = (tmp_path / "reports" / "findings.md").read_text()
+    for heading in ("# Ageing findings", "## 1. Rule", "## 2. Findings", "## 3. Notes", "ε = 0.2 ps", "D = 0.05"):
+        assert heading in text
+    assert "- buf_1 A to X" in text
+    assert (tmp_path / "reports" / "findings.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_command_without_dcalc_needs_the_pending_row(tmp_path, monkeypatch):
+    command_folder(tmp_path, monkeypatch)
+    monkeypatch.setitem(sys.modules, "snag.dcalc", None)
+    assert cli.main(["grade", "--cells", "inv_1", "--corners", "tt_10y"]) == 0
+    assert "snag.dcalc is not built" in (tmp_path / "reports" / "findings.md").read_text()
+    (tmp_path / "signoff" / "pending").write_text("# no rows\n")
+    assert cli.main(["grade", "--cells", "inv_1", "--corners", "tt_10y"]) == 1
+
+
+def test_command_needs_an_aged_corner(tmp_path, monkeypatch, capsys):
+    command_folder(tmp_path, monkeypatch)
+    assert cli.main(["grade", "--corners", "tt"]) == 1
+    assert "no aged corner among tt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv, graded", [(["run"], True), (["run", "--no-grade"], False)])
+def test_run_ends_by_grading_unless_told_not_to(monkeypatch, argv, graded):
+    called = []
+    for name in ("step_netlists", "step_vth", "step_law", "step_age", "step_characterize", "step_liberty"):
+        monkeypatch.setattr(cli, name, lambda args: None)
+    monkeypatch.setattr(cli, "step_grade", lambda args: called.append(args) or 0)
+    assert cli.main(argv) == 0
+    assert bool(called) is graded
