@@ -2,7 +2,6 @@
 # cli.py  the snag command
 # ---------------------------------------------------------------------------
 import argparse
-import importlib
 import os
 import sys
 
@@ -68,35 +67,27 @@ def step_run(args):
             raise SnagError(f"{err}\nsnag liberty: {liberty_error}") from err
         raise
     step_liberty(args)
-    if not args.no_grade:
-        return step_grade(args)
+
+    if args.no_grade:
+        return 0
+    _, names, corners = selection(args)
+    if all(corners[name].fresh for name in names):
+        print("snag run: no aged corner selected, nothing to grade")
+        return 0
+    return step_grade(args)
 
 
 def step_grade(args):
-    from . import grade, liberty
-    from .pending import read as read_pending
+    from . import dcalc, grade, liberty
     cells, names, corners = selection(args)
     aged = [corners[name] for name in names if not corners[name].fresh]
     if not aged:
         raise SnagError(f"no aged corner among {', '.join(names)} to grade (snag run --no-grade stops before "
                         f"grading)")
 
-    # The report_dcalc reader is built apart from the grader. Until it is in
-    # the tree the column stays empty, and only while plan:dcalc stands open.
-    try:
-        dcalc = importlib.import_module("snag.dcalc")
-    except ModuleNotFoundError as err:
-        if err.name != "snag.dcalc":
-            raise
-        if not any(row[1] == "plan:dcalc" for row in read_pending()):
-            raise SnagError("snag.dcalc is missing and plan:dcalc is not on the pending list") from err
-        print("snag grade: no report_dcalc column, plan:dcalc is open", file=sys.stderr)
-        delays, note = None, "snag.dcalc is not built (plan:dcalc on the pending list)"
-    else:
-        graded = {corner.name for corner in aged} | {fresh_corner(corner, corners).name for corner in aged}
-        delays = dcalc.delays(cells, [c for c in corners.values() if c.name in graded], liberty.LIB)
-        note = ""
-    findings = grade.build(cells, aged, corners, getattr(args, "derate", grade.DERATE), delays, note)
+    graded = {corner.name for corner in aged} | {fresh_corner(corner, corners).name for corner in aged}
+    delays = dcalc.delays(cells, [c for c in corners.values() if c.name in graded], liberty.LIB)
+    findings = grade.build(cells, aged, corners, getattr(args, "derate", grade.DERATE), delays)
     if getattr(args, "strict", False) and any(row.verdict != grade.COVERED for row in findings.rows):
         return 1
     return 0

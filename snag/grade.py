@@ -23,10 +23,11 @@ DERATE = 0.05
 # Smallest fresh value that gets a percentage
 PERCENT_FLOOR_PS = 10.0
 
-# Noise of the aged-to-fresh difference of one point, from the step-halving
-# test tests/test_characterize.py::test_fastest_point_step_halving. Fresh and
-# aged runs share grid and deck, so their difference is known far better than
-# the 2 ps accuracy bound of either table.
+# Noise of the aged-to-fresh difference of one point. Fresh and aged runs
+# share grid and deck, so their difference is known far better than the 2 ps
+# accuracy bound of either table. The step-halving test
+# tests/test_characterize.py::test_fastest_point_delta_step_halving holds the
+# change of aged - fresh at half the step below this bound.
 NOISE_PS = 0.2
 
 COVERED     = "covered"
@@ -326,7 +327,6 @@ class Findings:
     wired: list = field(default_factory=list)
     derate: float = DERATE
     dcalc: bool = False
-    dcalc_note: str = ""
 
 
 def open_library(corner, cells, lib_folder, rows, pending, notes, problems):
@@ -542,8 +542,7 @@ def markdown(findings):
     if any(row.external for row in findings.rows):
         lines += ["", "Loads of three-state outputs are given as external load."]
     if not findings.dcalc:
-        reason = findings.dcalc_note or "no report_dcalc delays were given"
-        lines += ["", f"The dcalc column is empty because {reason}."]
+        lines += ["", "The dcalc column is empty because no report_dcalc delays were given."]
     if findings.notes:
         lines += ["", "The following were left out on rows of the pending list:", ""]
         lines += [f"- {note}" for note in findings.notes]
@@ -630,11 +629,12 @@ def plot(findings, path, corners):
 # Step
 # ---------------------------------------------------------------------------
 
-def build(cells, aged_corners, corners_all, derate=DERATE, delays=None, dcalc_note="", lib_folder=liberty.LIB,
-          netlists=NETLISTS, pending=PENDING, folder=REPORTS):
+def build(cells, aged_corners, corners_all, derate, delays, lib_folder=liberty.LIB, netlists=NETLISTS,
+          pending=PENDING, folder=REPORTS):
     """Grade, print the findings table and write the CSV, Markdown and plot."""
+    if delays is None:
+        raise SnagError("no report_dcalc delays to grade with")
     findings = grade(cells, aged_corners, corners_all, derate, delays, lib_folder, netlists, pending)
-    findings.dcalc_note = dcalc_note
     for line in aligned(table_columns(derate), [table_cells(row) for row in findings.rows]):
         print(line)
     for note in findings.notes:

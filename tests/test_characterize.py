@@ -14,6 +14,7 @@ from snag import batch as bt
 from snag import characterize as ch
 from snag import deck, grid, logic, plan, refine
 from snag.config import NETLISTS, SnagError, load_corners
+from snag.grade import NOISE_PS
 from snag.spice import included_files, model_include, run_deck, run_ngspice
 
 from conftest import case_netlists
@@ -335,9 +336,6 @@ print -1.8 * (i(vpwr) + i(vpb))
 # where the step sits at its 0.5 ps floor. The fresh and the most aged ff
 # netlists run there at the normal and at half the step, with the window
 # estimate of the aged top-load search, as the flow's shared grid uses it.
-
-# the grader's NOISE_PS
-NOISE_PS = 0.2
 
 HALVING_LIMIT_NS = 0.0002
 FAST_SLEW_NS     = 0.01

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from snag import cli, config, grade
+from snag import cli, config, dcalc, grade
 from snag.config import SnagError
 from snag.spice import parse_subckts
 
@@ -410,7 +410,7 @@ def dcalc_module(fresh_ps=100.0, aged_ps=104.0):
 ])
 def test_strict_exit_codes(tmp_path, monkeypatch, cells, derate, strict, code):
     command_folder(tmp_path, monkeypatch)
-    monkeypatch.setitem(sys.modules, "snag.dcalc", dcalc_module())
+    monkeypatch.setattr(dcalc, "delays", dcalc_module().delays)
     argv = ["grade", "--cells", cells, "--corners", "tt,tt_10y", "--derate", derate]
     argv += ["--strict"] if strict else []
     assert cli.main(argv) == code
@@ -418,7 +418,7 @@ def test_strict_exit_codes(tmp_path, monkeypatch, cells, derate, strict, code):
 
 def test_command_writes_findings(tmp_path, monkeypatch, capsys):
     command_folder(tmp_path, monkeypatch)
-    monkeypatch.setitem(sys.modules, "snag.dcalc", dcalc_module())
+    monkeypatch.setattr(dcalc, "delays", dcalc_module().delays)
     assert cli.main(["grade", "--cells", "nand2_1,buf_1", "--corners", "tt_10y"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[0].split()[:3] == ["cell", "arc", "edge"]
@@ -439,15 +439,6 @@ def test_command_writes_findings(tmp_path, monkeypatch, capsys):
     assert (tmp_path / "reports" / "findings.png").read_bytes()[:4] == b"\x89PNG"
 
 
-def test_command_without_dcalc_needs_the_pending_row(tmp_path, monkeypatch):
-    command_folder(tmp_path, monkeypatch)
-    monkeypatch.setitem(sys.modules, "snag.dcalc", None)
-    assert cli.main(["grade", "--cells", "inv_1", "--corners", "tt_10y"]) == 0
-    assert "snag.dcalc is not built" in (tmp_path / "reports" / "findings.md").read_text()
-    (tmp_path / "signoff" / "pending").write_text("# no rows\n")
-    assert cli.main(["grade", "--cells", "inv_1", "--corners", "tt_10y"]) == 1
-
-
 def test_command_needs_an_aged_corner(tmp_path, monkeypatch, capsys):
     command_folder(tmp_path, monkeypatch)
     assert cli.main(["grade", "--corners", "tt"]) == 1
@@ -462,3 +453,13 @@ def test_run_ends_by_grading_unless_told_not_to(monkeypatch, argv, graded):
     monkeypatch.setattr(cli, "step_grade", lambda args: called.append(args) or 0)
     assert cli.main(argv) == 0
     assert bool(called) is graded
+
+
+def test_run_on_fresh_corners_only_grades_nothing(monkeypatch, capsys):
+    called = []
+    for name in ("step_netlists", "step_vth", "step_law", "step_age", "step_characterize", "step_liberty"):
+        monkeypatch.setattr(cli, name, lambda args: None)
+    monkeypatch.setattr(cli, "step_grade", lambda args: called.append(args) or 0)
+    assert cli.main(["run", "--corners", "tt,ss"]) == 0
+    assert not called
+    assert "no aged corner selected" in capsys.readouterr().out
