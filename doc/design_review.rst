@@ -22,12 +22,12 @@ The table gives each finding with its severity, the fix and the test or run that
      - A slowdown taken as aged/fresh − 1 breaks where delays cross zero (ff inv_1 fall is negative at 1.5 ns and 0.5 fF), so an arc that got faster reads as not covered and a 1 ps change on 0.5 ps tops the findings.
      - high
      - Grade Δ = aged − fresh in ps, give a percentage only where fresh ≥ 10 ps, and give the additive margin where a derate does not cover the arc.
-     - Not built yet: ``plan:grading``.
+     - ``tests/test_grade.py``: ``test_negative_fresh_delay_getting_more_negative_is_covered``, ``test_half_ps_fresh_delay_has_no_percentage``, ``test_percentage_only_from_ten_ps``, ``test_negative_delay_is_scaled_by_the_derate``, and ``test_worst_change_in_both_orders``, ``test_worst_percentage_apart_from_worst_change``, ``test_median_of_even_and_odd_counts_in_any_order`` and ``test_margin_in_both_orders`` with unequal values in both orders. ``snag grade`` in ``tests/run`` writes ``reports/findings.md``.
    * - R2
      - Fresh and aged corners with their own grids share almost no points, and pairing tables by index reports a slower arc as unchanged.
      - high
      - One grid per cell arc and process, shared by the fresh corner and both aged corners, with the top load set by the most aged corner.
-     - ``tests/test_flow.py::test_shared_grid`` (tt and tt_10y tables of every arc have equal indices). The grading test with unequal indices is not built yet: ``plan:grading``.
+     - ``tests/test_flow.py::test_shared_grid`` (tt and tt_10y tables of every arc have equal indices). ``tests/test_grade.py::test_different_indices_are_refused`` (slew axis, load axis and three-state external loads, each naming cell, arc and file) and ``test_three_state_loads_compared_as_external_load``.
    * - R3
      - ``path.v`` uses cells that the CI sample does not build, so the 10% timed-path gate could not run in CI.
      - high
@@ -87,12 +87,12 @@ The table gives each finding with its severity, the fix and the test or run that
      - The derate verdict used only the plain netlist, which understates ageing on an internal node. With illustrative figures, nand3b_1 A_N to Y fall passes on the plain netlist (104 ps against 107 ps) and misses on the wired one (134 ps against 133.25 ps).
      - high
      - For arcs that age on an internal node the derate test also runs on the wired fresh and aged runs (grid corners and one inner point), and "covered" needs both. Until the wired view exists such an arc reads "open (wired view)".
-     - Not built yet: ``plan:grading`` holds the rule, and the wired view is ``plan:wired-view``.
+     - ``tests/test_grade.py``: ``test_internal_arc_reads_open_when_plain_passes_and_not_covered_when_it_misses``, ``test_arcs_that_age_on_an_internal_node`` (buf_1 A, nand3b_1 A_N, ebufn_8 A and TE_B internal, inv_1, nand2_1 and nand3b_1 B and C not) and ``test_pmos_behind_an_internal_gate_counts``. The wired runs are not built yet: ``plan:wired-view``, so such arcs read "open (wired view)" at best.
    * - R15
      - The 2 ps allowance let an arc at 40 ps fresh and 43.5 ps aged pass a 5% derate (allowed 44 ps) that STA applies as 42 ps. The error adds along a path, and twenty such stages miss by 30 ps.
      - high
-     - An arc is covered only where aged ≤ (1 + D)·fresh + ε, with ε the measured noise of the aged-to-fresh difference (about 0.2 ps). Otherwise the additive margin is given.
-     - Not built yet: ``plan:grading`` holds the rule.
+     - An arc is covered only where aged ≤ (1 + D)·fresh + ε, with ε = 0.2 ps the bound on the noise of the aged-to-fresh difference. Otherwise the additive margin is given.
+     - ``tests/test_grade.py::test_verdict_just_past_the_noise`` and ``test_just_past_the_noise_on_each_side`` (ε ± 0.001 ps). ``tests/test_characterize.py::test_fastest_point_delta_step_halving`` holds the change of aged − fresh at half the step below ε at inv_1's fastest point at ff and ff_vdm_10y, with ``test_noise_limit`` just past it.
    * - R16
      - SNAG's runs did not load the kit's ``spinit`` (``ngbehavior=hsa``), which signoff's benches use, and one ageing wrapper per model passed W and L to the kit device as parameters. The 1 um PMOS then fell in another model bin than the same literal size, so at ff its threshold moved by 3.9 mV and pmos_shift failed at ff_vdm_10y by 4.9 mV.
      - high

@@ -509,8 +509,9 @@ def rule_text(findings):
         "",
         f"A flat late derate of D = {derate:g} covers a delay row when aged ≤ (1 + D)·fresh + ε at every "
         f"point, with ε = {NOISE_PS:g} ps. A negative delay is scaled as set_timing_derate scales it. "
-        "ε is the measured noise of the aged-to-fresh difference from the step-halving test, not the "
-        "2 ps accuracy bound of a table. A row that is not covered gives its margin, the largest "
+        "ε bounds the numerical noise of the aged-to-fresh difference. The step-halving test of inv_1 "
+        "at ff and ff_vdm_10y at the fastest point of the library (10 ps, 0.5 fF) holds the change of "
+        "aged − fresh at half the step below it. ε is not the 2 ps accuracy bound of a table. A row that is not covered gives its margin, the largest "
         "aged − (1 + D)·fresh in ps. An arc whose ageing PMOS drives an internal node of the cell reads "
         f"\"{OPEN_WIRED}\" when the plain tables pass, because the plain netlist has no wiring "
         "capacitance on that node, and \"not covered\" with its margin when they miss. Only the delay "

@@ -16,13 +16,14 @@ This release builds the parts below.
 | Yosys mapping of `tests/cases/designs/map.v` | every written library |
 | disable criterion search against the kit's ebufn_8 tables | tt, ss, ff |
 | three-state accuracy gate | every delay and slew table of ebufn_8's Z, at the external load |
+| grading with the derate verdict, and OpenSTA's `report_dcalc` on `tests/cases/designs/grade_ci.v` | the CI sample at the five aged corners |
 | ageing bench and the three planted faults | all eight corners, under `signoff run signoff/ci.toml` |
 
-Every other cell and study (mux2i_1, a2bb2o_4, fa_1 and o311ai_2, grading, the `report_dcalc` comparison, the path replay, the ring oscillator and the wired view) stands on `signoff/pending`, one row each with its reason.
+Every other cell and study (mux2i_1, a2bb2o_4, fa_1 and o311ai_2, the path replay, the ring oscillator and the wired view) stands on `signoff/pending`, one row each with its reason. Until the wired view is built, an arc that ages on an internal node reads "open (wired view)" at best.
 
 ## 2. Commands
 
-On a fresh machine with the tools below, the main job on the default cells and corners (the CI sample at all eight corners) is
+On a fresh machine with the tools below, the main job on the default cells and corners (the CI sample at all eight corners) builds the libraries and grades them:
 
     python3 -m pip install -e . && snag run
 
@@ -32,7 +33,7 @@ and the flow on the CI cells, SNAG's own checks, the cost report, the tests and 
 
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 
-The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. The commands after `snag liberty` are not part of `snag run`. `bash tests/run` calls `snag map`, `snag tristate` and both reports.
+The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. `snag run` ends with `snag grade` unless it is given `--no-grade` or no aged corner. The commands after `snag grade` are not part of `snag run`. `bash tests/run` calls `snag run --no-grade`, then `snag map`, `snag tristate`, both reports, the tests and the sign-off run, and grades last.
 
 | command | writes |
 |---|---|
@@ -42,6 +43,7 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag age` | `build/netlists/nbti/nbti_models.spice`, `build/shift.csv`, `reports/shift.csv`, and `build/netlists/CORNER/CELL.spice` for all eight corners |
 | `snag characterize` | `build/char/CORNER/CELL.json`, from the deck templates in `snag/decks/` |
 | `snag liberty` | `build/lib/CORNER.lib` |
+| `snag grade` | prints the findings and writes `reports/findings.csv`, `.md` and `.png`, with OpenSTA's `report_dcalc` runs in `build/dcalc/CORNER/`; `--derate D` (default 0.05), and `--strict` exits 1 when an arc is not covered |
 | `snag map` | `build/map/CORNER/`, and fails unless `map.v` maps onto each library's cells and is proven equal to it |
 | `snag tristate` | `reports/tristate.md`, and fails when a delay or slew table of a three-state output misses a direct run at its external load by more than 5% or 2 ps |
 | `snag report cost` | `reports/cost.md`, with the timed CI runs of `reports/ci_wall.csv` |
@@ -54,6 +56,6 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 
 ## 3. Tools
 
-The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI cells) on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, and `snag map` runs Yosys with its built-in ABC. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
+The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI cells) on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, `snag map` runs Yosys with its built-in ABC, and `snag grade` runs `sta/dcalc.tcl` in OpenSTA. The plot of `snag grade` needs matplotlib, which the package installs. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts it, but it is not a sign-off. The ring rows of the specification fail until the ring bench is built, so this release cannot end in `SIGNOFF PASS`. Two more rows hold the arcs items of ebufn_8's Z delay and slew tables, because signoff drives a three-state output's load index as the external load while SNAG's index is the total net capacitance, as OpenSTA's is. `snag tristate` checks those tables in its place.
