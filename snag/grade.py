@@ -10,7 +10,7 @@ from pathlib import Path
 from . import config, liberty, tristate
 from .config import CELLS, NETLISTS, SUPPLY_PINS, YEAR_S, SnagError, short
 from .pending import PENDING, read as read_pending
-from .report import REPORTS, commit, write_csv
+from .report import REPORTS, commit, markdown_table, write_csv
 from .spice import read_subckt
 
 COMMAND  = "python3 -m snag grade"
@@ -478,13 +478,6 @@ def table_cells(row):
 def aligned(header, body):
     widths = [max(len(r[k]) for r in [header] + body) for k in range(len(header))]
     return ["  ".join(v.ljust(w) for v, w in zip(r, widths)).rstrip() for r in [header] + body]
-
-
-def markdown_table(header, body):
-    widths = [max(len(r[k]) for r in [header] + body) for k in range(len(header))]
-    lines = ["| " + " | ".join(h.ljust(w) for h, w in zip(header, widths)) + " |",
-             "|" + "|".join("-" * (w + 2) for w in widths) + "|"]
-    return lines + ["| " + " | ".join(v.ljust(w) for v, w in zip(r, widths)) + " |" for r in body]
 
 
 def rule_text(findings):

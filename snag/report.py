@@ -26,6 +26,14 @@ def commit():
     return f"{head} with uncommitted changes" if dirty else head
 
 
+def markdown_table(header, body):
+    """A Markdown table with its columns padded to the widest entry."""
+    widths = [max(len(r[k]) for r in [header] + body) for k in range(len(header))]
+    lines = ["| " + " | ".join(h.ljust(w) for h, w in zip(header, widths)) + " |",
+             "|" + "|".join("-" * (w + 2) for w in widths) + "|"]
+    return lines + ["| " + " | ".join(v.ljust(w) for v, w in zip(r, widths)) + " |" for r in body]
+
+
 def write_csv(path, step, columns, rows, note=""):
     """A committed CSV report whose first line names the step and commit that wrote it."""
     path = Path(path)

@@ -11,7 +11,7 @@ from .config import CELLS, SnagError, fresh_corner, load_corners, short
 from .deck import Estimate
 from .pending import PENDING, check as check_pending
 from .plan import Point, arc_key, plan_cell, state_key
-from .report import commit
+from .report import commit, markdown_table
 
 COMMAND = "python3 -m snag tristate"
 REPORT  = Path("reports/tristate.md")
@@ -417,7 +417,7 @@ def report_text(rows, notes, problems, misses):
             worst = max(found, key=lambda row: row.ratio)
             body.append([cell, group, pin, table, str(len(found)), worst.corner, f"{worst.slew:.6g}",
                          f"{worst.load:.6g}", ps(worst.error), ps(worst.limit), f"{worst.ratio:.2f}"])
-        lines += table_lines(header, body)
+        lines += markdown_table(header, body)
         lines += ["", "The worst point of each corner is given below.", ""]
         corners = {}
         for row in rows:
@@ -427,7 +427,7 @@ def report_text(rows, notes, problems, misses):
             worst = max(found, key=lambda row: row.ratio)
             body.append([corner, str(len(found)), f"{worst.group} {worst.table} from {worst.pin}",
                          ps(worst.error), ps(worst.limit), f"{worst.ratio:.2f}"])
-        lines += table_lines(["corner", "points", "worst table", "error (ps)", "limit (ps)", "share"], body)
+        lines += markdown_table(["corner", "points", "worst table", "error (ps)", "limit (ps)", "share"], body)
         worst = max(rows, key=lambda row: row.ratio)
         lines += ["", f"The worst error is {ps(worst.error)} ps against a limit of {ps(worst.limit)} ps "
                       f"({worst.ratio:.2f} of the limit), in the {worst.group} {worst.table} from "
@@ -446,13 +446,6 @@ def report_text(rows, notes, problems, misses):
         lines += [f"## {section}. Failures", "", "The gate fails on the following.", ""]
         lines += [f"- {text}" for text in problems + misses] + [""]
     return "\n".join(lines)
-
-
-def table_lines(header, body):
-    widths = [max(len(r[k]) for r in [header] + body) for k in range(len(header))]
-    lines = ["| " + " | ".join(h.ljust(w) for h, w in zip(header, widths)) + " |",
-             "|" + "|".join("-" * (w + 2) for w in widths) + "|"]
-    return lines + ["| " + " | ".join(v.ljust(w) for v, w in zip(r, widths)) + " |" for r in body]
 
 
 def miss_text(row):
