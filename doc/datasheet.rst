@@ -18,11 +18,12 @@ Step                      Reads                                       Writes
 ``snag age``              fresh netlists, ``build/law.csv``           ``build/shift.csv``, ``build/netlists/``
 ``snag characterize``     corner netlists, ``snag/decks/``            ``build/char/CORNER/CELL.json``
 ``snag liberty``          characterisation results, kit LEF           ``build/lib/CORNER.lib``
+``snag grade``            fresh and aged Liberty, ``grade_ci.v``      ``reports/findings.*``
 ========================  ==========================================  ======================================
 
 This release builds the CI sample at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The other four graded cells of the default library and every study not built stand on ``signoff/pending``.
 
-Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag tristate`` holds every delay and slew table of a three-state output to direct runs (section 7.1).
+Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag tristate`` holds every delay and slew table of a three-state output to direct runs (section 7.1). ``snag grade`` runs last in CI, after the sign-off run, and prints the findings of section 9. Its verdicts gate nothing, but a missing library, table or OpenSTA report fails it.
 
 2. NBTI model
 =============
@@ -244,7 +245,7 @@ signoff's arcs check drives the load index of Z as the external load and does no
 8. Results
 ==========
 
-The results below come from ``.ci/run`` on a clean clone at commit 3a11610 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md`` and ``reports/tristate.md``. That run took 25.8 minutes in all (20.8 minutes of characterisation, 1.7 minutes of tests) and ended ``SIGNOFF OPEN``. signoff's liberty (152 items), logic (40), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 721 of 820 items, and the 99 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 9). The spec check was open only on the two ring rows.
+The results below come from ``.ci/run`` on a clean clone at commit 3a11610 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md`` and ``reports/tristate.md``. That run took 25.8 minutes in all (20.8 minutes of characterisation, 1.7 minutes of tests) and ended ``SIGNOFF OPEN``. signoff's liberty (152 items), logic (40), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 721 of 820 items, and the 99 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 10). The spec check was open only on the two ring rows.
 
 signoff's pooled kit median error over every comparable delay and slew entry of a fresh corner is given below against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, and these groups are reported, not judged.
 
@@ -284,8 +285,48 @@ The final grids run from 8 × 8 points (nand3b_1 A_N to Y at ss) to 12 × 12 (in
 
 The figures of the second calculations below were printed by the tests' own functions on the build of the same run. At tt, 0.1 ns and 10 fF the disable times were 101.441 ps (A low) and 48.996 ps (A high) against 101.440 ps and 48.996 ps from the hand deck's waveform, and the enable times 137.624 ps and 89.867 ps against 137.714 ps and 89.827 ps. At ff_vdm_10y inv_1's max_capacitance of 99.28 fF gave an output slew of 1.499 ns, and ebufn_8's 401.09 fF (390.80 fF external) 1.491 ns, and 20% more load gave 1.788 ns for both. Both limits lie at the top load of their grids, where the slowest row of the table stands at 1.499 ns and 1.491 ns.
 
-9. Verification
-===============
+9. Findings
+===========
+
+``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``sta/dcalc.tcl`` places every cell of the CI sample once in ``tests/cases/designs/grade_ci.v``, each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that ages on an internal node reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, edge and aged corner, with the plot ``reports/findings.png``.
+
+The figures below come from ``snag grade`` at the end of the run of section 8, with D = 0.05. The worst row of each cell over the five aged corners is given below, with its worst row at tt_10y. The worst percentage is given with its point. The largest Δ lies at a larger load, where the delay is longer, and its point is in ``reports/findings.csv``. The dcalc column is report_dcalc's slowdown of the same arc and edge in ``grade_ci.v``.
+
+==========  ======================  ==========  =======  ===============  =========  ========  ========  ==========
+Cell        Arc, edge               Corner      Worst %  At slew, load    Worst Δ    Median %  dcalc %   Margin ps
+==========  ======================  ==========  =======  ===============  =========  ========  ========  ==========
+inv_1       A to Y rise             ff_vdm_10y  75.8     1.12 ns, 0.5 fF  490.9 ps   49.4      46.5      426.5
+inv_1       A to Y rise             tt_10y      27.3     1.5 ns, 0.5 fF   182.8 ps   14.2      13.1      102.3
+buf_1       A to X fall             ff_vdm_10y  67.8     1.5 ns, 0.5 fF   203.8 ps   35.8      19.9      183.5
+buf_1       A to X fall             tt_10y      21.4     1.5 ns, 0.5 fF   76.4 ps    8.4       5.1       56.3
+nand2_1     A to Y rise             ff_vdm_10y  81.2     1.5 ns, 0.5 fF   491.5 ps   48.1      46.7      427.1
+nand2_1     A to Y rise             tt_10y      27.7     1.5 ns, 0.5 fF   183.0 ps   14.1      13.2      102.5
+nand3b_1    B to Y rise             ff_vdm_10y  78.2     1.5 ns, 0.5 fF   493.3 ps   49.0      48.2      428.9
+nand3b_1    B to Y rise             tt_10y      24.8     1.5 ns, 0.5 fF   183.8 ps   14.3      13.7      103.0
+ebufn_8     TE_B to Z enable rise   ff_vdm_10y  286.4    1.5 ns, 0.5 fF   634.8 ps   60.0      59.7      575.7
+ebufn_8     TE_B to Z enable rise   tt_10y      53.9     1.5 ns, 0.5 fF   218.3 ps   15.5      14.8      142.2
+==========  ======================  ==========  =======  ===============  =========  ========  ========  ==========
+
+The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 118 ps to 456 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads.
+
+The verdicts at each aged corner are given below. Of the 20 rows of a corner, 5 are covered at every corner: the falling outputs of inv_1, nand2_1 and nand3b_1 B and C, whose NMOS does not age, and whose largest Δ is 0.57 ps. ebufn_8's TE_B to Z disable rise passes its plain tables at every corner and reads open. The other 14 rows miss the 5% derate at tt_10y, ss_cdm_10y, ff_cdm_10y and ff_vdm_10y, and the margin of each, the additive allowance that would cover it, is in ``reports/findings.csv``. The smallest margins are those of ebufn_8's TE_B to Z disable fall, 1.22 ps at ff_cdm_10y and 1.39 ps at tt_10y.
+
+============  =======  ===========  ====================
+Corner        Covered  Not covered  Open (wired view)
+============  =======  ===========  ====================
+tt_10y        5        14           1
+ss_cdm_10y    5        14           1
+ss_vdm_10y    5        7            8
+ff_cdm_10y    5        14           1
+ff_vdm_10y    5        14           1
+============  =======  ===========  ====================
+
+At ss_vdm_10y (VDM factor 0.3) the rising outputs of inv_1, nand2_1 and nand3b_1 B and C still miss, by 6.7 to 10.8 ps, as do ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. The other arcs that age on an internal node pass their plain tables there and stay open. A 5% derate therefore covers no rising output of the CI sample at any aged corner.
+
+report_dcalc's slowdown in context lies near the grader's median, because ``grade_ci.v`` drives each arc at 18 to 106 ps and 7.4 fF (73.3 fF on Z), inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
+
+10. Verification
+================
 
 ``signoff run signoff/ci.toml`` is the sign-off of this release, and only a last line of ``SIGNOFF PASS`` is signed off. signoff reads the Liberty files with OpenSTA and Yosys, checks the logic of every cell in ngspice, simulates every delay and slew table again at a grid point and between grid points (5% or 2 ps) and compares the tables of tt, ss and ff with the kit's. Two kinds of table are held by SNAG's own ``snag tristate`` instead. signoff does not simulate three_state_disable tables, and its arcs check drives the load index of a three-state output as the external load, while the index is the total net capacitance (section 7.1), so it fails ebufn_8's Z delay and slew tables. Those items stand on ``signoff/pending`` as rows whose reason starts with ``tool:``. The ``ageing`` bench runs at all eight corners and holds the specification rows below.
 
@@ -336,11 +377,17 @@ max_capacitance                direct run of the slowest row at the limit,      
                                inv_1 and ebufn_8 at ff_vdm_10y
 three-state load index         index less Z's capacitance against the           1e-9 relative        ``test_flow.py::test_three_state_index_is_simulated_load_plus_pin_capacitance``
                                simulated loads, all eight corners
+aged − fresh of inv_1 A to Y   hand decks of the tt and tt_10y netlists at      0.5 ps               ``test_second_calculation.py::test_ageing_change_against_direct_runs``
+                               the middle grid point, rise and fall
+noise of aged − fresh          fresh ff and aged ff_vdm_10y runs at half the    0.2 ps (ε)           ``test_characterize.py::test_fastest_point_delta_step_halving``
+                               step at the fastest point
+report_dcalc delay and slew    direct run of inv_1 A to Y rise at tt at         5% or 2 ps           ``test_dcalc.py::test_dcalc_delay_against_direct_run``
+                               OpenSTA's input slew and load
 =============================  ===============================================  ===================  ==============================================================
 
 The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``. The fastest point moved by 0.005 ps at half the step on the build of the CI run at commit 3a11610.
 
-10. Open items
+11. Open items
 ==============
 
-Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 9). No release is cut while the list holds a row.
+Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
