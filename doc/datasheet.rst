@@ -47,7 +47,7 @@ The paper's Table I gives 3% dynamic degradation per decade. The rise of f from 
 3. Thresholds
 =============
 
-Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) in the CI run at commit 3a11610, at each fresh corner's own temperature and supply.
+Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) in the CI run at commit 0c87ba6, at each fresh corner's own temperature and supply.
 
 ============================  =====  =========  ==========  ==========
 Device                        W um   tt 25 C    ss 100 C    ff −40 C
@@ -65,7 +65,7 @@ The ss and ff corners differ from tt in temperature as well as process, so their
 
 An aged netlist moves the threshold of every PMOS inside the device model, where the paper moves VTH0. The kit's subcircuit ``sky130_fd_pr__pfet_01v8_hvt`` holds its binned models and sets its inner device's ``delvto`` from the kit's threshold parameters, so ``snag age`` copies that subcircuit from the kit's ``models_fet.spice`` into ``build/netlists/nbti/nbti_models.spice`` as ``sky130_fd_pr__pfet_01v8_hvt__nbti``. The copy adds the instance parameter ``nbti_delvto`` to the kit's ``delvto`` expression and carries the kit's ``.param`` defaults on its ``.subckt`` line, because ngspice stops on a deck that includes a subcircuit with inner ``.param`` lines twice. The file is written on every run, names the kit file and lines it came from, and is not committed. Every aged PMOS instance uses the copy with its literal W and L, any multiplier ``m`` and its own ``nbti_delvto``, and each aged netlist includes the copy by a path relative to itself. NMOS instances are copied unchanged.
 
-The measured constant-current threshold shift of section 3 is the quantity that equals the law. A ``delvto`` change moves it by only 0.90 to 0.96 of the change, depending on size, corner and magnitude. ``snag age`` therefore solves the change of every row of the law table (size, corner, scheme and life) with the threshold sweep of section 3, by secant steps that start from the law's shift over 0.92, until the measured shift is within 0.1 mV of the law's. The law's shift, the solved change and the measured shift are written to ``build/shift.csv``, and their ratios to ``reports/shift.csv``. The 10-year PMOS shifts and the solved changes in mV of the smallest and the largest PMOS are listed below, from ``reports/shift.csv`` of the CI run at commit 3a11610, which also holds the 0.79 um (buf_1) and 0.94 um (ebufn_8) devices. In that run's ageing bench every PMOS row was within 0.098 mV of the bench's own hand value at all eight corners, and every second-life row within 0.062 mV.
+The measured constant-current threshold shift of section 3 is the quantity that equals the law. A ``delvto`` change moves it by only 0.90 to 0.96 of the change, depending on size, corner and magnitude. ``snag age`` therefore solves the change of every row of the law table (size, corner, scheme and life) with the threshold sweep of section 3, by secant steps that start from the law's shift over 0.92, until the measured shift is within 0.1 mV of the law's. The law's shift, the solved change and the measured shift are written to ``build/shift.csv``, and their ratios to ``reports/shift.csv``. The 10-year PMOS shifts and the solved changes in mV of the smallest and the largest PMOS are listed below, from ``reports/shift.csv`` of the CI run at commit 0c87ba6, which also holds the 0.79 um (buf_1) and 0.94 um (ebufn_8) devices. In that run's ageing bench every PMOS row was within 0.098 mV of the bench's own hand value at all eight corners, and every second-life row within 0.062 mV.
 
 ==============  ===========  ===============  ===========  ===============
 Corner          W 0.42 law   W 0.42 delvto    W 1.00 law   W 1.00 delvto
@@ -92,7 +92,7 @@ The first release placed a DC source of the shift in series with each PMOS gate.
 4.1 Aged leakage
 ----------------
 
-With the shift inside the model, aged leakage is the device's own. It differs from fresh by less than 0.3% in every state of inv_1 and nand3b_1 (at most 0.27% lower and 0.004% higher), as listed below in pW from ``build/lib/tt.lib`` and ``build/lib/tt_10y.lib`` of the CI run at commit 3a11610. The last column is tt_10y with the gate source of the first release, from its CI run at commit 952d0a4, which was not run again because that method is no longer in the flow. The source lifted the gate of an off PMOS above the rail, and the extra current flowed in the n-well.
+With the shift inside the model, aged leakage is the device's own. It differs from fresh by less than 0.3% in every state of inv_1 and nand3b_1 (at most 0.27% lower and 0.004% higher), as listed below in pW from ``build/lib/tt.lib`` and ``build/lib/tt_10y.lib`` of the CI run at commit 0c87ba6. The last column is tt_10y with the gate source of the first release, from its CI run at commit 952d0a4, which was not run again because that method is no longer in the flow. The source lifted the gate of an off PMOS above the rail, and the extra current flowed in the n-well.
 
 ==========  ============  ========  ========  ===========
 Cell        State         tt        tt_10y    gate source
@@ -245,7 +245,7 @@ signoff's arcs check drives the load index of Z as the external load and does no
 8. Results
 ==========
 
-The results below come from ``.ci/run`` on a clean clone at commit 3a11610 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md`` and ``reports/tristate.md``. That run took 25.8 minutes in all (20.8 minutes of characterisation, 1.7 minutes of tests) and ended ``SIGNOFF OPEN``. signoff's liberty (152 items), logic (40), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 721 of 820 items, and the 99 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 10). The spec check was open only on the two ring rows.
+The results below come from ``.ci/run`` on a clean clone at commit 0c87ba6 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md``, ``reports/tristate.md`` and ``reports/findings.md``. That run took 25.3 minutes in all (20.3 minutes of characterisation, 1.7 minutes of tests) and ended ``SIGNOFF OPEN``. Its characterisation results and Liberty files are equal to those of the run at commit 3a11610, which some figures below name. signoff's liberty (152 items), logic (40), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 721 of 820 items, and the 99 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 10). The spec check was open only on the two ring rows.
 
 signoff's pooled kit median error over every comparable delay and slew entry of a fresh corner is given below against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, and these groups are reported, not judged.
 
@@ -281,9 +281,11 @@ At the median, cell_rise (0 to Z) is early at tt and ss, by 28 ps at ss, and so 
 
 ``snag tristate`` checked 400 points of ebufn_8's Z tables at the eight corners, 50 at each, and none missed. The worst was 5.45 ps against a limit of 16.61 ps (0.33 of the limit), in the A to Z cell_rise at ss_cdm_10y. The disable tables came to at most 0.22 of their limit. ``map.v`` mapped onto every library as one each of buf_1, inv_1, nand2_1 and nand3b_1 and was proven equal to the design.
 
-The final grids run from 8 × 8 points (nand3b_1 A_N to Y at ss) to 12 × 12 (inv_1 at tt), and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 A to Z at tt). The characterisation of the five cells at eight corners took 109 model loads and 17299 transients in 40.8 core-minutes. A model load took 0.22 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.140 core-seconds per transient on average (0.054 for inv_1 at ss to 0.209 for ebufn_8 at ss_cdm_10y). ebufn_8 took 16.3 core-minutes of it and nand3b_1 13.1. No ngspice process used more than 54 MB.
+The final grids run from 8 × 8 points (nand3b_1 A_N to Y at ss) to 12 × 12 (inv_1 at tt), and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 A to Z at tt). The characterisation of the five cells at eight corners took 109 model loads and 17299 transients in 39.6 core-minutes. A model load took 0.20 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.136 core-seconds per transient on average (0.050 for inv_1 at ss_cdm_10y to 0.220 for ebufn_8 at ss_cdm_10y). ebufn_8 took 16.0 core-minutes of it and nand3b_1 12.8. No ngspice process used more than 54 MB.
 
-The figures of the second calculations below were printed by the tests' own functions on the build of the same run. At tt, 0.1 ns and 10 fF the disable times were 101.441 ps (A low) and 48.996 ps (A high) against 101.440 ps and 48.996 ps from the hand deck's waveform, and the enable times 137.624 ps and 89.867 ps against 137.714 ps and 89.827 ps. At ff_vdm_10y inv_1's max_capacitance of 99.28 fF gave an output slew of 1.499 ns, and ebufn_8's 401.09 fF (390.80 fF external) 1.491 ns, and 20% more load gave 1.788 ns for both. Both limits lie at the top load of their grids, where the slowest row of the table stands at 1.499 ns and 1.491 ns.
+The figures of the second calculations below were printed by the tests' own functions on the build of the run at commit 3a11610. At tt, 0.1 ns and 10 fF the disable times were 101.441 ps (A low) and 48.996 ps (A high) against 101.440 ps and 48.996 ps from the hand deck's waveform, and the enable times 137.624 ps and 89.867 ps against 137.714 ps and 89.827 ps. At ff_vdm_10y inv_1's max_capacitance of 99.28 fF gave an output slew of 1.499 ns, and ebufn_8's 401.09 fF (390.80 fF external) 1.491 ns, and 20% more load gave 1.788 ns for both. Both limits lie at the top load of their grids, where the slowest row of the table stands at 1.499 ns and 1.491 ns.
+
+The second calculations of the grading were printed by the tests' own functions on the build of the run at commit 0c87ba6. At the middle tt grid point of inv_1 A to Y (0.358 ns, 8.41 fF) the written tables gave a change of 25.919 ps rising and −0.350 ps falling, and direct runs of the tt and tt_10y netlists gave 25.919 ps and −0.349 ps. report_dcalc gave 73.875 ps for inv_1 A to Y rise at tt in ``grade_ci.v``, at an input slew of 18.522 ps and a load of 7.365 fF, against 73.900 ps from a direct run at that slew and load, and an output slew of 83.336 ps against 83.329 ps. The fall delay of the same arc (42.307 ps) and twice the rise delay both miss that bound by far. One batch deck run through ``run_deck`` took 4.249 core-seconds, equal to the CPU time timed around it.
 
 9. Findings
 ===========
@@ -385,7 +387,7 @@ report_dcalc delay and slew    direct run of inv_1 A to Y rise at tt at         
                                OpenSTA's input slew and load
 =============================  ===============================================  ===================  ==============================================================
 
-The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``. The fastest point moved by 0.005 ps at half the step on the build of the CI run at commit 3a11610.
+The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``. At the fastest point, on the build of the CI run at commit 0c87ba6, the fresh ff values moved by at most 0.005 ps at half the step, the ff_vdm_10y values by at most 0.011 ps, and aged − fresh by at most 0.006 ps (fall_transition), against ε = 0.2 ps.
 
 11. Open items
 ==============

@@ -22,8 +22,9 @@ EBUFN   = "sky130_fd_sc_hd__ebufn_8"
 CORNERS = load_corners(ROOT / "signoff" / "snag.limits.toml")
 TT      = CORNERS["tt"]
 
-# tt.lib is build/lib/tt.lib of the main tree's flow run, and tt.rpt is what
-# `sta -no_init -no_splash -exit sta/dcalc.tcl` wrote from it.
+# tt.lib is build/lib/tt.lib of the flow, equal to that of the CI run at
+# commit 0c87ba6, and tt.rpt is what `sta -no_init -no_splash -exit
+# sta/dcalc.tcl` wrote from it.
 CASE_LIB    = CASES / "tt.lib"
 CASE_REPORT = CASES / "tt.rpt"
 

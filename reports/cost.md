@@ -1,69 +1,69 @@
 # Characterisation cost
 
-Written by `snag report cost` from `build/char/*/*.json` of the flow run at commit 3a11610. Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. Peak memory is the largest resident size of one ngspice process.
+Written by `snag report cost` from `build/char/*/*.json` of the flow run at commit 0c87ba6. Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. Peak memory is the largest resident size of one ngspice process.
 
 | corner | cell | model loads | transients | core-s | s per load | core-s per transient | peak MB |
 |---|---|---|---|---|---|---|---|
-| tt | inv_1 | 3 | 308 | 19.4 | 0.21 | 0.061 | 44 |
-| tt | buf_1 | 2 | 158 | 21.3 | 0.20 | 0.132 | 41 |
-| tt | nand2_1 | 3 | 616 | 50.4 | 0.23 | 0.081 | 45 |
-| tt | nand3b_1 | 3 | 756 | 106.9 | 0.23 | 0.141 | 48 |
-| tt | ebufn_8 | 3 | 689 | 138.0 | 0.19 | 0.199 | 50 |
-| ss | inv_1 | 3 | 306 | 17.2 | 0.19 | 0.054 | 44 |
-| ss | buf_1 | 2 | 136 | 18.5 | 0.18 | 0.133 | 41 |
-| ss | nand2_1 | 3 | 508 | 40.0 | 0.20 | 0.078 | 46 |
-| ss | nand3b_1 | 3 | 544 | 79.6 | 0.23 | 0.145 | 48 |
-| ss | ebufn_8 | 2 | 543 | 109.0 | 0.20 | 0.200 | 43 |
-| ff | inv_1 | 3 | 310 | 21.9 | 0.19 | 0.069 | 44 |
-| ff | buf_1 | 3 | 254 | 36.5 | 0.20 | 0.141 | 45 |
-| ff | nand2_1 | 3 | 612 | 57.3 | 0.26 | 0.092 | 47 |
-| ff | nand3b_1 | 3 | 844 | 138.8 | 0.26 | 0.164 | 50 |
-| ff | ebufn_8 | 3 | 797 | 165.6 | 0.22 | 0.207 | 52 |
-| tt_10y | inv_1 | 4 | 315 | 19.9 | 0.19 | 0.061 | 44 |
-| tt_10y | buf_1 | 3 | 165 | 23.5 | 0.20 | 0.139 | 41 |
-| tt_10y | nand2_1 | 4 | 630 | 54.4 | 0.24 | 0.085 | 46 |
-| tt_10y | nand3b_1 | 4 | 777 | 116.0 | 0.25 | 0.148 | 48 |
-| tt_10y | ebufn_8 | 4 | 712 | 144.6 | 0.23 | 0.202 | 52 |
-| ss_cdm_10y | inv_1 | 4 | 313 | 19.5 | 0.22 | 0.060 | 44 |
-| ss_cdm_10y | buf_1 | 3 | 143 | 19.7 | 0.20 | 0.133 | 41 |
-| ss_cdm_10y | nand2_1 | 4 | 522 | 44.2 | 0.24 | 0.083 | 47 |
-| ss_cdm_10y | nand3b_1 | 4 | 565 | 83.0 | 0.22 | 0.145 | 50 |
-| ss_cdm_10y | ebufn_8 | 3 | 566 | 118.9 | 0.25 | 0.209 | 43 |
-| ss_vdm_10y | inv_1 | 1 | 145 | 8.4 | 0.22 | 0.057 | 53 |
-| ss_vdm_10y | buf_1 | 1 | 73 | 10.4 | 0.23 | 0.140 | 45 |
-| ss_vdm_10y | nand2_1 | 1 | 242 | 22.7 | 0.22 | 0.093 | 53 |
-| ss_vdm_10y | nand3b_1 | 1 | 271 | 43.8 | 0.26 | 0.161 | 54 |
-| ss_vdm_10y | ebufn_8 | 1 | 268 | 55.0 | 0.26 | 0.204 | 52 |
-| ff_cdm_10y | inv_1 | 1 | 145 | 9.8 | 0.26 | 0.066 | 53 |
-| ff_cdm_10y | buf_1 | 1 | 121 | 19.0 | 0.20 | 0.155 | 53 |
-| ff_cdm_10y | nand2_1 | 1 | 290 | 29.8 | 0.24 | 0.102 | 53 |
-| ff_cdm_10y | nand3b_1 | 1 | 399 | 72.6 | 0.26 | 0.181 | 54 |
-| ff_cdm_10y | ebufn_8 | 1 | 367 | 73.0 | 0.27 | 0.198 | 54 |
-| ff_vdm_10y | inv_1 | 4 | 317 | 21.2 | 0.21 | 0.064 | 45 |
-| ff_vdm_10y | buf_1 | 4 | 261 | 39.6 | 0.22 | 0.148 | 45 |
-| ff_vdm_10y | nand2_1 | 4 | 626 | 63.7 | 0.22 | 0.100 | 47 |
-| ff_vdm_10y | nand3b_1 | 4 | 865 | 142.6 | 0.22 | 0.164 | 50 |
-| ff_vdm_10y | ebufn_8 | 4 | 820 | 172.6 | 0.24 | 0.209 | 52 |
+| tt | inv_1 | 3 | 308 | 17.9 | 0.17 | 0.056 | 44 |
+| tt | buf_1 | 2 | 158 | 19.0 | 0.15 | 0.119 | 41 |
+| tt | nand2_1 | 3 | 616 | 48.1 | 0.18 | 0.077 | 46 |
+| tt | nand3b_1 | 3 | 756 | 113.6 | 0.19 | 0.149 | 48 |
+| tt | ebufn_8 | 3 | 689 | 137.4 | 0.20 | 0.199 | 50 |
+| ss | inv_1 | 3 | 306 | 17.1 | 0.17 | 0.054 | 44 |
+| ss | buf_1 | 2 | 136 | 17.9 | 0.16 | 0.129 | 41 |
+| ss | nand2_1 | 3 | 508 | 42.8 | 0.21 | 0.083 | 51 |
+| ss | nand3b_1 | 3 | 544 | 69.2 | 0.24 | 0.126 | 48 |
+| ss | ebufn_8 | 2 | 543 | 114.2 | 0.21 | 0.210 | 42 |
+| ff | inv_1 | 3 | 310 | 19.4 | 0.18 | 0.061 | 45 |
+| ff | buf_1 | 3 | 254 | 40.0 | 0.22 | 0.155 | 45 |
+| ff | nand2_1 | 3 | 612 | 54.1 | 0.16 | 0.088 | 46 |
+| ff | nand3b_1 | 3 | 844 | 142.8 | 0.22 | 0.168 | 49 |
+| ff | ebufn_8 | 3 | 797 | 160.5 | 0.20 | 0.201 | 52 |
+| tt_10y | inv_1 | 4 | 315 | 18.1 | 0.19 | 0.055 | 44 |
+| tt_10y | buf_1 | 3 | 165 | 20.8 | 0.20 | 0.122 | 41 |
+| tt_10y | nand2_1 | 4 | 630 | 59.6 | 0.28 | 0.093 | 46 |
+| tt_10y | nand3b_1 | 4 | 777 | 110.5 | 0.20 | 0.141 | 48 |
+| tt_10y | ebufn_8 | 4 | 712 | 147.7 | 0.21 | 0.206 | 51 |
+| ss_cdm_10y | inv_1 | 4 | 313 | 16.5 | 0.18 | 0.050 | 45 |
+| ss_cdm_10y | buf_1 | 3 | 143 | 17.5 | 0.19 | 0.118 | 41 |
+| ss_cdm_10y | nand2_1 | 4 | 522 | 47.5 | 0.23 | 0.089 | 51 |
+| ss_cdm_10y | nand3b_1 | 4 | 565 | 73.3 | 0.20 | 0.128 | 49 |
+| ss_cdm_10y | ebufn_8 | 3 | 566 | 125.0 | 0.21 | 0.220 | 42 |
+| ss_vdm_10y | inv_1 | 1 | 145 | 7.6 | 0.22 | 0.051 | 52 |
+| ss_vdm_10y | buf_1 | 1 | 73 | 7.0 | 0.13 | 0.093 | 45 |
+| ss_vdm_10y | nand2_1 | 1 | 242 | 17.6 | 0.25 | 0.072 | 54 |
+| ss_vdm_10y | nand3b_1 | 1 | 271 | 42.7 | 0.26 | 0.156 | 53 |
+| ss_vdm_10y | ebufn_8 | 1 | 268 | 48.5 | 0.23 | 0.180 | 47 |
+| ff_cdm_10y | inv_1 | 1 | 145 | 9.9 | 0.20 | 0.067 | 53 |
+| ff_cdm_10y | buf_1 | 1 | 121 | 14.9 | 0.20 | 0.121 | 53 |
+| ff_cdm_10y | nand2_1 | 1 | 290 | 26.0 | 0.23 | 0.089 | 53 |
+| ff_cdm_10y | nand3b_1 | 1 | 399 | 63.5 | 0.43 | 0.158 | 54 |
+| ff_cdm_10y | ebufn_8 | 1 | 367 | 58.9 | 0.24 | 0.160 | 54 |
+| ff_vdm_10y | inv_1 | 4 | 317 | 18.4 | 0.17 | 0.056 | 45 |
+| ff_vdm_10y | buf_1 | 4 | 261 | 36.4 | 0.18 | 0.137 | 46 |
+| ff_vdm_10y | nand2_1 | 4 | 626 | 53.4 | 0.18 | 0.084 | 47 |
+| ff_vdm_10y | nand3b_1 | 4 | 865 | 155.3 | 0.21 | 0.179 | 50 |
+| ff_vdm_10y | ebufn_8 | 4 | 820 | 165.9 | 0.23 | 0.201 | 52 |
 
 The totals by corner and by cell are given below.
 
 | group | core-s |
 |---|---|
 | tt | 336.0 |
-| ss | 264.3 |
-| ff | 420.0 |
-| tt_10y | 358.4 |
-| ss_cdm_10y | 285.4 |
-| ss_vdm_10y | 140.3 |
-| ff_cdm_10y | 204.2 |
-| ff_vdm_10y | 439.7 |
-| inv_1 | 137.3 |
-| buf_1 | 188.5 |
-| nand2_1 | 362.6 |
-| nand3b_1 | 783.3 |
-| ebufn_8 | 976.6 |
+| ss | 261.2 |
+| ff | 416.7 |
+| tt_10y | 356.8 |
+| ss_cdm_10y | 279.9 |
+| ss_vdm_10y | 123.3 |
+| ff_cdm_10y | 173.2 |
+| ff_vdm_10y | 429.3 |
+| inv_1 | 124.9 |
+| buf_1 | 173.4 |
+| nand2_1 | 349.1 |
+| nand3b_1 | 770.9 |
+| ebufn_8 | 958.2 |
 
-Total: 2448.3 core-seconds (40.8 core-minutes) in 109 model loads (0.22 s each) and 17299 transients (about 0.140 core-s each). Peak memory 54 MB.
+Total: 2376.4 core-seconds (39.6 core-minutes) in 109 model loads (0.20 s each) and 17299 transients (about 0.136 core-s each). Peak memory 54 MB.
 
 Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wall.csv`, which `bash tests/time_ci CORES` appends to:
 
@@ -74,3 +74,4 @@ Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wa
 | ec10c75 | 8 | 8.8 min | 0 | SIGNOFF OPEN | tests/time_ci |
 | 90e1e08 | 2 | 25.4 min | 0 | SIGNOFF OPEN | tests/time_ci |
 | 3a11610 | 2 | 25.8 min | 0 | SIGNOFF OPEN | tests/time_ci |
+| 0c87ba6 | 2 | 25.3 min | 0 | SIGNOFF OPEN | tests/time_ci |

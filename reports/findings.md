@@ -1,6 +1,6 @@
 # Ageing findings
 
-Written by `python3 -m snag grade` at commit c81d5cb.
+Written by `python3 -m snag grade` at commit 0c87ba6.
 
 ## 1. Rule
 
@@ -8,7 +8,7 @@ Each aged corner is compared with the fresh corner of its process (tt with tt_10
 
 The change at a point is Δ = aged − fresh in ps. A percentage Δ/fresh is given only where the fresh value is at least 10 ps, because a ratio near or below zero delay means nothing. Each row gives the largest Δ with its point and its percentage there, the largest percentage with its point, the median Δ over every point and the median percentage over the points that have one. The slew change is the largest Δ of the transition table of the same edge, with its percentage under the same rule.
 
-A flat late derate of D = 0.05 covers a delay row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps. A negative delay is scaled as set_timing_derate scales it. ε is the measured noise of the aged-to-fresh difference from the step-halving test, not the 2 ps accuracy bound of a table. A row that is not covered gives its margin, the largest aged − (1 + D)·fresh in ps. An arc whose ageing PMOS drives an internal node of the cell reads "open (wired view)" when the plain tables pass, because the plain netlist has no wiring capacitance on that node, and "not covered" with its margin when they miss. Only the delay decides the verdict, as a delay derate does not scale slews.
+A flat late derate of D = 0.05 covers a delay row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps. A negative delay is scaled as set_timing_derate scales it. ε bounds the numerical noise of the aged-to-fresh difference. The step-halving test of inv_1 at ff and ff_vdm_10y at the fastest point of the library (10 ps, 0.5 fF) holds the change of aged − fresh at half the step below it. ε is not the 2 ps accuracy bound of a table. A row that is not covered gives its margin, the largest aged − (1 + D)·fresh in ps. An arc whose ageing PMOS drives an internal node of the cell reads "open (wired view)" when the plain tables pass, because the plain netlist has no wiring capacitance on that node, and "not covered" with its margin when they miss. Only the delay decides the verdict, as a delay derate does not scale slews.
 
 ## 2. Findings
 

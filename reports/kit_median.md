@@ -1,6 +1,6 @@
 # Kit median error
 
-Written by `snag report reference` from `build/signoff/ci/report.json` and signoff's reference tables of the run of `signoff run signoff/ci.toml` at commit 3a11610. The pooled median is signoff's own figure, and signoff judges it. The medians by cell and by output edge are computed here from the same tables and are reported, not judged.
+Written by `snag report reference` from `build/signoff/ci/report.json` and signoff's reference tables of the run of `signoff run signoff/ci.toml` at commit 0c87ba6. The pooled median is signoff's own figure, and signoff judges it. The medians by cell and by output edge are computed here from the same tables and are reported, not judged.
 
 ## tt
 

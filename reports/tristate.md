@@ -1,6 +1,6 @@
 # Three-state output accuracy
 
-Written by `python3 -m snag tristate` at commit 3a11610.
+Written by `python3 -m snag tristate` at commit 0c87ba6.
 
 ## 1. Rule
 
