@@ -329,43 +329,6 @@ class Findings:
     dcalc: bool = False
 
 
-def open_library(corner, cells, lib_folder, rows, pending, notes, problems):
-    """(library or None, cells left out of it on pending rows)."""
-    path = Path(lib_folder) / f"{corner.name}.lib"
-    if not path.is_file():
-        row = liberty.corner_row(rows, corner.name)
-        if row is not None:
-            notes.append(f"corner {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
-            return None, set(cells)
-        left_out = set()
-        unlisted = []
-        for cell in cells:
-            row = liberty.pending_row(rows, cell, corner.name)
-            if row is None:
-                unlisted.append(short(cell))
-            else:
-                left_out.add(cell)
-                notes.append(f"{short(cell)} at {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
-        if unlisted:
-            problems.append(f"missing Liberty file {path}, and no row NAME:liberty:{corner.name}/present on "
-                            f"{pending} (needed for {', '.join(unlisted)})")
-        return None, left_out
-
-    library = liberty.read(path)
-    left_out = set()
-    for cell in cells:
-        if library.group("cell", cell) is not None:
-            continue
-        row = liberty.pending_row(rows, cell, corner.name)
-        if row is None:
-            problems.append(f"{path}: no cell {cell}, and no row NAME:liberty:{cell}/{corner.name}/present "
-                            f"on {pending}")
-        else:
-            left_out.add(cell)
-            notes.append(f"{short(cell)} at {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
-    return library, left_out
-
-
 def grade(cells, aged_corners, corners_all, derate=DERATE, delays=None, lib_folder=liberty.LIB,
           netlists=NETLISTS, pending=PENDING):
     """Findings of every cell at every aged corner against the fresh corner of its process."""
@@ -383,7 +346,7 @@ def grade(cells, aged_corners, corners_all, derate=DERATE, delays=None, lib_fold
         for corner in (fresh, aged):
             if corner.name not in opened:
                 try:
-                    opened[corner.name] = open_library(corner, cells, lib_folder, rows, pending,
+                    opened[corner.name] = liberty.open_library(corner, cells, lib_folder, rows, pending,
                                                        findings.notes, problems)
                 except SnagError as err:
                     problems.append(str(err))

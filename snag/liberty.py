@@ -9,7 +9,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import lef
-from .config import BUILD, CELLS, CHAR, DUTY, MAX_TRANSITION_NS, SCHEMES, UNITS, YEAR_S, SnagError, replace_file
+from .config import (BUILD, CELLS, CHAR, DUTY, MAX_TRANSITION_NS, SCHEMES, UNITS, YEAR_S, SnagError,
+                     replace_file, short)
 from .pending import PENDING, read as read_pending
 
 LIB = BUILD / "lib"
@@ -860,6 +861,47 @@ def pending_row(rows, cell, corner):
 def corner_row(rows, corner):
     """The row NAME:liberty:CORNER/present that lets a whole corner be left out, or None."""
     return present_row(rows, f"{corner}/present")
+
+
+def open_library(corner, cells, lib_folder, rows, pending, notes, problems):
+    """(library or None, cells left out of it on pending rows) of one corner.
+
+    A library or cell left out on a pending row adds a note, and one left out
+    without a row adds a problem. A garbled library fails.
+    """
+    path = Path(lib_folder) / f"{corner.name}.lib"
+    if not path.is_file():
+        row = corner_row(rows, corner.name)
+        if row is not None:
+            notes.append(f"corner {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
+            return None, set(cells)
+        left_out = set()
+        unlisted = []
+        for cell in cells:
+            row = pending_row(rows, cell, corner.name)
+            if row is None:
+                unlisted.append(short(cell))
+            else:
+                left_out.add(cell)
+                notes.append(f"{short(cell)} at {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
+        if unlisted:
+            problems.append(f"missing Liberty file {path}, and no row NAME:liberty:{corner.name}/present on "
+                            f"{pending} (needed for {', '.join(unlisted)})")
+        return None, left_out
+
+    library = read(path)
+    left_out = set()
+    for cell in cells:
+        if library.group("cell", cell) is not None:
+            continue
+        row = pending_row(rows, cell, corner.name)
+        if row is None:
+            problems.append(f"{path}: no cell {cell}, and no row NAME:liberty:{cell}/{corner.name}/present "
+                            f"on {pending}")
+        else:
+            left_out.add(cell)
+            notes.append(f"{short(cell)} at {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
+    return library, left_out
 
 
 def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pending=PENDING):

@@ -173,38 +173,17 @@ def library_tables(cells, corners, lib_folder, pending=PENDING):
     rows = check_pending(pending)
     tables, notes, problems = [], [], []
     for corner in corners:
-        path = Path(lib_folder) / f"{corner.name}.lib"
-        if not path.is_file():
-            row = liberty.corner_row(rows, corner.name)
-            if row is not None:
-                notes.append(f"corner {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
-                continue
-            unlisted = []
-            for cell in cells:
-                row = liberty.pending_row(rows, cell, corner.name)
-                if row is None:
-                    unlisted.append(short(cell))
-                else:
-                    notes.append(f"{short(cell)} at {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
-            if unlisted:
-                problems.append(f"missing Liberty file {path}, and no row NAME:liberty:{corner.name}/present "
-                                f"on {pending} (needed for {', '.join(unlisted)})")
-            continue
-
         try:
-            library = liberty.read(path)
+            library, left_out = liberty.open_library(corner, cells, lib_folder, rows, pending, notes, problems)
         except SnagError as err:
             problems.append(str(err))
             continue
+        if library is None:
+            continue
+        path = Path(lib_folder) / f"{corner.name}.lib"
         for cell in cells:
             group = library.group("cell", cell)
-            if group is None:
-                row = liberty.pending_row(rows, cell, corner.name)
-                if row is None:
-                    problems.append(f"{path}: no cell {cell}, and no row NAME:liberty:{cell}/{corner.name}/present "
-                                    f"on {pending}")
-                else:
-                    notes.append(f"{short(cell)} at {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
+            if cell in left_out or group is None:
                 continue
             try:
                 tables += cell_tables(group, cell, corner, path)

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from snag import cli, config, dcalc, grade
+from snag import cli, config, dcalc, grade, liberty
 from snag.config import SnagError
 from snag.spice import parse_subckts
 
@@ -244,7 +244,7 @@ def test_missing_aged_library_on_pending_is_noted(tmp_path):
     with pytest.raises(SnagError, match="no arc was graded"):
         run(tmp_path, aged=None, rows=rows)
     findings = grade.Findings()
-    opened = grade.open_library(TT_10Y, CELLS, tmp_path / "build" / "lib",
+    opened = liberty.open_library(TT_10Y, CELLS, tmp_path / "build" / "lib",
                                 [(2, "ci:liberty:tt_10y/present", "the case leaves the corner out")],
                                 "pending", findings.notes, [])
     assert opened == (None, set(CELLS))
