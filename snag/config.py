@@ -62,8 +62,11 @@ CELLS = {
     ]
 }
 
-# Cells that the flow builds today; the rest are listed in signoff/pending
-DEFAULT_CELLS = [PREFIX + name for name in ("inv_1", "buf_1", "nand2_1", "nand3b_1", "ebufn_8")]
+# The CI sample and the whole default library, also named on the command
+# line as "ci" and "library"
+CI_CELLS = [PREFIX + name for name in ("inv_1", "buf_1", "nand2_1", "nand3b_1", "ebufn_8")]
+DEFAULT_CELLS = CI_CELLS + [PREFIX + name for name in ("mux2i_1", "a2bb2o_4", "fa_1", "o311ai_2")]
+CELL_SETS = {"ci": CI_CELLS, "library": DEFAULT_CELLS}
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -71,11 +74,15 @@ def cell_names(names):
     """Full cell names for short or full names, refusing unknown ones."""
     out = []
     for name in names:
+        if name in CELL_SETS:
+            out += [cell for cell in CELL_SETS[name] if cell not in out]
+            continue
         full = name if name.startswith(PREFIX) else PREFIX + name
         if full not in CELLS:
             known = ", ".join(sorted(CELLS))
-            raise SnagError(f"unknown cell '{name}'; known cells: {known}")
-        out.append(full)
+            raise SnagError(f"unknown cell '{name}'; known cells: {known}; sets: {', '.join(CELL_SETS)}")
+        if full not in out:
+            out.append(full)
     return out
 
 

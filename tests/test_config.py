@@ -56,3 +56,17 @@ def test_cli_refuses_unknown_names(capsys):
     assert "known cells" in capsys.readouterr().err
     assert cli.main(["characterize", "--corners", "tt_20y"]) == 1
     assert "known corners" in capsys.readouterr().err
+
+
+def test_cell_sets():
+    assert config.cell_names(["ci"]) == config.CI_CELLS
+    assert config.cell_names(["library"]) == config.DEFAULT_CELLS
+    assert len(config.DEFAULT_CELLS) == 9
+    names = config.cell_names(["mux2i_1", "ci", "inv_1"])
+    assert names[0] == config.PREFIX + "mux2i_1"
+    assert names[1:] == config.CI_CELLS
+
+
+def test_unknown_set():
+    with pytest.raises(SnagError, match="unknown cell 'nokit'.*sets: ci, library"):
+        config.cell_names(["nokit"])

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from snag import dcalc, liberty, tristate
-from snag.config import DEFAULT_CELLS, SnagError, load_corners
+from snag.config import CI_CELLS, SnagError, load_corners
 from snag.plan import need_netlist
 from snag.spice import model_include, run_deck
 
@@ -46,7 +46,7 @@ def case_blocks():
     return dcalc.parse(case_text(), CASE_REPORT)
 
 
-def collect(blocks, cells=DEFAULT_CELLS, library_path=CASE_LIB):
+def collect(blocks, cells=CI_CELLS, library_path=CASE_LIB):
     return dcalc.collect("tt", cells, liberty.read(library_path), library_path, blocks, CASE_REPORT,
                          dcalc.placed_cells(DESIGN))
 
@@ -281,7 +281,7 @@ def test_other_library_name_fails(tmp_path):
                                                  'library ("snag_sky130_fd_sc_hd__ss")'))
     with pytest.raises(SnagError, match="tt.rpt:6: library snag_sky130_fd_sc_hd__tt, not "
                                         "snag_sky130_fd_sc_hd__ss"):
-        collect(case_blocks(), DEFAULT_CELLS, path)
+        collect(case_blocks(), CI_CELLS, path)
 
 
 def test_instance_of_another_cell_fails():
@@ -325,8 +325,8 @@ def test_ungraded_timing_type_fails():
 # ---------------------------------------------------------------------------
 
 def test_design_grades_every_cell_once():
-    assert dcalc.placed_cells(DESIGN) == {cell: "g_" + cell.split("__")[1] for cell in DEFAULT_CELLS}
-    assert dcalc.design_cells(DESIGN) == sorted(DEFAULT_CELLS)
+    assert dcalc.placed_cells(DESIGN) == {cell: "g_" + cell.split("__")[1] for cell in CI_CELLS}
+    assert dcalc.design_cells(DESIGN) == sorted(CI_CELLS)
 
 
 def test_cell_graded_twice_fails(tmp_path):
@@ -359,7 +359,7 @@ def test_cell_missing_from_the_library_fails(tmp_path, monkeypatch):
 
 def test_missing_library_fails(tmp_path):
     with pytest.raises(SnagError, match="missing Liberty file .*tt.lib"):
-        dcalc.delays(DEFAULT_CELLS, [TT], tmp_path)
+        dcalc.delays(CI_CELLS, [TT], tmp_path)
 
 
 # ---------------------------------------------------------------------------
@@ -444,7 +444,7 @@ def test_stale_report_is_not_read(tmp_path, monkeypatch):
 def built_delays():
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
-        return dcalc.delays(DEFAULT_CELLS, [TT])
+        return dcalc.delays(CI_CELLS, [TT])
 
 
 @pytest.mark.flow

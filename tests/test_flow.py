@@ -25,7 +25,7 @@ def test_shared_grid():
         if corner.fresh:
             continue
         fresh = config.fresh_corner(corner, corners).name
-        for cell in config.DEFAULT_CELLS:
+        for cell in config.CI_CELLS:
             aged_arcs = {(a["input"], a["output"], a["when"]): a for a in characterised(name, cell)["arcs"]}
             fresh_arcs = {(a["input"], a["output"], a["when"]): a for a in characterised(fresh, cell)["arcs"]}
             assert aged_arcs.keys() == fresh_arcs.keys()
@@ -82,7 +82,7 @@ def test_aged_pmos_slower_nmos_edge_unchanged():
 def test_top_load_reaches_the_slew_limit():
     # The grid's top load is where the most aged corner's output slew reaches
     # 1.5 ns; read back from the tables, whose points are direct runs.
-    for cell in config.DEFAULT_CELLS:
+    for cell in config.CI_CELLS:
         aged, fresh = characterised("tt_10y", cell), characterised("tt", cell)
         for data, low, high in ((aged, 1.47, 1.53), (fresh, 0.0, 1.5)):
             for arc in data["arcs"]:
