@@ -967,6 +967,15 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
         written[corner.name] = Written(out, [c.name for c in present], missing)
         print(f"snag liberty: wrote {out} ({len(present)} cells)", file=sys.stderr)
 
+        # one-cell libraries, from which the committed samples are taken
+        folder = Path(lib_folder) / corner.name
+        for cell in present:
+            single = folder / f"{cell.name}.lib"
+            replace_file(single, library_text(corner, [cell], Path(char_folder) / corner.name))
+            compare(read(single), [cell], single)
+        for cell in missing:
+            (folder / f"{cell}.lib").unlink(missing_ok=True)
+
     problems = []
     if unlisted:
         problems.append(f"no characterisation and no pending row on {pending} for " + "; ".join(unlisted))

@@ -501,3 +501,27 @@ def test_read_back_catches_a_changed_table(libs, corners):
     cell.data["arcs"][0]["cell_fall"][4][5] *= 1.0001
     with pytest.raises(SnagError, match="cell_fall differs"):
         liberty.compare(liberty.read(libs["tt"]), [cell], libs["tt"])
+
+
+def test_one_cell_libraries(libs):
+    # Each one-cell file holds the same cell group as the corner's library
+    for corner, path in libs.items():
+        whole = liberty.read(path)
+        for group in whole.groups_of("cell"):
+            single_path = path.parent / corner / f"{group.name}.lib"
+            single = liberty.read(single_path)
+            assert [g.name for g in single.groups_of("cell")] == [group.name]
+            assert single.name == whole.name
+            text = single_path.read_text()
+            cell_text = text[text.index("  cell ("):].rstrip()[:-1].rstrip()
+            assert cell_text in path.read_text()
+
+
+def test_one_cell_library_of_a_left_out_cell_is_removed(tmp_path, corners):
+    stale = tmp_path / "lib" / "tt_10y" / f"{NAND}.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("stale")
+    rows = f"ci:liberty:{NAND}/tt_10y/present  nand3b_1 is not characterised at tt_10y\n"
+    build([NAND, INV], [corners["tt_10y"]], only_inverter(tmp_path), tmp_path, rows)
+    assert not stale.exists()
+    assert (tmp_path / "lib" / "tt_10y" / f"{INV}.lib").is_file()
