@@ -171,6 +171,61 @@ def test_non_unate_groups_and_edges(tmp_path):
     assert [entry["when"] for entry in document["leakage"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
 
 
+def sum_values(cell_plan, index_1, index_2, slow):
+    """Point values of A^B^C; the states in slow[(input, i, j)] are slower by their extra."""
+    values = {}
+    for arc in cell_plan.arcs:
+        for state, sense in zip(arc.states, arc.senses):
+            for i, slew in enumerate(index_1):
+                for j, load in enumerate(index_2):
+                    extra = slow[(arc.input, i, j)].get(logic.term(state), 0.0)
+                    key = plan.point_key(arc.input, arc.output, state, slew, load)
+                    values[key] = {"window": 1.0, "delay_1": 0.1 + extra, "slew_1": 0.2 + extra,
+                                   "delay_2": 0.3 + extra, "slew_2": 0.4 + extra,
+                                   "energy_1": 0.01, "energy_2": 0.02, "sense": sense}
+    return values
+
+
+def test_group_holds_the_slowest_state_of_its_when(tmp_path):
+    # A to Y of A^B^C has two states of each sense, as fa_1's SUM has. Which
+    # state of a sense is slowest changes from point to point, in both orders,
+    # and the two senses are slowed by different amounts.
+    arcs = logic.cell_arcs({"Y": "A^B^C"}, ["A", "B", "C"])
+    cell_plan = plan.CellPlan("sum", ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B", "C"],
+                              ["Y"], {"Y": "A^B^C"}, arcs)
+    index_1, index_2 = [0.01, 1.5], [0.0005, 0.1]
+    slow = {}
+    for arc in arcs:
+        positive = [logic.term(s) for s, d in zip(arc.states, arc.senses) if d > 0]
+        negative = [logic.term(s) for s, d in zip(arc.states, arc.senses) if d < 0]
+        for i in range(2):
+            for j in range(2):
+                slow[(arc.input, i, j)] = {positive[i]: 0.05, negative[j]: 0.02}
+    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2} for a in arcs},
+                 "estimates": {plan.arc_key(a): deck.Estimate() for a in arcs},
+                 "path": tmp_path / "grid.json"}
+    leakage = [{"state": state, "power": 1.0} for state in logic.states(["A", "B", "C"])]
+    capacitance = {pin: {"rise_capacitance": 0.002, "fall_capacitance": 0.002} for pin in "ABC"}
+    document = ch.assemble(cell_plan, TT, cell_grid, sum_values(cell_plan, index_1, index_2, slow),
+                           capacitance, leakage, {})
+
+    groups = {(a["input"], a["sense"]): a for a in document["arcs"]}
+    assert len(groups) == 6
+    positive = groups[("A", "positive_unate")]
+    assert positive["when"] == "(!B&!C)|(B&C)"
+    assert [s["state"] for s in positive["states"]] == [{"B": 0, "C": 0}, {"B": 1, "C": 1}]
+    assert groups[("A", "negative_unate")]["when"] == "(!B&C)|(B&!C)"
+
+    # the output edge of the input's first edge takes that edge's delay
+    for (pin, sense), group in groups.items():
+        extra = 0.05 if sense == "positive_unate" else 0.02
+        first, second = ("cell_rise", "cell_fall") if sense == "positive_unate" else ("cell_fall", "cell_rise")
+        for i in range(2):
+            for j in range(2):
+                assert group[first][i][j] == pytest.approx(0.1 + extra), (pin, sense, i, j)
+                assert group[second][i][j] == pytest.approx(0.3 + extra), (pin, sense, i, j)
+
+
 # ---------------------------------------------------------------------------
 # ngspice runs
 # ---------------------------------------------------------------------------
