@@ -119,6 +119,8 @@ def step_pending(args):
 
 def step_report(args):
     from . import report
+    if args.report == "release" and args.cells:
+        raise SnagError("snag report release reads the run of signoff/snag.toml and takes no --cells")
     cells, names, corners = selection(args)
     report.build(args.report, cells, names)
 
@@ -159,10 +161,9 @@ def main(argv=None):
     grade.add_argument("--strict", action="store_true", help="exit 1 when any row is not covered")
     grade.set_defaults(function=step_grade)
     report = commands.add_parser("report", help="short reports under reports/")
-    report.add_argument("report", choices=["cost", "reference"])
-    report.add_argument("--cells", help="comma-separated cell names")
-    report.add_argument("--corners", help="comma-separated corner names")
-    report.set_defaults(function=step_report)
+    report.add_argument("report", choices=["cost", "reference", "release"])
+    report.add_argument("--cells", help="ci or library, the section to renew (default: library)")
+    report.set_defaults(function=step_report, corners=None)
     criterion = commands.add_parser("criterion", help="disable criterion search against the kit's ebufn_8 tables")
     criterion.add_argument("--jobs", type=int, default=cores,
                            help="ngspice workers (default: the cores this process may use)")

@@ -2,15 +2,17 @@
 # report.py  short committed reports
 # ---------------------------------------------------------------------------
 import csv
+import re
 import statistics
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
-from . import grid, liberty, logic
-from .config import BUILD, CELLS, CHAR, SnagError, kit_file, load_corners, short
+from . import grid, liberty, logic, pending
+from .config import (BUILD, CELL_SETS, CELLS, CHAR, DEFAULT_CORNERS, SnagError, kit_file, load_corners,
+                     short)
 
 REPORTS = Path("reports")
-SIGNOFF_OUT = BUILD / "signoff" / "ci"
 
 
 def commit():
@@ -55,6 +57,72 @@ def load_json(path):
 
 
 # ---------------------------------------------------------------------------
+# Reports with one section per signoff configuration
+# ---------------------------------------------------------------------------
+
+SECTIONS = {
+    "ci":      ("## 1. CI sample",     "signoff/ci.toml"),
+    "library": ("## 2. Whole library", "signoff/snag.toml"),
+}
+SIGNOFF = BUILD / "signoff"
+SIGNOFF_NAMES = {"ci": "ci", "library": "snag"}
+OUTLINE = re.compile(r"^##?(?!#)")
+
+
+def cell_set(cells):
+    """ci or library, whichever set the cells make up."""
+    for name, members in CELL_SETS.items():
+        if sorted(cells) == sorted(members):
+            return name
+    raise SnagError(f"reports are written for --cells ci or --cells library, not for "
+                    f"{', '.join(short(cell) for cell in cells)}")
+
+
+def read_sections(path, title):
+    """The lines of each section of a report, from its heading on."""
+    path = Path(path)
+    if not path.is_file():
+        raise SnagError(f"missing {path}, whose other section is kept")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != title:
+        raise SnagError(f"{path}:1: first line is not '{title}'")
+
+    headings = [heading for heading, _ in SECTIONS.values()]
+    starts = []
+    for line_no, line in enumerate(lines[1:], 2):
+        if not OUTLINE.match(line):
+            continue
+        if len(starts) == len(headings) or line != headings[len(starts)]:
+            expected = f"'{headings[len(starts)]}'" if len(starts) < len(headings) else "no further heading"
+            raise SnagError(f"{path}:{line_no}: heading '{line}' where {expected} was expected")
+        starts.append(line_no - 1)
+    if len(starts) < len(headings):
+        raise SnagError(f"{path}:{len(lines)}: no heading '{headings[len(starts)]}' by the end of the file")
+
+    sections = {}
+    for key, start, end in zip(SECTIONS, starts, starts[1:] + [len(lines)]):
+        body = lines[start:end]
+        while not body[-1].strip():
+            body.pop()
+        sections[key] = body + [""]
+    return sections
+
+
+def renew_section(path, title, intro, key, body):
+    """Write one section and keep the other as it stands in the file."""
+    path = Path(path)
+    sections = read_sections(path, title)
+    sections[key] = body
+    path.write_text("\n".join([title, ""] + intro + [""] + sections["ci"] + sections["library"]))
+    print(f"snag: wrote section '{SECTIONS[key][0][3:]}' of {path}")
+
+
+def escaped(text):
+    """A Markdown table entry, with its bars escaped."""
+    return str(text).replace("|", "\\|")
+
+
+# ---------------------------------------------------------------------------
 # Characterisation cost
 # ---------------------------------------------------------------------------
 
@@ -62,6 +130,30 @@ COUNTS = ("model_loads", "transients")
 TIMES  = ("core_seconds", "model_load_seconds", "peak_memory_mb")
 CI_WALL = REPORTS / "ci_wall.csv"
 CI_WALL_COLUMNS = ["commit", "cores", "wall_s", "exit", "verdict", "timed_by"]
+LIBRARY_WALL = REPORTS / "library_wall.csv"
+LIBRARY_WALL_COLUMNS = ["commit", "cores", "flow_s", "signoff_s", "exit", "last_line"]
+BUDGET_MINUTES = 300.0
+DOMINANT_SHARE = 0.5
+PLANNED_LARGEST = "fa_1"
+COST_TITLE = "# Characterisation cost"
+COST_INTRO = [
+    "Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is "
+    "ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the "
+    "batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. "
+    "Peak memory is the largest resident size of one ngspice process. Each section is renewed by its own "
+    "command, and the other is kept as it stands, because the two runs are made in different trees.",
+]
+
+
+class Cost(NamedTuple):
+    corner: str
+    cell: str
+    loads: int
+    transients: int
+    core_seconds: float
+    load_seconds: float
+    transient_seconds: float
+    memory_mb: float
 
 
 def read_runs(path):
@@ -106,11 +198,63 @@ def read_ci_wall(path=CI_WALL):
     return rows
 
 
-def cost(cells, corners, ci_wall=CI_WALL):
+def read_library_wall(path=LIBRARY_WALL):
+    """Timed whole-library runs as dicts, from the table that tests/time_library appends to.
+
+    A run whose flow failed has no signoff time, and one that printed no
+    verdict has the last line "none". Either must have failed.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SnagError(f"missing {path} (run bash tests/time_library)")
+    lines = [(n, line) for n, line in enumerate(path.read_text().splitlines(), 1)
+             if line.strip() and not line.startswith("#")]
+
+    def fields(line_no, line):
+        try:
+            return next(csv.reader([line], strict=True))
+        except csv.Error as err:
+            raise SnagError(f"{path}:{line_no}: {err}") from err
+
+    if not lines or fields(*lines[0]) != LIBRARY_WALL_COLUMNS:
+        raise SnagError(f"{path}:{lines[0][0] if lines else 1}: header is not {','.join(LIBRARY_WALL_COLUMNS)}")
+    rows = []
+    for line_no, line in lines[1:]:
+        where = f"{path}:{line_no}"
+        values = fields(line_no, line)
+        if len(values) != len(LIBRARY_WALL_COLUMNS):
+            raise SnagError(f"{where}: expected {len(LIBRARY_WALL_COLUMNS)} fields, found {len(values)}")
+        row = dict(zip(LIBRARY_WALL_COLUMNS, values))
+        try:
+            row["cores"], row["flow_s"], row["exit"] = int(row["cores"]), float(row["flow_s"]), int(row["exit"])
+            row["signoff_s"] = float(row["signoff_s"]) if row["signoff_s"].strip() else None
+        except ValueError as err:
+            raise SnagError(f"{where}: {err}") from err
+
+        if not row["commit"].strip():
+            raise SnagError(f"{where}: the row names no commit")
+        if row["cores"] < 1 or not (liberty.finite(row["flow_s"]) and row["flow_s"] > 0):
+            raise SnagError(f"{where}: {row['cores']} cores and a flow of {row['flow_s']} s is no timed run")
+        if row["signoff_s"] is not None and not (liberty.finite(row["signoff_s"]) and row["signoff_s"] > 0):
+            raise SnagError(f"{where}: a signoff run of {row['signoff_s']} s is no timed run")
+        if row["last_line"] == "none":
+            if row["exit"] == 0:
+                raise SnagError(f"{where}: exit 0 without signoff's last line")
+        elif not row["last_line"].startswith("SIGNOFF "):
+            raise SnagError(f"{where}: last line '{row['last_line']}' is neither signoff's verdict nor none")
+        elif row["signoff_s"] is None:
+            raise SnagError(f"{where}: signoff's last line without its run time")
+        rows.append(row)
+    if not rows:
+        raise SnagError(f"{path}: no timed run")
+    return rows
+
+
+def cost_rows(cells, corners):
     rows = []
     for corner in corners:
-        for cell in cells:
-            path = CHAR / corner / f"{cell}.json"
+        for name in cells:
+            path = CHAR / corner / f"{name}.json"
             runs = read_runs(path)
             loads, transients = runs["model_loads"], runs["transients"]
             total, per_load = runs["core_seconds"], runs["model_load_seconds"]
@@ -118,55 +262,176 @@ def cost(cells, corners, ci_wall=CI_WALL):
                 raise SnagError(f"{path}: {loads} model loads of "
                                 f"{per_load:.2f} s leave no time for {transients} transients in "
                                 f"{total:.2f} core-s (more workers than cores?)")
-            per_transient = (total - loads * per_load) / transients
-            rows.append((corner, short(cell), loads, transients, total, per_load, per_transient,
-                         runs["peak_memory_mb"]))
-    timed = read_ci_wall(ci_wall)
+            rows.append(Cost(corner, short(name), loads, transients, total, per_load,
+                             (total - loads * per_load) / transients, runs["peak_memory_mb"]))
+    return rows
 
-    total = sum(row[4] for row in rows)
-    loads = sum(row[2] for row in rows)
-    transients = sum(row[3] for row in rows)
-    load_seconds = sum(row[2] * row[5] for row in rows)
+
+def totals_line(rows):
+    total = sum(row.core_seconds for row in rows)
+    loads = sum(row.loads for row in rows)
+    transients = sum(row.transients for row in rows)
+    load_seconds = sum(row.loads * row.load_seconds for row in rows)
+    return (f"{total:.1f} core-seconds ({total / 60:.1f} core-minutes) in {loads} model loads "
+            f"({load_seconds / loads:.2f} s each) and {transients} transients "
+            f"(about {(total - load_seconds) / transients:.3f} core-s each)")
+
+
+def ci_cost_section(rows, timed, wall):
     lines = [
-        "# Characterisation cost",
+        SECTIONS["ci"][0],
         "",
-        f"Written by `snag report cost` from `build/char/*/*.json` of the flow run at "
-        f"commit {commit()}. Core-seconds are the CPU time of the ngspice processes, one thread each. The "
-        "model load time is ngspice's own netloadtime, which is elapsed time, not CPU time. The "
-        "per-transient figure is the batch's CPU time less the elapsed time of its model loads, over "
-        "its transients, so it is approximate. Peak memory is the largest resident size of one "
-        "ngspice process.",
+        f"Written by `snag report cost --cells ci` from `build/char/*/*.json` of the flow run at "
+        f"commit {commit()}. The cost of each corner and cell is given below.",
         "",
         "| corner | cell | model loads | transients | core-s | s per load | core-s per transient | peak MB |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for corner, cell, count, steps, core, per_load, per_transient, memory in rows:
-        lines.append(f"| {corner} | {cell} | {count} | {steps} | {core:.1f} | "
-                     f"{per_load:.2f} | {per_transient:.3f} | {memory:.0f} |")
+    for row in rows:
+        lines.append(f"| {row.corner} | {row.cell} | {row.loads} | {row.transients} | {row.core_seconds:.1f} | "
+                     f"{row.load_seconds:.2f} | {row.transient_seconds:.3f} | {row.memory_mb:.0f} |")
     lines += ["", "The totals by corner and by cell are given below.", "",
               "| group | core-s |", "|---|---|"]
-    for index, names in ((0, list(dict.fromkeys(row[0] for row in rows))),
-                         (1, list(dict.fromkeys(row[1] for row in rows)))):
-        for name in names:
-            lines.append(f"| {name} | {sum(row[4] for row in rows if row[index] == name):.1f} |")
+    for field in ("corner", "cell"):
+        for name in dict.fromkeys(getattr(row, field) for row in rows):
+            lines.append(f"| {name} | {sum(r.core_seconds for r in rows if getattr(r, field) == name):.1f} |")
     lines += ["",
-              f"Total: {total:.1f} core-seconds ({total / 60:.1f} core-minutes) in {loads} model loads "
-              f"({load_seconds / loads:.2f} s each) and {transients} transients "
-              f"(about {(total - load_seconds) / transients:.3f} core-s each). Peak memory "
-              f"{max(row[7] for row in rows):.0f} MB.",
+              f"Total: {totals_line(rows)}. Peak memory {max(row.memory_mb for row in rows):.0f} MB.",
               "",
-              f"Timed runs of `.ci/run` on a clean clone with an empty HOME, from `{ci_wall}`, which "
+              f"Timed runs of `.ci/run` on a clean clone with an empty HOME, from `{wall}`, which "
               "`bash tests/time_ci CORES` appends to:",
               "",
               "| commit | cores | wall time | exit | verdict | timed by |", "|---|---|---|---|---|---|"]
     for row in timed:
         lines.append(f"| {row['commit']} | {row['cores']} | {row['wall_s'] / 60:.1f} min | {row['exit']} | "
                      f"{row['verdict']} | {row['timed_by']} |")
-    lines.append("")
-    path = REPORTS / "cost.md"
-    REPORTS.mkdir(exist_ok=True)
-    path.write_text("\n".join(lines))
-    print(f"snag: wrote {path}")
+    return lines + [""]
+
+
+def by_cell(rows):
+    groups = {}
+    for row in rows:
+        groups.setdefault(row.cell, []).append(row)
+    return groups
+
+
+def largest_share(rows):
+    """(cell, core-seconds, share of the total) of the costliest cell; on equal cost the first."""
+    totals = {name: sum(row.core_seconds for row in group) for name, group in by_cell(rows).items()}
+    name = max(totals, key=totals.get)
+    return name, totals[name], totals[name] / sum(totals.values())
+
+
+def peak_memory(rows):
+    """The row of the largest ngspice process; on equal size the first."""
+    return max(rows, key=lambda row: row.memory_mb)
+
+
+def budget_sentence(minutes, budget=BUDGET_MINUTES):
+    if minutes <= budget:
+        return f"That is within the plan's budget of {budget:.0f} core-minutes for the whole library."
+    return (f"That is {minutes - budget:.1f} core-minutes over the plan's budget of {budget:.0f} "
+            f"core-minutes for the whole library.")
+
+
+def share_sentence(rows):
+    name, seconds, share = largest_share(rows)
+    group = by_cell(rows)[name]
+    whole = sum(row.core_seconds for row in rows) / 60
+    if share >= DOMINANT_SHARE:
+        text = (f"{name} dominates the cost, with {seconds / 60:.1f} of {whole:.1f} core-minutes "
+                f"({share * 100:.1f}%) in {sum(row.loads for row in group)} model loads and "
+                f"{sum(row.transients for row in group)} transients.")
+    else:
+        text = f"The largest share is {name}'s, {seconds / 60:.1f} of {whole:.1f} core-minutes ({share * 100:.1f}%)."
+    planned = by_cell(rows).get(PLANNED_LARGEST)
+    if name == PLANNED_LARGEST:
+        text += " The plan expected it to take about half."
+    elif planned:
+        planned_share = sum(row.core_seconds for row in planned) / (whole * 60)
+        text += (f" The plan expected {PLANNED_LARGEST} to take about half, and it took "
+                 f"{planned_share * 100:.1f}%.")
+    return text
+
+
+def wall_sentence(timed, head):
+    matching = [row for row in timed if row["commit"] == head]
+    if not matching:
+        return f"No timed run of commit {head} stands in the table."
+    row = matching[-1]
+    signoff = (f"{row['signoff_s'] / 60:.1f} minutes for signoff" if row["signoff_s"] is not None
+               else "no signoff run")
+    return (f"The timed run of commit {head} took {row['flow_s'] / 60:.1f} minutes for the flow and "
+            f"{signoff} on {row['cores']} cores, and exited {row['exit']}.")
+
+
+def library_cost_section(rows, timed, wall):
+    head = commit()
+    corners = list(dict.fromkeys(row.corner for row in rows))
+    groups = by_cell(rows)
+    whole = sum(row.core_seconds for row in rows)
+
+    matrix = []
+    for name, group in groups.items():
+        seconds = {row.corner: row.core_seconds for row in group}
+        total = sum(seconds.values())
+        matrix.append([name] + [f"{seconds[corner] / 60:.2f}" for corner in corners]
+                      + [f"{total / 60:.1f}", f"{total / whole * 100:.1f}"])
+    matrix.append(["total"] + [f"{sum(r.core_seconds for r in rows if r.corner == corner) / 60:.2f}"
+                               for corner in corners] + [f"{whole / 60:.1f}", "100.0"])
+
+    detail = []
+    for name, group in groups.items():
+        loads = sum(row.loads for row in group)
+        load_seconds = sum(row.loads * row.load_seconds for row in group)
+        transients = sum(row.transients for row in group)
+        core = sum(row.core_seconds for row in group)
+        detail.append([name, str(loads), f"{load_seconds / loads:.2f}", str(transients),
+                       f"{(core - load_seconds) / transients:.3f}", f"{max(row.memory_mb for row in group):.0f}"])
+
+    largest = peak_memory(rows)
+    wall_rows = [[row["commit"], str(row["cores"]), f"{row['flow_s'] / 60:.1f}",
+                  "not run" if row["signoff_s"] is None else f"{row['signoff_s'] / 60:.1f}",
+                  str(row["exit"]), escaped(row["last_line"])] for row in timed]
+    return [
+        SECTIONS["library"][0],
+        "",
+        f"Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at "
+        f"commit {head}.",
+        "",
+        "The core-minutes of each cell at each corner are given below, with each cell's total and its share "
+        "of the whole.",
+        "",
+        *markdown_table(["cell"] + corners + ["total", "share (%)"], matrix),
+        "",
+        "The model loads, transients and memory of each cell over all its corners are given below.",
+        "",
+        *markdown_table(["cell", "model loads", "s per load", "transients", "core-s per transient", "peak MB"],
+                        detail),
+        "",
+        f"The whole library took {totals_line(rows)}. {budget_sentence(whole / 60)} {share_sentence(rows)} "
+        f"The largest ngspice process took {largest.memory_mb:.0f} MB ({largest.cell} at {largest.corner}).",
+        "",
+        f"Timed runs of `snag run` and `signoff run signoff/snag.toml` on a clean clone with an empty HOME, "
+        f"from `{wall}`, which `bash tests/time_library CORES` appends to, are given below. Times are wall "
+        f"minutes.",
+        "",
+        *markdown_table(["commit", "cores", "flow", "signoff", "exit", "signoff's last line"], wall_rows),
+        "",
+        wall_sentence(timed, head),
+        "",
+    ]
+
+
+def cost(name, cells, corners, wall=None, path=REPORTS / "cost.md"):
+    rows = cost_rows(cells, corners)
+    if name == "ci":
+        wall = CI_WALL if wall is None else wall
+        body = ci_cost_section(rows, read_ci_wall(wall), wall)
+    else:
+        wall = LIBRARY_WALL if wall is None else wall
+        body = library_cost_section(rows, read_library_wall(wall), wall)
+    renew_section(path, COST_TITLE, COST_INTRO, name, body)
 
 
 # ---------------------------------------------------------------------------
@@ -180,6 +445,13 @@ EDGES = {
     "fall_transition": "falling",
 }
 COLUMNS = ("cell", "table", "own_ps", "kit_ps")
+MEDIAN_TITLE = "# Kit median error"
+MEDIAN_INTRO = [
+    "The pooled median is signoff's own figure, and signoff judges it. The medians by cell and by output "
+    "edge are computed here from the same reference tables and are reported, not judged. Each section is "
+    "renewed by its own command, and the other is kept as it stands, because the two runs are made in "
+    "different trees.",
+]
 
 
 def pooled_median(report, corner, path):
@@ -231,16 +503,16 @@ def read_reference(path):
 def medians(entries):
     """Median error in % and entry count by cell, then by output edge."""
     cells, edges = {}, {"output rising": [], "output falling": []}
-    for cell, edge, error in entries:
-        cells.setdefault(short(cell), []).append(error)
+    for name, edge, error in entries:
+        cells.setdefault(short(name), []).append(error)
         edges[f"output {edge}"].append(error)
     groups = {name: cells[name] for name in sorted(cells)}
     groups.update((name, values) for name, values in edges.items() if values)
     return {name: (len(values), statistics.median(values)) for name, values in groups.items()}
 
 
-def reference_section(corner, pooled, entries):
-    lines = [f"## {corner}", "",
+def reference_section(corner, pooled, entries, heading):
+    lines = [heading, "",
              f"signoff reports a pooled median error of {pooled:.2f}% at {corner}. The medians "
              f"below are taken from the {len(entries)} entries of its reference table.",
              "", "| group | entries | median (%) |", "|---|---|---|"]
@@ -250,27 +522,42 @@ def reference_section(corner, pooled, entries):
     return lines
 
 
-def reference(cells, corners):
-    source = SIGNOFF_OUT / "report.json"
+def left_out(configuration, corner, path=None):
+    """(key, reason) of the pending row that leaves a corner out of a configuration, or None."""
+    path = pending.PENDING if path is None else Path(path)
+    if not path.is_file():
+        return None
+    key = f"{configuration}:liberty:{corner}/present"
+    return next(((key, reason) for _, row, reason in pending.read(path) if row == key), None)
+
+
+def reference(name, cells, corners, path=REPORTS / "kit_median.md"):
+    heading, config = SECTIONS[name]
+    number = heading.split()[1].rstrip(".")
+    folder = SIGNOFF / SIGNOFF_NAMES[name]
+    source = folder / "report.json"
     report = load_json(source)
-    lines = [
-        "# Kit median error",
-        "",
-        f"Written by `snag report reference` from `{source}` and signoff's "
-        f"reference tables of the run of `signoff run signoff/ci.toml` at commit {commit()}. "
-        "The pooled median is signoff's own figure, and signoff judges it. The medians by cell "
-        "and by output edge are computed here from the same tables and are reported, not judged.",
-        "",
-    ]
-    for corner in corners:
+    lines = [heading, "",
+             f"Written by `snag report reference --cells {name}` from `{source}` and the reference tables "
+             f"of the run of `signoff run {config}` at commit {commit()}.", ""]
+    for index, corner in enumerate(corners, 1):
+        title = f"### {number}.{index} {corner}"
+
+        # A corner left out of the configuration has no figure, and its row says why
+        figures = report.get("figures") if isinstance(report, dict) else None
+        absent = isinstance(figures, dict) and f"kit_median_error_{corner}_plain_pct" not in figures
+        row = left_out(SIGNOFF_NAMES[name], corner) if absent else None
+        if row:
+            lines += [title, "", f"{corner} is left out of `{config}`, so signoff reports no median there. "
+                                 f"Its row `{row[0]}` of `{pending.PENDING}` reads: {row[1]}", ""]
+            continue
+
         pooled = pooled_median(report, corner, source)
-        entries = read_reference(SIGNOFF_OUT / "models" / f"reference.{corner}.csv")
-        lines += reference_section(corner, pooled, entries)
-    lines += disable_section(cells, corners)
-    path = REPORTS / "kit_median.md"
-    REPORTS.mkdir(exist_ok=True)
-    path.write_text("\n".join(lines))
-    print(f"snag: wrote {path}")
+        entries = read_reference(folder / "models" / f"reference.{corner}.csv")
+        lines += reference_section(corner, pooled, entries, title)
+    if name == "ci":
+        lines += disable_section(cells, corners, heading=f"### {number}.{len(corners) + 1} Disable tables")
+    renew_section(path, MEDIAN_TITLE, MEDIAN_INTRO, name, lines)
 
 
 # ---------------------------------------------------------------------------
@@ -360,12 +647,12 @@ def disable_rows(cells, corners, lib_folder=None, kit=None):
     return rows
 
 
-def disable_section(cells, corners, lib_folder=None, kit=None):
+def disable_section(cells, corners, lib_folder=None, kit=None, heading="### Disable tables"):
     if not any(CELLS[cell].three_state for cell in cells):
         return []
     lib_folder = liberty.LIB if lib_folder is None else lib_folder
     rows = disable_rows(cells, corners, lib_folder, kit)
-    lines = ["## Disable tables", "",
+    lines = [heading, "",
              f"The three_state_disable tables of `{lib_folder}` are compared with the kit's at every kit "
              "grid point inside our index ranges, by bilinear interpolation of our table. A table that "
              "does not change with load is read at the nearest load of its range. Kit points "
@@ -383,11 +670,166 @@ def disable_section(cells, corners, lib_folder=None, kit=None):
     return lines
 
 
-def build(what, cells, corners):
-    if what == "cost":
-        cost(cells, corners)
-    elif what == "reference":
-        known = load_corners()
-        reference(cells, [name for name in corners if known[name].fresh])
+# ---------------------------------------------------------------------------
+# Release sign-off
+# ---------------------------------------------------------------------------
+
+RELEASE_OUT = SIGNOFF / "snag" / "report.json"
+RELEASE_LOG = SIGNOFF / "snag.log"
+RELEASE_CONFIG = "signoff/snag.toml"
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
+CHECK_STATES = ("pass", "open", "fail", "error", "n/a")
+ITEM_STATES = ("pass", "fail", "error")
+LAST_LINE = re.compile(r"^SIGNOFF ([A-Z]+) ([^\s:]+)")
+
+
+def read_signoff(path):
+    """signoff's report.json, refused unless every check and item can be read."""
+    report = load_json(path)
+    if not isinstance(report, dict):
+        raise SnagError(f"{path}: garbled report, not an object")
+    name, verdict, checks = report.get("name"), report.get("verdict"), report.get("checks")
+    if not isinstance(name, str) or not name:
+        raise SnagError(f"{path}: no configuration name")
+    if verdict not in VERDICTS:
+        raise SnagError(f"{path}: verdict {verdict!r} is none of {', '.join(VERDICTS)}")
+    if not isinstance(checks, dict) or not checks:
+        raise SnagError(f"{path}: no checks")
+    for check, result in checks.items():
+        status = result.get("status") if isinstance(result, dict) else None
+        if status not in CHECK_STATES:
+            raise SnagError(f"{path}: check {check} has status {status!r}")
+        items = result.get("items")
+        if not isinstance(items, list):
+            raise SnagError(f"{path}: check {check} has no item list")
+        for index, item in enumerate(items):
+            good = (isinstance(item, dict) and isinstance(item.get("name"), str)
+                    and item.get("status") in ITEM_STATES and isinstance(item.get("pending", ""), str))
+            if not good:
+                raise SnagError(f"{path}: item {index} of check {check} is garbled ({str(item)[:80]})")
+    return report
+
+
+def read_last_line(path):
+    """(line number, text, verdict, configuration name) of signoff's last line in its saved output."""
+    path = Path(path)
+    if not path.is_file():
+        raise SnagError(f"missing {path}, the saved output of signoff run {RELEASE_CONFIG}")
+    try:
+        lines = [(n, line.strip()) for n, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
+    except UnicodeDecodeError as err:
+        raise SnagError(f"{path}: not readable as text ({err})") from err
+    if not lines:
+        raise SnagError(f"{path}:1: empty, so signoff's last line is missing")
+    line_no, line = lines[-1]
+    match = LAST_LINE.match(line)
+    if not match:
+        raise SnagError(f"{path}:{line_no}: last line '{line[:80]}' is not signoff's verdict")
+    return line_no, line, match.group(1), match.group(2)
+
+
+def check_counts(report):
+    """(check, status, items, passed, failed, failed on the pending list) of every check."""
+    rows = []
+    for check, result in report["checks"].items():
+        items = result["items"]
+        passed = sum(item["status"] == "pass" for item in items)
+        listed = sum(item["status"] != "pass" and "pending" in item for item in items)
+        rows.append((check, result["status"], len(items), passed, len(items) - passed, listed))
+    return rows
+
+
+def open_rows(report, rows, path, pending_path):
+    """(keys, check, items, reason) of the pending rows under which items of the report failed.
+
+    signoff marks each such item with the reason of its row. A row is named
+    here by its configuration, check and reason, and its item pattern is not
+    matched again.
+    """
+    name = report["name"]
+    groups = {}
+    for check, result in report["checks"].items():
+        for item in result["items"]:
+            if item["status"] != "pass" and "pending" in item:
+                groups.setdefault((check, item["pending"].strip()), []).append(item["name"])
+    found = []
+    for (check, reason), items in groups.items():
+        keys = [key for _, key, text in rows
+                if key.split(":")[:2] == [name, check] and text.strip(" \t\r|#") == reason]
+        if not keys:
+            raise SnagError(f"{path}: {len(items)} {check} items ({items[0]} first) stand open under a reason "
+                            f"that no {name}:{check} row of {pending_path} gives: '{reason[:80]}'")
+        found.append((keys, check, len(items), reason))
+    return found
+
+
+def release(source=RELEASE_OUT, log=RELEASE_LOG, pending_path=None, path=REPORTS / "release.md"):
+    pending_path = pending.PENDING if pending_path is None else pending_path
+    report = read_signoff(source)
+    line_no, last, verdict, name = read_last_line(log)
+    if (verdict, name) != (report["verdict"], report["name"]):
+        raise SnagError(f"{log}:{line_no}: signoff's last line names {verdict} {name}, while {source} holds "
+                        f"{report['verdict']} {report['name']}, so the two are not of one run")
+    counts = check_counts(report)
+    listed = open_rows(report, pending.read(pending_path), source, pending_path)
+
+    lines = [
+        "# Release sign-off",
+        "",
+        f"Written by `snag report release` from `{source}` and `{log}`, the saved output of "
+        f"`signoff run signoff/{report['name']}.toml` (signoff {report.get('version', 'of unknown version')}) at commit "
+        f"{commit()}. Statuses, counts and open items are read from the report as signoff wrote them.",
+        "",
+        "## 1. Verdict",
+        "",
+        "signoff's last line was:",
+        "",
+        f"    {last}",
+        "",
+        "## 2. Checks",
+        "",
+        "The status of each check and the counts of its items are given below. A failed item that signoff "
+        "marked with a row of the pending list is counted as pending as well.",
+        "",
+        *markdown_table(["check", "status", "items", "passed", "failed", "pending"],
+                        [[check, status, str(items), str(passed), str(failed), str(on_list)]
+                         for check, status, items, passed, failed, on_list in counts]),
+        "",
+        "## 3. Open rows",
+        "",
+    ]
+    if listed:
+        lines += [f"The rows of `{pending_path}` under which items of this run failed are given below, with the "
+                  "count of items that each holds open.", "",
+                  *markdown_table(["row", "check", "items", "reason"],
+                                  [[", ".join(keys), check, str(count), escaped(reason)]
+                                   for keys, check, count, reason in listed])]
     else:
-        raise SnagError(f"unknown report '{what}'; reports are cost and reference")
+        lines.append(f"No failed item of this run stands on `{pending_path}`.")
+    lines.append("")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+    print(f"snag: wrote {path}")
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+REPORT_NAMES = ("cost", "reference", "release")
+
+
+def build(what, cells, corners):
+    if what not in REPORT_NAMES:
+        raise SnagError(f"unknown report '{what}'; reports are {', '.join(REPORT_NAMES)}")
+    if what == "release":
+        release()
+        return
+    if sorted(corners) != sorted(DEFAULT_CORNERS):
+        raise SnagError(f"snag report {what} covers all eight corners, not {', '.join(corners)}")
+    name = cell_set(cells)
+    if what == "cost":
+        cost(name, cells, DEFAULT_CORNERS)
+    else:
+        known = load_corners()
+        reference(name, cells, [corner for corner in DEFAULT_CORNERS if known[corner].fresh])

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from snag import report
+from snag import cli, report
 from snag.config import SnagError
 
 from conftest import disable_library
@@ -34,12 +34,22 @@ def table(tmp_path, rows=ROWS, header=HEADER):
     return path
 
 
-def signoff_run(tmp_path, monkeypatch, figures, rows=ROWS):
+def skeleton(path, title, ci="Kept CI text.", library="Kept library text."):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"{title}\n\nOld intro.\n\n## 1. CI sample\n\n{ci}\n\n### 1.1 tt\n\nKept table.\n\n"
+                    f"## 2. Whole library\n\n{library}\n")
+    return path
+
+
+def signoff_run(tmp_path, monkeypatch, figures, rows=ROWS, name="ci"):
     monkeypatch.chdir(tmp_path)
-    folder = tmp_path / "build" / "signoff" / "ci"
+    folder = tmp_path / "build" / "signoff" / name
     (folder / "models").mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": figures}))
     table(folder / "models", rows)
+    path = tmp_path / "reports" / "kit_median.md"
+    if not path.exists():
+        skeleton(path, "# Kit median error")
 
 
 # ---------------------------------------------------------------------------
@@ -75,12 +85,117 @@ def test_odd_count_takes_the_middle_entry(tmp_path):
 
 def test_report_prints_signoff_figure(tmp_path, monkeypatch):
     signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 7.79})
-    report.reference([INV, NAND], ["tt"])
+    report.reference("ci", [INV, NAND], ["tt"])
     text = (tmp_path / "reports" / "kit_median.md").read_text()
     assert "pooled median error of 7.79% at tt" in text
     assert "from the 4 entries" in text
     assert "| inv_1 | 2 | 15.00 |" in text
     assert "| output falling | 2 | 12.50 |" in text
+
+
+# ---------------------------------------------------------------------------
+# One section for each signoff configuration
+# ---------------------------------------------------------------------------
+
+def sections_of(text):
+    ci, library = text.split("\n## 2. Whole library\n")
+    return ci, library
+
+
+def test_ci_section_keeps_the_library_section(tmp_path, monkeypatch):
+    signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 7.79})
+    monkeypatch.setattr(report, "commit", lambda: "abc1234")
+    report.reference("ci", [INV, NAND], ["tt"])
+    ci, library = sections_of((tmp_path / "reports" / "kit_median.md").read_text())
+    assert "`snag report reference --cells ci`" in ci
+    assert "`signoff run signoff/ci.toml` at commit abc1234" in ci
+    assert "### 1.1 tt" in ci and "Kept CI text." not in ci and "Old intro." not in ci
+    assert library == "\nKept library text.\n"
+
+
+def test_library_section_keeps_the_ci_section(tmp_path, monkeypatch):
+    signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 21.5}, name="snag")
+    monkeypatch.setattr(report, "commit", lambda: "abc1234")
+    report.reference("library", [INV, NAND, EBUFN], ["tt"])
+    ci, library = sections_of((tmp_path / "reports" / "kit_median.md").read_text())
+    assert ci.endswith("## 1. CI sample\n\nKept CI text.\n\n### 1.1 tt\n\nKept table.\n")
+    assert "`snag report reference --cells library`" in library
+    assert "`build/signoff/snag/report.json`" in library
+    assert "`signoff run signoff/snag.toml` at commit abc1234" in library
+    assert "### 2.1 tt" in library and "pooled median error of 21.50% at tt" in library
+    # the disable tables stay with the CI sample
+    assert "Disable tables" not in library
+
+
+def test_missing_library_report_fails(tmp_path, monkeypatch):
+    signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 7.79})
+    with pytest.raises(SnagError, match="missing build/signoff/snag/report.json"):
+        report.reference("library", [INV], ["tt"])
+
+
+TITLE = "# Kit median error"
+GOOD = [TITLE, "", "Intro.", "", "## 1. CI sample", "", "### 1.1 tt", "", "## 2. Whole library", "", "Text."]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: ["# Kit median errors"] + lines[1:], ":1: first line is not '# Kit median error'"),
+    (lambda lines: [], ":1: first line is not"),
+    (lambda lines: lines[:4] + ["## 1. CI samples"] + lines[5:],
+     ":5: heading '## 1. CI samples' where '## 1. CI sample' was expected"),
+    (lambda lines: lines[:4] + ["##1. CI sample"] + lines[5:], ":5: heading '##1. CI sample'"),
+    (lambda lines: lines[:8] + ["## 2.  Whole library"] + lines[9:],
+     ":9: heading '## 2.  Whole library' where '## 2. Whole library' was expected"),
+    (lambda lines: lines[:8] + lines[9:], ":10: no heading '## 2. Whole library' by the end of the file"),
+    (lambda lines: lines[:4] + lines[5:], ":8: heading '## 2. Whole library' where '## 1. CI sample' was expected"),
+    (lambda lines: lines[:4] + lines[8:9] + lines[5:8] + lines[4:5] + lines[9:],
+     ":5: heading '## 2. Whole library' where '## 1. CI sample' was expected"),
+    (lambda lines: lines + ["## 2. Whole library"], ":12: heading '## 2. Whole library' where no further"),
+    (lambda lines: lines[:6] + ["# Findings"] + lines[7:], ":7: heading '# Findings' where '## 2. Whole library'"),
+])
+def test_missing_or_garbled_heading_fails(tmp_path, change, message):
+    path = tmp_path / "kit_median.md"
+    text = "\n".join(change(list(GOOD))) + "\n"
+    path.write_text(text)
+    with pytest.raises(SnagError, match=re.escape(f"{path}{message}")):
+        report.renew_section(path, TITLE, ["Intro."], "ci", ["## 1. CI sample", ""])
+    assert path.read_text() == text
+
+
+def test_sub_headings_and_blank_lines_are_kept(tmp_path):
+    path = tmp_path / "kit_median.md"
+    path.write_text("\n".join(GOOD[:8] + ["### 1.2 ss", "", "", ""] + GOOD[8:]) + "\n\n")
+    sections = report.read_sections(path, TITLE)
+    assert sections["ci"] == ["## 1. CI sample", "", "### 1.1 tt", "", "### 1.2 ss", ""]
+    assert sections["library"] == ["## 2. Whole library", "", "Text.", ""]
+
+
+def test_missing_report_file_fails(tmp_path):
+    with pytest.raises(SnagError, match="missing .*kit_median.md, whose other section is kept"):
+        report.renew_section(tmp_path / "kit_median.md", TITLE, [], "ci", ["## 1. CI sample", ""])
+
+
+def test_committed_reports_have_both_sections():
+    report.read_sections(ROOT / "reports" / "kit_median.md", report.MEDIAN_TITLE)
+    report.read_sections(ROOT / "reports" / "cost.md", report.COST_TITLE)
+
+
+@pytest.mark.parametrize("cells, name", [(report.CELL_SETS["ci"], "ci"),
+                                         (report.CELL_SETS["library"], "library"),
+                                         (list(reversed(report.CELL_SETS["ci"])), "ci")])
+def test_cell_set_names_the_section(cells, name):
+    assert report.cell_set(cells) == name
+
+
+@pytest.mark.parametrize("cells", [[INV], report.CELL_SETS["ci"][:-1],
+                                   report.CELL_SETS["ci"] + ["sky130_fd_sc_hd__fa_1"]])
+def test_other_cells_are_refused(cells):
+    with pytest.raises(SnagError, match="--cells ci or --cells library"):
+        report.cell_set(cells)
+
+
+def test_some_corners_are_refused():
+    with pytest.raises(SnagError, match="covers all eight corners, not tt, ss"):
+        report.build("cost", report.CELL_SETS["ci"], ["tt", "ss"])
 
 
 # ---------------------------------------------------------------------------
@@ -91,14 +206,14 @@ def test_missing_report_fails(tmp_path, monkeypatch):
     signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 7.79})
     (tmp_path / "build" / "signoff" / "ci" / "report.json").unlink()
     with pytest.raises(SnagError, match="missing build/signoff/ci/report.json"):
-        report.reference([INV], ["tt"])
+        report.reference("ci", [INV], ["tt"])
 
 
 def test_garbled_report_fails(tmp_path, monkeypatch):
     signoff_run(tmp_path, monkeypatch, {})
     (tmp_path / "build" / "signoff" / "ci" / "report.json").write_text('{"figures": {\n')
     with pytest.raises(SnagError, match="report.json:2: garbled JSON"):
-        report.reference([INV], ["tt"])
+        report.reference("ci", [INV], ["tt"])
 
 
 @pytest.mark.parametrize("figures", [{}, {"kit_median_error_ss_plain_pct": 7.79},
@@ -107,7 +222,7 @@ def test_garbled_report_fails(tmp_path, monkeypatch):
 def test_missing_figure_fails(tmp_path, monkeypatch, figures):
     signoff_run(tmp_path, monkeypatch, figures)
     with pytest.raises(SnagError, match="report.json: figure kit_median_error_tt_plain_pct"):
-        report.reference([INV], ["tt"])
+        report.reference("ci", [INV], ["tt"])
 
 
 def test_nan_figure_fails():
@@ -120,7 +235,7 @@ def test_missing_table_fails(tmp_path, monkeypatch):
     signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 7.79})
     (tmp_path / "build" / "signoff" / "ci" / "models" / "reference.tt.csv").unlink()
     with pytest.raises(SnagError, match="missing signoff reference table"):
-        report.reference([INV], ["tt"])
+        report.reference("ci", [INV], ["tt"])
 
 
 def test_header_only_table_fails(tmp_path):
@@ -178,19 +293,26 @@ def test_quoted_row_reports_its_own_line(tmp_path):
 # Characterisation cost
 # ---------------------------------------------------------------------------
 
-def cost_run(tmp_path, monkeypatch, wall_text=None, **changes):
-    wall_text = WALL if wall_text is None else wall_text
-    monkeypatch.chdir(tmp_path)
-    folder = tmp_path / "build" / "char" / "tt"
+def char_result(root, corner, cell, **changes):
+    folder = root / "build" / "char" / corner
     folder.mkdir(parents=True, exist_ok=True)
     runs = {"model_loads": 3, "transients": 300, "core_seconds": 44.9, "model_load_seconds": 8.0,
             "peak_memory_mb": 120.0}
     runs.update(changes)
-    (folder / f"{INV}.json").write_text(json.dumps({"runs": runs}))
+    (folder / f"{cell}.json").write_text(json.dumps({"runs": runs}))
+
+
+def cost_run(tmp_path, monkeypatch, wall_text=None, **changes):
+    wall_text = WALL if wall_text is None else wall_text
+    monkeypatch.chdir(tmp_path)
+    char_result(tmp_path, "tt", INV, **changes)
     wall = tmp_path / "ci_wall.csv"
     wall.write_text(wall_text)
-    report.cost([INV], ["tt"], wall)
-    return (tmp_path / "reports" / "cost.md").read_text()
+    path = tmp_path / "reports" / "cost.md"
+    if not path.exists():
+        skeleton(path, "# Characterisation cost")
+    report.cost("ci", [INV], ["tt"], wall)
+    return path.read_text()
 
 
 WALL = "# timed runs\ncommit,cores,wall_s,exit,verdict,timed_by\nabc1234,2,600,0,SIGNOFF OPEN,tests/time_ci\n"
@@ -199,7 +321,8 @@ WALL = "# timed runs\ncommit,cores,wall_s,exit,verdict,timed_by\nabc1234,2,600,0
 def test_cost_table(tmp_path, monkeypatch):
     text = cost_run(tmp_path, monkeypatch)
     assert text.startswith("# Characterisation cost\n")
-    assert "`snag report cost`" in text
+    assert "`snag report cost --cells ci`" in text
+    assert text.endswith("## 2. Whole library\n\nKept library text.\n")
     assert "| tt | inv_1 | 3 | 300 | 44.9 | 8.00 | 0.070 | 120 |" in text
     assert "Total: 44.9 core-seconds" in text
     assert "| abc1234 | 2 | 10.0 min | 0 | SIGNOFF OPEN | tests/time_ci |" in text
@@ -250,15 +373,162 @@ def test_cost_without_runs_fails(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     (folder / f"{INV}.json").write_text(json.dumps({"cell": INV}))
     with pytest.raises(SnagError, match="has no runs entry"):
-        report.cost([INV], ["tt"])
+        report.cost("ci", [INV], ["tt"])
     (folder / f"{INV}.json").unlink()
     with pytest.raises(SnagError, match=f"missing build/char/tt/{INV}.json"):
-        report.cost([INV], ["tt"])
+        report.cost("ci", [INV], ["tt"])
 
 
 def test_unknown_report_fails():
     with pytest.raises(SnagError, match="unknown report 'characterisation'"):
         report.build("characterisation", [INV], ["tt"])
+
+
+# ---------------------------------------------------------------------------
+# Cost of the whole library
+# ---------------------------------------------------------------------------
+
+FA = "sky130_fd_sc_hd__fa_1"
+LIBRARY_WALL = ("# timed runs\ncommit,cores,flow_s,signoff_s,exit,last_line\n"
+                'abc1234,8,2400,600,0,"SIGNOFF OPEN snag (not signed off): 5 passed; open: arcs, spec"\n')
+
+
+def library_run(tmp_path, monkeypatch, seconds, wall_text=LIBRARY_WALL, memory=None):
+    """cost.md of a library whose core-seconds are {(corner, cell): seconds}."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(report, "commit", lambda: "abc1234")
+    memory = memory or {}
+    for (corner, cell), value in seconds.items():
+        char_result(tmp_path, corner, cell, core_seconds=value, model_loads=2, model_load_seconds=0.5,
+                    transients=100, peak_memory_mb=memory.get((corner, cell), 50.0))
+    wall = tmp_path / "library_wall.csv"
+    wall.write_text(wall_text)
+    path = skeleton(tmp_path / "reports" / "cost.md", "# Characterisation cost")
+    cells = list(dict.fromkeys(cell for _, cell in seconds))
+    corners = list(dict.fromkeys(corner for corner, _ in seconds))
+    report.cost("library", cells, corners, wall)
+    return path.read_text()
+
+
+def test_library_cost_by_cell_and_corner(tmp_path, monkeypatch):
+    # 6000 core-s in all: fa_1 3600 (60%), inv_1 2400 (40%)
+    text = library_run(tmp_path, monkeypatch, {("tt", FA): 1200.0, ("tt", INV): 600.0,
+                                               ("ss", FA): 2400.0, ("ss", INV): 1800.0})
+    ci, library = sections_of(text)
+    assert ci.endswith("## 1. CI sample\n\nKept CI text.\n\n### 1.1 tt\n\nKept table.\n")
+    assert "`snag report cost --cells library`" in library and "commit abc1234" in library
+    assert "| fa_1  | 20.00 | 40.00 | 60.0  | 60.0      |" in library
+    assert "| inv_1 | 10.00 | 30.00 | 40.0  | 40.0      |" in library
+    assert "| total | 30.00 | 70.00 | 100.0 | 100.0     |" in library
+    # fa_1: 4 loads of 0.5 s, 200 transients, (3600 - 2) / 200 core-s each
+    assert "| fa_1  | 4           | 0.50       | 200        | 17.990               | 50      |" in library
+    assert "The whole library took 6000.0 core-seconds (100.0 core-minutes) in 8 model loads" in library
+    assert "within the plan's budget of 300 core-minutes" in library
+    assert "fa_1 dominates the cost, with 60.0 of 100.0 core-minutes (60.0%) in 4 model loads and 200 " \
+           "transients. The plan expected it to take about half." in library
+
+
+@pytest.mark.parametrize("seconds, sentence", [
+    (17994.0, "That is within the plan's budget of 300 core-minutes"),
+    (18006.0, "That is 0.1 core-minutes over the plan's budget of 300 core-minutes"),
+])
+def test_budget_just_either_side(tmp_path, monkeypatch, seconds, sentence):
+    text = library_run(tmp_path, monkeypatch, {("tt", FA): seconds})
+    assert sentence in text
+
+
+@pytest.mark.parametrize("minutes, sentence", [
+    (300.0, "within the plan's budget"), (299.9, "within the plan's budget"), (300.1, "0.1 core-minutes over"),
+])
+def test_budget_limit(minutes, sentence):
+    assert sentence in report.budget_sentence(minutes)
+
+
+@pytest.mark.parametrize("seconds, sentence", [
+    ({("tt", FA): 501.0, ("tt", INV): 499.0}, "fa_1 dominates the cost, with 8.3 of 16.7 core-minutes (50.1%)"),
+    ({("tt", FA): 499.0, ("tt", INV): 300.0, ("tt", NAND): 201.0},
+     "The largest share is fa_1's, 8.3 of 16.7 core-minutes (49.9%). The plan expected it"),
+])
+def test_dominant_share_just_either_side(tmp_path, monkeypatch, seconds, sentence):
+    assert sentence in library_run(tmp_path, monkeypatch, seconds)
+
+
+@pytest.mark.parametrize("first, second, name, share", [(600.0, 400.0, "fa_1", 60.0),
+                                                         (400.0, 600.0, "inv_1", 60.0)])
+def test_largest_share_in_both_orders(tmp_path, monkeypatch, first, second, name, share):
+    text = library_run(tmp_path, monkeypatch, {("tt", FA): first, ("tt", INV): second})
+    assert f"{name} dominates the cost, with 10.0 of 16.7 core-minutes ({share:.1f}%)" in text
+    if name == "inv_1":
+        assert "The plan expected fa_1 to take about half, and it took 40.0%." in text
+
+
+@pytest.mark.parametrize("memory, where", [({("tt", FA): 130.0, ("ss", INV): 120.0}, "130 MB (fa_1 at tt)"),
+                                           ({("tt", FA): 120.0, ("ss", INV): 130.0}, "130 MB (inv_1 at ss)")])
+def test_peak_memory_in_both_orders(tmp_path, monkeypatch, memory, where):
+    seconds = {("tt", FA): 600.0, ("tt", INV): 100.0, ("ss", FA): 600.0, ("ss", INV): 100.0}
+    text = library_run(tmp_path, monkeypatch, seconds, memory=memory)
+    assert f"The largest ngspice process took {where}." in text
+
+
+def test_timed_runs_of_the_library(tmp_path, monkeypatch):
+    wall = LIBRARY_WALL + "def5678,2,9000,,1,none\n"
+    text = library_run(tmp_path, monkeypatch, {("tt", FA): 600.0}, wall)
+    assert "| abc1234 | 8     | 40.0  | 10.0    | 0    | SIGNOFF OPEN snag (not signed off): 5 passed; open: " \
+           "arcs, spec |" in text
+    assert "| def5678 | 2     | 150.0 | not run | 1    | none" in text
+    assert "The timed run of commit abc1234 took 40.0 minutes for the flow and 10.0 minutes for signoff " \
+           "on 8 cores, and exited 0." in text
+
+
+def test_library_without_a_timed_run_of_its_commit(tmp_path, monkeypatch):
+    wall = LIBRARY_WALL.replace("abc1234", "def5678")
+    text = library_run(tmp_path, monkeypatch, {("tt", FA): 600.0}, wall)
+    assert "No timed run of commit abc1234 stands in the table." in text
+
+
+HEADER_LIBRARY = "commit,cores,flow_s,signoff_s,exit,last_line\n"
+
+
+@pytest.mark.parametrize("wall_text, message", [
+    ("", ":1: header is not commit,cores,flow_s,signoff_s,exit,last_line"),
+    ("# only a comment\ncommit,cores,flow_s,signoff_s,exit\n", ":2: header is not"),
+    (HEADER_LIBRARY, ": no timed run"),
+    (HEADER_LIBRARY + "abc,8,2400,600,0\n", ":2: expected 6 fields, found 5"),
+    (HEADER_LIBRARY + 'abc,8,2400,600,0,"SIGNOFF OPEN, x",y\n', ":2: expected 6 fields, found 7"),
+    (HEADER_LIBRARY + 'abc,8,2400,600,0,"SIGNOFF OPEN\n', ":2: unexpected end of data"),
+    (HEADER_LIBRARY + "abc,eight,2400,600,0,SIGNOFF OPEN\n", ":2: invalid literal for int()"),
+    (HEADER_LIBRARY + "abc,8,2400,ten,0,SIGNOFF OPEN\n", ":2: could not convert string to float: 'ten'"),
+    (HEADER_LIBRARY + " ,8,2400,600,0,SIGNOFF OPEN\n", ":2: the row names no commit"),
+    (HEADER_LIBRARY + "abc,0,2400,600,0,SIGNOFF OPEN\n", ":2: 0 cores and a flow of 2400.0 s is no timed run"),
+    (HEADER_LIBRARY + "abc,8,0,600,0,SIGNOFF OPEN\n", ":2: 8 cores and a flow of 0.0 s is no timed run"),
+    (HEADER_LIBRARY + "abc,8,nan,600,0,SIGNOFF OPEN\n", ":2: 8 cores and a flow of nan s"),
+    (HEADER_LIBRARY + "abc,8,2400,0,0,SIGNOFF OPEN\n", ":2: a signoff run of 0.0 s is no timed run"),
+    (HEADER_LIBRARY + "abc,8,2400,600,0,none\n", ":2: exit 0 without signoff's last line"),
+    (HEADER_LIBRARY + "abc,8,2400,600,0,Traceback\n", ":2: last line 'Traceback' is neither"),
+    (HEADER_LIBRARY + "abc,8,2400,,0,SIGNOFF OPEN\n", ":2: signoff's last line without its run time"),
+])
+def test_garbled_library_times_fail(tmp_path, wall_text, message):
+    path = tmp_path / "library_wall.csv"
+    path.write_text(wall_text)
+    with pytest.raises(SnagError, match=re.escape(f"{path}{message}")):
+        report.read_library_wall(path)
+
+
+@pytest.mark.parametrize("row", ["abc,8,2400,,1,none", "abc,8,2400,600,2,none", "abc,8,2400,600,1,SIGNOFF FAIL snag"])
+def test_failed_library_runs_are_read(tmp_path, row):
+    path = tmp_path / "library_wall.csv"
+    path.write_text(HEADER_LIBRARY + row + "\n")
+    assert report.read_library_wall(path)[0]["exit"] > 0
+
+
+def test_missing_library_times_fail(tmp_path):
+    with pytest.raises(SnagError, match="missing .*none.csv .run bash tests/time_library"):
+        report.read_library_wall(tmp_path / "none.csv")
+
+
+def test_committed_library_times_have_the_header():
+    lines = (ROOT / "reports" / "library_wall.csv").read_text().splitlines()
+    assert HEADER_LIBRARY.strip() in lines
 
 
 # ---------------------------------------------------------------------------
@@ -296,7 +566,7 @@ def test_offsets_at_kit_points_inside_our_ranges(tmp_path):
 def test_section_states_the_sign(tmp_path):
     folder, kit = disable_case(tmp_path)
     text = "\n".join(report.disable_section([EBUFN], ["tt"], folder, kit))
-    assert text.startswith("## Disable tables")
+    assert text.startswith("### Disable tables")
     assert "ours minus the kit's" in text
     assert "| tt | ebufn_8 | cell_fall | 4 | 5 | -2.50 | 25.00 | -0.24 | -5.69 |" in text
 
@@ -366,9 +636,9 @@ def test_reference_report_holds_the_section(tmp_path, monkeypatch):
     shutil.copy(ROOT / "signoff" / "snag.limits.toml", tmp_path / "signoff")
     monkeypatch.setattr(report.liberty, "LIB", folder)
     monkeypatch.setattr(report, "kit_library", kit)
-    report.reference([INV, EBUFN], ["tt"])
+    report.reference("ci", [INV, EBUFN], ["tt"])
     text = (tmp_path / "reports" / "kit_median.md").read_text()
-    assert "## Disable tables" in text
+    assert "### 1.2 Disable tables" in text
     assert "| tt | ebufn_8 | cell_rise | 4 | 5 |" in text
 
 
@@ -388,3 +658,192 @@ def test_table_not_quite_flat_keeps_its_load_range(tmp_path):
     almost = (OURS[0], OURS[1], [[0.10, 0.10, 0.10], [0.15, 0.15, 0.15], [0.50, 0.50, 0.5001]])
     folder, kit = disable_case(tmp_path, ours=almost)
     assert report.disable_rows([EBUFN], ["tt"], folder, kit)[0][3:5] == (4, 5)
+
+
+# ---------------------------------------------------------------------------
+# Release sign-off
+# ---------------------------------------------------------------------------
+
+RING = "the ring bench (five-stage FO4 ring of inv_1 aged to 1e8 s) is not built yet"
+TOOL = "tool: signoff drives the load index of a three-state output as the external load"
+PENDING = f"""# open items
+ci:spec:ring_cdm                 {RING}
+snag:spec:ring_cdm               {RING}
+snag:spec:ring_vdm               {RING}
+snag:arcs:sky130_fd_sc_hd__ebufn_8/*/delay/*   {TOOL}
+plan:path-replay                 not built
+"""
+LAST = "SIGNOFF OPEN snag (not signed off): 3 passed; open: arcs, spec; not applicable: goals"
+
+
+def item(name, status="pass", pending=None):
+    return {"name": name, "status": status, "text": "x"} | ({"pending": pending} if pending else {})
+
+
+def signoff_report(**changes):
+    checks = {
+        "liberty": {"status": "pass", "items": [item("tt/opensta"), item("tt/yosys")]},
+        "arcs": {"status": "open", "items": [item("inv_1/tt/delay/A-Y/rise"),
+                                             item("ebufn_8/tt/delay/A-Z/fall", "fail", TOOL),
+                                             item("ebufn_8/ss/delay/A-Z/fall", "fail", TOOL)]},
+        "spec": {"status": "open", "items": [item("pmos_shift"), item("ring_cdm", "fail", RING),
+                                             item("ring_vdm", "fail", RING)]},
+        "faults": {"status": "pass", "items": [item("reversed_sign")]},
+        "goals": {"status": "n/a", "items": []},
+    }
+    return {"version": "1.6c", "name": "snag", "verdict": "OPEN", "checks": checks} | changes
+
+
+def release_case(tmp_path, data=None, log=LAST, pending_text=PENDING):
+    source = tmp_path / "report.json"
+    source.write_text(json.dumps(signoff_report() if data is None else data, indent=1))
+    saved = tmp_path / "snag.log"
+    saved.write_text(f"signoff 1.6c: snag (models, sky130hd)\nOPEN  arcs  1 of 3 items passed\n{log}\n")
+    rows = tmp_path / "pending"
+    rows.write_text(pending_text)
+    out = tmp_path / "reports" / "release.md"
+    return source, saved, rows, out
+
+
+def release_text(tmp_path, **case):
+    source, saved, rows, out = release_case(tmp_path, **case)
+    report.release(source, saved, rows, out)
+    return out.read_text()
+
+
+def test_release_report(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "commit", lambda: "abc1234")
+    text = release_text(tmp_path)
+    assert text.startswith("# Release sign-off\n")
+    assert "`signoff run signoff/snag.toml` (signoff 1.6c) at commit abc1234" in text
+    assert f"\n    {LAST}\n" in text
+    assert "| liberty | pass   | 2     | 2      | 0      | 0       |" in text
+    assert "| arcs    | open   | 3     | 1      | 2      | 2       |" in text
+    assert "| spec    | open   | 3     | 1      | 2      | 2       |" in text
+    assert "| goals   | n/a    | 0     | 0      | 0      | 0       |" in text
+    # the ci row of the same reason is another configuration's, and plan rows are the project's own
+    assert "ci:spec:ring_cdm" not in text and "plan:path-replay" not in text
+    rows = re.sub(" +", " ", text)
+    assert f"| snag:spec:ring_cdm, snag:spec:ring_vdm | spec | 2 | {RING} |" in rows
+    assert f"| snag:arcs:sky130_fd_sc_hd__ebufn_8/*/delay/* | arcs | 2 | {TOOL} |" in rows
+
+
+def test_failed_item_off_the_list_is_counted(tmp_path):
+    data = signoff_report(verdict="FAIL")
+    data["checks"]["liberty"] = {"status": "fail", "items": [item("tt/opensta", "error"), item("tt/yosys", "fail")]}
+    text = release_text(tmp_path, data=data, log=LAST.replace("OPEN", "FAIL"))
+    assert "| liberty | fail   | 2     | 0      | 2      | 0       |" in text
+
+
+def test_passing_run_has_no_open_rows(tmp_path):
+    checks = {"liberty": {"status": "pass", "items": [item("tt/opensta")]}}
+    text = release_text(tmp_path, data=signoff_report(verdict="PASS", checks=checks),
+                        log="SIGNOFF PASS snag: 1 passed")
+    assert "No failed item of this run stands on" in text
+
+
+def test_open_item_without_its_row_fails(tmp_path):
+    source, saved, rows, out = release_case(tmp_path, pending_text=PENDING.replace("snag:spec:ring_", "ci:spec:ring_"))
+    with pytest.raises(SnagError, match=re.escape(f"{source}: 2 spec items (ring_cdm first) stand open under a "
+                                                  f"reason that no snag:spec row of {rows} gives")):
+        report.release(source, saved, rows, out)
+    assert not out.exists()
+
+
+def test_changed_reason_fails(tmp_path):
+    source, saved, rows, out = release_case(tmp_path, pending_text=PENDING.replace(TOOL, TOOL + " (mended)"))
+    with pytest.raises(SnagError, match="2 arcs items .* no snag:arcs row"):
+        report.release(source, saved, rows, out)
+
+
+def test_missing_report_json_fails(tmp_path):
+    source, saved, rows, out = release_case(tmp_path)
+    source.unlink()
+    with pytest.raises(SnagError, match=f"missing {re.escape(str(source))}"):
+        report.release(source, saved, rows, out)
+
+
+def test_garbled_report_json_fails(tmp_path):
+    source, saved, rows, out = release_case(tmp_path)
+    source.write_text('{"name": "snag",\n "checks": {\n')
+    with pytest.raises(SnagError, match=re.escape(f"{source}:3: garbled JSON")):
+        report.release(source, saved, rows, out)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: [data], "garbled report, not an object"),
+    (lambda data: data | {"name": ""}, "no configuration name"),
+    (lambda data: data | {"verdict": "MAYBE"}, "verdict 'MAYBE' is none of"),
+    (lambda data: data | {"checks": {}}, "no checks"),
+    (lambda data: data | {"checks": {"arcs": {"status": "late", "items": []}}}, "check arcs has status 'late'"),
+    (lambda data: data | {"checks": {"arcs": {"status": "pass"}}}, "check arcs has no item list"),
+    (lambda data: data | {"checks": {"arcs": {"status": "pass", "items": [item("a"), item("b", "skipped")]}}},
+     "item 1 of check arcs is garbled"),
+    (lambda data: data | {"checks": {"arcs": {"status": "pass", "items": [{"status": "pass"}]}}},
+     "item 0 of check arcs is garbled"),
+    (lambda data: data | {"checks": {"arcs": {"status": "open", "items": [item("a", "fail") | {"pending": 3}]}}},
+     "item 0 of check arcs is garbled"),
+])
+def test_garbled_report_structure_fails(tmp_path, change, message):
+    source, saved, rows, out = release_case(tmp_path, data=change(signoff_report()))
+    with pytest.raises(SnagError, match=re.escape(f"{source}: {message}")):
+        report.release(source, saved, rows, out)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("SIGNOFF OPEN snag (not signed off)\nTraceback (most recent call last):", ":4: last line 'Traceback"),
+    ("SIGNOFF FAIL snag (not signed off): 3 passed; failed: arcs", ":3: signoff's last line names FAIL snag, while"),
+    ("SIGNOFF OPEN ci (not signed off): 3 passed", ":3: signoff's last line names OPEN ci"),
+    ("signoff open snag", ":3: last line 'signoff open snag' is not signoff's verdict"),
+])
+def test_garbled_saved_output_fails(tmp_path, log, message):
+    source, saved, rows, out = release_case(tmp_path, log=log)
+    with pytest.raises(SnagError, match=re.escape(f"{saved}{message}")):
+        report.release(source, saved, rows, out)
+
+
+def test_missing_or_empty_saved_output_fails(tmp_path):
+    source, saved, rows, out = release_case(tmp_path)
+    saved.write_text("\n\n")
+    with pytest.raises(SnagError, match=re.escape(f"{saved}:1: empty")):
+        report.release(source, saved, rows, out)
+    saved.unlink()
+    with pytest.raises(SnagError, match=re.escape(f"missing {saved}, the saved output of signoff run")):
+        report.release(source, saved, rows, out)
+
+
+def test_release_takes_no_cells(capsys):
+    assert cli.main(["report", "release", "--cells", "ci"]) == 1
+    assert "takes no --cells" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Corner left out of a configuration
+# ---------------------------------------------------------------------------
+
+LEFT_OUT = "snag:liberty:ss/present   ss misses the 25% bound: pooled median 26.1% at ss\n"
+
+
+def left_out_run(tmp_path, monkeypatch, figures, pending_text=LEFT_OUT):
+    signoff_run(tmp_path, monkeypatch, figures, name="snag")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(pending_text)
+    report.reference("library", [INV, NAND], ["tt", "ss"])
+    return (tmp_path / "reports" / "kit_median.md").read_text()
+
+
+def test_left_out_corner_is_listed_with_its_row(tmp_path, monkeypatch):
+    text = left_out_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 21.5})
+    assert "### 2.1 tt\n\nsignoff reports a pooled median error of 21.50% at tt" in text
+    assert "### 2.2 ss\n\nss is left out of `signoff/snag.toml`" in text
+    assert "`snag:liberty:ss/present` of `signoff/pending` reads: ss misses the 25% bound: pooled median 26.1%" in text
+
+
+@pytest.mark.parametrize("figures, pending_text", [
+    ({"kit_median_error_tt_plain_pct": 21.5}, LEFT_OUT.replace("snag:", "ci:")),
+    ({"kit_median_error_tt_plain_pct": 21.5}, LEFT_OUT.replace("ss/present", "tt/present")),
+    ({"kit_median_error_tt_plain_pct": 21.5, "kit_median_error_ss_plain_pct": None}, LEFT_OUT),
+])
+def test_missing_figure_without_its_row_fails(tmp_path, monkeypatch, figures, pending_text):
+    with pytest.raises(SnagError, match="report.json: figure kit_median_error_ss_plain_pct is missing or not a number"):
+        left_out_run(tmp_path, monkeypatch, figures, pending_text)

@@ -46,8 +46,10 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag grade` | prints the findings and writes `reports/findings.csv`, `.md` and `.png`, with OpenSTA's `report_dcalc` runs in `build/dcalc/CORNER/`; `--derate D` (default 0.05), and `--strict` exits 1 when an arc is not covered |
 | `snag map` | `build/map/CORNER/`, and fails unless `map.v` maps onto each library's cells and is proven equal to it |
 | `snag tristate` | `reports/tristate.md`, and fails when a delay or slew table of a three-state output misses a direct run at its external load by more than 5% or 2 ps |
-| `snag report cost` | `reports/cost.md`, with the timed CI runs of `reports/ci_wall.csv` |
-| `snag report reference` | `reports/kit_median.md`, from the last `signoff run signoff/ci.toml` |
+| `snag report cost` | the section of `reports/cost.md` for the cell set, with the timed runs of `reports/ci_wall.csv` for `--cells ci` and of `reports/library_wall.csv` for the library, whose total is compared with the budget of 300 core-minutes |
+| `snag report reference` | the section of `reports/kit_median.md` for the cell set, from the last `signoff run signoff/ci.toml` for `--cells ci` and `signoff run signoff/snag.toml` for the library |
+| `snag report release` | `reports/release.md`, from `build/signoff/snag/report.json` and the output of `signoff run signoff/snag.toml` saved in `build/signoff/snag.log` |
+| `bash tests/time_library CORES` | a timed `snag run` and `signoff run signoff/snag.toml` of the whole library on a clean clone of HEAD, pinned to a taskset list (default `all`), with a row of `reports/library_wall.csv` and the clone's findings, cost, kit median and release reports copied back |
 | `snag criterion` | `reports/disable_criterion.md` and `.csv`, the search that chose the disable criterion (not part of `tests/run`) |
 | `snag pending` | prints `signoff/pending` and refuses an accuracy gate on it |
 | `snag bench ageing` | the ageing bench that signoff runs at every corner |

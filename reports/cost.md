@@ -1,6 +1,10 @@
 # Characterisation cost
 
-Written by `snag report cost` from `build/char/*/*.json` of the flow run at commit 0c87ba6. Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. Peak memory is the largest resident size of one ngspice process.
+Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. Peak memory is the largest resident size of one ngspice process. Each section is renewed by its own command, and the other is kept as it stands, because the two runs are made in different trees.
+
+## 1. CI sample
+
+Written by `snag report cost` from `build/char/*/*.json` of the flow run at commit 0c87ba6. The cost of each corner and cell is given below.
 
 | corner | cell | model loads | transients | core-s | s per load | core-s per transient | peak MB |
 |---|---|---|---|---|---|---|---|
@@ -75,3 +79,7 @@ Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wa
 | 90e1e08 | 2 | 25.4 min | 0 | SIGNOFF OPEN | tests/time_ci |
 | 3a11610 | 2 | 25.8 min | 0 | SIGNOFF OPEN | tests/time_ci |
 | 0c87ba6 | 2 | 25.3 min | 0 | SIGNOFF OPEN | tests/time_ci |
+
+## 2. Whole library
+
+No timed run of the whole library has been reported here yet. `snag report cost --cells library` writes this section from `build/char/*/*.json` and `reports/library_wall.csv`.

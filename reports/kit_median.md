@@ -1,8 +1,12 @@
 # Kit median error
 
-Written by `snag report reference` from `build/signoff/ci/report.json` and signoff's reference tables of the run of `signoff run signoff/ci.toml` at commit 0c87ba6. The pooled median is signoff's own figure, and signoff judges it. The medians by cell and by output edge are computed here from the same tables and are reported, not judged.
+The pooled median is signoff's own figure, and signoff judges it. The medians by cell and by output edge are computed here from the same reference tables and are reported, not judged. Each section is renewed by its own command, and the other is kept as it stands, because the two runs are made in different trees.
 
-## tt
+## 1. CI sample
+
+Written by `snag report reference` from `build/signoff/ci/report.json` and signoff's reference tables of the run of `signoff run signoff/ci.toml` at commit 0c87ba6.
+
+### 1.1 tt
 
 signoff reports a pooled median error of 9.65% at tt. The medians below are taken from the 4164 entries of its reference table.
 
@@ -16,7 +20,7 @@ signoff reports a pooled median error of 9.65% at tt. The medians below are take
 | output rising | 2082 | 11.72 |
 | output falling | 2082 | 7.82 |
 
-## ss
+### 1.2 ss
 
 signoff reports a pooled median error of 22.95% at ss. The medians below are taken from the 3512 entries of its reference table.
 
@@ -30,7 +34,7 @@ signoff reports a pooled median error of 22.95% at ss. The medians below are tak
 | output rising | 1756 | 14.13 |
 | output falling | 1756 | 26.43 |
 
-## ff
+### 1.3 ff
 
 signoff reports a pooled median error of 14.33% at ff. The medians below are taken from the 4668 entries of its reference table.
 
@@ -44,7 +48,7 @@ signoff reports a pooled median error of 14.33% at ff. The medians below are tak
 | output rising | 2334 | 17.83 |
 | output falling | 2334 | 11.08 |
 
-## Disable tables
+### 1.4 Disable tables
 
 The three_state_disable tables of `build/lib` are compared with the kit's at every kit grid point inside our index ranges, by bilinear interpolation of our table. A table that does not change with load is read at the nearest load of its range. Kit points outside those ranges are counted and left out. An offset is ours minus the kit's, so a disable time earlier than the kit's is negative, and the percentage is taken of the kit's magnitude. The largest offset is the one of largest magnitude. The offsets are given below.
 
@@ -56,3 +60,7 @@ The three_state_disable tables of `build/lib` are compared with the kit's at eve
 | ss | ebufn_8 | cell_fall | 35 | 14 | -0.47 | 28.89 | -0.60 | 241.44 |
 | ff | ebufn_8 | cell_rise | 49 | 0 | 7.34 | 10.09 | 12.80 | 15.91 |
 | ff | ebufn_8 | cell_fall | 49 | 0 | 7.87 | 74.48 | 20.50 | 1445.07 |
+
+## 2. Whole library
+
+No run of `signoff run signoff/snag.toml` has been reported here yet. `snag report reference --cells library` writes this section from `build/signoff/snag/`.
