@@ -8,32 +8,34 @@ This release builds the parts below.
 
 | part | built for |
 |---|---|
-| plain netlists, parallel devices merged | inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8 (the CI sample) |
+| plain netlists, parallel devices merged | the nine default cells: the graded mux2i_1, a2bb2o_4, fa_1, o311ai_2, ebufn_8 and nand3b_1, and the support cells inv_1, buf_1 and nand2_1 |
 | threshold sweep of every device size | tt, ss, ff |
 | NBTI law and shift table | all eight corners |
 | aged netlists | all eight corners |
-| characterisation and Liberty, with ebufn_8's three-state arcs | the CI sample at all eight corners |
+| characterisation and Liberty, with non-unate arcs as one group per sense and ebufn_8's three-state arcs | the nine cells at all eight corners |
 | Yosys mapping of `tests/cases/designs/map.v` | every written library |
 | disable criterion search against the kit's ebufn_8 tables | tt, ss, ff |
 | three-state accuracy gate | every delay and slew table of ebufn_8's Z, at the external load |
-| grading with the derate verdict, and OpenSTA's `report_dcalc` on `tests/cases/designs/grade_ci.v` | the CI sample at the five aged corners |
-| ageing bench and the three planted faults | all eight corners, under `signoff run signoff/ci.toml` |
+| grading with the derate verdict, and OpenSTA's `report_dcalc` on `tests/cases/designs/grade.v` (`grade_ci.v` for the CI sample) | the nine cells at the five aged corners |
+| ageing bench and the three planted faults | all eight corners, under `signoff run signoff/ci.toml` and `signoff/snag.toml` |
 
-Every other cell and study (mux2i_1, a2bb2o_4, fa_1 and o311ai_2, the path replay, the ring oscillator and the wired view) stands on `signoff/pending`, one row each with its reason. Until the wired view is built, an arc that ages on an internal node reads "open (wired view)" at best.
+CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) with `signoff/ci.toml`. The whole library costs too much for CI, so its release sign-off `signoff/snag.toml` is run outside CI by the command of section 2. The studies that are not built yet (the path replay, the ring oscillator and the wired view) stand on `signoff/pending`, one row each with its reason. Until the wired view is built, an arc that ages on an internal node reads "open (wired view)" at best.
 
 ## 2. Commands
 
-On a fresh machine with the tools below, the main job on the default cells and corners (the CI sample at all eight corners) builds the libraries and grades them:
+On a fresh machine with the tools below, the main job builds the libraries of the nine default cells at all eight corners and grades them:
 
     python3 -m pip install -e . && snag run
 
-and the flow on the CI cells, SNAG's own checks, the cost report, the tests and the sign-off run are
+and the flow on the CI sample, SNAG's own checks, the cost report, the tests and the sign-off run are
 
     bash tests/run
 
+The main job takes about an hour on 8 cores (`reports/cost.md`, section 2). Its release sign-off is `signoff run signoff/snag.toml`, run after `snag run`; `bash tests/time_library` runs both on a clean clone and times them.
+
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 
-The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. `snag run` ends with `snag grade` unless it is given `--no-grade` or no aged corner. The commands after `snag grade` are not part of `snag run`. `bash tests/run` calls `snag run --no-grade`, then `snag map`, `snag tristate`, both reports, the tests and the sign-off run, and grades last.
+The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. `--cells` takes cell names and the sets `ci` (the CI sample) and `library` (the nine default cells, the default). `snag run` ends with `snag grade` unless it is given `--no-grade` or no aged corner. The commands after `snag grade` are not part of `snag run`. `bash tests/run` calls `snag run --cells ci --no-grade`, then `snag map`, `snag tristate`, both reports, the tests and the sign-off run, and grades last.
 
 | command | writes |
 |---|---|
@@ -42,7 +44,7 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag law` | `build/law.csv`, `reports/nbti.csv` |
 | `snag age` | `build/netlists/nbti/nbti_models.spice`, `build/shift.csv`, `reports/shift.csv`, and `build/netlists/CORNER/CELL.spice` for all eight corners |
 | `snag characterize` | `build/char/CORNER/CELL.json`, from the deck templates in `snag/decks/` |
-| `snag liberty` | `build/lib/CORNER.lib` |
+| `snag liberty` | `build/lib/CORNER.lib`, and a one-cell library `build/lib/CORNER/CELL.lib` of each cell |
 | `snag grade` | prints the findings and writes `reports/findings.csv`, `.md` and `.png`, with OpenSTA's `report_dcalc` runs in `build/dcalc/CORNER/`; `--derate D` (default 0.05), and `--strict` exits 1 when an arc is not covered |
 | `snag map` | `build/map/CORNER/`, and fails unless `map.v` maps onto each library's cells and is proven equal to it |
 | `snag tristate` | `reports/tristate.md`, and fails when a delay or slew table of a three-state output misses a direct run at its external load by more than 5% or 2 ps |
@@ -58,6 +60,6 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 
 ## 3. Tools
 
-The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI cells) on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, `snag map` runs Yosys with its built-in ABC, and `snag grade` runs `sta/dcalc.tcl` in OpenSTA. The plot of `snag grade` needs matplotlib, which the package installs. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
+The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI sample) and `signoff/snag.toml` (the whole library, with the committed sample `liberty/ff_vdm_10y/sky130_fd_sc_hd__mux2i_1.lib`), both on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, `snag map` runs Yosys with its built-in ABC, and `snag grade` runs `sta/dcalc.tcl` in OpenSTA. The plot of `snag grade` needs matplotlib, which the package installs. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts it, but it is not a sign-off. The ring rows of the specification fail until the ring bench is built, so this release cannot end in `SIGNOFF PASS`. Two more rows hold the arcs items of ebufn_8's Z delay and slew tables, because signoff drives a three-state output's load index as the external load while SNAG's index is the total net capacitance, as OpenSTA's is. `snag tristate` checks those tables in its place.
