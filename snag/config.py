@@ -86,6 +86,11 @@ def cell_names(names):
     return out
 
 
+def cell_set(cells):
+    """"ci" when every cell is in the CI sample, else "library"."""
+    return "ci" if all(cell in CI_CELLS for cell in cells) else "library"
+
+
 def short(cell):
     return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import lef
 from .config import (BUILD, CELLS, CHAR, DUTY, MAX_TRANSITION_NS, SCHEMES, UNITS, YEAR_S, SnagError,
-                     replace_file, short)
+                     cell_set, replace_file, short)
 from .pending import PENDING, read as read_pending
 
 LIB = BUILD / "lib"
@@ -863,6 +863,19 @@ def corner_row(rows, corner):
     return present_row(rows, f"{corner}/present")
 
 
+def left_out_row(rows, cells, corner):
+    """The row library:corner:CORNER that leaves a corner out of the whole library's files, or None.
+
+    The CI sample keeps every corner, so such a row never applies to it.
+    """
+    if cell_set(cells) != "library":
+        return None
+    for row in rows:
+        if row[1] == f"library:corner:{corner}":
+            return row
+    return None
+
+
 def open_library(corner, cells, lib_folder, rows, pending, notes, problems):
     """(library or None, cells left out of it on pending rows) of one corner.
 
@@ -870,6 +883,10 @@ def open_library(corner, cells, lib_folder, rows, pending, notes, problems):
     without a row adds a problem. A garbled library fails.
     """
     path = Path(lib_folder) / f"{corner.name}.lib"
+    row = left_out_row(rows, cells, corner.name)
+    if row is not None:
+        notes.append(f"corner {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
+        return None, set(cells)
     if not path.is_file():
         row = corner_row(rows, corner.name)
         if row is not None:
@@ -917,6 +934,16 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
     empty, unlisted = [], []
     for corner in corners:
         out = Path(lib_folder) / f"{corner.name}.lib"
+        row = left_out_row(rows, cells, corner.name)
+        if row is not None:
+            # a stale library of an earlier run would otherwise pass for this one
+            out.unlink(missing_ok=True)
+            for cell in cells:
+                (Path(lib_folder) / corner.name / f"{cell}.lib").unlink(missing_ok=True)
+            line_no, key, reason = row
+            print(f"snag liberty: {corner.name}: corner left out of the library, {key} on {pending}:{line_no}: "
+                  f"{reason}", file=sys.stderr)
+            continue
         present, absent = [], []
         for cell in cells:
             path = Path(char_folder) / corner.name / f"{cell}.json"

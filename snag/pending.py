@@ -18,6 +18,7 @@ KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*.-]+(:\S+)?$")
 GATES = {
     "path_accuracy":     "replayed timed paths within 10% of OpenSTA",
     "tristate_accuracy": "three-state output tables within 5% or 2 ps at unseen points, at the external load",
+    "reference":         "signoff's kit median error at each fresh corner, 25% for plain netlists",
 }
 
 

@@ -525,3 +525,47 @@ def test_one_cell_library_of_a_left_out_cell_is_removed(tmp_path, corners):
     build([NAND, INV], [corners["tt_10y"]], only_inverter(tmp_path), tmp_path, rows)
     assert not stale.exists()
     assert (tmp_path / "lib" / "tt_10y" / f"{INV}.lib").is_file()
+
+
+LIBRARY = [NAND, INV, "sky130_fd_sc_hd__mux2i_1"]
+LEFT_OUT = "# open items\nlibrary:corner:tt  kit median at tt 30.00% for the nine cells\n"
+
+
+def test_corner_row_leaves_the_corner_out_of_the_library(tmp_path, corners, capsys):
+    stale = tmp_path / "lib" / "tt.lib"
+    single = tmp_path / "lib" / "tt" / f"{INV}.lib"
+    single.parent.mkdir(parents=True)
+    stale.write_text("stale")
+    single.write_text("stale")
+    rows = LEFT_OUT + "ci:liberty:*/tt_10y/present  mux2i_1 and nand3b_1 are not in the cases at tt_10y\n"
+    written = build(LIBRARY, [corners["tt"], corners["tt_10y"]], CASES, tmp_path, rows)
+    assert list(written) == ["tt_10y"]
+    assert not stale.exists() and not single.exists()
+    assert "tt: corner left out of the library, library:corner:tt on" in capsys.readouterr().err
+
+
+def test_corner_row_does_not_apply_to_the_ci_sample(tmp_path, corners):
+    rows = LEFT_OUT + f"ci:liberty:{NAND}/tt_10y/present  the cases hold no nand3b_1 at tt_10y\n"
+    written = build([NAND, INV], [corners["tt"], corners["tt_10y"]], CASES, tmp_path, rows)
+    assert list(written) == ["tt", "tt_10y"]
+
+
+@pytest.mark.parametrize("key", ["library:corner:tt_10y", "library:corner:*", "snag:corner:tt",
+                                 "library:liberty:tt"])
+def test_other_rows_leave_no_corner_out(tmp_path, corners, key):
+    rows = f"{key}  a row of another corner, name or check\n"
+    rows += "ci:liberty:sky130_fd_sc_hd__mux2i_1/tt/present  not characterised in the cases\n"
+    written = build(LIBRARY, [corners["tt"]], CASES, tmp_path, rows)
+    assert list(written) == ["tt"]
+
+
+def test_open_library_of_a_left_out_corner(tmp_path, corners):
+    pending = tmp_path / "pending"
+    pending.write_text(LEFT_OUT)
+    notes, problems = [], []
+    library, left_out = liberty.open_library(corners["tt"], LIBRARY, tmp_path, liberty.read_pending(pending),
+                                             pending, notes, problems)
+    assert library is None and left_out == set(LIBRARY)
+    assert notes == [f"corner tt left out, library:corner:tt on {pending}:2: kit median at tt 30.00% "
+                     f"for the nine cells"]
+    assert problems == []

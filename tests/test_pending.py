@@ -61,7 +61,8 @@ def test_missing_list_fails(tmp_path):
                                  "plan:replay:path_accuracy", "plan:replay:path_accuracy/tt",
                                  "*:path_accuracy",
                                  "plan:tristate_accuracy", "ci:tristate_accuracy:ebufn_8",
-                                 "plan:arcs:tristate_accuracy", "*:bench:tristate_accuracy"])
+                                 "plan:arcs:tristate_accuracy", "*:bench:tristate_accuracy",
+                                 "ci:reference:tt", "snag:reference", "*:reference:ss/plain"])
 def test_gate_row_fails(tmp_path, key):
     path = write(tmp_path, f"ci:spec:ring_cdm  no ring bench yet\n{key}  missed\n")
     with pytest.raises(SnagError, match=f"pending:2: {key.replace('*', '[*]')}"):
@@ -69,7 +70,7 @@ def test_gate_row_fails(tmp_path, key):
 
 
 @pytest.mark.parametrize("key", ["plan:path-replay", "plan:path_accuracy_notes",
-                                 "ci:arcs:sky130_fd_sc_hd__inv_1/tt", "ci:reference:tt"])
+                                 "ci:arcs:sky130_fd_sc_hd__inv_1/tt", "library:corner:ss", "plan:references"])
 def test_other_rows_pass(tmp_path, key):
     path = write(tmp_path, f"{key}  open\n")
     assert [row[1] for row in pending.check(path)] == [key]
