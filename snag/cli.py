@@ -86,8 +86,9 @@ def step_grade(args):
                         f"grading)")
 
     graded = {corner.name for corner in aged} | {fresh_corner(corner, corners).name for corner in aged}
-    delays = dcalc.delays(cells, [c for c in corners.values() if c.name in graded], liberty.LIB)
-    findings = grade.build(cells, aged, corners, getattr(args, "derate", grade.DERATE), delays)
+    design = dcalc.choose_design(cells)
+    delays = dcalc.delays(cells, [c for c in corners.values() if c.name in graded], liberty.LIB, design)
+    findings = grade.build(cells, aged, corners, getattr(args, "derate", grade.DERATE), delays, design=design)
     if getattr(args, "strict", False) and any(row.verdict != grade.COVERED for row in findings.rows):
         return 1
     return 0

@@ -11,11 +11,13 @@ from pathlib import Path
 from . import liberty
 from .config import BUILD, SnagError, tool
 
-SCRIPT = Path("sta/dcalc.tcl")
-DESIGN = Path("tests/cases/designs/grade_ci.v")
-DCALC  = BUILD / "dcalc"
-REPORT = "dcalc.rpt"
-LOG    = "sta.log"
+SCRIPT         = Path("sta/dcalc.tcl")
+DESIGN_FOLDER  = Path("tests/cases/designs")
+DESIGN         = DESIGN_FOLDER / "grade_ci.v"
+LIBRARY_DESIGN = DESIGN_FOLDER / "grade.v"
+DCALC          = BUILD / "dcalc"
+REPORT         = "dcalc.rpt"
+LOG            = "sta.log"
 
 ARC_TYPES = {
     "combinational":    "combinational",
@@ -33,6 +35,7 @@ EDGES = {
 
 STA_PROBLEM = re.compile(r"^\s*(warning|error)\b.*$", re.IGNORECASE | re.MULTILINE)
 INSTANCE = re.compile(r"^\s*(\w+)\s+(g_\w+)\s*\(", re.MULTILINE)
+MODULE = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -244,26 +247,35 @@ def read(path):
 # ---------------------------------------------------------------------------
 
 def library_arcs(library, cell, path):
-    """(related_pin, output, timing_type, edge) of every delay table of a cell."""
+    """(related_pin, output, timing_type, timing_sense, when, edge) of every delay table of a cell.
+
+    report_dcalc prints each timing group of a pin pair as its own block with
+    its sense and without its when, so two groups of one pin pair, type and
+    sense could not be told apart and are refused.
+    """
     group = library.group("cell", cell)
     if group is None:
         raise SnagError(f"{path}: no cell {cell}")
-    arcs, seen = set(), set()
+    arcs, seen = set(), {}
     for pin in group.groups_of("pin"):
         for timing in pin.groups_of("timing"):
             related = timing.attributes.get("related_pin")
             kind = timing.attributes.get("timing_type", "combinational")
+            sense = timing.attributes.get("timing_sense")
             if kind not in EDGES:
                 raise SnagError(f"{path}:{timing.line}: {cell} timing_type {kind} is not graded")
-            if (related, kind) in seen:
-                # Two groups of one pin and type differ only by their when
-                # condition, which report_dcalc does not print
-                raise SnagError(f"{path}:{timing.line}: {cell} has more than one {kind} group from "
-                                f"{related} to {pin.name}")
-            seen.add((related, kind))
+            if sense not in ("positive_unate", "negative_unate"):
+                raise SnagError(f"{path}:{timing.line}: {cell} {kind} group from {related} to {pin.name} has "
+                                f"timing_sense {sense!r}, not positive_unate or negative_unate")
+            pair = (related, pin.name, kind, sense)
+            if pair in seen:
+                raise SnagError(f"{path}:{timing.line}: {cell} has a second {kind} {sense} group from "
+                                f"{related} to {pin.name} (first on line {seen[pair]}), which report_dcalc "
+                                f"would print alike")
+            seen[pair] = timing.line
             for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
                 if timing.group(table) is not None:
-                    arcs.add((related, pin.name, kind, edge))
+                    arcs.add((related, pin.name, kind, sense, timing.attributes.get("when"), edge))
     return arcs
 
 
@@ -286,20 +298,44 @@ def design_cells(design=DESIGN):
     return sorted(set(re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\w+\s*\(", text, re.MULTILINE)))
 
 
+def top_module(design):
+    """Name of the one module of a design."""
+    names = MODULE.findall(Path(design).read_text())
+    if len(names) != 1:
+        raise SnagError(f"{design}: {len(names)} modules, expected exactly one")
+    return names[0]
+
+
+def choose_design(cells, designs=(DESIGN, LIBRARY_DESIGN)):
+    """The first design that grades every cell; a cell that no design grades fails with its name."""
+    placed = [(Path(design), placed_cells(design)) for design in designs]
+    for design, graded in placed:
+        if all(cell in graded for cell in cells):
+            return design
+    absent = [cell for cell in cells if not any(cell in graded for _, graded in placed)]
+    if absent:
+        raise SnagError(f"no grading design ({', '.join(str(d) for d, _ in placed)}) places a graded "
+                        f"instance of {', '.join(absent)}")
+    raise SnagError(f"no one grading design places every cell of {', '.join(cells)}")
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_sta(library_path, folder):
-    """Run sta/dcalc.tcl on one library in folder; returns the report path."""
+def run_sta(library_path, folder, design=DESIGN):
+    """Run sta/dcalc.tcl on one library and design in folder; returns the report path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not SCRIPT.is_file():
         raise SnagError(f"missing OpenSTA script {SCRIPT}")
     report, log_path = folder / REPORT, folder / LOG
     report.unlink(missing_ok=True)
+    if not Path(design).is_file():
+        raise SnagError(f"missing grading design {design}")
     env = dict(os.environ, SNAG_LIBERTY=str(Path(library_path).resolve()),
-               SNAG_DCALC_REPORT=str(report.resolve()))
+               SNAG_DCALC_REPORT=str(report.resolve()), SNAG_DESIGN=str(Path(design).resolve()),
+               SNAG_TOP=top_module(design))
     command = [tool("sta"), "-no_init", "-no_splash", "-exit", str(SCRIPT.resolve())]
     with open(log_path, "w") as log:
         process = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=log,
@@ -321,7 +357,7 @@ def check_log(log_path, returncode):
 
 
 def corner_delays(corner_name, cells, library_path, folder, design=DESIGN):
-    """{(corner, cell, related_pin, output, timing_type, edge): Delay} of one library."""
+    """{(corner, cell, related_pin, output, timing_type, timing_sense, when, edge): Delay} of one library."""
     library_path = Path(library_path)
     library = liberty.read(library_path)
     placed = placed_cells(design)
@@ -332,13 +368,17 @@ def corner_delays(corner_name, cells, library_path, folder, design=DESIGN):
     if missing:
         raise SnagError(f"{library_path}: no cell {', '.join(missing)}, which {design} places")
 
-    report = run_sta(library_path, folder)
+    report = run_sta(library_path, folder, design)
     return collect(corner_name, cells, library, library_path, read(report), report, placed)
 
 
 def collect(corner_name, cells, library, library_path, blocks, report, placed):
-    """Parsed arcs keyed for the grader; a library arc that the report lacks fails."""
-    found = {}
+    """Parsed arcs keyed for the grader; a library arc that the report lacks fails.
+
+    A block is matched to the timing group of its pins, type and sense, and
+    takes that group's when, which the report does not print.
+    """
+    conditions, found = {}, {}
     for block in blocks:
         where = f"{block.delay.path}:{block.delay.line}"
         if block.library != library.name:
@@ -346,34 +386,46 @@ def collect(corner_name, cells, library, library_path, blocks, report, placed):
         if placed.get(block.cell) != block.instance:
             raise SnagError(f"{where}: instance {block.instance} holds {block.cell}, which the design "
                             f"grades as {placed.get(block.cell)}")
-        key = (block.cell, block.related_pin, block.output, block.timing_type, block.edge)
+        if block.cell not in conditions:
+            conditions[block.cell] = {arc[:4]: arc[4] for arc in library_arcs(library, block.cell, library_path)}
+        pair = (block.related_pin, block.output, block.timing_type, block.sense)
+        if pair not in conditions[block.cell]:
+            raise SnagError(f"{where}: {block.cell} {' '.join(pair)} has no timing group in {library_path}")
+        key = (block.cell, *pair, conditions[block.cell][pair], block.edge)
         if key in found:
-            raise SnagError(f"{where}: {' '.join(key)} reported twice, "
-                            f"first on line {found[key].line}")
+            raise SnagError(f"{where}: {words(key)} reported twice, first on line {found[key].line}")
         found[key] = block.delay
 
     out = {}
     for cell in cells:
         expected = {(cell,) + arc for arc in library_arcs(library, cell, library_path)}
         reported = {key for key in found if key[0] == cell}
-        absent = sorted(expected - reported)
+        absent = sorted(expected - reported, key=words)
         if absent:
-            raise SnagError(f"{report}: no report_dcalc arc "
-                            + "; ".join(" ".join(key) for key in absent) + f" of {library_path}")
-        extra = sorted(reported - expected)
+            raise SnagError(f"{report}: no report_dcalc arc " + "; ".join(words(key) for key in absent)
+                            + f" of {library_path}")
+        extra = sorted(reported - expected, key=words)
         if extra:
-            raise SnagError(f"{found[extra[0]].path}:{found[extra[0]].line}: arc {' '.join(extra[0])} "
+            raise SnagError(f"{found[extra[0]].path}:{found[extra[0]].line}: arc {words(extra[0])} "
                             f"has no delay table in {library_path}")
-        for key in sorted(expected):
+        for key in expected:
             out[(corner_name,) + key] = found[key]
     return out
 
 
-def delays(cells, corners, lib_folder=liberty.LIB):
-    """report_dcalc delays of every arc of cells in LIB/CORNER.lib, each run in build/dcalc/CORNER."""
+def words(key):
+    """A delay key as text, its condition as 'when C' and left out when there is none."""
+    *head, when, edge = key
+    return " ".join(head + ([f"when {when}"] if when else []) + [edge])
+
+
+def delays(cells, corners, lib_folder=liberty.LIB, design=None):
+    """report_dcalc delays of every arc of cells in LIB/CORNER.lib, each run in build/dcalc/CORNER, on
+    the first design that grades every cell unless one is given."""
+    design = design or choose_design(cells)
     out = {}
     for corner in corners:
         name = getattr(corner, "name", corner)
         path = Path(lib_folder) / f"{name}.lib"
-        out.update(corner_delays(name, cells, path, DCALC / name))
+        out.update(corner_delays(name, cells, path, DCALC / name, design))
     return out

@@ -99,14 +99,39 @@ def verdict(margin_ps, wired):
 # ---------------------------------------------------------------------------
 # Wired view
 # ---------------------------------------------------------------------------
+# A stage is a set of nodes joined by device channels, cut at the supply pins.
+# An arc ages on an internal node when it passes through a stage that holds a
+# PMOS and drives a node which is no port and gates a device. The node between
+# series devices of one stage gates nothing and does not count, because its
+# missing junction capacitance slows fresh and aged runs of that stage alike,
+# as the missing drain junction of every output does.
 
 def pmos(device):
     return "pfet" in device.model.lower()
 
 
-def ages_internally(subckt, pin):
-    """True when a PMOS gated by pin, or by an internal node that pin drives, has
-    its drain or source on an internal node (one that is not a port)."""
+def stages(subckt):
+    """{node: stage} of every node that a channel reaches, supply pins left out."""
+    parent = {}
+
+    def root(node):
+        while parent.setdefault(node, node) != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for device in subckt.devices:
+        drain, _, source, _ = device.nodes
+        ends = [node for node in (drain, source) if node not in SUPPLY_PINS]
+        for node in ends:
+            root(node)
+        if len(ends) == 2:
+            parent[root(ends[0])] = root(ends[1])
+    return {node: root(node) for node in parent}
+
+
+def internal_outputs(subckt, pin, outputs):
+    """Outputs that pin reaches through an internal stage that a PMOS charges."""
     ports = set(subckt.ports)
     if pin not in ports:
         raise SnagError(f"{subckt.path}:{subckt.line}: .subckt {subckt.name} has no port {pin}")
@@ -115,29 +140,44 @@ def ages_internally(subckt, pin):
             raise SnagError(f"{subckt.path}:{device.line}: {device.name} has {len(device.nodes)} nodes, "
                             f"expected drain, gate, source and bulk")
 
-    reached, frontier = {pin}, [pin]
+    stage_of = stages(subckt)
+    members, charged, gated = {}, set(), {}
+    for node, stage in stage_of.items():
+        members.setdefault(stage, set()).add(node)
+    for device in subckt.devices:
+        drain, gate, source, _ = device.nodes
+        gated.setdefault(gate, []).append(device)
+        stage = next((stage_of[n] for n in (drain, source) if n in stage_of), None)
+        if stage is not None and pmos(device):
+            charged.add(stage)
+
+    found = set()
+    seen, frontier = {(pin, False)}, [(pin, False)]
     while frontier:
-        node = frontier.pop()
-        for device in subckt.devices:
-            drain, gate, source, _ = device.nodes
-            if gate != node:
-                continue
-            channel = [n for n in (drain, source) if n not in ports]
-            if channel and pmos(device):
-                return True
-            for other in channel:
-                if other not in reached:
-                    reached.add(other)
-                    frontier.append(other)
-    return False
+        node, through = frontier.pop()
+        reached = {stage_of[n] for device in gated.get(node, []) for n in (device.nodes[0], device.nodes[2])
+                   if n in stage_of}
+        if node in stage_of:
+            reached.add(stage_of[node])
+        for stage in reached:
+            for other in members[stage] - {node}:
+                if other in outputs and through:
+                    found.add(other)
+                if other not in gated:
+                    continue
+                step = (other, through or (other not in ports and stage in charged))
+                if step not in seen:
+                    seen.add(step)
+                    frontier.append(step)
+    return found
 
 
-def internal_pins(cell, netlist):
-    """Input pins of a cell whose arcs age on an internal node, from its plain netlist."""
+def internal_arcs(cell, netlist):
+    """(input, output) of every arc of a cell that ages on an internal node, from its plain netlist."""
     subckt = read_subckt(netlist, cell)
     outputs = set(CELLS[cell].functions)
     inputs = [pin for pin in subckt.ports if pin not in outputs and pin not in SUPPLY_PINS]
-    return {pin for pin in inputs if ages_internally(subckt, pin)}
+    return {(pin, output) for pin in inputs for output in internal_outputs(subckt, pin, outputs)}
 
 
 # ---------------------------------------------------------------------------
@@ -250,6 +290,8 @@ class Row:
     arc: str
     pin: str
     kind: str
+    sense: str
+    when: str | None
     edge: str
     corner: str
     fresh: str
@@ -293,8 +335,8 @@ def pair_rows(fresh, aged, fresh_corner, aged_corner, derate, wired):
             slew = figures(fresh_slew.values, aged_slew.values, *slew_axes)
 
         rows.append(Row(cell=fresh.cell, output=fresh.output, arc=fresh.arc, pin=fresh.pin, kind=fresh.kind,
-                        edge=edge, corner=aged_corner.name, fresh=fresh_corner.name,
-                        scheme=aged_corner.scheme, life_years=aged_corner.life / YEAR_S,
+                        sense=fresh.sense, when=fresh.when, edge=edge, corner=aged_corner.name,
+                        fresh=fresh_corner.name, scheme=aged_corner.scheme, life_years=aged_corner.life / YEAR_S,
                         external=fresh.offset is not None, count=len(slews) * len(loads), delay=delay,
                         slew=slew, margin_ps=excess, margin_point=point, wired=wired,
                         verdict=verdict(excess, wired)))
@@ -312,7 +354,8 @@ def cell_rows(fresh_group, aged_group, cell, fresh_path, aged_path, fresh_corner
                 raise SnagError(f"{timing.where()}{sense}: no such timing group in {path}")
     rows = []
     for key, fresh in fresh_timings.items():
-        rows += pair_rows(fresh, aged_timings[key], fresh_corner, aged_corner, derate, fresh.pin in internal)
+        rows += pair_rows(fresh, aged_timings[key], fresh_corner, aged_corner, derate,
+                          (fresh.pin, fresh.output) in internal)
     return rows
 
 
@@ -327,17 +370,18 @@ class Findings:
     wired: list = field(default_factory=list)
     derate: float = DERATE
     dcalc: bool = False
+    design: str | None = None
 
 
 def grade(cells, aged_corners, corners_all, derate=DERATE, delays=None, lib_folder=liberty.LIB,
-          netlists=NETLISTS, pending=PENDING):
+          netlists=NETLISTS, pending=PENDING, design=None):
     """Findings of every cell at every aged corner against the fresh corner of its process."""
     if not aged_corners:
         raise SnagError("no aged corner to grade")
     if not (math.isfinite(derate) and 0 <= derate < 1):
         raise SnagError(f"derate {derate} must be at least 0 and below 1")
     rows = read_pending(pending)
-    findings = Findings(derate=derate, dcalc=delays is not None)
+    findings = Findings(derate=derate, dcalc=delays is not None, design=design and Path(design).name)
     problems = []
 
     pairs = [(config.fresh_corner(corner, corners_all), corner) for corner in aged_corners]
@@ -363,7 +407,7 @@ def grade(cells, aged_corners, corners_all, derate=DERATE, delays=None, lib_fold
             try:
                 if (cell, fresh.name) not in internal:
                     netlist = Path(netlists) / fresh.name / f"{cell}.spice"
-                    internal[(cell, fresh.name)] = internal_pins(cell, netlist)
+                    internal[(cell, fresh.name)] = internal_arcs(cell, netlist)
                 findings.rows += cell_rows(fresh_group, aged_group, cell, Path(lib_folder) / f"{fresh.name}.lib",
                                            Path(lib_folder) / f"{aged.name}.lib", fresh, aged, derate,
                                            internal[(cell, fresh.name)])
@@ -390,7 +434,7 @@ def grade(cells, aged_corners, corners_all, derate=DERATE, delays=None, lib_fold
 def dcalc_percent(delays, row):
     values = []
     for corner in (row.fresh, row.corner):
-        key = (corner, row.cell, row.pin, row.output, row.kind, row.edge)
+        key = (corner, row.cell, row.pin, row.output, row.kind, row.sense, row.when, row.edge)
         if key not in delays:
             raise SnagError(f"report_dcalc gives no {row.edge} delay of {short(row.cell)} {row.arc} at {corner}")
         value = delays[key].delay_ns
@@ -467,11 +511,22 @@ def rule_text(findings):
         f"point, with ε = {NOISE_PS:g} ps. A negative delay is scaled as set_timing_derate scales it. "
         "ε bounds the numerical noise of the aged-to-fresh difference. The step-halving test of inv_1 "
         "at ff and ff_vdm_10y at the fastest point of the library (10 ps, 0.5 fF) holds the change of "
-        "aged − fresh at half the step below it. ε is not the 2 ps accuracy bound of a table. A row that is not covered gives its margin, the largest "
-        "aged − (1 + D)·fresh in ps. An arc whose ageing PMOS drives an internal node of the cell reads "
-        f"\"{OPEN_WIRED}\" when the plain tables pass, because the plain netlist has no wiring "
-        "capacitance on that node, and \"not covered\" with its margin when they miss. Only the delay "
-        "decides the verdict, as a delay derate does not scale slews.",
+        "aged − fresh at half the step below it. ε is not the 2 ps accuracy bound of a table. A row that "
+        "is not covered gives its margin, the largest aged − (1 + D)·fresh in ps. Only the delay decides "
+        "the verdict, as a delay derate does not scale slews.",
+        "",
+        "An arc ages on an internal node when it passes through a stage of the cell that holds a PMOS and "
+        "drives a node which is no pin of the cell and gates a device. Such an arc reads "
+        f"\"{OPEN_WIRED}\" when the plain tables pass, because the plain netlist has no wiring or "
+        "junction capacitance on that node, and \"not covered\" with its margin when they miss. The node "
+        "between series devices of one stage does not count, because its missing capacitance slows the "
+        "fresh and the aged stage alike.",
+        "",
+        "The dcalc column is the slowdown that OpenSTA's report_dcalc gives for the same arc and edge in "
+        f"{findings.design or 'the grading design'}, where each input is driven by a support cell and each "
+        "output is loaded by support-cell inputs. report_dcalc prints each timing group of a non-unate arc "
+        "as its own block with its sense and without its condition, so each group takes the figure of its "
+        "own sense.",
     ]
 
 
@@ -506,8 +561,8 @@ def markdown(findings):
     return "\n".join(lines) + "\n"
 
 
-CSV_COLUMNS = ["cell", "output", "arc", "related_pin", "timing_type", "edge", "corner", "fresh_corner", "scheme",
-               "life_years", "load_axis", "points", "worst_delta_ps", "worst_delta_pct", "worst_slew_ns",
+CSV_COLUMNS = ["cell", "output", "arc", "related_pin", "timing_type", "timing_sense", "when", "edge", "corner",
+               "fresh_corner", "scheme", "life_years", "load_axis", "points", "worst_delta_ps", "worst_delta_pct", "worst_slew_ns",
                "worst_load_pf", "worst_pct", "worst_pct_slew_ns", "worst_pct_load_pf", "median_delta_ps",
                "median_pct", "slew_delta_ps", "slew_delta_pct", "dcalc_pct", "verdict", "margin_ps"]
 
@@ -520,8 +575,8 @@ def csv_row(row):
     delay = row.delay
     top = delay.top_point or (None, None)
     slew = ("scalar", "scalar") if row.slew is None else (number(row.slew.worst_ps), number(row.slew.worst_pct, 3))
-    return [row.cell, row.output, row.arc, row.pin, row.kind, row.edge, row.corner, row.fresh, row.scheme,
-            f"{row.life_years:g}", "external" if row.external else "total", row.count,
+    return [row.cell, row.output, row.arc, row.pin, row.kind, row.sense, row.when or "", row.edge, row.corner,
+            row.fresh, row.scheme, f"{row.life_years:g}", "external" if row.external else "total", row.count,
             number(delay.worst_ps), number(delay.worst_pct, 3), f"{delay.worst_point[0]:.6g}",
             f"{delay.worst_point[1]:.6g}", number(delay.top_pct, 3),
             "" if top[0] is None else f"{top[0]:.6g}", "" if top[1] is None else f"{top[1]:.6g}",
@@ -537,45 +592,56 @@ def csv_row(row):
 COLOUR_TOP_PCT = 100.0
 
 
+def cell_text(row):
+    if row is None:
+        return "left out"
+    text = "< 10 ps" if row.delay.top_pct is None else f"{row.delay.top_pct:.1f}"
+    if row.verdict == NOT_COVERED:
+        return text + " NC"
+    if row.verdict == OPEN_WIRED:
+        return text + " W"
+    return text
+
+
 def plot(findings, path, corners):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    arcs = list(dict.fromkeys((short(row.cell), row.arc, row.edge) for row in findings.rows))
-    found = {((short(row.cell), row.arc, row.edge), row.corner): row for row in findings.rows}
-    values = [[found[(arc, corner)].delay.top_pct
-               if (arc, corner) in found and found[(arc, corner)].delay.top_pct is not None else math.nan
-               for corner in corners] for arc in arcs]
+    # One line per arc, in the order of its worst row, and a rise and a fall column per corner
+    arcs = list(dict.fromkeys((short(row.cell), row.arc) for row in findings.rows))
+    columns = [(corner, edge) for corner in corners for edge in EDGES]
+    found = {((short(row.cell), row.arc), row.corner, row.edge): row for row in findings.rows}
+    grid = [[found.get((arc, corner, edge)) for corner, edge in columns] for arc in arcs]
+    values = [[math.nan if row is None or row.delay.top_pct is None else row.delay.top_pct for row in line]
+              for line in grid]
 
-    figure, axes = plt.subplots(figsize=(2.0 + 1.3 * len(corners), 1.2 + 0.32 * len(arcs)))
+    label_width = max((len(f"{cell} {arc}") for cell, arc in arcs), default=10)
+    figure, axes = plt.subplots(figsize=(1.4 + 0.075 * label_width + 0.62 * len(columns),
+                                         1.9 + 0.27 * len(arcs)))
     # The colour scale stops at 100% so that one extreme arc does not wash out the rest
-    shown = [v for r in values for v in r if not math.isnan(v)]
+    shown = [v for line in values for v in line if not math.isnan(v)]
     low = min(0.0, min(shown, default=0.0))
     high = max(low + 1.0, min(COLOUR_TOP_PCT, max(shown, default=COLOUR_TOP_PCT)))
     image = axes.imshow(values, cmap="Reds", aspect="auto", vmin=low, vmax=high)
-    axes.set_xticks(range(len(corners)), corners)
-    axes.set_yticks(range(len(arcs)), [f"{cell} {arc} {edge}" for cell, arc, edge in arcs], fontsize=8)
+
+    axes.set_xticks(range(len(columns)), [edge for _, edge in columns], fontsize=7)
+    axes.set_yticks(range(len(arcs)), [f"{cell} {arc}" for cell, arc in arcs], fontsize=8)
     axes.xaxis.tick_top()
-    for i, arc in enumerate(arcs):
-        for j, corner in enumerate(corners):
-            row = found.get((arc, corner))
-            if row is None:
-                text = "left out"
-            elif row.delay.top_pct is None:
-                text = "< 10 ps"
-            else:
-                text = f"{row.delay.top_pct:.1f}"
-            if row is not None and row.verdict == NOT_COVERED:
-                text += " NC"
-            elif row is not None and row.verdict == OPEN_WIRED:
-                text += " W"
+    for k, corner in enumerate(corners):
+        axes.text(len(EDGES) * k + (len(EDGES) - 1) / 2, -1.2, corner, ha="center", va="bottom", fontsize=9)
+        if k:
+            axes.axvline(len(EDGES) * k - 0.5, color="white", linewidth=2.5)
+    for i, line in enumerate(grid):
+        for j, row in enumerate(line):
             dark = not math.isnan(values[i][j]) and values[i][j] > low + 0.6 * (high - low)
-            axes.text(j, i, text, ha="center", va="center", fontsize=7, color="white" if dark else "black",
+            axes.text(j, i, cell_text(row), ha="center", va="center", fontsize=6.5,
+                      color="white" if dark else "black",
                       fontweight="bold" if row is not None and row.verdict == NOT_COVERED else "normal")
-    figure.colorbar(image, ax=axes, label="worst delay slowdown (%)")
+
+    figure.colorbar(image, ax=axes, label="worst delay slowdown (%)", fraction=0.03, pad=0.02)
     axes.set_title(f"Worst delay slowdown against the fresh corner (NC: not covered by a {findings.derate:.0%} "
-                   f"derate, W: open for the wired view)", fontsize=9, pad=28)
+                   f"derate, W: open for the wired view)", fontsize=9, pad=34)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=120)
@@ -587,11 +653,11 @@ def plot(findings, path, corners):
 # ---------------------------------------------------------------------------
 
 def build(cells, aged_corners, corners_all, derate, delays, lib_folder=liberty.LIB, netlists=NETLISTS,
-          pending=PENDING, folder=REPORTS):
+          pending=PENDING, folder=REPORTS, design=None):
     """Grade, print the findings table and write the CSV, Markdown and plot."""
     if delays is None:
         raise SnagError("no report_dcalc delays to grade with")
-    findings = grade(cells, aged_corners, corners_all, derate, delays, lib_folder, netlists, pending)
+    findings = grade(cells, aged_corners, corners_all, derate, delays, lib_folder, netlists, pending, design)
     for line in aligned(table_columns(derate), [table_cells(row) for row in findings.rows]):
         print(line)
     for note in findings.notes:

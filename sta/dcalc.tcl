@@ -1,15 +1,12 @@
 # ---------------------------------------------------------------------------
-# dcalc.tcl  report_dcalc of every graded arc in grade_ci.v
+# dcalc.tcl  report_dcalc of every graded arc of a design
 # ---------------------------------------------------------------------------
-# Run as `sta -no_init -no_splash -exit sta/dcalc.tcl` with SNAG_LIBERTY and
-# SNAG_DCALC_REPORT set in the environment.
-
-set root   [file dirname [file dirname [file normalize [info script]]]]
-set design [file join $root tests cases designs grade_ci.v]
+# Run as `sta -no_init -no_splash -exit sta/dcalc.tcl` with SNAG_LIBERTY,
+# SNAG_DESIGN, SNAG_TOP and SNAG_DCALC_REPORT set in the environment.
 
 read_liberty $env(SNAG_LIBERTY)
-read_verilog $design
-link_design grade_ci
+read_verilog $env(SNAG_DESIGN)
+link_design $env(SNAG_TOP)
 
 # Boundary (0.1 ns input slew, 0.05 pF on bus)
 set_input_transition 0.1 [all_inputs]

@@ -9,16 +9,20 @@ from pathlib import Path
 import pytest
 
 from snag import dcalc, liberty, tristate
-from snag.config import CI_CELLS, SnagError, load_corners
+from snag.config import CI_CELLS, DEFAULT_CELLS, SnagError, load_corners
 from snag.plan import need_netlist
 from snag.spice import model_include, run_deck
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "dcalc"
 DESIGN  = ROOT / "tests" / "cases" / "designs" / "grade_ci.v"
+LIBRARY = ROOT / "tests" / "cases" / "designs" / "grade.v"
 INV     = "sky130_fd_sc_hd__inv_1"
 NAND3B  = "sky130_fd_sc_hd__nand3b_1"
 EBUFN   = "sky130_fd_sc_hd__ebufn_8"
+MUX2I   = "sky130_fd_sc_hd__mux2i_1"
+FA      = "sky130_fd_sc_hd__fa_1"
+NEW     = [cell for cell in DEFAULT_CELLS if cell not in CI_CELLS]
 CORNERS = load_corners(ROOT / "signoff" / "snag.limits.toml")
 TT      = CORNERS["tt"]
 
@@ -27,6 +31,12 @@ TT      = CORNERS["tt"]
 # sta/dcalc.tcl` wrote from it.
 CASE_LIB    = CASES / "tt.lib"
 CASE_REPORT = CASES / "tt.rpt"
+
+# library.lib holds the cells of tt.lib and project-written tables of the
+# other four cells of the default library (write_library.py), and
+# library.rpt is what sta/dcalc.tcl wrote from it on grade.v.
+LIBRARY_LIB    = CASES / "library.lib"
+LIBRARY_REPORT = CASES / "library.rpt"
 
 # Gap allowed between a printed delay and the Liberty table at the printed
 # slew and load, which are rounded to 1e-6 ns and 1e-6 pF
@@ -46,13 +56,27 @@ def case_blocks():
     return dcalc.parse(case_text(), CASE_REPORT)
 
 
-def collect(blocks, cells=CI_CELLS, library_path=CASE_LIB):
-    return dcalc.collect("tt", cells, liberty.read(library_path), library_path, blocks, CASE_REPORT,
-                         dcalc.placed_cells(DESIGN))
+def collect(blocks, cells=CI_CELLS, library_path=CASE_LIB, design=DESIGN, report=CASE_REPORT):
+    return dcalc.collect("tt", cells, liberty.read(library_path), library_path, blocks, report,
+                         dcalc.placed_cells(design))
+
+
+def library_text():
+    return LIBRARY_REPORT.read_text()
+
+
+def library_collect(text=None, cells=DEFAULT_CELLS, library_path=LIBRARY_LIB):
+    blocks = dcalc.parse(library_text() if text is None else text, LIBRARY_REPORT)
+    return collect(blocks, cells, library_path, LIBRARY, LIBRARY_REPORT)
 
 
 def lines_of(text):
     return text.splitlines(keepends=True)
+
+
+def without_lines(text, first, last):
+    lines = lines_of(text)
+    return "".join(lines[:first - 1] + lines[last:])
 
 
 def replace_line(text, line_no, new):
@@ -80,20 +104,31 @@ def interpolate(table, slew, load):
             + (1 - s) * t * v[i][j + 1] + s * t * v[i + 1][j + 1])
 
 
-def timing_group(library, cell, related, output, kind):
+def timing_groups(library, cell, related, output, kind):
     pin = library.group("cell", cell).group("pin", output)
-    groups = [g for g in pin.groups_of("timing") if g.attributes.get("related_pin") == related
-              and g.attributes.get("timing_type", "combinational") == kind]
+    return [g for g in pin.groups_of("timing") if g.attributes.get("related_pin") == related
+            and g.attributes.get("timing_type", "combinational") == kind]
+
+
+def timing_group(library, cell, related, output, kind, sense):
+    groups = [g for g in timing_groups(library, cell, related, output, kind)
+              if g.attributes.get("timing_sense") == sense]
     assert len(groups) == 1
     return groups[0]
 
 
 def table_misses(library, block):
-    """Problems of a block against the Liberty tables of its edge and of the other edge."""
-    timing = timing_group(library, block.cell, block.related_pin, block.output, block.timing_type)
+    """Problems of a block against the Liberty tables of its edge, of the other edge and of the other
+    sense's group of the same pins, if there is one."""
+    timing = timing_group(library, block.cell, block.related_pin, block.output, block.timing_type, block.sense)
     other = {"rise": "fall", "fall": "rise"}[block.edge]
     delay = block.delay
     problems = []
+    for group in timing_groups(library, block.cell, block.related_pin, block.output, block.timing_type):
+        if group is not timing:
+            value = interpolate(group.group(f"cell_{block.edge}").table, delay.input_slew_ns, delay.load_pf)
+            if abs(value - delay.delay_ns) <= TABLE_MATCH_NS:
+                problems.append(f"delay {delay.delay_ns} also matches the group at line {group.line}")
     value = interpolate(timing.group(f"cell_{block.edge}").table, delay.input_slew_ns, delay.load_pf)
     if abs(value - delay.delay_ns) > TABLE_MATCH_NS:
         problems.append(f"delay {delay.delay_ns} is not cell_{block.edge} {value:.6f}")
@@ -117,11 +152,11 @@ def table_misses(library, block):
 def test_saved_report_reads():
     found = collect(case_blocks())
     assert len(found) == 20
-    rise = found[("tt", INV, "A", "Y", "combinational", "rise")]
+    rise = found[("tt", INV, "A", "Y", "combinational", "negative_unate", None, "rise")]
     assert (rise.delay_ns, rise.slew_ns, rise.input_slew_ns, rise.load_pf, rise.line) == (
         0.073875, 0.083336, 0.018522, 0.007365, 238)
     assert rise.path == CASE_REPORT
-    disable = found[("tt", EBUFN, "TE_B", "Z", "three_state_disable", "fall")]
+    disable = found[("tt", EBUFN, "TE_B", "Z", "three_state_disable", "positive_unate", None, "fall")]
     assert (disable.delay_ns, disable.slew_ns, disable.load_pf, disable.line) == (0.048496, None, 0.073321, 135)
 
 
@@ -234,15 +269,11 @@ def test_missing_report_fails(tmp_path):
 # Expected arcs
 # ---------------------------------------------------------------------------
 
-def without_lines(text, first, last):
-    lines = lines_of(text)
-    return "".join(lines[:first - 1] + lines[last:])
-
-
 def test_missing_arc_fails():
     # the 1Z arc of TE_B, from its transition line to the empty line after its dots
     blocks = dcalc.parse(without_lines(case_text(), 135, 153), CASE_REPORT)
-    with pytest.raises(SnagError, match=rf"tt.rpt: no report_dcalc arc {EBUFN} TE_B Z three_state_disable fall"):
+    with pytest.raises(SnagError, match=rf"tt.rpt: no report_dcalc arc {EBUFN} TE_B Z three_state_disable "
+                                        r"positive_unate fall"):
         collect(blocks)
 
 
@@ -250,8 +281,8 @@ def test_missing_call_fails():
     # the call of nand3b_1 C to Y, counted out of the closing line too
     text = without_lines(case_text(), 483, 538) + "dcalc end 8\n"
     blocks = dcalc.parse(text, CASE_REPORT)
-    with pytest.raises(SnagError, match=rf"no report_dcalc arc {NAND3B} C Y combinational fall; "
-                                        rf"{NAND3B} C Y combinational rise"):
+    with pytest.raises(SnagError, match=rf"no report_dcalc arc {NAND3B} C Y combinational negative_unate fall; "
+                                        rf"{NAND3B} C Y combinational negative_unate rise"):
         collect(blocks)
     assert len(collect(blocks, [INV])) == 2
 
@@ -259,7 +290,8 @@ def test_missing_call_fails():
 def test_arc_reported_twice_fails():
     lines = lines_of(case_text())
     text = "".join(lines[:262] + lines[237:262] + lines[262:])
-    with pytest.raises(SnagError, match=rf"tt.rpt:263: {INV} A Y combinational rise reported twice, "
+    with pytest.raises(SnagError, match=rf"tt.rpt:263: {INV} A Y combinational negative_unate rise reported "
+                                        r"twice, "
                                         r"first on line 238"):
         collect(dcalc.parse(text, CASE_REPORT))
 
@@ -271,7 +303,8 @@ def test_arc_without_a_library_table_fails(tmp_path):
     tail = tail.replace("cell_rise (", "cell_rose (", 1)
     path = tmp_path / "tt.lib"
     path.write_text(head + tail)
-    with pytest.raises(SnagError, match=rf"tt.rpt:238: arc {INV} A Y combinational rise has no delay table"):
+    with pytest.raises(SnagError, match=rf"tt.rpt:238: arc {INV} A Y combinational negative_unate rise has no "
+                                        r"delay table"):
         collect(case_blocks(), [INV], path)
 
 
@@ -291,24 +324,46 @@ def test_instance_of_another_cell_fails():
         collect(dcalc.parse(text, CASE_REPORT))
 
 
-def test_two_timing_groups_of_one_type_fail(tmp_path):
-    library = liberty.parse("""library ("x") {
-    cell ("c") {
-        pin ("Y") {
+def two_groups(senses, whens=("B", "!B")):
+    groups = "".join(f"""            timing () {{
+                related_pin : "A";
+                timing_sense : "{sense}";
+                when : "{when}";
+                cell_rise ("t") {{ values ("0.1"); }}
+            }}
+""" for sense, when in zip(senses, whens))
+    text = f'''library ("x") {{
+    cell ("c") {{
+        pin ("Y") {{
             direction : "output";
-            timing () {
-                related_pin : "A";
-                when : "B";
-            }
-            timing () {
-                related_pin : "A";
-                when : "!B";
-            }
-        }
-    }
-}
-""", "x.lib")
-    with pytest.raises(SnagError, match="x.lib:9: c has more than one combinational group from A to Y"):
+{groups}        }}
+    }}
+}}
+'''
+    return liberty.parse(text, "x.lib")
+
+
+def test_groups_of_each_sense_keep_their_condition():
+    arcs = dcalc.library_arcs(two_groups(("positive_unate", "negative_unate")), "c", "x.lib")
+    assert arcs == {("A", "Y", "combinational", "positive_unate", "B", "rise"),
+                    ("A", "Y", "combinational", "negative_unate", "!B", "rise")}
+
+
+@pytest.mark.parametrize("sense", ["positive_unate", "negative_unate"])
+def test_two_groups_of_one_sense_fail(sense):
+    # report_dcalc would print both under the same header, without their conditions
+    with pytest.raises(SnagError, match=f"x.lib:11: c has a second combinational {sense} group from A to Y "
+                                        r"\(first on line 5\)"):
+        dcalc.library_arcs(two_groups((sense, sense)), "c", "x.lib")
+
+
+@pytest.mark.parametrize("sense", ["non_unate", None])
+def test_group_without_a_single_sense_fails(sense):
+    library = two_groups(("positive_unate", sense or "x"))
+    if sense is None:
+        del library.group("cell", "c").group("pin", "Y").groups_of("timing")[1].attributes["timing_sense"]
+    with pytest.raises(SnagError, match=f"x.lib:11: c combinational group from A to Y has timing_sense "
+                                        f"{re.escape(repr(sense))}"):
         dcalc.library_arcs(library, "c", "x.lib")
 
 
@@ -321,12 +376,190 @@ def test_ungraded_timing_type_fails():
 
 
 # ---------------------------------------------------------------------------
+# Non-unate arcs
+# ---------------------------------------------------------------------------
+# report_dcalc prints each timing group of a pin pair as its own block under
+# its own header, with its sense and without its when.
+
+def group_lines(text, cell, related, sense):
+    """First and last line (1-based) of one group's block in a report, header to the empty line after its
+    last row of dots."""
+    lines = text.splitlines()
+    call = lines.index(f"dcalc g_{cell.split('__')[1]}/{related} g_{cell.split('__')[1]}/" +
+                       {MUX2I: "Y", FA: "SUM"}[cell])
+    headers = [k for k in range(call + 1, len(lines)) if lines[k].startswith(("Library:", "dcalc "))]
+    for first, after in zip(headers, headers[1:]):
+        if lines[first].startswith("dcalc "):
+            break
+        if lines[first + 2] == f"Arc sense: {sense}":
+            return first + 1, after
+    raise AssertionError(f"no {sense} block of {cell} {related}")
+
+
+def test_library_report_keys_every_group_once():
+    found = library_collect()
+    library = liberty.read(LIBRARY_LIB)
+    expected = {("tt", cell) + arc for cell in DEFAULT_CELLS
+                for arc in dcalc.library_arcs(library, cell, LIBRARY_LIB)}
+    assert set(found) == expected
+    assert len(found) == 64
+    assert len(dcalc.parse(library_text(), LIBRARY_REPORT)) == 64
+
+
+@pytest.mark.parametrize("cell, related, output, when", [
+    (MUX2I, "S", "Y", {"positive_unate": "A0&!A1", "negative_unate": "!A0&A1"}),
+    (FA, "A", "SUM", {"positive_unate": "(!B&!CIN)|(B&CIN)", "negative_unate": "(!B&CIN)|(B&!CIN)"}),
+    (FA, "B", "SUM", {"positive_unate": "(!A&!CIN)|(A&CIN)", "negative_unate": "(!A&CIN)|(A&!CIN)"}),
+    (FA, "CIN", "SUM", {"positive_unate": "(!A&!B)|(A&B)", "negative_unate": "(!A&B)|(A&!B)"}),
+])
+def test_both_groups_of_a_non_unate_arc_are_matched(cell, related, output, when):
+    found = library_collect()
+    keys = sorted((key[5], key[6], key[7]) for key in found if key[1:4] == (cell, related, output))
+    assert keys == sorted((sense, condition, edge) for sense, condition in when.items()
+                          for edge in ("rise", "fall"))
+    values = {found[key].delay_ns for key in found if key[1:4] == (cell, related, output)}
+    assert len(values) == 4
+
+
+def test_each_group_matches_its_own_table():
+    library = liberty.read(LIBRARY_LIB)
+    blocks = [b for b in dcalc.parse(library_text(), LIBRARY_REPORT) if b.cell in NEW]
+    assert len(blocks) == 44
+    for block in blocks:
+        assert table_misses(library, block) == [], f"{block.cell} {block.related_pin} line {block.delay.line}"
+
+
+def test_table_check_catches_a_swapped_sense():
+    library = liberty.read(LIBRARY_LIB)
+    swapped = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+    blocks = [b for b in dcalc.parse(library_text(), LIBRARY_REPORT)
+              if (b.cell, b.related_pin, b.output) in ((MUX2I, "S", "Y"), (FA, "A", "SUM"), (FA, "B", "SUM"),
+                                                       (FA, "CIN", "SUM"))]
+    assert len(blocks) == 16
+    for block in blocks:
+        block.sense = swapped[block.sense]
+        assert table_misses(library, block) != [], f"line {block.delay.line}"
+
+
+@pytest.mark.parametrize("cell, related", [(MUX2I, "S"), (FA, "CIN")])
+def test_groups_in_either_order_give_the_same_figures(cell, related):
+    text = library_text()
+    lines = lines_of(text)
+    negative = group_lines(text, cell, related, "negative_unate")
+    positive = group_lines(text, cell, related, "positive_unate")
+    (first, last), (second, end) = sorted([negative, positive])
+    assert last + 1 == second
+    reordered = "".join(lines[:first - 1] + lines[second - 1:end] + lines[first - 1:last] + lines[end:])
+    assert reordered != text
+    before, after = library_collect(), library_collect(reordered)
+    assert {key: value.delay_ns for key, value in before.items()} == {key: value.delay_ns
+                                                                        for key, value in after.items()}
+
+
+def test_group_missing_from_the_report_fails():
+    text = library_text()
+    first, last = group_lines(text, MUX2I, "S", "positive_unate")
+    with pytest.raises(SnagError, match=rf"library.rpt: no report_dcalc arc {MUX2I} S Y combinational "
+                                        rf"positive_unate when A0&!A1 fall; {MUX2I} S Y combinational "
+                                        rf"positive_unate when A0&!A1 rise of "):
+        library_collect(without_lines(text, first, last))
+
+
+def test_one_sense_printed_twice_fails():
+    text = library_text()
+    first, _ = group_lines(text, MUX2I, "S", "positive_unate")
+    edited = replace_line(text, first + 2, "Arc sense: negative_unate")
+    negative, _ = group_lines(text, MUX2I, "S", "negative_unate")
+    with pytest.raises(SnagError, match=rf"library.rpt:{first + 4}: {MUX2I} S Y combinational negative_unate "
+                                        rf"when !A0&A1 rise reported twice, first on line {negative + 29}"):
+        library_collect(edited)
+
+
+def test_sense_without_a_group_fails():
+    text = library_text()
+    first, _ = group_lines(text, FA, "A", "positive_unate")
+    edited = replace_line(text, first + 2, "Arc sense: non_unate")
+    with pytest.raises(SnagError, match=rf"library.rpt:{first + 4}: {FA} A SUM combinational non_unate has no "
+                                        r"timing group in .*library.lib"):
+        library_collect(edited)
+
+
+# ---------------------------------------------------------------------------
 # Design and library before sta
 # ---------------------------------------------------------------------------
 
-def test_design_grades_every_cell_once():
-    assert dcalc.placed_cells(DESIGN) == {cell: "g_" + cell.split("__")[1] for cell in CI_CELLS}
-    assert dcalc.design_cells(DESIGN) == sorted(CI_CELLS)
+@pytest.mark.parametrize("design, cells, top", [(DESIGN, CI_CELLS, "grade_ci"), (LIBRARY, DEFAULT_CELLS, "grade")])
+def test_design_grades_every_cell_once(design, cells, top):
+    assert dcalc.placed_cells(design) == {cell: "g_" + cell.split("__")[1] for cell in cells}
+    assert dcalc.design_cells(design) == sorted(cells)
+    assert dcalc.top_module(design) == top
+
+
+def test_library_design_places_the_ci_sample_as_grade_ci():
+    body = DESIGN.read_text().split(");", 1)[1].split("endmodule")[0]
+    blocks = [block.strip() for block in body.split("\n\n") if block.strip().startswith("// ")]
+    assert len(blocks) == 5
+    text = LIBRARY.read_text()
+    assert all(block in text for block in blocks)
+
+
+def test_ci_figures_equal_in_both_designs():
+    ci = {key: (d.delay_ns, d.slew_ns, d.input_slew_ns, d.load_pf) for key, d in collect(case_blocks()).items()}
+    whole = library_collect(cells=CI_CELLS)
+    assert ci == {key: (d.delay_ns, d.slew_ns, d.input_slew_ns, d.load_pf) for key, d in whole.items()}
+
+
+@pytest.mark.parametrize("cells, design", [
+    (CI_CELLS, DESIGN), (CI_CELLS[:1], DESIGN), (CI_CELLS[::-1], DESIGN),
+    (DEFAULT_CELLS, LIBRARY), (CI_CELLS + [MUX2I], LIBRARY), ([MUX2I, INV], LIBRARY), ([FA], LIBRARY),
+])
+def test_design_is_the_ci_design_when_it_grades_every_cell(cells, design):
+    assert dcalc.choose_design(cells) == design.relative_to(ROOT)
+
+
+@pytest.mark.parametrize("cells, named", [
+    (["sky130_fd_sc_hd__nor2_1"], "sky130_fd_sc_hd__nor2_1"),
+    ([INV, "sky130_fd_sc_hd__nor2_1", MUX2I, "sky130_fd_sc_hd__xor2_1"],
+     "sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__xor2_1$"),
+])
+def test_cell_that_no_design_grades_fails_with_its_name(cells, named):
+    with pytest.raises(SnagError, match=rf"no grading design \(.*grade_ci.v, .*grade.v\) places a graded "
+                                        rf"instance of {named}"):
+        dcalc.choose_design(cells)
+
+
+def test_cells_split_over_two_designs_fail(tmp_path):
+    first, second = tmp_path / "first.v", tmp_path / "second.v"
+    first.write_text(f"module first ();\n    {INV} g_inv_1 ();\nendmodule\n")
+    second.write_text(f"module second ();\n    {MUX2I} g_mux2i_1 ();\nendmodule\n")
+    assert dcalc.choose_design([INV], (first, second)) == first
+    assert dcalc.choose_design([MUX2I], (first, second)) == second
+    with pytest.raises(SnagError, match=f"no one grading design places every cell of {INV}, {MUX2I}"):
+        dcalc.choose_design([INV, MUX2I], (first, second))
+
+
+def test_missing_library_design_fails(tmp_path):
+    with pytest.raises(SnagError, match="missing grading design .*grade.v"):
+        dcalc.choose_design([MUX2I], (DESIGN, tmp_path / "grade.v"))
+
+
+@pytest.mark.parametrize("text, count", [("// module grade\n", 0),
+                                         ("module a ();\nendmodule\nmodule b ();\nendmodule\n", 2)])
+def test_design_without_exactly_one_module_fails(tmp_path, text, count):
+    design = tmp_path / "grade.v"
+    design.write_text(text)
+    with pytest.raises(SnagError, match=f"grade.v: {count} modules, expected exactly one"):
+        dcalc.top_module(design)
+
+
+def test_delays_run_on_the_chosen_design(tmp_path, monkeypatch):
+    used = []
+    monkeypatch.setattr(dcalc, "corner_delays",
+                        lambda name, cells, path, folder, design: used.append(design) or {})
+    dcalc.delays(CI_CELLS, [TT], tmp_path)
+    dcalc.delays(DEFAULT_CELLS, [TT], tmp_path)
+    dcalc.delays([MUX2I], [TT], tmp_path, DESIGN)
+    assert used == [DESIGN.relative_to(ROOT), LIBRARY.relative_to(ROOT), DESIGN]
 
 
 def test_cell_graded_twice_fails(tmp_path):
@@ -366,10 +599,18 @@ def test_missing_library_fails(tmp_path):
 # sta runs
 # ---------------------------------------------------------------------------
 
-def test_script_writes_the_saved_report(tmp_path):
-    report = dcalc.run_sta(CASE_LIB, tmp_path)
-    assert report.read_text() == case_text()
+@pytest.mark.parametrize("library, design, saved", [(CASE_LIB, DESIGN, CASE_REPORT),
+                                                    (LIBRARY_LIB, LIBRARY, LIBRARY_REPORT)])
+def test_script_writes_the_saved_report(tmp_path, library, design, saved):
+    report = dcalc.run_sta(library, tmp_path, design)
+    assert report.read_text() == saved.read_text()
     assert (tmp_path / "sta.log").read_text() == ""
+
+
+def test_missing_design_stops_sta(tmp_path, monkeypatch):
+    monkeypatch.setattr(dcalc, "tool", lambda name: pytest.fail("sta ran"))
+    with pytest.raises(SnagError, match="missing grading design .*none.v"):
+        dcalc.run_sta(CASE_LIB, tmp_path, tmp_path / "none.v")
 
 
 def test_library_warning_fails(tmp_path):
@@ -440,20 +681,29 @@ def test_stale_report_is_not_read(tmp_path, monkeypatch):
 # Built library
 # ---------------------------------------------------------------------------
 
+def built_cells():
+    """Cells of the default library in the built tt library; the CI sample must be among them."""
+    library = liberty.read(ROOT / liberty.LIB / "tt.lib")
+    cells = [cell for cell in DEFAULT_CELLS if library.group("cell", cell) is not None]
+    assert set(CI_CELLS) <= set(cells), "the built tt library lacks a cell of the CI sample"
+    return cells
+
+
 @pytest.fixture(scope="module")
 def built_delays():
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
-        return dcalc.delays(CI_CELLS, [TT])
+        return dcalc.delays(built_cells(), [TT])
 
 
 @pytest.mark.flow
 def test_built_tt_library_against_its_tables(built_delays):
-    assert len(built_delays) == 20
     library = liberty.read(ROOT / liberty.LIB / "tt.lib")
+    cells = built_cells()
+    assert len(built_delays) == sum(len(dcalc.library_arcs(library, cell, "tt.lib")) for cell in cells)
     blocks = dcalc.read(ROOT / dcalc.DCALC / "tt" / dcalc.REPORT)
-    assert {(b.cell, b.related_pin, b.output, b.timing_type, b.edge) for b in blocks} == {
-        key[1:] for key in built_delays}
+    assert {(b.cell, b.related_pin, b.output, b.timing_type, b.sense, b.edge) for b in blocks} == {
+        key[1:6] + key[7:] for key in built_delays}
     for block in blocks:
         assert table_misses(library, block) == [], f"{block.cell} {block.related_pin} line {block.delay.line}"
 
@@ -465,8 +715,8 @@ def test_built_tt_library_against_its_tables(built_delays):
 # OpenSTA used. Its rise and fall delays differ by about 30 ps, far more than
 # the 5% or 2 ps bound.
 
-SECOND_ARC = ("tt", INV, "A", "Y", "combinational", "rise")
-OPPOSITE   = ("tt", INV, "A", "Y", "combinational", "fall")
+SECOND_ARC = ("tt", INV, "A", "Y", "combinational", "negative_unate", None, "rise")
+OPPOSITE   = ("tt", INV, "A", "Y", "combinational", "negative_unate", None, "fall")
 
 
 def direct_deck(corner, slew, load):

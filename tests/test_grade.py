@@ -2,6 +2,7 @@
 # test_grade.py  grading of aged against fresh Liberty tables
 # ---------------------------------------------------------------------------
 import csv
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -20,6 +21,7 @@ CORNERS = config.load_corners(ROOT / "signoff" / "snag.limits.toml")
 TT, TT_10Y = CORNERS["tt"], CORNERS["tt_10y"]
 PREFIX = "sky130_fd_sc_hd__"
 CELLS = [PREFIX + name for name in ("inv_1", "nand2_1", "buf_1", "nand3b_1", "ebufn_8")]
+NON_UNATE = [PREFIX + "mux2i_1", PREFIX + "fa_1"]
 
 
 def folders(tmp_path, aged="tt_10y.lib", fresh="tt.lib", rows=""):
@@ -302,38 +304,110 @@ def test_bad_derate_is_refused(tmp_path):
 # Wired view
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell, internal", [("buf_1", {"A"}), ("nand3b_1", {"A_N"}), ("ebufn_8", {"A", "TE_B"}),
-                                            ("inv_1", set()), ("nand2_1", set())])
-def test_arcs_that_age_on_an_internal_node(cell, internal):
-    assert grade.internal_pins(PREFIX + cell, NETLISTS / f"{PREFIX}{cell}.spice") == internal
+# Plain netlists of tests/cases/netlists. Every arc of a two-stage cell passes
+# through its first stage: buf_1 a_27_47, nand3b_1 a_53_93 (A_N only), ebufn_8
+# a_116_47 (A) and a_301_47 (TE_B), a2bb2o_4 a_415_21 (A1_N, A2_N) and a_193_47
+# (every input), fa_1 a_76_199 (every input, before COUT and SUM) and a_995_47
+# (before SUM). mux2i_1 S passes through its inverter a_283_205 (X0, X6), and A0
+# and A1 drive Y in one stage. o311ai_2 is one stage, and the nodes a_51_297 and
+# a_301_297 of its A1-A2-A3 PMOS stack gate nothing.
+WIRED = {
+    "inv_1":    set(),
+    "buf_1":    {("A", "X")},
+    "nand2_1":  set(),
+    "nand3b_1": {("A_N", "Y")},
+    "ebufn_8":  {("A", "Z"), ("TE_B", "Z")},
+    "mux2i_1":  {("S", "Y")},
+    "a2bb2o_4": {("A1_N", "X"), ("A2_N", "X"), ("B1", "X"), ("B2", "X")},
+    "fa_1":     {(pin, output) for pin in ("A", "B", "CIN") for output in ("COUT", "SUM")},
+    "o311ai_2": set(),
+}
 
 
-def test_pmos_behind_an_internal_gate_counts():
-    # the PMOS on the internal node is gated through an NMOS-only first stage
-    subckt = parse_subckts(""".subckt chain A VGND VNB VPB VPWR Y
+@pytest.mark.parametrize("cell", WIRED)
+def test_arcs_that_age_on_an_internal_node(cell):
+    assert grade.internal_arcs(PREFIX + cell, NETLISTS / f"{PREFIX}{cell}.spice") == WIRED[cell]
+
+
+def subckt_of(text):
+    return next(iter(parse_subckts(text, "case.spice").values()))
+
+
+def test_stack_node_and_nmos_only_stages_do_not_count():
+    # n1 and n2 are driven by NMOS-only stages, and the PMOS stack node n3 gates nothing
+    chain = subckt_of(""".subckt chain A VGND VNB VPB VPWR Y
 X0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 X1 n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 X2 VPWR n2 n3 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 X3 n3 A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends
-""")["chain"]
-    assert grade.ages_internally(subckt, "A")
-    assert not grade.ages_internally(parse_subckts(""".subckt plain A VGND VNB VPB VPWR Y
+""")
+    assert grade.internal_outputs(chain, "A", {"Y"}) == set()
+    plain = subckt_of(""".subckt plain A VGND VNB VPB VPWR Y
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends
-""")["plain"], "A")
+""")
+    assert grade.internal_outputs(plain, "A", {"Y"}) == set()
+
+
+def test_pmos_stage_behind_an_nmos_only_stage_counts():
+    # n2 is charged by the PMOS X1 and gates the output stage
+    chain = subckt_of(""".subckt chain A VGND VNB VPB VPWR Y
+X0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 Y n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 Y n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+""")
+    assert grade.internal_outputs(chain, "A", {"Y"}) == {"Y"}
+
+
+TWO_OUTPUTS = """.subckt two A B VGND VNB VPB VPWR Y Z
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X4 Z n1 n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X5 n2 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X6 Z n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X7 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+"""
+
+
+def test_each_output_of_a_pin_is_judged_on_its_own():
+    # A drives Y in one stage and Z through the inverter n1; B drives Z in one stage
+    two = subckt_of(TWO_OUTPUTS)
+    assert grade.internal_outputs(two, "A", {"Y", "Z"}) == {"Z"}
+    assert grade.internal_outputs(two, "B", {"Y", "Z"}) == set()
+
+
+def test_output_that_feeds_another_stage_is_no_internal_node():
+    # Y is a pin, so the stage behind it is reached through no internal node
+    chain = subckt_of(""".subckt chain A VGND VNB VPB VPWR Y Z
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 Z Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 Z Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+""")
+    assert grade.internal_outputs(chain, "A", {"Y", "Z"}) == set()
 
 
 def test_garbled_or_missing_netlist_fails(tmp_path):
     subckt = parse_subckts(".subckt odd A VPWR Y\nX0 Y A sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n",
                            "odd.spice")["odd"]
     with pytest.raises(SnagError, match=r"odd\.spice:2: X0 has 2 nodes"):
-        grade.ages_internally(subckt, "A")
+        grade.internal_outputs(subckt, "A", {"Y"})
     with pytest.raises(SnagError, match="has no port B"):
-        grade.ages_internally(subckt, "B")
+        grade.internal_outputs(subckt, "B", {"Y"})
     with pytest.raises(SnagError, match="missing netlist"):
-        grade.internal_pins(PREFIX + "inv_1", tmp_path / "none.spice")
+        grade.internal_arcs(PREFIX + "inv_1", tmp_path / "none.spice")
+    with pytest.raises(SnagError, match=r"none\.spice: no \.subckt sky130_fd_sc_hd__fa_1"):
+        path = tmp_path / "none.spice"
+        path.write_text(TWO_OUTPUTS)
+        grade.internal_arcs(PREFIX + "fa_1", path)
 
 
 def test_internal_arc_reads_open_when_plain_passes_and_not_covered_when_it_misses(tmp_path):
@@ -358,7 +432,7 @@ def stub_delays(findings_rows, fresh_ps, aged_ps, leave_out=None):
     delays = {}
     for row in findings_rows:
         for corner, value in (("tt", fresh_ps), ("tt_10y", aged_ps)):
-            key = (corner, row.cell, row.pin, row.output, row.kind, row.edge)
+            key = (corner, row.cell, row.pin, row.output, row.kind, row.sense, row.when, row.edge)
             if key != leave_out:
                 delays[key] = SimpleNamespace(delay_ns=value / 1000)
     return delays
@@ -374,7 +448,7 @@ def test_dcalc_percentage_from_a_mapping(tmp_path):
 
 def test_row_missing_from_dcalc_fails(tmp_path):
     rows = run(tmp_path).rows
-    key = ("tt_10y", PREFIX + "ebufn_8", "TE_B", "Z", "three_state_disable", "fall")
+    key = ("tt_10y", PREFIX + "ebufn_8", "TE_B", "Z", "three_state_disable", "positive_unate", None, "fall")
     with pytest.raises(SnagError, match="report_dcalc gives no fall delay of ebufn_8 TE_B to Z disable at tt_10y"):
         run(tmp_path / "again", delays=stub_delays(rows, 100.0, 112.0, leave_out=key))
 
@@ -386,19 +460,23 @@ def test_row_missing_from_dcalc_fails(tmp_path):
 def command_folder(tmp_path, monkeypatch, rows="plan:dcalc  report_dcalc is not built\n"):
     folders(tmp_path, rows=rows)
     shutil.copy(ROOT / "signoff" / "snag.limits.toml", tmp_path / "signoff" / "snag.limits.toml")
+    shutil.copytree(ROOT / "tests" / "cases" / "designs", tmp_path / "tests" / "cases" / "designs")
     monkeypatch.chdir(tmp_path)
 
 
-def dcalc_module(fresh_ps=100.0, aged_ps=104.0):
-    def delays(cells, corners, lib_folder):
+def dcalc_module(fresh_ps=100.0, aged_ps=104.0, designs=None):
+    """report_dcalc delays of every delay table of the case library, one value per corner."""
+    library = liberty.read(CASES / "tt.lib")
+
+    def delays(cells, corners, lib_folder, design):
         assert [corner.name for corner in corners] == ["tt", "tt_10y"]
+        if designs is not None:
+            designs.append(design)
         found = {}
         for cell in cells:
-            for pin, output, kind in (("A", "Y", "combinational"), ("B", "Y", "combinational"),
-                                      ("A", "X", "combinational")):
-                for edge in ("rise", "fall"):
-                    found[("tt", cell, pin, output, kind, edge)] = SimpleNamespace(delay_ns=fresh_ps / 1000)
-                    found[("tt_10y", cell, pin, output, kind, edge)] = SimpleNamespace(delay_ns=aged_ps / 1000)
+            for arc in dcalc.library_arcs(library, cell, CASES / "tt.lib"):
+                found[("tt", cell) + arc] = SimpleNamespace(delay_ns=fresh_ps / 1000)
+                found[("tt_10y", cell) + arc] = SimpleNamespace(delay_ns=aged_ps / 1000)
         return found
     return SimpleNamespace(delays=delays)
 
@@ -463,3 +541,113 @@ def test_run_on_fresh_corners_only_grades_nothing(monkeypatch, capsys):
     assert cli.main(["run", "--corners", "tt,ss"]) == 0
     assert not called
     assert "no aged corner selected" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# Non-unate arcs
+# ---------------------------------------------------------------------------
+
+MUX_POSITIVE = "S to Y when A0&!A1"
+MUX_NEGATIVE = "S to Y when !A0&A1"
+SUM_SAME     = "A to SUM when (!B&!CIN)|(B&CIN)"
+SUM_OTHER    = "A to SUM when (!B&CIN)|(B&!CIN)"
+
+
+def test_each_sense_group_is_graded_on_its_own(tmp_path):
+    findings = run(tmp_path, cells=NON_UNATE)
+    positive = row_of(findings, "mux2i_1", MUX_POSITIVE, "rise")
+    negative = row_of(findings, "mux2i_1", MUX_NEGATIVE, "rise")
+    assert (positive.sense, positive.when) == ("positive_unate", "A0&!A1")
+    assert (negative.sense, negative.when) == ("negative_unate", "!A0&A1")
+    assert positive.delay.worst_ps == pytest.approx(24.0)
+    assert positive.verdict == grade.NOT_COVERED and positive.margin_ps == pytest.approx(9.0)
+    assert negative.delay.worst_ps == pytest.approx(6.0)
+    assert negative.verdict == grade.OPEN_WIRED
+    same, other = row_of(findings, "fa_1", SUM_SAME, "fall"), row_of(findings, "fa_1", SUM_OTHER, "fall")
+    assert same.delay.worst_ps == pytest.approx(8.0) and same.verdict == grade.OPEN_WIRED
+    assert other.delay.worst_ps == pytest.approx(40.0) and other.verdict == grade.NOT_COVERED
+    assert other.margin_ps == pytest.approx(20.0)
+    assert row_of(findings, "fa_1", "A to COUT", "rise").verdict == grade.OPEN_WIRED
+    assert row_of(findings, "mux2i_1", "A0 to Y", "rise").verdict == grade.COVERED
+    assert findings.wired == [("fa_1", "A to COUT"), ("fa_1", "A to SUM"), ("mux2i_1", "S to Y")]
+
+
+def figures_of(findings):
+    return {(row.cell, row.arc, row.edge): (row.delay, row.slew, row.margin_ps, row.verdict)
+            for row in findings.rows}
+
+
+def test_groups_in_another_order_give_the_same_rows(tmp_path):
+    # the aged case lists the groups of mux2i_1 Y and fa_1 SUM in reverse order
+    plain = run(tmp_path / "plain", cells=NON_UNATE)
+    reordered = run(tmp_path / "reordered", cells=NON_UNATE, aged="tt_10y_reordered.lib")
+    assert figures_of(plain) == figures_of(reordered)
+    assert len(plain.rows) == 2 * 7
+
+
+def test_condition_on_the_other_sense_fails(tmp_path):
+    with pytest.raises(SnagError, match=r"tt\.lib:\d+: mux2i_1 S to Y when A0&!A1, positive_unate: no such "
+                                        r"timing group in .*tt_10y\.lib"):
+        run(tmp_path, cells=NON_UNATE, aged="tt_10y_swapped_when.lib")
+
+
+@pytest.mark.parametrize("fresh, aged, side", [("tt.lib", "tt_10y_no_sense.lib", "tt_10y.lib"),
+                                               ("tt_10y_no_sense.lib", "tt.lib", "tt.lib")])
+def test_sense_group_on_one_side_only_fails(tmp_path, fresh, aged, side):
+    with pytest.raises(SnagError, match=rf"fa_1 {re.escape(SUM_OTHER)}, negative_unate: no such timing group "
+                                        rf"in .*{side}"):
+        run(tmp_path, cells=NON_UNATE, fresh=fresh, aged=aged)
+
+
+def sense_delays(rows, positive_ps, negative_ps, leave_out=None):
+    """100 ps fresh, and the given aged delay of each sense."""
+    delays = {}
+    for row in rows:
+        aged = positive_ps if row.sense == "positive_unate" else negative_ps
+        for corner, value in (("tt", 100.0), ("tt_10y", aged)):
+            key = (corner, row.cell, row.pin, row.output, row.kind, row.sense, row.when, row.edge)
+            if key != leave_out:
+                delays[key] = SimpleNamespace(delay_ns=value / 1000)
+    return delays
+
+
+@pytest.mark.parametrize("positive_ps, negative_ps", [(108.0, 102.0), (102.0, 108.0)])
+def test_dcalc_column_of_each_sense_in_both_orders(tmp_path, positive_ps, negative_ps):
+    rows = run(tmp_path, cells=NON_UNATE).rows
+    findings = run(tmp_path / "again", cells=NON_UNATE, delays=sense_delays(rows, positive_ps, negative_ps))
+    for arc, expected in ((MUX_POSITIVE, positive_ps), (MUX_NEGATIVE, negative_ps), (SUM_SAME, positive_ps),
+                          (SUM_OTHER, negative_ps)):
+        for edge in ("rise", "fall"):
+            cell = "mux2i_1" if arc.startswith("S") else "fa_1"
+            assert row_of(findings, cell, arc, edge).dcalc_pct == pytest.approx(expected - 100.0)
+
+
+def test_sense_missing_from_dcalc_fails(tmp_path):
+    rows = run(tmp_path, cells=NON_UNATE).rows
+    key = ("tt", PREFIX + "mux2i_1", "S", "Y", "combinational", "negative_unate", "!A0&A1", "rise")
+    with pytest.raises(SnagError, match="report_dcalc gives no rise delay of mux2i_1 S to Y when !A0&A1 at tt$"):
+        run(tmp_path / "again", cells=NON_UNATE, delays=sense_delays(rows, 108.0, 102.0, leave_out=key))
+
+
+# ---------------------------------------------------------------------------
+# Grading design
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cells, design", [("nand2_1,buf_1", "grade_ci.v"), ("nand2_1,mux2i_1", "grade.v"),
+                                           ("mux2i_1,fa_1", "grade.v")])
+def test_command_grades_on_the_design_of_its_cells(tmp_path, monkeypatch, cells, design):
+    command_folder(tmp_path, monkeypatch)
+    used = []
+    monkeypatch.setattr(dcalc, "delays", dcalc_module(designs=used).delays)
+    assert cli.main(["grade", "--cells", cells, "--corners", "tt_10y"]) == 0
+    assert used == [Path("tests/cases/designs") / design]
+    assert f"and edge in {design}, where each input" in (tmp_path / "reports" / "findings.md").read_text()
+
+
+def test_command_fails_on_a_cell_that_no_design_grades(tmp_path, monkeypatch, capsys):
+    command_folder(tmp_path, monkeypatch)
+    design = tmp_path / "tests" / "cases" / "designs" / "grade.v"
+    design.write_text(design.read_text().replace(" g_fa_1 ", " x_fa_1 "))
+    monkeypatch.setattr(dcalc, "delays", lambda *args: pytest.fail("report_dcalc ran"))
+    assert cli.main(["grade", "--cells", "nand2_1,fa_1,mux2i_1", "--corners", "tt_10y"]) == 1
+    assert capsys.readouterr().err.strip().endswith(f"places a graded instance of {PREFIX}fa_1")

@@ -1,4 +1,4 @@
-/* Grading case tt_10y, written by write_cases.py. */
+/* Grading case tt_10y, written by the SNAG project with write_cases.py. */
 library ("case_tt_10y") {
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -347,6 +347,242 @@ library ("case_tt_10y") {
                 }
                 fall_transition ("scalar") {
                     values ("0.0");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__mux2i_1") {
+        pin ("A0") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("A1") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("S") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                related_pin : "A0";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.1", \
+                            "0.1, 0.1");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.02, 0.05", \
+                            "0.06, 0.09");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.1", \
+                            "0.1, 0.1");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.02, 0.05", \
+                            "0.06, 0.09");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "A0&!A1";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.054, 0.108", \
+                            "0.216, 0.324");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.05, 0.1", \
+                            "0.2, 0.3");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "!A0&A1";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.051, 0.102", \
+                            "0.204, 0.306");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.05, 0.1", \
+                            "0.2, 0.3");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__fa_1") {
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("COUT") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.05, 0.1", \
+                            "0.2, 0.3");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.05, 0.1", \
+                            "0.2, 0.3");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+        }
+        pin ("SUM") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "(!B&!CIN)|(B&CIN)";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.2", \
+                            "0.3, 0.4");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.102, 0.204", \
+                            "0.306, 0.408");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "(!B&CIN)|(B&!CIN)";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.2", \
+                            "0.3, 0.4");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.11, 0.22", \
+                            "0.33, 0.44");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
                 }
             }
         }

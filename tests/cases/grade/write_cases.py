@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # write_cases.py  fresh and aged Liberty cases of the grader
 # ---------------------------------------------------------------------------
-# Run from this folder with python3 write_cases.py; the .lib files are committed.
+# Written by the SNAG project. Run from this folder with python3
+# write_cases.py; the .lib files are committed.
 from pathlib import Path
 
 PREFIX = "sky130_fd_sc_hd__"
@@ -29,12 +30,12 @@ DRIVER = [[0.1, 0.2], [0.3, 0.4]]
 OFF    = [[0.03, 0.03], [0.05, 0.05]]
 
 
-def group(pin, sense, kind="combinational", fresh=None, aged=None):
-    """A timing group as {table name: (fresh rows, aged rows)}; None marks a scalar zero transition."""
-    return {"pin": pin, "sense": sense, "kind": kind, "tables": dict(zip(("cell_rise", "cell_fall",
-                                                                           "rise_transition",
-                                                                           "fall_transition"),
-                                                                          zip(fresh, aged)))}
+def group(pin, sense, kind="combinational", fresh=None, aged=None, when=None, output=None):
+    """A timing group as {table name: (fresh rows, aged rows)}; None marks a scalar zero transition.
+    output is the cell's first output unless given."""
+    return {"pin": pin, "sense": sense, "kind": kind, "when": when, "output": output,
+            "tables": dict(zip(("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                               zip(fresh, aged)))}
 
 
 CELLS = {
@@ -72,6 +73,23 @@ CELLS = {
         group("TE_B", "positive_unate", "three_state_disable", fresh=[OFF, OFF, None, None],
               aged=[OFF, OFF, None, None]),
     ]),
+    "mux2i_1": ("Y", None, [
+        group("A0", "negative_unate", fresh=[FLAT, FALL, SLEW, SLEW], aged=[FLAT, FALL, SLEW, SLEW]),
+        group("A1", "negative_unate", fresh=[FLAT, FALL, SLEW, SLEW], aged=[FLAT, FALL, SLEW, SLEW]),
+        # one sense 8% slower rising, the other 2%
+        group("S", "positive_unate", fresh=[SLOW, SLOW, SLEW, SLEW], aged=[scaled(SLOW, 1.08), SLOW, SLEW, SLEW],
+              when="A0&!A1"),
+        group("S", "negative_unate", fresh=[SLOW, SLOW, SLEW, SLEW], aged=[scaled(SLOW, 1.02), SLOW, SLEW, SLEW],
+              when="!A0&A1"),
+    ]),
+    "fa_1": ("COUT", None, [
+        group("A", "positive_unate", fresh=[SLOW, SLOW, SLEW, SLEW], aged=[SLOW, SLOW, SLEW, SLEW]),
+        # the sense groups of SUM: 2% and 10% slower falling
+        group("A", "positive_unate", fresh=[DRIVER, DRIVER, SLEW, SLEW],
+              aged=[DRIVER, scaled(DRIVER, 1.02), SLEW, SLEW], when="(!B&!CIN)|(B&CIN)", output="SUM"),
+        group("A", "negative_unate", fresh=[DRIVER, DRIVER, SLEW, SLEW],
+              aged=[DRIVER, scaled(DRIVER, 1.10), SLEW, SLEW], when="(!B&CIN)|(B&!CIN)", output="SUM"),
+    ]),
 }
 
 
@@ -91,10 +109,13 @@ def table_lines(name, index_1, index_2, rows):
 
 def library(corner, side, changes=None):
     """Liberty text of every case cell at one corner; side picks the fresh or aged tables.
-    changes maps (cell, pin, kind, table) to (index_1, index_2, rows) to replace, or to None to drop
-    a group, and a cell name to None to drop the cell."""
+    A group is named (cell, pin, kind) and its condition, if it has one. changes maps a group and a
+    table name to (index_1, index_2, rows) to replace, a group to None to drop it, a group and "when"
+    to another condition, (cell, output, "order") to the order of that output's groups, and a cell
+    name to None to drop the cell."""
     changes = changes or {}
-    lines = [f"/* Grading case {corner}, written by write_cases.py. */", f'library ("case_{corner}") {{',
+    lines = [f"/* Grading case {corner}, written by the SNAG project with write_cases.py. */",
+             f'library ("case_{corner}") {{',
              '    delay_model : "table_lookup";', '    time_unit : "1ns";',
              '    capacitive_load_unit (1, "pf");']
     for short, (output, enable, groups) in CELLS.items():
@@ -106,26 +127,40 @@ def library(corner, side, changes=None):
         for pin in dict.fromkeys(pins):
             lines += [f'        pin ("{pin}") {{', '            direction : "input";',
                       "            capacitance : 0.002;", "        }"]
-        lines += [f'        pin ("{output}") {{', '            direction : "output";']
-        if enable:
-            lines += [f"            capacitance : {offset:.10g};", '            function : "A";',
-                      f'            three_state : "{enable}";']
-        for entry in groups:
-            key = (short, entry["pin"], entry["kind"])
-            if changes.get(key, "keep") is None:
-                continue
-            lines += ["            timing () {", f'                related_pin : "{entry["pin"]}";',
-                      f'                timing_sense : "{entry["sense"]}";',
-                      f'                timing_type : "{entry["kind"]}";']
-            for name, pair in entry["tables"].items():
-                index_1, index_2, rows = SLEWS, [load + offset for load in LOADS], pair[side]
-                if key + (name,) in changes:
-                    index_1, index_2, rows = changes[key + (name,)]
-                lines += ["                " + line for line in table_lines(name, index_1, index_2, rows)]
-            lines.append("            }")
-        lines += ["        }", "    }"]
+        outputs = dict.fromkeys(g["output"] or output for g in groups)
+        for name in outputs:
+            lines += pin_lines(short, name, enable, offset, [g for g in groups if (g["output"] or output) == name],
+                               side, changes)
+        lines.append("    }")
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+def pin_lines(short, output, enable, offset, groups, side, changes):
+    lines = [f'        pin ("{output}") {{', '            direction : "output";']
+    if enable:
+        lines += [f"            capacitance : {offset:.10g};", '            function : "A";',
+                  f'            three_state : "{enable}";']
+    if (short, output, "order") in changes:
+        groups = [groups[k] for k in changes[(short, output, "order")]]
+    for entry in groups:
+        key = (short, entry["pin"], entry["kind"]) + ((entry["when"],) if entry["when"] else ())
+        if changes.get(key, "keep") is None:
+            continue
+        when = changes.get(key + ("when",), entry["when"])
+        lines += ["            timing () {", f'                related_pin : "{entry["pin"]}";',
+                  f'                timing_sense : "{entry["sense"]}";',
+                  f'                timing_type : "{entry["kind"]}";']
+        if when:
+            lines.append(f'                when : "{when}";')
+        for name, pair in entry["tables"].items():
+            index_1, index_2, rows = SLEWS, [load + offset for load in LOADS], pair[side]
+            if key + (name,) in changes:
+                index_1, index_2, rows = changes[key + (name,)]
+            lines += ["                " + line for line in table_lines(name, index_1, index_2, rows)]
+        lines.append("            }")
+    lines.append("        }")
+    return lines
 
 
 def main():
@@ -142,6 +177,12 @@ def main():
                                                        (SLEWS, fresh_z, DRIVER)}),
         "tt_10y_no_group.lib":   library("tt_10y", 1, {("nand2_1", "B", "combinational"): None}),
         "tt_10y_no_nand3b.lib":  library("tt_10y", 1, {"nand3b_1": None}),
+        "tt_10y_reordered.lib":  library("tt_10y", 1, {("fa_1", "SUM", "order"): [1, 0],
+                                                       ("mux2i_1", "Y", "order"): [3, 2, 1, 0]}),
+        "tt_10y_swapped_when.lib": library("tt_10y", 1, {
+            ("mux2i_1", "S", "combinational", "A0&!A1", "when"): "!A0&A1",
+            ("mux2i_1", "S", "combinational", "!A0&A1", "when"): "A0&!A1"}),
+        "tt_10y_no_sense.lib":   library("tt_10y", 1, {("fa_1", "A", "combinational", "(!B&CIN)|(B&!CIN)"): None}),
     }
     for name, text in cases.items():
         (folder / name).write_text(text)
