@@ -530,13 +530,35 @@ def rule_text(findings):
     ]
 
 
+SUMMARY_COLUMNS = ["cell", "worst arc", "edge", "corner", "worst (%)", "worst Δ (ps)", "verdict", "rows",
+                   "not covered"]
+
+
+def summary(rows):
+    """The worst row of each cell with its row counts, the worst cell first."""
+    worst = {}
+    for row in rows:
+        if row.cell not in worst or row.order < worst[row.cell].order:
+            worst[row.cell] = row
+    out = []
+    for cell, row in sorted(worst.items(), key=lambda item: item[1].order):
+        own = [other for other in rows if other.cell == cell]
+        out.append([short(cell), row.arc, row.edge, row.corner, fixed(row.delay.top_pct, 1),
+                    fixed(row.delay.worst_ps), row.verdict, str(len(own)),
+                    str(sum(other.verdict == NOT_COVERED for other in own))])
+    return out
+
+
 def markdown(findings):
     header = table_columns(findings.derate)
     lines = ["# Ageing findings", "", f"Written by `{COMMAND}` at commit {commit()}.", "",
              "## 1. Rule", ""] + rule_text(findings) + [
              "", "## 2. Findings", "",
-             f"The {len(findings.rows)} rows below are sorted by worst slowdown, the largest percentage first "
-             "and rows without a percentage last by their largest Δ.", ""]
+             "The worst row of each cell is given below with the number of its rows that the derate does not "
+             "cover.", ""]
+    lines += markdown_table(SUMMARY_COLUMNS, summary(findings.rows))
+    lines += ["", f"The {len(findings.rows)} rows below are sorted by worst slowdown, the largest percentage "
+                  "first and rows without a percentage last by their largest Δ.", ""]
     lines += markdown_table(header, [table_cells(row) for row in findings.rows])
 
     lines += ["", "## 3. Notes", ""]

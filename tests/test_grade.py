@@ -651,3 +651,33 @@ def test_command_fails_on_a_cell_that_no_design_grades(tmp_path, monkeypatch, ca
     monkeypatch.setattr(dcalc, "delays", lambda *args: pytest.fail("report_dcalc ran"))
     assert cli.main(["grade", "--cells", "nand2_1,fa_1,mux2i_1", "--corners", "tt_10y"]) == 1
     assert capsys.readouterr().err.strip().endswith(f"places a graded instance of {PREFIX}fa_1")
+
+
+# ---------------------------------------------------------------------------
+# Summary
+# ---------------------------------------------------------------------------
+
+def summary_row(cell, top_pct, worst_ps, verdict):
+    delay = SimpleNamespace(top_pct=top_pct, worst_ps=worst_ps)
+    row = SimpleNamespace(cell=PREFIX + cell, arc="A to Y", edge="rise", corner="tt_10y", delay=delay,
+                          verdict=verdict)
+    row.order = grade.Row.order.fget(row)
+    return row
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_summary_takes_the_worst_row_of_each_cell_in_both_orders(reverse):
+    rows = [summary_row("inv_1", 4.0, 2.0, grade.COVERED), summary_row("inv_1", 9.0, 1.0, grade.NOT_COVERED),
+            summary_row("inv_1", None, 30.0, grade.COVERED), summary_row("nand2_1", 12.0, 0.5, grade.NOT_COVERED),
+            summary_row("nand2_1", 11.9, 50.0, grade.NOT_COVERED)]
+    table = grade.summary(rows[::-1] if reverse else rows)
+    assert [line[0] for line in table] == ["nand2_1", "inv_1"]
+    assert table[0][4:] == ["12.0", "0.50", grade.NOT_COVERED, "2", "2"]
+    assert table[1][4:] == ["9.0", "1.00", grade.NOT_COVERED, "3", "1"]
+
+
+def test_summary_of_rows_without_a_percentage():
+    rows = [summary_row("buf_1", None, 3.0, grade.COVERED), summary_row("buf_1", None, 3.5, grade.OPEN_WIRED)]
+    for ordered in (rows, rows[::-1]):
+        assert grade.summary(ordered) == [["buf_1", "A to Y", "rise", "tt_10y", "", "3.50", grade.OPEN_WIRED,
+                                           "2", "0"]]
