@@ -662,8 +662,8 @@ def plot(findings, path, corners):
                       fontweight="bold" if row is not None and row.verdict == NOT_COVERED else "normal")
 
     figure.colorbar(image, ax=axes, label="worst delay slowdown (%)", fraction=0.03, pad=0.02)
-    axes.set_title(f"Worst delay slowdown against the fresh corner (NC: not covered by a {findings.derate:.0%} "
-                   f"derate, W: open for the wired view)", fontsize=9, pad=34)
+    axes.set_title(f"Worst delay slowdown against the fresh corner\nNC: not covered by a {findings.derate:.0%} "
+                   f"derate, W: open for the wired view", fontsize=9, pad=34)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=120)
