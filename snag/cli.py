@@ -79,13 +79,18 @@ def step_run(args):
 
 def step_grade(args):
     from . import dcalc, grade, liberty
+    from .pending import read as read_pending
     cells, names, corners = selection(args)
     aged = [corners[name] for name in names if not corners[name].fresh]
     if not aged:
         raise SnagError(f"no aged corner among {', '.join(names)} to grade (snag run --no-grade stops before "
                         f"grading)")
 
-    graded = {corner.name for corner in aged} | {fresh_corner(corner, corners).name for corner in aged}
+    # report_dcalc runs only where the library is written; grading notes the rest
+    rows = read_pending()
+    kept = [corner for corner in aged
+            if all(liberty.left_out_row(rows, cells, c.name) is None for c in (corner, fresh_corner(corner, corners)))]
+    graded = {corner.name for corner in kept} | {fresh_corner(corner, corners).name for corner in kept}
     design = dcalc.choose_design(cells)
     delays = dcalc.delays(cells, [c for c in corners.values() if c.name in graded], liberty.LIB, design)
     findings = grade.build(cells, aged, corners, getattr(args, "derate", grade.DERATE), delays, design=design)

@@ -644,6 +644,26 @@ def test_command_grades_on_the_design_of_its_cells(tmp_path, monkeypatch, cells,
     assert f"and edge in {design}, where each input" in (tmp_path / "reports" / "findings.md").read_text()
 
 
+@pytest.mark.parametrize("cells, asked", [("nand2_1,mux2i_1", []), ("nand2_1,buf_1", ["tt", "tt_10y"])])
+def test_command_leaves_out_a_corner_of_the_library(tmp_path, monkeypatch, capsys, cells, asked):
+    # A row library:corner:tt leaves tt out of the whole library only, so
+    # report_dcalc is not asked for tt or its aged corner there
+    command_folder(tmp_path, monkeypatch, rows="library:corner:tt  kit median 30.00% at tt for the library\n")
+    names = []
+
+    def delays(cells, corners, lib_folder, design):
+        names.extend(corner.name for corner in corners)
+        return dcalc_module().delays(cells, corners, lib_folder, design) if corners else {}
+    monkeypatch.setattr(dcalc, "delays", delays)
+    code = cli.main(["grade", "--cells", cells, "--corners", "tt_10y"])
+    assert names == asked
+    if not asked:
+        assert code == 1
+        assert capsys.readouterr().err.strip() == "snag: error: no arc was graded"
+    else:
+        assert code == 0
+
+
 def test_command_fails_on_a_cell_that_no_design_grades(tmp_path, monkeypatch, capsys):
     command_folder(tmp_path, monkeypatch)
     design = tmp_path / "tests" / "cases" / "designs" / "grade.v"
