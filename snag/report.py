@@ -522,12 +522,12 @@ def reference_section(corner, pooled, entries, heading):
     return lines
 
 
-def left_out(configuration, corner, path=None):
-    """(key, reason) of the pending row that leaves a corner out of a configuration, or None."""
+def left_out(name, corner, path=None):
+    """(key, reason) of the row library:corner:CORNER that leaves a corner out of the library, or None."""
     path = pending.PENDING if path is None else Path(path)
-    if not path.is_file():
+    if name != "library" or not path.is_file():
         return None
-    key = f"{configuration}:liberty:{corner}/present"
+    key = f"library:corner:{corner}"
     return next(((key, reason) for _, row, reason in pending.read(path) if row == key), None)
 
 
@@ -546,7 +546,7 @@ def reference(name, cells, corners, path=REPORTS / "kit_median.md"):
         # A corner left out of the configuration has no figure, and its row says why
         figures = report.get("figures") if isinstance(report, dict) else None
         absent = isinstance(figures, dict) and f"kit_median_error_{corner}_plain_pct" not in figures
-        row = left_out(SIGNOFF_NAMES[name], corner) if absent else None
+        row = left_out(name, corner) if absent else None
         if row:
             lines += [title, "", f"{corner} is left out of `{config}`, so signoff reports no median there. "
                                  f"Its row `{row[0]}` of `{pending.PENDING}` reads: {row[1]}", ""]

@@ -821,7 +821,7 @@ def test_release_takes_no_cells(capsys):
 # Corner left out of a configuration
 # ---------------------------------------------------------------------------
 
-LEFT_OUT = "snag:liberty:ss/present   ss misses the 25% bound: pooled median 26.1% at ss\n"
+LEFT_OUT = "library:corner:ss   ss misses the 25% bound: pooled median 26.1% at ss\n"
 
 
 def left_out_run(tmp_path, monkeypatch, figures, pending_text=LEFT_OUT):
@@ -836,12 +836,12 @@ def test_left_out_corner_is_listed_with_its_row(tmp_path, monkeypatch):
     text = left_out_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 21.5})
     assert "### 2.1 tt\n\nsignoff reports a pooled median error of 21.50% at tt" in text
     assert "### 2.2 ss\n\nss is left out of `signoff/snag.toml`" in text
-    assert "`snag:liberty:ss/present` of `signoff/pending` reads: ss misses the 25% bound: pooled median 26.1%" in text
+    assert "`library:corner:ss` of `signoff/pending` reads: ss misses the 25% bound: pooled median 26.1%" in text
 
 
 @pytest.mark.parametrize("figures, pending_text", [
-    ({"kit_median_error_tt_plain_pct": 21.5}, LEFT_OUT.replace("snag:", "ci:")),
-    ({"kit_median_error_tt_plain_pct": 21.5}, LEFT_OUT.replace("ss/present", "tt/present")),
+    ({"kit_median_error_tt_plain_pct": 21.5}, LEFT_OUT.replace("library:", "snag:")),
+    ({"kit_median_error_tt_plain_pct": 21.5}, LEFT_OUT.replace("corner:ss", "corner:tt")),
     ({"kit_median_error_tt_plain_pct": 21.5, "kit_median_error_ss_plain_pct": None}, LEFT_OUT),
 ])
 def test_missing_figure_without_its_row_fails(tmp_path, monkeypatch, figures, pending_text):
