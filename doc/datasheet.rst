@@ -18,10 +18,10 @@ Step                      Reads                                       Writes
 ``snag age``              fresh netlists, ``build/law.csv``           ``build/shift.csv``, ``build/netlists/``
 ``snag characterize``     corner netlists, ``snag/decks/``            ``build/char/CORNER/CELL.json``
 ``snag liberty``          characterisation results, kit LEF           ``build/lib/CORNER.lib``
-``snag grade``            fresh and aged Liberty, ``grade_ci.v``      ``reports/findings.*``
+``snag grade``            fresh and aged Liberty, ``grade.v``         ``reports/findings.*``
 ========================  ==========================================  ======================================
 
-This release builds the CI sample at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The other four graded cells of the default library and every study not built stand on ``signoff/pending``.
+This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. Its ss corners are left out of the written library, because the nine cells miss the kit median at ss (section 8.2). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, and grades it on ``grade_ci.v``. The studies not built yet stand on ``signoff/pending``.
 
 Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag tristate`` holds every delay and slew table of a three-state output to direct runs (section 7.1). ``snag grade`` runs last in CI, after the sign-off run, and prints the findings of section 9. Its verdicts gate nothing, but a missing library, table or OpenSTA report fails it.
 
@@ -47,16 +47,19 @@ The paper's Table I gives 3% dynamic degradation per decade. The rise of f from 
 3. Thresholds
 =============
 
-Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) in the CI run at commit 0c87ba6, at each fresh corner's own temperature and supply.
+Each device size found in the fresh netlists is swept in ngspice with the drain 50 mV from the source and the gate in 1 mV steps. Vth is the gate voltage magnitude at which the drain current reaches 100 nA·W/L, interpolated between steps. The values below are from ``snag vth`` (``reports/vth.csv``) in the whole-library run of section 8.2, at each fresh corner's own temperature and supply. Every length is 0.15 um. The CI sample holds all seven sizes, so the four other graded cells add none, and its runs give the same values.
 
-============================  =====  =========  ==========  ==========
-Device                        W um   tt 25 C    ss 100 C    ff −40 C
-============================  =====  =========  ==========  ==========
-sky130_fd_pr__nfet_01v8       0.42   0.7012     0.7166      0.7069
-sky130_fd_pr__nfet_01v8       0.65   0.6938     0.6757      0.7108
-sky130_fd_pr__pfet_01v8_hvt   0.42   0.8697     0.8601      0.8757
-sky130_fd_pr__pfet_01v8_hvt   1.00   0.8970     0.8275      0.9642
-============================  =====  =========  ==========  ==========
+===========================  ====  =======  ========  ========  ====================
+Device                       W um  tt 25 C  ss 100 C  ff −40 C  Cells
+===========================  ====  =======  ========  ========  ====================
+sky130_fd_pr__nfet_01v8      0.42  0.7012   0.7166    0.7069    nand3b_1, fa_1
+sky130_fd_pr__nfet_01v8      0.52  0.6985   0.6867    0.7267    buf_1
+sky130_fd_pr__nfet_01v8      0.65  0.6938   0.6757    0.7108    every cell but buf_1
+sky130_fd_pr__pfet_01v8_hvt  0.42  0.8697   0.8601    0.8757    nand3b_1, fa_1
+sky130_fd_pr__pfet_01v8_hvt  0.79  0.8811   0.8199    0.9383    buf_1
+sky130_fd_pr__pfet_01v8_hvt  0.94  0.8929   0.8248    0.9606    ebufn_8
+sky130_fd_pr__pfet_01v8_hvt  1.00  0.8970   0.8275    0.9642    every cell but buf_1
+===========================  ====  =======  ========  ========  ====================
 
 The ss and ff corners differ from tt in temperature as well as process, so their ratios to tt (0.92 and 1.07 for the 1 um PMOS) do not follow the paper's INIT column (1.08 and 0.92), which compares processes at one temperature. The sweep of ``tests/test_vth.py::test_pmos_threshold_two_methods``, run on the build of the CI run at commit 3a11610, gave 0.8627 V by maximum-transconductance extrapolation for the 1 um PMOS at tt, 34 mV below the constant-current value. The test holds the two methods within 60 mV.
 
@@ -245,6 +248,11 @@ signoff's arcs check drives the load index of Z as the external load and does no
 8. Results
 ==========
 
+The CI sample's results come from its CI run, and those of the whole library from a timed run outside CI.
+
+8.1 CI sample
+-------------
+
 The results below come from ``.ci/run`` on a clean clone at commit 0c87ba6 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md``, ``reports/tristate.md`` and ``reports/findings.md``. That run took 25.3 minutes in all (20.3 minutes of characterisation, 1.7 minutes of tests) and ended ``SIGNOFF OPEN``. Its characterisation results and Liberty files are equal to those of the run at commit 3a11610, which some figures below name. signoff's liberty (152 items), logic (40), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 721 of 820 items, and the 99 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 10). The spec check was open only on the two ring rows.
 
 signoff's pooled kit median error over every comparable delay and slew entry of a fresh corner is given below against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, and these groups are reported, not judged.
@@ -287,50 +295,69 @@ The figures of the second calculations below were printed by the tests' own func
 
 The second calculations of the grading were printed by the tests' own functions on the build of the run at commit 0c87ba6. At the middle tt grid point of inv_1 A to Y (0.358 ns, 8.41 fF) the written tables gave a change of 25.919 ps rising and −0.350 ps falling, and direct runs of the tt and tt_10y netlists gave 25.919 ps and −0.349 ps. report_dcalc gave 73.875 ps for inv_1 A to Y rise at tt in ``grade_ci.v``, at an input slew of 18.522 ps and a load of 7.365 fF, against 73.900 ps from a direct run at that slew and load, and an output slew of 83.336 ps against 83.329 ps. The fall delay of the same arc (42.307 ps) and twice the rise delay both miss that bound by far. One batch deck run through ``run_deck`` took 4.249 core-seconds, equal to the CPU time timed around it.
 
+8.2 Whole library
+-----------------
+
+WHOLE_LIBRARY_TEXT
+
 9. Findings
 ===========
 
-``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``sta/dcalc.tcl`` places every cell of the CI sample once in ``tests/cases/designs/grade_ci.v``, each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that ages on an internal node reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, edge and aged corner, with the plot ``reports/findings.png``.
+``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``sta/dcalc.tcl`` places every cell once in ``tests/cases/designs/grade.v`` (``grade_ci.v`` for the CI sample), each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). A non-unate arc (mux2i_1 S to Y, fa_1 A, B and CIN to SUM) is graded as one row per sense group, each with its ``when``, and report_dcalc prints each group as its own block. The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that passes through a stage holding a PMOS that drives an internal node gating another device ages on that node. It reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, sense group, edge and aged corner, with the plot ``reports/findings.png``.
 
-The figures below come from ``snag grade`` at the end of the run of section 8, with D = 0.05. The worst row of each cell over the five aged corners is given below, with its worst row at tt_10y. The worst percentage is given with its point. The largest Δ lies at a larger load, where the delay is longer, and its point is in ``reports/findings.csv``. The dcalc column is report_dcalc's slowdown of the same arc and edge in ``grade_ci.v``.
+The figures below come from ``snag grade`` at the end of the whole-library run of section 8.2, with D = 0.05. The ss corners are left out of the whole library, so it is graded at tt_10y, ff_cdm_10y and ff_vdm_10y. The worst row of each cell over those corners is given below, with its worst row at tt_10y. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same arc, group and edge in ``grade.v``.
 
-==========  ======================  ==========  =======  ===============  =========  ========  ========  ==========
-Cell        Arc, edge               Corner      Worst %  At slew, load    Worst Δ    Median %  dcalc %   Margin ps
-==========  ======================  ==========  =======  ===============  =========  ========  ========  ==========
-inv_1       A to Y rise             ff_vdm_10y  75.8     1.12 ns, 0.5 fF  490.9 ps   49.4      46.5      426.5
-inv_1       A to Y rise             tt_10y      27.3     1.5 ns, 0.5 fF   182.8 ps   14.2      13.1      102.3
-buf_1       A to X fall             ff_vdm_10y  67.8     1.5 ns, 0.5 fF   203.8 ps   35.8      19.9      183.5
-buf_1       A to X fall             tt_10y      21.4     1.5 ns, 0.5 fF   76.4 ps    8.4       5.1       56.3
-nand2_1     A to Y rise             ff_vdm_10y  81.2     1.5 ns, 0.5 fF   491.5 ps   48.1      46.7      427.1
-nand2_1     A to Y rise             tt_10y      27.7     1.5 ns, 0.5 fF   183.0 ps   14.1      13.2      102.5
-nand3b_1    B to Y rise             ff_vdm_10y  78.2     1.5 ns, 0.5 fF   493.3 ps   49.0      48.2      428.9
-nand3b_1    B to Y rise             tt_10y      24.8     1.5 ns, 0.5 fF   183.8 ps   14.3      13.7      103.0
-ebufn_8     TE_B to Z enable rise   ff_vdm_10y  286.4    1.5 ns, 0.5 fF   634.8 ps   60.0      59.7      575.7
-ebufn_8     TE_B to Z enable rise   tt_10y      53.9     1.5 ns, 0.5 fF   218.3 ps   15.5      14.8      142.2
-==========  ======================  ==========  =======  ===============  =========  ========  ========  ==========
+========  ====================================  ==========  =======  ===============  ========  ========  =======  =========
+Cell      Arc, edge                             Corner      Worst %  At slew, load    Worst Δ   Median %  dcalc %  Margin ps
+========  ====================================  ==========  =======  ===============  ========  ========  =======  =========
+mux2i_1   S to Y when !A0&A1 rise               ff_vdm_10y  80.3     1.5 ns, 0.5 fF   637.0 ps  60.4      61.1     577.6
+mux2i_1   S to Y when !A0&A1 rise               tt_10y      24.1     1.5 ns, 0.5 fF   220.3 ps  15.9      15.1     144.0
+a2bb2o_4  B2 to X fall                          ff_vdm_10y  69.6     1.5 ns, 0.5 fF   307.9 ps  44.9      44.2     277.5
+a2bb2o_4  B2 to X fall                          tt_10y      19.6     1.5 ns, 0.5 fF   100.9 ps  11.5      11.2     73.8
+fa_1      CIN to COUT rise                      ff_vdm_10y  52.8     10 ps, 99.8 fF   378.0 ps  23.7      33.4     341.8
+fa_1      A to SUM when (!B&!CIN)|(B&CIN) fall  tt_10y      16.3     1.5 ns, 0.5 fF   118.4 ps  12.5      11.9     77.7
+o311ai_2  C1 to Y rise                          ff_vdm_10y  81.1     1.5 ns, 0.5 fF   478.4 ps  49.0      43.0     415.2
+o311ai_2  C1 to Y rise                          tt_10y      27.2     1.5 ns, 0.5 fF   179.1 ps  14.0      11.8     99.7
+ebufn_8   TE_B to Z enable rise                 ff_vdm_10y  286.4    1.5 ns, 0.5 fF   634.8 ps  60.0      59.7     575.7
+ebufn_8   TE_B to Z enable rise                 tt_10y      53.9     1.5 ns, 0.5 fF   218.3 ps  15.5      14.8     142.2
+nand3b_1  B to Y rise                           ff_vdm_10y  78.2     1.5 ns, 0.5 fF   493.3 ps  49.0      48.2     428.9
+nand3b_1  B to Y rise                           tt_10y      24.8     1.5 ns, 0.5 fF   183.8 ps  14.3      13.7     103.0
+inv_1     A to Y rise                           ff_vdm_10y  75.8     1.12 ns, 0.5 fF  490.9 ps  49.4      46.5     426.5
+inv_1     A to Y rise                           tt_10y      27.3     1.5 ns, 0.5 fF   182.8 ps  14.2      13.1     102.3
+buf_1     A to X fall                           ff_vdm_10y  67.8     1.5 ns, 0.5 fF   203.8 ps  35.8      19.9     183.5
+buf_1     A to X fall                           tt_10y      21.4     1.5 ns, 0.5 fF   76.4 ps   8.4       5.1      56.3
+nand2_1   A to Y rise                           ff_vdm_10y  81.2     1.5 ns, 0.5 fF   491.5 ps  48.1      46.7     427.1
+nand2_1   A to Y rise                           tt_10y      27.7     1.5 ns, 0.5 fF   183.0 ps  14.1      13.2     102.5
+========  ====================================  ==========  =======  ===============  ========  ========  =======  =========
 
-The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 118 ps to 456 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads.
+The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. fa_1 is the exception: its worst percentage lies at the fastest slew and a large load, because its output stages are driven from internal nodes whose PMOS has aged, so the input slew matters less than the internal stage. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 118 ps to 456 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads.
 
-The verdicts at each aged corner are given below. Of the 20 rows of a corner, 5 are covered at every corner: the falling outputs of inv_1, nand2_1 and nand3b_1 B and C, whose NMOS does not age, and whose largest Δ is 0.57 ps. ebufn_8's TE_B to Z disable rise passes its plain tables at every corner and reads open. The other 14 rows miss the 5% derate at tt_10y, ss_cdm_10y, ff_cdm_10y and ff_vdm_10y, and the margin of each, the additive allowance that would cover it, is in ``reports/findings.csv``. The smallest margins are those of ebufn_8's TE_B to Z disable fall, 1.22 ps at ff_cdm_10y and 1.39 ps at tt_10y.
+A 5% derate leaves the arcs below uncovered at every graded corner, with the smallest and largest margin of each cell over the three corners. Every other row is covered, or reads open.
 
-============  =======  ===========  ====================
-Corner        Covered  Not covered  Open (wired view)
-============  =======  ===========  ====================
-tt_10y        5        14           1
-ss_cdm_10y    5        14           1
-ss_vdm_10y    5        7            8
-ff_cdm_10y    5        14           1
-ff_vdm_10y    5        14           1
-============  =======  ===========  ====================
+==========  ==========================================================================  ============  ================
+Cell        Arcs not covered at tt_10y, ff_cdm_10y and ff_vdm_10y                       Rows          Margin ps
+==========  ==========================================================================  ============  ================
+mux2i_1     A0, A1 and both S groups rise, S when A0&!A1 fall                           15 of 24      38.5 to 577.6
+a2bb2o_4    every arc and edge                                                          24 of 24      7.6 to 597.3
+fa_1        every arc, group and edge                                                   54 of 54      4.6 to 579.5
+o311ai_2    every rise (A1, A2, A3, B1, C1)                                             15 of 30      64.2 to 654.2
+ebufn_8     A to Z both edges, TE_B enable both edges, TE_B disable fall                15 of 18      1.2 to 575.7
+nand3b_1    A_N both edges, B and C rise                                                12 of 18      31.1 to 430.5
+inv_1       A to Y rise                                                                 3 of 6        65.9 to 426.5
+buf_1       A to X both edges                                                           6 of 6        38.4 to 342.2
+nand2_1     A and B rise                                                                6 of 12       66.3 to 428.5
+==========  ==========================================================================  ============  ================
 
-At ss_vdm_10y (VDM factor 0.3) the rising outputs of inv_1, nand2_1 and nand3b_1 B and C still miss, by 6.7 to 10.8 ps, as do ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. The other arcs that age on an internal node pass their plain tables there and stay open. A 5% derate therefore covers no rising output of the CI sample at any aged corner.
+Covered at every graded corner are the single-stage falling outputs whose pull-down NMOS does not age: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1, and o311ai_2 A1, A2, A3, B1 and C1. Two rows read open (wired view) at each corner: ebufn_8's TE_B to Z disable rise, and mux2i_1's S to Y when !A0&A1 fall, whose plain tables pass but whose arc passes through the S inverter. Both output edges of a2bb2o_4 and fa_1 age, because every arc of both cells passes through a first stage whose PMOS has aged, and their smallest margins are the falls from the inverted inputs (a2bb2o_4 A1_N and A2_N to X fall, 10.1 and 10.7 ps at tt_10y) and fa_1's SUM falls of the other sense (11.0 to 14.4 ps at tt_10y).
 
-report_dcalc's slowdown in context lies near the grader's median, because ``grade_ci.v`` drives each arc at 18 to 106 ps and 7.4 fF (73.3 fF on Z), inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
+The CI sample is graded in CI at all five aged corners, ss included (``grade_ci.v``). In its run at commit 0c87ba6 the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output of the library at any aged corner.
+
+report_dcalc's slowdown in context lies near the grader's median, because the grading designs drive each arc at low input slews (18 to 106 ps in ``grade_ci.v``) and small loads, inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc in ``grade_ci.v`` at commit 0c87ba6, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
 
 10. Verification
 ================
 
-``signoff run signoff/ci.toml`` is the sign-off of this release, and only a last line of ``SIGNOFF PASS`` is signed off. signoff reads the Liberty files with OpenSTA and Yosys, checks the logic of every cell in ngspice, simulates every delay and slew table again at a grid point and between grid points (5% or 2 ps) and compares the tables of tt, ss and ff with the kit's. Two kinds of table are held by SNAG's own ``snag tristate`` instead. signoff does not simulate three_state_disable tables, and its arcs check drives the load index of a three-state output as the external load, while the index is the total net capacitance (section 7.1), so it fails ebufn_8's Z delay and slew tables. Those items stand on ``signoff/pending`` as rows whose reason starts with ``tool:``. The ``ageing`` bench runs at all eight corners and holds the specification rows below.
+``signoff run signoff/snag.toml`` is the sign-off of the whole library and ``signoff run signoff/ci.toml`` that of the CI sample, which CI runs. Both include the locked specification, and only a last line of ``SIGNOFF PASS`` is signed off. signoff reads the Liberty files with OpenSTA and Yosys, checks the logic of every cell in ngspice, simulates every delay and slew table again at a grid point and between grid points (5% or 2 ps) and compares the tables of tt, ss and ff with the kit's. Two kinds of table are held by SNAG's own ``snag tristate`` instead. signoff does not simulate three_state_disable tables, and its arcs check drives the load index of a three-state output as the external load, while the index is the total net capacitance (section 7.1), so it fails ebufn_8's Z delay and slew tables. Those items stand on ``signoff/pending`` as rows whose reason starts with ``tool:``. The ``ageing`` bench runs at all eight corners and holds the specification rows below.
 
 ===================  ============================================================  =========
 Row                  Figure                                                        Limit
@@ -392,4 +419,4 @@ The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test
 11. Open items
 ==============
 
-Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
+Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The three ss corners stand on it as left out of the whole library, with the kit median error that put them there (section 8.2). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.

@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, and R33 and R34 from the first build of the whole library. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -67,7 +67,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - Layout-extracted netlists miss the 10% kit median at ss and ff, which would drop the ff corner and with it the VDM factor 3.
      - high
      - The kit's plain SPICE view is the fresh netlist, held to the specification's 25% for plain netlists. The Magic extraction stays as a second view for arcs that age on an internal node.
-     - The reference check of ``signoff run signoff/ci.toml`` at tt, ss and ff. ``snag report reference`` writes signoff's pooled medians to ``reports/kit_median.md`` with per-cell and rise/fall medians, which are not judged. The whole library and the wired view are not built yet: ``plan:cell:*``, ``plan:wired-view``.
+     - The reference check of ``signoff run signoff/ci.toml`` at tt, ss and ff. ``snag report reference`` writes signoff's pooled medians to ``reports/kit_median.md`` with per-cell and rise/fall medians, which are not judged. The reference check of ``signoff run signoff/snag.toml`` covers the whole library at tt and ff, and the library's section of ``reports/kit_median.md`` gives its medians. The library misses 25% at ss, so its ss corners are left out (R33). The wired view is not built yet: ``plan:wired-view``.
    * - R11
      - Plain-view pin capacitances lack wiring and junctions, and ebufn_8 Z depends on the level of A.
      - medium
@@ -87,7 +87,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - The derate verdict used only the plain netlist, which understates ageing on an internal node. With illustrative figures, nand3b_1 A_N to Y fall passes on the plain netlist (104 ps against 107 ps) and misses on the wired one (134 ps against 133.25 ps).
      - high
      - For arcs that age on an internal node the derate test also runs on the wired fresh and aged runs (grid corners and one inner point), and "covered" needs both. Until the wired view exists such an arc reads "open (wired view)".
-     - ``tests/test_grade.py``: ``test_internal_arc_reads_open_when_plain_passes_and_not_covered_when_it_misses``, ``test_arcs_that_age_on_an_internal_node`` (buf_1 A, nand3b_1 A_N, ebufn_8 A and TE_B internal, inv_1, nand2_1 and nand3b_1 B and C not) and ``test_pmos_behind_an_internal_gate_counts``. The wired runs are not built yet: ``plan:wired-view``, so such arcs read "open (wired view)" at best.
+     - ``tests/test_grade.py``: ``test_internal_arc_reads_open_when_plain_passes_and_not_covered_when_it_misses``, ``test_arcs_that_age_on_an_internal_node`` (every arc of the nine cells from its plain netlist, R34), ``test_stack_node_and_nmos_only_stages_do_not_count``, ``test_pmos_stage_behind_an_nmos_only_stage_counts`` and ``test_each_output_of_a_pin_is_judged_on_its_own``. The wired runs are not built yet: ``plan:wired-view``, so such arcs read "open (wired view)" at best.
    * - R15
      - The 2 ps allowance let an arc at 40 ps fresh and 43.5 ps aged pass a 5% derate (allowed 44 ps) that STA applies as 42 ps. The error adds along a path, and twenty such stages miss by 30 ps.
      - high
@@ -178,3 +178,13 @@ The table gives each finding with its severity, the fix and the test or run that
      - low
      - The gate runs the batch's deck through the flow's own ``run_deck`` and compares its core-seconds with the CPU time timed around that same run, within 5%. The comparison of the recorded figure with runs alone stays as a listed miss that does not fail CI.
      - ``tests/test_second_calculation.py``: ``test_flow_cost_against_outside_timing``, ``test_flow_cost_off_by_a_factor_fails`` (factors 2, 0.5, 1000 and 0.001), ``test_cost_limit`` and the listed miss ``test_recorded_cost_against_outside_runs`` (xfail, not strict).
+   * - R33
+     - The nine cells miss the kit median at ss. signoff's pooled median error there is 28.40% against the 25% bound for plain netlists (o311ai_2, fa_1 and a2bb2o_4 lie above 30% per cell), while the CI sample passes at 22.95%.
+     - high
+     - The bound is not eased. The ss corners are left out of the whole library's files and of ``signoff/snag.toml``, on the rows ``library:corner:ss``, ``library:corner:ss_cdm_10y`` and ``library:corner:ss_vdm_10y`` of ``signoff/pending``, which give the error. ``snag liberty`` and the readers of the libraries honour such a row for the whole library only, so the CI sample keeps ss. signoff's reference check is refused on the pending list.
+     - The reference check of ``signoff run signoff/snag.toml`` on the libraries of the whole-library run before ss was left out (section 8.2 of the datasheet). ``tests/test_liberty.py``: ``test_corner_row_leaves_the_corner_out_of_the_library``, ``test_corner_row_does_not_apply_to_the_ci_sample``, ``test_other_rows_leave_no_corner_out`` and ``test_open_library_of_a_left_out_corner``. ``tests/test_grade.py::test_command_leaves_out_a_corner_of_the_library``. ``tests/test_pending.py::test_gate_row_fails`` with reference rows.
+   * - R34
+     - The first rule for arcs that age on an internal node counted any PMOS whose channel touched a node that is no pin, so the nodes of a series PMOS stack made mux2i_1 A0 and A1 and o311ai_2 A1, A2 and A3 read "open (wired view)", although they drive their output in one stage. The rule also judged a pin for all outputs at once, which fa_1's two outputs need apart.
+     - medium
+     - An arc ages on an internal node when it passes through a stage that holds a PMOS and drives a node that is no pin and gates a device, judged per input and output. A stack node gates nothing and does not count.
+     - ``tests/test_grade.py``: ``test_arcs_that_age_on_an_internal_node`` over the plain netlists of the nine cells in ``tests/cases/netlists``, ``test_stack_node_and_nmos_only_stages_do_not_count`` and ``test_each_output_of_a_pin_is_judged_on_its_own``.

@@ -755,7 +755,8 @@ def open_rows(report, rows, path, pending_path):
     found = []
     for (check, reason), items in groups.items():
         keys = [key for _, key, text in rows
-                if key.split(":")[:2] == [name, check] and text.strip(" \t\r|#") == reason]
+                if liberty.wildcard(key.split(":")[0], name) and key.split(":")[1:2] == [check]
+                and text.strip(" \t\r|#") == reason]
         if not keys:
             raise SnagError(f"{path}: {len(items)} {check} items ({items[0]} first) stand open under a reason "
                             f"that no {name}:{check} row of {pending_path} gives: '{reason[:80]}'")
@@ -806,6 +807,14 @@ def release(source=RELEASE_OUT, log=RELEASE_LOG, pending_path=None, path=REPORTS
                                    for keys, check, count, reason in listed])]
     else:
         lines.append(f"No failed item of this run stands on `{pending_path}`.")
+    lines += ["", "## 4. Corners left out", ""]
+    left = [(key, reason) for _, key, reason in pending.read(pending_path) if key.startswith("library:corner:")]
+    if left:
+        lines += [f"The rows of `{pending_path}` below leave corners out of the whole library, so "
+                  f"`signoff/snag.toml` names no library for them.", "",
+                  *markdown_table(["row", "reason"], [[key, escaped(reason)] for key, reason in left])]
+    else:
+        lines.append(f"No row of `{pending_path}` leaves a corner out of the whole library.")
     lines.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))

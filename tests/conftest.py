@@ -13,7 +13,7 @@ CASES = Path(__file__).parent / "cases" / "netlists"
 
 @pytest.fixture
 def tt_netlists(tmp_path, monkeypatch):
-    """tt netlists of inv_1 and nand3b_1 from tests/cases, with run folders of the test's own."""
+    """tt netlists of every cell in tests/cases, with run folders of the test's own."""
     folder = tmp_path / "netlists" / "tt"
     folder.mkdir(parents=True)
     for path in sorted(CASES.glob("*.spice")):

@@ -847,3 +847,18 @@ def test_left_out_corner_is_listed_with_its_row(tmp_path, monkeypatch):
 def test_missing_figure_without_its_row_fails(tmp_path, monkeypatch, figures, pending_text):
     with pytest.raises(SnagError, match="report.json: figure kit_median_error_ss_plain_pct is missing or not a number"):
         left_out_run(tmp_path, monkeypatch, figures, pending_text)
+
+
+def test_rows_of_both_configurations_are_found(tmp_path):
+    # A row named * holds items of any configuration
+    text = release_text(tmp_path, pending_text=PENDING.replace("snag:arcs:", "*:arcs:"))
+    assert f"| *:arcs:sky130_fd_sc_hd__ebufn_8/*/delay/* | arcs | 2 | {TOOL} |" in re.sub(" +", " ", text)
+
+
+def test_corners_left_out_are_listed(tmp_path):
+    left = "library:corner:ss   kit median at ss is 28.40% for the nine cells\n"
+    text = release_text(tmp_path, pending_text=PENDING + left)
+    assert "## 4. Corners left out" in text
+    assert "| library:corner:ss | kit median at ss is 28.40% for the nine cells |" in re.sub(" +", " ", text)
+    (tmp_path / "none").mkdir()
+    assert "No row of" in release_text(tmp_path / "none")
