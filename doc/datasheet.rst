@@ -298,7 +298,49 @@ The second calculations of the grading were printed by the tests' own functions 
 8.2 Whole library
 -----------------
 
-WHOLE_LIBRARY_TEXT
+The whole library was built and signed off by ``bash tests/time_library all`` on a clean clone at commit c0080cf with an empty HOME, on 8 cores, as written to ``reports/library_wall.csv``, ``reports/cost.md`` (section 2) and ``reports/findings.md``. ``snag run`` with no options took 83.0 minutes and exited 0, and ``signoff run signoff/snag.toml`` took 1.0 minute and ended ``SIGNOFF OPEN``. Its 72 characterisation results equal those of an earlier run of the same cells at commit 7959d3b, apart from their cost, and its Liberty files of tt, tt_10y, ff, ff_cdm_10y and ff_vdm_10y are identical to that run's. The sign-off was run once more on that build at commit 99f9fe8, whose flow code is the same, because the release report of c0080cf could not read rows named ``*``. ``reports/release.md`` and section 2 of ``reports/kit_median.md`` come from that second run, which ended with the same line.
+
+signoff's liberty (155 items), logic (50), reference (2), rebuilt (1) and faults (3) checks passed for the nine cells at tt, ff and their aged corners. The arcs check passed 1509 of 1571 items, and the 62 that failed are ebufn_8's Z delay and slew items on the two ``tool:`` rows. The spec check was open only on the two ring rows. The ageing bench swept every device size of the nine cells' netlists at all eight corners, and the four cells of this build add no size that the CI sample lacks (section 3). ``liberty/ff_vdm_10y/sky130_fd_sc_hd__mux2i_1.lib``, the one-cell library of ``snag liberty``, is the committed sample of this configuration, held by its ``[[rebuilt]]`` entry.
+
+The kit median errors of the nine cells are given below. The tt and ff columns are signoff's figures from the sign-off run. The ss column comes from signoff's reference check with ``signoff/snag.toml`` as it stood at commit e69bc29, which still named the ss libraries, run on libraries written from the characterisation of the run at c0080cf. The per-cell and edge medians are taken from signoff's reference tables as in section 8.1.
+
+================  =====  =====  =====
+Group             tt %   ss %   ff %
+================  =====  =====  =====
+pooled (signoff)  13.62  28.40  12.02
+mux2i_1           7.16   23.63  10.14
+a2bb2o_4          16.12  31.22  9.31
+fa_1              18.04  33.79  12.05
+o311ai_2          18.45  32.84  13.40
+ebufn_8           32.21  39.90  25.81
+nand3b_1          7.10   22.83  11.67
+inv_1             11.27  17.24  15.35
+buf_1             11.88  23.55  8.25
+nand2_1           6.26   15.93  13.40
+output rising     12.08  21.74  12.65
+output falling    15.59  33.96  11.51
+================  =====  =====  =====
+
+The nine cells miss the specification's 25% at ss by 3.40 points. fa_1, o311ai_2 and a2bb2o_4 lie above 30% there, and the falling outputs at 33.96%. The bound is not eased. ss, ss_cdm_10y and ss_vdm_10y are left out of the whole library's files and of ``signoff/snag.toml``, on rows of ``signoff/pending`` that give the error, and the findings of section 9 cover the other three aged corners. The CI sample keeps ss at 22.95%.
+
+The cost of the run is given below by cell, over the eight corners, from ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
+
+========  ========  =======  ==========  ====================  ===========
+Cell      Core-min  Share %  Transients  Core-s per transient  Model loads
+========  ========  =======  ==========  ====================  ===========
+fa_1      261.8     51.4     19944       0.787                 19
+o311ai_2  93.0      18.2     32841       0.169                 25
+a2bb2o_4  79.0      15.5     11486       0.412                 17
+mux2i_1   35.9      7.0      10358       0.207                 23
+ebufn_8   15.9      3.1      4762        0.200                 21
+nand3b_1  13.0      2.5      5021        0.154                 23
+nand2_1   5.9       1.2      4046        0.086                 23
+buf_1     2.9       0.6      1311        0.129                 19
+inv_1     2.3       0.5      2159        0.062                 23
+total     509.7     100.0    91928       0.332                 193
+========  ========  =======  ==========  ====================  ===========
+
+The whole library took 509.7 core-minutes, 209.7 over the plan's budget of 300, and 83.0 minutes on 8 cores against the plan's estimate of about 40. fa_1 dominates with 261.8 core-minutes (51.4%), as the plan expected, at 0.79 core-seconds per transient, eleven times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner (2037 transients and 29 minutes for its first round at tt), and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak memory reported was 181 MB (fa_1 at ff), under the plan's 400 MB. That figure is the ru_maxrss of one ngspice process, which also counts the resident size of the Python process at the fork, so it bounds ngspice's own peak from above. inv_1's first batch of the run read 42 MB, and its later ones up to 147 MB. The test ``test_second_calculation.py::test_peak_memory_of_a_run_against_ngspice_own`` shows the gap and stands as a listed miss.
 
 9. Findings
 ===========
@@ -330,7 +372,7 @@ nand2_1   A to Y rise                           ff_vdm_10y  81.2     1.5 ns, 0.5
 nand2_1   A to Y rise                           tt_10y      27.7     1.5 ns, 0.5 fF   183.0 ps  14.1      13.2     102.5
 ========  ====================================  ==========  =======  ===============  ========  ========  =======  =========
 
-The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. fa_1 is the exception: its worst percentage lies at the fastest slew and a large load, because its output stages are driven from internal nodes whose PMOS has aged, so the input slew matters less than the internal stage. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 118 ps to 456 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads.
+The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. fa_1 is the exception: its worst percentage lies at the fastest slew and a large load (CIN to COUT rise at ff_vdm_10y), where most of the delay is that of its output inverter, whose aged PMOS pulls COUT up. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 118 ps to 456 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads.
 
 A 5% derate leaves the arcs below uncovered at every graded corner, with the smallest and largest margin of each cell over the three corners. Every other row is covered, or reads open.
 
@@ -348,9 +390,9 @@ buf_1       A to X both edges                                                   
 nand2_1     A and B rise                                                                6 of 12       66.3 to 428.5
 ==========  ==========================================================================  ============  ================
 
-Covered at every graded corner are the single-stage falling outputs whose pull-down NMOS does not age: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1, and o311ai_2 A1, A2, A3, B1 and C1. Two rows read open (wired view) at each corner: ebufn_8's TE_B to Z disable rise, and mux2i_1's S to Y when !A0&A1 fall, whose plain tables pass but whose arc passes through the S inverter. Both output edges of a2bb2o_4 and fa_1 age, because every arc of both cells passes through a first stage whose PMOS has aged, and their smallest margins are the falls from the inverted inputs (a2bb2o_4 A1_N and A2_N to X fall, 10.1 and 10.7 ps at tt_10y) and fa_1's SUM falls of the other sense (11.0 to 14.4 ps at tt_10y).
+Covered at every graded corner are the single-stage falling outputs whose pull-down NMOS does not age: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1, and o311ai_2 A1, A2, A3, B1 and C1. Two rows read open (wired view) at each corner: ebufn_8's TE_B to Z disable rise, and mux2i_1's S to Y when !A0&A1 fall, whose plain tables pass but whose arc passes through the S inverter. Both output edges of a2bb2o_4 and fa_1 age, because every arc of both cells passes through a first stage whose PMOS has aged, and their smallest margins are the falls from the inverted inputs (a2bb2o_4 A1_N and A2_N to X fall, 10.1 and 10.7 ps at tt_10y) and fa_1's SUM falls in the groups where SUM inverts its input (11.0 to 14.4 ps at tt_10y).
 
-The CI sample is graded in CI at all five aged corners, ss included (``grade_ci.v``). In its run at commit 0c87ba6 the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output of the library at any aged corner.
+The CI sample is graded in CI at all five aged corners, ss included (``grade_ci.v``). In its run at commit 0c87ba6 the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output at any graded corner of the whole library, nor any of the CI sample's at ss_vdm_10y.
 
 report_dcalc's slowdown in context lies near the grader's median, because the grading designs drive each arc at low input slews (18 to 106 ps in ``grade_ci.v``) and small loads, inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc in ``grade_ci.v`` at commit 0c87ba6, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
 

@@ -47,7 +47,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - 504 batches for the default library cost 84 core-minutes of model loads alone.
      - medium
      - One batch per cell and corner, per-point windows and counted budgets.
-     - ``snag report cost`` writes the measured cost of the CI sample at eight corners from the flow run of ``bash tests/run`` to ``reports/cost.md``, with the timed ``.ci/run`` of ``reports/ci_wall.csv``. The whole library is not built yet: ``plan:cell:*``.
+     - ``snag report cost`` writes the measured cost of the CI sample at eight corners from the flow run of ``bash tests/run`` to section 1 of ``reports/cost.md``, with the timed ``.ci/run`` of ``reports/ci_wall.csv``, and that of the whole library to section 2, with the run of ``bash tests/time_library`` (193 model loads of 0.31 s each and 91928 transients at c0080cf).
    * - R7
      - A fixed 10 ps step cannot resolve 2 ps at the fastest points, and a fixed 1 ps step costs too much.
      - medium
@@ -112,7 +112,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - The whole-library budget of 150 core-minutes was 1.75 to 4.7 times too low. fa_1 (28 devices, 18 side states) alone is about half of the total.
      - medium
      - A budget of 300 core-minutes with merged devices, held by a measured run of the whole library in the cost report.
-     - Not built yet: ``plan:cell:*``, ``plan:release-config``.
+     - ``bash tests/time_library all`` at c0080cf: 509.7 core-minutes, fa_1 261.8 of them (51.4%), and 83.0 minutes on 8 cores, in section 2 of ``reports/cost.md``. The budget is missed and stands on ``signoff/pending`` as ``plan:budget:library``.
    * - R20
      - signoff's arcs check skips three_state_disable arcs, so the disable tables had no check against direct runs. A disabled Z floats at 0.45 V (A low) or 1.34 V (A high) at tt, so an enable run from the operating point does not start at the other rail.
      - medium

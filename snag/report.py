@@ -140,7 +140,8 @@ COST_INTRO = [
     "Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is "
     "ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the "
     "batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. "
-    "Peak memory is the largest resident size of one ngspice process. Each section is renewed by its own "
+    "Peak memory is the largest ru_maxrss that os.wait4 gives for one ngspice process. Linux counts in it the "
+    "resident size of the Python process at the fork, so it bounds ngspice's own peak from above. Each section is renewed by its own "
     "command, and the other is kept as it stands, because the two runs are made in different trees.",
 ]
 

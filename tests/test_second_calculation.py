@@ -919,3 +919,19 @@ def test_doubled_or_swapped_change_fails(ageing_change):
     assert delta_problems(rise, 2 * written["cell_rise"][2]) != []
     assert delta_problems(rise, written["cell_fall"][2]) != []
     assert delta_problems(direct_change(direct, "cell_fall"), written["cell_rise"][2]) != []
+
+
+# Listed miss: the peak memory of a run is the child's ru_maxrss, which holds
+# the resident size of the Python process at the fork. In the whole-library run
+# at c0080cf inv_1 read 147 MB, while its first batch there read 42 MB.
+@pytest.mark.flow
+@pytest.mark.xfail(strict=False, reason="listed miss: a run's peak memory counts the parent's resident size, "
+                                        "so the library run at c0080cf gave 147 MB for inv_1 against 42 MB")
+def test_peak_memory_of_a_run_against_ngspice_own(tmp_path):
+    deck = "* peak memory\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nrusage space\n.endc\n.end\n"
+    ballast = bytearray(300 * 1024 * 1024)
+    for index in range(0, len(ballast), 4096):
+        ballast[index] = 1
+    run = run_deck(tmp_path, {"run.sp": deck}, "run.sp")
+    own = float(re.search(r"Maximum ngspice program size =\s*([0-9.]+) MB", run.log).group(1))
+    assert run.peak_memory_mb == pytest.approx(own, rel=0.5)

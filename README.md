@@ -31,7 +31,7 @@ and the flow on the CI sample, SNAG's own checks, the cost report, the tests and
 
     bash tests/run
 
-The main job takes about an hour on 8 cores (`reports/cost.md`, section 2). Its release sign-off is `signoff run signoff/snag.toml`, run after `snag run`; `bash tests/time_library` runs both on a clean clone and times them.
+The main job took 83 minutes on 8 cores and 510 core-minutes at commit c0080cf (`reports/cost.md`, section 2). It leaves the ss corners out of the whole library's files, because the nine cells miss the kit median at ss (rows `library:corner:*` of `signoff/pending`). Its release sign-off is `signoff run signoff/snag.toml`, run after `snag run`; `bash tests/time_library` runs both on a clean clone and times them.
 
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 

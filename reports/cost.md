@@ -82,4 +82,43 @@ Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wa
 
 ## 2. Whole library
 
-No timed run of the whole library has been reported here yet. `snag report cost --cells library` writes this section from `build/char/*/*.json` and `reports/library_wall.csv`.
+Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at commit c0080cf.
+
+The core-minutes of each cell at each corner are given below, with each cell's total and its share of the whole.
+
+| cell     | tt    | ss    | ff    | tt_10y | ss_cdm_10y | ss_vdm_10y | ff_cdm_10y | ff_vdm_10y | total | share (%) |
+|----------|-------|-------|-------|--------|------------|------------|------------|------------|-------|-----------|
+| inv_1    | 0.30  | 0.30  | 0.35  | 0.33   | 0.33       | 0.16       | 0.18       | 0.36       | 2.3   | 0.5       |
+| buf_1    | 0.34  | 0.28  | 0.60  | 0.35   | 0.31       | 0.16       | 0.24       | 0.63       | 2.9   | 0.6       |
+| nand2_1  | 0.81  | 0.69  | 0.95  | 0.89   | 0.77       | 0.34       | 0.49       | 0.98       | 5.9   | 1.2       |
+| nand3b_1 | 1.74  | 1.36  | 2.29  | 1.92   | 1.45       | 0.60       | 1.19       | 2.42       | 13.0  | 2.5       |
+| ebufn_8  | 2.20  | 1.86  | 2.69  | 2.38   | 1.90       | 0.95       | 1.14       | 2.80       | 15.9  | 3.1       |
+| mux2i_1  | 5.04  | 3.23  | 6.72  | 5.51   | 3.63       | 1.91       | 2.88       | 6.95       | 35.9  | 7.0       |
+| a2bb2o_4 | 9.66  | 8.93  | 13.65 | 10.32  | 9.74       | 5.51       | 7.03       | 14.19      | 79.0  | 15.5      |
+| fa_1     | 34.85 | 33.97 | 42.09 | 37.65  | 37.38      | 14.92      | 16.02      | 44.97      | 261.8 | 51.4      |
+| o311ai_2 | 12.49 | 10.42 | 16.01 | 13.68  | 11.19      | 5.38       | 6.24       | 17.56      | 93.0  | 18.2      |
+| total    | 67.44 | 61.04 | 85.34 | 73.01  | 66.69      | 29.93      | 35.40      | 90.85      | 509.7 | 100.0     |
+
+The model loads, transients and memory of each cell over all its corners are given below.
+
+| cell     | model loads | s per load | transients | core-s per transient | peak MB |
+|----------|-------------|------------|------------|----------------------|---------|
+| inv_1    | 23          | 0.22       | 2159       | 0.062                | 147     |
+| buf_1    | 19          | 0.23       | 1311       | 0.129                | 147     |
+| nand2_1  | 23          | 0.23       | 4046       | 0.086                | 147     |
+| nand3b_1 | 23          | 0.27       | 5021       | 0.154                | 151     |
+| ebufn_8  | 21          | 0.25       | 4762       | 0.200                | 159     |
+| mux2i_1  | 23          | 0.30       | 10358      | 0.207                | 174     |
+| a2bb2o_4 | 17          | 0.34       | 11486      | 0.412                | 170     |
+| fa_1     | 19          | 0.43       | 19944      | 0.787                | 181     |
+| o311ai_2 | 25          | 0.53       | 32841      | 0.169                | 180     |
+
+The whole library took 30583.0 core-seconds (509.7 core-minutes) in 193 model loads (0.31 s each) and 91928 transients (about 0.332 core-s each). That is 209.7 core-minutes over the plan's budget of 300 core-minutes for the whole library. fa_1 dominates the cost, with 261.8 of 509.7 core-minutes (51.4%) in 19 model loads and 19944 transients. The plan expected it to take about half. The largest ngspice process took 181 MB (fa_1 at ff).
+
+Timed runs of `snag run` and `signoff run signoff/snag.toml` on a clean clone with an empty HOME, from `reports/library_wall.csv`, which `bash tests/time_library CORES` appends to, are given below. Times are wall minutes.
+
+| commit  | cores | flow | signoff | exit | signoff's last line                                                                         |
+|---------|-------|------|---------|------|---------------------------------------------------------------------------------------------|
+| c0080cf | 8     | 83.0 | 1.0     | 0    | SIGNOFF OPEN snag (not signed off): 5 passed; open: arcs, spec; not applicable: lock, goals |
+
+The timed run of commit c0080cf took 83.0 minutes for the flow and 1.0 minutes for signoff on 8 cores, and exited 0.

@@ -63,4 +63,44 @@ The three_state_disable tables of `build/lib` are compared with the kit's at eve
 
 ## 2. Whole library
 
-No run of `signoff run signoff/snag.toml` has been reported here yet. `snag report reference --cells library` writes this section from `build/signoff/snag/`.
+Written by `snag report reference --cells library` from `build/signoff/snag/report.json` and the reference tables of the run of `signoff run signoff/snag.toml` at commit 99f9fe8.
+
+### 2.1 tt
+
+signoff reports a pooled median error of 13.62% at tt. The medians below are taken from the 11828 entries of its reference table.
+
+| group | entries | median (%) |
+|---|---|---|
+| a2bb2o_4 | 1088 | 16.12 |
+| buf_1 | 320 | 11.88 |
+| ebufn_8 | 676 | 32.21 |
+| fa_1 | 2784 | 18.04 |
+| inv_1 | 576 | 11.27 |
+| mux2i_1 | 1872 | 7.16 |
+| nand2_1 | 1152 | 6.26 |
+| nand3b_1 | 1440 | 7.10 |
+| o311ai_2 | 1920 | 18.45 |
+| output rising | 5914 | 12.08 |
+| output falling | 5914 | 15.59 |
+
+### 2.2 ss
+
+ss is left out of `signoff/snag.toml`, so signoff reports no median there. Its row `library:corner:ss` of `signoff/pending` reads: signoff's kit median error at ss is 28.40% for the nine cells against 25% (o311ai_2 32.8%, fa_1 33.8%, a2bb2o_4 31.2% per cell), so ss is left out of the whole library's files and signoff/snag.toml; the CI sample keeps it at 22.95%
+
+### 2.3 ff
+
+signoff reports a pooled median error of 12.02% at ff. The medians below are taken from the 14168 entries of its reference table.
+
+| group | entries | median (%) |
+|---|---|---|
+| a2bb2o_4 | 1288 | 9.31 |
+| buf_1 | 480 | 8.25 |
+| ebufn_8 | 876 | 25.81 |
+| fa_1 | 3220 | 12.05 |
+| inv_1 | 576 | 15.35 |
+| mux2i_1 | 2304 | 10.14 |
+| nand2_1 | 1152 | 13.40 |
+| nand3b_1 | 1584 | 11.67 |
+| o311ai_2 | 2688 | 13.40 |
+| output rising | 7084 | 12.65 |
+| output falling | 7084 | 11.51 |

@@ -1,0 +1,45 @@
+# Release sign-off
+
+Written by `snag report release` from `build/signoff/snag/report.json` and `build/signoff/snag.log`, the saved output of `signoff run signoff/snag.toml` (signoff 1.6c) at commit 99f9fe8. Statuses, counts and open items are read from the report as signoff wrote them.
+
+## 1. Verdict
+
+signoff's last line was:
+
+    SIGNOFF OPEN snag (not signed off): 5 passed; open: arcs, spec; not applicable: lock, goals
+
+## 2. Checks
+
+The status of each check and the counts of its items are given below. A failed item that signoff marked with a row of the pending list is counted as pending as well.
+
+| check     | status | items | passed | failed | pending |
+|-----------|--------|-------|--------|--------|---------|
+| lock      | n/a    | 0     | 0      | 0      | 0       |
+| logic     | pass   | 50    | 50     | 0      | 0       |
+| liberty   | pass   | 155   | 155    | 0      | 0       |
+| arcs      | open   | 1571  | 1509   | 62     | 62      |
+| reference | pass   | 2     | 2      | 0      | 0       |
+| spec      | open   | 5     | 3      | 2      | 2       |
+| rebuilt   | pass   | 1     | 1      | 0      | 0       |
+| goals     | n/a    | 0     | 0      | 0      | 0       |
+| faults    | pass   | 3     | 3      | 0      | 0       |
+
+## 3. Open rows
+
+The rows of `signoff/pending` under which items of this run failed are given below, with the count of items that each holds open.
+
+| row                                       | check | items | reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                               |
+|-------------------------------------------|-------|-------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| *:arcs:sky130_fd_sc_hd__ebufn_8/*/delay/* | arcs  | 26    | tool: signoff's arcs check drives a three-state output's load index as the external load, while OpenSTA and the kit's tables take it as total net capacitance with the pin's own capacitance included (datasheet section 7.1), so each Z delay table is simulated 10 to 13 fF too heavy; in the CI run at 3a11610 42 of 64 such items failed (tt A to Z fall: table 127.2 ps at 0.5 fF external, ngspice 146.4 ps at 12.75 fF); snag tristate checks every Z table at the external load in its place |
+| *:arcs:sky130_fd_sc_hd__ebufn_8/*/slew/*  | arcs  | 36    | tool: signoff's arcs check drives a three-state output's load index as the external load, while OpenSTA and the kit's tables take it as total net capacitance with the pin's own capacitance included (datasheet section 7.1), so each Z slew table is simulated 10 to 13 fF too heavy; in the CI run at 3a11610 57 of 64 such items failed (tt A to Z fall: table 17.78 ps at 0.5 fF external, ngspice 29.97 ps at 12.75 fF); snag tristate checks every Z table at the external load in its place  |
+| *:spec:ring_cdm, *:spec:ring_vdm          | spec  | 2     | the ring bench (five-stage FO4 ring of inv_1 aged to 1e8 s) is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                         |
+
+## 4. Corners left out
+
+The rows of `signoff/pending` below leave corners out of the whole library, so `signoff/snag.toml` names no library for them.
+
+| row                       | reason                                                                                                                                                                                                                                  |
+|---------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| library:corner:ss         | signoff's kit median error at ss is 28.40% for the nine cells against 25% (o311ai_2 32.8%, fa_1 33.8%, a2bb2o_4 31.2% per cell), so ss is left out of the whole library's files and signoff/snag.toml; the CI sample keeps it at 22.95% |
+| library:corner:ss_cdm_10y | left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)                                                                                                                                              |
+| library:corner:ss_vdm_10y | left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)                                                                                                                                              |
