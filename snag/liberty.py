@@ -868,12 +868,12 @@ def left_out_row(rows, cells, corner):
 
     The CI sample keeps every corner, so such a row never applies to it.
     """
-    if cell_set(cells) != "library":
-        return None
-    for row in rows:
-        if row[1] == f"library:corner:{corner}":
-            return row
-    return None
+    return library_corner_row(rows, corner) if cell_set(cells) == "library" else None
+
+
+def library_corner_row(rows, corner):
+    """The pending row library:corner:CORNER, or None."""
+    return next((row for row in rows if row[1] == f"library:corner:{corner}"), None)
 
 
 def open_library(corner, cells, lib_folder, rows, pending, notes, problems):

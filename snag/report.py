@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 from typing import NamedTuple
 
-from . import grid, liberty, logic, pending
+from . import config, grid, liberty, logic, pending
 from .config import (BUILD, CELL_SETS, CELLS, CHAR, DEFAULT_CORNERS, SnagError, kit_file, load_corners,
                      short)
 
@@ -70,10 +70,10 @@ OUTLINE = re.compile(r"^##?(?!#)")
 
 
 def cell_set(cells):
-    """ci or library, whichever set the cells make up."""
-    for name, members in CELL_SETS.items():
-        if sorted(cells) == sorted(members):
-            return name
+    """ci or library, whichever set the cells make up exactly."""
+    name = config.cell_set(cells)
+    if sorted(cells) == sorted(CELL_SETS[name]):
+        return name
     raise SnagError(f"reports are written for --cells ci or --cells library, not for "
                     f"{', '.join(short(cell) for cell in cells)}")
 
@@ -528,8 +528,8 @@ def left_out(name, corner, path=None):
     path = pending.PENDING if path is None else Path(path)
     if name != "library" or not path.is_file():
         return None
-    key = f"library:corner:{corner}"
-    return next(((key, reason) for _, row, reason in pending.read(path) if row == key), None)
+    row = liberty.library_corner_row(pending.read(path), corner)
+    return None if row is None else row[1:]
 
 
 def reference(name, cells, corners, path=REPORTS / "kit_median.md"):
