@@ -66,7 +66,7 @@ The ss and ff corners differ from tt in temperature as well as process, so their
 4. Ageing
 =========
 
-An aged netlist moves the threshold of every PMOS inside the device model, where the paper moves VTH0. The kit's subcircuit ``sky130_fd_pr__pfet_01v8_hvt`` holds its binned models and sets its inner device's ``delvto`` from the kit's threshold parameters, so ``snag age`` copies that subcircuit from the kit's ``models_fet.spice`` into ``build/netlists/nbti/nbti_models.spice`` as ``sky130_fd_pr__pfet_01v8_hvt__nbti``. The copy adds the instance parameter ``nbti_delvto`` to the kit's ``delvto`` expression and carries the kit's ``.param`` defaults on its ``.subckt`` line, because ngspice stops on a deck that includes a subcircuit with inner ``.param`` lines twice. The file is written on every run, names the kit file and lines it came from, and is not committed. Every aged PMOS instance uses the copy with its literal W and L, any multiplier ``m`` and its own ``nbti_delvto``, and each aged netlist includes the copy by a path relative to itself. NMOS instances are copied unchanged.
+An aged netlist moves the threshold of every PMOS inside the device model, where the paper moves VTH0. The kit's subcircuit ``sky130_fd_pr__pfet_01v8_hvt`` holds its binned models and sets its inner device's ``delvto`` from the kit's threshold parameters, so ``snag age`` copies that subcircuit from the kit's ``models_fet.spice``. The copy adds the instance parameter ``nbti_delvto`` to the kit's ``delvto`` expression and carries the kit's ``.param`` defaults on its ``.subckt`` line, because ngspice stops on a deck that includes a subcircuit with inner ``.param`` lines twice. The threshold sweeps of the shift solver use the copy ``sky130_fd_pr__pfet_01v8_hvt__nbti`` in ``build/netlists/nbti/nbti_models.spice``. Every aged cell has its own copy under its own name in ``build/netlists/nbti/CELL.spice`` (``sky130_fd_pr__pfet_01v8_hvt__nbti_inv_1`` for inv_1), with the same text apart from the name. No two aged cells define the same subcircuit, because ngspice-45 stops on a deck that includes one copy through two cells when one of them sets ``m`` ("Too few parameters for subcircuit type"). The files are written on every run, name the kit file and lines they came from, and are not committed. Every aged PMOS instance uses its cell's copy with its literal W and L, any multiplier ``m`` and its own ``nbti_delvto``, and each aged netlist includes its cell's file by a path relative to itself. NMOS instances are copied unchanged.
 
 The measured constant-current threshold shift of section 3 is the quantity that equals the law. A ``delvto`` change moves it by only 0.90 to 0.96 of the change, depending on size, corner and magnitude. ``snag age`` therefore solves the change of every row of the law table (size, corner, scheme and life) with the threshold sweep of section 3, by secant steps that start from the law's shift over 0.92, until the measured shift is within 0.1 mV of the law's. The law's shift, the solved change and the measured shift are written to ``build/shift.csv``, and their ratios to ``reports/shift.csv``. The 10-year PMOS shifts and the solved changes in mV of the smallest and the largest PMOS are listed below, from ``reports/shift.csv`` of the CI run at commit 0c87ba6, which also holds the 0.79 um (buf_1) and 0.94 um (ebufn_8) devices. In that run's ageing bench every PMOS row was within 0.098 mV of the bench's own hand value at all eight corners, and every second-life row within 0.062 mV.
 

@@ -111,12 +111,8 @@ def sweep_shifts(corner, model_file, folder):
 # Aged netlist text
 # ---------------------------------------------------------------------------
 
-def age_text(fresh_text, cell, shifts, notes, path="<text>", include=None):
-    """Aged netlist text of one cell.
-
-    shifts maps (model, w, l) to delvto; a device with a shift uses the aged
-    copy of its model, which the netlist includes by the path include.
-    """
+def aged_devices(fresh_text, cell, shifts, path="<text>"):
+    """{line: (device, delvto)} of the devices of the cell that shifts move."""
     subckts = parse_subckts(fresh_text, path)
     if cell not in subckts:
         raise SnagError(f"{path}: no .subckt {cell}")
@@ -134,6 +130,16 @@ def age_text(fresh_text, cell, shifts, notes, path="<text>", include=None):
             raise SnagError(f"{path}:{device.line}: {device.name} already sets {aged_model.PARAMETER}")
         if shifts[key] != 0.0:
             aged[device.line] = (device, shifts[key])
+    return aged
+
+
+def age_text(fresh_text, cell, shifts, notes, path="<text>", include=None):
+    """Aged netlist text of one cell.
+
+    shifts maps (model, w, l) to delvto; a device with a shift uses the cell's
+    own aged copy of its model, which the netlist includes by the path include.
+    """
+    aged = aged_devices(fresh_text, cell, shifts, path)
     if aged and include is None:
         raise SnagError(f"{path}: {cell} has aged devices but no model file to include")
 
@@ -146,7 +152,8 @@ def age_text(fresh_text, cell, shifts, notes, path="<text>", include=None):
         if line_no in aged:
             device, delvto = aged[line_no]
             params = " ".join(word for word in words[1:] if "=" in word)
-            lines.append(f"{device.name} {' '.join(device.nodes)} {aged_model.aged_name(device.model)} "
+            lines.append(f"{device.name} {' '.join(device.nodes)} "
+                         f"{aged_model.aged_name(device.model, cell)} "
                          f"{params} {aged_model.PARAMETER}={delvto:.9g}")
         else:
             lines.append(line)
@@ -158,10 +165,30 @@ def include_path(model_file, target):
     return os.path.relpath(Path(model_file).resolve(), Path(target).resolve().parent)
 
 
-def write_aged(source, target, cell, shifts, notes, model_file):
+def cell_models(fresh_text, cell, models, path="<text>"):
+    """The models of the cell's devices that are among models."""
+    subckts = parse_subckts(fresh_text, path)
+    if cell not in subckts:
+        raise SnagError(f"{path}: no .subckt {cell}")
+    return sorted({device.model for device in subckts[cell].devices} & set(models))
+
+
+def write_aged(source, target, cell, shifts, notes, model_folder=aged_model.MODEL_FOLDER):
+    """Write the aged netlist of one cell, which includes the cell's file in model_folder."""
     source, target = Path(source), Path(target)
-    text = age_text(source.read_text(), cell, shifts, notes, str(source),
-                    include_path(model_file, target))
+    text = source.read_text()
+    include = None
+    aged = aged_devices(text, cell, shifts, str(source))
+    if aged:
+        model_file = aged_model.cell_file(cell, model_folder)
+        if not model_file.is_file():
+            raise SnagError(f"missing aged model file {model_file} of {cell} (run snag age)")
+        needed = {aged_model.aged_name(device.model, cell) for device, _ in aged.values()}
+        missing = sorted(needed - aged_model.defined(model_file))
+        if missing:
+            raise SnagError(f"{model_file}: no .subckt {', '.join(missing)} (run snag age)")
+        include = include_path(model_file, target)
+    text = age_text(text, cell, shifts, notes, str(source), include)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     return target
@@ -221,13 +248,24 @@ def build(cells, corners, jobs):
     if missing:
         raise SnagError(f"{law.LAW_CSV}: no rows for corner {', '.join(missing)} (run snag law)")
 
-    # aged copies of the shifted models, then the shift of every row
+    # shared copies for the sweeps, then the shift of every row
     models = sorted({row["model"] for row in rows if row["dvth_v"] != 0.0})
-    model_file = aged_model.write(models, aged_model.MODEL_FILE)
+    model_file = aged_model.write(models)
     shift_rows = solve_table(rows, corners, model_file, jobs)
     law.write_table(law.SHIFT_CSV, law.SHIFT_COLUMNS, shift_rows)
     write_report(shift_rows)
     table = law.read_shifts(law.SHIFT_CSV)
+
+    # copies of each cell
+    for cell in cells:
+        source = FRESH / f"{cell}.spice"
+        if not source.is_file():
+            raise SnagError(f"missing netlist {source} (run snag netlists)")
+        used = cell_models(source.read_text(), cell, models, str(source))
+        if used:
+            aged_model.write(used, cell=cell)
+        else:
+            aged_model.cell_file(cell).unlink(missing_ok=True)
 
     # netlists of every corner
     written = []
@@ -236,14 +274,12 @@ def build(cells, corners, jobs):
             shifts = law.shifts_of(table, corner.name, corner.scheme, corner.life)
         for cell in cells:
             source = FRESH / f"{cell}.spice"
-            if not source.is_file():
-                raise SnagError(f"missing netlist {source} (run snag netlists)")
             target = NETLISTS / corner.name / f"{cell}.spice"
             if corner.fresh:
                 target.parent.mkdir(parents=True, exist_ok=True)
                 target.write_text(source.read_text())
             else:
-                write_aged(source, target, cell, shifts, notes_for(corner), model_file)
+                write_aged(source, target, cell, shifts, notes_for(corner))
             written.append(target)
     return written
 

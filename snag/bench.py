@@ -141,8 +141,8 @@ def kind_of(model):
 def instances(path):
     """Device instances of the cell subcircuits in one netlist file, with the kit model behind each.
 
-    An aged instance names the aged copy of a kit subcircuit, which the file
-    includes; the plain device that it is compared with is the kit's own.
+    An aged instance names the cell's aged copy of a kit subcircuit, which the
+    file includes; the plain device that it is compared with is the kit's own.
     """
     path = Path(path)
     included_files(path)
@@ -254,8 +254,7 @@ def ageing(values):
             aged = []
             for path in files:
                 notes = [("scheme", scheme), ("life_s", f"{SECOND_LIFE_S:g}"), ("process", process)]
-                aged.append(age.write_aged(path, aged_folder / path.name, path.stem, shifts, notes,
-                                           aged_model.MODEL_FILE))
+                aged.append(age.write_aged(path, aged_folder / path.name, path.stem, shifts, notes))
             scale = hand_fraction(SECOND_LIFE_S) * SCHEME_FACTOR[scheme][process]
             for item, vth0, dvth in measure(aged, values["header"], values["vdd"], folder,
                                             f"ageing_1e8s_{scheme}"):

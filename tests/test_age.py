@@ -2,6 +2,7 @@
 # test_age.py  aged model copies, shift solver and aged netlists
 # ---------------------------------------------------------------------------
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -17,13 +18,16 @@ NAND = "sky130_fd_sc_hd__nand3b_1"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 NFET = "sky130_fd_pr__nfet_01v8"
 AGED = PFET + "__nbti"
+AGED_INV = PFET + "__nbti_inv_1"
+AGED_NAND = PFET + "__nbti_nand3b_1"
+EBUFN = "sky130_fd_sc_hd__ebufn_8"
 TEN_YEARS = 10 * 365.25 * 86400.0
 
 SHIFTS = {law.size_key(PFET, 1, 0.15): -0.0839, law.size_key(PFET, 0.42, 0.15): -0.0824,
           law.size_key(NFET, 0.65, 0.15): 0.0, law.size_key(NFET, 0.42, 0.15): 0.0}
 NOTES = [("corner", "tt_10y"), ("scheme", "cdm"), ("life_s", "3.15576e+08"),
          ("A", "0.00372484"), ("n", "0.168123"), ("B", "0.0036594")]
-INCLUDE = "../nbti/nbti_models.spice"
+INCLUDE = "../nbti/cell.spice"
 
 
 def fresh(cell):
@@ -102,9 +106,42 @@ def test_generated_file_names_its_source(tmp_path):
         aged_model.write(["fake_pfet"], tmp_path / "aged.spice", tmp_path / "none.spice")
 
 
+def test_cell_copy_differs_only_in_name(tmp_path):
+    source = tmp_path / "models_fet.spice"
+    source.write_text(KIT)
+    shared = aged_model.write(["fake_pfet"], tmp_path / "shared.spice", source)
+    own = aged_model.write(["fake_pfet"], tmp_path / "own.spice", source, cell=INV)
+    shared_lines = shared.read_text().splitlines()
+    own_lines = own.read_text().splitlines()
+    start = shared_lines.index("* fake_pfet__nbti: lines 2 to 15 of models_fet.spice")
+    assert own_lines[start] == "* fake_pfet__nbti_inv_1: lines 2 to 15 of models_fet.spice"
+    renamed = [line.replace("fake_pfet__nbti", "fake_pfet__nbti_inv_1") for line in shared_lines[start:]]
+    assert own_lines[start:] == renamed and renamed != shared_lines[start:]
+    assert own_lines[3] == f"* Used by the aged netlists of {INV}."
+    assert aged_model.defined(own) == {"fake_pfet__nbti_inv_1"}
+
+
+def test_cell_copy_of_the_kit_differs_only_in_name():
+    text = aged_model.kit_models().read_text()
+    for model in (PFET, NFET):
+        shared, lines = aged_model.copy_text(text, model)
+        own, own_lines = aged_model.copy_text(text, model, cell=EBUFN)
+        name = aged_model.aged_name(model)
+        assert own_lines == lines and shared.count(name) == 2
+        assert own == shared.replace(name, name + "_ebufn_8") != shared
+
+
 def test_names():
     assert aged_model.aged_name(PFET) == AGED
-    assert aged_model.kit_name(AGED) == PFET and aged_model.kit_name(NFET) == NFET
+    assert aged_model.aged_name(PFET, INV) == AGED_INV
+    assert aged_model.aged_name(NFET, EBUFN) == NFET + "__nbti_ebufn_8"
+    assert aged_model.aged_name(PFET, "own_cell") == PFET + "__nbti_own_cell"
+    for name in (AGED, AGED_INV, AGED_NAND, PFET):
+        assert aged_model.kit_name(name) == PFET
+    assert aged_model.kit_name(NFET) == NFET and aged_model.kit_name(NFET + "__nbti_ebufn_8") == NFET
+    assert aged_model.kit_name(PFET + "__nbtix") == PFET + "__nbtix"
+    assert aged_model.cell_file(INV, "out") == Path("out") / f"{INV}.spice"
+    assert aged_model.cell_file(INV) == aged_model.MODEL_FOLDER / f"{INV}.spice"
 
 
 # ---------------------------------------------------------------------------
@@ -184,7 +221,7 @@ def test_solver_refuses_stuck_or_short_sweeps(shifts):
 
 def test_pmos_aged_nmos_unchanged():
     lines = age.age_text(fresh(INV), INV, SHIFTS, NOTES, include=INCLUDE).splitlines()
-    assert f"X1 VPWR A Y VPB {AGED} w=1 l=0.15 nbti_delvto=-0.0839" in lines
+    assert f"X1 VPWR A Y VPB {AGED_INV} w=1 l=0.15 nbti_delvto=-0.0839" in lines
     assert f"X0 VGND A Y VNB {NFET} w=0.65 l=0.15" in lines
     assert lines.index(f'.include "{INCLUDE}"') == lines.index(f".subckt {INV} A VGND VNB VPB VPWR Y") - 1
 
@@ -198,14 +235,14 @@ def test_notes_on_top():
 
 def test_every_pmos_of_a_cell_aged():
     text = age.age_text(fresh(NAND), NAND, SHIFTS, NOTES, include=INCLUDE)
-    assert text.count(f" {AGED} w=1 l=0.15 nbti_delvto=-0.0839\n") == 3
-    assert f"X2 a_53_93 A_N VPWR VPB {AGED} w=0.42 l=0.15 nbti_delvto=-0.0824\n" in text
+    assert text.count(f" {AGED_NAND} w=1 l=0.15 nbti_delvto=-0.0839\n") == 3
+    assert f"X2 a_53_93 A_N VPWR VPB {AGED_NAND} w=0.42 l=0.15 nbti_delvto=-0.0824\n" in text
     assert text.count(f" {NFET} w=") == 4 and text.count(".include") == 1
 
 
 def test_multiplier_kept():
     text = fresh(INV).replace("w=1 l=0.15", "w=1 l=0.15 m=4")
-    assert f"X1 VPWR A Y VPB {AGED} w=1 l=0.15 m=4 nbti_delvto=-0.0839\n" in age.age_text(
+    assert f"X1 VPWR A Y VPB {AGED_INV} w=1 l=0.15 m=4 nbti_delvto=-0.0839\n" in age.age_text(
         text, INV, SHIFTS, NOTES, include=INCLUDE)
 
 
@@ -213,6 +250,14 @@ def test_no_shift_no_include():
     shifts = {key: 0.0 for key in SHIFTS}
     text = age.age_text(fresh(INV), INV, shifts, NOTES)
     assert ".include" not in text and AGED not in text
+
+
+def test_models_of_a_cell():
+    assert age.cell_models(fresh(NAND), NAND, [PFET]) == [PFET]
+    assert age.cell_models(fresh(NAND), NAND, [NFET, PFET, "other"]) == [NFET, PFET]
+    assert age.cell_models(fresh(NAND), NAND, []) == []
+    with pytest.raises(SnagError, match="nand.spice: no .subckt sky130_fd_sc_hd__inv_1"):
+        age.cell_models(fresh(NAND), INV, [PFET], "nand.spice")
 
 
 def test_aged_without_model_file_fails():
@@ -258,6 +303,59 @@ def test_include_path_relative_to_netlist(tmp_path):
         "../nbti/m.spice"
     assert age.include_path(model, tmp_path / "run" / "aged" / "c.spice") == \
         "../../build/netlists/nbti/m.spice"
+
+
+def cell_model_file(folder, cell, models):
+    path = aged_model.cell_file(cell, folder)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f".subckt {aged_model.aged_name(model, cell)} d g s b\n.ends\n"
+                            for model in models))
+    return path
+
+
+def test_aged_netlist_includes_its_own_cell_file(tmp_path):
+    folder = tmp_path / "netlists" / "nbti"
+    cell_model_file(folder, INV, [PFET])
+    cell_model_file(folder, NAND, [PFET])
+    target = age.write_aged(CASES / f"{INV}.spice", tmp_path / "netlists" / "tt_10y" / f"{INV}.spice",
+                            INV, SHIFTS, NOTES, folder)
+    text = target.read_text()
+    assert f'.include "../nbti/{INV}.spice"\n' in text and text.count(".include") == 1
+    assert f" {AGED_INV} w=1 l=0.15 nbti_delvto=-0.0839\n" in text and AGED_NAND not in text
+
+
+def test_missing_cell_model_file_fails(tmp_path):
+    # another cell's file is no use
+    folder = tmp_path / "nbti"
+    cell_model_file(folder, NAND, [PFET])
+    target = tmp_path / "tt_10y" / f"{INV}.spice"
+    message = rf"missing aged model file {re.escape(str(folder / INV))}\.spice of {INV} \(run snag age\)"
+    with pytest.raises(SnagError, match=message):
+        age.write_aged(CASES / f"{INV}.spice", target, INV, SHIFTS, NOTES, folder)
+    assert not target.exists()
+
+
+def test_cell_model_file_without_the_model_fails(tmp_path):
+    folder = tmp_path / "nbti"
+    cell_model_file(folder, INV, [NFET])
+    with pytest.raises(SnagError, match=rf"{INV}\.spice: no \.subckt {AGED_INV} \(run snag age\)"):
+        age.write_aged(CASES / f"{INV}.spice", tmp_path / "tt_10y" / f"{INV}.spice", INV, SHIFTS, NOTES,
+                       folder)
+
+
+def test_garbled_cell_model_file_fails(tmp_path):
+    path = cell_model_file(tmp_path / "nbti", INV, [PFET])
+    path.write_text(path.read_text().replace(".subckt ", ".subckt\n+ "))
+    with pytest.raises(SnagError, match=rf"no \.subckt {AGED_INV}"):
+        age.write_aged(CASES / f"{INV}.spice", tmp_path / "tt_10y" / f"{INV}.spice", INV, SHIFTS, NOTES,
+                       tmp_path / "nbti")
+
+
+def test_unaged_cell_needs_no_model_file(tmp_path):
+    shifts = {key: 0.0 for key in SHIFTS}
+    target = age.write_aged(CASES / f"{INV}.spice", tmp_path / "tt" / f"{INV}.spice", INV, shifts, NOTES,
+                            tmp_path / "none")
+    assert ".include" not in target.read_text()
 
 
 # ---------------------------------------------------------------------------
@@ -318,8 +416,7 @@ def test_ff_vdm_small_pmos_meets_law(tmp_path):
 
 @pytest.mark.flow
 def test_two_aged_cells_in_one_deck(tmp_path):
-    # R23: both netlists include the aged model file; the second include only
-    # warns, and inv_1's pull-up current is the same as with one include
+    # R23: inv_1's pull-up current is the same with nand3b_1 in the deck
     folder = (BUILD / "netlists" / "tt_10y").resolve()
 
     def current(cells):
@@ -337,8 +434,85 @@ def test_two_aged_cells_in_one_deck(tmp_path):
 
     one, _ = current([INV])
     two, log = current([INV, NAND])
-    assert "redefinition of .subckt " + AGED in log
+    assert "redefinition" not in log
     assert two == pytest.approx(one, rel=1e-6) and abs(one) > 1e-5
+
+
+# ---------------------------------------------------------------------------
+# Aged cells in one deck
+# ---------------------------------------------------------------------------
+# R28: a deck through the merged ebufn_8 (m=8) and inv_1 stopped ngspice-45
+# while both aged netlists included one shared model file. Delays run from
+# 50% of the input to 50% of the output at tt_10y and print with 7
+# significant digits (ngspice's measure precision). A cell beside the other
+# one is run with the other cell's inputs held, because a second switching
+# circuit changes the time steps and moved a delay by up to 1.5 fs in a trial.
+
+SOURCE = "pwl(0 0 0.1n 0 0.15n 1.8 2n 1.8 2.05n 0)"
+SAME_S = 1e-15
+
+CIRCUITS = {
+    "chain": ([f"va a 0 {SOURCE}", f"xinv a 0 0 vpwr vpwr y {INV}",
+               f"xbuf y te 0 0 vpwr vpwr z {EBUFN}", "cz z 0 20f"],
+              {"inv_rise": ("a", "fall", "y", "rise"), "inv_fall": ("a", "rise", "y", "fall"),
+               "buf_rise": ("y", "rise", "z", "rise"), "buf_fall": ("y", "fall", "z", "fall")}),
+    "inv": ([f"vi ai 0 {SOURCE}", f"xinv_alone ai 0 0 vpwr vpwr yi {INV}", "cyi yi 0 5f"],
+            {"rise": ("ai", "fall", "yi", "rise"), "fall": ("ai", "rise", "yi", "fall")}),
+    "buf": ([f"vb ab 0 {SOURCE}", f"xbuf_alone ab te 0 0 vpwr vpwr zb {EBUFN}", "czb zb 0 20f"],
+            {"rise": ("ab", "rise", "zb", "rise"), "fall": ("ab", "fall", "zb", "fall")}),
+    "held_inv": ([f"xinv_held 0 0 0 vpwr vpwr yh {INV}"], {}),
+    "held_buf": ([f"xbuf_held vpwr te 0 0 vpwr vpwr zh {EBUFN}"], {}),
+    "nand": ([f"xnand a y z 0 0 vpwr vpwr n {NAND}", "cn n 0 2f"], {}),
+}
+
+
+def deck_delays(cells, circuits, folder):
+    """Delays in s of the circuits in one deck that includes the aged netlists of cells in order."""
+    netlists = (BUILD / "netlists" / "tt_10y").resolve()
+    lines = [f"* {', '.join(cells)}", model_include("tt"), ".temp 25"]
+    lines += [f'.include "{netlists / (cell + ".spice")}"' for cell in cells]
+    lines += ["vdd vpwr 0 dc 1.8", "vte te 0 dc 0"]
+    measures = {}
+    for circuit in circuits:
+        elements, delays = CIRCUITS[circuit]
+        lines += elements
+        for name, (start, start_edge, end, end_edge) in delays.items():
+            measures[f"{circuit}_{name}"] = (f"trig v({start}) val=0.9 {start_edge}=1 "
+                                             f"targ v({end}) val=0.9 {end_edge}=1")
+    lines += [".control", "set numdgt=12", "tran 0.1p 4n 0 0.1p"]
+    lines += [f"meas tran {name} {text}" for name, text in measures.items()]
+    lines += ["setplot new", "compose delays values " + " ".join(f"tran1.{name}" for name in measures),
+              "wrdata delays.dat delays", ".endc", ".end", ""]
+    log = run_ngspice("\n".join(lines), folder, "cells")
+    rows = read_table(folder / "delays.dat", 2)
+    assert len(rows) == len(measures) and "redefinition" not in log
+    return {name: row[1] for name, row in zip(measures, rows)}
+
+
+@pytest.mark.flow
+def test_aged_ebufn_8_and_inv_1_in_one_deck(tmp_path):
+    orders = {"inv_first": [INV, EBUFN], "buf_first": [EBUFN, INV]}
+
+    # inv_1 driving ebufn_8's A, the same circuit with the includes in either order
+    chain = {name: deck_delays(cells, ["chain"], tmp_path / f"chain_{name}")
+             for name, cells in orders.items()}
+    for delay, value in chain["inv_first"].items():
+        assert abs(chain["buf_first"][delay] - value) <= SAME_S, delay
+        assert 10e-12 < value < 500e-12, delay
+
+    # each cell from an ideal source, with the other cell held in the deck or left out
+    alone = {"inv": deck_delays([INV], ["inv"], tmp_path / "inv_alone"),
+             "buf": deck_delays([EBUFN], ["buf"], tmp_path / "buf_alone")}
+    for name, cells in orders.items():
+        for circuit, held in (("inv", "held_buf"), ("buf", "held_inv")):
+            both = deck_delays(cells, [circuit, held], tmp_path / f"{circuit}_{name}")
+            assert both.keys() == alone[circuit].keys() and len(both) == 2
+            for delay, value in alone[circuit].items():
+                assert abs(both[delay] - value) <= SAME_S, (name, delay)
+
+    # three aged cells, nand3b_1 on the chain's nodes
+    three = deck_delays([NAND, EBUFN, INV], ["chain", "nand"], tmp_path / "three")
+    assert all(10e-12 < value < 500e-12 for value in three.values())
 
 
 @pytest.mark.flow
@@ -346,21 +520,26 @@ def test_aged_netlists_use_solved_shift():
     table = law.read_shifts(law.SHIFT_CSV)
     shifts = law.shifts_of(table, "tt_10y", "cdm", TEN_YEARS)
     text = (BUILD / "netlists" / "tt_10y" / f"{NAND}.spice").read_text()
-    assert f'.include "../nbti/nbti_models.spice"' in text
+    assert f'.include "../nbti/{NAND}.spice"' in text and text.count(".include") == 1
     delvto = shifts[law.size_key(PFET, 1, 0.15)]
-    assert text.count(f"{AGED} w=1 l=0.15 nbti_delvto={delvto:.9g}\n") == 3
+    assert text.count(f"{AGED_NAND} w=1 l=0.15 nbti_delvto={delvto:.9g}\n") == 3
     assert -0.090 < delvto < -0.080
     assert aged_model.MODEL_FILE.is_file()
+    assert aged_model.defined(aged_model.cell_file(NAND)) == {AGED_NAND}
 
 
 @pytest.mark.flow
 def test_copies_at_no_shift_equal_the_kit(tmp_path):
-    # both copies included twice, as a deck through two aged cells does
+    # the shared copies included twice, beside the copies of one cell
     model = aged_model.write([PFET, NFET], tmp_path / "models.spice")
+    own = aged_model.write([PFET, NFET], tmp_path / "own.spice", cell=INV)
     for process, temp, vdd in (("tt", 25, 1.8), ("ff", -40, 1.95)):
-        header = "\n".join([model_include(process), f".temp {temp}"] + [f'.include "{model}"'] * 2)
+        header = "\n".join([model_include(process), f".temp {temp}"] + [f'.include "{model}"'] * 2
+                           + [f'.include "{own}"'])
         tests = [(1, NFET, "w=0.65 l=0.15"), (1, NFET + "__nbti", "w=0.65 l=0.15 nbti_delvto=0"),
-                 (-1, PFET, "w=0.42 l=0.15"), (-1, AGED, "w=0.42 l=0.15 nbti_delvto=0")]
-        kit_n, copy_n, kit_p, copy_p = sweep(header, tests, vdd, tmp_path, process)
-        for kit, copy in ((kit_n, copy_n), (kit_p, copy_p)):
+                 (1, NFET + "__nbti_inv_1", "w=0.65 l=0.15 nbti_delvto=0"),
+                 (-1, PFET, "w=0.42 l=0.15"), (-1, AGED, "w=0.42 l=0.15 nbti_delvto=0"),
+                 (-1, AGED_INV, "w=0.42 l=0.15 nbti_delvto=0")]
+        kit_n, copy_n, own_n, kit_p, copy_p, own_p = sweep(header, tests, vdd, tmp_path, process)
+        for kit, copy in ((kit_n, copy_n), (kit_n, own_n), (kit_p, copy_p), (kit_p, own_p)):
             assert all(b == pytest.approx(a, rel=1e-6, abs=1e-18) for a, b in zip(kit[1], copy[1]))

@@ -144,15 +144,15 @@ def test_missing_netlist_fails(tmp_path):
 # ---------------------------------------------------------------------------
 
 SHIFTS = {law.size_key(PFET, 1, 0.15): -0.0839, law.size_key(NFET, 0.65, 0.15): 0.0}
-AGED = PFET + "__nbti"
+AGED = PFET + "__nbti_inv_1"
 
 
 def aged_inverter(tmp_path, old=None, new=None):
-    model = tmp_path / "nbti" / "nbti_models.spice"
+    model = aged_model.cell_file(INV, tmp_path / "nbti")
     model.parent.mkdir(exist_ok=True)
-    model.write_text("* aged models\n")
+    model.write_text(f"* aged models\n.subckt {AGED} d g s b\n.ends\n")
     path = tmp_path / "tt_10y" / f"{INV}.spice"
-    age.write_aged(CASES / f"{INV}.spice", path, INV, SHIFTS, [], model)
+    age.write_aged(CASES / f"{INV}.spice", path, INV, SHIFTS, [], model.parent)
     if old is not None:
         text = path.read_text()
         assert old in text
@@ -180,7 +180,7 @@ def test_multiplier_not_swept(tmp_path):
     ("w=0.65", "w=0.6q5", r":\d+: not a SPICE number"),
     (".ends\n", "R1 a b 1k\n.ends\n", r":\d+: cannot read 'R1"),
     ("w=0.65 l=0.15", "", r"X0 has no w or l"),
-    (" nbti_delvto=-0.0839", "", r"X1 is sky130_fd_pr__pfet_01v8_hvt__nbti with no nbti_delvto"),
+    (" nbti_delvto=-0.0839", "", r"X1 is sky130_fd_pr__pfet_01v8_hvt__nbti_inv_1 with no nbti_delvto"),
     (AGED, PFET, r"X1 is sky130_fd_pr__pfet_01v8_hvt with nbti_delvto"),
     ("../nbti/", "../none/", r":\d+: missing included file"),
 ])
@@ -222,10 +222,20 @@ def test_ten_year_corner(tmp_path):
     found = figures(printed)
     # every size of the corner's folder, buf_1's 0.79 um and ebufn_8's 0.94 um PMOS among them
     assert widths(lines, PFET) == {0.42, 0.79, 0.94, 1.0} and widths(lines, NFET) == {0.42, 0.52, 0.65}
-    assert len(found["pmos_dvth_error_mv"]) == 4 and len(found["nmos_dvth_mv"]) == 3
+    # each cell's own copy is swept, so PMOS figures are per cell and size
+    assert aged_models(lines) == {f"{PFET}__nbti_{name}" for name in CI_CELLS}
+    assert len(found["pmos_dvth_error_mv"]) == PMOS_CELL_SIZES and len(found["nmos_dvth_mv"]) == 3
     assert all(abs(value) <= 0.1 for value in found["pmos_dvth_error_mv"])
     assert found["nmos_dvth_mv"] == [0.0, 0.0, 0.0]
     assert "pmos_dvth_1e8s_error_mv" not in found
+
+
+CI_CELLS = ("buf_1", "ebufn_8", "inv_1", "nand2_1", "nand3b_1")
+PMOS_CELL_SIZES = 7  # buf_1 0.79, ebufn_8 0.94 and 1, inv_1 1, nand2_1 1, nand3b_1 0.42 and 1 um
+
+
+def aged_models(lines):
+    return {word for line in lines for word in line.split() if word.startswith(f"{PFET}__nbti")}
 
 
 def widths(lines, model):
@@ -240,10 +250,11 @@ def test_fresh_corner_second_life(tmp_path):
     _, printed = bench.ageing(bench.settings(environment(tmp_path, corner="tt", netlist=netlist)))
     found = figures(printed)
     assert found["pmos_dvth_error_mv"] == [0.0] * 4 and found["nmos_dvth_mv"] == [0.0] * 3
-    assert len(found["pmos_dvth_1e8s_error_mv"]) == 8
+    assert len(found["pmos_dvth_1e8s_error_mv"]) == 2 * PMOS_CELL_SIZES
     assert all(abs(value) <= 0.1 for value in found["pmos_dvth_1e8s_error_mv"])
     aged = (tmp_path / "aged_1e8s_vdm" / f"{INV}.spice").read_text()
-    assert f'.include "{os.path.relpath(aged_model.MODEL_FILE.resolve(), tmp_path / "aged_1e8s_vdm")}"' in aged
+    model = aged_model.cell_file(INV).resolve()
+    assert f'.include "{os.path.relpath(model, tmp_path / "aged_1e8s_vdm")}"' in aged
 
 
 @pytest.mark.flow

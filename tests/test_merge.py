@@ -93,7 +93,7 @@ def write_aged(fresh, corner, shifts):
     target = fresh.parent.parent / corner.name / fresh.name
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(age.age_text(fresh.read_text(), EBUFN, shifts, [("corner", corner.name)], str(fresh),
-                                   age.include_path(aged_model.MODEL_FILE, target)))
+                                   age.include_path(aged_model.cell_file(EBUFN), target)))
     return target
 
 
@@ -107,7 +107,7 @@ def estimates(cell_plan):
 
 @pytest.mark.flow
 def test_merged_ebufn_8_times_as_unmerged(kit, tmp_path, monkeypatch):
-    for path in (law.SHIFT_CSV, aged_model.MODEL_FILE):
+    for path in (law.SHIFT_CSV, aged_model.cell_file(EBUFN)):
         assert path.is_file(), f"missing {path}, which a flow run (snag vth, law and age) writes"
     fresh, aged = CORNERS["tt"], CORNERS["tt_10y"]
     shifts = law.shifts_of(law.read_shifts(), aged.name, aged.scheme, aged.life)

@@ -42,7 +42,7 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag netlists` | `build/netlists/fresh/CELL.spice` |
 | `snag vth` | `build/vth.csv`, `reports/vth.csv` |
 | `snag law` | `build/law.csv`, `reports/nbti.csv` |
-| `snag age` | `build/netlists/nbti/nbti_models.spice`, `build/shift.csv`, `reports/shift.csv`, and `build/netlists/CORNER/CELL.spice` for all eight corners |
+| `snag age` | the aged model copies `build/netlists/nbti/nbti_models.spice` (threshold sweeps) and `build/netlists/nbti/CELL.spice` (one per aged cell), `build/shift.csv`, `reports/shift.csv`, and `build/netlists/CORNER/CELL.spice` for all eight corners |
 | `snag characterize` | `build/char/CORNER/CELL.json`, from the deck templates in `snag/decks/` |
 | `snag liberty` | `build/lib/CORNER.lib`, and a one-cell library `build/lib/CORNER/CELL.lib` of each cell |
 | `snag grade` | prints the findings and writes `reports/findings.csv`, `.md` and `.png`, with OpenSTA's `report_dcalc` runs in `build/dcalc/CORNER/`; `--derate D` (default 0.05), and `--strict` exits 1 when an arc is not covered |
