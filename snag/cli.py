@@ -111,6 +111,12 @@ def step_tristate(args):
     tristate.build(cells, [corners[n] for n in names], args.jobs)
 
 
+def step_path(args):
+    from . import path
+    cells, names, corners = selection(args)
+    path.build(cells, [corners[n] for n in names], args.jobs)
+
+
 def step_criterion(args):
     from . import criterion
     criterion.build(args.jobs)
@@ -128,6 +134,10 @@ def step_report(args):
     if args.report == "release" and args.cells:
         raise SnagError("snag report release reads the run of signoff/snag.toml and takes no --cells")
     cells, names, corners = selection(args)
+    if args.report == "path":
+        from . import path
+        path.report(cells, corners, names)
+        return
     report.build(args.report, cells, names)
 
 
@@ -150,6 +160,7 @@ def main(argv=None):
         "run": (step_run, "every step on the default cells and corners"),
         "map": (step_map, "Yosys mapping of map.v with every written library"),
         "tristate": (step_tristate, "three-state output tables against direct runs"),
+        "path": (step_path, "timed paths replayed in ngspice against OpenSTA"),
     }
     for name, (function, text) in steps.items():
         sub = commands.add_parser(name, help=text)
@@ -167,7 +178,7 @@ def main(argv=None):
     grade.add_argument("--strict", action="store_true", help="exit 1 when any row is not covered")
     grade.set_defaults(function=step_grade)
     report = commands.add_parser("report", help="short reports under reports/")
-    report.add_argument("report", choices=["cost", "reference", "release"])
+    report.add_argument("report", choices=["cost", "reference", "release", "path"])
     report.add_argument("--cells", help="ci or library, the section to renew (default: library)")
     report.set_defaults(function=step_report, corners=None)
     criterion = commands.add_parser("criterion", help="disable criterion search against the kit's ebufn_8 tables")

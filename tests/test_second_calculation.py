@@ -935,3 +935,66 @@ def test_peak_memory_of_a_run_against_ngspice_own(tmp_path):
     run = run_deck(tmp_path, {"run.sp": deck}, "run.sp")
     own = float(re.search(r"Maximum ngspice program size =\s*([0-9.]+) MB", run.log).group(1))
     assert run.peak_memory_mb == pytest.approx(own, rel=0.5)
+
+
+# ---------------------------------------------------------------------------
+# Path delay by a hand-written chain
+# ---------------------------------------------------------------------------
+# The nand3b_1 path of path_ci.v is chained here from the kit cells of the
+# corner, without OpenSTA and without its net resistors, with the side inputs
+# of the design, the 5 fF load and the 0.1 ns input slew of sta/path.tcl.
+
+PATH_MATCH = 0.001      # ns, hand chain against the replay of snag path
+PATH_ROWS  = Path("build/path/paths.csv")
+
+
+def chain_deck(corner, edge):
+    vdd = corner.vdd
+    start, end = (0, vdd) if edge == "rise" else (vdd, 0)
+    ramp = 0.1e-9 / 0.6
+    out_edge = edge
+    cells = ["buf_1", "inv_1", "nand3b_1", "nand2_1"]
+    includes = "\n".join(f".include {need_netlist(corner, 'sky130_fd_sc_hd__' + cell).resolve()}"
+                         for cell in cells)
+    supply = "VGND VNB VPB VPWR"
+    return f"""* nand3b_1 path chained by hand, {corner.name}, {edge} input
+{model_include(corner.process)}
+{includes}
+.temp {corner.temp:g}
+vpwr VPWR 0 {vdd:g}
+vpb  VPB  0 {vdd:g}
+vgnd VGND 0 0
+vnb  VNB  0 0
+vin  in   0 pwl(0 {start:g} {ramp:.6g} {end:g})
+x1 in {supply} n1 sky130_fd_sc_hd__buf_1
+x2 n1 {supply} n2 sky130_fd_sc_hd__inv_1
+x3 n2 VPWR VPWR {supply} n3 sky130_fd_sc_hd__nand3b_1
+x4 n3 VPWR {supply} n4 sky130_fd_sc_hd__nand2_1
+x5 n4 {supply} out sky130_fd_sc_hd__buf_1
+cload out 0 5f
+.tran 1e-13 1.5e-9
+.meas tran chain trig v(in) val={vdd / 2:g} {edge}=1 targ v(out) val={vdd / 2:g} {out_edge}=1
+.end
+"""
+
+
+def replayed(corner, edge, path=PATH_ROWS):
+    if not path.is_file():
+        raise SnagError(f"missing {path} (run snag path --cells ci)")
+    lines = path.read_text().splitlines()
+    rows = [line.split(",") for line in lines[2:]]
+    found = [row for row in rows if row[:2] == [corner, "path_nand3b_1"] and row[3] == edge]
+    if len(found) != 1:
+        raise SnagError(f"{path}: {len(found)} rows of path_nand3b_1 {edge} at {corner}, expected 1")
+    return float(found[0][6]) / 1e3
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("corner", ["tt", "tt_10y"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_path_delay_by_hand_chain(tmp_path, corner, edge):
+    log = run_deck(tmp_path, {"chain.sp": chain_deck(CORNERS[corner], edge)}, "chain.sp").log
+    match = re.search(r"^chain\s*=\s*(\S+)", log, re.MULTILINE)
+    assert match, "ngspice printed no chain delay"
+    hand = float(match.group(1)) * 1e9
+    assert abs(hand - replayed(corner, edge)) <= PATH_MATCH
