@@ -16,6 +16,7 @@ from .config import BUILD, CELL_SETS, NETLISTS, PREFIX, SnagError, cell_set, sho
 from .dcalc import check_log
 from .pending import read as read_pending
 from .report import REPORTS, commit, markdown_table, renew_section, write_csv
+from .grade import DERATE
 from .spice import model_include, parse_subckts, run_deck
 
 SCRIPT         = Path("sta/path.tcl")
@@ -637,7 +638,7 @@ INTRO = [
 REPORT_COLUMNS = ["set", "path", "input_edge", "output_edge", "corner", "fresh_corner", "sta_fresh_ps",
                   "sta_aged_ps", "spice_fresh_ps", "spice_aged_ps", "error_fresh_pct", "error_aged_pct",
                   "sta_slowdown_ps", "sta_slowdown_pct", "spice_slowdown_ps", "spice_slowdown_pct",
-                  "findings_sum_ps"]
+                  "findings_worst_sum_ps", "findings_median_sum_ps", "derate_covers"]
 RUN_LINE = re.compile(r"^# written by python3 -m snag path at commit (.+), design (\S+), limit (\S+)%$")
 
 
@@ -677,8 +678,8 @@ FINDINGS = REPORTS / "findings.csv"
 
 
 def read_findings(path=FINDINGS):
-    """{(cell, pin, output, edge, corner): worst Δ in ps} of combinational findings; the greatest of
-    several groups of one arc and edge (one per when) is kept."""
+    """{(cell, pin, output, edge, corner): (worst Δ, median Δ) in ps} of combinational findings; of
+    several groups of one arc and edge (one per when) the greatest of each is kept."""
     path = Path(path)
     if not path.is_file():
         raise SnagError(f"missing {path} (run snag grade)")
@@ -686,31 +687,39 @@ def read_findings(path=FINDINGS):
     if len(lines) < 2 or not lines[0].startswith("# written by python3 -m snag grade"):
         raise SnagError(f"{path}:1: not a findings file written by snag grade")
     reader = csv.DictReader(lines[1:])
-    needed = {"cell", "related_pin", "output", "timing_type", "edge", "corner", "worst_delta_ps"}
+    needed = {"cell", "related_pin", "output", "timing_type", "edge", "corner", "worst_delta_ps",
+              "median_delta_ps"}
     if not needed <= set(reader.fieldnames or []):
         raise SnagError(f"{path}:2: findings lack the columns {', '.join(sorted(needed - set(reader.fieldnames or [])))}")
     out = {}
     for line_no, row in enumerate(reader, 3):
         if row["timing_type"] != "combinational":
             continue
-        try:
-            value = float(row["worst_delta_ps"])
-        except (TypeError, ValueError):
-            raise SnagError(f"{path}:{line_no}: worst_delta_ps '{row['worst_delta_ps']}' is not a number") from None
+        values = []
+        for column in ("worst_delta_ps", "median_delta_ps"):
+            try:
+                values.append(float(row[column]))
+            except (TypeError, ValueError):
+                raise SnagError(f"{path}:{line_no}: {column} '{row[column]}' is not a number") from None
         key = (row["cell"], row["related_pin"], row["output"], row["edge"], row["corner"])
-        out[key] = max(value, out.get(key, -math.inf))
+        before = out.get(key, (-math.inf, -math.inf))
+        out[key] = (max(values[0], before[0]), max(values[1], before[1]))
     return lines[0][2:], out
 
 
 def findings_sum(stages, corner, findings):
-    """Sum of the worst Δ of the path's stage arcs at one corner, or None where an arc has no finding."""
-    total = 0.0
+    """Sums of the worst and the median Δ of the path's stage arcs at one corner, or None where an arc
+    has no finding."""
+    if not stages:
+        return None
+    worst = median = 0.0
     for stage in stages:
         key = (stage["cell"], stage["pin"], stage["output"], stage["output_edge"], corner)
         if key not in findings:
             return None
-        total += findings[key]
-    return total
+        worst += findings[key][0]
+        median += findings[key][1]
+    return worst, median
 
 
 def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, findings_path=FINDINGS,
@@ -785,26 +794,30 @@ def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, fin
                           number_of(fresh_row, "error_pct", results), number_of(aged_row, "error_pct", results),
                           sta[1] - sta[0], (sta[1] / sta[0] - 1) * 100, spice[1] - spice[0],
                           (spice[1] / spice[0] - 1) * 100]
+                covers = spice[1] <= (1.0 + DERATE) * spice[0] and sta[1] <= (1.0 + DERATE) * sta[0]
                 csv_rows.append([name, path.module, edge, aged_row["output_edge"], corner, fresh]
                                 + [f"{value:.3f}" for value in values]
-                                + ["" if total is None else f"{total:.3f}"])
+                                + (["", ""] if total is None else [f"{total[0]:.3f}", f"{total[1]:.3f}"])
+                                + ["yes" if covers else "no"])
                 slow_lines.append([path.module, edge, corner] + [f"{value:.1f}" for value in values[:4]]
-                                  + [f"{values[6]:.1f}", f"{values[7]:.2f}", f"{values[8]:.1f}", f"{values[9]:.2f}"])
+                                  + [f"{values[6]:.1f}", f"{values[7]:.2f}", f"{values[8]:.1f}", f"{values[9]:.2f}",
+                                     "yes" if covers else "no"])
                 if total is not None:
                     sum_lines.append([path.module, edge, corner, f"{values[6]:.1f}", f"{values[8]:.1f}",
-                                      f"{total:.1f}", f"{total / values[8]:.2f}" if values[8] > 0 else "-"])
+                                      f"{total[1]:.1f}", f"{total[0]:.1f}"])
     body += ["", f"### {number}.2 Path slowdown", "",
-             "The slowdown of each path at each aged corner is given below, aged less fresh, by OpenSTA's "
-             "arrival and by the replay. Delays are in ps."]
+             f"The slowdown of each path at each aged corner is given below, aged less fresh, by OpenSTA's "
+             f"arrival and by the replay. Delays are in ps. A flat late derate of {DERATE * 100:g}% covers "
+             f"the path where both aged delays are at most {1 + DERATE:g} times the fresh ones."]
     body += [""] + markdown_table(["path", "input edge", "corner", "OpenSTA fresh", "OpenSTA aged", "replay fresh",
-                                   "replay aged", "OpenSTA Δ", "OpenSTA Δ (%)", "replay Δ", "replay Δ (%)"],
-                                  slow_lines)
+                                   "replay aged", "OpenSTA Δ", "OpenSTA Δ (%)", "replay Δ", "replay Δ (%)",
+                                   f"{DERATE * 100:g}% covers"], slow_lines)
     body += ["", f"### {number}.3 Against the findings", "",
-             f"The sum of the worst Δ of the path's five arcs over their grids, from `{findings_path}` "
-             f"({findings_run}), is set beside the replayed path slowdown below. Delays are in ps."]
+             f"The sums of the median and of the worst Δ of the path's five arcs over their grids, from "
+             f"`{findings_path}` ({findings_run}), are set beside the path slowdown below. Delays are in ps."]
     if sum_lines:
         body += [""] + markdown_table(["path", "input edge", "corner", "OpenSTA Δ", "replay Δ",
-                                       "sum of worst arc Δ", "sum over replay Δ"], sum_lines)
+                                       "sum of median arc Δ", "sum of worst arc Δ"], sum_lines)
     missing = sorted({line[2] for line in slow_lines} - {line[2] for line in sum_lines})
     if missing:
         body += ["", f"The findings hold no rows for the arcs of these paths at {', '.join(missing)}, "

@@ -367,23 +367,24 @@ def test_library_corner_row_leaves_out_only_the_library_set(one_corner, monkeypa
 # ---------------------------------------------------------------------------
 
 FINDINGS_HEAD = ("# written by python3 -m snag grade at commit abc1234, derate 0.05, noise 0.2 ps\n"
-                 "cell,related_pin,output,timing_type,edge,corner,worst_delta_ps\n")
+                 "cell,related_pin,output,timing_type,edge,corner,worst_delta_ps,median_delta_ps\n")
 
 
 def test_findings_keep_the_greatest_group_in_either_order(tmp_path):
-    for first, second in ((3.0, 7.5), (7.5, 3.0)):
+    for first, second in (("3.0,1.5", "7.5,1.0"), ("7.5,1.0", "3.0,1.5")):
         path = tmp_path / "findings.csv"
         path.write_text(FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,fall,tt_10y,{first}\n"
                                         f"{NAND3B},A_N,Y,combinational,fall,tt_10y,{second}\n"
-                                        f"{EBUFN},TE_B,Z,three_state_enable,rise,tt_10y,99\n")
+                                        f"{EBUFN},TE_B,Z,three_state_enable,rise,tt_10y,99,99\n")
         _, findings = replay.read_findings(path)
-        assert findings == {(NAND3B, "A_N", "Y", "fall", "tt_10y"): 7.5}
+        assert findings == {(NAND3B, "A_N", "Y", "fall", "tt_10y"): (7.5, 1.5)}
 
 
 @pytest.mark.parametrize("text, message", [
     ("cell,edge\n", "not a findings file"),
     (FINDINGS_HEAD.replace(",worst_delta_ps", ""), "lack the columns worst_delta_ps"),
-    (FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,fall,tt_10y,n/a\n", ":3: worst_delta_ps 'n/a'"),
+    (FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,fall,tt_10y,n/a,1\n", ":3: worst_delta_ps 'n/a'"),
+    (FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,fall,tt_10y,1,\n", ":3: median_delta_ps ''"),
 ])
 def test_garbled_findings_fail(tmp_path, text, message):
     path = tmp_path / "findings.csv"
@@ -395,9 +396,11 @@ def test_garbled_findings_fail(tmp_path, text, message):
 def test_findings_sum_over_the_stages():
     stages = [dict(cell=NAND3B, pin="A_N", output="Y", output_edge="fall"),
               dict(cell=PREFIX + "inv_1", pin="A", output="Y", output_edge="rise")]
-    findings = {(NAND3B, "A_N", "Y", "fall", "tt_10y"): 7.5, (PREFIX + "inv_1", "A", "Y", "rise", "tt_10y"): 2.25}
-    assert replay.findings_sum(stages, "tt_10y", findings) == pytest.approx(9.75)
+    findings = {(NAND3B, "A_N", "Y", "fall", "tt_10y"): (7.5, 2.0),
+                (PREFIX + "inv_1", "A", "Y", "rise", "tt_10y"): (2.25, 0.5)}
+    assert replay.findings_sum(stages, "tt_10y", findings) == pytest.approx((9.75, 2.5))
     assert replay.findings_sum(stages, "ff_vdm_10y", findings) is None
+    assert replay.findings_sum([], "tt_10y", findings) is None
 
 
 # ---------------------------------------------------------------------------
@@ -547,3 +550,77 @@ def test_net_resistors_as_written_stop_the_ebufn_8_fall_path(tmp_path, monkeypat
     with pytest.raises(SnagError, match="ngspice exited with 1: .*fall/replay.log"):
         replay.run_path(corner, path, BUILD_LIB / "ss.lib", tmp_path / "written")
     assert "Timestep too small" in (tmp_path / "written" / "fall" / "replay.log").read_text()
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+RUN = "# written by python3 -m snag path at commit abc1234, design tests/cases/designs/path_ci.v, limit 10%\n"
+
+
+def results_files(tmp_path, errors):
+    """paths.csv and stages.csv of the CI paths at tt and tt_10y, with the given error per (path, edge)."""
+    rows, stages = [], []
+    for corner, scale in (("tt", 1.0), ("tt_10y", 1.1)):
+        for module in ("path_nand3b_1", "path_ebufn_8"):
+            for edge in ("rise", "fall"):
+                sta = 300.0 * scale
+                error = errors.get((module, edge), 0.0) if corner == "tt" else 0.0
+                spice = sta * (1.0 + error / 100.0)
+                rows.append(f"{corner},{module},x,{edge},{edge},{sta:.3f},{spice:.3f},{error:.3f},pass")
+                stages.append(f"{corner},{module},{edge},s3,{NAND3B},A_N,Y,fall,fall,{sta:.3f}")
+    results, stage_file = tmp_path / "paths.csv", tmp_path / "stages.csv"
+    results.write_text(RUN + ",".join(replay.RESULT_COLUMNS) + "\n" + "\n".join(rows) + "\n")
+    stage_file.write_text(RUN + ",".join(replay.STAGE_COLUMNS) + "\n" + "\n".join(stages) + "\n")
+    findings = tmp_path / "findings.csv"
+    findings.write_text(FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,fall,tt_10y,40,10\n")
+    report = tmp_path / "path.md"
+    report.write_text("# Path replay\n\n## 1. CI sample\n\nold\n\n## 2. Whole library\n\nkept\n")
+    return dict(results=results, stages_path=stage_file, findings_path=findings, md_path=report,
+                csv_path=tmp_path / "path.csv")
+
+
+@pytest.mark.parametrize("first, second", [(-3.0, 2.0), (2.0, -3.0)])
+def test_report_gives_the_worst_error_of_a_corner_in_either_order(tmp_path, first, second):
+    files = results_files(tmp_path, {("path_nand3b_1", "rise"): first, ("path_ebufn_8", "fall"): second})
+    replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
+    text = files["md_path"].read_text()
+    worst = "path_nand3b_1 | rise" if first == -3.0 else "path_ebufn_8  | fall"
+    assert re.search(rf"\| tt +\| 4 +\| -3.00 +\| {re.escape(worst)}", text)
+    assert "kept" in text and "old" not in text
+
+
+def test_report_slowdown_and_derate(tmp_path):
+    files = results_files(tmp_path, {})
+    rows = replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
+    assert len(rows) == 4
+    row = dict(zip(replay.REPORT_COLUMNS, rows[0]))
+    assert (row["corner"], row["fresh_corner"]) == ("tt_10y", "tt")
+    assert float(row["sta_slowdown_ps"]) == pytest.approx(30.0)
+    assert float(row["spice_slowdown_pct"]) == pytest.approx(10.0)
+    assert row["derate_covers"] == "no"
+    assert (row["findings_worst_sum_ps"], row["findings_median_sum_ps"]) == ("40.000", "10.000")
+
+
+def test_report_with_a_replay_missing_fails(tmp_path):
+    files = results_files(tmp_path, {})
+    lines = files["results"].read_text().splitlines()
+    files["results"].write_text("\n".join(line for line in lines if not line.startswith("tt_10y,path_ebufn_8,x,fall"))
+                                + "\n")
+    with pytest.raises(SnagError, match="no replay of path_ebufn_8 fall tt_10y"):
+        replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (",300.000,", ",3O0.000,", "sta_ps '3O0.000' is not a number"),
+    ("tt,path_nand3b_1,x,rise", "tt,path_nand3b_1,rise", "fields, expected 9"),
+    ("# written by python3 -m snag path", "# written by hand", "not a file written by snag path"),
+])
+def test_garbled_results_fail(tmp_path, old, new, message):
+    files = results_files(tmp_path, {})
+    text = files["results"].read_text()
+    assert old in text
+    files["results"].write_text(text.replace(old, new, 1))
+    with pytest.raises(SnagError, match=message):
+        replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
