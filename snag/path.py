@@ -775,6 +775,11 @@ def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, fin
                       worst["path"], worst["input_edge"], verdict])
     body += [""] + markdown_table(["corner", "replays", "worst error (%)", "path", "input edge", "verdict"],
                                   lines)
+    misses = [f"{row['path']} {row['input_edge']} at {row['corner']} ({number_of(row, 'error_pct', results):+.2f}%)"
+              for corner in written for path in paths for edge in EDGES
+              if (row := table[(path.module, edge, corner)])["verdict"] != "pass"]
+    body += ["", f"Replays that miss the gate: {', '.join(misses)}." if misses
+             else "No replay misses the gate."]
 
     # slowdown
     csv_rows, slow_lines, sum_lines = [], [], []

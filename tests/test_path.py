@@ -589,6 +589,7 @@ def test_report_gives_the_worst_error_of_a_corner_in_either_order(tmp_path, firs
     worst = "path_nand3b_1 | rise" if first == -3.0 else "path_ebufn_8  | fall"
     assert re.search(rf"\| tt +\| 4 +\| -3.00 +\| {re.escape(worst)}", text)
     assert "kept" in text and "old" not in text
+    assert "No replay misses the gate." in text
 
 
 def test_report_slowdown_and_derate(tmp_path):
@@ -601,6 +602,19 @@ def test_report_slowdown_and_derate(tmp_path):
     assert float(row["spice_slowdown_pct"]) == pytest.approx(10.0)
     assert row["derate_covers"] == "no"
     assert (row["findings_worst_sum_ps"], row["findings_median_sum_ps"]) == ("40.000", "10.000")
+
+
+def test_report_lists_every_miss(tmp_path):
+    files = results_files(tmp_path, {})
+    text = files["results"].read_text()
+    for old in ("tt,path_nand3b_1,x,rise,rise,300.000,300.000,0.000,pass",
+                "tt,path_ebufn_8,x,fall,fall,300.000,300.000,0.000,pass"):
+        assert old in text
+        text = text.replace(old, old.replace(",300.000,0.000,pass", ",269.700,-10.100,miss"))
+    files["results"].write_text(text)
+    replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
+    assert ("Replays that miss the gate: path_nand3b_1 rise at tt (-10.10%), path_ebufn_8 fall at tt (-10.10%)."
+            in files["md_path"].read_text())
 
 
 def test_report_with_a_replay_missing_fails(tmp_path):
