@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, and R33 and R34 from the first build of the whole library. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, R33 and R34 from the first build of the whole library, and R35 from the first replay of the release paths. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -57,7 +57,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - A support or path cell that misses leaves a library that ABC cannot map and a path that cannot be linked.
      - medium
      - Such a miss leaves the whole corner out, and the mapping and path checks fail on an absent cell.
-     - ``tests/test_liberty.py``: ``test_missing_support_cell_without_corner_row_fails`` and ``test_missing_support_cell_leaves_the_corner_out`` (a corner without inv_1 is not written, and stands listed as NAME:liberty:CORNER/present or fails). ``tests/test_mapping.py`` fails the mapping check on a library without nand2_1 or buf_1, and ``snag map`` in ``tests/run`` maps all eight libraries. The path check is not built yet: ``plan:path-replay``. See R13.
+     - ``tests/test_liberty.py``: ``test_missing_support_cell_without_corner_row_fails`` and ``test_missing_support_cell_leaves_the_corner_out`` (a corner without inv_1 is not written, and stands listed as NAME:liberty:CORNER/present or fails). ``tests/test_mapping.py`` fails the mapping check on a library without nand2_1 or buf_1, and ``snag map`` in ``tests/run`` maps all eight libraries. ``tests/test_path.py``: ``test_support_cell_absent_fails_even_with_a_cell_row`` and ``test_graded_cell_absent_without_a_row_fails`` fail the path replay on a library without a cell that a path needs. See R13.
    * - R9
      - The exponent fault was checked only at 10 y. With the exponent doubled or halved and A refitted to 10% at 10 y, the 10-year dynamic shift moves to 0.07683 or 0.09151 of \|Vth0\| (−8.5 mV or +4.6 mV for the 1 um PMOS at tt_10y, whose 10-year shift is 77.44 mV). A law fitted at 5 y instead holds A·(5 y)\ :sup:`n` = 0.089 for any n, so f(10 y) = 0.089 × 0.97 whatever n is, and a wrong exponent escapes a check at 10 y only.
      - medium
@@ -82,7 +82,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - ``path.v`` ran through all six graded cells, so every graded cell was a path cell. One fa_1 arc that misses 5% at ss would then remove the whole ss corner and the findings of its aged corners for five cells whose models pass, while CI, which does not build fa_1, stays green.
      - high
      - One replayed path per graded cell, built from that cell and the support cells. A graded cell that misses removes only itself, its findings and its path, and only a support cell that misses removes a corner.
-     - Not built yet: ``plan:path-replay`` holds the rule.
+     - ``tests/test_path.py``: ``test_graded_cell_left_out_removes_only_its_path`` (ebufn_8 left out on its row removes only path_ebufn_8), ``test_support_cell_absent_fails_even_with_a_cell_row``, ``test_library_design_holds_one_path_per_graded_cell`` and ``test_design_that_breaks_the_rules_fails`` (fewer than five stages, graded cell not in the middle, a cell that is neither graded nor support). ``snag path`` in ``tests/run`` replays the paths of ``path_ci.v``.
    * - R14
      - The derate verdict used only the plain netlist, which understates ageing on an internal node. With illustrative figures, nand3b_1 A_N to Y fall passes on the plain netlist (104 ps against 107 ps) and misses on the wired one (134 ps against 133.25 ps).
      - high
@@ -102,7 +102,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - OpenSTA 3.1 stops with a segmentation fault (exit 139, empty deck) in ``write_path_spice`` for any path through ebufn_8 TE_B, so a CI path through TE_B could never run and would fail CI. An unconstrained path through TE_B is the disable arc in any case.
      - high
      - The ebufn_8 path goes through A with TE_B low, and the enable arcs are held by signoff's arcs check. A replay whose OpenSTA run crashes or whose deck is empty fails.
-     - The enable arcs of ebufn_8 pass signoff's arcs check at all eight corners of ``signoff run signoff/ci.toml``. The path replay is not built yet: ``plan:path-replay``.
+     - The enable arcs of ebufn_8 pass signoff's arcs check at all eight corners of ``signoff run signoff/ci.toml``. ``snag path`` in ``tests/run`` replays the ebufn_8 path through A at all eight corners. ``tests/test_path.py``: ``test_path_through_enable_fails`` (OpenSTA ends on signal 11 and leaves an empty deck for ``path_te_b.v``), ``test_empty_deck_fails`` and ``test_missing_deck_fails``.
    * - R18
      - ebufn_8 (38 devices) costs about four times nand3b_1 per transient. The CI sample at eight corners came to 82 to 92 core-minutes, and CI to 63 to 69 minutes on 2 cores against its bound of 60.
      - high
@@ -152,22 +152,22 @@ The table gives each finding with its severity, the fix and the test or run that
      - OpenSTA adds ebufn_8's own Z capacitance (12.25 fF at tt, driver off) to the net that Z drives, while SNAG indexed the Z tables by external load alone. The ebufn_8 fall path at tt then timed 347.9 ps against 314.0 ps replayed (−9.7% of the 10% gate), and 310.3 ps with Z's capacitance zeroed in a copy of the library. The kit indexes by total net capacitance (its first Z timing load, 0.0102496 pF, is its first power-table load plus its Z capacitance).
      - high
      - Every table of a three-state output is indexed by the simulated external load plus the pin's own written capacitance, and its max_capacitance is on the same total. signoff's arcs check applies the index as the external load and so fails the Z tables; that fault of the tool stands on ``signoff/pending`` as a ``tool:`` row, and SNAG's own direct-run gate of every Z table at the external load stands in and fails CI when missed.
-     - ``tests/test_liberty.py``: ``test_three_state_index_is_total_net_capacitance`` and ``test_total_index_just_past_its_tolerance``. ``tests/test_flow.py::test_three_state_index_is_simulated_load_plus_pin_capacitance`` at all eight corners. ``snag tristate`` in ``tests/run``. The path replay is not built yet: ``plan:path-replay``.
+     - ``tests/test_liberty.py``: ``test_three_state_index_is_total_net_capacitance`` and ``test_total_index_just_past_its_tolerance``. ``tests/test_flow.py::test_three_state_index_is_simulated_load_plus_pin_capacitance`` at all eight corners. ``snag tristate`` in ``tests/run``. ``snag path`` in ``tests/run`` replays the ebufn_8 path at all eight corners (reports/path.md, section 1).
    * - R28
      - An aged merged ebufn_8 (instances with ``m``) and an aged inv_1 in one deck stop ngspice ("Undefined parameter [m]"), so every aged ebufn_8 path would crash at the five aged corners.
      - high
-     - Any set of aged cells must load in one deck, while signoff still runs each aged netlist as it is.
-     - Not built yet: ``plan:path-replay``.
+     - Any set of aged cells must load in one deck, while signoff still runs each aged netlist as it is. ``snag age`` writes one copy of the aged models for each cell, ``build/netlists/nbti/CELL.spice``, under names of its own (``sky130_fd_pr__pfet_01v8_hvt__nbti_inv_1``), and each aged netlist includes its own cell's copy. No two aged cells then define the same subcircuit.
+     - ``tests/test_age.py::test_aged_ebufn_8_and_inv_1_in_one_deck`` (tt_10y, both include orders, equal delays to within 1 fs, each cell also against a deck with it switching alone), ``test_two_aged_cells_in_one_deck`` and ``test_aged_netlist_includes_its_own_cell_file``. ``snag path`` in ``tests/run`` replays decks of four or five aged cells at the five aged corners.
    * - R29
      - The deck that ``write_path_spice`` writes is not the path that OpenSTA timed: it has no output load, no ``.temp``, 1e-4 Ω net resistors that stop the ebufn_8 fall path, and a stop time 8% after the output crossing.
      - high
      - ``snag path`` adds the load and the corner's temperature, raises the net resistors to 1 Ω and sets the stop time from OpenSTA's arrival.
-     - Not built yet: ``plan:path-replay``.
+     - ``tests/test_path.py``: ``test_edit_adds_the_load_of_set_load``, ``test_edit_adds_the_corner_temperature``, ``test_edit_raises_net_resistors_to_one_ohm`` and ``test_edit_sets_stop_time_with_room_for_twice_the_arrival``, and with ngspice ``test_replay_without_the_output_load_misses`` (nand3b_1 path at tt, 272.0 ps without the load and 323.0 ps with it, against 321.3 ps), ``test_replay_without_the_temperature_runs_at_27_degrees`` (at ss, 523.8 ps at 27 C and 501.1 ps at the corner's temperature, against 495.5 ps) and ``test_net_resistors_as_written_stop_the_ebufn_8_fall_path`` (at ss, "Timestep too small" with 1e-4 Ω).
    * - R30
      - The test that a wrong library fails the path gate scaled one nand3b_1 table by 1.3, which moves a 321 ps path by only 8.1%, so it could not fail the 10% gate.
      - medium
      - The test scales every delay table of the graded cell by a factor computed from its share of the path, so the path moves by at least 15%.
-     - Not built yet: ``plan:path-replay``.
+     - ``tests/test_path.py::test_library_with_scaled_cell_fails_the_gate`` (both edges at tt move by at least 15% and miss the gate) and ``test_one_table_scaled_by_a_third_moves_the_path_too_little`` (the first form of the test stays within the gate).
    * - R31
      - The wired second calculation took only the internal node's capacitors (0.825 fF on nand3b_1 a_53_93) and gave 10.69 ps of slowdown against 12.59 ps wired at 20 ps and 1 fF (−15%), because it left out the junction geometry of the node's drains.
      - medium
@@ -188,3 +188,8 @@ The table gives each finding with its severity, the fix and the test or run that
      - medium
      - An arc ages on an internal node when it passes through a stage that holds a PMOS and drives a node that is no pin and gates a device, judged per input and output. A stack node gates nothing and does not count.
      - ``tests/test_grade.py``: ``test_arcs_that_age_on_an_internal_node`` over the plain netlists of the nine cells in ``tests/cases/netlists``, ``test_stack_node_and_nmos_only_stages_do_not_count`` and ``test_each_output_of_a_pin_is_judged_on_its_own``.
+   * - R35
+     - A unate arc is written as one table that holds its slowest side state at each point, as signoff's arcs check requires, while a timed path ties its side inputs to one state. The release paths tie a2bb2o_4 A1_N with A2_N, B1 and B2 low and mux2i_1 A0 with S and A1 low, which are the fastest states. At tt the a2bb2o_4 A1_N to X fall at the second slew and smallest load is 108.2 ps with B1 and B2 low and 150.2 ps with B2 high, which the table holds. OpenSTA's arrival then lies 10.2% to 12.4% above the replay of the a2bb2o_4 falling path at every corner of the whole library, and 11.8% above the mux2i_1 rising path at ff_vdm_10y.
+     - high
+     - The paths keep their side states, and the 10% gate is not eased. a2bb2o_4 at its five corners and mux2i_1 at ff_vdm_10y are left out of the whole library's files, their findings and their paths, on rows ``snag:liberty:CELL/CORNER/present`` that give the error. A row that names a characterised graded cell exactly leaves it out (a wildcard row never does), and grading times the rest of ``grade.v`` without it. The cells can come back with state-dependent timing, one ``when`` group per side state, so that OpenSTA picks the tied state by constant propagation.
+     - The release run (``reports/path.md``, section 2). ``tests/test_liberty.py``: ``test_characterised_cell_named_on_a_row_is_left_out`` and ``test_characterised_cell_stays_without_a_row_naming_it``. ``tests/test_dcalc.py``: ``test_graded_cell_on_its_row_is_taken_out_of_the_design``, ``test_graded_cell_absent_without_its_row_fails`` and ``test_without_cells_takes_out_one_statement``. ``tests/test_path.py::test_graded_cell_left_out_removes_only_its_path``.

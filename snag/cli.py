@@ -92,7 +92,7 @@ def step_grade(args):
             if all(liberty.left_out_row(rows, cells, c.name) is None for c in (corner, fresh_corner(corner, corners)))]
     graded = {corner.name for corner in kept} | {fresh_corner(corner, corners).name for corner in kept}
     design = dcalc.choose_design(cells)
-    delays = dcalc.delays(cells, [c for c in corners.values() if c.name in graded], liberty.LIB, design)
+    delays = dcalc.delays(cells, [c for c in corners.values() if c.name in graded], liberty.LIB, design, rows)
     findings = grade.build(cells, aged, corners, getattr(args, "derate", grade.DERATE), delays, design=design)
     if getattr(args, "strict", False) and any(row.verdict != grade.COVERED for row in findings.rows):
         return 1

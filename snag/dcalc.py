@@ -356,17 +356,39 @@ def check_log(log_path, returncode):
         raise SnagError(f"{log_path}:{line_no}: sta reported '{match.group().strip()}'")
 
 
-def corner_delays(corner_name, cells, library_path, folder, design=DESIGN):
-    """{(corner, cell, related_pin, output, timing_type, timing_sense, when, edge): Delay} of one library."""
+def without_cells(text, cells, design):
+    """Design text with the graded instance of each cell taken out."""
+    for cell in cells:
+        statement = re.compile(rf"^[ \t]*{re.escape(cell)}[ \t]+g_\w+[ \t]*\([^;]*\);[ \t]*\n", re.MULTILINE)
+        text, count = statement.subn("", text)
+        if count != 1:
+            raise SnagError(f"{design}: {count} graded instances of {cell}, expected 1")
+    return text
+
+
+def corner_delays(corner_name, cells, library_path, folder, design=DESIGN, rows=()):
+    """{(corner, cell, related_pin, output, timing_type, timing_sense, when, edge): Delay} of one library.
+
+    A graded cell that the library lacks on a pending row of its own is taken
+    out of a copy of the design in folder, and the rest is timed as placed.
+    """
     library_path = Path(library_path)
     library = liberty.read(library_path)
     placed = placed_cells(design)
     for cell in cells:
         if cell not in placed:
             raise SnagError(f"{design} places no graded instance of {cell}")
-    missing = [cell for cell in design_cells(design) if library.group("cell", cell) is None]
+    absent = [cell for cell in design_cells(design) if library.group("cell", cell) is None]
+    left_out = [cell for cell in absent if cell in placed and liberty.model_row(rows, cell, corner_name)]
+    missing = [cell for cell in absent if cell not in left_out]
     if missing:
         raise SnagError(f"{library_path}: no cell {', '.join(missing)}, which {design} places")
+    if left_out:
+        copy = Path(folder) / Path(design).name
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text(without_cells(Path(design).read_text(), left_out, design))
+        design, cells = copy, [cell for cell in cells if cell not in left_out]
+        placed = placed_cells(design)
 
     report = run_sta(library_path, folder, design)
     return collect(corner_name, cells, library, library_path, read(report), report, placed)
@@ -419,7 +441,7 @@ def words(key):
     return " ".join(head + ([f"when {when}"] if when else []) + [edge])
 
 
-def delays(cells, corners, lib_folder=liberty.LIB, design=None):
+def delays(cells, corners, lib_folder=liberty.LIB, design=None, rows=()):
     """report_dcalc delays of every arc of cells in LIB/CORNER.lib, each run in build/dcalc/CORNER, on
     the first design that grades every cell unless one is given."""
     design = design or choose_design(cells)
@@ -427,5 +449,5 @@ def delays(cells, corners, lib_folder=liberty.LIB, design=None):
     for corner in corners:
         name = getattr(corner, "name", corner)
         path = Path(lib_folder) / f"{name}.lib"
-        out.update(corner_delays(name, cells, path, DCALC / name, design))
+        out.update(corner_delays(name, cells, path, DCALC / name, design, rows))
     return out

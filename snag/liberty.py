@@ -858,6 +858,21 @@ def pending_row(rows, cell, corner):
     return present_row(rows, f"{cell}/{corner}/present")
 
 
+def model_row(rows, cell, corner):
+    """The row NAME:liberty:CELL/CORNER/present that names a characterised graded cell exactly, or None.
+
+    Such a row records a model that misses an accuracy gate, and leaves the
+    cell out although it has a result. A wildcard row never does.
+    """
+    if CELLS[cell].role == "support":
+        return None
+    for row in rows:
+        parts = row[1].split(":", 2)
+        if len(parts) == 3 and parts[1] == "liberty" and parts[2] == f"{cell}/{corner}/present":
+            return row
+    return None
+
+
 def corner_row(rows, corner):
     """The row NAME:liberty:CORNER/present that lets a whole corner be left out, or None."""
     return present_row(rows, f"{corner}/present")
@@ -944,10 +959,16 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
             print(f"snag liberty: {corner.name}: corner left out of the library, {key} on {pending}:{line_no}: "
                   f"{reason}", file=sys.stderr)
             continue
-        present, absent = [], []
+        present, absent, missed = [], [], []
         for cell in cells:
             path = Path(char_folder) / corner.name / f"{cell}.json"
-            if path.is_file():
+            row = model_row(rows, cell, corner.name)
+            if row is not None:
+                missed.append(cell)
+                line_no, key, reason = row
+                print(f"snag liberty: {corner.name}: {cell} left out, {key} on {pending}:{line_no}: {reason}",
+                      file=sys.stderr)
+            elif path.is_file():
                 present.append(load_cell(path, cell, corner, lef_path))
             else:
                 absent.append((cell, path))
@@ -968,7 +989,7 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
                   f"{key} on {pending}:{line_no}: {reason}", file=sys.stderr)
             continue
 
-        missing = []
+        missing = list(missed)
         for cell, path in absent:
             row = pending_row(rows, cell, corner.name)
             if row is None:

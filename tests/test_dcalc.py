@@ -590,6 +590,45 @@ def test_cell_missing_from_the_library_fails(tmp_path, monkeypatch):
         dcalc.corner_delays("tt", [INV], path, tmp_path / "run", DESIGN)
 
 
+def library_without(tmp_path, cell, following):
+    text = LIBRARY_LIB.read_text()
+    start, end = text.index(f'    cell ("{cell}")'), text.index(f'    cell ("{following}")')
+    path = tmp_path / "tt.lib"
+    path.write_text(text[:start] + text[end:])
+    return path
+
+
+def test_graded_cell_on_its_row_is_taken_out_of_the_design(tmp_path):
+    # a graded cell left out of the library on a row naming it is timed
+    # nowhere, and every other cell is timed as placed
+    order = [g.name for g in liberty.read(LIBRARY_LIB).groups_of("cell")]
+    following = order[order.index(MUX2I) + 1]
+    path = library_without(tmp_path, MUX2I, following)
+    rows = [(4, f"snag:liberty:{MUX2I}/tt/present", "path replay off by 11.77%")]
+    found = dcalc.corner_delays("tt", DEFAULT_CELLS, path, tmp_path / "run", LIBRARY, rows)
+    assert {key[1] for key in found} == set(DEFAULT_CELLS) - {MUX2I}
+    copy = (tmp_path / "run" / "grade.v").read_text()
+    assert "g_mux2i_1" not in copy and "d_mux2i_1_s" in copy
+    assert copy.count("g_") == LIBRARY.read_text().count("g_") - 1
+
+
+def test_graded_cell_absent_without_its_row_fails(tmp_path):
+    order = [g.name for g in liberty.read(LIBRARY_LIB).groups_of("cell")]
+    path = library_without(tmp_path, MUX2I, order[order.index(MUX2I) + 1])
+    rows = [(4, f"snag:liberty:*/tt/present", "a wildcard names no model")]
+    with pytest.raises(SnagError, match=f"no cell {MUX2I}, which .*grade.v places"):
+        dcalc.corner_delays("tt", DEFAULT_CELLS, path, tmp_path / "run", LIBRARY, rows)
+
+
+def test_without_cells_takes_out_one_statement():
+    text = LIBRARY.read_text()
+    out = dcalc.without_cells(text, ["sky130_fd_sc_hd__a2bb2o_4"], LIBRARY)
+    assert "g_a2bb2o_4" not in out and ".B1(a2bb2o_4_b1)" not in out
+    assert len(text.splitlines()) - len(out.splitlines()) == 2
+    with pytest.raises(SnagError, match="0 graded instances of sky130_fd_sc_hd__a2bb2o_4"):
+        dcalc.without_cells(out, ["sky130_fd_sc_hd__a2bb2o_4"], LIBRARY)
+
+
 def test_missing_library_fails(tmp_path):
     with pytest.raises(SnagError, match="missing Liberty file .*tt.lib"):
         dcalc.delays(CI_CELLS, [TT], tmp_path)

@@ -281,6 +281,29 @@ def test_missing_json_with_row_leaves_cell_out(tmp_path, corners, capsys, key):
     assert [g.name for g in library.groups_of("cell")] == [INV]
 
 
+def both_cells(tmp_path):
+    return char_folder(tmp_path, {("tt", INV): case("tt", INV), ("tt", NAND): case("tt", NAND)})
+
+
+def test_characterised_cell_named_on_a_row_is_left_out(tmp_path, corners, capsys):
+    # a model that misses a gate stands on the list by name and is not written
+    key = f"snag:liberty:{NAND}/tt/present"
+    rows = f"{key}  path replay 12.00% off at tt\n"
+    written = build([NAND, INV], [corners["tt"]], both_cells(tmp_path), tmp_path, rows)
+    assert (written["tt"].cells, written["tt"].missing) == ([INV], [NAND])
+    assert f"{NAND} left out, {key} on" in capsys.readouterr().err
+    assert not (tmp_path / "lib" / "tt" / f"{NAND}.lib").exists()
+
+
+@pytest.mark.parametrize("key", ["*:liberty:*/tt/present", "ci:liberty:*",
+                                 f"ci:liberty:{NAND}/tt_10y/present", f"ci:liberty:{INV}/tt/present"])
+def test_characterised_cell_stays_without_a_row_naming_it(tmp_path, corners, key):
+    # a wildcard leaves out only what has no result, and a support cell
+    # leaves out its whole corner on a corner row instead
+    written = build([NAND, INV], [corners["tt"]], both_cells(tmp_path), tmp_path, f"{key}  open\n")
+    assert sorted(written["tt"].cells) == sorted([NAND, INV]) and written["tt"].missing == []
+
+
 def only_nand(tmp_path):
     return char_folder(tmp_path, {("tt", NAND): case("tt", NAND)})
 

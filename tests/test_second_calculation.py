@@ -949,10 +949,10 @@ PATH_ROWS  = Path("build/path/paths.csv")
 
 
 def chain_deck(corner, edge):
+    # the path has two inversions besides A_N's, so its output takes the input's edge
     vdd = corner.vdd
     start, end = (0, vdd) if edge == "rise" else (vdd, 0)
     ramp = 0.1e-9 / 0.6
-    out_edge = edge
     cells = ["buf_1", "inv_1", "nand3b_1", "nand2_1"]
     includes = "\n".join(f".include {need_netlist(corner, 'sky130_fd_sc_hd__' + cell).resolve()}"
                          for cell in cells)
@@ -973,7 +973,7 @@ x4 n3 VPWR {supply} n4 sky130_fd_sc_hd__nand2_1
 x5 n4 {supply} out sky130_fd_sc_hd__buf_1
 cload out 0 5f
 .tran 1e-13 1.5e-9
-.meas tran chain trig v(in) val={vdd / 2:g} {edge}=1 targ v(out) val={vdd / 2:g} {out_edge}=1
+.meas tran chain trig v(in) val={vdd / 2:g} {edge}=1 targ v(out) val={vdd / 2:g} {edge}=1
 .end
 """
 
@@ -989,12 +989,37 @@ def replayed(corner, edge, path=PATH_ROWS):
     return float(found[0][6]) / 1e3
 
 
+def hand_chain(folder, corner, edge):
+    log = run_deck(folder, {"chain.sp": chain_deck(CORNERS[corner], edge)}, "chain.sp").log
+    match = re.search(r"^chain\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        raise SnagError(f"{folder}: ngspice printed no chain delay")
+    return float(match.group(1)) * 1e9
+
+
+@pytest.fixture(scope="module")
+def chains(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("chain")
+    return {(corner, edge): hand_chain(folder / f"{corner}_{edge}", corner, edge)
+            for corner in ("tt", "tt_10y") for edge in ("rise", "fall")}
+
+
 @pytest.mark.flow
 @pytest.mark.parametrize("corner", ["tt", "tt_10y"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_path_delay_by_hand_chain(tmp_path, corner, edge):
-    log = run_deck(tmp_path, {"chain.sp": chain_deck(CORNERS[corner], edge)}, "chain.sp").log
-    match = re.search(r"^chain\s*=\s*(\S+)", log, re.MULTILINE)
-    assert match, "ngspice printed no chain delay"
-    hand = float(match.group(1)) * 1e9
-    assert abs(hand - replayed(corner, edge)) <= PATH_MATCH
+def test_path_delay_by_hand_chain(chains, corner, edge):
+    assert abs(chains[(corner, edge)] - replayed(corner, edge)) <= PATH_MATCH
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_path_slowdown_by_hand_chain(chains, edge):
+    hand = chains[("tt_10y", edge)] - chains[("tt", edge)]
+    replay = replayed("tt_10y", edge) - replayed("tt", edge)
+    assert hand > 0.010 and abs(hand - replay) <= PATH_MATCH
+
+
+@pytest.mark.flow
+def test_swapped_edge_or_corner_misses_the_hand_chain(chains):
+    assert abs(chains[("tt", "rise")] - replayed("tt", "fall")) > PATH_MATCH
+    assert abs(chains[("tt", "rise")] - replayed("tt_10y", "rise")) > PATH_MATCH

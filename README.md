@@ -17,9 +17,10 @@ This release builds the parts below.
 | disable criterion search against the kit's ebufn_8 tables | tt, ss, ff |
 | three-state accuracy gate | every delay and slew table of ebufn_8's Z, at the external load |
 | grading with the derate verdict, and OpenSTA's `report_dcalc` on `tests/cases/designs/grade.v` (`grade_ci.v` for the CI sample) | the nine cells at the five aged corners |
+| path replay: one timed path per graded cell, written by OpenSTA's `write_path_spice` and replayed in ngspice on the corner's netlists, with a 10% gate | the paths of nand3b_1 and ebufn_8 (`tests/cases/designs/path_ci.v`) at all eight corners in CI, and those of all six graded cells (`path.v`) in the release run |
 | ageing bench and the three planted faults | all eight corners, under `signoff run signoff/ci.toml` and `signoff/snag.toml` |
 
-CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) with `signoff/ci.toml`. The whole library costs too much for CI, so its release sign-off `signoff/snag.toml` is run outside CI by the command of section 2. The studies that are not built yet (the path replay, the ring oscillator and the wired view) stand on `signoff/pending`, one row each with its reason. Until the wired view is built, an arc that ages on an internal node reads "open (wired view)" at best.
+CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) with `signoff/ci.toml`. The whole library costs too much for CI, so its release sign-off `signoff/snag.toml` is run outside CI by the command of section 2. The studies that are not built yet (the ring oscillator and the wired view) stand on `signoff/pending`, one row each with its reason, and so do the release paths, which only the release run replays. Until the wired view is built, an arc that ages on an internal node reads "open (wired view)" at best.
 
 ## 2. Commands
 
@@ -35,7 +36,7 @@ The main job took 83 minutes on 8 cores and 510 core-minutes at commit c0080cf (
 
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 
-The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. `--cells` takes cell names and the sets `ci` (the CI sample) and `library` (the nine default cells, the default). `snag run` ends with `snag grade` unless it is given `--no-grade` or no aged corner. The commands after `snag grade` are not part of `snag run`. `bash tests/run` calls `snag run --cells ci --no-grade`, then `snag map`, `snag tristate`, both reports, the tests and the sign-off run, and grades last.
+The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. `--cells` takes cell names and the sets `ci` (the CI sample) and `library` (the nine default cells, the default). `snag run` ends with `snag grade` unless it is given `--no-grade` or no aged corner. The commands after `snag grade` are not part of `snag run`. `bash tests/run` calls `snag run --cells ci --no-grade`, then `snag map`, `snag tristate`, `snag path`, both reports, the tests and the sign-off run, and grades and writes the path report last.
 
 | command | writes |
 |---|---|
@@ -48,10 +49,12 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag grade` | prints the findings and writes `reports/findings.csv`, `.md` and `.png`, with OpenSTA's `report_dcalc` runs in `build/dcalc/CORNER/`; `--derate D` (default 0.05), and `--strict` exits 1 when an arc is not covered |
 | `snag map` | `build/map/CORNER/`, and fails unless `map.v` maps onto each library's cells and is proven equal to it |
 | `snag tristate` | `reports/tristate.md`, and fails when a delay or slew table of a three-state output misses a direct run at its external load by more than 5% or 2 ps |
+| `snag path` | `build/path/paths.csv` and `stages.csv`, with OpenSTA's runs of `sta/path.tcl` and the replayed decks in `build/path/CORNER/PATH/`, and fails when a replayed path delay lies more than 10% from OpenSTA's arrival or a path cannot be timed, written or replayed |
+| `snag report path` | the section of `reports/path.md` for the cell set, and `reports/path.csv` (`path_library.csv` for the library), from the last `snag path` and `reports/findings.csv` |
 | `snag report cost` | the section of `reports/cost.md` for the cell set, with the timed runs of `reports/ci_wall.csv` for `--cells ci` and of `reports/library_wall.csv` for the library, whose total is compared with the budget of 300 core-minutes |
 | `snag report reference` | the section of `reports/kit_median.md` for the cell set, from the last `signoff run signoff/ci.toml` for `--cells ci` and `signoff run signoff/snag.toml` for the library |
 | `snag report release` | `reports/release.md`, from `build/signoff/snag/report.json` and the output of `signoff run signoff/snag.toml` saved in `build/signoff/snag.log` |
-| `bash tests/time_library CORES` | a timed `snag run` and `signoff run signoff/snag.toml` of the whole library on a clean clone of HEAD, pinned to a taskset list (default `all`), with a row of `reports/library_wall.csv` and the clone's findings, cost, kit median and release reports copied back |
+| `bash tests/time_library CORES` | a timed `snag run` and `signoff run signoff/snag.toml` of the whole library on a clean clone of HEAD, pinned to a taskset list (default `all`), then `snag path --cells library`, with a row of `reports/library_wall.csv` and the clone's findings, cost, kit median, release and path reports copied back |
 | `snag criterion` | `reports/disable_criterion.md` and `.csv`, the search that chose the disable criterion (not part of `tests/run`) |
 | `snag pending` | prints `signoff/pending` and refuses an accuracy gate on it |
 | `snag bench ageing` | the ageing bench that signoff runs at every corner |
@@ -60,6 +63,6 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 
 ## 3. Tools
 
-The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI sample) and `signoff/snag.toml` (the whole library, with the committed sample `liberty/ff_vdm_10y/sky130_fd_sc_hd__mux2i_1.lib`), both on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, `snag map` runs Yosys with its built-in ABC, and `snag grade` runs `sta/dcalc.tcl` in OpenSTA. The plot of `snag grade` needs matplotlib, which the package installs. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
+The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI sample) and `signoff/snag.toml` (the whole library, with the committed sample `liberty/ff_vdm_10y/sky130_fd_sc_hd__mux2i_1.lib`), both on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, `snag map` runs Yosys with its built-in ABC, `snag grade` runs `sta/dcalc.tcl` in OpenSTA and `snag path` runs `sta/path.tcl`. The plot of `snag grade` needs matplotlib, which the package installs. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts it, but it is not a sign-off. The ring rows of the specification fail until the ring bench is built, so this release cannot end in `SIGNOFF PASS`. Two more rows hold the arcs items of ebufn_8's Z delay and slew tables, because signoff drives a three-state output's load index as the external load while SNAG's index is the total net capacitance, as OpenSTA's is. `snag tristate` checks those tables in its place.
