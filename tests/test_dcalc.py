@@ -555,7 +555,7 @@ def test_design_without_exactly_one_module_fails(tmp_path, text, count):
 def test_delays_run_on_the_chosen_design(tmp_path, monkeypatch):
     used = []
     monkeypatch.setattr(dcalc, "corner_delays",
-                        lambda name, cells, path, folder, design: used.append(design) or {})
+                        lambda name, cells, path, folder, design, rows: used.append(design) or {})
     dcalc.delays(CI_CELLS, [TT], tmp_path)
     dcalc.delays(DEFAULT_CELLS, [TT], tmp_path)
     dcalc.delays([MUX2I], [TT], tmp_path, DESIGN)

@@ -468,7 +468,7 @@ def dcalc_module(fresh_ps=100.0, aged_ps=104.0, designs=None):
     """report_dcalc delays of every delay table of the case library, one value per corner."""
     library = liberty.read(CASES / "tt.lib")
 
-    def delays(cells, corners, lib_folder, design):
+    def delays(cells, corners, lib_folder, design, rows=()):
         assert [corner.name for corner in corners] == ["tt", "tt_10y"]
         if designs is not None:
             designs.append(design)
@@ -651,7 +651,7 @@ def test_command_leaves_out_a_corner_of_the_library(tmp_path, monkeypatch, capsy
     command_folder(tmp_path, monkeypatch, rows="library:corner:tt  kit median 30.00% at tt for the library\n")
     names = []
 
-    def delays(cells, corners, lib_folder, design):
+    def delays(cells, corners, lib_folder, design, rows=()):
         names.extend(corner.name for corner in corners)
         return dcalc_module().delays(cells, corners, lib_folder, design) if corners else {}
     monkeypatch.setattr(dcalc, "delays", delays)
