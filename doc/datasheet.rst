@@ -396,6 +396,23 @@ The CI sample is graded in CI at all five aged corners, ss included (``grade_ci.
 
 report_dcalc's slowdown in context lies near the grader's median, because the grading designs drive each arc at low input slews (18 to 106 ps in ``grade_ci.v``) and small loads, inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc in ``grade_ci.v`` at commit 0c87ba6, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
 
+9.1 Path slowdown
+-----------------
+
+A whole timed path slows less than the sum of its arcs' findings, because its stages run at input slews of 11 to 100 ps and loads of 1 to 14 fF, where ageing adds least. The slowdown of the CI paths (section 10.1) at each aged corner is given below, aged less fresh, from the replays of the CI run at commit 4e82e8e (``reports/path.md``, section 1). OpenSTA's arrival gives the same slowdown within 1.8 ps (0.8 percentage points).
+
+==========  ===============  ===============  ===============  ===============
+Corner      nand3b_1 rise    nand3b_1 fall    ebufn_8 rise     ebufn_8 fall
+==========  ===============  ===============  ===============  ===============
+tt_10y      28.0 ps (8.7%)   20.9 ps (7.4%)   30.0 ps (9.2%)   24.0 ps (7.6%)
+ss_cdm_10y  49.6 ps (9.9%)   31.7 ps (7.6%)   47.7 ps (9.9%)   36.5 ps (8.0%)
+ss_vdm_10y  13.5 ps (2.7%)   8.7 ps (2.1%)    13.0 ps (2.7%)   10.0 ps (2.2%)
+ff_cdm_10y  18.8 ps (8.1%)   16.6 ps (7.7%)   21.8 ps (8.8%)   18.8 ps (7.8%)
+ff_vdm_10y  74.0 ps (31.7%)  61.1 ps (28.4%)  85.9 ps (34.6%)  70.5 ps (29.3%)
+==========  ===============  ===============  ===============  ===============
+
+In the same run the path slowdown was 0.26 to 0.56 of the sum of the median Δ of the path's five arcs over their grids, and 0.04 to 0.08 of the sum of their worst Δ, which lie at 1.5 ns input slew. A flat 5% derate covers both CI paths only at ss_vdm_10y. At every other aged corner both paths slow by 7.4% to 34.6%, so the derate leaves each of them uncovered, as it leaves their rising arcs in the findings.
+
 10. Verification
 ================
 
@@ -454,9 +471,62 @@ noise of aged − fresh          fresh ff and aged ff_vdm_10y runs at half the  
                                step at the fastest point
 report_dcalc delay and slew    direct run of inv_1 A to Y rise at tt at         5% or 2 ps           ``test_dcalc.py::test_dcalc_delay_against_direct_run``
                                OpenSTA's input slew and load
+path delay and slowdown        hand-written chain of the kit cells of the       1 ps                 ``test_second_calculation.py::test_path_delay_by_hand_chain``
+                               nand3b_1 path at tt and tt_10y, both edges                            and ``test_path_slowdown_by_hand_chain``
 =============================  ===============================================  ===================  ==============================================================
 
 The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``. At the fastest point, on the build of the CI run at commit 0c87ba6, the fresh ff values moved by at most 0.005 ps at half the step, the ff_vdm_10y values by at most 0.011 ps, and aged − fresh by at most 0.006 ps (fall_transition), against ε = 0.2 ps.
+
+10.1 Path replay
+----------------
+
+Each graded cell has one timed path of five stages, in ``tests/cases/designs/path_ci.v`` for nand3b_1 and ebufn_8 and in ``path.v`` for all six. The graded cell is the third stage, behind buf_1 and inv_1 and ahead of nand2_1 (inv_1 for ebufn_8) and buf_1, and its side inputs are tied so that the arc of the path is sensitised, as listed below. The ebufn_8 path goes through A, because OpenSTA 3.1 ends on a segmentation fault with an empty deck when ``write_path_spice`` writes a path through TE_B.
+
+========  ==========  ====================================
+Path      Arc         Side inputs
+========  ==========  ====================================
+nand3b_1  A_N to Y    B and C high
+ebufn_8   A to Z      TE_B low
+mux2i_1   A0 to Y     S and A1 low
+a2bb2o_4  A1_N to X   A2_N, B1 and B2 low
+fa_1      A to SUM    B and CIN low
+o311ai_2  A1 to Y     A2 and A3 low, B1 and C1 high
+========  ==========  ====================================
+
+``sta/path.tcl`` reads the corner's library and the design, sets a 0.1 ns input transition and 5 fF on the output, reports the arrival of the path from a rising and from a falling input with each stage's pins, and writes each path with ``write_path_spice``. OpenSTA reads port-only stubs of the cells, because it takes the last word of each X line as a subcircuit name. The deck that it writes is not the path that it timed, so ``snag path`` edits it as listed below. It fails when the deck is not as expected, when a supply differs from the corner's voltage, when the input ramp differs from the timed slew over the library's 20% to 80% span by more than 0.5%, and when the output load lies outside the last stage's tables.
+
+=======================================  ========================================================================
+Edit                                     Reason, measured on the CI build
+=======================================  ========================================================================
+the corner's netlists in place of the    the stubs stand in for the cells, and aged corners take the aged
+stubs, and the trimmed model include     netlists
+the output load of ``set_load``          without it the nand3b_1 path at tt replays at 272.0 ps, against
+                                         323.0 ps with it and OpenSTA's 321.3 ps
+the corner's ``.temp``                   without it ngspice runs at 27 C, and the ss path at 523.8 ps against
+                                         501.1 ps at the corner's temperature
+net resistors raised from 1e-4 Ω to 1 Ω  the ebufn_8 fall path at ss stops with "Timestep too small"
+stop time of the input ramp plus twice   OpenSTA's own stop time leaves no room for a path much slower than
+the arrival                              its arrival, so a slow replay loses its measure
+=======================================  ========================================================================
+
+ngspice runs the edited deck with the kit's ``spinit`` in the run folder and measures the delay from the input's 50% crossing to the output's. The replayed delay must lie within 10% of OpenSTA's arrival for every path, edge and corner. This is an accuracy gate, so ``snag path`` fails, and CI with it, when a replay misses, when OpenSTA cannot time a path or writes no deck, when ngspice stops or does not produce the measure, and when a cell of a path is absent from the library without a pending row that leaves it out. A graded cell left out on its row removes only its own path (R13). The test that a wrong library fails the gate scales every delay table of nand3b_1 by a factor sized to the cell's share of each path, so that OpenSTA's arrival moves by at least 15%. One table scaled by 1.3 moves the path by less than 10%.
+
+CI replays the paths of nand3b_1 and ebufn_8 at all eight corners. In the CI run at commit 4e82e8e (``bash tests/time_ci 0,1``) every replay lay within 2% of OpenSTA's arrival, as below. ``reports/path.md`` gives every path and edge.
+
+==========  =============  ==========================
+Corner      Worst error    Path and input edge
+==========  =============  ==========================
+tt          +1.21%         ebufn_8, fall
+ss          +1.99%         ebufn_8, fall
+ff          −0.29%         nand3b_1, fall
+tt_10y      +0.94%         ebufn_8, fall
+ss_cdm_10y  +1.84%         nand3b_1, fall
+ss_vdm_10y  +1.93%         nand3b_1, fall
+ff_cdm_10y  −0.33%         nand3b_1, fall
+ff_vdm_10y  −0.67%         ebufn_8, rise
+==========  =============  ==========================
+
+The release run replays all six paths (section 8.2). RELEASE_SENTENCE
 
 11. Open items
 ==============
