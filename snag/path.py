@@ -12,11 +12,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty
-from .config import BUILD, CELL_SETS, NETLISTS, PREFIX, SnagError, cell_set, short, tool
+from .config import BUILD, NETLISTS, PREFIX, SnagError, cell_set, short, tool
 from .dcalc import check_log
-from .pending import read as read_pending
-from .report import REPORTS, commit, markdown_table, renew_section, write_csv
 from .grade import DERATE
+from .pending import read as read_pending
+from .report import REPORTS, markdown_table, renew_section, write_csv
 from .spice import model_include, parse_subckts, run_deck
 
 SCRIPT         = Path("sta/path.tcl")

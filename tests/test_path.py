@@ -252,6 +252,50 @@ def test_deck_with_a_cell_that_has_no_netlist_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Library limits
+# ---------------------------------------------------------------------------
+
+CASE_LIB = ROOT / "tests" / "cases" / "dcalc" / "tt.lib"
+
+
+@pytest.mark.parametrize("load, covered", [(0.0005, True), (0.005, True), (0.0004999, False), (2.0, False)])
+def test_output_load_within_the_last_stage_tables(load, covered):
+    library = replay.liberty.read(CASE_LIB)
+    loads = [float(v) for v in re.search(r'index_2 \("([^"]+)"\)', CASE_LIB.read_text()).group(1).split(",")]
+    assert min(loads) == 0.0005
+    path = nand3b_path()
+    if covered:
+        replay.load_covered(library, path, load, CASE_LIB)
+    else:
+        with pytest.raises(SnagError, match="lies outside the tables of buf_1"):
+            replay.load_covered(library, path, load, CASE_LIB)
+
+
+def thresholds(lower_rise=20, upper_rise=80, lower_fall=20, upper_fall=80):
+    text = (f"library (x) {{ slew_lower_threshold_pct_rise : {lower_rise}; slew_upper_threshold_pct_rise : "
+            f"{upper_rise}; slew_lower_threshold_pct_fall : {lower_fall}; slew_upper_threshold_pct_fall : "
+            f"{upper_fall}; }}")
+    return replay.liberty.parse(text)
+
+
+def test_slew_span_of_the_library():
+    assert replay.slew_span(thresholds(), "x.lib") == pytest.approx(0.6)
+    assert replay.slew_span(thresholds(10, 90, 10, 90), "x.lib") == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("values, message", [((20, 80, 30, 70), "differ between edges"),
+                                             ((80, 20, 80, 20), "out of range")])
+def test_slew_span_that_cannot_be_used_fails(values, message):
+    with pytest.raises(SnagError, match=message):
+        replay.slew_span(thresholds(*values), "x.lib")
+
+
+def test_slew_span_without_thresholds_fails():
+    with pytest.raises(SnagError, match="no readable slew thresholds of the rise edge"):
+        replay.slew_span(replay.liberty.parse("library (x) { time_unit : 1ns; }"), "x.lib")
+
+
+# ---------------------------------------------------------------------------
 # Gate
 # ---------------------------------------------------------------------------
 
