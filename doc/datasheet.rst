@@ -509,7 +509,7 @@ stop time of the input ramp plus twice   OpenSTA's own stop time leaves no room 
 the arrival                              its arrival, so a slow replay loses its measure
 =======================================  ========================================================================
 
-ngspice runs the edited deck with the kit's ``spinit`` in the run folder and measures the delay from the input's 50% crossing to the output's. The replayed delay must lie within 10% of OpenSTA's arrival for every path, edge and corner. This is an accuracy gate, so ``snag path`` fails, and CI with it, when a replay misses, when OpenSTA cannot time a path or writes no deck, when ngspice stops or does not produce the measure, and when a cell of a path is absent from the library without a pending row that leaves it out. A graded cell left out on its row removes only its own path (R13). The test that a wrong library fails the gate scales every delay table of nand3b_1 by a factor sized to the cell's share of each path, so that OpenSTA's arrival moves by at least 15%. One table scaled by 1.3 moves the path by less than 10%.
+ngspice runs the edited deck with the kit's ``spinit`` in the run folder and measures the delay from the input's 50% crossing to the output's. The replayed delay must lie within 10% of OpenSTA's arrival for every path, edge and corner. This is an accuracy gate, so ``snag path`` fails, and CI with it, when a replay misses, when OpenSTA cannot time a path or writes no deck, when ngspice stops or does not produce the measure, and when a cell of a path is absent from the library without a pending row that leaves it out. A graded cell left out on its row removes only its own path (R13). The test that a wrong library fails the gate scales every delay table of nand3b_1 by a factor sized to the cell's share of each path, so that OpenSTA's arrival moves by at least 15%. At tt nand3b_1 is 31% of the path from a rising input and 21% from a falling one, so the factor is 1.79, and the arrival moves by 24.7% and 16.5% and misses the gate. Scaled by 1.3 instead, the tables move the path by 9.4% and 6.3%, which the gate passes.
 
 CI replays the paths of nand3b_1 and ebufn_8 at all eight corners. In the CI run at commit 4e82e8e (``bash tests/time_ci 0,1``) every replay lay within 2% of OpenSTA's arrival, as below. ``reports/path.md`` gives every path and edge.
 

@@ -167,7 +167,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - The test that a wrong library fails the path gate scaled one nand3b_1 table by 1.3, which moves a 321 ps path by only 8.1%, so it could not fail the 10% gate.
      - medium
      - The test scales every delay table of the graded cell by a factor computed from its share of the path, so the path moves by at least 15%.
-     - ``tests/test_path.py::test_library_with_scaled_cell_fails_the_gate`` (both edges at tt move by at least 15% and miss the gate) and ``test_one_table_scaled_by_a_third_moves_the_path_too_little`` (the first form of the test stays within the gate).
+     - ``tests/test_path.py::test_library_with_scaled_cell_fails_the_gate`` (both edges at tt move by at least 15% and miss the gate) and ``test_tables_scaled_by_1_3_move_the_path_too_little`` (nand3b_1's delay tables scaled by 1.3 move the paths at tt by 9.4% and 6.3%, and the replays stay within the gate). With the computed factor of 1.79 OpenSTA's arrival moved by 24.7% and 16.5%, and the replays lay 19.4% and 13.5% below it.
    * - R31
      - The wired second calculation took only the internal node's capacitors (0.825 fF on nand3b_1 a_53_93) and gave 10.69 ps of slowdown against 12.59 ps wired at 20 ps and 1 fF (−15%), because it left out the junction geometry of the node's drains.
      - medium

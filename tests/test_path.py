@@ -535,9 +535,9 @@ def test_library_with_scaled_cell_fails_the_gate(tmp_path):
 
 
 @pytest.mark.flow
-def test_one_table_scaled_by_a_third_moves_the_path_too_little(tmp_path):
-    # the review's first form of the test: one table by 1.3 moves the path by
-    # about 8%, within the gate
+def test_tables_scaled_by_1_3_move_the_path_too_little(tmp_path):
+    # the review's first form of the test: nand3b_1's delay tables scaled by
+    # 1.3 move the path by 9.4% and 6.3%, and the replays stay within the gate
     path, corner = nand3b_path(), CORNERS["tt"]
     library = scaled_library(BUILD_LIB / "tt.lib", tmp_path / "tt.lib", NAND3B, 1.3)
     text = library.read_text()
