@@ -32,7 +32,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - ``path.v`` uses cells that the CI sample does not build, so the 10% timed-path gate could not run in CI.
      - high
      - ``path_ci.v`` through the CI sample, replayed at every written corner.
-     - Not built yet: ``plan:path-replay``.
+     - ``snag path --cells ci`` in ``tests/run`` replays the nand3b_1 and ebufn_8 paths of ``path_ci.v`` at all eight corners and fails CI when a replay lies more than 10% from OpenSTA's arrival. In the CI run at 4e82e8e the worst replay lay 1.99% off (ss, ebufn_8 falling).
    * - R4
      - The 2.5% refinement rule had no absolute floor and chased zero crossings at 0.04 ps.
      - medium
