@@ -1,6 +1,6 @@
 # Characterisation cost
 
-Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. Peak memory is the largest resident size of one ngspice process. Each section is renewed by its own command, and the other is kept as it stands, because the two runs are made in different trees.
+Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. Peak memory is the largest ru_maxrss that os.wait4 gives for one ngspice process. Linux counts in it the resident size of the Python process at the fork, so it bounds ngspice's own peak from above. Each section is renewed by its own command, and the other is kept as it stands, because the two runs are made in different trees.
 
 ## 1. CI sample
 
@@ -82,43 +82,44 @@ Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wa
 
 ## 2. Whole library
 
-Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at commit c0080cf.
+Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at commit 78ffb9f.
 
 The core-minutes of each cell at each corner are given below, with each cell's total and its share of the whole.
 
 | cell     | tt    | ss    | ff    | tt_10y | ss_cdm_10y | ss_vdm_10y | ff_cdm_10y | ff_vdm_10y | total | share (%) |
 |----------|-------|-------|-------|--------|------------|------------|------------|------------|-------|-----------|
-| inv_1    | 0.30  | 0.30  | 0.35  | 0.33   | 0.33       | 0.16       | 0.18       | 0.36       | 2.3   | 0.5       |
-| buf_1    | 0.34  | 0.28  | 0.60  | 0.35   | 0.31       | 0.16       | 0.24       | 0.63       | 2.9   | 0.6       |
-| nand2_1  | 0.81  | 0.69  | 0.95  | 0.89   | 0.77       | 0.34       | 0.49       | 0.98       | 5.9   | 1.2       |
-| nand3b_1 | 1.74  | 1.36  | 2.29  | 1.92   | 1.45       | 0.60       | 1.19       | 2.42       | 13.0  | 2.5       |
-| ebufn_8  | 2.20  | 1.86  | 2.69  | 2.38   | 1.90       | 0.95       | 1.14       | 2.80       | 15.9  | 3.1       |
-| mux2i_1  | 5.04  | 3.23  | 6.72  | 5.51   | 3.63       | 1.91       | 2.88       | 6.95       | 35.9  | 7.0       |
-| a2bb2o_4 | 9.66  | 8.93  | 13.65 | 10.32  | 9.74       | 5.51       | 7.03       | 14.19      | 79.0  | 15.5      |
-| fa_1     | 34.85 | 33.97 | 42.09 | 37.65  | 37.38      | 14.92      | 16.02      | 44.97      | 261.8 | 51.4      |
-| o311ai_2 | 12.49 | 10.42 | 16.01 | 13.68  | 11.19      | 5.38       | 6.24       | 17.56      | 93.0  | 18.2      |
-| total    | 67.44 | 61.04 | 85.34 | 73.01  | 66.69      | 29.93      | 35.40      | 90.85      | 509.7 | 100.0     |
+| inv_1    | 0.27  | 0.29  | 0.25  | 0.31   | 0.29       | 0.16       | 0.18       | 0.32       | 2.1   | 0.5       |
+| buf_1    | 0.26  | 0.23  | 0.53  | 0.27   | 0.23       | 0.11       | 0.25       | 0.49       | 2.4   | 0.6       |
+| nand2_1  | 0.66  | 0.51  | 0.73  | 0.66   | 0.54       | 0.29       | 0.36       | 0.77       | 4.5   | 1.1       |
+| nand3b_1 | 1.27  | 0.99  | 1.59  | 1.37   | 1.07       | 0.50       | 0.84       | 1.88       | 9.5   | 2.3       |
+| ebufn_8  | 1.54  | 1.24  | 2.03  | 1.67   | 1.37       | 0.79       | 0.91       | 2.24       | 11.8  | 2.8       |
+| mux2i_1  | 4.42  | 2.70  | 5.75  | 4.66   | 3.15       | 1.71       | 2.28       | 6.04       | 30.7  | 7.4       |
+| a2bb2o_4 | 8.32  | 7.80  | 11.82 | 8.99   | 8.44       | 4.88       | 5.11       | 12.40      | 67.7  | 16.3      |
+| fa_1     | 25.84 | 24.80 | 34.44 | 28.36  | 27.36      | 14.37      | 18.54      | 36.36      | 210.1 | 50.6      |
+| o311ai_2 | 10.87 | 8.78  | 12.99 | 11.03  | 9.37       | 3.84       | 5.78       | 13.61      | 76.3  | 18.4      |
+| total    | 53.44 | 47.35 | 70.12 | 57.32  | 51.83      | 26.64      | 34.25      | 74.10      | 415.1 | 100.0     |
 
 The model loads, transients and memory of each cell over all its corners are given below.
 
 | cell     | model loads | s per load | transients | core-s per transient | peak MB |
 |----------|-------------|------------|------------|----------------------|---------|
-| inv_1    | 23          | 0.22       | 2159       | 0.062                | 147     |
-| buf_1    | 19          | 0.23       | 1311       | 0.129                | 147     |
-| nand2_1  | 23          | 0.23       | 4046       | 0.086                | 147     |
-| nand3b_1 | 23          | 0.27       | 5021       | 0.154                | 151     |
-| ebufn_8  | 21          | 0.25       | 4762       | 0.200                | 159     |
-| mux2i_1  | 23          | 0.30       | 10358      | 0.207                | 174     |
-| a2bb2o_4 | 17          | 0.34       | 11486      | 0.412                | 170     |
-| fa_1     | 19          | 0.43       | 19944      | 0.787                | 181     |
-| o311ai_2 | 25          | 0.53       | 32841      | 0.169                | 180     |
+| inv_1    | 23          | 0.18       | 2159       | 0.056                | 131     |
+| buf_1    | 19          | 0.17       | 1311       | 0.106                | 131     |
+| nand2_1  | 23          | 0.19       | 4046       | 0.066                | 148     |
+| nand3b_1 | 23          | 0.20       | 5021       | 0.113                | 148     |
+| ebufn_8  | 21          | 0.16       | 4762       | 0.148                | 155     |
+| mux2i_1  | 23          | 0.24       | 10358      | 0.177                | 169     |
+| a2bb2o_4 | 17          | 0.29       | 11486      | 0.353                | 168     |
+| fa_1     | 19          | 0.40       | 19944      | 0.632                | 170     |
+| o311ai_2 | 25          | 0.41       | 32841      | 0.139                | 169     |
 
-The whole library took 30583.0 core-seconds (509.7 core-minutes) in 193 model loads (0.31 s each) and 91928 transients (about 0.332 core-s each). That is 209.7 core-minutes over the plan's budget of 300 core-minutes for the whole library. fa_1 dominates the cost, with 261.8 of 509.7 core-minutes (51.4%) in 19 model loads and 19944 transients. The plan expected it to take about half. The largest ngspice process took 181 MB (fa_1 at ff).
+The whole library took 24903.7 core-seconds (415.1 core-minutes) in 193 model loads (0.25 s each) and 91928 transients (about 0.270 core-s each). That is 115.1 core-minutes over the plan's budget of 300 core-minutes for the whole library. fa_1 dominates the cost, with 210.1 of 415.1 core-minutes (50.6%) in 19 model loads and 19944 transients. The plan expected it to take about half. The largest ngspice process took 170 MB (fa_1 at ff_cdm_10y).
 
 Timed runs of `snag run` and `signoff run signoff/snag.toml` on a clean clone with an empty HOME, from `reports/library_wall.csv`, which `bash tests/time_library CORES` appends to, are given below. Times are wall minutes.
 
 | commit  | cores | flow | signoff | exit | signoff's last line                                                                         |
 |---------|-------|------|---------|------|---------------------------------------------------------------------------------------------|
 | c0080cf | 8     | 83.0 | 1.0     | 0    | SIGNOFF OPEN snag (not signed off): 5 passed; open: arcs, spec; not applicable: lock, goals |
+| 78ffb9f | 6     | 81.8 | 1.3     | 0    | SIGNOFF OPEN snag (not signed off): 5 passed; open: arcs, spec; not applicable: lock, goals |
 
-The timed run of commit c0080cf took 83.0 minutes for the flow and 1.0 minutes for signoff on 8 cores, and exited 0.
+The timed run of commit 78ffb9f took 81.8 minutes for the flow and 1.3 minutes for signoff on 6 cores, and exited 0.

@@ -1,6 +1,6 @@
 # Ageing findings
 
-Written by `python3 -m snag grade` at commit c0080cf.
+Written by `python3 -m snag grade` at commit 78ffb9f.
 
 ## 1. Rule
 
@@ -255,6 +255,6 @@ Loads of three-state outputs are given as external load.
 
 The following were left out on rows of the pending list:
 
-- corner ss left out, library:corner:ss on signoff/pending:7: signoff's kit median error at ss is 28.40% for the nine cells against 25% (o311ai_2 32.8%, fa_1 33.8%, a2bb2o_4 31.2% per cell), so ss is left out of the whole library's files and signoff/snag.toml; the CI sample keeps it at 22.95%
+- corner ss left out, library:corner:ss on signoff/pending:7: signoff's kit median error at ss is 28.40% for the nine cells against 25% (reference check of signoff/snag.toml as at e69bc29, ss included, on the characterisation of the run at c0080cf; per cell fa_1 33.79%, o311ai_2 32.84%, a2bb2o_4 31.22%, ebufn_8 39.90%), so ss is left out of the whole library's files and signoff/snag.toml; the CI sample keeps it at 22.95%
 - corner ss_cdm_10y left out, library:corner:ss_cdm_10y on signoff/pending:8: left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)
 - corner ss_vdm_10y left out, library:corner:ss_vdm_10y on signoff/pending:9: left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)

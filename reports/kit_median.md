@@ -63,7 +63,7 @@ The three_state_disable tables of `build/lib` are compared with the kit's at eve
 
 ## 2. Whole library
 
-Written by `snag report reference --cells library` from `build/signoff/snag/report.json` and the reference tables of the run of `signoff run signoff/snag.toml` at commit 99f9fe8.
+Written by `snag report reference --cells library` from `build/signoff/snag/report.json` and the reference tables of the run of `signoff run signoff/snag.toml` at commit 78ffb9f.
 
 ### 2.1 tt
 
@@ -85,7 +85,7 @@ signoff reports a pooled median error of 13.62% at tt. The medians below are tak
 
 ### 2.2 ss
 
-ss is left out of `signoff/snag.toml`, so signoff reports no median there. Its row `library:corner:ss` of `signoff/pending` reads: signoff's kit median error at ss is 28.40% for the nine cells against 25% (o311ai_2 32.8%, fa_1 33.8%, a2bb2o_4 31.2% per cell), so ss is left out of the whole library's files and signoff/snag.toml; the CI sample keeps it at 22.95%
+ss is left out of `signoff/snag.toml`, so signoff reports no median there. Its row `library:corner:ss` of `signoff/pending` reads: signoff's kit median error at ss is 28.40% for the nine cells against 25% (reference check of signoff/snag.toml as at e69bc29, ss included, on the characterisation of the run at c0080cf; per cell fa_1 33.79%, o311ai_2 32.84%, a2bb2o_4 31.22%, ebufn_8 39.90%), so ss is left out of the whole library's files and signoff/snag.toml; the CI sample keeps it at 22.95%
 
 ### 2.3 ff
 

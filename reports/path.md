@@ -4,7 +4,7 @@ Each graded cell has one timed path of five stages, built from that cell and the
 
 ## 1. CI sample
 
-Written by `snag report path` from `build/path/paths.csv` of `snag path --cells ci` at commit 4e82e8e, design `tests/cases/designs/path_ci.v`. Corners replayed: tt, ss, ff, tt_10y, ss_cdm_10y, ss_vdm_10y, ff_cdm_10y, ff_vdm_10y.
+Written by `snag report path` from `build/path/paths.csv` of `snag path --cells ci` at commit f24d6bb with uncommitted changes, design `tests/cases/designs/path_ci.v`. Corners replayed: tt, ss, ff, tt_10y, ss_cdm_10y, ss_vdm_10y, ff_cdm_10y, ff_vdm_10y.
 
 ### 1.1 Accuracy
 
@@ -50,7 +50,7 @@ The slowdown of each path at each aged corner is given below, aged less fresh, b
 
 ### 1.3 Against the findings
 
-The sums of the median and of the worst Δ of the path's five arcs over their grids, from `reports/findings.csv` (written by python3 -m snag grade at commit 4e82e8e, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Delays are in ps.
+The sums of the median and of the worst Δ of the path's five arcs over their grids, from `reports/findings.csv` (written by python3 -m snag grade at commit c0080cf, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Delays are in ps.
 
 | path          | input edge | corner     | OpenSTA Δ | replay Δ | sum of median arc Δ | sum of worst arc Δ |
 |---------------|------------|------------|-----------|----------|---------------------|--------------------|
@@ -58,14 +58,6 @@ The sums of the median and of the worst Δ of the path's five arcs over their gr
 | path_nand3b_1 | fall       | tt_10y     | 21.4      | 20.9     | 77.4                | 484.1              |
 | path_ebufn_8  | rise       | tt_10y     | 30.4      | 30.0     | 70.4                | 561.8              |
 | path_ebufn_8  | fall       | tt_10y     | 24.6      | 24.0     | 75.8                | 505.7              |
-| path_nand3b_1 | rise       | ss_cdm_10y | 47.9      | 49.6     | 88.4                | 625.2              |
-| path_nand3b_1 | fall       | ss_cdm_10y | 31.6      | 31.7     | 80.7                | 547.5              |
-| path_ebufn_8  | rise       | ss_cdm_10y | 48.2      | 47.7     | 87.6                | 617.8              |
-| path_ebufn_8  | fall       | ss_cdm_10y | 37.3      | 36.5     | 78.4                | 573.7              |
-| path_nand3b_1 | rise       | ss_vdm_10y | 13.0      | 13.5     | 24.0                | 173.4              |
-| path_nand3b_1 | fall       | ss_vdm_10y | 8.6       | 8.7      | 22.9                | 153.6              |
-| path_ebufn_8  | rise       | ss_vdm_10y | 13.1      | 13.0     | 23.8                | 171.2              |
-| path_ebufn_8  | fall       | ss_vdm_10y | 10.2      | 10.0     | 22.2                | 160.5              |
 | path_nand3b_1 | rise       | ff_cdm_10y | 18.6      | 18.8     | 54.7                | 374.5              |
 | path_nand3b_1 | fall       | ff_cdm_10y | 16.7      | 16.6     | 64.9                | 335.5              |
 | path_ebufn_8  | rise       | ff_cdm_10y | 22.1      | 21.8     | 51.2                | 396.0              |
@@ -75,6 +67,108 @@ The sums of the median and of the worst Δ of the path's five arcs over their gr
 | path_ebufn_8  | rise       | ff_vdm_10y | 87.6      | 85.9     | 188.6               | 1504.1             |
 | path_ebufn_8  | fall       | ff_vdm_10y | 72.3      | 70.5     | 247.8               | 1365.8             |
 
+The findings hold no rows for the arcs of these paths at ss_cdm_10y, ss_vdm_10y, so no sum is given there.
+
 ## 2. Whole library
 
-The paths of mux2i_1, a2bb2o_4, fa_1 and o311ai_2 (`tests/cases/designs/path.v`) have not been replayed yet. They stand on `signoff/pending` as `plan:path-replay:library` until the release run makes them.
+Written by `snag report path` from `build/path/paths.csv` of `snag path --cells library` at commit 78ffb9f, design `tests/cases/designs/path.v`. Corners replayed: tt, ff, tt_10y, ff_cdm_10y, ff_vdm_10y. Corners left out on the pending list: ss, ss_cdm_10y, ss_vdm_10y.
+
+### 2.1 Accuracy
+
+The worst error at each corner is given below, as replayed delay over OpenSTA's arrival less one. The gate is 10%.
+
+| corner     | replays | worst error (%) | path          | input edge | verdict |
+|------------|---------|-----------------|---------------|------------|---------|
+| tt         | 12      | -10.29          | path_a2bb2o_4 | fall       | miss    |
+| ff         | 12      | -10.21          | path_a2bb2o_4 | fall       | miss    |
+| tt_10y     | 12      | -11.03          | path_a2bb2o_4 | fall       | miss    |
+| ff_cdm_10y | 12      | -10.71          | path_a2bb2o_4 | fall       | miss    |
+| ff_vdm_10y | 12      | -12.36          | path_a2bb2o_4 | fall       | miss    |
+
+Replays that miss the gate: path_a2bb2o_4 fall at tt (-10.29%), path_a2bb2o_4 fall at ff (-10.21%), path_a2bb2o_4 fall at tt_10y (-11.03%), path_a2bb2o_4 fall at ff_cdm_10y (-10.71%), path_mux2i_1 rise at ff_vdm_10y (-11.77%), path_a2bb2o_4 fall at ff_vdm_10y (-12.36%).
+
+### 2.2 Path slowdown
+
+The slowdown of each path at each aged corner is given below, aged less fresh, by OpenSTA's arrival and by the replay. Delays are in ps. A flat late derate of 5% covers the path where both aged delays are at most 1.05 times the fresh ones.
+
+| path          | input edge | corner     | OpenSTA fresh | OpenSTA aged | replay fresh | replay aged | OpenSTA Δ | OpenSTA Δ (%) | replay Δ | replay Δ (%) | 5% covers |
+|---------------|------------|------------|---------------|--------------|--------------|-------------|-----------|---------------|----------|--------------|-----------|
+| path_nand3b_1 | rise       | tt_10y     | 321.3         | 348.7        | 323.0        | 351.0       | 27.4      | 8.54          | 28.0     | 8.66         | no        |
+| path_nand3b_1 | fall       | tt_10y     | 280.9         | 302.2        | 283.0        | 303.9       | 21.4      | 7.60          | 20.9     | 7.40         | no        |
+| path_ebufn_8  | rise       | tt_10y     | 321.8         | 352.2        | 324.8        | 354.7       | 30.4      | 9.44          | 30.0     | 9.23         | no        |
+| path_ebufn_8  | fall       | tt_10y     | 310.3         | 334.8        | 314.0        | 338.0       | 24.6      | 7.92          | 24.0     | 7.64         | no        |
+| path_mux2i_1  | rise       | tt_10y     | 304.7         | 330.2        | 283.1        | 302.9       | 25.5      | 8.37          | 19.8     | 7.00         | no        |
+| path_mux2i_1  | fall       | tt_10y     | 289.9         | 315.1        | 291.3        | 316.4       | 25.2      | 8.69          | 25.1     | 8.62         | no        |
+| path_a2bb2o_4 | rise       | tt_10y     | 344.2         | 369.1        | 344.8        | 369.6       | 24.9      | 7.22          | 24.8     | 7.19         | no        |
+| path_a2bb2o_4 | fall       | tt_10y     | 426.5         | 473.5        | 382.6        | 421.3       | 47.1      | 11.04         | 38.7     | 10.12        | no        |
+| path_fa_1     | rise       | tt_10y     | 551.7         | 615.0        | 556.4        | 619.7       | 63.3      | 11.48         | 63.3     | 11.37        | no        |
+| path_fa_1     | fall       | tt_10y     | 363.3         | 388.0        | 344.6        | 369.1       | 24.7      | 6.80          | 24.5     | 7.09         | no        |
+| path_o311ai_2 | rise       | tt_10y     | 394.0         | 433.4        | 394.1        | 432.8       | 39.4      | 10.00         | 38.7     | 9.82         | no        |
+| path_o311ai_2 | fall       | tt_10y     | 332.1         | 358.0        | 336.9        | 364.4       | 25.9      | 7.80          | 27.5     | 8.15         | no        |
+| path_nand3b_1 | rise       | ff_cdm_10y | 233.6         | 252.2        | 233.1        | 252.0       | 18.6      | 7.96          | 18.8     | 8.07         | no        |
+| path_nand3b_1 | fall       | ff_cdm_10y | 216.0         | 232.7        | 215.4        | 232.0       | 16.7      | 7.73          | 16.6     | 7.69         | no        |
+| path_ebufn_8  | rise       | ff_cdm_10y | 248.8         | 270.9        | 248.2        | 270.0       | 22.1      | 8.90          | 21.8     | 8.78         | no        |
+| path_ebufn_8  | fall       | ff_cdm_10y | 240.6         | 259.7        | 240.6        | 259.5       | 19.1      | 7.93          | 18.8     | 7.83         | no        |
+| path_mux2i_1  | rise       | ff_cdm_10y | 220.8         | 239.6        | 202.3        | 216.5       | 18.8      | 8.49          | 14.3     | 7.05         | no        |
+| path_mux2i_1  | fall       | ff_cdm_10y | 226.6         | 246.8        | 225.6        | 245.4       | 20.2      | 8.91          | 19.9     | 8.82         | no        |
+| path_a2bb2o_4 | rise       | ff_cdm_10y | 251.7         | 270.1        | 249.4        | 267.3       | 18.4      | 7.29          | 17.9     | 7.19         | no        |
+| path_a2bb2o_4 | fall       | ff_cdm_10y | 334.6         | 369.8        | 300.5        | 330.2       | 35.2      | 10.52         | 29.8     | 9.91         | no        |
+| path_fa_1     | rise       | ff_cdm_10y | 388.4         | 426.3        | 389.1        | 427.0       | 38.0      | 9.78          | 37.8     | 9.73         | no        |
+| path_fa_1     | fall       | ff_cdm_10y | 271.9         | 291.1        | 260.4        | 279.9       | 19.2      | 7.08          | 19.5     | 7.47         | no        |
+| path_o311ai_2 | rise       | ff_cdm_10y | 288.9         | 318.0        | 287.4        | 316.3       | 29.1      | 10.05         | 28.8     | 10.03        | no        |
+| path_o311ai_2 | fall       | ff_cdm_10y | 255.4         | 276.1        | 257.4        | 279.1       | 20.8      | 8.14          | 21.8     | 8.46         | no        |
+| path_nand3b_1 | rise       | ff_vdm_10y | 233.6         | 307.4        | 233.1        | 307.1       | 73.7      | 31.57         | 74.0     | 31.74        | no        |
+| path_nand3b_1 | fall       | ff_vdm_10y | 216.0         | 278.1        | 215.4        | 276.5       | 62.1      | 28.73         | 61.1     | 28.36        | no        |
+| path_ebufn_8  | rise       | ff_vdm_10y | 248.8         | 336.4        | 248.2        | 334.1       | 87.6      | 35.22         | 85.9     | 34.61        | no        |
+| path_ebufn_8  | fall       | ff_vdm_10y | 240.6         | 312.9        | 240.6        | 311.1       | 72.3      | 30.03         | 70.5     | 29.30        | no        |
+| path_mux2i_1  | rise       | ff_vdm_10y | 220.8         | 296.3        | 202.3        | 261.4       | 75.4      | 34.16         | 59.1     | 29.24        | no        |
+| path_mux2i_1  | fall       | ff_vdm_10y | 226.6         | 303.2        | 225.6        | 300.1       | 76.5      | 33.78         | 74.6     | 33.06        | no        |
+| path_a2bb2o_4 | rise       | ff_vdm_10y | 251.7         | 326.0        | 249.4        | 321.9       | 74.3      | 29.50         | 72.5     | 29.06        | no        |
+| path_a2bb2o_4 | fall       | ff_vdm_10y | 334.6         | 472.3        | 300.5        | 413.9       | 137.7     | 41.15         | 113.5    | 37.77        | no        |
+| path_fa_1     | rise       | ff_vdm_10y | 388.4         | 540.6        | 389.1        | 540.8       | 152.2     | 39.19         | 151.7    | 38.98        | no        |
+| path_fa_1     | fall       | ff_vdm_10y | 271.9         | 344.4        | 260.4        | 332.8       | 72.6      | 26.70         | 72.3     | 27.77        | no        |
+| path_o311ai_2 | rise       | ff_vdm_10y | 288.9         | 408.5        | 287.4        | 407.3       | 119.6     | 41.40         | 119.8    | 41.70        | no        |
+| path_o311ai_2 | fall       | ff_vdm_10y | 255.4         | 335.1        | 257.4        | 339.4       | 79.7      | 31.21         | 82.1     | 31.89        | no        |
+
+### 2.3 Against the findings
+
+The sums of the median and of the worst Δ of the path's five arcs over their grids, from `reports/findings.csv` (written by python3 -m snag grade at commit 78ffb9f, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Delays are in ps.
+
+| path          | input edge | corner     | OpenSTA Δ | replay Δ | sum of median arc Δ | sum of worst arc Δ |
+|---------------|------------|------------|-----------|----------|---------------------|--------------------|
+| path_nand3b_1 | rise       | tt_10y     | 27.4      | 28.0     | 71.1                | 552.8              |
+| path_nand3b_1 | fall       | tt_10y     | 21.4      | 20.9     | 77.4                | 484.1              |
+| path_ebufn_8  | rise       | tt_10y     | 30.4      | 30.0     | 70.4                | 561.8              |
+| path_ebufn_8  | fall       | tt_10y     | 24.6      | 24.0     | 75.8                | 505.7              |
+| path_mux2i_1  | rise       | tt_10y     | 25.5      | 19.8     | 85.1                | 422.5              |
+| path_mux2i_1  | fall       | tt_10y     | 25.2      | 25.1     | 101.3               | 586.1              |
+| path_a2bb2o_4 | rise       | tt_10y     | 24.9      | 24.8     | 61.0                | 462.4              |
+| path_a2bb2o_4 | fall       | tt_10y     | 47.1      | 38.7     | 120.2               | 609.3              |
+| path_fa_1     | rise       | tt_10y     | 63.3      | 63.3     | 109.8               | 590.6              |
+| path_fa_1     | fall       | tt_10y     | 24.7      | 24.5     | 139.7               | 590.5              |
+| path_o311ai_2 | rise       | tt_10y     | 39.4      | 38.7     | 89.1                | 463.0              |
+| path_o311ai_2 | fall       | tt_10y     | 25.9      | 27.5     | 100.5               | 585.1              |
+| path_nand3b_1 | rise       | ff_cdm_10y | 18.6      | 18.8     | 54.7                | 374.5              |
+| path_nand3b_1 | fall       | ff_cdm_10y | 16.7      | 16.6     | 64.9                | 335.5              |
+| path_ebufn_8  | rise       | ff_cdm_10y | 22.1      | 21.8     | 51.2                | 396.0              |
+| path_ebufn_8  | fall       | ff_cdm_10y | 19.1      | 18.8     | 66.4                | 352.7              |
+| path_mux2i_1  | rise       | ff_cdm_10y | 18.8      | 14.3     | 67.3                | 294.1              |
+| path_mux2i_1  | fall       | ff_cdm_10y | 20.2      | 19.9     | 73.8                | 410.9              |
+| path_a2bb2o_4 | rise       | ff_cdm_10y | 18.4      | 17.9     | 63.5                | 318.3              |
+| path_a2bb2o_4 | fall       | ff_cdm_10y | 35.2      | 29.8     | 87.1                | 429.1              |
+| path_fa_1     | rise       | ff_cdm_10y | 38.0      | 37.8     | 67.2                | 398.6              |
+| path_fa_1     | fall       | ff_cdm_10y | 19.2      | 19.5     | 109.1               | 410.5              |
+| path_o311ai_2 | rise       | ff_cdm_10y | 29.1      | 28.8     | 86.2                | 334.0              |
+| path_o311ai_2 | fall       | ff_cdm_10y | 20.8      | 21.8     | 73.2                | 410.3              |
+| path_nand3b_1 | rise       | ff_vdm_10y | 73.7      | 74.0     | 200.4               | 1438.1             |
+| path_nand3b_1 | fall       | ff_vdm_10y | 62.1      | 61.1     | 231.8               | 1275.0             |
+| path_ebufn_8  | rise       | ff_vdm_10y | 87.6      | 85.9     | 188.6               | 1504.1             |
+| path_ebufn_8  | fall       | ff_vdm_10y | 72.3      | 70.5     | 247.8               | 1365.8             |
+| path_mux2i_1  | rise       | ff_vdm_10y | 75.4      | 59.1     | 248.7               | 1144.9             |
+| path_mux2i_1  | fall       | ff_vdm_10y | 76.5      | 74.6     | 267.3               | 1561.7             |
+| path_a2bb2o_4 | rise       | ff_vdm_10y | 74.3      | 72.5     | 230.4               | 1232.2             |
+| path_a2bb2o_4 | fall       | ff_vdm_10y | 137.7     | 113.5    | 321.7               | 1636.6             |
+| path_fa_1     | rise       | ff_vdm_10y | 152.2     | 151.7    | 253.5               | 1533.6             |
+| path_fa_1     | fall       | ff_vdm_10y | 72.6      | 72.3     | 390.1               | 1542.1             |
+| path_o311ai_2 | rise       | ff_vdm_10y | 119.6     | 119.8    | 314.1               | 1291.0             |
+| path_o311ai_2 | fall       | ff_vdm_10y | 79.7      | 82.1     | 265.1               | 1560.0             |

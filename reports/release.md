@@ -1,6 +1,6 @@
 # Release sign-off
 
-Written by `snag report release` from `build/signoff/snag/report.json` and `build/signoff/snag.log`, the saved output of `signoff run signoff/snag.toml` (signoff 1.6c) at commit 99f9fe8. Statuses, counts and open items are read from the report as signoff wrote them.
+Written by `snag report release` from `build/signoff/snag/report.json` and `build/signoff/snag.log`, the saved output of `signoff run signoff/snag.toml` (signoff 1.6c) at commit 78ffb9f. Statuses, counts and open items are read from the report as signoff wrote them.
 
 ## 1. Verdict
 
@@ -38,8 +38,8 @@ The rows of `signoff/pending` under which items of this run failed are given bel
 
 The rows of `signoff/pending` below leave corners out of the whole library, so `signoff/snag.toml` names no library for them.
 
-| row                       | reason                                                                                                                                                                                                                                  |
-|---------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| library:corner:ss         | signoff's kit median error at ss is 28.40% for the nine cells against 25% (o311ai_2 32.8%, fa_1 33.8%, a2bb2o_4 31.2% per cell), so ss is left out of the whole library's files and signoff/snag.toml; the CI sample keeps it at 22.95% |
-| library:corner:ss_cdm_10y | left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)                                                                                                                                              |
-| library:corner:ss_vdm_10y | left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)                                                                                                                                              |
+| row                       | reason                                                                                                                                                                                                                                                                                                                                                                     |
+|---------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| library:corner:ss         | signoff's kit median error at ss is 28.40% for the nine cells against 25% (reference check of signoff/snag.toml as at e69bc29, ss included, on the characterisation of the run at c0080cf; per cell fa_1 33.79%, o311ai_2 32.84%, a2bb2o_4 31.22%, ebufn_8 39.90%), so ss is left out of the whole library's files and signoff/snag.toml; the CI sample keeps it at 22.95% |
+| library:corner:ss_cdm_10y | left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)                                                                                                                                                                                                                                                                                 |
+| library:corner:ss_vdm_10y | left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)                                                                                                                                                                                                                                                                                 |
