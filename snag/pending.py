@@ -12,7 +12,7 @@ KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*.-]+(:\S+)?$")
 # Project accuracy gates
 # A row naming one of these as its CHECK or ITEM (or the ITEM's first part,
 # as in path_accuracy/tt) is refused under any NAME.
-# Rows for parts that are not run yet (plan:path-replay:library) name the
+# Rows for parts that are not built yet (plan:wired-view) name the
 # part, not the gate, and stay allowed.
 
 GATES = {

@@ -20,7 +20,7 @@ def write(tmp_path, text):
 def test_project_list_is_accepted():
     rows = pending.check()
     assert rows
-    assert "plan:path-replay:library" in [key for _, key, _ in rows]
+    assert "plan:wired-view" in [key for _, key, _ in rows]
 
 
 def test_rows_read(tmp_path):

@@ -63,6 +63,6 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 
 ## 3. Tools
 
-The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI sample) and `signoff/snag.toml` (the whole library, with the committed sample `liberty/ff_vdm_10y/sky130_fd_sc_hd__mux2i_1.lib`), both on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, `snag map` runs Yosys with its built-in ABC, `snag grade` runs `sta/dcalc.tcl` in OpenSTA and `snag path` runs `sta/path.tcl`. The plot of `snag grade` needs matplotlib, which the package installs. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
+The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI sample) and `signoff/snag.toml` (the whole library, with the committed sample `liberty/ff_vdm_10y/sky130_fd_sc_hd__o311ai_2.lib`), both on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, `snag map` runs Yosys with its built-in ABC, `snag grade` runs `sta/dcalc.tcl` in OpenSTA and `snag path` runs `sta/path.tcl`. The plot of `snag grade` needs matplotlib, which the package installs. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts it, but it is not a sign-off. The ring rows of the specification fail until the ring bench is built, so this release cannot end in `SIGNOFF PASS`. Two more rows hold the arcs items of ebufn_8's Z delay and slew tables, because signoff drives a three-state output's load index as the external load while SNAG's index is the total net capacitance, as OpenSTA's is. `snag tristate` checks those tables in its place.
