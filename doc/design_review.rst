@@ -47,7 +47,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - 504 batches for the default library cost 84 core-minutes of model loads alone.
      - medium
      - One batch per cell and corner, per-point windows and counted budgets.
-     - ``snag report cost`` writes the measured cost of the CI sample at eight corners from the flow run of ``bash tests/run`` to section 1 of ``reports/cost.md``, with the timed ``.ci/run`` of ``reports/ci_wall.csv``, and that of the whole library to section 2, with the run of ``bash tests/time_library`` (193 model loads of 0.31 s each and 91928 transients at c0080cf).
+     - ``snag report cost`` writes the measured cost of the CI sample at eight corners from the flow run of ``bash tests/run`` to section 1 of ``reports/cost.md``, with the timed ``.ci/run`` of ``reports/ci_wall.csv``, and that of the whole library to section 2, with the run of ``bash tests/time_library`` (193 model loads of 0.25 s each and 91928 transients at 78ffb9f).
    * - R7
      - A fixed 10 ps step cannot resolve 2 ps at the fastest points, and a fixed 1 ps step costs too much.
      - medium
@@ -112,7 +112,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - The whole-library budget of 150 core-minutes was 1.75 to 4.7 times too low. fa_1 (28 devices, 18 side states) alone is about half of the total.
      - medium
      - A budget of 300 core-minutes with merged devices, held by a measured run of the whole library in the cost report.
-     - ``bash tests/time_library all`` at c0080cf: 509.7 core-minutes, fa_1 261.8 of them (51.4%), and 83.0 minutes on 8 cores, in section 2 of ``reports/cost.md``. The budget is missed and stands on ``signoff/pending`` as ``plan:budget:library``.
+     - ``bash tests/time_library all`` at c0080cf: 509.7 core-minutes, fa_1 261.8 of them (51.4%), and 83.0 minutes on 8 cores. ``bash tests/time_library 2-7`` at 78ffb9f: 415.1 core-minutes, fa_1 210.1 of them (50.6%), and 81.8 minutes on 6 cores, in section 2 of ``reports/cost.md``. The budget is missed and stands on ``signoff/pending`` as ``plan:budget:library``.
    * - R20
      - signoff's arcs check skips three_state_disable arcs, so the disable tables had no check against direct runs. A disabled Z floats at 0.45 V (A low) or 1.34 V (A high) at tt, so an enable run from the operating point does not start at the other rail.
      - medium
@@ -189,7 +189,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - An arc ages on an internal node when it passes through a stage that holds a PMOS and drives a node that is no pin and gates a device, judged per input and output. A stack node gates nothing and does not count.
      - ``tests/test_grade.py``: ``test_arcs_that_age_on_an_internal_node`` over the plain netlists of the nine cells in ``tests/cases/netlists``, ``test_stack_node_and_nmos_only_stages_do_not_count`` and ``test_each_output_of_a_pin_is_judged_on_its_own``.
    * - R35
-     - A unate arc is written as one table that holds its slowest side state at each point, as signoff's arcs check requires, while a timed path ties its side inputs to one state. The release paths tie a2bb2o_4 A1_N with A2_N, B1 and B2 low and mux2i_1 A0 with S and A1 low, which are the fastest states. At tt the a2bb2o_4 A1_N to X fall at the second slew and smallest load is 108.2 ps with B1 and B2 low and 150.2 ps with B2 high, which the table holds. OpenSTA's arrival then lies 10.2% to 12.4% above the replay of the a2bb2o_4 falling path at every corner of the whole library, and 11.8% above the mux2i_1 rising path at ff_vdm_10y.
+     - A unate arc is written as one table that holds its slowest side state at each point, as signoff's arcs check requires, while a timed path ties its side inputs to one state. The release paths tie a2bb2o_4 A1_N with A2_N, B1 and B2 low and mux2i_1 A0 with S and A1 low, which are the fastest states. At tt the a2bb2o_4 A1_N to X fall at the second slew and the smallest load is 108.2 ps with B1 and B2 low, 130.7 ps with B1 high and 150.2 ps with B2 high, which the table holds (characterisation of the release run at 78ffb9f). In the release run at 78ffb9f the replay of the a2bb2o_4 path from a falling input, whose a2bb2o_4 stage falls, lay 10.21% to 12.36% below OpenSTA's arrival at every corner of the whole library, and that of the mux2i_1 path from a rising input 11.77% below it at ff_vdm_10y.
      - high
      - The paths keep their side states, and the 10% gate is not eased. a2bb2o_4 at its five corners and mux2i_1 at ff_vdm_10y are left out of the whole library's files, their findings and their paths, on rows ``snag:liberty:CELL/CORNER/present`` that give the error. A row that names a characterised graded cell exactly leaves it out (a wildcard row never does), and grading times the rest of ``grade.v`` without it. The cells can come back with state-dependent timing, one ``when`` group per side state, so that OpenSTA picks the tied state by constant propagation.
      - The release run (``reports/path.md``, section 2). ``tests/test_liberty.py``: ``test_characterised_cell_named_on_a_row_is_left_out`` and ``test_characterised_cell_stays_without_a_row_naming_it``. ``tests/test_dcalc.py``: ``test_graded_cell_on_its_row_is_taken_out_of_the_design``, ``test_graded_cell_absent_without_its_row_fails`` and ``test_without_cells_takes_out_one_statement``. ``tests/test_path.py::test_graded_cell_left_out_removes_only_its_path``.

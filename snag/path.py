@@ -723,7 +723,7 @@ def findings_sum(stages, corner, findings):
 
 
 def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, findings_path=FINDINGS,
-           csv_path=None, md_path=REPORT_MD):
+           csv_path=None, md_path=REPORT_MD, lib_folder=liberty.LIB):
     """Renew the section of the cell set in reports/path.md and its rows in reports/path.csv."""
     from .config import fresh_corner
     from .report import SECTIONS, cell_set as report_set
@@ -734,8 +734,13 @@ def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, fin
     _, stage_rows = read_csv_rows(stages_path, STAGE_COLUMNS)
     if Path(run.group(2)) != design:
         raise SnagError(f"{results}:1: results of {run.group(2)}, the {name} set replays {design}")
-    pending_rows = read_pending()
-    written = [corner for corner in names if liberty.left_out_row(pending_rows, cells, corner) is None]
+    # paths of each corner, as snag path chose them
+    pending_rows, notes, replayed = read_pending(), [], {}
+    for corner in names:
+        _, kept = corner_paths(corners_known[corner], cells, paths, lib_folder, pending_rows, notes)
+        if kept:
+            replayed[corner] = kept
+    written = list(replayed)
 
     # every path and edge at every written corner
     table = {}
@@ -744,7 +749,7 @@ def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, fin
         if key in table:
             raise SnagError(f"{results}:{row['line']}: {' '.join(key)} given twice")
         table[key] = row
-    absent = [f"{path.module} {edge} {corner}" for path in paths for edge in EDGES for corner in written
+    absent = [f"{path.module} {edge} {corner}" for corner in written for path in replayed[corner] for edge in EDGES
               if (path.module, edge, corner) not in table]
     if absent:
         raise SnagError(f"{results}: no replay of " + "; ".join(absent))
@@ -758,9 +763,8 @@ def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, fin
     body = [heading, "",
             f"Written by `snag report path` from `{results}` of `snag path --cells {name}` at commit "
             f"{run.group(1)}, design `{design}`. Corners replayed: {', '.join(written)}."]
-    left = [corner for corner in names if corner not in written]
-    if left:
-        body[-1] += f" Corners left out on the pending list: {', '.join(left)}."
+    if notes:
+        body += ["", "Left out on the pending list:", ""] + [f"- {note}" for note in notes]
 
     # accuracy
     body += ["", f"### {number}.1 Accuracy", "",
@@ -768,7 +772,7 @@ def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, fin
              f"less one. The gate is {LIMIT * 100:g}%."]
     lines = []
     for corner in written:
-        entries = [table[(path.module, edge, corner)] for path in paths for edge in EDGES]
+        entries = [table[(path.module, edge, corner)] for path in replayed[corner] for edge in EDGES]
         worst = max(entries, key=lambda row: abs(number_of(row, "error_pct", results)))
         verdict = "pass" if all(row["verdict"] == "pass" for row in entries) else "miss"
         lines.append([corner, str(len(entries)), f"{number_of(worst, 'error_pct', results):+.2f}",
@@ -776,7 +780,7 @@ def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, fin
     body += [""] + markdown_table(["corner", "replays", "worst error (%)", "path", "input edge", "verdict"],
                                   lines)
     misses = [f"{row['path']} {row['input_edge']} at {row['corner']} ({number_of(row, 'error_pct', results):+.2f}%)"
-              for corner in written for path in paths for edge in EDGES
+              for corner in written for path in replayed[corner] for edge in EDGES
               if (row := table[(path.module, edge, corner)])["verdict"] != "pass"]
     body += ["", f"Replays that miss the gate: {', '.join(misses)}." if misses
              else "No replay misses the gate."]
@@ -789,7 +793,7 @@ def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, fin
         fresh = fresh_corner(corners_known[corner], corners_known).name
         if fresh not in written:
             continue
-        for path in paths:
+        for path in [path for path in replayed[corner] if path in replayed[fresh]]:
             for edge in EDGES:
                 aged_row, fresh_row = table[(path.module, edge, corner)], table[(path.module, edge, fresh)]
                 sta = [number_of(r, "sta_ps", results) for r in (fresh_row, aged_row)]

@@ -621,12 +621,25 @@ def results_files(tmp_path, errors):
     findings.write_text(FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,fall,tt_10y,40,10\n")
     report = tmp_path / "path.md"
     report.write_text("# Path replay\n\n## 1. CI sample\n\nold\n\n## 2. Whole library\n\nkept\n")
+    libraries = tmp_path / "lib"
+    libraries.mkdir()
+    for corner in ("tt", "tt_10y"):
+        (libraries / f"{corner}.lib").write_text("library (x) {}\n")
     return dict(results=results, stages_path=stage_file, findings_path=findings, md_path=report,
-                csv_path=tmp_path / "path.csv")
+                csv_path=tmp_path / "path.csv", lib_folder=libraries)
+
+
+@pytest.fixture
+def libraries(monkeypatch):
+    """Libraries of the report tests, each holding the CI cells unless a test takes one out."""
+    held = {"tt": set(CI_CELLS), "tt_10y": set(CI_CELLS)}
+    monkeypatch.setattr(replay.liberty, "read", lambda path: Library(held[Path(path).stem]))
+    monkeypatch.setattr(replay, "read_pending", lambda: [])
+    return held
 
 
 @pytest.mark.parametrize("first, second", [(-3.0, 2.0), (2.0, -3.0)])
-def test_report_gives_the_worst_error_of_a_corner_in_either_order(tmp_path, first, second):
+def test_report_gives_the_worst_error_of_a_corner_in_either_order(tmp_path, libraries, first, second):
     files = results_files(tmp_path, {("path_nand3b_1", "rise"): first, ("path_ebufn_8", "fall"): second})
     replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
     text = files["md_path"].read_text()
@@ -636,7 +649,7 @@ def test_report_gives_the_worst_error_of_a_corner_in_either_order(tmp_path, firs
     assert "No replay misses the gate." in text
 
 
-def test_report_slowdown_and_derate(tmp_path):
+def test_report_slowdown_and_derate(tmp_path, libraries):
     files = results_files(tmp_path, {})
     rows = replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
     assert len(rows) == 4
@@ -648,7 +661,7 @@ def test_report_slowdown_and_derate(tmp_path):
     assert (row["findings_worst_sum_ps"], row["findings_median_sum_ps"]) == ("40.000", "10.000")
 
 
-def test_report_lists_every_miss(tmp_path):
+def test_report_lists_every_miss(tmp_path, libraries):
     files = results_files(tmp_path, {})
     text = files["results"].read_text()
     for old in ("tt,path_nand3b_1,x,rise,rise,300.000,300.000,0.000,pass",
@@ -661,7 +674,7 @@ def test_report_lists_every_miss(tmp_path):
             in files["md_path"].read_text())
 
 
-def test_report_with_a_replay_missing_fails(tmp_path):
+def test_report_with_a_replay_missing_fails(tmp_path, libraries):
     files = results_files(tmp_path, {})
     lines = files["results"].read_text().splitlines()
     files["results"].write_text("\n".join(line for line in lines if not line.startswith("tt_10y,path_ebufn_8,x,fall"))
@@ -670,12 +683,28 @@ def test_report_with_a_replay_missing_fails(tmp_path):
         replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
 
 
+def test_report_leaves_out_the_path_of_a_cell_on_its_row(tmp_path, libraries, monkeypatch):
+    files = results_files(tmp_path, {})
+    lines = files["results"].read_text().splitlines()
+    files["results"].write_text("\n".join(line for line in lines if not line.startswith("tt_10y,path_ebufn_8"))
+                                + "\n")
+    libraries["tt_10y"].discard(EBUFN)
+    with pytest.raises(SnagError, match="no cell sky130_fd_sc_hd__ebufn_8, which path path_ebufn_8 needs"):
+        replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
+
+    key = f"ci:liberty:{EBUFN}/tt_10y/present"
+    monkeypatch.setattr(replay, "read_pending", lambda: [(5, key, "misses at tt_10y")])
+    rows = replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
+    assert [row[1] for row in rows] == ["path_nand3b_1", "path_nand3b_1"]
+    assert f"- tt_10y: path path_ebufn_8 left out with its cell, {key}" in files["md_path"].read_text()
+
+
 @pytest.mark.parametrize("old, new, message", [
     (",300.000,", ",3O0.000,", "sta_ps '3O0.000' is not a number"),
     ("tt,path_nand3b_1,x,rise", "tt,path_nand3b_1,rise", "fields, expected 9"),
     ("# written by python3 -m snag path", "# written by hand", "not a file written by snag path"),
 ])
-def test_garbled_results_fail(tmp_path, old, new, message):
+def test_garbled_results_fail(tmp_path, libraries, old, new, message):
     files = results_files(tmp_path, {})
     text = files["results"].read_text()
     assert old in text

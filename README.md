@@ -12,7 +12,7 @@ This release builds the parts below.
 | threshold sweep of every device size | tt, ss, ff |
 | NBTI law and shift table | all eight corners |
 | aged netlists | all eight corners |
-| characterisation and Liberty, with non-unate arcs as one group per sense and ebufn_8's three-state arcs | the nine cells at all eight corners |
+| characterisation and Liberty, with non-unate arcs as one group per sense and ebufn_8's three-state arcs | the nine cells at all eight corners, of which the whole library's files leave out the ss corners, a2bb2o_4, and mux2i_1 at ff_vdm_10y (rows of `signoff/pending`) |
 | Yosys mapping of `tests/cases/designs/map.v` | every written library |
 | disable criterion search against the kit's ebufn_8 tables | tt, ss, ff |
 | three-state accuracy gate | every delay and slew table of ebufn_8's Z, at the external load |
@@ -32,7 +32,7 @@ and the flow on the CI sample, SNAG's own checks, the cost report, the tests and
 
     bash tests/run
 
-The main job took 83 minutes on 8 cores and 510 core-minutes at commit c0080cf (`reports/cost.md`, section 2). It leaves the ss corners out of the whole library's files, because the nine cells miss the kit median at ss (rows `library:corner:*` of `signoff/pending`). Its release sign-off is `signoff run signoff/snag.toml`, run after `snag run`; `bash tests/time_library` runs both on a clean clone and times them.
+The main job took 81.8 minutes on 6 cores and 415.1 core-minutes at commit 78ffb9f (`reports/cost.md`, section 2). It leaves the ss corners out of the whole library's files, because the nine cells miss the kit median at ss (rows `library:corner:*` of `signoff/pending`), and it leaves out a2bb2o_4, and mux2i_1 at ff_vdm_10y, whose release paths miss the 10% path gate (rows `snag:liberty:*`). Its release sign-off is `signoff run signoff/snag.toml`, run after `snag run`, and its release paths are replayed by `snag path --cells library`. `bash tests/time_library` runs all three on a clean clone and times the first two.
 
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 
