@@ -21,7 +21,7 @@ Step                      Reads                                       Writes
 ``snag grade``            fresh and aged Liberty, ``grade.v``         ``reports/findings.*``
 ========================  ==========================================  ======================================
 
-This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. Its ss corners are left out of the written library, because the nine cells miss the kit median at ss (section 8.2). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, and grades it on ``grade_ci.v``. The studies not built yet stand on ``signoff/pending``.
+This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. Its ss corners are left out of the written library, because the nine cells miss the kit median at ss (section 8.2), and so are a2bb2o_4 and mux2i_1 at ff_vdm_10y, whose timed paths miss the 10% path gate (section 10.1). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, and grades it on ``grade_ci.v``. The studies not built yet stand on ``signoff/pending``.
 
 Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag tristate`` holds every delay and slew table of a three-state output to direct runs (section 7.1). ``snag grade`` runs last in CI, after the sign-off run, and prints the findings of section 9. Its verdicts gate nothing, but a missing library, table or OpenSTA report fails it.
 
@@ -298,16 +298,16 @@ The second calculations of the grading were printed by the tests' own functions 
 8.2 Whole library
 -----------------
 
-The whole library was built and signed off by ``bash tests/time_library all`` on a clean clone at commit c0080cf with an empty HOME, on 8 cores, as written to ``reports/library_wall.csv``, ``reports/cost.md`` (section 2) and ``reports/findings.md``. ``snag run`` with no options took 83.0 minutes and exited 0, and ``signoff run signoff/snag.toml`` took 1.0 minute and ended ``SIGNOFF OPEN``. Its 72 characterisation results equal those of an earlier run of the same cells at commit 7959d3b, apart from their cost, and its Liberty files of tt, tt_10y, ff, ff_cdm_10y and ff_vdm_10y are identical to that run's. The sign-off was run once more on that build at commit 99f9fe8, whose flow code is the same, because the release report of c0080cf could not read rows named ``*``. ``reports/release.md`` and section 2 of ``reports/kit_median.md`` come from that second run, which ended with the same line.
+The whole library was built and signed off by ``bash tests/time_library 2-7`` on a clean clone at commit 78ffb9f with an empty HOME, on 6 cores, as written to ``reports/library_wall.csv`` and ``reports/cost.md`` (section 2). ``snag run`` with no options took 81.8 minutes and exited 0, and ``signoff run signoff/snag.toml`` took 1.3 minutes and ended ``SIGNOFF OPEN``. Its ``snag path --cells library`` failed the path gate on a2bb2o_4 at all five corners and on mux2i_1 at ff_vdm_10y (section 10.1), so both are left out on rows of ``signoff/pending``. The release was then made again in the same clone at commit d36cd3c, which holds those rows. ``snag run`` characterised the five aged corners afresh, because the aged model files name the commit that wrote them, and took the fresh corners from the run at 78ffb9f, whose batches it found unchanged. ``signoff run signoff/snag.toml`` ended ``SIGNOFF OPEN`` again, and ``snag path --cells library`` passed at commit 14d9220, whose flow code is that of d36cd3c. The 72 characterisation results of this second release equal those of the run at commit c0080cf apart from their cost. ``reports/release.md``, ``reports/findings.md``, section 2 of ``reports/kit_median.md`` and section 2 of ``reports/path.md`` come from that second release.
 
-signoff's liberty (155 items), logic (50), reference (2), rebuilt (1) and faults (3) checks passed for the nine cells at tt, ff and their aged corners. The arcs check passed 1509 of 1571 items, and the 62 that failed are ebufn_8's Z delay and slew items on the two ``tool:`` rows. The spec check was open only on the two ring rows. The ageing bench swept every device size of the nine cells' netlists at all eight corners, and the four cells of this build add no size that the CI sample lacks (section 3). ``liberty/ff_vdm_10y/sky130_fd_sc_hd__mux2i_1.lib``, the one-cell library of ``snag liberty``, is the committed sample of this configuration, held by its ``[[rebuilt]]`` entry.
+signoff's logic (44 items), reference (2), rebuilt (1) and faults (3) checks passed for the library at tt, ff and their aged corners. The liberty check passed 137 of 143 items, and the six that failed are the cells left out on their rows. The arcs check passed 1264 of 1326 items, and the 62 that failed are ebufn_8's Z delay and slew items on the two ``tool:`` rows. The spec check was open only on the two ring rows. The ageing bench swept every device size of the nine cells' netlists at all eight corners, and the four cells of this build add no size that the CI sample lacks (section 3). ``liberty/ff_vdm_10y/sky130_fd_sc_hd__o311ai_2.lib``, the one-cell library of ``snag liberty`` from the run at 78ffb9f, is the committed sample of this configuration, held by its ``[[rebuilt]]`` entry.
 
-The kit median errors of the nine cells are given below. The tt and ff columns are signoff's figures from the sign-off run. The ss column comes from signoff's reference check with ``signoff/snag.toml`` as it stood at commit e69bc29, which still named the ss libraries, run on libraries written from the characterisation of the run at c0080cf. The per-cell and edge medians are taken from signoff's reference tables as in section 8.1.
+The kit median errors are given below. The tt and ff columns are signoff's figures from the sign-off run at d36cd3c, in which a2bb2o_4 is left out. The ss column and a2bb2o_4's row come from signoff's reference check with ``signoff/snag.toml`` as it stood at commit e69bc29, which still named the ss libraries and a2bb2o_4, run on libraries written from the characterisation of the run at c0080cf, whose results equal those of this release. The per-cell and edge medians are taken from signoff's reference tables as in section 8.1.
 
 ================  =====  =====  =====
 Group             tt %   ss %   ff %
 ================  =====  =====  =====
-pooled (signoff)  13.62  28.40  12.02
+pooled (signoff)  12.97  28.40  12.45
 mux2i_1           7.16   23.63  10.14
 a2bb2o_4          16.12  31.22  9.31
 fa_1              18.04  33.79  12.05
@@ -317,45 +317,42 @@ nand3b_1          7.10   22.83  11.67
 inv_1             11.27  17.24  15.35
 buf_1             11.88  23.55  8.25
 nand2_1           6.26   15.93  13.40
-output rising     12.08  21.74  12.65
-output falling    15.59  33.96  11.51
+output rising     11.01  21.74  13.35
+output falling    15.21  33.96  11.59
 ================  =====  =====  =====
 
-The nine cells miss the specification's 25% at ss by 3.40 points. fa_1, o311ai_2 and a2bb2o_4 lie above 30% there, and the falling outputs at 33.96%. The bound is not eased. ss, ss_cdm_10y and ss_vdm_10y are left out of the whole library's files and of ``signoff/snag.toml``, on rows of ``signoff/pending`` that give the error, and the findings of section 9 cover the other three aged corners. The CI sample keeps ss at 22.95%.
+The pooled ss figure and the ss edge medians are those of the nine cells, and the pooled tt and ff figures were 13.62% and 12.02% with a2bb2o_4 (run at c0080cf). The nine cells miss the specification's 25% at ss by 3.40 points. fa_1, o311ai_2 and a2bb2o_4 lie above 30% there, and the falling outputs at 33.96%. The bound is not eased. ss, ss_cdm_10y and ss_vdm_10y are left out of the whole library's files and of ``signoff/snag.toml``, on rows of ``signoff/pending`` that give the error, and the findings of section 9 cover the other three aged corners. The CI sample keeps ss at 22.95%.
 
-The cost of the run is given below by cell, over the eight corners, from ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
+The cost of the release run at 78ffb9f is given below by cell, over the eight corners, from ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
 
 ========  ========  =======  ==========  ====================  ===========
 Cell      Core-min  Share %  Transients  Core-s per transient  Model loads
 ========  ========  =======  ==========  ====================  ===========
-fa_1      261.8     51.4     19944       0.787                 19
-o311ai_2  93.0      18.2     32841       0.169                 25
-a2bb2o_4  79.0      15.5     11486       0.412                 17
-mux2i_1   35.9      7.0      10358       0.207                 23
-ebufn_8   15.9      3.1      4762        0.200                 21
-nand3b_1  13.0      2.5      5021        0.154                 23
-nand2_1   5.9       1.2      4046        0.086                 23
-buf_1     2.9       0.6      1311        0.129                 19
-inv_1     2.3       0.5      2159        0.062                 23
-total     509.7     100.0    91928       0.332                 193
+fa_1      210.1     50.6     19944       0.632                 19
+o311ai_2  76.3      18.4     32841       0.139                 25
+a2bb2o_4  67.7      16.3     11486       0.353                 17
+mux2i_1   30.7      7.4      10358       0.177                 23
+ebufn_8   11.8      2.8      4762        0.148                 21
+nand3b_1  9.5       2.3      5021        0.113                 23
+nand2_1   4.5       1.1      4046        0.066                 23
+buf_1     2.4       0.6      1311        0.106                 19
+inv_1     2.1       0.5      2159        0.056                 23
+total     415.1     100.0    91928       0.270                 193
 ========  ========  =======  ==========  ====================  ===========
 
-The whole library took 509.7 core-minutes, 209.7 over the plan's budget of 300, and 83.0 minutes on 8 cores against the plan's estimate of about 40. fa_1 dominates with 261.8 core-minutes (51.4%), as the plan expected, at 0.79 core-seconds per transient, eleven times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner (2037 transients and 29 minutes for its first round at tt), and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak memory reported was 181 MB (fa_1 at ff), under the plan's 400 MB. That figure is the ru_maxrss of one ngspice process, which also counts the resident size of the Python process at the fork, so it bounds ngspice's own peak from above. inv_1's first batch of the run read 42 MB, and its later ones up to 147 MB. The test ``test_second_calculation.py::test_peak_memory_of_a_run_against_ngspice_own`` shows the gap and stands as a listed miss.
+The whole library took 415.1 core-minutes, 115.1 over the plan's budget of 300, and 81.8 minutes on 6 cores against the plan's estimate of about 40 on 8. The same transients took 509.7 core-minutes and 83.0 minutes on all 8 cores at c0080cf, so the core-seconds of a transient depend on how busy the machine is. fa_1 dominates with 210.1 core-minutes (50.6%), as the plan expected, at 0.63 core-seconds per transient, eleven times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak memory reported was 170 MB (fa_1 at ff_cdm_10y), under the plan's 400 MB. That figure is the ru_maxrss of one ngspice process, which also counts the resident size of the Python process at the fork, so it bounds ngspice's own peak from above. The test ``test_second_calculation.py::test_peak_memory_of_a_run_against_ngspice_own`` shows the gap and stands as a listed miss.
 
 9. Findings
 ===========
 
 ``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``sta/dcalc.tcl`` places every cell once in ``tests/cases/designs/grade.v`` (``grade_ci.v`` for the CI sample), each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). A non-unate arc (mux2i_1 S to Y, fa_1 A, B and CIN to SUM) is graded as one row per sense group, each with its ``when``, and report_dcalc prints each group as its own block. The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that passes through a stage holding a PMOS that drives an internal node gating another device ages on that node. It reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, sense group, edge and aged corner, with the plot ``reports/findings.png``.
 
-The figures below come from ``snag grade`` at the end of the whole-library run of section 8.2, with D = 0.05. The ss corners are left out of the whole library, so it is graded at tt_10y, ff_cdm_10y and ff_vdm_10y. The worst row of each cell over those corners is given below, with its worst row at tt_10y. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same arc, group and edge in ``grade.v``.
+The figures below come from ``snag grade`` at the end of the second release of section 8.2 (commit d36cd3c), with D = 0.05. The ss corners are left out of the whole library, so it is graded at tt_10y, ff_cdm_10y and ff_vdm_10y. a2bb2o_4 is left out at every corner and mux2i_1 at ff_vdm_10y (section 10.1), so they have no findings there. The worst row of each cell over its graded corners is given below, with its worst row at tt_10y where that is another. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same arc, group and edge in ``grade.v``.
 
 ========  ====================================  ==========  =======  ===============  ========  ========  =======  =========
 Cell      Arc, edge                             Corner      Worst %  At slew, load    Worst Δ   Median %  dcalc %  Margin ps
 ========  ====================================  ==========  =======  ===============  ========  ========  =======  =========
-mux2i_1   S to Y when !A0&A1 rise               ff_vdm_10y  80.3     1.5 ns, 0.5 fF   637.0 ps  60.4      61.1     577.6
 mux2i_1   S to Y when !A0&A1 rise               tt_10y      24.1     1.5 ns, 0.5 fF   220.3 ps  15.9      15.1     144.0
-a2bb2o_4  B2 to X fall                          ff_vdm_10y  69.6     1.5 ns, 0.5 fF   307.9 ps  44.9      44.2     277.5
-a2bb2o_4  B2 to X fall                          tt_10y      19.6     1.5 ns, 0.5 fF   100.9 ps  11.5      11.2     73.8
 fa_1      CIN to COUT rise                      ff_vdm_10y  52.8     10 ps, 99.8 fF   378.0 ps  23.7      33.4     341.8
 fa_1      A to SUM when (!B&!CIN)|(B&CIN) fall  tt_10y      16.3     1.5 ns, 0.5 fF   118.4 ps  12.5      11.9     77.7
 o311ai_2  C1 to Y rise                          ff_vdm_10y  81.1     1.5 ns, 0.5 fF   478.4 ps  49.0      43.0     415.2
@@ -379,8 +376,7 @@ A 5% derate leaves the arcs below uncovered at every graded corner, with the sma
 ==========  ==========================================================================  ============  ================
 Cell        Arcs not covered at tt_10y, ff_cdm_10y and ff_vdm_10y                       Rows          Margin ps
 ==========  ==========================================================================  ============  ================
-mux2i_1     A0, A1 and both S groups rise, S when A0&!A1 fall                           15 of 24      38.5 to 577.6
-a2bb2o_4    every arc and edge                                                          24 of 24      7.6 to 597.3
+mux2i_1     A0, A1 and both S groups rise, S when A0&!A1 fall (tt_10y and ff_cdm_10y)   10 of 16      38.5 to 144.0
 fa_1        every arc, group and edge                                                   54 of 54      4.6 to 579.5
 o311ai_2    every rise (A1, A2, A3, B1, C1)                                             15 of 30      64.2 to 654.2
 ebufn_8     A to Z both edges, TE_B enable both edges, TE_B disable fall                15 of 18      1.2 to 575.7
@@ -390,7 +386,7 @@ buf_1       A to X both edges                                                   
 nand2_1     A and B rise                                                                6 of 12       66.3 to 428.5
 ==========  ==========================================================================  ============  ================
 
-Covered at every graded corner are the single-stage falling outputs whose pull-down NMOS does not age: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1, and o311ai_2 A1, A2, A3, B1 and C1. Two rows read open (wired view) at each corner: ebufn_8's TE_B to Z disable rise, and mux2i_1's S to Y when !A0&A1 fall, whose plain tables pass but whose arc passes through the S inverter. Both output edges of a2bb2o_4 and fa_1 age, because every arc of both cells passes through a first stage whose PMOS has aged, and their smallest margins are the falls from the inverted inputs (a2bb2o_4 A1_N and A2_N to X fall, 10.1 and 10.7 ps at tt_10y) and fa_1's SUM falls in the groups where SUM inverts its input (11.0 to 14.4 ps at tt_10y).
+Covered at every graded corner are the single-stage falling outputs whose pull-down NMOS does not age: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1, and o311ai_2 A1, A2, A3, B1 and C1. Five rows read open (wired view): ebufn_8's TE_B to Z disable rise at each corner, and mux2i_1's S to Y when !A0&A1 fall at tt_10y and ff_cdm_10y, whose plain tables pass but whose arc passes through the S inverter. Both output edges of fa_1 age, because every arc of the cell passes through a first stage whose PMOS has aged, and its smallest margins are the SUM falls in the groups where SUM inverts its input (11.0 to 14.4 ps at tt_10y). a2bb2o_4 behaved alike in the run at c0080cf, where it was still graded: all 24 of its rows missed, the falls from the inverted inputs A1_N and A2_N by the least (10.1 and 10.7 ps at tt_10y).
 
 The CI sample is graded in CI at all five aged corners, ss included (``grade_ci.v``). In its run at commit 0c87ba6 the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output at any graded corner of the whole library, nor any of the CI sample's at ss_vdm_10y.
 
@@ -526,9 +522,9 @@ ff_cdm_10y  −0.33%         nand3b_1, fall
 ff_vdm_10y  −0.67%         ebufn_8, rise
 ==========  =============  ==========================
 
-The release run replays all six paths (section 8.2). RELEASE_SENTENCE
+The release run replays all six paths of ``path.v`` at tt, ff and their aged corners (section 8.2). In the run at 78ffb9f the a2bb2o_4 path from a falling input missed the gate at all five corners, its replay 10.21% to 12.36% below OpenSTA's arrival, and so did the mux2i_1 path from a rising input at ff_vdm_10y (−11.77%). A unate arc's table holds its slowest side state at each point, as signoff's arcs check requires, while each path ties one state, and these two paths tie the fastest (design review R35). The paths keep their side states and the gate is not eased, so a2bb2o_4 and mux2i_1 at ff_vdm_10y are left out of the whole library on rows of ``signoff/pending`` that give the error. With them left out, every release path passed at commit 14d9220, the worst at −9.63% (mux2i_1 from a rising input at ff_cdm_10y), as section 2 of ``reports/path.md`` gives. The two cells can come back once their unate arcs are written with one ``when`` group per side state.
 
 11. Open items
 ==============
 
-Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The three ss corners stand on it as left out of the whole library, with the kit median error that put them there (section 8.2). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
+Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The three ss corners stand on it as left out of the whole library, with the kit median error that put them there (section 8.2). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. A row ``NAME:liberty:CELL/CORNER/present`` that names a characterised graded cell exactly leaves that cell out of the corner's library, its findings and its path, as the rows of a2bb2o_4 and of mux2i_1 at ff_vdm_10y do for the whole library (section 10.1). The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.

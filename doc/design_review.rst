@@ -192,4 +192,4 @@ The table gives each finding with its severity, the fix and the test or run that
      - A unate arc is written as one table that holds its slowest side state at each point, as signoff's arcs check requires, while a timed path ties its side inputs to one state. The release paths tie a2bb2o_4 A1_N with A2_N, B1 and B2 low and mux2i_1 A0 with S and A1 low, which are the fastest states. At tt the a2bb2o_4 A1_N to X fall at the second slew and the smallest load is 108.2 ps with B1 and B2 low, 130.7 ps with B1 high and 150.2 ps with B2 high, which the table holds (characterisation of the release run at 78ffb9f). In the release run at 78ffb9f the replay of the a2bb2o_4 path from a falling input, whose a2bb2o_4 stage falls, lay 10.21% to 12.36% below OpenSTA's arrival at every corner of the whole library, and that of the mux2i_1 path from a rising input 11.77% below it at ff_vdm_10y.
      - high
      - The paths keep their side states, and the 10% gate is not eased. a2bb2o_4 at its five corners and mux2i_1 at ff_vdm_10y are left out of the whole library's files, their findings and their paths, on rows ``snag:liberty:CELL/CORNER/present`` that give the error. A row that names a characterised graded cell exactly leaves it out (a wildcard row never does), and grading times the rest of ``grade.v`` without it. The cells can come back with state-dependent timing, one ``when`` group per side state, so that OpenSTA picks the tied state by constant propagation.
-     - The release run (``reports/path.md``, section 2). ``tests/test_liberty.py``: ``test_characterised_cell_named_on_a_row_is_left_out`` and ``test_characterised_cell_stays_without_a_row_naming_it``. ``tests/test_dcalc.py``: ``test_graded_cell_on_its_row_is_taken_out_of_the_design``, ``test_graded_cell_absent_without_its_row_fails`` and ``test_without_cells_takes_out_one_statement``. ``tests/test_path.py::test_graded_cell_left_out_removes_only_its_path``.
+     - The release run at 78ffb9f, in which the two paths missed, and the release made again at d36cd3c with the cells left out, in which ``snag path --cells library`` passed every other path at 14d9220, the worst at −9.63% (``reports/path.md``, section 2, and datasheet section 10.1). ``tests/test_liberty.py``: ``test_characterised_cell_named_on_a_row_is_left_out`` and ``test_characterised_cell_stays_without_a_row_naming_it``. ``tests/test_dcalc.py``: ``test_graded_cell_on_its_row_is_taken_out_of_the_design``, ``test_graded_cell_absent_without_its_row_fails`` and ``test_without_cells_takes_out_one_statement``. ``tests/test_path.py``: ``test_graded_cell_left_out_removes_only_its_path`` and ``test_report_leaves_out_the_path_of_a_cell_on_its_row``.

@@ -1,6 +1,6 @@
 # Ageing findings
 
-Written by `python3 -m snag grade` at commit 78ffb9f.
+Written by `python3 -m snag grade` at commit d36cd3c.
 
 ## 1. Rule
 
@@ -23,14 +23,13 @@ The worst row of each cell is given below with the number of its rows that the d
 | ebufn_8  | TE_B to Z enable   | rise | ff_vdm_10y | 286.4     | 634.82       | not covered | 18   | 15          |
 | nand2_1  | A to Y             | rise | ff_vdm_10y | 81.2      | 491.48       | not covered | 12   | 6           |
 | o311ai_2 | C1 to Y            | rise | ff_vdm_10y | 81.1      | 478.41       | not covered | 30   | 15          |
-| mux2i_1  | S to Y when !A0&A1 | rise | ff_vdm_10y | 80.3      | 636.97       | not covered | 24   | 15          |
 | nand3b_1 | B to Y             | rise | ff_vdm_10y | 78.2      | 493.34       | not covered | 18   | 12          |
 | inv_1    | A to Y             | rise | ff_vdm_10y | 75.8      | 490.88       | not covered | 6    | 3           |
-| a2bb2o_4 | B2 to X            | fall | ff_vdm_10y | 69.6      | 307.92       | not covered | 24   | 24          |
 | buf_1    | A to X             | fall | ff_vdm_10y | 67.8      | 203.75       | not covered | 6    | 6           |
 | fa_1     | CIN to COUT        | rise | ff_vdm_10y | 52.8      | 378.02       | not covered | 54   | 54          |
+| mux2i_1  | S to Y when !A0&A1 | rise | tt_10y     | 24.1      | 220.33       | not covered | 16   | 10          |
 
-The 192 rows below are sorted by worst slowdown, the largest percentage first and rows without a percentage last by their largest Δ.
+The 160 rows below are sorted by worst slowdown, the largest percentage first and rows without a percentage last by their largest Δ.
 
 | cell     | arc                             | edge | corner     | ageing   | worst Δ (ps) | worst Δ (%) | at slew, load                  | worst (%) | at slew, load                  | median Δ (ps) | median (%) | slew Δ (ps)       | slew (%) | dcalc (%) | 5% derate         | margin (ps) |
 |----------|---------------------------------|------|------------|----------|--------------|-------------|--------------------------------|-----------|--------------------------------|---------------|------------|-------------------|----------|-----------|-------------------|-------------|
@@ -38,7 +37,6 @@ The 192 rows below are sorted by worst slowdown, the largest percentage first an
 | ebufn_8  | TE_B to Z enable                | rise | ff_cdm_10y | cdm 10 y | 167.64       | 14.2        | 1.5 ns, 0.3908 pF external     | 93.8      | 1.5 ns, 0.0005 pF external     | 33.93         | 15.6       | 144.15            | 16.3     | 14.7      | not covered       | 108.55      |
 | nand2_1  | A to Y                          | rise | ff_vdm_10y | vdm 10 y | 491.48       | 38.2        | 1.5 ns, 0.09902 pF             | 81.2      | 1.5 ns, 0.0005 pF              | 98.67         | 48.1       | 550.04            | 58.5     | 46.7      | not covered       | 427.14      |
 | o311ai_2 | C1 to Y                         | rise | ff_vdm_10y | vdm 10 y | 478.41       | 37.9        | 1.5 ns, 0.1905 pF              | 81.1      | 1.5 ns, 0.0005 pF              | 114.00        | 49.0       | 532.52            | 57.4     | 43.0      | not covered       | 415.21      |
-| mux2i_1  | S to Y when !A0&A1              | rise | ff_vdm_10y | vdm 10 y | 636.97       | 53.6        | 1.5 ns, 0.04904 pF             | 80.3      | 1.5 ns, 0.0005 pF              | 176.57        | 60.4       | 602.42            | 68.5     | 61.1      | not covered       | 577.58      |
 | o311ai_2 | A3 to Y                         | rise | ff_vdm_10y | vdm 10 y | 605.23       | 50.2        | 1.5 ns, 0.06133 pF             | 79.2      | 0.01 ns, 0.0005 pF             | 205.51        | 59.3       | 613.96            | 71.9     | 72.8      | not covered       | 544.95      |
 | o311ai_2 | A1 to Y                         | rise | ff_vdm_10y | vdm 10 y | 710.21       | 63.4        | 1.5 ns, 0.06215 pF             | 78.6      | 1.5 ns, 0.0005 pF              | 243.78        | 67.2       | 621.32            | 71.8     | 67.6      | not covered       | 654.19      |
 | nand3b_1 | B to Y                          | rise | ff_vdm_10y | vdm 10 y | 493.34       | 38.3        | 1.5 ns, 0.09795 pF             | 78.2      | 1.5 ns, 0.0005 pF              | 126.55        | 49.0       | 549.67            | 58.5     | 48.2      | not covered       | 428.90      |
@@ -47,25 +45,15 @@ The 192 rows below are sorted by worst slowdown, the largest percentage first an
 | inv_1    | A to Y                          | rise | ff_vdm_10y | vdm 10 y | 490.88       | 38.1        | 1.5 ns, 0.09928 pF             | 75.8      | 1.117 ns, 0.0005 pF            | 100.12        | 49.4       | 550.16            | 58.5     | 46.5      | not covered       | 426.52      |
 | nand2_1  | B to Y                          | rise | ff_vdm_10y | vdm 10 y | 492.92       | 38.2        | 1.5 ns, 0.09822 pF             | 75.8      | 1.5 ns, 0.0005 pF              | 103.03        | 47.6       | 549.80            | 58.5     | 46.0      | not covered       | 428.46      |
 | nand3b_1 | C to Y                          | rise | ff_vdm_10y | vdm 10 y | 495.03       | 38.3        | 1.5 ns, 0.09721 pF             | 73.6      | 1.5 ns, 0.0005 pF              | 130.55        | 48.7       | 549.54            | 58.5     | 49.3      | not covered       | 430.45      |
-| mux2i_1  | A1 to Y                         | rise | ff_vdm_10y | vdm 10 y | 564.17       | 46.0        | 1.5 ns, 0.04834 pF             | 71.2      | 0.01 ns, 0.04834 pF            | 178.37        | 57.8       | 587.91            | 67.3     | 62.8      | not covered       | 502.89      |
-| mux2i_1  | A0 to Y                         | rise | ff_vdm_10y | vdm 10 y | 564.15       | 46.0        | 1.5 ns, 0.04834 pF             | 71.2      | 0.01 ns, 0.04834 pF            | 178.37        | 57.8       | 587.91            | 67.3     | 64.0      | not covered       | 502.87      |
-| mux2i_1  | S to Y when A0&!A1              | rise | ff_vdm_10y | vdm 10 y | 465.08       | 68.3        | 0.08563 ns, 0.04904 pF         | 69.8      | 1.5 ns, 0.04904 pF             | 75.82         | 57.0       | 602.44            | 68.5     | 56.6      | not covered       | 431.30      |
-| a2bb2o_4 | B2 to X                         | fall | ff_vdm_10y | vdm 10 y | 307.92       | 42.5        | 1.5 ns, 0.399 pF               | 69.6      | 1.5 ns, 0.0005 pF              | 90.63         | 44.9       | 10.10             | 16.3     | 44.2      | not covered       | 277.55      |
 | ebufn_8  | A to Z                          | rise | ff_vdm_10y | vdm 10 y | 467.47       | 64.8        | 0.1752 ns, 0.3941 pF external  | 68.2      | 0.01 ns, 0.3941 pF external    | 36.89         | 29.4       | 607.41            | 68.1     | 54.8      | not covered       | 432.63      |
-| a2bb2o_4 | A1_N to X                       | rise | ff_vdm_10y | vdm 10 y | 651.37       | 60.2        | 1.5 ns, 0.3996 pF              | 67.9      | 1.5 ns, 0.0005 pF              | 160.07        | 49.9       | 553.70            | 58.5     | 40.9      | not covered       | 597.26      |
 | buf_1    | A to X                          | fall | ff_vdm_10y | vdm 10 y | 203.75       | 46.0        | 1.5 ns, 0.04124 pF             | 67.8      | 1.5 ns, 0.0005 pF              | 55.83         | 35.8       | 7.97              | 8.3      | 19.9      | not covered       | 183.47      |
-| a2bb2o_4 | B1 to X                         | fall | ff_vdm_10y | vdm 10 y | 320.95       | 42.3        | 1.5 ns, 0.3992 pF              | 66.7      | 1.5 ns, 0.0005 pF              | 99.53         | 46.4       | 11.21             | 17.8     | 47.5      | not covered       | 288.03      |
 | ebufn_8  | TE_B to Z enable                | fall | ff_vdm_10y | vdm 10 y | 266.35       | 40.7        | 1.5 ns, 0.3908 pF external     | 62.3      | 1.5 ns, 0.0005 pF external     | 46.81         | 35.2       | 11.48             | 9.1      | 30.5      | not covered       | 233.66      |
-| mux2i_1  | S to Y when A0&!A1              | fall | ff_vdm_10y | vdm 10 y | 209.35       | 40.6        | 1.5 ns, 0.04904 pF             | 61.9      | 1.5 ns, 0.0005 pF              | 56.10         | 33.1       | 4.34              | 6.3      | 15.7      | not covered       | 187.74      |
-| a2bb2o_4 | A2_N to X                       | rise | ff_vdm_10y | vdm 10 y | 603.55       | 55.8        | 1.5 ns, 0.3996 pF              | 56.6      | 1.5 ns, 0.0005 pF              | 146.46        | 49.8       | 553.70            | 58.5     | 40.4      | not covered       | 549.47      |
 | ebufn_8  | A to Z                          | fall | ff_vdm_10y | vdm 10 y | 259.06       | 38.5        | 1.5 ns, 0.3941 pF external     | 55.1      | 1.5 ns, 0.0005 pF external     | 57.65         | 33.2       | 10.49             | 8.2      | 29.3      | not covered       | 226.67      |
 | buf_1    | A to X                          | rise | ff_vdm_10y | vdm 10 y | 377.12       | 53.8        | 0.08563 ns, 0.08605 pF         | 54.8      | 0.01 ns, 0.08605 pF            | 15.87         | 32.0       | 542.00            | 56.6     | 39.3      | not covered       | 342.23      |
 | nand3b_1 | A_N to Y                        | rise | ff_vdm_10y | vdm 10 y | 376.62       | 53.4        | 0.08563 ns, 0.09937 pF         | 54.5      | 0.01 ns, 0.09937 pF            | 20.53         | 33.6       | 553.40            | 58.5     | 37.9      | not covered       | 341.50      |
 | ebufn_8  | TE_B to Z enable                | rise | tt_10y     | cdm 10 y | 218.27       | 14.3        | 1.5 ns, 0.4647 pF external     | 53.9      | 1.5 ns, 0.0005 pF external     | 45.41         | 15.5       | 204.80            | 16.2     | 14.8      | not covered       | 142.17      |
 | fa_1     | CIN to COUT                     | rise | ff_vdm_10y | vdm 10 y | 378.02       | 49.5        | 0.2668 ns, 0.09976 pF          | 52.8      | 0.01 ns, 0.09976 pF            | 35.17         | 23.7       | 553.08            | 58.4     | 33.4      | not covered       | 341.77      |
-| a2bb2o_4 | B2 to X                         | rise | ff_vdm_10y | vdm 10 y | 374.89       | 52.0        | 0.04185 ns, 0.399 pF           | 52.7      | 0.01 ns, 0.399 pF              | 12.60         | 14.7       | 553.10            | 58.4     | 20.8      | not covered       | 339.22      |
 | fa_1     | B to COUT                       | rise | ff_vdm_10y | vdm 10 y | 377.08       | 52.6        | 0.01 ns, 0.09969 pF            | 52.6      | 0.01 ns, 0.09969 pF            | 28.75         | 21.9       | 552.75            | 58.4     | 29.3      | not covered       | 341.21      |
-| a2bb2o_4 | B1 to X                         | rise | ff_vdm_10y | vdm 10 y | 375.15       | 51.2        | 0.08563 ns, 0.3992 pF          | 52.5      | 0.01 ns, 0.3992 pF             | 12.72         | 16.0       | 553.31            | 58.5     | 22.6      | not covered       | 339.26      |
 | fa_1     | A to COUT                       | rise | ff_vdm_10y | vdm 10 y | 376.64       | 50.1        | 0.1752 ns, 0.0998 pF           | 52.4      | 0.01 ns, 0.0998 pF             | 26.32         | 23.7       | 553.22            | 58.5     | 31.5      | not covered       | 340.36      |
 | fa_1     | B to SUM when (!A&CIN)|(A&!CIN) | rise | ff_vdm_10y | vdm 10 y | 635.27       | 46.9        | 1.5 ns, 0.09971 pF             | 52.3      | 0.01 ns, 0.09971 pF            | 176.79        | 41.3       | 552.79            | 58.5     | 42.1      | not covered       | 567.61      |
 | fa_1     | B to SUM when (!A&!CIN)|(A&CIN) | rise | ff_vdm_10y | vdm 10 y | 376.04       | 50.7        | 0.08563 ns, 0.09971 pF         | 52.0      | 0.01 ns, 0.09971 pF            | 24.10         | 21.9       | 552.93            | 58.4     | 28.1      | not covered       | 339.67      |
@@ -76,9 +64,7 @@ The 192 rows below are sorted by worst slowdown, the largest percentage first an
 | fa_1     | A to SUM when (!B&!CIN)|(B&CIN) | fall | ff_vdm_10y | vdm 10 y | 287.90       | 34.2        | 1.5 ns, 0.09977 pF             | 51.1      | 1.5 ns, 0.0005 pF              | 123.96        | 41.0       | 13.91             | 8.2      | 39.0      | not covered       | 248.03      |
 | fa_1     | CIN to SUM when (!A&!B)|(A&B)   | fall | ff_vdm_10y | vdm 10 y | 273.71       | 28.9        | 1.5 ns, 0.09965 pF             | 47.5      | 0.01 ns, 0.0005 pF             | 115.72        | 34.4       | 13.95             | 30.6     | 42.0      | not covered       | 227.81      |
 | fa_1     | A to COUT                       | fall | ff_vdm_10y | vdm 10 y | 269.75       | 31.7        | 1.5 ns, 0.0998 pF              | 47.2      | 1.5 ns, 0.0005 pF              | 101.02        | 37.4       | 13.51             | 13.8     | 37.3      | not covered       | 230.46      |
-| a2bb2o_4 | A2_N to X                       | fall | ff_vdm_10y | vdm 10 y | 74.22        | 19.9        | 0.01 ns, 0.3996 pF             | 47.2      | 0.01 ns, 0.0005 pF             | 51.66         | 38.6       | 11.22             | 17.8     | 43.2      | not covered       | 59.48       |
 | nand3b_1 | A_N to Y                        | fall | ff_vdm_10y | vdm 10 y | 192.47       | 36.6        | 1.5 ns, 0.02191 pF             | 46.9      | 1.5 ns, 0.0005 pF              | 70.90         | 25.7       | 6.28              | 15.6     | 17.5      | not covered       | 167.76      |
-| a2bb2o_4 | A1_N to X                       | fall | ff_vdm_10y | vdm 10 y | 73.34        | 19.6        | 0.01 ns, 0.3996 pF             | 45.5      | 0.01 ns, 0.001299 pF           | 51.21         | 32.6       | 11.23             | 17.8     | 42.4      | not covered       | 58.50       |
 | fa_1     | B to SUM when (!A&!CIN)|(A&CIN) | fall | ff_vdm_10y | vdm 10 y | 284.31       | 31.3        | 1.5 ns, 0.09971 pF             | 44.9      | 1.5 ns, 0.0005 pF              | 118.15        | 38.6       | 13.91             | 27.5     | 39.1      | not covered       | 241.03      |
 | fa_1     | B to COUT                       | fall | ff_vdm_10y | vdm 10 y | 264.28       | 28.7        | 1.5 ns, 0.09969 pF             | 44.8      | 0.01 ns, 0.0005 pF             | 97.19         | 33.6       | 13.96             | 8.2      | 38.3      | not covered       | 220.63      |
 | fa_1     | CIN to COUT                     | fall | ff_vdm_10y | vdm 10 y | 261.06       | 28.8        | 1.5 ns, 0.09976 pF             | 43.6      | 0.01 ns, 0.0005 pF             | 89.10         | 32.4       | 14.49             | 8.5      | 37.8      | not covered       | 218.25      |
@@ -109,20 +95,13 @@ The 192 rows below are sorted by worst slowdown, the largest percentage first an
 | o311ai_2 | A2 to Y                         | rise | tt_10y     | cdm 10 y | 233.55       | 15.0        | 1.5 ns, 0.0748 pF              | 20.7      | 1.5 ns, 0.0005 pF              | 62.65         | 16.5       | 209.11            | 16.5     | 16.2      | not covered       | 155.50      |
 | nand3b_1 | C to Y                          | rise | ff_cdm_10y | cdm 10 y | 131.66       | 10.2        | 1.5 ns, 0.09721 pF             | 20.4      | 1.5 ns, 0.0005 pF              | 36.49         | 13.2       | 137.55            | 14.7     | 12.5      | not covered       | 67.08       |
 | mux2i_1  | S to Y when A0&!A1              | fall | tt_10y     | cdm 10 y | 77.89        | 12.3        | 1.5 ns, 0.0443 pF              | 19.8      | 1.5 ns, 0.0005 pF              | 16.39         | 6.7        | 0.55              | 0.7      | 3.3       | not covered       | 57.00       |
-| a2bb2o_4 | B2 to X                         | fall | tt_10y     | cdm 10 y | 100.89       | 10.2        | 1.5 ns, 0.4922 pF              | 19.6      | 1.5 ns, 0.0005 pF              | 22.82         | 11.5       | 2.58              | 2.8      | 11.2      | not covered       | 73.83       |
 | o311ai_2 | A2 to Y                         | rise | ff_cdm_10y | cdm 10 y | 174.38       | 14.4        | 1.5 ns, 0.06193 pF             | 19.5      | 1.5 ns, 0.0005 pF              | 57.35         | 16.6       | 145.94            | 16.9     | 16.3      | not covered       | 114.00      |
-| a2bb2o_4 | A1_N to X                       | rise | tt_10y     | cdm 10 y | 241.42       | 17.1        | 1.5 ns, 0.4932 pF              | 19.4      | 1.5 ns, 0.0005 pF              | 36.18         | 12.7       | 199.51            | 15.3     | 10.3      | not covered       | 170.91      |
-| a2bb2o_4 | B2 to X                         | fall | ff_cdm_10y | cdm 10 y | 85.77        | 11.8        | 1.5 ns, 0.399 pF               | 19.1      | 1.5 ns, 0.0005 pF              | 25.29         | 11.8       | 2.50              | 5.4      | 11.1      | not covered       | 60.69       |
 | o311ai_2 | A3 to Y                         | rise | tt_10y     | cdm 10 y | 215.69       | 13.8        | 1.5 ns, 0.07422 pF             | 19.1      | 0.01 ns, 0.0005 pF             | 57.80         | 16.5       | 207.60            | 16.5     | 17.2      | not covered       | 137.57      |
 | o311ai_2 | A3 to Y                         | rise | ff_cdm_10y | cdm 10 y | 151.78       | 12.6        | 1.5 ns, 0.06133 pF             | 18.7      | 0.01 ns, 0.0005 pF             | 54.82         | 15.7       | 144.80            | 17.0     | 17.2      | not covered       | 91.50       |
-| a2bb2o_4 | B1 to X                         | fall | tt_10y     | cdm 10 y | 104.29       | 10.2        | 1.5 ns, 0.4925 pF              | 18.6      | 1.5 ns, 0.0005 pF              | 26.38         | 12.0       | 2.71              | 2.9      | 12.0      | not covered       | 74.74       |
 | mux2i_1  | A0 to Y                         | rise | ff_cdm_10y | cdm 10 y | 143.73       | 11.7        | 1.5 ns, 0.04834 pF             | 18.5      | 1.5 ns, 0.0005 pF              | 48.26         | 15.2       | 140.74            | 16.1     | 15.4      | not covered       | 82.45       |
 | mux2i_1  | A1 to Y                         | rise | ff_cdm_10y | cdm 10 y | 143.73       | 11.7        | 1.5 ns, 0.04834 pF             | 18.5      | 1.5 ns, 0.0005 pF              | 48.27         | 15.2       | 140.74            | 16.1     | 15.2      | not covered       | 82.45       |
-| a2bb2o_4 | B1 to X                         | fall | ff_cdm_10y | cdm 10 y | 90.10        | 11.9        | 1.5 ns, 0.3992 pF              | 18.5      | 1.5 ns, 0.0005 pF              | 27.34         | 12.0       | 2.75              | 5.8      | 11.8      | not covered       | 62.85       |
 | buf_1    | A to X                          | fall | ff_cdm_10y | cdm 10 y | 54.98        | 14.5        | 1.5 ns, 0.01977 pF             | 18.4      | 1.5 ns, 0.0005 pF              | 16.36         | 10.4       | 1.71              | 2.9      | 5.1       | not covered       | 38.35       |
 | ebufn_8  | TE_B to Z enable                | fall | tt_10y     | cdm 10 y | 93.53        | 10.5        | 1.5 ns, 0.4647 pF external     | 18.3      | 1.5 ns, 0.0005 pF external     | 15.98         | 10.0       | 2.02              | 2.0      | 7.9       | not covered       | 64.56       |
-| a2bb2o_4 | A1_N to X                       | rise | ff_cdm_10y | cdm 10 y | 167.94       | 15.5        | 1.5 ns, 0.3996 pF              | 18.0      | 1.5 ns, 0.0005 pF              | 44.51         | 13.5       | 138.59            | 14.6     | 10.1      | not covered       | 113.83      |
-| a2bb2o_4 | A2_N to X                       | rise | tt_10y     | cdm 10 y | 232.45       | 16.5        | 1.5 ns, 0.4932 pF              | 17.6      | 1.5 ns, 0.0005 pF              | 34.50         | 12.5       | 199.51            | 15.3     | 10.3      | not covered       | 161.92      |
 | mux2i_1  | S to Y when A0&!A1              | rise | tt_10y     | cdm 10 y | 168.46       | 17.4        | 0.01 ns, 0.05883 pF            | 17.4      | 0.01 ns, 0.05883 pF            | 29.68         | 13.3       | 205.59            | 16.3     | 14.0      | not covered       | 120.04      |
 | ebufn_8  | TE_B to Z enable                | fall | ff_cdm_10y | cdm 10 y | 76.10        | 11.6        | 1.5 ns, 0.3908 pF external     | 17.4      | 1.5 ns, 0.0005 pF external     | 12.70         | 9.5        | 4.01              | 3.2      | 8.0       | not covered       | 48.10       |
 | mux2i_1  | S to Y when A0&!A1              | fall | ff_cdm_10y | cdm 10 y | 56.70        | 12.0        | 1.5 ns, 0.03726 pF             | 17.0      | 1.5 ns, 0.0005 pF              | 16.49         | 9.6        | 0.74              | 1.6      | 3.7       | not covered       | 38.51       |
@@ -134,13 +113,10 @@ The 192 rows below are sorted by worst slowdown, the largest percentage first an
 | ebufn_8  | A to Z                          | fall | tt_10y     | cdm 10 y | 89.75        | 9.8         | 1.5 ns, 0.4734 pF external     | 16.1      | 1.5 ns, 0.0005 pF external     | 17.43         | 9.1        | 2.23              | 4.1      | 7.8       | not covered       | 59.84       |
 | nand3b_1 | A_N to Y                        | rise | tt_10y     | cdm 10 y | 148.53       | 15.0        | 0.1752 ns, 0.1227 pF           | 15.7      | 0.01 ns, 0.1227 pF             | 8.95          | 8.7        | 199.35            | 15.3     | 10.0      | not covered       | 100.96      |
 | ebufn_8  | A to Z                          | fall | ff_cdm_10y | cdm 10 y | 74.83        | 11.1        | 1.5 ns, 0.3941 pF external     | 15.6      | 1.5 ns, 0.0005 pF external     | 17.28         | 9.2        | 3.45              | 5.3      | 7.6       | not covered       | 47.49       |
-| a2bb2o_4 | A2_N to X                       | rise | ff_cdm_10y | cdm 10 y | 156.74       | 14.5        | 1.5 ns, 0.3996 pF              | 15.3      | 1.5 ns, 0.0005 pF              | 41.13         | 12.9       | 138.59            | 14.6     | 10.1      | not covered       | 102.66      |
 | buf_1    | A to X                          | rise | tt_10y     | cdm 10 y | 144.61       | 14.9        | 0.08563 ns, 0.09845 pF         | 15.3      | 0.01 ns, 0.09845 pF            | 8.78          | 8.7        | 192.53            | 14.7     | 10.3      | not covered       | 97.20       |
 | fa_1     | B to SUM when (!A&CIN)|(A&!CIN) | rise | tt_10y     | cdm 10 y | 250.39       | 14.0        | 1.5 ns, 0.123 pF               | 15.1      | 0.01 ns, 0.123 pF              | 72.16         | 12.3       | 199.09            | 15.3     | 12.4      | not covered       | 160.78      |
 | fa_1     | CIN to COUT                     | rise | tt_10y     | cdm 10 y | 149.63       | 13.8        | 0.3584 ns, 0.1231 pF           | 15.0      | 0.01 ns, 0.1231 pF             | 11.39         | 6.6        | 199.22            | 15.3     | 8.6       | not covered       | 99.57       |
-| a2bb2o_4 | B2 to X                         | rise | tt_10y     | cdm 10 y | 147.83       | 14.6        | 0.08563 ns, 0.4922 pF          | 15.0      | 0.01 ns, 0.4922 pF             | 4.58          | 3.9        | 199.19            | 15.3     | 5.1       | not covered       | 98.56       |
 | fa_1     | B to COUT                       | rise | tt_10y     | cdm 10 y | 148.84       | 14.9        | 0.02046 ns, 0.1229 pF          | 15.0      | 0.01 ns, 0.1229 pF             | 9.30          | 5.7        | 198.88            | 15.3     | 7.4       | not covered       | 99.16       |
-| a2bb2o_4 | B1 to X                         | rise | tt_10y     | cdm 10 y | 147.93       | 14.3        | 0.1752 ns, 0.4925 pF           | 15.0      | 0.01 ns, 0.4925 pF             | 4.66          | 4.2        | 199.31            | 15.3     | 5.6       | not covered       | 98.45       |
 | fa_1     | A to SUM when (!B&CIN)|(B&!CIN) | rise | tt_10y     | cdm 10 y | 254.90       | 14.9        | 1.5 ns, 0.1231 pF              | 15.0      | 0.01 ns, 0.1231 pF             | 71.23         | 12.7       | 199.25            | 15.3     | 12.1      | not covered       | 169.10      |
 | fa_1     | CIN to SUM when (!A&B)|(A&!B)   | rise | tt_10y     | cdm 10 y | 248.36       | 14.1        | 1.5 ns, 0.1229 pF              | 14.9      | 0.01 ns, 0.1229 pF             | 67.17         | 11.9       | 198.93            | 15.3     | 11.9      | not covered       | 160.13      |
 | fa_1     | A to COUT                       | rise | tt_10y     | cdm 10 y | 148.53       | 13.8        | 0.3584 ns, 0.1231 pF           | 14.9      | 0.01 ns, 0.1231 pF             | 10.95         | 6.1        | 199.21            | 15.3     | 7.9       | not covered       | 98.67       |
@@ -155,10 +131,8 @@ The 192 rows below are sorted by worst slowdown, the largest percentage first an
 | fa_1     | B to COUT                       | fall | tt_10y     | cdm 10 y | 102.95       | 8.1         | 1.5 ns, 0.1229 pF              | 13.7      | 0.01 ns, 0.0005 pF             | 42.28         | 10.2       | 5.41              | 3.5      | 11.8      | not covered       | 58.89       |
 | fa_1     | A to SUM when (!B&!CIN)|(B&CIN) | fall | ff_cdm_10y | cdm 10 y | 77.14        | 9.2         | 1.5 ns, 0.09977 pF             | 13.6      | 1.5 ns, 0.0005 pF              | 33.22         | 10.5       | 3.42              | 8.5      | 9.7       | not covered       | 46.07       |
 | fa_1     | CIN to COUT                     | rise | ff_cdm_10y | cdm 10 y | 95.52        | 13.2        | 0.04185 ns, 0.09976 pF         | 13.4      | 0.01 ns, 0.09976 pF            | 7.44          | 5.7        | 138.42            | 14.6     | 8.5       | not covered       | 59.76       |
-| a2bb2o_4 | B2 to X                         | rise | ff_cdm_10y | cdm 10 y | 94.72        | 13.1        | 0.04185 ns, 0.399 pF           | 13.3      | 0.01 ns, 0.399 pF              | 2.95          | 3.3        | 138.43            | 14.6     | 4.9       | not covered       | 59.12       |
 | fa_1     | CIN to COUT                     | fall | tt_10y     | cdm 10 y | 102.09       | 8.2         | 1.5 ns, 0.1231 pF              | 13.3      | 0.01 ns, 0.0005 pF             | 38.63         | 10.0       | 5.69              | 3.6      | 11.6      | not covered       | 59.03       |
 | fa_1     | B to COUT                       | rise | ff_cdm_10y | cdm 10 y | 95.32        | 13.3        | 0.01 ns, 0.09969 pF            | 13.3      | 0.01 ns, 0.09969 pF            | 6.31          | 5.0        | 138.37            | 14.6     | 7.1       | not covered       | 59.45       |
-| a2bb2o_4 | B1 to X                         | rise | ff_cdm_10y | cdm 10 y | 94.78        | 12.9        | 0.08563 ns, 0.3992 pF          | 13.3      | 0.01 ns, 0.3992 pF             | 3.12          | 3.5        | 138.48            | 14.6     | 5.6       | not covered       | 59.03       |
 | fa_1     | A to COUT                       | rise | ff_cdm_10y | cdm 10 y | 95.18        | 12.7        | 0.1752 ns, 0.0998 pF           | 13.3      | 0.01 ns, 0.0998 pF             | 5.98          | 5.7        | 138.47            | 14.6     | 7.9       | not covered       | 59.23       |
 | fa_1     | A to SUM when (!B&CIN)|(B&!CIN) | rise | ff_cdm_10y | cdm 10 y | 170.26       | 13.3        | 1.5 ns, 0.09977 pF             | 13.3      | 1.5 ns, 0.09977 pF             | 49.13         | 11.2       | 138.44            | 14.6     | 10.5      | not covered       | 106.04      |
 | fa_1     | B to SUM when (!A&CIN)|(A&!CIN) | rise | ff_cdm_10y | cdm 10 y | 170.04       | 12.6        | 1.5 ns, 0.09971 pF             | 13.2      | 0.01 ns, 0.09971 pF            | 46.82         | 10.8       | 138.35            | 14.6     | 10.6      | not covered       | 102.38      |
@@ -169,13 +143,9 @@ The 192 rows below are sorted by worst slowdown, the largest percentage first an
 | fa_1     | A to COUT                       | fall | ff_cdm_10y | cdm 10 y | 75.27        | 8.8         | 1.5 ns, 0.0998 pF              | 13.0      | 1.5 ns, 0.0005 pF              | 27.36         | 10.0       | 3.16              | 3.2      | 9.4       | not covered       | 43.63       |
 | nand3b_1 | A_N to Y                        | fall | ff_cdm_10y | cdm 10 y | 53.03        | 10.1        | 1.5 ns, 0.02191 pF             | 12.9      | 1.5 ns, 0.0005 pF              | 20.74         | 7.2        | 2.19              | 5.4      | 4.4       | not covered       | 31.12       |
 | fa_1     | B to SUM when (!A&!CIN)|(A&CIN) | fall | ff_cdm_10y | cdm 10 y | 78.70        | 8.7         | 1.5 ns, 0.09971 pF             | 12.3      | 1.5 ns, 0.001065 pF            | 31.25         | 10.3       | 3.43              | 8.6      | 9.7       | not covered       | 44.05       |
-| a2bb2o_4 | A2_N to X                       | fall | tt_10y     | cdm 10 y | 22.85        | 3.9         | 0.01 ns, 0.4932 pF             | 12.0      | 0.01 ns, 0.0005 pF             | 18.15         | 8.4        | 2.73              | 2.9      | 11.0      | not covered       | 10.68       |
 | fa_1     | CIN to SUM when (!A&!B)|(A&B)   | fall | ff_cdm_10y | cdm 10 y | 78.14        | 8.2         | 1.5 ns, 0.09965 pF             | 11.7      | 0.01 ns, 0.001065 pF           | 29.04         | 9.4        | 4.05              | 5.3      | 10.4      | not covered       | 39.62       |
 | fa_1     | CIN to COUT                     | fall | ff_cdm_10y | cdm 10 y | 75.19        | 8.3         | 1.5 ns, 0.09976 pF             | 11.6      | 1.5 ns, 0.001065 pF            | 22.93         | 8.8        | 3.83              | 1.9      | 9.5       | not covered       | 39.37       |
-| a2bb2o_4 | A2_N to X                       | fall | ff_cdm_10y | cdm 10 y | 18.00        | 4.8         | 0.01 ns, 0.3996 pF             | 11.5      | 0.01 ns, 0.003375 pF           | 12.26         | 7.2        | 2.59              | 4.1      | 10.6      | not covered       | 7.94        |
-| a2bb2o_4 | A1_N to X                       | fall | tt_10y     | cdm 10 y | 22.44        | 3.8         | 0.01 ns, 0.4932 pF             | 11.4      | 0.01 ns, 0.0005 pF             | 17.75         | 7.5        | 2.72              | 2.9      | 11.0      | not covered       | 10.12       |
 | fa_1     | B to COUT                       | fall | ff_cdm_10y | cdm 10 y | 76.18        | 8.3         | 1.5 ns, 0.09969 pF             | 11.4      | 1.5 ns, 0.001065 pF            | 24.74         | 9.1        | 3.77              | 4.9      | 9.6       | not covered       | 39.56       |
-| a2bb2o_4 | A1_N to X                       | fall | ff_cdm_10y | cdm 10 y | 17.72        | 4.7         | 0.01 ns, 0.3996 pF             | 11.1      | 0.01 ns, 0.003375 pF           | 12.14         | 7.3        | 2.59              | 4.1      | 10.4      | not covered       | 7.55        |
 | fa_1     | B to SUM when (!A&CIN)|(A&!CIN) | fall | tt_10y     | cdm 10 y | 33.67        | 4.8         | 0.01 ns, 0.123 pF              | 10.3      | 0.01 ns, 0.001098 pF           | 28.13         | 6.9        | 4.16              | 2.9      | 9.2       | not covered       | 14.39       |
 | fa_1     | CIN to SUM when (!A&B)|(A&!B)   | fall | tt_10y     | cdm 10 y | 33.16        | 4.7         | 0.02046 ns, 0.1229 pF          | 10.3      | 0.01 ns, 0.001098 pF           | 27.05         | 6.7        | 3.77              | 12.9     | 9.5       | not covered       | 14.11       |
 | fa_1     | A to SUM when (!B&CIN)|(B&!CIN) | fall | tt_10y     | cdm 10 y | 28.73        | 4.2         | 0.02046 ns, 0.1231 pF          | 9.4       | 0.01 ns, 0.0005 pF             | 24.50         | 6.0        | 4.52              | 3.2      | 8.8       | not covered       | 10.96       |
@@ -220,23 +190,16 @@ The 192 rows below are sorted by worst slowdown, the largest percentage first an
 | o311ai_2 | A1 to Y                         | fall | tt_10y     | cdm 10 y | -1.73        | -1.1        | 0.1752 ns, 0.01793 pF          | -0.4      | 0.7332 ns, 0.07505 pF          | -1.95         | -2.1       | -1.53             | -4.5     | -0.5      | covered           |             |
 | o311ai_2 | A1 to Y                         | fall | ff_cdm_10y | cdm 10 y | -1.07        | -0.8        | 0.1752 ns, 0.03121 pF          | -0.4      | 0.3584 ns, 0.06215 pF          | -1.82         | -2.5       | -0.41             | -0.1     | -0.5      | covered           |             |
 | o311ai_2 | C1 to Y                         | fall | ff_vdm_10y | vdm 10 y | -2.82        | -14.2       | 0.01 ns, 0.0005 pF             | -0.6      | 0.9249 ns, 0.1905 pF           | -5.32         | -6.8       | 8.62              | 3.3      | 6.0       | covered           |             |
-| mux2i_1  | S to Y when !A0&A1              | fall | ff_vdm_10y | vdm 10 y | -1.42        | -3.7        | 0.04185 ns, 0.003569 pF        | -0.6      | 0.3584 ns, 0.04904 pF          | -2.49         | -3.8       | 1.78              | 0.8      | 6.7       | open (wired view) |             |
 | o311ai_2 | B1 to Y                         | fall | ff_vdm_10y | vdm 10 y | -2.88        | -11.9       | 0.01 ns, 0.0005 pF             | -0.6      | 0.9249 ns, 0.1891 pF           | -4.56         | -5.8       | 4.04              | 1.9      | -0.3      | covered           |             |
-| mux2i_1  | A1 to Y                         | fall | ff_vdm_10y | vdm 10 y | -1.52        | -3.9        | 0.04185 ns, 0.003547 pF        | -0.6      | 0.3584 ns, 0.04834 pF          | -3.14         | -4.1       | 9.91              | 4.3      | -1.8      | covered           |             |
-| mux2i_1  | A0 to Y                         | fall | ff_vdm_10y | vdm 10 y | -1.53        | -4.0        | 0.04185 ns, 0.003547 pF        | -0.6      | 0.3584 ns, 0.04834 pF          | -3.15         | -4.2       | 9.90              | 4.3      | 2.7       | covered           |             |
 | o311ai_2 | A2 to Y                         | fall | ff_vdm_10y | vdm 10 y | -2.04        | -3.9        | 0.08563 ns, 0.003944 pF        | -0.9      | 0.5458 ns, 0.06193 pF          | -2.66         | -4.3       | -0.69             | -0.3     | -0.1      | covered           |             |
 | o311ai_2 | A1 to Y                         | fall | ff_vdm_10y | vdm 10 y | -3.26        | -10.8       | 0.02046 ns, 0.0005 pF          | -1.4      | 0.5458 ns, 0.06215 pF          | -5.39         | -7.1       | -2.59             | -10.3    | 0.6       | covered           |             |
 
 ## 3. Notes
 
-36 rows are covered, 150 are not covered and 6 are open until the wired view is built.
+34 rows are covered, 121 are not covered and 5 are open until the wired view is built.
 
 The following arcs age on an internal node, as read from the plain netlist of the fresh corner:
 
-- a2bb2o_4 A1_N to X
-- a2bb2o_4 A2_N to X
-- a2bb2o_4 B1 to X
-- a2bb2o_4 B2 to X
 - buf_1 A to X
 - ebufn_8 A to Z
 - ebufn_8 TE_B to Z
@@ -255,6 +218,12 @@ Loads of three-state outputs are given as external load.
 
 The following were left out on rows of the pending list:
 
-- corner ss left out, library:corner:ss on signoff/pending:7: signoff's kit median error at ss is 28.40% for the nine cells against 25% (reference check of signoff/snag.toml as at e69bc29, ss included, on the characterisation of the run at c0080cf; per cell fa_1 33.79%, o311ai_2 32.84%, a2bb2o_4 31.22%, ebufn_8 39.90%), so ss is left out of the whole library's files and signoff/snag.toml; the CI sample keeps it at 22.95%
-- corner ss_cdm_10y left out, library:corner:ss_cdm_10y on signoff/pending:8: left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)
-- corner ss_vdm_10y left out, library:corner:ss_vdm_10y on signoff/pending:9: left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)
+- a2bb2o_4 at tt left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/tt/present on signoff/pending:12: the a2bb2o_4 path of path.v from a falling input replays at 382.58 ps against OpenSTA's 426.45 ps (-10.29%, gate 10%) in snag path --cells library of the release run at 78ffb9f, because the A1_N to X fall table holds the slowest side state (B2 high) and the path ties B1 and B2 low (design review R35); left out of the tt library until the arc's timing depends on the side state
+- a2bb2o_4 at tt_10y left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/tt_10y/present on signoff/pending:14: the a2bb2o_4 path of path.v from a falling input replays at 421.28 ps against OpenSTA's 473.52 ps (-11.03%, gate 10%) in snag path --cells library of the release run at 78ffb9f, because the A1_N to X fall table holds the slowest side state (B2 high) and the path ties B1 and B2 low (design review R35); left out of the tt_10y library until the arc's timing depends on the side state
+- corner ss left out, library:corner:ss on signoff/pending:6: signoff's kit median error at ss is 28.40% for the nine cells against 25% (reference check of signoff/snag.toml as at e69bc29, ss included, on the characterisation of the run at c0080cf; per cell fa_1 33.79%, o311ai_2 32.84%, a2bb2o_4 31.22%, ebufn_8 39.90%), so ss is left out of the whole library's files and signoff/snag.toml; the CI sample keeps it at 22.95%
+- corner ss_cdm_10y left out, library:corner:ss_cdm_10y on signoff/pending:7: left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)
+- corner ss_vdm_10y left out, library:corner:ss_vdm_10y on signoff/pending:8: left out with its fresh corner ss, whose kit median misses 25% for the nine cells (28.40%)
+- a2bb2o_4 at ff left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ff/present on signoff/pending:13: the a2bb2o_4 path of path.v from a falling input replays at 300.46 ps against OpenSTA's 334.62 ps (-10.21%, gate 10%) in snag path --cells library of the release run at 78ffb9f, because the A1_N to X fall table holds the slowest side state (B2 high) and the path ties B1 and B2 low (design review R35); left out of the ff library until the arc's timing depends on the side state
+- a2bb2o_4 at ff_cdm_10y left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ff_cdm_10y/present on signoff/pending:15: the a2bb2o_4 path of path.v from a falling input replays at 330.22 ps against OpenSTA's 369.81 ps (-10.71%, gate 10%) in snag path --cells library of the release run at 78ffb9f, because the A1_N to X fall table holds the slowest side state (B2 high) and the path ties B1 and B2 low (design review R35); left out of the ff_cdm_10y library until the arc's timing depends on the side state
+- mux2i_1 at ff_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__mux2i_1/ff_vdm_10y/present on signoff/pending:17: the mux2i_1 path of path.v from a rising input replays at 261.40 ps against OpenSTA's 296.27 ps (-11.77%, gate 10%) in snag path --cells library of the release run at 78ffb9f, because the A0 to Y rise table holds the slowest side state (A1 high) and the path ties A1 low (design review R35); left out of the ff_vdm_10y library until the arc's timing depends on the side state
+- a2bb2o_4 at ff_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ff_vdm_10y/present on signoff/pending:16: the a2bb2o_4 path of path.v from a falling input replays at 413.95 ps against OpenSTA's 472.30 ps (-12.36%, gate 10%) in snag path --cells library of the release run at 78ffb9f, because the A1_N to X fall table holds the slowest side state (B2 high) and the path ties B1 and B2 low (design review R35); left out of the ff_vdm_10y library until the arc's timing depends on the side state

@@ -63,15 +63,14 @@ The three_state_disable tables of `build/lib` are compared with the kit's at eve
 
 ## 2. Whole library
 
-Written by `snag report reference --cells library` from `build/signoff/snag/report.json` and the reference tables of the run of `signoff run signoff/snag.toml` at commit 78ffb9f.
+Written by `snag report reference --cells library` from `build/signoff/snag/report.json` and the reference tables of the run of `signoff run signoff/snag.toml` at commit d36cd3c.
 
 ### 2.1 tt
 
-signoff reports a pooled median error of 13.62% at tt. The medians below are taken from the 11828 entries of its reference table.
+signoff reports a pooled median error of 12.97% at tt. The medians below are taken from the 10740 entries of its reference table.
 
 | group | entries | median (%) |
 |---|---|---|
-| a2bb2o_4 | 1088 | 16.12 |
 | buf_1 | 320 | 11.88 |
 | ebufn_8 | 676 | 32.21 |
 | fa_1 | 2784 | 18.04 |
@@ -80,8 +79,8 @@ signoff reports a pooled median error of 13.62% at tt. The medians below are tak
 | nand2_1 | 1152 | 6.26 |
 | nand3b_1 | 1440 | 7.10 |
 | o311ai_2 | 1920 | 18.45 |
-| output rising | 5914 | 12.08 |
-| output falling | 5914 | 15.59 |
+| output rising | 5370 | 11.01 |
+| output falling | 5370 | 15.21 |
 
 ### 2.2 ss
 
@@ -89,11 +88,10 @@ ss is left out of `signoff/snag.toml`, so signoff reports no median there. Its r
 
 ### 2.3 ff
 
-signoff reports a pooled median error of 12.02% at ff. The medians below are taken from the 14168 entries of its reference table.
+signoff reports a pooled median error of 12.45% at ff. The medians below are taken from the 12880 entries of its reference table.
 
 | group | entries | median (%) |
 |---|---|---|
-| a2bb2o_4 | 1288 | 9.31 |
 | buf_1 | 480 | 8.25 |
 | ebufn_8 | 876 | 25.81 |
 | fa_1 | 3220 | 12.05 |
@@ -102,5 +100,5 @@ signoff reports a pooled median error of 12.02% at ff. The medians below are tak
 | nand2_1 | 1152 | 13.40 |
 | nand3b_1 | 1584 | 11.67 |
 | o311ai_2 | 2688 | 13.40 |
-| output rising | 7084 | 12.65 |
-| output falling | 7084 | 11.51 |
+| output rising | 6440 | 13.35 |
+| output falling | 6440 | 11.59 |

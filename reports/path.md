@@ -71,21 +71,33 @@ The findings hold no rows for the arcs of these paths at ss_cdm_10y, ss_vdm_10y,
 
 ## 2. Whole library
 
-Written by `snag report path` from `build/path/paths.csv` of `snag path --cells library` at commit 78ffb9f, design `tests/cases/designs/path.v`. Corners replayed: tt, ff, tt_10y, ff_cdm_10y, ff_vdm_10y. Corners left out on the pending list: ss, ss_cdm_10y, ss_vdm_10y.
+Written by `snag report path` from `build/path/paths.csv` of `snag path --cells library` at commit 14d9220, design `tests/cases/designs/path.v`. Corners replayed: tt, ff, tt_10y, ff_cdm_10y, ff_vdm_10y.
+
+Left out on the pending list:
+
+- tt: path path_a2bb2o_4 left out with its cell, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/tt/present
+- ss: left out, library:corner:ss on line 6 of the pending list
+- ff: path path_a2bb2o_4 left out with its cell, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ff/present
+- tt_10y: path path_a2bb2o_4 left out with its cell, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/tt_10y/present
+- ss_cdm_10y: left out, library:corner:ss_cdm_10y on line 7 of the pending list
+- ss_vdm_10y: left out, library:corner:ss_vdm_10y on line 8 of the pending list
+- ff_cdm_10y: path path_a2bb2o_4 left out with its cell, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ff_cdm_10y/present
+- ff_vdm_10y: path path_mux2i_1 left out with its cell, snag:liberty:sky130_fd_sc_hd__mux2i_1/ff_vdm_10y/present
+- ff_vdm_10y: path path_a2bb2o_4 left out with its cell, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ff_vdm_10y/present
 
 ### 2.1 Accuracy
 
 The worst error at each corner is given below, as replayed delay over OpenSTA's arrival less one. The gate is 10%.
 
-| corner     | replays | worst error (%) | path          | input edge | verdict |
-|------------|---------|-----------------|---------------|------------|---------|
-| tt         | 12      | -10.29          | path_a2bb2o_4 | fall       | miss    |
-| ff         | 12      | -10.21          | path_a2bb2o_4 | fall       | miss    |
-| tt_10y     | 12      | -11.03          | path_a2bb2o_4 | fall       | miss    |
-| ff_cdm_10y | 12      | -10.71          | path_a2bb2o_4 | fall       | miss    |
-| ff_vdm_10y | 12      | -12.36          | path_a2bb2o_4 | fall       | miss    |
+| corner     | replays | worst error (%) | path         | input edge | verdict |
+|------------|---------|-----------------|--------------|------------|---------|
+| tt         | 10      | -7.10           | path_mux2i_1 | rise       | pass    |
+| ff         | 10      | -8.41           | path_mux2i_1 | rise       | pass    |
+| tt_10y     | 10      | -8.27           | path_mux2i_1 | rise       | pass    |
+| ff_cdm_10y | 10      | -9.63           | path_mux2i_1 | rise       | pass    |
+| ff_vdm_10y | 8       | -3.38           | path_fa_1    | fall       | pass    |
 
-Replays that miss the gate: path_a2bb2o_4 fall at tt (-10.29%), path_a2bb2o_4 fall at ff (-10.21%), path_a2bb2o_4 fall at tt_10y (-11.03%), path_a2bb2o_4 fall at ff_cdm_10y (-10.71%), path_mux2i_1 rise at ff_vdm_10y (-11.77%), path_a2bb2o_4 fall at ff_vdm_10y (-12.36%).
+No replay misses the gate.
 
 ### 2.2 Path slowdown
 
@@ -99,8 +111,6 @@ The slowdown of each path at each aged corner is given below, aged less fresh, b
 | path_ebufn_8  | fall       | tt_10y     | 310.3         | 334.8        | 314.0        | 338.0       | 24.6      | 7.92          | 24.0     | 7.64         | no        |
 | path_mux2i_1  | rise       | tt_10y     | 304.7         | 330.2        | 283.1        | 302.9       | 25.5      | 8.37          | 19.8     | 7.00         | no        |
 | path_mux2i_1  | fall       | tt_10y     | 289.9         | 315.1        | 291.3        | 316.4       | 25.2      | 8.69          | 25.1     | 8.62         | no        |
-| path_a2bb2o_4 | rise       | tt_10y     | 344.2         | 369.1        | 344.8        | 369.6       | 24.9      | 7.22          | 24.8     | 7.19         | no        |
-| path_a2bb2o_4 | fall       | tt_10y     | 426.5         | 473.5        | 382.6        | 421.3       | 47.1      | 11.04         | 38.7     | 10.12        | no        |
 | path_fa_1     | rise       | tt_10y     | 551.7         | 615.0        | 556.4        | 619.7       | 63.3      | 11.48         | 63.3     | 11.37        | no        |
 | path_fa_1     | fall       | tt_10y     | 363.3         | 388.0        | 344.6        | 369.1       | 24.7      | 6.80          | 24.5     | 7.09         | no        |
 | path_o311ai_2 | rise       | tt_10y     | 394.0         | 433.4        | 394.1        | 432.8       | 39.4      | 10.00         | 38.7     | 9.82         | no        |
@@ -111,8 +121,6 @@ The slowdown of each path at each aged corner is given below, aged less fresh, b
 | path_ebufn_8  | fall       | ff_cdm_10y | 240.6         | 259.7        | 240.6        | 259.5       | 19.1      | 7.93          | 18.8     | 7.83         | no        |
 | path_mux2i_1  | rise       | ff_cdm_10y | 220.8         | 239.6        | 202.3        | 216.5       | 18.8      | 8.49          | 14.3     | 7.05         | no        |
 | path_mux2i_1  | fall       | ff_cdm_10y | 226.6         | 246.8        | 225.6        | 245.4       | 20.2      | 8.91          | 19.9     | 8.82         | no        |
-| path_a2bb2o_4 | rise       | ff_cdm_10y | 251.7         | 270.1        | 249.4        | 267.3       | 18.4      | 7.29          | 17.9     | 7.19         | no        |
-| path_a2bb2o_4 | fall       | ff_cdm_10y | 334.6         | 369.8        | 300.5        | 330.2       | 35.2      | 10.52         | 29.8     | 9.91         | no        |
 | path_fa_1     | rise       | ff_cdm_10y | 388.4         | 426.3        | 389.1        | 427.0       | 38.0      | 9.78          | 37.8     | 9.73         | no        |
 | path_fa_1     | fall       | ff_cdm_10y | 271.9         | 291.1        | 260.4        | 279.9       | 19.2      | 7.08          | 19.5     | 7.47         | no        |
 | path_o311ai_2 | rise       | ff_cdm_10y | 288.9         | 318.0        | 287.4        | 316.3       | 29.1      | 10.05         | 28.8     | 10.03        | no        |
@@ -121,10 +129,6 @@ The slowdown of each path at each aged corner is given below, aged less fresh, b
 | path_nand3b_1 | fall       | ff_vdm_10y | 216.0         | 278.1        | 215.4        | 276.5       | 62.1      | 28.73         | 61.1     | 28.36        | no        |
 | path_ebufn_8  | rise       | ff_vdm_10y | 248.8         | 336.4        | 248.2        | 334.1       | 87.6      | 35.22         | 85.9     | 34.61        | no        |
 | path_ebufn_8  | fall       | ff_vdm_10y | 240.6         | 312.9        | 240.6        | 311.1       | 72.3      | 30.03         | 70.5     | 29.30        | no        |
-| path_mux2i_1  | rise       | ff_vdm_10y | 220.8         | 296.3        | 202.3        | 261.4       | 75.4      | 34.16         | 59.1     | 29.24        | no        |
-| path_mux2i_1  | fall       | ff_vdm_10y | 226.6         | 303.2        | 225.6        | 300.1       | 76.5      | 33.78         | 74.6     | 33.06        | no        |
-| path_a2bb2o_4 | rise       | ff_vdm_10y | 251.7         | 326.0        | 249.4        | 321.9       | 74.3      | 29.50         | 72.5     | 29.06        | no        |
-| path_a2bb2o_4 | fall       | ff_vdm_10y | 334.6         | 472.3        | 300.5        | 413.9       | 137.7     | 41.15         | 113.5    | 37.77        | no        |
 | path_fa_1     | rise       | ff_vdm_10y | 388.4         | 540.6        | 389.1        | 540.8       | 152.2     | 39.19         | 151.7    | 38.98        | no        |
 | path_fa_1     | fall       | ff_vdm_10y | 271.9         | 344.4        | 260.4        | 332.8       | 72.6      | 26.70         | 72.3     | 27.77        | no        |
 | path_o311ai_2 | rise       | ff_vdm_10y | 288.9         | 408.5        | 287.4        | 407.3       | 119.6     | 41.40         | 119.8    | 41.70        | no        |
@@ -142,8 +146,6 @@ The sums of the median and of the worst Δ of the path's five arcs over their gr
 | path_ebufn_8  | fall       | tt_10y     | 24.6      | 24.0     | 75.8                | 505.7              |
 | path_mux2i_1  | rise       | tt_10y     | 25.5      | 19.8     | 85.1                | 422.5              |
 | path_mux2i_1  | fall       | tt_10y     | 25.2      | 25.1     | 101.3               | 586.1              |
-| path_a2bb2o_4 | rise       | tt_10y     | 24.9      | 24.8     | 61.0                | 462.4              |
-| path_a2bb2o_4 | fall       | tt_10y     | 47.1      | 38.7     | 120.2               | 609.3              |
 | path_fa_1     | rise       | tt_10y     | 63.3      | 63.3     | 109.8               | 590.6              |
 | path_fa_1     | fall       | tt_10y     | 24.7      | 24.5     | 139.7               | 590.5              |
 | path_o311ai_2 | rise       | tt_10y     | 39.4      | 38.7     | 89.1                | 463.0              |
@@ -154,8 +156,6 @@ The sums of the median and of the worst Δ of the path's five arcs over their gr
 | path_ebufn_8  | fall       | ff_cdm_10y | 19.1      | 18.8     | 66.4                | 352.7              |
 | path_mux2i_1  | rise       | ff_cdm_10y | 18.8      | 14.3     | 67.3                | 294.1              |
 | path_mux2i_1  | fall       | ff_cdm_10y | 20.2      | 19.9     | 73.8                | 410.9              |
-| path_a2bb2o_4 | rise       | ff_cdm_10y | 18.4      | 17.9     | 63.5                | 318.3              |
-| path_a2bb2o_4 | fall       | ff_cdm_10y | 35.2      | 29.8     | 87.1                | 429.1              |
 | path_fa_1     | rise       | ff_cdm_10y | 38.0      | 37.8     | 67.2                | 398.6              |
 | path_fa_1     | fall       | ff_cdm_10y | 19.2      | 19.5     | 109.1               | 410.5              |
 | path_o311ai_2 | rise       | ff_cdm_10y | 29.1      | 28.8     | 86.2                | 334.0              |
@@ -164,10 +164,6 @@ The sums of the median and of the worst Δ of the path's five arcs over their gr
 | path_nand3b_1 | fall       | ff_vdm_10y | 62.1      | 61.1     | 231.8               | 1275.0             |
 | path_ebufn_8  | rise       | ff_vdm_10y | 87.6      | 85.9     | 188.6               | 1504.1             |
 | path_ebufn_8  | fall       | ff_vdm_10y | 72.3      | 70.5     | 247.8               | 1365.8             |
-| path_mux2i_1  | rise       | ff_vdm_10y | 75.4      | 59.1     | 248.7               | 1144.9             |
-| path_mux2i_1  | fall       | ff_vdm_10y | 76.5      | 74.6     | 267.3               | 1561.7             |
-| path_a2bb2o_4 | rise       | ff_vdm_10y | 74.3      | 72.5     | 230.4               | 1232.2             |
-| path_a2bb2o_4 | fall       | ff_vdm_10y | 137.7     | 113.5    | 321.7               | 1636.6             |
 | path_fa_1     | rise       | ff_vdm_10y | 152.2     | 151.7    | 253.5               | 1533.6             |
 | path_fa_1     | fall       | ff_vdm_10y | 72.6      | 72.3     | 390.1               | 1542.1             |
 | path_o311ai_2 | rise       | ff_vdm_10y | 119.6     | 119.8    | 314.1               | 1291.0             |
