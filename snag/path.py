@@ -261,9 +261,9 @@ def run_sta(library_path, path, folder, process):
                SNAG_PATH_REPORT=str(report.resolve()))
     command = [tool("sta"), "-no_init", "-no_splash", "-exit", str(SCRIPT.resolve())]
     with open(log_path, "w") as log:
-        process = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=log,
-                                 stderr=subprocess.STDOUT)
-    check_log(log_path, process.returncode)
+        finished = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=log,
+                                  stderr=subprocess.STDOUT)
+    check_log(log_path, finished.returncode)
     timing = read_report(report, path.module)
     decks = {}
     for edge in EDGES:
