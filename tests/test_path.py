@@ -63,17 +63,14 @@ def test_choose_design_by_cell_set():
     assert design == replay.LIBRARY_DESIGN and len(paths) == 6
 
 
-MODULE = """module path_nand3b_1 (path_in, path_out);
-  input  path_in;
-  output path_out;
-  wire   n1, n2, n3, n4;
-  sky130_fd_sc_hd__buf_1    s1 (.A(path_in), .X(n1));
-  sky130_fd_sc_hd__inv_1    s2 (.A(n1), .Y(n2));
-  sky130_fd_sc_hd__nand3b_1 s3 (.A_N(n2), .B(1'b1), .C(1'b1), .Y(n3));
-  sky130_fd_sc_hd__nand2_1  s4 (.A(n3), .B(1'b1), .Y(n4));
-  sky130_fd_sc_hd__buf_1    s5 (.A(n4), .X(path_out));
-endmodule
-"""
+def ci_module(name):
+    """One module of path_ci.v, from its module line to its endmodule."""
+    text = (DESIGNS / "path_ci.v").read_text()
+    start = text.index(f"module {name} ")
+    return text[start:text.index("endmodule\n", start) + len("endmodule\n")]
+
+
+MODULE = ci_module("path_nand3b_1")
 
 
 @pytest.mark.parametrize("old, new, message", [
