@@ -164,6 +164,19 @@ ff_vdm_10y    ff       1.95        −40        10 y, VDM factor 3
 
 Every sensitising side state of an arc is simulated, and a timing group without ``when`` holds at each grid point the slowest of them. Each grid point is one transient in which the input makes both edges. One ngspice process holds one cell at one corner, loads the models once and steps through the side states and grid points with ``alterparam`` and ``reset``. Every run loads the PDK's own ngspice settings (``libs.tech/ngspice/spinit``).
 
+A batch writes ``result.json`` in its run folder, and a later run reuses it when its key is unchanged. The key is a digest of what ngspice reads and of the code that writes the deck and reads its output, as listed below. Comment lines and the deck's title never enter it, so the provenance lines of the generated netlists and aged model copies (command and commit) do not run a batch again, while a changed ``delvto`` digit or device line does (``tests/test_batch.py``). ``.ci/run`` empties ``build/char`` first, so every landing runs every batch in ngspice.
+
+=================================  ==============================================================
+Part of the key                    Taken as
+=================================  ==============================================================
+spinit, deck                       statement lines, blanks collapsed, without the title
+netlist and every included file    statement lines, blanks collapsed, recursively
+kit model files of the process     statement lines, read once per process
+corner                             name, process, supply, temperature, scheme, life
+code                               ``snag/decks/*.sp`` and ``deck.py``, ``batch.py``, ``plan.py``,
+                                   ``spice.py`` byte for byte
+=================================  ==============================================================
+
 Fresh and aged tables are compared at simulated points, so each arc has one grid per process. The grid is set by the values below.
 
 ======================================  ==========================================================

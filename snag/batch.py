@@ -389,15 +389,27 @@ class Runner:
     def __init__(self, jobs, progress):
         self.pool = ThreadPoolExecutor(max_workers=max(jobs, 1))
         self.progress = progress
+        self.lock = threading.Lock()
+        self.ran = 0
+        self.reused = 0
 
     def submit(self, batch):
         self.progress.add()
 
         def work():
+            label = f"{batch.corner.name} {short(batch.plan.name)} {batch.name}"
             try:
-                return execute(batch)
-            finally:
-                self.progress.finish(f"{batch.corner.name} {short(batch.plan.name)} {batch.name}")
+                result = execute(batch)
+            except BaseException:
+                self.progress.finish(label)
+                raise
+            with self.lock:
+                if result["reused"]:
+                    self.reused += 1
+                else:
+                    self.ran += 1
+            self.progress.finish(label + (" reused" if result["reused"] else ""))
+            return result
 
         return self.pool.submit(work)
 

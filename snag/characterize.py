@@ -273,7 +273,8 @@ def build(cells, corners_selected, corners_all, jobs=1):
     runner.close()
     progress.close()
     print(f"characterize: {len(written)} of {len(tasks)} cell corners written in "
-          f"{time.monotonic() - started:.1f} s", file=sys.stderr)
+          f"{time.monotonic() - started:.1f} s, {runner.ran} batches run in ngspice and "
+          f"{runner.reused} reused", file=sys.stderr)
     if failures:
         raise SnagError("characterisation failed for " + "; ".join(failures))
     return written

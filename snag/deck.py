@@ -3,14 +3,15 @@
 # ---------------------------------------------------------------------------
 import hashlib
 import string
+from functools import lru_cache
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import grid, logic
-from .config import SnagError
+from .config import SnagError, pdk_path
 from .plan import (Point, capacitance_states, leakage_states, need_netlist, off_capacitance_states, point_arc,
                    point_sense, state_key)
-from .spice import included_files, kit_init, model_include
+from .spice import INCLUDE, included_files, kit_init, model_include
 
 DECKS   = Path(__file__).resolve().parent / "decks"
 COMMAND = "python3 -m snag characterize"
@@ -366,13 +367,78 @@ def deck_text(batch, scale=1.0):
     )
 
 
-def batch_hash(batch):
-    digest = hashlib.sha256(kit_init().encode())
-    digest.update(deck_text(batch).encode())
-    netlist = need_netlist(batch.corner, batch.plan.name)
-    for path in [netlist] + included_files(netlist):
-        digest.update(path.read_bytes())
+# ---------------------------------------------------------------------------
+# Cache key
+# ---------------------------------------------------------------------------
+# A batch is run again when anything ngspice reads changes, or the code that
+# renders its deck or turns its output into results. Comment lines never
+# enter the key, so the provenance lines of generated netlists and model
+# copies (command, commit) do not run a batch again.
+
+PACKAGE     = Path(__file__).resolve().parent
+KEY_SOURCES = tuple(PACKAGE / name for name in ("deck.py", "batch.py", "plan.py", "spice.py"))
+
+
+def spice_lines(text, title=False):
+    """The lines of a SPICE text that ngspice reads: no comment or blank line, blanks collapsed.
+
+    A deck's first line is its title, which ngspice never reads as a statement.
+    """
+    lines = text.splitlines()[1:] if title else text.splitlines()
+    return "\n".join(" ".join(line.split()) for line in lines
+                     if line.strip() and not line.lstrip().startswith("*"))
+
+
+def read_files(path, seen=None):
+    """A SPICE file and every file its .include lines name, depth first, each once."""
+    seen = [] if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return seen
+    seen.append(path)
+    for included in included_files(path):
+        read_files(included, seen)
+    return seen
+
+
+@lru_cache(maxsize=None)
+def kit_digest(path, size, mtime_ns):
+    """Digest of a kit file's statements; the PDK is read-only, so its files are read once."""
+    return hashlib.sha256(spice_lines(Path(path).read_text(errors="replace")).encode()).hexdigest()
+
+
+def file_digest(path):
+    path = Path(path)
+    if path.is_relative_to(pdk_path().resolve()):
+        status = path.stat()
+        return kit_digest(str(path), status.st_size, status.st_mtime_ns)
+    return hashlib.sha256(spice_lines(path.read_text(errors="replace")).encode()).hexdigest()
+
+
+def source_digest(paths=None):
+    """Digest of the deck templates and the modules that render decks and read their output."""
+    paths = list(paths or KEY_SOURCES) + sorted(DECKS.glob("*.sp"))
+    digest = hashlib.sha256()
+    for path in paths:
+        digest.update(Path(path).name.encode() + b"\0" + Path(path).read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def batch_hash(batch, sources=None):
+    """Key of a batch's result: spinit, deck, included files, corner and the source digest."""
     corner = batch.corner
-    digest.update(repr((corner.name, corner.process, corner.vdd, corner.temp,
-                        corner.scheme, corner.life)).encode())
+    netlist = need_netlist(corner, batch.plan.name)
+    deck = deck_text(batch)
+    models = [match.group(1) for line in model_include(corner.process).splitlines()
+              if (match := INCLUDE.match(line.strip()))]
+    files = []
+    for path in [*models, netlist]:
+        read_files(path, files)
+
+    digest = hashlib.sha256()
+    parts = [spice_lines(kit_init()), spice_lines(deck, title=True), source_digest(sources),
+             repr((corner.name, corner.process, corner.vdd, corner.temp, corner.scheme, corner.life))]
+    parts += [f"{path}\0{file_digest(path)}" for path in files]
+    for part in parts:
+        digest.update(part.encode() + b"\0")
     return digest.hexdigest()

@@ -126,7 +126,7 @@ def escaped(text):
 # Characterisation cost
 # ---------------------------------------------------------------------------
 
-COUNTS = ("model_loads", "transients")
+COUNTS = ("model_loads", "transients", "batches", "reused")
 TIMES  = ("core_seconds", "model_load_seconds", "peak_memory_mb")
 CI_WALL = REPORTS / "ci_wall.csv"
 CI_WALL_COLUMNS = ["commit", "cores", "wall_s", "exit", "verdict", "timed_by"]
@@ -155,6 +155,8 @@ class Cost(NamedTuple):
     load_seconds: float
     transient_seconds: float
     memory_mb: float
+    batches: int = 0
+    reused: int = 0
 
 
 def read_runs(path):
@@ -263,8 +265,11 @@ def cost_rows(cells, corners):
                 raise SnagError(f"{path}: {loads} model loads of "
                                 f"{per_load:.2f} s leave no time for {transients} transients in "
                                 f"{total:.2f} core-s (more workers than cores?)")
+            if runs["reused"] > runs["batches"]:
+                raise SnagError(f"{path}: {runs['reused']} of {runs['batches']} batches reused")
             rows.append(Cost(corner, short(name), loads, transients, total, per_load,
-                             (total - loads * per_load) / transients, runs["peak_memory_mb"]))
+                             (total - loads * per_load) / transients, runs["peak_memory_mb"],
+                             runs["batches"], runs["reused"]))
     return rows
 
 
@@ -285,19 +290,22 @@ def ci_cost_section(rows, timed, wall):
         f"Written by `snag report cost --cells ci` from `build/char/*/*.json` of the flow run at "
         f"commit {commit()}. The cost of each corner and cell is given below.",
         "",
-        "| corner | cell | model loads | transients | core-s | s per load | core-s per transient | peak MB |",
-        "|---|---|---|---|---|---|---|---|",
+        "| corner | cell | batches | reused | model loads | transients | core-s | s per load | "
+        "core-s per transient | peak MB |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
-        lines.append(f"| {row.corner} | {row.cell} | {row.loads} | {row.transients} | {row.core_seconds:.1f} | "
-                     f"{row.load_seconds:.2f} | {row.transient_seconds:.3f} | {row.memory_mb:.0f} |")
+        lines.append(f"| {row.corner} | {row.cell} | {row.batches} | {row.reused} | {row.loads} | "
+                     f"{row.transients} | {row.core_seconds:.1f} | {row.load_seconds:.2f} | "
+                     f"{row.transient_seconds:.3f} | {row.memory_mb:.0f} |")
     lines += ["", "The totals by corner and by cell are given below.", "",
               "| group | core-s |", "|---|---|"]
     for field in ("corner", "cell"):
         for name in dict.fromkeys(getattr(row, field) for row in rows):
             lines.append(f"| {name} | {sum(r.core_seconds for r in rows if getattr(r, field) == name):.1f} |")
     lines += ["",
-              f"Total: {totals_line(rows)}. Peak memory {max(row.memory_mb for row in rows):.0f} MB.",
+              f"Total: {totals_line(rows)}. Peak memory {max(row.memory_mb for row in rows):.0f} MB. "
+              f"{reuse_sentence(rows)}",
               "",
               f"Timed runs of `.ci/run` on a clean clone with an empty HOME, from `{wall}`, which "
               "`bash tests/time_ci CORES` appends to:",
@@ -307,6 +315,15 @@ def ci_cost_section(rows, timed, wall):
         lines.append(f"| {row['commit']} | {row['cores']} | {row['wall_s'] / 60:.1f} min | {row['exit']} | "
                      f"{row['verdict']} | {row['timed_by']} |")
     return lines + [""]
+
+
+def reuse_sentence(rows):
+    batches = sum(row.batches for row in rows)
+    reused = sum(row.reused for row in rows)
+    if not reused:
+        return f"All {batches} batches were run in ngspice by this flow run, none reused."
+    return (f"{reused} of {batches} batches were reused from an earlier run, so their cost is that of "
+            f"the run that made them.")
 
 
 def by_cell(rows):

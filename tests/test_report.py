@@ -297,7 +297,7 @@ def char_result(root, corner, cell, **changes):
     folder = root / "build" / "char" / corner
     folder.mkdir(parents=True, exist_ok=True)
     runs = {"model_loads": 3, "transients": 300, "core_seconds": 44.9, "model_load_seconds": 8.0,
-            "peak_memory_mb": 120.0}
+            "peak_memory_mb": 120.0, "batches": 3, "reused": 0}
     runs.update(changes)
     (folder / f"{cell}.json").write_text(json.dumps({"runs": runs}))
 
@@ -323,9 +323,20 @@ def test_cost_table(tmp_path, monkeypatch):
     assert text.startswith("# Characterisation cost\n")
     assert "`snag report cost --cells ci`" in text
     assert text.endswith("## 2. Whole library\n\nKept library text.\n")
-    assert "| tt | inv_1 | 3 | 300 | 44.9 | 8.00 | 0.070 | 120 |" in text
+    assert "| tt | inv_1 | 3 | 0 | 3 | 300 | 44.9 | 8.00 | 0.070 | 120 |" in text
     assert "Total: 44.9 core-seconds" in text
+    assert "All 3 batches were run in ngspice by this flow run, none reused." in text
     assert "| abc1234 | 2 | 10.0 min | 0 | SIGNOFF OPEN | tests/time_ci |" in text
+
+
+@pytest.mark.parametrize("reused, passes", [(3, True), (4, False)])
+def test_reused_batches_in_the_cost(tmp_path, monkeypatch, reused, passes):
+    if not passes:
+        with pytest.raises(SnagError, match="4 of 3 batches reused"):
+            cost_run(tmp_path, monkeypatch, reused=reused)
+        return
+    text = cost_run(tmp_path, monkeypatch, reused=reused)
+    assert "3 of 3 batches were reused from an earlier run" in text
 
 
 @pytest.mark.parametrize("wall_text, message", [
@@ -349,7 +360,7 @@ def test_cost_without_ci_times_fails(tmp_path, monkeypatch):
 
 def test_cost_just_above_model_loads_passes(tmp_path, monkeypatch):
     text = cost_run(tmp_path, monkeypatch, core_seconds=24.003)
-    assert "| tt | inv_1 | 3 | 300 | 24.0 | 8.00 | 0.000 | 120 |" in text
+    assert "| tt | inv_1 | 3 | 0 | 3 | 300 | 24.0 | 8.00 | 0.000 | 120 |" in text
 
 
 @pytest.mark.parametrize("changes", [{"core_seconds": 24.0}, {"model_load_seconds": 16.3},
@@ -361,7 +372,8 @@ def test_cost_without_transient_time_fails(tmp_path, monkeypatch, changes):
 
 @pytest.mark.parametrize("changes", [{"core_seconds": None}, {"core_seconds": float("nan")},
                                      {"model_loads": 2.5}, {"transients": "300"},
-                                     {"model_load_seconds": -1.0}, {"peak_memory_mb": None}])
+                                     {"model_load_seconds": -1.0}, {"peak_memory_mb": None},
+                                     {"batches": None}, {"reused": -1}])
 def test_cost_with_garbled_runs_fails(tmp_path, monkeypatch, changes):
     with pytest.raises(SnagError, match=f"runs entry {next(iter(changes))} is"):
         cost_run(tmp_path, monkeypatch, **changes)
