@@ -126,7 +126,7 @@ def escaped(text):
 # Characterisation cost
 # ---------------------------------------------------------------------------
 
-COUNTS = ("model_loads", "transients", "batches", "reused")
+COUNTS = ("model_loads", "transients")
 TIMES  = ("core_seconds", "model_load_seconds", "peak_memory_mb")
 CI_WALL = REPORTS / "ci_wall.csv"
 CI_WALL_COLUMNS = ["commit", "cores", "wall_s", "exit", "verdict", "timed_by"]
@@ -265,6 +265,9 @@ def cost_rows(cells, corners):
                 raise SnagError(f"{path}: {loads} model loads of "
                                 f"{per_load:.2f} s leave no time for {transients} transients in "
                                 f"{total:.2f} core-s (more workers than cores?)")
+            for count in ("batches", "reused"):
+                if not isinstance(runs.get(count), int) or runs[count] < 0:
+                    raise SnagError(f"{path}: runs entry {count} is {runs.get(count)!r}")
             if runs["reused"] > runs["batches"]:
                 raise SnagError(f"{path}: {runs['reused']} of {runs['batches']} batches reused")
             rows.append(Cost(corner, short(name), loads, transients, total, per_load,
