@@ -241,6 +241,27 @@ The adopted criterion's offsets from the kit are reported per corner and table i
 
 The disable criterion is checked at tt, 0.1 ns and 10 fF by ``tests/test_three_state.py::test_disable_against_hand_calculation``, which reads the time of each level of A from the waveform of a hand-written deck with the same pull and load and requires agreement within 0.5 ps. The search's own deck, written apart from the characterisation's, gave 69.42 ps (cell_rise) and 55.13 ps (cell_fall) at tt and 10 ps for the adopted candidate, and the characterisation wrote 69.4239 ps and 55.1342 ps at that grid point. ``tests/test_three_state.py::test_enable_starts_at_the_other_rail`` holds the enable delays to hand-written decks with the same initial condition in the same way. The figures of both are in section 8.
 
+The 1→Z table of the aged ff corner goes negative at slow slews. With A high, Z is pulled up through X0, whose gate is the inverted A, in series with X1, whose gate is TE_B itself, while the TE_B inverter drives only the NMOS leg. On a slow ramp the current out of Z therefore falls to the share once TE_B comes within about one X1 threshold of VDD. That threshold (0.94 um PMOS, section 3) is 0.9606 V at ff and 1.2094 V at ff_vdm_10y, after the law's shift of 248.78 mV. The share is reached with TE_B at 1.002 V fresh and at 0.785 V aged, 51% and 40% of the supply, so at 1.5 ns, where TE_B rises at 0.78 V/ns, the aged current is cut 243 ps before TE_B's 50% crossing. The value is physical and is kept. At the slow slews the current falls through the share only once, its enabled value had settled, and at 1.5 ns the cut comes 2.49 ns before the characterisation's window closes, so neither a rebound nor the settle nor the window sets it. In a probe on the same build, not repeated by the tests, the aged netlist with X1's shift alone set to zero gave +47.72 ps at 1.5 ns, and with X0's alone set to zero −245.76 ps.
+
+The figures below come from the hand decks of ``tests/test_three_state.py::test_one_to_z_against_hand_deck`` on the build of ``snag run --cells ci --no-grade`` at commit 4f48859. The TE_B ramp starts at 1 ns, Z drives 5 fF and 1 kΩ to ground, and the table value is the written cell_fall of that corner. The test requires agreement within 5% or 2 ps.
+
+==========  ========  ==========  =======  =======  ========  =========  =========  =========
+Corner      Slew ns   TE_B 50%    Enabled  Share    Cut ns    TE_B at    Hand ps    Table ps
+                      ns          mA       mA                 cut V
+==========  ========  ==========  =======  =======  ========  =========  =========  =========
+ff          0.0528    1.0440      0.6027   0.0301   1.0862    1.910      42.19      42.19
+ff          0.3584    1.2987      0.6027   0.0301   1.3315    1.082      32.83      32.82
+ff          1.5       2.2500      0.6027   0.0301   2.2841    1.002      34.12      34.12
+ff_vdm_10y  0.0528    1.0440      0.3645   0.0182   1.1026    1.950      58.65      58.66
+ff_vdm_10y  0.0637    1.0531      0.3645   0.0182   1.0973    1.785      44.14      44.14
+ff_vdm_10y  0.3584    1.2987      0.3645   0.0182   1.2743    0.895      −24.38     −24.38
+ff_vdm_10y  1.5       2.2500      0.3645   0.0182   2.0070    0.785      −243.02    −243.02
+==========  ========  ==========  =======  =======  ========  =========  =========  =========
+
+Before the edge the 1 kΩ pull holds Z at 0.603 V fresh and 0.365 V aged, and the share is 5% of that corner's own enabled current. At the cut the gate of X0 and X2 (a_116_47) lies within 11 mV of ground and Z within 40 mV of it at every point.
+
+The aged table also rises from 53.27 ps at 0.0205 ns to 58.66 ps at 0.0528 ns and then drops to 44.14 ps at 0.0637 ns. The TE_B inverter's output (a_301_47) falls after TE_B, and a_116_47 dips 10 to 20 mV below ground with that edge. X0, whose gate-source voltage then lies near its threshold, carries a few µA more (3.0 µA at 0.0637 ns). As the slew grows, this rebound comes closer to the time at which the current reaches the share of 18.2 µA and holds it above the share for longer. At 0.0637 ns the current reaches the share at 1.0973 ns, rises above it again at 1.1073 ns and falls for good at 1.1131 ns. The criterion takes the first crossing, which gives 44.14 ps, where the last crossing would give 59.94 ps. Probe decks at slews between the grid lines placed the step of the first crossing between 0.055 and 0.058 ns (59.05 to 44.86 ps) and that of the last crossing between 0.066 and 0.070 ns (59.47 to 42.97 ps). Any single threshold on this current therefore jumps by about 15 ps at some slew, and the criterion is not changed. The test also requires the one rebound at 0.0637 ns and a single crossing at every other point of the table above.
+
 Z carries the capacitance measured by charge over swing with TE_B high, at both levels of A, and the larger is written. At tt it is 10.13 fF with A low and 12.25 fF with A high, each the mean of the rising and the falling value. An ngspice AC analysis averaged over the swing gives 10.50 fF and 12.45 fF. The falling value with A high was 12.12 fF in the characterisation and 11.77 fF in the test's run, whose window is longer. The cause of that difference was not measured.
 
 signoff's arcs check drives the load index of Z as the external load and does not simulate the three_state_disable tables, so ``snag tristate`` holds the tables of Z to direct runs of its own. Every delay and slew table of the combinational, three_state_enable and three_state_disable groups is simulated at five points between its grid lines. The points lie 0.3 of the way along the slew interval and 0.7 along the load interval in log space, in the first, middle and last intervals of both axes and in the two intervals that pair the first of one axis with the last of the other. None of them is a point that the characterisation ran. Each direct run drives the index less Z's written pin capacitance as its external load, and the direct value is the largest over the side states that give the table. Every interpolated table value must agree with the direct run within 5% or 2 ps, whichever is larger. This is an accuracy gate, so a miss fails CI, and it never stands on ``signoff/pending``.
@@ -452,6 +473,7 @@ internal energy, leakage       hand deck integrating the supply current,        
 aged rise delay of inv_1       hand deck shifting the kit's global threshold    0.5 ps               ``test_aged_delay.py``
 solved shift, 0.42 um PMOS     sweep of its own at ff_vdm_10y                   0.1 mV               ``test_age.py::test_ff_vdm_small_pmos_meets_law``
 disable time                   waveform of a hand-written deck, both levels     0.5 ps               ``test_three_state.py::test_disable_against_hand_calculation``
+1→Z time at ff, ff_vdm_10y     waveform of a hand-written deck, 3 or 4 slews    5% or 2 ps           ``test_three_state.py::test_one_to_z_against_hand_deck``
 enable time                    hand-written decks, same initial condition       0.5 ps               ``test_three_state.py::test_enable_starts_at_the_other_rail``
 Z off-state capacitance        AC analysis averaged over the swing              10%                  ``test_three_state.py::test_off_capacitance_against_ac``
 aged leakage by terminal       DC split of inv_1's supply currents              1%, fivefold fall    ``test_second_calculation.py::test_aged_leakage_by_terminal``
