@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import pytest
 
 from snag import batch as bt
-from snag import deck, liberty, plan, tristate
+from snag import deck, grid, liberty, plan, tristate
 from snag.config import NETLISTS, SnagError, load_corners
 from snag.spice import model_include, run_ngspice
 
@@ -241,6 +241,25 @@ def test_aged_one_to_z_is_cut_before_te_b_half(one_to_z):
     fresh, aged = one_to_z["ff", 1.5][1], one_to_z["ff_vdm_10y", 1.5][1]
     assert aged["delay"] < 0 < fresh["delay"]
     assert aged["te_b"] < CORNERS["ff_vdm_10y"].vdd / 2 < fresh["te_b"]
+
+
+# Between the grid slews 0.0528 and 0.0637 ns the aged first crossing jumps
+# by about 15 ps, which no table interpolates. snag tristate places no point
+# in that interval, so its gate does not see the step.
+STEP_SLEW = 0.056
+
+
+@pytest.mark.flow
+@pytest.mark.xfail(strict=False, reason="listed miss: the aged 1 to Z table at ff_vdm_10y interpolates across the "
+                                        "step of the first crossing between 0.0528 and 0.0637 ns")
+def test_one_to_z_between_the_slews_of_the_step(tmp_path):
+    corner = CORNERS["ff_vdm_10y"]
+    table = one_to_z_table(corner)
+    value = grid.interpolate(table.index_1, table.index_2, table.values, STEP_SLEW, table.index_2[0])
+    by_hand = one_to_z_by_hand(tmp_path, corner, STEP_SLEW)
+    print(f"ff_vdm_10y {STEP_SLEW} ns: table {value * 1e3:.2f} ps, hand {by_hand['delay'] * 1e3:.2f} ps")
+    _, limit, passed = tristate.judge(value, by_hand["delay"])
+    assert passed, f"table {value:.6g} ns against {by_hand['delay']:.6g} ns by hand, limit {limit:.3g} ns"
 
 
 # ---------------------------------------------------------------------------
