@@ -340,7 +340,7 @@ inv_1     2.1       0.5      2159        0.056                 23
 total     415.1     100.0    91928       0.270                 193
 ========  ========  =======  ==========  ====================  ===========
 
-The whole library took 415.1 core-minutes, 115.1 over the plan's budget of 300, and 81.8 minutes on 6 cores against the plan's estimate of about 40 on 8. The same transients took 509.7 core-minutes and 83.0 minutes on all 8 cores at c0080cf, so the core-seconds of a transient depend on how busy the machine is. fa_1 dominates with 210.1 core-minutes (50.6%), as the plan expected, at 0.63 core-seconds per transient, eleven times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak memory reported was 170 MB (fa_1 at ff_cdm_10y), under the plan's 400 MB. That figure is the ru_maxrss of one ngspice process, which also counts the resident size of the Python process at the fork, so it bounds ngspice's own peak from above. The test ``test_second_calculation.py::test_peak_memory_of_a_run_against_ngspice_own`` shows the gap and stands as a listed miss.
+The whole library took 415.1 core-minutes, 115.1 over the plan's budget of 300, and 81.8 minutes on 6 cores against the plan's estimate of about 40 on 8. The same transients took 509.7 core-minutes and 83.0 minutes on all 8 cores at c0080cf, so the core-seconds of a transient depend on how busy the machine is. fa_1 dominates with 210.1 core-minutes (50.6%), as the plan expected, at 0.63 core-seconds per transient, eleven times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak memory reported was 170 MB (fa_1 at ff_cdm_10y), under the plan's 400 MB. That figure is the ru_maxrss of one ngspice process, which also counts the resident size of the Python process at the fork, so it bounds ngspice's own peak from above. Batches record ngspice's own "Maximum ngspice program size" from ``rusage`` instead, and ``snag report cost`` fails when a batch reaches 400 MB. ``test_second_calculation.py::test_peak_memory_of_a_run_against_ngspice_own`` sets the recorded figure beside the log's under a 300 MB Python parent. The whole library has not been run again with that figure.
 
 9. Findings
 ===========

@@ -37,6 +37,11 @@ OUTPUTS = ("points.txt", "three_state.txt", "disable.txt", "capacitance.txt", "o
 SETTLE_TOLERANCE = 0.01
 LOAD_TIME = re.compile(r"^Netlist loading time\s*=\s*(\S+)", re.MULTILINE)
 
+# ngspice's own peak size from 'rusage space'. The child's ru_maxrss is not
+# used, because Linux counts in it the resident size of the Python parent.
+PEAK_SIZE = re.compile(r"^Maximum ngspice program size\s*=(.*)$", re.MULTILINE)
+PEAK_VALUE = re.compile(r"^\s*(\d+\.\d+|\d+)\s+MB\.?\s*$")
+
 
 @dataclass
 class Batch:
@@ -70,6 +75,21 @@ def load_seconds(log, path):
         return float(match.group(1))
     except ValueError as err:
         raise SnagError(f"{path}: unreadable model load time '{match.group(1)}'") from err
+
+
+def peak_memory(log, path):
+    """ngspice's own peak size in MB, from the one 'rusage space' line of a batch log."""
+    matches = list(PEAK_SIZE.finditer(log))
+    if not matches:
+        raise SnagError(f"{path}: no 'Maximum ngspice program size' line")
+    line_numbers = [log.count("\n", 0, match.start()) + 1 for match in matches]
+    if len(matches) > 1:
+        raise SnagError(f"{path}:{line_numbers[1]}: a second 'Maximum ngspice program size' line")
+    text = matches[0].group(1).strip()
+    value = PEAK_VALUE.match(text)
+    if not value or not float(value.group(1)) > 0:
+        raise SnagError(f"{path}:{line_numbers[0]}: unreadable peak memory '{text}'")
+    return float(value.group(1))
 
 
 def numbered_rows(path, columns, count):
@@ -303,7 +323,7 @@ def execute(batch):
                 "core_seconds": round(run.core_seconds, 3),
                 "wall_seconds": round(time.monotonic() - started, 3),
                 "model_load_seconds": round(load_seconds(run.log, folder / "run.log"), 3),
-                "peak_memory_mb": round(run.peak_memory_mb, 1),
+                "peak_memory_mb": round(peak_memory(run.log, folder / "run.log"), 1),
                 "retries": len(attempts),
             },
         })
@@ -318,7 +338,7 @@ def run_totals(results):
     """Cost of the batches behind one cell and corner.
 
     model_load_seconds is the mean of one load and peak_memory_mb the largest
-    resident size of one ngspice process.
+    of ngspice's own peak sizes.
     """
     totals = {"model_loads": 0, "transients": 0, "core_seconds": 0.0, "model_load_seconds": 0.0,
               "operating_points": 0, "batches": len(results),

@@ -133,6 +133,7 @@ CI_WALL_COLUMNS = ["commit", "cores", "wall_s", "exit", "verdict", "timed_by"]
 LIBRARY_WALL = REPORTS / "library_wall.csv"
 LIBRARY_WALL_COLUMNS = ["commit", "cores", "flow_s", "signoff_s", "exit", "last_line"]
 BUDGET_MINUTES = 300.0
+MEMORY_BUDGET_MB = 400.0
 DOMINANT_SHARE = 0.5
 PLANNED_LARGEST = "fa_1"
 COST_TITLE = "# Characterisation cost"
@@ -140,8 +141,10 @@ COST_INTRO = [
     "Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is "
     "ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the "
     "batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. "
-    "Peak memory is the largest ru_maxrss that os.wait4 gives for one ngspice process. Linux counts in it the "
-    "resident size of the Python process at the fork, so it bounds ngspice's own peak from above. Each section is renewed by its own "
+    "Peak memory is ngspice's own figure, the \"Maximum ngspice program size\" that `rusage` prints at the end "
+    f"of each batch, and every ngspice process must stay under {MEMORY_BUDGET_MB:.0f} MB. A section whose "
+    "opening paragraph does not name this figure gives the largest ru_maxrss of the ngspice child instead, "
+    "which counts the resident size of the Python parent at the fork. Each section is renewed by its own "
     "command, and the other is kept as it stands, because the two runs are made in different trees.",
 ]
 
@@ -283,7 +286,8 @@ def ci_cost_section(rows, timed, wall):
         SECTIONS["ci"][0],
         "",
         f"Written by `snag report cost --cells ci` from `build/char/*/*.json` of the flow run at "
-        f"commit {commit()}. The cost of each corner and cell is given below.",
+        f"commit {commit()}. Peak memory is ngspice's own \"Maximum ngspice program size\" of each batch. "
+        f"The cost of each corner and cell is given below.",
         "",
         "| corner | cell | model loads | transients | core-s | s per load | core-s per transient | peak MB |",
         "|---|---|---|---|---|---|---|---|",
@@ -326,6 +330,15 @@ def largest_share(rows):
 def peak_memory(rows):
     """The row of the largest ngspice process; on equal size the first."""
     return max(rows, key=lambda row: row.memory_mb)
+
+
+def memory_budget(rows, budget=MEMORY_BUDGET_MB):
+    """The row of the largest ngspice process, which must stay under the budget."""
+    largest = peak_memory(rows)
+    if not largest.memory_mb < budget:
+        raise SnagError(f"{largest.cell} at {largest.corner}: ngspice's own peak of {largest.memory_mb:.1f} MB "
+                        f"is not under the budget of {budget:.0f} MB for each process")
+    return largest
 
 
 def budget_sentence(minutes, budget=BUDGET_MINUTES):
@@ -398,7 +411,7 @@ def library_cost_section(rows, timed, wall):
         SECTIONS["library"][0],
         "",
         f"Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at "
-        f"commit {head}.",
+        f"commit {head}. Peak memory is ngspice's own \"Maximum ngspice program size\" of each batch.",
         "",
         "The core-minutes of each cell at each corner are given below, with each cell's total and its share "
         "of the whole.",
@@ -426,6 +439,7 @@ def library_cost_section(rows, timed, wall):
 
 def cost(name, cells, corners, wall=None, path=REPORTS / "cost.md"):
     rows = cost_rows(cells, corners)
+    memory_budget(rows)
     if name == "ci":
         wall = CI_WALL if wall is None else wall
         body = ci_cost_section(rows, read_ci_wall(wall), wall)

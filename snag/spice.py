@@ -248,7 +248,6 @@ def ngspice_env(folder):
 class Run:
     log: str
     core_seconds: float
-    peak_memory_mb: float
 
 
 def run_deck(folder, texts, deck="run.sp"):
@@ -276,7 +275,7 @@ def run_deck(folder, texts, deck="run.sp"):
         line_no = text.count("\n", 0, match.start()) + 1
         line = text[match.start():].splitlines()[0].strip()
         raise SnagError(f"{log_path}:{line_no}: ngspice reported '{line}'")
-    return Run(text, usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024.0)
+    return Run(text, usage.ru_utime + usage.ru_stime)
 
 
 def run_ngspice(deck, folder, name="run"):

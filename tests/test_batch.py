@@ -74,6 +74,32 @@ def test_model_load_time():
         bt.load_seconds("Total elapsed time (seconds) = 8.2\n", "run.log")
 
 
+PEAK_LOG = ("Total DRAM available = 24103.859 MB.\n"
+            "DRAM currently available = 22595.383 MB.\n"
+            "Maximum ngspice program size =   42.512 MB.\n"
+            "Current ngspice program size =   30.004 MB.\n")
+
+
+def test_peak_memory():
+    assert bt.peak_memory(PEAK_LOG, "run.log") == pytest.approx(42.512)
+    assert bt.peak_memory("Maximum ngspice program size = 1024 MB\n", "run.log") == 1024.0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", r"run.log: no 'Maximum ngspice program size' line"),
+    (PEAK_LOG.replace("Maximum", "Largest"), r"run.log: no 'Maximum ngspice program size' line"),
+    (PEAK_LOG.replace("42.512", "42.5.12"), r"run.log:3: unreadable peak memory '42.5.12 MB.'"),
+    (PEAK_LOG.replace("42.512 MB", "42.512 kB"), r"run.log:3: unreadable peak memory '42.512 kB.'"),
+    (PEAK_LOG.replace("42.512 MB", "nan MB"), r"run.log:3: unreadable peak memory 'nan MB.'"),
+    (PEAK_LOG.replace("42.512 MB", "0.000 MB"), r"run.log:3: unreadable peak memory '0.000 MB.'"),
+    (PEAK_LOG.replace("42.512 MB.", ""), r"run.log:3: unreadable peak memory ''"),
+    (PEAK_LOG + PEAK_LOG, r"run.log:7: a second 'Maximum ngspice program size' line"),
+])
+def test_garbled_peak_memory_fails(text, message):
+    with pytest.raises(SnagError, match=message):
+        bt.peak_memory(text, "run.log")
+
+
 # ---------------------------------------------------------------------------
 # Point results
 # ---------------------------------------------------------------------------
@@ -304,9 +330,10 @@ def test_missing_leakage_fails(tmp_path):
 class FakeNgspice:
     """Writes the echo files that a batch expects, with unsettled edges on request."""
 
-    def __init__(self, unsettled=0):
+    def __init__(self, unsettled=0, log=None):
         self.calls = 0
         self.unsettled = unsettled
+        self.log = log
 
     def __call__(self, folder, texts):
         self.calls += 1
@@ -317,8 +344,9 @@ class FakeNgspice:
         level = 0.5 if self.calls <= self.unsettled else 0.0
         (folder / "points.txt").write_text("".join(
             f"{k} 1e-11 5e-12 1.7e-11 1.1e-11 1e-15 -3e-15 {level} 1.8\n" for k in range(count)))
-        (folder / "run.log").write_text("Netlist loading time= 7.0\n")
-        return Run("Netlist loading time= 7.0\n", 9.5, 80.0)
+        log = self.log if self.log is not None else "Netlist loading time= 7.0\n" + PEAK_LOG
+        (folder / "run.log").write_text(log)
+        return Run(log, 9.5)
 
 
 def test_finished_batch_is_not_run_again(tt_netlists, monkeypatch):
@@ -329,6 +357,7 @@ def test_finished_batch_is_not_run_again(tt_netlists, monkeypatch):
     first = bt.execute(batch)
     assert first["reused"] is False and fake.calls == 1
     assert first["runs"]["core_seconds"] == 9.5 and first["runs"]["model_load_seconds"] == 7.0
+    assert first["runs"]["peak_memory_mb"] == 42.5
     assert (batch.folder / "result.json").is_file()
     assert not (batch.folder / "result.json.tmp").exists()
     again = bt.execute(one_point_batch(cell_plan, TT))
@@ -365,7 +394,7 @@ def test_stale_echo_file_is_not_read(tt_netlists, monkeypatch):
     def silent(folder, texts):
         for name, text in texts.items():
             (folder / name).write_text(text)
-        return Run("Netlist loading time= 7.0\n", 1.0, 10.0)
+        return Run("Netlist loading time= 7.0\n" + PEAK_LOG, 1.0)
 
     batch = one_point_batch(inverter_plan(), TT)
     batch.folder.mkdir(parents=True)
@@ -373,6 +402,14 @@ def test_stale_echo_file_is_not_read(tt_netlists, monkeypatch):
     monkeypatch.setattr(bt, "run_deck", silent)
     with pytest.raises(SnagError, match="missing ngspice output"):
         bt.execute(batch)
+
+
+def test_batch_without_peak_memory_fails(tt_netlists, monkeypatch):
+    monkeypatch.setattr(bt, "run_deck", FakeNgspice(log="Netlist loading time= 7.0\n"))
+    batch = one_point_batch(inverter_plan(), TT)
+    with pytest.raises(SnagError, match=r"/test/run.log: no 'Maximum ngspice program size' line"):
+        bt.execute(batch)
+    assert not (batch.folder / "result.json").exists()
 
 
 class Terminal(io.StringIO):

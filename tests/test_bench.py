@@ -204,7 +204,15 @@ def figures(lines):
     return out
 
 
-# These read the netlists and shift table that the flow built under build/.
+# These read the netlists and shift table that the flow built under build/,
+# for whichever cell set it ran on. The rows that the bench must print are
+# read from the same netlists with a pattern of this test's own: one for each
+# distinct model, size and delvto, where an aged corner's PMOS model is each
+# cell's own copy, and one for each PMOS size of each cell at the second life.
+
+DEVICE = re.compile(r"^([Xx]\S*)\s+\S+\s+\S+\s+\S+\s+\S+\s+([^\s=]+)((?:\s+\w+=\S+)*)\s*$")
+ROW = re.compile(r"^\* (\S+):\d+ \S+ (\S+) (.*?): \|Vth0\| \S+ V, shift .* mV(?: \((cdm|vdm), 1e8 s\))?$")
+
 
 def built(corner):
     cell = (Path("build") / "netlists" / corner / f"{INV}.spice").resolve()
@@ -212,45 +220,127 @@ def built(corner):
     return cell
 
 
+def size(params):
+    values = dict(word.split("=", 1) for word in params.split())
+    if "w" not in values or "l" not in values:
+        raise SnagError(f"no w or l in '{params.strip()}'")
+    return float(values["w"]), float(values["l"]), float(values.get("nbti_delvto", 0.0))
+
+
+def expected_rows(folder):
+    """{(kind, model, w, l, delvto)} of the corner rows and {(file, w, l)} of the PMOS sizes of each cell."""
+    files = sorted(Path(folder).glob("*.spice"))
+    if not files:
+        raise SnagError(f"no netlists in {folder}")
+    corner, second = set(), set()
+    for path in files:
+        for line in path.read_text().splitlines():
+            if line[:1].lower() != "x":
+                continue
+            match = DEVICE.match(line)
+            if not match:
+                raise SnagError(f"{path}: cannot read '{line}'")
+            model, params = match.group(2), match.group(3)
+            kind = "pmos" if "pfet" in model else "nmos"
+            corner.add((kind, model) + size(params))
+            if kind == "pmos":
+                second.add((path.name,) + size(params)[:2])
+    return corner, second
+
+
+def row_problems(lines, printed, folder):
+    """Rows the bench printed against those of the netlists it ran on; empty when they agree."""
+    corner, second = expected_rows(folder)
+    found_corner, found_second = [], []
+    for line in lines:
+        match = ROW.match(line)
+        if not match:
+            return [f"cannot read the bench line '{line}'"]
+        name, model, params, scheme = match.groups()
+        kind = "pmos" if "pfet" in model else "nmos"
+        if scheme:
+            found_second.append((scheme, name) + size(params)[:2])
+        else:
+            found_corner.append((kind, model) + size(params))
+    problems = []
+    if sorted(found_corner) != sorted(corner):
+        problems.append(f"corner rows {sorted(set(corner) ^ set(found_corner))} differ")
+    counts = figures(printed)
+    for name, kind in (("pmos_dvth_error_mv", "pmos"), ("nmos_dvth_mv", "nmos")):
+        rows = sum(1 for row in corner if row[0] == kind)
+        if len(counts.get(name, [])) != rows:
+            problems.append(f"{len(counts.get(name, []))} {name} figures for {rows} rows")
+    if found_second or "pmos_dvth_1e8s_error_mv" in counts:
+        wanted = sorted((scheme,) + row for scheme in ("cdm", "vdm") for row in second)
+        if sorted(found_second) != wanted:
+            problems.append(f"second-life rows {sorted(set(wanted) ^ set(found_second))} differ")
+        second_figures = counts.get("pmos_dvth_1e8s_error_mv", [])
+        if len(second_figures) != len(wanted):
+            problems.append(f"{len(second_figures)} second-life figures for {len(wanted)} rows")
+    return problems
+
+
+@pytest.fixture(scope="module")
+def ten_year_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ten_year")
+    netlist = folder / "cells.spice"
+    netlist.write_text(f'.include "{built("tt_10y")}"\n')
+    lines, printed = bench.ageing(bench.settings(environment(folder, netlist=netlist)))
+    return lines, printed
+
+
 @pytest.mark.flow
-def test_ten_year_corner(tmp_path):
+def test_ten_year_corner(ten_year_bench):
     # within the age step's 0.1 mV of the law, which the bench's hand value
     # matches to 1e-12
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(f'.include "{built("tt_10y")}"\n')
-    lines, printed = bench.ageing(bench.settings(environment(tmp_path, netlist=netlist)))
+    lines, printed = ten_year_bench
+    folder = built("tt_10y").parent
+    assert row_problems(lines, printed, folder) == []
     found = figures(printed)
-    # every size of the corner's folder, buf_1's 0.79 um and ebufn_8's 0.94 um PMOS among them
-    assert widths(lines, PFET) == {0.42, 0.79, 0.94, 1.0} and widths(lines, NFET) == {0.42, 0.52, 0.65}
-    # each cell's own copy is swept, so PMOS figures are per cell and size
-    assert aged_models(lines) == {f"{PFET}__nbti_{name}" for name in CI_CELLS}
-    assert len(found["pmos_dvth_error_mv"]) == PMOS_CELL_SIZES and len(found["nmos_dvth_mv"]) == 3
+    cells = {path.stem[len("sky130_fd_sc_hd__"):] for path in folder.glob("*.spice")}
+    assert aged_models(lines) == {f"{PFET}__nbti_{name}" for name in cells}
     assert all(abs(value) <= 0.1 for value in found["pmos_dvth_error_mv"])
-    assert found["nmos_dvth_mv"] == [0.0, 0.0, 0.0]
+    assert found["nmos_dvth_mv"] == [0.0] * len(found["nmos_dvth_mv"])
     assert "pmos_dvth_1e8s_error_mv" not in found
 
 
-CI_CELLS = ("buf_1", "ebufn_8", "inv_1", "nand2_1", "nand3b_1")
-PMOS_CELL_SIZES = 7  # buf_1 0.79, ebufn_8 0.94 and 1, inv_1 1, nand2_1 1, nand3b_1 0.42 and 1 um
+@pytest.mark.flow
+@pytest.mark.parametrize("kind", ["pmos", "nmos"])
+def test_ten_year_corner_with_a_row_missing_fails(ten_year_bench, kind):
+    lines, printed = ten_year_bench
+    model = PFET if kind == "pmos" else NFET
+    index = next(k for k, line in enumerate(lines) if f" {model}" in line)
+    name = "pmos_dvth_error_mv" if kind == "pmos" else "nmos_dvth_mv"
+    figure = next(k for k, line in enumerate(printed) if line.startswith(name))
+    shorter = lines[:index] + lines[index + 1:]
+    assert row_problems(shorter, printed[:figure] + printed[figure + 1:], built("tt_10y").parent) != []
+    assert row_problems(shorter, printed, built("tt_10y").parent) != []
+
+
+def test_expected_rows_of_a_missing_folder_fail(tmp_path):
+    with pytest.raises(SnagError, match="no netlists in"):
+        expected_rows(tmp_path)
+    (tmp_path / f"{INV}.spice").write_text("X0 VGND A Y sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")
+    with pytest.raises(SnagError, match="cannot read 'X0 VGND A Y"):
+        expected_rows(tmp_path)
+    (tmp_path / f"{INV}.spice").write_text("X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65\n")
+    with pytest.raises(SnagError, match="no w or l in 'w=0.65'"):
+        expected_rows(tmp_path)
 
 
 def aged_models(lines):
     return {word for line in lines for word in line.split() if word.startswith(f"{PFET}__nbti")}
 
 
-def widths(lines, model):
-    return {float(match) for line in lines if f" {model}" in line
-            for match in re.findall(r" w=([0-9.]+) ", line)}
-
-
 @pytest.mark.flow
 def test_fresh_corner_second_life(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f'.include "{built("tt")}"\n')
-    _, printed = bench.ageing(bench.settings(environment(tmp_path, corner="tt", netlist=netlist)))
+    lines, printed = bench.ageing(bench.settings(environment(tmp_path, corner="tt", netlist=netlist)))
+    assert row_problems(lines, printed, built("tt").parent) == []
     found = figures(printed)
-    assert found["pmos_dvth_error_mv"] == [0.0] * 4 and found["nmos_dvth_mv"] == [0.0] * 3
-    assert len(found["pmos_dvth_1e8s_error_mv"]) == 2 * PMOS_CELL_SIZES
+    assert found["pmos_dvth_error_mv"] == [0.0] * len(found["pmos_dvth_error_mv"])
+    assert found["nmos_dvth_mv"] == [0.0] * len(found["nmos_dvth_mv"])
     assert all(abs(value) <= 0.1 for value in found["pmos_dvth_1e8s_error_mv"])
     aged = (tmp_path / "aged_1e8s_vdm" / f"{INV}.spice").read_text()
     model = aged_model.cell_file(INV).resolve()

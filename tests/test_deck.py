@@ -73,6 +73,11 @@ def test_batch_deck(tt_netlists):
     assert "point.sp" not in run and "capacitance.sp" not in run and "leakage.sp" not in run
     assert run.index(">> points.txt") < run.index(">> capacitance.txt") < run.index(">> leakage.txt")
 
+    # ngspice's own peak size is asked for once, after the last step
+    assert run.count("rusage space") == 1
+    assert run.index(">> leakage.txt") < run.index("rusage space")
+    assert run.rstrip().endswith("rusage space\n.endc\n.end")
+
     # B switches with A_N low and C high, so Y falls on the rising edge
     first = run[run.index("* point 0"):run.index("* point 1")]
     assert "alterparam hi_A_N=0\n" in first and "alterparam hi_C=1.8\n" in first

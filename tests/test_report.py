@@ -367,6 +367,43 @@ def test_cost_with_garbled_runs_fails(tmp_path, monkeypatch, changes):
         cost_run(tmp_path, monkeypatch, **changes)
 
 
+def test_cost_names_the_memory_figure(tmp_path, monkeypatch):
+    text = cost_run(tmp_path, monkeypatch)
+    assert "Peak memory is ngspice's own figure, the \"Maximum ngspice program size\" that `rusage`" in text
+    assert "ngspice process must stay under 400 MB" in text
+    _, ci = text.split("## 1. CI sample", 1)
+    assert "Peak memory is ngspice's own \"Maximum ngspice program size\" of each batch. The cost of each" in ci
+
+
+@pytest.mark.parametrize("memory, passes", [(399.9, True), (400.0, False), (400.1, False)])
+def test_memory_budget_just_either_side(tmp_path, monkeypatch, memory, passes):
+    if passes:
+        assert "| tt | inv_1 | 3 | 300 | 44.9 | 8.00 | 0.070 | 400 |" in cost_run(tmp_path, monkeypatch,
+                                                                               peak_memory_mb=memory)
+        return
+    with pytest.raises(SnagError, match=f"inv_1 at tt: ngspice's own peak of {memory:.1f} MB is not under "
+                                        f"the budget of 400 MB"):
+        cost_run(tmp_path, monkeypatch, peak_memory_mb=memory)
+    assert "Kept CI text" in (tmp_path / "reports" / "cost.md").read_text()
+
+
+def cost_row(corner, cell, memory):
+    return report.Cost(corner, cell, 1, 100, 10.0, 0.2, 0.098, memory)
+
+
+@pytest.mark.parametrize("memories, where", [((400.1, 399.9), "inv_1 at tt"), ((399.9, 400.1), "fa_1 at ss")])
+def test_memory_budget_in_both_orders(memories, where):
+    rows = [cost_row("tt", "inv_1", memories[0]), cost_row("ss", "fa_1", memories[1])]
+    with pytest.raises(SnagError, match=f"{where}: ngspice's own peak of 400.1 MB"):
+        report.memory_budget(rows)
+
+
+@pytest.mark.parametrize("memories, cell", [((399.9, 120.0), "inv_1"), ((120.0, 399.9), "fa_1")])
+def test_memory_under_budget_in_both_orders(memories, cell):
+    rows = [cost_row("tt", "inv_1", memories[0]), cost_row("ss", "fa_1", memories[1])]
+    assert report.memory_budget(rows).cell == cell
+
+
 def test_cost_without_runs_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     folder = tmp_path / "build" / "char" / "tt"
@@ -416,7 +453,8 @@ def test_library_cost_by_cell_and_corner(tmp_path, monkeypatch):
                                                ("ss", FA): 2400.0, ("ss", INV): 1800.0})
     ci, library = sections_of(text)
     assert ci.endswith("## 1. CI sample\n\nKept CI text.\n\n### 1.1 tt\n\nKept table.\n")
-    assert "`snag report cost --cells library`" in library and "commit abc1234" in library
+    assert "`snag report cost --cells library`" in library
+    assert "commit abc1234. Peak memory is ngspice's own \"Maximum ngspice program size\" of each batch." in library
     assert "| fa_1  | 20.00 | 40.00 | 60.0  | 60.0      |" in library
     assert "| inv_1 | 10.00 | 30.00 | 40.0  | 40.0      |" in library
     assert "| total | 30.00 | 70.00 | 100.0 | 100.0     |" in library

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from snag import liberty, report
+from snag import batch, deck, liberty, plan, report
 from snag.batch import load_seconds
 from snag.config import CHAR, MAX_TRANSITION_NS, SnagError, load_corners, tool
 from snag.plan import need_netlist
@@ -921,20 +921,54 @@ def test_doubled_or_swapped_change_fails(ageing_change):
     assert delta_problems(direct_change(direct, "cell_fall"), written["cell_rise"][2]) != []
 
 
-# Listed miss: the peak memory of a run is the child's ru_maxrss, which holds
-# the resident size of the Python process at the fork. In the whole-library run
-# at c0080cf inv_1 read 147 MB, while its first batch there read 42 MB.
+# ---------------------------------------------------------------------------
+# Peak memory against ngspice's own figure
+# ---------------------------------------------------------------------------
+# The child's ru_maxrss counts the resident size of the Python parent at the
+# fork (inv_1 read 147 MB in the whole-library run at c0080cf, against 42 MB
+# for its first batch), so a batch records ngspice's own peak instead. Here a
+# one-point inv_1 batch runs under a Python ballast, and its recorded figure
+# is set beside the log's line, read with a pattern of this test's own.
+
+BALLAST_MB = 300
+PEAK_MATCH = 0.05      # MB, the record keeps one decimal
+OWN_PEAK   = re.compile(r"Maximum ngspice program size =\s*([0-9.]+) MB")
+
+
+def resident_mb():
+    for line in Path("/proc/self/status").read_text().splitlines():
+        if line.startswith("VmRSS:"):
+            return int(line.split()[1]) / 1024
+    raise SnagError("/proc/self/status has no VmRSS line")
+
+
 @pytest.mark.flow
-@pytest.mark.xfail(strict=False, reason="listed miss: a run's peak memory counts the parent's resident size, "
-                                        "so the library run at c0080cf gave 147 MB for inv_1 against 42 MB")
-def test_peak_memory_of_a_run_against_ngspice_own(tmp_path):
-    deck = "* peak memory\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nrusage space\n.endc\n.end\n"
-    ballast = bytearray(300 * 1024 * 1024)
+def test_peak_memory_of_a_run_against_ngspice_own(tt_netlists):
+    ballast = bytearray(BALLAST_MB * 1024 * 1024)
     for index in range(0, len(ballast), 4096):
         ballast[index] = 1
-    run = run_deck(tmp_path, {"run.sp": deck}, "run.sp")
-    own = float(re.search(r"Maximum ngspice program size =\s*([0-9.]+) MB", run.log).group(1))
-    assert run.peak_memory_mb == pytest.approx(own, rel=0.5)
+    assert resident_mb() > BALLAST_MB
+
+    cell_plan = plan.plan_cell(INV, CORNERS["tt"])
+    points = plan.arc_points(cell_plan.arcs[0], [0.01], [0.0005], "grid")
+    probe = batch.Batch(cell_plan, CORNERS["tt"], "peak", points,
+                        {plan.arc_key(arc): deck.Estimate() for arc in cell_plan.arcs})
+    recorded = batch.execute(probe)["runs"]["peak_memory_mb"]
+    found = OWN_PEAK.findall((probe.folder / "run.log").read_text())
+    assert len(found) == 1
+    print(f"\nrecorded {recorded} MB, ngspice's own {found[0]} MB, Python parent {resident_mb():.0f} MB")
+    assert recorded == pytest.approx(float(found[0]), abs=PEAK_MATCH)
+    assert recorded < BALLAST_MB
+
+
+@pytest.mark.parametrize("memory, passes", [(399.9, True), (400.1, False)])
+def test_peak_memory_just_past_the_budget(memory, passes):
+    rows = [report.Cost("tt", "inv_1", 1, 2, 1.0, 0.2, 0.4, memory)]
+    if passes:
+        assert report.memory_budget(rows).memory_mb == memory
+        return
+    with pytest.raises(SnagError, match="inv_1 at tt: ngspice's own peak of 400.1 MB is not under"):
+        report.memory_budget(rows)
 
 
 # ---------------------------------------------------------------------------

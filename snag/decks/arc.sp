@@ -30,5 +30,8 @@ xcell $ports $cell
 set num_threads=1
 rusage netloadtime
 $steps
+
+* ngspice's own peak size, last so that it covers every step of the batch
+rusage space
 .endc
 .end

@@ -51,10 +51,10 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag tristate` | `reports/tristate.md`, and fails when a delay or slew table of a three-state output misses a direct run at its external load by more than 5% or 2 ps |
 | `snag path` | `build/path/paths.csv` and `stages.csv`, with OpenSTA's runs of `sta/path.tcl` and the replayed decks in `build/path/CORNER/PATH/`, and fails when a replayed path delay lies more than 10% from OpenSTA's arrival or a path cannot be timed, written or replayed |
 | `snag report path` | the section of `reports/path.md` for the cell set, and `reports/path.csv` (`path_library.csv` for the library), from the last `snag path` and `reports/findings.csv` |
-| `snag report cost` | the section of `reports/cost.md` for the cell set, with the timed runs of `reports/ci_wall.csv` for `--cells ci` and of `reports/library_wall.csv` for the library, whose total is compared with the budget of 300 core-minutes |
+| `snag report cost` | the section of `reports/cost.md` for the cell set, with the timed runs of `reports/ci_wall.csv` for `--cells ci` and of `reports/library_wall.csv` for the library, whose total is compared with the budget of 300 core-minutes. It fails when ngspice's own peak of a batch is not under 400 MB |
 | `snag report reference` | the section of `reports/kit_median.md` for the cell set, from the last `signoff run signoff/ci.toml` for `--cells ci` and `signoff run signoff/snag.toml` for the library |
 | `snag report release` | `reports/release.md`, from `build/signoff/snag/report.json` and the output of `signoff run signoff/snag.toml` saved in `build/signoff/snag.log` |
-| `bash tests/time_library CORES` | a timed `snag run` and `signoff run signoff/snag.toml` of the whole library on a clean clone of HEAD, pinned to a taskset list (default `all`), then `snag path --cells library`, with a row of `reports/library_wall.csv` and the clone's findings, cost, kit median, release and path reports copied back |
+| `bash tests/time_library CORES` | a timed `snag run` and `signoff run signoff/snag.toml` of the whole library on a clean clone of HEAD, pinned to a taskset list (default `all`), then `snag path --cells library`, with a row of `reports/library_wall.csv` and the clone's findings, cost, kit median, release and path reports copied back. A report step that fails stops it with its exit status in the row, and no report is copied back |
 | `snag criterion` | `reports/disable_criterion.md` and `.csv`, the search that chose the disable criterion (not part of `tests/run`) |
 | `snag pending` | prints `signoff/pending` and refuses an accuracy gate on it |
 | `snag bench ageing` | the ageing bench that signoff runs at every corner |
