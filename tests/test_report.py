@@ -390,7 +390,7 @@ def test_cost_names_the_memory_figure(tmp_path, monkeypatch):
 @pytest.mark.parametrize("memory, passes", [(399.9, True), (400.0, False), (400.1, False)])
 def test_memory_budget_just_either_side(tmp_path, monkeypatch, memory, passes):
     if passes:
-        assert "| tt | inv_1 | 3 | 300 | 44.9 | 8.00 | 0.070 | 400 |" in cost_run(tmp_path, monkeypatch,
+        assert "| tt | inv_1 | 3 | 0 | 3 | 300 | 44.9 | 8.00 | 0.070 | 400 |" in cost_run(tmp_path, monkeypatch,
                                                                                peak_memory_mb=memory)
         return
     with pytest.raises(SnagError, match=f"inv_1 at tt: ngspice's own peak of {memory:.1f} MB is not under "
