@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, R33 and R34 from the first build of the whole library, and R35 from the first replay of the release paths. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, R33 and R34 from the first build of the whole library, and R35 from the first replay of the release paths. R36 to R39 came from a reading of the path-replay release with probes, and R40 to R44 from one reading of the requirements and the plan that followed it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -193,3 +193,48 @@ The table gives each finding with its severity, the fix and the test or run that
      - high
      - The paths keep their side states, and the 10% gate is not eased. a2bb2o_4 at its five corners and mux2i_1 at ff_vdm_10y are left out of the whole library's files, their findings and their paths, on rows ``snag:liberty:CELL/CORNER/present`` that give the error. A row that names a characterised graded cell exactly leaves it out (a wildcard row never does), and grading times the rest of ``grade.v`` without it. The cells can come back with state-dependent timing, one ``when`` group per side state, so that OpenSTA picks the tied state by constant propagation.
      - The release run at 78ffb9f, in which the two paths missed, and the release made again at d36cd3c with the cells left out, in which ``snag path --cells library`` passed every other path at 14d9220, the worst at −9.63% (``reports/path.md``, section 2, and datasheet section 10.1). ``tests/test_liberty.py``: ``test_characterised_cell_named_on_a_row_is_left_out`` and ``test_characterised_cell_stays_without_a_row_naming_it``. ``tests/test_dcalc.py``: ``test_graded_cell_on_its_row_is_taken_out_of_the_design``, ``test_graded_cell_absent_without_its_row_fails`` and ``test_without_cells_takes_out_one_statement``. ``tests/test_path.py``: ``test_graded_cell_left_out_removes_only_its_path`` and ``test_report_leaves_out_the_path_of_a_cell_on_its_row``.
+   * - R36
+     - The whole library missed the kit median at ss (28.40% pooled against 25%, with fa_1 at 33.79%, o311ai_2 32.84%, a2bb2o_4 31.22% and ebufn_8 39.90%), and the whole ss corner was left out, so no cell has findings at the hottest corner, also the five below the bound.
+     - high
+     - Not built yet. At a fresh corner whose pooled median misses, the cells whose own median exceeds the bound leave that corner and its aged corners, the rest are judged again, and only a second miss removes the corner.
+     - Open on the rows ``library:corner:ss``, ``library:corner:ss_cdm_10y`` and ``library:corner:ss_vdm_10y`` of ``signoff/pending``.
+   * - R37
+     - The plan had the project write its own Magic extraction for the wired view, while ``signoff extract`` writes a flat C-only extraction of every kit cell in the schematic's port order, and its help states that other extractions differ from it by more than 5%.
+     - medium
+     - Not built yet. The wired view is the netlist of ``signoff extract``, and the library stays on the plain view.
+     - Open on the row ``plan:wired-view`` of ``signoff/pending``.
+   * - R38
+     - The aged model copies name the commit that wrote them and the batch key read them byte for byte, so every commit characterised every aged corner again (61 minutes on 8 cores in the second release run).
+     - medium
+     - The key takes the statement lines of what ngspice reads, without comment lines or the deck's title, so provenance never enters it (datasheet section 7).
+     - ``tests/test_batch.py``: ``test_comment_keeps_the_key`` (provenance and other comments of the model copy and the aged netlist), ``test_statement_changes_the_key`` (the last written digit of a solved ``nbti_delvto``, a device line, a model line and a continuation line), ``test_deck_line_changes_the_key``, ``test_provenance_only_copy_reuses_the_batch``, ``test_missing_model_copy_fails`` and ``test_finished_batch_is_not_run_again`` (a netlist comment reuses the batch, a changed width runs it).
+   * - R39
+     - The recorded peak memory was the ngspice child's ``ru_maxrss``, which counts the Python parent's resident size at the fork (340 MB for a trivial deck under a 300 MB parent, against ngspice's own 16.8 MB), so the 400 MB budget was judged on the parent's size.
+     - low
+     - Every batch ends with ``rusage space`` and records ngspice's own "Maximum ngspice program size", read strictly. ``snag report cost`` fails when the largest is not under 400 MB.
+     - ``tests/test_second_calculation.py``: ``test_peak_memory_of_a_run_against_ngspice_own`` (a batch run under a 300 MB Python parent records the figure of its own log) and ``test_peak_memory_just_past_the_budget``. ``tests/test_batch.py``: ``test_peak_memory``, ``test_garbled_peak_memory_fails`` and ``test_batch_without_peak_memory_fails``. ``tests/test_report.py``: ``test_memory_budget_just_either_side`` (399.9, 400.0 and 400.1 MB through ``snag report cost``), ``test_memory_budget_in_both_orders`` and ``test_memory_under_budget_in_both_orders``.
+   * - R40
+     - report_dcalc prints the ``when`` groups of one pin pair and sense as blocks with equal headers and in no stated order, and the reader refuses a second group of one sense, so per-state grading would stop ``snag grade``.
+     - high
+     - Not built yet. ``sta/dcalc.tcl`` prints each timing edge's condition before its delays, and the reader matches it to the ``when`` as a Boolean function.
+     - Open with R35 on the rows ``snag:liberty:sky130_fd_sc_hd__a2bb2o_4/*`` and ``snag:liberty:sky130_fd_sc_hd__mux2i_1/ff_vdm_10y/present``, because per-state groups are not written yet.
+   * - R41
+     - signoff's reference check pairs every ``when`` group with the kit's single group of the arc, so the medians on which the ss leave-out was decided no longer hold once states are split (a2bb2o_4 A1_N to X fall at tt: −18.8, −29.3 and −41.5% for its three states).
+     - medium
+     - Not built yet. The kit medians are measured again on the per-state library before any leave-out.
+     - Open with R36 on the rows ``library:corner:ss*``.
+   * - R42
+     - A left-out cell's median is never measured again, so its row's figure goes stale, and a cell above the bound stays in wherever the pool passes (ebufn_8 at tt 32.21% and ff 25.81% in the CI sample), which the plan did not state.
+     - medium
+     - Not built yet. Every release run measures every characterised cell with signoff's reference check on a configuration that holds them all, and the datasheet states the pool dependence.
+     - Open with R36 on the rows ``library:corner:ss*``.
+   * - R43
+     - A key over ngspice's inputs alone would keep results after a change of the code that renders decks or reads their output (settle tolerance, window check, energy formula), and a second CI run in one tree would run no ngspice.
+     - medium
+     - The key also takes the deck templates and ``deck.py``, ``batch.py``, ``plan.py`` and ``spice.py`` byte for byte, and ``.ci/run`` empties ``build/char`` first. ``snag characterize`` prints how many batches it ran and reused, and the CI cost report counts reused batches.
+     - ``tests/test_batch.py::test_changed_source_changes_the_key`` (the settle tolerance of ``batch.py`` and the disable share of ``deck.py``). ``tests/test_report.py::test_reused_batches_in_the_cost``. The cost report of the CI run named in ``reports/cost.md`` section 1 shows no reused batch.
+   * - R44
+     - No arc of the CI sample has several side states for one edge, so ``when`` writing, OpenSTA and Yosys reading such groups, the report_dcalc matching and tied-path selection would first run in a release.
+     - medium
+     - Not built yet. A unit test writes a small library with same-sense and mixed-sense ``when`` groups with SNAG's own writer.
+     - Open with R35 and R40 on the rows ``snag:liberty:sky130_fd_sc_hd__a2bb2o_4/*``.
