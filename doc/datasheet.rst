@@ -21,7 +21,7 @@ Step                      Reads                                       Writes
 ``snag grade``            fresh and aged Liberty, ``grade.v``         ``reports/findings.*``
 ========================  ==========================================  ======================================
 
-This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. Its ss corners are left out of the written library, because the nine cells miss the kit median at ss (section 8.2), and so are a2bb2o_4 and mux2i_1 at ff_vdm_10y, whose timed paths miss the 10% path gate (section 10.1). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, and grades it on ``grade_ci.v``. The studies not built yet stand on ``signoff/pending``.
+This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. Its ss corners are left out of the written library, because the nine cells miss the kit median at ss (section 8.2), and so are a2bb2o_4 and mux2i_1 at ff_vdm_10y, whose timed paths miss the 10% path gate (section 10.1). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, and grades it on ``grade.v`` reduced to its cells. The studies not built yet stand on ``signoff/pending``.
 
 Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag tristate`` holds every delay and slew table of a three-state output to direct runs (section 7.1). ``snag grade`` runs last in CI, after the sign-off run, and prints the findings of section 9. Its verdicts gate nothing, but a missing library, table or OpenSTA report fails it.
 
@@ -345,7 +345,7 @@ The whole library took 415.1 core-minutes, 115.1 over the plan's budget of 300, 
 9. Findings
 ===========
 
-``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``sta/dcalc.tcl`` places every cell once in ``tests/cases/designs/grade.v`` (``grade_ci.v`` for the CI sample), each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). A non-unate arc (mux2i_1 S to Y, fa_1 A, B and CIN to SUM) is graded as one row per sense group, each with its ``when``, and report_dcalc prints each group as its own block. The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that passes through a stage holding a PMOS that drives an internal node gating another device ages on that node. It reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, sense group, edge and aged corner, with the plot ``reports/findings.png``.
+``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``tests/cases/designs/grade.v`` places every cell once, each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). At each corner ``sta/dcalc.tcl`` times a copy of it in ``build/dcalc/CORNER/`` that keeps the graded instances of the cells graded there and every driver and load, so a subset run or a corner with a cell left out is timed on what its library holds. Each remaining cell sees the slews and loads of the whole design, and the CI sample gets the figures that ``grade_ci.v`` gave it (``tests/test_dcalc.py`` on the tt library of the CI flow). A non-unate arc (mux2i_1 S to Y, fa_1 A, B and CIN to SUM) is graded as one row per sense group, each with its ``when``, and report_dcalc prints each group as its own block. The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that passes through a stage holding a PMOS that drives an internal node gating another device ages on that node. It reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, sense group, edge and aged corner, with the plot ``reports/findings.png``.
 
 The figures below come from ``snag grade`` at the end of the second release of section 8.2 (commit d36cd3c), with D = 0.05. The ss corners are left out of the whole library, so it is graded at tt_10y, ff_cdm_10y and ff_vdm_10y. a2bb2o_4 is left out at every corner and mux2i_1 at ff_vdm_10y (section 10.1), so they have no findings there. The worst row of each cell over its graded corners is given below, with its worst row at tt_10y where that is another. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same arc, group and edge in ``grade.v``.
 
@@ -388,7 +388,7 @@ nand2_1     A and B rise                                                        
 
 Covered at every graded corner are the single-stage falling outputs whose pull-down NMOS does not age: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1, and o311ai_2 A1, A2, A3, B1 and C1. Five rows read open (wired view): ebufn_8's TE_B to Z disable rise at each corner, and mux2i_1's S to Y when !A0&A1 fall at tt_10y and ff_cdm_10y, whose plain tables pass but whose arc passes through the S inverter. Both output edges of fa_1 age, because every arc of the cell passes through a first stage whose PMOS has aged, and its smallest margins are the SUM falls in the groups where SUM inverts its input (11.0 to 14.4 ps at tt_10y). a2bb2o_4 behaved alike in the run at c0080cf, where it was still graded: all 24 of its rows missed, the falls from the inverted inputs A1_N and A2_N by the least (10.1 and 10.7 ps at tt_10y).
 
-The CI sample is graded in CI at all five aged corners, ss included (``grade_ci.v``). In its run at commit 0c87ba6 the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output at any graded corner of the whole library, nor any of the CI sample's at ss_vdm_10y.
+The CI sample is graded in CI at all five aged corners, ss included. In its run at commit 0c87ba6 the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output at any graded corner of the whole library, nor any of the CI sample's at ss_vdm_10y.
 
 report_dcalc's slowdown in context lies near the grader's median, because the grading designs drive each arc at low input slews (18 to 106 ps in ``grade_ci.v``) and small loads, inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc in ``grade_ci.v`` at commit 0c87ba6, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
 
@@ -527,4 +527,20 @@ The release run replays all six paths of ``path.v`` at tt, ff and their aged cor
 11. Open items
 ==============
 
-Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The three ss corners stand on it as left out of the whole library, with the kit median error that put them there (section 8.2). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. A row ``NAME:liberty:CELL/CORNER/present`` that names a characterised graded cell exactly leaves that cell out of the corner's library, its findings and its path, as the rows of a2bb2o_4 and of mux2i_1 at ff_vdm_10y do for the whole library (section 10.1). The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
+Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The three ss corners stand on it as left out of the whole library, with the kit median error that put them there (section 8.2). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. A row ``NAME:liberty:CELL/CORNER/present`` that names a characterised graded cell exactly leaves that cell out of the corner's library, its findings and its path, as the rows of a2bb2o_4 and of mux2i_1 at ff_vdm_10y do for the whole library (section 10.1). A cell that failed to characterise is left out on any row that matches it, a wildcard such as ``ci:liberty:CELL/*/present`` included. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
+
+Every step that reads a library (grading, report_dcalc, ``snag tristate``, ``snag path`` and the reports) takes the cells of a corner from one function, ``liberty.corner_cells``, whose rules are given below.
+
+==================================================  =====================================================
+Case                                                Handling
+==================================================  =====================================================
+row ``library:corner:CORNER``                       corner left out of the whole library, never of the
+                                                    CI sample
+no library, row ``NAME:liberty:CORNER/present``     corner left out
+no library, no such row                             fails
+graded cell held, exact row                         cell left out
+graded cell held, wildcard row only                 cell kept
+graded cell missing, any matching row               cell left out
+graded cell missing, no matching row                fails
+support cell missing from a written library         fails, whatever the rows
+==================================================  =====================================================

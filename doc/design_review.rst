@@ -182,7 +182,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - The nine cells miss the kit median at ss. signoff's pooled median error there is 28.40% against the 25% bound for plain netlists (o311ai_2, fa_1 and a2bb2o_4 lie above 30% per cell), while the CI sample passes at 22.95%.
      - high
      - The bound is not eased. The ss corners are left out of the whole library's files and of ``signoff/snag.toml``, on the rows ``library:corner:ss``, ``library:corner:ss_cdm_10y`` and ``library:corner:ss_vdm_10y`` of ``signoff/pending``, which give the error. ``snag liberty`` and the readers of the libraries honour such a row for the whole library only, so the CI sample keeps ss. signoff's reference check is refused on the pending list.
-     - The reference check of ``signoff run signoff/snag.toml`` on the libraries of the whole-library run before ss was left out (section 8.2 of the datasheet). ``tests/test_liberty.py``: ``test_corner_row_leaves_the_corner_out_of_the_library``, ``test_corner_row_does_not_apply_to_the_ci_sample``, ``test_other_rows_leave_no_corner_out`` and ``test_open_library_of_a_left_out_corner``. ``tests/test_grade.py::test_command_leaves_out_a_corner_of_the_library``. ``tests/test_pending.py::test_gate_row_fails`` with reference rows.
+     - The reference check of ``signoff run signoff/snag.toml`` on the libraries of the whole-library run before ss was left out (section 8.2 of the datasheet). ``tests/test_liberty.py``: ``test_corner_row_leaves_the_corner_out_of_the_library``, ``test_corner_row_does_not_apply_to_the_ci_sample``, ``test_other_rows_leave_no_corner_out`` and ``test_corner_cells_of_a_left_out_corner``. ``tests/test_grade.py::test_command_leaves_out_a_corner_of_the_library``. ``tests/test_pending.py::test_gate_row_fails`` with reference rows.
    * - R34
      - The first rule for arcs that age on an internal node counted any PMOS whose channel touched a node that is no pin, so the nodes of a series PMOS stack made mux2i_1 A0 and A1 and o311ai_2 A1, A2 and A3 read "open (wired view)", although they drive their output in one stage. The rule also judged a pin for all outputs at once, which fa_1's two outputs need apart.
      - medium
@@ -192,4 +192,4 @@ The table gives each finding with its severity, the fix and the test or run that
      - A unate arc is written as one table that holds its slowest side state at each point, as signoff's arcs check requires, while a timed path ties its side inputs to one state. The release paths tie a2bb2o_4 A1_N with A2_N, B1 and B2 low and mux2i_1 A0 with S and A1 low, which are the fastest states. At tt the a2bb2o_4 A1_N to X fall at the second slew and the smallest load is 108.2 ps with B1 and B2 low, 130.7 ps with B1 high and 150.2 ps with B2 high, which the table holds (characterisation of the release run at 78ffb9f). In the release run at 78ffb9f the replay of the a2bb2o_4 path from a falling input, whose a2bb2o_4 stage falls, lay 10.21% to 12.36% below OpenSTA's arrival at every corner of the whole library, and that of the mux2i_1 path from a rising input 11.77% below it at ff_vdm_10y.
      - high
      - The paths keep their side states, and the 10% gate is not eased. a2bb2o_4 at its five corners and mux2i_1 at ff_vdm_10y are left out of the whole library's files, their findings and their paths, on rows ``snag:liberty:CELL/CORNER/present`` that give the error. A row that names a characterised graded cell exactly leaves it out (a wildcard row never does), and grading times the rest of ``grade.v`` without it. The cells can come back with state-dependent timing, one ``when`` group per side state, so that OpenSTA picks the tied state by constant propagation.
-     - The release run at 78ffb9f, in which the two paths missed, and the release made again at d36cd3c with the cells left out, in which ``snag path --cells library`` passed every other path at 14d9220, the worst at −9.63% (``reports/path.md``, section 2, and datasheet section 10.1). ``tests/test_liberty.py``: ``test_characterised_cell_named_on_a_row_is_left_out`` and ``test_characterised_cell_stays_without_a_row_naming_it``. ``tests/test_dcalc.py``: ``test_graded_cell_on_its_row_is_taken_out_of_the_design``, ``test_graded_cell_absent_without_its_row_fails`` and ``test_without_cells_takes_out_one_statement``. ``tests/test_path.py``: ``test_graded_cell_left_out_removes_only_its_path`` and ``test_report_leaves_out_the_path_of_a_cell_on_its_row``.
+     - The release run at 78ffb9f, in which the two paths missed, and the release made again at d36cd3c with the cells left out, in which ``snag path --cells library`` passed every other path at 14d9220, the worst at −9.63% (``reports/path.md``, section 2, and datasheet section 10.1). ``tests/test_liberty.py``: ``test_characterised_cell_named_on_a_row_is_left_out`` and ``test_characterised_cell_stays_without_a_row_naming_it``. ``tests/test_dcalc.py``: ``test_graded_cell_missing_on_an_exact_or_a_wildcard_row_is_taken_out_of_the_design``, ``test_only_an_exact_row_takes_out_a_cell_that_the_library_holds``, ``test_graded_cell_missing_without_its_row_fails`` and ``test_graded_design_keeps_the_graded_instances_of_its_cells``. ``tests/test_grade.py::test_graded_cell_left_out_by_each_kind_of_row`` grades, chooses the paths and writes the reports with one graded cell left out on an exact and on a wildcard row. ``tests/test_path.py``: ``test_graded_cell_left_out_removes_only_its_path`` and ``test_report_leaves_out_the_path_of_a_cell_on_its_row``.

@@ -6,12 +6,17 @@ import os
 import sys
 
 from .config import (DEFAULT_CELLS, DEFAULT_CORNERS, SnagError, cell_names, corner_names, fresh_corner,
-                     load_corners)
+                     load_corners, short, with_support)
 
 
 def selection(args):
     corners = load_corners()
     cells = cell_names(args.cells.split(",")) if args.cells else list(DEFAULT_CELLS)
+    cells, added = with_support(cells)
+    if added and not getattr(args, "support_noted", False):
+        print(f"snag: --cells {args.cells} gets the support cells {', '.join(short(cell) for cell in added)} "
+              f"added, because every written library holds them", file=sys.stderr)
+        args.support_noted = True
     names = corner_names(args.corners.split(","), corners) if args.corners else list(DEFAULT_CORNERS)
     return cells, names, corners
 
@@ -80,20 +85,22 @@ def step_run(args):
 def step_grade(args):
     from . import dcalc, grade, liberty
     from .pending import read as read_pending
+    derate = getattr(args, "derate", grade.DERATE)
+    grade.check_derate(derate)
     cells, names, corners = selection(args)
     aged = [corners[name] for name in names if not corners[name].fresh]
     if not aged:
         raise SnagError(f"no aged corner among {', '.join(names)} to grade (snag run --no-grade stops before "
                         f"grading)")
 
-    # report_dcalc runs only where the library is written; grading notes the rest
+    # report_dcalc runs only where both libraries of a pair are kept; grading notes the rest
     rows = read_pending()
     kept = [corner for corner in aged
-            if all(liberty.left_out_row(rows, cells, c.name) is None for c in (corner, fresh_corner(corner, corners)))]
+            if all(liberty.corner_cells(c, cells, liberty.LIB, rows).row is None
+                   for c in (fresh_corner(corner, corners), corner))]
     graded = {corner.name for corner in kept} | {fresh_corner(corner, corners).name for corner in kept}
-    design = dcalc.choose_design(cells)
-    delays = dcalc.delays(cells, [c for c in corners.values() if c.name in graded], liberty.LIB, design, rows)
-    findings = grade.build(cells, aged, corners, getattr(args, "derate", grade.DERATE), delays, design=design)
+    delays = dcalc.delays(cells, [c for c in corners.values() if c.name in graded], liberty.LIB, rows)
+    findings = grade.build(cells, aged, corners, derate, delays, design=dcalc.DESIGN)
     if getattr(args, "strict", False) and any(row.verdict != grade.COVERED for row in findings.rows):
         return 1
     return 0

@@ -67,6 +67,10 @@ CELLS = {
 CI_CELLS = [PREFIX + name for name in ("inv_1", "buf_1", "nand2_1", "nand3b_1", "ebufn_8")]
 DEFAULT_CELLS = CI_CELLS + [PREFIX + name for name in ("mux2i_1", "a2bb2o_4", "fa_1", "o311ai_2")]
 CELL_SETS = {"ci": CI_CELLS, "library": DEFAULT_CELLS}
+
+# Every written library holds these, because mapping and the grading and path
+# designs need them
+SUPPORT_CELLS = [name for name, cell in CELLS.items() if cell.role == "support"]
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -84,6 +88,12 @@ def cell_names(names):
         if full not in out:
             out.append(full)
     return out
+
+
+def with_support(cells):
+    """(cells with every support cell that they lack added at the end, the cells added)."""
+    added = [cell for cell in SUPPORT_CELLS if cell not in cells]
+    return list(cells) + added, added
 
 
 def cell_set(cells):

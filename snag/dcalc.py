@@ -9,15 +9,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty
-from .config import BUILD, SnagError, tool
+from .config import BUILD, SnagError, tool, with_support
 
-SCRIPT         = Path("sta/dcalc.tcl")
-DESIGN_FOLDER  = Path("tests/cases/designs")
-DESIGN         = DESIGN_FOLDER / "grade_ci.v"
-LIBRARY_DESIGN = DESIGN_FOLDER / "grade.v"
-DCALC          = BUILD / "dcalc"
-REPORT         = "dcalc.rpt"
-LOG            = "sta.log"
+SCRIPT  = Path("sta/dcalc.tcl")
+DESIGN  = Path("tests/cases/designs/grade.v")
+DCALC   = BUILD / "dcalc"
+REPORT  = "dcalc.rpt"
+LOG     = "sta.log"
 
 ARC_TYPES = {
     "combinational":    "combinational",
@@ -279,13 +277,15 @@ def library_arcs(library, cell, path):
     return arcs
 
 
-def placed_cells(design=DESIGN):
+def placed_cells(design=DESIGN, text=None):
     """{cell: instance} of the graded instances (g_*) of the design."""
     design = Path(design)
-    if not design.is_file():
-        raise SnagError(f"missing grading design {design}")
+    if text is None:
+        if not design.is_file():
+            raise SnagError(f"missing grading design {design}")
+        text = design.read_text()
     placed = {}
-    for cell, instance in INSTANCE.findall(design.read_text()):
+    for cell, instance in INSTANCE.findall(text):
         if cell in placed:
             raise SnagError(f"{design}: {cell} is graded twice ({placed[cell]} and {instance})")
         placed[cell] = instance
@@ -306,24 +306,11 @@ def top_module(design):
     return names[0]
 
 
-def choose_design(cells, designs=(DESIGN, LIBRARY_DESIGN)):
-    """The first design that grades every cell; a cell that no design grades fails with its name."""
-    placed = [(Path(design), placed_cells(design)) for design in designs]
-    for design, graded in placed:
-        if all(cell in graded for cell in cells):
-            return design
-    absent = [cell for cell in cells if not any(cell in graded for _, graded in placed)]
-    if absent:
-        raise SnagError(f"no grading design ({', '.join(str(d) for d, _ in placed)}) places a graded "
-                        f"instance of {', '.join(absent)}")
-    raise SnagError(f"no one grading design places every cell of {', '.join(cells)}")
-
-
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_sta(library_path, folder, design=DESIGN):
+def run_sta(library_path, folder, design):
     """Run sta/dcalc.tcl on one library and design in folder; returns the report path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -356,42 +343,54 @@ def check_log(log_path, returncode):
         raise SnagError(f"{log_path}:{line_no}: sta reported '{match.group().strip()}'")
 
 
-def without_cells(text, cells, design):
-    """Design text with the graded instance of each cell taken out."""
-    for cell in cells:
+def graded_design(text, cells, design):
+    """Design text that keeps the graded instances of cells and drops every other graded instance.
+
+    The drivers and loads of a dropped instance stay, so every kept cell sees
+    the slews and loads that the full design gives it.
+    """
+    placed = placed_cells(design, text)
+    absent = [cell for cell in cells if cell not in placed]
+    if absent:
+        raise SnagError(f"{design} places no graded instance of {', '.join(absent)}")
+    for cell in placed:
+        if cell in cells:
+            continue
         statement = re.compile(rf"^[ \t]*{re.escape(cell)}[ \t]+g_\w+[ \t]*\([^;]*\);[ \t]*\n", re.MULTILINE)
         text, count = statement.subn("", text)
         if count != 1:
-            raise SnagError(f"{design}: {count} graded instances of {cell}, expected 1")
+            raise SnagError(f"{design}: {count} graded statements of {cell}, expected 1")
     return text
 
 
-def corner_delays(corner_name, cells, library_path, folder, design=DESIGN, rows=()):
-    """{(corner, cell, related_pin, output, timing_type, timing_sense, when, edge): Delay} of one library.
+def corner_delays(corner, cells, lib_folder, folder, rows=(), design=DESIGN):
+    """{(corner, cell, related_pin, output, timing_type, timing_sense, when, edge): Delay} of one corner.
 
-    A graded cell that the library lacks on a pending row of its own is taken
-    out of a copy of the design in folder, and the rest is timed as placed.
+    The design is timed with the graded instances of the cells that the
+    corner's library keeps, written into folder. A corner left out on a
+    pending row gives nothing.
     """
-    library_path = Path(library_path)
-    library = liberty.read(library_path)
+    cells = list(cells)
     placed = placed_cells(design)
-    for cell in cells:
-        if cell not in placed:
-            raise SnagError(f"{design} places no graded instance of {cell}")
-    absent = [cell for cell in design_cells(design) if library.group("cell", cell) is None]
-    left_out = [cell for cell in absent if cell in placed and liberty.model_row(rows, cell, corner_name)]
-    missing = [cell for cell in absent if cell not in left_out]
-    if missing:
-        raise SnagError(f"{library_path}: no cell {', '.join(missing)}, which {design} places")
-    if left_out:
-        copy = Path(folder) / Path(design).name
-        copy.parent.mkdir(parents=True, exist_ok=True)
-        copy.write_text(without_cells(Path(design).read_text(), left_out, design))
-        design, cells = copy, [cell for cell in cells if cell not in left_out]
-        placed = placed_cells(design)
+    absent = [cell for cell in cells if cell not in placed]
+    if absent:
+        raise SnagError(f"{design} places no graded instance of {', '.join(absent)}")
+    found = liberty.corner_cells(corner, with_support(cells)[0], lib_folder, rows)
+    if found.problems:
+        raise SnagError("; ".join(found.problems))
+    graded = [cell for cell in cells if cell in found.present]
+    if not graded:
+        return {}
 
-    report = run_sta(library_path, folder, design)
-    return collect(corner_name, cells, library, library_path, read(report), report, placed)
+    copy = Path(folder) / Path(design).name
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(graded_design(Path(design).read_text(), graded, design))
+    missing = [cell for cell in design_cells(copy) if found.library.group("cell", cell) is None]
+    if missing:
+        raise SnagError(f"{found.path}: no cell {', '.join(missing)}, which {copy} places")
+
+    report = run_sta(found.path, folder, copy)
+    return collect(found.corner, graded, found.library, found.path, read(report), report, placed_cells(copy))
 
 
 def collect(corner_name, cells, library, library_path, blocks, report, placed):
@@ -441,13 +440,9 @@ def words(key):
     return " ".join(head + ([f"when {when}"] if when else []) + [edge])
 
 
-def delays(cells, corners, lib_folder=liberty.LIB, design=None, rows=()):
-    """report_dcalc delays of every arc of cells in LIB/CORNER.lib, each run in build/dcalc/CORNER, on
-    the first design that grades every cell unless one is given."""
-    design = design or choose_design(cells)
+def delays(cells, corners, lib_folder=liberty.LIB, rows=(), design=DESIGN):
+    """report_dcalc delays of every graded arc of cells at every corner, each run in build/dcalc/CORNER."""
     out = {}
     for corner in corners:
-        name = getattr(corner, "name", corner)
-        path = Path(lib_folder) / f"{name}.lib"
-        out.update(corner_delays(name, cells, path, DCALC / name, design, rows))
+        out.update(corner_delays(corner, cells, lib_folder, DCALC / getattr(corner, "name", corner), rows, design))
     return out

@@ -90,6 +90,11 @@ def margin(fresh, aged, slews, loads, derate):
     return worst[3] - (1.0 + derate) * worst[2], (worst[0], worst[1])
 
 
+def check_derate(derate):
+    if not (math.isfinite(derate) and 0 <= derate < 1):
+        raise SnagError(f"derate {derate:g} must be at least 0 and below 1")
+
+
 def verdict(margin_ps, wired):
     if margin_ps > NOISE_PS:
         return NOT_COVERED
@@ -378,8 +383,7 @@ def grade(cells, aged_corners, corners_all, derate=DERATE, delays=None, lib_fold
     """Findings of every cell at every aged corner against the fresh corner of its process."""
     if not aged_corners:
         raise SnagError("no aged corner to grade")
-    if not (math.isfinite(derate) and 0 <= derate < 1):
-        raise SnagError(f"derate {derate} must be at least 0 and below 1")
+    check_derate(derate)
     rows = read_pending(pending)
     findings = Findings(derate=derate, dcalc=delays is not None, design=design and Path(design).name)
     problems = []
@@ -390,20 +394,21 @@ def grade(cells, aged_corners, corners_all, derate=DERATE, delays=None, lib_fold
         for corner in (fresh, aged):
             if corner.name not in opened:
                 try:
-                    opened[corner.name] = liberty.open_library(corner, cells, lib_folder, rows, pending,
-                                                       findings.notes, problems)
+                    found = liberty.corner_cells(corner, cells, lib_folder, rows, pending)
                 except SnagError as err:
                     problems.append(str(err))
-                    opened[corner.name] = None, set(cells)
-        fresh_library, fresh_out = opened[fresh.name]
-        aged_library, aged_out = opened[aged.name]
-        if fresh_library is None or aged_library is None:
+                    found = liberty.CornerCells(corner.name, Path(lib_folder) / f"{corner.name}.lib")
+                findings.notes += found.notes()
+                problems += found.problems
+                opened[corner.name] = found
+        fresh_found, aged_found = opened[fresh.name], opened[aged.name]
+        if fresh_found.library is None or aged_found.library is None:
             continue
 
         for cell in cells:
-            fresh_group, aged_group = fresh_library.group("cell", cell), aged_library.group("cell", cell)
-            if cell in fresh_out or cell in aged_out or fresh_group is None or aged_group is None:
+            if cell not in fresh_found.present or cell not in aged_found.present:
                 continue
+            fresh_group, aged_group = fresh_found.library.group("cell", cell), aged_found.library.group("cell", cell)
             try:
                 if (cell, fresh.name) not in internal:
                     netlist = Path(netlists) / fresh.name / f"{cell}.spice"
@@ -524,7 +529,8 @@ def rule_text(findings):
         "",
         "The dcalc column is the slowdown that OpenSTA's report_dcalc gives for the same arc and edge in "
         f"{findings.design or 'the grading design'}, where each input is driven by a support cell and each "
-        "output is loaded by support-cell inputs. report_dcalc prints each timing group of a non-unate arc "
+        "output is loaded by support-cell inputs. At each corner the design keeps the graded instances of "
+        "the cells graded there and drops the rest. report_dcalc prints each timing group of a non-unate arc "
         "as its own block with its sense and without its condition, so each group takes the figure of its "
         "own sense.",
     ]

@@ -891,49 +891,72 @@ def library_corner_row(rows, corner):
     return next((row for row in rows if row[1] == f"library:corner:{corner}"), None)
 
 
-def open_library(corner, cells, lib_folder, rows, pending, notes, problems):
-    """(library or None, cells left out of it on pending rows) of one corner.
+@dataclass
+class CornerCells:
+    corner: str
+    path: Path
+    library: object = None
+    present: list = field(default_factory=list)
+    left_out: dict = field(default_factory=dict)
+    row: tuple | None = None
+    problems: list = field(default_factory=list)
+    pending: Path = PENDING
 
-    A library or cell left out on a pending row adds a note, and one left out
-    without a row adds a problem. A garbled library fails.
+    def notes(self):
+        """One line for the corner left out, or one for each cell left out."""
+        if self.row is not None:
+            return [f"corner {self.corner} left out, {on_row(self.row, self.pending)}"]
+        return [f"{short(cell)} at {self.corner} left out, {on_row(row, self.pending)}"
+                for cell, row in self.left_out.items()]
+
+
+def on_row(row, pending):
+    line_no, key, reason = row
+    return f"{key} on {pending}:{line_no}: {reason}"
+
+
+def corner_cells(corner, cells, lib_folder, rows, pending=PENDING):
+    """The library of one corner, the cells of the set that it holds, and those left out with their rows.
+
+    The whole corner is left out on a row library:corner:CORNER (the library
+    set only) or, where no library is written, on NAME:liberty:CORNER/present.
+    A graded cell is left out on an exact row NAME:liberty:CELL/CORNER/present
+    even where the library holds it, and on any row that matches it, a
+    wildcard too, where the library lacks it. Every other gap is a problem,
+    and a support cell missing from a written library is one whatever the
+    rows say. A garbled library fails.
     """
-    path = Path(lib_folder) / f"{corner.name}.lib"
-    row = left_out_row(rows, cells, corner.name)
-    if row is not None:
-        notes.append(f"corner {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
-        return None, set(cells)
-    if not path.is_file():
-        row = corner_row(rows, corner.name)
-        if row is not None:
-            notes.append(f"corner {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
-            return None, set(cells)
-        left_out = set()
-        unlisted = []
-        for cell in cells:
-            row = pending_row(rows, cell, corner.name)
-            if row is None:
-                unlisted.append(short(cell))
-            else:
-                left_out.add(cell)
-                notes.append(f"{short(cell)} at {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
-        if unlisted:
-            problems.append(f"missing Liberty file {path}, and no row NAME:liberty:{corner.name}/present on "
-                            f"{pending} (needed for {', '.join(unlisted)})")
-        return None, left_out
+    name = getattr(corner, "name", corner)
+    found = CornerCells(name, Path(lib_folder) / f"{name}.lib", pending=pending)
 
-    library = read(path)
-    left_out = set()
+    # whole corner
+    found.row = left_out_row(rows, cells, name)
+    if found.row is None and not found.path.is_file():
+        found.row = corner_row(rows, name)
+        if found.row is None:
+            found.problems.append(f"missing Liberty file {found.path}, and no row NAME:liberty:{name}/present "
+                                  f"on {pending}")
+            return found
+    if found.row is not None:
+        found.left_out = {cell: found.row for cell in cells}
+        return found
+
+    # cells
+    found.library = read(found.path)
     for cell in cells:
-        if library.group("cell", cell) is not None:
-            continue
-        row = pending_row(rows, cell, corner.name)
-        if row is None:
-            problems.append(f"{path}: no cell {cell}, and no row NAME:liberty:{cell}/{corner.name}/present "
-                            f"on {pending}")
+        held = found.library.group("cell", cell) is not None
+        row = model_row(rows, cell, name) or (None if held else pending_row(rows, cell, name))
+        if not held and CELLS[cell].role == "support":
+            found.problems.append(f"{found.path}: no support cell {cell}, which leaves out the whole corner on a "
+                                  f"row NAME:liberty:{name}/present, so no library may be written")
+        elif row is not None:
+            found.left_out[cell] = row
+        elif held:
+            found.present.append(cell)
         else:
-            left_out.add(cell)
-            notes.append(f"{short(cell)} at {corner.name} left out, {row[1]} on {pending}:{row[0]}: {row[2]}")
-    return library, left_out
+            found.problems.append(f"{found.path}: no cell {cell}, and no row "
+                                  f"NAME:liberty:{cell}/{name}/present on {pending}")
+    return found
 
 
 def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pending=PENDING):

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty
-from .config import BUILD, NETLISTS, PREFIX, SnagError, cell_set, short, tool
+from .config import BUILD, NETLISTS, PREFIX, SUPPORT_CELLS, SnagError, cell_set, short, tool
 from .dcalc import check_log
 from .grade import DERATE
 from .pending import read as read_pending
@@ -31,7 +31,7 @@ REPORT_MD      = REPORTS / "path.md"
 LIMIT          = 0.10     # replayed delay against OpenSTA's arrival
 NET_OHMS       = 1.0      # least net resistance in a replayed deck
 STOP_FACTOR    = 2.0      # room for a path this many times slower than its arrival
-SUPPORT        = tuple(PREFIX + name for name in ("inv_1", "buf_1", "nand2_1"))
+SUPPORT        = tuple(SUPPORT_CELLS)
 LEAST_STAGES   = 5
 EDGES          = ("rise", "fall")
 ARROWS         = {"^": "rise", "v": "fall"}
@@ -537,28 +537,22 @@ def load_covered(library, path, load_pf, library_path):
 
 def corner_paths(corner, cells, paths, lib_folder, rows, notes):
     """(library path, paths to replay) of one corner; a path or corner left out needs its pending row."""
-    library_path = Path(lib_folder) / f"{corner.name}.lib"
-    row = liberty.left_out_row(rows, cells, corner.name)
-    if row is None and not library_path.is_file():
-        row = liberty.corner_row(rows, corner.name)
-        if row is None:
-            raise SnagError(f"missing library {library_path} and no pending row that leaves {corner.name} out")
-    if row is not None:
-        notes.append(f"{corner.name}: left out, {row[1]} on line {row[0]} of the pending list")
-        return library_path, []
+    needed = list(dict.fromkeys(list(cells) + [stage for path in paths for stage in path.stages]))
+    found = liberty.corner_cells(corner, needed, lib_folder, rows)
+    if found.problems:
+        raise SnagError("; ".join(found.problems))
+    if found.row is not None:
+        notes.append(f"{corner.name}: left out, {found.row[1]} on line {found.row[0]} of the pending list")
+        return found.path, []
 
-    library = liberty.read(library_path)
     kept = []
     for path in paths:
-        cell_row = liberty.pending_row(rows, path.cell, corner.name)
-        if library.group("cell", path.cell) is None and cell_row is not None:
-            notes.append(f"{corner.name}: path {path.module} left out with its cell, {cell_row[1]}")
+        row = found.left_out.get(path.cell)
+        if row is not None:
+            notes.append(f"{corner.name}: path {path.module} left out with its cell, {row[1]}")
             continue
-        absent = sorted({cell for cell in path.stages if library.group("cell", cell) is None})
-        if absent:
-            raise SnagError(f"{library_path}: no cell {', '.join(absent)}, which path {path.module} needs")
         kept.append(path)
-    return library_path, kept
+    return found.path, kept
 
 
 def build(cells, corners, jobs, lib_folder=liberty.LIB, work=WORK):

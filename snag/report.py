@@ -627,32 +627,49 @@ def largest(values):
     return max(values, key=abs)
 
 
-def disable_rows(cells, corners, lib_folder=None, kit=None):
+def disable_rows(cells, corners, lib_folder=None, kit=None, rows=(), notes=None):
+    """Offsets of the disable tables of every three-state cell that each corner keeps.
+
+    A cell or corner left out on a pending row adds a note instead.
+    """
     lib_folder = liberty.LIB if lib_folder is None else lib_folder
     kit = kit or (lambda name: kit_library(load_corners()[name]))
-    rows = []
-    for cell in cells:
+    three_state = [cell for cell in cells if CELLS[cell].three_state]
+    opened = {}
+    for name in corners:
+        found = liberty.corner_cells(name, three_state, lib_folder, rows)
+        if found.problems:
+            raise SnagError("; ".join(found.problems))
+        opened[name] = found
+        if notes is not None:
+            notes += found.notes()
+    out = []
+    for cell in three_state:
         for output, condition in CELLS[cell].three_state.items():
             for pin in sorted(logic.names(logic.parse(condition))):
                 for name in corners:
-                    ours_path = Path(lib_folder) / f"{name}.lib"
+                    if cell not in opened[name].present:
+                        continue
+                    ours_path = opened[name].path
                     kit_path = kit(name)
                     ours = disable_tables(ours_path, cell, output, pin)
                     theirs = disable_tables(kit_path, cell, output, pin)
                     for table in DISABLE_TABLES:
                         where = f"{ours_path}: {short(cell)} {table} against {kit_path}"
                         absolute, relative, outside = table_offsets(ours[table], theirs[table], where)
-                        rows.append((name, short(cell), table, len(absolute), outside,
-                                     statistics.median(absolute) * 1000, largest(absolute) * 1000,
-                                     statistics.median(relative) * 100, largest(relative) * 100))
-    return rows
+                        out.append((name, short(cell), table, len(absolute), outside,
+                                    statistics.median(absolute) * 1000, largest(absolute) * 1000,
+                                    statistics.median(relative) * 100, largest(relative) * 100))
+    return out
 
 
-def disable_section(cells, corners, lib_folder=None, kit=None, heading="### Disable tables"):
+def disable_section(cells, corners, lib_folder=None, kit=None, heading="### Disable tables", rows=None):
     if not any(CELLS[cell].three_state for cell in cells):
         return []
     lib_folder = liberty.LIB if lib_folder is None else lib_folder
-    rows = disable_rows(cells, corners, lib_folder, kit)
+    rows = pending.read() if rows is None else rows
+    notes = []
+    found = disable_rows(cells, corners, lib_folder, kit, rows, notes)
     lines = [heading, "",
              f"The three_state_disable tables of `{lib_folder}` are compared with the kit's at every kit "
              "grid point inside our index ranges, by bilinear interpolation of our table. A table that "
@@ -664,9 +681,11 @@ def disable_section(cells, corners, lib_folder=None, kit=None, heading="### Disa
              "| corner | cell | table | compared | left out | median (ps) | largest (ps) | median (%) | "
              "largest (%) |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for corner, cell, table, count, outside, median_ps, largest_ps, median_pct, largest_pct in rows:
+    for corner, cell, table, count, outside, median_ps, largest_ps, median_pct, largest_pct in found:
         lines.append(f"| {corner} | {cell} | {table} | {count} | {outside} | {median_ps:.2f} | "
                      f"{largest_ps:.2f} | {median_pct:.2f} | {largest_pct:.2f} |")
+    if notes:
+        lines += ["", "Left out on the pending list:", ""] + [f"- {note}" for note in notes]
     lines.append("")
     return lines
 

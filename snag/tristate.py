@@ -174,19 +174,15 @@ def library_tables(cells, corners, lib_folder, pending=PENDING):
     tables, notes, problems = [], [], []
     for corner in corners:
         try:
-            library, left_out = liberty.open_library(corner, cells, lib_folder, rows, pending, notes, problems)
+            found = liberty.corner_cells(corner, cells, lib_folder, rows, pending)
         except SnagError as err:
             problems.append(str(err))
             continue
-        if library is None:
-            continue
-        path = Path(lib_folder) / f"{corner.name}.lib"
-        for cell in cells:
-            group = library.group("cell", cell)
-            if cell in left_out or group is None:
-                continue
+        notes += found.notes()
+        problems += found.problems
+        for cell in found.present:
             try:
-                tables += cell_tables(group, cell, corner, path)
+                tables += cell_tables(found.library.group("cell", cell), cell, corner, found.path)
             except SnagError as err:
                 problems.append(str(err))
     return tables, notes, problems

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_config.py  names, corners, kit and tool look-up
 # ---------------------------------------------------------------------------
+import argparse
+
 import pytest
 
 from snag import cli, config
@@ -70,3 +72,37 @@ def test_cell_sets():
 def test_unknown_set():
     with pytest.raises(SnagError, match="unknown cell 'nokit'.*sets: ci, library"):
         config.cell_names(["nokit"])
+
+
+PREFIX = config.PREFIX
+SUPPORT = [PREFIX + name for name in ("inv_1", "buf_1", "nand2_1")]
+
+
+@pytest.mark.parametrize("names, added", [(["nand3b_1"], ["inv_1", "buf_1", "nand2_1"]),
+                                          (["inv_1", "nand3b_1"], ["buf_1", "nand2_1"]),
+                                          (["nand2_1", "mux2i_1", "buf_1"], ["inv_1"]),
+                                          (["ci"], []), (["library"], [])])
+def test_support_cells_join_every_cell_list(names, added):
+    cells, joined = config.with_support(config.cell_names(names))
+    assert joined == [PREFIX + name for name in added]
+    assert cells == config.cell_names(names) + joined
+    assert set(SUPPORT) <= set(cells)
+    assert config.SUPPORT_CELLS == SUPPORT
+
+
+def test_selection_says_once_which_support_cells_it_adds(capsys):
+    args = argparse.Namespace(cells="inv_1,nand3b_1", corners="tt,tt_10y")
+    for _ in range(3):
+        cells, names, _ = cli.selection(args)
+    assert cells == [PREFIX + name for name in ("inv_1", "nand3b_1", "buf_1", "nand2_1")]
+    assert names == ["tt", "tt_10y"]
+    assert capsys.readouterr().err.splitlines() == [
+        "snag: --cells inv_1,nand3b_1 gets the support cells buf_1, nand2_1 added, because every written "
+        "library holds them"]
+
+
+def test_selection_of_a_set_adds_nothing_and_says_nothing(capsys):
+    args = argparse.Namespace(cells="ci", corners=None)
+    cells, _, _ = cli.selection(args)
+    assert cells == config.CI_CELLS
+    assert capsys.readouterr().err == ""

@@ -509,12 +509,22 @@ def test_ci_figures_equal_in_both_designs():
     assert ci == {key: (d.delay_ns, d.slew_ns, d.input_slew_ns, d.load_pf) for key, d in whole.items()}
 
 
-@pytest.mark.parametrize("cells, design", [
-    (CI_CELLS, DESIGN), (CI_CELLS[:1], DESIGN), (CI_CELLS[::-1], DESIGN),
-    (DEFAULT_CELLS, LIBRARY), (CI_CELLS + [MUX2I], LIBRARY), ([MUX2I, INV], LIBRARY), ([FA], LIBRARY),
-])
-def test_design_is_the_ci_design_when_it_grades_every_cell(cells, design):
-    assert dcalc.choose_design(cells) == design.relative_to(ROOT)
+def graded_of(text):
+    return sorted(dcalc.placed_cells(LIBRARY, text))
+
+
+@pytest.mark.parametrize("cells", [CI_CELLS, CI_CELLS[::-1], [NAND3B, INV], [MUX2I], DEFAULT_CELLS, []])
+def test_graded_design_keeps_the_graded_instances_of_its_cells(cells):
+    text = LIBRARY.read_text()
+    kept = dcalc.graded_design(text, cells, LIBRARY)
+    assert graded_of(kept) == sorted(cells)
+    dropped = len(DEFAULT_CELLS) - len(cells)
+    assert len(text.splitlines()) - len(kept.splitlines()) == sum(
+        2 if cell in (NAND3B, FA, "sky130_fd_sc_hd__a2bb2o_4", "sky130_fd_sc_hd__o311ai_2") else 1
+        for cell in DEFAULT_CELLS if cell not in cells)
+    # drivers and loads of every cell stay
+    assert kept.count(" d_") == text.count(" d_") and kept.count(" l_") == text.count(" l_")
+    assert dropped == text.count(" g_") - kept.count(" g_")
 
 
 @pytest.mark.parametrize("cells, named", [
@@ -522,44 +532,39 @@ def test_design_is_the_ci_design_when_it_grades_every_cell(cells, design):
     ([INV, "sky130_fd_sc_hd__nor2_1", MUX2I, "sky130_fd_sc_hd__xor2_1"],
      "sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__xor2_1$"),
 ])
-def test_cell_that_no_design_grades_fails_with_its_name(cells, named):
-    with pytest.raises(SnagError, match=rf"no grading design \(.*grade_ci.v, .*grade.v\) places a graded "
-                                        rf"instance of {named}"):
-        dcalc.choose_design(cells)
+def test_cell_that_the_design_does_not_grade_fails_with_its_name(cells, named):
+    with pytest.raises(SnagError, match=rf"grade.v places no graded instance of {named}"):
+        dcalc.graded_design(LIBRARY.read_text(), cells, LIBRARY)
 
 
-def test_cells_split_over_two_designs_fail(tmp_path):
-    first, second = tmp_path / "first.v", tmp_path / "second.v"
-    first.write_text(f"module first ();\n    {INV} g_inv_1 ();\nendmodule\n")
-    second.write_text(f"module second ();\n    {MUX2I} g_mux2i_1 ();\nendmodule\n")
-    assert dcalc.choose_design([INV], (first, second)) == first
-    assert dcalc.choose_design([MUX2I], (first, second)) == second
-    with pytest.raises(SnagError, match=f"no one grading design places every cell of {INV}, {MUX2I}"):
-        dcalc.choose_design([INV, MUX2I], (first, second))
+def test_graded_statement_given_twice_fails():
+    text = LIBRARY.read_text()
+    statement = "    sky130_fd_sc_hd__inv_1    g_inv_1   (.A(inv_1_a), .Y(inv_1_y));\n"
+    assert statement in text
+    doubled = text.replace(statement, statement + statement.replace("g_inv_1  ", "g_inv_1_b"))
+    with pytest.raises(SnagError, match="inv_1 is graded twice"):
+        dcalc.graded_design(doubled, [NAND3B], LIBRARY)
 
 
-def test_missing_library_design_fails(tmp_path):
-    with pytest.raises(SnagError, match="missing grading design .*grade.v"):
-        dcalc.choose_design([MUX2I], (DESIGN, tmp_path / "grade.v"))
-
-
-@pytest.mark.parametrize("text, count", [("// module grade\n", 0),
-                                         ("module a ();\nendmodule\nmodule b ();\nendmodule\n", 2)])
-def test_design_without_exactly_one_module_fails(tmp_path, text, count):
+def test_ci_sample_on_the_graded_design_gives_the_figures_of_grade_ci(tmp_path):
+    # grade.v reduced to the CI sample times each CI cell as grade_ci.v does
     design = tmp_path / "grade.v"
-    design.write_text(text)
-    with pytest.raises(SnagError, match=f"grade.v: {count} modules, expected exactly one"):
-        dcalc.top_module(design)
+    design.write_text(dcalc.graded_design(LIBRARY.read_text(), CI_CELLS, LIBRARY))
+    report = dcalc.run_sta(LIBRARY_LIB, tmp_path / "run", design)
+    reduced = dcalc.collect("tt", CI_CELLS, liberty.read(LIBRARY_LIB), LIBRARY_LIB, dcalc.read(report), report,
+                            dcalc.placed_cells(design))
+    ci = collect(case_blocks())
+    assert {key: (d.delay_ns, d.slew_ns) for key, d in reduced.items()} == {
+        key: (d.delay_ns, d.slew_ns) for key, d in ci.items()}
 
 
-def test_delays_run_on_the_chosen_design(tmp_path, monkeypatch):
+def test_delays_run_each_corner_on_grade_v(tmp_path, monkeypatch):
     used = []
-    monkeypatch.setattr(dcalc, "corner_delays",
-                        lambda name, cells, path, folder, design, rows: used.append(design) or {})
-    dcalc.delays(CI_CELLS, [TT], tmp_path)
-    dcalc.delays(DEFAULT_CELLS, [TT], tmp_path)
-    dcalc.delays([MUX2I], [TT], tmp_path, DESIGN)
-    assert used == [DESIGN.relative_to(ROOT), LIBRARY.relative_to(ROOT), DESIGN]
+    monkeypatch.setattr(dcalc, "corner_delays", lambda corner, cells, lib_folder, folder, rows, design:
+                        used.append((corner.name, folder, design)) or {})
+    dcalc.delays(CI_CELLS, [TT, CORNERS["tt_10y"]], tmp_path)
+    assert used == [("tt", dcalc.DCALC / "tt", dcalc.DESIGN), ("tt_10y", dcalc.DCALC / "tt_10y", dcalc.DESIGN)]
+    assert dcalc.DESIGN == LIBRARY.relative_to(ROOT)
 
 
 def test_cell_graded_twice_fails(tmp_path):
@@ -572,61 +577,97 @@ def test_cell_graded_twice_fails(tmp_path):
 def test_missing_design_fails(tmp_path):
     with pytest.raises(SnagError, match="missing grading design"):
         dcalc.placed_cells(tmp_path / "grade_ci.v")
+    with pytest.raises(SnagError, match="missing grading design .*grade.v"):
+        dcalc.corner_delays(TT, [INV], CASES, tmp_path / "run", design=tmp_path / "grade.v")
 
 
 def test_cell_not_in_the_design_fails(tmp_path):
     with pytest.raises(SnagError, match="places no graded instance of sky130_fd_sc_hd__mux2i_1"):
-        dcalc.corner_delays("tt", ["sky130_fd_sc_hd__mux2i_1"], CASE_LIB, tmp_path, DESIGN)
+        dcalc.corner_delays(TT, ["sky130_fd_sc_hd__mux2i_1"], CASES, tmp_path, design=DESIGN)
 
 
-def test_cell_missing_from_the_library_fails(tmp_path, monkeypatch):
-    text = CASE_LIB.read_text()
-    start = text.index(f'    cell ("{NAND3B}")')
-    end = text.index(f'    cell ("{EBUFN}")')
-    path = tmp_path / "tt.lib"
-    path.write_text(text[:start] + text[end:])
-    monkeypatch.setattr(dcalc, "run_sta", lambda *args: pytest.fail("sta ran"))
-    with pytest.raises(SnagError, match=f"tt.lib: no cell {NAND3B}, which .*grade_ci.v places"):
-        dcalc.corner_delays("tt", [INV], path, tmp_path / "run", DESIGN)
-
-
-def library_without(tmp_path, cell, following):
-    text = LIBRARY_LIB.read_text()
-    start, end = text.index(f'    cell ("{cell}")'), text.index(f'    cell ("{following}")')
+def library_without(tmp_path, cell, source=LIBRARY_LIB):
+    """source without one cell, written as tmp_path/tt.lib."""
+    text = source.read_text()
+    order = [g.name for g in liberty.read(source).groups_of("cell")]
+    start = text.index(f'    cell ("{cell}")')
+    following = order.index(cell) + 1
+    end = text.index(f'    cell ("{order[following]}")') if following < len(order) else text.rindex("}")
     path = tmp_path / "tt.lib"
     path.write_text(text[:start] + text[end:])
     return path
 
 
-def test_graded_cell_on_its_row_is_taken_out_of_the_design(tmp_path):
-    # a graded cell left out of the library on a row naming it is timed
-    # nowhere, and every other cell is timed as placed
-    order = [g.name for g in liberty.read(LIBRARY_LIB).groups_of("cell")]
-    following = order[order.index(MUX2I) + 1]
-    path = library_without(tmp_path, MUX2I, following)
-    rows = [(4, f"snag:liberty:{MUX2I}/tt/present", "path replay off by 11.77%")]
-    found = dcalc.corner_delays("tt", DEFAULT_CELLS, path, tmp_path / "run", LIBRARY, rows)
+def test_cell_missing_from_the_library_without_a_row_fails(tmp_path, monkeypatch):
+    library_without(tmp_path, NAND3B, CASE_LIB)
+    monkeypatch.setattr(dcalc, "run_sta", lambda *args: pytest.fail("sta ran"))
+    with pytest.raises(SnagError, match=f"tt.lib: no cell {NAND3B}, and no row NAME:liberty:{NAND3B}/tt/present"):
+        dcalc.corner_delays(TT, CI_CELLS, tmp_path, tmp_path / "run")
+
+
+def test_support_cell_missing_from_the_library_fails_whatever_the_rows(tmp_path, monkeypatch):
+    library_without(tmp_path, "sky130_fd_sc_hd__nand2_1", CASE_LIB)
+    monkeypatch.setattr(dcalc, "run_sta", lambda *args: pytest.fail("sta ran"))
+    rows = [(3, "ci:liberty:sky130_fd_sc_hd__nand2_1/tt/present", "a support cell has no row of its own")]
+    with pytest.raises(SnagError, match="tt.lib: no support cell sky130_fd_sc_hd__nand2_1, which leaves out"):
+        dcalc.corner_delays(TT, [INV], tmp_path, tmp_path / "run", rows)
+
+
+def test_cell_outside_the_set_may_be_missing(tmp_path):
+    # a library without nand3b_1 grades inv_1 alone; grade.v places nand3b_1,
+    # but its graded instance is dropped
+    library_without(tmp_path, NAND3B, CASE_LIB)
+    found = dcalc.corner_delays(TT, [INV], tmp_path, tmp_path / "run")
+    assert {key[1] for key in found} == {INV}
+    assert len(found) == 2
+    copy = (tmp_path / "run" / "grade.v").read_text()
+    assert " g_nand3b_1 " not in copy and " d_nand3b_1_a_n " in copy and " g_inv_1 " in copy
+
+
+@pytest.mark.parametrize("key", [f"snag:liberty:{MUX2I}/tt/present", f"ci:liberty:{MUX2I}/*/present",
+                                 "snag:liberty:*/tt/present"])
+def test_graded_cell_missing_on_an_exact_or_a_wildcard_row_is_taken_out_of_the_design(tmp_path, key):
+    # a graded cell that the library lacks is timed nowhere, and every other
+    # cell is timed as placed
+    library_without(tmp_path, MUX2I)
+    rows = [(4, key, "path replay off by 11.77%")]
+    found = dcalc.corner_delays(TT, DEFAULT_CELLS, tmp_path, tmp_path / "run", rows, LIBRARY)
     assert {key[1] for key in found} == set(DEFAULT_CELLS) - {MUX2I}
     copy = (tmp_path / "run" / "grade.v").read_text()
     assert "g_mux2i_1" not in copy and "d_mux2i_1_s" in copy
-    assert copy.count("g_") == LIBRARY.read_text().count("g_") - 1
+    assert copy.count(" g_") == LIBRARY.read_text().count(" g_") - 1
 
 
-def test_graded_cell_absent_without_its_row_fails(tmp_path):
-    order = [g.name for g in liberty.read(LIBRARY_LIB).groups_of("cell")]
-    path = library_without(tmp_path, MUX2I, order[order.index(MUX2I) + 1])
-    rows = [(4, f"snag:liberty:*/tt/present", "a wildcard names no model")]
-    with pytest.raises(SnagError, match=f"no cell {MUX2I}, which .*grade.v places"):
-        dcalc.corner_delays("tt", DEFAULT_CELLS, path, tmp_path / "run", LIBRARY, rows)
+@pytest.mark.parametrize("key, graded", [(f"snag:liberty:{MUX2I}/tt/present", False),
+                                         (f"snag:liberty:{MUX2I}/*/present", True),
+                                         ("snag:liberty:*/tt/present", True)])
+def test_only_an_exact_row_takes_out_a_cell_that_the_library_holds(tmp_path, key, graded):
+    rows = [(4, key, "path replay off by 11.77%")]
+    found = dcalc.corner_delays(TT, [INV, MUX2I], library_folder(tmp_path), tmp_path / "run", rows)
+    assert {key[1] for key in found} == ({INV, MUX2I} if graded else {INV})
 
 
-def test_without_cells_takes_out_one_statement():
-    text = LIBRARY.read_text()
-    out = dcalc.without_cells(text, ["sky130_fd_sc_hd__a2bb2o_4"], LIBRARY)
-    assert "g_a2bb2o_4" not in out and ".B1(a2bb2o_4_b1)" not in out
-    assert len(text.splitlines()) - len(out.splitlines()) == 2
-    with pytest.raises(SnagError, match="0 graded instances of sky130_fd_sc_hd__a2bb2o_4"):
-        dcalc.without_cells(out, ["sky130_fd_sc_hd__a2bb2o_4"], LIBRARY)
+def library_folder(tmp_path):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    shutil.copy(LIBRARY_LIB, folder / "tt.lib")
+    return folder
+
+
+def test_graded_cell_missing_without_its_row_fails(tmp_path):
+    library_without(tmp_path, MUX2I)
+    rows = [(4, "snag:liberty:*/ss/present", "a row of another corner")]
+    with pytest.raises(SnagError, match=f"no cell {MUX2I}, and no row"):
+        dcalc.corner_delays(TT, DEFAULT_CELLS, tmp_path, tmp_path / "run", rows)
+
+
+def test_corner_left_out_gives_no_delays(tmp_path, monkeypatch):
+    monkeypatch.setattr(dcalc, "run_sta", lambda *args: pytest.fail("sta ran"))
+    rows = [(2, "ci:liberty:tt/present", "support cell failed at tt")]
+    assert dcalc.corner_delays(TT, CI_CELLS, tmp_path, tmp_path / "run", rows) == {}
+    rows = [(2, "library:corner:tt", "kit median missed at tt")]
+    shutil.copy(LIBRARY_LIB, tmp_path / "tt.lib")
+    assert dcalc.corner_delays(TT, DEFAULT_CELLS, tmp_path, tmp_path / "run", rows) == {}
 
 
 def test_missing_library_fails(tmp_path):
@@ -656,12 +697,12 @@ def test_library_warning_fails(tmp_path):
     path = tmp_path / "tt.lib"
     path.write_text(CASE_LIB.read_text().replace('related_pin : "A";', 'related_pin : "AX";', 1))
     with pytest.raises(SnagError, match=r"sta.log:1: sta reported 'Warning \d+: .*port AX not found"):
-        dcalc.run_sta(path, tmp_path / "run")
+        dcalc.run_sta(path, tmp_path / "run", DESIGN)
 
 
 def test_sta_error_fails(tmp_path):
     with pytest.raises(SnagError, match=r"sta exited with 1: .*sta.log"):
-        dcalc.run_sta(tmp_path / "none.lib", tmp_path / "run")
+        dcalc.run_sta(tmp_path / "none.lib", tmp_path / "run", DESIGN)
 
 
 @pytest.mark.parametrize("text, returncode, message", [
@@ -692,19 +733,19 @@ def fake_sta(tmp_path, body):
 def test_sta_without_a_report_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(dcalc, "tool", lambda name: fake_sta(tmp_path, "exit 0"))
     with pytest.raises(SnagError, match=r"sta wrote no report .*dcalc.rpt"):
-        dcalc.run_sta(CASE_LIB, tmp_path / "run")
+        dcalc.run_sta(CASE_LIB, tmp_path / "run", DESIGN)
 
 
 def test_missing_sta_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SnagError, match="missing tool 'sta'"):
-        dcalc.run_sta(CASE_LIB, tmp_path / "run")
+        dcalc.run_sta(CASE_LIB, tmp_path / "run", DESIGN)
 
 
 def test_missing_script_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(dcalc, "SCRIPT", tmp_path / "dcalc.tcl")
     with pytest.raises(SnagError, match="missing OpenSTA script"):
-        dcalc.run_sta(CASE_LIB, tmp_path / "run")
+        dcalc.run_sta(CASE_LIB, tmp_path / "run", DESIGN)
 
 
 def test_stale_report_is_not_read(tmp_path, monkeypatch):
@@ -713,7 +754,7 @@ def test_stale_report_is_not_read(tmp_path, monkeypatch):
     shutil.copy(CASE_REPORT, folder / "dcalc.rpt")
     monkeypatch.setattr(dcalc, "tool", lambda name: fake_sta(tmp_path, "exit 0"))
     with pytest.raises(SnagError, match="sta wrote no report"):
-        dcalc.run_sta(CASE_LIB, folder)
+        dcalc.run_sta(CASE_LIB, folder, DESIGN)
 
 
 # ---------------------------------------------------------------------------

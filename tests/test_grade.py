@@ -11,6 +11,7 @@ from types import SimpleNamespace
 import pytest
 
 from snag import cli, config, dcalc, grade, liberty
+from snag import path as replay
 from snag.config import SnagError
 from snag.spice import parse_subckts
 
@@ -245,13 +246,11 @@ def test_missing_aged_library_on_pending_is_noted(tmp_path):
     rows = "ci:liberty:tt_10y/present  the case leaves the corner out\n"
     with pytest.raises(SnagError, match="no arc was graded"):
         run(tmp_path, aged=None, rows=rows)
-    findings = grade.Findings()
-    opened = liberty.open_library(TT_10Y, CELLS, tmp_path / "build" / "lib",
-                                [(2, "ci:liberty:tt_10y/present", "the case leaves the corner out")],
-                                "pending", findings.notes, [])
-    assert opened == (None, set(CELLS))
-    assert findings.notes == ["corner tt_10y left out, ci:liberty:tt_10y/present on pending:2: "
-                              "the case leaves the corner out"]
+    found = liberty.corner_cells(TT_10Y, CELLS, tmp_path / "build" / "lib",
+                                 [(2, "ci:liberty:tt_10y/present", "the case leaves the corner out")], "pending")
+    assert (found.library, set(found.left_out)) == (None, set(CELLS))
+    assert found.notes() == ["corner tt_10y left out, ci:liberty:tt_10y/present on pending:2: "
+                             "the case leaves the corner out"]
 
 
 def test_garbled_table_fails_with_file_and_line(tmp_path):
@@ -468,7 +467,7 @@ def dcalc_module(fresh_ps=100.0, aged_ps=104.0, designs=None):
     """report_dcalc delays of every delay table of the case library, one value per corner."""
     library = liberty.read(CASES / "tt.lib")
 
-    def delays(cells, corners, lib_folder, design, rows=()):
+    def delays(cells, corners, lib_folder, rows=(), design=dcalc.DESIGN):
         assert [corner.name for corner in corners] == ["tt", "tt_10y"]
         if designs is not None:
             designs.append(design)
@@ -481,31 +480,67 @@ def dcalc_module(fresh_ps=100.0, aged_ps=104.0, designs=None):
     return SimpleNamespace(delays=delays)
 
 
-@pytest.mark.parametrize("cells, derate, strict, code", [
-    ("nand2_1", "0.2", False, 0), ("nand2_1", "0.2", True, 0),
-    ("nand2_1", "0.05", False, 0), ("nand2_1", "0.05", True, 1),
-    ("buf_1", "0.2", True, 1),
-])
-def test_strict_exit_codes(tmp_path, monkeypatch, cells, derate, strict, code):
+@pytest.mark.parametrize("derate, strict, code", [("0.2", False, 0), ("0.05", False, 0), ("0.05", True, 1),
+                                                  ("0.2", True, 1)])
+def test_strict_exit_codes(tmp_path, monkeypatch, derate, strict, code):
+    # inv_1 and buf_1 come with nand2_1; buf_1 A to X is open (wired view) at best
     command_folder(tmp_path, monkeypatch)
     monkeypatch.setattr(dcalc, "delays", dcalc_module().delays)
-    argv = ["grade", "--cells", cells, "--corners", "tt,tt_10y", "--derate", derate]
+    argv = ["grade", "--cells", "nand2_1", "--corners", "tt,tt_10y", "--derate", derate]
     argv += ["--strict"] if strict else []
     assert cli.main(argv) == code
+
+
+@pytest.mark.parametrize("verdicts, code", [([grade.COVERED] * 2, 0),
+                                            ([grade.COVERED, grade.NOT_COVERED], 1),
+                                            ([grade.OPEN_WIRED, grade.COVERED], 1)])
+def test_strict_exits_1_on_any_row_not_covered(tmp_path, monkeypatch, verdicts, code):
+    command_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(dcalc, "delays", dcalc_module().delays)
+    rows = [SimpleNamespace(verdict=verdict) for verdict in verdicts]
+    monkeypatch.setattr(grade, "build", lambda *args, **kwargs: grade.Findings(rows=rows))
+    assert cli.main(["grade", "--cells", "nand2_1", "--corners", "tt_10y", "--strict"]) == code
+    assert cli.main(["grade", "--cells", "nand2_1", "--corners", "tt_10y"]) == 0
+
+
+@pytest.mark.parametrize("derate, refused", [("-0.01", True), ("0", False), ("0.99", False), ("1.0", True),
+                                             ("-1", True), ("nan", True)])
+def test_derate_is_refused_before_anything_else(tmp_path, monkeypatch, capsys, derate, refused):
+    # below 0 or from 1 up is refused in a folder that holds nothing else to
+    # fail on, so no other error can come first
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(dcalc, "delays", lambda *args, **kwargs: pytest.fail("report_dcalc ran"))
+    code = cli.main(["grade", "--cells", "nand3b_1", "--corners", "tt_10y", "--derate", derate])
+    assert code == 1
+    error = capsys.readouterr().err
+    assert ("must be at least 0 and below 1" in error) is refused
+    if not refused:
+        assert "missing specification file" in error
+
+
+@pytest.mark.parametrize("derate", ["0", "0.99"])
+def test_derate_at_the_limits_grades(tmp_path, monkeypatch, derate):
+    command_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(dcalc, "delays", dcalc_module().delays)
+    assert cli.main(["grade", "--cells", "nand2_1", "--corners", "tt_10y", "--derate", derate]) == 0
+    assert f"derate {float(derate):g}," in (tmp_path / "reports" / "findings.csv").read_text().splitlines()[0]
 
 
 def test_command_writes_findings(tmp_path, monkeypatch, capsys):
     command_folder(tmp_path, monkeypatch)
     monkeypatch.setattr(dcalc, "delays", dcalc_module().delays)
     assert cli.main(["grade", "--cells", "nand2_1,buf_1", "--corners", "tt_10y"]) == 0
-    printed = capsys.readouterr().out.splitlines()
+    output = capsys.readouterr()
+    printed = output.out.splitlines()
     assert printed[0].split()[:3] == ["cell", "arc", "edge"]
-    assert len(printed) == 1 + 6
+    assert len(printed) == 1 + 8
+    assert ("snag: --cells nand2_1,buf_1 gets the support cells inv_1 added, because every written library "
+            "holds them") in output.err
 
     lines = (tmp_path / "reports" / "findings.csv").read_text().splitlines()
     assert lines[0].startswith("# written by python3 -m snag grade at commit ")
     table = list(csv.DictReader(lines[1:]))
-    assert len(table) == 6
+    assert len(table) == 8
     assert {row["scheme"] for row in table} == {"cdm"} and {row["life_years"] for row in table} == {"10"}
     assert all(row["dcalc_pct"] == "4.000" for row in table)
     assert [row["verdict"] for row in table if row["arc"] == "B to Y" and row["edge"] == "rise"] == ["not covered"]
@@ -633,15 +668,21 @@ def test_sense_missing_from_dcalc_fails(tmp_path):
 # Grading design
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cells, design", [("nand2_1,buf_1", "grade_ci.v"), ("nand2_1,mux2i_1", "grade.v"),
-                                           ("mux2i_1,fa_1", "grade.v")])
-def test_command_grades_on_the_design_of_its_cells(tmp_path, monkeypatch, cells, design):
+@pytest.mark.parametrize("cells, graded", [("nand2_1,buf_1", ["nand2_1", "buf_1", "inv_1"]),
+                                           ("nand3b_1,inv_1", ["nand3b_1", "inv_1", "buf_1", "nand2_1"]),
+                                           ("mux2i_1,fa_1", ["mux2i_1", "fa_1", "inv_1", "buf_1", "nand2_1"])])
+def test_command_grades_its_cells_and_the_support_cells_on_grade_v(tmp_path, monkeypatch, cells, graded):
     command_folder(tmp_path, monkeypatch)
-    used = []
-    monkeypatch.setattr(dcalc, "delays", dcalc_module(designs=used).delays)
+    used, asked = [], []
+    stub = dcalc_module(designs=used).delays
+    monkeypatch.setattr(dcalc, "delays", lambda cells, *args, **kwargs: asked.append(cells) or stub(
+        cells, *args, **kwargs))
     assert cli.main(["grade", "--cells", cells, "--corners", "tt_10y"]) == 0
-    assert used == [Path("tests/cases/designs") / design]
-    assert f"and edge in {design}, where each input" in (tmp_path / "reports" / "findings.md").read_text()
+    assert used == [Path("tests/cases/designs/grade.v")]
+    assert asked == [[PREFIX + name for name in graded]]
+    text = (tmp_path / "reports" / "findings.md").read_text()
+    assert "and edge in grade.v, where each input" in text
+    assert "keeps the graded instances of the cells graded there" in text
 
 
 @pytest.mark.parametrize("cells, asked", [("nand2_1,mux2i_1", []), ("nand2_1,buf_1", ["tt", "tt_10y"])])
@@ -651,26 +692,200 @@ def test_command_leaves_out_a_corner_of_the_library(tmp_path, monkeypatch, capsy
     command_folder(tmp_path, monkeypatch, rows="library:corner:tt  kit median 30.00% at tt for the library\n")
     names = []
 
-    def delays(cells, corners, lib_folder, design, rows=()):
+    def delays(cells, corners, lib_folder, rows=(), design=dcalc.DESIGN):
         names.extend(corner.name for corner in corners)
-        return dcalc_module().delays(cells, corners, lib_folder, design) if corners else {}
+        return dcalc_module().delays(cells, corners, lib_folder, rows, design) if corners else {}
     monkeypatch.setattr(dcalc, "delays", delays)
     code = cli.main(["grade", "--cells", cells, "--corners", "tt_10y"])
     assert names == asked
     if not asked:
         assert code == 1
-        assert capsys.readouterr().err.strip() == "snag: error: no arc was graded"
+        assert capsys.readouterr().err.strip().splitlines()[-1] == "snag: error: no arc was graded"
     else:
         assert code == 0
 
 
-def test_command_fails_on_a_cell_that_no_design_grades(tmp_path, monkeypatch, capsys):
+def test_command_fails_on_a_cell_that_grade_v_does_not_grade(tmp_path, monkeypatch, capsys):
     command_folder(tmp_path, monkeypatch)
     design = tmp_path / "tests" / "cases" / "designs" / "grade.v"
     design.write_text(design.read_text().replace(" g_fa_1 ", " x_fa_1 "))
-    monkeypatch.setattr(dcalc, "delays", lambda *args: pytest.fail("report_dcalc ran"))
+    monkeypatch.setattr(dcalc, "run_sta", lambda *args: pytest.fail("report_dcalc ran"))
     assert cli.main(["grade", "--cells", "nand2_1,fa_1,mux2i_1", "--corners", "tt_10y"]) == 1
-    assert capsys.readouterr().err.strip().endswith(f"places a graded instance of {PREFIX}fa_1")
+    assert capsys.readouterr().err.strip().endswith(f"grade.v places no graded instance of {PREFIX}fa_1")
+
+
+# ---------------------------------------------------------------------------
+# Cells left out, subsets and the CI sample, with OpenSTA
+# ---------------------------------------------------------------------------
+# tests/cases/dcalc/tt.lib is the tt library of the CI flow. Its aged twin
+# has every delay table scaled by 1.04, so every arc grades 4% slower by
+# its tables and by report_dcalc on the reduced grade.v.
+
+FLOW_LIB = ROOT / "tests" / "cases" / "dcalc" / "tt.lib"
+NAND3B   = PREFIX + "nand3b_1"
+EBUFN    = PREFIX + "ebufn_8"
+SUPPORT  = [PREFIX + name for name in ("inv_1", "buf_1", "nand2_1")]
+AGED_BY  = 1.04
+
+
+def cut(text, cell):
+    """Liberty text without one cell."""
+    order = re.findall(r'^    cell \("(\w+)"\)', text, re.MULTILINE)
+    start = text.index(f'    cell ("{cell}")')
+    after = order.index(cell) + 1
+    end = text.index(f'    cell ("{order[after]}")') if after < len(order) else text.rindex("}")
+    return text[:start] + text[end:]
+
+
+def scaled(text, factor):
+    """Liberty text with every cell_rise and cell_fall value scaled by factor."""
+    out, inside = [], False
+    for line in text.splitlines():
+        if re.match(r"^\s*(cell_rise|cell_fall) \(", line):
+            inside = True
+        if inside and ("values (" in line or line.strip().startswith('"')):
+            body = line.split("values (", 1) if "values (" in line else ["", line]
+            body[1] = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: f"{float(m.group()) * factor:.10g}", body[1])
+            line = "values (".join(body) if "values (" in line else body[1]
+            if line.rstrip().endswith(");"):
+                inside = False
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def flow_folder(tmp_path, monkeypatch, rows="", fresh_without=(), aged_without=()):
+    """A run folder with the flow's tt library, its aged twin, netlists, designs, scripts and rows."""
+    text = FLOW_LIB.read_text()
+    fresh, aged = text, scaled(text, AGED_BY)
+    for cell in fresh_without:
+        fresh = cut(fresh, cell)
+    for cell in aged_without:
+        aged = cut(aged, cell)
+    lib = tmp_path / "build" / "lib"
+    lib.mkdir(parents=True)
+    (lib / "tt.lib").write_text(fresh)
+    (lib / "tt_10y.lib").write_text(aged)
+    shutil.copytree(NETLISTS, tmp_path / "build" / "netlists" / "tt")
+    shutil.copytree(ROOT / "tests" / "cases" / "designs", tmp_path / "tests" / "cases" / "designs")
+    shutil.copytree(ROOT / "sta", tmp_path / "sta")
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "snag.limits.toml", tmp_path / "signoff")
+    (tmp_path / "signoff" / "pending").write_text("# rows of the test\n" + rows)
+    monkeypatch.chdir(tmp_path)
+
+
+def findings_table(tmp_path):
+    lines = (tmp_path / "reports" / "findings.csv").read_text().splitlines()
+    return list(csv.DictReader(lines[1:]))
+
+
+def graded_instances(tmp_path, corner):
+    return sorted(dcalc.placed_cells(tmp_path / "build" / "dcalc" / corner / "grade.v"))
+
+
+def test_ci_sample_grades_on_grade_v_with_opensta(tmp_path, monkeypatch):
+    flow_folder(tmp_path, monkeypatch)
+    assert cli.main(["grade", "--cells", "ci", "--corners", "tt_10y"]) == 0
+    table = findings_table(tmp_path)
+    assert {row["cell"] for row in table} == set(config.CI_CELLS)
+    # every arc is 4% slower by its tables and by report_dcalc
+    for row in table:
+        assert float(row["dcalc_pct"]) == pytest.approx(100 * (AGED_BY - 1), abs=0.01), row["arc"]
+    for corner in ("tt", "tt_10y"):
+        assert graded_instances(tmp_path, corner) == sorted(config.CI_CELLS)
+
+
+def test_two_cell_set_grades_what_its_libraries_hold(tmp_path, monkeypatch, capsys):
+    # a subset run writes libraries of its cells and the support cells only,
+    # and grade_ci.v would place ebufn_8, which they lack
+    flow_folder(tmp_path, monkeypatch, fresh_without=[EBUFN], aged_without=[EBUFN])
+    assert cli.main(["grade", "--cells", "inv_1,nand3b_1", "--corners", "tt,tt_10y"]) == 0
+    assert "gets the support cells buf_1, nand2_1 added" in capsys.readouterr().err
+    cells = [PREFIX + "inv_1", NAND3B, PREFIX + "buf_1", PREFIX + "nand2_1"]
+    table = findings_table(tmp_path)
+    assert {row["cell"] for row in table} == set(cells)
+    assert [row for row in table if row["cell"] == NAND3B and row["dcalc_pct"] != "n/a"]
+    for corner in ("tt", "tt_10y"):
+        assert graded_instances(tmp_path, corner) == sorted(cells)
+
+
+LEFT_OUT_ROWS = {
+    "exact":    f"snag:liberty:{NAND3B}/tt_10y/present  the path of nand3b_1 misses the gate at tt_10y\n",
+    "wildcard": f"ci:liberty:{NAND3B}/*/present  nand3b_1 failed to characterise at tt_10y\n",
+}
+
+
+def path_results(tmp_path, kept):
+    """paths.csv and stages.csv of snag path at tt and tt_10y, with the paths kept at tt_10y."""
+    run = ("# written by python3 -m snag path at commit abc1234, design tests/cases/designs/path_ci.v, "
+           "limit 10%\n")
+    rows, stages = [], []
+    for corner, scale in (("tt", 1.0), ("tt_10y", AGED_BY)):
+        for module, cell, pin, output in (("path_nand3b_1", NAND3B, "A_N", "Y"), ("path_ebufn_8", EBUFN, "A", "Z")):
+            if corner == "tt_10y" and module not in kept:
+                continue
+            for edge in ("rise", "fall"):
+                sta = 300.0 * scale
+                rows.append(f"{corner},{module},{cell},{edge},{edge},{sta:.3f},{sta * 1.01:.3f},1.000,pass")
+                stages.append(f"{corner},{module},{edge},s3,{cell},{pin},{output},{edge},{edge},{sta / 5:.3f}")
+    folder = tmp_path / "build" / "path"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "paths.csv").write_text(run + ",".join(replay.RESULT_COLUMNS) + "\n" + "\n".join(rows) + "\n")
+    (folder / "stages.csv").write_text(run + ",".join(replay.STAGE_COLUMNS) + "\n" + "\n".join(stages) + "\n")
+    (tmp_path / "reports" / "path.md").write_text("# Path replay\n\n## 1. CI sample\n\nold\n\n"
+                                                  "## 2. Whole library\n\nkept\n")
+    return dict(results=folder / "paths.csv", stages_path=folder / "stages.csv",
+                findings_path=tmp_path / "reports" / "findings.csv", md_path=tmp_path / "reports" / "path.md",
+                csv_path=tmp_path / "reports" / "path.csv")
+
+
+@pytest.mark.parametrize("kind", LEFT_OUT_ROWS)
+def test_graded_cell_left_out_by_each_kind_of_row(tmp_path, monkeypatch, capsys, kind):
+    # nand3b_1 is missing from tt_10y on its row; grading, the path step's
+    # choice of paths and the reports carry on with the rest
+    key = LEFT_OUT_ROWS[kind].split()[0]
+    flow_folder(tmp_path, monkeypatch, rows=LEFT_OUT_ROWS[kind], aged_without=[NAND3B])
+
+    # grading, report_dcalc on grade.v without nand3b_1 at tt_10y
+    assert cli.main(["grade", "--cells", "ci", "--corners", "tt_10y"]) == 0
+    assert f"snag grade: nand3b_1 at tt_10y left out, {key} on signoff/pending:2" in capsys.readouterr().err
+    table = findings_table(tmp_path)
+    assert {row["cell"] for row in table} == set(config.CI_CELLS) - {NAND3B}
+    assert all(float(row["dcalc_pct"]) == pytest.approx(4.0, abs=0.01) for row in table)
+    assert graded_instances(tmp_path, "tt_10y") == sorted(set(config.CI_CELLS) - {NAND3B})
+    assert graded_instances(tmp_path, "tt") == sorted(config.CI_CELLS)
+    text = (tmp_path / "reports" / "findings.md").read_text()
+    assert f"- nand3b_1 at tt_10y left out, {key} on signoff/pending:2" in text
+
+    # the path step's choice of paths
+    _, paths = replay.choose_design(config.CI_CELLS)
+    rows = liberty.read_pending()
+    notes = []
+    kept = {corner: sorted(path.module for path in replay.corner_paths(CORNERS[corner], config.CI_CELLS, paths,
+                                                                       liberty.LIB, rows, notes)[1])
+            for corner in ("tt", "tt_10y")}
+    assert kept == {"tt": ["path_ebufn_8", "path_nand3b_1"], "tt_10y": ["path_ebufn_8"]}
+    assert notes == [f"tt_10y: path path_nand3b_1 left out with its cell, {key}"]
+
+    # the path report beside the findings
+    files = path_results(tmp_path, ["path_ebufn_8"])
+    written = replay.report(config.CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
+    assert [row[1] for row in written] == ["path_ebufn_8", "path_ebufn_8"]
+    assert f"- tt_10y: path path_nand3b_1 left out with its cell, {key}" in files["md_path"].read_text()
+
+
+def test_graded_cell_held_by_the_library_stays_on_a_wildcard_row(tmp_path, monkeypatch):
+    # a wildcard row leaves out only a cell that the library lacks
+    flow_folder(tmp_path, monkeypatch, rows=LEFT_OUT_ROWS["wildcard"])
+    assert cli.main(["grade", "--cells", "ci", "--corners", "tt_10y"]) == 0
+    assert NAND3B in {row["cell"] for row in findings_table(tmp_path)}
+
+
+def test_graded_cell_held_by_the_library_leaves_on_an_exact_row(tmp_path, monkeypatch):
+    flow_folder(tmp_path, monkeypatch, rows=LEFT_OUT_ROWS["exact"])
+    assert cli.main(["grade", "--cells", "ci", "--corners", "tt_10y"]) == 0
+    assert NAND3B not in {row["cell"] for row in findings_table(tmp_path)}
+    assert graded_instances(tmp_path, "tt_10y") == sorted(set(config.CI_CELLS) - {NAND3B})
 
 
 # ---------------------------------------------------------------------------

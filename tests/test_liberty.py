@@ -582,13 +582,109 @@ def test_other_rows_leave_no_corner_out(tmp_path, corners, key):
     assert list(written) == ["tt"]
 
 
-def test_open_library_of_a_left_out_corner(tmp_path, corners):
+def test_corner_cells_of_a_left_out_corner(tmp_path, corners):
     pending = tmp_path / "pending"
     pending.write_text(LEFT_OUT)
-    notes, problems = [], []
-    library, left_out = liberty.open_library(corners["tt"], LIBRARY, tmp_path, liberty.read_pending(pending),
-                                             pending, notes, problems)
-    assert library is None and left_out == set(LIBRARY)
-    assert notes == [f"corner tt left out, library:corner:tt on {pending}:2: kit median at tt 30.00% "
-                     f"for the nine cells"]
-    assert problems == []
+    found = liberty.corner_cells(corners["tt"], LIBRARY, tmp_path, liberty.read_pending(pending), pending)
+    assert found.library is None and found.present == [] and set(found.left_out) == set(LIBRARY)
+    assert found.notes() == [f"corner tt left out, library:corner:tt on {pending}:2: kit median at tt 30.00% "
+                             f"for the nine cells"]
+    assert found.problems == []
+
+
+# ---------------------------------------------------------------------------
+# Cells of a corner
+# ---------------------------------------------------------------------------
+# library.lib holds the nine cells of the default library at tt
+
+NINE = ROOT / "tests" / "cases" / "dcalc" / "library.lib"
+MUX2I = "sky130_fd_sc_hd__mux2i_1"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+SET = [INV, NAND2, NAND, MUX2I]
+
+
+def library_folder(tmp_path, without=()):
+    """tmp_path/lib/tt.lib from library.lib less some cells."""
+    text = NINE.read_text()
+    order = [group.name for group in liberty.read(NINE).groups_of("cell")]
+    for cell in without:
+        start = text.index(f'    cell ("{cell}")')
+        after = order.index(cell) + 1
+        end = text.index(f'    cell ("{order[after]}")') if after < len(order) else text.rindex("}")
+        text = text[:start] + text[end:]
+        order.remove(cell)
+    folder = tmp_path / "lib"
+    folder.mkdir(exist_ok=True)
+    (folder / "tt.lib").write_text(text)
+    return folder
+
+
+def cells_of(tmp_path, corners, rows, without=()):
+    return liberty.corner_cells(corners["tt"], SET, library_folder(tmp_path, without), rows, "pending")
+
+
+@pytest.mark.parametrize("key", [f"ci:liberty:{MUX2I}/tt/present", f"snag:liberty:{MUX2I}/*/present",
+                                 "*:liberty:*/tt/present", "ci:liberty:*"])
+def test_cell_that_the_library_lacks_is_left_out_on_any_row_naming_it(tmp_path, corners, key):
+    row = (3, key, "not characterised")
+    found = cells_of(tmp_path, corners, [row], without=[MUX2I])
+    assert found.present == [INV, NAND2, NAND]
+    assert found.left_out == {MUX2I: row}
+    assert found.notes() == [f"mux2i_1 at tt left out, {key} on pending:3: not characterised"]
+    assert found.problems == [] and found.row is None
+
+
+@pytest.mark.parametrize("key, left_out", [(f"ci:liberty:{MUX2I}/tt/present", True),
+                                           (f"snag:liberty:{MUX2I}/*/present", False),
+                                           ("*:liberty:*/tt/present", False),
+                                           (f"ci:liberty:{MUX2I}/tt_10y/present", False)])
+def test_only_an_exact_row_leaves_out_a_cell_that_the_library_holds(tmp_path, corners, key, left_out):
+    found = cells_of(tmp_path, corners, [(3, key, "path gate missed")])
+    assert (MUX2I in found.left_out) is left_out
+    assert (MUX2I in found.present) is not left_out
+    assert found.problems == []
+
+
+def test_cell_that_the_library_lacks_without_a_row_is_a_problem(tmp_path, corners):
+    rows = [(3, f"ci:liberty:{MUX2I}/tt_10y/present", "another corner")]
+    found = cells_of(tmp_path, corners, rows, without=[MUX2I, NAND])
+    assert found.present == [INV, NAND2] and found.left_out == {}
+    assert [problem.split(": ", 1)[1] for problem in found.problems] == [
+        f"no cell {NAND}, and no row NAME:liberty:{NAND}/tt/present on pending",
+        f"no cell {MUX2I}, and no row NAME:liberty:{MUX2I}/tt/present on pending"]
+
+
+@pytest.mark.parametrize("key", [f"ci:liberty:{NAND2}/tt/present", "ci:liberty:*/tt/present", None])
+def test_support_cell_that_the_library_lacks_is_a_problem_whatever_the_rows(tmp_path, corners, key):
+    rows = [] if key is None else [(3, key, "misses at tt")]
+    found = cells_of(tmp_path, corners, rows, without=[NAND2])
+    assert NAND2 not in found.present and NAND2 not in found.left_out
+    assert len(found.problems) == 1 and f"no support cell {NAND2}, which leaves out the whole corner" in \
+        found.problems[0]
+
+
+def test_missing_library_needs_a_corner_row(tmp_path, corners):
+    found = liberty.corner_cells(corners["tt"], SET, tmp_path, [(3, f"ci:liberty:{MUX2I}/tt/present", "x")],
+                                 "pending")
+    assert found.library is None and found.left_out == {}
+    assert found.problems == [f"missing Liberty file {tmp_path / 'tt.lib'}, and no row NAME:liberty:tt/present "
+                              f"on pending"]
+    row = (4, "ci:liberty:tt/present", "support cell failed")
+    found = liberty.corner_cells(corners["tt"], SET, tmp_path, [row], "pending")
+    assert found.problems == [] and found.row == row and found.left_out == {cell: row for cell in SET}
+
+
+def test_library_corner_row_applies_to_the_library_set_only(tmp_path, corners):
+    row = (2, "library:corner:tt", "kit median missed")
+    folder = library_folder(tmp_path)
+    assert liberty.corner_cells(corners["tt"], SET, folder, [row]).row == row
+    ci = liberty.corner_cells(corners["tt"], [INV, NAND2, NAND], folder, [row])
+    assert ci.row is None and ci.present == [INV, NAND2, NAND]
+
+
+def test_garbled_library_fails(tmp_path, corners):
+    folder = library_folder(tmp_path)
+    path = folder / "tt.lib"
+    path.write_text(path.read_text().replace("cell (", "cell ((", 1))
+    with pytest.raises(SnagError, match=r"tt.lib:\d+"):
+        liberty.corner_cells(corners["tt"], SET, folder, [])

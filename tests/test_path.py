@@ -356,20 +356,31 @@ def one_corner(tmp_path, monkeypatch):
     return tmp_path, paths
 
 
-def test_graded_cell_left_out_removes_only_its_path(one_corner, monkeypatch):
+@pytest.mark.parametrize("key", [f"ci:liberty:{EBUFN}/tt/present", f"ci:liberty:{EBUFN}/*/present",
+                                 "*:liberty:*/tt/present"])
+def test_graded_cell_left_out_removes_only_its_path(one_corner, monkeypatch, key):
     folder, paths = one_corner
     monkeypatch.library = Library(cell for cell in CI_CELLS if cell != EBUFN)
-    rows = [(3, f"ci:liberty:{EBUFN}/tt/present", "misses at tt")]
+    rows = [(3, key, "misses at tt")]
     notes = []
     _, kept = replay.corner_paths(CORNERS["tt"], CI_CELLS, paths, folder, rows, notes)
     assert [path.module for path in kept] == ["path_nand3b_1"]
-    assert "path path_ebufn_8 left out" in notes[0]
+    assert notes == [f"tt: path path_ebufn_8 left out with its cell, {key}"]
+
+
+@pytest.mark.parametrize("key, replayed", [(f"ci:liberty:{EBUFN}/tt/present", ["path_nand3b_1"]),
+                                           (f"ci:liberty:{EBUFN}/*/present", ["path_nand3b_1", "path_ebufn_8"])])
+def test_only_an_exact_row_removes_the_path_of_a_cell_in_the_library(one_corner, monkeypatch, key, replayed):
+    folder, paths = one_corner
+    monkeypatch.library = Library(CI_CELLS)
+    _, kept = replay.corner_paths(CORNERS["tt"], CI_CELLS, paths, folder, [(3, key, "misses at tt")], [])
+    assert sorted(path.module for path in kept) == sorted(replayed)
 
 
 def test_graded_cell_absent_without_a_row_fails(one_corner, monkeypatch):
     folder, paths = one_corner
     monkeypatch.library = Library(cell for cell in CI_CELLS if cell != EBUFN)
-    with pytest.raises(SnagError, match="no cell sky130_fd_sc_hd__ebufn_8, which path path_ebufn_8 needs"):
+    with pytest.raises(SnagError, match="tt.lib: no cell sky130_fd_sc_hd__ebufn_8, and no row"):
         replay.corner_paths(CORNERS["tt"], CI_CELLS, paths, folder, [], [])
 
 
@@ -377,14 +388,14 @@ def test_support_cell_absent_fails_even_with_a_cell_row(one_corner, monkeypatch)
     folder, paths = one_corner
     monkeypatch.library = Library(cell for cell in CI_CELLS if cell != PREFIX + "nand2_1")
     rows = [(3, f"ci:liberty:{PREFIX}nand2_1/tt/present", "misses at tt")]
-    with pytest.raises(SnagError, match="no cell sky130_fd_sc_hd__nand2_1, which path path_nand3b_1 needs"):
+    with pytest.raises(SnagError, match="tt.lib: no support cell sky130_fd_sc_hd__nand2_1, which leaves out"):
         replay.corner_paths(CORNERS["tt"], CI_CELLS, paths, folder, rows, [])
 
 
 def test_missing_library_needs_a_corner_row(one_corner, monkeypatch):
     folder, paths = one_corner
     monkeypatch.library = Library(CI_CELLS)
-    with pytest.raises(SnagError, match="missing library .*ss.lib and no pending row"):
+    with pytest.raises(SnagError, match=r"missing Liberty file .*ss.lib, and no row NAME:liberty:ss/present"):
         replay.corner_paths(CORNERS["ss"], CI_CELLS, paths, folder, [], [])
     notes = []
     rows = [(4, "ci:liberty:ss/present", "support cell misses")]
@@ -686,7 +697,7 @@ def test_report_leaves_out_the_path_of_a_cell_on_its_row(tmp_path, libraries, mo
     files["results"].write_text("\n".join(line for line in lines if not line.startswith("tt_10y,path_ebufn_8"))
                                 + "\n")
     libraries["tt_10y"].discard(EBUFN)
-    with pytest.raises(SnagError, match="no cell sky130_fd_sc_hd__ebufn_8, which path path_ebufn_8 needs"):
+    with pytest.raises(SnagError, match="tt_10y.lib: no cell sky130_fd_sc_hd__ebufn_8, and no row"):
         replay.report(CI_CELLS, CORNERS, ["tt", "tt_10y"], **files)
 
     key = f"ci:liberty:{EBUFN}/tt_10y/present"

@@ -565,7 +565,7 @@ def test_offsets_at_kit_points_inside_our_ranges(tmp_path):
 
 def test_section_states_the_sign(tmp_path):
     folder, kit = disable_case(tmp_path)
-    text = "\n".join(report.disable_section([EBUFN], ["tt"], folder, kit))
+    text = "\n".join(report.disable_section([EBUFN], ["tt"], folder, kit, rows=[]))
     assert text.startswith("### Disable tables")
     assert "ours minus the kit's" in text
     assert "| tt | ebufn_8 | cell_fall | 4 | 5 | -2.50 | 25.00 | -0.24 | -5.69 |" in text
@@ -634,12 +634,32 @@ def test_reference_report_holds_the_section(tmp_path, monkeypatch):
     folder, kit = disable_case(tmp_path)
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "snag.limits.toml", tmp_path / "signoff")
+    (tmp_path / "signoff" / "pending").write_text("# no rows\n")
     monkeypatch.setattr(report.liberty, "LIB", folder)
     monkeypatch.setattr(report, "kit_library", kit)
     report.reference("ci", [INV, EBUFN], ["tt"])
     text = (tmp_path / "reports" / "kit_median.md").read_text()
     assert "### 1.2 Disable tables" in text
     assert "| tt | ebufn_8 | cell_rise | 4 | 5 |" in text
+
+
+@pytest.mark.parametrize("key", [f"ci:liberty:{EBUFN}/tt/present", f"ci:liberty:{EBUFN}/*/present"])
+def test_disable_tables_of_a_cell_left_out_on_its_row(tmp_path, key):
+    folder, kit = disable_case(tmp_path)
+    (folder / "tt.lib").write_text(disable_library({"cell_rise": OURS, "cell_fall": OURS}, cell=INV))
+    rows = [(3, key, "misses at tt")]
+    text = "\n".join(report.disable_section([EBUFN], ["tt"], folder, kit, rows=rows))
+    assert "| tt | ebufn_8 |" not in text
+    assert f"- ebufn_8 at tt left out, {key} on {report.pending.PENDING}:3: misses at tt" in text
+    with pytest.raises(SnagError, match=f"tt.lib: no cell {EBUFN}, and no row"):
+        report.disable_rows([EBUFN], ["tt"], folder, kit)
+
+
+def test_disable_tables_of_a_held_cell_stay_on_a_wildcard_row(tmp_path):
+    folder, kit = disable_case(tmp_path)
+    rows = [(3, f"ci:liberty:{EBUFN}/*/present", "failed at ss")]
+    assert len(report.disable_rows([EBUFN], ["tt"], folder, kit, rows)) == 2
+    assert report.disable_rows([EBUFN], ["tt"], folder, kit, [(3, f"ci:liberty:{EBUFN}/tt/present", "x")]) == []
 
 
 def test_table_flat_in_load_is_read_at_the_nearest_load(tmp_path):

@@ -172,8 +172,18 @@ def test_missing_library_fails(tmp_path):
     assert "missing Liberty file" in report.read_text()
 
 
-@pytest.mark.parametrize("row", ["plan:liberty:tt/present corner not built",
-                                 f"plan:liberty:{EBUFN}/tt/present cell not built"])
+def test_missing_library_on_a_cell_row_alone_fails(tmp_path):
+    # a library is missing only when its whole corner is left out, so a cell
+    # row cannot account for it
+    row = f"plan:liberty:{EBUFN}/tt/present cell not built"
+    tables, notes, problems = tristate.library_tables([EBUFN], [TT], tmp_path / "none",
+                                                      pending_file(tmp_path, row + "\n"))
+    assert tables == [] and notes == []
+    assert len(problems) == 1 and "missing Liberty file" in problems[0]
+    assert "no row NAME:liberty:tt/present" in problems[0]
+
+
+@pytest.mark.parametrize("row", ["plan:liberty:tt/present corner not built"])
 def test_missing_library_on_pending_list(tmp_path, row):
     tables, notes, problems = tristate.library_tables([EBUFN], [TT], tmp_path / "none",
                                                       pending_file(tmp_path, row + "\n"))

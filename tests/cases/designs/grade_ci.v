@@ -1,9 +1,11 @@
 // ---------------------------------------------------------------------------
-// grade_ci.v  CI sample placed for report_dcalc
+// grade_ci.v  CI sample placed as in grade.v
 // ---------------------------------------------------------------------------
 // Written by the SNAG project. Each cell of the CI sample is graded once
 // (g_CELL), driven by support cells from primary inputs and loaded by four
-// support-cell inputs, or by six and the port bus for ebufn_8's Z.
+// support-cell inputs, or by six and the port bus for ebufn_8's Z. Grading
+// times grade.v reduced to the graded cells, and this design is kept as the
+// one that tests/cases/dcalc/tt.rpt was written from.
 module grade_ci (
     input  wire in_inv_1_a,
     input  wire in_buf_1_a,

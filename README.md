@@ -16,7 +16,7 @@ This release builds the parts below.
 | Yosys mapping of `tests/cases/designs/map.v` | every written library |
 | disable criterion search against the kit's ebufn_8 tables | tt, ss, ff |
 | three-state accuracy gate | every delay and slew table of ebufn_8's Z, at the external load |
-| grading with the derate verdict, and OpenSTA's `report_dcalc` on `tests/cases/designs/grade.v` (`grade_ci.v` for the CI sample) | the nine cells at the five aged corners |
+| grading with the derate verdict, and OpenSTA's `report_dcalc` on `tests/cases/designs/grade.v` reduced at each corner to the cells graded there | the nine cells at the five aged corners |
 | path replay: one timed path per graded cell, written by OpenSTA's `write_path_spice` and replayed in ngspice on the corner's netlists, with a 10% gate | the paths of nand3b_1 and ebufn_8 (`tests/cases/designs/path_ci.v`) at all eight corners in CI, and those of all six graded cells (`path.v`) in the release run |
 | ageing bench and the three planted faults | all eight corners, under `signoff run signoff/ci.toml` and `signoff/snag.toml` |
 
@@ -36,7 +36,7 @@ The main job took 81.8 minutes on 6 cores and 415.1 core-minutes at commit 78ffb
 
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 
-The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. `--cells` takes cell names and the sets `ci` (the CI sample) and `library` (the nine default cells, the default). `snag run` ends with `snag grade` unless it is given `--no-grade` or no aged corner. The commands after `snag grade` are not part of `snag run`. `bash tests/run` calls `snag run --cells ci --no-grade`, then `snag map`, `snag tristate`, `snag path`, both reports, the tests and the sign-off run, and grades and writes the path report last.
+The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. `--cells` takes cell names and the sets `ci` (the CI sample) and `library` (the nine default cells, the default). Any list gets the support cells inv_1, buf_1 and nand2_1 added, with a message, because every written library holds them. `snag run` ends with `snag grade` unless it is given `--no-grade` or no aged corner. The commands after `snag grade` are not part of `snag run`. `bash tests/run` calls `snag run --cells ci --no-grade`, then `snag map`, `snag tristate`, `snag path`, both reports, the tests and the sign-off run, and grades and writes the path report last.
 
 | command | writes |
 |---|---|
@@ -46,7 +46,7 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag age` | the aged model copies `build/netlists/nbti/nbti_models.spice` (threshold sweeps) and `build/netlists/nbti/CELL.spice` (one per aged cell), `build/shift.csv`, `reports/shift.csv`, and `build/netlists/CORNER/CELL.spice` for all eight corners |
 | `snag characterize` | `build/char/CORNER/CELL.json`, from the deck templates in `snag/decks/` |
 | `snag liberty` | `build/lib/CORNER.lib`, and a one-cell library `build/lib/CORNER/CELL.lib` of each cell |
-| `snag grade` | prints the findings and writes `reports/findings.csv`, `.md` and `.png`, with OpenSTA's `report_dcalc` runs in `build/dcalc/CORNER/`; `--derate D` (default 0.05), and `--strict` exits 1 when an arc is not covered |
+| `snag grade` | prints the findings and writes `reports/findings.csv`, `.md` and `.png`, with OpenSTA's `report_dcalc` runs in `build/dcalc/CORNER/` on a copy of `grade.v` that keeps the graded instances of the cells graded at that corner; `--derate D` (at least 0 and below 1, default 0.05), and `--strict` exits 1 when an arc is not covered |
 | `snag map` | `build/map/CORNER/`, and fails unless `map.v` maps onto each library's cells and is proven equal to it |
 | `snag tristate` | `reports/tristate.md`, and fails when a delay or slew table of a three-state output misses a direct run at its external load by more than 5% or 2 ps |
 | `snag path` | `build/path/paths.csv` and `stages.csv`, with OpenSTA's runs of `sta/path.tcl` and the replayed decks in `build/path/CORNER/PATH/`, and fails when a replayed path delay lies more than 10% from OpenSTA's arrival or a path cannot be timed, written or replayed |
@@ -59,7 +59,7 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag pending` | prints `signoff/pending` and refuses an accuracy gate on it |
 | `snag bench ageing` | the ageing bench that signoff runs at every corner |
 
-`snag liberty` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on `signoff/pending`. A support cell (inv_1, buf_1, nand2_1) without a result leaves its whole corner out, which must then stand on the list as `NAME:liberty:CORNER/present`. `bash tests/time_ci 0,1` runs `.ci/run` on a clean clone of HEAD pinned to cores 0 and 1 (`all` for every core) and appends its wall time to `reports/ci_wall.csv`.
+`snag liberty` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on `signoff/pending`. A support cell (inv_1, buf_1, nand2_1) without a result leaves its whole corner out, which must then stand on the list as `NAME:liberty:CORNER/present`. Every later step takes the cells of a corner from `liberty.corner_cells`, by the rules of datasheet section 11. A graded cell that a library lacks is left out on any row that matches it, a wildcard too, and one that the library holds only on its exact row `NAME:liberty:CELL/CORNER/present`. `bash tests/time_ci 0,1` runs `.ci/run` on a clean clone of HEAD pinned to cores 0 and 1 (`all` for every core) and appends its wall time to `reports/ci_wall.csv`.
 
 ## 3. Tools
 
