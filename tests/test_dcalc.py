@@ -518,13 +518,15 @@ def test_graded_design_keeps_the_graded_instances_of_its_cells(cells):
     text = LIBRARY.read_text()
     kept = dcalc.graded_design(text, cells, LIBRARY)
     assert graded_of(kept) == sorted(cells)
-    dropped = len(DEFAULT_CELLS) - len(cells)
-    assert len(text.splitlines()) - len(kept.splitlines()) == sum(
-        2 if cell in (NAND3B, FA, "sky130_fd_sc_hd__a2bb2o_4", "sky130_fd_sc_hd__o311ai_2") else 1
-        for cell in DEFAULT_CELLS if cell not in cells)
+
+    # one statement per dropped cell, two lines for the cells with long port lists
+    long = (NAND3B, FA, "sky130_fd_sc_hd__a2bb2o_4", "sky130_fd_sc_hd__o311ai_2")
+    dropped = [cell for cell in DEFAULT_CELLS if cell not in cells]
+    assert text.count(" g_") - kept.count(" g_") == len(dropped)
+    assert len(text.splitlines()) - len(kept.splitlines()) == sum(2 if cell in long else 1 for cell in dropped)
+
     # drivers and loads of every cell stay
     assert kept.count(" d_") == text.count(" d_") and kept.count(" l_") == text.count(" l_")
-    assert dropped == text.count(" g_") - kept.count(" g_")
 
 
 @pytest.mark.parametrize("cells, named", [
