@@ -44,7 +44,7 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag vth` | `build/vth.csv`, `reports/vth.csv` |
 | `snag law` | `build/law.csv`, `reports/nbti.csv` |
 | `snag age` | the aged model copies `build/netlists/nbti/nbti_models.spice` (threshold sweeps) and `build/netlists/nbti/CELL.spice` (one per aged cell), `build/shift.csv`, `reports/shift.csv`, and `build/netlists/CORNER/CELL.spice` for all eight corners |
-| `snag characterize` | `build/char/CORNER/CELL.json`, from the deck templates in `snag/decks/` |
+| `snag characterize` | `build/char/CORNER/CELL.json`, from the deck templates in `snag/decks/`, and prints how many batches it ran in ngspice and how many it reused. A batch is reused when nothing that ngspice reads (comment lines aside) and none of the code that writes its deck or reads its output has changed (datasheet section 7) |
 | `snag liberty` | `build/lib/CORNER.lib`, and a one-cell library `build/lib/CORNER/CELL.lib` of each cell |
 | `snag grade` | prints the findings and writes `reports/findings.csv`, `.md` and `.png`, with OpenSTA's `report_dcalc` runs in `build/dcalc/CORNER/` on a copy of `grade.v` that keeps the graded instances of the cells graded at that corner; `--derate D` (at least 0 and below 1, default 0.05), and `--strict` exits 1 when an arc is not covered |
 | `snag map` | `build/map/CORNER/`, and fails unless `map.v` maps onto each library's cells and is proven equal to it |
