@@ -323,7 +323,7 @@ At the median, cell_rise (0 to Z) is early at tt and ss, by 28 ps at ss, and so 
 
 ``snag tristate`` checked 400 points of ebufn_8's Z tables at the eight corners, 50 at each, and none missed. The worst was 5.45 ps against a limit of 16.61 ps (0.33 of the limit), in the A to Z cell_rise at ss_cdm_10y. The disable tables came to at most 0.22 of their limit. ``map.v`` mapped onto every library as one each of buf_1, inv_1, nand2_1 and nand3b_1 and was proven equal to the design.
 
-The final grids run from 8 × 8 points (nand3b_1 A_N to Y at ss) to 12 × 12 (inv_1 at tt), and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 A to Z at tt). The characterisation of the five cells at eight corners took 109 model loads and 17299 transients in 39.6 core-minutes. A model load took 0.20 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.136 core-seconds per transient on average (0.050 for inv_1 at ss_cdm_10y to 0.220 for ebufn_8 at ss_cdm_10y). ebufn_8 took 16.0 core-minutes of it and nand3b_1 12.8. No ngspice process used more than 54 MB.
+The final grids run from 8 × 8 points (nand3b_1 A_N to Y at ss) to 12 × 12 (inv_1 at tt), and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 A to Z at tt). The characterisation of the five cells at eight corners took 109 model loads and 17299 transients in 39.6 core-minutes. A model load took 0.20 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.136 core-seconds per transient on average (0.050 for inv_1 at ss_cdm_10y to 0.220 for ebufn_8 at ss_cdm_10y). ebufn_8 took 16.0 core-minutes of it and nand3b_1 12.8. That run recorded the ru_maxrss of each ngspice child, at most 54 MB, which counts the Python parent's resident size. The timed CI run at commit c518ef8 (``bash tests/time_ci 0,1``, 25.6 minutes on 2 cores) recorded ngspice's own peak instead, at most 32 MB, and ran all 109 batches in ngspice with none reused (``reports/cost.md``, section 1).
 
 The figures of the second calculations below were printed by the tests' own functions on the build of the run at commit 3a11610. At tt, 0.1 ns and 10 fF the disable times were 101.441 ps (A low) and 48.996 ps (A high) against 101.440 ps and 48.996 ps from the hand deck's waveform, and the enable times 137.624 ps and 89.867 ps against 137.714 ps and 89.827 ps. At ff_vdm_10y inv_1's max_capacitance of 99.28 fF gave an output slew of 1.499 ns, and ebufn_8's 401.09 fF (390.80 fF external) 1.491 ns, and 20% more load gave 1.788 ns for both. Both limits lie at the top load of their grids, where the slowest row of the table stands at 1.499 ns and 1.491 ns.
 

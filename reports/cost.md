@@ -1,73 +1,73 @@
 # Characterisation cost
 
-Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. Peak memory is the largest ru_maxrss that os.wait4 gives for one ngspice process. Linux counts in it the resident size of the Python process at the fork, so it bounds ngspice's own peak from above. Each section is renewed by its own command, and the other is kept as it stands, because the two runs are made in different trees.
+Core-seconds are the CPU time of the ngspice processes, one thread each. The model load time is ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure is the batch's CPU time less the elapsed time of its model loads, over its transients, so it is approximate. Peak memory is ngspice's own figure, the "Maximum ngspice program size" that `rusage` prints at the end of each batch, and every ngspice process must stay under 400 MB. A section whose opening paragraph does not name this figure gives the largest ru_maxrss of the ngspice child instead, which counts the resident size of the Python parent at the fork. Each section is renewed by its own command, and the other is kept as it stands, because the two runs are made in different trees.
 
 ## 1. CI sample
 
-Written by `snag report cost` from `build/char/*/*.json` of the flow run at commit 0c87ba6. The cost of each corner and cell is given below.
+Written by `snag report cost --cells ci` from `build/char/*/*.json` of the flow run at commit c518ef8. Peak memory is ngspice's own "Maximum ngspice program size" of each batch. The cost of each corner and cell is given below.
 
-| corner | cell | model loads | transients | core-s | s per load | core-s per transient | peak MB |
-|---|---|---|---|---|---|---|---|
-| tt | inv_1 | 3 | 308 | 17.9 | 0.17 | 0.056 | 44 |
-| tt | buf_1 | 2 | 158 | 19.0 | 0.15 | 0.119 | 41 |
-| tt | nand2_1 | 3 | 616 | 48.1 | 0.18 | 0.077 | 46 |
-| tt | nand3b_1 | 3 | 756 | 113.6 | 0.19 | 0.149 | 48 |
-| tt | ebufn_8 | 3 | 689 | 137.4 | 0.20 | 0.199 | 50 |
-| ss | inv_1 | 3 | 306 | 17.1 | 0.17 | 0.054 | 44 |
-| ss | buf_1 | 2 | 136 | 17.9 | 0.16 | 0.129 | 41 |
-| ss | nand2_1 | 3 | 508 | 42.8 | 0.21 | 0.083 | 51 |
-| ss | nand3b_1 | 3 | 544 | 69.2 | 0.24 | 0.126 | 48 |
-| ss | ebufn_8 | 2 | 543 | 114.2 | 0.21 | 0.210 | 42 |
-| ff | inv_1 | 3 | 310 | 19.4 | 0.18 | 0.061 | 45 |
-| ff | buf_1 | 3 | 254 | 40.0 | 0.22 | 0.155 | 45 |
-| ff | nand2_1 | 3 | 612 | 54.1 | 0.16 | 0.088 | 46 |
-| ff | nand3b_1 | 3 | 844 | 142.8 | 0.22 | 0.168 | 49 |
-| ff | ebufn_8 | 3 | 797 | 160.5 | 0.20 | 0.201 | 52 |
-| tt_10y | inv_1 | 4 | 315 | 18.1 | 0.19 | 0.055 | 44 |
-| tt_10y | buf_1 | 3 | 165 | 20.8 | 0.20 | 0.122 | 41 |
-| tt_10y | nand2_1 | 4 | 630 | 59.6 | 0.28 | 0.093 | 46 |
-| tt_10y | nand3b_1 | 4 | 777 | 110.5 | 0.20 | 0.141 | 48 |
-| tt_10y | ebufn_8 | 4 | 712 | 147.7 | 0.21 | 0.206 | 51 |
-| ss_cdm_10y | inv_1 | 4 | 313 | 16.5 | 0.18 | 0.050 | 45 |
-| ss_cdm_10y | buf_1 | 3 | 143 | 17.5 | 0.19 | 0.118 | 41 |
-| ss_cdm_10y | nand2_1 | 4 | 522 | 47.5 | 0.23 | 0.089 | 51 |
-| ss_cdm_10y | nand3b_1 | 4 | 565 | 73.3 | 0.20 | 0.128 | 49 |
-| ss_cdm_10y | ebufn_8 | 3 | 566 | 125.0 | 0.21 | 0.220 | 42 |
-| ss_vdm_10y | inv_1 | 1 | 145 | 7.6 | 0.22 | 0.051 | 52 |
-| ss_vdm_10y | buf_1 | 1 | 73 | 7.0 | 0.13 | 0.093 | 45 |
-| ss_vdm_10y | nand2_1 | 1 | 242 | 17.6 | 0.25 | 0.072 | 54 |
-| ss_vdm_10y | nand3b_1 | 1 | 271 | 42.7 | 0.26 | 0.156 | 53 |
-| ss_vdm_10y | ebufn_8 | 1 | 268 | 48.5 | 0.23 | 0.180 | 47 |
-| ff_cdm_10y | inv_1 | 1 | 145 | 9.9 | 0.20 | 0.067 | 53 |
-| ff_cdm_10y | buf_1 | 1 | 121 | 14.9 | 0.20 | 0.121 | 53 |
-| ff_cdm_10y | nand2_1 | 1 | 290 | 26.0 | 0.23 | 0.089 | 53 |
-| ff_cdm_10y | nand3b_1 | 1 | 399 | 63.5 | 0.43 | 0.158 | 54 |
-| ff_cdm_10y | ebufn_8 | 1 | 367 | 58.9 | 0.24 | 0.160 | 54 |
-| ff_vdm_10y | inv_1 | 4 | 317 | 18.4 | 0.17 | 0.056 | 45 |
-| ff_vdm_10y | buf_1 | 4 | 261 | 36.4 | 0.18 | 0.137 | 46 |
-| ff_vdm_10y | nand2_1 | 4 | 626 | 53.4 | 0.18 | 0.084 | 47 |
-| ff_vdm_10y | nand3b_1 | 4 | 865 | 155.3 | 0.21 | 0.179 | 50 |
-| ff_vdm_10y | ebufn_8 | 4 | 820 | 165.9 | 0.23 | 0.201 | 52 |
+| corner | cell | batches | reused | model loads | transients | core-s | s per load | core-s per transient | peak MB |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | inv_1 | 3 | 0 | 3 | 308 | 16.0 | 0.18 | 0.050 | 26 |
+| tt | buf_1 | 2 | 0 | 2 | 158 | 18.5 | 0.16 | 0.115 | 27 |
+| tt | nand2_1 | 3 | 0 | 3 | 616 | 43.1 | 0.16 | 0.069 | 29 |
+| tt | nand3b_1 | 3 | 0 | 3 | 756 | 100.6 | 0.21 | 0.132 | 31 |
+| tt | ebufn_8 | 3 | 0 | 3 | 689 | 123.9 | 0.18 | 0.179 | 31 |
+| ss | inv_1 | 3 | 0 | 3 | 306 | 15.4 | 0.17 | 0.049 | 26 |
+| ss | buf_1 | 2 | 0 | 2 | 136 | 17.3 | 0.16 | 0.125 | 27 |
+| ss | nand2_1 | 3 | 0 | 3 | 508 | 38.0 | 0.20 | 0.074 | 29 |
+| ss | nand3b_1 | 3 | 0 | 3 | 544 | 78.9 | 0.21 | 0.144 | 32 |
+| ss | ebufn_8 | 2 | 0 | 2 | 543 | 96.0 | 0.20 | 0.176 | 32 |
+| ff | inv_1 | 3 | 0 | 3 | 310 | 17.0 | 0.16 | 0.053 | 26 |
+| ff | buf_1 | 3 | 0 | 3 | 254 | 31.5 | 0.16 | 0.122 | 27 |
+| ff | nand2_1 | 3 | 0 | 3 | 612 | 52.5 | 0.16 | 0.085 | 29 |
+| ff | nand3b_1 | 3 | 0 | 3 | 844 | 120.2 | 0.17 | 0.142 | 32 |
+| ff | ebufn_8 | 3 | 0 | 3 | 797 | 145.4 | 0.16 | 0.182 | 32 |
+| tt_10y | inv_1 | 4 | 0 | 4 | 315 | 17.6 | 0.19 | 0.054 | 26 |
+| tt_10y | buf_1 | 3 | 0 | 3 | 165 | 21.1 | 0.17 | 0.124 | 28 |
+| tt_10y | nand2_1 | 4 | 0 | 4 | 630 | 47.1 | 0.17 | 0.074 | 29 |
+| tt_10y | nand3b_1 | 4 | 0 | 4 | 777 | 109.4 | 0.19 | 0.140 | 32 |
+| tt_10y | ebufn_8 | 4 | 0 | 4 | 712 | 131.3 | 0.19 | 0.183 | 32 |
+| ss_cdm_10y | inv_1 | 4 | 0 | 4 | 313 | 16.1 | 0.20 | 0.049 | 26 |
+| ss_cdm_10y | buf_1 | 3 | 0 | 3 | 143 | 18.4 | 0.19 | 0.124 | 28 |
+| ss_cdm_10y | nand2_1 | 4 | 0 | 4 | 522 | 42.0 | 0.21 | 0.079 | 29 |
+| ss_cdm_10y | nand3b_1 | 4 | 0 | 4 | 565 | 84.2 | 0.20 | 0.148 | 32 |
+| ss_cdm_10y | ebufn_8 | 3 | 0 | 3 | 566 | 103.3 | 0.18 | 0.182 | 32 |
+| ss_vdm_10y | inv_1 | 1 | 0 | 1 | 145 | 7.0 | 0.17 | 0.047 | 27 |
+| ss_vdm_10y | buf_1 | 1 | 0 | 1 | 73 | 6.3 | 0.12 | 0.085 | 27 |
+| ss_vdm_10y | nand2_1 | 1 | 0 | 1 | 242 | 17.9 | 0.18 | 0.073 | 29 |
+| ss_vdm_10y | nand3b_1 | 1 | 0 | 1 | 271 | 39.3 | 0.17 | 0.144 | 31 |
+| ss_vdm_10y | ebufn_8 | 1 | 0 | 1 | 268 | 48.8 | 0.23 | 0.181 | 31 |
+| ff_cdm_10y | inv_1 | 1 | 0 | 1 | 145 | 7.8 | 0.17 | 0.053 | 26 |
+| ff_cdm_10y | buf_1 | 1 | 0 | 1 | 121 | 12.2 | 0.16 | 0.099 | 28 |
+| ff_cdm_10y | nand2_1 | 1 | 0 | 1 | 290 | 22.2 | 0.17 | 0.076 | 30 |
+| ff_cdm_10y | nand3b_1 | 1 | 0 | 1 | 399 | 60.7 | 0.20 | 0.152 | 32 |
+| ff_cdm_10y | ebufn_8 | 1 | 0 | 1 | 367 | 59.6 | 0.22 | 0.162 | 32 |
+| ff_vdm_10y | inv_1 | 4 | 0 | 4 | 317 | 18.2 | 0.20 | 0.055 | 26 |
+| ff_vdm_10y | buf_1 | 4 | 0 | 4 | 261 | 31.9 | 0.17 | 0.120 | 28 |
+| ff_vdm_10y | nand2_1 | 4 | 0 | 4 | 626 | 54.9 | 0.20 | 0.086 | 29 |
+| ff_vdm_10y | nand3b_1 | 4 | 0 | 4 | 865 | 133.6 | 0.21 | 0.153 | 32 |
+| ff_vdm_10y | ebufn_8 | 4 | 0 | 4 | 820 | 154.7 | 0.20 | 0.188 | 32 |
 
 The totals by corner and by cell are given below.
 
 | group | core-s |
 |---|---|
-| tt | 336.0 |
-| ss | 261.2 |
-| ff | 416.7 |
-| tt_10y | 356.8 |
-| ss_cdm_10y | 279.9 |
-| ss_vdm_10y | 123.3 |
-| ff_cdm_10y | 173.2 |
-| ff_vdm_10y | 429.3 |
-| inv_1 | 124.9 |
-| buf_1 | 173.4 |
-| nand2_1 | 349.1 |
-| nand3b_1 | 770.9 |
-| ebufn_8 | 958.2 |
+| tt | 302.1 |
+| ss | 245.6 |
+| ff | 366.5 |
+| tt_10y | 326.5 |
+| ss_cdm_10y | 264.0 |
+| ss_vdm_10y | 119.3 |
+| ff_cdm_10y | 162.4 |
+| ff_vdm_10y | 393.4 |
+| inv_1 | 115.3 |
+| buf_1 | 157.2 |
+| nand2_1 | 317.7 |
+| nand3b_1 | 726.7 |
+| ebufn_8 | 862.9 |
 
-Total: 2376.4 core-seconds (39.6 core-minutes) in 109 model loads (0.20 s each) and 17299 transients (about 0.136 core-s each). Peak memory 54 MB.
+Total: 2179.8 core-seconds (36.3 core-minutes) in 109 model loads (0.18 s each) and 17299 transients (about 0.125 core-s each). Peak memory 32 MB. All 109 batches were run in ngspice by this flow run, none reused.
 
 Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wall.csv`, which `bash tests/time_ci CORES` appends to:
 
@@ -79,6 +79,8 @@ Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wa
 | 90e1e08 | 2 | 25.4 min | 0 | SIGNOFF OPEN | tests/time_ci |
 | 3a11610 | 2 | 25.8 min | 0 | SIGNOFF OPEN | tests/time_ci |
 | 0c87ba6 | 2 | 25.3 min | 0 | SIGNOFF OPEN | tests/time_ci |
+| 4e82e8e | 2 | 23.3 min | 0 | SIGNOFF OPEN | tests/time_ci |
+| c518ef8 | 2 | 25.6 min | 0 | SIGNOFF OPEN | tests/time_ci |
 
 ## 2. Whole library
 
