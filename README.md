@@ -36,7 +36,7 @@ The main job took 81.8 minutes on 6 cores and 415.1 core-minutes at commit 78ffb
 
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 
-The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. `--cells` takes cell names and the sets `ci` (the CI sample) and `library` (the nine default cells, the default). Any list gets the support cells inv_1, buf_1 and nand2_1 added, with a message, because every written library holds them. `snag run` ends with `snag grade` unless it is given `--no-grade` or no aged corner. The commands after `snag grade` are not part of `snag run`. `bash tests/run` calls `snag run --cells ci --no-grade`, then `snag map`, `snag tristate`, `snag path`, both reports, the tests and the sign-off run, and grades and writes the path report last.
+The steps of `snag run` can also be run one at a time, in the order below, each with `--cells` and `--corners`. `--cells` takes cell names and the sets `ci` (the CI sample) and `library` (the nine default cells, the default). Any list gets the support cells inv_1, buf_1 and nand2_1 added, with a message, because every written library holds them. For example, `snag run --cells inv_1,nand3b_1 --corners tt,tt_10y` on a fresh clone of commit c518ef8 characterised the four cells at both corners, wrote both libraries and graded 14 arcs in 239 s on 2 cores. `snag run` ends with `snag grade` unless it is given `--no-grade` or no aged corner. The commands after `snag grade` are not part of `snag run`. `bash tests/run` calls `snag run --cells ci --no-grade`, then `snag map`, `snag tristate`, `snag path`, both reports, the tests and the sign-off run, and grades and writes the path report last.
 
 | command | writes |
 |---|---|
