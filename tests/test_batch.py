@@ -448,6 +448,12 @@ def aged_key():
     return deck.batch_hash(one_point_batch(inverter_plan(), AGED))
 
 
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
 @pytest.mark.parametrize("name, old, new", [
     ("nbti", "at commit 4f48859", "at commit 0c87ba6"),
     ("nbti", "* + mulu0 = 0", "* + mulu0 = 1"),
@@ -456,8 +462,7 @@ def aged_key():
 ])
 def test_comment_keeps_the_key(aged_netlists, name, old, new):
     before = aged_key()
-    path = aged_netlists / name / f"{INV}.spice"
-    path.write_text(path.read_text().replace(old, new))
+    edit(aged_netlists / name / f"{INV}.spice", old, new)
     assert aged_key() == before
 
 
@@ -469,10 +474,7 @@ def test_comment_keeps_the_key(aged_netlists, name, old, new):
 ])
 def test_statement_changes_the_key(aged_netlists, name, old, new):
     before = aged_key()
-    path = aged_netlists / name / f"{INV}.spice"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
+    edit(aged_netlists / name / f"{INV}.spice", old, new)
     assert aged_key() != before
 
 
@@ -513,11 +515,9 @@ def test_provenance_only_copy_reuses_the_batch(aged_netlists, monkeypatch):
     fake = FakeNgspice()
     monkeypatch.setattr(bt, "run_deck", fake)
     assert bt.execute(one_point_batch(inverter_plan(), AGED))["reused"] is False
-    copy = aged_netlists / "nbti" / f"{INV}.spice"
-    copy.write_text(copy.read_text().replace("4f48859", "0c87ba6"))
+    edit(aged_netlists / "nbti" / f"{INV}.spice", "4f48859", "0c87ba6")
     assert bt.execute(one_point_batch(inverter_plan(), AGED))["reused"] is True
-    netlist = aged_netlists / "tt_10y" / f"{INV}.spice"
-    netlist.write_text(netlist.read_text().replace(DELVTO, "-0.0839326029"))
+    edit(aged_netlists / "tt_10y" / f"{INV}.spice", DELVTO, "-0.0839326029")
     assert bt.execute(one_point_batch(inverter_plan(), AGED))["reused"] is False
     assert fake.calls == 2
 
