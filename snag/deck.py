@@ -393,6 +393,8 @@ def read_files(path, seen=None):
     """A SPICE file and every file its .include lines name, depth first, each once."""
     seen = [] if seen is None else seen
     path = Path(path).resolve()
+    if not path.is_file():
+        raise SnagError(f"missing included file {path}")
     if path in seen:
         return seen
     seen.append(path)
@@ -427,13 +429,11 @@ def source_digest(paths=None):
 def batch_hash(batch, sources=None):
     """Key of a batch's result: spinit, deck, included files, corner and the source digest."""
     corner = batch.corner
-    netlist = need_netlist(corner, batch.plan.name)
     deck = deck_text(batch)
-    models = [match.group(1) for line in model_include(corner.process).splitlines()
-              if (match := INCLUDE.match(line.strip()))]
     files = []
-    for path in [*models, netlist]:
-        read_files(path, files)
+    for line in deck.splitlines():
+        if match := INCLUDE.match(line.strip()):
+            read_files(match.group(1), files)
 
     digest = hashlib.sha256()
     parts = [spice_lines(kit_init()), spice_lines(deck, title=True), source_digest(sources),

@@ -162,14 +162,14 @@ class Cost(NamedTuple):
     reused: int = 0
 
 
-def read_runs(path):
+def read_runs(path, counts=COUNTS):
     data = load_json(path)
     runs = data.get("runs") if isinstance(data, dict) else None
     if not isinstance(runs, dict):
         raise SnagError(f"{path} has no runs entry")
-    for name in COUNTS + TIMES:
+    for name in counts + TIMES:
         value = runs.get(name)
-        whole = name not in COUNTS or isinstance(value, int)
+        whole = name not in counts or isinstance(value, int)
         if not liberty.finite(value) or value < 0 or not whole:
             raise SnagError(f"{path}: runs entry {name} is {value!r}")
     return runs
@@ -261,16 +261,13 @@ def cost_rows(cells, corners):
     for corner in corners:
         for name in cells:
             path = CHAR / corner / f"{name}.json"
-            runs = read_runs(path)
+            runs = read_runs(path, COUNTS + ("batches", "reused"))
             loads, transients = runs["model_loads"], runs["transients"]
             total, per_load = runs["core_seconds"], runs["model_load_seconds"]
             if not transients or total <= loads * per_load:
                 raise SnagError(f"{path}: {loads} model loads of "
                                 f"{per_load:.2f} s leave no time for {transients} transients in "
                                 f"{total:.2f} core-s (more workers than cores?)")
-            for count in ("batches", "reused"):
-                if not isinstance(runs.get(count), int) or runs[count] < 0:
-                    raise SnagError(f"{path}: runs entry {count} is {runs.get(count)!r}")
             if runs["reused"] > runs["batches"]:
                 raise SnagError(f"{path}: {runs['reused']} of {runs['batches']} batches reused")
             rows.append(Cost(corner, short(name), loads, transients, total, per_load,
