@@ -130,12 +130,12 @@ def assemble(plan, corner, cell_grid, values, capacitance, leakage, runs, off_ca
             arcs += three_state_entries(arc, per_state, index_1, index_2, plan.three_state[arc.output])
             continue
         for group in arc.groups():
-            states = [per_state[state_key(s)] for s in group.states]
+            state = per_state[state_key(group.state)]
             entry = {"input": arc.input, "output": arc.output, "sense": group.sense, "when": group.when,
                      "index_1": index_1, "index_2": index_2}
             for name in TABLES + POWERS:
-                entry[name] = rounded(worst([s[name] for s in states]))
-            entry["states"] = states
+                entry[name] = state[name]
+            entry["states"] = [state]
             arcs.append(entry)
 
     pins = {}

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import lef
+from . import lef, logic
 from .config import (BUILD, CELLS, CHAR, DUTY, MAX_TRANSITION_NS, SCHEMES, UNITS, YEAR_S, SnagError,
                      cell_set, replace_file, short)
 from .pending import PENDING, read as read_pending
@@ -142,8 +142,59 @@ def condition_ok(when, inputs):
 
 
 def check_condition(when, inputs, path, label):
-    need(when is None or (isinstance(when, str) and condition_ok(when, inputs)), path,
-         f"{label} has an unreadable condition {when!r}")
+    if when is None:
+        return
+    need(isinstance(when, str), path, f"{label} has an unreadable condition {when!r}")
+    unknown = sorted({word for word in CONDITION_WORD.findall(when) if word[0].isalpha() or word[0] == "_"}
+                     - set(inputs))
+    need(not unknown, path, f"{label} has an unreadable condition {when!r}: {', '.join(unknown)} "
+                            f"{'is not an input pin' if len(unknown) == 1 else 'are not input pins'}")
+    need(condition_ok(when, inputs), path, f"{label} has an unreadable condition {when!r}")
+
+
+# ---------------------------------------------------------------------------
+# Side states
+# ---------------------------------------------------------------------------
+
+def cell_logic(cell, inputs, path):
+    """{(input, output, three-state): arc} from the cell's configured functions."""
+    definition = CELLS[cell]
+    try:
+        arcs = logic.cell_arcs(definition.functions, list(inputs), definition.three_state)
+    except SnagError as err:
+        raise SnagError(f"{path}: {err}") from err
+    return {(arc.input, arc.output, arc.three_state): arc for arc in arcs}
+
+
+def group_state(arcs, related, output, kind, when, sense, path, label):
+    """The term of the side state that a combinational group times, or a three-state group's own when.
+
+    A combinational group without a when must belong to an arc with one side
+    state. With a when, the condition must be exactly one sensitising state of
+    the arc, and a given sense must be that state's.
+    """
+    if kind != "combinational":
+        return when
+    arc = arcs.get((related, output, False))
+    need(arc is not None, path, f"{label}: {related} does not steer {output} in the cell's function")
+    if when is None:
+        need(len(arc.states) == 1, path,
+             f"{label} has no when, but {related} steers {output} in {len(arc.states)} side states "
+             f"({', '.join(state_text(state) for state in arc.states)}), each of which needs its own group")
+        number = 0
+    else:
+        try:
+            number = logic.condition_state(when, arc)
+        except SnagError as err:
+            raise SnagError(f"{path}: {label} when '{when}': {err}") from err
+    expected = logic.SENSES[arc.senses[number]]
+    need(sense is None or sense == expected, path,
+         f"{label} has sense {sense}, but side state {state_text(arc.states[number])} gives {expected}")
+    return logic.term(arc.states[number])
+
+
+def state_text(state):
+    return logic.term(state) or "(none)"
 
 
 def check_cell(data, path, cell, corner, macro):
@@ -186,7 +237,8 @@ def check_cell(data, path, cell, corner, macro):
                  f"pin {name} {key} is not a positive number")
 
     # arcs
-    inputs = {name for name, pin in pins.items() if pin["direction"] == "input"}
+    inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
+    functions = cell_logic(cell, inputs, path)
     need(isinstance(data["arcs"], list) and data["arcs"], path, "no arcs")
     timings, powers = set(), set()
     for arc_no, arc in enumerate(data["arcs"]):
@@ -198,7 +250,9 @@ def check_cell(data, path, cell, corner, macro):
         kind = arc.get("timing_type", "combinational")
         need(kind in TIMING_TYPES, path, f"{label} has timing_type {kind!r}")
         check_condition(arc.get("when"), inputs, path, label)
-        key = (arc["input"], arc["output"], arc.get("when"), kind)
+        timed = group_state(functions, arc["input"], arc["output"], kind, arc.get("when"), arc["sense"], path,
+                            label)
+        key = (arc["input"], arc["output"], timed, kind)
         need(key not in timings, path, f"{label} repeats the timing group of an earlier arc")
         timings.add(key)
         check_axis(arc.get("index_1"), path, f"{label} index_1")
@@ -235,9 +289,17 @@ def check_cell(data, path, cell, corner, macro):
                 need(name in arc, path, f"{label} has no {name}")
         need(all(has_power) or not any(has_power), path, f"{label} has only one power table")
         if all(has_power):
-            key = (arc["input"], arc["output"], arc.get("when"))
+            key = (arc["input"], arc["output"], timed)
             need(key not in powers, path, f"{label} repeats the internal power of an earlier arc")
             powers.add(key)
+
+    # every side state of every data arc timed
+    for (pin, output, three_state_arc), arc in functions.items():
+        if three_state_arc:
+            continue
+        for state in arc.states:
+            need((pin, output, logic.term(state), "combinational") in timings, path,
+                 f"arc {pin} to {output} has no timing group for side state {state_text(state)}")
 
     # leakage
     leakage = data["leakage"]
@@ -780,6 +842,48 @@ def same_list(read_back, source):
     return len(read_back) == len(source) and all(close_to(a, b) for a, b in zip(read_back, source))
 
 
+def read_groups(group, data, functions, where):
+    """Timing and internal_power groups of a cell read back, keyed by pins, type and side state.
+
+    Each group's when must be one sensitising state of its arc with the
+    group's sense, and no two groups may stand for the same state.
+    """
+    timings, powers = {}, {}
+    outputs = [name for name, pin in data["pins"].items() if pin["direction"] == "output"]
+    for output in outputs:
+        pin_group = group.group("pin", output)
+        for kind, found in (("timing", timings), ("internal_power", powers)):
+            for entry in pin_group.groups_of(kind):
+                related = entry.attributes.get("related_pin")
+                timing_type, sense = "combinational", None
+                if kind == "timing":
+                    timing_type = entry.attributes.get("timing_type", "combinational")
+                    sense = entry.attributes.get("timing_sense")
+                label = f"{kind} group at line {entry.line} from {related} to {output}"
+                state = group_state(functions, related, output, timing_type, entry.attributes.get("when"), sense,
+                                    where, label)
+                key = (related, output, timing_type, state) if kind == "timing" else (related, output, state)
+                if key in found:
+                    raise SnagError(f"{where}: {label} times the same side state as the group at line "
+                                    f"{found[key].line}")
+                if kind == "timing":
+                    check_sdf(entry, functions, related, output, timing_type, state, where, label)
+                found[key] = entry
+    return timings, powers
+
+
+def check_sdf(timing, functions, related, output, kind, state, where, label):
+    """A group with a when has an sdf_cond for the same state, and one without has neither."""
+    when, sdf = timing.attributes.get("when"), timing.attributes.get("sdf_cond")
+    need((when is None) == (sdf is None), where,
+         f"{label} has {'a when without an sdf_cond' if when is not None else 'an sdf_cond without a when'}")
+    if sdf is None or kind != "combinational":
+        return
+    expression = sdf.replace("&&", "&").replace("||", "|")
+    same = group_state(functions, related, output, kind, expression, None, where, f"{label} sdf_cond")
+    need(same == state, where, f"{label} has sdf_cond '{sdf}', which is not the state of its when")
+
+
 def compare(library, cells, path):
     for cell in cells:
         group = library.group("cell", cell.name)
@@ -794,26 +898,28 @@ def compare(library, cells, path):
                 if key in pin:
                     need(close_to(pin_group.attributes.get(key, -1), pin[key]), where,
                          f"pin {name} {key} differs from {cell.path}")
+        inputs = [name for name, pin in data["pins"].items() if pin["direction"] == "input"]
+        functions = cell_logic(cell.name, inputs, where)
+        timings, powers = read_groups(group, data, functions, where)
         for arc in data["arcs"]:
             label = f"arc {arc['input']} to {arc['output']} when {arc.get('when')}"
-            pin_group = group.group("pin", arc["output"])
-            timing = [g for g in pin_group.groups_of("timing")
-                      if g.attributes.get("related_pin") == arc["input"]
-                      and g.attributes.get("when") == (arc.get("when") or None)
-                      and g.attributes.get("timing_type") == arc.get("timing_type", "combinational")]
-            need(len(timing) == 1, where, f"{label} has {len(timing)} timing groups on reading back")
-            power = [g for g in pin_group.groups_of("internal_power")
-                     if g.attributes.get("related_pin") == arc["input"]
-                     and g.attributes.get("when") == (arc.get("when") or None)]
-            pairs = [(name, timing[0]) for name in DELAY_TABLES if name in arc]
+            kind = arc.get("timing_type", "combinational")
+            state = group_state(functions, arc["input"], arc["output"], kind, arc.get("when"), arc["sense"],
+                                where, label)
+            timing = timings.pop((arc["input"], arc["output"], kind, state), None)
+            need(timing is not None, where, f"{label} has no timing group on reading back")
+            need(timing.attributes.get("timing_sense") == arc["sense"], where,
+                 f"{label} reads back with timing_sense {timing.attributes.get('timing_sense')}")
+            pairs = [(name, timing) for name in DELAY_TABLES if name in arc]
             if arc.get("zero_transitions"):
                 for name in SLEW_TABLES:
-                    table = timing[0].group(name)
+                    table = timing.group(name)
                     need(table is not None and table.table is not None and table.table.values == [[0.0]],
                          where, f"{label} {name} is not a scalar zero on reading back")
             if "rise_power" in arc:
-                need(len(power) == 1, where, f"{label} has {len(power)} internal_power groups on reading back")
-                pairs += [(name, power[0]) for name in POWER_TABLES]
+                power = powers.pop((arc["input"], arc["output"], state), None)
+                need(power is not None, where, f"{label} has no internal_power group on reading back")
+                pairs += [(name, power) for name in POWER_TABLES]
             for name, owner in pairs:
                 table = owner.group(name)
                 need(table is not None and table.table is not None, where, f"{label} {name} missing on reading back")
@@ -822,6 +928,10 @@ def compare(library, cells, path):
                         and len(table.values) == len(arc[name])
                         and all(same_list(a, b) for a, b in zip(table.values, arc[name])))
                 need(same, where, f"{label} {name} differs from {cell.path} on reading back")
+        extra = list(timings.values()) + list(powers.values())
+        if extra:
+            raise SnagError(f"{where}: {extra[0].kind} group at line {extra[0].line} from "
+                            f"{extra[0].attributes.get('related_pin')} is not in {cell.path}")
         leakage = [(g.attributes.get("when"), g.attributes.get("value")) for g in group.groups_of("leakage_power")]
         source = [(s.get("when") or None, s["power"]) for s in data["leakage"]]
         need(len(leakage) == len(source) and all(a[0] == b[0] and close_to(a[1], b[1])

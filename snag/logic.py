@@ -149,14 +149,36 @@ def term(state):
     return "&".join(pin if level else "!" + pin for pin, level in state.items())
 
 
-def when(state_list):
-    """A Liberty condition that holds in exactly the listed states."""
-    terms = [term(state) for state in state_list]
-    if not terms or None in terms:
-        return None
-    if len(terms) == 1:
-        return terms[0]
-    return "|".join(f"({text})" if "&" in text else text for text in terms)
+def condition_state(text, arc):
+    """Index of the one side state of an arc in which a when condition holds.
+
+    The condition is compared as a Boolean function over every level of the
+    arc's inputs, so any spelling of a state's term is accepted. A condition
+    that depends on the arc's own pin, holds in no state or in several, or
+    holds where the pin does not steer the output is refused.
+    """
+    tree = parse(text)
+    others = list(arc.states[0])
+    unknown = names(tree) - set(others) - {arc.input}
+    if unknown:
+        raise SnagError(f"names {', '.join(sorted(unknown))}, which "
+                        f"{'is not an input pin' if len(unknown) == 1 else 'are not input pins'}")
+    held = []
+    for state in states(others):
+        low, high = evaluate(tree, {**state, arc.input: 0}), evaluate(tree, {**state, arc.input: 1})
+        if low != high:
+            raise SnagError(f"depends on {arc.input}, the pin of the arc itself")
+        if low:
+            held.append(state)
+    if not held:
+        raise SnagError("holds in no state")
+    idle = [state for state in held if state not in arc.states]
+    if idle:
+        raise SnagError(f"holds in {term(idle[0])}, in which {arc.input} does not steer {arc.output}")
+    if len(held) > 1:
+        raise SnagError(f"holds in {len(held)} side states ({', '.join(term(state) for state in held)}), "
+                        f"not in exactly one")
+    return arc.states.index(held[0])
 
 
 # ---------------------------------------------------------------------------
@@ -170,7 +192,7 @@ SENSES = {1: "positive_unate", -1: "negative_unate"}
 class Group:
     sense: str
     when: str | None
-    states: list
+    state: dict
 
 
 @dataclass
@@ -191,14 +213,10 @@ class Arc:
         return SENSES[self.senses[0]] if self.unate else "non_unate"
 
     def groups(self):
-        """One group without a condition for a unate arc, else one for each sense."""
-        if self.unate:
-            return [Group(self.sense, None, list(self.states))]
-        out = []
-        for direction in (1, -1):
-            chosen = [s for s, d in zip(self.states, self.senses) if d == direction]
-            out.append(Group(SENSES[direction], when(chosen), chosen))
-        return out
+        """One group without a condition for an arc with one side state, else one for each state."""
+        if len(self.states) == 1:
+            return [Group(SENSES[self.senses[0]], None, self.states[0])]
+        return [Group(SENSES[sense], term(state), state) for state, sense in zip(self.states, self.senses)]
 
 
 def side_states(tree, pin, inputs):

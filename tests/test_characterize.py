@@ -172,7 +172,7 @@ def test_non_unate_groups_and_edges(tmp_path):
 
 
 def sum_values(cell_plan, index_1, index_2, slow):
-    """Point values of A^B^C; the states in slow[(input, i, j)] are slower by their extra."""
+    """Point values in which the states in slow[(input, i, j)] are slower by their extra."""
     values = {}
     for arc in cell_plan.arcs:
         for state, sense in zip(arc.states, arc.senses):
@@ -186,44 +186,67 @@ def sum_values(cell_plan, index_1, index_2, slow):
     return values
 
 
-def test_group_holds_the_slowest_state_of_its_when(tmp_path):
-    # A to Y of A^B^C has two states of each sense, as fa_1's SUM has. Which
-    # state of a sense is slowest changes from point to point, in both orders,
-    # and the two senses are slowed by different amounts.
-    arcs = logic.cell_arcs({"Y": "A^B^C"}, ["A", "B", "C"])
-    cell_plan = plan.CellPlan("sum", ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B", "C"],
-                              ["Y"], {"Y": "A^B^C"}, arcs)
+@pytest.mark.parametrize("function, inputs", [("A^B^C", ["A", "B", "C"]),
+                                             ("(!A1_N&!A2_N)|(B1&B2)", ["A1_N", "A2_N", "B1", "B2"])])
+def test_each_side_state_keeps_its_own_tables(tmp_path, function, inputs):
+    # A to Y of A^B^C has two states of each sense, as fa_1's SUM has, and
+    # A1_N of the a2bb2o function three of one sense. The slowest state of
+    # an arc moves from point to point, so a group that took another
+    # state's values would show.
+    arcs = logic.cell_arcs({"Y": function}, inputs)
+    cell_plan = plan.CellPlan("case", inputs + ["VGND", "VNB", "VPB", "VPWR", "Y"], inputs, ["Y"],
+                              {"Y": function}, arcs)
     index_1, index_2 = [0.01, 1.5], [0.0005, 0.1]
     slow = {}
     for arc in arcs:
-        positive = [logic.term(s) for s, d in zip(arc.states, arc.senses) if d > 0]
-        negative = [logic.term(s) for s, d in zip(arc.states, arc.senses) if d < 0]
+        terms = [logic.term(s) for s in arc.states]
         for i in range(2):
             for j in range(2):
-                slow[(arc.input, i, j)] = {positive[i]: 0.05, negative[j]: 0.02}
+                first = (2 * i + j) % len(terms)
+                slow[(arc.input, i, j)] = {terms[first]: 0.05, terms[(first + 1) % len(terms)]: 0.02}
     cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2} for a in arcs},
                  "estimates": {plan.arc_key(a): deck.Estimate() for a in arcs},
                  "path": tmp_path / "grid.json"}
-    leakage = [{"state": state, "power": 1.0} for state in logic.states(["A", "B", "C"])]
-    capacitance = {pin: {"rise_capacitance": 0.002, "fall_capacitance": 0.002} for pin in "ABC"}
+    leakage = [{"state": state, "power": 1.0} for state in logic.states(inputs)]
+    capacitance = {pin: {"rise_capacitance": 0.002, "fall_capacitance": 0.002} for pin in inputs}
     document = ch.assemble(cell_plan, TT, cell_grid, sum_values(cell_plan, index_1, index_2, slow),
                            capacitance, leakage, {})
 
-    groups = {(a["input"], a["sense"]): a for a in document["arcs"]}
-    assert len(groups) == 6
-    positive = groups[("A", "positive_unate")]
-    assert positive["when"] == "(!B&!C)|(B&C)"
-    assert [s["state"] for s in positive["states"]] == [{"B": 0, "C": 0}, {"B": 1, "C": 1}]
-    assert groups[("A", "negative_unate")]["when"] == "(!B&C)|(B&!C)"
+    # one group per state, in the arc's state order, with its own sense and when
+    groups = document["arcs"]
+    expected = [(arc.input, logic.term(state), logic.SENSES[sense])
+                for arc in arcs for state, sense in zip(arc.states, arc.senses)]
+    assert [(g["input"], g["when"], g["sense"]) for g in groups] == expected
+    assert all(len(g["states"]) == 1 and g["states"][0]["when"] == g["when"] for g in groups)
 
     # the output edge of the input's first edge takes that edge's delay
-    for (pin, sense), group in groups.items():
-        extra = 0.05 if sense == "positive_unate" else 0.02
-        first, second = ("cell_rise", "cell_fall") if sense == "positive_unate" else ("cell_fall", "cell_rise")
+    for group in groups:
+        first, second = ("cell_rise", "cell_fall") if group["sense"] == "positive_unate" \
+            else ("cell_fall", "cell_rise")
         for i in range(2):
             for j in range(2):
-                assert group[first][i][j] == pytest.approx(0.1 + extra), (pin, sense, i, j)
-                assert group[second][i][j] == pytest.approx(0.3 + extra), (pin, sense, i, j)
+                extra = slow[(group["input"], i, j)].get(group["when"], 0.0)
+                assert group[first][i][j] == pytest.approx(0.1 + extra), (group["when"], i, j)
+                assert group[second][i][j] == pytest.approx(0.3 + extra), (group["when"], i, j)
+                assert group["rise_power"][i][j] == group["states"][0]["rise_power"][i][j]
+
+
+def test_single_state_arc_keeps_one_group_without_when(tmp_path):
+    arcs = logic.cell_arcs({"Y": "!(!A_N&B&C)"}, ["A_N", "B", "C"])
+    cell_plan = plan.CellPlan("case", ["A_N", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A_N", "B", "C"],
+                              ["Y"], {"Y": "!(!A_N&B&C)"}, arcs)
+    index_1, index_2 = [0.01, 1.5], [0.0005, 0.1]
+    slow = {(arc.input, i, j): {} for arc in arcs for i in range(2) for j in range(2)}
+    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2} for a in arcs},
+                 "estimates": {plan.arc_key(a): deck.Estimate() for a in arcs},
+                 "path": tmp_path / "grid.json"}
+    leakage = [{"state": state, "power": 1.0} for state in logic.states(["A_N", "B", "C"])]
+    capacitance = {pin: {"rise_capacitance": 0.002, "fall_capacitance": 0.002} for pin in ("A_N", "B", "C")}
+    document = ch.assemble(cell_plan, TT, cell_grid, sum_values(cell_plan, index_1, index_2, slow),
+                           capacitance, leakage, {})
+    assert [(g["input"], g["sense"], g["when"], [s["when"] for s in g["states"]]) for g in document["arcs"]] == [
+        ("A_N", "positive_unate", None, ["B&C"]), ("B", "negative_unate", None, ["!A_N&C"]),
+        ("C", "negative_unate", None, ["!A_N&B"])]
 
 
 # ---------------------------------------------------------------------------
@@ -543,6 +566,7 @@ def test_three_state_groups_take_each_edge_from_its_state():
               "rise_transition": [[0.22]], "disable_fall": [[0.23]]},
     }
     enable, disable = ch.three_state_entries(arc, per_state, [0.01], [0.001], "TE_B")
+    assert enable["when"] is None and disable["when"] is None
     assert (enable["timing_type"], enable["sense"]) == ("three_state_enable", "negative_unate")
     assert (enable["cell_rise"], enable["rise_transition"]) == ([[0.21]], [[0.22]])
     assert (enable["cell_fall"], enable["fall_transition"]) == ([[0.11]], [[0.12]])

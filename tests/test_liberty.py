@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from snag import config, liberty
+from snag import config, liberty, logic
 from snag.config import SnagError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -239,6 +239,118 @@ def test_three_state_pin(tmp_path, corners):
     assert pin.attributes["capacitance"] == 0.0171
     kinds = [g.attributes["timing_type"] for g in pin.groups_of("timing")]
     assert kinds == ["combinational", "three_state_enable"]
+
+
+# ---------------------------------------------------------------------------
+# Side state groups
+# ---------------------------------------------------------------------------
+
+A2BB2O = "sky130_fd_sc_hd__a2bb2o_4"
+A2BB2O_PINS = ["A1_N", "A2_N", "B1", "B2"]
+
+
+def scaled(table, factor):
+    return [[v * factor for v in row] for row in table]
+
+
+def a2bb2o_data():
+    """a2bb2o_4 with a group for each side state, each table the inverter's scaled by its own factor."""
+    data = case("tt", INV)
+    template = data["arcs"][0]
+    data["cell"] = A2BB2O
+    data["pins"] = {pin: dict(data["pins"]["A"]) for pin in A2BB2O_PINS}
+    data["pins"]["X"] = {"direction": "output", "function": "(!A1_N&!A2_N)|(B1&B2)", "max_capacitance": 0.12}
+    data["arcs"] = []
+    arcs = logic.cell_arcs({"X": data["pins"]["X"]["function"]}, A2BB2O_PINS)
+    for arc in arcs:
+        for state, sense in zip(arc.states, arc.senses):
+            factor = 1.0 + 0.01 * len(data["arcs"])
+            entry = dict(template, input=arc.input, output="X", sense=logic.SENSES[sense], when=logic.term(state))
+            for name in liberty.DELAY_TABLES + liberty.POWER_TABLES:
+                entry[name] = scaled(template[name], factor)
+            entry["states"] = [{"state": state, "when": entry["when"], "sense": entry["sense"],
+                                **{name: entry[name] for name in liberty.DELAY_TABLES + liberty.POWER_TABLES}}]
+            data["arcs"].append(entry)
+    data["leakage"] = [{"when": logic.term(state), "power": 0.01} for state in logic.states(A2BB2O_PINS)]
+    data["cell_leakage_power"] = 0.01
+    return data
+
+
+def a2bb2o_library(tmp_path, corners, data=None):
+    folder = char_folder(tmp_path, {("tt", A2BB2O): data or a2bb2o_data()})
+    return build([A2BB2O], [corners["tt"]], folder, tmp_path)["tt"].path
+
+
+def test_one_group_for_each_side_state(tmp_path, corners):
+    data = a2bb2o_data()
+    pin = liberty.read(a2bb2o_library(tmp_path, corners)).group("cell", A2BB2O).group("pin", "X")
+    timings, powers = pin.groups_of("timing"), pin.groups_of("internal_power")
+    assert len(timings) == len(powers) == len(data["arcs"]) == 12
+    assert [(g.attributes["related_pin"], g.attributes["when"]) for g in timings[:3]] == [
+        ("A1_N", "!A2_N&!B1&!B2"), ("A1_N", "!A2_N&!B1&B2"), ("A1_N", "!A2_N&B1&!B2")]
+    assert timings[0].attributes["sdf_cond"] == "!A2_N && !B1 && !B2"
+    for timing, power, arc in zip(timings, powers, data["arcs"]):
+        assert timing.attributes["when"] == power.attributes["when"] == arc["when"]
+        assert timing.attributes["timing_sense"] == arc["sense"]
+        for owner, name in ((timing, "cell_fall"), (power, "rise_power")):
+            for read, written in zip(owner.group(name).table.values, arc[name]):
+                assert read == pytest.approx(written, rel=1e-9)
+
+
+def test_when_in_another_order_of_the_same_term_is_accepted(tmp_path, corners):
+    data = a2bb2o_data()
+    data["arcs"][1]["when"] = "B2&!B1&!A2_N"
+    path = a2bb2o_library(tmp_path, corners, data)
+    timing = liberty.read(path).group("cell", A2BB2O).group("pin", "X").groups_of("timing")[1]
+    assert timing.attributes["when"] == "B2&!B1&!A2_N"
+    assert timing.attributes["sdf_cond"] == "B2 && !B1 && !A2_N"
+
+
+@pytest.mark.parametrize("change, message", [
+    # B1 and B2 high hold X high, so A1_N steers nothing
+    (lambda arcs: arcs[0].update(when="!A2_N&B1&B2"), "holds in !A2_N&B1&B2, in which A1_N does not steer X"),
+    (lambda arcs: arcs[0].update(when="!A2_N&!B1"), "holds in 2 side states"),
+    (lambda arcs: arcs[0].update(when="!A2_N&!B1&!Q"), "Q is not an input pin"),
+    (lambda arcs: arcs[0].update(when="A1_N&!A2_N&!B1&!B2"), "depends on A1_N, the pin of the arc itself"),
+    (lambda arcs: arcs[0].update(when=None), "has no when, but A1_N steers X in 3 side states"),
+    (lambda arcs: arcs[0].update(sense="positive_unate"), "side state !A2_N&!B1&!B2 gives negative_unate"),
+    (lambda arcs: arcs[1].update(when="!B1&!A2_N&!B2"), "repeats the timing group of an earlier arc"),
+    (lambda arcs: arcs.pop(2), "arc A1_N to X has no timing group for side state !A2_N&B1&!B2"),
+])
+def test_when_that_is_not_one_sensitising_state_fails(tmp_path, corners, change, message):
+    data = a2bb2o_data()
+    change(data["arcs"])
+    with pytest.raises(SnagError, match=re.escape(message)):
+        a2bb2o_library(tmp_path, corners, data)
+
+
+def read_back(tmp_path, corners, old, new):
+    """compare on a copy of the a2bb2o_4 library with one edit."""
+    path = a2bb2o_library(tmp_path, corners)
+    bad, _ = garble(path, tmp_path, old, new)
+    cell = liberty.load_cell(tmp_path / "char" / "tt" / f"{A2BB2O}.json", A2BB2O, corners["tt"])
+    liberty.compare(liberty.read(bad), [cell], bad)
+
+
+def test_read_back_matches_when_as_a_function(tmp_path, corners):
+    read_back(tmp_path, corners, 'when : "!A2_N&!B1&B2";', 'when : "B2&!A2_N&!B1";')
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('when : "!A2_N&!B1&B2";', 'when : "!A2_N&B1&B2";', "in which A1_N does not steer X"),
+    ('when : "!A2_N&!B1&B2";', 'when : "!A2_N&!B1";', "holds in 2 side states"),
+    ('when : "!A2_N&!B1&B2";', 'when : "!A2_N&!B1&Q";', "names Q, which is not an input pin"),
+    ('when : "!A2_N&!B1&B2";', 'when : "!A2_N&!B2&!B1";', "times the same side state as the group at line"),
+    ('when : "!A2_N&!B1&B2";', 'when : "!A2_N&&B2";', "when '!A2_N&&B2': function '!A2_N&&B2': unexpected '&'"),
+    ('related_pin : "A1_N";', 'related_pin : "B1";', "when '!A2_N&!B1&!B2': depends on B1"),
+    ('sdf_cond : "!A2_N && !B1 && B2";', 'sdf_cond : "!A2_N && B1 && B2";', "in which A1_N does not steer X"),
+    ('sdf_cond : "!A2_N && !B1 && B2";', 'sdf_cond : "!A2_N && !B1 && !B2";', "has sdf_cond '!A2_N && !B1 && !B2', "
+                                                                             "which is not the state of its when"),
+    ('sdf_cond : "!A2_N && !B1 && B2";\n', '', "has a when without an sdf_cond"),
+])
+def test_read_back_refuses_a_when_that_is_not_its_state(tmp_path, corners, old, new, message):
+    with pytest.raises(SnagError, match=re.escape(message)):
+        read_back(tmp_path, corners, old, new)
 
 
 # ---------------------------------------------------------------------------

@@ -127,29 +127,32 @@ def test_inverter_has_one_empty_state():
     assert arcs["A"].sense == "negative_unate"
 
 
-def test_xor_is_non_unate_with_a_group_per_sense():
+def test_xor_is_non_unate_with_a_group_per_state():
     arcs = arcs_by_input("A^B", ["A", "B"])
     assert arcs["A"].sense == "non_unate"
     groups = arcs["A"].groups()
-    assert [(g.sense, g.when, g.states) for g in groups] == [
-        ("positive_unate", "!B", [{"B": 0}]),
-        ("negative_unate", "B", [{"B": 1}]),
+    assert [(g.sense, g.when, g.state) for g in groups] == [
+        ("positive_unate", "!B", {"B": 0}),
+        ("negative_unate", "B", {"B": 1}),
     ]
 
 
-def test_three_input_xor_conditions():
+def test_three_input_xor_has_two_groups_of_each_sense():
     arcs = arcs_by_input("(A^B)^CIN", ["A", "B", "CIN"], output="SUM")
-    positive, negative = arcs["A"].groups()
-    assert positive.when == "(!B&!CIN)|(B&CIN)"
-    assert negative.when == "(!B&CIN)|(B&!CIN)"
-    assert len(arcs["A"].states) == 4
+    assert [(g.sense, g.when) for g in arcs["A"].groups()] == [
+        ("positive_unate", "!B&!CIN"), ("negative_unate", "!B&CIN"),
+        ("negative_unate", "B&!CIN"), ("positive_unate", "B&CIN")]
 
 
-def test_unate_arc_with_several_states_has_no_condition():
+def test_unate_arc_with_several_states_gets_a_group_per_state():
     arcs = arcs_by_input("!((A1|A2|A3)&B1&C1)", ["A1", "A2", "A3", "B1", "C1"])
     assert len(arcs["B1"].states) == 7
     assert arcs["B1"].sense == "negative_unate"
-    assert [g.when for g in arcs["B1"].groups()] == [None]
+    groups = arcs["B1"].groups()
+    assert [g.when for g in groups] == [logic.term(state) for state in arcs["B1"].states]
+    assert {g.sense for g in groups} == {"negative_unate"}
+    assert groups[0].when == "!A1&!A2&A3&C1"
+    assert [(g.sense, g.when) for g in arcs["A1"].groups()] == [("negative_unate", None)]
 
 
 def test_pin_that_never_steers_has_no_arc():
@@ -172,8 +175,73 @@ def test_side_state_count_of_the_default_library():
     assert counts["sky130_fd_sc_hd__nand3b_1"] == 3
 
 
-def test_conditions():
-    assert logic.when([{"A": 1, "B": 0}]) == "A&!B"
-    assert logic.when([{"A": 1}, {"A": 0}]) == "A|!A"
-    assert logic.when([{}]) is None
-    assert logic.when([]) is None
+def test_terms():
+    assert logic.term({"A": 1, "B": 0}) == "A&!B"
+    assert logic.term({}) is None
+
+
+GROUPS = {
+    "mux2i_1":  {("A0", "Y"): 2, ("A1", "Y"): 2, ("S", "Y"): 2},
+    "a2bb2o_4": {("A1_N", "X"): 3, ("A2_N", "X"): 3, ("B1", "X"): 3, ("B2", "X"): 3},
+    "fa_1":     {(pin, output): 2 if output == "COUT" else 4 for pin in ("A", "B", "CIN")
+                 for output in ("COUT", "SUM")},
+    "o311ai_2": {("A1", "Y"): 1, ("A2", "Y"): 1, ("A3", "Y"): 1, ("B1", "Y"): 7, ("C1", "Y"): 7},
+}
+
+
+@pytest.mark.parametrize("cell", list(GROUPS))
+def test_group_count_of_the_default_library(cell):
+    definition = CELLS["sky130_fd_sc_hd__" + cell]
+    pins, _ = DOCUMENTED[cell, next(iter(definition.functions))]
+    arcs = logic.cell_arcs(definition.functions, pins)
+    assert {(arc.input, arc.output): len(arc.groups()) for arc in arcs} == GROUPS[cell]
+    for arc in arcs:
+        groups = arc.groups()
+        if len(groups) == 1:
+            assert groups[0].when is None
+        else:
+            assert [g.when for g in groups] == [logic.term(state) for state in arc.states]
+            assert [g.sense for g in groups] == [logic.SENSES[sense] for sense in arc.senses]
+
+
+@pytest.mark.parametrize("cell", ["inv_1", "buf_1", "nand2_1", "nand3b_1", "ebufn_8"])
+def test_ci_sample_keeps_one_group_without_when(cell):
+    definition = CELLS["sky130_fd_sc_hd__" + cell]
+    inputs = sorted({name for text in list(definition.functions.values()) + list(definition.three_state.values())
+                     for name in logic.names(logic.parse(text))})
+    for arc in logic.cell_arcs(definition.functions, inputs, definition.three_state):
+        if not arc.three_state:
+            assert [(g.sense, g.when) for g in arc.groups()] == [(arc.sense, None)], arc
+
+
+# ---------------------------------------------------------------------------
+# Conditions of one side state
+# ---------------------------------------------------------------------------
+
+A2BB2O = "(!A1_N&!A2_N)|(B1&B2)"
+A2BB2O_PINS = ["A1_N", "A2_N", "B1", "B2"]
+
+
+def a2bb2o_arc():
+    return arcs_by_input(A2BB2O, A2BB2O_PINS, output="X")["A1_N"]
+
+
+@pytest.mark.parametrize("text, index", [("!A2_N&!B1&!B2", 0), ("!B2&!B1&!A2_N", 0), ("!(A2_N|B1|B2)", 0),
+                                         ("!A2_N&!B1&B2", 1), ("!A2_N&B1&!B2", 2), ("B1&!B2&!A2_N", 2)])
+def test_condition_of_one_state_in_any_spelling(text, index):
+    arc = a2bb2o_arc()
+    assert [logic.term(state) for state in arc.states] == ["!A2_N&!B1&!B2", "!A2_N&!B1&B2", "!A2_N&B1&!B2"]
+    assert logic.condition_state(text, arc) == index
+
+
+@pytest.mark.parametrize("text, message", [
+    ("!A2_N&B1&B2", r"holds in !A2_N&B1&B2, in which A1_N does not steer X"),
+    ("A2_N&!B1&!B2", r"holds in A2_N&!B1&!B2, in which A1_N does not steer X"),
+    ("!A2_N&!B1", r"holds in 2 side states \(!A2_N&!B1&!B2, !A2_N&!B1&B2\), not in exactly one"),
+    ("!A2_N&!B1&!Q", r"names Q, which is not an input pin"),
+    ("!A1_N&!A2_N&!B1&!B2", r"depends on A1_N, the pin of the arc itself"),
+    ("B1&!B1", r"holds in no state"),
+])
+def test_condition_that_is_not_one_sensitising_state_fails(text, message):
+    with pytest.raises(SnagError, match=message):
+        logic.condition_state(text, a2bb2o_arc())
