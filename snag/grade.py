@@ -503,7 +503,8 @@ def rule_text(findings):
         "otherwise the pair is refused. The load index of a three-state output is its total net "
         "capacitance, which includes the pin's own capacitance and so changes with age. Its loads are "
         "therefore compared and reported as the external load, the index less the pin capacitance of "
-        "each library.",
+        "each library. An arc that the cell function sensitises in several states of the other inputs has a "
+        "timing group for each state, named by its when condition, and each group is graded on its own.",
         "",
         "The change at a point is Δ = aged − fresh in ps. A percentage Δ/fresh is given only where the "
         f"fresh value is at least {PERCENT_FLOOR_PS:g} ps, because a ratio near or below zero delay means "
@@ -530,13 +531,12 @@ def rule_text(findings):
         "The dcalc column is the slowdown that OpenSTA's report_dcalc gives for the same arc and edge in "
         f"{findings.design or 'the grading design'}, where each input is driven by a support cell and each "
         "output is loaded by support-cell inputs. At each corner the design keeps the graded instances of "
-        "the cells graded there and drops the rest. report_dcalc prints each timing group of a non-unate arc "
-        "as its own block with its sense and without its condition, so each group takes the figure of its "
-        "own sense.",
+        "the cells graded there and drops the rest. Each timing group takes the report_dcalc figure of its "
+        "own related pin, timing type, sense and when condition.",
     ]
 
 
-SUMMARY_COLUMNS = ["cell", "worst arc", "edge", "corner", "worst (%)", "worst Δ (ps)", "verdict", "rows",
+SUMMARY_COLUMNS = ["cell", "worst group", "edge", "corner", "worst (%)", "worst Δ (ps)", "verdict", "rows",
                    "not covered"]
 
 
@@ -560,8 +560,8 @@ def markdown(findings):
     lines = ["# Ageing findings", "", f"Written by `{COMMAND}` at commit {commit()}.", "",
              "## 1. Rule", ""] + rule_text(findings) + [
              "", "## 2. Findings", "",
-             "The worst row of each cell is given below with the number of its rows that the derate does not "
-             "cover.", ""]
+             "The worst row of each cell is given below, named by its timing group, with the number of its rows "
+             "that the derate does not cover.", ""]
     lines += markdown_table(SUMMARY_COLUMNS, summary(findings.rows))
     lines += ["", f"The {len(findings.rows)} rows below are sorted by worst slowdown, the largest percentage "
                   "first and rows without a percentage last by their largest Δ.", ""]

@@ -473,9 +473,11 @@ def dcalc_module(fresh_ps=100.0, aged_ps=104.0, designs=None):
             designs.append(design)
         found = {}
         for cell in cells:
-            for arc in dcalc.library_arcs(library, cell, CASES / "tt.lib"):
-                found[("tt", cell) + arc] = SimpleNamespace(delay_ns=fresh_ps / 1000)
-                found[("tt_10y", cell) + arc] = SimpleNamespace(delay_ns=aged_ps / 1000)
+            for timing in grade.cell_timings(library.group("cell", cell), cell, CASES / "tt.lib").values():
+                for edge in grade.EDGES:
+                    arc = (timing.pin, timing.output, timing.kind, timing.sense, timing.when, edge)
+                    found[("tt", cell) + arc] = SimpleNamespace(delay_ns=fresh_ps / 1000)
+                    found[("tt_10y", cell) + arc] = SimpleNamespace(delay_ns=aged_ps / 1000)
         return found
     return SimpleNamespace(delays=delays)
 
@@ -584,8 +586,10 @@ def test_run_on_fresh_corners_only_grades_nothing(monkeypatch, capsys):
 
 MUX_POSITIVE = "S to Y when A0&!A1"
 MUX_NEGATIVE = "S to Y when !A0&A1"
-SUM_SAME     = "A to SUM when (!B&!CIN)|(B&CIN)"
-SUM_OTHER    = "A to SUM when (!B&CIN)|(B&!CIN)"
+MUX_FAST     = "A0 to Y when !A1&!S"
+MUX_SLOW     = "A0 to Y when A1&!S"
+SUM_SAME     = "A to SUM when !B&!CIN"
+SUM_OTHER    = "A to SUM when !B&CIN"
 
 
 def test_each_sense_group_is_graded_on_its_own(tmp_path):
@@ -602,9 +606,37 @@ def test_each_sense_group_is_graded_on_its_own(tmp_path):
     assert same.delay.worst_ps == pytest.approx(8.0) and same.verdict == grade.OPEN_WIRED
     assert other.delay.worst_ps == pytest.approx(40.0) and other.verdict == grade.NOT_COVERED
     assert other.margin_ps == pytest.approx(20.0)
-    assert row_of(findings, "fa_1", "A to COUT", "rise").verdict == grade.OPEN_WIRED
-    assert row_of(findings, "mux2i_1", "A0 to Y", "rise").verdict == grade.COVERED
+    assert row_of(findings, "fa_1", "A to COUT when !B&CIN", "rise").verdict == grade.OPEN_WIRED
+    assert row_of(findings, "mux2i_1", "A1 to Y when A0&S", "rise").verdict == grade.COVERED
     assert findings.wired == [("fa_1", "A to COUT"), ("fa_1", "A to SUM"), ("mux2i_1", "S to Y")]
+
+
+@pytest.mark.parametrize("aged", ["tt_10y.lib", "tt_10y_reordered.lib"])
+def test_same_sense_groups_are_graded_apart(tmp_path, aged):
+    # the reordered case lists the A0 groups of mux2i_1 the other way round
+    findings = run(tmp_path, cells=NON_UNATE, aged=aged)
+    fast, slow = row_of(findings, "mux2i_1", MUX_FAST, "rise"), row_of(findings, "mux2i_1", MUX_SLOW, "rise")
+    assert (fast.sense, fast.when, slow.sense, slow.when) == ("negative_unate", "!A1&!S", "negative_unate", "A1&!S")
+    assert fast.delay.top_pct == pytest.approx(3.0) and fast.verdict == grade.COVERED
+    assert slow.delay.top_pct == pytest.approx(9.0) and slow.verdict == grade.NOT_COVERED
+    assert slow.margin_ps == pytest.approx(4.0)
+    assert len([row for row in findings.rows if row.cell == PREFIX + "mux2i_1" and row.pin == "A0"]) == 4
+
+    # the summary names the slower group with its condition, whichever row comes first
+    for rows in (findings.rows, findings.rows[::-1]):
+        lines = {line[0]: line for line in grade.summary(rows)}
+        assert lines["mux2i_1"][1:5] == [MUX_SLOW, "rise", "tt_10y", "9.0"]
+        assert lines["fa_1"][1:5] == [SUM_OTHER, "fall", "tt_10y", "10.0"]
+
+
+def test_internal_node_marks_every_group_of_its_arc(tmp_path):
+    findings = run(tmp_path, cells=NON_UNATE)
+    sum_rows = [row for row in findings.rows if row.cell == PREFIX + "fa_1" and row.output == "SUM"]
+    assert len(sum_rows) == 8 and all(row.wired for row in sum_rows)
+    verdicts = {(row.when, row.edge): row.verdict for row in sum_rows}
+    assert verdicts[("!B&!CIN", "fall")] == grade.OPEN_WIRED
+    assert verdicts[("!B&CIN", "fall")] == grade.NOT_COVERED
+    assert not any(row.wired for row in findings.rows if row.cell == PREFIX + "mux2i_1" and row.pin == "A0")
 
 
 def figures_of(findings):
@@ -617,7 +649,7 @@ def test_groups_in_another_order_give_the_same_rows(tmp_path):
     plain = run(tmp_path / "plain", cells=NON_UNATE)
     reordered = run(tmp_path / "reordered", cells=NON_UNATE, aged="tt_10y_reordered.lib")
     assert figures_of(plain) == figures_of(reordered)
-    assert len(plain.rows) == 2 * 7
+    assert len(plain.rows) == 2 * 12
 
 
 def test_condition_on_the_other_sense_fails(tmp_path):
@@ -662,6 +694,21 @@ def test_sense_missing_from_dcalc_fails(tmp_path):
     key = ("tt", PREFIX + "mux2i_1", "S", "Y", "combinational", "negative_unate", "!A0&A1", "rise")
     with pytest.raises(SnagError, match="report_dcalc gives no rise delay of mux2i_1 S to Y when !A0&A1 at tt$"):
         run(tmp_path / "again", cells=NON_UNATE, delays=sense_delays(rows, 108.0, 102.0, leave_out=key))
+
+
+@pytest.mark.parametrize("fast_ps, slow_ps", [(103.0, 109.0), (109.0, 103.0)])
+def test_dcalc_column_of_same_sense_groups_in_both_orders(tmp_path, fast_ps, slow_ps):
+    rows = run(tmp_path, cells=NON_UNATE).rows
+    delays = sense_delays(rows, 100.0, 100.0)
+    for row in rows:
+        if row.cell == PREFIX + "mux2i_1" and row.pin == "A0":
+            aged = fast_ps if row.when == "!A1&!S" else slow_ps
+            delays[("tt_10y", row.cell, row.pin, row.output, row.kind, row.sense, row.when, row.edge)] = \
+                SimpleNamespace(delay_ns=aged / 1000)
+    findings = run(tmp_path / "again", cells=NON_UNATE, delays=delays)
+    for edge in ("rise", "fall"):
+        assert row_of(findings, "mux2i_1", MUX_FAST, edge).dcalc_pct == pytest.approx(fast_ps - 100.0)
+        assert row_of(findings, "mux2i_1", MUX_SLOW, edge).dcalc_pct == pytest.approx(slow_ps - 100.0)
 
 
 # ---------------------------------------------------------------------------

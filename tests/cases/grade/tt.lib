@@ -370,6 +370,37 @@ library ("case_tt") {
                 related_pin : "A0";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
+                when : "!A1&!S";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.1", \
+                            "0.1, 0.1");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.02, 0.05", \
+                            "0.06, 0.09");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A0";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "A1&!S";
                 cell_rise ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.05");
@@ -399,6 +430,37 @@ library ("case_tt") {
                 related_pin : "A1";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
+                when : "!A0&S";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.1", \
+                            "0.1, 0.1");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.02, 0.05", \
+                            "0.06, 0.09");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "A0&S";
                 cell_rise ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.05");
@@ -497,6 +559,37 @@ library ("case_tt") {
                 related_pin : "A";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
+                when : "!B&CIN";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.05, 0.1", \
+                            "0.2, 0.3");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.05, 0.1", \
+                            "0.2, 0.3");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "B&!CIN";
                 cell_rise ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.05");
@@ -529,7 +622,7 @@ library ("case_tt") {
                 related_pin : "A";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
-                when : "(!B&!CIN)|(B&CIN)";
+                when : "!B&!CIN";
                 cell_rise ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.05");
@@ -559,7 +652,67 @@ library ("case_tt") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                when : "(!B&CIN)|(B&!CIN)";
+                when : "!B&CIN";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.2", \
+                            "0.3, 0.4");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.2", \
+                            "0.3, 0.4");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "B&!CIN";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.2", \
+                            "0.3, 0.4");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.2", \
+                            "0.3, 0.4");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "B&CIN";
                 cell_rise ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.05");

@@ -266,6 +266,67 @@ library ("case_tt_10y") {
                 related_pin : "A0";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
+                when : "!A1&!S";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.103, 0.103", \
+                            "0.103, 0.103");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.02, 0.05", \
+                            "0.06, 0.09");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A0";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "A1&!S";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.109, 0.109", \
+                            "0.109, 0.109");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.02, 0.05", \
+                            "0.06, 0.09");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "!A0&S";
                 cell_rise ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.05");
@@ -295,6 +356,7 @@ library ("case_tt_10y") {
                 related_pin : "A1";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
+                when : "A0&S";
                 cell_rise ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.05");
@@ -393,6 +455,37 @@ library ("case_tt_10y") {
                 related_pin : "A";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
+                when : "!B&CIN";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.05, 0.1", \
+                            "0.2, 0.3");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.05, 0.1", \
+                            "0.2, 0.3");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "B&!CIN";
                 cell_rise ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.05");
@@ -425,7 +518,7 @@ library ("case_tt_10y") {
                 related_pin : "A";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
-                when : "(!B&!CIN)|(B&CIN)";
+                when : "!B&!CIN";
                 cell_rise ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.05");
@@ -455,7 +548,7 @@ library ("case_tt_10y") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                when : "(!B&CIN)|(B&!CIN)";
+                when : "!B&CIN";
                 cell_rise ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.05");
@@ -467,6 +560,66 @@ library ("case_tt_10y") {
                     index_2 ("0.0005, 0.05");
                     values ("0.11, 0.22", \
                             "0.33, 0.44");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "B&!CIN";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.2", \
+                            "0.3, 0.4");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.106, 0.212", \
+                            "0.318, 0.424");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.01, 0.04", \
+                            "0.1, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "B&CIN";
+                cell_rise ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.1, 0.2", \
+                            "0.3, 0.4");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.104, 0.208", \
+                            "0.312, 0.416");
                 }
                 rise_transition ("delay_template_2x2") {
                     index_1 ("0.01, 1.5");

@@ -74,8 +74,13 @@ CELLS = {
               aged=[OFF, OFF, None, None]),
     ]),
     "mux2i_1": ("Y", None, [
-        group("A0", "negative_unate", fresh=[FLAT, FALL, SLEW, SLEW], aged=[FLAT, FALL, SLEW, SLEW]),
-        group("A1", "negative_unate", fresh=[FLAT, FALL, SLEW, SLEW], aged=[FLAT, FALL, SLEW, SLEW]),
+        # two negative groups of A0, one state 3% slower rising and the other 9%
+        group("A0", "negative_unate", fresh=[FLAT, FALL, SLEW, SLEW], aged=[scaled(FLAT, 1.03), FALL, SLEW, SLEW],
+              when="!A1&!S"),
+        group("A0", "negative_unate", fresh=[FLAT, FALL, SLEW, SLEW], aged=[scaled(FLAT, 1.09), FALL, SLEW, SLEW],
+              when="A1&!S"),
+        group("A1", "negative_unate", fresh=[FLAT, FALL, SLEW, SLEW], aged=[FLAT, FALL, SLEW, SLEW], when="!A0&S"),
+        group("A1", "negative_unate", fresh=[FLAT, FALL, SLEW, SLEW], aged=[FLAT, FALL, SLEW, SLEW], when="A0&S"),
         # one sense 8% slower rising, the other 2%
         group("S", "positive_unate", fresh=[SLOW, SLOW, SLEW, SLEW], aged=[scaled(SLOW, 1.08), SLOW, SLEW, SLEW],
               when="A0&!A1"),
@@ -83,12 +88,17 @@ CELLS = {
               when="!A0&A1"),
     ]),
     "fa_1": ("COUT", None, [
-        group("A", "positive_unate", fresh=[SLOW, SLOW, SLEW, SLEW], aged=[SLOW, SLOW, SLEW, SLEW]),
-        # the sense groups of SUM: 2% and 10% slower falling
+        group("A", "positive_unate", fresh=[SLOW, SLOW, SLEW, SLEW], aged=[SLOW, SLOW, SLEW, SLEW], when="!B&CIN"),
+        group("A", "positive_unate", fresh=[SLOW, SLOW, SLEW, SLEW], aged=[SLOW, SLOW, SLEW, SLEW], when="B&!CIN"),
+        # the states of SUM: 2% and 4% slower falling with A following, 10% and 6% with A inverted
         group("A", "positive_unate", fresh=[DRIVER, DRIVER, SLEW, SLEW],
-              aged=[DRIVER, scaled(DRIVER, 1.02), SLEW, SLEW], when="(!B&!CIN)|(B&CIN)", output="SUM"),
+              aged=[DRIVER, scaled(DRIVER, 1.02), SLEW, SLEW], when="!B&!CIN", output="SUM"),
         group("A", "negative_unate", fresh=[DRIVER, DRIVER, SLEW, SLEW],
-              aged=[DRIVER, scaled(DRIVER, 1.10), SLEW, SLEW], when="(!B&CIN)|(B&!CIN)", output="SUM"),
+              aged=[DRIVER, scaled(DRIVER, 1.10), SLEW, SLEW], when="!B&CIN", output="SUM"),
+        group("A", "negative_unate", fresh=[DRIVER, DRIVER, SLEW, SLEW],
+              aged=[DRIVER, scaled(DRIVER, 1.06), SLEW, SLEW], when="B&!CIN", output="SUM"),
+        group("A", "positive_unate", fresh=[DRIVER, DRIVER, SLEW, SLEW],
+              aged=[DRIVER, scaled(DRIVER, 1.04), SLEW, SLEW], when="B&CIN", output="SUM"),
     ]),
 }
 
@@ -110,9 +120,9 @@ def table_lines(name, index_1, index_2, rows):
 def library(corner, side, changes=None):
     """Liberty text of every case cell at one corner; side picks the fresh or aged tables.
     A group is named (cell, pin, kind) and its condition, if it has one. changes maps a group and a
-    table name to (index_1, index_2, rows) to replace, a group to None to drop it, a group and "when"
-    to another condition, (cell, output, "order") to the order of that output's groups, and a cell
-    name to None to drop the cell."""
+    table name to (index_1, index_2, rows) to replace, a group, or a group and its output, to None to
+    drop it, a group and "when" to another condition, (cell, output, "order") to the order of that
+    output's groups, and a cell name to None to drop the cell."""
     changes = changes or {}
     lines = [f"/* Grading case {corner}, written by the SNAG project with write_cases.py. */",
              f'library ("case_{corner}") {{',
@@ -145,7 +155,7 @@ def pin_lines(short, output, enable, offset, groups, side, changes):
         groups = [groups[k] for k in changes[(short, output, "order")]]
     for entry in groups:
         key = (short, entry["pin"], entry["kind"]) + ((entry["when"],) if entry["when"] else ())
-        if changes.get(key, "keep") is None:
+        if changes.get(key, "keep") is None or changes.get(key + (output,), "keep") is None:
             continue
         when = changes.get(key + ("when",), entry["when"])
         lines += ["            timing () {", f'                related_pin : "{entry["pin"]}";',
@@ -177,12 +187,12 @@ def main():
                                                        (SLEWS, fresh_z, DRIVER)}),
         "tt_10y_no_group.lib":   library("tt_10y", 1, {("nand2_1", "B", "combinational"): None}),
         "tt_10y_no_nand3b.lib":  library("tt_10y", 1, {"nand3b_1": None}),
-        "tt_10y_reordered.lib":  library("tt_10y", 1, {("fa_1", "SUM", "order"): [1, 0],
-                                                       ("mux2i_1", "Y", "order"): [3, 2, 1, 0]}),
+        "tt_10y_reordered.lib":  library("tt_10y", 1, {("fa_1", "SUM", "order"): [3, 2, 1, 0],
+                                                       ("mux2i_1", "Y", "order"): [5, 4, 3, 2, 1, 0]}),
         "tt_10y_swapped_when.lib": library("tt_10y", 1, {
             ("mux2i_1", "S", "combinational", "A0&!A1", "when"): "!A0&A1",
             ("mux2i_1", "S", "combinational", "!A0&A1", "when"): "A0&!A1"}),
-        "tt_10y_no_sense.lib":   library("tt_10y", 1, {("fa_1", "A", "combinational", "(!B&CIN)|(B&!CIN)"): None}),
+        "tt_10y_no_sense.lib":   library("tt_10y", 1, {("fa_1", "A", "combinational", "!B&CIN", "SUM"): None}),
     }
     for name, text in cases.items():
         (folder / name).write_text(text)
