@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import liberty
+from . import liberty, logic
 from .config import BUILD, SnagError, tool, with_support
 
 SCRIPT  = Path("sta/dcalc.tcl")
@@ -61,6 +61,8 @@ class Block:
     output: str
     transition: str
     delay: Delay
+    condition: str | None = None
+    condition_tree: tuple | None = None
 
     @property
     def edge(self):
@@ -68,7 +70,7 @@ class Block:
 
 
 NUMBER = r"(\S+)"
-CALL = re.compile(r"^dcalc (\S+)/(\S+) (\S+)/(\S+)$")
+CALL = re.compile(r"^dcalc (\S+)/(\S+) (\S+)/(\S+)(?: when (\S.*))?$")
 END = re.compile(r"^dcalc end (\S+)$")
 TRANSITION = re.compile(r"^(\S+) ([\^v]) -> (\S+) (\S+)$")
 CONDITIONS = re.compile(rf"^P = {NUMBER} V = {NUMBER} T = {NUMBER}$")
@@ -159,12 +161,12 @@ def read_table(lines, result):
     return value, slew, load, constant
 
 
-def read_arc(lines, header, instance, pins):
-    """One arc of a report_dcalc call, from its transition line to its row of dots."""
+def read_arc(lines, header, instance, pins, condition):
+    """One arc of a timing edge, from its transition line to its row of dots."""
     line_no = lines.line_no
     related, _, output, transition = lines.take(TRANSITION, "a transition line 'A ^ -> Y v'").groups()
     if (related, output) != pins:
-        lines.fail(f"arc {related} to {output} under the call for {pins[0]} to {pins[1]}", line_no)
+        lines.fail(f"arc {related} to {output} under the edge line of {pins[0]} to {pins[1]}", line_no)
     timing_type = header["timing_type"]
     if transition not in EDGES[timing_type]:
         lines.fail(f"output transition '{transition}' on a {timing_type} arc", line_no)
@@ -186,7 +188,7 @@ def read_arc(lines, header, instance, pins):
             lines.fail(f"constant zero slew on a {timing_type} arc", line_no)
         output_slew = None
     return Block(instance, header["library"], header["cell"], header["sense"], timing_type, related, output,
-                 transition, Delay(delay, output_slew, slew, load, lines.path, line_no))
+                 transition, Delay(delay, output_slew, slew, load, lines.path, line_no), *condition)
 
 
 def read_header(lines):
@@ -201,10 +203,24 @@ def read_header(lines):
     return header
 
 
+def read_condition(lines, text):
+    """(text, tree) of the condition on an edge line, or (None, None) for an edge without one."""
+    if text is None:
+        return None, None
+    try:
+        return text, condition_tree(text)
+    except SnagError as err:
+        lines.fail(f"unreadable condition '{text}' ({err})", lines.line_no - 1)
+
+
 def parse(text, path):
-    """Every arc of a report written by sta/dcalc.tcl; garbled or cut text fails with file and line."""
+    """Every arc of a report written by sta/dcalc.tcl; garbled or cut text fails with file and line.
+
+    Each timing edge stands under its own edge line, which names its pins and
+    its condition, and holds one header and the arcs of that header.
+    """
     lines = Lines(text, path)
-    blocks, calls = [], 0
+    blocks, edges = [], 0
     while True:
         text = lines.peek()
         if text is None:
@@ -212,25 +228,27 @@ def parse(text, path):
         end = END.match(text)
         if end:
             count = end.group(1)
-            if not count.isdigit() or int(count) != calls:
-                lines.fail(f"closing line counts {count} calls, the report holds {calls}")
+            if not count.isdigit() or int(count) != edges:
+                lines.fail(f"closing line counts {count} edges, the report holds {edges}")
             rest = enumerate(lines.lines[lines.position + 1:], lines.line_no + 1)
             after = [line_no for line_no, line in rest if line.strip()]
             if after:
                 lines.fail("text after the closing 'dcalc end' line", after[0])
             return blocks
 
-        instance, related, same, output = lines.take(CALL, "a call line 'dcalc INST/PIN INST/PIN'").groups()
+        edge_line = lines.line_no
+        instance, related, same, output, condition = lines.take(
+            CALL, "an edge line 'dcalc INST/PIN INST/PIN [when CONDITION]'").groups()
         if instance != same:
-            lines.fail(f"call from {instance} to another instance {same}", lines.line_no - 1)
-        calls += 1
-        header = None
+            lines.fail(f"edge from {instance} to another instance {same}", edge_line)
+        condition = read_condition(lines, condition)
+        edges += 1
+        header = read_header(lines)
+        blocks.append(read_arc(lines, header, instance, (related, output), condition))
         while lines.peek() is not None and not CALL.match(lines.peek()) and not END.match(lines.peek()):
             if lines.peek().startswith("Library:"):
-                header = read_header(lines)
-            elif header is None:
-                lines.fail(f"expected 'Library:', found '{lines.peek()}'")
-            blocks.append(read_arc(lines, header, instance, (related, output)))
+                lines.fail(f"a second timing group under the edge line on line {edge_line}")
+            blocks.append(read_arc(lines, header, instance, (related, output), condition))
 
 
 def read(path):
@@ -241,20 +259,52 @@ def read(path):
 
 
 # ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
+# OpenSTA writes a condition with * for AND and + for OR and brackets every
+# inner operation, so that it reads the same under Liberty's precedence.
+
+STA_OPERATORS = str.maketrans({"*": "&", "+": "|"})
+
+
+def condition_tree(text):
+    """Expression tree of a condition as OpenSTA or Liberty writes it."""
+    return logic.parse(text.translate(STA_OPERATORS))
+
+
+def truth_table(tree, inputs, what):
+    """Values of a condition in every state of the inputs, or None for no condition."""
+    if tree is None:
+        return None
+    unknown = logic.names(tree) - set(inputs)
+    if unknown:
+        raise SnagError(f"{what} names {', '.join(sorted(unknown))}, which are not inputs "
+                        f"({', '.join(inputs)})")
+    return tuple(logic.evaluate(tree, state) for state in logic.states(inputs))
+
+
+# ---------------------------------------------------------------------------
 # Expected arcs
 # ---------------------------------------------------------------------------
 
-def library_arcs(library, cell, path):
-    """(related_pin, output, timing_type, timing_sense, when, edge) of every delay table of a cell.
+@dataclass(frozen=True)
+class Group:
+    related_pin: str
+    output: str
+    timing_type: str
+    sense: str
+    when: str | None
+    edges: tuple
+    line: int
 
-    report_dcalc prints each timing group of a pin pair as its own block with
-    its sense and without its when, so two groups of one pin pair, type and
-    sense could not be told apart and are refused.
-    """
+
+def timing_groups(library, cell, path):
+    """(input pins, timing groups) of a cell."""
     group = library.group("cell", cell)
     if group is None:
         raise SnagError(f"{path}: no cell {cell}")
-    arcs, seen = set(), {}
+    inputs = sorted(pin.name for pin in group.groups_of("pin") if pin.attributes.get("direction") == "input")
+    out = []
     for pin in group.groups_of("pin"):
         for timing in pin.groups_of("timing"):
             related = timing.attributes.get("related_pin")
@@ -265,16 +315,49 @@ def library_arcs(library, cell, path):
             if sense not in ("positive_unate", "negative_unate"):
                 raise SnagError(f"{path}:{timing.line}: {cell} {kind} group from {related} to {pin.name} has "
                                 f"timing_sense {sense!r}, not positive_unate or negative_unate")
-            pair = (related, pin.name, kind, sense)
-            if pair in seen:
-                raise SnagError(f"{path}:{timing.line}: {cell} has a second {kind} {sense} group from "
-                                f"{related} to {pin.name} (first on line {seen[pair]}), which report_dcalc "
-                                f"would print alike")
-            seen[pair] = timing.line
-            for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-                if timing.group(table) is not None:
-                    arcs.add((related, pin.name, kind, sense, timing.attributes.get("when"), edge))
-    return arcs
+            edges = tuple(edge for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall"))
+                          if timing.group(table) is not None)
+            out.append(Group(related, pin.name, kind, sense, timing.attributes.get("when"), edges, timing.line))
+    return inputs, out
+
+
+def library_arcs(library, cell, path):
+    """(related_pin, output, timing_type, timing_sense, when, edge) of every delay table of a cell."""
+    _, groups = timing_groups(library, cell, path)
+    return {(g.related_pin, g.output, g.timing_type, g.sense, g.when, edge) for g in groups for edge in g.edges}
+
+
+def matching_group(block, inputs, groups, library_path):
+    """The one timing group of a block's pins, type and sense whose when is the block's condition.
+
+    Two groups that a condition matches could not be told apart in the
+    report, so they fail as much as a condition that matches none.
+    """
+    where = f"{block.delay.path}:{block.delay.line}"
+    name = f"{block.cell} {block.related_pin} to {block.output} {block.timing_type} {block.sense}"
+    condition = f"condition '{block.condition}'" if block.condition else "no condition"
+    try:
+        function = truth_table(block.condition_tree, inputs, condition)
+    except SnagError as err:
+        raise SnagError(f"{where}: {name}: {err}") from None
+    candidates = [g for g in groups if (g.related_pin, g.output, g.timing_type, g.sense) ==
+                  (block.related_pin, block.output, block.timing_type, block.sense)]
+    if not candidates:
+        raise SnagError(f"{where}: {name} has no timing group in {library_path}")
+    found = []
+    for group in candidates:
+        try:
+            when = None if group.when is None else condition_tree(group.when)
+            if truth_table(when, inputs, f"when '{group.when}'") == function:
+                found.append(group)
+        except SnagError as err:
+            raise SnagError(f"{library_path}:{group.line}: {block.cell} group from {group.related_pin} to "
+                            f"{group.output}: {err}") from None
+    if len(found) != 1:
+        lines = ", ".join(str(g.line) for g in found)
+        raise SnagError(f"{where}: {name} {condition} matches {len(found)} timing groups of {library_path}"
+                        + (f" (lines {lines})" if found else ""))
+    return found[0]
 
 
 def placed_cells(design=DESIGN, text=None):
@@ -396,10 +479,11 @@ def corner_delays(corner, cells, lib_folder, folder, rows=(), design=DESIGN):
 def collect(corner_name, cells, library, library_path, blocks, report, placed):
     """Parsed arcs keyed for the grader; a library arc that the report lacks fails.
 
-    A block is matched to the timing group of its pins, type and sense, and
-    takes that group's when, which the report does not print.
+    A block is matched to the timing group of its pins, type and sense whose
+    when is the same Boolean function as the block's condition, and is keyed
+    with that group's when as the Liberty file writes it.
     """
-    conditions, found = {}, {}
+    cell_groups, found = {}, {}
     for block in blocks:
         where = f"{block.delay.path}:{block.delay.line}"
         if block.library != library.name:
@@ -407,12 +491,10 @@ def collect(corner_name, cells, library, library_path, blocks, report, placed):
         if placed.get(block.cell) != block.instance:
             raise SnagError(f"{where}: instance {block.instance} holds {block.cell}, which the design "
                             f"grades as {placed.get(block.cell)}")
-        if block.cell not in conditions:
-            conditions[block.cell] = {arc[:4]: arc[4] for arc in library_arcs(library, block.cell, library_path)}
-        pair = (block.related_pin, block.output, block.timing_type, block.sense)
-        if pair not in conditions[block.cell]:
-            raise SnagError(f"{where}: {block.cell} {' '.join(pair)} has no timing group in {library_path}")
-        key = (block.cell, *pair, conditions[block.cell][pair], block.edge)
+        if block.cell not in cell_groups:
+            cell_groups[block.cell] = timing_groups(library, block.cell, library_path)
+        group = matching_group(block, *cell_groups[block.cell], library_path)
+        key = (block.cell, block.related_pin, block.output, block.timing_type, block.sense, group.when, block.edge)
         if key in found:
             raise SnagError(f"{where}: {words(key)} reported twice, first on line {found[key].line}")
         found[key] = block.delay

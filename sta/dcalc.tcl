@@ -19,10 +19,13 @@ foreach cell [get_cells g_*] {
 }
 
 # Report
-# Each report_dcalc call is preceded by a line naming its two pins, and the
-# file ends with a count, so that a reader can tell a cut file from a whole one.
+# report_dcalc prints the when groups of one pin pair and sense under equal
+# headers, so each timing edge is reported on its own, after a line naming
+# its two pins and its condition as OpenSTA writes it (B*!CIN). The file ends
+# with a count of edges, so that a reader can tell a cut file from a whole one.
 sta::redirect_file_begin $env(SNAG_DCALC_REPORT)
-set calls 0
+set scene [sta::cmd_scene]
+set count 0
 foreach instance [lsort $instances] {
     set inputs  {}
     set outputs {}
@@ -36,11 +39,27 @@ foreach instance [lsort $instances] {
     }
     foreach from [lsort $inputs] {
         foreach to [lsort $outputs] {
-            sta::report_line "dcalc $from $to"
-            report_dcalc -from $from -to $to -digits 6
-            incr calls
+            set targets [[get_pins $to] vertices]
+            foreach vertex [[get_pins $from] vertices] {
+                set iterator [$vertex out_edge_iterator]
+                while {[$iterator has_next]} {
+                    set edge [$iterator next]
+                    if {[lsearch -exact $targets [$edge to]] < 0} {
+                        continue
+                    }
+                    set condition [$edge cond]
+                    if {$condition == ""} {
+                        sta::report_line "dcalc $from $to"
+                    } else {
+                        sta::report_line "dcalc $from $to when $condition"
+                    }
+                    sta::report_edge_dcalc $edge $scene max 6
+                    incr count
+                }
+                $iterator finish
+            }
         }
     }
 }
-sta::report_line "dcalc end $calls"
+sta::report_line "dcalc end $count"
 sta::redirect_file_end

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from snag import dcalc, liberty, tristate
+from snag import dcalc, liberty, logic, tristate
 from snag.config import CI_CELLS, DEFAULT_CELLS, SnagError, load_corners
 from snag.plan import need_netlist
 from snag.spice import model_include, run_deck
@@ -154,7 +154,7 @@ def test_saved_report_reads():
     assert len(found) == 20
     rise = found[("tt", INV, "A", "Y", "combinational", "negative_unate", None, "rise")]
     assert (rise.delay_ns, rise.slew_ns, rise.input_slew_ns, rise.load_pf, rise.line) == (
-        0.073875, 0.083336, 0.018522, 0.007365, 238)
+        0.073875, 0.083336, 0.018522, 0.007365, 239)
     assert rise.path == CASE_REPORT
     disable = found[("tt", EBUFN, "TE_B", "Z", "three_state_disable", "positive_unate", None, "fall")]
     assert (disable.delay_ns, disable.slew_ns, disable.load_pf, disable.line) == (0.048496, None, 0.073321, 135)
@@ -186,11 +186,11 @@ def test_table_check_catches_a_swapped_edge():
 
 
 @pytest.mark.parametrize("line_no, new, message", [
-    (213, "A ^ -> Y Z1", r":213: output transition 'Z1' on a combinational arc"),
+    (214, "A ^ -> Y Z1", r":214: output transition 'Z1' on a combinational arc"),
     (135, "TE_B ^ -> Z Z0", r":135: output transition 'Z0' on a three_state_disable arc"),
-    (158, "TE_B v -> Z 1Z", r":158: output transition '1Z' on a three_state_enable arc"),
-    (213, "A ^ -> Y ^^", r":213: output transition '\^\^'"),
-    (212, "Arc type: tristate", r":212: unknown arc type 'tristate'"),
+    (159, "TE_B v -> Z 1Z", r":159: output transition '1Z' on a three_state_enable arc"),
+    (214, "A ^ -> Y ^^", r":214: output transition '\^\^'"),
+    (213, "Arc type: tristate", r":213: unknown arc type 'tristate'"),
 ])
 def test_transition_that_does_not_fit_the_arc_type_fails(line_no, new, message):
     with pytest.raises(SnagError, match=re.escape(str(CASE_REPORT)) + message):
@@ -202,27 +202,33 @@ def test_transition_that_does_not_fit_the_arc_type_fails(line_no, new, message):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("line_no, new, message", [
-    (223, None, r":223: expected 'Delay =', found ''"),
-    (223, "Delay = 0.0423O7", r":223: bad number '0.0423O7' in Delay"),
-    (223, "Delay = nan", r":223: bad number 'nan' in Delay"),
-    (233, "Slew =", r":233: expected 'Slew =', found 'Slew ='"),
-    (216, "|       total_output_net_capacitance = 0.00737.8", r":216: bad number '0.00737.8'"),
-    (220, "0.041854 | 0.038263", r":220: table row has 1 values, the load index has 2"),
-    (219, "0.020458 | 0.030271     0.04049O", r":219: bad number '0.04049O' in a table row"),
-    (215, None, r":215: expected input_net_transition, found '|       total_output"),
-    (231, None, r":231: expected 'Table value =', found 'PVT scale factor"),
-    (210, "Library: snag_sky130_fd_sc_hd__tt", r":210: expected 'Cell:', found 'Library:"),
-    (238, "Cell: sky130_fd_sc_hd__inv_1", r":238: expected a transition line 'A \^ -> Y v', found 'Cell:"),
-    (209, "Cell: sky130_fd_sc_hd__inv_1", r":209: expected 'Library:', found 'Cell:"),
-    (214, "P = 1.000000 V = 1.8x T = 25.000000", r":214: bad number '1.8x' in V"),
-    (236, "A v -> Y ^", r":236: expected a row of dots, found 'A v -> Y \^'"),
-    (238, "B v -> Y ^", r":238: arc B to Y under the call for A to Y"),
-    (208, "dcalc g_inv_1/A g_buf_1/Y", r":208: call from g_inv_1 to another instance g_buf_1"),
-    (208, "report g_inv_1/A g_inv_1/Y", r":208: expected a transition line .*, found 'report g_inv_1"),
-    (1, "Library: snag_sky130_fd_sc_hd__tt", r":1: expected a call line"),
-    (538, "dcalc end 8", r":538: closing line counts 8 calls, the report holds 9"),
-    (538, "dcalc end 10", r":538: closing line counts 10 calls, the report holds 9"),
-    (538, "dcalc end nine", r":538: closing line counts nine calls"),
+    (224, None, r":224: expected 'Delay =', found ''"),
+    (224, "Delay = 0.0423O7", r":224: bad number '0.0423O7' in Delay"),
+    (224, "Delay = nan", r":224: bad number 'nan' in Delay"),
+    (234, "Slew =", r":234: expected 'Slew =', found 'Slew ='"),
+    (217, "|       total_output_net_capacitance = 0.00737.8", r":217: bad number '0.00737.8'"),
+    (221, "0.041854 | 0.038263", r":221: table row has 1 values, the load index has 2"),
+    (220, "0.020458 | 0.030271     0.04049O", r":220: bad number '0.04049O' in a table row"),
+    (216, None, r":216: expected input_net_transition, found '|       total_output"),
+    (232, None, r":232: expected 'Table value =', found 'PVT scale factor"),
+    (211, "Library: snag_sky130_fd_sc_hd__tt", r":211: expected 'Cell:', found 'Library:"),
+    (239, "Cell: sky130_fd_sc_hd__inv_1", r":239: expected a transition line 'A \^ -> Y v', found 'Cell:"),
+    (210, "Cell: sky130_fd_sc_hd__inv_1", r":210: expected 'Library:', found 'Cell:"),
+    (215, "P = 1.000000 V = 1.8x T = 25.000000", r":215: bad number '1.8x' in V"),
+    (237, "A v -> Y ^", r":237: expected a row of dots, found 'A v -> Y \^'"),
+    (239, "B v -> Y ^", r":239: arc B to Y under the edge line of A to Y"),
+    (209, "dcalc g_inv_1/A g_buf_1/Y", r":209: edge from g_inv_1 to another instance g_buf_1"),
+    (209, "report g_inv_1/A g_inv_1/Y", r":209: expected a transition line .*, found 'report g_inv_1"),
+    (209, None, r":209: a second timing group under the edge line on line 154"),
+    (154, None, r":154: a second timing group under the edge line on line 111"),
+    (1, "Library: snag_sky130_fd_sc_hd__tt", r":1: expected an edge line"),
+    (1, "dcalc g_buf_1/A g_buf_1/X when", r":1: expected an edge line"),
+    (1, "dcalc g_buf_1/A g_buf_1/X when B*", r":1: unreadable condition 'B\*' \(function 'B&': expression ends"),
+    (1, "dcalc g_buf_1/A g_buf_1/X when (B*!A", r":1: unreadable condition '\(B\*!A' \(function .*missing '\)'"),
+    (1, "dcalc g_buf_1/A g_buf_1/X when B*?", r":1: unreadable condition 'B\*\?' \(function 'B&\?': cannot read '\?'"),
+    (539, "dcalc end 9", r":539: closing line counts 9 edges, the report holds 10"),
+    (539, "dcalc end 11", r":539: closing line counts 11 edges, the report holds 10"),
+    (539, "dcalc end ten", r":539: closing line counts ten edges"),
 ])
 def test_garbled_report_fails_with_line(line_no, new, message):
     with pytest.raises(SnagError, match=re.escape(str(CASE_REPORT)) + message):
@@ -231,10 +237,15 @@ def test_garbled_report_fails_with_line(line_no, new, message):
 
 @pytest.mark.parametrize("keep, message", [
     (0, r":1: report cut short, no closing 'dcalc end' line"),
-    (230, r":231: report cut short, expected 'Table value ='"),
-    (223, r":224: report cut short, expected an empty line after the delay block"),
-    (237, r":238: report cut short, no closing 'dcalc end' line"),
-    (537, r":538: report cut short, no closing 'dcalc end' line"),
+    (231, r":232: report cut short, expected 'Table value ='"),
+    (224, r":225: report cut short, expected an empty line after the delay block"),
+    (238, r":239: report cut short, no closing 'dcalc end' line"),
+    (538, r":539: report cut short, no closing 'dcalc end' line"),
+    (153, r":154: report cut short, no closing 'dcalc end' line"),
+    (154, r":155: report cut short, expected 'Library:'"),
+    (208, r":209: report cut short, no closing 'dcalc end' line"),
+    (209, r":210: report cut short, expected 'Library:'"),
+    (213, r":214: report cut short, expected a transition line"),
 ])
 def test_cut_report_fails_with_line(keep, message):
     text = "".join(lines_of(case_text())[:keep])
@@ -242,7 +253,7 @@ def test_cut_report_fails_with_line(keep, message):
         dcalc.parse(text, CASE_REPORT)
 
 
-@pytest.mark.parametrize("tail, line_no", [("A ^ -> Y v\n", 539), ("\n\nA ^ -> Y v\n", 541)])
+@pytest.mark.parametrize("tail, line_no", [("A ^ -> Y v\n", 540), ("\n\nA ^ -> Y v\n", 542)])
 def test_text_after_the_end_fails(tail, line_no):
     with pytest.raises(SnagError, match=rf"tt.rpt:{line_no}: text after the closing 'dcalc end' line"):
         dcalc.parse(case_text() + tail, CASE_REPORT)
@@ -255,8 +266,8 @@ def test_empty_lines_after_the_end_pass():
 def test_zero_slew_of_a_driven_arc_fails():
     lines = lines_of(case_text())
     # the constant zero slew block of the 0Z arc in place of the slew table of inv_1 A rise
-    text = "".join(lines[:249] + lines[127:131] + lines[259:])
-    with pytest.raises(SnagError, match=r"tt.rpt:238: constant zero slew on a combinational arc"):
+    text = "".join(lines[:250] + lines[127:131] + lines[260:])
+    with pytest.raises(SnagError, match=r"tt.rpt:239: constant zero slew on a combinational arc"):
         dcalc.parse(text, CASE_REPORT)
 
 
@@ -278,8 +289,8 @@ def test_missing_arc_fails():
 
 
 def test_missing_call_fails():
-    # the call of nand3b_1 C to Y, counted out of the closing line too
-    text = without_lines(case_text(), 483, 538) + "dcalc end 8\n"
+    # the edge of nand3b_1 C to Y, counted out of the closing line too
+    text = without_lines(case_text(), 484, 539) + "dcalc end 9\n"
     blocks = dcalc.parse(text, CASE_REPORT)
     with pytest.raises(SnagError, match=rf"no report_dcalc arc {NAND3B} C Y combinational negative_unate fall; "
                                         rf"{NAND3B} C Y combinational negative_unate rise"):
@@ -289,10 +300,9 @@ def test_missing_call_fails():
 
 def test_arc_reported_twice_fails():
     lines = lines_of(case_text())
-    text = "".join(lines[:262] + lines[237:262] + lines[262:])
-    with pytest.raises(SnagError, match=rf"tt.rpt:263: {INV} A Y combinational negative_unate rise reported "
-                                        r"twice, "
-                                        r"first on line 238"):
+    text = "".join(lines[:263] + lines[238:263] + lines[263:])
+    with pytest.raises(SnagError, match=rf"tt.rpt:264: {INV} A Y combinational negative_unate rise reported "
+                                        r"twice, first on line 239"):
         collect(dcalc.parse(text, CASE_REPORT))
 
 
@@ -303,7 +313,7 @@ def test_arc_without_a_library_table_fails(tmp_path):
     tail = tail.replace("cell_rise (", "cell_rose (", 1)
     path = tmp_path / "tt.lib"
     path.write_text(head + tail)
-    with pytest.raises(SnagError, match=rf"tt.rpt:238: arc {INV} A Y combinational negative_unate rise has no "
+    with pytest.raises(SnagError, match=rf"tt.rpt:239: arc {INV} A Y combinational negative_unate rise has no "
                                         r"delay table"):
         collect(case_blocks(), [INV], path)
 
@@ -319,7 +329,7 @@ def test_other_library_name_fails(tmp_path):
 
 def test_instance_of_another_cell_fails():
     text = case_text().replace("dcalc g_inv_1/A g_inv_1/Y", "dcalc g_buf_1/A g_buf_1/Y")
-    with pytest.raises(SnagError, match=f"tt.rpt:213: instance g_buf_1 holds {INV}, which the design "
+    with pytest.raises(SnagError, match=f"tt.rpt:214: instance g_buf_1 holds {INV}, which the design "
                                         "grades as g_inv_1"):
         collect(dcalc.parse(text, CASE_REPORT))
 
@@ -334,6 +344,8 @@ def two_groups(senses, whens=("B", "!B")):
 """ for sense, when in zip(senses, whens))
     text = f'''library ("x") {{
     cell ("c") {{
+        pin ("A") {{ direction : "input"; }}
+        pin ("B") {{ direction : "input"; }}
         pin ("Y") {{
             direction : "output";
 {groups}        }}
@@ -343,18 +355,11 @@ def two_groups(senses, whens=("B", "!B")):
     return liberty.parse(text, "x.lib")
 
 
-def test_groups_of_each_sense_keep_their_condition():
-    arcs = dcalc.library_arcs(two_groups(("positive_unate", "negative_unate")), "c", "x.lib")
-    assert arcs == {("A", "Y", "combinational", "positive_unate", "B", "rise"),
-                    ("A", "Y", "combinational", "negative_unate", "!B", "rise")}
-
-
-@pytest.mark.parametrize("sense", ["positive_unate", "negative_unate"])
-def test_two_groups_of_one_sense_fail(sense):
-    # report_dcalc would print both under the same header, without their conditions
-    with pytest.raises(SnagError, match=f"x.lib:11: c has a second combinational {sense} group from A to Y "
-                                        r"\(first on line 5\)"):
-        dcalc.library_arcs(two_groups((sense, sense)), "c", "x.lib")
+@pytest.mark.parametrize("senses", [("positive_unate", "negative_unate"), ("negative_unate", "negative_unate")])
+def test_groups_keep_their_condition(senses):
+    arcs = dcalc.library_arcs(two_groups(senses), "c", "x.lib")
+    assert arcs == {("A", "Y", "combinational", senses[0], "B", "rise"),
+                    ("A", "Y", "combinational", senses[1], "!B", "rise")}
 
 
 @pytest.mark.parametrize("sense", ["non_unate", None])
@@ -362,7 +367,7 @@ def test_group_without_a_single_sense_fails(sense):
     library = two_groups(("positive_unate", sense or "x"))
     if sense is None:
         del library.group("cell", "c").group("pin", "Y").groups_of("timing")[1].attributes["timing_sense"]
-    with pytest.raises(SnagError, match=f"x.lib:11: c combinational group from A to Y has timing_sense "
+    with pytest.raises(SnagError, match=f"x.lib:13: c combinational group from A to Y has timing_sense "
                                         f"{re.escape(repr(sense))}"):
         dcalc.library_arcs(library, "c", "x.lib")
 
@@ -376,24 +381,49 @@ def test_ungraded_timing_type_fails():
 
 
 # ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("printed, when, same", [
+    ("(!A2_N*B1)*!B2", "!A2_N&B1&!B2", True),
+    ("(!A2_N*B1)*!B2", "!B2&B1&!A2_N", True),
+    ("(!A2_N*B1)*!B2", "!A2_N&!B1&!B2", False),
+    ("(!A2_N*B1)*!B2", "!A2_N&B1", False),
+    ("(!B*CIN)+(B*!CIN)", "(B&!CIN)|(!B&CIN)", True),
+    ("(!B*CIN)+(B*!CIN)", "B^CIN", True),
+    ("(!B*CIN)+(B*!CIN)", "(!B&!CIN)|(B&CIN)", False),
+    ("!(A2_N+B1)", "!A2_N&!B1", True),
+])
+def test_sta_and_liberty_forms_compare_as_functions(printed, when, same):
+    inputs = ["A1_N", "A2_N", "B", "B1", "B2", "CIN"]
+    sta = dcalc.truth_table(dcalc.condition_tree(printed), inputs, "printed")
+    lib = dcalc.truth_table(logic.parse(when), inputs, "when")
+    assert (sta == lib) is same
+
+
+def test_condition_of_an_unknown_pin_fails():
+    with pytest.raises(SnagError, match=r"condition names C, which are not inputs \(A, B\)"):
+        dcalc.truth_table(dcalc.condition_tree("A*!C"), ["A", "B"], "condition")
+
+
+# ---------------------------------------------------------------------------
 # Non-unate arcs
 # ---------------------------------------------------------------------------
-# report_dcalc prints each timing group of a pin pair as its own block under
-# its own header, with its sense and without its when.
+# library.lib holds one group of each sense for fa_1's SUM arcs and mux2i_1's
+# S arc, each with a when that covers every state of its sense.
 
 def group_lines(text, cell, related, sense):
-    """First and last line (1-based) of one group's block in a report, header to the empty line after its
+    """First and last line (1-based) of one group in a report, its edge line to the empty line after its
     last row of dots."""
     lines = text.splitlines()
-    call = lines.index(f"dcalc g_{cell.split('__')[1]}/{related} g_{cell.split('__')[1]}/" +
-                       {MUX2I: "Y", FA: "SUM"}[cell])
-    headers = [k for k in range(call + 1, len(lines)) if lines[k].startswith(("Library:", "dcalc "))]
-    for first, after in zip(headers, headers[1:]):
-        if lines[first].startswith("dcalc "):
-            break
-        if lines[first + 2] == f"Arc sense: {sense}":
+    short_name = cell.split("__")[1]
+    start = f"dcalc g_{short_name}/{related} g_{short_name}/{ {MUX2I: 'Y', FA: 'SUM'}[cell]}"
+    edges = [k for k, line in enumerate(lines) if line.startswith("dcalc ")]
+    for first, after in zip(edges, edges[1:]):
+        if (lines[first] == start or lines[first].startswith(start + " when ")) and \
+                lines[first + 3] == f"Arc sense: {sense}":
             return first + 1, after
-    raise AssertionError(f"no {sense} block of {cell} {related}")
+    raise AssertionError(f"no {sense} group of {cell} {related}")
 
 
 def test_library_report_keys_every_group_once():
@@ -459,29 +489,232 @@ def test_groups_in_either_order_give_the_same_figures(cell, related):
 def test_group_missing_from_the_report_fails():
     text = library_text()
     first, last = group_lines(text, MUX2I, "S", "positive_unate")
+    text = without_lines(text, first, last).replace("dcalc end 32", "dcalc end 31")
     with pytest.raises(SnagError, match=rf"library.rpt: no report_dcalc arc {MUX2I} S Y combinational "
                                         rf"positive_unate when A0&!A1 fall; {MUX2I} S Y combinational "
                                         rf"positive_unate when A0&!A1 rise of "):
-        library_collect(without_lines(text, first, last))
+        library_collect(text)
 
 
-def test_one_sense_printed_twice_fails():
+def test_sense_and_condition_of_different_groups_fail():
     text = library_text()
     first, _ = group_lines(text, MUX2I, "S", "positive_unate")
-    edited = replace_line(text, first + 2, "Arc sense: negative_unate")
-    negative, _ = group_lines(text, MUX2I, "S", "negative_unate")
-    with pytest.raises(SnagError, match=rf"library.rpt:{first + 4}: {MUX2I} S Y combinational negative_unate "
-                                        rf"when !A0&A1 rise reported twice, first on line {negative + 29}"):
+    edited = replace_line(text, first + 3, "Arc sense: negative_unate")
+    with pytest.raises(SnagError, match=rf"library.rpt:{first + 5}: {MUX2I} S to Y combinational negative_unate "
+                                        r"condition 'A0\*!A1' matches 0 timing groups of .*library.lib$"):
         library_collect(edited)
 
 
 def test_sense_without_a_group_fails():
     text = library_text()
     first, _ = group_lines(text, FA, "A", "positive_unate")
-    edited = replace_line(text, first + 2, "Arc sense: non_unate")
-    with pytest.raises(SnagError, match=rf"library.rpt:{first + 4}: {FA} A SUM combinational non_unate has no "
-                                        r"timing group in .*library.lib"):
+    edited = replace_line(text, first + 3, "Arc sense: non_unate")
+    with pytest.raises(SnagError, match=rf"library.rpt:{first + 5}: {FA} A to SUM combinational non_unate has "
+                                        r"no timing group in .*library.lib"):
         library_collect(edited)
+
+
+# ---------------------------------------------------------------------------
+# Groups of one sense, one for each side state
+# ---------------------------------------------------------------------------
+# states.lib is what tests/cases/states/write_states.py wrote from its planted
+# tables with SNAG's own writer, and states.rpt is what sta/dcalc.tcl wrote
+# from it on tests/cases/designs/states.v. a2bb2o_4 has three negative_unate
+# groups from A1_N to X, scaled 1.0, 1.5 and 1.2, and fa_1 two groups of each
+# sense from A to SUM.
+
+STATES_LIB    = CASES / "states.lib"
+STATES_REPORT = CASES / "states.rpt"
+STATES_DESIGN = ROOT / "tests" / "cases" / "designs" / "states.v"
+A2BB2O        = "sky130_fd_sc_hd__a2bb2o_4"
+A1_N_WHENS    = ["!A2_N&!B1&!B2", "!A2_N&!B1&B2", "!A2_N&B1&!B2"]
+
+
+def states_collect(text=None, library_path=STATES_LIB):
+    text = STATES_REPORT.read_text() if text is None else text
+    return collect(dcalc.parse(text, STATES_REPORT), [A2BB2O, FA], library_path, STATES_DESIGN, STATES_REPORT)
+
+
+def group_of(library, key):
+    """The timing group of a delay key, found by its when text."""
+    _, cell, related, output, kind, sense, when, _ = key
+    groups = [g for g in timing_groups(library, cell, related, output, kind)
+              if g.attributes.get("timing_sense") == sense and g.attributes.get("when") == when]
+    assert len(groups) == 1, key
+    return groups[0]
+
+
+def state_misses(library, key, delay):
+    """Problems of a delay against the table of its own group and against every other group of its pins."""
+    edge = key[-1]
+    own = group_of(library, key)
+    problems = []
+    value = interpolate(own.group(f"cell_{edge}").table, delay.input_slew_ns, delay.load_pf)
+    if abs(value - delay.delay_ns) > TABLE_MATCH_NS:
+        problems.append(f"delay {delay.delay_ns} is not cell_{edge} {value:.6f} of line {own.line}")
+    for group in timing_groups(library, *key[1:5]):
+        if group is not own and group.group(f"cell_{edge}") is not None:
+            other = interpolate(group.group(f"cell_{edge}").table, delay.input_slew_ns, delay.load_pf)
+            if abs(other - delay.delay_ns) <= TABLE_MATCH_NS:
+                problems.append(f"delay {delay.delay_ns} also matches the group at line {group.line}")
+    return problems
+
+
+def edge_lines(text, start):
+    """(first, last) lines (1-based) of every edge whose line begins with start, in report order."""
+    lines = text.splitlines()
+    edges = [k for k, line in enumerate(lines) if line.startswith("dcalc ")]
+    return [(first + 1, after) for first, after in zip(edges, edges[1:]) if lines[first].startswith(start)]
+
+
+def test_every_state_group_matches_its_own_table_only():
+    found = states_collect()
+    library = liberty.read(STATES_LIB)
+    assert len(found) == sum(len(dcalc.library_arcs(library, cell, STATES_LIB)) for cell in (A2BB2O, FA)) == 60
+    for key, delay in found.items():
+        assert state_misses(library, key, delay) == [], f"{key} line {delay.line}"
+
+
+def test_three_groups_of_one_sense_are_keyed_by_their_when():
+    found = states_collect()
+    for edge in ("rise", "fall"):
+        delays = [found[("tt", A2BB2O, "A1_N", "X", "combinational", "negative_unate", when, edge)].delay_ns
+                  for when in A1_N_WHENS]
+        # scaled 1.0, 1.5 and 1.2 in file order
+        assert delays[0] < delays[2] < delays[1]
+
+
+def test_state_delays_lie_off_the_grid():
+    library = liberty.read(STATES_LIB)
+    for key, delay in states_collect().items():
+        table = group_of(library, key).group(f"cell_{key[-1]}").table
+        assert delay.input_slew_ns not in table.index_1 and delay.load_pf not in table.index_2
+
+
+def test_swapped_states_are_caught():
+    library = liberty.read(STATES_LIB)
+    found = states_collect()
+    for edge in ("rise", "fall"):
+        keys = [("tt", A2BB2O, "A1_N", "X", "combinational", "negative_unate", when, edge) for when in A1_N_WHENS]
+        for key, other in zip(keys, keys[1:] + keys[:1]):
+            assert state_misses(library, key, found[other]) != []
+
+
+@pytest.mark.parametrize("start", ["dcalc g_a2bb2o_4/A1_N g_a2bb2o_4/X", "dcalc g_fa_1/A g_fa_1/SUM"])
+def test_groups_of_either_order_in_the_report_give_the_same_figures(start):
+    text = STATES_REPORT.read_text()
+    lines = lines_of(text)
+    spans = edge_lines(text, start)
+    assert len(spans) in (3, 4) and all(b[0] == a[1] + 1 for a, b in zip(spans, spans[1:]))
+    reordered = "".join(lines[:spans[0][0] - 1] + [line for first, last in reversed(spans)
+                                                     for line in lines[first - 1:last]] + lines[spans[-1][1]:])
+    assert reordered != text
+    before, after = states_collect(), states_collect(reordered)
+    assert {key: value.delay_ns for key, value in before.items()} == {key: value.delay_ns
+                                                                        for key, value in after.items()}
+
+
+def reversed_groups(text, cell, related, output):
+    """Liberty text with the timing groups of one pin pair of a cell in reversed order (they stand together)."""
+    lines = lines_of(text)
+    cell_line = lines.index(f'    cell ("{cell}") {{\n')
+    pin = lines.index(f'        pin ("{output}") {{\n', cell_line)
+    starts = [k for k, line in enumerate(lines) if k > pin and line.strip() == "timing () {"
+              and lines[k + 1].strip() == f'related_pin : "{related}";']
+    assert max(k for k, line in enumerate(lines[:starts[-1]]) if line.strip().startswith("pin (")) == pin
+    ends = []
+    for start in starts:
+        depth = 0
+        for k in range(start, len(lines)):
+            depth += lines[k].count("{") - lines[k].count("}")
+            if depth == 0:
+                ends.append(k + 1)
+                break
+    assert all(end == start for end, start in zip(ends, starts[1:]))
+    groups = [lines[start:end] for start, end in zip(starts, ends)]
+    return "".join(lines[:starts[0]] + [line for group in reversed(groups) for line in group] + lines[ends[-1]:])
+
+
+@pytest.mark.parametrize("related, output", [("A1_N", "X"), ("A", "SUM")])
+def test_groups_of_either_order_in_the_library_give_the_same_figures(tmp_path, related, output):
+    path = tmp_path / "states.lib"
+    cell = A2BB2O if related == "A1_N" else FA
+    path.write_text(reversed_groups(STATES_LIB.read_text(), cell, related, output))
+    library = liberty.read(path)
+    before = [g.attributes["when"] for g in timing_groups(liberty.read(STATES_LIB), cell, related, output,
+                                                           "combinational")]
+    after = [g.attributes["when"] for g in timing_groups(library, cell, related, output, "combinational")]
+    assert after == before[::-1] and len(after) in (3, 4)
+    found = states_collect(library_path=path)
+    assert {key: value.delay_ns for key, value in found.items()} == {
+        key: value.delay_ns for key, value in states_collect().items()}
+
+
+def edited_state(old, new, count=1):
+    text = STATES_REPORT.read_text()
+    assert text.count(old) == count
+    return text.replace(old, new)
+
+
+def test_condition_that_matches_no_group_fails():
+    text = edited_state("X when (!A2_N*B1)*!B2\n", "X when (!A2_N*B1)*B2\n")
+    with pytest.raises(SnagError, match=rf"states.rpt:6: {A2BB2O} A1_N to X combinational negative_unate "
+                                        r"condition '\(!A2_N\*B1\)\*B2' matches 0 timing groups of "
+                                        r".*states.lib$"):
+        states_collect(text)
+
+
+def test_edge_without_a_condition_of_a_state_group_fails():
+    text = edited_state("X when (!A2_N*!B1)*B2\n", "X\n")
+    with pytest.raises(SnagError, match=rf"states.rpt:61: {A2BB2O} A1_N to X combinational negative_unate "
+                                        r"no condition matches 0 timing groups"):
+        states_collect(text)
+
+
+def test_condition_of_a_pin_that_is_no_input_fails():
+    text = edited_state("X when (!A2_N*B1)*!B2\n", "X when (!A2_N*B1)*!B3\n")
+    with pytest.raises(SnagError, match=rf"states.rpt:6: {A2BB2O} A1_N to X combinational negative_unate: "
+                                        r"condition '\(!A2_N\*B1\)\*!B3' names B3, which are not inputs"):
+        states_collect(text)
+
+
+def test_garbled_condition_fails_with_file_and_line():
+    text = edited_state("X when (!A2_N*!B1)*B2\n", "X when (!A2_N*!B1)*B2)\n")
+    with pytest.raises(SnagError, match=r"states.rpt:56: unreadable condition '\(!A2_N\*!B1\)\*B2\)'"):
+        dcalc.parse(text, STATES_REPORT)
+
+
+def test_edge_line_taken_out_fails():
+    text = edited_state("dcalc g_a2bb2o_4/A1_N g_a2bb2o_4/X when (!A2_N*!B1)*B2\n", "")
+    with pytest.raises(SnagError, match=r"states.rpt:56: a second timing group under the edge line on line 1"):
+        dcalc.parse(text, STATES_REPORT)
+
+
+@pytest.mark.parametrize("when, message", [("!A2_N&!B1&C3", r"when '!A2_N&!B1&C3' names C3, which are not inputs"),
+                                           ("!A2_N&!B1&", r"function '!A2_N&!B1&': expression ends early")])
+def test_when_that_cannot_be_read_fails(tmp_path, when, message):
+    path = tmp_path / "states.lib"
+    # the timing group's when, which comes before that of its internal power
+    text = STATES_LIB.read_text()
+    assert text.splitlines()[651].strip() == 'when : "!A2_N&!B1&B2";'
+    path.write_text(text.replace('when : "!A2_N&!B1&B2";', f'when : "{when}";', 1))
+    with pytest.raises(SnagError, match=rf"states.lib:648: {A2BB2O} group from A1_N to X: {message}"):
+        states_collect(library_path=path)
+
+
+def test_condition_that_matches_two_groups_fails(tmp_path):
+    # a fourth A1_N group whose when is the first group's function written otherwise
+    text = STATES_LIB.read_text()
+    start = text.index('                when : "!A2_N&!B1&!B2";')
+    group_start = text.rindex("            timing () {", 0, start)
+    group_end = text.index("            timing () {", start)
+    copy = text[group_start:group_end].replace('when : "!A2_N&!B1&!B2";', 'when : "!(A2_N|B1|B2)";')
+    path = tmp_path / "states.lib"
+    path.write_text(text[:group_end] + copy + text[group_end:])
+    with pytest.raises(SnagError, match=rf"states.rpt:\d+: {A2BB2O} A1_N to X combinational negative_unate "
+                                        r"condition '\(!A2_N\*!B1\)\*!B2' matches 2 timing groups of "
+                                        r".*states.lib \(lines 605, 648\)"):
+        states_collect(library_path=path)
 
 
 # ---------------------------------------------------------------------------
@@ -682,7 +915,8 @@ def test_missing_library_fails(tmp_path):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("library, design, saved", [(CASE_LIB, DESIGN, CASE_REPORT),
-                                                    (LIBRARY_LIB, LIBRARY, LIBRARY_REPORT)])
+                                                    (LIBRARY_LIB, LIBRARY, LIBRARY_REPORT),
+                                                    (STATES_LIB, STATES_DESIGN, STATES_REPORT)])
 def test_script_writes_the_saved_report(tmp_path, library, design, saved):
     report = dcalc.run_sta(library, tmp_path, design)
     assert report.read_text() == saved.read_text()
