@@ -11,8 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import liberty
-from .config import BUILD, NETLISTS, PREFIX, SUPPORT_CELLS, SnagError, cell_set, short, tool
+from . import liberty, logic
+from .config import BUILD, CELLS, NETLISTS, PREFIX, SUPPORT_CELLS, SnagError, cell_set, short, tool
 from .dcalc import check_log
 from .grade import DERATE
 from .pending import read as read_pending
@@ -44,9 +44,12 @@ MEASURE        = "path_delay"
 # Designs
 # ---------------------------------------------------------------------------
 
-MODULE   = re.compile(r"^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;", re.MULTILINE)
-END      = re.compile(r"^\s*endmodule\b", re.MULTILINE)
-INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(")
+MODULE     = re.compile(r"^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;", re.MULTILINE)
+END        = re.compile(r"^\s*endmodule\b", re.MULTILINE)
+STATEMENT  = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\)\s*$", re.DOTALL)
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+TIE        = re.compile(r"^1'b([01])$")
+COMMENT    = re.compile(r"//[^\n]*")
 
 
 @dataclass(frozen=True)
@@ -57,15 +60,65 @@ class PathDesign:
     instances: tuple
     design: Path
     line: int
+    ties: tuple = ()
 
     def cell_of(self, instance):
         if instance not in self.instances:
             raise SnagError(f"{self.design}:{self.line}: path {self.module} has no instance {instance}")
         return self.stages[self.instances.index(instance)]
 
+    def tied(self, instance):
+        """{side input: level} of one stage."""
+        self.cell_of(instance)
+        return dict(self.ties[self.instances.index(instance)])
+
+
+def stage_ties(cell, instance, ports, where):
+    """{side input: level} of one stage; its one other input must be the path's, and the ties must let it
+    steer an output."""
+    if cell not in CELLS:
+        raise SnagError(f"{where}: stage {instance} is {cell}, which SNAG does not know")
+    functions, three_state = CELLS[cell].functions, CELLS[cell].three_state
+    inputs = sorted(set().union(*(logic.names(logic.parse(text)) for text in [*functions.values(),
+                                                                              *three_state.values()])))
+    connections = {}
+    for pin, net in CONNECTION.findall(ports):
+        if pin in connections:
+            raise SnagError(f"{where}: stage {instance} connects {pin} twice")
+        connections[pin] = net
+    unknown = sorted(set(connections) - set(inputs) - set(functions))
+    if unknown:
+        raise SnagError(f"{where}: stage {instance} ({short(cell)}) has no pin {', '.join(unknown)}")
+    open_inputs = [pin for pin in inputs if not connections.get(pin)]
+    if open_inputs:
+        raise SnagError(f"{where}: stage {instance} ({short(cell)}) leaves {', '.join(open_inputs)} unconnected")
+
+    ties = {pin: int(match.group(1)) for pin in inputs if (match := TIE.match(connections[pin]))}
+    driven = [pin for pin in inputs if pin not in ties]
+    if len(driven) != 1:
+        raise SnagError(f"{where}: stage {instance} ({short(cell)}) has {len(driven)} inputs on nets "
+                        f"({', '.join(driven)}), expected the path's input alone with every side input tied to "
+                        f"1'b0 or 1'b1")
+
+    def outputs(level):
+        state = {**ties, driven[0]: level}
+        return [None if output in three_state and logic.evaluate(logic.parse(three_state[output]), state)
+                else logic.evaluate(logic.parse(text), state) for output, text in functions.items()]
+
+    if outputs(0) == outputs(1):
+        levels = ", ".join(f"{pin}={level}" for pin, level in ties.items())
+        raise SnagError(f"{where}: stage {instance} ({short(cell)}) with {levels} does not pass {driven[0]} "
+                        f"to an output")
+    return tuple(ties.items())
+
 
 def read_design(design):
-    """{module: PathDesign} of a path design; a path that breaks the rules of a path fails."""
+    """{module: PathDesign} of a path design; a path that breaks the rules of a path fails.
+
+    Every stage takes the path on one input and has each side input tied to
+    a constant that lets the path through, so that OpenSTA times the when
+    group of that state and write_path_spice writes the same levels.
+    """
     design = Path(design)
     if not design.is_file():
         raise SnagError(f"missing path design {design}")
@@ -82,12 +135,13 @@ def read_design(design):
             raise SnagError(f"{where}: module {module} is not named path_CELL")
         if ports != [INPUT, OUTPUT]:
             raise SnagError(f"{where}: module {module} has ports {', '.join(ports)}, expected {INPUT}, {OUTPUT}")
-        stages, instances = [], []
-        for line in text[match.end():end.start()].splitlines():
-            found = INSTANCE.match(line)
+        stages, instances, statements = [], [], []
+        for statement in COMMENT.sub("", text[match.end():end.start()]).split(";"):
+            found = STATEMENT.match(statement)
             if found and found.group(1) not in ("input", "output", "wire"):
                 stages.append(found.group(1))
                 instances.append(found.group(2))
+                statements.append(found.group(3))
         cell = PREFIX + module[len("path_"):]
         if len(stages) < LEAST_STAGES:
             raise SnagError(f"{where}: path {module} has {len(stages)} stages, at least {LEAST_STAGES} expected")
@@ -100,7 +154,9 @@ def read_design(design):
                             f"cell nor a support cell ({', '.join(short(c) for c in SUPPORT)})")
         if module in out:
             raise SnagError(f"{where}: module {module} is defined twice")
-        out[module] = PathDesign(module, cell, tuple(stages), tuple(instances), design, line_no)
+        ties = tuple(stage_ties(stage, instance, ports, where)
+                     for stage, instance, ports in zip(stages, instances, statements))
+        out[module] = PathDesign(module, cell, tuple(stages), tuple(instances), design, line_no, ties)
     if not out:
         raise SnagError(f"{design}: no module")
     return out
@@ -672,8 +728,8 @@ FINDINGS = REPORTS / "findings.csv"
 
 
 def read_findings(path=FINDINGS):
-    """{(cell, pin, output, edge, corner): (worst Δ, median Δ) in ps} of combinational findings; of
-    several groups of one arc and edge (one per when) the greatest of each is kept."""
+    """{(cell, pin, output, edge, corner): {when: (worst Δ, median Δ) in ps}} of combinational findings,
+    with None for a group without a when."""
     path = Path(path)
     if not path.is_file():
         raise SnagError(f"missing {path} (run snag grade)")
@@ -681,7 +737,7 @@ def read_findings(path=FINDINGS):
     if len(lines) < 2 or not lines[0].startswith("# written by python3 -m snag grade"):
         raise SnagError(f"{path}:1: not a findings file written by snag grade")
     reader = csv.DictReader(lines[1:])
-    needed = {"cell", "related_pin", "output", "timing_type", "edge", "corner", "worst_delta_ps",
+    needed = {"cell", "related_pin", "output", "timing_type", "when", "edge", "corner", "worst_delta_ps",
               "median_delta_ps"}
     if not needed <= set(reader.fieldnames or []):
         raise SnagError(f"{path}:2: findings lack the columns {', '.join(sorted(needed - set(reader.fieldnames or [])))}")
@@ -696,14 +752,21 @@ def read_findings(path=FINDINGS):
             except (TypeError, ValueError):
                 raise SnagError(f"{path}:{line_no}: {column} '{row[column]}' is not a number") from None
         key = (row["cell"], row["related_pin"], row["output"], row["edge"], row["corner"])
-        before = out.get(key, (-math.inf, -math.inf))
-        out[key] = (max(values[0], before[0]), max(values[1], before[1]))
+        when = row["when"] or None
+        groups = out.setdefault(key, {})
+        if when in groups:
+            raise SnagError(f"{path}:{line_no}: {' '.join(key)} {f'when {when} ' if when else ''}given twice")
+        groups[when] = tuple(values)
     return lines[0][2:], out
 
 
-def findings_sum(stages, corner, findings):
-    """Sums of the worst and the median Δ of the path's stage arcs at one corner, or None where an arc
-    has no finding."""
+def findings_sum(stages, corner, findings, path):
+    """Sums of the worst and the median Δ at one corner of the groups that the path's stages use, or None
+    where a stage has no finding.
+
+    A stage uses the group without a when or the one whose when holds at its
+    tied side inputs, and a stage that two groups fit fails.
+    """
     if not stages:
         return None
     worst = median = 0.0
@@ -711,8 +774,23 @@ def findings_sum(stages, corner, findings):
         key = (stage["cell"], stage["pin"], stage["output"], stage["output_edge"], corner)
         if key not in findings:
             return None
-        worst += findings[key][0]
-        median += findings[key][1]
+        ties = path.tied(stage["instance"])
+        chosen = []
+        for when, values in findings[key].items():
+            try:
+                holds = when is None or logic.evaluate(logic.parse(when), ties)
+            except SnagError as err:
+                raise SnagError(f"{path.module} stage {stage['instance']}: finding {' '.join(key)} when {when} "
+                                f"cannot be judged at the tied inputs ({err})") from None
+            if holds:
+                chosen.append(values)
+        if not chosen:
+            return None
+        if len(chosen) > 1:
+            raise SnagError(f"{path.module} stage {stage['instance']}: {len(chosen)} findings of "
+                            f"{' '.join(key)} fit the tied inputs")
+        worst += chosen[0][0]
+        median += chosen[0][1]
     return worst, median
 
 
@@ -792,7 +870,7 @@ def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, fin
                 aged_row, fresh_row = table[(path.module, edge, corner)], table[(path.module, edge, fresh)]
                 sta = [number_of(r, "sta_ps", results) for r in (fresh_row, aged_row)]
                 spice = [number_of(r, "spice_ps", results) for r in (fresh_row, aged_row)]
-                total = findings_sum(stages.get((path.module, edge, corner), []), corner, findings)
+                total = findings_sum(stages.get((path.module, edge, corner), []), corner, findings, path)
                 values = [sta[0], sta[1], spice[0], spice[1],
                           number_of(fresh_row, "error_pct", results), number_of(aged_row, "error_pct", results),
                           sta[1] - sta[0], (sta[1] / sta[0] - 1) * 100, spice[1] - spice[0],
@@ -816,8 +894,10 @@ def report(cells, corners_known, names, results=RESULTS, stages_path=STAGES, fin
                                    "replay aged", "OpenSTA Δ", "OpenSTA Δ (%)", "replay Δ", "replay Δ (%)",
                                    f"{DERATE * 100:g}% covers"], slow_lines)
     body += ["", f"### {number}.3 Against the findings", "",
-             f"The sums of the median and of the worst Δ of the path's five arcs over their grids, from "
-             f"`{findings_path}` ({findings_run}), are set beside the path slowdown below. Delays are in ps."]
+             f"The sums of the median and of the worst Δ over their grids of the timing groups that the "
+             f"path's five stages use, from `{findings_path}` ({findings_run}), are set beside the path "
+             f"slowdown below. Where an arc has one group per side state, the stage uses the group of its "
+             f"tied inputs. Delays are in ps."]
     if sum_lines:
         body += [""] + markdown_table(["path", "input edge", "corner", "OpenSTA Δ", "replay Δ",
                                        "sum of median arc Δ", "sum of worst arc Δ"], sum_lines)

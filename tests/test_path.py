@@ -80,12 +80,46 @@ MODULE = ci_module("path_nand3b_1")
     ("(path_in, path_out)", "(path_out, path_in)", "expected path_in, path_out"),
     ("module path_nand3b_1", "module nand3b_1", "is not named path_CELL"),
     ("endmodule", "", "has no endmodule"),
+    (".B(1'b1), .C", ".B(n1), .C", r"s3 \(nand3b_1\) has 2 inputs on nets \(A_N, B\), expected the path's"),
+    (".B(1'b1), .C", ".B(1'bx), .C", r"s3 \(nand3b_1\) has 2 inputs on nets \(A_N, B\)"),
+    (".A_N(n2)", ".A_N(1'b0)", r"s3 \(nand3b_1\) has 0 inputs on nets"),
+    (".C(1'b1), ", "", r"s3 \(nand3b_1\) leaves C unconnected"),
+    (".C(1'b1)", ".C()", r"s3 \(nand3b_1\) leaves C unconnected"),
+    (".C(1'b1)", ".C(1'b1), .D(1'b1)", r"s3 \(nand3b_1\) has no pin D"),
+    (".C(1'b1)", ".C(1'b1), .C(1'b1)", r"s3 connects C twice"),
+    (".C(1'b1)", ".C(1'b0)", r"s3 \(nand3b_1\) with B=1, C=0 does not pass A_N to an output"),
+    (".A(n3), .B(1'b1)", ".A(n3), .B(1'b0)", r"s4 \(nand2_1\) with B=0 does not pass A to an output"),
 ])
 def test_design_that_breaks_the_rules_fails(tmp_path, old, new, message):
     design = tmp_path / "path.v"
     design.write_text(MODULE.replace(old, new))
     with pytest.raises(SnagError, match=message):
         replay.read_design(design)
+
+
+# Side inputs of each graded cell as its path ties them (R35)
+GRADED_TIES = {
+    "path_nand3b_1": {"B": 1, "C": 1},
+    "path_ebufn_8":  {"TE_B": 0},
+    "path_mux2i_1":  {"A1": 0, "S": 0},
+    "path_a2bb2o_4": {"A2_N": 0, "B1": 0, "B2": 0},
+    "path_fa_1":     {"B": 0, "CIN": 0},
+    "path_o311ai_2": {"A2": 0, "A3": 0, "B1": 1, "C1": 1},
+}
+
+
+@pytest.mark.parametrize("design", ["path.v", "path_ci.v"])
+def test_every_side_input_of_a_path_is_tied(design):
+    paths = replay.read_design(DESIGNS / design)
+    for module, path in paths.items():
+        graded = path.instances[len(path.stages) // 2]
+        assert path.tied(graded) == GRADED_TIES[module], module
+        for instance, stage in zip(path.instances, path.stages):
+            assert len(path.tied(instance)) == {PREFIX + "nand2_1": 1}.get(stage, 0) or instance == graded
+
+
+def test_path_through_an_enable_keeps_its_data_input_tied():
+    assert replay.read_design(DESIGNS / "path_te_b.v")["path_ebufn_8"].tied("s3") == {"A": 1}
 
 
 def test_module_given_twice_fails(tmp_path):
@@ -419,24 +453,34 @@ def test_library_corner_row_leaves_out_only_the_library_set(one_corner, monkeypa
 # ---------------------------------------------------------------------------
 
 FINDINGS_HEAD = ("# written by python3 -m snag grade at commit abc1234, derate 0.05, noise 0.2 ps\n"
-                 "cell,related_pin,output,timing_type,edge,corner,worst_delta_ps,median_delta_ps\n")
+                 "cell,related_pin,output,timing_type,when,edge,corner,worst_delta_ps,median_delta_ps\n")
+A2BB2O        = PREFIX + "a2bb2o_4"
+INV           = PREFIX + "inv_1"
 
 
-def test_findings_keep_the_greatest_group_in_either_order(tmp_path):
-    for first, second in (("3.0,1.5", "7.5,1.0"), ("7.5,1.0", "3.0,1.5")):
-        path = tmp_path / "findings.csv"
-        path.write_text(FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,fall,tt_10y,{first}\n"
-                                        f"{NAND3B},A_N,Y,combinational,fall,tt_10y,{second}\n"
-                                        f"{EBUFN},TE_B,Z,three_state_enable,rise,tt_10y,99,99\n")
-        _, findings = replay.read_findings(path)
-        assert findings == {(NAND3B, "A_N", "Y", "fall", "tt_10y"): (7.5, 1.5)}
+def findings_of(tmp_path, rows):
+    path = tmp_path / "findings.csv"
+    path.write_text(FINDINGS_HEAD + "".join(row + "\n" for row in rows))
+    return replay.read_findings(path)[1]
+
+
+def test_findings_keep_each_group(tmp_path):
+    findings = findings_of(tmp_path, [f"{NAND3B},A_N,Y,combinational,,fall,tt_10y,3.0,1.5",
+                                      f"{A2BB2O},A1_N,X,combinational,!A2_N&!B1&B2,fall,tt_10y,7.5,1.0",
+                                      f"{A2BB2O},A1_N,X,combinational,!A2_N&!B1&!B2,fall,tt_10y,3.0,2.5",
+                                      f"{EBUFN},TE_B,Z,three_state_enable,,rise,tt_10y,99,99"])
+    assert findings == {(NAND3B, "A_N", "Y", "fall", "tt_10y"): {None: (3.0, 1.5)},
+                        (A2BB2O, "A1_N", "X", "fall", "tt_10y"): {"!A2_N&!B1&B2": (7.5, 1.0),
+                                                                   "!A2_N&!B1&!B2": (3.0, 2.5)}}
 
 
 @pytest.mark.parametrize("text, message", [
     ("cell,edge\n", "not a findings file"),
     (FINDINGS_HEAD.replace(",worst_delta_ps", ""), "lack the columns worst_delta_ps"),
-    (FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,fall,tt_10y,n/a,1\n", ":3: worst_delta_ps 'n/a'"),
-    (FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,fall,tt_10y,1,\n", ":3: median_delta_ps ''"),
+    (FINDINGS_HEAD.replace(",when", ""), "lack the columns when"),
+    (FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,,fall,tt_10y,n/a,1\n", ":3: worst_delta_ps 'n/a'"),
+    (FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,,fall,tt_10y,1,\n", ":3: median_delta_ps ''"),
+    (FINDINGS_HEAD + f"{A2BB2O},A1_N,X,combinational,!B1,fall,tt_10y,1,1\n" * 2, ":4: .* when !B1 given twice"),
 ])
 def test_garbled_findings_fail(tmp_path, text, message):
     path = tmp_path / "findings.csv"
@@ -445,14 +489,42 @@ def test_garbled_findings_fail(tmp_path, text, message):
         replay.read_findings(path)
 
 
-def test_findings_sum_over_the_stages():
-    stages = [dict(cell=NAND3B, pin="A_N", output="Y", output_edge="fall"),
-              dict(cell=PREFIX + "inv_1", pin="A", output="Y", output_edge="rise")]
-    findings = {(NAND3B, "A_N", "Y", "fall", "tt_10y"): (7.5, 2.0),
-                (PREFIX + "inv_1", "A", "Y", "rise", "tt_10y"): (2.25, 0.5)}
-    assert replay.findings_sum(stages, "tt_10y", findings) == pytest.approx((9.75, 2.5))
-    assert replay.findings_sum(stages, "ff_vdm_10y", findings) is None
-    assert replay.findings_sum([], "tt_10y", findings) is None
+def a2bb2o_path():
+    """path_a2bb2o_4 of path.v, whose s3 has A2_N, B1 and B2 tied low."""
+    return replay.read_design(DESIGNS / "path.v")["path_a2bb2o_4"]
+
+
+STAGES = [dict(instance="s3", cell=A2BB2O, pin="A1_N", output="X", output_edge="fall"),
+          dict(instance="s2", cell=INV, pin="A", output="Y", output_edge="rise")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_findings_sum_takes_the_group_of_the_tied_state_in_either_order(tmp_path, order):
+    rows = [f"{A2BB2O},A1_N,X,combinational,!A2_N&!B1&B2,fall,tt_10y,9.5,4.0",
+            f"{A2BB2O},A1_N,X,combinational,!A2_N&!B1&!B2,fall,tt_10y,7.5,2.0",
+            f"{A2BB2O},A1_N,X,combinational,!A2_N&B1&!B2,fall,tt_10y,5.5,3.0",
+            f"{INV},A,Y,combinational,,rise,tt_10y,2.25,0.5"]
+    findings = findings_of(tmp_path, rows[::order])
+    assert replay.findings_sum(STAGES, "tt_10y", findings, a2bb2o_path()) == pytest.approx((9.75, 2.5))
+    assert replay.findings_sum(STAGES, "ff_vdm_10y", findings, a2bb2o_path()) is None
+    assert replay.findings_sum([], "tt_10y", findings, a2bb2o_path()) is None
+
+
+def test_findings_sum_without_the_group_of_the_tied_state_is_none(tmp_path):
+    findings = findings_of(tmp_path, [f"{A2BB2O},A1_N,X,combinational,!A2_N&!B1&B2,fall,tt_10y,9.5,4.0",
+                                      f"{INV},A,Y,combinational,,rise,tt_10y,2.25,0.5"])
+    assert replay.findings_sum(STAGES, "tt_10y", findings, a2bb2o_path()) is None
+
+
+@pytest.mark.parametrize("whens, message", [
+    (("!A2_N&!B1&!B2", ""), "2 findings of .* fit the tied inputs"),
+    (("!A2_N&!B1&!B2", "!A2_N&!B2"), "2 findings of .* fit the tied inputs"),
+    (("!A2_N&!B1&!B3",), "when !A2_N&!B1&!B3 cannot be judged at the tied inputs .*no value for pin B3"),
+])
+def test_findings_sum_that_cannot_choose_a_group_fails(tmp_path, whens, message):
+    findings = findings_of(tmp_path, [f"{A2BB2O},A1_N,X,combinational,{when},fall,tt_10y,1,1" for when in whens])
+    with pytest.raises(SnagError, match=f"path_a2bb2o_4 stage s3: .*{message}"):
+        replay.findings_sum(STAGES[:1], "tt_10y", findings, a2bb2o_path())
 
 
 # ---------------------------------------------------------------------------
@@ -626,7 +698,7 @@ def results_files(tmp_path, errors):
     results.write_text(RUN + ",".join(replay.RESULT_COLUMNS) + "\n" + "\n".join(rows) + "\n")
     stage_file.write_text(RUN + ",".join(replay.STAGE_COLUMNS) + "\n" + "\n".join(stages) + "\n")
     findings = tmp_path / "findings.csv"
-    findings.write_text(FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,fall,tt_10y,40,10\n")
+    findings.write_text(FINDINGS_HEAD + f"{NAND3B},A_N,Y,combinational,,fall,tt_10y,40,10\n")
     report = tmp_path / "path.md"
     report.write_text("# Path replay\n\n## 1. CI sample\n\nold\n\n## 2. Whole library\n\nkept\n")
     libraries = tmp_path / "lib"
