@@ -21,7 +21,7 @@ Step                      Reads                                       Writes
 ``snag grade``            fresh and aged Liberty, ``grade.v``         ``reports/findings.*``
 ========================  ==========================================  ======================================
 
-This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. Its ss corners are left out of the written library, because the nine cells miss the kit median at ss (section 8.2), and so are a2bb2o_4 and mux2i_1 at ff_vdm_10y, whose timed paths miss the 10% path gate (section 10.1). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, and grades it on ``grade.v`` reduced to its cells. The studies not built yet stand on ``signoff/pending``.
+This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. At a fresh corner whose kit median misses, the cells above the bound are left out of the written library by the rule of section 11.1, and so are a2bb2o_4 and mux2i_1 at ff_vdm_10y, whose timed paths miss the 10% path gate (section 10.1). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, and grades it on ``grade.v`` reduced to its cells. The studies not built yet stand on ``signoff/pending``.
 
 Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag tristate`` holds every delay and slew table of a three-state output to direct runs (section 7.1). ``snag grade`` runs last in CI, after the sign-off run, and prints the findings of section 9. Its verdicts gate nothing, but a missing library, table or OpenSTA report fails it.
 
@@ -355,7 +355,7 @@ output rising     11.01  21.74  13.35
 output falling    15.21  33.96  11.59
 ================  =====  =====  =====
 
-The pooled ss figure and the ss edge medians are those of the nine cells, and the pooled tt and ff figures were 13.62% and 12.02% with a2bb2o_4 (run at c0080cf). The nine cells miss the specification's 25% at ss by 3.40 points. fa_1, o311ai_2 and a2bb2o_4 lie above 30% there, and the falling outputs at 33.96%. The bound is not eased. ss, ss_cdm_10y and ss_vdm_10y are left out of the whole library's files and of ``signoff/snag.toml``, on rows of ``signoff/pending`` that give the error, and the findings of section 9 cover the other three aged corners. The CI sample keeps ss at 22.95%.
+The pooled ss figure and the ss edge medians are those of the nine cells, and the pooled tt and ff figures were 13.62% and 12.02% with a2bb2o_4 (run at c0080cf). The nine cells miss the specification's 25% at ss by 3.40 points. fa_1, o311ai_2 and a2bb2o_4 lie above 30% there, and the falling outputs at 33.96%. The bound is not eased. In that release ss, ss_cdm_10y and ss_vdm_10y were left out of the whole library's files and of ``signoff/snag.toml``, so the findings of section 9 cover the other three aged corners. The CI sample keeps ss at 22.95%. The leave-out rule of section 11.1 now takes the place of that decision, and ``signoff/snag.toml`` names the ss libraries again.
 
 The cost of the release run at 78ffb9f is given below by cell, over the eight corners, from ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
 
@@ -381,7 +381,7 @@ The whole library took 415.1 core-minutes, 115.1 over the plan's budget of 300, 
 
 ``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``tests/cases/designs/grade.v`` places every cell once, each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). At each corner ``sta/dcalc.tcl`` times a copy of it in ``build/dcalc/CORNER/`` that keeps the graded instances of the cells graded there and every driver and load, so a subset run or a corner with a cell left out is timed on what its library holds. Each remaining cell sees the slews and loads of the whole design, and the CI sample gets the figures that ``grade_ci.v`` gave it (``tests/test_dcalc.py`` on the tt library of the CI flow). A non-unate arc (mux2i_1 S to Y, fa_1 A, B and CIN to SUM) is graded as one row per sense group, each with its ``when``, and report_dcalc prints each group as its own block. The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that passes through a stage holding a PMOS that drives an internal node gating another device ages on that node. It reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, sense group, edge and aged corner, with the plot ``reports/findings.png``.
 
-The figures below come from ``snag grade`` at the end of the second release of section 8.2 (commit d36cd3c), with D = 0.05. The ss corners are left out of the whole library, so it is graded at tt_10y, ff_cdm_10y and ff_vdm_10y. a2bb2o_4 is left out at every corner and mux2i_1 at ff_vdm_10y (section 10.1), so they have no findings there. The worst row of each cell over its graded corners is given below, with its worst row at tt_10y where that is another. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same arc, group and edge in ``grade.v``.
+The figures below come from ``snag grade`` at the end of the second release of section 8.2 (commit d36cd3c), with D = 0.05. The ss corners were left out of the whole library in that release, so it was graded at tt_10y, ff_cdm_10y and ff_vdm_10y. a2bb2o_4 is left out at every corner and mux2i_1 at ff_vdm_10y (section 10.1), so they have no findings there. The worst row of each cell over its graded corners is given below, with its worst row at tt_10y where that is another. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same arc, group and edge in ``grade.v``.
 
 ========  ====================================  ==========  =======  ===============  ========  ========  =======  =========
 Cell      Arc, edge                             Corner      Worst %  At slew, load    Worst Δ   Median %  dcalc %  Margin ps
@@ -562,7 +562,7 @@ The release run replays all six paths of ``path.v`` at tt, ff and their aged cor
 11. Open items
 ==============
 
-Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. The three ss corners stand on it as left out of the whole library, with the kit median error that put them there (section 8.2). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. A row ``NAME:liberty:CELL/CORNER/present`` that names a characterised graded cell exactly leaves that cell out of the corner's library, its findings and its path, as the rows of a2bb2o_4 and of mux2i_1 at ff_vdm_10y do for the whole library (section 10.1). A cell that failed to characterise is left out on any row that matches it, a wildcard such as ``ci:liberty:CELL/*/present`` included. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
+Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. A row applies to the configuration that its NAME gives, ``ci`` to the CI sample, ``snag`` to the whole library and a pattern such as ``*`` to every configuration that it matches, so a cell left out of the whole library stays in the CI sample. Rows whose reason starts with "kit median:" are written by ``snag reference-rule`` alone (section 11.1). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. A row ``NAME:liberty:CELL/CORNER/present`` that names a characterised graded cell exactly leaves that cell out of the corner's library, its findings and its path, as the rows of a2bb2o_4 and of mux2i_1 at ff_vdm_10y do for the whole library (section 10.1). A cell that failed to characterise is left out on any row that matches it, a wildcard such as ``ci:liberty:CELL/*/present`` included. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
 
 Every step that reads a library (grading, report_dcalc, ``snag tristate``, ``snag path`` and the reports) takes the cells of a corner from one function, ``liberty.corner_cells``, whose rules are given below.
 
@@ -573,12 +573,33 @@ row ``library:corner:CORNER``                       corner left out of the whole
                                                     CI sample
 no library, row ``NAME:liberty:CORNER/present``     corner left out
 no library, no such row                             fails
-graded cell held, exact row                         cell left out
+graded cell held, exact row of its configuration    cell left out
 graded cell held, wildcard row only                 cell kept
-graded cell missing, any matching row               cell left out
-graded cell missing, no matching row                fails
+graded cell missing, any matching row of its        cell left out
+configuration
+graded cell missing, no such row                    fails
 support cell missing from a written library         fails, whatever the rows
 ==================================================  =====================================================
+
+11.1 Kit-median leave-out rule
+------------------------------
+
+The kit median of a fresh corner is signoff's pooled figure over every cell of the corner's library, which the specification holds to 25% for plain netlists. Every release run measures it again on ``signoff/measure.toml``, which names the nine cells at tt, ss and ff in the libraries ``build/lib/measure/CORNER.lib``. ``snag measure`` writes them with every characterised cell, whatever the pending list leaves out, and keeps each library's digest and the commit in ``build/lib/measure/measured.json``. The run is ``signoff run signoff/measure.toml --only reference``, which exits 1 when a pool misses. ``snag reference-rule`` then reads signoff's pooled figure and bound of each corner from that run's ``report.json``, and each cell's own median from its reference table, and renews its rows of ``signoff/pending`` as given below.
+
+=====================================================  =========================================================
+Case at a fresh corner                                 Rows of the rule
+=====================================================  =========================================================
+pooled median within the bound                         none, so every cell is kept, also one above the bound
+pooled median above the bound                          ``snag:liberty:CELL/CORNER/present`` for each cell above
+                                                       the bound, at the corner and its aged corners
+the rest above the bound in ``signoff/snag.toml``      ``library:corner:CORNER`` for the corner and its aged
+                                                       corners
+no cell above the bound, or a support cell among them  ``library:corner:CORNER`` at once
+pooled median above the bound, and no lib for the      ``library:corner:CORNER``, with the rest not judged
+corner in ``signoff/snag.toml``
+=====================================================  =========================================================
+
+Cells are never removed one by one until the figure passes. The rows depend on the pool, so the CI sample can keep a cell at ss that the whole library leaves out. Each row gives the cell's own median, the pooled figure, the bound, and the configuration and commit of the measurement, and every other line of the list is kept as it stands. The second stage reads the pool of ``signoff/snag.toml`` at a corner only where it holds exactly the rest, the measured cells less those above the bound and those that other rows leave out, so a run made before the rows is not taken for the rest. ``snag reference-rule`` fails when the measurement is missing or garbled, when signoff's reference check did not reach a verdict, when the report is not of the libraries that ``snag measure`` wrote, and when ``signoff/snag.toml`` names a lib for a corner that the rows leave out or names none for one that they keep. A corner left out whole therefore stops the release run until its lib is dropped from ``signoff/snag.toml``. ``bash tests/time_library`` measures and applies the rule before the sign-off, and writes the libraries and grades again when the rows changed. After the sign-off it applies the second stage (``--second-stage``), and signs off again when that changes the rows.
 
 The tests below are kept as listed misses. CI reports them and does not fail on them.
 

@@ -67,7 +67,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - Layout-extracted netlists miss the 10% kit median at ss and ff, which would drop the ff corner and with it the VDM factor 3.
      - high
      - The kit's plain SPICE view is the fresh netlist, held to the specification's 25% for plain netlists. The Magic extraction stays as a second view for arcs that age on an internal node.
-     - The reference check of ``signoff run signoff/ci.toml`` at tt, ss and ff. ``snag report reference`` writes signoff's pooled medians to ``reports/kit_median.md`` with per-cell and rise/fall medians, which are not judged. The reference check of ``signoff run signoff/snag.toml`` covers the whole library at tt and ff, and the library's section of ``reports/kit_median.md`` gives its medians. The library misses 25% at ss, so its ss corners are left out (R33). The wired view is not built yet: ``plan:wired-view``.
+     - The reference check of ``signoff run signoff/ci.toml`` at tt, ss and ff. ``snag report reference`` writes signoff's pooled medians to ``reports/kit_median.md`` with per-cell and rise/fall medians, which are not judged. The reference check of ``signoff run signoff/snag.toml`` covers the whole library at tt and ff, and the library's section of ``reports/kit_median.md`` gives its medians. The library missed 25% at ss, so its ss corners were left out (R33), until the leave-out rule of R36 took the place of that decision. The wired view is not built yet: ``plan:wired-view``.
    * - R11
      - Plain-view pin capacitances lack wiring and junctions, and ebufn_8 Z depends on the level of A.
      - medium
@@ -181,7 +181,7 @@ The table gives each finding with its severity, the fix and the test or run that
    * - R33
      - The nine cells miss the kit median at ss. signoff's pooled median error there is 28.40% against the 25% bound for plain netlists (o311ai_2, fa_1 and a2bb2o_4 lie above 30% per cell), while the CI sample passes at 22.95%.
      - high
-     - The bound is not eased. The ss corners are left out of the whole library's files and of ``signoff/snag.toml``, on the rows ``library:corner:ss``, ``library:corner:ss_cdm_10y`` and ``library:corner:ss_vdm_10y`` of ``signoff/pending``, which give the error. ``snag liberty`` and the readers of the libraries honour such a row for the whole library only, so the CI sample keeps ss. signoff's reference check is refused on the pending list.
+     - The bound is not eased. The ss corners are left out of the whole library's files and of ``signoff/snag.toml``, on the rows ``library:corner:ss``, ``library:corner:ss_cdm_10y`` and ``library:corner:ss_vdm_10y`` of ``signoff/pending``, which give the error. ``snag liberty`` and the readers of the libraries honour such a row for the whole library only, so the CI sample keeps ss. signoff's reference check is refused on the pending list. The leave-out rule of R36 now writes these rows, and leaves a whole corner out only when the cells below the bound still miss.
      - The reference check of ``signoff run signoff/snag.toml`` on the libraries of the whole-library run before ss was left out (section 8.2 of the datasheet). ``tests/test_liberty.py``: ``test_corner_row_leaves_the_corner_out_of_the_library``, ``test_corner_row_does_not_apply_to_the_ci_sample``, ``test_other_rows_leave_no_corner_out`` and ``test_corner_cells_of_a_left_out_corner``. ``tests/test_grade.py::test_command_leaves_out_a_corner_of_the_library``. ``tests/test_pending.py::test_gate_row_fails`` with reference rows.
    * - R34
      - The first rule for arcs that age on an internal node counted any PMOS whose channel touched a node that is no pin, so the nodes of a series PMOS stack made mux2i_1 A0 and A1 and o311ai_2 A1, A2 and A3 read "open (wired view)", although they drive their output in one stage. The rule also judged a pin for all outputs at once, which fa_1's two outputs need apart.
@@ -196,8 +196,8 @@ The table gives each finding with its severity, the fix and the test or run that
    * - R36
      - The whole library missed the kit median at ss (28.40% pooled against 25%, with fa_1 at 33.79%, o311ai_2 32.84%, a2bb2o_4 31.22% and ebufn_8 39.90%), and the whole ss corner was left out, so no cell has findings at the hottest corner, also the five below the bound.
      - high
-     - Not built yet. At a fresh corner whose pooled median misses, the cells whose own median exceeds the bound leave that corner and its aged corners, the rest are judged again, and only a second miss removes the corner.
-     - Open on the rows ``library:corner:ss``, ``library:corner:ss_cdm_10y`` and ``library:corner:ss_vdm_10y`` of ``signoff/pending``.
+     - At a fresh corner whose pooled median misses, the cells whose own median exceeds the bound leave that corner and its aged corners on rows ``snag:liberty:CELL/CORNER/present``, ``signoff/snag.toml`` judges the rest, and only a second miss removes the corner on rows ``library:corner:CORNER``. ``snag reference-rule`` writes those rows, and never removes cells one by one (datasheet section 11.1). A row's NAME now selects its configuration, so a ``snag`` row leaves a cell out of the whole library and not out of the CI sample.
+     - ``tests/test_reference_rule.py``: ``test_cells_just_either_side_of_the_bound`` (24.99, 25.0 and 25.01% in both orders of the reference table), ``test_unequal_cells_in_both_orders``, ``test_pool_just_past_the_bound_misses``, ``test_pool_on_the_bound_passes``, ``test_pool_that_passes_keeps_a_cell_above_the_bound``, ``test_second_stage_that_passes_keeps_the_cell_rows``, ``test_second_stage_that_still_misses_leaves_the_whole_corner_out``, ``test_whole_corner_when_no_cell_lies_above_the_bound``, ``test_whole_corner_when_a_support_cell_lies_above_the_bound``, ``test_missing_or_garbled_measurement_fails`` and ``test_renewal_keeps_every_other_line_as_it_is``. ``tests/test_liberty.py``: ``test_cell_row_leaves_a_cell_out_of_its_own_configuration`` and the other tests of rows of each configuration. The release run's reference check at ss on the remaining cells has not been made yet.
    * - R37
      - The plan had the project write its own Magic extraction for the wired view, while ``signoff extract`` writes a flat C-only extraction of every kit cell in the schematic's port order, and its help states that other extractions differ from it by more than 5%.
      - medium
@@ -221,13 +221,13 @@ The table gives each finding with its severity, the fix and the test or run that
    * - R41
      - signoff's reference check pairs every ``when`` group with the kit's single group of the arc, so the medians on which the ss leave-out was decided no longer hold once states are split (a2bb2o_4 A1_N to X fall at tt: −18.8, −29.3 and −41.5% for its three states).
      - medium
-     - Not built yet. The kit medians are measured again on the per-state library before any leave-out.
-     - Open with R36 on the rows ``library:corner:ss*``.
+     - The kit medians are measured again on the library as written, with its per-state groups, before any leave-out: ``bash tests/time_library`` runs ``signoff/measure.toml`` and the rule after ``snag run`` and before the sign-off.
+     - ``tests/test_time_library.py``: ``test_passing_run`` and ``test_rows_of_the_first_stage_rebuild_before_signoff`` (order of the steps on stand-ins). The release run on the per-state library has not been made yet.
    * - R42
      - A left-out cell's median is never measured again, so its row's figure goes stale, and a cell above the bound stays in wherever the pool passes (ebufn_8 at tt 32.21% and ff 25.81% in the CI sample), which the plan did not state.
      - medium
-     - Not built yet. Every release run measures every characterised cell with signoff's reference check on a configuration that holds them all, and the datasheet states the pool dependence.
-     - Open with R36 on the rows ``library:corner:ss*``.
+     - Every release run measures every characterised cell with signoff's reference check on ``signoff/measure.toml``, which holds them all, and each row of the rule carries the figure of that run and its commit. The datasheet states the pool dependence (section 11.1), and ``reports/kit_median.md`` section 2 gives every cell's own median at tt, ss and ff beside the pooled figure.
+     - ``tests/test_reference_rule.py``: ``test_libraries_hold_every_characterised_cell_whatever_the_rows``, ``test_missing_pool_leaves_out_the_cells_above_the_bound`` (a stale row is renewed with the new figure), ``test_section_gives_every_cell_and_what_the_rule_left_out`` and ``test_measurement_configuration_holds_every_cell_at_the_fresh_corners``.
    * - R43
      - A key over ngspice's inputs alone would keep results after a change of the code that renders decks or reads their output (settle tolerance, window check, energy formula), and a second CI run in one tree would run no ngspice.
      - medium

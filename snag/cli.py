@@ -129,6 +129,17 @@ def step_criterion(args):
     criterion.build(args.jobs)
 
 
+def step_measure(args):
+    from . import measure
+    corners = load_corners()
+    measure.write_libraries(list(DEFAULT_CELLS), [corner for corner in corners.values() if corner.fresh])
+
+
+def step_reference_rule(args):
+    from . import measure
+    measure.apply(second_stage=args.second_stage)
+
+
 def step_pending(args):
     from . import pending
     rows = pending.check()
@@ -192,6 +203,13 @@ def main(argv=None):
     criterion.add_argument("--jobs", type=int, default=cores,
                            help="ngspice workers (default: the cores this process may use)")
     criterion.set_defaults(function=step_criterion)
+    measure = commands.add_parser("measure", help="libraries of every characterised cell for signoff/measure.toml")
+    measure.set_defaults(function=step_measure)
+    rule = commands.add_parser("reference-rule",
+                               help="kit-median leave-out rule from signoff/measure.toml, rows in signoff/pending")
+    rule.add_argument("--second-stage", action="store_true",
+                      help="require the run of signoff/snag.toml that judges the rest")
+    rule.set_defaults(function=step_reference_rule)
     pending = commands.add_parser("pending", help="print signoff/pending, refusing accuracy rows")
     pending.set_defaults(function=step_pending)
     bench = commands.add_parser("bench", help="a signoff command bench")

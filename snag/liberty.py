@@ -844,38 +844,52 @@ def wildcard(pattern, text):
     return re.fullmatch(".*".join(re.escape(part) for part in pattern.split("*")), text) is not None
 
 
-def present_row(rows, item):
-    """The row NAME:liberty:ITEM that lets a cell or corner be left out, or None."""
+# signoff configuration of each cell set, the NAME of its pending rows
+CONFIGURATIONS = {"ci": "ci", "library": "snag"}
+
+
+def row_applies(key, cells):
+    """Whether the NAME of a row covers the configuration of the cells; any NAME without cells."""
+    return cells is None or wildcard(key.split(":", 1)[0], CONFIGURATIONS[cell_set(cells)])
+
+
+def present_row(rows, item, cells=None):
+    """The row NAME:liberty:ITEM of the cells' configuration that lets a cell or corner be left out, or None."""
     for row in rows:
         parts = row[1].split(":", 2)
-        if len(parts) == 3 and parts[1] == "liberty" and wildcard(parts[2], item):
+        if len(parts) == 3 and parts[1] == "liberty" and wildcard(parts[2], item) and row_applies(row[1], cells):
             return row
     return None
 
 
-def pending_row(rows, cell, corner):
-    """The row NAME:liberty:CELL/CORNER/present that lets a cell be left out of a corner, or None."""
-    return present_row(rows, f"{cell}/{corner}/present")
+def pending_row(rows, cell, corner, cells):
+    """The row NAME:liberty:CELL/CORNER/present that lets a cell of the set be left out of a corner, or None."""
+    return present_row(rows, f"{cell}/{corner}/present", cells)
 
 
-def model_row(rows, cell, corner):
+def model_row(rows, cell, corner, cells):
     """The row NAME:liberty:CELL/CORNER/present that names a characterised graded cell exactly, or None.
 
     Such a row records a model that misses an accuracy gate, and leaves the
-    cell out although it has a result. A wildcard row never does.
+    cell out although it has a result. A wildcard ITEM never does, and the
+    row's NAME must cover the configuration of the cell set.
     """
     if CELLS[cell].role == "support":
         return None
     for row in rows:
         parts = row[1].split(":", 2)
-        if len(parts) == 3 and parts[1] == "liberty" and parts[2] == f"{cell}/{corner}/present":
+        if (len(parts) == 3 and parts[1] == "liberty" and parts[2] == f"{cell}/{corner}/present"
+                and row_applies(row[1], cells)):
             return row
     return None
 
 
-def corner_row(rows, corner):
-    """The row NAME:liberty:CORNER/present that lets a whole corner be left out, or None."""
-    return present_row(rows, f"{corner}/present")
+def corner_row(rows, corner, cells=None):
+    """The row NAME:liberty:CORNER/present that lets a whole corner be left out, or None.
+
+    Without cells a row of any configuration counts.
+    """
+    return present_row(rows, f"{corner}/present", cells)
 
 
 def left_out_row(rows, cells, corner):
@@ -932,7 +946,7 @@ def corner_cells(corner, cells, lib_folder, rows, pending=PENDING):
     # whole corner
     found.row = left_out_row(rows, cells, name)
     if found.row is None and not found.path.is_file():
-        found.row = corner_row(rows, name)
+        found.row = corner_row(rows, name, cells)
         if found.row is None:
             found.problems.append(f"missing Liberty file {found.path}, and no row NAME:liberty:{name}/present "
                                   f"on {pending}")
@@ -945,7 +959,7 @@ def corner_cells(corner, cells, lib_folder, rows, pending=PENDING):
     found.library = read(found.path)
     for cell in cells:
         held = found.library.group("cell", cell) is not None
-        row = model_row(rows, cell, name) or (None if held else pending_row(rows, cell, name))
+        row = model_row(rows, cell, name, cells) or (None if held else pending_row(rows, cell, name, cells))
         if not held and CELLS[cell].role == "support":
             found.problems.append(f"{found.path}: no support cell {cell}, which leaves out the whole corner on a "
                                   f"row NAME:liberty:{name}/present, so no library may be written")
@@ -985,7 +999,7 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
         present, absent, missed = [], [], []
         for cell in cells:
             path = Path(char_folder) / corner.name / f"{cell}.json"
-            row = model_row(rows, cell, corner.name)
+            row = model_row(rows, cell, corner.name, cells)
             if row is not None:
                 missed.append(cell)
                 line_no, key, reason = row
@@ -1001,7 +1015,7 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
             # a stale library of an earlier run would otherwise pass for this one
             if out.exists():
                 out.unlink()
-            row = corner_row(rows, corner.name)
+            row = corner_row(rows, corner.name, cells)
             names = ", ".join(support)
             if row is None:
                 unlisted.append(f"support cell {names} at corner {corner.name}, which leaves the corner "
@@ -1014,7 +1028,7 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
 
         missing = list(missed)
         for cell, path in absent:
-            row = pending_row(rows, cell, corner.name)
+            row = pending_row(rows, cell, corner.name, cells)
             if row is None:
                 unlisted.append(f"{cell} at corner {corner.name} ({path} is missing)")
                 continue

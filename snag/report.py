@@ -587,9 +587,68 @@ def reference(name, cells, corners, path=REPORTS / "kit_median.md"):
         pooled = pooled_median(report, corner, source)
         entries = read_reference(folder / "models" / f"reference.{corner}.csv")
         lines += reference_section(corner, pooled, entries, title)
+    heading = f"### {number}.{len(corners) + 1}"
     if name == "ci":
-        lines += disable_section(cells, corners, heading=f"### {number}.{len(corners) + 1} Disable tables")
+        lines += disable_section(cells, corners, heading=f"{heading} Disable tables")
+    else:
+        lines += measurement_section(corners, heading=f"{heading} Every characterised cell")
     renew_section(path, MEDIAN_TITLE, MEDIAN_INTRO, name, lines)
+
+
+def rule_outcome(rows, corner, corners):
+    """Text of what the leave-out rule's rows take out at a fresh corner and its aged corners."""
+    from . import measure
+    names = [corner] + measure.aged_of(corner, corners)
+    owned = [key for _, key, reason in rows if reason.startswith(measure.REASON)]
+    if any(key == f"library:corner:{corner}" for key in owned):
+        return f"the whole corner ({', '.join(names)})"
+    cells = []
+    for key in owned:
+        parts = key.split(":", 2)
+        if len(parts) == 3 and parts[1] == "liberty" and parts[2].endswith(f"/{corner}/present"):
+            cells.append(short(parts[2].split("/")[0]))
+    return f"{', '.join(cells)} ({', '.join(names)})" if cells else "none"
+
+
+def measurement_section(corners, heading, rows=None, pending_path=None):
+    """Per-cell medians of every characterised cell from the measurement run, and the rule's rows."""
+    from . import measure
+    pending_path = pending.PENDING if pending_path is None else pending_path
+    rows = pending.read(pending_path) if rows is None else rows
+    pools, measured_at = measure.read_measurement(corners)
+    known = load_corners()
+    cells = [cell for cell in CELL_SETS["library"] if any(cell in pool.cells for pool in pools.values())]
+
+    def median(pool, cell):
+        return f"{pool.cells[cell][1]:.2f}" if cell in pool.cells else "not characterised"
+
+    bounds = sorted({pool.bound for pool in pools.values()})
+    body = [[short(cell)] + [median(pools[corner], cell) for corner in corners] for cell in cells]
+    body.append(["pooled (signoff)"] + [f"{pools[corner].figure:.2f}" for corner in corners])
+    outcome = [[corner, f"{pools[corner].figure:.2f}", "passes" if pools[corner].passed else "misses",
+                ", ".join(short(cell) for cell in pools[corner].over()) or "none",
+                rule_outcome(rows, corner, known)] for corner in corners]
+    return [
+        heading,
+        "",
+        f"Written from `{measure.MEASURE_OUT / 'report.json'}` and its reference tables, the run of "
+        f"`signoff run {measure.MEASURE_CONFIG} --only reference` on `{measure.MEASURE_LIB}`, which "
+        f"`snag measure` wrote at commit {measured_at} with every characterised cell, whatever the pending "
+        f"list leaves out. The median of each cell at each fresh corner is given below in percent, with "
+        f"signoff's pooled median of all of them. signoff's bound is "
+        f"{' and '.join(f'{bound:g}%' for bound in bounds)}.",
+        "",
+        *markdown_table(["cell"] + list(corners), body),
+        "",
+        f"Where the pooled median misses, the cells above the bound are left out of the corner and its aged "
+        f"corners, and `{measure.RELEASE_CONFIG}` judges the rest. The whole corner is left out only if the "
+        f"rest still misses. The rows of `{pending_path}` whose reason starts with \"{measure.REASON}\" "
+        f"take out what is given below.",
+        "",
+        *markdown_table(["corner", "pooled (%)", "pool", "cells above the bound", "left out by the rule"],
+                        outcome),
+        "",
+    ]
 
 
 # ---------------------------------------------------------------------------

@@ -626,7 +626,7 @@ def test_cell_outside_the_set_may_be_missing(tmp_path):
     assert " g_nand3b_1 " not in copy and " d_nand3b_1_a_n " in copy and " g_inv_1 " in copy
 
 
-@pytest.mark.parametrize("key", [f"snag:liberty:{MUX2I}/tt/present", f"ci:liberty:{MUX2I}/*/present",
+@pytest.mark.parametrize("key", [f"snag:liberty:{MUX2I}/tt/present", f"*:liberty:{MUX2I}/*/present",
                                  "snag:liberty:*/tt/present"])
 def test_graded_cell_missing_on_an_exact_or_a_wildcard_row_is_taken_out_of_the_design(tmp_path, key):
     # a graded cell that the library lacks is timed nowhere, and every other

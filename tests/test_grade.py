@@ -810,7 +810,7 @@ def test_two_cell_set_grades_what_its_libraries_hold(tmp_path, monkeypatch, caps
 
 
 LEFT_OUT_ROWS = {
-    "exact":    f"snag:liberty:{NAND3B}/tt_10y/present  the path of nand3b_1 misses the gate at tt_10y\n",
+    "exact":    f"ci:liberty:{NAND3B}/tt_10y/present  the path of nand3b_1 misses the gate at tt_10y\n",
     "wildcard": f"ci:liberty:{NAND3B}/*/present  nand3b_1 failed to characterise at tt_10y\n",
 }
 

@@ -287,7 +287,7 @@ def both_cells(tmp_path):
 
 def test_characterised_cell_named_on_a_row_is_left_out(tmp_path, corners, capsys):
     # a model that misses a gate stands on the list by name and is not written
-    key = f"snag:liberty:{NAND}/tt/present"
+    key = f"ci:liberty:{NAND}/tt/present"
     rows = f"{key}  path replay 12.00% off at tt\n"
     written = build([NAND, INV], [corners["tt"]], both_cells(tmp_path), tmp_path, rows)
     assert (written["tt"].cells, written["tt"].missing) == ([INV], [NAND])
@@ -560,7 +560,7 @@ def test_corner_row_leaves_the_corner_out_of_the_library(tmp_path, corners, caps
     single.parent.mkdir(parents=True)
     stale.write_text("stale")
     single.write_text("stale")
-    rows = LEFT_OUT + "ci:liberty:*/tt_10y/present  mux2i_1 and nand3b_1 are not in the cases at tt_10y\n"
+    rows = LEFT_OUT + "snag:liberty:*/tt_10y/present  mux2i_1 and nand3b_1 are not in the cases at tt_10y\n"
     written = build(LIBRARY, [corners["tt"], corners["tt_10y"]], CASES, tmp_path, rows)
     assert list(written) == ["tt_10y"]
     assert not stale.exists() and not single.exists()
@@ -577,7 +577,7 @@ def test_corner_row_does_not_apply_to_the_ci_sample(tmp_path, corners):
                                  "library:liberty:tt"])
 def test_other_rows_leave_no_corner_out(tmp_path, corners, key):
     rows = f"{key}  a row of another corner, name or check\n"
-    rows += "ci:liberty:sky130_fd_sc_hd__mux2i_1/tt/present  not characterised in the cases\n"
+    rows += "snag:liberty:sky130_fd_sc_hd__mux2i_1/tt/present  not characterised in the cases\n"
     written = build(LIBRARY, [corners["tt"]], CASES, tmp_path, rows)
     assert list(written) == ["tt"]
 
@@ -623,8 +623,8 @@ def cells_of(tmp_path, corners, rows, without=()):
     return liberty.corner_cells(corners["tt"], SET, library_folder(tmp_path, without), rows, "pending")
 
 
-@pytest.mark.parametrize("key", [f"ci:liberty:{MUX2I}/tt/present", f"snag:liberty:{MUX2I}/*/present",
-                                 "*:liberty:*/tt/present", "ci:liberty:*"])
+@pytest.mark.parametrize("key", [f"snag:liberty:{MUX2I}/tt/present", f"snag:liberty:{MUX2I}/*/present",
+                                 "*:liberty:*/tt/present", "s*:liberty:*"])
 def test_cell_that_the_library_lacks_is_left_out_on_any_row_naming_it(tmp_path, corners, key):
     row = (3, key, "not characterised")
     found = cells_of(tmp_path, corners, [row], without=[MUX2I])
@@ -634,10 +634,12 @@ def test_cell_that_the_library_lacks_is_left_out_on_any_row_naming_it(tmp_path, 
     assert found.problems == [] and found.row is None
 
 
-@pytest.mark.parametrize("key, left_out", [(f"ci:liberty:{MUX2I}/tt/present", True),
+@pytest.mark.parametrize("key, left_out", [(f"snag:liberty:{MUX2I}/tt/present", True),
+                                           (f"*:liberty:{MUX2I}/tt/present", True),
+                                           (f"ci:liberty:{MUX2I}/tt/present", False),
                                            (f"snag:liberty:{MUX2I}/*/present", False),
                                            ("*:liberty:*/tt/present", False),
-                                           (f"ci:liberty:{MUX2I}/tt_10y/present", False)])
+                                           (f"snag:liberty:{MUX2I}/tt_10y/present", False)])
 def test_only_an_exact_row_leaves_out_a_cell_that_the_library_holds(tmp_path, corners, key, left_out):
     found = cells_of(tmp_path, corners, [(3, key, "path gate missed")])
     assert (MUX2I in found.left_out) is left_out
@@ -654,7 +656,7 @@ def test_cell_that_the_library_lacks_without_a_row_is_a_problem(tmp_path, corner
         f"no cell {MUX2I}, and no row NAME:liberty:{MUX2I}/tt/present on pending"]
 
 
-@pytest.mark.parametrize("key", [f"ci:liberty:{NAND2}/tt/present", "ci:liberty:*/tt/present", None])
+@pytest.mark.parametrize("key", [f"snag:liberty:{NAND2}/tt/present", "*:liberty:*/tt/present", None])
 def test_support_cell_that_the_library_lacks_is_a_problem_whatever_the_rows(tmp_path, corners, key):
     rows = [] if key is None else [(3, key, "misses at tt")]
     found = cells_of(tmp_path, corners, rows, without=[NAND2])
@@ -664,12 +666,12 @@ def test_support_cell_that_the_library_lacks_is_a_problem_whatever_the_rows(tmp_
 
 
 def test_missing_library_needs_a_corner_row(tmp_path, corners):
-    found = liberty.corner_cells(corners["tt"], SET, tmp_path, [(3, f"ci:liberty:{MUX2I}/tt/present", "x")],
+    found = liberty.corner_cells(corners["tt"], SET, tmp_path, [(3, f"snag:liberty:{MUX2I}/tt/present", "x")],
                                  "pending")
     assert found.library is None and found.left_out == {}
     assert found.problems == [f"missing Liberty file {tmp_path / 'tt.lib'}, and no row NAME:liberty:tt/present "
                               f"on pending"]
-    row = (4, "ci:liberty:tt/present", "support cell failed")
+    row = (4, "snag:liberty:tt/present", "support cell failed")
     found = liberty.corner_cells(corners["tt"], SET, tmp_path, [row], "pending")
     assert found.problems == [] and found.row == row and found.left_out == {cell: row for cell in SET}
 
@@ -688,3 +690,51 @@ def test_garbled_library_fails(tmp_path, corners):
     path.write_text(path.read_text().replace("cell (", "cell ((", 1))
     with pytest.raises(SnagError, match=r"tt.lib:\d+"):
         liberty.corner_cells(corners["tt"], SET, folder, [])
+
+
+# ---------------------------------------------------------------------------
+# Rows of each configuration
+# ---------------------------------------------------------------------------
+# A row's NAME is the configuration it belongs to: ci (the CI sample), snag
+# (the whole library) or a pattern of both
+
+SCOPES = [("snag", False, True), ("ci", True, False), ("*", True, True), ("s*", False, True), ("plan", False, False)]
+
+
+@pytest.mark.parametrize("name, ci_out, library_out", SCOPES)
+def test_cell_row_leaves_a_cell_out_of_its_own_configuration(tmp_path, corners, name, ci_out, library_out):
+    rows = (f"{name}:liberty:{NAND}/tt/present  kit median: nand3b_1 25.01% at tt\n"
+            f"*:liberty:{MUX2I}/tt/present  not characterised in the cases\n")
+    ci = build([NAND, INV], [corners["tt"]], both_cells(tmp_path), tmp_path, rows)
+    assert (NAND in ci["tt"].missing, NAND in ci["tt"].cells) == (ci_out, not ci_out)
+    library = build([NAND, INV, MUX2I], [corners["tt"]], both_cells(tmp_path), tmp_path, rows)
+    assert (NAND in library["tt"].missing, NAND in library["tt"].cells) == (library_out, not library_out)
+
+
+@pytest.mark.parametrize("name, ci_out, library_out", SCOPES)
+def test_held_cell_leaves_the_corner_cells_of_its_own_configuration(tmp_path, corners, name, ci_out, library_out):
+    folder = library_folder(tmp_path)
+    rows = [(3, f"{name}:liberty:{NAND}/tt/present", "kit median: nand3b_1 25.01% at tt")]
+    ci = liberty.corner_cells(corners["tt"], [INV, NAND2, NAND], folder, rows)
+    library = liberty.corner_cells(corners["tt"], SET, folder, rows)
+    assert (NAND in ci.left_out, NAND in ci.present) == (ci_out, not ci_out)
+    assert (NAND in library.left_out, NAND in library.present) == (library_out, not library_out)
+
+
+@pytest.mark.parametrize("name, ci_out, library_out", SCOPES)
+def test_missing_cell_needs_a_row_of_its_own_configuration(tmp_path, corners, name, ci_out, library_out):
+    folder = library_folder(tmp_path, without=[NAND])
+    rows = [(3, f"{name}:liberty:*/tt/present", "not characterised")]
+    ci = liberty.corner_cells(corners["tt"], [INV, NAND2, NAND], folder, rows)
+    library = liberty.corner_cells(corners["tt"], SET, folder, rows)
+    assert (NAND in ci.left_out, bool(ci.problems)) == (ci_out, not ci_out)
+    assert (NAND in library.left_out, bool(library.problems)) == (library_out, not library_out)
+
+
+@pytest.mark.parametrize("name, ci_out, library_out", SCOPES)
+def test_corner_row_of_each_configuration(name, ci_out, library_out):
+    row = (3, f"{name}:liberty:tt/present", "support cell failed")
+    assert (liberty.corner_row([row], "tt", [INV, NAND]) == row) is ci_out
+    assert (liberty.corner_row([row], "tt", [INV, NAND, MUX2I]) == row) is library_out
+    # without cells, as snag map asks, a row of any configuration counts
+    assert liberty.corner_row([row], "tt") == row

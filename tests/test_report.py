@@ -113,9 +113,15 @@ def test_ci_section_keeps_the_library_section(tmp_path, monkeypatch):
     assert library == "\nKept library text.\n"
 
 
+def measured(monkeypatch):
+    """The measurement's subsection stands in a line; tests/test_reference_rule.py holds its tests."""
+    monkeypatch.setattr(report, "measurement_section", lambda corners, heading: [heading, "", "Measured.", ""])
+
+
 def test_library_section_keeps_the_ci_section(tmp_path, monkeypatch):
     signoff_run(tmp_path, monkeypatch, {"kit_median_error_tt_plain_pct": 21.5}, name="snag")
     monkeypatch.setattr(report, "commit", lambda: "abc1234")
+    measured(monkeypatch)
     report.reference("library", [INV, NAND, EBUFN], ["tt"])
     ci, library = sections_of((tmp_path / "reports" / "kit_median.md").read_text())
     assert ci.endswith("## 1. CI sample\n\nKept CI text.\n\n### 1.1 tt\n\nKept table.\n")
@@ -123,8 +129,9 @@ def test_library_section_keeps_the_ci_section(tmp_path, monkeypatch):
     assert "`build/signoff/snag/report.json`" in library
     assert "`signoff run signoff/snag.toml` at commit abc1234" in library
     assert "### 2.1 tt" in library and "pooled median error of 21.50% at tt" in library
-    # the disable tables stay with the CI sample
-    assert "Disable tables" not in library
+    # the disable tables stay with the CI sample, and the measurement of every cell with the library
+    assert "Disable tables" not in library and "Every characterised cell" not in ci
+    assert "### 2.2 Every characterised cell\n\nMeasured.\n" in library
 
 
 def test_missing_library_report_fails(tmp_path, monkeypatch):
@@ -896,6 +903,7 @@ LEFT_OUT = "library:corner:ss   ss misses the 25% bound: pooled median 26.1% at 
 
 def left_out_run(tmp_path, monkeypatch, figures, pending_text=LEFT_OUT):
     signoff_run(tmp_path, monkeypatch, figures, name="snag")
+    measured(monkeypatch)
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text(pending_text)
     report.reference("library", [INV, NAND], ["tt", "ss"])

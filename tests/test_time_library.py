@@ -28,11 +28,16 @@ GIT = ["git", "-c", "user.name=snag", "-c", "user.email=snag@localhost", "-c", "
 # python3 and signoff replaced on PATH by the stand-ins of tests/cases, so
 # that the flow and every report step finish at once.
 
-def time_library(tmp_path, fail=""):
+PENDING = "# open items\n*:spec:ring_cdm  not built\n"
+
+
+def time_library(tmp_path, fail="", **env):
     """(exit status, output, steps run, rows of the wall table) of one run."""
     root = tmp_path / "root"
     (root / "tests").mkdir(parents=True)
     (root / "reports").mkdir()
+    (root / "signoff").mkdir()
+    (root / "signoff" / "pending").write_text(PENDING)
     shutil.copy(ROOT / "tests" / "time_library", root / "tests" / "time_library")
     shutil.copy(ROOT / "reports" / "library_wall.csv", root / "reports" / "library_wall.csv")
     for command in (["init", "-q"], ["add", "."], ["commit", "-q", "-m", "case"]):
@@ -41,8 +46,9 @@ def time_library(tmp_path, fail=""):
     stubs = tmp_path / "bin"
     shutil.copytree(STUBS, stubs)
     log = tmp_path / "steps.log"
-    env = dict(os.environ, PATH=f"{stubs}:{os.environ['PATH']}", REAL_PYTHON=sys.executable,
-               STUB_FAIL=fail, STUB_LOG=str(log), TMPDIR=str(tmp_path))
+    outside = {key: value for key, value in os.environ.items() if key != "SNAG_CHAR_SEED"}
+    env = dict(outside, PATH=f"{stubs}:{os.environ['PATH']}", REAL_PYTHON=sys.executable,
+               STUB_FAIL=fail, STUB_LOG=str(log), TMPDIR=str(tmp_path), **env)
     done = subprocess.run(["bash", str(root / "tests" / "time_library"), "all"], cwd=root, env=env,
                           capture_output=True, text=True, timeout=60)
     work = WORK.search(done.stdout)
@@ -58,9 +64,16 @@ def copied(tmp_path):
                   if path.name != "library_wall.csv")
 
 
+FIRST_STAGE = ["run", "measure", "signoff run signoff/measure.toml --only reference", "reference-rule"]
+SIGN_OFF = re.compile(r"signoff run signoff/snag.toml -j \d+")
+
+
 def test_passing_run(tmp_path):
     status, output, steps, rows = time_library(tmp_path)
     assert status == 0, output
+    assert steps[:4] == FIRST_STAGE
+    assert SIGN_OFF.fullmatch(steps[4]) and steps[5] == "reference-rule --second-stage"
+    assert steps[6:9] == ["report cost --cells library", "report reference --cells library", "report release"]
     assert steps[-1] == "report path --cells library"
     assert rows[-1]["exit"] == 0 and rows[-1]["last_line"].startswith("SIGNOFF OPEN")
     assert len(rows) == len(report.read_library_wall(ROOT / "reports" / "library_wall.csv")) + 1
@@ -86,6 +99,98 @@ def test_failed_flow_stops_before_signoff(tmp_path):
     assert steps == ["run"]
     assert rows[-1]["exit"] == 3 and rows[-1]["last_line"] == "none" and rows[-1]["signoff_s"] is None
     assert copied(tmp_path) == []
+
+
+# ---------------------------------------------------------------------------
+# Measurement and leave-out rule
+# ---------------------------------------------------------------------------
+
+def pending_of(tmp_path):
+    return (tmp_path / "root" / "signoff" / "pending").read_text()
+
+
+def test_rows_of_the_first_stage_rebuild_before_signoff(tmp_path):
+    status, output, steps, rows = time_library(tmp_path, STUB_RULE_CHANGES="reference-rule")
+    assert status == 0, output
+    assert steps[:6] == FIRST_STAGE + ["liberty", "grade"]
+    assert SIGN_OFF.fullmatch(steps[6]) and steps[7] == "reference-rule --second-stage"
+    assert "rows changed, so snag liberty and snag grade again" in output
+    assert pending_of(tmp_path) == PENDING + "snag:liberty:stub/ss/present  kit median: from reference-rule\n"
+    assert "time_library: copied signoff/pending" in output
+
+
+def test_rows_of_the_second_stage_rebuild_and_sign_off_again(tmp_path):
+    status, output, steps, rows = time_library(tmp_path, STUB_RULE_CHANGES="reference-rule --second-stage")
+    assert status == 0, output
+    assert steps[:4] == FIRST_STAGE
+    assert steps[5:8] == ["reference-rule --second-stage", "liberty", "grade"]
+    assert SIGN_OFF.fullmatch(steps[4]) and SIGN_OFF.fullmatch(steps[8])
+    assert steps[9] == "report cost --cells library"
+    assert rows[-1]["exit"] == 0 and rows[-1]["signoff_s"] >= 0.4
+    assert "kit median: from reference-rule --second-stage" in pending_of(tmp_path)
+
+
+def test_unchanged_rows_keep_the_pending_list(tmp_path):
+    status, output, _, _ = time_library(tmp_path)
+    assert status == 0, output
+    assert pending_of(tmp_path) == PENDING and "copied signoff/pending" not in output
+
+
+def test_pool_that_misses_in_the_measurement_goes_on_to_the_rule(tmp_path):
+    status, output, steps, _ = time_library(tmp_path, STUB_SIGNOFF_FAIL="run signoff/measure.toml *")
+    assert status == 0, output
+    assert steps[:4] == FIRST_STAGE
+
+
+def test_measurement_that_signoff_cannot_run_stops_before_the_rule(tmp_path):
+    status, output, steps, rows = time_library(tmp_path, STUB_SIGNOFF_ERROR="run signoff/measure.toml *")
+    assert status == 2, output
+    assert steps == FIRST_STAGE[:3]
+    assert rows[-1]["exit"] == 2 and rows[-1]["last_line"] == "none"
+    assert copied(tmp_path) == []
+
+
+@pytest.mark.parametrize("step", ["measure", "reference-rule"])
+def test_failed_first_stage_stops_before_signoff(tmp_path, step):
+    status, output, steps, rows = time_library(tmp_path, fail=step)
+    assert status == 3, output
+    assert steps[-1] == step and not any(SIGN_OFF.fullmatch(line) for line in steps)
+    assert rows[-1]["exit"] == 3 and rows[-1]["signoff_s"] is None
+    assert copied(tmp_path) == []
+
+
+def test_failed_second_stage_fails_the_row(tmp_path):
+    # a corner left out whole stops the run, because signoff/snag.toml must drop its lib
+    status, output, steps, rows = time_library(tmp_path, fail="reference-rule --second-stage")
+    assert status == 3, output
+    assert steps[-1] == "reference-rule --second-stage"
+    assert rows[-1]["exit"] == 3 and rows[-1]["last_line"].startswith("SIGNOFF OPEN snag")
+    assert "stub: snag reference-rule --second-stage fails" in output
+    assert copied(tmp_path) == []
+
+
+def test_failed_signoff_still_applies_the_second_stage(tmp_path):
+    status, output, steps, rows = time_library(tmp_path, STUB_SIGNOFF_FAIL="run signoff/snag.toml *")
+    assert status == 1, output
+    assert steps[-1] == "reference-rule --second-stage"
+    assert rows[-1]["exit"] == 1 and rows[-1]["last_line"].startswith("SIGNOFF FAIL snag")
+
+
+def test_characterisation_seed(tmp_path):
+    seed = tmp_path / "seed"
+    (seed / "build" / "char" / "ss").mkdir(parents=True)
+    (seed / "build" / "char" / "ss" / "sky130_fd_sc_hd__fa_1.json").write_text("{}")
+    status, output, steps, _ = time_library(tmp_path, SNAG_CHAR_SEED=str(seed))
+    assert status == 0, output
+    assert f"time_library: build/char seeded from {seed}/build/char (1 JSON files)" in output
+    assert (tmp_path / "steps.log.char").read_text() == "build/char/ss/sky130_fd_sc_hd__fa_1.json\n"
+
+
+def test_missing_characterisation_seed_fails(tmp_path):
+    status, output, steps, _ = time_library(tmp_path, SNAG_CHAR_SEED=str(tmp_path / "none"))
+    assert status == 1, output
+    assert f"SNAG_CHAR_SEED={tmp_path / 'none'} holds no build/char" in output
+    assert steps == []
 
 
 def test_failed_path_gate_keeps_the_row_of_flow_and_signoff(tmp_path):

@@ -183,7 +183,8 @@ def test_missing_library_on_a_cell_row_alone_fails(tmp_path):
     assert "no row NAME:liberty:tt/present" in problems[0]
 
 
-@pytest.mark.parametrize("row", ["plan:liberty:tt/present corner not built"])
+@pytest.mark.parametrize("row", ["ci:liberty:tt/present corner not built",
+                                 "*:liberty:tt/present corner not built"])
 def test_missing_library_on_pending_list(tmp_path, row):
     tables, notes, problems = tristate.library_tables([EBUFN], [TT], tmp_path / "none",
                                                       pending_file(tmp_path, row + "\n"))

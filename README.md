@@ -12,7 +12,7 @@ This release builds the parts below.
 | threshold sweep of every device size | tt, ss, ff |
 | NBTI law and shift table | all eight corners |
 | aged netlists | all eight corners |
-| characterisation and Liberty, with non-unate arcs as one group per sense and ebufn_8's three-state arcs | the nine cells at all eight corners, of which the whole library's files leave out the ss corners, a2bb2o_4, and mux2i_1 at ff_vdm_10y (rows of `signoff/pending`) |
+| characterisation and Liberty, with non-unate arcs as one group per sense and ebufn_8's three-state arcs | the nine cells at all eight corners, of which the whole library's files leave out a2bb2o_4, mux2i_1 at ff_vdm_10y, and at a fresh corner whose kit median misses the cells that `snag reference-rule` leaves out (rows of `signoff/pending`) |
 | Yosys mapping of `tests/cases/designs/map.v` | every written library |
 | disable criterion search against the kit's ebufn_8 tables | tt, ss, ff |
 | three-state accuracy gate | every delay and slew table of ebufn_8's Z, at the external load |
@@ -32,7 +32,7 @@ and the flow on the CI sample, SNAG's own checks, the cost report, the tests and
 
     bash tests/run
 
-The main job took 81.8 minutes on 6 cores and 415.1 core-minutes at commit 78ffb9f (`reports/cost.md`, section 2). It leaves the ss corners out of the whole library's files, because the nine cells miss the kit median at ss (rows `library:corner:*` of `signoff/pending`), and it leaves out a2bb2o_4, and mux2i_1 at ff_vdm_10y, whose release paths miss the 10% path gate (rows `snag:liberty:*`). Its release sign-off is `signoff run signoff/snag.toml`, run after `snag run`, and its release paths are replayed by `snag path --cells library`. `bash tests/time_library` runs all three on a clean clone and times the first two.
+The main job took 81.8 minutes on 6 cores and 415.1 core-minutes at commit 78ffb9f (`reports/cost.md`, section 2). The kit-median leave-out rule of `snag reference-rule` decides which cells each fresh corner keeps (datasheet section 11.1), and a2bb2o_4, and mux2i_1 at ff_vdm_10y, whose release paths miss the 10% path gate, are left out (rows `snag:liberty:*` of `signoff/pending`). Its release sign-off is `signoff run signoff/snag.toml`, run after `snag run`, and its release paths are replayed by `snag path --cells library`. `bash tests/time_library` runs all three on a clean clone and times the first two.
 
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 
@@ -52,14 +52,16 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag path` | `build/path/paths.csv` and `stages.csv`, with OpenSTA's runs of `sta/path.tcl` and the replayed decks in `build/path/CORNER/PATH/`, and fails when a replayed path delay lies more than 10% from OpenSTA's arrival or a path cannot be timed, written or replayed |
 | `snag report path` | the section of `reports/path.md` for the cell set, and `reports/path.csv` (`path_library.csv` for the library), from the last `snag path` and `reports/findings.csv` |
 | `snag report cost` | the section of `reports/cost.md` for the cell set, with the timed runs of `reports/ci_wall.csv` for `--cells ci` and of `reports/library_wall.csv` for the library, whose total is compared with the budget of 300 core-minutes. It fails when ngspice's own peak of a batch is not under 400 MB |
-| `snag report reference` | the section of `reports/kit_median.md` for the cell set, from the last `signoff run signoff/ci.toml` for `--cells ci` and `signoff run signoff/snag.toml` for the library |
+| `snag measure` | `build/lib/measure/CORNER.lib` of tt, ss and ff with every characterised cell, whatever `signoff/pending` leaves out, and `build/lib/measure/measured.json` with the commit and each library's digest, for `signoff run signoff/measure.toml --only reference` |
+| `snag reference-rule` | the rows of `signoff/pending` whose reason starts with "kit median:", renewed by the kit-median leave-out rule (datasheet section 11.1) from `build/signoff/measure/` and, where it holds the rest, the last run of `signoff/snag.toml`; `--second-stage` requires that run. It prints what changed, and fails on a missing or garbled measurement and when `signoff/snag.toml` names a lib for a corner that the rows leave out, or none for one that they keep |
+| `snag report reference` | the section of `reports/kit_median.md` for the cell set, from the last `signoff run signoff/ci.toml` for `--cells ci` and `signoff run signoff/snag.toml` for the library, whose section also gives every cell's median from `signoff/measure.toml` and what the rule left out |
 | `snag report release` | `reports/release.md`, from `build/signoff/snag/report.json` and the output of `signoff run signoff/snag.toml` saved in `build/signoff/snag.log` |
-| `bash tests/time_library CORES` | a timed `snag run` and `signoff run signoff/snag.toml` of the whole library on a clean clone of HEAD, pinned to a taskset list (default `all`), then `snag path --cells library`, with a row of `reports/library_wall.csv` and the clone's findings, cost, kit median, release and path reports copied back. A report step that fails stops it with its exit status in the row, and no report is copied back |
+| `bash tests/time_library CORES` | a timed `snag run` and `signoff run signoff/snag.toml` of the whole library on a clean clone of HEAD, pinned to a taskset list (default `all`), with the measurement and both stages of `snag reference-rule` around the sign-off, then `snag path --cells library`, with a row of `reports/library_wall.csv` and the clone's findings, cost, kit median, release and path reports copied back, and `signoff/pending` when the rule changed it. A report step that fails stops it with its exit status in the row, and no report is copied back. `SNAG_CHAR_SEED=DIR` copies `DIR/build/char` into the clone first, so that unchanged batches are reused |
 | `snag criterion` | `reports/disable_criterion.md` and `.csv`, the search that chose the disable criterion (not part of `tests/run`) |
 | `snag pending` | prints `signoff/pending` and refuses an accuracy gate on it |
 | `snag bench ageing` | the ageing bench that signoff runs at every corner |
 
-`snag liberty` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on `signoff/pending`. A support cell (inv_1, buf_1, nand2_1) without a result leaves its whole corner out, which must then stand on the list as `NAME:liberty:CORNER/present`. Every later step takes the cells of a corner from `liberty.corner_cells`, by the rules of datasheet section 11. A graded cell that a library lacks is left out on any row that matches it, a wildcard too, and one that the library holds only on its exact row `NAME:liberty:CELL/CORNER/present`. `bash tests/time_ci 0,1` runs `.ci/run` on a clean clone of HEAD pinned to cores 0 and 1 (`all` for every core) and appends its wall time to `reports/ci_wall.csv`.
+`snag liberty` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on `signoff/pending`. A support cell (inv_1, buf_1, nand2_1) without a result leaves its whole corner out, which must then stand on the list as `NAME:liberty:CORNER/present`. Every later step takes the cells of a corner from `liberty.corner_cells`, by the rules of datasheet section 11. A row applies to the configuration that its NAME gives (`ci` the CI sample, `snag` the whole library, `*` both). A graded cell that a library lacks is left out on any row that matches it, a wildcard too, and one that the library holds only on its exact row `NAME:liberty:CELL/CORNER/present`. `bash tests/time_ci 0,1` runs `.ci/run` on a clean clone of HEAD pinned to cores 0 and 1 (`all` for every core) and appends its wall time to `reports/ci_wall.csv`.
 
 ## 3. Tools
 
