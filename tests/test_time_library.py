@@ -183,6 +183,8 @@ def test_characterisation_seed(tmp_path):
     status, output, steps, _ = time_library(tmp_path, SNAG_CHAR_SEED=str(seed))
     assert status == 0, output
     assert f"time_library: build/char seeded from {seed}/build/char (1 JSON files)" in output
+    assert "time_library: characterize: 72 of 72 cell corners written in 0.2 s, 0 batches run in ngspice and " \
+           "72 reused" in output
     assert (tmp_path / "steps.log.char").read_text() == "build/char/ss/sky130_fd_sc_hd__fa_1.json\n"
 
 
