@@ -601,6 +601,25 @@ corner in ``signoff/snag.toml``
 
 Cells are never removed one by one until the figure passes. The rows depend on the pool, so the CI sample can keep a cell at ss that the whole library leaves out. Each row gives the cell's own median, the pooled figure, the bound, and the configuration and commit of the measurement, and every other line of the list is kept as it stands. The second stage reads the pool of ``signoff/snag.toml`` at a corner only where it holds exactly the rest, the measured cells less those above the bound and those that other rows leave out, so a run made before the rows is not taken for the rest. ``snag reference-rule`` fails when the measurement is missing or garbled, when signoff's reference check did not reach a verdict, when the report is not of the libraries that ``snag measure`` wrote, and when ``signoff/snag.toml`` names a lib for a corner that the rows leave out or names none for one that they keep. A corner left out whole therefore stops the release run until its lib is dropped from ``signoff/snag.toml``. ``bash tests/time_library`` measures and applies the rule before the sign-off, and writes the libraries and grades again when the rows changed. After the sign-off it applies the second stage (``--second-stage``), and signs off again when that changes the rows.
 
+The rule was applied at commit f5cc847 to the characterisation of the whole-library run at commit 0ed3f26, copied from that run's tree. The measurement and the rule's outcome are given below, with each cell's own median in percent.
+
+================  =====  =====  =====
+Group             tt %   ss %   ff %
+================  =====  =====  =====
+pooled (signoff)  13.62  28.40  12.02
+ebufn_8           32.21  39.90  25.81
+fa_1              18.04  33.79  12.05
+o311ai_2          18.45  32.84  13.40
+a2bb2o_4          16.12  31.22  9.31
+mux2i_1           7.16   23.63  10.14
+buf_1             11.88  23.55  8.25
+nand3b_1          7.10   22.83  11.67
+inv_1             11.27  17.24  15.35
+nand2_1           6.26   15.93  13.40
+================  =====  =====  =====
+
+The tt and ff pools pass, so both corners keep every cell, ebufn_8 too at 32.21% and 25.81%. At ss ebufn_8, fa_1, o311ai_2 and a2bb2o_4 lie above the bound and are left out of ss, ss_cdm_10y and ss_vdm_10y on the rule's rows. ``signoff run signoff/snag.toml --only reference`` on the libraries written with those rows gave the rest (inv_1, buf_1, nand2_1, nand3b_1 and mux2i_1) 21.38% at ss, so the second stage kept the cell rows and the ss corners stay in the whole library. The CI sample keeps ebufn_8 at ss, where its own pool is 22.95%. These libraries hold one timing group per arc and sense, as this commit writes them, so the medians have to be measured again on the library with one group per side state (R41). The full sign-off of the whole library with the ss corners, its grading and its release paths at ss were not run.
+
 The tests below are kept as listed misses. CI reports them and does not fail on them.
 
 .. list-table::

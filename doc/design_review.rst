@@ -197,7 +197,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - The whole library missed the kit median at ss (28.40% pooled against 25%, with fa_1 at 33.79%, o311ai_2 32.84%, a2bb2o_4 31.22% and ebufn_8 39.90%), and the whole ss corner was left out, so no cell has findings at the hottest corner, also the five below the bound.
      - high
      - At a fresh corner whose pooled median misses, the cells whose own median exceeds the bound leave that corner and its aged corners on rows ``snag:liberty:CELL/CORNER/present``, ``signoff/snag.toml`` judges the rest, and only a second miss removes the corner on rows ``library:corner:CORNER``. ``snag reference-rule`` writes those rows, and never removes cells one by one (datasheet section 11.1). A row's NAME now selects its configuration, so a ``snag`` row leaves a cell out of the whole library and not out of the CI sample.
-     - ``tests/test_reference_rule.py``: ``test_cells_just_either_side_of_the_bound`` (24.99, 25.0 and 25.01% in both orders of the reference table), ``test_unequal_cells_in_both_orders``, ``test_pool_just_past_the_bound_misses``, ``test_pool_on_the_bound_passes``, ``test_pool_that_passes_keeps_a_cell_above_the_bound``, ``test_second_stage_that_passes_keeps_the_cell_rows``, ``test_second_stage_that_still_misses_leaves_the_whole_corner_out``, ``test_whole_corner_when_no_cell_lies_above_the_bound``, ``test_whole_corner_when_a_support_cell_lies_above_the_bound``, ``test_missing_or_garbled_measurement_fails`` and ``test_renewal_keeps_every_other_line_as_it_is``. ``tests/test_liberty.py``: ``test_cell_row_leaves_a_cell_out_of_its_own_configuration`` and the other tests of rows of each configuration. The release run's reference check at ss on the remaining cells has not been made yet.
+     - ``tests/test_reference_rule.py``: ``test_cells_just_either_side_of_the_bound`` (24.99, 25.0 and 25.01% in both orders of the reference table), ``test_unequal_cells_in_both_orders``, ``test_pool_just_past_the_bound_misses``, ``test_pool_on_the_bound_passes``, ``test_pool_that_passes_keeps_a_cell_above_the_bound``, ``test_second_stage_that_passes_keeps_the_cell_rows``, ``test_second_stage_that_still_misses_leaves_the_whole_corner_out``, ``test_whole_corner_when_no_cell_lies_above_the_bound``, ``test_whole_corner_when_a_support_cell_lies_above_the_bound``, ``test_missing_or_garbled_measurement_fails`` and ``test_renewal_keeps_every_other_line_as_it_is``. ``tests/test_liberty.py``: ``test_cell_row_leaves_a_cell_out_of_its_own_configuration`` and the other tests of rows of each configuration. On the characterisation of the run at 0ed3f26 the rule left ebufn_8, fa_1, o311ai_2 and a2bb2o_4 out of ss, and ``signoff run signoff/snag.toml --only reference`` gave the remaining five cells 21.38% at ss (datasheet section 11.1). The full release run with the ss corners has not been made yet.
    * - R37
      - The plan had the project write its own Magic extraction for the wired view, while ``signoff extract`` writes a flat C-only extraction of every kit cell in the schematic's port order, and its help states that other extractions differ from it by more than 5%.
      - medium
