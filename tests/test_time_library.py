@@ -34,19 +34,20 @@ PENDING = "# open items\n*:spec:ring_cdm  not built\n"
 def time_library(tmp_path, fail="", **env):
     """(exit status, output, steps run, rows of the wall table) of one run."""
     root = tmp_path / "root"
-    (root / "tests").mkdir(parents=True)
-    (root / "reports").mkdir()
-    (root / "signoff").mkdir()
-    (root / "signoff" / "pending").write_text(PENDING)
-    shutil.copy(ROOT / "tests" / "time_library", root / "tests" / "time_library")
-    shutil.copy(ROOT / "reports" / "library_wall.csv", root / "reports" / "library_wall.csv")
-    for command in (["init", "-q"], ["add", "."], ["commit", "-q", "-m", "case"]):
-        subprocess.run(GIT + command, cwd=root, check=True, capture_output=True)
+    if not root.exists():
+        (root / "tests").mkdir(parents=True)
+        (root / "reports").mkdir()
+        (root / "signoff").mkdir()
+        (root / "signoff" / "pending").write_text(PENDING)
+        shutil.copy(ROOT / "tests" / "time_library", root / "tests" / "time_library")
+        shutil.copy(ROOT / "reports" / "library_wall.csv", root / "reports" / "library_wall.csv")
+        for command in (["init", "-q"], ["add", "."], ["commit", "-q", "-m", "case"]):
+            subprocess.run(GIT + command, cwd=root, check=True, capture_output=True)
 
     stubs = tmp_path / "bin"
-    shutil.copytree(STUBS, stubs)
+    shutil.copytree(STUBS, stubs, dirs_exist_ok=True)
     log = tmp_path / "steps.log"
-    outside = {key: value for key, value in os.environ.items() if key != "SNAG_CHAR_SEED"}
+    outside = {key: value for key, value in os.environ.items() if key != "SNAG_LIBRARY_TREE"}
     env = dict(outside, PATH=f"{stubs}:{os.environ['PATH']}", REAL_PYTHON=sys.executable,
                STUB_FAIL=fail, STUB_LOG=str(log), TMPDIR=str(tmp_path), **env)
     done = subprocess.run(["bash", str(root / "tests" / "time_library"), "all"], cwd=root, env=env,
@@ -176,22 +177,31 @@ def test_failed_signoff_still_applies_the_second_stage(tmp_path):
     assert rows[-1]["exit"] == 1 and rows[-1]["last_line"].startswith("SIGNOFF FAIL snag")
 
 
-def test_characterisation_seed(tmp_path):
-    seed = tmp_path / "seed"
-    (seed / "build" / "char" / "ss").mkdir(parents=True)
-    (seed / "build" / "char" / "ss" / "sky130_fd_sc_hd__fa_1.json").write_text("{}")
-    status, output, steps, _ = time_library(tmp_path, SNAG_CHAR_SEED=str(seed))
+def test_kept_tree_keeps_its_build(tmp_path):
+    tree = tmp_path / "tree"
+    status, output, _, _ = time_library(tmp_path, SNAG_LIBRARY_TREE=str(tree))
     assert status == 0, output
-    assert f"time_library: build/char seeded from {seed}/build/char (1 JSON files)" in output
+    assert "kept tree" not in output
+    (tree / "build" / "char" / "ss").mkdir(parents=True)
+    (tree / "build" / "char" / "ss" / "sky130_fd_sc_hd__fa_1.json").write_text("{}")
+    (tree / "reports" / "library_wall.csv").write_text("edited\n")
+    (tree / "stray").write_text("")
+
+    status, output, _, _ = time_library(tmp_path, SNAG_LIBRARY_TREE=str(tree))
+    assert status == 0, output
+    assert re.search(rf"time_library: kept tree {tree} at \w+, its build/ kept", output)
     assert "time_library: characterize: 72 of 72 cell corners written in 0.2 s, 0 batches run in ngspice and " \
            "72 reused" in output
     assert (tmp_path / "steps.log.char").read_text() == "build/char/ss/sky130_fd_sc_hd__fa_1.json\n"
+    assert not (tree / "stray").exists()
 
 
-def test_missing_characterisation_seed_fails(tmp_path):
-    status, output, steps, _ = time_library(tmp_path, SNAG_CHAR_SEED=str(tmp_path / "none"))
+def test_kept_tree_that_is_no_clone_fails(tmp_path):
+    tree = tmp_path / "tree"
+    tree.mkdir()
+    status, output, steps, _ = time_library(tmp_path, SNAG_LIBRARY_TREE=str(tree))
     assert status == 1, output
-    assert f"SNAG_CHAR_SEED={tmp_path / 'none'} holds no build/char" in output
+    assert f"SNAG_LIBRARY_TREE={tree} is no clone" in output
     assert steps == []
 
 
