@@ -12,7 +12,7 @@ This release builds the parts below.
 | threshold sweep of every device size | tt, ss, ff |
 | NBTI law and shift table | all eight corners |
 | aged netlists | all eight corners |
-| characterisation and Liberty, with non-unate arcs as one group per sense and ebufn_8's three-state arcs | the nine cells at all eight corners, of which the whole library's files leave out a2bb2o_4, mux2i_1 at ff_vdm_10y, and at a fresh corner whose kit median misses the cells that `snag reference-rule` leaves out (rows of `signoff/pending`) |
+| characterisation and Liberty, with one timing group per side state (`when` and `sdf_cond`) where an arc has several, and ebufn_8's three-state arcs | the nine cells at all eight corners, of which the whole library's files leave out the cells that `snag reference-rule` takes out of a fresh corner whose kit median misses, and cells whose model misses a gate (rows of `signoff/pending`) |
 | Yosys mapping of `tests/cases/designs/map.v` | every written library |
 | disable criterion search against the kit's ebufn_8 tables | tt, ss, ff |
 | three-state accuracy gate | every delay and slew table of ebufn_8's Z, at the external load |
@@ -56,7 +56,7 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 | `snag reference-rule` | the rows of `signoff/pending` whose reason starts with "kit median:", renewed by the kit-median leave-out rule (datasheet section 11.1) from `build/signoff/measure/` and, where it holds the rest, the last run of `signoff/snag.toml`; `--second-stage` requires that run. It prints what changed, and fails on a missing or garbled measurement and when `signoff/snag.toml` names a lib for a corner that the rows leave out, or none for one that they keep |
 | `snag report reference` | the section of `reports/kit_median.md` for the cell set, from the last `signoff run signoff/ci.toml` for `--cells ci` and `signoff run signoff/snag.toml` for the library, whose section also gives every cell's median from `signoff/measure.toml` and what the rule left out |
 | `snag report release` | `reports/release.md`, from `build/signoff/snag/report.json` and the output of `signoff run signoff/snag.toml` saved in `build/signoff/snag.log` |
-| `bash tests/time_library CORES` | a timed `snag run` and `signoff run signoff/snag.toml` of the whole library on a clean clone of HEAD, pinned to a taskset list (default `all`), with the measurement and both stages of `snag reference-rule` around the sign-off, then `snag path --cells library`, with a row of `reports/library_wall.csv` and the clone's findings, cost, kit median, release and path reports copied back, and `signoff/pending` when the rule changed it. A report step that fails stops it with its exit status in the row, and no report is copied back. `SNAG_CHAR_SEED=DIR` copies `DIR/build/char` into the clone first, so that unchanged batches are reused |
+| `bash tests/time_library CORES` | a timed `snag run` and `signoff run signoff/snag.toml` of the whole library on a clean clone of HEAD, pinned to a taskset list (default `all`), with the measurement and both stages of `snag reference-rule` around the sign-off, then `snag path --cells library`, with a row of `reports/library_wall.csv` and the clone's findings, cost, kit median, release and path reports copied back, and `signoff/pending` when the rule changed it. A report step that fails stops it with its exit status in the row, and no report is copied back. `SNAG_LIBRARY_TREE=DIR` runs in `DIR` instead, a clone kept from an earlier run and brought to HEAD with its `build/` kept, so that unchanged batches are reused. A copy of `build/char` in a new clone is never reused, because a batch's key holds the absolute paths of the files that its deck includes |
 | `snag criterion` | `reports/disable_criterion.md` and `.csv`, the search that chose the disable criterion (not part of `tests/run`) |
 | `snag pending` | prints `signoff/pending` and refuses an accuracy gate on it |
 | `snag bench ageing` | the ageing bench that signoff runs at every corner |
@@ -65,6 +65,6 @@ The steps of `snag run` can also be run one at a time, in the order below, each 
 
 ## 3. Tools
 
-The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI sample) and `signoff/snag.toml` (the whole library, with the committed sample `liberty/ff_vdm_10y/sky130_fd_sc_hd__o311ai_2.lib`), both on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, `snag map` runs Yosys with its built-in ABC, `snag grade` runs `sta/dcalc.tcl` in OpenSTA and `snag path` runs `sta/path.tcl`. The plot of `snag grade` needs matplotlib, which the package installs. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
+The flow needs Python 3.11 or later, ngspice and the sky130A PDK in `$PDK_ROOT`. The project also needs the sign-off tool `signoff`, which it configures in `signoff/ci.toml` (the CI sample) and `signoff/snag.toml` (the whole library, with the committed sample `liberty/ff_cdm_10y/sky130_fd_sc_hd__o311ai_2.lib`), both on top of the locked specification `signoff/snag.limits.toml`. signoff reads the Liberty files with OpenSTA (`sta`) and Yosys, `snag map` runs Yosys with its built-in ABC, `snag grade` runs `sta/dcalc.tcl` in OpenSTA and `snag path` runs `sta/path.tcl`. The plot of `snag grade` needs matplotlib, which the package installs. The tool check of `.ci/run` also asks for `patch` and for Magic, which the wired view will need.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts it, but it is not a sign-off. The ring rows of the specification fail until the ring bench is built, so this release cannot end in `SIGNOFF PASS`. Two more rows hold the arcs items of ebufn_8's Z delay and slew tables, because signoff drives a three-state output's load index as the external load while SNAG's index is the total net capacitance, as OpenSTA's is. `snag tristate` checks those tables in its place.
