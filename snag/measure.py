@@ -344,16 +344,25 @@ def row_line(key, reason):
     return f"{key:<42}  {reason}\n"
 
 
+def without_commit(reason):
+    """A row's reason with the commit of its measurement taken out."""
+    return re.sub(rf"\({re.escape(str(MEASURE_CONFIG))} at [^)]*\)", "", reason)
+
+
 def renew(path, new_rows):
     """Replace the rule's rows of a pending list, keeping every other line as it is.
 
-    The new rows take the place of the first old one, or go at the end.
+    The new rows take the place of the first old one, or go at the end. A
+    row whose figures are unchanged keeps the commit that first measured
+    them, so that a release run with equal figures leaves the list as it is.
     Returns (added, removed, renewed) keys.
     """
     path = Path(path)
     pending.read(path)
     lines = path.read_text().splitlines(keepends=True)
     old = dict(split(line) for line in lines if owned(line))
+    new_rows = [(key, old[key] if key in old and without_commit(old[key]) == without_commit(reason) else reason)
+                for key, reason in new_rows]
     kept = [line for line in lines if not owned(line)]
     at = next((k for k, line in enumerate(lines) if owned(line)), None)
     at = len(kept) if at is None else sum(not owned(line) for line in lines[:at])

@@ -441,9 +441,11 @@ def library_cost_section(rows, timed, wall):
                         detail),
         "",
         f"The whole library took {totals_line(rows)}. {budget_sentence(whole / 60)} {share_sentence(rows)} "
-        f"The largest ngspice process took {largest.memory_mb:.0f} MB ({largest.cell} at {largest.corner}).",
+        f"The largest ngspice process took {largest.memory_mb:.0f} MB ({largest.cell} at {largest.corner}). "
+        f"{reuse_sentence(rows)}",
         "",
-        f"Timed runs of `snag run` and `signoff run signoff/snag.toml` on a clean clone with an empty HOME, "
+        f"Timed runs of `snag run` and `signoff run signoff/snag.toml` with an empty HOME, on a clean clone or "
+        f"a kept tree (`SNAG_LIBRARY_TREE`), whose reused batches take no time, "
         f"from `{wall}`, which `bash tests/time_library CORES` appends to, are given below. Times are wall "
         f"minutes.",
         "",

@@ -333,6 +333,37 @@ def test_second_run_changes_nothing(root, capsys):
     assert "snag reference-rule: signoff/pending unchanged" in capsys.readouterr().out
 
 
+def measured_at(root, commit):
+    stamp = root / "build" / "lib" / "measure" / measure.STAMP
+    stamp.write_text(json.dumps({**json.loads(stamp.read_text()), "commit": commit}))
+
+
+def test_equal_figures_keep_the_commit_that_measured_them(root, capsys):
+    measurement(root)
+    apply()
+    before = (root / "signoff" / "pending").read_bytes()
+    measurement(root)
+    measured_at(root, "fed9876")
+    capsys.readouterr()
+    apply()
+    assert (root / "signoff" / "pending").read_bytes() == before
+    assert "snag reference-rule: signoff/pending unchanged" in capsys.readouterr().out
+    assert all("at abc1234)" in reason for _, reason in owned(root))
+
+
+def test_changed_figure_renews_its_rows_with_the_new_commit(root):
+    measurement(root)
+    apply()
+    measurement(root, with_cells(POOLS, "ss", 28.40, ebufn_8=39.91))
+    measured_at(root, "fed9876")
+    apply()
+    reasons = dict(owned(root))
+    for key in cell_keys("ebufn_8"):
+        assert "ebufn_8 39.91% at ss" in reasons[key] and "at fed9876)" in reasons[key]
+    for key in cell_keys("fa_1"):
+        assert "at abc1234)" in reasons[key]
+
+
 def test_rows_go_at_the_end_of_a_list_without_them(root):
     path = root / "signoff" / "pending"
     path.write_text("# no rule rows\n*:spec:ring_cdm  not built")

@@ -940,3 +940,15 @@ def test_corners_left_out_are_listed(tmp_path):
     assert "| library:corner:ss | kit median at ss is 28.40% for the nine cells |" in re.sub(" +", " ", text)
     (tmp_path / "none").mkdir()
     assert "No row of" in release_text(tmp_path / "none")
+
+
+def test_library_cost_counts_reused_batches(tmp_path, monkeypatch):
+    text = library_run(tmp_path, monkeypatch, {("tt", FA): 1200.0, ("tt", INV): 600.0})
+    _, library = sections_of(text)
+    assert "All 6 batches were run in ngspice by this flow run, none reused." in library
+    char_result(tmp_path, "tt", INV, core_seconds=600.0, model_loads=2, model_load_seconds=0.5, transients=100,
+                peak_memory_mb=50.0, reused=3)
+    report.cost("library", [FA, INV], ["tt"], tmp_path / "library_wall.csv")
+    _, library = sections_of((tmp_path / "reports" / "cost.md").read_text())
+    assert "3 of 6 batches were reused from an earlier run, so their cost is that of the run that made them." \
+        in library
