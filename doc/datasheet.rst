@@ -21,7 +21,7 @@ Step                      Reads                                       Writes
 ``snag grade``            fresh and aged Liberty, ``grade.v``         ``reports/findings.*``
 ========================  ==========================================  ======================================
 
-This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. At a fresh corner whose kit median misses, the cells above the bound are left out of the written library by the rule of section 11.1, and so are a2bb2o_4 and mux2i_1 at ff_vdm_10y, whose timed paths miss the 10% path gate (section 10.1). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, and grades it on ``grade.v`` reduced to its cells. The studies not built yet stand on ``signoff/pending``.
+This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. At a fresh corner whose kit median misses, the cells above the bound are left out of the written library by the rule of section 11.1, which takes ebufn_8, a2bb2o_4, fa_1 and o311ai_2 out of the ss corners, and o311ai_2 is left out of ff_vdm_10y, where one table entry between grid points misses signoff's arcs check (section 8.2). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, and grades it on ``grade.v`` reduced to its cells. The studies not built yet stand on ``signoff/pending``.
 
 Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag tristate`` holds every delay and slew table of a three-state output to direct runs (section 7.1). ``snag grade`` runs last in CI, after the sign-off run, and prints the findings of section 9. Its verdicts gate nothing, but a missing library, table or OpenSTA report fails it.
 
@@ -162,7 +162,7 @@ ff_vdm_10y    ff       1.95        −40        10 y, VDM factor 3
 7. Characterisation method
 ==========================
 
-Every sensitising side state of an arc is simulated, and a timing group without ``when`` holds at each grid point the slowest of them. Each grid point is one transient in which the input makes both edges. One ngspice process holds one cell at one corner, loads the models once and steps through the side states and grid points with ``alterparam`` and ``reset``. Every run loads the PDK's own ngspice settings (``libs.tech/ngspice/spinit``).
+Every sensitising side state of an arc is simulated. An arc with one sensitising state for each output edge is written as one timing group without ``when``, as are the three-state arcs of ebufn_8, where each level of A gives its own edge. An arc with several states gets one group per state, with that state's sense, its ``when`` and the matching ``sdf_cond``, for unate and non-unate arcs alike (a2bb2o_4 A1_N to X has three groups of one sense, fa_1 A to SUM four of two senses). Nothing is simulated for this beyond the states that were run anyway. The read-back check matches each ``when`` to exactly one sensitising state of the arc as a Boolean function and refuses any other. OpenSTA takes the group of the state that constant side inputs select, so a timed path with tied side inputs uses the table of its own state (section 10.1). signoff's reference check pairs every group with the kit's single table of the arc, so a fast state counts against the kit as much as the slowest, and the kit medians of section 11.1 are measured on the library as written. Each grid point is one transient in which the input makes both edges. One ngspice process holds one cell at one corner, loads the models once and steps through the side states and grid points with ``alterparam`` and ``reset``. Every run loads the PDK's own ngspice settings (``libs.tech/ngspice/spinit``).
 
 A batch writes ``result.json`` in its run folder, and a later run reuses it when its key is unchanged. The key is a digest of what ngspice reads and of the code that writes the deck and reads its output, as listed below. Comment lines and the deck's title never enter it, so the provenance lines of the generated netlists and aged model copies (command and commit) do not run a batch again, while a changed ``delvto`` digit or device line does (``tests/test_batch.py``). ``.ci/run`` empties ``build/char`` first, so every landing runs every batch in ngspice.
 
@@ -332,97 +332,104 @@ The second calculations of the grading were printed by the tests' own functions 
 8.2 Whole library
 -----------------
 
-The whole library was built and signed off by ``bash tests/time_library 2-7`` on a clean clone at commit 78ffb9f with an empty HOME, on 6 cores, as written to ``reports/library_wall.csv`` and ``reports/cost.md`` (section 2). ``snag run`` with no options took 81.8 minutes and exited 0, and ``signoff run signoff/snag.toml`` took 1.3 minutes and ended ``SIGNOFF OPEN``. Its ``snag path --cells library`` failed the path gate on a2bb2o_4 at all five corners and on mux2i_1 at ff_vdm_10y (section 10.1), so both are left out on rows of ``signoff/pending``. The release was then made again in the same clone at commit d36cd3c, which holds those rows. ``snag run`` characterised the five aged corners afresh, because the aged model files name the commit that wrote them, and took the fresh corners from the run at 78ffb9f, whose batches it found unchanged. ``signoff run signoff/snag.toml`` ended ``SIGNOFF OPEN`` again, and ``snag path --cells library`` passed at commit 14d9220, whose flow code is that of d36cd3c. The 72 characterisation results of this second release equal those of the run at commit c0080cf apart from their cost. ``reports/release.md``, ``reports/findings.md``, section 2 of ``reports/kit_median.md`` and section 2 of ``reports/path.md`` come from that second release.
+The release of this version was made by ``SNAG_LIBRARY_TREE=/work/rel/snag bash tests/time_library 2-7`` at commit 1ae3c9c, on 6 cores with an empty HOME, as written to ``reports/library_wall.csv``. It ran in a tree kept from ``snag run --no-grade`` at commit 0ed3f26 on the same cores, which ran all 193 batches of the nine cells at the eight corners in ngspice in 104.3 minutes. At 1ae3c9c ``snag run`` found every batch unchanged and reused all 193, so the flow took 1.7 minutes, and the per-state groups of section 7 were written from the same results. ``signoff run signoff/snag.toml`` took 1.5 minutes and ended ``SIGNOFF OPEN``, and ``snag path --cells library`` passed every path at every corner (section 10.1). ``reports/release.md``, ``reports/findings.md``, section 2 of ``reports/kit_median.md``, section 2 of ``reports/path.md`` and section 2 of ``reports/cost.md`` come from this run. Two earlier runs of the same kept tree stopped at the sign-off. At 800ee82 the arcs check failed one item between grid points, o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 at ff_vdm_10y (−10.6 ps in the table, −8.571 ps in ngspice, 2.03 ps apart against 2 ps allowed), so o311ai_2 is left out of ff_vdm_10y on a row of ``signoff/pending`` that gives the error. At 826d0f7 the rebuilt check failed, because the committed sample was that same cell and corner, so the sample is now ``liberty/ff_cdm_10y/sky130_fd_sc_hd__o311ai_2.lib``, a cell with one group per side state.
 
-signoff's logic (44 items), reference (2), rebuilt (1) and faults (3) checks passed for the library at tt, ff and their aged corners. The liberty check passed 137 of 143 items, and the six that failed are the cells left out on their rows. The arcs check passed 1264 of 1326 items, and the 62 that failed are ebufn_8's Z delay and slew items on the two ``tool:`` rows. The spec check was open only on the two ring rows. The ageing bench swept every device size of the nine cells' netlists at all eight corners, and the four cells of this build add no size that the CI sample lacks (section 3). ``liberty/ff_vdm_10y/sky130_fd_sc_hd__o311ai_2.lib``, the one-cell library of ``snag liberty`` from the run at 78ffb9f, is the committed sample of this configuration, held by its ``[[rebuilt]]`` entry.
+signoff's logic (64 items), reference (3), rebuilt (1) and faults (3) checks passed for the library at all eight corners. The liberty check passed 209 of 222 items, and the 13 that failed are the cells left out on their rows, twelve by the kit-median rule at the ss corners and o311ai_2 at ff_vdm_10y. The arcs check passed 3010 of 3072 items, and the 62 that failed are ebufn_8's Z delay and slew items on the two ``tool:`` rows. The spec check was open only on the two ring rows. The ageing bench swept every device size of the nine cells' netlists at all eight corners.
 
-The kit median errors are given below. The tt and ff columns are signoff's figures from the sign-off run at d36cd3c, in which a2bb2o_4 is left out. The ss column and a2bb2o_4's row come from signoff's reference check with ``signoff/snag.toml`` as it stood at commit e69bc29, which still named the ss libraries and a2bb2o_4, run on libraries written from the characterisation of the run at c0080cf, whose results equal those of this release. The per-cell and edge medians are taken from signoff's reference tables as in section 8.1.
+The kit median errors of this release are given below, as measured by ``signoff run signoff/measure.toml --only reference`` on libraries of all nine cells with one group per side state (section 11.1). The pooled row of the rest is signoff's figure from the sign-off run, whose ss libraries leave out the four cells above the bound.
 
-================  =====  =====  =====
-Group             tt %   ss %   ff %
-================  =====  =====  =====
-pooled (signoff)  12.97  28.40  12.45
-mux2i_1           7.16   23.63  10.14
-a2bb2o_4          16.12  31.22  9.31
-fa_1              18.04  33.79  12.05
-o311ai_2          18.45  32.84  13.40
-ebufn_8           32.21  39.90  25.81
-nand3b_1          7.10   22.83  11.67
-inv_1             11.27  17.24  15.35
-buf_1             11.88  23.55  8.25
-nand2_1           6.26   15.93  13.40
-output rising     11.01  21.74  13.35
-output falling    15.21  33.96  11.59
-================  =====  =====  =====
+==========================  =====  =====  =====
+Group                       tt %   ss %   ff %
+==========================  =====  =====  =====
+pooled, nine cells          17.79  32.03  11.68
+pooled, library as written  17.79  21.64  11.68
+mux2i_1                     8.14   24.69  10.39
+a2bb2o_4                    16.98  32.35  9.67
+fa_1                        20.85  36.31  13.94
+o311ai_2                    24.85  35.52  10.70
+ebufn_8                     32.21  39.90  25.81
+nand3b_1                    7.10   22.83  11.67
+inv_1                       11.27  17.24  15.35
+buf_1                       11.88  23.55  8.25
+nand2_1                     6.26   15.93  13.40
+==========================  =====  =====  =====
 
-The pooled ss figure and the ss edge medians are those of the nine cells, and the pooled tt and ff figures were 13.62% and 12.02% with a2bb2o_4 (run at c0080cf). The nine cells miss the specification's 25% at ss by 3.40 points. fa_1, o311ai_2 and a2bb2o_4 lie above 30% there, and the falling outputs at 33.96%. The bound is not eased. In that release ss, ss_cdm_10y and ss_vdm_10y were left out of the whole library's files and of ``signoff/snag.toml``, so the findings of section 9 cover the other three aged corners. The CI sample keeps ss at 22.95%. The leave-out rule of section 11.1 now takes the place of that decision, and ``signoff/snag.toml`` names the ss libraries again.
+Splitting the states raised the pooled tt figure from 13.62% to 17.79% and the ss figure from 28.40% to 32.03% (nine cells, run at c0080cf against this release), because every state's table is now compared with the kit's single table of the arc, so a fast state counts against the kit as much as the slowest (R41). o311ai_2 moved most, from 18.45% to 24.85% at tt, because its B1 and C1 arcs have seven states each. The cells of the CI sample are unchanged. At ss the nine cells miss the bound of 25%, so the rule leaves out ebufn_8, a2bb2o_4, fa_1 and o311ai_2, whose own medians lie above it, and the remaining five pass at 21.64%. The ss corners are therefore back in the whole library with those five cells. At tt and ff the pools pass and every cell is kept, ebufn_8 too at 32.21% and 25.81%, and o311ai_2 lies 0.15 points under the bound at tt and mux2i_1 0.31 points under it at ss. The CI sample keeps ebufn_8 at ss, where its own pool of five cells passes at 22.95%.
 
-The cost of the release run at 78ffb9f is given below by cell, over the eight corners, from ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
+The cost of the batches of this release, run at 0ed3f26, is given below by cell over the eight corners, from section 2 of ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
 
-========  ========  =======  ==========  ====================  ===========
-Cell      Core-min  Share %  Transients  Core-s per transient  Model loads
-========  ========  =======  ==========  ====================  ===========
-fa_1      210.1     50.6     19944       0.632                 19
-o311ai_2  76.3      18.4     32841       0.139                 25
-a2bb2o_4  67.7      16.3     11486       0.353                 17
-mux2i_1   30.7      7.4      10358       0.177                 23
-ebufn_8   11.8      2.8      4762        0.148                 21
-nand3b_1  9.5       2.3      5021        0.113                 23
-nand2_1   4.5       1.1      4046        0.066                 23
-buf_1     2.4       0.6      1311        0.106                 19
-inv_1     2.1       0.5      2159        0.056                 23
-total     415.1     100.0    91928       0.270                 193
-========  ========  =======  ==========  ====================  ===========
+========  ========  =======  ==========  ====================  ===========  =======
+Cell      Core-min  Share %  Transients  Core-s per transient  Model loads  Peak MB
+========  ========  =======  ==========  ====================  ===========  =======
+fa_1      277.7     53.1     19944       0.835                 19           68
+o311ai_2  94.8      18.1     32841       0.173                 25           71
+a2bb2o_4  79.6      15.2     11486       0.416                 17           50
+mux2i_1   34.9      6.7      10358       0.202                 23           38
+ebufn_8   15.1      2.9      4762        0.189                 21           32
+nand3b_1  11.7      2.2      5021        0.139                 23           32
+nand2_1   5.1       1.0      4046        0.074                 23           30
+buf_1     2.5       0.5      1311        0.114                 19           28
+inv_1     1.8       0.3      2159        0.049                 23           27
+total     523.2     100.0    91928       0.341                 193          71
+========  ========  =======  ==========  ====================  ===========  =======
 
-The whole library took 415.1 core-minutes, 115.1 over the plan's budget of 300, and 81.8 minutes on 6 cores against the plan's estimate of about 40 on 8. The same transients took 509.7 core-minutes and 83.0 minutes on all 8 cores at c0080cf, so the core-seconds of a transient depend on how busy the machine is. fa_1 dominates with 210.1 core-minutes (50.6%), as the plan expected, at 0.63 core-seconds per transient, eleven times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak memory reported was 170 MB (fa_1 at ff_cdm_10y), under the plan's 400 MB. That figure is the ru_maxrss of one ngspice process, which also counts the resident size of the Python process at the fork, so it bounds ngspice's own peak from above. Batches record ngspice's own "Maximum ngspice program size" from ``rusage`` instead, and ``snag report cost`` fails when a batch reaches 400 MB. ``test_second_calculation.py::test_peak_memory_of_a_run_against_ngspice_own`` sets the recorded figure beside the log's under a 300 MB Python parent. The whole library has not been run again with that figure.
+The whole library took 523.2 core-minutes, 223.2 over the plan's budget of 300, and 104.3 minutes on 6 cores against the plan's estimate of about 40 on 8. The same transients took 415.1 core-minutes and 81.8 minutes on 6 cores at 78ffb9f and 509.7 core-minutes on all 8 cores at c0080cf, so the core-seconds of a transient depend on how busy the machine is. At 0ed3f26 the two other cores ran test suites for most of the run. fa_1 dominates with 277.7 core-minutes (53.1%), as the plan expected, at 0.84 core-seconds per transient, seventeen times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak of ngspice's own "Maximum ngspice program size" was 71 MB (o311ai_2 at ff_cdm_10y), under the plan's 400 MB.
 
 9. Findings
 ===========
 
-``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``tests/cases/designs/grade.v`` places every cell once, each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). At each corner ``sta/dcalc.tcl`` times a copy of it in ``build/dcalc/CORNER/`` that keeps the graded instances of the cells graded there and every driver and load, so a subset run or a corner with a cell left out is timed on what its library holds. Each remaining cell sees the slews and loads of the whole design, and the CI sample gets the figures that ``grade_ci.v`` gave it (``tests/test_dcalc.py`` on the tt library of the CI flow). A non-unate arc (mux2i_1 S to Y, fa_1 A, B and CIN to SUM) is graded as one row per sense group, each with its ``when``, and report_dcalc prints each group as its own block. The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that passes through a stage holding a PMOS that drives an internal node gating another device ages on that node. It reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, sense group, edge and aged corner, with the plot ``reports/findings.png``.
+``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``tests/cases/designs/grade.v`` places every cell once, each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). At each corner ``sta/dcalc.tcl`` times a copy of it in ``build/dcalc/CORNER/`` that keeps the graded instances of the cells graded there and every driver and load, so a subset run or a corner with a cell left out is timed on what its library holds. Each remaining cell sees the slews and loads of the whole design, and the CI sample gets the figures that ``grade_ci.v`` gave it (``tests/test_dcalc.py`` on the tt library of the CI flow). An arc with several side states is graded as one row per group, each with its ``when``. report_dcalc prints the groups of one pin pair and sense as blocks with equal headers and in no stated order, so ``sta/dcalc.tcl`` walks the timing edges of each instance and prints each edge's condition before its delays, as OpenSTA writes it (``(!A2_N*B1)*!B2``). The reader matches that condition to the group's ``when`` as a Boolean function, and a condition that matches no group or two fails with the cell and pin. The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that passes through a stage holding a PMOS that drives an internal node gating another device ages on that node. It reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, group, edge and aged corner, with the plot ``reports/findings.png``.
 
-The figures below come from ``snag grade`` at the end of the second release of section 8.2 (commit d36cd3c), with D = 0.05. The ss corners were left out of the whole library in that release, so it was graded at tt_10y, ff_cdm_10y and ff_vdm_10y. a2bb2o_4 is left out at every corner and mux2i_1 at ff_vdm_10y (section 10.1), so they have no findings there. The worst row of each cell over its graded corners is given below, with its worst row at tt_10y where that is another. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same arc, group and edge in ``grade.v``.
+The figures below come from ``snag grade`` in the release run of section 8.2 (commit 1ae3c9c), with D = 0.05. The whole library is graded at all five aged corners. At ss_cdm_10y and ss_vdm_10y it holds inv_1, buf_1, nand2_1, nand3b_1 and mux2i_1, because the kit-median rule leaves the other four cells out of the ss corners (section 11.1), and o311ai_2 is left out of ff_vdm_10y (section 8.2). So 21 of the 30 pairs of a graded cell and an aged corner have findings, against 14 of 30 in the release at d36cd3c, which left out the ss corners, a2bb2o_4 and mux2i_1 at ff_vdm_10y. ``reports/findings.md`` holds 396 rows, of which 305 are not covered, 79 covered and 12 open (wired view). The worst row of each cell over its graded corners is given below, with its worst row at tt_10y where that is another. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same group and edge in ``grade.v``.
 
-========  ====================================  ==========  =======  ===============  ========  ========  =======  =========
-Cell      Arc, edge                             Corner      Worst %  At slew, load    Worst Δ   Median %  dcalc %  Margin ps
-========  ====================================  ==========  =======  ===============  ========  ========  =======  =========
-mux2i_1   S to Y when !A0&A1 rise               tt_10y      24.1     1.5 ns, 0.5 fF   220.3 ps  15.9      15.1     144.0
-fa_1      CIN to COUT rise                      ff_vdm_10y  52.8     10 ps, 99.8 fF   378.0 ps  23.7      33.4     341.8
-fa_1      A to SUM when (!B&!CIN)|(B&CIN) fall  tt_10y      16.3     1.5 ns, 0.5 fF   118.4 ps  12.5      11.9     77.7
-o311ai_2  C1 to Y rise                          ff_vdm_10y  81.1     1.5 ns, 0.5 fF   478.4 ps  49.0      43.0     415.2
-o311ai_2  C1 to Y rise                          tt_10y      27.2     1.5 ns, 0.5 fF   179.1 ps  14.0      11.8     99.7
-ebufn_8   TE_B to Z enable rise                 ff_vdm_10y  286.4    1.5 ns, 0.5 fF   634.8 ps  60.0      59.7     575.7
-ebufn_8   TE_B to Z enable rise                 tt_10y      53.9     1.5 ns, 0.5 fF   218.3 ps  15.5      14.8     142.2
-nand3b_1  B to Y rise                           ff_vdm_10y  78.2     1.5 ns, 0.5 fF   493.3 ps  49.0      48.2     428.9
-nand3b_1  B to Y rise                           tt_10y      24.8     1.5 ns, 0.5 fF   183.8 ps  14.3      13.7     103.0
-inv_1     A to Y rise                           ff_vdm_10y  75.8     1.12 ns, 0.5 fF  490.9 ps  49.4      46.5     426.5
-inv_1     A to Y rise                           tt_10y      27.3     1.5 ns, 0.5 fF   182.8 ps  14.2      13.1     102.3
-buf_1     A to X fall                           ff_vdm_10y  67.8     1.5 ns, 0.5 fF   203.8 ps  35.8      19.9     183.5
-buf_1     A to X fall                           tt_10y      21.4     1.5 ns, 0.5 fF   76.4 ps   8.4       5.1      56.3
-nand2_1   A to Y rise                           ff_vdm_10y  81.2     1.5 ns, 0.5 fF   491.5 ps  48.1      46.7     427.1
-nand2_1   A to Y rise                           tt_10y      27.7     1.5 ns, 0.5 fF   183.0 ps  14.1      13.2     102.5
-========  ====================================  ==========  =======  ===============  ========  ========  =======  =========
+========  ===============================  ==========  =======  ===============  ========  ========  =======  =========
+Cell      Arc, edge                        Corner      Worst %  At slew, load    Worst Δ   Median %  dcalc %  Margin ps
+========  ===============================  ==========  =======  ===============  ========  ========  =======  =========
+mux2i_1   S to Y when !A0&A1 rise          ff_vdm_10y  80.3     1.5 ns, 0.5 fF   637.0 ps  60.4      61.1     577.6
+mux2i_1   S to Y when !A0&A1 rise          tt_10y      24.1     1.5 ns, 0.5 fF   220.3 ps  15.9      15.1     144.0
+a2bb2o_4  B2 to X when A1_N&A2_N&B1 fall   ff_vdm_10y  69.6     1.5 ns, 0.5 fF   307.9 ps  44.9      44.2     277.5
+a2bb2o_4  B2 to X when A1_N&A2_N&B1 fall   tt_10y      19.6     1.5 ns, 0.5 fF   100.9 ps  11.6      11.3     73.8
+fa_1      CIN to SUM when !A&!B rise       ff_vdm_10y  53.1     10 ps, 99.7 fF   378.0 ps  30.6      33.7     341.1
+fa_1      CIN to SUM when A&B fall         tt_10y      17.1     1.5 ns, 0.5 fF   96.9 ps   10.4      9.2      66.5
+o311ai_2  C1 to Y when !A1&!A2&A3&B1 rise  tt_10y      28.7     1.5 ns, 0.5 fF   179.2 ps  14.2      12.0     99.8
+ebufn_8   TE_B to Z enable rise            ff_vdm_10y  286.4    1.5 ns, 0.5 fF   634.8 ps  60.0      59.7     575.7
+ebufn_8   TE_B to Z enable rise            tt_10y      53.9     1.5 ns, 0.5 fF   218.3 ps  15.5      14.8     142.2
+nand3b_1  B to Y rise                      ff_vdm_10y  78.2     1.5 ns, 0.5 fF   493.3 ps  49.0      48.2     428.9
+nand3b_1  B to Y rise                      tt_10y      24.8     1.5 ns, 0.5 fF   183.8 ps  14.3      13.7     103.0
+inv_1     A to Y rise                      ff_vdm_10y  75.8     1.12 ns, 0.5 fF  490.9 ps  49.4      46.5     426.5
+inv_1     A to Y rise                      tt_10y      27.3     1.5 ns, 0.5 fF   182.8 ps  14.2      13.1     102.3
+buf_1     A to X fall                      ff_vdm_10y  67.8     1.5 ns, 0.5 fF   203.8 ps  35.8      19.9     183.5
+buf_1     A to X fall                      tt_10y      21.4     1.5 ns, 0.5 fF   76.4 ps   8.4       5.1      56.3
+nand2_1   A to Y rise                      ff_vdm_10y  81.2     1.5 ns, 0.5 fF   491.5 ps  48.1      46.7     427.1
+nand2_1   A to Y rise                      tt_10y      27.7     1.5 ns, 0.5 fF   183.0 ps  14.1      13.2     102.5
+========  ===============================  ==========  =======  ===============  ========  ========  =======  =========
 
-The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. fa_1 is the exception: its worst percentage lies at the fastest slew and a large load (CIN to COUT rise at ff_vdm_10y), where most of the delay is that of its output inverter, whose aged PMOS pulls COUT up. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 118 ps to 456 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads.
+The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. fa_1 is the exception: its worst percentage lies at the fastest slew and a large load (CIN to SUM when !A&!B rise at ff_vdm_10y), where most of the delay is that of its output inverter, whose aged PMOS pulls SUM up. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 118 ps to 456 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads. The states of one arc do not age alike. a2bb2o_4's A1_N to X fall at ff_vdm_10y slows by 36.0% at worst in the state that the path ties (!A2_N&!B1&!B2), against 43.0% and 45.5% in the other two, and fa_1's B to SUM fall there by 26.8% and 33.2% in its two falling states. The groups of mux2i_1 and o311ai_2 lie within 2.6 percentage points of each other.
 
-A 5% derate leaves the arcs below uncovered at every graded corner, with the smallest and largest margin of each cell over the three corners. Every other row is covered, or reads open.
+The rows that a 5% derate leaves uncovered are counted below for each cell, at the tt and ff aged corners and at the ss aged corners, with the smallest and largest margin. Every other row is covered, or reads open.
 
-==========  ==========================================================================  ============  ================
-Cell        Arcs not covered at tt_10y, ff_cdm_10y and ff_vdm_10y                       Rows          Margin ps
-==========  ==========================================================================  ============  ================
-mux2i_1     A0, A1 and both S groups rise, S when A0&!A1 fall (tt_10y and ff_cdm_10y)   10 of 16      38.5 to 144.0
-fa_1        every arc, group and edge                                                   54 of 54      4.6 to 579.5
-o311ai_2    every rise (A1, A2, A3, B1, C1)                                             15 of 30      64.2 to 654.2
-ebufn_8     A to Z both edges, TE_B enable both edges, TE_B disable fall                15 of 18      1.2 to 575.7
-nand3b_1    A_N both edges, B and C rise                                                12 of 18      31.1 to 430.5
-inv_1       A to Y rise                                                                 3 of 6        65.9 to 426.5
-buf_1       A to X both edges                                                           6 of 6        38.4 to 342.2
-nand2_1     A and B rise                                                                6 of 12       66.3 to 428.5
-==========  ==========================================================================  ============  ================
+========  ==============================  ===========  ====  =============
+Cell      Graded corners                  Not covered  Open  Margin ps
+========  ==============================  ===========  ====  =============
+mux2i_1   tt_10y, ff_cdm_10y, ff_vdm_10y  21 of 36     3     38.5 to 577.6
+mux2i_1   ss_cdm_10y, ss_vdm_10y          13 of 24     3     2.8 to 158.4
+a2bb2o_4  tt_10y, ff_cdm_10y, ff_vdm_10y  72 of 72     0     3.3 to 597.3
+fa_1      tt_10y, ff_cdm_10y, ff_vdm_10y  108 of 108   0     2.1 to 579.5
+o311ai_2  tt_10y, ff_cdm_10y              34 of 68     0     64.1 to 167.4
+ebufn_8   tt_10y, ff_cdm_10y, ff_vdm_10y  15 of 18     3     1.2 to 575.7
+nand3b_1  tt_10y, ff_cdm_10y, ff_vdm_10y  12 of 18     0     31.1 to 430.5
+nand3b_1  ss_cdm_10y, ss_vdm_10y          6 of 12      2     6.7 to 113.3
+inv_1     tt_10y, ff_cdm_10y, ff_vdm_10y  3 of 6       0     65.9 to 426.5
+inv_1     ss_cdm_10y, ss_vdm_10y          2 of 4       0     10.8 to 116.6
+buf_1     tt_10y, ff_cdm_10y, ff_vdm_10y  6 of 6       0     38.4 to 342.2
+buf_1     ss_cdm_10y, ss_vdm_10y          3 of 4       1     5.3 to 110.9
+nand2_1   tt_10y, ff_cdm_10y, ff_vdm_10y  6 of 12      0     66.3 to 428.5
+nand2_1   ss_cdm_10y, ss_vdm_10y          4 of 8       0     8.9 to 117.2
+========  ==============================  ===========  ====  =============
 
-Covered at every graded corner are the single-stage falling outputs whose pull-down NMOS does not age: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1, and o311ai_2 A1, A2, A3, B1 and C1. Five rows read open (wired view): ebufn_8's TE_B to Z disable rise at each corner, and mux2i_1's S to Y when !A0&A1 fall at tt_10y and ff_cdm_10y, whose plain tables pass but whose arc passes through the S inverter. Both output edges of fa_1 age, because every arc of the cell passes through a first stage whose PMOS has aged, and its smallest margins are the SUM falls in the groups where SUM inverts its input (11.0 to 14.4 ps at tt_10y). a2bb2o_4 behaved alike in the run at c0080cf, where it was still graded: all 24 of its rows missed, the falls from the inverted inputs A1_N and A2_N by the least (10.1 and 10.7 ps at tt_10y).
+Covered at every graded corner are the falling outputs whose pull-down NMOS does not age and whose arc passes through one stage: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1 in all four groups, and o311ai_2 A1, A2, A3 and every B1 and C1 group. o311ai_2 misses on every rise. a2bb2o_4 and fa_1 miss on every group and edge, because every arc passes through a first stage whose PMOS has aged. Their smallest margins are falls at ff_cdm_10y: fa_1's B to SUM when A&!CIN (2.1 ps) and a2bb2o_4's A1_N to X when !A2_N&!B1&!B2 (3.3 ps). Twelve rows read open (wired view), because their plain tables pass and their arc passes through an internal stage: ebufn_8's TE_B to Z disable rise at tt_10y, ff_cdm_10y and ff_vdm_10y, mux2i_1's S to Y when !A0&A1 fall at all five aged corners and its S to Y when A0&!A1 rise at ss_vdm_10y, and nand3b_1's A_N to Y both edges and buf_1's A to X rise at ss_vdm_10y. At ss_vdm_10y (VDM factor 0.3) the uncovered rising outputs miss by 6.3 to 10.8 ps and buf_1's A to X fall by 5.3 ps, and at ss_cdm_10y the uncovered rows miss by 69 to 158 ps.
 
-The CI sample is graded in CI at all five aged corners, ss included. In its run at commit 0c87ba6 the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output at any graded corner of the whole library, nor any of the CI sample's at ss_vdm_10y.
+The CI sample is graded in CI at all five aged corners, ss included. In its run at commit 0c87ba6 the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output at any aged corner of the whole library or of the CI sample. The only rising rows of the whole library that are not "not covered" read open (wired view), at ss_vdm_10y.
 
 report_dcalc's slowdown in context lies near the grader's median, because the grading designs drive each arc at low input slews (18 to 106 ps in ``grade_ci.v``) and small loads, inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc in ``grade_ci.v`` at commit 0c87ba6, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
 
@@ -467,6 +474,8 @@ exponent_doubled            the time exponent n is doubled      pmos_shift_1e8s
 ==========================  ==================================  ===================
 
 SNAG's own checks run in CI beside it. ``snag tristate`` is the accuracy gate of the three-state output tables (section 7.1). ``snag map`` maps ``tests/cases/designs/map.v`` onto each written library with ABC, places buf_1 on the output that the design takes straight from an input, and requires a netlist of that library's cells only, which Yosys's ``sat`` then proves equal to the design with the cells built from their Liberty functions. A library without buf_1 or nand2_1 fails the check. A support cell that misses at a corner leaves the corner out of the written libraries, listed as ``NAME:liberty:CORNER/present``, and a graded cell that misses leaves only itself out. ``snag map`` fails when no library was mapped, as when every corner stands on the pending list, and when a mapped netlist holds no cells.
+
+The CI sample has no arc with several side states for one edge, so the per-state groups of section 7 are held in CI by a small library of their own. ``tests/test_states_library.py`` writes it from planted characterisation records with SNAG's own writer, in the planted order of the groups and in the reverse order: an a2bb2o_4 whose A1_N to X arc has three groups of one sense scaled 1.0, 1.5 and 1.2, and an fa_1 whose A to SUM arc has two groups of each sense, with every table value different. On a small design the report_dcalc reader matches every group in both orders, and each delay equals the bilinear value of its own group's table off the grid and no other group's. For each of the seven states a copy of the path design with the side inputs tied to that state is timed by OpenSTA with that state's table alone, and the deck that ``write_path_spice`` writes holds the side inputs at the levels of that group's ``when``. ``map.v`` maps onto both libraries. The test takes about 10 s.
 
 The two cost reductions are held exact by tests. ebufn_8 merged and unmerged (8 and 38 instances) gave equal delays and slews, within the six digits that the decks print, at one point of each arc at tt and tt_10y. The trimmed model include and the whole section gave equal drain currents for every swept size at tt, ss and ff at 15 bias points each.
 
@@ -557,12 +566,14 @@ ff_cdm_10y  −0.33%         nand3b_1, fall
 ff_vdm_10y  −0.67%         ebufn_8, rise
 ==========  =============  ==========================
 
-The release run replays all six paths of ``path.v`` at tt, ff and their aged corners (section 8.2). In the run at 78ffb9f the a2bb2o_4 path from a falling input missed the gate at all five corners, its replay 10.21% to 12.36% below OpenSTA's arrival, and so did the mux2i_1 path from a rising input at ff_vdm_10y (−11.77%). A unate arc's table holds its slowest side state at each point, as signoff's arcs check requires, while each path ties one state, and these two paths tie the fastest (design review R35). The paths keep their side states and the gate is not eased, so a2bb2o_4 and mux2i_1 at ff_vdm_10y are left out of the whole library on rows of ``signoff/pending`` that give the error. With them left out, every release path passed at commit 14d9220, the worst at −9.63% (mux2i_1 from a rising input at ff_cdm_10y), as section 2 of ``reports/path.md`` gives. The two cells can come back once their unate arcs are written with one ``when`` group per side state.
+The release run replays all six paths of ``path.v`` at every corner where its graded cell is kept (section 8.2). In the run at 78ffb9f the a2bb2o_4 path from a falling input missed the gate at all five corners of that library, its replay 10.21% to 12.36% below OpenSTA's arrival, and so did the mux2i_1 path from a rising input at ff_vdm_10y (−11.77%). Each unate arc was then written as one table holding its slowest side state, while each path ties one state, and these two paths tie the fastest (design review R35). With one group per side state (section 7), OpenSTA takes the group of the tied state. In the release run at 1ae3c9c every path passed at every corner, the worst at −2.62% (mux2i_1 from a rising input at ff_vdm_10y), as section 2 of ``reports/path.md`` gives. The a2bb2o_4 path lay within −1.18% to +1.28% at its five corners, and the mux2i_1 path within −2.62% to +1.34% at all eight.
+
+``read_design`` in ``snag/path.py`` refuses a path design in which a stage has more than one input on a net or a side input that is not tied to 0 or 1 in a level that passes the path. ``tests/test_states_library.py`` checks on the per-state unit library (section 10) that OpenSTA times each tied path with its own state's group and that the deck written by ``write_path_spice`` holds the side inputs at that group's levels.
 
 11. Open items
 ==============
 
-Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. A row applies to the configuration that its NAME gives, ``ci`` to the CI sample, ``snag`` to the whole library and a pattern such as ``*`` to every configuration that it matches, so a cell left out of the whole library stays in the CI sample. Rows whose reason starts with "kit median:" are written by ``snag reference-rule`` alone (section 11.1). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. A row ``NAME:liberty:CELL/CORNER/present`` that names a characterised graded cell exactly leaves that cell out of the corner's library, its findings and its path, as the rows of a2bb2o_4 and of mux2i_1 at ff_vdm_10y do for the whole library (section 10.1). A cell that failed to characterise is left out on any row that matches it, a wildcard such as ``ci:liberty:CELL/*/present`` included. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
+Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. A row applies to the configuration that its NAME gives, ``ci`` to the CI sample, ``snag`` to the whole library and a pattern such as ``*`` to every configuration that it matches, so a cell left out of the whole library stays in the CI sample. Rows whose reason starts with "kit median:" are written by ``snag reference-rule`` alone (section 11.1). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. A row ``NAME:liberty:CELL/CORNER/present`` that names a characterised graded cell exactly leaves that cell out of the corner's library, its findings and its path, as the kit-median rule's rows do at the ss corners (section 11.1) and the row of o311ai_2 at ff_vdm_10y does for its missed arcs item (section 8.2). A cell that failed to characterise is left out on any row that matches it, a wildcard such as ``ci:liberty:CELL/*/present`` included. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
 
 Every step that reads a library (grading, report_dcalc, ``snag tristate``, ``snag path`` and the reports) takes the cells of a corner from one function, ``liberty.corner_cells``, whose rules are given below.
 
@@ -601,24 +612,7 @@ corner in ``signoff/snag.toml``
 
 Cells are never removed one by one until the figure passes. The rows depend on the pool, so the CI sample can keep a cell at ss that the whole library leaves out. Each row gives the cell's own median, the pooled figure, the bound, and the configuration and commit of the measurement, and every other line of the list is kept as it stands. The second stage reads the pool of ``signoff/snag.toml`` at a corner only where it holds exactly the rest, the measured cells less those above the bound and those that other rows leave out, so a run made before the rows is not taken for the rest. ``snag reference-rule`` fails when the measurement is missing or garbled, when signoff's reference check did not reach a verdict, when the report is not of the libraries that ``snag measure`` wrote, and when ``signoff/snag.toml`` names a lib for a corner that the rows leave out or names none for one that they keep. A corner left out whole therefore stops the release run until its lib is dropped from ``signoff/snag.toml``. ``bash tests/time_library`` measures and applies the rule before the sign-off, and writes the libraries and grades again when the rows changed. After the sign-off it applies the second stage (``--second-stage``), and signs off again when that changes the rows.
 
-The rule was applied at commit f5cc847 to the characterisation of the whole-library run at commit 0ed3f26, copied from that run's tree. The measurement and the rule's outcome are given below, with each cell's own median in percent.
-
-================  =====  =====  =====
-Group             tt %   ss %   ff %
-================  =====  =====  =====
-pooled (signoff)  13.62  28.40  12.02
-ebufn_8           32.21  39.90  25.81
-fa_1              18.04  33.79  12.05
-o311ai_2          18.45  32.84  13.40
-a2bb2o_4          16.12  31.22  9.31
-mux2i_1           7.16   23.63  10.14
-buf_1             11.88  23.55  8.25
-nand3b_1          7.10   22.83  11.67
-inv_1             11.27  17.24  15.35
-nand2_1           6.26   15.93  13.40
-================  =====  =====  =====
-
-The tt and ff pools pass, so both corners keep every cell, ebufn_8 too at 32.21% and 25.81%. At ss ebufn_8, fa_1, o311ai_2 and a2bb2o_4 lie above the bound and are left out of ss, ss_cdm_10y and ss_vdm_10y on the rule's rows. ``signoff run signoff/snag.toml --only reference`` on the libraries written with those rows gave the rest (inv_1, buf_1, nand2_1, nand3b_1 and mux2i_1) 21.38% at ss, so the second stage kept the cell rows and the ss corners stay in the whole library. The CI sample keeps ebufn_8 at ss, where its own pool is 22.95%. These libraries hold one timing group per arc and sense, as this commit writes them, so the medians have to be measured again on the library with one group per side state (R41). The full sign-off of the whole library with the ss corners, its grading and its release paths at ss were not run.
+The rule's figures of the release run at commit 1ae3c9c are given in section 8.2. At ss the nine cells pooled 32.03%, and ebufn_8 (39.90%), fa_1 (36.31%), o311ai_2 (35.52%) and a2bb2o_4 (32.35%) lie above the bound, so they are left out of ss, ss_cdm_10y and ss_vdm_10y. ``signoff run signoff/snag.toml`` then gave the remaining five cells 21.64% at ss, so the second stage kept the corner. The rows name the measurement at commit daf752b, the first to give these figures on the library as it is written now, and the runs at 1ae3c9c measured the same figures and left the rows as they stood. A cell above the bound at a corner whose pool passes stays in with its own figure, as ebufn_8 does at tt (32.21%) and ff (25.81%) in the whole library and at every fresh corner of the CI sample, whose own pool at ss is 22.95%.
 
 The tests below are kept as listed misses. CI reports them and does not fail on them.
 

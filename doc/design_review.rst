@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, R33 and R34 from the first build of the whole library, and R35 from the first replay of the release paths. R36 to R39 came from a reading of the path-replay release with probes, and R40 to R44 from one reading of the requirements and the plan that followed it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, R33 and R34 from the first build of the whole library, and R35 from the first replay of the release paths. R36 to R39 came from a reading of the path-replay release with probes, and R40 to R44 from one reading of the requirements and the plan that followed it. R45 and R46 came from the release run of state-dependent timing. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -191,13 +191,13 @@ The table gives each finding with its severity, the fix and the test or run that
    * - R35
      - A unate arc is written as one table that holds its slowest side state at each point, as signoff's arcs check requires, while a timed path ties its side inputs to one state. The release paths tie a2bb2o_4 A1_N with A2_N, B1 and B2 low and mux2i_1 A0 with S and A1 low, which are the fastest states. At tt the a2bb2o_4 A1_N to X fall at the second slew and the smallest load is 108.2 ps with B1 and B2 low, 130.7 ps with B1 high and 150.2 ps with B2 high, which the table holds (characterisation of the release run at 78ffb9f). In the release run at 78ffb9f the replay of the a2bb2o_4 path from a falling input, whose a2bb2o_4 stage falls, lay 10.21% to 12.36% below OpenSTA's arrival at every corner of the whole library, and that of the mux2i_1 path from a rising input 11.77% below it at ff_vdm_10y.
      - high
-     - The paths keep their side states, and the 10% gate is not eased. a2bb2o_4 at its five corners and mux2i_1 at ff_vdm_10y are left out of the whole library's files, their findings and their paths, on rows ``snag:liberty:CELL/CORNER/present`` that give the error. A row that names a characterised graded cell exactly leaves it out (a wildcard row never does), and grading times the rest of ``grade.v`` without it. The cells can come back with state-dependent timing, one ``when`` group per side state, so that OpenSTA picks the tied state by constant propagation.
-     - The release run at 78ffb9f, in which the two paths missed, and the release made again at d36cd3c with the cells left out, in which ``snag path --cells library`` passed every other path at 14d9220, the worst at −9.63% (``reports/path.md``, section 2, and datasheet section 10.1). ``tests/test_liberty.py``: ``test_characterised_cell_named_on_a_row_is_left_out`` and ``test_characterised_cell_stays_without_a_row_naming_it``. ``tests/test_dcalc.py``: ``test_graded_cell_missing_on_an_exact_or_a_wildcard_row_is_taken_out_of_the_design``, ``test_only_an_exact_row_takes_out_a_cell_that_the_library_holds``, ``test_graded_cell_missing_without_its_row_fails`` and ``test_graded_design_keeps_the_graded_instances_of_its_cells``. ``tests/test_grade.py::test_graded_cell_left_out_by_each_kind_of_row`` grades, chooses the paths and writes the reports with one graded cell left out on an exact and on a wildcard row. ``tests/test_path.py``: ``test_graded_cell_left_out_removes_only_its_path`` and ``test_report_leaves_out_the_path_of_a_cell_on_its_row``.
+     - An arc with several sensitising states is written as one group per state, with its ``when`` and ``sdf_cond``, and the read-back check matches each ``when`` to exactly one state as a Boolean function (datasheet section 7). The paths keep their side states tied to constants, ``read_design`` refuses a path design whose side inputs are not tied in a passing level, and the findings beside a path take the group of each stage's tied state. The 10% gate is not eased.
+     - The release run at 1ae3c9c (``SNAG_LIBRARY_TREE=/work/rel/snag bash tests/time_library 2-7``), in which a2bb2o_4 is back at tt, ff and their aged corners and mux2i_1 at ff_vdm_10y, and every release path passed, the a2bb2o_4 path within −1.18% to +1.28% and the mux2i_1 path within −2.62% to +1.34% (``reports/path.md``, section 2, and datasheet section 10.1). ``tests/test_logic.py``: ``test_unate_arc_with_several_states_gets_a_group_per_state``, ``test_group_count_of_the_default_library`` and ``test_ci_sample_keeps_one_group_without_when``. ``tests/test_characterize.py``: ``test_each_side_state_keeps_its_own_tables`` (the slowest state changes between grid points) and ``test_single_state_arc_keeps_one_group_without_when``. ``tests/test_liberty.py``: ``test_one_group_for_each_side_state``, ``test_when_in_another_order_of_the_same_term_is_accepted``, ``test_when_that_is_not_one_sensitising_state_fails`` and ``test_read_back_refuses_a_when_that_is_not_its_state``. ``tests/test_grade.py``: ``test_same_sense_groups_are_graded_apart`` and ``test_groups_in_another_order_give_the_same_rows``. ``tests/test_states_library.py``: ``test_tied_path_is_timed_with_its_state_group`` and ``test_tied_deck_holds_the_side_levels_of_the_group_used``.
    * - R36
      - The whole library missed the kit median at ss (28.40% pooled against 25%, with fa_1 at 33.79%, o311ai_2 32.84%, a2bb2o_4 31.22% and ebufn_8 39.90%), and the whole ss corner was left out, so no cell has findings at the hottest corner, also the five below the bound.
      - high
      - At a fresh corner whose pooled median misses, the cells whose own median exceeds the bound leave that corner and its aged corners on rows ``snag:liberty:CELL/CORNER/present``, ``signoff/snag.toml`` judges the rest, and only a second miss removes the corner on rows ``library:corner:CORNER``. ``snag reference-rule`` writes those rows, and never removes cells one by one (datasheet section 11.1). A row's NAME now selects its configuration, so a ``snag`` row leaves a cell out of the whole library and not out of the CI sample.
-     - ``tests/test_reference_rule.py``: ``test_cells_just_either_side_of_the_bound`` (24.99, 25.0 and 25.01% in both orders of the reference table), ``test_unequal_cells_in_both_orders``, ``test_pool_just_past_the_bound_misses``, ``test_pool_on_the_bound_passes``, ``test_pool_that_passes_keeps_a_cell_above_the_bound``, ``test_second_stage_that_passes_keeps_the_cell_rows``, ``test_second_stage_that_still_misses_leaves_the_whole_corner_out``, ``test_whole_corner_when_no_cell_lies_above_the_bound``, ``test_whole_corner_when_a_support_cell_lies_above_the_bound``, ``test_missing_or_garbled_measurement_fails`` and ``test_renewal_keeps_every_other_line_as_it_is``. ``tests/test_liberty.py``: ``test_cell_row_leaves_a_cell_out_of_its_own_configuration`` and the other tests of rows of each configuration. On the characterisation of the run at 0ed3f26 the rule left ebufn_8, fa_1, o311ai_2 and a2bb2o_4 out of ss, and ``signoff run signoff/snag.toml --only reference`` gave the remaining five cells 21.38% at ss (datasheet section 11.1). The full release run with the ss corners has not been made yet.
+     - ``tests/test_reference_rule.py``: ``test_cells_just_either_side_of_the_bound`` (24.99, 25.0 and 25.01% in both orders of the reference table), ``test_unequal_cells_in_both_orders``, ``test_pool_just_past_the_bound_misses``, ``test_pool_on_the_bound_passes``, ``test_pool_that_passes_keeps_a_cell_above_the_bound``, ``test_second_stage_that_passes_keeps_the_cell_rows``, ``test_second_stage_that_still_misses_leaves_the_whole_corner_out``, ``test_whole_corner_when_no_cell_lies_above_the_bound``, ``test_whole_corner_when_a_support_cell_lies_above_the_bound``, ``test_missing_or_garbled_measurement_fails`` and ``test_renewal_keeps_every_other_line_as_it_is``. ``tests/test_liberty.py``: ``test_cell_row_leaves_a_cell_out_of_its_own_configuration`` and the other tests of rows of each configuration. In the release run at 1ae3c9c the nine cells pooled 32.03% at ss, the rule left ebufn_8, fa_1, o311ai_2 and a2bb2o_4 out of the ss corners, and the sign-off gave the remaining five 21.64%, so ss, ss_cdm_10y and ss_vdm_10y are back in the whole library with findings for inv_1, buf_1, nand2_1, nand3b_1 and mux2i_1 (datasheet sections 8.2, 9 and 11.1). ``tests/test_reference_rule.py``: ``test_equal_figures_keep_the_commit_that_measured_them`` and ``test_changed_figure_renews_its_rows_with_the_new_commit``.
    * - R37
      - The plan had the project write its own Magic extraction for the wired view, while ``signoff extract`` writes a flat C-only extraction of every kit cell in the schematic's port order, and its help states that other extractions differ from it by more than 5%.
      - medium
@@ -216,18 +216,18 @@ The table gives each finding with its severity, the fix and the test or run that
    * - R40
      - report_dcalc prints the ``when`` groups of one pin pair and sense as blocks with equal headers and in no stated order, and the reader refuses a second group of one sense, so per-state grading would stop ``snag grade``.
      - high
-     - Not built yet. ``sta/dcalc.tcl`` prints each timing edge's condition before its delays, and the reader matches it to the ``when`` as a Boolean function.
-     - Open with R35 on the rows ``snag:liberty:sky130_fd_sc_hd__a2bb2o_4/*`` and ``snag:liberty:sky130_fd_sc_hd__mux2i_1/ff_vdm_10y/present``, because per-state groups are not written yet.
+     - ``sta/dcalc.tcl`` walks the timing edges of each graded instance and prints each edge's pins and condition, as OpenSTA writes it, before its delays. ``snag/dcalc.py`` matches the condition to the group's ``when`` over the cell's inputs as a Boolean function, and fails with the cell and pin when it matches no group or two, and with file and line on a garbled condition or a missing edge line.
+     - ``tests/test_dcalc.py``: ``test_three_groups_of_one_sense_are_keyed_by_their_when``, ``test_every_state_group_matches_its_own_table_only``, ``test_swapped_states_are_caught``, ``test_groups_of_either_order_in_the_report_give_the_same_figures``, ``test_groups_of_either_order_in_the_library_give_the_same_figures``, ``test_sta_and_liberty_forms_compare_as_functions``, ``test_condition_that_matches_no_group_fails``, ``test_condition_that_matches_two_groups_fails``, ``test_garbled_condition_fails_with_file_and_line`` and ``test_edge_without_a_condition_of_a_state_group_fails``, on a saved report of three a2bb2o_4 A1_N groups scaled unequally. ``tests/test_states_library.py::test_dcalc_gives_every_group_its_own_table_value`` through OpenSTA in both group orders. ``snag grade`` in the release run at 1ae3c9c matched all 396 groups, edges and corners of the whole library (``reports/findings.md``).
    * - R41
      - signoff's reference check pairs every ``when`` group with the kit's single group of the arc, so the medians on which the ss leave-out was decided no longer hold once states are split (a2bb2o_4 A1_N to X fall at tt: −18.8, −29.3 and −41.5% for its three states).
      - medium
      - The kit medians are measured again on the library as written, with its per-state groups, before any leave-out: ``bash tests/time_library`` runs ``signoff/measure.toml`` and the rule after ``snag run`` and before the sign-off.
-     - ``tests/test_time_library.py``: ``test_passing_run`` and ``test_rows_of_the_first_stage_rebuild_before_signoff`` (order of the steps on stand-ins). The release run on the per-state library has not been made yet.
+     - ``tests/test_time_library.py``: ``test_passing_run`` and ``test_rows_of_the_first_stage_rebuild_before_signoff`` (order of the steps on stand-ins). The release run at 1ae3c9c measured the per-state library before the rule: tt 17.79%, ss 32.03% and ff 11.68% pooled over the nine cells, against 13.62%, 28.40% and 12.02% with one group per arc and sense (datasheet section 8.2).
    * - R42
      - A left-out cell's median is never measured again, so its row's figure goes stale, and a cell above the bound stays in wherever the pool passes (ebufn_8 at tt 32.21% and ff 25.81% in the CI sample), which the plan did not state.
      - medium
      - Every release run measures every characterised cell with signoff's reference check on ``signoff/measure.toml``, which holds them all, and each row of the rule carries the figure of that run and its commit. The datasheet states the pool dependence (section 11.1), and ``reports/kit_median.md`` section 2 gives every cell's own median at tt, ss and ff beside the pooled figure.
-     - ``tests/test_reference_rule.py``: ``test_libraries_hold_every_characterised_cell_whatever_the_rows``, ``test_missing_pool_leaves_out_the_cells_above_the_bound`` (a stale row is renewed with the new figure), ``test_section_gives_every_cell_and_what_the_rule_left_out`` and ``test_measurement_configuration_holds_every_cell_at_the_fresh_corners``.
+     - ``tests/test_reference_rule.py``: ``test_libraries_hold_every_characterised_cell_whatever_the_rows``, ``test_missing_pool_leaves_out_the_cells_above_the_bound`` (a stale row is renewed with the new figure), ``test_section_gives_every_cell_and_what_the_rule_left_out`` and ``test_measurement_configuration_holds_every_cell_at_the_fresh_corners``. The release run at 1ae3c9c measured all nine cells at tt, ss and ff on ``signoff/measure.toml`` (``reports/kit_median.md``, section 2.4), and its rows carry those figures.
    * - R43
      - A key over ngspice's inputs alone would keep results after a change of the code that renders decks or reads their output (settle tolerance, window check, energy formula), and a second CI run in one tree would run no ngspice.
      - medium
@@ -236,5 +236,15 @@ The table gives each finding with its severity, the fix and the test or run that
    * - R44
      - No arc of the CI sample has several side states for one edge, so ``when`` writing, OpenSTA and Yosys reading such groups, the report_dcalc matching and tied-path selection would first run in a release.
      - medium
-     - Not built yet. A unit test writes a small library with same-sense and mixed-sense ``when`` groups with SNAG's own writer.
-     - Open with R35 and R40 on the rows ``snag:liberty:sky130_fd_sc_hd__a2bb2o_4/*``.
+     - ``tests/test_states_library.py`` writes a small library with SNAG's own writer from planted records: a2bb2o_4 with three A1_N to X groups of one sense and fa_1 with A to SUM groups of both senses, every table value different, in both orders of the groups.
+     - ``tests/test_states_library.py`` in CI (about 10 s): ``test_library_holds_same_and_mixed_sense_groups_in_its_order``, ``test_dcalc_gives_every_group_its_own_table_value``, ``test_a2bb2o_4_groups_keep_their_planted_scales``, ``test_tied_path_is_timed_with_its_state_group`` and ``test_tied_deck_holds_the_side_levels_of_the_group_used`` for each of the seven states in both orders, and ``test_map_design_maps_onto_the_state_library``.
+   * - R45
+     - With one group per side state signoff's arcs check simulates each state's own table between grid points. o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 at ff_vdm_10y gives −10.6 ps at 1308 ps slew and 8.518 fF, where ngspice gives −8.571 ps, 2.03 ps apart against the 2 ps allowed. The delay crosses zero there, where the refinement floor of 1 ps stops adding points, and a table holding the slowest state did not show it.
+     - medium
+     - None yet. o311ai_2 is left out of ff_vdm_10y on the row ``snag:liberty:sky130_fd_sc_hd__o311ai_2/ff_vdm_10y/present``, which gives the error, until that arc's grid holds more points. The 2 ps bound is not eased.
+     - The arcs check of the release run at 800ee82, and the sign-off at 1ae3c9c without the cell at that corner (datasheet section 8.2).
+   * - R46
+     - A batch key holds the deck's text, and with it the absolute paths of the netlists that the deck includes, so a copy of ``build/char`` in a new clone runs every batch again. ``bash tests/time_library`` always cloned afresh, so a release with unchanged batches still took the full characterisation time.
+     - low
+     - ``SNAG_LIBRARY_TREE=DIR`` runs the release in a kept clone brought to HEAD with its ``build/`` kept. The key is left as it is, because a change of the deck code runs every batch again.
+     - ``tests/test_time_library.py``: ``test_kept_tree_keeps_its_build`` and ``test_kept_tree_that_is_no_clone_fails``. The release run at 1ae3c9c reused all 193 batches of the run at 0ed3f26 in the same tree.

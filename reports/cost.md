@@ -84,44 +84,48 @@ Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wa
 
 ## 2. Whole library
 
-Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at commit 78ffb9f.
+Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at commit 1ae3c9c. Peak memory is ngspice's own "Maximum ngspice program size" of each batch.
 
 The core-minutes of each cell at each corner are given below, with each cell's total and its share of the whole.
 
 | cell     | tt    | ss    | ff    | tt_10y | ss_cdm_10y | ss_vdm_10y | ff_cdm_10y | ff_vdm_10y | total | share (%) |
 |----------|-------|-------|-------|--------|------------|------------|------------|------------|-------|-----------|
-| inv_1    | 0.27  | 0.29  | 0.25  | 0.31   | 0.29       | 0.16       | 0.18       | 0.32       | 2.1   | 0.5       |
-| buf_1    | 0.26  | 0.23  | 0.53  | 0.27   | 0.23       | 0.11       | 0.25       | 0.49       | 2.4   | 0.6       |
-| nand2_1  | 0.66  | 0.51  | 0.73  | 0.66   | 0.54       | 0.29       | 0.36       | 0.77       | 4.5   | 1.1       |
-| nand3b_1 | 1.27  | 0.99  | 1.59  | 1.37   | 1.07       | 0.50       | 0.84       | 1.88       | 9.5   | 2.3       |
-| ebufn_8  | 1.54  | 1.24  | 2.03  | 1.67   | 1.37       | 0.79       | 0.91       | 2.24       | 11.8  | 2.8       |
-| mux2i_1  | 4.42  | 2.70  | 5.75  | 4.66   | 3.15       | 1.71       | 2.28       | 6.04       | 30.7  | 7.4       |
-| a2bb2o_4 | 8.32  | 7.80  | 11.82 | 8.99   | 8.44       | 4.88       | 5.11       | 12.40      | 67.7  | 16.3      |
-| fa_1     | 25.84 | 24.80 | 34.44 | 28.36  | 27.36      | 14.37      | 18.54      | 36.36      | 210.1 | 50.6      |
-| o311ai_2 | 10.87 | 8.78  | 12.99 | 11.03  | 9.37       | 3.84       | 5.78       | 13.61      | 76.3  | 18.4      |
-| total    | 53.44 | 47.35 | 70.12 | 57.32  | 51.83      | 26.64      | 34.25      | 74.10      | 415.1 | 100.0     |
+| inv_1    | 0.28  | 0.25  | 0.24  | 0.28   | 0.25       | 0.10       | 0.10       | 0.31       | 1.8   | 0.3       |
+| buf_1    | 0.30  | 0.21  | 0.50  | 0.30   | 0.27       | 0.14       | 0.26       | 0.56       | 2.5   | 0.5       |
+| nand2_1  | 0.73  | 0.58  | 0.82  | 0.80   | 0.70       | 0.25       | 0.35       | 0.83       | 5.1   | 1.0       |
+| nand3b_1 | 1.67  | 1.17  | 2.01  | 1.65   | 1.33       | 0.71       | 0.96       | 2.18       | 11.7  | 2.2       |
+| ebufn_8  | 2.18  | 1.64  | 2.41  | 1.90   | 1.80       | 0.92       | 1.32       | 2.88       | 15.1  | 2.9       |
+| mux2i_1  | 4.81  | 3.41  | 6.30  | 4.97   | 3.62       | 1.92       | 3.05       | 6.83       | 34.9  | 6.7       |
+| a2bb2o_4 | 9.85  | 9.15  | 13.73 | 10.26  | 9.87       | 5.32       | 6.87       | 14.59      | 79.6  | 15.2      |
+| fa_1     | 34.17 | 34.13 | 44.62 | 36.90  | 35.90      | 19.98      | 23.86      | 48.09      | 277.7 | 53.1      |
+| o311ai_2 | 12.90 | 10.58 | 15.89 | 12.97  | 11.52      | 5.47       | 8.32       | 17.16      | 94.8  | 18.1      |
+| total    | 66.89 | 61.14 | 86.53 | 70.03  | 65.27      | 34.81      | 45.09      | 93.45      | 523.2 | 100.0     |
 
 The model loads, transients and memory of each cell over all its corners are given below.
 
 | cell     | model loads | s per load | transients | core-s per transient | peak MB |
 |----------|-------------|------------|------------|----------------------|---------|
-| inv_1    | 23          | 0.18       | 2159       | 0.056                | 131     |
-| buf_1    | 19          | 0.17       | 1311       | 0.106                | 131     |
-| nand2_1  | 23          | 0.19       | 4046       | 0.066                | 148     |
-| nand3b_1 | 23          | 0.20       | 5021       | 0.113                | 148     |
-| ebufn_8  | 21          | 0.16       | 4762       | 0.148                | 155     |
-| mux2i_1  | 23          | 0.24       | 10358      | 0.177                | 169     |
-| a2bb2o_4 | 17          | 0.29       | 11486      | 0.353                | 168     |
-| fa_1     | 19          | 0.40       | 19944      | 0.632                | 170     |
-| o311ai_2 | 25          | 0.41       | 32841      | 0.139                | 169     |
+| inv_1    | 23          | 0.18       | 2159       | 0.049                | 27      |
+| buf_1    | 19          | 0.17       | 1311       | 0.114                | 28      |
+| nand2_1  | 23          | 0.19       | 4046       | 0.074                | 30      |
+| nand3b_1 | 23          | 0.20       | 5021       | 0.139                | 32      |
+| ebufn_8  | 21          | 0.19       | 4762       | 0.189                | 32      |
+| mux2i_1  | 23          | 0.23       | 10358      | 0.202                | 38      |
+| a2bb2o_4 | 17          | 0.31       | 11486      | 0.416                | 50      |
+| fa_1     | 19          | 0.41       | 19944      | 0.835                | 68      |
+| o311ai_2 | 25          | 0.46       | 32841      | 0.173                | 71      |
 
-The whole library took 24903.7 core-seconds (415.1 core-minutes) in 193 model loads (0.25 s each) and 91928 transients (about 0.270 core-s each). That is 115.1 core-minutes over the plan's budget of 300 core-minutes for the whole library. fa_1 dominates the cost, with 210.1 of 415.1 core-minutes (50.6%) in 19 model loads and 19944 transients. The plan expected it to take about half. The largest ngspice process took 170 MB (fa_1 at ff_cdm_10y).
+The whole library took 31391.4 core-seconds (523.2 core-minutes) in 193 model loads (0.26 s each) and 91928 transients (about 0.341 core-s each). That is 223.2 core-minutes over the plan's budget of 300 core-minutes for the whole library. fa_1 dominates the cost, with 277.7 of 523.2 core-minutes (53.1%) in 19 model loads and 19944 transients. The plan expected it to take about half. The largest ngspice process took 71 MB (o311ai_2 at ff_cdm_10y). 193 of 193 batches were reused from an earlier run, so their cost is that of the run that made them.
 
-Timed runs of `snag run` and `signoff run signoff/snag.toml` on a clean clone with an empty HOME, from `reports/library_wall.csv`, which `bash tests/time_library CORES` appends to, are given below. Times are wall minutes.
+Timed runs of `snag run` and `signoff run signoff/snag.toml` with an empty HOME, on a clean clone or a kept tree (`SNAG_LIBRARY_TREE`), whose reused batches take no time, from `reports/library_wall.csv`, which `bash tests/time_library CORES` appends to, are given below. Times are wall minutes.
 
-| commit  | cores | flow | signoff | exit | signoff's last line                                                                         |
-|---------|-------|------|---------|------|---------------------------------------------------------------------------------------------|
-| c0080cf | 8     | 83.0 | 1.0     | 0    | SIGNOFF OPEN snag (not signed off): 5 passed; open: arcs, spec; not applicable: lock, goals |
-| 78ffb9f | 6     | 81.8 | 1.3     | 0    | SIGNOFF OPEN snag (not signed off): 5 passed; open: arcs, spec; not applicable: lock, goals |
+| commit  | cores | flow | signoff | exit | signoff's last line                                                                                                   |
+|---------|-------|------|---------|------|-----------------------------------------------------------------------------------------------------------------------|
+| c0080cf | 8     | 83.0 | 1.0     | 0    | SIGNOFF OPEN snag (not signed off): 5 passed; open: arcs, spec; not applicable: lock, goals                           |
+| 78ffb9f | 6     | 81.8 | 1.3     | 0    | SIGNOFF OPEN snag (not signed off): 5 passed; open: arcs, spec; not applicable: lock, goals                           |
+| 800ee82 | 6     | 1.7  | 1.4     | 1    | SIGNOFF FAIL snag (not signed off): 4 passed; failed: arcs; open: liberty, spec; not applicable: lock, goals          |
+| 826d0f7 | 6     | 1.6  | 1.4     | 1    | SIGNOFF FAIL snag (not signed off): 3 passed; failed: rebuilt; open: liberty, arcs, spec; not applicable: lock, goals |
+| daf752b | 6     | 1.7  | 1.4     | 0    | SIGNOFF OPEN snag (not signed off): 4 passed; open: liberty, arcs, spec; not applicable: lock, goals                  |
+| 1ae3c9c | 6     | 1.7  | 1.5     | 0    | SIGNOFF OPEN snag (not signed off): 4 passed; open: liberty, arcs, spec; not applicable: lock, goals                  |
 
-The timed run of commit 78ffb9f took 81.8 minutes for the flow and 1.3 minutes for signoff on 6 cores, and exited 0.
+The timed run of commit 1ae3c9c took 1.7 minutes for the flow and 1.5 minutes for signoff on 6 cores, and exited 0.
