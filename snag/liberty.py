@@ -556,6 +556,12 @@ def library_text(corner, cells, source):
     return "\n".join(text.lines) + "\n"
 
 
+def write_library(out, corner, cells, char_folder):
+    """Write a library of the cells and fail unless it reads back as their results."""
+    replace_file(out, library_text(corner, cells, Path(char_folder) / corner.name))
+    compare(read(out), cells, out)
+
+
 # ---------------------------------------------------------------------------
 # Reader
 # ---------------------------------------------------------------------------
@@ -1156,9 +1162,7 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
 
         # An unlisted missing cell fails the step only after every library is
         # written, so `snag run` still leaves the libraries of what was characterised.
-        replace_file(out, library_text(corner, present, Path(char_folder) / corner.name))
-
-        compare(read(out), present, out)
+        write_library(out, corner, present, char_folder)
         written[corner.name] = Written(out, [c.name for c in present], missing)
         print(f"snag liberty: wrote {out} ({len(present)} cells)", file=sys.stderr)
 
@@ -1166,8 +1170,7 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
         folder = Path(lib_folder) / corner.name
         for cell in present:
             single = folder / f"{cell.name}.lib"
-            replace_file(single, library_text(corner, [cell], Path(char_folder) / corner.name))
-            compare(read(single), [cell], single)
+            write_library(single, corner, [cell], char_folder)
         for cell in missing:
             (folder / f"{cell}.lib").unlink(missing_ok=True)
 

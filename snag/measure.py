@@ -75,8 +75,7 @@ def write_libraries(cells, corners, char_folder=CHAR, lib_folder=MEASURE_LIB, le
             continue
 
         out = folder / f"{corner.name}.lib"
-        replace_file(out, liberty.library_text(corner, present, Path(char_folder) / corner.name))
-        liberty.compare(liberty.read(out), present, out)
+        liberty.write_library(out, corner, present, char_folder)
         stamp["corners"][corner.name] = {"lib": str(out), "sha256": digest(out),
                                          "cells": [cell.name for cell in present]}
         print(f"snag measure: wrote {out} ({len(present)} cells)", file=sys.stderr)
