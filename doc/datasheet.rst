@@ -406,6 +406,25 @@ nand2_1   A to Y rise                      tt_10y      27.7     1.5 ns, 0.5 fF  
 
 The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. fa_1 is the exception: its worst percentage lies at the fastest slew and a large load (CIN to SUM when !A&!B rise at ff_vdm_10y), where most of the delay is that of its output inverter, whose aged PMOS pulls SUM up. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 118 ps to 456 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads. The states of one arc do not age alike. a2bb2o_4's A1_N to X fall at ff_vdm_10y slows by 36.0% at worst in the state that the path ties (!A2_N&!B1&!B2), against 43.0% and 45.5% in the other two, and fa_1's B to SUM fall there by 26.8% and 33.2% in its two falling states. The groups of mux2i_1 and o311ai_2 lie within 2.6 percentage points of each other.
 
+The ss aged corners hold the five cells that the rule keeps. Their worst row at each of the two corners is given below, from the same run, with the count of rows that a 5% derate does not cover.
+
+========  ==========  =======================  =======  ========  ========  =======  ===========
+Cell      Corner      Worst group, edge        Worst %  Worst Δ   Median %  dcalc %  Not covered
+========  ==========  =======================  =======  ========  ========  =======  ===========
+mux2i_1   ss_cdm_10y  A1 to Y when !A0&S rise  24.2     214.9 ps  16.3      16.2     7 of 12
+mux2i_1   ss_vdm_10y  A1 to Y when !A0&S rise  7.0      59.2 ps   4.5       4.4      6 of 12
+nand3b_1  ss_cdm_10y  B to Y rise              24.2     192.2 ps  14.3      15.1     4 of 6
+nand3b_1  ss_vdm_10y  B to Y rise              7.1      53.2 ps   4.0       4.1      2 of 6
+inv_1     ss_cdm_10y  A to Y rise              30.5     199.2 ps  14.2      14.5     1 of 2
+inv_1     ss_vdm_10y  A to Y rise              8.8      55.0 ps   4.0       3.9      1 of 2
+buf_1     ss_cdm_10y  A to X fall              21.2     95.1 ps   8.3       5.2      2 of 2
+buf_1     ss_vdm_10y  A to X fall              6.2      27.8 ps   2.3       1.4      1 of 2
+nand2_1   ss_cdm_10y  A to Y rise              29.4     199.3 ps  14.3      14.6     2 of 4
+nand2_1   ss_vdm_10y  A to Y rise              8.5      55.1 ps   4.0       4.0      2 of 4
+========  ==========  =======================  =======  ========  ========  =======  ===========
+
+At ss_cdm_10y the worst slowdowns are close to those of tt_10y, and at ss_vdm_10y, whose VDM factor is 0.3, they are about 0.3 of those at ss_cdm_10y.
+
 The rows that a 5% derate leaves uncovered are counted below for each cell, at the tt and ff aged corners and at the ss aged corners, with the smallest and largest margin. Every other row is covered, or reads open.
 
 ========  ==============================  ===========  ====  =============
