@@ -1,0 +1,118 @@
+# ---------------------------------------------------------------------------
+# test_stack_gmin.py  falling delay from the lowest input of an NMOS stack
+# ---------------------------------------------------------------------------
+# nand3b_1's C drives the lowest NMOS of its stack. While C is low,
+# subthreshold current through the upper devices charges the stack node, and
+# a gmin of 1e-12 S at that node drains it, so the falling edge of Y comes
+# early. A hand-written deck runs the corner's netlist at the gmin of
+# signoff's own direct runs, with a linear ramp between the library's slew
+# thresholds and a plain load capacitor, at the centre of a grid cell at slow
+# input slew and small load, and holds the committed table to its direct run.
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from snag import grid, liberty, tristate
+from snag.config import load_corners
+from snag.plan import need_netlist
+from snag.spice import model_include, run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+NAND3B = "sky130_fd_sc_hd__nand3b_1"
+CORNERS = load_corners(ROOT / "signoff" / "snag.limits.toml")
+START_NS = 0.2
+TAIL_NS = 3.0
+STEP_PS = 0.2
+
+# (committed library, input slew ns, load pF): the geometric centre of the
+# grid cell that holds each point of the fault
+POINTS = [("tt", 1.401, 0.0007396), ("tt_10y", 1.401, 0.0007396), ("ff_vdm_10y", 1.294, 0.001547)]
+
+
+def signoff_gmin(path=ROOT / "signoff" / "ci.toml"):
+    """gmin in S from the [spice] options of a signoff configuration."""
+    options = tomllib.loads(path.read_text()).get("spice", {}).get("options", "")
+    found = re.findall(r"\bgmin=(\S+)", options)
+    if len(found) != 1:
+        raise AssertionError(f"{path}: no single gmin in [spice] options {options!r}")
+    return float(found[0])
+
+
+def table_fall(path, slew, load):
+    """cell_fall of nand3b_1 C to Y in a written library, in ns at (slew, load)."""
+    pin = liberty.read(path).group("cell", NAND3B).group("pin", "Y")
+    groups = [g for g in pin.groups_of("timing") if g.attributes.get("related_pin") == "C"]
+    assert len(groups) == 1, f"{path}: {len(groups)} timing groups of C to Y"
+    table = groups[0].group("cell_fall").table
+    return grid.interpolate(table.index_1, table.index_2, table.values, slew, load)
+
+
+def hand_deck(corner, gmin, slew, load):
+    ramp = slew / 0.6
+    vdd = f"{corner.vdd:g}"
+    return f"""* nand3b_1 C to Y fall with A_N low and B high, {corner.name} netlist, gmin {gmin:g}
+{model_include(corner.process)}
+.include {need_netlist(corner, NAND3B).resolve()}
+.temp {corner.temp:g}
+.options gmin={gmin:g}
+vpwr VPWR 0 {vdd}
+vpb  VPB  0 {vdd}
+vgnd VGND 0 0
+vnb  VNB  0 0
+va   A_N  0 0
+vb   B    0 {vdd}
+vc   C    0 pwl(0 0 {START_NS}n 0 {START_NS + ramp:.6g}n {vdd})
+cy   Y    0 {load * 1000:.6g}f
+x1 A_N B C VGND VNB VPB VPWR Y {NAND3B}
+.control
+set num_threads=1
+tran {STEP_PS}p {START_NS + ramp + TAIL_NS:.6g}n 0 {STEP_PS}p
+meas tran fall_delay trig v(C) val={corner.vdd / 2:g} rise=1 targ v(Y) val={corner.vdd / 2:g} fall=1
+.endc
+.end
+"""
+
+
+def measured(log, name):
+    for line in log.splitlines():
+        words = line.replace("=", " = ").split()
+        if words[:2] == [name, "="]:
+            return float(words[2])
+    raise AssertionError(f"no {name} in the log")
+
+
+def direct_fall(corner, gmin, slew, load, folder):
+    return measured(run_ngspice(hand_deck(corner, gmin, slew, load), folder, "hand"), "fall_delay") * 1e9
+
+
+@pytest.mark.parametrize("options", ["", "gmin=1e-15 gmin=1e-12", "gmin=", "gmin=abc"])
+def test_missing_or_garbled_gmin_fails(tmp_path, options):
+    path = tmp_path / "ci.toml"
+    path.write_text(f'[spice]\noptions = "{options}"\n')
+    with pytest.raises((AssertionError, ValueError)):
+        signoff_gmin(path)
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("name, slew, load", POINTS)
+def test_lower_stack_input_fall_at_signoff_gmin(tmp_path, name, slew, load):
+    corner = CORNERS[name]
+    table = table_fall(ROOT / "liberty" / f"{name}.lib", slew, load)
+    direct = direct_fall(corner, signoff_gmin(), slew, load, tmp_path / "direct")
+    error, limit, passed = tristate.judge(table, direct)
+    assert math.isfinite(direct) and direct > 0
+    assert passed, f"{name}: table {table * 1e3:.3f} ps, direct {direct * 1e3:.3f} ps, " \
+                   f"error {error * 1e3:.3f} ps against {limit * 1e3:.3f} ps"
+
+
+@pytest.mark.flow
+def test_default_gmin_makes_the_fall_early(tmp_path):
+    # measured at tt_10y, 1.401 ns and 0.7396 fF: 39.36 ps at 1e-15 S and
+    # 36.31 ps at 1e-12 S (2026-12-21)
+    corner = CORNERS["tt_10y"]
+    low = direct_fall(corner, 1e-15, 1.401, 0.0007396, tmp_path / "low")
+    default = direct_fall(corner, 1e-12, 1.401, 0.0007396, tmp_path / "default")
+    assert low - default > 0.0025
