@@ -195,7 +195,7 @@ The top load of an arc is found by probe runs at the top input slew on the most 
 
 The centre of every grid cell is simulated at the fresh and the most aged corner. A centre outside the tolerance adds the midpoint of its interval to the axis with the larger bend, worst first. max_capacitance is the load at which the corner's own output slew reaches 1.5 ns, capped at the top load.
 
-Pin capacitance is charge over swing for a rising and a falling ramp. Internal energy is the supply charge over an output edge less the load's C·V² on a rising output and less leakage over the window. Leakage is taken at every input state with gmin at 1e-15 S, because ngspice's default of 1e-12 S carries most of the off current of the hvt devices. ``signoff/ci.toml`` sets the same gmin. cell_leakage_power is the mean of the states.
+Pin capacitance is charge over swing for a rising and a falling ramp. Internal energy is the supply charge over an output edge less the load's C·V² on a rising output and less leakage over the window. Leakage is taken at every input state. Every transient and operating point of the characterisation runs with gmin at 1e-15 S, the gmin that ``signoff/ci.toml`` and ``signoff/snag.toml`` set for signoff's own direct runs, because ngspice's default of 1e-12 S carries most of the off current of the hvt devices, and in a transient it drains the charge that this current leaves on the inner nodes of an NMOS stack, so a falling output driven from a lower input of the stack comes early. cell_leakage_power is the mean of the states.
 
 7.1 Three-state outputs
 -----------------------

@@ -44,10 +44,14 @@ DISABLE_CURRENT_SHARE = 0.05
 DISABLE_SETTLE_NS = 0.6
 DISABLE_TAIL_NS   = 1.0
 
-# Leakage runs at a gmin far below ngspice's default of 1e-12 S, which would
-# otherwise carry most of the off current of small hvt cells at tt (about 60
-# times the device leakage of nand3b_1). signoff/ci.toml sets the same gmin.
-LEAKAGE_GMIN = 1e-15
+# Every step of a batch runs at a gmin far below ngspice's default of 1e-12 S,
+# the gmin that signoff/ci.toml and signoff/snag.toml set for signoff's own
+# direct runs. The default carries most of the off current of small hvt cells
+# at tt (about 60 times the device leakage of nand3b_1), and in a transient it
+# drains the charge that subthreshold current leaves on the inner node of an
+# NMOS stack, so a falling output driven from a lower input of the stack comes
+# early.
+GMIN = 1e-15
 
 
 # ---------------------------------------------------------------------------
@@ -329,7 +333,7 @@ def leakage_steps(batch):
         levels = {pin: state[pin] * vdd for pin in plan.inputs}
         texts.append(fragment("leakage.sp", number=number, state=state_key(state),
                               levels=level_lines(plan, levels), initial=initial_lines(plan, state, vdd),
-                              gmin=f"{LEAKAGE_GMIN:g}", vdd=volts(vdd)))
+                              vdd=volts(vdd)))
     return texts
 
 
@@ -348,6 +352,7 @@ def deck_text(batch, scale=1.0):
         netlist=netlist,
         temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}",
+        gmin=f"{GMIN:g}",
         start=seconds(START_NS),
         ramp=seconds(0.01),
         width=seconds(1.0),

@@ -62,13 +62,14 @@ def test_batch_deck(tt_netlists):
     assert "* arc.sp  delay, slew, charge and leakage of one cell" in run
     assert model_include("tt") in run
     assert "set num_threads=1" in run
-    assert ".options itl1=100 itl2=50 itl4=10" in run
+    # every step, transients and operating points alike, at signoff's gmin
+    assert [line for line in run.splitlines() if "gmin" in line and not line.startswith("*")] == [
+        ".options itl1=100 itl2=50 itl4=10 gmin=1e-15"]
     assert "xcell A_N B C VGND VNB VPB VPWR Y sky130_fd_sc_hd__nand3b_1" in run
     # two points and three capacitance pins, each one transient; eight leakage states
     assert run.count("\nreset\n") == 2 + 3 + 8
     assert run.count("\ntran ") == 2 + 3
     assert run.count("\nop\n") == 8
-    assert run.count("option gmin=1e-15") == 8
     # step templates come without their header blocks
     assert "point.sp" not in run and "capacitance.sp" not in run and "leakage.sp" not in run
     assert run.index(">> points.txt") < run.index(">> capacitance.txt") < run.index(">> leakage.txt")

@@ -17,6 +17,7 @@ import pytest
 
 from snag import grid, liberty, tristate
 from snag.config import load_corners
+from snag.deck import GMIN
 from snag.plan import need_netlist
 from snag.spice import model_include, run_ngspice
 
@@ -86,6 +87,10 @@ def measured(log, name):
 
 def direct_fall(corner, gmin, slew, load, folder):
     return measured(run_ngspice(hand_deck(corner, gmin, slew, load), folder, "hand"), "fall_delay") * 1e9
+
+
+def test_characterisation_runs_at_signoff_gmin():
+    assert GMIN == signoff_gmin() == signoff_gmin(ROOT / "signoff" / "snag.toml") == 1e-15
 
 
 @pytest.mark.parametrize("options", ["", "gmin=1e-15 gmin=1e-12", "gmin=", "gmin=abc"])

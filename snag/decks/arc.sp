@@ -6,8 +6,9 @@ $models
 .include $netlist
 .temp $temp
 
-* ngspice's own iteration limits, stated because they bound every run
-.options itl1=100 itl2=50 itl4=10
+* ngspice's own iteration limits, stated because they bound every run, and
+* the gmin of every step (deck.py)
+.options itl1=100 itl2=50 itl4=10 gmin=$gmin
 
 .param snag_vdd=$vdd snag_start=$start snag_ramp=$ramp snag_width=$width snag_period=$period
 $levels
