@@ -496,7 +496,7 @@ SNAG's own checks run in CI beside it. ``snag tristate`` is the accuracy gate of
 
 The CI sample has no arc with several side states for one edge, so the per-state groups of section 7 are held in CI by a small library of their own. ``tests/test_states_library.py`` writes it from planted characterisation records with SNAG's own writer, in the planted order of the groups and in the reverse order: an a2bb2o_4 whose A1_N to X arc has three groups of one sense scaled 1.0, 1.5 and 1.2, and an fa_1 whose A to SUM arc has two groups of each sense, with every table value different. On a small design the report_dcalc reader matches every group in both orders, and each delay equals the bilinear value of its own group's table off the grid and no other group's. For each of the seven states a copy of the path design with the side inputs tied to that state is timed by OpenSTA with that state's table alone, and the deck that ``write_path_spice`` writes holds the side inputs at the levels of that group's ``when``. ``map.v`` maps onto both libraries. The test takes about 10 s.
 
-The two cost reductions are held exact by tests. ebufn_8 merged and unmerged (8 and 38 instances) gave equal delays and slews, within the six digits that the decks print, at one point of each arc at tt and tt_10y. The trimmed model include and the whole section gave equal drain currents for every swept size at tt, ss and ff at 15 bias points each.
+The two cost reductions are held exact by tests. ebufn_8 merged and unmerged (8 and 38 instances) gave delays and slews at most 1 fs apart, one unit in the last of the six digits that the decks print, at one point of each arc at tt and tt_10y (TE_B to Z at tt_10y, on the build of ``snag run --cells ci --no-grade`` at commit b29ef54). The trimmed model include and the whole section gave equal drain currents for every swept size at tt, ss and ff at 15 bias points each.
 
 Figures that signoff does not simulate again are compared at one point with a second calculation in the tests, as listed below. Each check also has a case that must fail, such as swapped terminals, a time off by a factor of 1000 or a limit 20% too high.
 

@@ -106,7 +106,7 @@ The table gives each finding with its severity, the fix and the test or run that
    * - R18
      - ebufn_8 (38 devices) costs about four times nand3b_1 per transient. The CI sample at eight corners came to 82 to 92 core-minutes, and CI to 63 to 69 minutes on 2 cores against its bound of 60.
      - high
-     - Parallel devices are merged with ``m`` (ebufn_8 from 38 to 8, delays equal to seven digits at a quarter of the CPU time), the models are loaded from the five files that the logic cells need (0.21 s against 11 s), and the budgets are recomputed.
+     - Parallel devices are merged with ``m`` (ebufn_8 from 38 to 8, delays within 1 fs at a quarter of the CPU time), the models are loaded from the five files that the logic cells need (0.21 s against 11 s), and the budgets are recomputed.
      - ``tests/test_merge.py::test_merged_ebufn_8_times_as_unmerged`` (one point of each arc at tt and tt_10y, every delay and slew within 1 fs), ``tests/test_models.py::test_trimmed_include_matches_full_section`` (every swept size at tt, ss and ff, 15 bias points each, within 1e-6 relative) and ``test_device_outside_the_five_files_is_refused``. The timed ``.ci/run`` on 2 cores is in ``reports/cost.md``.
    * - R19
      - The whole-library budget of 150 core-minutes was 1.75 to 4.7 times too low. fa_1 (28 devices, 18 side states) alone is about half of the total.

@@ -143,4 +143,7 @@ def test_merged_ebufn_8_times_as_unmerged(kit, tmp_path, monkeypatch):
     assert len(differences) == 20
     worst = max(differences)
     print(f"largest merged against unmerged difference {worst[0]:.3g} ns ({worst[1]} {worst[2]} {worst[3]})")
-    assert worst[0] <= TOLERANCE_NS, f"merged and unmerged differ: {worst}"
+    # The decks print six digits, so a difference of one unit in the last digit
+    # is exactly the limit, and it is rounded before it is judged to keep the
+    # float remainder of the subtraction out.
+    assert round(worst[0], 9) <= TOLERANCE_NS, f"merged and unmerged differ: {worst}"

@@ -36,10 +36,16 @@ def buffer(tmp_path_factory):
         work.close()
 
 
+# The hand decks run at the gmin of signoff's direct runs and of every
+# characterisation step. At ngspice's default of 1e-12 S the enable time of
+# ebufn_8 at tt, 0.1 ns and 10 fF comes 1.07 ps early.
+GMIN = "1e-15"
+
+
 def hand_deck(title, lines, control, corner=TT, netlist=CASES / f"{EBUFN}.spice"):
     vdd = corner.vdd
     return "\n".join([f"* {title}", model_include(corner.process),
-                      f".include {Path(netlist).resolve()}", f".temp {corner.temp:g}",
+                      f".include {Path(netlist).resolve()}", f".temp {corner.temp:g}", f".options gmin={GMIN}",
                       f"vpwr VPWR 0 {vdd}", f"vpb VPB 0 {vdd}", "vgnd VGND 0 0", "vnb VNB 0 0",
                       *lines, f"x1 A TE_B VGND VNB VPB VPWR Z {EBUFN}",
                       ".control", "set num_threads=1", *control, ".endc", ".end", ""])
