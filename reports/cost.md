@@ -4,70 +4,70 @@ Core-seconds are the CPU time of the ngspice processes, one thread each. The mod
 
 ## 1. CI sample
 
-Written by `snag report cost --cells ci` from `build/char/*/*.json` of the flow run at commit c518ef8. Peak memory is ngspice's own "Maximum ngspice program size" of each batch. The cost of each corner and cell is given below.
+Written by `snag report cost --cells ci` from `build/char/*/*.json` of the flow run at commit aa204b3. Peak memory is ngspice's own "Maximum ngspice program size" of each batch. The cost of each corner and cell is given below.
 
 | corner | cell | batches | reused | model loads | transients | core-s | s per load | core-s per transient | peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inv_1 | 3 | 0 | 3 | 308 | 16.0 | 0.18 | 0.050 | 26 |
-| tt | buf_1 | 2 | 0 | 2 | 158 | 18.5 | 0.16 | 0.115 | 27 |
-| tt | nand2_1 | 3 | 0 | 3 | 616 | 43.1 | 0.16 | 0.069 | 29 |
-| tt | nand3b_1 | 3 | 0 | 3 | 756 | 100.6 | 0.21 | 0.132 | 31 |
-| tt | ebufn_8 | 3 | 0 | 3 | 689 | 123.9 | 0.18 | 0.179 | 31 |
-| ss | inv_1 | 3 | 0 | 3 | 306 | 15.4 | 0.17 | 0.049 | 26 |
-| ss | buf_1 | 2 | 0 | 2 | 136 | 17.3 | 0.16 | 0.125 | 27 |
-| ss | nand2_1 | 3 | 0 | 3 | 508 | 38.0 | 0.20 | 0.074 | 29 |
-| ss | nand3b_1 | 3 | 0 | 3 | 544 | 78.9 | 0.21 | 0.144 | 32 |
-| ss | ebufn_8 | 2 | 0 | 2 | 543 | 96.0 | 0.20 | 0.176 | 32 |
-| ff | inv_1 | 3 | 0 | 3 | 310 | 17.0 | 0.16 | 0.053 | 26 |
-| ff | buf_1 | 3 | 0 | 3 | 254 | 31.5 | 0.16 | 0.122 | 27 |
-| ff | nand2_1 | 3 | 0 | 3 | 612 | 52.5 | 0.16 | 0.085 | 29 |
-| ff | nand3b_1 | 3 | 0 | 3 | 844 | 120.2 | 0.17 | 0.142 | 32 |
-| ff | ebufn_8 | 3 | 0 | 3 | 797 | 145.4 | 0.16 | 0.182 | 32 |
-| tt_10y | inv_1 | 4 | 0 | 4 | 315 | 17.6 | 0.19 | 0.054 | 26 |
-| tt_10y | buf_1 | 3 | 0 | 3 | 165 | 21.1 | 0.17 | 0.124 | 28 |
-| tt_10y | nand2_1 | 4 | 0 | 4 | 630 | 47.1 | 0.17 | 0.074 | 29 |
-| tt_10y | nand3b_1 | 4 | 0 | 4 | 777 | 109.4 | 0.19 | 0.140 | 32 |
-| tt_10y | ebufn_8 | 4 | 0 | 4 | 712 | 131.3 | 0.19 | 0.183 | 32 |
-| ss_cdm_10y | inv_1 | 4 | 0 | 4 | 313 | 16.1 | 0.20 | 0.049 | 26 |
-| ss_cdm_10y | buf_1 | 3 | 0 | 3 | 143 | 18.4 | 0.19 | 0.124 | 28 |
-| ss_cdm_10y | nand2_1 | 4 | 0 | 4 | 522 | 42.0 | 0.21 | 0.079 | 29 |
-| ss_cdm_10y | nand3b_1 | 4 | 0 | 4 | 565 | 84.2 | 0.20 | 0.148 | 32 |
-| ss_cdm_10y | ebufn_8 | 3 | 0 | 3 | 566 | 103.3 | 0.18 | 0.182 | 32 |
-| ss_vdm_10y | inv_1 | 1 | 0 | 1 | 145 | 7.0 | 0.17 | 0.047 | 27 |
-| ss_vdm_10y | buf_1 | 1 | 0 | 1 | 73 | 6.3 | 0.12 | 0.085 | 27 |
-| ss_vdm_10y | nand2_1 | 1 | 0 | 1 | 242 | 17.9 | 0.18 | 0.073 | 29 |
-| ss_vdm_10y | nand3b_1 | 1 | 0 | 1 | 271 | 39.3 | 0.17 | 0.144 | 31 |
-| ss_vdm_10y | ebufn_8 | 1 | 0 | 1 | 268 | 48.8 | 0.23 | 0.181 | 31 |
-| ff_cdm_10y | inv_1 | 1 | 0 | 1 | 145 | 7.8 | 0.17 | 0.053 | 26 |
-| ff_cdm_10y | buf_1 | 1 | 0 | 1 | 121 | 12.2 | 0.16 | 0.099 | 28 |
-| ff_cdm_10y | nand2_1 | 1 | 0 | 1 | 290 | 22.2 | 0.17 | 0.076 | 30 |
-| ff_cdm_10y | nand3b_1 | 1 | 0 | 1 | 399 | 60.7 | 0.20 | 0.152 | 32 |
-| ff_cdm_10y | ebufn_8 | 1 | 0 | 1 | 367 | 59.6 | 0.22 | 0.162 | 32 |
-| ff_vdm_10y | inv_1 | 4 | 0 | 4 | 317 | 18.2 | 0.20 | 0.055 | 26 |
-| ff_vdm_10y | buf_1 | 4 | 0 | 4 | 261 | 31.9 | 0.17 | 0.120 | 28 |
-| ff_vdm_10y | nand2_1 | 4 | 0 | 4 | 626 | 54.9 | 0.20 | 0.086 | 29 |
-| ff_vdm_10y | nand3b_1 | 4 | 0 | 4 | 865 | 133.6 | 0.21 | 0.153 | 32 |
-| ff_vdm_10y | ebufn_8 | 4 | 0 | 4 | 820 | 154.7 | 0.20 | 0.188 | 32 |
+| tt | inv_1 | 3 | 0 | 3 | 308 | 12.3 | 0.14 | 0.038 | 26 |
+| tt | buf_1 | 2 | 0 | 2 | 158 | 13.7 | 0.11 | 0.085 | 27 |
+| tt | nand2_1 | 3 | 0 | 3 | 616 | 34.9 | 0.15 | 0.056 | 29 |
+| tt | nand3b_1 | 3 | 0 | 3 | 728 | 75.5 | 0.16 | 0.103 | 31 |
+| tt | ebufn_8 | 3 | 0 | 3 | 689 | 101.5 | 0.14 | 0.147 | 31 |
+| ss | inv_1 | 3 | 0 | 3 | 306 | 13.6 | 0.14 | 0.043 | 26 |
+| ss | buf_1 | 2 | 0 | 2 | 136 | 12.0 | 0.11 | 0.086 | 27 |
+| ss | nand2_1 | 3 | 0 | 3 | 508 | 29.1 | 0.12 | 0.057 | 29 |
+| ss | nand3b_1 | 3 | 0 | 3 | 544 | 54.2 | 0.13 | 0.099 | 32 |
+| ss | ebufn_8 | 2 | 0 | 2 | 543 | 81.1 | 0.16 | 0.149 | 32 |
+| ff | inv_1 | 3 | 0 | 3 | 310 | 13.3 | 0.11 | 0.042 | 26 |
+| ff | buf_1 | 3 | 0 | 3 | 254 | 24.2 | 0.14 | 0.094 | 27 |
+| ff | nand2_1 | 3 | 0 | 3 | 612 | 43.3 | 0.14 | 0.070 | 29 |
+| ff | nand3b_1 | 3 | 0 | 3 | 844 | 93.7 | 0.17 | 0.110 | 32 |
+| ff | ebufn_8 | 3 | 0 | 3 | 797 | 116.4 | 0.14 | 0.145 | 32 |
+| tt_10y | inv_1 | 4 | 0 | 4 | 315 | 13.3 | 0.14 | 0.041 | 26 |
+| tt_10y | buf_1 | 3 | 0 | 3 | 165 | 16.0 | 0.15 | 0.094 | 28 |
+| tt_10y | nand2_1 | 4 | 0 | 4 | 630 | 37.7 | 0.16 | 0.059 | 29 |
+| tt_10y | nand3b_1 | 4 | 0 | 4 | 749 | 80.7 | 0.15 | 0.107 | 32 |
+| tt_10y | ebufn_8 | 4 | 0 | 4 | 712 | 105.1 | 0.16 | 0.147 | 32 |
+| ss_cdm_10y | inv_1 | 4 | 0 | 4 | 313 | 12.1 | 0.14 | 0.037 | 26 |
+| ss_cdm_10y | buf_1 | 3 | 0 | 3 | 143 | 13.2 | 0.13 | 0.090 | 28 |
+| ss_cdm_10y | nand2_1 | 4 | 0 | 4 | 522 | 33.9 | 0.17 | 0.064 | 29 |
+| ss_cdm_10y | nand3b_1 | 4 | 0 | 4 | 565 | 61.8 | 0.15 | 0.108 | 32 |
+| ss_cdm_10y | ebufn_8 | 3 | 0 | 3 | 566 | 82.2 | 0.17 | 0.144 | 32 |
+| ss_vdm_10y | inv_1 | 1 | 0 | 1 | 145 | 6.5 | 0.15 | 0.044 | 27 |
+| ss_vdm_10y | buf_1 | 1 | 0 | 1 | 73 | 6.0 | 0.10 | 0.081 | 27 |
+| ss_vdm_10y | nand2_1 | 1 | 0 | 1 | 242 | 16.0 | 0.19 | 0.065 | 29 |
+| ss_vdm_10y | nand3b_1 | 1 | 0 | 1 | 271 | 37.0 | 0.16 | 0.136 | 31 |
+| ss_vdm_10y | ebufn_8 | 1 | 0 | 1 | 268 | 31.6 | 0.17 | 0.117 | 31 |
+| ff_cdm_10y | inv_1 | 1 | 0 | 1 | 145 | 7.6 | 0.16 | 0.051 | 26 |
+| ff_cdm_10y | buf_1 | 1 | 0 | 1 | 121 | 12.8 | 0.16 | 0.105 | 28 |
+| ff_cdm_10y | nand2_1 | 1 | 0 | 1 | 290 | 21.4 | 0.12 | 0.073 | 30 |
+| ff_cdm_10y | nand3b_1 | 1 | 0 | 1 | 399 | 57.1 | 0.23 | 0.143 | 32 |
+| ff_cdm_10y | ebufn_8 | 1 | 0 | 1 | 367 | 58.1 | 0.22 | 0.158 | 32 |
+| ff_vdm_10y | inv_1 | 4 | 0 | 4 | 317 | 14.7 | 0.13 | 0.045 | 26 |
+| ff_vdm_10y | buf_1 | 4 | 0 | 4 | 261 | 25.0 | 0.13 | 0.094 | 28 |
+| ff_vdm_10y | nand2_1 | 4 | 0 | 4 | 626 | 43.2 | 0.14 | 0.068 | 29 |
+| ff_vdm_10y | nand3b_1 | 4 | 0 | 4 | 865 | 97.5 | 0.16 | 0.112 | 32 |
+| ff_vdm_10y | ebufn_8 | 4 | 0 | 4 | 820 | 127.5 | 0.17 | 0.155 | 32 |
 
 The totals by corner and by cell are given below.
 
 | group | core-s |
 |---|---|
-| tt | 302.1 |
-| ss | 245.6 |
-| ff | 366.5 |
-| tt_10y | 326.5 |
-| ss_cdm_10y | 264.0 |
-| ss_vdm_10y | 119.3 |
-| ff_cdm_10y | 162.4 |
-| ff_vdm_10y | 393.4 |
-| inv_1 | 115.3 |
-| buf_1 | 157.2 |
-| nand2_1 | 317.7 |
-| nand3b_1 | 726.7 |
-| ebufn_8 | 862.9 |
+| tt | 237.9 |
+| ss | 190.1 |
+| ff | 291.0 |
+| tt_10y | 253.0 |
+| ss_cdm_10y | 203.2 |
+| ss_vdm_10y | 97.2 |
+| ff_cdm_10y | 157.1 |
+| ff_vdm_10y | 307.9 |
+| inv_1 | 93.4 |
+| buf_1 | 123.0 |
+| nand2_1 | 259.7 |
+| nand3b_1 | 557.5 |
+| ebufn_8 | 703.6 |
 
-Total: 2179.8 core-seconds (36.3 core-minutes) in 109 model loads (0.18 s each) and 17299 transients (about 0.125 core-s each). Peak memory 32 MB. All 109 batches were run in ngspice by this flow run, none reused.
+Total: 1737.2 core-seconds (29.0 core-minutes) in 109 model loads (0.15 s each) and 17243 transients (about 0.100 core-s each). Peak memory 32 MB. All 109 batches were run in ngspice by this flow run, none reused.
 
 Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wall.csv`, which `bash tests/time_ci CORES` appends to:
 

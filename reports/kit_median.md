@@ -4,21 +4,21 @@ The pooled median is signoff's own figure, and signoff judges it. The medians by
 
 ## 1. CI sample
 
-Written by `snag report reference` from `build/signoff/ci/report.json` and signoff's reference tables of the run of `signoff run signoff/ci.toml` at commit 0c87ba6.
+Written by `snag report reference --cells ci` from `build/signoff/ci/report.json` and the reference tables of the run of `signoff run signoff/ci.toml` at commit ebf49ab.
 
 ### 1.1 tt
 
-signoff reports a pooled median error of 9.65% at tt. The medians below are taken from the 4164 entries of its reference table.
+signoff reports a pooled median error of 9.74% at tt. The medians below are taken from the 4116 entries of its reference table.
 
 | group | entries | median (%) |
 |---|---|---|
 | buf_1 | 320 | 11.88 |
-| ebufn_8 | 676 | 32.21 |
+| ebufn_8 | 676 | 32.24 |
 | inv_1 | 576 | 11.27 |
 | nand2_1 | 1152 | 6.26 |
-| nand3b_1 | 1440 | 7.10 |
-| output rising | 2082 | 11.72 |
-| output falling | 2082 | 7.82 |
+| nand3b_1 | 1392 | 7.17 |
+| output rising | 2058 | 11.87 |
+| output falling | 2058 | 7.78 |
 
 ### 1.2 ss
 
@@ -27,26 +27,26 @@ signoff reports a pooled median error of 22.95% at ss. The medians below are tak
 | group | entries | median (%) |
 |---|---|---|
 | buf_1 | 288 | 23.55 |
-| ebufn_8 | 616 | 39.90 |
+| ebufn_8 | 616 | 39.86 |
 | inv_1 | 576 | 17.24 |
-| nand2_1 | 960 | 15.93 |
-| nand3b_1 | 1072 | 22.83 |
+| nand2_1 | 960 | 15.91 |
+| nand3b_1 | 1072 | 22.82 |
 | output rising | 1756 | 14.13 |
-| output falling | 1756 | 26.43 |
+| output falling | 1756 | 26.44 |
 
 ### 1.3 ff
 
-signoff reports a pooled median error of 14.33% at ff. The medians below are taken from the 4668 entries of its reference table.
+signoff reports a pooled median error of 14.31% at ff. The medians below are taken from the 4668 entries of its reference table.
 
 | group | entries | median (%) |
 |---|---|---|
 | buf_1 | 480 | 8.25 |
-| ebufn_8 | 876 | 25.81 |
+| ebufn_8 | 876 | 25.82 |
 | inv_1 | 576 | 15.35 |
-| nand2_1 | 1152 | 13.40 |
-| nand3b_1 | 1584 | 11.67 |
+| nand2_1 | 1152 | 13.43 |
+| nand3b_1 | 1584 | 11.84 |
 | output rising | 2334 | 17.83 |
-| output falling | 2334 | 11.08 |
+| output falling | 2334 | 11.15 |
 
 ### 1.4 Disable tables
 
@@ -55,7 +55,7 @@ The three_state_disable tables of `build/lib` are compared with the kit's at eve
 | corner | cell | table | compared | left out | median (ps) | largest (ps) | median (%) | largest (%) |
 |---|---|---|---|---|---|---|---|---|
 | tt | ebufn_8 | cell_rise | 49 | 0 | -4.04 | -67.89 | -3.66 | -26.74 |
-| tt | ebufn_8 | cell_fall | 49 | 0 | 3.56 | 66.49 | 6.91 | 4745.80 |
+| tt | ebufn_8 | cell_fall | 49 | 0 | 3.56 | 66.49 | 6.91 | 4745.78 |
 | ss | ebufn_8 | cell_rise | 35 | 14 | -27.65 | -103.28 | -20.94 | -29.26 |
 | ss | ebufn_8 | cell_fall | 35 | 14 | -0.47 | 28.89 | -0.60 | 241.44 |
 | ff | ebufn_8 | cell_rise | 49 | 0 | 7.34 | 10.09 | 12.80 | 15.91 |

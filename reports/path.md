@@ -4,7 +4,7 @@ Each graded cell has one timed path of five stages, built from that cell and the
 
 ## 1. CI sample
 
-Written by `snag report path` from `build/path/paths.csv` of `snag path --cells ci` at commit f24d6bb with uncommitted changes, design `tests/cases/designs/path_ci.v`. Corners replayed: tt, ss, ff, tt_10y, ss_cdm_10y, ss_vdm_10y, ff_cdm_10y, ff_vdm_10y.
+Written by `snag report path` from `build/path/paths.csv` of `snag path --cells ci` at commit aa204b3, design `tests/cases/designs/path_ci.v`. Corners replayed: tt, ss, ff, tt_10y, ss_cdm_10y, ss_vdm_10y, ff_cdm_10y, ff_vdm_10y.
 
 ### 1.1 Accuracy
 
@@ -20,6 +20,8 @@ The worst error at each corner is given below, as replayed delay over OpenSTA's 
 | ss_vdm_10y | 4       | +1.93           | path_nand3b_1 | fall       | pass    |
 | ff_cdm_10y | 4       | -0.33           | path_nand3b_1 | fall       | pass    |
 | ff_vdm_10y | 4       | -0.67           | path_ebufn_8  | rise       | pass    |
+
+No replay misses the gate.
 
 ### 1.2 Path slowdown
 
@@ -50,7 +52,7 @@ The slowdown of each path at each aged corner is given below, aged less fresh, b
 
 ### 1.3 Against the findings
 
-The sums of the median and of the worst Δ of the path's five arcs over their grids, from `reports/findings.csv` (written by python3 -m snag grade at commit c0080cf, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Delays are in ps.
+The sums of the median and of the worst Δ over their grids of the timing groups that the path's five stages use, from `reports/findings.csv` (written by python3 -m snag grade at commit ebf49ab, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Where an arc has one group per side state, the stage uses the group of its tied inputs. Delays are in ps.
 
 | path          | input edge | corner     | OpenSTA Δ | replay Δ | sum of median arc Δ | sum of worst arc Δ |
 |---------------|------------|------------|-----------|----------|---------------------|--------------------|
@@ -58,6 +60,14 @@ The sums of the median and of the worst Δ of the path's five arcs over their gr
 | path_nand3b_1 | fall       | tt_10y     | 21.4      | 20.9     | 77.4                | 484.1              |
 | path_ebufn_8  | rise       | tt_10y     | 30.4      | 30.0     | 70.4                | 561.8              |
 | path_ebufn_8  | fall       | tt_10y     | 24.6      | 24.0     | 75.8                | 505.7              |
+| path_nand3b_1 | rise       | ss_cdm_10y | 47.9      | 49.6     | 88.4                | 625.2              |
+| path_nand3b_1 | fall       | ss_cdm_10y | 31.6      | 31.7     | 80.7                | 547.5              |
+| path_ebufn_8  | rise       | ss_cdm_10y | 48.2      | 47.7     | 87.6                | 617.8              |
+| path_ebufn_8  | fall       | ss_cdm_10y | 37.3      | 36.5     | 78.4                | 573.7              |
+| path_nand3b_1 | rise       | ss_vdm_10y | 13.0      | 13.5     | 24.0                | 173.4              |
+| path_nand3b_1 | fall       | ss_vdm_10y | 8.6       | 8.7      | 22.9                | 153.6              |
+| path_ebufn_8  | rise       | ss_vdm_10y | 13.1      | 13.0     | 23.8                | 171.2              |
+| path_ebufn_8  | fall       | ss_vdm_10y | 10.2      | 10.0     | 22.2                | 160.5              |
 | path_nand3b_1 | rise       | ff_cdm_10y | 18.6      | 18.8     | 54.7                | 374.5              |
 | path_nand3b_1 | fall       | ff_cdm_10y | 16.7      | 16.6     | 64.9                | 335.5              |
 | path_ebufn_8  | rise       | ff_cdm_10y | 22.1      | 21.8     | 51.2                | 396.0              |
@@ -66,8 +76,6 @@ The sums of the median and of the worst Δ of the path's five arcs over their gr
 | path_nand3b_1 | fall       | ff_vdm_10y | 62.1      | 61.1     | 231.8               | 1275.0             |
 | path_ebufn_8  | rise       | ff_vdm_10y | 87.6      | 85.9     | 188.6               | 1504.1             |
 | path_ebufn_8  | fall       | ff_vdm_10y | 72.3      | 70.5     | 247.8               | 1365.8             |
-
-The findings hold no rows for the arcs of these paths at ss_cdm_10y, ss_vdm_10y, so no sum is given there.
 
 ## 2. Whole library
 

@@ -1,6 +1,6 @@
 # Three-state output accuracy
 
-Written by `python3 -m snag tristate` at commit 0c87ba6.
+Written by `python3 -m snag tristate` at commit aa204b3.
 
 ## 1. Rule
 
@@ -12,28 +12,28 @@ Every delay and slew table of a three-state output is simulated directly at poin
 
 | cell    | timing type         | related pin | table           | points | worst corner | slew (ns) | net load (pF) | error (ps) | limit (ps) | share |
 |---------|---------------------|-------------|-----------------|--------|--------------|-----------|---------------|------------|------------|-------|
-| ebufn_8 | combinational       | A           | cell_rise       | 40     | ss_cdm_10y   | 0.908829  | 0.0130293     | 5.45       | 16.61      | 0.33  |
-| ebufn_8 | combinational       | A           | cell_fall       | 40     | ss           | 0.908829  | 0.0136413     | 6.73       | 25.96      | 0.26  |
-| ebufn_8 | combinational       | A           | rise_transition | 40     | ff           | 0.198739  | 0.0296175     | 0.29       | 2.78       | 0.10  |
-| ebufn_8 | combinational       | A           | fall_transition | 40     | ff           | 1.21999   | 0.30932       | 2.63       | 9.73       | 0.27  |
-| ebufn_8 | three_state_enable  | TE_B        | cell_rise       | 40     | ff           | 1.21999   | 0.306943      | 12.70      | 46.38      | 0.27  |
-| ebufn_8 | three_state_enable  | TE_B        | cell_fall       | 40     | ff_cdm_10y   | 1.21999   | 0.306325      | 3.24       | 30.98      | 0.10  |
-| ebufn_8 | three_state_enable  | TE_B        | rise_transition | 40     | ff_cdm_10y   | 1.21999   | 0.306325      | 10.62      | 40.85      | 0.26  |
-| ebufn_8 | three_state_enable  | TE_B        | fall_transition | 40     | ff           | 1.21999   | 0.306943      | 1.64       | 9.76       | 0.17  |
-| ebufn_8 | three_state_disable | TE_B        | cell_rise       | 40     | tt_10y       | 0.106138  | 0.0499222     | 1.12       | 5.16       | 0.22  |
-| ebufn_8 | three_state_disable | TE_B        | cell_fall       | 40     | ff_vdm_10y   | 0.106138  | 0.0444655     | 0.37       | 2.00       | 0.19  |
+| ebufn_8 | combinational       | A           | cell_rise       | 40     | ss_cdm_10y   | 0.908829  | 0.0131545     | 5.45       | 16.61      | 0.33  |
+| ebufn_8 | combinational       | A           | cell_fall       | 40     | ss           | 0.908829  | 0.0137189     | 6.73       | 25.96      | 0.26  |
+| ebufn_8 | combinational       | A           | rise_transition | 40     | ff           | 0.198739  | 0.0296754     | 0.29       | 2.78       | 0.10  |
+| ebufn_8 | combinational       | A           | fall_transition | 40     | ff           | 1.21999   | 0.309382      | 2.63       | 9.73       | 0.27  |
+| ebufn_8 | three_state_enable  | TE_B        | cell_rise       | 40     | ff           | 1.21999   | 0.307005      | 12.68      | 46.39      | 0.27  |
+| ebufn_8 | three_state_enable  | TE_B        | cell_fall       | 40     | ff_cdm_10y   | 1.21999   | 0.306398      | 3.20       | 31.14      | 0.10  |
+| ebufn_8 | three_state_enable  | TE_B        | rise_transition | 40     | ff_cdm_10y   | 1.21999   | 0.306398      | 10.60      | 40.85      | 0.26  |
+| ebufn_8 | three_state_enable  | TE_B        | fall_transition | 40     | ff_cdm_10y   | 1.21999   | 0.306398      | 1.70       | 9.86       | 0.17  |
+| ebufn_8 | three_state_disable | TE_B        | cell_rise       | 40     | tt_10y       | 0.106138  | 0.0500298     | 1.12       | 5.16       | 0.22  |
+| ebufn_8 | three_state_disable | TE_B        | cell_fall       | 40     | ff_vdm_10y   | 0.106138  | 0.044548      | 0.37       | 2.00       | 0.19  |
 
 The worst point of each corner is given below.
 
 | corner     | points | worst table                                  | error (ps) | limit (ps) | share |
 |------------|--------|----------------------------------------------|------------|------------|-------|
-| tt         | 50     | three_state_enable rise_transition from TE_B | 12.63      | 48.98      | 0.26  |
+| tt         | 50     | three_state_enable rise_transition from TE_B | 12.58      | 48.97      | 0.26  |
 | ss         | 50     | combinational cell_rise from A               | 5.27       | 16.17      | 0.33  |
-| ff         | 50     | three_state_enable cell_rise from TE_B       | 12.70      | 46.38      | 0.27  |
+| ff         | 50     | three_state_enable cell_rise from TE_B       | 12.68      | 46.39      | 0.27  |
 | tt_10y     | 50     | three_state_disable cell_rise from TE_B      | 1.12       | 5.16       | 0.22  |
 | ss_cdm_10y | 50     | combinational cell_rise from A               | 5.45       | 16.61      | 0.33  |
 | ss_vdm_10y | 50     | combinational cell_rise from A               | 5.34       | 16.29      | 0.33  |
 | ff_cdm_10y | 50     | combinational fall_transition from A         | 2.65       | 9.82       | 0.27  |
 | ff_vdm_10y | 50     | combinational fall_transition from A         | 2.36       | 10.08      | 0.23  |
 
-The worst error is 5.45 ps against a limit of 16.61 ps (0.33 of the limit), in the combinational cell_rise from A of ebufn_8 at ss_cdm_10y, slew 0.908829 ns and load 0.0130293 pF.
+The worst error is 5.45 ps against a limit of 16.61 ps (0.33 of the limit), in the combinational cell_rise from A of ebufn_8 at ss_cdm_10y, slew 0.908829 ns and load 0.0131545 pF.
