@@ -256,7 +256,7 @@ The disable criterion is checked at tt, 0.1 ns and 10 fF by ``tests/test_three_s
 
 The 1→Z table of the aged ff corner goes negative at slow slews. With A high, Z is pulled up through X0, whose gate is the inverted A, in series with X1, whose gate is TE_B itself, while the TE_B inverter drives only the NMOS leg. On a slow ramp the current out of Z therefore falls to the share once TE_B comes within about one X1 threshold of VDD. That threshold (0.94 um PMOS, section 3) is 0.9606 V at ff and 1.2094 V at ff_vdm_10y, after the law's shift of 248.78 mV. The share is reached with TE_B at 1.002 V fresh and at 0.785 V aged, 51% and 40% of the supply, so at 1.5 ns, where TE_B rises at 0.78 V/ns, the aged current is cut 243 ps before TE_B's 50% crossing. The value is physical and is kept. At the slow slews the current falls through the share only once, its enabled value had settled, and at 1.5 ns the cut comes 2.49 ns before the characterisation's window closes, so neither a rebound nor the settle nor the window sets it. In a probe on the same build, not repeated by the tests, the aged netlist with X1's shift alone set to zero gave +47.72 ps at 1.5 ns, and with X0's alone set to zero −245.76 ps.
 
-The figures below come from the hand decks of ``tests/test_three_state.py::test_one_to_z_against_hand_deck`` on the build of ``snag run --cells ci --no-grade`` at commit 4f48859. The TE_B ramp starts at 1 ns, Z drives 5 fF and 1 kΩ to ground, and the table value is the written cell_fall of that corner. The test requires agreement within 5% or 2 ps.
+The figures below come from the hand decks of ``tests/test_three_state.py::test_one_to_z_against_hand_deck`` on the build of ``snag run --cells ci --no-grade`` at commit b29ef54, with the hand decks at the characterisation's gmin, which gave the same figures as the build at commit 4f48859. The TE_B ramp starts at 1 ns, Z drives 5 fF and 1 kΩ to ground, and the table value is the written cell_fall of that corner. The test requires agreement within 5% or 2 ps.
 
 ==========  ========  ==========  =======  =======  ========  =========  =========  =========
 Corner      Slew ns   TE_B 50%    Enabled  Share    Cut ns    TE_B at    Hand ps    Table ps
@@ -287,21 +287,21 @@ The CI sample's results come from its CI run, and those of the whole library fro
 8.1 CI sample
 -------------
 
-The results below come from ``.ci/run`` on a clean clone at commit 0c87ba6 with an empty HOME, limited to 2 cores (``bash tests/time_ci 0,1``), as written to ``reports/kit_median.md``, ``reports/cost.md``, ``reports/tristate.md`` and ``reports/findings.md``. That run took 25.3 minutes in all (20.3 minutes of characterisation, 1.7 minutes of tests) and ended ``SIGNOFF OPEN``. Its characterisation results and Liberty files are equal to those of the run at commit 3a11610, which some figures below name. signoff's liberty (152 items), logic (40), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 721 of 820 items, and the 99 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 10). The spec check was open only on the two ring rows.
+The results below come from the steps of ``tests/run`` on cores 0 and 1 with an empty HOME: ``snag run --cells ci --no-grade`` at commit b29ef54, which ran all 109 batches in ngspice in 15.0 minutes and wrote the committed libraries of ``liberty/``, then ``snag map``, ``snag tristate``, ``snag path`` and ``snag report cost`` at aa204b3, and the tests, ``signoff run signoff/ci.toml``, ``snag report reference`` and ``snag grade`` at ebf49ab, as written to ``reports/kit_median.md``, ``reports/cost.md``, ``reports/tristate.md`` and ``reports/path.md``. The two later commits hold the same code as b29ef54 and differ from it in the committed libraries and in tests. The tests took 3.4 minutes and the sign-off ended ``SIGNOFF OPEN``. signoff's liberty (152 items), logic (40), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 720 of 820 items, and the 100 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 10). The spec check was open only on the two ring rows.
 
 signoff's pooled kit median error over every comparable delay and slew entry of a fresh corner is given below against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, and these groups are reported, not judged.
 
 ===================  ==========  ==========  ==========
 Group                tt %        ss %        ff %
 ===================  ==========  ==========  ==========
-pooled (signoff)     9.65        22.95       14.33
+pooled (signoff)     9.74        22.95       14.31
 inv_1                11.27       17.24       15.35
 buf_1                11.88       23.55       8.25
-nand2_1              6.26        15.93       13.40
-nand3b_1             7.10        22.83       11.67
-ebufn_8              32.21       39.90       25.81
-output rising        11.72       14.13       17.83
-output falling       7.82        26.43       11.08
+nand2_1              6.26        15.91       13.43
+nand3b_1             7.17        22.82       11.84
+ebufn_8              32.24       39.86       25.82
+output rising        11.87       14.13       17.83
+output falling       7.78        26.44       11.15
 ===================  ==========  ==========  ==========
 
 The ss margin is thin, as the plan expected, at 2.05 points. ebufn_8 is the furthest cell at every corner. Its ours-minus-kit offsets are negative at every entry at tt and ss and at 98% of them at ff, in signoff's reference tables, so its plain netlist is faster than the kit's tables. Before its Z tables were indexed by total net capacitance, signoff read them at loads about 12 fF below the kit's for the same index, which hid part of that gap: at commit 5ee2663 ebufn_8 stood at 20.58%, 30.48% and 14.67%, and the pooled medians at 8.44%, 21.58% and 12.49%.
@@ -323,11 +323,11 @@ At the median, cell_rise (0 to Z) is early at tt and ss, by 28 ps at ss, and so 
 
 ``snag tristate`` checked 400 points of ebufn_8's Z tables at the eight corners, 50 at each, and none missed. The worst was 5.45 ps against a limit of 16.61 ps (0.33 of the limit), in the A to Z cell_rise at ss_cdm_10y. The disable tables came to at most 0.22 of their limit. ``map.v`` mapped onto every library as one each of buf_1, inv_1, nand2_1 and nand3b_1 and was proven equal to the design.
 
-The final grids run from 8 × 8 points (nand3b_1 A_N to Y at ss) to 12 × 12 (inv_1 at tt), and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 A to Z at tt). The characterisation of the five cells at eight corners took 109 model loads and 17299 transients in 39.6 core-minutes. A model load took 0.20 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.136 core-seconds per transient on average (0.050 for inv_1 at ss_cdm_10y to 0.220 for ebufn_8 at ss_cdm_10y). ebufn_8 took 16.0 core-minutes of it and nand3b_1 12.8. That run recorded the ru_maxrss of each ngspice child, at most 54 MB, which counts the Python parent's resident size. The timed CI run at commit c518ef8 (``bash tests/time_ci 0,1``, 25.6 minutes on 2 cores) recorded ngspice's own peak instead, at most 32 MB, and ran all 109 batches in ngspice with none reused (``reports/cost.md``, section 1).
+The final grids run from 8 × 8 points (nand3b_1 A_N to Y and ebufn_8 A to Z at ss) to 12 × 12 (inv_1 at tt, ss and ff, among others), and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 A to Z at tt). The characterisation of the five cells at eight corners took 109 model loads and 17243 transients in 29.0 core-minutes (``reports/cost.md``, section 1). A model load took 0.15 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.100 core-seconds per transient on average (0.037 for inv_1 at ss_cdm_10y to 0.158 for ebufn_8 at ff_cdm_10y). ebufn_8 took 11.7 core-minutes of it and nand3b_1 9.3. ngspice's own peak was at most 32 MB, and no batch was reused.
 
-The figures of the second calculations below were printed by the tests' own functions on the build of the run at commit 3a11610. At tt, 0.1 ns and 10 fF the disable times were 101.441 ps (A low) and 48.996 ps (A high) against 101.440 ps and 48.996 ps from the hand deck's waveform, and the enable times 137.624 ps and 89.867 ps against 137.714 ps and 89.827 ps. At ff_vdm_10y inv_1's max_capacitance of 99.28 fF gave an output slew of 1.499 ns, and ebufn_8's 401.09 fF (390.80 fF external) 1.491 ns, and 20% more load gave 1.788 ns for both. Both limits lie at the top load of their grids, where the slowest row of the table stands at 1.499 ns and 1.491 ns.
+The figures of the second calculations below were printed by the tests' own functions on the build of ``snag run --cells ci --no-grade`` at commit b29ef54, with the hand decks at the characterisation's gmin. At tt, 0.1 ns and 10 fF the disable times were 101.441 ps (A low) and 48.996 ps (A high) against 101.440 ps and 48.996 ps from the hand deck's waveform, and the enable times 138.780 ps and 90.330 ps against 138.907 ps and 90.285 ps. At ff_vdm_10y inv_1's max_capacitance of 99.28 fF gave an output slew of 1.499 ns, and ebufn_8's 401.17 fF (390.80 fF external) 1.491 ns, and 20% more load gave 1.788 ns for both. Both limits lie at the top load of their grids, where the slowest row of the table stands at 1.499 ns and 1.491 ns.
 
-The second calculations of the grading were printed by the tests' own functions on the build of the run at commit 0c87ba6. At the middle tt grid point of inv_1 A to Y (0.358 ns, 8.41 fF) the written tables gave a change of 25.919 ps rising and −0.350 ps falling, and direct runs of the tt and tt_10y netlists gave 25.919 ps and −0.349 ps. report_dcalc gave 73.875 ps for inv_1 A to Y rise at tt in ``grade_ci.v``, at an input slew of 18.522 ps and a load of 7.365 fF, against 73.900 ps from a direct run at that slew and load, and an output slew of 83.336 ps against 83.329 ps. The fall delay of the same arc (42.307 ps) and twice the rise delay both miss that bound by far. One batch deck run through ``run_deck`` took 4.249 core-seconds, equal to the CPU time timed around it.
+The second calculations of the grading were printed by the tests' own functions on the build of ``snag run --cells ci --no-grade`` at commit b29ef54, and gave the same figures as on the build of the run at commit 0c87ba6. At the middle tt grid point of inv_1 A to Y (0.358 ns, 8.41 fF) the written tables gave a change of 25.919 ps rising and −0.350 ps falling, and direct runs of the tt and tt_10y netlists gave 25.919 ps and −0.349 ps. report_dcalc gave 73.875 ps for inv_1 A to Y rise at tt in ``grade_ci.v``, at an input slew of 18.522 ps and a load of 7.365 fF, against 73.900 ps from a direct run at that slew and load, and an output slew of 83.336 ps against 83.329 ps. The fall delay of the same arc (42.307 ps) and twice the rise delay both miss that bound by far. One batch deck run through ``run_deck`` (inv_1 at tt, its second round) took 2.178 core-seconds, equal to the CPU time timed around it.
 
 8.2 Whole library
 -----------------
@@ -448,14 +448,14 @@ nand2_1   ss_cdm_10y, ss_vdm_10y          4 of 8       0     8.9 to 117.2
 
 Covered at every graded corner are the falling outputs whose pull-down NMOS does not age and whose arc passes through one stage: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1 in all four groups, and o311ai_2 A1, A2, A3 and every B1 and C1 group. o311ai_2 misses on every rise. a2bb2o_4 and fa_1 miss on every group and edge, because every arc passes through a first stage whose PMOS has aged. Their smallest margins are falls at ff_cdm_10y: fa_1's B to SUM when A&!CIN (2.1 ps) and a2bb2o_4's A1_N to X when !A2_N&!B1&!B2 (3.3 ps). Twelve rows read open (wired view), because their plain tables pass and their arc passes through an internal stage: ebufn_8's TE_B to Z disable rise at tt_10y, ff_cdm_10y and ff_vdm_10y, mux2i_1's S to Y when !A0&A1 fall at all five aged corners and its S to Y when A0&!A1 rise at ss_vdm_10y, and nand3b_1's A_N to Y both edges and buf_1's A to X rise at ss_vdm_10y. At ss_vdm_10y (VDM factor 0.3) the uncovered rising outputs miss by 6.3 to 10.8 ps and buf_1's A to X fall by 5.3 ps, and at ss_cdm_10y the uncovered rows miss by 69 to 158 ps.
 
-The CI sample is graded in CI at all five aged corners, ss included. In its run at commit 0c87ba6 the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 19.5 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output at any aged corner of the whole library or of the CI sample. The only rising rows of the whole library that are not "not covered" read open (wired view), at ss_vdm_10y.
+The CI sample is graded in CI at all five aged corners, ss included. In ``snag grade --cells ci`` at commit ebf49ab (section 8.1) the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 20.1 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output at any aged corner of the whole library or of the CI sample. The only rising rows of the whole library that are not "not covered" read open (wired view), at ss_vdm_10y.
 
-report_dcalc's slowdown in context lies near the grader's median, because the grading designs drive each arc at low input slews (18 to 106 ps in ``grade_ci.v``) and small loads, inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc in ``grade_ci.v`` at commit 0c87ba6, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
+report_dcalc's slowdown in context lies near the grader's median, because the grading designs drive each arc at low input slews (18 to 106 ps in ``grade_ci.v``) and small loads, inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc in ``grade_ci.v`` at commit ebf49ab, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
 
 9.1 Path slowdown
 -----------------
 
-A whole timed path slows less than the sum of its arcs' findings, because its stages run at input slews of 11 to 100 ps and loads of 1 to 14 fF, where ageing adds least. The slowdown of the CI paths (section 10.1) at each aged corner is given below, aged less fresh, from the replays of the CI run at commit 4e82e8e (``reports/path.md``, section 1). OpenSTA's arrival gives the same slowdown within 1.8 ps (0.8 percentage points).
+A whole timed path slows less than the sum of its arcs' findings, because its stages run at input slews of 11 to 100 ps and loads of 1 to 14 fF, where ageing adds least. The slowdown of the CI paths (section 10.1) at each aged corner is given below, aged less fresh, from the replays of ``snag path --cells ci`` at commit aa204b3 (``reports/path.md``, section 1), which gave the same figures as the CI run at commit 4e82e8e. OpenSTA's arrival gives the same slowdown within 1.8 ps (0.8 percentage points).
 
 ==========  ===============  ===============  ===============  ===============
 Corner      nand3b_1 rise    nand3b_1 fall    ebufn_8 rise     ebufn_8 fall
@@ -534,7 +534,7 @@ path delay and slowdown        hand-written chain of the kit cells of the       
                                nand3b_1 path at tt and tt_10y, both edges                            and ``test_path_slowdown_by_hand_chain``
 =============================  ===============================================  ===================  ==============================================================
 
-The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``. At the fastest point, on the build of the CI run at commit 0c87ba6, the fresh ff values moved by at most 0.005 ps at half the step, the ff_vdm_10y values by at most 0.011 ps, and aged − fresh by at most 0.006 ps (fall_transition), against ε = 0.2 ps.
+The ratio columns of ``reports/vth.csv`` are held to hand values in ``tests/test_vth.py``. At the fastest point, on the build of ``snag run --cells ci --no-grade`` at commit b29ef54, the fresh ff values moved by at most 0.005 ps at half the step, the ff_vdm_10y values by at most 0.011 ps, and aged − fresh by at most 0.006 ps (fall_transition), against ε = 0.2 ps.
 
 10.1 Path replay
 ----------------
@@ -570,7 +570,7 @@ the arrival                              its arrival, so a slow replay loses its
 
 ngspice runs the edited deck with the kit's ``spinit`` in the run folder and measures the delay from the input's 50% crossing to the output's. The replayed delay must lie within 10% of OpenSTA's arrival for every path, edge and corner. This is an accuracy gate, so ``snag path`` fails, and CI with it, when a replay misses, when OpenSTA cannot time a path or writes no deck, when ngspice stops or does not produce the measure, and when a cell of a path is absent from the library without a pending row that leaves it out. A graded cell left out on its row removes only its own path (R13). The test that a wrong library fails the gate scales every delay table of nand3b_1 by a factor sized to the cell's share of each path, so that OpenSTA's arrival moves by at least 15%. At tt nand3b_1 is 31% of the path from a rising input and 21% from a falling one, so the factor is 1.79, and the arrival moves by 24.7% and 16.5% and misses the gate. Scaled by 1.3 instead, the tables move the path by 9.4% and 6.3%, which the gate passes.
 
-CI replays the paths of nand3b_1 and ebufn_8 at all eight corners. In the CI run at commit 4e82e8e (``bash tests/time_ci 0,1``) every replay lay within 2% of OpenSTA's arrival, as below. ``reports/path.md`` gives every path and edge.
+CI replays the paths of nand3b_1 and ebufn_8 at all eight corners. In ``snag path --cells ci`` at commit aa204b3 (section 8.1) every replay lay within 2% of OpenSTA's arrival, as below, with the same worst errors as the CI run at commit 4e82e8e. ``reports/path.md`` gives every path and edge.
 
 ==========  =============  ==========================
 Corner      Worst error    Path and input edge

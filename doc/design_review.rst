@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, R33 and R34 from the first build of the whole library, and R35 from the first replay of the release paths. R36 to R39 came from a reading of the path-replay release with probes, and R40 to R44 from one reading of the requirements and the plan that followed it. R45 and R46 came from the release run of state-dependent timing. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, R33 and R34 from the first build of the whole library, and R35 from the first replay of the release paths. R36 to R39 came from a reading of the path-replay release with probes, and R40 to R44 from one reading of the requirements and the plan that followed it. R45 and R46 came from the release run of state-dependent timing, and R47 from direct runs of the committed libraries at signoff's gmin. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -248,3 +248,8 @@ The table gives each finding with its severity, the fix and the test or run that
      - low
      - ``SNAG_LIBRARY_TREE=DIR`` runs the release in a kept clone brought to HEAD with its ``build/`` kept. The key is left as it is, because a change of the deck code runs every batch again.
      - ``tests/test_time_library.py``: ``test_kept_tree_keeps_its_build`` and ``test_kept_tree_that_is_no_clone_fails``. The release run at 1ae3c9c reused all 193 batches of the run at 0ed3f26 in the same tree.
+   * - R47
+     - Transients ran at ngspice's default gmin of 1e-12 S, which drains NMOS stack nodes, so falls from lower stack inputs were up to 4 ps optimistic.
+     - high
+     - Every characterisation step runs at signoff's 1e-15 S.
+     - ``tests/test_stack_gmin.py`` at tt, tt_10y and ff_vdm_10y.
