@@ -332,7 +332,7 @@ The second calculations of the grading were printed by the tests' own functions 
 8.2 Whole library
 -----------------
 
-The release of this version was made by ``SNAG_LIBRARY_TREE=/work/rel/snag bash tests/time_library 2-7`` at commit 1ae3c9c, on 6 cores with an empty HOME, as written to ``reports/library_wall.csv``. It ran in a tree kept from ``snag run --no-grade`` at commit 0ed3f26 on the same cores, which ran all 193 batches of the nine cells at the eight corners in ngspice in 104.3 minutes. At 1ae3c9c ``snag run`` found every batch unchanged and reused all 193, so the flow took 1.7 minutes, and the per-state groups of section 7 were written from the same results. ``signoff run signoff/snag.toml`` took 1.5 minutes and ended ``SIGNOFF OPEN``, and ``snag path --cells library`` passed every path at every corner (section 10.1). ``reports/release.md``, ``reports/findings.md``, section 2 of ``reports/kit_median.md``, section 2 of ``reports/path.md`` and section 2 of ``reports/cost.md`` come from this run. Two earlier runs of the same kept tree stopped at the sign-off. At 800ee82 the arcs check failed one item between grid points, o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 at ff_vdm_10y (−10.6 ps in the table, −8.571 ps in ngspice, 2.03 ps apart against 2 ps allowed), so o311ai_2 is left out of ff_vdm_10y on a row of ``signoff/pending`` that gives the error. At 826d0f7 the rebuilt check failed, because the committed sample was that same cell and corner, so the sample is now ``liberty/ff_cdm_10y/sky130_fd_sc_hd__o311ai_2.lib``, a cell with one group per side state.
+The release of this version was made by ``SNAG_LIBRARY_TREE=/work/rel/snag bash tests/time_library 2-7`` at commit 3124d04, on 6 cores with an empty HOME, as written to ``reports/library_wall.csv``. It ran in the tree kept from the same command at commit b29ef54, which ran all 193 batches of the nine cells at the eight corners in ngspice in 73.7 minutes and stopped at the sign-off, because the committed sample of the rebuilt check was still the one characterised at ngspice's default gmin. At 3124d04 ``snag run`` reused all 193 batches, so the flow took 1.5 minutes. ``signoff run signoff/snag.toml`` took 1.0 minute and ended ``SIGNOFF OPEN``, and ``snag path --cells library`` passed every path at every corner (section 10.1). ``reports/release.md``, ``reports/findings.md``, section 2 of ``reports/kit_median.md``, section 2 of ``reports/path.md`` and section 2 of ``reports/cost.md`` come from this run. The run between them, at 606307b, held o311ai_2 at ff_vdm_10y to measure it again, and signoff's arcs check failed the same item as in the release run at 800ee82, o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 (−10.6 ps in the table, −8.571 ps in ngspice at 1308 ps and 8.518 fF, 2.03 ps apart against 2 ps allowed). So o311ai_2 stays out of ff_vdm_10y on a row of ``signoff/pending`` that gives the error. The committed sample of the rebuilt check is ``liberty/ff_cdm_10y/sky130_fd_sc_hd__o311ai_2.lib``, a cell with one group per side state.
 
 signoff's logic (64 items), reference (3), rebuilt (1) and faults (3) checks passed for the library at all eight corners. The liberty check passed 209 of 222 items, and the 13 that failed are the cells left out on their rows, twelve by the kit-median rule at the ss corners and o311ai_2 at ff_vdm_10y. The arcs check passed 3010 of 3072 items, and the 62 that failed are ebufn_8's Z delay and slew items on the two ``tool:`` rows. The spec check was open only on the two ring rows. The ageing bench swept every device size of the nine cells' netlists at all eight corners.
 
@@ -341,46 +341,46 @@ The kit median errors of this release are given below, as measured by ``signoff 
 ==========================  =====  =====  =====
 Group                       tt %   ss %   ff %
 ==========================  =====  =====  =====
-pooled, nine cells          17.79  32.03  11.68
-pooled, library as written  17.79  21.64  11.68
-mux2i_1                     8.14   24.69  10.39
-a2bb2o_4                    16.98  32.35  9.67
-fa_1                        20.85  36.31  13.94
-o311ai_2                    24.85  35.52  10.70
-ebufn_8                     32.21  39.90  25.81
-nand3b_1                    7.10   22.83  11.67
+pooled, nine cells          17.82  31.96  11.66
+pooled, library as written  17.82  21.64  11.66
+mux2i_1                     8.18   24.66  10.35
+a2bb2o_4                    16.97  32.35  9.53
+fa_1                        20.83  36.13  13.94
+o311ai_2                    24.80  35.52  10.73
+ebufn_8                     32.24  39.86  25.82
+nand3b_1                    7.17   22.82  11.84
 inv_1                       11.27  17.24  15.35
 buf_1                       11.88  23.55  8.25
-nand2_1                     6.26   15.93  13.40
+nand2_1                     6.26   15.91  13.43
 ==========================  =====  =====  =====
 
-Splitting the states raised the pooled tt figure from 13.62% to 17.79% and the ss figure from 28.40% to 32.03% (nine cells, run at c0080cf against this release), because every state's table is now compared with the kit's single table of the arc, so a fast state counts against the kit as much as the slowest (R41). o311ai_2 moved most, from 18.45% to 24.85% at tt, because its B1 and C1 arcs have seven states each. The cells of the CI sample are unchanged. At ss the nine cells miss the bound of 25%, so the rule leaves out ebufn_8, a2bb2o_4, fa_1 and o311ai_2, whose own medians lie above it, and the remaining five pass at 21.64%. The ss corners are therefore back in the whole library with those five cells. At tt and ff the pools pass and every cell is kept, ebufn_8 too at 32.21% and 25.81%, and o311ai_2 lies 0.15 points under the bound at tt and mux2i_1 0.31 points under it at ss. The CI sample keeps ebufn_8 at ss, where its own pool of five cells passes at 22.95%.
+Splitting the states raised the pooled tt figure from 13.62% to 17.79% and the ss figure from 28.40% to 32.03% (nine cells, run at c0080cf against the release at 1ae3c9c), because every state's table is now compared with the kit's single table of the arc, so a fast state counts against the kit as much as the slowest (R41). o311ai_2 moved most, from 18.45% to 24.85% at tt, because its B1 and C1 arcs have seven states each, while the cells of the CI sample did not move. The characterisation at gmin 1e-15 S then moved the pooled figures by at most 0.07 points and no cell by more than 0.17. At ss the nine cells miss the bound of 25%, so the rule leaves out ebufn_8, a2bb2o_4, fa_1 and o311ai_2, whose own medians lie above it, and the remaining five pass at 21.64%. The ss corners are therefore back in the whole library with those five cells. At tt and ff the pools pass and every cell is kept, ebufn_8 too at 32.24% and 25.82%, and o311ai_2 lies 0.20 points under the bound at tt and mux2i_1 0.34 points under it at ss. The CI sample keeps ebufn_8 at ss, where its own pool of five cells passes at 22.95%.
 
-The cost of the batches of this release, run at 0ed3f26, is given below by cell over the eight corners, from section 2 of ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
+The cost of the batches of this release, run at b29ef54, is given below by cell over the eight corners, from section 2 of ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
 
 ========  ========  =======  ==========  ====================  ===========  =======
 Cell      Core-min  Share %  Transients  Core-s per transient  Model loads  Peak MB
 ========  ========  =======  ==========  ====================  ===========  =======
-fa_1      277.7     53.1     19944       0.835                 19           68
-o311ai_2  94.8      18.1     32841       0.173                 25           71
-a2bb2o_4  79.6      15.2     11486       0.416                 17           50
-mux2i_1   34.9      6.7      10358       0.202                 23           38
-ebufn_8   15.1      2.9      4762        0.189                 21           32
-nand3b_1  11.7      2.2      5021        0.139                 23           32
-nand2_1   5.1       1.0      4046        0.074                 23           30
-buf_1     2.5       0.5      1311        0.114                 19           28
-inv_1     1.8       0.3      2159        0.049                 23           27
-total     523.2     100.0    91928       0.341                 193          71
+fa_1      181.0     49.9     19736       0.550                 19           62
+o311ai_2  71.9      19.9     32841       0.131                 25           71
+a2bb2o_4  58.4      16.1     11648       0.301                 17           50
+mux2i_1   24.4      6.7      10358       0.141                 23           38
+ebufn_8   10.1      2.8      4762        0.126                 21           32
+nand3b_1  8.7       2.4      4965        0.104                 23           32
+nand2_1   4.1       1.1      4046        0.060                 23           30
+buf_1     2.1       0.6      1311        0.096                 19           28
+inv_1     1.6       0.5      2159        0.044                 23           27
+total     362.3     100.0    91826       0.236                 193          71
 ========  ========  =======  ==========  ====================  ===========  =======
 
-The whole library took 523.2 core-minutes, 223.2 over the plan's budget of 300, and 104.3 minutes on 6 cores against the plan's estimate of about 40 on 8. The same transients took 415.1 core-minutes and 81.8 minutes on 6 cores at 78ffb9f and 509.7 core-minutes on all 8 cores at c0080cf, so the core-seconds of a transient depend on how busy the machine is. At 0ed3f26 the two other cores ran test suites for most of the run. fa_1 dominates with 277.7 core-minutes (53.1%), as the plan expected, at 0.84 core-seconds per transient, seventeen times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak of ngspice's own "Maximum ngspice program size" was 71 MB (o311ai_2 at ff_cdm_10y), under the plan's 400 MB.
+The whole library took 362.3 core-minutes, 62.3 over the plan's budget of 300, and 73.7 minutes on 6 cores against the plan's estimate of about 40 on 8. Nearly the same transients took 523.2 core-minutes and 104.3 minutes on 6 cores at 0ed3f26, while the two other cores ran test suites for most of the run, 415.1 core-minutes and 81.8 minutes at 78ffb9f, and 509.7 core-minutes on all 8 cores at c0080cf, so the core-seconds of a transient depend on how busy the machine is. At b29ef54 the two other cores ran the CI sample's flow and tests for the first 20 minutes. fa_1 dominates with 181.0 core-minutes (49.9%), as the plan expected, at 0.55 core-seconds per transient, twelve times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak of ngspice's own "Maximum ngspice program size" was 71 MB (o311ai_2 at ff_cdm_10y), under the plan's 400 MB.
 
 9. Findings
 ===========
 
 ``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``tests/cases/designs/grade.v`` places every cell once, each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). At each corner ``sta/dcalc.tcl`` times a copy of it in ``build/dcalc/CORNER/`` that keeps the graded instances of the cells graded there and every driver and load, so a subset run or a corner with a cell left out is timed on what its library holds. Each remaining cell sees the slews and loads of the whole design, and the CI sample gets the figures that ``grade_ci.v`` gave it (``tests/test_dcalc.py`` on the tt library of the CI flow). An arc with several side states is graded as one row per group, each with its ``when``. report_dcalc prints the groups of one pin pair and sense as blocks with equal headers and in no stated order, so ``sta/dcalc.tcl`` walks the timing edges of each instance and prints each edge's condition before its delays, as OpenSTA writes it (``(!A2_N*B1)*!B2``). The reader matches that condition to the group's ``when`` as a Boolean function, and a condition that matches no group or two fails with the cell and pin. The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that passes through a stage holding a PMOS that drives an internal node gating another device ages on that node. It reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, group, edge and aged corner, with the plot ``reports/findings.png``.
 
-The figures below come from ``snag grade`` in the release run of section 8.2 (commit 1ae3c9c), with D = 0.05. The whole library is graded at all five aged corners. At ss_cdm_10y and ss_vdm_10y it holds inv_1, buf_1, nand2_1, nand3b_1 and mux2i_1, because the kit-median rule leaves the other four cells out of the ss corners (section 11.1), and o311ai_2 is left out of ff_vdm_10y (section 8.2). So 21 of the 30 pairs of a graded cell and an aged corner have findings, against 14 of 30 in the release at d36cd3c, which left out the ss corners, a2bb2o_4 and mux2i_1 at ff_vdm_10y. ``reports/findings.md`` holds 396 rows, of which 305 are not covered, 79 covered and 12 open (wired view). The worst row of each cell over its graded corners is given below, with its worst row at tt_10y where that is another. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same group and edge in ``grade.v``.
+The figures below come from ``snag grade`` in the release run of section 8.2 (commit 3124d04), with D = 0.05. The whole library is graded at all five aged corners. At ss_cdm_10y and ss_vdm_10y it holds inv_1, buf_1, nand2_1, nand3b_1 and mux2i_1, because the kit-median rule leaves the other four cells out of the ss corners (section 11.1), and o311ai_2 is left out of ff_vdm_10y (section 8.2). So 21 of the 30 pairs of a graded cell and an aged corner have findings, against 14 of 30 in the release at d36cd3c, which left out the ss corners, a2bb2o_4 and mux2i_1 at ff_vdm_10y. ``reports/findings.md`` holds 396 rows, of which 305 are not covered, 79 covered and 12 open (wired view). The worst row of each cell over its graded corners is given below, with its worst row at tt_10y where that is another. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same group and edge in ``grade.v``.
 
 ========  ===============================  ==========  =======  ===============  ========  ========  =======  =========
 Cell      Arc, edge                        Corner      Worst %  At slew, load    Worst Δ   Median %  dcalc %  Margin ps
@@ -389,11 +389,11 @@ mux2i_1   S to Y when !A0&A1 rise          ff_vdm_10y  80.3     1.5 ns, 0.5 fF  
 mux2i_1   S to Y when !A0&A1 rise          tt_10y      24.1     1.5 ns, 0.5 fF   220.3 ps  15.9      15.1     144.0
 a2bb2o_4  B2 to X when A1_N&A2_N&B1 fall   ff_vdm_10y  69.6     1.5 ns, 0.5 fF   307.9 ps  44.9      44.2     277.5
 a2bb2o_4  B2 to X when A1_N&A2_N&B1 fall   tt_10y      19.6     1.5 ns, 0.5 fF   100.9 ps  11.6      11.3     73.8
-fa_1      CIN to SUM when !A&!B rise       ff_vdm_10y  53.1     10 ps, 99.7 fF   378.0 ps  30.6      33.7     341.1
+fa_1      CIN to SUM when !A&!B rise       ff_vdm_10y  53.1     10 ps, 99.7 fF   378.1 ps  30.6      33.6     341.1
 fa_1      CIN to SUM when A&B fall         tt_10y      17.1     1.5 ns, 0.5 fF   96.9 ps   10.4      9.2      66.5
-o311ai_2  C1 to Y when !A1&!A2&A3&B1 rise  tt_10y      28.7     1.5 ns, 0.5 fF   179.2 ps  14.2      12.0     99.8
-ebufn_8   TE_B to Z enable rise            ff_vdm_10y  286.4    1.5 ns, 0.5 fF   634.8 ps  60.0      59.7     575.7
-ebufn_8   TE_B to Z enable rise            tt_10y      53.9     1.5 ns, 0.5 fF   218.3 ps  15.5      14.8     142.2
+o311ai_2  C1 to Y when !A1&!A2&A3&B1 rise  tt_10y      28.7     1.5 ns, 0.5 fF   179.2 ps  14.2      12.0     99.9
+ebufn_8   TE_B to Z enable rise            ff_vdm_10y  283.6    1.5 ns, 0.5 fF   635.0 ps  60.0      59.8     575.9
+ebufn_8   TE_B to Z enable rise            tt_10y      53.2     1.5 ns, 0.5 fF   218.4 ps  15.6      14.8     142.3
 nand3b_1  B to Y rise                      ff_vdm_10y  78.2     1.5 ns, 0.5 fF   493.3 ps  49.0      48.2     428.9
 nand3b_1  B to Y rise                      tt_10y      24.8     1.5 ns, 0.5 fF   183.8 ps  14.3      13.7     103.0
 inv_1     A to Y rise                      ff_vdm_10y  75.8     1.12 ns, 0.5 fF  490.9 ps  49.4      46.5     426.5
@@ -404,24 +404,24 @@ nand2_1   A to Y rise                      ff_vdm_10y  81.2     1.5 ns, 0.5 fF  
 nand2_1   A to Y rise                      tt_10y      27.7     1.5 ns, 0.5 fF   183.0 ps  14.1      13.2     102.5
 ========  ===============================  ==========  =======  ===============  ========  ========  =======  =========
 
-The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. fa_1 is the exception: its worst percentage lies at the fastest slew and a large load (CIN to SUM when !A&!B rise at ff_vdm_10y), where most of the delay is that of its output inverter, whose aged PMOS pulls SUM up. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 118 ps to 456 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads. The states of one arc do not age alike. a2bb2o_4's A1_N to X fall at ff_vdm_10y slows by 36.0% at worst in the state that the path ties (!A2_N&!B1&!B2), against 43.0% and 45.5% in the other two, and fa_1's B to SUM fall there by 26.8% and 33.2% in its two falling states. The groups of mux2i_1 and o311ai_2 lie within 2.6 percentage points of each other.
+The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. fa_1 is the exception: its worst percentage lies at the fastest slew and a large load (CIN to SUM when !A&!B rise at ff_vdm_10y), where most of the delay is that of its output inverter, whose aged PMOS pulls SUM up. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 119 ps to 458 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads. The states of one arc do not age alike. a2bb2o_4's A1_N to X fall at ff_vdm_10y slows by 36.0% at worst in the state that the path ties (!A2_N&!B1&!B2), against 43.0% and 45.5% in the other two, and fa_1's B to SUM fall there by 26.8% and 33.2% in its two falling states. The groups of mux2i_1 and o311ai_2 lie within 2.6 percentage points of each other.
 
 The ss aged corners hold the five cells that the rule keeps. Their worst row at each of the two corners is given below, from the same run, with the count of rows that a 5% derate does not cover.
 
-========  ==========  =======================  =======  ========  ========  =======  ===========
-Cell      Corner      Worst group, edge        Worst %  Worst Δ   Median %  dcalc %  Not covered
-========  ==========  =======================  =======  ========  ========  =======  ===========
-mux2i_1   ss_cdm_10y  A1 to Y when !A0&S rise  24.2     214.9 ps  16.3      16.2     7 of 12
-mux2i_1   ss_vdm_10y  A1 to Y when !A0&S rise  7.0      59.2 ps   4.5       4.4      6 of 12
-nand3b_1  ss_cdm_10y  B to Y rise              24.2     192.2 ps  14.3      15.1     4 of 6
-nand3b_1  ss_vdm_10y  B to Y rise              7.1      53.2 ps   4.0       4.1      2 of 6
-inv_1     ss_cdm_10y  A to Y rise              30.5     199.2 ps  14.2      14.5     1 of 2
-inv_1     ss_vdm_10y  A to Y rise              8.8      55.0 ps   4.0       3.9      1 of 2
-buf_1     ss_cdm_10y  A to X fall              21.2     95.1 ps   8.3       5.2      2 of 2
-buf_1     ss_vdm_10y  A to X fall              6.2      27.8 ps   2.3       1.4      1 of 2
-nand2_1   ss_cdm_10y  A to Y rise              29.4     199.3 ps  14.3      14.6     2 of 4
-nand2_1   ss_vdm_10y  A to Y rise              8.5      55.1 ps   4.0       4.0      2 of 4
-========  ==========  =======================  =======  ========  ========  =======  ===========
+========  ==========  ========================  ========  ========  ========  ========  ===========
+Cell      Corner      Worst group, edge         Worst %   Worst Δ   Median %  dcalc %   Not covered
+========  ==========  ========================  ========  ========  ========  ========  ===========
+mux2i_1   ss_cdm_10y  A1 to Y when !A0&S rise   24.2      214.9 ps  16.3      16.2      7 of 12
+mux2i_1   ss_vdm_10y  A0 to Y when !A1&!S rise  7.0       59.2 ps   4.5       4.4       6 of 12
+nand3b_1  ss_cdm_10y  B to Y rise               24.2      192.2 ps  14.3      15.1      4 of 6
+nand3b_1  ss_vdm_10y  B to Y rise               7.1       53.2 ps   4.0       4.1       2 of 6
+inv_1     ss_cdm_10y  A to Y rise               30.5      199.2 ps  14.2      14.5      1 of 2
+inv_1     ss_vdm_10y  A to Y rise               8.8       55.0 ps   4.0       3.9       1 of 2
+buf_1     ss_cdm_10y  A to X fall               21.2      95.1 ps   8.3       5.2       2 of 2
+buf_1     ss_vdm_10y  A to X fall               6.2       27.8 ps   2.3       1.4       1 of 2
+nand2_1   ss_cdm_10y  A to Y rise               29.4      199.3 ps  14.3      14.6      2 of 4
+nand2_1   ss_vdm_10y  A to Y rise               8.5       55.1 ps   4.0       4.0       2 of 4
+========  ==========  ========================  ========  ========  ========  ========  ===========
 
 At ss_cdm_10y the worst slowdowns are close to those of tt_10y, and at ss_vdm_10y, whose VDM factor is 0.3, they are about 0.3 of those at ss_cdm_10y.
 
@@ -435,7 +435,7 @@ mux2i_1   ss_cdm_10y, ss_vdm_10y          13 of 24     3     2.8 to 158.4
 a2bb2o_4  tt_10y, ff_cdm_10y, ff_vdm_10y  72 of 72     0     3.3 to 597.3
 fa_1      tt_10y, ff_cdm_10y, ff_vdm_10y  108 of 108   0     2.1 to 579.5
 o311ai_2  tt_10y, ff_cdm_10y              34 of 68     0     64.1 to 167.4
-ebufn_8   tt_10y, ff_cdm_10y, ff_vdm_10y  15 of 18     3     1.2 to 575.7
+ebufn_8   tt_10y, ff_cdm_10y, ff_vdm_10y  15 of 18     3     1.2 to 575.9
 nand3b_1  tt_10y, ff_cdm_10y, ff_vdm_10y  12 of 18     0     31.1 to 430.5
 nand3b_1  ss_cdm_10y, ss_vdm_10y          6 of 12      2     6.7 to 113.3
 inv_1     tt_10y, ff_cdm_10y, ff_vdm_10y  3 of 6       0     65.9 to 426.5
@@ -443,7 +443,7 @@ inv_1     ss_cdm_10y, ss_vdm_10y          2 of 4       0     10.8 to 116.6
 buf_1     tt_10y, ff_cdm_10y, ff_vdm_10y  6 of 6       0     38.4 to 342.2
 buf_1     ss_cdm_10y, ss_vdm_10y          3 of 4       1     5.3 to 110.9
 nand2_1   tt_10y, ff_cdm_10y, ff_vdm_10y  6 of 12      0     66.3 to 428.5
-nand2_1   ss_cdm_10y, ss_vdm_10y          4 of 8       0     8.9 to 117.2
+nand2_1   ss_cdm_10y, ss_vdm_10y          4 of 8       0     8.7 to 117.2
 ========  ==============================  ===========  ====  =============
 
 Covered at every graded corner are the falling outputs whose pull-down NMOS does not age and whose arc passes through one stage: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1 in all four groups, and o311ai_2 A1, A2, A3 and every B1 and C1 group. o311ai_2 misses on every rise. a2bb2o_4 and fa_1 miss on every group and edge, because every arc passes through a first stage whose PMOS has aged. Their smallest margins are falls at ff_cdm_10y: fa_1's B to SUM when A&!CIN (2.1 ps) and a2bb2o_4's A1_N to X when !A2_N&!B1&!B2 (3.3 ps). Twelve rows read open (wired view), because their plain tables pass and their arc passes through an internal stage: ebufn_8's TE_B to Z disable rise at tt_10y, ff_cdm_10y and ff_vdm_10y, mux2i_1's S to Y when !A0&A1 fall at all five aged corners and its S to Y when A0&!A1 rise at ss_vdm_10y, and nand3b_1's A_N to Y both edges and buf_1's A to X rise at ss_vdm_10y. At ss_vdm_10y (VDM factor 0.3) the uncovered rising outputs miss by 6.3 to 10.8 ps and buf_1's A to X fall by 5.3 ps, and at ss_cdm_10y the uncovered rows miss by 69 to 158 ps.
@@ -585,7 +585,7 @@ ff_cdm_10y  −0.33%         nand3b_1, fall
 ff_vdm_10y  −0.67%         ebufn_8, rise
 ==========  =============  ==========================
 
-The release run replays all six paths of ``path.v`` at every corner where its graded cell is kept (section 8.2). In the run at 78ffb9f the a2bb2o_4 path from a falling input missed the gate at all five corners of that library, its replay 10.21% to 12.36% below OpenSTA's arrival, and so did the mux2i_1 path from a rising input at ff_vdm_10y (−11.77%). Each unate arc was then written as one table holding its slowest side state, while each path ties one state, and these two paths tie the fastest (design review R35). With one group per side state (section 7), OpenSTA takes the group of the tied state. In the release run at 1ae3c9c every path passed at every corner, the worst at −2.62% (mux2i_1 from a rising input at ff_vdm_10y), as section 2 of ``reports/path.md`` gives. The a2bb2o_4 path lay within −1.18% to +1.28% at its five corners, and the mux2i_1 path within −2.62% to +1.34% at all eight.
+The release run replays all six paths of ``path.v`` at every corner where its graded cell is kept (section 8.2). In the run at 78ffb9f the a2bb2o_4 path from a falling input missed the gate at all five corners of that library, its replay 10.21% to 12.36% below OpenSTA's arrival, and so did the mux2i_1 path from a rising input at ff_vdm_10y (−11.77%). Each unate arc was then written as one table holding its slowest side state, while each path ties one state, and these two paths tie the fastest (design review R35). With one group per side state (section 7), OpenSTA takes the group of the tied state. In the release run at 3124d04 every path passed at every corner, the worst at −2.62% (mux2i_1 from a rising input at ff_vdm_10y), as section 2 of ``reports/path.md`` gives. The a2bb2o_4 path lay within −1.18% to +1.28% at its five corners, and the mux2i_1 path within −2.62% to +1.32% at all eight.
 
 ``read_design`` in ``snag/path.py`` refuses a path design in which a stage has more than one input on a net or a side input that is not tied to 0 or 1 in a level that passes the path. ``tests/test_states_library.py`` checks on the per-state unit library (section 10) that OpenSTA times each tied path with its own state's group and that the deck written by ``write_path_spice`` holds the side inputs at that group's levels.
 
@@ -631,7 +631,7 @@ corner in ``signoff/snag.toml``
 
 Cells are never removed one by one until the figure passes. The rows depend on the pool, so the CI sample can keep a cell at ss that the whole library leaves out. Each row gives the cell's own median, the pooled figure, the bound, and the configuration and commit of the measurement, and every other line of the list is kept as it stands. The second stage reads the pool of ``signoff/snag.toml`` at a corner only where it holds exactly the rest, the measured cells less those above the bound and those that other rows leave out, so a run made before the rows is not taken for the rest. ``snag reference-rule`` fails when the measurement is missing or garbled, when signoff's reference check did not reach a verdict, when the report is not of the libraries that ``snag measure`` wrote, and when ``signoff/snag.toml`` names a lib for a corner that the rows leave out or names none for one that they keep. A corner left out whole therefore stops the release run until its lib is dropped from ``signoff/snag.toml``. ``bash tests/time_library`` measures and applies the rule before the sign-off, and writes the libraries and grades again when the rows changed. After the sign-off it applies the second stage (``--second-stage``), and signs off again when that changes the rows.
 
-The rule's figures of the release run at commit 1ae3c9c are given in section 8.2. At ss the nine cells pooled 32.03%, and ebufn_8 (39.90%), fa_1 (36.31%), o311ai_2 (35.52%) and a2bb2o_4 (32.35%) lie above the bound, so they are left out of ss, ss_cdm_10y and ss_vdm_10y. ``signoff run signoff/snag.toml`` then gave the remaining five cells 21.64% at ss, so the second stage kept the corner. The rows name the measurement at commit daf752b, the first to give these figures on the library as it is written now, and the runs at 1ae3c9c measured the same figures and left the rows as they stood. A cell above the bound at a corner whose pool passes stays in with its own figure, as ebufn_8 does at tt (32.21%) and ff (25.81%) in the whole library and at every fresh corner of the CI sample, whose own pool at ss is 22.95%.
+The rule's figures of the release run at commit 3124d04 are given in section 8.2. At ss the nine cells pooled 31.96%, and ebufn_8 (39.86%), fa_1 (36.13%), o311ai_2 (35.52%) and a2bb2o_4 (32.35%) lie above the bound, so they are left out of ss, ss_cdm_10y and ss_vdm_10y. ``signoff run signoff/snag.toml`` then gave the remaining five cells 21.64% at ss, so the second stage kept the corner. The rows name the measurement at commit b29ef54, the first to give these figures on the library as it is written now, and the runs at 606307b and 3124d04 measured the same figures and left the rows as they stood. A cell above the bound at a corner whose pool passes stays in with its own figure, as ebufn_8 does at tt (32.24%) and ff (25.82%) in the whole library and at every fresh corner of the CI sample, whose own pool at ss is 22.95%.
 
 The tests below are kept as listed misses. CI reports them and does not fail on them.
 

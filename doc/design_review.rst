@@ -192,7 +192,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - A unate arc is written as one table that holds its slowest side state at each point, as signoff's arcs check requires, while a timed path ties its side inputs to one state. The release paths tie a2bb2o_4 A1_N with A2_N, B1 and B2 low and mux2i_1 A0 with S and A1 low, which are the fastest states. At tt the a2bb2o_4 A1_N to X fall at the second slew and the smallest load is 108.2 ps with B1 and B2 low, 130.7 ps with B1 high and 150.2 ps with B2 high, which the table holds (characterisation of the release run at 78ffb9f). In the release run at 78ffb9f the replay of the a2bb2o_4 path from a falling input, whose a2bb2o_4 stage falls, lay 10.21% to 12.36% below OpenSTA's arrival at every corner of the whole library, and that of the mux2i_1 path from a rising input 11.77% below it at ff_vdm_10y.
      - high
      - An arc with several sensitising states is written as one group per state, with its ``when`` and ``sdf_cond``, and the read-back check matches each ``when`` to exactly one state as a Boolean function (datasheet section 7). The paths keep their side states tied to constants, ``read_design`` refuses a path design whose side inputs are not tied in a passing level, and the findings beside a path take the group of each stage's tied state. The 10% gate is not eased.
-     - The release run at 1ae3c9c (``SNAG_LIBRARY_TREE=/work/rel/snag bash tests/time_library 2-7``), in which a2bb2o_4 is back at tt, ff and their aged corners and mux2i_1 at ff_vdm_10y, and every release path passed, the a2bb2o_4 path within −1.18% to +1.28% and the mux2i_1 path within −2.62% to +1.34% (``reports/path.md``, section 2, and datasheet section 10.1). ``tests/test_logic.py``: ``test_unate_arc_with_several_states_gets_a_group_per_state``, ``test_group_count_of_the_default_library`` and ``test_ci_sample_keeps_one_group_without_when``. ``tests/test_characterize.py``: ``test_each_side_state_keeps_its_own_tables`` (the slowest state changes between grid points) and ``test_single_state_arc_keeps_one_group_without_when``. ``tests/test_liberty.py``: ``test_one_group_for_each_side_state``, ``test_when_in_another_order_of_the_same_term_is_accepted``, ``test_when_that_is_not_one_sensitising_state_fails`` and ``test_read_back_refuses_a_when_that_is_not_its_state``. ``tests/test_grade.py``: ``test_same_sense_groups_are_graded_apart`` and ``test_groups_in_another_order_give_the_same_rows``. ``tests/test_states_library.py``: ``test_tied_path_is_timed_with_its_state_group`` and ``test_tied_deck_holds_the_side_levels_of_the_group_used``.
+     - The release run at 3124d04 (``SNAG_LIBRARY_TREE=/work/rel/snag bash tests/time_library 2-7``), in which a2bb2o_4 is at tt, ff and their aged corners and mux2i_1 at ff_vdm_10y, and every release path passed, the a2bb2o_4 path within −1.18% to +1.28% and the mux2i_1 path within −2.62% to +1.32% (``reports/path.md``, section 2, and datasheet section 10.1). ``tests/test_logic.py``: ``test_unate_arc_with_several_states_gets_a_group_per_state``, ``test_group_count_of_the_default_library`` and ``test_ci_sample_keeps_one_group_without_when``. ``tests/test_characterize.py``: ``test_each_side_state_keeps_its_own_tables`` (the slowest state changes between grid points) and ``test_single_state_arc_keeps_one_group_without_when``. ``tests/test_liberty.py``: ``test_one_group_for_each_side_state``, ``test_when_in_another_order_of_the_same_term_is_accepted``, ``test_when_that_is_not_one_sensitising_state_fails`` and ``test_read_back_refuses_a_when_that_is_not_its_state``. ``tests/test_grade.py``: ``test_same_sense_groups_are_graded_apart`` and ``test_groups_in_another_order_give_the_same_rows``. ``tests/test_states_library.py``: ``test_tied_path_is_timed_with_its_state_group`` and ``test_tied_deck_holds_the_side_levels_of_the_group_used``.
    * - R36
      - The whole library missed the kit median at ss (28.40% pooled against 25%, with fa_1 at 33.79%, o311ai_2 32.84%, a2bb2o_4 31.22% and ebufn_8 39.90%), and the whole ss corner was left out, so no cell has findings at the hottest corner, also the five below the bound.
      - high
@@ -227,7 +227,7 @@ The table gives each finding with its severity, the fix and the test or run that
      - A left-out cell's median is never measured again, so its row's figure goes stale, and a cell above the bound stays in wherever the pool passes (ebufn_8 at tt 32.21% and ff 25.81% in the CI sample), which the plan did not state.
      - medium
      - Every release run measures every characterised cell with signoff's reference check on ``signoff/measure.toml``, which holds them all, and each row of the rule carries the figure of that run and its commit. The datasheet states the pool dependence (section 11.1), and ``reports/kit_median.md`` section 2 gives every cell's own median at tt, ss and ff beside the pooled figure.
-     - ``tests/test_reference_rule.py``: ``test_libraries_hold_every_characterised_cell_whatever_the_rows``, ``test_missing_pool_leaves_out_the_cells_above_the_bound`` (a stale row is renewed with the new figure), ``test_section_gives_every_cell_and_what_the_rule_left_out`` and ``test_measurement_configuration_holds_every_cell_at_the_fresh_corners``. The release run at 1ae3c9c measured all nine cells at tt, ss and ff on ``signoff/measure.toml`` (``reports/kit_median.md``, section 2.4), and its rows carry those figures.
+     - ``tests/test_reference_rule.py``: ``test_libraries_hold_every_characterised_cell_whatever_the_rows``, ``test_missing_pool_leaves_out_the_cells_above_the_bound`` (a stale row is renewed with the new figure), ``test_section_gives_every_cell_and_what_the_rule_left_out`` and ``test_measurement_configuration_holds_every_cell_at_the_fresh_corners``. The release run at b29ef54 measured all nine cells at tt, ss and ff on ``signoff/measure.toml`` (``reports/kit_median.md``, section 2.4), and the rows carry those figures, which the runs at 606307b and 3124d04 measured again unchanged.
    * - R43
      - A key over ngspice's inputs alone would keep results after a change of the code that renders decks or reads their output (settle tolerance, window check, energy formula), and a second CI run in one tree would run no ngspice.
      - medium
@@ -242,12 +242,12 @@ The table gives each finding with its severity, the fix and the test or run that
      - With one group per side state signoff's arcs check simulates each state's own table between grid points. o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 at ff_vdm_10y gives −10.6 ps at 1308 ps slew and 8.518 fF, where ngspice gives −8.571 ps, 2.03 ps apart against the 2 ps allowed. The delay crosses zero there, where the refinement floor of 1 ps stops adding points, and a table holding the slowest state did not show it.
      - medium
      - None yet. o311ai_2 is left out of ff_vdm_10y on the row ``snag:liberty:sky130_fd_sc_hd__o311ai_2/ff_vdm_10y/present``, which gives the error, until that arc's grid holds more points. The 2 ps bound is not eased.
-     - The arcs check of the release run at 800ee82, and the sign-off at 1ae3c9c without the cell at that corner (datasheet section 8.2).
+     - The arcs checks of the release runs at 800ee82 and 606307b, which gave the same miss before and after the characterisation ran at gmin 1e-15 S, and the sign-off at 3124d04 without the cell at that corner (datasheet section 8.2).
    * - R46
      - A batch key holds the deck's text, and with it the absolute paths of the netlists that the deck includes, so a copy of ``build/char`` in a new clone runs every batch again. ``bash tests/time_library`` always cloned afresh, so a release with unchanged batches still took the full characterisation time.
      - low
      - ``SNAG_LIBRARY_TREE=DIR`` runs the release in a kept clone brought to HEAD with its ``build/`` kept. The key is left as it is, because a change of the deck code runs every batch again.
-     - ``tests/test_time_library.py``: ``test_kept_tree_keeps_its_build`` and ``test_kept_tree_that_is_no_clone_fails``. The release run at 1ae3c9c reused all 193 batches of the run at 0ed3f26 in the same tree.
+     - ``tests/test_time_library.py``: ``test_kept_tree_keeps_its_build`` and ``test_kept_tree_that_is_no_clone_fails``. The release run at 3124d04 reused all 193 batches of the run at b29ef54 in the same tree.
    * - R47
      - Transients ran at ngspice's default gmin of 1e-12 S, which drains NMOS stack nodes, so falls from lower stack inputs were up to 4 ps optimistic.
      - high

@@ -84,38 +84,38 @@ Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wa
 
 ## 2. Whole library
 
-Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at commit 1ae3c9c. Peak memory is ngspice's own "Maximum ngspice program size" of each batch.
+Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at commit 3124d04. Peak memory is ngspice's own "Maximum ngspice program size" of each batch.
 
 The core-minutes of each cell at each corner are given below, with each cell's total and its share of the whole.
 
 | cell     | tt    | ss    | ff    | tt_10y | ss_cdm_10y | ss_vdm_10y | ff_cdm_10y | ff_vdm_10y | total | share (%) |
 |----------|-------|-------|-------|--------|------------|------------|------------|------------|-------|-----------|
-| inv_1    | 0.28  | 0.25  | 0.24  | 0.28   | 0.25       | 0.10       | 0.10       | 0.31       | 1.8   | 0.3       |
-| buf_1    | 0.30  | 0.21  | 0.50  | 0.30   | 0.27       | 0.14       | 0.26       | 0.56       | 2.5   | 0.5       |
-| nand2_1  | 0.73  | 0.58  | 0.82  | 0.80   | 0.70       | 0.25       | 0.35       | 0.83       | 5.1   | 1.0       |
-| nand3b_1 | 1.67  | 1.17  | 2.01  | 1.65   | 1.33       | 0.71       | 0.96       | 2.18       | 11.7  | 2.2       |
-| ebufn_8  | 2.18  | 1.64  | 2.41  | 1.90   | 1.80       | 0.92       | 1.32       | 2.88       | 15.1  | 2.9       |
-| mux2i_1  | 4.81  | 3.41  | 6.30  | 4.97   | 3.62       | 1.92       | 3.05       | 6.83       | 34.9  | 6.7       |
-| a2bb2o_4 | 9.85  | 9.15  | 13.73 | 10.26  | 9.87       | 5.32       | 6.87       | 14.59      | 79.6  | 15.2      |
-| fa_1     | 34.17 | 34.13 | 44.62 | 36.90  | 35.90      | 19.98      | 23.86      | 48.09      | 277.7 | 53.1      |
-| o311ai_2 | 12.90 | 10.58 | 15.89 | 12.97  | 11.52      | 5.47       | 8.32       | 17.16      | 94.8  | 18.1      |
-| total    | 66.89 | 61.14 | 86.53 | 70.03  | 65.27      | 34.81      | 45.09      | 93.45      | 523.2 | 100.0     |
+| inv_1    | 0.24  | 0.22  | 0.27  | 0.25   | 0.23       | 0.07       | 0.08       | 0.28       | 1.6   | 0.5       |
+| buf_1    | 0.25  | 0.20  | 0.44  | 0.27   | 0.24       | 0.13       | 0.16       | 0.46       | 2.1   | 0.6       |
+| nand2_1  | 0.57  | 0.54  | 0.64  | 0.58   | 0.57       | 0.20       | 0.37       | 0.62       | 4.1   | 1.1       |
+| nand3b_1 | 1.11  | 0.93  | 1.42  | 1.22   | 0.99       | 0.64       | 0.93       | 1.45       | 8.7   | 2.4       |
+| ebufn_8  | 1.33  | 1.24  | 1.63  | 1.44   | 1.29       | 0.39       | 0.95       | 1.80       | 10.1  | 2.8       |
+| mux2i_1  | 3.28  | 2.43  | 4.41  | 3.49   | 2.66       | 0.89       | 2.48       | 4.75       | 24.4  | 6.7       |
+| a2bb2o_4 | 6.91  | 6.54  | 10.16 | 7.43   | 6.90       | 4.50       | 4.98       | 11.00      | 58.4  | 16.1      |
+| fa_1     | 21.94 | 21.87 | 28.20 | 23.51  | 23.59      | 13.97      | 17.16      | 30.74      | 181.0 | 49.9      |
+| o311ai_2 | 10.42 | 8.25  | 11.63 | 10.64  | 8.91       | 3.73       | 6.16       | 12.20      | 71.9  | 19.9      |
+| total    | 46.04 | 42.21 | 58.78 | 48.82  | 45.38      | 24.52      | 33.27      | 63.30      | 362.3 | 100.0     |
 
 The model loads, transients and memory of each cell over all its corners are given below.
 
 | cell     | model loads | s per load | transients | core-s per transient | peak MB |
 |----------|-------------|------------|------------|----------------------|---------|
-| inv_1    | 23          | 0.18       | 2159       | 0.049                | 27      |
-| buf_1    | 19          | 0.17       | 1311       | 0.114                | 28      |
-| nand2_1  | 23          | 0.19       | 4046       | 0.074                | 30      |
-| nand3b_1 | 23          | 0.20       | 5021       | 0.139                | 32      |
-| ebufn_8  | 21          | 0.19       | 4762       | 0.189                | 32      |
-| mux2i_1  | 23          | 0.23       | 10358      | 0.202                | 38      |
-| a2bb2o_4 | 17          | 0.31       | 11486      | 0.416                | 50      |
-| fa_1     | 19          | 0.41       | 19944      | 0.835                | 68      |
-| o311ai_2 | 25          | 0.46       | 32841      | 0.173                | 71      |
+| inv_1    | 23          | 0.16       | 2159       | 0.044                | 27      |
+| buf_1    | 19          | 0.13       | 1311       | 0.096                | 28      |
+| nand2_1  | 23          | 0.14       | 4046       | 0.060                | 30      |
+| nand3b_1 | 23          | 0.15       | 4965       | 0.104                | 32      |
+| ebufn_8  | 21          | 0.12       | 4762       | 0.126                | 32      |
+| mux2i_1  | 23          | 0.17       | 10358      | 0.141                | 38      |
+| a2bb2o_4 | 17          | 0.24       | 11648      | 0.301                | 50      |
+| fa_1     | 19          | 0.31       | 19736      | 0.550                | 62      |
+| o311ai_2 | 25          | 0.45       | 32841      | 0.131                | 71      |
 
-The whole library took 31391.4 core-seconds (523.2 core-minutes) in 193 model loads (0.26 s each) and 91928 transients (about 0.341 core-s each). That is 223.2 core-minutes over the plan's budget of 300 core-minutes for the whole library. fa_1 dominates the cost, with 277.7 of 523.2 core-minutes (53.1%) in 19 model loads and 19944 transients. The plan expected it to take about half. The largest ngspice process took 71 MB (o311ai_2 at ff_cdm_10y). 193 of 193 batches were reused from an earlier run, so their cost is that of the run that made them.
+The whole library took 21739.2 core-seconds (362.3 core-minutes) in 193 model loads (0.21 s each) and 91826 transients (about 0.236 core-s each). That is 62.3 core-minutes over the plan's budget of 300 core-minutes for the whole library. The largest share is fa_1's, 181.0 of 362.3 core-minutes (49.9%). The plan expected it to take about half. The largest ngspice process took 71 MB (o311ai_2 at ff_cdm_10y). 193 of 193 batches were reused from an earlier run, so their cost is that of the run that made them.
 
 Timed runs of `snag run` and `signoff run signoff/snag.toml` with an empty HOME, on a clean clone or a kept tree (`SNAG_LIBRARY_TREE`), whose reused batches take no time, from `reports/library_wall.csv`, which `bash tests/time_library CORES` appends to, are given below. Times are wall minutes.
 
@@ -127,5 +127,8 @@ Timed runs of `snag run` and `signoff run signoff/snag.toml` with an empty HOME,
 | 826d0f7 | 6     | 1.6  | 1.4     | 1    | SIGNOFF FAIL snag (not signed off): 3 passed; failed: rebuilt; open: liberty, arcs, spec; not applicable: lock, goals |
 | daf752b | 6     | 1.7  | 1.4     | 0    | SIGNOFF OPEN snag (not signed off): 4 passed; open: liberty, arcs, spec; not applicable: lock, goals                  |
 | 1ae3c9c | 6     | 1.7  | 1.5     | 0    | SIGNOFF OPEN snag (not signed off): 4 passed; open: liberty, arcs, spec; not applicable: lock, goals                  |
+| b29ef54 | 6     | 73.9 | 0.8     | 1    | SIGNOFF FAIL snag (not signed off): 3 passed; failed: rebuilt; open: liberty, arcs, spec; not applicable: lock, goals |
+| 606307b | 6     | 1.4  | 0.9     | 1    | SIGNOFF FAIL snag (not signed off): 4 passed; failed: arcs; open: liberty, spec; not applicable: lock, goals          |
+| 3124d04 | 6     | 1.5  | 1.0     | 0    | SIGNOFF OPEN snag (not signed off): 4 passed; open: liberty, arcs, spec; not applicable: lock, goals                  |
 
-The timed run of commit 1ae3c9c took 1.7 minutes for the flow and 1.5 minutes for signoff on 6 cores, and exited 0.
+The timed run of commit 3124d04 took 1.5 minutes for the flow and 1.0 minutes for signoff on 6 cores, and exited 0.

@@ -63,25 +63,25 @@ The three_state_disable tables of `build/lib` are compared with the kit's at eve
 
 ## 2. Whole library
 
-Written by `snag report reference --cells library` from `build/signoff/snag/report.json` and the reference tables of the run of `signoff run signoff/snag.toml` at commit 1ae3c9c.
+Written by `snag report reference --cells library` from `build/signoff/snag/report.json` and the reference tables of the run of `signoff run signoff/snag.toml` at commit 3124d04.
 
 ### 2.1 tt
 
-signoff reports a pooled median error of 17.79% at tt. The medians below are taken from the 23700 entries of its reference table.
+signoff reports a pooled median error of 17.82% at tt. The medians below are taken from the 23652 entries of its reference table.
 
 | group | entries | median (%) |
 |---|---|---|
-| a2bb2o_4 | 3264 | 16.98 |
+| a2bb2o_4 | 3264 | 16.97 |
 | buf_1 | 320 | 11.88 |
-| ebufn_8 | 676 | 32.21 |
-| fa_1 | 5568 | 20.85 |
+| ebufn_8 | 676 | 32.24 |
+| fa_1 | 5568 | 20.83 |
 | inv_1 | 576 | 11.27 |
-| mux2i_1 | 3024 | 8.14 |
+| mux2i_1 | 3024 | 8.18 |
 | nand2_1 | 1152 | 6.26 |
-| nand3b_1 | 1440 | 7.10 |
-| o311ai_2 | 7680 | 24.85 |
-| output rising | 11850 | 14.42 |
-| output falling | 11850 | 22.19 |
+| nand3b_1 | 1392 | 7.17 |
+| o311ai_2 | 7680 | 24.80 |
+| output rising | 11826 | 14.44 |
+| output falling | 11826 | 22.17 |
 
 ### 2.2 ss
 
@@ -91,51 +91,51 @@ signoff reports a pooled median error of 21.64% at ss. The medians below are tak
 |---|---|---|
 | buf_1 | 288 | 23.55 |
 | inv_1 | 576 | 17.24 |
-| mux2i_1 | 2016 | 24.69 |
-| nand2_1 | 960 | 15.93 |
-| nand3b_1 | 1072 | 22.83 |
+| mux2i_1 | 2016 | 24.66 |
+| nand2_1 | 960 | 15.91 |
+| nand3b_1 | 1072 | 22.82 |
 | output rising | 2456 | 13.32 |
 | output falling | 2456 | 27.69 |
 
 ### 2.3 ff
 
-signoff reports a pooled median error of 11.68% at ff. The medians below are taken from the 27452 entries of its reference table.
+signoff reports a pooled median error of 11.66% at ff. The medians below are taken from the 27572 entries of its reference table.
 
 | group | entries | median (%) |
 |---|---|---|
-| a2bb2o_4 | 3864 | 9.67 |
+| a2bb2o_4 | 3984 | 9.53 |
 | buf_1 | 480 | 8.25 |
-| ebufn_8 | 876 | 25.81 |
+| ebufn_8 | 876 | 25.82 |
 | fa_1 | 6440 | 13.94 |
 | inv_1 | 576 | 15.35 |
-| mux2i_1 | 3456 | 10.39 |
-| nand2_1 | 1152 | 13.40 |
-| nand3b_1 | 1584 | 11.67 |
-| o311ai_2 | 9024 | 10.70 |
-| output rising | 13726 | 11.08 |
-| output falling | 13726 | 12.17 |
+| mux2i_1 | 3456 | 10.35 |
+| nand2_1 | 1152 | 13.43 |
+| nand3b_1 | 1584 | 11.84 |
+| o311ai_2 | 9024 | 10.73 |
+| output rising | 13786 | 11.06 |
+| output falling | 13786 | 12.17 |
 
 ### 2.4 Every characterised cell
 
-Written from `build/signoff/measure/report.json` and its reference tables, the run of `signoff run signoff/measure.toml --only reference` on `build/lib/measure`, which `snag measure` wrote at commit 1ae3c9c with every characterised cell, whatever the pending list leaves out. The median of each cell at each fresh corner is given below in percent, with signoff's pooled median of all of them. signoff's bound is 25%.
+Written from `build/signoff/measure/report.json` and its reference tables, the run of `signoff run signoff/measure.toml --only reference` on `build/lib/measure`, which `snag measure` wrote at commit 3124d04 with every characterised cell, whatever the pending list leaves out. The median of each cell at each fresh corner is given below in percent, with signoff's pooled median of all of them. signoff's bound is 25%.
 
 | cell             | tt    | ss    | ff    |
 |------------------|-------|-------|-------|
 | inv_1            | 11.27 | 17.24 | 15.35 |
 | buf_1            | 11.88 | 23.55 | 8.25  |
-| nand2_1          | 6.26  | 15.93 | 13.40 |
-| nand3b_1         | 7.10  | 22.83 | 11.67 |
-| ebufn_8          | 32.21 | 39.90 | 25.81 |
-| mux2i_1          | 8.14  | 24.69 | 10.39 |
-| a2bb2o_4         | 16.98 | 32.35 | 9.67  |
-| fa_1             | 20.85 | 36.31 | 13.94 |
-| o311ai_2         | 24.85 | 35.52 | 10.70 |
-| pooled (signoff) | 17.79 | 32.03 | 11.68 |
+| nand2_1          | 6.26  | 15.91 | 13.43 |
+| nand3b_1         | 7.17  | 22.82 | 11.84 |
+| ebufn_8          | 32.24 | 39.86 | 25.82 |
+| mux2i_1          | 8.18  | 24.66 | 10.35 |
+| a2bb2o_4         | 16.97 | 32.35 | 9.53  |
+| fa_1             | 20.83 | 36.13 | 13.94 |
+| o311ai_2         | 24.80 | 35.52 | 10.73 |
+| pooled (signoff) | 17.82 | 31.96 | 11.66 |
 
 Where the pooled median misses, the cells above the bound are left out of the corner and its aged corners, and `signoff/snag.toml` judges the rest. The whole corner is left out only if the rest still misses. The rows of `signoff/pending` whose reason starts with "kit median:" take out what is given below.
 
 | corner | pooled (%) | pool   | cells above the bound             | left out by the rule                                           |
 |--------|------------|--------|-----------------------------------|----------------------------------------------------------------|
-| tt     | 17.79      | passes | ebufn_8                           | none                                                           |
-| ss     | 32.03      | misses | ebufn_8, a2bb2o_4, fa_1, o311ai_2 | ebufn_8, a2bb2o_4, fa_1, o311ai_2 (ss, ss_cdm_10y, ss_vdm_10y) |
-| ff     | 11.68      | passes | ebufn_8                           | none                                                           |
+| tt     | 17.82      | passes | ebufn_8                           | none                                                           |
+| ss     | 31.96      | misses | ebufn_8, a2bb2o_4, fa_1, o311ai_2 | ebufn_8, a2bb2o_4, fa_1, o311ai_2 (ss, ss_cdm_10y, ss_vdm_10y) |
+| ff     | 11.66      | passes | ebufn_8                           | none                                                           |

@@ -79,7 +79,7 @@ The sums of the median and of the worst Δ over their grids of the timing groups
 
 ## 2. Whole library
 
-Written by `snag report path` from `build/path/paths.csv` of `snag path --cells library` at commit 1ae3c9c, design `tests/cases/designs/path.v`. Corners replayed: tt, ss, ff, tt_10y, ss_cdm_10y, ss_vdm_10y, ff_cdm_10y, ff_vdm_10y.
+Written by `snag report path` from `build/path/paths.csv` of `snag path --cells library` at commit 3124d04, design `tests/cases/designs/path.v`. Corners replayed: tt, ss, ff, tt_10y, ss_cdm_10y, ss_vdm_10y, ff_cdm_10y, ff_vdm_10y.
 
 Left out on the pending list:
 
@@ -103,10 +103,10 @@ The worst error at each corner is given below, as replayed delay over OpenSTA's 
 
 | corner     | replays | worst error (%) | path          | input edge | verdict |
 |------------|---------|-----------------|---------------|------------|---------|
-| tt         | 12      | +1.46           | path_o311ai_2 | fall       | pass    |
+| tt         | 12      | +1.24           | path_a2bb2o_4 | rise       | pass    |
 | ss         | 4       | +1.96           | path_nand3b_1 | fall       | pass    |
 | ff         | 12      | -1.47           | path_mux2i_1  | rise       | pass    |
-| tt_10y     | 12      | +1.79           | path_o311ai_2 | fall       | pass    |
+| tt_10y     | 12      | +1.56           | path_o311ai_2 | fall       | pass    |
 | ss_cdm_10y | 4       | +1.84           | path_nand3b_1 | fall       | pass    |
 | ss_vdm_10y | 4       | +1.93           | path_nand3b_1 | fall       | pass    |
 | ff_cdm_10y | 12      | -2.00           | path_mux2i_1  | rise       | pass    |
@@ -125,47 +125,47 @@ The slowdown of each path at each aged corner is given below, aged less fresh, b
 | path_ebufn_8  | rise       | tt_10y     | 321.8         | 352.2        | 324.8        | 354.7       | 30.4      | 9.44          | 30.0     | 9.23         | no        |
 | path_ebufn_8  | fall       | tt_10y     | 310.3         | 334.8        | 314.0        | 338.0       | 24.6      | 7.92          | 24.0     | 7.64         | no        |
 | path_mux2i_1  | rise       | tt_10y     | 285.9         | 307.6        | 283.1        | 302.9       | 21.7      | 7.58          | 19.8     | 7.00         | no        |
-| path_mux2i_1  | fall       | tt_10y     | 289.9         | 315.1        | 291.3        | 316.4       | 25.2      | 8.69          | 25.1     | 8.62         | no        |
+| path_mux2i_1  | fall       | tt_10y     | 290.1         | 315.3        | 291.3        | 316.4       | 25.2      | 8.68          | 25.1     | 8.62         | no        |
 | path_a2bb2o_4 | rise       | tt_10y     | 340.6         | 364.9        | 344.8        | 369.6       | 24.3      | 7.14          | 24.8     | 7.19         | no        |
 | path_a2bb2o_4 | fall       | tt_10y     | 383.7         | 423.7        | 382.6        | 421.3       | 39.9      | 10.41         | 38.7     | 10.12        | no        |
 | path_fa_1     | rise       | tt_10y     | 551.7         | 615.0        | 556.4        | 619.7       | 63.3      | 11.48         | 63.3     | 11.37        | no        |
-| path_fa_1     | fall       | tt_10y     | 343.5         | 367.9        | 344.6        | 369.1       | 24.5      | 7.12          | 24.5     | 7.09         | no        |
+| path_fa_1     | fall       | tt_10y     | 344.0         | 368.5        | 344.6        | 369.1       | 24.5      | 7.12          | 24.5     | 7.09         | no        |
 | path_o311ai_2 | rise       | tt_10y     | 394.0         | 433.4        | 394.1        | 432.8       | 39.4      | 10.00         | 38.7     | 9.82         | no        |
-| path_o311ai_2 | fall       | tt_10y     | 332.1         | 358.0        | 336.9        | 364.4       | 25.9      | 7.80          | 27.5     | 8.15         | no        |
+| path_o311ai_2 | fall       | tt_10y     | 332.9         | 358.8        | 336.9        | 364.4       | 25.9      | 7.79          | 27.5     | 8.15         | no        |
 | path_nand3b_1 | rise       | ss_cdm_10y | 495.5         | 543.4        | 501.1        | 550.7       | 47.9      | 9.67          | 49.6     | 9.90         | no        |
 | path_nand3b_1 | fall       | ss_cdm_10y | 408.5         | 440.0        | 416.5        | 448.1       | 31.6      | 7.73          | 31.7     | 7.60         | no        |
 | path_mux2i_1  | rise       | ss_cdm_10y | 434.0         | 469.5        | 435.8        | 468.2       | 35.6      | 8.19          | 32.4     | 7.43         | no        |
-| path_mux2i_1  | fall       | ss_cdm_10y | 417.3         | 454.5        | 422.9        | 460.6       | 37.1      | 8.90          | 37.7     | 8.93         | no        |
+| path_mux2i_1  | fall       | ss_cdm_10y | 417.4         | 454.6        | 422.9        | 460.6       | 37.2      | 8.90          | 37.7     | 8.93         | no        |
 | path_nand3b_1 | rise       | ss_vdm_10y | 495.5         | 508.4        | 501.1        | 514.6       | 13.0      | 2.62          | 13.5     | 2.70         | yes       |
 | path_nand3b_1 | fall       | ss_vdm_10y | 408.5         | 417.1        | 416.5        | 425.2       | 8.6       | 2.12          | 8.7      | 2.09         | yes       |
 | path_mux2i_1  | rise       | ss_vdm_10y | 434.0         | 443.7        | 435.8        | 444.6       | 9.7       | 2.24          | 8.8      | 2.01         | yes       |
-| path_mux2i_1  | fall       | ss_vdm_10y | 417.3         | 427.5        | 422.9        | 433.2       | 10.1      | 2.43          | 10.3     | 2.44         | yes       |
+| path_mux2i_1  | fall       | ss_vdm_10y | 417.4         | 427.6        | 422.9        | 433.2       | 10.1      | 2.43          | 10.3     | 2.44         | yes       |
 | path_nand3b_1 | rise       | ff_cdm_10y | 233.6         | 252.2        | 233.1        | 252.0       | 18.6      | 7.96          | 18.8     | 8.07         | no        |
 | path_nand3b_1 | fall       | ff_cdm_10y | 216.0         | 232.7        | 215.4        | 232.0       | 16.7      | 7.73          | 16.6     | 7.69         | no        |
 | path_ebufn_8  | rise       | ff_cdm_10y | 248.8         | 270.9        | 248.2        | 270.0       | 22.1      | 8.90          | 21.8     | 8.78         | no        |
 | path_ebufn_8  | fall       | ff_cdm_10y | 240.6         | 259.7        | 240.6        | 259.5       | 19.1      | 7.93          | 18.8     | 7.83         | no        |
 | path_mux2i_1  | rise       | ff_cdm_10y | 205.3         | 220.9        | 202.3        | 216.5       | 15.7      | 7.63          | 14.3     | 7.05         | no        |
-| path_mux2i_1  | fall       | ff_cdm_10y | 226.6         | 246.8        | 225.6        | 245.4       | 20.2      | 8.91          | 19.9     | 8.82         | no        |
-| path_a2bb2o_4 | rise       | ff_cdm_10y | 249.1         | 267.0        | 249.4        | 267.3       | 18.0      | 7.21          | 17.9     | 7.19         | no        |
+| path_mux2i_1  | fall       | ff_cdm_10y | 226.7         | 246.9        | 225.6        | 245.4       | 20.2      | 8.91          | 19.9     | 8.82         | no        |
+| path_a2bb2o_4 | rise       | ff_cdm_10y | 249.0         | 267.0        | 249.4        | 267.3       | 18.0      | 7.21          | 17.9     | 7.19         | no        |
 | path_a2bb2o_4 | fall       | ff_cdm_10y | 303.0         | 333.0        | 300.5        | 330.2       | 30.0      | 9.91          | 29.8     | 9.91         | no        |
 | path_fa_1     | rise       | ff_cdm_10y | 388.4         | 426.3        | 389.1        | 427.0       | 38.0      | 9.78          | 37.8     | 9.73         | no        |
-| path_fa_1     | fall       | ff_cdm_10y | 261.0         | 280.2        | 260.4        | 279.9       | 19.2      | 7.35          | 19.5     | 7.47         | no        |
-| path_o311ai_2 | rise       | ff_cdm_10y | 288.9         | 318.0        | 287.4        | 316.3       | 29.1      | 10.05         | 28.8     | 10.03        | no        |
-| path_o311ai_2 | fall       | ff_cdm_10y | 255.4         | 276.1        | 257.4        | 279.1       | 20.8      | 8.14          | 21.8     | 8.46         | no        |
+| path_fa_1     | fall       | ff_cdm_10y | 261.4         | 280.6        | 260.4        | 279.9       | 19.2      | 7.35          | 19.5     | 7.47         | no        |
+| path_o311ai_2 | rise       | ff_cdm_10y | 288.9         | 317.9        | 287.4        | 316.3       | 29.0      | 10.05         | 28.8     | 10.03        | no        |
+| path_o311ai_2 | fall       | ff_cdm_10y | 256.0         | 276.8        | 257.4        | 279.1       | 20.8      | 8.13          | 21.8     | 8.46         | no        |
 | path_nand3b_1 | rise       | ff_vdm_10y | 233.6         | 307.4        | 233.1        | 307.1       | 73.7      | 31.57         | 74.0     | 31.74        | no        |
 | path_nand3b_1 | fall       | ff_vdm_10y | 216.0         | 278.1        | 215.4        | 276.5       | 62.1      | 28.73         | 61.1     | 28.36        | no        |
 | path_ebufn_8  | rise       | ff_vdm_10y | 248.8         | 336.4        | 248.2        | 334.1       | 87.6      | 35.22         | 85.9     | 34.61        | no        |
 | path_ebufn_8  | fall       | ff_vdm_10y | 240.6         | 312.9        | 240.6        | 311.1       | 72.3      | 30.03         | 70.5     | 29.30        | no        |
 | path_mux2i_1  | rise       | ff_vdm_10y | 205.3         | 268.4        | 202.3        | 261.4       | 63.1      | 30.76         | 59.1     | 29.24        | no        |
-| path_mux2i_1  | fall       | ff_vdm_10y | 226.6         | 303.2        | 225.6        | 300.1       | 76.5      | 33.78         | 74.6     | 33.06        | no        |
-| path_a2bb2o_4 | rise       | ff_vdm_10y | 249.1         | 322.0        | 249.4        | 321.9       | 72.9      | 29.26         | 72.5     | 29.06        | no        |
+| path_mux2i_1  | fall       | ff_vdm_10y | 226.7         | 303.3        | 225.6        | 300.1       | 76.6      | 33.77         | 74.6     | 33.06        | no        |
+| path_a2bb2o_4 | rise       | ff_vdm_10y | 249.0         | 321.9        | 249.4        | 321.9       | 72.9      | 29.26         | 72.5     | 29.06        | no        |
 | path_a2bb2o_4 | fall       | ff_vdm_10y | 303.0         | 418.9        | 300.5        | 413.9       | 115.9     | 38.24         | 113.5    | 37.77        | no        |
 | path_fa_1     | rise       | ff_vdm_10y | 388.4         | 540.6        | 389.1        | 540.8       | 152.2     | 39.19         | 151.7    | 38.98        | no        |
-| path_fa_1     | fall       | ff_vdm_10y | 261.0         | 333.4        | 260.4        | 332.8       | 72.4      | 27.75         | 72.3     | 27.77        | no        |
+| path_fa_1     | fall       | ff_vdm_10y | 261.4         | 333.8        | 260.4        | 332.8       | 72.5      | 27.73         | 72.3     | 27.77        | no        |
 
 ### 2.3 Against the findings
 
-The sums of the median and of the worst Δ over their grids of the timing groups that the path's five stages use, from `reports/findings.csv` (written by python3 -m snag grade at commit 1ae3c9c, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Where an arc has one group per side state, the stage uses the group of its tied inputs. Delays are in ps.
+The sums of the median and of the worst Δ over their grids of the timing groups that the path's five stages use, from `reports/findings.csv` (written by python3 -m snag grade at commit 3124d04, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Where an arc has one group per side state, the stage uses the group of its tied inputs. Delays are in ps.
 
 | path          | input edge | corner     | OpenSTA Δ | replay Δ | sum of median arc Δ | sum of worst arc Δ |
 |---------------|------------|------------|-----------|----------|---------------------|--------------------|
@@ -178,13 +178,13 @@ The sums of the median and of the worst Δ over their grids of the timing groups
 | path_a2bb2o_4 | rise       | tt_10y     | 24.3      | 24.8     | 60.6                | 462.1              |
 | path_a2bb2o_4 | fall       | tt_10y     | 39.9      | 38.7     | 112.5               | 600.0              |
 | path_fa_1     | rise       | tt_10y     | 63.3      | 63.3     | 109.8               | 590.6              |
-| path_fa_1     | fall       | tt_10y     | 24.5      | 24.5     | 78.5                | 483.5              |
+| path_fa_1     | fall       | tt_10y     | 24.5      | 24.5     | 78.6                | 483.5              |
 | path_o311ai_2 | rise       | tt_10y     | 39.4      | 38.7     | 89.1                | 463.0              |
 | path_o311ai_2 | fall       | tt_10y     | 25.9      | 27.5     | 100.5               | 585.1              |
 | path_nand3b_1 | rise       | ss_cdm_10y | 47.9      | 49.6     | 88.4                | 625.2              |
 | path_nand3b_1 | fall       | ss_cdm_10y | 31.6      | 31.7     | 80.7                | 547.5              |
 | path_mux2i_1  | rise       | ss_cdm_10y | 35.6      | 32.4     | 88.5                | 469.4              |
-| path_mux2i_1  | fall       | ss_cdm_10y | 37.1      | 37.7     | 106.6               | 651.9              |
+| path_mux2i_1  | fall       | ss_cdm_10y | 37.2      | 37.7     | 106.6               | 651.9              |
 | path_nand3b_1 | rise       | ss_vdm_10y | 13.0      | 13.5     | 24.0                | 173.4              |
 | path_nand3b_1 | fall       | ss_vdm_10y | 8.6       | 8.7      | 22.9                | 153.6              |
 | path_mux2i_1  | rise       | ss_vdm_10y | 9.7       | 8.8      | 24.7                | 130.3              |
@@ -199,15 +199,15 @@ The sums of the median and of the worst Δ over their grids of the timing groups
 | path_a2bb2o_4 | fall       | ff_cdm_10y | 30.0      | 29.8     | 81.9                | 421.6              |
 | path_fa_1     | rise       | ff_cdm_10y | 38.0      | 37.8     | 67.2                | 398.6              |
 | path_fa_1     | fall       | ff_cdm_10y | 19.2      | 19.5     | 65.8                | 335.1              |
-| path_o311ai_2 | rise       | ff_cdm_10y | 29.1      | 28.8     | 86.2                | 334.0              |
+| path_o311ai_2 | rise       | ff_cdm_10y | 29.0      | 28.8     | 86.2                | 334.0              |
 | path_o311ai_2 | fall       | ff_cdm_10y | 20.8      | 21.8     | 73.2                | 410.3              |
 | path_nand3b_1 | rise       | ff_vdm_10y | 73.7      | 74.0     | 200.4               | 1438.1             |
 | path_nand3b_1 | fall       | ff_vdm_10y | 62.1      | 61.1     | 231.8               | 1275.0             |
 | path_ebufn_8  | rise       | ff_vdm_10y | 87.6      | 85.9     | 188.6               | 1504.1             |
 | path_ebufn_8  | fall       | ff_vdm_10y | 72.3      | 70.5     | 247.8               | 1365.8             |
 | path_mux2i_1  | rise       | ff_vdm_10y | 63.1      | 59.1     | 232.4               | 1133.4             |
-| path_mux2i_1  | fall       | ff_vdm_10y | 76.5      | 74.6     | 267.3               | 1561.7             |
+| path_mux2i_1  | fall       | ff_vdm_10y | 76.6      | 74.6     | 267.3               | 1561.7             |
 | path_a2bb2o_4 | rise       | ff_vdm_10y | 72.9      | 72.5     | 229.2               | 1231.2             |
 | path_a2bb2o_4 | fall       | ff_vdm_10y | 115.9     | 113.5    | 299.1               | 1605.3             |
 | path_fa_1     | rise       | ff_vdm_10y | 152.2     | 151.7    | 253.5               | 1533.6             |
-| path_fa_1     | fall       | ff_vdm_10y | 72.4      | 72.3     | 236.3               | 1273.7             |
+| path_fa_1     | fall       | ff_vdm_10y | 72.5      | 72.3     | 236.6               | 1273.7             |

@@ -1,6 +1,6 @@
 # Release sign-off
 
-Written by `snag report release` from `build/signoff/snag/report.json` and `build/signoff/snag.log`, the saved output of `signoff run signoff/snag.toml` (signoff 1.6c) at commit 1ae3c9c. Statuses, counts and open items are read from the report as signoff wrote them.
+Written by `snag report release` from `build/signoff/snag/report.json` and `build/signoff/snag.log`, the saved output of `signoff run signoff/snag.toml` (signoff 1.6c) at commit 3124d04. Statuses, counts and open items are read from the report as signoff wrote them.
 
 ## 1. Verdict
 
@@ -30,15 +30,15 @@ The rows of `signoff/pending` under which items of this run failed are given bel
 
 | row                                                                                                                  | check   | items | reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                               |
 |----------------------------------------------------------------------------------------------------------------------|---------|-------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| snag:liberty:sky130_fd_sc_hd__ebufn_8/ss/present                                                                     | liberty | 1     | kit median: ebufn_8 39.90% at ss against 25%, with the pooled median of every characterised cell 32.03% (signoff/measure.toml at daf752b)                                                                                                                                                                                                                                                                                                                                                            |
-| snag:liberty:sky130_fd_sc_hd__ebufn_8/ss_cdm_10y/present, snag:liberty:sky130_fd_sc_hd__ebufn_8/ss_vdm_10y/present   | liberty | 2     | kit median: ebufn_8 39.90% at ss against 25%, with the pooled median of every characterised cell 32.03% (signoff/measure.toml at daf752b); left out with its fresh corner ss                                                                                                                                                                                                                                                                                                                         |
-| snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss/present                                                                    | liberty | 1     | kit median: a2bb2o_4 32.35% at ss against 25%, with the pooled median of every characterised cell 32.03% (signoff/measure.toml at daf752b)                                                                                                                                                                                                                                                                                                                                                           |
-| snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss_cdm_10y/present, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss_vdm_10y/present | liberty | 2     | kit median: a2bb2o_4 32.35% at ss against 25%, with the pooled median of every characterised cell 32.03% (signoff/measure.toml at daf752b); left out with its fresh corner ss                                                                                                                                                                                                                                                                                                                        |
-| snag:liberty:sky130_fd_sc_hd__fa_1/ss/present                                                                        | liberty | 1     | kit median: fa_1 36.31% at ss against 25%, with the pooled median of every characterised cell 32.03% (signoff/measure.toml at daf752b)                                                                                                                                                                                                                                                                                                                                                               |
-| snag:liberty:sky130_fd_sc_hd__fa_1/ss_cdm_10y/present, snag:liberty:sky130_fd_sc_hd__fa_1/ss_vdm_10y/present         | liberty | 2     | kit median: fa_1 36.31% at ss against 25%, with the pooled median of every characterised cell 32.03% (signoff/measure.toml at daf752b); left out with its fresh corner ss                                                                                                                                                                                                                                                                                                                            |
-| snag:liberty:sky130_fd_sc_hd__o311ai_2/ss/present                                                                    | liberty | 1     | kit median: o311ai_2 35.52% at ss against 25%, with the pooled median of every characterised cell 32.03% (signoff/measure.toml at daf752b)                                                                                                                                                                                                                                                                                                                                                           |
-| snag:liberty:sky130_fd_sc_hd__o311ai_2/ss_cdm_10y/present, snag:liberty:sky130_fd_sc_hd__o311ai_2/ss_vdm_10y/present | liberty | 2     | kit median: o311ai_2 35.52% at ss against 25%, with the pooled median of every characterised cell 32.03% (signoff/measure.toml at daf752b); left out with its fresh corner ss                                                                                                                                                                                                                                                                                                                        |
-| snag:liberty:sky130_fd_sc_hd__o311ai_2/ff_vdm_10y/present                                                            | liberty | 1     | the C1 to Y fall table of the group when A1&!A2&A3&B1 gives -10.6 ps between grid points (slew 1308 ps, load 8.518 fF) where ngspice gives -8.571 ps, 2.03 ps apart against the 2 ps allowed, in the arcs check of signoff run signoff/snag.toml in the release run at 800ee82 (bash tests/time_library 2-7); left out of the ff_vdm_10y library until the grid of that arc holds more points                                                                                                        |
+| snag:liberty:sky130_fd_sc_hd__ebufn_8/ss/present                                                                     | liberty | 1     | kit median: ebufn_8 39.86% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)                                                                                                                                                                                                                                                                                                                                                            |
+| snag:liberty:sky130_fd_sc_hd__ebufn_8/ss_cdm_10y/present, snag:liberty:sky130_fd_sc_hd__ebufn_8/ss_vdm_10y/present   | liberty | 2     | kit median: ebufn_8 39.86% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss                                                                                                                                                                                                                                                                                                                         |
+| snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss/present                                                                    | liberty | 1     | kit median: a2bb2o_4 32.35% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)                                                                                                                                                                                                                                                                                                                                                           |
+| snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss_cdm_10y/present, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss_vdm_10y/present | liberty | 2     | kit median: a2bb2o_4 32.35% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss                                                                                                                                                                                                                                                                                                                        |
+| snag:liberty:sky130_fd_sc_hd__fa_1/ss/present                                                                        | liberty | 1     | kit median: fa_1 36.13% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)                                                                                                                                                                                                                                                                                                                                                               |
+| snag:liberty:sky130_fd_sc_hd__fa_1/ss_cdm_10y/present, snag:liberty:sky130_fd_sc_hd__fa_1/ss_vdm_10y/present         | liberty | 2     | kit median: fa_1 36.13% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss                                                                                                                                                                                                                                                                                                                            |
+| snag:liberty:sky130_fd_sc_hd__o311ai_2/ss/present                                                                    | liberty | 1     | kit median: o311ai_2 35.52% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)                                                                                                                                                                                                                                                                                                                                                           |
+| snag:liberty:sky130_fd_sc_hd__o311ai_2/ss_cdm_10y/present, snag:liberty:sky130_fd_sc_hd__o311ai_2/ss_vdm_10y/present | liberty | 2     | kit median: o311ai_2 35.52% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss                                                                                                                                                                                                                                                                                                                        |
+| snag:liberty:sky130_fd_sc_hd__o311ai_2/ff_vdm_10y/present                                                            | liberty | 1     | the C1 to Y fall table of the group when A1&!A2&A3&B1 gives -10.6 ps between grid points (slew 1308 ps, load 8.518 fF) where ngspice gives -8.571 ps, 2.03 ps apart against the 2 ps allowed, in the arcs check of signoff run signoff/snag.toml in the release run at 606307b (bash tests/time_library 2-7), the same figures as at 800ee82 before the characterisation ran at gmin 1e-15 S; left out of the ff_vdm_10y library until the grid of that arc holds more points                        |
 | *:arcs:sky130_fd_sc_hd__ebufn_8/*/delay/*                                                                            | arcs    | 26    | tool: signoff's arcs check drives a three-state output's load index as the external load, while OpenSTA and the kit's tables take it as total net capacitance with the pin's own capacitance included (datasheet section 7.1), so each Z delay table is simulated 10 to 13 fF too heavy; in the CI run at 3a11610 42 of 64 such items failed (tt A to Z fall: table 127.2 ps at 0.5 fF external, ngspice 146.4 ps at 12.75 fF); snag tristate checks every Z table at the external load in its place |
 | *:arcs:sky130_fd_sc_hd__ebufn_8/*/slew/*                                                                             | arcs    | 36    | tool: signoff's arcs check drives a three-state output's load index as the external load, while OpenSTA and the kit's tables take it as total net capacitance with the pin's own capacitance included (datasheet section 7.1), so each Z slew table is simulated 10 to 13 fF too heavy; in the CI run at 3a11610 57 of 64 such items failed (tt A to Z fall: table 17.78 ps at 0.5 fF external, ngspice 29.97 ps at 12.75 fF); snag tristate checks every Z table at the external load in its place  |
 | *:spec:ring_cdm, *:spec:ring_vdm                                                                                     | spec    | 2     | the ring bench (five-stage FO4 ring of inv_1 aged to 1e8 s) is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                         |
