@@ -47,3 +47,12 @@ def disable_library(tables, cell="sky130_fd_sc_hd__ebufn_8", timing_type="three_
                   '                }']
     lines += ['            }', '        }', '    }', '}', '']
     return "\n".join(lines)
+
+
+def measured(log, name):
+    """Value of an ngspice measure printed in a log as NAME = VALUE."""
+    for line in log.splitlines():
+        words = line.replace("=", " = ").split()
+        if words[:2] == [name, "="]:
+            return float(words[2])
+    raise AssertionError(f"no {name} in the log")

@@ -16,6 +16,8 @@ from snag.config import load_corners
 from snag.spice import model_include, run_ngspice
 from snag.vth import sweep, threshold
 
+from conftest import measured
+
 CASES = Path(__file__).parent / "cases" / "netlists"
 INV = "sky130_fd_sc_hd__inv_1"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
@@ -80,14 +82,6 @@ meas tran fall_delay trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1
 .endc
 .end
 """
-
-
-def measured(log, name):
-    for line in log.splitlines():
-        words = line.replace("=", " = ").split()
-        if words[:2] == [name, "="]:
-            return float(words[2])
-    raise AssertionError(f"no {name} in the log")
 
 
 @pytest.mark.flow

@@ -21,6 +21,8 @@ from snag.deck import GMIN
 from snag.plan import need_netlist
 from snag.spice import model_include, run_ngspice
 
+from conftest import measured
+
 ROOT = Path(__file__).resolve().parents[1]
 NAND3B = "sky130_fd_sc_hd__nand3b_1"
 CORNERS = load_corners(ROOT / "signoff" / "snag.limits.toml")
@@ -75,14 +77,6 @@ meas tran fall_delay trig v(C) val={corner.vdd / 2:g} rise=1 targ v(Y) val={corn
 .endc
 .end
 """
-
-
-def measured(log, name):
-    for line in log.splitlines():
-        words = line.replace("=", " = ").split()
-        if words[:2] == [name, "="]:
-            return float(words[2])
-    raise AssertionError(f"no {name} in the log")
 
 
 def direct_fall(corner, gmin, slew, load, folder):
