@@ -332,7 +332,7 @@ The second calculations of the grading were printed by the tests' own functions 
 8.2 Whole library
 -----------------
 
-The release of this version was made by ``SNAG_LIBRARY_TREE=/work/rel/snag bash tests/time_library 2-7`` at commit 3124d04, on 6 cores with an empty HOME, as written to ``reports/library_wall.csv``. It ran in the tree kept from the same command at commit b29ef54, which ran all 193 batches of the nine cells at the eight corners in ngspice in 73.7 minutes and stopped at the sign-off, because the committed sample of the rebuilt check was still the one characterised at ngspice's default gmin. At 3124d04 ``snag run`` reused all 193 batches, so the flow took 1.5 minutes. ``signoff run signoff/snag.toml`` took 1.0 minute and ended ``SIGNOFF OPEN``, and ``snag path --cells library`` passed every path at every corner (section 10.1). ``reports/release.md``, ``reports/findings.md``, section 2 of ``reports/kit_median.md``, section 2 of ``reports/path.md`` and section 2 of ``reports/cost.md`` come from this run. The run between them, at 606307b, held o311ai_2 at ff_vdm_10y to measure it again, and signoff's arcs check failed the same item as in the release run at 800ee82, o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 (−10.6 ps in the table, −8.571 ps in ngspice at 1308 ps and 8.518 fF, 2.03 ps apart against 2 ps allowed). So o311ai_2 stays out of ff_vdm_10y on a row of ``signoff/pending`` that gives the error. The committed sample of the rebuilt check is ``liberty/ff_cdm_10y/sky130_fd_sc_hd__o311ai_2.lib``, a cell with one group per side state.
+The release of this version was made by ``SNAG_LIBRARY_TREE=/work/rel/snag bash tests/time_library 2-7`` at commit 3124d04, on 6 cores with an empty HOME, as written to ``reports/library_wall.csv``. It ran in the tree kept from the same command at commit b29ef54, which ran all 193 batches of the nine cells at the eight corners in ngspice in 73.7 minutes. At 3124d04 ``snag run`` reused all 193 batches, so the flow took 1.5 minutes. ``signoff run signoff/snag.toml`` took 1.0 minute and ended ``SIGNOFF OPEN``, and ``snag path --cells library`` passed every path at every corner (section 10.1). ``reports/release.md``, ``reports/findings.md``, section 2 of ``reports/kit_median.md``, section 2 of ``reports/path.md`` and section 2 of ``reports/cost.md`` come from this run. The run between them, at 606307b, held o311ai_2 at ff_vdm_10y to measure it again, and signoff's arcs check failed the same item as in the release run at 800ee82, o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 (−10.6 ps in the table, −8.571 ps in ngspice at 1308 ps and 8.518 fF, 2.03 ps apart against 2 ps allowed). So o311ai_2 stays out of ff_vdm_10y on a row of ``signoff/pending`` that gives the error. The committed sample of the rebuilt check is ``liberty/ff_cdm_10y/sky130_fd_sc_hd__o311ai_2.lib``, a cell with one group per side state.
 
 signoff's logic (64 items), reference (3), rebuilt (1) and faults (3) checks passed for the library at all eight corners. The liberty check passed 209 of 222 items, and the 13 that failed are the cells left out on their rows, twelve by the kit-median rule at the ss corners and o311ai_2 at ff_vdm_10y. The arcs check passed 3010 of 3072 items, and the 62 that failed are ebufn_8's Z delay and slew items on the two ``tool:`` rows. The spec check was open only on the two ring rows. The ageing bench swept every device size of the nine cells' netlists at all eight corners.
 
@@ -354,7 +354,7 @@ buf_1                       11.88  23.55  8.25
 nand2_1                     6.26   15.91  13.43
 ==========================  =====  =====  =====
 
-Splitting the states raised the pooled tt figure from 13.62% to 17.79% and the ss figure from 28.40% to 32.03% (nine cells, run at c0080cf against the release at 1ae3c9c), because every state's table is now compared with the kit's single table of the arc, so a fast state counts against the kit as much as the slowest (R41). o311ai_2 moved most, from 18.45% to 24.85% at tt, because its B1 and C1 arcs have seven states each, while the cells of the CI sample did not move. The characterisation at gmin 1e-15 S then moved the pooled figures by at most 0.07 points and no cell by more than 0.17. At ss the nine cells miss the bound of 25%, so the rule leaves out ebufn_8, a2bb2o_4, fa_1 and o311ai_2, whose own medians lie above it, and the remaining five pass at 21.64%. The ss corners are therefore back in the whole library with those five cells. At tt and ff the pools pass and every cell is kept, ebufn_8 too at 32.24% and 25.82%, and o311ai_2 lies 0.20 points under the bound at tt and mux2i_1 0.34 points under it at ss. The CI sample keeps ebufn_8 at ss, where its own pool of five cells passes at 22.95%.
+Splitting the states raised the pooled tt figure from 13.62% to 17.79% and the ss figure from 28.40% to 32.03% (nine cells, run at c0080cf against the release at 1ae3c9c), because every state's table is now compared with the kit's single table of the arc, so a fast state counts against the kit as much as the slowest (R41). o311ai_2 moved most, from 18.45% to 24.85% at tt, because its B1 and C1 arcs have seven states each, while the cells of the CI sample did not move. At ss the nine cells miss the bound of 25%, so the rule leaves out ebufn_8, a2bb2o_4, fa_1 and o311ai_2, whose own medians lie above it, and the remaining five pass at 21.64%. The ss corners are therefore back in the whole library with those five cells. At tt and ff the pools pass and every cell is kept, ebufn_8 too at 32.24% and 25.82%, and o311ai_2 lies 0.20 points under the bound at tt and mux2i_1 0.34 points under it at ss. The CI sample keeps ebufn_8 at ss, where its own pool of five cells passes at 22.95%.
 
 The cost of the batches of this release, run at b29ef54, is given below by cell over the eight corners, from section 2 of ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
 

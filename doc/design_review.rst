@@ -242,14 +242,14 @@ The table gives each finding with its severity, the fix and the test or run that
      - With one group per side state signoff's arcs check simulates each state's own table between grid points. o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 at ff_vdm_10y gives −10.6 ps at 1308 ps slew and 8.518 fF, where ngspice gives −8.571 ps, 2.03 ps apart against the 2 ps allowed. The delay crosses zero there, where the refinement floor of 1 ps stops adding points, and a table holding the slowest state did not show it.
      - medium
      - None yet. o311ai_2 is left out of ff_vdm_10y on the row ``snag:liberty:sky130_fd_sc_hd__o311ai_2/ff_vdm_10y/present``, which gives the error, until that arc's grid holds more points. The 2 ps bound is not eased.
-     - The arcs checks of the release runs at 800ee82 and 606307b, which gave the same miss before and after the characterisation ran at gmin 1e-15 S, and the sign-off at 3124d04 without the cell at that corner (datasheet section 8.2).
+     - The arcs checks of the release runs at 800ee82 and 606307b, which gave the same miss, and the sign-off at 3124d04 without the cell at that corner (datasheet section 8.2).
    * - R46
      - A batch key holds the deck's text, and with it the absolute paths of the netlists that the deck includes, so a copy of ``build/char`` in a new clone runs every batch again. ``bash tests/time_library`` always cloned afresh, so a release with unchanged batches still took the full characterisation time.
      - low
      - ``SNAG_LIBRARY_TREE=DIR`` runs the release in a kept clone brought to HEAD with its ``build/`` kept. The key is left as it is, because a change of the deck code runs every batch again.
      - ``tests/test_time_library.py``: ``test_kept_tree_keeps_its_build`` and ``test_kept_tree_that_is_no_clone_fails``. The release run at 3124d04 reused all 193 batches of the run at b29ef54 in the same tree.
    * - R47
-     - Transients ran at ngspice's default gmin of 1e-12 S, which drains NMOS stack nodes, so falls from lower stack inputs were up to 4 ps optimistic.
+     - Transients ran at ngspice's default gmin, which drains NMOS stack nodes, so falls from lower stack inputs were up to 4 ps optimistic.
      - high
      - Every characterisation step runs at signoff's 1e-15 S.
      - ``tests/test_stack_gmin.py`` at tt, tt_10y and ff_vdm_10y.
