@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from snag import batch, plan
+from snag import batch, grid, liberty, plan
+from snag.plan import need_netlist
+from snag.spice import model_include, run_ngspice
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 
@@ -47,6 +49,52 @@ def disable_library(tables, cell="sky130_fd_sc_hd__ebufn_8", timing_type="three_
                   '                }']
     lines += ['            }', '        }', '    }', '}', '']
     return "\n".join(lines)
+
+
+def table_at(path, cell, related, name, slew, load):
+    """A table of the one timing group from related to Y in a written library, interpolated at (slew, load)."""
+    pin = liberty.read(path).group("cell", cell).group("pin", "Y")
+    groups = [g for g in pin.groups_of("timing") if g.attributes.get("related_pin") == related]
+    assert len(groups) == 1, f"{path}: {len(groups)} timing groups of {related} to Y"
+    table = groups[0].group(name).table
+    return grid.interpolate(table.index_1, table.index_2, table.values, slew, load)
+
+
+def fall_deck(corner, cell, ports, levels, ramp_pin, gmin, slew, load, start_ns=0.2, tail_ns=3.0, step_ps=0.2):
+    """Deck of a falling output Y from a rising linear ramp on ramp_pin, on the corner's netlist.
+
+    ports is the .subckt port order, levels the static inputs (0 or 1). The
+    ramp runs from 0 to VDD in slew / 0.6, so that slew is its 20% to 80%
+    time, the library's slew thresholds. The load is a plain capacitor.
+    """
+    ramp = slew / 0.6
+    vdd = f"{corner.vdd:g}"
+    sources = [f"v{pin.lower()} {pin} 0 {vdd if level else 0}" for pin, level in levels.items()]
+    sources.append(f"v{ramp_pin.lower()} {ramp_pin} 0 pwl(0 0 {start_ns}n 0 {start_ns + ramp:.6g}n {vdd})")
+    return "\n".join([
+        f"* {cell} {ramp_pin} to Y fall, {corner.name} netlist, gmin {gmin:g}",
+        model_include(corner.process),
+        f".include {need_netlist(corner, cell).resolve()}",
+        f".temp {corner.temp:g}",
+        f".options gmin={gmin:g}",
+        f"vpwr VPWR 0 {vdd}", f"vpb  VPB  0 {vdd}", "vgnd VGND 0 0", "vnb  VNB  0 0",
+        *sources,
+        f"cy   Y    0 {load * 1000:.6g}f",
+        f"x1 {' '.join(ports)} {cell}",
+        ".control",
+        "set num_threads=1",
+        f"tran {step_ps}p {start_ns + ramp + tail_ns:.6g}n 0 {step_ps}p",
+        f"meas tran fall_delay trig v({ramp_pin}) val={corner.vdd / 2:g} rise=1 "
+        f"targ v(Y) val={corner.vdd / 2:g} fall=1",
+        ".endc",
+        ".end",
+        ""])
+
+
+def direct_fall(corner, cell, ports, levels, ramp_pin, gmin, slew, load, folder):
+    """Falling delay of Y in ns from fall_deck."""
+    deck = fall_deck(corner, cell, ports, levels, ramp_pin, gmin, slew, load)
+    return measured(run_ngspice(deck, folder, "hand"), "fall_delay") * 1e9
 
 
 def measured(log, name):

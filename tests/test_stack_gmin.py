@@ -15,20 +15,15 @@ from pathlib import Path
 
 import pytest
 
-from snag import grid, liberty, tristate
+from snag import tristate
 from snag.config import load_corners
 from snag.deck import GMIN
-from snag.plan import need_netlist
-from snag.spice import model_include, run_ngspice
 
-from conftest import measured
+from conftest import direct_fall, table_at
 
 ROOT = Path(__file__).resolve().parents[1]
 NAND3B = "sky130_fd_sc_hd__nand3b_1"
 CORNERS = load_corners(ROOT / "signoff" / "snag.limits.toml")
-START_NS = 0.2
-TAIL_NS = 3.0
-STEP_PS = 0.2
 
 # (committed library, input slew ns, load pF): the geometric centre of the
 # grid cell that holds each point of the fault
@@ -44,43 +39,12 @@ def signoff_gmin(path=ROOT / "signoff" / "ci.toml"):
     return float(found[0])
 
 
-def table_fall(path, slew, load):
-    """cell_fall of nand3b_1 C to Y in a written library, in ns at (slew, load)."""
-    pin = liberty.read(path).group("cell", NAND3B).group("pin", "Y")
-    groups = [g for g in pin.groups_of("timing") if g.attributes.get("related_pin") == "C"]
-    assert len(groups) == 1, f"{path}: {len(groups)} timing groups of C to Y"
-    table = groups[0].group("cell_fall").table
-    return grid.interpolate(table.index_1, table.index_2, table.values, slew, load)
+PORTS = ["A_N", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
+LEVELS = {"A_N": 0, "B": 1}
 
 
-def hand_deck(corner, gmin, slew, load):
-    ramp = slew / 0.6
-    vdd = f"{corner.vdd:g}"
-    return f"""* nand3b_1 C to Y fall with A_N low and B high, {corner.name} netlist, gmin {gmin:g}
-{model_include(corner.process)}
-.include {need_netlist(corner, NAND3B).resolve()}
-.temp {corner.temp:g}
-.options gmin={gmin:g}
-vpwr VPWR 0 {vdd}
-vpb  VPB  0 {vdd}
-vgnd VGND 0 0
-vnb  VNB  0 0
-va   A_N  0 0
-vb   B    0 {vdd}
-vc   C    0 pwl(0 0 {START_NS}n 0 {START_NS + ramp:.6g}n {vdd})
-cy   Y    0 {load * 1000:.6g}f
-x1 A_N B C VGND VNB VPB VPWR Y {NAND3B}
-.control
-set num_threads=1
-tran {STEP_PS}p {START_NS + ramp + TAIL_NS:.6g}n 0 {STEP_PS}p
-meas tran fall_delay trig v(C) val={corner.vdd / 2:g} rise=1 targ v(Y) val={corner.vdd / 2:g} fall=1
-.endc
-.end
-"""
-
-
-def direct_fall(corner, gmin, slew, load, folder):
-    return measured(run_ngspice(hand_deck(corner, gmin, slew, load), folder, "hand"), "fall_delay") * 1e9
+def c_fall(corner, gmin, slew, load, folder):
+    return direct_fall(corner, NAND3B, PORTS, LEVELS, "C", gmin, slew, load, folder)
 
 
 def test_characterisation_runs_at_signoff_gmin():
@@ -99,8 +63,8 @@ def test_missing_or_garbled_gmin_fails(tmp_path, options):
 @pytest.mark.parametrize("name, slew, load", POINTS)
 def test_lower_stack_input_fall_at_signoff_gmin(tmp_path, name, slew, load):
     corner = CORNERS[name]
-    table = table_fall(ROOT / "liberty" / f"{name}.lib", slew, load)
-    direct = direct_fall(corner, signoff_gmin(), slew, load, tmp_path / "direct")
+    table = table_at(ROOT / "liberty" / f"{name}.lib", NAND3B, "C", "cell_fall", slew, load)
+    direct = c_fall(corner, signoff_gmin(), slew, load, tmp_path / "direct")
     error, limit, passed = tristate.judge(table, direct)
     assert math.isfinite(direct)
     assert passed, f"{name}: table {table * 1e3:.3f} ps, direct {direct * 1e3:.3f} ps, " \
@@ -112,6 +76,6 @@ def test_default_gmin_makes_the_fall_early(tmp_path):
     # measured at tt_10y, 1.401 ns and 0.7396 fF: 39.36 ps at 1e-15 S and
     # 36.31 ps at 1e-12 S (2026-12-21)
     corner = CORNERS["tt_10y"]
-    low = direct_fall(corner, 1e-15, 1.401, 0.0007396, tmp_path / "low")
-    default = direct_fall(corner, 1e-12, 1.401, 0.0007396, tmp_path / "default")
+    low = c_fall(corner, 1e-15, 1.401, 0.0007396, tmp_path / "low")
+    default = c_fall(corner, 1e-12, 1.401, 0.0007396, tmp_path / "default")
     assert low - default > 0.0025
