@@ -153,6 +153,10 @@ def assemble(plan, corner, cell_grid, values, capacitance, leakage, runs, off_ca
                 limit += total_load_offset(pin, pins[pin], arcs)
             pins[pin]["max_capacitance"] = limit
 
+    # centres of the refinement that still miss the bound at this corner
+    misses = [{"input": arc.input, "output": arc.output, **flag} for arc in plan.arcs
+              for flag in cell_grid["arcs"][arc_key(arc)]["misses"] if flag["corner"] == corner.name]
+
     states = [{"when": logic.term(entry["state"]), "power": float(f"{entry['power']:.6g}")}
               for entry in leakage]
     mean = sum(entry["power"] for entry in leakage) / len(leakage)
@@ -167,6 +171,7 @@ def assemble(plan, corner, cell_grid, values, capacitance, leakage, runs, off_ca
         "arcs": arcs,
         "leakage": states,
         "cell_leakage_power": float(f"{mean:.6g}"),
+        "misses": misses,
         "runs": runs,
     }
 

@@ -12,9 +12,12 @@ SLEW_HIGH_NS  = MAX_TRANSITION_NS
 LOAD_LOW_PF   = 0.0005
 POINTS        = 8
 ADD_LIMIT     = 4
+ADD_CEILING   = 8
 ROUND_LIMIT   = 2
 RELATIVE      = 0.025
 FLOOR_NS      = 0.001
+BOUND_RELATIVE = 0.05
+BOUND_FLOOR_NS = 0.002
 
 
 # ---------------------------------------------------------------------------
@@ -75,10 +78,13 @@ def crossing(axis, values, level):
 # quadratic through three neighbouring grid lines and averaged over the two
 # lines that bound the cell. Ties go to the slew axis. Each flagged interval
 # of an axis gets its midpoint, worst excess first, until the axis holds four
-# added points. Only two points go to an axis in one round, because a split
+# added points. Past four, only an interval whose flag misses the
+# specification's bound, max(5%, 2 ps), gets its midpoint, until the axis
+# holds eight. Only two points go to an axis in one round, because a split
 # slew interval often moves the remaining error onto the load axis. On a 32
 # by 32 reference run of inv_1 at tt and tt_10y, two a round left at most 0.9
-# of the 5% bound between grid lines, and four at once left 1.8.
+# of the 5% bound between grid lines, and four at once left 1.8. A flag that
+# still misses the bound when the refinement stops is a miss of its corner.
 
 def tolerance(direct, relative=RELATIVE, floor=FLOOR_NS):
     return max(relative * abs(direct), floor)
@@ -87,6 +93,11 @@ def tolerance(direct, relative=RELATIVE, floor=FLOOR_NS):
 def excess(direct, estimate):
     """Error over tolerance; above 1 the point is flagged."""
     return abs(direct - estimate) / tolerance(direct)
+
+
+def beyond_bound(flag):
+    """Whether a flag misses the specification's bound, max(5%, 2 ps)."""
+    return abs(flag.direct - flag.estimate) > tolerance(flag.direct, BOUND_RELATIVE, BOUND_FLOOR_NS)
 
 
 def bend(axis, values, k):
@@ -123,6 +134,8 @@ class Flag:
     estimate: float
     excess: float
     axis: int
+    slew: float
+    load: float
 
 
 @dataclass
@@ -132,6 +145,11 @@ class Refinement:
     added: list
     flags: list = field(default_factory=list)
     unresolved: list = field(default_factory=list)
+
+    @property
+    def misses(self):
+        """Unresolved flags beyond the specification's bound."""
+        return [flag for flag in self.unresolved if beyond_bound(flag)]
 
 
 def flags(index_1, index_2, checks):
@@ -145,25 +163,31 @@ def flags(index_1, index_2, checks):
             ratio = excess(direct, estimate)
             if ratio > 1.0:
                 found.append(Flag(label, i, j, direct, estimate, ratio,
-                                  axis_of(index_1, index_2, table, i, j)))
+                                  axis_of(index_1, index_2, table, i, j), x, y))
     return found
 
 
-def refine(index_1, index_2, checks, added=(0, 0), limit=ADD_LIMIT, per_round=ROUND_LIMIT):
+def refine(index_1, index_2, checks, added=(0, 0), limit=ADD_LIMIT, ceiling=ADD_CEILING,
+           per_round=ROUND_LIMIT):
     """New axes with midpoints where the flags ask; flags left over stay unresolved."""
     found = flags(index_1, index_2, checks)
     axes = [list(index_1), list(index_2)]
     counts = list(added)
     unresolved = []
     for axis in (0, 1):
-        worst = {}
+        worst, beyond = {}, set()
         for flag in found:
             if flag.axis == axis:
                 k = flag.i if axis == 0 else flag.j
                 worst[k] = max(worst.get(k, 0.0), flag.excess)
+                if beyond_bound(flag):
+                    beyond.add(k)
         ranked = sorted(worst, key=lambda k: (-worst[k], k))
         room = max(min(limit - counts[axis], per_round), 0)
-        chosen, refused = ranked[:room], set(ranked[room:])
+        chosen = ranked[:room]
+        room_bound = max(min(ceiling - counts[axis], per_round), 0)
+        chosen += [k for k in ranked if k in beyond and k not in chosen][:max(room_bound - len(chosen), 0)]
+        refused = set(ranked) - set(chosen)
         axis_values = axes[axis]
         axes[axis] = sorted(axis_values + [midpoint(axis_values[k], axis_values[k + 1]) for k in chosen])
         counts[axis] += len(chosen)

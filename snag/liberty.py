@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import lef, logic
+from . import grid, lef, logic
 from .config import (BUILD, CELLS, CHAR, DUTY, MAX_TRANSITION_NS, SCHEMES, UNITS, YEAR_S, SnagError,
                      cell_set, replace_file, short)
 from .pending import PENDING, read as read_pending
@@ -199,7 +199,8 @@ def state_text(state):
 
 def check_cell(data, path, cell, corner, macro):
     need(isinstance(data, dict), path, "top level is not an object")
-    for key in ("cell", "corner", "vdd", "temp", "units", "pins", "arcs", "leakage", "cell_leakage_power"):
+    for key in ("cell", "corner", "vdd", "temp", "units", "pins", "arcs", "leakage", "cell_leakage_power",
+                "misses"):
         need(key in data, path, f"missing '{key}'")
     need(data["cell"] == cell, path, f"holds cell {data['cell']}, expected {cell}")
     need(data["corner"] == corner.name, path, f"holds corner {data['corner']}, expected {corner.name}")
@@ -314,6 +315,25 @@ def check_cell(data, path, cell, corner, macro):
     mean = sum(state["power"] for state in leakage) / len(leakage)
     need(abs(total - mean) <= LEAKAGE_MEAN_TOLERANCE * mean, path,
          f"cell_leakage_power {total} nW is not the mean {mean:.6g} nW of the leakage states")
+
+    # centres of the refinement that miss the bound at this corner
+    need(isinstance(data["misses"], list), path, "misses is not a list")
+    for miss in data["misses"]:
+        need(isinstance(miss, dict) and isinstance(miss.get("table"), str)
+             and all(finite(miss.get(key)) for key in ("slew", "load", "direct", "estimate")), path,
+             f"miss {miss!r} lacks its table, slew, load, direct or estimate")
+
+
+def miss_text(cell, corner, misses):
+    """The worst centre that misses the bound, with its figures in ps."""
+    worst = max(misses, key=lambda m: (abs(m["direct"] - m["estimate"]), m["table"], m["slew"], m["load"]))
+    table = worst["table"].split(" ", 1)[-1]
+    bound = grid.tolerance(worst["direct"], grid.BOUND_RELATIVE, grid.BOUND_FLOOR_NS)
+    return (f"{short(cell)} at {corner}: {len(misses)} grid cell centres miss the bound after the refinement, "
+            f"the worst in {worst['input']} to {worst['output']} {table} at slew {worst['slew'] * 1000:.4g} ps "
+            f"and load {worst['load'] * 1000:.4g} fF, table {worst['estimate'] * 1000:.4g} ps against "
+            f"ngspice {worst['direct'] * 1000:.4g} ps, {abs(worst['direct'] - worst['estimate']) * 1000:.3g} ps "
+            f"apart against {bound * 1000:.3g} ps")
 
 
 def check_total_index(arc, pin, path, label):
@@ -1095,11 +1115,14 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
     A graded cell without a result leaves only itself out of its corner. A
     support cell without one leaves the whole corner out, because mapping and
     paths need every support cell. Either way the gap must stand on the
-    pending list.
+    pending list. A result that records grid cell centres missing the bound
+    after the refinement is never written: a graded cell needs an exact row
+    NAME:liberty:CELL/CORNER/present, and a support cell fails the step and
+    leaves its corner unwritten.
     """
     rows = read_pending(pending)
     written = {}
-    empty, unlisted = [], []
+    empty, unlisted, between = [], [], []
     for corner in corners:
         out = Path(lib_folder) / f"{corner.name}.lib"
         row = left_out_row(rows, cells, corner.name)
@@ -1112,7 +1135,7 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
             print(f"snag liberty: {corner.name}: corner left out of the library, {key} on {pending}:{line_no}: "
                   f"{reason}", file=sys.stderr)
             continue
-        present, absent, missed = [], [], []
+        present, absent, missed, beyond = [], [], [], []
         for cell in cells:
             path = Path(char_folder) / corner.name / f"{cell}.json"
             row = model_row(rows, cell, corner.name, cells)
@@ -1122,9 +1145,20 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
                 print(f"snag liberty: {corner.name}: {cell} left out, {key} on {pending}:{line_no}: {reason}",
                       file=sys.stderr)
             elif path.is_file():
-                present.append(load_cell(path, cell, corner, lef_path))
+                data = load_cell(path, cell, corner, lef_path)
+                if data.data["misses"]:
+                    beyond.append(cell)
+                    between.append(f"{miss_text(cell, corner.name, data.data['misses'])} "
+                                   f"(no row NAME:liberty:{cell}/{corner.name}/present)")
+                else:
+                    present.append(data)
             else:
                 absent.append((cell, path))
+
+        # A support cell that misses between grid points leaves no corner to write
+        if any(CELLS[cell].role == "support" for cell in beyond):
+            out.unlink(missing_ok=True)
+            continue
 
         support = [cell for cell, _ in absent if CELLS[cell].role == "support"]
         if support:
@@ -1142,7 +1176,7 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
                   f"{key} on {pending}:{line_no}: {reason}", file=sys.stderr)
             continue
 
-        missing = list(missed)
+        missing = list(missed) + beyond
         for cell, path in absent:
             row = pending_row(rows, cell, corner.name, cells)
             if row is None:
@@ -1179,6 +1213,8 @@ def build(cells, corners, char_folder=CHAR, lib_folder=LIB, lef_path=None, pendi
         problems.append(f"no characterisation and no pending row on {pending} for " + "; ".join(unlisted))
     if empty:
         problems.append(f"no characterised cell for corner {', '.join(empty)} in {char_folder}")
+    if between:
+        problems.append("tables that miss between grid points with no pending row: " + "; ".join(between))
     if problems:
         raise SnagError("; ".join(problems))
     return written

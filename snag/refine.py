@@ -220,6 +220,7 @@ def shared_grid(plan, fresh, aged, runner):
                 "added_slew": sorted(set(outcome.index_1) - set(index_1)),
                 "added_load": sorted(set(outcome.index_2) - set(index_2)),
                 "unresolved": [flag_record(f) for f in outcome.unresolved],
+                "misses": [flag_record(f) for f in outcome.misses],
             })
             added[key] = outcome.added
             if outcome.index_1 == index_1 and outcome.index_2 == index_2:
@@ -232,7 +233,7 @@ def shared_grid(plan, fresh, aged, runner):
         top, estimate = found[key]
         arcs.append({"input": arc.input, "output": arc.output, "top_load": top,
                      "estimate": asdict(estimate), "index_1": axes[key][0], "index_2": axes[key][1],
-                     "added": added[key], "rounds": history[key]})
+                     "added": added[key], "misses": history[key][-1]["misses"], "rounds": history[key]})
     transients = sum(r["runs"]["transients"] for r in record["batches"])
     document = {
         "cell": plan.name,
@@ -249,9 +250,11 @@ def shared_grid(plan, fresh, aged, runner):
 
 
 def flag_record(flag):
-    return {"table": flag.label, "i": flag.i, "j": flag.j, "direct": round(flag.direct, 6),
-            "estimate": round(flag.estimate, 6), "excess": round(flag.excess, 3),
-            "axis": "index_1" if flag.axis == 0 else "index_2"}
+    """A flag as the grid record holds it. Its table label starts with the corner's name."""
+    return {"table": flag.label, "corner": flag.label.split(" ", 1)[0], "i": flag.i, "j": flag.j,
+            "slew": round(flag.slew, 6), "load": round(flag.load, 9),
+            "direct": round(flag.direct, 6), "estimate": round(flag.estimate, 6),
+            "excess": round(flag.excess, 3), "axis": "index_1" if flag.axis == 0 else "index_2"}
 
 
 class SharedGrids:

@@ -143,7 +143,7 @@ def test_non_unate_groups_and_edges(tmp_path):
     cell_plan = xor_plan()
     index_1, index_2 = [0.01, 1.5], [0.0005, 0.1]
     base = {("A", "!B"): 0.1, ("A", "B"): 0.2, ("B", "!A"): 0.3, ("B", "A"): 0.4}
-    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2} for a in cell_plan.arcs},
+    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2, "misses": []} for a in cell_plan.arcs},
                  "estimates": {plan.arc_key(a): deck.Estimate() for a in cell_plan.arcs},
                  "path": tmp_path / "grid.json"}
     leakage = [{"state": state, "power": 1.0} for state in logic.states(["A", "B"])]
@@ -204,7 +204,7 @@ def test_each_side_state_keeps_its_own_tables(tmp_path, function, inputs):
             for j in range(2):
                 first = (2 * i + j) % len(terms)
                 slow[(arc.input, i, j)] = {terms[first]: 0.05, terms[(first + 1) % len(terms)]: 0.02}
-    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2} for a in arcs},
+    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2, "misses": []} for a in arcs},
                  "estimates": {plan.arc_key(a): deck.Estimate() for a in arcs},
                  "path": tmp_path / "grid.json"}
     leakage = [{"state": state, "power": 1.0} for state in logic.states(inputs)]
@@ -237,7 +237,7 @@ def test_single_state_arc_keeps_one_group_without_when(tmp_path):
                               ["Y"], {"Y": "!(!A_N&B&C)"}, arcs)
     index_1, index_2 = [0.01, 1.5], [0.0005, 0.1]
     slow = {(arc.input, i, j): {} for arc in arcs for i in range(2) for j in range(2)}
-    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2} for a in arcs},
+    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2, "misses": []} for a in arcs},
                  "estimates": {plan.arc_key(a): deck.Estimate() for a in arcs},
                  "path": tmp_path / "grid.json"}
     leakage = [{"state": state, "power": 1.0} for state in logic.states(["A_N", "B", "C"])]
@@ -247,6 +247,27 @@ def test_single_state_arc_keeps_one_group_without_when(tmp_path):
     assert [(g["input"], g["sense"], g["when"], [s["when"] for s in g["states"]]) for g in document["arcs"]] == [
         ("A_N", "positive_unate", None, ["B&C"]), ("B", "negative_unate", None, ["!A_N&C"]),
         ("C", "negative_unate", None, ["!A_N&B"])]
+
+
+def test_result_keeps_the_misses_of_its_own_corner(tmp_path):
+    arcs = logic.cell_arcs({"Y": "!(!A_N&B&C)"}, ["A_N", "B", "C"])
+    cell_plan = plan.CellPlan("case", ["A_N", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A_N", "B", "C"],
+                              ["Y"], {"Y": "!(!A_N&B&C)"}, arcs)
+    index_1, index_2 = [0.01, 1.5], [0.0005, 0.1]
+    slow = {(arc.input, i, j): {} for arc in arcs for i in range(2) for j in range(2)}
+    own = {"table": "tt B&C cell_fall", "corner": "tt", "slew": 0.7, "load": 0.05, "direct": 0.05,
+           "estimate": 0.047}
+    other = {**own, "table": "tt_10y B&C cell_fall", "corner": "tt_10y"}
+    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2,
+                                            "misses": [own, other] if a.input == "A_N" else [other]}
+                          for a in arcs},
+                 "estimates": {plan.arc_key(a): deck.Estimate() for a in arcs},
+                 "path": tmp_path / "grid.json"}
+    leakage = [{"state": state, "power": 1.0} for state in logic.states(["A_N", "B", "C"])]
+    capacitance = {pin: {"rise_capacitance": 0.002, "fall_capacitance": 0.002} for pin in ("A_N", "B", "C")}
+    document = ch.assemble(cell_plan, TT, cell_grid, sum_values(cell_plan, index_1, index_2, slow),
+                           capacitance, leakage, {})
+    assert document["misses"] == [{"input": "A_N", "output": "Y", **own}]
 
 
 # ---------------------------------------------------------------------------
@@ -360,7 +381,7 @@ def test_energy_and_leakage_against_direct_deck(inverter):
     point = plan.Point("A", "Y", (), slew, load, "grid")
     result = work.run_all([bt.Batch(cell_plan, TT, "energy", [point], estimates,
                                     capacitance=True, leakage=True)])[0]
-    cell_grid = {"arcs": {"A>Y": {"index_1": [slew], "index_2": [load]}}, "path": root / "grid.json"}
+    cell_grid = {"arcs": {"A>Y": {"index_1": [slew], "index_2": [load], "misses": []}}, "path": root / "grid.json"}
     document = ch.assemble(cell_plan, TT, cell_grid, result["points"], result["capacitance"],
                            result["leakage"], {})
     arc = document["arcs"][0]

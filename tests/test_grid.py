@@ -286,8 +286,9 @@ def test_worst_over_tables_in_both_orders(order):
 
 
 def test_two_points_a_round_and_four_in_all():
+    # errors of 1.1 to 1.8 ps: flagged, yet within the bound of 2 ps
     table = slew_bent([0.0002 * x * x for x in AXIS])
-    errors = {(k, 0): 0.002 + 0.001 * k for k in range(8)}
+    errors = {(k, 0): 0.0011 + 0.0001 * k for k in range(8)}
     checks = [("t", table, centres_with_error(table, errors))]
     first = grid.refine(AXIS, AXIS, checks)
     assert first.added == [2, 0]
@@ -299,20 +300,57 @@ def test_two_points_a_round_and_four_in_all():
     assert full.index_1 == AXIS
     assert full.added == [4, 0]
     assert len(full.unresolved) == 8
+    assert full.misses == []
 
 
-def test_four_points_at_most_over_rounds():
-    # a table that bends everywhere keeps flagging, yet each axis stops at four added points
+@pytest.mark.parametrize("error, split", [(0.00201, True), (0.00199, False)])
+def test_past_four_only_just_past_the_bound(error, split):
+    # small delays, so the bound is the floor of 2 ps
+    table = slew_bent([0.0002 * x * x for x in AXIS])
+    checks = [("t", table, centres_with_error(table, {(3, 0): error}))]
+    outcome = grid.refine(AXIS, AXIS, checks, added=(4, 0))
+    assert outcome.index_1 == (sorted(AXIS + [4.5]) if split else AXIS)
+    assert outcome.added == [5 if split else 4, 0]
+    assert len(outcome.unresolved) == (0 if split else 1)
+    assert outcome.misses == []
+
+
+@pytest.mark.parametrize("error, miss", [(0.00530, True), (0.00522, False)])
+def test_bound_is_five_percent_of_a_large_delay(error, miss):
+    # a table of 0.1 ns; the bound, 5% of the direct value 0.1 + e, is passed at e = 5.263 ps
+    table = slew_bent([0.1] * len(AXIS))
+    flag = grid.Flag("t", 3, 0, 0.1 + error, 0.1, 0.0, 0, 4.5, 1.5)
+    assert grid.beyond_bound(flag) is miss
+    checks = [("t", table, centres_with_error(table, {(3, 0): error}))]
+    outcome = grid.refine(AXIS, AXIS, checks, added=(8, 0))
+    assert outcome.index_1 == AXIS
+    assert len(outcome.misses) == (1 if miss else 0)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.003), (0.003, 0.004)])
+def test_worst_miss_first_past_four_in_both_orders(first, second):
+    table = slew_bent([0.0002 * x * x for x in AXIS])
+    checks = [("t", table, centres_with_error(table, {(1, 0): first, (5, 0): second}))]
+    outcome = grid.refine(AXIS, AXIS, checks, added=(7, 0))
+    assert outcome.index_1 == sorted(AXIS + [2.5 if first > second else 6.5])
+    assert outcome.added == [8, 0]
+    assert [(f.i, f.j) for f in outcome.misses] == [(5, 0) if first > second else (1, 0)]
+
+
+def test_eight_points_at_most_over_rounds():
+    # a table that bends everywhere keeps missing the bound, yet each axis
+    # stops at eight added points, and what still misses is listed
     def surface(x, y):
         return math.exp(1.6 * x) * 1e-3 + math.exp(1.4 * y) * 1e-3
 
     index_1, index_2, added = list(AXIS), list(AXIS), (0, 0)
-    for _ in range(6):
+    for _ in range(8):
         table = [[surface(x, y) for y in index_2] for x in index_1]
         centres = {(i, j): surface((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2)
                    for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)}
         outcome = grid.refine(index_1, index_2, [("t", table, centres)], added)
         index_1, index_2, added = outcome.index_1, outcome.index_2, outcome.added
-    assert added == [4, 4]
-    assert len(index_1) == len(AXIS) + 4 and len(index_2) == len(AXIS) + 4
-    assert outcome.unresolved
+    assert added == [8, 8]
+    assert len(index_1) == len(AXIS) + 8 and len(index_2) == len(AXIS) + 8
+    assert outcome.misses
+    assert all(grid.beyond_bound(flag) for flag in outcome.misses)

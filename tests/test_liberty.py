@@ -416,6 +416,54 @@ def test_characterised_cell_stays_without_a_row_naming_it(tmp_path, corners, key
     assert sorted(written["tt"].cells) == sorted([NAND, INV]) and written["tt"].missing == []
 
 
+def miss(table, slew, load, direct, estimate):
+    return {"input": "C", "output": "Y", "table": table, "corner": "tt", "i": 9, "j": 4, "slew": slew,
+            "load": load, "direct": direct, "estimate": estimate, "excess": 2.2, "axis": "index_1"}
+
+
+def missing_between(tmp_path, cell, misses):
+    data = {INV: case("tt", INV), NAND: case("tt", NAND)}
+    data[cell]["misses"] = misses
+    return char_folder(tmp_path, {("tt", name): value for name, value in data.items()})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cell_that_misses_between_points_without_a_row_fails(tmp_path, corners, order):
+    # the worst of two misses is named, in either order
+    misses = [miss("tt B&!A_N cell_fall", 0.905, 0.00603, 0.0465, 0.0439),
+              miss("tt B&!A_N cell_fall", 1.294, 0.00603, 0.0124, 0.0100)][::order]
+    folder = missing_between(tmp_path, NAND, misses)
+    with pytest.raises(SnagError, match=re.escape(
+            "nand3b_1 at tt: 2 grid cell centres miss the bound after the refinement, the worst in C to Y "
+            "B&!A_N cell_fall at slew 905 ps and load 6.03 fF, table 43.9 ps against ngspice 46.5 ps, "
+            "2.6 ps apart against 2.33 ps")):
+        build([NAND, INV], [corners["tt"]], folder, tmp_path)
+
+    # the library of the rest is still written, without the cell
+    library = liberty.read(tmp_path / "lib" / "tt.lib")
+    assert [g.name for g in library.groups_of("cell")] == [INV]
+    assert not (tmp_path / "lib" / "tt" / f"{NAND}.lib").exists()
+
+
+def test_cell_that_misses_between_points_on_its_row_is_left_out(tmp_path, corners, capsys):
+    folder = missing_between(tmp_path, NAND, [miss("tt B&!A_N cell_fall", 0.905, 0.00603, 0.0465, 0.0439)])
+    key = f"ci:liberty:{NAND}/tt/present"
+    written = build([NAND, INV], [corners["tt"]], folder, tmp_path, f"{key}  misses between grid points\n")
+    assert (written["tt"].cells, written["tt"].missing) == ([INV], [NAND])
+    assert f"{NAND} left out, {key} on" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("key", ["ci:liberty:tt/present", f"ci:liberty:{INV}/tt/present"])
+def test_support_cell_that_misses_between_points_fails_whatever_the_rows(tmp_path, corners, key):
+    stale = tmp_path / "lib" / "tt.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("stale")
+    folder = missing_between(tmp_path, INV, [miss("tt cell_fall", 0.905, 0.00603, 0.0465, 0.0439)])
+    with pytest.raises(SnagError, match=re.escape("inv_1 at tt: 1 grid cell centres miss the bound")):
+        build([NAND, INV], [corners["tt"]], folder, tmp_path, f"{key}  open\n")
+    assert not stale.exists()
+
+
 def only_nand(tmp_path):
     return char_folder(tmp_path, {("tt", NAND): case("tt", NAND)})
 
@@ -520,6 +568,12 @@ def test_garbled_json_names_file_and_line(tmp_path, corners):
     (lambda d: d["leakage"][1].update(power="0.0118"), "has no power"),
     (lambda d: d.update(cell_leakage_power=float("inf")), "cell_leakage_power is not a number"),
     (lambda d: d.update(cell_leakage_power=None), "cell_leakage_power is not a number"),
+    (lambda d: d.pop("misses"), "missing 'misses'"),
+    (lambda d: d.update(misses={}), "misses is not a list"),
+    (lambda d: d.update(misses=[{"table": "tt cell_fall", "slew": 0.9, "load": 0.006, "direct": 0.04}]),
+     "lacks its table, slew, load, direct or estimate"),
+    (lambda d: d.update(misses=[{"table": "tt cell_fall", "slew": 0.9, "load": float("nan"), "direct": 0.04,
+                                 "estimate": 0.043}]), "lacks its table, slew, load, direct or estimate"),
 
     # impossible leakage, just past each limit
     (lambda d: d["leakage"][0].update(power=0.0), "leakage state !A has power 0.0 nW, not positive"),

@@ -160,3 +160,11 @@ def test_search_gives_up_after_its_rounds():
     with pytest.raises(SnagError, match=r"inv_1 at tt_10y: output slew stays below 1.5 ns up to 100 pF on A>Y"):
         refine.search_top_load(inverter(), TT_10Y, runner, {"batches": []})
     assert len(runner.batches) == refine.PROBE_ROUNDS
+
+
+def test_flag_record_names_its_corner_and_point():
+    flag = grid.Flag("ff_vdm_10y B cell_fall", 9, 4, 0.047460, 0.044848, 2.2013, 0, 0.924899, 0.00618355)
+    record = refine.flag_record(flag)
+    assert record == {"table": "ff_vdm_10y B cell_fall", "corner": "ff_vdm_10y", "i": 9, "j": 4,
+                      "slew": 0.924899, "load": 0.00618355, "direct": 0.04746, "estimate": 0.044848,
+                      "excess": 2.201, "axis": "index_1"}

@@ -88,7 +88,7 @@ def cell_data(name, inputs, first, corner):
     return {"cell": PREFIX + name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
             "temp": corner.temp, "units": UNITS, "pins": pins, "arcs": arcs_of(name, inputs, first),
             "leakage": leakage,
-            "cell_leakage_power": round(sum(s["power"] for s in leakage) / len(leakage), 9)}
+            "cell_leakage_power": round(sum(s["power"] for s in leakage) / len(leakage), 9), "misses": []}
 
 
 def main():
