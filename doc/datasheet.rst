@@ -187,13 +187,15 @@ load axis                               0.5 fF to the top load, geometric, 8 poi
 top load                                load at which the most aged corner of the process reaches
                                         an output slew of 1.5 ns
 refinement tolerance at a cell centre   max(2.5%, 1 ps) against bilinear interpolation
-added points                            at most 4 per axis, at most 2 per axis in one round
+added points                            at most 4 per axis, and up to 8 per axis for centres that
+                                        miss the bound of max(5%, 2 ps); at most 2 per axis in one
+                                        round
 shared by                               the fresh corner and its aged corners
 ======================================  ==========================================================
 
 The top load of an arc is found by probe runs at the top input slew on the most aged corner of the process. It is the least load at which any side state and output edge reaches an output slew of 1.5 ns, and the probe loads extend only when none does. The same probes give the window of each later point, which follows the slower output edge, and its time step, which follows the faster one, each by the greatest slope and intercept over the side states.
 
-The centre of every grid cell is simulated at the fresh and the most aged corner. A centre outside the tolerance adds the midpoint of its interval to the axis with the larger bend, worst first. max_capacitance is the load at which the corner's own output slew reaches 1.5 ns, capped at the top load.
+The centre of every grid cell is simulated at the fresh and the most aged corner. A centre outside the tolerance adds the midpoint of its interval to the axis with the larger bend, worst first. Past four added points on an axis, only a centre that misses the bound of max(5%, 2 ps) adds one. A centre that still misses the bound when the refinement stops is a miss of its corner: the cell's result at that corner records it, and the Liberty step writes no such result. A graded cell with a miss stands on ``signoff/pending`` by name with its error, and a support cell with a miss fails the step. The other aged corners of the process take the same grid, and their centres are not simulated. max_capacitance is the load at which the corner's own output slew reaches 1.5 ns, capped at the top load.
 
 Pin capacitance is charge over swing for a rising and a falling ramp. Internal energy is the supply charge over an output edge less the load's C·V² on a rising output and less leakage over the window. Leakage is taken at every input state. Every transient and operating point of the characterisation runs with gmin at 1e-15 S, the gmin that ``signoff/ci.toml`` and ``signoff/snag.toml`` set for signoff's own direct runs, because ngspice's default of 1e-12 S carries most of the off current of the hvt devices, and in a transient it drains the charge that this current leaves on the inner nodes of an NMOS stack, so a falling output driven from a lower input of the stack comes early. cell_leakage_power is the mean of the states.
 

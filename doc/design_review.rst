@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, R33 and R34 from the first build of the whole library, and R35 from the first replay of the release paths. R36 to R39 came from a reading of the path-replay release with probes, and R40 to R44 from one reading of the requirements and the plan that followed it. R45 and R46 came from the release run of state-dependent timing, and R47 from direct runs of the committed libraries at signoff's gmin. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was tested by independent readings, each hunting failures with cases worked from the kit's own SPICE and Liberty files. R1 to R9 come from the first readings, which were given only the requirements and the plan. R10 came from a measurement after those readings, and R11 and R12 from two single readings of the changes that R10 caused. R13 to R15 came from a second reading of the plan and the specification, in which nothing was simulated. R16 came from the first signoff run of the ageing bench, and R17 to R20 from one reading of the plan's changes after the first two cells were built, with probes. R21 came from an independent second simulation of the first release, and R22 and R23 from one reading of the change that R21 caused, with probes. R24 came from the first characterisation of ebufn_8, R25 and R26 from a second simulation of the eight-corner release, and R27 to R31 from one reading, with probes, of the plan's next steps (path replay, wired view and ring study). R32 came from a failed CI run of the project, R33 and R34 from the first build of the whole library, and R35 from the first replay of the release paths. R36 to R39 came from a reading of the path-replay release with probes, and R40 to R44 from one reading of the requirements and the plan that followed it. R45 and R46 came from the release run of state-dependent timing, R47 from direct runs of the committed libraries at signoff's gmin, and R48 from direct runs of them between grid points. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 The table gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -36,8 +36,8 @@ The table gives each finding with its severity, the fix and the test or run that
    * - R4
      - The 2.5% refinement rule had no absolute floor and chased zero crossings at 0.04 ps.
      - medium
-     - Refine on max(2.5%, 1 ps), with at most four added points per axis.
-     - ``tests/test_grid.py``: ``test_relative_limit``, ``test_absolute_floor``, ``test_zero_crossing``, ``test_refine_adds_the_midpoint_just_past_the_limit``, ``test_refine_at_a_zero_crossing``, ``test_two_points_a_round_and_four_in_all`` and ``test_four_points_at_most_over_rounds``.
+     - Refine on max(2.5%, 1 ps), with at most four added points per axis, and up to eight where a centre misses the bound (R48).
+     - ``tests/test_grid.py``: ``test_relative_limit``, ``test_absolute_floor``, ``test_zero_crossing``, ``test_refine_adds_the_midpoint_just_past_the_limit``, ``test_refine_at_a_zero_crossing``, ``test_two_points_a_round_and_four_in_all`` and ``test_eight_points_at_most_over_rounds``.
    * - R5
      - The sweep listed sizes before the netlists were read, so buf_1's 0.79 um PMOS had no threshold and an NMOS fault crashed instead of failing.
      - medium
@@ -253,3 +253,8 @@ The table gives each finding with its severity, the fix and the test or run that
      - high
      - Every characterisation step runs at signoff's 1e-15 S.
      - ``tests/test_stack_gmin.py`` at tt, tt_10y and ff_vdm_10y.
+   * - R48
+     - Refinement stopped at four points per axis, shipping tables whose centres missed 5% or 2 ps (nand2_1 falls, ff_vdm_10y).
+     - high
+     - Up to eight points per axis where a centre misses; remaining misses are not written.
+     - ``tests/test_between_points.py``, ``tests/test_grid.py``.

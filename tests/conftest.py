@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from snag import batch, grid, liberty, plan
+from snag import batch, grid, liberty, pending, plan
+from snag.config import CHAR, CI_CELLS, SnagError
 from snag.plan import need_netlist
 from snag.spice import model_include, run_ngspice
 
@@ -49,6 +50,26 @@ def disable_library(tables, cell="sky130_fd_sc_hd__ebufn_8", timing_type="three_
                   '                }']
     lines += ['            }', '        }', '    }', '}', '']
     return "\n".join(lines)
+
+
+def cell_library(corner, cell, folder):
+    """(path, library) that holds a cell's written tables at a corner.
+
+    The corner's library of the CI build when it holds the cell. A cell
+    left out of the corner on an exact row of signoff/pending gets a
+    one-cell library in folder, which SNAG's writer makes of its
+    characterised result. A cell missing without such a row fails.
+    """
+    path = liberty.LIB / f"{corner.name}.lib"
+    library = liberty.read(path)
+    if library.group("cell", cell) is not None:
+        return path, library
+    if liberty.model_row(pending.read(), cell, corner.name, CI_CELLS) is None:
+        raise SnagError(f"{path}: no cell {cell}, and no row NAME:liberty:{cell}/{corner.name}/present")
+    out = Path(folder) / f"{corner.name}_{cell}.lib"
+    liberty.write_library(out, corner, [liberty.load_cell(CHAR / corner.name / f"{cell}.json", cell, corner)],
+                          CHAR)
+    return out, liberty.read(out)
 
 
 def table_at(path, cell, related, name, slew, load):

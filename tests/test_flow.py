@@ -5,8 +5,10 @@ import json
 
 import pytest
 
-from snag import config, liberty
+from snag import config
 from snag.config import BUILD
+
+from conftest import cell_library
 
 # These read build/ and so run after `snag run` (tests/run keeps that order);
 # a missing result fails.
@@ -39,14 +41,14 @@ def simulated(arc):
     return arc.get("external_loads", arc["index_2"])
 
 
-def test_three_state_index_is_simulated_load_plus_pin_capacitance():
+def test_three_state_index_is_simulated_load_plus_pin_capacitance(tmp_path):
     cell = "sky130_fd_sc_hd__ebufn_8"
     corners = config.load_corners()
     for name in config.DEFAULT_CORNERS:
         data = characterised(name, cell)
         grid_path = BUILD / "char" / "grid" / corners[name].process / f"{cell}.json"
         grids = {(a["input"], a["output"]): a for a in json.loads(grid_path.read_text())["arcs"]}
-        library = liberty.read(BUILD / "lib" / f"{name}.lib")
+        _, library = cell_library(corners[name], cell, tmp_path)
         pin = library.group("cell", cell).group("pin", "Z")
         capacitance = pin.attributes["capacitance"]
         assert capacitance == data["pins"]["Z"]["capacitance"] > 0.005

@@ -20,6 +20,8 @@ from snag.config import CHAR, MAX_TRANSITION_NS, SnagError, load_corners, tool
 from snag.plan import need_netlist
 from snag.spice import ERRORS, model_include, read_subckt, run_deck
 
+from conftest import cell_library
+
 INV     = "sky130_fd_sc_hd__inv_1"
 EBUFN   = "sky130_fd_sc_hd__ebufn_8"
 CORNERS = load_corners()
@@ -679,10 +681,9 @@ def limit_runs(tmp_path_factory):
     """Direct output slew of each cell at its written max_capacitance and 1.2 times it, in ns."""
     root = tmp_path_factory.mktemp("limit")
     corner = CORNERS[LIMIT_CORNER]
-    path = liberty.LIB / f"{LIMIT_CORNER}.lib"
-    library = liberty.read(path)
     runs = {}
     for cell in (INV, EBUFN):
+        path, library = cell_library(corner, cell, root)
         pin = output_pin(library, cell, path)
         limit = pin.attributes.get("max_capacitance")
         loads = [external_load(pin, limit, path), external_load(pin, OVER_LIMIT * limit, path)]

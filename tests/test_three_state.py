@@ -13,7 +13,7 @@ from snag import deck, grid, liberty, plan, tristate
 from snag.config import NETLISTS, SnagError, load_corners
 from snag.spice import model_include, run_ngspice
 
-from conftest import case_netlists
+from conftest import case_netlists, cell_library
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 EBUFN = "sky130_fd_sc_hd__ebufn_8"
@@ -174,12 +174,10 @@ def one_to_z_by_hand(root, corner, slew):
     return found
 
 
-def one_to_z_table(corner):
-    """cell_fall of the three_state_disable group of Z in the written library of a corner."""
-    path = liberty.LIB / f"{corner.name}.lib"
-    group = liberty.read(path).group("cell", EBUFN)
-    if group is None:
-        raise SnagError(f"{path}: no cell {EBUFN}")
+def one_to_z_table(corner, folder):
+    """cell_fall of the three_state_disable group of Z in the written tables of a corner."""
+    path, library = cell_library(corner, EBUFN, folder)
+    group = library.group("cell", EBUFN)
     tables = [t.table for t in tristate.cell_tables(group, EBUFN, corner, path)
               if t.kind == "three_state_disable" and t.name == "cell_fall"]
     if len(tables) != 1:
@@ -214,7 +212,7 @@ def one_to_z(tmp_path_factory):
     found = {}
     for name, slews in ONE_TO_Z.items():
         corner = CORNERS[name]
-        table = one_to_z_table(corner)
+        table = one_to_z_table(corner, root)
         for slew in slews:
             value, by_hand = table_row(table, slew), one_to_z_by_hand(root, corner, slew)
             found[name, slew] = value, by_hand
@@ -249,21 +247,21 @@ def test_aged_one_to_z_is_cut_before_te_b_half(one_to_z):
     assert aged["te_b"] < CORNERS["ff_vdm_10y"].vdd / 2 < fresh["te_b"]
 
 
-# Between the grid slews 0.0528 and 0.0637 ns the aged first crossing jumps
-# by about 15 ps, which no table interpolates. snag tristate places no point
-# in that interval, so its gate does not see the step.
-STEP_SLEW = 0.056
+# The aged first crossing steps down by about 13 ps between the grid slews
+# 0.05485 and 0.05553 ns, which no table interpolates, so ebufn_8 is left out
+# of ff_vdm_10y and its characterised table is read here. 0.056 ns lay in
+# the step's interval before the refinement split it and lies past it now.
+STEP_MISS = "listed miss: the aged 1 to Z table at ff_vdm_10y interpolates across the step of the first crossing"
 
 
 @pytest.mark.flow
-@pytest.mark.xfail(strict=False, reason="listed miss: the aged 1 to Z table at ff_vdm_10y interpolates across the "
-                                        "step of the first crossing between 0.0528 and 0.0637 ns")
-def test_one_to_z_between_the_slews_of_the_step(tmp_path):
+@pytest.mark.parametrize("slew", [0.056, pytest.param(0.0552, marks=pytest.mark.xfail(strict=False, reason=STEP_MISS))])
+def test_one_to_z_between_the_slews_of_the_step(tmp_path, slew):
     corner = CORNERS["ff_vdm_10y"]
-    table = one_to_z_table(corner)
-    value = grid.interpolate(table.index_1, table.index_2, table.values, STEP_SLEW, table.index_2[0])
-    by_hand = one_to_z_by_hand(tmp_path, corner, STEP_SLEW)
-    print(f"ff_vdm_10y {STEP_SLEW} ns: table {value * 1e3:.2f} ps, hand {by_hand['delay'] * 1e3:.2f} ps")
+    table = one_to_z_table(corner, tmp_path)
+    value = grid.interpolate(table.index_1, table.index_2, table.values, slew, table.index_2[0])
+    by_hand = one_to_z_by_hand(tmp_path, corner, slew)
+    print(f"ff_vdm_10y {slew} ns: table {value * 1e3:.2f} ps, hand {by_hand['delay'] * 1e3:.2f} ps")
     _, limit, passed = tristate.judge(value, by_hand["delay"])
     assert passed, f"table {value:.6g} ns against {by_hand['delay']:.6g} ns by hand, limit {limit:.3g} ns"
 
