@@ -2,6 +2,7 @@
 # test_three_state.py  ebufn_8 enable, disable and off-state capacitance
 # ---------------------------------------------------------------------------
 import io
+import json
 import math
 from pathlib import Path
 from types import SimpleNamespace
@@ -10,7 +11,7 @@ import pytest
 
 from snag import batch as bt
 from snag import deck, grid, liberty, plan, tristate
-from snag.config import NETLISTS, SnagError, load_corners
+from snag.config import CHAR, NETLISTS, SnagError, load_corners
 from snag.spice import model_include, run_ngspice
 
 from conftest import case_netlists, cell_library
@@ -264,6 +265,24 @@ def test_one_to_z_between_the_slews_of_the_step(tmp_path, slew):
     print(f"ff_vdm_10y {slew} ns: table {value * 1e3:.2f} ps, hand {by_hand['delay'] * 1e3:.2f} ps")
     _, limit, passed = tristate.judge(value, by_hand["delay"])
     assert passed, f"table {value:.6g} ns against {by_hand['delay']:.6g} ns by hand, limit {limit:.3g} ns"
+
+
+@pytest.mark.flow
+def test_refinement_miss_against_hand_deck(tmp_path):
+    # the worst centre of ebufn_8's grid that still misses at ff_vdm_10y, as
+    # the characterisation recorded it, against the hand deck at its slew
+    corner = CORNERS["ff_vdm_10y"]
+    path = CHAR / corner.name / f"{EBUFN}.json"
+    misses = json.loads(path.read_text())["misses"]
+    if not misses:
+        raise SnagError(f"{path}: no miss recorded")
+    worst = max(misses, key=lambda m: abs(m["direct"] - m["estimate"]))
+    assert worst["table"] == "ff_vdm_10y A disable_fall"
+    by_hand = one_to_z_by_hand(tmp_path, corner, worst["slew"])
+    print(f"ff_vdm_10y {worst['slew']} ns: recorded {worst['direct'] * 1e3:.2f} ps, "
+          f"hand {by_hand['delay'] * 1e3:.2f} ps, table {worst['estimate'] * 1e3:.2f} ps")
+    assert abs(worst["direct"] - by_hand["delay"]) <= 0.0005
+    assert abs(worst["estimate"] - by_hand["delay"]) > 0.0005
 
 
 # ---------------------------------------------------------------------------
