@@ -4,70 +4,70 @@ Core-seconds are the CPU time of the ngspice processes, one thread each. The mod
 
 ## 1. CI sample
 
-Written by `snag report cost --cells ci` from `build/char/*/*.json` of the flow run at commit aa204b3. Peak memory is ngspice's own "Maximum ngspice program size" of each batch. The cost of each corner and cell is given below.
+Written by `snag report cost --cells ci` from `build/char/*/*.json` of the flow run at commit fb1eac7. Peak memory is ngspice's own "Maximum ngspice program size" of each batch. The cost of each corner and cell is given below.
 
 | corner | cell | batches | reused | model loads | transients | core-s | s per load | core-s per transient | peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | inv_1 | 3 | 0 | 3 | 308 | 12.3 | 0.14 | 0.038 | 26 |
-| tt | buf_1 | 2 | 0 | 2 | 158 | 13.7 | 0.11 | 0.085 | 27 |
-| tt | nand2_1 | 3 | 0 | 3 | 616 | 34.9 | 0.15 | 0.056 | 29 |
-| tt | nand3b_1 | 3 | 0 | 3 | 728 | 75.5 | 0.16 | 0.103 | 31 |
-| tt | ebufn_8 | 3 | 0 | 3 | 689 | 101.5 | 0.14 | 0.147 | 31 |
-| ss | inv_1 | 3 | 0 | 3 | 306 | 13.6 | 0.14 | 0.043 | 26 |
-| ss | buf_1 | 2 | 0 | 2 | 136 | 12.0 | 0.11 | 0.086 | 27 |
-| ss | nand2_1 | 3 | 0 | 3 | 508 | 29.1 | 0.12 | 0.057 | 29 |
-| ss | nand3b_1 | 3 | 0 | 3 | 544 | 54.2 | 0.13 | 0.099 | 32 |
-| ss | ebufn_8 | 2 | 0 | 2 | 543 | 81.1 | 0.16 | 0.149 | 32 |
-| ff | inv_1 | 3 | 0 | 3 | 310 | 13.3 | 0.11 | 0.042 | 26 |
-| ff | buf_1 | 3 | 0 | 3 | 254 | 24.2 | 0.14 | 0.094 | 27 |
-| ff | nand2_1 | 3 | 0 | 3 | 612 | 43.3 | 0.14 | 0.070 | 29 |
-| ff | nand3b_1 | 3 | 0 | 3 | 844 | 93.7 | 0.17 | 0.110 | 32 |
-| ff | ebufn_8 | 3 | 0 | 3 | 797 | 116.4 | 0.14 | 0.145 | 32 |
-| tt_10y | inv_1 | 4 | 0 | 4 | 315 | 13.3 | 0.14 | 0.041 | 26 |
-| tt_10y | buf_1 | 3 | 0 | 3 | 165 | 16.0 | 0.15 | 0.094 | 28 |
-| tt_10y | nand2_1 | 4 | 0 | 4 | 630 | 37.7 | 0.16 | 0.059 | 29 |
-| tt_10y | nand3b_1 | 4 | 0 | 4 | 749 | 80.7 | 0.15 | 0.107 | 32 |
-| tt_10y | ebufn_8 | 4 | 0 | 4 | 712 | 105.1 | 0.16 | 0.147 | 32 |
-| ss_cdm_10y | inv_1 | 4 | 0 | 4 | 313 | 12.1 | 0.14 | 0.037 | 26 |
-| ss_cdm_10y | buf_1 | 3 | 0 | 3 | 143 | 13.2 | 0.13 | 0.090 | 28 |
-| ss_cdm_10y | nand2_1 | 4 | 0 | 4 | 522 | 33.9 | 0.17 | 0.064 | 29 |
-| ss_cdm_10y | nand3b_1 | 4 | 0 | 4 | 565 | 61.8 | 0.15 | 0.108 | 32 |
-| ss_cdm_10y | ebufn_8 | 3 | 0 | 3 | 566 | 82.2 | 0.17 | 0.144 | 32 |
-| ss_vdm_10y | inv_1 | 1 | 0 | 1 | 145 | 6.5 | 0.15 | 0.044 | 27 |
-| ss_vdm_10y | buf_1 | 1 | 0 | 1 | 73 | 6.0 | 0.10 | 0.081 | 27 |
-| ss_vdm_10y | nand2_1 | 1 | 0 | 1 | 242 | 16.0 | 0.19 | 0.065 | 29 |
-| ss_vdm_10y | nand3b_1 | 1 | 0 | 1 | 271 | 37.0 | 0.16 | 0.136 | 31 |
-| ss_vdm_10y | ebufn_8 | 1 | 0 | 1 | 268 | 31.6 | 0.17 | 0.117 | 31 |
-| ff_cdm_10y | inv_1 | 1 | 0 | 1 | 145 | 7.6 | 0.16 | 0.051 | 26 |
-| ff_cdm_10y | buf_1 | 1 | 0 | 1 | 121 | 12.8 | 0.16 | 0.105 | 28 |
-| ff_cdm_10y | nand2_1 | 1 | 0 | 1 | 290 | 21.4 | 0.12 | 0.073 | 30 |
-| ff_cdm_10y | nand3b_1 | 1 | 0 | 1 | 399 | 57.1 | 0.23 | 0.143 | 32 |
-| ff_cdm_10y | ebufn_8 | 1 | 0 | 1 | 367 | 58.1 | 0.22 | 0.158 | 32 |
-| ff_vdm_10y | inv_1 | 4 | 0 | 4 | 317 | 14.7 | 0.13 | 0.045 | 26 |
-| ff_vdm_10y | buf_1 | 4 | 0 | 4 | 261 | 25.0 | 0.13 | 0.094 | 28 |
-| ff_vdm_10y | nand2_1 | 4 | 0 | 4 | 626 | 43.2 | 0.14 | 0.068 | 29 |
-| ff_vdm_10y | nand3b_1 | 4 | 0 | 4 | 865 | 97.5 | 0.16 | 0.112 | 32 |
-| ff_vdm_10y | ebufn_8 | 4 | 0 | 4 | 820 | 127.5 | 0.17 | 0.155 | 32 |
+| tt | inv_1 | 3 | 0 | 3 | 308 | 7.6 | 0.08 | 0.024 | 26 |
+| tt | buf_1 | 2 | 0 | 2 | 158 | 10.2 | 0.08 | 0.064 | 27 |
+| tt | nand2_1 | 3 | 0 | 3 | 616 | 26.9 | 0.10 | 0.043 | 28 |
+| tt | nand3b_1 | 3 | 0 | 3 | 728 | 69.4 | 0.13 | 0.095 | 31 |
+| tt | ebufn_8 | 3 | 0 | 3 | 689 | 76.3 | 0.12 | 0.110 | 32 |
+| ss | inv_1 | 3 | 0 | 3 | 306 | 7.7 | 0.08 | 0.024 | 26 |
+| ss | buf_1 | 2 | 0 | 2 | 136 | 8.9 | 0.08 | 0.064 | 27 |
+| ss | nand2_1 | 3 | 0 | 3 | 508 | 26.2 | 0.12 | 0.051 | 29 |
+| ss | nand3b_1 | 3 | 0 | 3 | 544 | 59.2 | 0.12 | 0.108 | 32 |
+| ss | ebufn_8 | 2 | 0 | 2 | 543 | 50.9 | 0.10 | 0.093 | 32 |
+| ff | inv_1 | 3 | 0 | 3 | 310 | 9.6 | 0.08 | 0.030 | 26 |
+| ff | buf_1 | 3 | 0 | 3 | 254 | 16.2 | 0.09 | 0.063 | 27 |
+| ff | nand2_1 | 4 | 0 | 4 | 742 | 43.2 | 0.13 | 0.058 | 29 |
+| ff | nand3b_1 | 3 | 0 | 3 | 844 | 91.0 | 0.13 | 0.107 | 32 |
+| ff | ebufn_8 | 7 | 0 | 7 | 1045 | 110.4 | 0.14 | 0.105 | 32 |
+| tt_10y | inv_1 | 4 | 0 | 4 | 315 | 8.2 | 0.10 | 0.025 | 26 |
+| tt_10y | buf_1 | 3 | 0 | 3 | 165 | 9.7 | 0.09 | 0.057 | 28 |
+| tt_10y | nand2_1 | 4 | 0 | 4 | 630 | 30.1 | 0.10 | 0.047 | 29 |
+| tt_10y | nand3b_1 | 4 | 0 | 4 | 749 | 75.3 | 0.13 | 0.100 | 32 |
+| tt_10y | ebufn_8 | 4 | 0 | 4 | 712 | 83.1 | 0.15 | 0.116 | 32 |
+| ss_cdm_10y | inv_1 | 4 | 0 | 4 | 313 | 8.2 | 0.09 | 0.025 | 26 |
+| ss_cdm_10y | buf_1 | 3 | 0 | 3 | 143 | 10.2 | 0.11 | 0.069 | 28 |
+| ss_cdm_10y | nand2_1 | 4 | 0 | 4 | 522 | 28.1 | 0.12 | 0.053 | 29 |
+| ss_cdm_10y | nand3b_1 | 4 | 0 | 4 | 565 | 63.7 | 0.13 | 0.112 | 32 |
+| ss_cdm_10y | ebufn_8 | 3 | 0 | 3 | 566 | 54.5 | 0.13 | 0.096 | 32 |
+| ss_vdm_10y | inv_1 | 1 | 0 | 1 | 145 | 4.2 | 0.12 | 0.028 | 27 |
+| ss_vdm_10y | buf_1 | 1 | 0 | 1 | 73 | 4.1 | 0.09 | 0.055 | 27 |
+| ss_vdm_10y | nand2_1 | 1 | 0 | 1 | 242 | 17.9 | 0.19 | 0.073 | 29 |
+| ss_vdm_10y | nand3b_1 | 1 | 0 | 1 | 271 | 37.4 | 0.20 | 0.137 | 31 |
+| ss_vdm_10y | ebufn_8 | 1 | 0 | 1 | 268 | 30.8 | 0.10 | 0.115 | 31 |
+| ff_cdm_10y | inv_1 | 1 | 0 | 1 | 145 | 5.9 | 0.13 | 0.040 | 26 |
+| ff_cdm_10y | buf_1 | 1 | 0 | 1 | 121 | 14.3 | 0.11 | 0.117 | 28 |
+| ff_cdm_10y | nand2_1 | 1 | 0 | 1 | 339 | 27.2 | 0.20 | 0.080 | 30 |
+| ff_cdm_10y | nand3b_1 | 1 | 0 | 1 | 399 | 58.8 | 0.23 | 0.147 | 32 |
+| ff_cdm_10y | ebufn_8 | 1 | 0 | 1 | 455 | 76.6 | 0.25 | 0.168 | 33 |
+| ff_vdm_10y | inv_1 | 4 | 0 | 4 | 317 | 10.0 | 0.09 | 0.030 | 26 |
+| ff_vdm_10y | buf_1 | 4 | 0 | 4 | 261 | 17.5 | 0.10 | 0.066 | 28 |
+| ff_vdm_10y | nand2_1 | 5 | 0 | 5 | 756 | 46.6 | 0.14 | 0.061 | 29 |
+| ff_vdm_10y | nand3b_1 | 4 | 0 | 4 | 865 | 94.0 | 0.14 | 0.108 | 32 |
+| ff_vdm_10y | ebufn_8 | 8 | 0 | 8 | 1068 | 113.7 | 0.16 | 0.105 | 32 |
 
 The totals by corner and by cell are given below.
 
 | group | core-s |
 |---|---|
-| tt | 237.9 |
-| ss | 190.1 |
-| ff | 291.0 |
-| tt_10y | 253.0 |
-| ss_cdm_10y | 203.2 |
-| ss_vdm_10y | 97.2 |
-| ff_cdm_10y | 157.1 |
-| ff_vdm_10y | 307.9 |
-| inv_1 | 93.4 |
-| buf_1 | 123.0 |
-| nand2_1 | 259.7 |
-| nand3b_1 | 557.5 |
-| ebufn_8 | 703.6 |
+| tt | 190.5 |
+| ss | 152.9 |
+| ff | 270.4 |
+| tt_10y | 206.4 |
+| ss_cdm_10y | 164.7 |
+| ss_vdm_10y | 94.4 |
+| ff_cdm_10y | 182.9 |
+| ff_vdm_10y | 281.8 |
+| inv_1 | 61.3 |
+| buf_1 | 91.1 |
+| nand2_1 | 246.3 |
+| nand3b_1 | 548.8 |
+| ebufn_8 | 596.4 |
 
-Total: 1737.2 core-seconds (29.0 core-minutes) in 109 model loads (0.15 s each) and 17243 transients (about 0.100 core-s each). Peak memory 32 MB. All 109 batches were run in ngspice by this flow run, none reused.
+Total: 1544.1 core-seconds (25.7 core-minutes) in 119 model loads (0.12 s each) and 18136 transients (about 0.084 core-s each). Peak memory 33 MB. All 119 batches were run in ngspice by this flow run, none reused.
 
 Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wall.csv`, which `bash tests/time_ci CORES` appends to:
 

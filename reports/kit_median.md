@@ -4,7 +4,7 @@ The pooled median is signoff's own figure, and signoff judges it. The medians by
 
 ## 1. CI sample
 
-Written by `snag report reference --cells ci` from `build/signoff/ci/report.json` and the reference tables of the run of `signoff run signoff/ci.toml` at commit ebf49ab.
+Written by `snag report reference --cells ci` from `build/signoff/ci/report.json` and the reference tables of the run of `signoff run signoff/ci.toml` at commit fb1eac7.
 
 ### 1.1 tt
 
@@ -36,17 +36,17 @@ signoff reports a pooled median error of 22.95% at ss. The medians below are tak
 
 ### 1.3 ff
 
-signoff reports a pooled median error of 14.31% at ff. The medians below are taken from the 4668 entries of its reference table.
+signoff reports a pooled median error of 14.59% at ff. The medians below are taken from the 5024 entries of its reference table.
 
 | group | entries | median (%) |
 |---|---|---|
 | buf_1 | 480 | 8.25 |
-| ebufn_8 | 876 | 25.82 |
+| ebufn_8 | 1036 | 26.33 |
 | inv_1 | 576 | 15.35 |
-| nand2_1 | 1152 | 13.43 |
+| nand2_1 | 1348 | 13.29 |
 | nand3b_1 | 1584 | 11.84 |
-| output rising | 2334 | 17.83 |
-| output falling | 2334 | 11.15 |
+| output rising | 2512 | 18.00 |
+| output falling | 2512 | 11.59 |
 
 ### 1.4 Disable tables
 

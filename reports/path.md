@@ -4,7 +4,11 @@ Each graded cell has one timed path of five stages, built from that cell and the
 
 ## 1. CI sample
 
-Written by `snag report path` from `build/path/paths.csv` of `snag path --cells ci` at commit aa204b3, design `tests/cases/designs/path_ci.v`. Corners replayed: tt, ss, ff, tt_10y, ss_cdm_10y, ss_vdm_10y, ff_cdm_10y, ff_vdm_10y.
+Written by `snag report path` from `build/path/paths.csv` of `snag path --cells ci` at commit fb1eac7, design `tests/cases/designs/path_ci.v`. Corners replayed: tt, ss, ff, tt_10y, ss_cdm_10y, ss_vdm_10y, ff_cdm_10y, ff_vdm_10y.
+
+Left out on the pending list:
+
+- ff_vdm_10y: path path_ebufn_8 left out with its cell, *:liberty:sky130_fd_sc_hd__ebufn_8/ff_vdm_10y/present
 
 ### 1.1 Accuracy
 
@@ -19,7 +23,7 @@ The worst error at each corner is given below, as replayed delay over OpenSTA's 
 | ss_cdm_10y | 4       | +1.84           | path_nand3b_1 | fall       | pass    |
 | ss_vdm_10y | 4       | +1.93           | path_nand3b_1 | fall       | pass    |
 | ff_cdm_10y | 4       | -0.33           | path_nand3b_1 | fall       | pass    |
-| ff_vdm_10y | 4       | -0.67           | path_ebufn_8  | rise       | pass    |
+| ff_vdm_10y | 2       | -0.58           | path_nand3b_1 | fall       | pass    |
 
 No replay misses the gate.
 
@@ -47,12 +51,10 @@ The slowdown of each path at each aged corner is given below, aged less fresh, b
 | path_ebufn_8  | fall       | ff_cdm_10y | 240.6         | 259.7        | 240.6        | 259.5       | 19.1      | 7.93          | 18.8     | 7.83         | no        |
 | path_nand3b_1 | rise       | ff_vdm_10y | 233.6         | 307.4        | 233.1        | 307.1       | 73.7      | 31.57         | 74.0     | 31.74        | no        |
 | path_nand3b_1 | fall       | ff_vdm_10y | 216.0         | 278.1        | 215.4        | 276.5       | 62.1      | 28.73         | 61.1     | 28.36        | no        |
-| path_ebufn_8  | rise       | ff_vdm_10y | 248.8         | 336.4        | 248.2        | 334.1       | 87.6      | 35.22         | 85.9     | 34.61        | no        |
-| path_ebufn_8  | fall       | ff_vdm_10y | 240.6         | 312.9        | 240.6        | 311.1       | 72.3      | 30.03         | 70.5     | 29.30        | no        |
 
 ### 1.3 Against the findings
 
-The sums of the median and of the worst Δ over their grids of the timing groups that the path's five stages use, from `reports/findings.csv` (written by python3 -m snag grade at commit ebf49ab, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Where an arc has one group per side state, the stage uses the group of its tied inputs. Delays are in ps.
+The sums of the median and of the worst Δ over their grids of the timing groups that the path's five stages use, from `reports/findings.csv` (written by python3 -m snag grade at commit fb1eac7, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Where an arc has one group per side state, the stage uses the group of its tied inputs. Delays are in ps.
 
 | path          | input edge | corner     | OpenSTA Δ | replay Δ | sum of median arc Δ | sum of worst arc Δ |
 |---------------|------------|------------|-----------|----------|---------------------|--------------------|
@@ -68,14 +70,12 @@ The sums of the median and of the worst Δ over their grids of the timing groups
 | path_nand3b_1 | fall       | ss_vdm_10y | 8.6       | 8.7      | 22.9                | 153.6              |
 | path_ebufn_8  | rise       | ss_vdm_10y | 13.1      | 13.0     | 23.8                | 171.2              |
 | path_ebufn_8  | fall       | ss_vdm_10y | 10.2      | 10.0     | 22.2                | 160.5              |
-| path_nand3b_1 | rise       | ff_cdm_10y | 18.6      | 18.8     | 54.7                | 374.5              |
-| path_nand3b_1 | fall       | ff_cdm_10y | 16.7      | 16.6     | 64.9                | 335.5              |
+| path_nand3b_1 | rise       | ff_cdm_10y | 18.6      | 18.8     | 57.5                | 374.5              |
+| path_nand3b_1 | fall       | ff_cdm_10y | 16.7      | 16.6     | 64.8                | 335.5              |
 | path_ebufn_8  | rise       | ff_cdm_10y | 22.1      | 21.8     | 51.2                | 396.0              |
 | path_ebufn_8  | fall       | ff_cdm_10y | 19.1      | 18.8     | 66.4                | 352.7              |
-| path_nand3b_1 | rise       | ff_vdm_10y | 73.7      | 74.0     | 200.4               | 1438.1             |
+| path_nand3b_1 | rise       | ff_vdm_10y | 73.7      | 74.0     | 208.8               | 1438.1             |
 | path_nand3b_1 | fall       | ff_vdm_10y | 62.1      | 61.1     | 231.8               | 1275.0             |
-| path_ebufn_8  | rise       | ff_vdm_10y | 87.6      | 85.9     | 188.6               | 1504.1             |
-| path_ebufn_8  | fall       | ff_vdm_10y | 72.3      | 70.5     | 247.8               | 1365.8             |
 
 ## 2. Whole library
 

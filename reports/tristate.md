@@ -1,6 +1,6 @@
 # Three-state output accuracy
 
-Written by `python3 -m snag tristate` at commit aa204b3.
+Written by `python3 -m snag tristate` at commit fb1eac7.
 
 ## 1. Rule
 
@@ -8,20 +8,20 @@ Every delay and slew table of a three-state output is simulated directly at poin
 
 ## 2. Results
 
-400 points were checked and 0 missed. The worst point of each table over the corners is given below, with its error as a share of its limit. Every point that misses is listed under Failures.
+350 points were checked and 0 missed. The worst point of each table over the corners is given below, with its error as a share of its limit. Every point that misses is listed under Failures.
 
 | cell    | timing type         | related pin | table           | points | worst corner | slew (ns) | net load (pF) | error (ps) | limit (ps) | share |
 |---------|---------------------|-------------|-----------------|--------|--------------|-----------|---------------|------------|------------|-------|
-| ebufn_8 | combinational       | A           | cell_rise       | 40     | ss_cdm_10y   | 0.908829  | 0.0131545     | 5.45       | 16.61      | 0.33  |
-| ebufn_8 | combinational       | A           | cell_fall       | 40     | ss           | 0.908829  | 0.0137189     | 6.73       | 25.96      | 0.26  |
-| ebufn_8 | combinational       | A           | rise_transition | 40     | ff           | 0.198739  | 0.0296754     | 0.29       | 2.78       | 0.10  |
-| ebufn_8 | combinational       | A           | fall_transition | 40     | ff           | 1.21999   | 0.309382      | 2.63       | 9.73       | 0.27  |
-| ebufn_8 | three_state_enable  | TE_B        | cell_rise       | 40     | ff           | 1.21999   | 0.307005      | 12.68      | 46.39      | 0.27  |
-| ebufn_8 | three_state_enable  | TE_B        | cell_fall       | 40     | ff_cdm_10y   | 1.21999   | 0.306398      | 3.20       | 31.14      | 0.10  |
-| ebufn_8 | three_state_enable  | TE_B        | rise_transition | 40     | ff_cdm_10y   | 1.21999   | 0.306398      | 10.60      | 40.85      | 0.26  |
-| ebufn_8 | three_state_enable  | TE_B        | fall_transition | 40     | ff_cdm_10y   | 1.21999   | 0.306398      | 1.70       | 9.86       | 0.17  |
-| ebufn_8 | three_state_disable | TE_B        | cell_rise       | 40     | tt_10y       | 0.106138  | 0.0500298     | 1.12       | 5.16       | 0.22  |
-| ebufn_8 | three_state_disable | TE_B        | cell_fall       | 40     | ff_vdm_10y   | 0.106138  | 0.044548      | 0.37       | 2.00       | 0.19  |
+| ebufn_8 | combinational       | A           | cell_rise       | 35     | ss_cdm_10y   | 0.908829  | 0.0131545     | 5.45       | 16.61      | 0.33  |
+| ebufn_8 | combinational       | A           | cell_fall       | 35     | ss           | 0.908829  | 0.0137189     | 6.73       | 25.96      | 0.26  |
+| ebufn_8 | combinational       | A           | rise_transition | 35     | ff           | 0.198739  | 0.0296754     | 0.29       | 2.78       | 0.10  |
+| ebufn_8 | combinational       | A           | fall_transition | 35     | ff           | 1.21999   | 0.309382      | 2.63       | 9.73       | 0.27  |
+| ebufn_8 | three_state_enable  | TE_B        | cell_rise       | 35     | ff           | 1.21999   | 0.307005      | 12.68      | 46.39      | 0.27  |
+| ebufn_8 | three_state_enable  | TE_B        | cell_fall       | 35     | ff_cdm_10y   | 1.21999   | 0.306398      | 3.20       | 31.14      | 0.10  |
+| ebufn_8 | three_state_enable  | TE_B        | rise_transition | 35     | ff_cdm_10y   | 1.21999   | 0.306398      | 10.60      | 40.85      | 0.26  |
+| ebufn_8 | three_state_enable  | TE_B        | fall_transition | 35     | ff_cdm_10y   | 1.21999   | 0.306398      | 1.70       | 9.86       | 0.17  |
+| ebufn_8 | three_state_disable | TE_B        | cell_rise       | 35     | tt_10y       | 0.106138  | 0.0500298     | 1.12       | 5.16       | 0.22  |
+| ebufn_8 | three_state_disable | TE_B        | cell_fall       | 35     | ss           | 0.198739  | 0.0286746     | 0.32       | 3.31       | 0.10  |
 
 The worst point of each corner is given below.
 
@@ -34,6 +34,11 @@ The worst point of each corner is given below.
 | ss_cdm_10y | 50     | combinational cell_rise from A               | 5.45       | 16.61      | 0.33  |
 | ss_vdm_10y | 50     | combinational cell_rise from A               | 5.34       | 16.29      | 0.33  |
 | ff_cdm_10y | 50     | combinational fall_transition from A         | 2.65       | 9.82       | 0.27  |
-| ff_vdm_10y | 50     | combinational fall_transition from A         | 2.36       | 10.08      | 0.23  |
 
 The worst error is 5.45 ps against a limit of 16.61 ps (0.33 of the limit), in the combinational cell_rise from A of ebufn_8 at ss_cdm_10y, slew 0.908829 ns and load 0.0131545 pF.
+
+## 3. Left out
+
+The following were left out on rows of the pending list.
+
+- ebufn_8 at ff_vdm_10y left out, *:liberty:sky130_fd_sc_hd__ebufn_8/ff_vdm_10y/present on signoff/pending:9: the TE_B to Z three_state_disable cell_fall table gives 52.50 ps between grid points (TE_B slew 55.19 ps) where ngspice gives 59.09 ps, 6.59 ps apart against the 2.95 ps allowed, after the refinement gave the slew axis its eight added points, in snag run --cells ci at 97af2f2; the measured disable time drops from 59.03 ps at 54.85 ps slew to 45.97 ps at 55.53 ps, a step that no added grid point resolves; left out of the ff_vdm_10y library until the disable time holds between its grid points
