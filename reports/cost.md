@@ -84,22 +84,22 @@ Timed runs of `.ci/run` on a clean clone with an empty HOME, from `reports/ci_wa
 
 ## 2. Whole library
 
-Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at commit 3124d04. Peak memory is ngspice's own "Maximum ngspice program size" of each batch.
+Written by `snag report cost --cells library` from `build/char/*/*.json` of the flow run at commit 5ead2d1. Peak memory is ngspice's own "Maximum ngspice program size" of each batch.
 
 The core-minutes of each cell at each corner are given below, with each cell's total and its share of the whole.
 
 | cell     | tt    | ss    | ff    | tt_10y | ss_cdm_10y | ss_vdm_10y | ff_cdm_10y | ff_vdm_10y | total | share (%) |
 |----------|-------|-------|-------|--------|------------|------------|------------|------------|-------|-----------|
-| inv_1    | 0.24  | 0.22  | 0.27  | 0.25   | 0.23       | 0.07       | 0.08       | 0.28       | 1.6   | 0.5       |
+| inv_1    | 0.24  | 0.22  | 0.27  | 0.25   | 0.23       | 0.07       | 0.08       | 0.28       | 1.6   | 0.4       |
 | buf_1    | 0.25  | 0.20  | 0.44  | 0.27   | 0.24       | 0.13       | 0.16       | 0.46       | 2.1   | 0.6       |
-| nand2_1  | 0.57  | 0.54  | 0.64  | 0.58   | 0.57       | 0.20       | 0.37       | 0.62       | 4.1   | 1.1       |
+| nand2_1  | 0.57  | 0.54  | 0.77  | 0.58   | 0.57       | 0.20       | 0.39       | 0.75       | 4.4   | 1.2       |
 | nand3b_1 | 1.11  | 0.93  | 1.42  | 1.22   | 0.99       | 0.64       | 0.93       | 1.45       | 8.7   | 2.4       |
-| ebufn_8  | 1.33  | 1.24  | 1.63  | 1.44   | 1.29       | 0.39       | 0.95       | 1.80       | 10.1  | 2.8       |
-| mux2i_1  | 3.28  | 2.43  | 4.41  | 3.49   | 2.66       | 0.89       | 2.48       | 4.75       | 24.4  | 6.7       |
-| a2bb2o_4 | 6.91  | 6.54  | 10.16 | 7.43   | 6.90       | 4.50       | 4.98       | 11.00      | 58.4  | 16.1      |
-| fa_1     | 21.94 | 21.87 | 28.20 | 23.51  | 23.59      | 13.97      | 17.16      | 30.74      | 181.0 | 49.9      |
-| o311ai_2 | 10.42 | 8.25  | 11.63 | 10.64  | 8.91       | 3.73       | 6.16       | 12.20      | 71.9  | 19.9      |
-| total    | 46.04 | 42.21 | 58.78 | 48.82  | 45.38      | 24.52      | 33.27      | 63.30      | 362.3 | 100.0     |
+| ebufn_8  | 1.33  | 1.24  | 2.09  | 1.44   | 1.29       | 0.39       | 1.06       | 2.26       | 11.1  | 3.0       |
+| mux2i_1  | 3.28  | 2.43  | 4.69  | 3.49   | 2.66       | 0.89       | 2.28       | 5.02       | 24.7  | 6.8       |
+| a2bb2o_4 | 6.91  | 6.54  | 10.16 | 7.43   | 6.90       | 4.50       | 4.98       | 11.00      | 58.4  | 16.0      |
+| fa_1     | 21.94 | 21.87 | 28.20 | 23.51  | 23.59      | 13.97      | 17.16      | 30.74      | 181.0 | 49.7      |
+| o311ai_2 | 10.42 | 8.25  | 12.52 | 10.64  | 8.91       | 3.73       | 4.82       | 13.14      | 72.4  | 19.9      |
+| total    | 46.04 | 42.21 | 60.54 | 48.82  | 45.38      | 24.52      | 31.86      | 65.11      | 364.5 | 100.0     |
 
 The model loads, transients and memory of each cell over all its corners are given below.
 
@@ -107,15 +107,15 @@ The model loads, transients and memory of each cell over all its corners are giv
 |----------|-------------|------------|------------|----------------------|---------|
 | inv_1    | 23          | 0.16       | 2159       | 0.044                | 27      |
 | buf_1    | 19          | 0.13       | 1311       | 0.096                | 28      |
-| nand2_1  | 23          | 0.14       | 4046       | 0.060                | 30      |
+| nand2_1  | 25          | 0.14       | 4355       | 0.059                | 30      |
 | nand3b_1 | 23          | 0.15       | 4965       | 0.104                | 32      |
-| ebufn_8  | 21          | 0.12       | 4762       | 0.126                | 32      |
-| mux2i_1  | 23          | 0.17       | 10358      | 0.141                | 38      |
+| ebufn_8  | 29          | 0.13       | 5346       | 0.124                | 33      |
+| mux2i_1  | 23          | 0.17       | 10646      | 0.139                | 39      |
 | a2bb2o_4 | 17          | 0.24       | 11648      | 0.301                | 50      |
 | fa_1     | 19          | 0.31       | 19736      | 0.550                | 62      |
-| o311ai_2 | 25          | 0.45       | 32841      | 0.131                | 71      |
+| o311ai_2 | 25          | 0.45       | 33961      | 0.128                | 75      |
 
-The whole library took 21739.2 core-seconds (362.3 core-minutes) in 193 model loads (0.21 s each) and 91826 transients (about 0.236 core-s each). That is 62.3 core-minutes over the plan's budget of 300 core-minutes for the whole library. The largest share is fa_1's, 181.0 of 362.3 core-minutes (49.9%). The plan expected it to take about half. The largest ngspice process took 71 MB (o311ai_2 at ff_cdm_10y). 193 of 193 batches were reused from an earlier run, so their cost is that of the run that made them.
+The whole library took 21868.8 core-seconds (364.5 core-minutes) in 203 model loads (0.21 s each) and 94127 transients (about 0.232 core-s each). That is 64.5 core-minutes over the plan's budget of 300 core-minutes for the whole library. The largest share is fa_1's, 181.0 of 364.5 core-minutes (49.7%). The plan expected it to take about half. The largest ngspice process took 75 MB (o311ai_2 at ff_cdm_10y). 203 of 203 batches were reused from an earlier run, so their cost is that of the run that made them.
 
 Timed runs of `snag run` and `signoff run signoff/snag.toml` with an empty HOME, on a clean clone or a kept tree (`SNAG_LIBRARY_TREE`), whose reused batches take no time, from `reports/library_wall.csv`, which `bash tests/time_library CORES` appends to, are given below. Times are wall minutes.
 
@@ -130,5 +130,8 @@ Timed runs of `snag run` and `signoff run signoff/snag.toml` with an empty HOME,
 | b29ef54 | 6     | 73.9 | 0.8     | 1    | SIGNOFF FAIL snag (not signed off): 3 passed; failed: rebuilt; open: liberty, arcs, spec; not applicable: lock, goals |
 | 606307b | 6     | 1.4  | 0.9     | 1    | SIGNOFF FAIL snag (not signed off): 4 passed; failed: arcs; open: liberty, spec; not applicable: lock, goals          |
 | 3124d04 | 6     | 1.5  | 1.0     | 0    | SIGNOFF OPEN snag (not signed off): 4 passed; open: liberty, arcs, spec; not applicable: lock, goals                  |
+| 97af2f2 | 6     | 7.2  | not run | 1    | none                                                                                                                  |
+| 30b37df | 6     | 1.3  | 1.0     | 1    | SIGNOFF FAIL snag (not signed off): 3 passed; failed: rebuilt; open: liberty, arcs, spec; not applicable: lock, goals |
+| 5ead2d1 | 6     | 1.3  | 0.9     | 0    | SIGNOFF OPEN snag (not signed off): 4 passed; open: liberty, arcs, spec; not applicable: lock, goals                  |
 
-The timed run of commit 3124d04 took 1.5 minutes for the flow and 1.0 minutes for signoff on 6 cores, and exited 0.
+The timed run of commit 5ead2d1 took 1.3 minutes for the flow and 0.9 minutes for signoff on 6 cores, and exited 0.

@@ -1,6 +1,6 @@
 # Ageing findings
 
-Written by `python3 -m snag grade` at commit 3124d04.
+Written by `python3 -m snag grade` at commit 5ead2d1.
 
 ## 1. Rule
 
@@ -20,7 +20,8 @@ The worst row of each cell is given below, named by its timing group, with the n
 
 | cell     | worst group                | edge | corner     | worst (%) | worst Δ (ps) | verdict     | rows | not covered |
 |----------|----------------------------|------|------------|-----------|--------------|-------------|------|-------------|
-| ebufn_8  | TE_B to Z enable           | rise | ff_vdm_10y | 283.6     | 634.96       | not covered | 18   | 15          |
+| ebufn_8  | TE_B to Z enable           | rise | ff_cdm_10y | 92.9      | 167.68       | not covered | 12   | 10          |
+| o311ai_2 | C1 to Y when !A1&!A2&A3&B1 | rise | ff_vdm_10y | 86.6      | 478.78       | not covered | 102  | 51          |
 | nand2_1  | A to Y                     | rise | ff_vdm_10y | 81.2      | 491.48       | not covered | 20   | 10          |
 | mux2i_1  | S to Y when !A0&A1         | rise | ff_vdm_10y | 80.3      | 636.97       | not covered | 60   | 34          |
 | nand3b_1 | B to Y                     | rise | ff_vdm_10y | 78.2      | 493.34       | not covered | 30   | 18          |
@@ -28,30 +29,44 @@ The worst row of each cell is given below, named by its timing group, with the n
 | a2bb2o_4 | B2 to X when A1_N&A2_N&B1  | fall | ff_vdm_10y | 69.6      | 307.86       | not covered | 72   | 72          |
 | buf_1    | A to X                     | fall | ff_vdm_10y | 67.8      | 203.75       | not covered | 10   | 9           |
 | fa_1     | CIN to SUM when !A&!B      | rise | ff_vdm_10y | 53.1      | 378.07       | not covered | 108  | 108         |
-| o311ai_2 | C1 to Y when !A1&!A2&A3&B1 | rise | tt_10y     | 28.7      | 179.23       | not covered | 68   | 34          |
 
-The 396 rows below are sorted by worst slowdown, the largest percentage first and rows without a percentage last by their largest Δ.
+The 424 rows below are sorted by worst slowdown, the largest percentage first and rows without a percentage last by their largest Δ.
 
 | cell     | arc                          | edge | corner     | ageing   | worst Δ (ps) | worst Δ (%) | at slew, load                  | worst (%) | at slew, load                  | median Δ (ps) | median (%) | slew Δ (ps)       | slew (%) | dcalc (%) | 5% derate         | margin (ps) |
 |----------|------------------------------|------|------------|----------|--------------|-------------|--------------------------------|-----------|--------------------------------|---------------|------------|-------------------|----------|-----------|-------------------|-------------|
-| ebufn_8  | TE_B to Z enable             | rise | ff_vdm_10y | vdm 10 y | 634.96       | 53.7        | 1.5 ns, 0.3908 pF external     | 283.6     | 1.5 ns, 0.0005 pF external     | 129.77        | 60.0       | 602.38            | 68.1     | 59.8      | not covered       | 575.86      |
-| ebufn_8  | TE_B to Z enable             | rise | ff_cdm_10y | cdm 10 y | 167.68       | 14.2        | 1.5 ns, 0.3908 pF external     | 92.9      | 1.5 ns, 0.0005 pF external     | 33.98         | 15.6       | 144.15            | 16.3     | 14.7      | not covered       | 108.58      |
-| nand2_1  | A to Y                       | rise | ff_vdm_10y | vdm 10 y | 491.48       | 38.2        | 1.5 ns, 0.09902 pF             | 81.2      | 1.5 ns, 0.0005 pF              | 98.67         | 48.1       | 550.04            | 58.5     | 46.7      | not covered       | 427.14      |
+| ebufn_8  | TE_B to Z enable             | rise | ff_cdm_10y | cdm 10 y | 167.68       | 14.2        | 1.5 ns, 0.3908 pF external     | 92.9      | 1.5 ns, 0.0005 pF external     | 27.14         | 15.0       | 144.15            | 16.3     | 14.7      | not covered       | 108.58      |
+| o311ai_2 | C1 to Y when !A1&!A2&A3&B1   | rise | ff_vdm_10y | vdm 10 y | 478.78       | 37.9        | 1.5 ns, 0.1905 pF              | 86.6      | 1.5 ns, 0.0005 pF              | 110.32        | 49.5       | 530.57            | 58.5     | 43.8      | not covered       | 415.61      |
+| o311ai_2 | C1 to Y when !A1&A2&A3&B1    | rise | ff_vdm_10y | vdm 10 y | 478.48       | 37.9        | 1.5 ns, 0.1905 pF              | 83.9      | 1.5 ns, 0.0005 pF              | 109.70        | 49.5       | 530.57            | 58.5     | 43.8      | not covered       | 415.30      |
+| o311ai_2 | C1 to Y when A1&!A2&A3&B1    | rise | ff_vdm_10y | vdm 10 y | 478.48       | 37.9        | 1.5 ns, 0.1905 pF              | 83.9      | 1.5 ns, 0.0005 pF              | 109.70        | 49.5       | 530.57            | 58.5     | 43.8      | not covered       | 415.30      |
+| o311ai_2 | C1 to Y when A1&!A2&!A3&B1   | rise | ff_vdm_10y | vdm 10 y | 478.42       | 37.9        | 1.5 ns, 0.1905 pF              | 83.8      | 1.5 ns, 0.0005 pF              | 109.16        | 49.0       | 532.52            | 57.4     | 43.1      | not covered       | 415.23      |
+| o311ai_2 | C1 to Y when !A1&A2&!A3&B1   | rise | ff_vdm_10y | vdm 10 y | 478.44       | 37.9        | 1.5 ns, 0.1905 pF              | 83.7      | 1.5 ns, 0.0005 pF              | 109.09        | 49.0       | 531.92            | 58.0     | 43.0      | not covered       | 415.25      |
+| o311ai_2 | C1 to Y when A1&A2&A3&B1     | rise | ff_vdm_10y | vdm 10 y | 478.37       | 37.9        | 1.5 ns, 0.1905 pF              | 83.0      | 1.5 ns, 0.0005 pF              | 109.49        | 49.5       | 530.57            | 58.5     | 43.8      | not covered       | 415.19      |
+| nand2_1  | A to Y                       | rise | ff_vdm_10y | vdm 10 y | 491.48       | 38.2        | 1.5 ns, 0.09902 pF             | 81.2      | 1.5 ns, 0.0005 pF              | 107.04        | 48.2       | 550.04            | 58.5     | 46.8      | not covered       | 427.14      |
+| o311ai_2 | C1 to Y when A1&A2&!A3&B1    | rise | ff_vdm_10y | vdm 10 y | 478.15       | 37.8        | 1.5 ns, 0.1905 pF              | 81.1      | 1.5 ns, 0.0005 pF              | 108.47        | 49.0       | 531.92            | 58.0     | 43.0      | not covered       | 414.95      |
 | mux2i_1  | S to Y when !A0&A1           | rise | ff_vdm_10y | vdm 10 y | 636.97       | 53.6        | 1.5 ns, 0.04904 pF             | 80.3      | 1.5 ns, 0.0005 pF              | 176.57        | 60.4       | 602.42            | 68.5     | 61.1      | not covered       | 577.58      |
+| o311ai_2 | B1 to Y when !A1&!A2&A3&C1   | rise | ff_vdm_10y | vdm 10 y | 480.61       | 37.9        | 1.5 ns, 0.1891 pF              | 79.4      | 1.5 ns, 0.0005 pF              | 117.18        | 49.3       | 530.87            | 58.5     | 43.3      | not covered       | 417.28      |
+| o311ai_2 | A3 to Y                      | rise | ff_vdm_10y | vdm 10 y | 605.23       | 50.2        | 1.5 ns, 0.06133 pF             | 79.2      | 0.01 ns, 0.0005 pF             | 205.52        | 59.3       | 613.96            | 71.9     | 72.8      | not covered       | 544.95      |
+| o311ai_2 | A1 to Y                      | rise | ff_vdm_10y | vdm 10 y | 710.21       | 63.4        | 1.5 ns, 0.06215 pF             | 78.6      | 1.5 ns, 0.0005 pF              | 243.78        | 67.2       | 621.32            | 71.8     | 67.6      | not covered       | 654.19      |
 | nand3b_1 | B to Y                       | rise | ff_vdm_10y | vdm 10 y | 493.34       | 38.3        | 1.5 ns, 0.09795 pF             | 78.2      | 1.5 ns, 0.0005 pF              | 126.55        | 49.0       | 549.67            | 58.5     | 48.2      | not covered       | 428.90      |
+| o311ai_2 | B1 to Y when A1&!A2&!A3&C1   | rise | ff_vdm_10y | vdm 10 y | 480.25       | 37.9        | 1.5 ns, 0.1891 pF              | 77.8      | 1.5 ns, 0.0005 pF              | 116.75        | 48.6       | 532.83            | 57.4     | 42.8      | not covered       | 416.90      |
+| o311ai_2 | B1 to Y when !A1&A2&!A3&C1   | rise | ff_vdm_10y | vdm 10 y | 480.28       | 37.9        | 1.5 ns, 0.1891 pF              | 77.8      | 1.5 ns, 0.0005 pF              | 116.74        | 48.6       | 532.23            | 58.0     | 42.7      | not covered       | 416.93      |
+| o311ai_2 | B1 to Y when !A1&A2&A3&C1    | rise | ff_vdm_10y | vdm 10 y | 480.30       | 37.9        | 1.5 ns, 0.1891 pF              | 77.6      | 1.5 ns, 0.0005 pF              | 116.95        | 49.3       | 530.87            | 58.5     | 43.3      | not covered       | 416.96      |
+| o311ai_2 | B1 to Y when A1&!A2&A3&C1    | rise | ff_vdm_10y | vdm 10 y | 480.30       | 37.9        | 1.5 ns, 0.1891 pF              | 77.6      | 1.5 ns, 0.0005 pF              | 116.95        | 49.3       | 530.87            | 58.5     | 43.3      | not covered       | 416.96      |
+| o311ai_2 | B1 to Y when A1&A2&A3&C1     | rise | ff_vdm_10y | vdm 10 y | 480.20       | 37.9        | 1.5 ns, 0.1891 pF              | 77.0      | 1.5 ns, 0.0005 pF              | 116.87        | 49.3       | 530.87            | 58.5     | 43.3      | not covered       | 416.86      |
+| o311ai_2 | A2 to Y                      | rise | ff_vdm_10y | vdm 10 y | 678.53       | 56.2        | 1.5 ns, 0.06193 pF             | 76.7      | 0.01 ns, 0.06193 pF            | 219.39        | 63.7       | 619.31            | 71.8     | 68.3      | not covered       | 618.15      |
+| o311ai_2 | B1 to Y when A1&A2&!A3&C1    | rise | ff_vdm_10y | vdm 10 y | 479.98       | 37.9        | 1.5 ns, 0.1891 pF              | 76.1      | 1.5 ns, 0.0005 pF              | 116.25        | 48.6       | 532.23            | 58.0     | 42.6      | not covered       | 416.63      |
 | inv_1    | A to Y                       | rise | ff_vdm_10y | vdm 10 y | 490.88       | 38.1        | 1.5 ns, 0.09928 pF             | 75.8      | 1.117 ns, 0.0005 pF            | 100.12        | 49.4       | 550.16            | 58.5     | 46.5      | not covered       | 426.52      |
-| nand2_1  | B to Y                       | rise | ff_vdm_10y | vdm 10 y | 492.92       | 38.2        | 1.5 ns, 0.09822 pF             | 75.8      | 1.5 ns, 0.0005 pF              | 103.02        | 47.6       | 549.80            | 58.5     | 46.0      | not covered       | 428.46      |
+| nand2_1  | B to Y                       | rise | ff_vdm_10y | vdm 10 y | 492.92       | 38.2        | 1.5 ns, 0.09822 pF             | 75.8      | 1.5 ns, 0.0005 pF              | 96.99         | 47.8       | 549.80            | 58.5     | 46.0      | not covered       | 428.46      |
 | nand3b_1 | C to Y                       | rise | ff_vdm_10y | vdm 10 y | 495.03       | 38.3        | 1.5 ns, 0.09721 pF             | 73.6      | 1.5 ns, 0.0005 pF              | 130.55        | 48.7       | 549.54            | 58.5     | 49.3      | not covered       | 430.45      |
-| mux2i_1  | A1 to Y when A0&S            | rise | ff_vdm_10y | vdm 10 y | 564.17       | 46.0        | 1.5 ns, 0.04834 pF             | 71.2      | 0.01 ns, 0.04834 pF            | 178.38        | 57.8       | 594.11            | 68.5     | 62.8      | not covered       | 502.89      |
-| mux2i_1  | A0 to Y when A1&!S           | rise | ff_vdm_10y | vdm 10 y | 564.15       | 46.0        | 1.5 ns, 0.04834 pF             | 71.2      | 0.01 ns, 0.04834 pF            | 178.38        | 57.8       | 594.08            | 68.5     | 64.0      | not covered       | 502.87      |
-| mux2i_1  | A1 to Y when !A0&S           | rise | ff_vdm_10y | vdm 10 y | 552.63       | 45.6        | 1.5 ns, 0.04834 pF             | 71.0      | 0.01 ns, 0.04834 pF            | 162.07        | 57.5       | 587.91            | 67.3     | 60.9      | not covered       | 492.09      |
-| mux2i_1  | A0 to Y when !A1&!S          | rise | ff_vdm_10y | vdm 10 y | 552.63       | 45.6        | 1.5 ns, 0.04834 pF             | 71.0      | 0.01 ns, 0.04834 pF            | 162.07        | 57.5       | 587.91            | 67.3     | 62.2      | not covered       | 492.09      |
+| mux2i_1  | A1 to Y when A0&S            | rise | ff_vdm_10y | vdm 10 y | 564.17       | 46.0        | 1.5 ns, 0.04834 pF             | 71.2      | 0.01 ns, 0.04834 pF            | 169.45        | 57.2       | 594.11            | 68.5     | 62.7      | not covered       | 502.89      |
+| mux2i_1  | A0 to Y when A1&!S           | rise | ff_vdm_10y | vdm 10 y | 564.15       | 46.0        | 1.5 ns, 0.04834 pF             | 71.2      | 0.01 ns, 0.04834 pF            | 169.44        | 57.2       | 594.08            | 68.5     | 64.0      | not covered       | 502.87      |
+| mux2i_1  | A1 to Y when !A0&S           | rise | ff_vdm_10y | vdm 10 y | 552.63       | 45.6        | 1.5 ns, 0.04834 pF             | 71.0      | 0.01 ns, 0.04834 pF            | 155.67        | 57.0       | 587.91            | 67.3     | 60.8      | not covered       | 492.09      |
+| mux2i_1  | A0 to Y when !A1&!S          | rise | ff_vdm_10y | vdm 10 y | 552.63       | 45.6        | 1.5 ns, 0.04834 pF             | 71.0      | 0.01 ns, 0.04834 pF            | 155.67        | 56.9       | 587.91            | 67.3     | 62.2      | not covered       | 492.09      |
 | mux2i_1  | S to Y when A0&!A1           | rise | ff_vdm_10y | vdm 10 y | 465.26       | 68.3        | 0.08563 ns, 0.04904 pF         | 69.8      | 1.5 ns, 0.04904 pF             | 75.99         | 57.0       | 602.44            | 68.5     | 56.7      | not covered       | 431.48      |
 | a2bb2o_4 | B2 to X when A1_N&A2_N&B1    | fall | ff_vdm_10y | vdm 10 y | 307.86       | 42.5        | 1.5 ns, 0.399 pF               | 69.6      | 1.5 ns, 0.0005 pF              | 90.58         | 44.9       | 10.09             | 16.3     | 44.2      | not covered       | 277.51      |
 | a2bb2o_4 | B2 to X when !A1_N&A2_N&B1   | fall | ff_vdm_10y | vdm 10 y | 307.92       | 42.5        | 1.5 ns, 0.399 pF               | 69.6      | 1.5 ns, 0.0005 pF              | 90.63         | 44.9       | 10.10             | 16.3     | 44.2      | not covered       | 277.55      |
 | a2bb2o_4 | B2 to X when A1_N&!A2_N&B1   | fall | ff_vdm_10y | vdm 10 y | 307.92       | 42.5        | 1.5 ns, 0.399 pF               | 69.6      | 1.5 ns, 0.0005 pF              | 90.63         | 44.9       | 10.10             | 16.3     | 44.2      | not covered       | 277.55      |
 | a2bb2o_4 | A1_N to X when !A2_N&!B1&!B2 | rise | ff_vdm_10y | vdm 10 y | 650.42       | 60.4        | 1.5 ns, 0.3996 pF              | 68.2      | 1.5 ns, 0.0005 pF              | 158.91        | 50.1       | 553.70            | 58.5     | 41.0      | not covered       | 596.58      |
-| ebufn_8  | A to Z                       | rise | ff_vdm_10y | vdm 10 y | 467.47       | 64.8        | 0.1752 ns, 0.3941 pF external  | 68.2      | 0.01 ns, 0.3941 pF external    | 36.89         | 29.4       | 607.41            | 68.1     | 54.8      | not covered       | 432.63      |
 | a2bb2o_4 | A1_N to X when !A2_N&B1&!B2  | rise | ff_vdm_10y | vdm 10 y | 650.28       | 60.4        | 1.5 ns, 0.3996 pF              | 68.1      | 1.5 ns, 0.0005 pF              | 158.88        | 50.1       | 553.70            | 58.5     | 40.9      | not covered       | 596.43      |
 | a2bb2o_4 | A1_N to X when !A2_N&!B1&B2  | rise | ff_vdm_10y | vdm 10 y | 651.37       | 60.2        | 1.5 ns, 0.3996 pF              | 67.9      | 1.5 ns, 0.0005 pF              | 160.07        | 49.9       | 553.70            | 58.5     | 40.9      | not covered       | 597.26      |
 | buf_1    | A to X                       | fall | ff_vdm_10y | vdm 10 y | 203.75       | 46.0        | 1.5 ns, 0.04124 pF             | 67.8      | 1.5 ns, 0.0005 pF              | 55.83         | 35.8       | 7.97              | 8.3      | 19.9      | not covered       | 183.47      |
@@ -59,11 +74,9 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | a2bb2o_4 | B1 to X when !A1_N&A2_N&B2   | fall | ff_vdm_10y | vdm 10 y | 320.95       | 42.3        | 1.5 ns, 0.3992 pF              | 66.7      | 1.5 ns, 0.0005 pF              | 99.53         | 46.4       | 11.21             | 17.8     | 47.5      | not covered       | 288.03      |
 | a2bb2o_4 | B1 to X when A1_N&!A2_N&B2   | fall | ff_vdm_10y | vdm 10 y | 320.95       | 42.3        | 1.5 ns, 0.3992 pF              | 66.7      | 1.5 ns, 0.0005 pF              | 99.53         | 46.4       | 11.21             | 17.8     | 47.5      | not covered       | 288.03      |
 | mux2i_1  | S to Y when A0&!A1           | fall | ff_vdm_10y | vdm 10 y | 209.35       | 40.6        | 1.5 ns, 0.04904 pF             | 61.9      | 1.5 ns, 0.0005 pF              | 56.10         | 33.1       | 4.38              | 7.8      | 15.7      | not covered       | 187.76      |
-| ebufn_8  | TE_B to Z enable             | fall | ff_vdm_10y | vdm 10 y | 267.04       | 40.6        | 1.5 ns, 0.3908 pF external     | 61.9      | 1.5 ns, 0.0005 pF external     | 47.37         | 35.4       | 11.31             | 9.0      | 30.7      | not covered       | 234.19      |
 | a2bb2o_4 | A2_N to X when !A1_N&!B1&B2  | rise | ff_vdm_10y | vdm 10 y | 603.54       | 55.8        | 1.5 ns, 0.3996 pF              | 56.6      | 1.5 ns, 0.0005 pF              | 146.46        | 49.8       | 553.70            | 58.5     | 40.4      | not covered       | 549.46      |
 | a2bb2o_4 | A2_N to X when !A1_N&!B1&!B2 | rise | ff_vdm_10y | vdm 10 y | 601.53       | 55.9        | 1.5 ns, 0.3996 pF              | 56.6      | 1.5 ns, 0.0005 pF              | 144.85        | 50.0       | 553.71            | 58.5     | 40.5      | not covered       | 547.74      |
 | a2bb2o_4 | A2_N to X when !A1_N&B1&!B2  | rise | ff_vdm_10y | vdm 10 y | 601.49       | 55.9        | 1.5 ns, 0.3996 pF              | 56.5      | 1.5 ns, 0.0005 pF              | 144.82        | 50.0       | 553.71            | 58.5     | 40.4      | not covered       | 547.68      |
-| ebufn_8  | A to Z                       | fall | ff_vdm_10y | vdm 10 y | 259.06       | 38.5        | 1.5 ns, 0.3941 pF external     | 55.1      | 1.5 ns, 0.0005 pF external     | 57.65         | 33.2       | 10.49             | 8.2      | 29.3      | not covered       | 226.67      |
 | buf_1    | A to X                       | rise | ff_vdm_10y | vdm 10 y | 377.12       | 53.8        | 0.08563 ns, 0.08605 pF         | 54.8      | 0.01 ns, 0.08605 pF            | 15.87         | 32.0       | 542.00            | 56.6     | 39.3      | not covered       | 342.23      |
 | nand3b_1 | A_N to Y                     | rise | ff_vdm_10y | vdm 10 y | 376.62       | 53.4        | 0.08563 ns, 0.09937 pF         | 54.5      | 0.01 ns, 0.09937 pF            | 20.53         | 33.6       | 553.40            | 58.5     | 37.9      | not covered       | 341.50      |
 | ebufn_8  | TE_B to Z enable             | rise | tt_10y     | cdm 10 y | 218.38       | 14.3        | 1.5 ns, 0.4647 pF external     | 53.2      | 1.5 ns, 0.0005 pF external     | 45.51         | 15.6       | 204.80            | 16.2     | 14.8      | not covered       | 142.26      |
@@ -108,7 +121,6 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | fa_1     | CIN to COUT when !A&B        | fall | ff_vdm_10y | vdm 10 y | 261.05       | 28.8        | 1.5 ns, 0.09976 pF             | 43.6      | 0.01 ns, 0.0005 pF             | 89.10         | 32.4       | 13.49             | 13.8     | 37.8      | not covered       | 218.24      |
 | a2bb2o_4 | A1_N to X when !A2_N&B1&!B2  | fall | ff_vdm_10y | vdm 10 y | 60.66        | 17.0        | 0.01 ns, 0.3996 pF             | 43.0      | 0.01 ns, 0.0005 pF             | 41.37         | 27.9       | 10.11             | 16.3     | 39.3      | not covered       | 46.90       |
 | fa_1     | CIN to COUT when A&!B        | fall | ff_vdm_10y | vdm 10 y | 243.19       | 27.5        | 1.5 ns, 0.09976 pF             | 42.2      | 1.5 ns, 0.0005 pF              | 75.43         | 30.5       | 14.48             | 8.5      | 32.8      | not covered       | 202.11      |
-| ebufn_8  | TE_B to Z disable            | fall | ff_vdm_10y | vdm 10 y | 16.47        | 39.0        | 0.0528 ns, 0.0005 pF external  | 39.0      | 0.0528 ns, 0.0005 pF external  | -10.57        | -29.4      | scalar, no change |          | -36.8     | not covered       | 14.36       |
 | a2bb2o_4 | A2_N to X when !A1_N&!B1&!B2 | fall | ff_vdm_10y | vdm 10 y | 42.77        | 13.1        | 0.01 ns, 0.3996 pF             | 38.1      | 0.01 ns, 0.0005 pF             | 29.29         | 25.8       | 7.51              | 13.3     | 34.0      | not covered       | 32.23       |
 | a2bb2o_4 | A1_N to X when !A2_N&!B1&!B2 | fall | ff_vdm_10y | vdm 10 y | 42.03        | 12.8        | 0.01 ns, 0.3996 pF             | 36.0      | 0.01 ns, 0.0005 pF             | 28.63         | 21.5       | 7.52              | 13.3     | 33.4      | not covered       | 31.38       |
 | fa_1     | CIN to SUM when !A&B         | fall | ff_vdm_10y | vdm 10 y | 76.39        | 17.4        | 0.01 ns, 0.09965 pF            | 33.5      | 0.01 ns, 0.001065 pF           | 56.59         | 22.4       | 10.76             | 36.0     | 31.0      | not covered       | 58.31       |
@@ -129,7 +141,7 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | fa_1     | A to SUM when B&!CIN         | fall | ff_vdm_10y | vdm 10 y | 52.59        | 12.7        | 0.01 ns, 0.09977 pF            | 27.2      | 0.01 ns, 0.0005 pF             | 37.76         | 16.3       | 10.93             | 6.8      | 23.5      | not covered       | 34.35       |
 | fa_1     | B to SUM when A&!CIN         | fall | ff_vdm_10y | vdm 10 y | 51.71        | 12.4        | 0.02046 ns, 0.09971 pF         | 26.7      | 0.01 ns, 0.0005 pF             | 36.66         | 14.8       | 10.38             | 6.5      | 22.4      | not covered       | 33.64       |
 | o311ai_2 | B1 to Y when !A1&!A2&A3&C1   | rise | tt_10y     | cdm 10 y | 179.86       | 11.3        | 1.5 ns, 0.2348 pF              | 25.3      | 1.5 ns, 0.0005 pF              | 43.01         | 14.0       | 191.98            | 15.4     | 12.3      | not covered       | 100.29      |
-| o311ai_2 | C1 to Y when !A1&!A2&A3&B1   | rise | ff_cdm_10y | cdm 10 y | 127.57       | 10.1        | 1.5 ns, 0.1905 pF              | 25.1      | 1.5 ns, 0.0005 pF              | 30.80         | 13.4       | 132.80            | 14.6     | 11.1      | not covered       | 64.40       |
+| o311ai_2 | C1 to Y when !A1&!A2&A3&B1   | rise | ff_cdm_10y | cdm 10 y | 127.57       | 10.1        | 1.5 ns, 0.1905 pF              | 25.1      | 1.5 ns, 0.0005 pF              | 30.40         | 13.4       | 132.80            | 14.6     | 11.1      | not covered       | 64.40       |
 | o311ai_2 | B1 to Y when !A1&A2&A3&C1    | rise | tt_10y     | cdm 10 y | 179.78       | 11.3        | 1.5 ns, 0.2348 pF              | 25.1      | 1.5 ns, 0.0005 pF              | 42.92         | 14.0       | 191.98            | 15.4     | 12.3      | not covered       | 100.23      |
 | o311ai_2 | B1 to Y when A1&!A2&A3&C1    | rise | tt_10y     | cdm 10 y | 179.78       | 11.3        | 1.5 ns, 0.2348 pF              | 25.1      | 1.5 ns, 0.0005 pF              | 42.92         | 14.0       | 191.98            | 15.4     | 12.3      | not covered       | 100.23      |
 | o311ai_2 | B1 to Y when A1&A2&A3&C1     | rise | tt_10y     | cdm 10 y | 179.75       | 11.3        | 1.5 ns, 0.2348 pF              | 25.0      | 1.5 ns, 0.0005 pF              | 42.88         | 14.0       | 191.98            | 15.4     | 12.3      | not covered       | 100.20      |
@@ -143,37 +155,37 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | mux2i_1  | A1 to Y when !A0&S           | rise | ss_cdm_10y | cdm 10 y | 214.91       | 13.4        | 1.5 ns, 0.04025 pF             | 24.2      | 1.5 ns, 0.0005 pF              | 63.20         | 16.3       | 211.59            | 16.7     | 16.2      | not covered       | 134.83      |
 | mux2i_1  | A0 to Y when !A1&!S          | rise | ss_cdm_10y | cdm 10 y | 214.95       | 13.4        | 1.5 ns, 0.04026 pF             | 24.2      | 1.5 ns, 0.0005 pF              | 63.21         | 16.3       | 211.65            | 16.7     | 16.4      | not covered       | 134.86      |
 | mux2i_1  | S to Y when !A0&A1           | rise | tt_10y     | cdm 10 y | 220.33       | 14.4        | 1.5 ns, 0.05883 pF             | 24.1      | 1.5 ns, 0.0005 pF              | 63.41         | 15.9       | 205.55            | 16.3     | 15.1      | not covered       | 143.95      |
-| o311ai_2 | C1 to Y when !A1&A2&A3&B1    | rise | ff_cdm_10y | cdm 10 y | 127.43       | 10.1        | 1.5 ns, 0.1905 pF              | 24.1      | 1.5 ns, 0.0005 pF              | 30.65         | 13.3       | 132.80            | 14.6     | 11.2      | not covered       | 64.25       |
-| o311ai_2 | C1 to Y when A1&!A2&A3&B1    | rise | ff_cdm_10y | cdm 10 y | 127.43       | 10.1        | 1.5 ns, 0.1905 pF              | 24.1      | 1.5 ns, 0.0005 pF              | 30.65         | 13.3       | 132.80            | 14.6     | 11.2      | not covered       | 64.25       |
-| o311ai_2 | C1 to Y when A1&!A2&!A3&B1   | rise | ff_cdm_10y | cdm 10 y | 127.39       | 10.1        | 1.5 ns, 0.1905 pF              | 23.9      | 1.5 ns, 0.0005 pF              | 30.38         | 13.2       | 133.42            | 14.4     | 10.8      | not covered       | 64.20       |
-| o311ai_2 | C1 to Y when !A1&A2&!A3&B1   | rise | ff_cdm_10y | cdm 10 y | 127.39       | 10.1        | 1.5 ns, 0.1905 pF              | 23.9      | 1.5 ns, 0.0005 pF              | 30.38         | 13.2       | 133.19            | 14.5     | 10.8      | not covered       | 64.20       |
-| o311ai_2 | C1 to Y when A1&A2&A3&B1     | rise | ff_cdm_10y | cdm 10 y | 127.37       | 10.1        | 1.5 ns, 0.1905 pF              | 23.7      | 1.5 ns, 0.0005 pF              | 30.54         | 13.3       | 132.80            | 14.6     | 11.1      | not covered       | 64.19       |
+| o311ai_2 | C1 to Y when !A1&A2&A3&B1    | rise | ff_cdm_10y | cdm 10 y | 127.43       | 10.1        | 1.5 ns, 0.1905 pF              | 24.1      | 1.5 ns, 0.0005 pF              | 30.14         | 13.3       | 132.80            | 14.6     | 11.1      | not covered       | 64.25       |
+| o311ai_2 | C1 to Y when A1&!A2&A3&B1    | rise | ff_cdm_10y | cdm 10 y | 127.43       | 10.1        | 1.5 ns, 0.1905 pF              | 24.1      | 1.5 ns, 0.0005 pF              | 30.14         | 13.3       | 132.80            | 14.6     | 11.1      | not covered       | 64.25       |
+| o311ai_2 | C1 to Y when A1&!A2&!A3&B1   | rise | ff_cdm_10y | cdm 10 y | 127.39       | 10.1        | 1.5 ns, 0.1905 pF              | 23.9      | 1.5 ns, 0.0005 pF              | 29.95         | 13.2       | 133.42            | 14.4     | 10.8      | not covered       | 64.20       |
+| o311ai_2 | C1 to Y when !A1&A2&!A3&B1   | rise | ff_cdm_10y | cdm 10 y | 127.39       | 10.1        | 1.5 ns, 0.1905 pF              | 23.9      | 1.5 ns, 0.0005 pF              | 29.95         | 13.2       | 133.19            | 14.5     | 10.8      | not covered       | 64.20       |
+| o311ai_2 | C1 to Y when A1&A2&A3&B1     | rise | ff_cdm_10y | cdm 10 y | 127.37       | 10.1        | 1.5 ns, 0.1905 pF              | 23.7      | 1.5 ns, 0.0005 pF              | 30.10         | 13.3       | 132.80            | 14.6     | 11.1      | not covered       | 64.19       |
 | mux2i_1  | S to Y when !A0&A1           | rise | ss_cdm_10y | cdm 10 y | 237.98       | 15.0        | 1.5 ns, 0.04074 pF             | 23.2      | 1.5 ns, 0.0005 pF              | 64.59         | 16.5       | 217.04            | 17.1     | 16.1      | not covered       | 158.41      |
-| nand2_1  | A to Y                       | rise | ff_cdm_10y | cdm 10 y | 130.65       | 10.2        | 1.5 ns, 0.09902 pF             | 23.0      | 1.5 ns, 0.0005 pF              | 27.59         | 13.0       | 137.68            | 14.6     | 11.8      | not covered       | 66.31       |
+| nand2_1  | A to Y                       | rise | ff_cdm_10y | cdm 10 y | 130.65       | 10.2        | 1.5 ns, 0.09902 pF             | 23.0      | 1.5 ns, 0.0005 pF              | 30.34         | 13.0       | 137.68            | 14.6     | 11.9      | not covered       | 66.31       |
 | nand3b_1 | C to Y                       | rise | tt_10y     | cdm 10 y | 184.46       | 11.4        | 1.5 ns, 0.1201 pF              | 22.9      | 1.5 ns, 0.0005 pF              | 39.37         | 14.4       | 197.49            | 15.4     | 14.0      | not covered       | 103.49      |
-| o311ai_2 | C1 to Y when A1&A2&!A3&B1    | rise | ff_cdm_10y | cdm 10 y | 127.26       | 10.1        | 1.5 ns, 0.1905 pF              | 22.9      | 1.5 ns, 0.0005 pF              | 30.09         | 13.2       | 133.19            | 14.5     | 10.8      | not covered       | 64.06       |
+| o311ai_2 | C1 to Y when A1&A2&!A3&B1    | rise | ff_cdm_10y | cdm 10 y | 127.26       | 10.1        | 1.5 ns, 0.1905 pF              | 22.9      | 1.5 ns, 0.0005 pF              | 29.83         | 13.2       | 133.19            | 14.5     | 10.8      | not covered       | 64.06       |
 | mux2i_1  | A1 to Y when !A0&S           | rise | tt_10y     | cdm 10 y | 197.80       | 12.8        | 1.5 ns, 0.0577 pF              | 22.6      | 1.5 ns, 0.0005 pF              | 56.26         | 15.4       | 199.66            | 16.0     | 15.0      | not covered       | 120.61      |
 | mux2i_1  | A0 to Y when !A1&!S          | rise | tt_10y     | cdm 10 y | 197.80       | 12.8        | 1.5 ns, 0.0577 pF              | 22.6      | 1.5 ns, 0.0005 pF              | 56.27         | 15.4       | 199.66            | 16.0     | 15.2      | not covered       | 120.61      |
 | o311ai_2 | A1 to Y                      | rise | tt_10y     | cdm 10 y | 242.05       | 16.2        | 1.5 ns, 0.07505 pF             | 22.3      | 1.5 ns, 0.0005 pF              | 64.34         | 16.7       | 209.76            | 16.5     | 16.0      | not covered       | 167.43      |
-| o311ai_2 | B1 to Y when !A1&!A2&A3&C1   | rise | ff_cdm_10y | cdm 10 y | 128.01       | 10.1        | 1.5 ns, 0.1891 pF              | 22.3      | 1.5 ns, 0.0005 pF              | 32.73         | 13.2       | 132.88            | 14.7     | 11.2      | not covered       | 64.68       |
+| o311ai_2 | B1 to Y when !A1&!A2&A3&C1   | rise | ff_cdm_10y | cdm 10 y | 128.01       | 10.1        | 1.5 ns, 0.1891 pF              | 22.3      | 1.5 ns, 0.0005 pF              | 31.83         | 13.2       | 132.88            | 14.7     | 11.2      | not covered       | 64.68       |
 | nand3b_1 | C to Y                       | rise | ss_cdm_10y | cdm 10 y | 194.88       | 11.9        | 1.5 ns, 0.08285 pF             | 21.9      | 1.5 ns, 0.0005 pF              | 43.97         | 14.6       | 200.23            | 16.4     | 15.5      | not covered       | 113.35      |
 | nand3b_1 | B to Y                       | rise | ff_cdm_10y | cdm 10 y | 131.25       | 10.2        | 1.5 ns, 0.09795 pF             | 21.9      | 1.5 ns, 0.0005 pF              | 35.35         | 13.1       | 137.58            | 14.6     | 12.2      | not covered       | 66.81       |
 | mux2i_1  | A1 to Y when A0&S            | rise | ss_cdm_10y | cdm 10 y | 220.74       | 13.6        | 1.5 ns, 0.04025 pF             | 21.7      | 1.5 ns, 0.0005 pF              | 67.81         | 16.5       | 214.35            | 17.1     | 16.8      | not covered       | 139.34      |
 | mux2i_1  | A0 to Y when A1&!S           | rise | ss_cdm_10y | cdm 10 y | 220.76       | 13.6        | 1.5 ns, 0.04026 pF             | 21.7      | 1.5 ns, 0.0005 pF              | 67.80         | 16.5       | 214.40            | 17.1     | 16.9      | not covered       | 139.35      |
-| o311ai_2 | B1 to Y when A1&!A2&!A3&C1   | rise | ff_cdm_10y | cdm 10 y | 127.83       | 10.1        | 1.5 ns, 0.1891 pF              | 21.6      | 1.5 ns, 0.0005 pF              | 32.48         | 13.0       | 133.50            | 14.4     | 10.9      | not covered       | 64.48       |
-| o311ai_2 | B1 to Y when !A1&A2&!A3&C1   | rise | ff_cdm_10y | cdm 10 y | 127.84       | 10.1        | 1.5 ns, 0.1891 pF              | 21.6      | 1.5 ns, 0.0005 pF              | 32.47         | 13.0       | 133.26            | 14.5     | 10.9      | not covered       | 64.49       |
+| o311ai_2 | B1 to Y when A1&!A2&!A3&C1   | rise | ff_cdm_10y | cdm 10 y | 127.83       | 10.1        | 1.5 ns, 0.1891 pF              | 21.6      | 1.5 ns, 0.0005 pF              | 31.55         | 13.0       | 133.50            | 14.4     | 10.9      | not covered       | 64.48       |
+| o311ai_2 | B1 to Y when !A1&A2&!A3&C1   | rise | ff_cdm_10y | cdm 10 y | 127.84       | 10.1        | 1.5 ns, 0.1891 pF              | 21.6      | 1.5 ns, 0.0005 pF              | 31.54         | 13.0       | 133.26            | 14.5     | 10.9      | not covered       | 64.49       |
 | mux2i_1  | A0 to Y when A1&!S           | rise | tt_10y     | cdm 10 y | 201.60       | 12.9        | 1.5 ns, 0.0577 pF              | 21.6      | 1.5 ns, 0.0005 pF              | 60.25         | 15.6       | 201.52            | 16.2     | 15.8      | not covered       | 123.50      |
 | mux2i_1  | A1 to Y when A0&S            | rise | tt_10y     | cdm 10 y | 201.62       | 12.9        | 1.5 ns, 0.0577 pF              | 21.6      | 1.5 ns, 0.0005 pF              | 60.25         | 15.6       | 201.52            | 16.2     | 15.5      | not covered       | 123.51      |
 | o311ai_2 | A1 to Y                      | rise | ff_cdm_10y | cdm 10 y | 183.59       | 16.4        | 1.5 ns, 0.06215 pF             | 21.6      | 1.5 ns, 0.0005 pF              | 67.17         | 17.1       | 146.42            | 16.9     | 16.1      | not covered       | 127.57      |
-| o311ai_2 | B1 to Y when !A1&A2&A3&C1    | rise | ff_cdm_10y | cdm 10 y | 127.86       | 10.1        | 1.5 ns, 0.1891 pF              | 21.5      | 1.5 ns, 0.0005 pF              | 32.62         | 13.2       | 132.89            | 14.7     | 11.2      | not covered       | 64.52       |
-| o311ai_2 | B1 to Y when A1&!A2&A3&C1    | rise | ff_cdm_10y | cdm 10 y | 127.86       | 10.1        | 1.5 ns, 0.1891 pF              | 21.5      | 1.5 ns, 0.0005 pF              | 32.62         | 13.2       | 132.89            | 14.7     | 11.2      | not covered       | 64.52       |
+| o311ai_2 | B1 to Y when !A1&A2&A3&C1    | rise | ff_cdm_10y | cdm 10 y | 127.86       | 10.1        | 1.5 ns, 0.1891 pF              | 21.5      | 1.5 ns, 0.0005 pF              | 31.71         | 13.2       | 132.89            | 14.7     | 11.2      | not covered       | 64.52       |
+| o311ai_2 | B1 to Y when A1&!A2&A3&C1    | rise | ff_cdm_10y | cdm 10 y | 127.86       | 10.1        | 1.5 ns, 0.1891 pF              | 21.5      | 1.5 ns, 0.0005 pF              | 31.71         | 13.2       | 132.89            | 14.7     | 11.2      | not covered       | 64.52       |
 | buf_1    | A to X                       | fall | tt_10y     | cdm 10 y | 76.38        | 16.2        | 1.5 ns, 0.02176 pF             | 21.4      | 1.5 ns, 0.0005 pF              | 16.54         | 8.4        | 2.00              | 5.9      | 5.1       | not covered       | 56.32       |
 | mux2i_1  | S to Y when !A0&A1           | rise | ff_cdm_10y | cdm 10 y | 166.09       | 14.0        | 1.5 ns, 0.04904 pF             | 21.3      | 1.5 ns, 0.0005 pF              | 48.82         | 15.7       | 144.11            | 16.4     | 14.8      | not covered       | 106.70      |
-| o311ai_2 | B1 to Y when A1&A2&A3&C1     | rise | ff_cdm_10y | cdm 10 y | 127.82       | 10.1        | 1.5 ns, 0.1891 pF              | 21.3      | 1.5 ns, 0.0005 pF              | 32.59         | 13.2       | 132.88            | 14.7     | 11.2      | not covered       | 64.48       |
+| o311ai_2 | B1 to Y when A1&A2&A3&C1     | rise | ff_cdm_10y | cdm 10 y | 127.82       | 10.1        | 1.5 ns, 0.1891 pF              | 21.3      | 1.5 ns, 0.0005 pF              | 31.67         | 13.2       | 132.88            | 14.7     | 11.2      | not covered       | 64.48       |
 | buf_1    | A to X                       | fall | ss_cdm_10y | cdm 10 y | 95.06        | 16.1        | 1.5 ns, 0.01706 pF             | 21.2      | 1.5 ns, 0.0005 pF              | 12.31         | 8.3        | 1.07              | 2.6      | 5.2       | not covered       | 71.65       |
-| o311ai_2 | B1 to Y when A1&A2&!A3&C1    | rise | ff_cdm_10y | cdm 10 y | 127.69       | 10.1        | 1.5 ns, 0.1891 pF              | 20.9      | 1.5 ns, 0.0005 pF              | 32.33         | 13.0       | 133.26            | 14.5     | 10.9      | not covered       | 64.34       |
+| o311ai_2 | B1 to Y when A1&A2&!A3&C1    | rise | ff_cdm_10y | cdm 10 y | 127.69       | 10.1        | 1.5 ns, 0.1891 pF              | 20.9      | 1.5 ns, 0.0005 pF              | 31.43         | 13.0       | 133.26            | 14.5     | 10.9      | not covered       | 64.34       |
 | inv_1    | A to Y                       | rise | ff_cdm_10y | cdm 10 y | 130.31       | 10.1        | 1.5 ns, 0.09928 pF             | 20.8      | 1.5 ns, 0.0005 pF              | 27.54         | 13.3       | 137.71            | 14.6     | 11.8      | not covered       | 65.95       |
-| nand2_1  | B to Y                       | rise | ff_cdm_10y | cdm 10 y | 131.00       | 10.2        | 1.5 ns, 0.09822 pF             | 20.8      | 1.5 ns, 0.0005 pF              | 28.56         | 12.8       | 137.61            | 14.7     | 11.8      | not covered       | 66.54       |
+| nand2_1  | B to Y                       | rise | ff_cdm_10y | cdm 10 y | 131.00       | 10.2        | 1.5 ns, 0.09822 pF             | 20.8      | 1.5 ns, 0.0005 pF              | 26.33         | 12.9       | 137.61            | 14.7     | 11.8      | not covered       | 66.54       |
 | o311ai_2 | A2 to Y                      | rise | tt_10y     | cdm 10 y | 233.55       | 15.0        | 1.5 ns, 0.0748 pF              | 20.6      | 1.5 ns, 0.0005 pF              | 62.64         | 16.6       | 209.11            | 16.5     | 16.2      | not covered       | 155.50      |
 | nand3b_1 | C to Y                       | rise | ff_cdm_10y | cdm 10 y | 131.66       | 10.2        | 1.5 ns, 0.09721 pF             | 20.4      | 1.5 ns, 0.0005 pF              | 36.49         | 13.2       | 137.55            | 14.7     | 12.5      | not covered       | 67.08       |
 | mux2i_1  | S to Y when A0&!A1           | fall | tt_10y     | cdm 10 y | 77.89        | 12.3        | 1.5 ns, 0.0443 pF              | 19.8      | 1.5 ns, 0.0005 pF              | 16.40         | 6.7        | 0.55              | 0.7      | 3.3       | not covered       | 56.98       |
@@ -193,8 +205,8 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | a2bb2o_4 | B1 to X when A1_N&A2_N&B2    | fall | tt_10y     | cdm 10 y | 104.26       | 10.2        | 1.5 ns, 0.4925 pF              | 18.6      | 1.5 ns, 0.0005 pF              | 26.35         | 12.0       | 2.73              | 2.9      | 12.1      | not covered       | 74.73       |
 | a2bb2o_4 | B1 to X when !A1_N&A2_N&B2   | fall | tt_10y     | cdm 10 y | 104.29       | 10.2        | 1.5 ns, 0.4925 pF              | 18.6      | 1.5 ns, 0.0005 pF              | 26.38         | 12.0       | 2.71              | 2.9      | 12.0      | not covered       | 74.74       |
 | a2bb2o_4 | B1 to X when A1_N&!A2_N&B2   | fall | tt_10y     | cdm 10 y | 104.29       | 10.2        | 1.5 ns, 0.4925 pF              | 18.6      | 1.5 ns, 0.0005 pF              | 26.38         | 12.0       | 2.71              | 2.9      | 12.0      | not covered       | 74.74       |
-| mux2i_1  | A0 to Y when A1&!S           | rise | ff_cdm_10y | cdm 10 y | 143.73       | 11.7        | 1.5 ns, 0.04834 pF             | 18.5      | 1.5 ns, 0.0005 pF              | 48.26         | 15.2       | 142.11            | 16.4     | 15.4      | not covered       | 82.45       |
-| mux2i_1  | A1 to Y when A0&S            | rise | ff_cdm_10y | cdm 10 y | 143.73       | 11.7        | 1.5 ns, 0.04834 pF             | 18.5      | 1.5 ns, 0.0005 pF              | 48.26         | 15.2       | 142.11            | 16.4     | 15.2      | not covered       | 82.45       |
+| mux2i_1  | A0 to Y when A1&!S           | rise | ff_cdm_10y | cdm 10 y | 143.73       | 11.7        | 1.5 ns, 0.04834 pF             | 18.5      | 1.5 ns, 0.0005 pF              | 47.57         | 15.2       | 142.11            | 16.4     | 15.4      | not covered       | 82.45       |
+| mux2i_1  | A1 to Y when A0&S            | rise | ff_cdm_10y | cdm 10 y | 143.73       | 11.7        | 1.5 ns, 0.04834 pF             | 18.5      | 1.5 ns, 0.0005 pF              | 47.56         | 15.2       | 142.11            | 16.4     | 15.2      | not covered       | 82.45       |
 | a2bb2o_4 | B1 to X when A1_N&A2_N&B2    | fall | ff_cdm_10y | cdm 10 y | 90.08        | 11.9        | 1.5 ns, 0.3992 pF              | 18.5      | 1.5 ns, 0.0005 pF              | 27.33         | 12.0       | 2.75              | 5.8      | 11.8      | not covered       | 62.99       |
 | a2bb2o_4 | B1 to X when !A1_N&A2_N&B2   | fall | ff_cdm_10y | cdm 10 y | 90.10        | 11.9        | 1.5 ns, 0.3992 pF              | 18.5      | 1.5 ns, 0.0005 pF              | 27.34         | 12.0       | 2.75              | 5.8      | 11.8      | not covered       | 63.00       |
 | a2bb2o_4 | B1 to X when A1_N&!A2_N&B2   | fall | ff_cdm_10y | cdm 10 y | 90.10        | 11.9        | 1.5 ns, 0.3992 pF              | 18.5      | 1.5 ns, 0.0005 pF              | 27.34         | 12.0       | 2.75              | 5.8      | 11.8      | not covered       | 63.00       |
@@ -204,13 +216,13 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | a2bb2o_4 | A1_N to X when !A2_N&!B1&!B2 | rise | ff_cdm_10y | cdm 10 y | 167.63       | 15.6        | 1.5 ns, 0.3996 pF              | 18.1      | 1.5 ns, 0.0005 pF              | 44.19         | 13.5       | 138.59            | 14.6     | 10.1      | not covered       | 113.79      |
 | a2bb2o_4 | A1_N to X when !A2_N&B1&!B2  | rise | ff_cdm_10y | cdm 10 y | 167.59       | 15.6        | 1.5 ns, 0.3996 pF              | 18.1      | 1.5 ns, 0.0005 pF              | 44.16         | 13.5       | 138.59            | 14.6     | 10.1      | not covered       | 113.74      |
 | a2bb2o_4 | A1_N to X when !A2_N&!B1&B2  | rise | ff_cdm_10y | cdm 10 y | 167.94       | 15.5        | 1.5 ns, 0.3996 pF              | 18.0      | 1.5 ns, 0.0005 pF              | 44.51         | 13.5       | 138.59            | 14.6     | 10.1      | not covered       | 113.83      |
-| mux2i_1  | A1 to Y when !A0&S           | rise | ff_cdm_10y | cdm 10 y | 141.08       | 11.7        | 1.5 ns, 0.04834 pF             | 18.0      | 1.5 ns, 0.0009607 pF           | 44.78         | 15.1       | 140.74            | 16.1     | 14.6      | not covered       | 80.54       |
-| mux2i_1  | A0 to Y when !A1&!S          | rise | ff_cdm_10y | cdm 10 y | 141.08       | 11.7        | 1.5 ns, 0.04834 pF             | 18.0      | 1.5 ns, 0.0009607 pF           | 44.78         | 15.1       | 140.74            | 16.1     | 14.9      | not covered       | 80.54       |
+| mux2i_1  | A1 to Y when !A0&S           | rise | ff_cdm_10y | cdm 10 y | 141.08       | 11.7        | 1.5 ns, 0.04834 pF             | 18.0      | 1.5 ns, 0.0009607 pF           | 43.64         | 14.9       | 140.74            | 16.1     | 14.6      | not covered       | 80.54       |
+| mux2i_1  | A0 to Y when !A1&!S          | rise | ff_cdm_10y | cdm 10 y | 141.08       | 11.7        | 1.5 ns, 0.04834 pF             | 18.0      | 1.5 ns, 0.0009607 pF           | 43.64         | 14.9       | 140.74            | 16.1     | 14.9      | not covered       | 80.54       |
 | a2bb2o_4 | A2_N to X when !A1_N&!B1&B2  | rise | tt_10y     | cdm 10 y | 232.45       | 16.5        | 1.5 ns, 0.4932 pF              | 17.6      | 1.5 ns, 0.0005 pF              | 34.50         | 12.5       | 199.51            | 15.3     | 10.3      | not covered       | 161.92      |
 | a2bb2o_4 | A2_N to X when !A1_N&!B1&!B2 | rise | tt_10y     | cdm 10 y | 231.80       | 16.5        | 1.5 ns, 0.4932 pF              | 17.6      | 1.5 ns, 0.0005 pF              | 34.11         | 12.6       | 199.51            | 15.3     | 10.2      | not covered       | 161.64      |
 | a2bb2o_4 | A2_N to X when !A1_N&B1&!B2  | rise | tt_10y     | cdm 10 y | 231.77       | 16.5        | 1.5 ns, 0.4932 pF              | 17.5      | 1.5 ns, 0.0005 pF              | 34.09         | 12.6       | 199.51            | 15.3     | 10.2      | not covered       | 161.59      |
 | mux2i_1  | S to Y when A0&!A1           | rise | tt_10y     | cdm 10 y | 168.55       | 17.4        | 0.01 ns, 0.05883 pF            | 17.4      | 0.01 ns, 0.05883 pF            | 29.78         | 13.4       | 205.59            | 16.3     | 14.0      | not covered       | 120.10      |
-| ebufn_8  | TE_B to Z enable             | fall | ff_cdm_10y | cdm 10 y | 76.36        | 11.6        | 1.5 ns, 0.3908 pF external     | 17.3      | 1.5 ns, 0.0005 pF external     | 12.78         | 9.6        | 3.96              | 3.2      | 8.0       | not covered       | 48.27       |
+| ebufn_8  | TE_B to Z enable             | fall | ff_cdm_10y | cdm 10 y | 76.36        | 11.6        | 1.5 ns, 0.3908 pF external     | 17.3      | 1.5 ns, 0.0005 pF external     | 11.51         | 9.4        | 3.96              | 3.2      | 8.0       | not covered       | 48.27       |
 | fa_1     | CIN to SUM when A&B          | fall | tt_10y     | cdm 10 y | 96.91        | 9.2         | 1.5 ns, 0.1229 pF              | 17.1      | 1.5 ns, 0.0005 pF              | 30.42         | 10.4       | 3.80              | 2.7      | 9.2       | not covered       | 66.52       |
 | mux2i_1  | S to Y when A0&!A1           | fall | ff_cdm_10y | cdm 10 y | 56.70        | 12.0        | 1.5 ns, 0.03726 pF             | 17.0      | 1.5 ns, 0.0005 pF              | 16.49         | 9.6        | 0.86              | 1.5      | 3.7       | not covered       | 38.47       |
 | nand3b_1 | A_N to Y                     | rise | ss_cdm_10y | cdm 10 y | 158.22       | 15.2        | 0.3584 ns, 0.0846 pF           | 17.0      | 0.01 ns, 0.0846 pF             | 16.26         | 9.0        | 201.15            | 16.4     | 10.8      | not covered       | 111.10      |
@@ -324,7 +336,7 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | fa_1     | A to SUM when B&!CIN         | fall | tt_10y     | cdm 10 y | 23.70        | 3.5         | 0.01 ns, 0.1231 pF             | 8.2       | 0.01 ns, 0.0005 pF             | 17.29         | 4.9        | 4.68              | 3.3      | 6.9       | not covered       | 6.45        |
 | fa_1     | B to SUM when A&!CIN         | fall | tt_10y     | cdm 10 y | 23.10        | 3.4         | 0.04185 ns, 0.123 pF           | 8.0       | 0.01 ns, 0.0005 pF             | 16.97         | 4.5        | 4.31              | 3.0      | 6.6       | not covered       | 6.17        |
 | fa_1     | A to SUM when !B&CIN         | fall | ff_cdm_10y | cdm 10 y | 16.34        | 3.9         | 0.01 ns, 0.09977 pF            | 7.7       | 0.01 ns, 0.001065 pF           | 12.66         | 5.0        | 2.14              | 2.5      | 7.3       | not covered       | 4.59        |
-| ebufn_8  | TE_B to Z disable            | fall | ff_cdm_10y | cdm 10 y | 3.44         | 7.7         | 0.04185 ns, 0.0005 pF external | 7.7       | 0.04185 ns, 0.0005 pF external | -5.13         | -14.1      | scalar, no change |          | -10.5     | not covered       | 1.22        |
+| ebufn_8  | TE_B to Z disable            | fall | ff_cdm_10y | cdm 10 y | 3.44         | 7.7         | 0.04185 ns, 0.0005 pF external | 7.7       | 0.04185 ns, 0.0005 pF external | -0.44         | -1.1       | scalar, no change |          | -10.5     | not covered       | 1.22        |
 | fa_1     | CIN to SUM when A&!B         | fall | ff_cdm_10y | cdm 10 y | 15.81        | 3.8         | 0.01 ns, 0.09965 pF            | 7.6       | 0.01 ns, 0.001065 pF           | 10.45         | 4.1        | 2.13              | 2.5      | 7.0       | not covered       | 4.30        |
 | ebufn_8  | TE_B to Z disable            | fall | tt_10y     | cdm 10 y | 4.07         | 7.6         | 0.02046 ns, 0.0005 pF external | 7.6       | 0.02046 ns, 0.0005 pF external | -5.55         | 0.4        | scalar, no change |          | -6.2      | not covered       | 1.39        |
 | nand2_1  | B to Y                       | rise | ss_vdm_10y | vdm 10 y | 55.33        | 3.3         | 1.5 ns, 0.08728 pF             | 7.2       | 1.5 ns, 0.0005 pF              | 11.74         | 4.0        | 56.45             | 4.4      | 4.0       | not covered       | 8.74        |
@@ -345,18 +357,23 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | buf_1    | A to X                       | rise | ss_vdm_10y | vdm 10 y | 43.35        | 4.3         | 0.1752 ns, 0.06999 pF          | 4.5       | 0.01 ns, 0.06999 pF            | 3.38          | 2.4        | 55.34             | 4.3      | 3.1       | open (wired view) |             |
 | nand3b_1 | C to Y                       | fall | ff_vdm_10y | vdm 10 y | 0.55         | 0.4         | 0.04185 ns, 0.02157 pF         | 0.9       | 0.1752 ns, 0.0005 pF           | 0.07          | 0.1        | 4.41              | 1.9      | 2.1       | covered           |             |
 | nand3b_1 | B to Y                       | fall | ff_vdm_10y | vdm 10 y | 0.54         | 0.3         | 0.02046 ns, 0.03388 pF         | 0.7       | 0.04185 ns, 0.001063 pF        | -0.13         | -0.0       | 8.35              | 3.6      | 3.0       | covered           |             |
+| o311ai_2 | A3 to Y                      | fall | ff_vdm_10y | vdm 10 y | 0.19         | 0.4         | 0.1752 ns, 0.001976 pF         | 0.5       | 0.1752 ns, 0.0009939 pF        | -0.83         | -0.7       | 2.43              | 0.9      | 6.2       | covered           |             |
 | nand3b_1 | C to Y                       | fall | ss_cdm_10y | cdm 10 y | 0.58         | 0.4         | 0.1304 ns, 0.004468 pF         | 0.5       | 0.08563 ns, 0.002153 pF        | 0.27          | 0.1        | 0.60              | 0.6      | 0.2       | covered           |             |
 | nand3b_1 | B to Y                       | fall | ss_cdm_10y | cdm 10 y | 0.49         | 0.4         | 0.08563 ns, 0.004461 pF        | 0.4       | 0.08563 ns, 0.002151 pF        | 0.14          | 0.0        | 1.30              | 0.6      | 0.2       | covered           |             |
+| o311ai_2 | B1 to Y when !A1&!A2&A3&C1   | fall | ff_vdm_10y | vdm 10 y | 0.08         | 0.3         | 0.04185 ns, 0.0005 pF          | 0.3       | 0.04185 ns, 0.0005 pF          | -0.68         | -0.6       | 8.41              | 3.7      | 5.5       | covered           |             |
 | nand3b_1 | C to Y                       | fall | tt_10y     | cdm 10 y | 0.26         | 0.3         | 0.08563 ns, 0.005239 pF        | 0.3       | 0.08563 ns, 0.001744 pF        | 0.02          | 0.0        | 1.43              | 0.7      | 0.3       | covered           |             |
+| o311ai_2 | B1 to Y when !A1&A2&A3&C1    | fall | ff_vdm_10y | vdm 10 y | 0.07         | 0.3         | 0.04185 ns, 0.0005 pF          | 0.3       | 0.04185 ns, 0.0005 pF          | -0.58         | -0.6       | 7.59              | 3.5      | 5.8       | covered           |             |
+| o311ai_2 | B1 to Y when A1&!A2&A3&C1    | fall | ff_vdm_10y | vdm 10 y | 0.07         | 0.3         | 0.04185 ns, 0.0005 pF          | 0.3       | 0.04185 ns, 0.0005 pF          | -0.58         | -0.6       | 7.59              | 3.5      | 5.8       | covered           |             |
+| o311ai_2 | B1 to Y when A1&A2&A3&C1     | fall | ff_vdm_10y | vdm 10 y | 0.06         | 0.3         | 0.04185 ns, 0.0005 pF          | 0.3       | 0.04185 ns, 0.0005 pF          | -0.55         | -0.6       | 7.27              | 3.4      | 5.9       | covered           |             |
 | nand3b_1 | B to Y                       | fall | tt_10y     | cdm 10 y | 0.19         | 0.2         | 0.04185 ns, 0.008373 pF        | 0.3       | 0.04185 ns, 0.001095 pF        | -0.12         | -0.0       | 3.69              | 1.7      | 0.3       | covered           |             |
-| nand2_1  | B to Y                       | fall | ff_vdm_10y | vdm 10 y | 0.06         | 0.3         | 0.04185 ns, 0.0005 pF          | 0.3       | 0.04185 ns, 0.0005 pF          | -0.44         | -0.3       | 6.58              | 2.9      | 0.3       | covered           |             |
+| nand2_1  | B to Y                       | fall | ff_vdm_10y | vdm 10 y | 0.06         | 0.3         | 0.04185 ns, 0.0005 pF          | 0.3       | 0.04185 ns, 0.0005 pF          | -0.43         | -0.4       | 6.58              | 2.9      | 0.4       | covered           |             |
 | nand3b_1 | C to Y                       | fall | ff_cdm_10y | cdm 10 y | 0.12         | 0.2         | 0.08563 ns, 0.007472 pF        | 0.2       | 0.04185 ns, 0.001062 pF        | -0.05         | -0.0       | 2.60              | 1.0      | 0.2       | covered           |             |
 | nand3b_1 | B to Y                       | fall | ff_cdm_10y | cdm 10 y | 0.09         | 0.1         | 0.02046 ns, 0.01594 pF         | 0.2       | 0.04185 ns, 0.002259 pF        | -0.17         | -0.1       | 4.27              | 1.7      | 0.4       | covered           |             |
 | nand3b_1 | C to Y                       | fall | ss_vdm_10y | vdm 10 y | 0.16         | 0.1         | 0.1304 ns, 0.004468 pF         | 0.1       | 0.08563 ns, 0.002153 pF        | 0.06          | 0.0        | 0.16              | 0.2      | 0.0       | covered           |             |
 | nand3b_1 | B to Y                       | fall | ss_vdm_10y | vdm 10 y | 0.13         | 0.1         | 0.08563 ns, 0.004461 pF        | 0.1       | 0.08563 ns, 0.002151 pF        | 0.03          | 0.0        | 0.53              | 0.2      | 0.0       | covered           |             |
 | o311ai_2 | A3 to Y                      | fall | tt_10y     | cdm 10 y | 0.07         | 0.1         | 0.1752 ns, 0.001021 pF         | 0.1       | 0.1752 ns, 0.0005 pF           | -0.36         | -0.3       | 0.85              | 0.4      | 1.5       | covered           |             |
-| ebufn_8  | TE_B to Z disable            | rise | ff_vdm_10y | vdm 10 y | 0.07         | 0.1         | 0.1752 ns, 0.0005 pF external  | 0.1       | 0.1752 ns, 0.0005 pF external  | -0.36         | -0.6       | scalar, no change |          | 7.3       | open (wired view) |             |
 | nand2_1  | B to Y                       | fall | ss_cdm_10y | cdm 10 y | 0.05         | 0.1         | 0.1752 ns, 0.0005 pF           | 0.1       | 0.1752 ns, 0.0005 pF           | -0.29         | -0.1       | 1.47              | 0.9      | -0.6      | covered           |             |
+| o311ai_2 | C1 to Y when !A1&!A2&A3&B1   | fall | ff_vdm_10y | vdm 10 y | 0.01         | 0.0         | 0.04185 ns, 0.002731 pF        | 0.0       | 0.04185 ns, 0.002731 pF        | -0.94         | -0.9       | 14.46             | 5.6      | 11.6      | covered           |             |
 | nand2_1  | B to Y                       | fall | tt_10y     | cdm 10 y | 0.01         | 0.0         | 0.08563 ns, 0.0005 pF          | 0.0       | 0.08563 ns, 0.0005 pF          | -0.24         | -0.1       | 3.48              | 2.1      | -0.7      | covered           |             |
 | o311ai_2 | A3 to Y                      | fall | ff_cdm_10y | cdm 10 y | 0.01         | 0.0         | 0.08563 ns, 0.0009939 pF       | 0.0       | 0.08563 ns, 0.0009939 pF       | -0.33         | -0.4       | 1.59              | 0.6      | 1.2       | covered           |             |
 | o311ai_2 | B1 to Y when !A1&!A2&A3&C1   | fall | tt_10y     | cdm 10 y | 0.01         | 0.0         | 0.08563 ns, 0.0005 pF          | 0.0       | 0.08563 ns, 0.0005 pF          | -0.33         | -0.2       | 3.85              | 2.0      | 1.0       | covered           |             |
@@ -366,14 +383,16 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | nand2_1  | B to Y                       | fall | ss_vdm_10y | vdm 10 y | 0.01         | 0.0         | 0.1752 ns, 0.0005 pF           | 0.0       | 0.1752 ns, 0.0005 pF           | -0.09         | -0.0       | 0.59              | 0.4      | -0.3      | covered           |             |
 | o311ai_2 | B1 to Y when !A1&!A2&A3&C1   | fall | ff_cdm_10y | cdm 10 y | 0.00         | 0.0         | 0.04185 ns, 0.001167 pF        | 0.0       | 0.04185 ns, 0.0005 pF          | -0.27         | -0.3       | 4.27              | 1.5      | 0.9       | covered           |             |
 | nand2_1  | A to Y                       | fall | ss_cdm_10y | cdm 10 y | 0.00         | 0.0         | 0.08563 ns, 0.001046 pF        | 0.0       | 0.08563 ns, 0.001046 pF        | -0.35         | -0.1       | 7.81              | 4.8      | 0.8       | covered           |             |
-| o311ai_2 | B1 to Y when !A1&A2&A3&C1    | fall | ff_cdm_10y | cdm 10 y | 0.00         | 0.0         | 0.04185 ns, 0.001167 pF        | 0.0       | 0.04185 ns, 0.001167 pF        | -0.26         | -0.2       | 3.85              | 1.5      | 1.0       | covered           |             |
-| o311ai_2 | B1 to Y when A1&!A2&A3&C1    | fall | ff_cdm_10y | cdm 10 y | 0.00         | 0.0         | 0.04185 ns, 0.001167 pF        | 0.0       | 0.04185 ns, 0.001167 pF        | -0.26         | -0.2       | 3.85              | 1.5      | 1.0       | covered           |             |
+| o311ai_2 | B1 to Y when !A1&A2&A3&C1    | fall | ff_cdm_10y | cdm 10 y | 0.00         | 0.0         | 0.04185 ns, 0.001167 pF        | 0.0       | 0.04185 ns, 0.001167 pF        | -0.27         | -0.3       | 3.85              | 1.5      | 1.0       | covered           |             |
+| o311ai_2 | B1 to Y when A1&!A2&A3&C1    | fall | ff_cdm_10y | cdm 10 y | 0.00         | 0.0         | 0.04185 ns, 0.001167 pF        | 0.0       | 0.04185 ns, 0.001167 pF        | -0.27         | -0.3       | 3.85              | 1.5      | 1.0       | covered           |             |
 | ebufn_8  | TE_B to Z disable            | rise | tt_10y     | cdm 10 y | -0.00        | -0.0        | 0.1752 ns, 0.0005 pF external  | -0.0      | 0.1752 ns, 0.0005 pF external  | -0.15         | -0.2       | scalar, no change |          | 3.0       | open (wired view) |             |
-| o311ai_2 | B1 to Y when A1&A2&A3&C1     | fall | ff_cdm_10y | cdm 10 y | -0.00        | -0.0        | 0.04185 ns, 0.001167 pF        | -0.0      | 0.04185 ns, 0.001167 pF        | -0.26         | -0.2       | 3.65              | 1.4      | 1.0       | covered           |             |
+| o311ai_2 | B1 to Y when A1&A2&A3&C1     | fall | ff_cdm_10y | cdm 10 y | -0.00        | -0.0        | 0.04185 ns, 0.001167 pF        | -0.0      | 0.04185 ns, 0.001167 pF        | -0.27         | -0.3       | 3.65              | 1.4      | 1.0       | covered           |             |
 | inv_1    | A to Y                       | fall | ss_cdm_10y | cdm 10 y | -0.00        | -0.0        | 0.08563 ns, 0.00162 pF         | -0.0      | 0.08563 ns, 0.00162 pF         | -0.20         | -0.1       | 7.84              | 5.6      | 2.8       | covered           |             |
 | inv_1    | A to Y                       | fall | ss_vdm_10y | vdm 10 y | -0.01        | -0.0        | 0.04185 ns, 0.001047 pF        | -0.0      | 1.117 ns, 0.08823 pF           | -0.06         | -0.0       | 2.35              | 1.5      | 0.7       | covered           |             |
 | nand2_1  | A to Y                       | fall | ss_vdm_10y | vdm 10 y | -0.00        | -0.0        | 0.04185 ns, 0.0005 pF          | -0.0      | 0.7332 ns, 0.08795 pF          | -0.11         | -0.0       | 2.35              | 1.3      | 0.2       | covered           |             |
-| ebufn_8  | TE_B to Z disable            | rise | ff_cdm_10y | cdm 10 y | -0.01        | -0.0        | 0.08563 ns, 0.0005 pF external | -0.0      | 0.08563 ns, 0.0005 pF external | -0.05         | -0.1       | scalar, no change |          | 1.7       | open (wired view) |             |
+| o311ai_2 | C1 to Y when !A1&A2&A3&B1    | fall | ff_vdm_10y | vdm 10 y | -0.00        | -0.0        | 0.04185 ns, 0.002731 pF        | -0.0      | 0.04185 ns, 0.002731 pF        | -0.93         | -0.8       | 13.17             | 5.4      | 11.6      | covered           |             |
+| o311ai_2 | C1 to Y when A1&!A2&A3&B1    | fall | ff_vdm_10y | vdm 10 y | -0.00        | -0.0        | 0.04185 ns, 0.002731 pF        | -0.0      | 0.04185 ns, 0.002731 pF        | -0.93         | -0.8       | 13.17             | 5.4      | 11.6      | covered           |             |
+| ebufn_8  | TE_B to Z disable            | rise | ff_cdm_10y | cdm 10 y | -0.01        | -0.0        | 0.08563 ns, 0.0005 pF external | -0.0      | 0.08563 ns, 0.0005 pF external | -0.03         | -0.0       | scalar, no change |          | 1.7       | open (wired view) |             |
 | mux2i_1  | A1 to Y when A0&S            | fall | ss_vdm_10y | vdm 10 y | -0.03        | -0.1        | 0.08563 ns, 0.0009359 pF       | -0.0      | 0.7332 ns, 0.04025 pF          | -0.16         | -0.1       | 2.78              | 1.1      | -0.3      | covered           |             |
 | mux2i_1  | A0 to Y when A1&!S           | fall | ss_vdm_10y | vdm 10 y | -0.03        | -0.1        | 0.08563 ns, 0.0009359 pF       | -0.0      | 0.7332 ns, 0.04026 pF          | -0.17         | -0.1       | 2.79              | 1.2      | 0.1       | covered           |             |
 | nand2_1  | B to Y                       | fall | ff_cdm_10y | cdm 10 y | -0.00        | -0.0        | 0.04185 ns, 0.001063 pF        | -0.0      | 0.04185 ns, 0.001063 pF        | -0.17         | -0.2       | 3.26              | 1.2      | -0.4      | covered           |             |
@@ -383,12 +402,13 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | o311ai_2 | C1 to Y when !A1&A2&A3&B1    | fall | tt_10y     | cdm 10 y | -0.02        | -0.1        | 0.04185 ns, 0.002055 pF        | -0.0      | 0.5458 ns, 0.2361 pF           | -0.37         | -0.4       | 7.06              | 3.5      | 3.5       | covered           |             |
 | o311ai_2 | C1 to Y when A1&!A2&A3&B1    | fall | tt_10y     | cdm 10 y | -0.02        | -0.1        | 0.04185 ns, 0.002055 pF        | -0.0      | 0.5458 ns, 0.2361 pF           | -0.37         | -0.4       | 7.06              | 3.5      | 3.5       | covered           |             |
 | o311ai_2 | C1 to Y when !A1&!A2&A3&B1   | fall | tt_10y     | cdm 10 y | -0.02        | -0.0        | 0.04185 ns, 0.002055 pF        | -0.0      | 0.5458 ns, 0.2361 pF           | -0.40         | -0.4       | 7.46              | 3.5      | 3.1       | covered           |             |
+| o311ai_2 | C1 to Y when A1&A2&A3&B1     | fall | ff_vdm_10y | vdm 10 y | -0.01        | -0.0        | 0.04185 ns, 0.002731 pF        | -0.0      | 0.04185 ns, 0.002731 pF        | -0.93         | -0.8       | 12.67             | 5.2      | 11.5      | covered           |             |
 | inv_1    | A to Y                       | fall | ff_cdm_10y | cdm 10 y | -0.03        |             | 0.01 ns, 0.0005 pF             | -0.0      | 0.2668 ns, 0.09928 pF          | -0.57         | -0.4       | 3.47              | 1.1      | 2.5       | covered           |             |
-| nand2_1  | A to Y                       | fall | ff_cdm_10y | cdm 10 y | -0.03        | -0.2        | 0.02046 ns, 0.001064 pF        | -0.0      | 0.2668 ns, 0.09902 pF          | -0.26         | -0.3       | 4.88              | 1.6      | 1.1       | covered           |             |
-| o311ai_2 | C1 to Y when A1&A2&A3&B1     | fall | ff_cdm_10y | cdm 10 y | -0.03        | -0.2        | 0.02046 ns, 0.001169 pF        | -0.0      | 0.2668 ns, 0.1905 pF           | -0.56         | -0.4       | 5.34              | 1.8      | 2.5       | covered           |             |
-| o311ai_2 | C1 to Y when !A1&A2&A3&B1    | fall | ff_cdm_10y | cdm 10 y | -0.03        | -0.2        | 0.02046 ns, 0.001169 pF        | -0.0      | 0.2668 ns, 0.1905 pF           | -0.56         | -0.4       | 5.48              | 1.8      | 2.5       | covered           |             |
-| o311ai_2 | C1 to Y when A1&!A2&A3&B1    | fall | ff_cdm_10y | cdm 10 y | -0.03        | -0.2        | 0.02046 ns, 0.001169 pF        | -0.0      | 0.2668 ns, 0.1905 pF           | -0.56         | -0.4       | 5.48              | 1.8      | 2.5       | covered           |             |
-| o311ai_2 | C1 to Y when !A1&!A2&A3&B1   | fall | ff_cdm_10y | cdm 10 y | -0.02        | -0.1        | 0.02046 ns, 0.001169 pF        | -0.0      | 0.2668 ns, 0.1905 pF           | -0.57         | -0.4       | 6.12              | 2.0      | 2.5       | covered           |             |
+| nand2_1  | A to Y                       | fall | ff_cdm_10y | cdm 10 y | -0.03        | -0.2        | 0.02046 ns, 0.001064 pF        | -0.0      | 0.2668 ns, 0.09902 pF          | -0.36         | -0.3       | 4.88              | 1.6      | 1.1       | covered           |             |
+| o311ai_2 | C1 to Y when A1&A2&A3&B1     | fall | ff_cdm_10y | cdm 10 y | -0.03        | -0.2        | 0.02046 ns, 0.001169 pF        | -0.0      | 0.2668 ns, 0.1905 pF           | -0.61         | -0.4       | 5.34              | 1.8      | 2.6       | covered           |             |
+| o311ai_2 | C1 to Y when !A1&A2&A3&B1    | fall | ff_cdm_10y | cdm 10 y | -0.03        | -0.2        | 0.02046 ns, 0.001169 pF        | -0.0      | 0.2668 ns, 0.1905 pF           | -0.61         | -0.4       | 5.48              | 1.8      | 2.6       | covered           |             |
+| o311ai_2 | C1 to Y when A1&!A2&A3&B1    | fall | ff_cdm_10y | cdm 10 y | -0.03        | -0.2        | 0.02046 ns, 0.001169 pF        | -0.0      | 0.2668 ns, 0.1905 pF           | -0.61         | -0.4       | 5.48              | 1.8      | 2.6       | covered           |             |
+| o311ai_2 | C1 to Y when !A1&!A2&A3&B1   | fall | ff_cdm_10y | cdm 10 y | -0.02        | -0.1        | 0.02046 ns, 0.001169 pF        | -0.0      | 0.2668 ns, 0.1905 pF           | -0.62         | -0.4       | 6.12              | 2.0      | 2.6       | covered           |             |
 | mux2i_1  | A1 to Y when A0&S            | fall | ss_cdm_10y | cdm 10 y | -0.08        | -0.1        | 0.08563 ns, 0.0009359 pF       | -0.1      | 0.7332 ns, 0.04025 pF          | -0.52         | -0.3       | 8.92              | 3.7      | -0.6      | covered           |             |
 | mux2i_1  | A1 to Y when A0&S            | fall | tt_10y     | cdm 10 y | -0.10        | -0.3        | 0.04185 ns, 0.0009853 pF       | -0.1      | 0.5458 ns, 0.0577 pF           | -0.37         | -0.4       | 6.96              | 3.5      | -0.7      | covered           |             |
 | mux2i_1  | A0 to Y when A1&!S           | fall | ss_cdm_10y | cdm 10 y | -0.08        | -0.1        | 0.08563 ns, 0.0009359 pF       | -0.1      | 0.7332 ns, 0.04026 pF          | -0.53         | -0.3       | 8.92              | 3.7      | 0.6       | covered           |             |
@@ -399,41 +419,49 @@ The 396 rows below are sorted by worst slowdown, the largest percentage first an
 | mux2i_1  | A1 to Y when A0&S            | fall | ff_cdm_10y | cdm 10 y | -0.09        | -0.5        | 0.02046 ns, 0.0009607 pF       | -0.1      | 0.3584 ns, 0.04834 pF          | -0.55         | -0.5       | 3.80              | 1.2      | -0.4      | covered           |             |
 | mux2i_1  | A0 to Y when A1&!S           | fall | ff_cdm_10y | cdm 10 y | -0.09        | -0.5        | 0.02046 ns, 0.0009607 pF       | -0.1      | 0.3584 ns, 0.04834 pF          | -0.56         | -0.5       | 3.80              | 1.2      | 1.0       | covered           |             |
 | inv_1    | A to Y                       | fall | ff_vdm_10y | vdm 10 y | -0.05        | -0.3        | 0.04185 ns, 0.002267 pF        | -0.1      | 0.3584 ns, 0.09928 pF          | -0.87         | -0.7       | 8.61              | 3.8      | 11.4      | covered           |             |
-| nand2_1  | A to Y                       | fall | ff_vdm_10y | vdm 10 y | -0.02        | -0.1        | 0.04185 ns, 0.001064 pF        | -0.1      | 0.5458 ns, 0.09902 pF          | -0.50         | -0.5       | 11.76             | 5.0      | 6.4       | covered           |             |
+| nand2_1  | A to Y                       | fall | ff_vdm_10y | vdm 10 y | -0.02        | -0.1        | 0.04185 ns, 0.001064 pF        | -0.1      | 0.5458 ns, 0.09902 pF          | -0.55         | -0.6       | 11.76             | 5.0      | 6.4       | covered           |             |
 | o311ai_2 | B1 to Y when A1&A2&!A3&C1    | fall | tt_10y     | cdm 10 y | -0.78        | -1.0        | 0.08563 ns, 0.006982 pF        | -0.1      | 1.117 ns, 0.2348 pF            | -1.05         | -1.1       | 0.56              | 0.2      | 0.0       | covered           |             |
 | o311ai_2 | B1 to Y when !A1&A2&!A3&C1   | fall | tt_10y     | cdm 10 y | -0.91        | -1.2        | 0.08563 ns, 0.004941 pF        | -0.1      | 1.117 ns, 0.2348 pF            | -1.23         | -1.1       | 0.49              | 0.2      | -0.3      | covered           |             |
 | o311ai_2 | C1 to Y when A1&A2&!A3&B1    | fall | tt_10y     | cdm 10 y | -0.72        | -2.0        | 0.04185 ns, 0.0005 pF          | -0.1      | 1.117 ns, 0.2361 pF            | -1.28         | -1.6       | 2.81              | 1.0      | 2.1       | covered           |             |
 | o311ai_2 | C1 to Y when !A1&A2&!A3&B1   | fall | tt_10y     | cdm 10 y | -0.85        | -1.2        | 0.08563 ns, 0.004951 pF        | -0.1      | 0.9249 ns, 0.2361 pF           | -1.38         | -1.6       | 2.89              | 1.0      | 1.4       | covered           |             |
-| o311ai_2 | B1 to Y when A1&A2&!A3&C1    | fall | ff_cdm_10y | cdm 10 y | -0.50        | -1.3        | 0.04185 ns, 0.004545 pF        | -0.1      | 0.5458 ns, 0.1891 pF           | -0.90         | -1.3       | 2.24              | 0.9      | 0.1       | covered           |             |
-| o311ai_2 | B1 to Y when !A1&A2&!A3&C1   | fall | ff_cdm_10y | cdm 10 y | -0.58        | -0.7        | 0.08563 ns, 0.01486 pF         | -0.1      | 0.5458 ns, 0.1891 pF           | -0.95         | -1.3       | 2.51              | 0.9      | -0.1      | covered           |             |
-| o311ai_2 | C1 to Y when A1&A2&!A3&B1    | fall | ff_cdm_10y | cdm 10 y | -0.47        | -1.3        | 0.04185 ns, 0.004558 pF        | -0.1      | 0.5458 ns, 0.1905 pF           | -1.23         | -1.5       | 3.72              | 1.2      | 1.9       | covered           |             |
-| o311ai_2 | C1 to Y when !A1&A2&!A3&B1   | fall | ff_cdm_10y | cdm 10 y | -0.56        | -1.4        | 0.04185 ns, 0.004558 pF        | -0.1      | 0.5458 ns, 0.1905 pF           | -1.30         | -1.5       | 4.07              | 1.3      | 1.6       | covered           |             |
+| o311ai_2 | B1 to Y when A1&A2&!A3&C1    | fall | ff_cdm_10y | cdm 10 y | -0.50        | -1.3        | 0.04185 ns, 0.004545 pF        | -0.1      | 0.5458 ns, 0.1891 pF           | -0.93         | -1.3       | 2.24              | 0.9      | 0.1       | covered           |             |
+| o311ai_2 | B1 to Y when !A1&A2&!A3&C1   | fall | ff_cdm_10y | cdm 10 y | -0.58        | -0.7        | 0.08563 ns, 0.01486 pF         | -0.1      | 0.5458 ns, 0.1891 pF           | -0.99         | -1.4       | 2.51              | 0.9      | -0.1      | covered           |             |
+| o311ai_2 | C1 to Y when A1&A2&!A3&B1    | fall | ff_cdm_10y | cdm 10 y | -0.47        | -1.3        | 0.04185 ns, 0.004558 pF        | -0.1      | 0.5458 ns, 0.1905 pF           | -1.24         | -1.6       | 3.72              | 1.2      | 1.9       | covered           |             |
+| o311ai_2 | C1 to Y when !A1&A2&!A3&B1   | fall | ff_cdm_10y | cdm 10 y | -0.56        | -1.4        | 0.04185 ns, 0.004558 pF        | -0.1      | 0.5458 ns, 0.1905 pF           | -1.31         | -1.6       | 4.07              | 1.3      | 1.6       | covered           |             |
 | mux2i_1  | S to Y when !A0&A1           | fall | tt_10y     | cdm 10 y | -0.69        | -1.7        | 0.04185 ns, 0.000988 pF        | -0.2      | 0.7332 ns, 0.05883 pF          | -0.80         | -1.0       | 0.42              | 0.2      | 1.1       | open (wired view) |             |
 | o311ai_2 | B1 to Y when A1&!A2&!A3&C1   | fall | tt_10y     | cdm 10 y | -1.68        | -1.1        | 0.1752 ns, 0.01681 pF          | -0.2      | 1.5 ns, 0.2348 pF              | -2.07         | -1.7       | -1.27             | -0.4     | -1.2      | covered           |             |
 | mux2i_1  | A1 to Y when !A0&S           | fall | tt_10y     | cdm 10 y | -0.68        | -1.9        | 0.04185 ns, 0.0005 pF          | -0.2      | 0.7332 ns, 0.0577 pF           | -1.11         | -1.4       | 1.86              | 0.7      | -1.5      | covered           |             |
 | mux2i_1  | A0 to Y when !A1&!S          | fall | tt_10y     | cdm 10 y | -0.68        | -1.9        | 0.04185 ns, 0.0005 pF          | -0.2      | 0.7332 ns, 0.0577 pF           | -1.11         | -1.4       | 1.86              | 0.7      | -0.1      | covered           |             |
 | o311ai_2 | C1 to Y when A1&!A2&!A3&B1   | fall | tt_10y     | cdm 10 y | -1.59        | -2.0        | 0.08563 ns, 0.004951 pF        | -0.2      | 1.5 ns, 0.2361 pF              | -2.21         | -2.2       | 0.27              | 0.1      | 0.4       | covered           |             |
-| mux2i_1  | A1 to Y when A0&S            | fall | ff_vdm_10y | vdm 10 y | -0.23        | -0.6        | 0.08563 ns, 0.002696 pF        | -0.2      | 0.3584 ns, 0.04834 pF          | -0.92         | -1.1       | 9.97              | 4.3      | 0.6       | covered           |             |
-| mux2i_1  | A0 to Y when A1&!S           | fall | ff_vdm_10y | vdm 10 y | -0.24        | -1.1        | 0.04185 ns, 0.0009607 pF       | -0.2      | 0.3584 ns, 0.04834 pF          | -0.92         | -1.1       | 9.97              | 4.3      | 5.8       | covered           |             |
+| mux2i_1  | A1 to Y when A0&S            | fall | ff_vdm_10y | vdm 10 y | -0.23        | -0.6        | 0.08563 ns, 0.002696 pF        | -0.2      | 0.3584 ns, 0.04834 pF          | -0.89         | -1.2       | 9.97              | 4.3      | 0.6       | covered           |             |
+| mux2i_1  | A0 to Y when A1&!S           | fall | ff_vdm_10y | vdm 10 y | -0.24        | -1.1        | 0.04185 ns, 0.0009607 pF       | -0.2      | 0.3584 ns, 0.04834 pF          | -0.89         | -1.2       | 9.97              | 4.3      | 5.8       | covered           |             |
 | mux2i_1  | S to Y when !A0&A1           | fall | ff_cdm_10y | cdm 10 y | -0.45        | -1.2        | 0.04185 ns, 0.003569 pF        | -0.2      | 0.3584 ns, 0.04904 pF          | -0.88         | -1.3       | 1.62              | 0.6      | 1.2       | open (wired view) |             |
 | mux2i_1  | S to Y when !A0&A1           | fall | ss_cdm_10y | cdm 10 y | -1.18        | -1.6        | 0.08563 ns, 0.0009375 pF       | -0.2      | 1.117 ns, 0.04074 pF           | -1.38         | -1.1       | -0.97             | -3.1     | 0.9       | open (wired view) |             |
-| o311ai_2 | B1 to Y when A1&!A2&!A3&C1   | fall | ff_cdm_10y | cdm 10 y | -1.06        | -1.4        | 0.08563 ns, 0.01061 pF         | -0.2      | 0.7332 ns, 0.1891 pF           | -1.54         | -2.0       | 1.21              | 0.4      | -0.9      | covered           |             |
+| o311ai_2 | B1 to Y when A1&!A2&!A3&C1   | fall | ff_cdm_10y | cdm 10 y | -1.06        | -1.4        | 0.08563 ns, 0.01061 pF         | -0.2      | 0.7332 ns, 0.1891 pF           | -1.60         | -2.1       | 1.21              | 0.4      | -0.9      | covered           |             |
 | mux2i_1  | A1 to Y when !A0&S           | fall | ss_cdm_10y | cdm 10 y | -1.13        | -1.6        | 0.08563 ns, 0.0009359 pF       | -0.2      | 1.117 ns, 0.04025 pF           | -1.65         | -1.1       | -0.12             | -0.0     | -1.5      | covered           |             |
 | mux2i_1  | A0 to Y when !A1&!S          | fall | ss_cdm_10y | cdm 10 y | -1.14        | -1.6        | 0.08563 ns, 0.0009359 pF       | -0.2      | 1.117 ns, 0.04026 pF           | -1.68         | -1.2       | -0.12             | -0.0     | -0.4      | covered           |             |
-| o311ai_2 | C1 to Y when A1&!A2&!A3&B1   | fall | ff_cdm_10y | cdm 10 y | -0.99        | -2.7        | 0.04185 ns, 0.002731 pF        | -0.2      | 0.7332 ns, 0.1905 pF           | -1.86         | -2.3       | 2.53              | 0.8      | 0.9       | covered           |             |
+| o311ai_2 | C1 to Y when A1&!A2&!A3&B1   | fall | ff_cdm_10y | cdm 10 y | -0.99        | -2.7        | 0.04185 ns, 0.002731 pF        | -0.2      | 0.7332 ns, 0.1905 pF           | -1.90         | -2.4       | 2.53              | 0.8      | 0.9       | covered           |             |
 | mux2i_1  | A1 to Y when !A0&S           | fall | ff_cdm_10y | cdm 10 y | -0.47        | -1.3        | 0.04185 ns, 0.002696 pF        | -0.2      | 0.3584 ns, 0.04834 pF          | -1.20         | -1.5       | 2.27              | 0.7      | -1.1      | covered           |             |
 | mux2i_1  | A0 to Y when !A1&!S          | fall | ff_cdm_10y | cdm 10 y | -0.47        | -1.3        | 0.04185 ns, 0.002696 pF        | -0.2      | 0.3584 ns, 0.04834 pF          | -1.20         | -1.5       | 2.27              | 0.7      | 0.1       | covered           |             |
 | o311ai_2 | A2 to Y                      | fall | tt_10y     | cdm 10 y | -0.98        | -1.0        | 0.1752 ns, 0.004276 pF         | -0.2      | 0.7332 ns, 0.0748 pF           | -1.24         | -1.3       | -0.83             | -3.1     | -0.7      | covered           |             |
 | o311ai_2 | A2 to Y                      | fall | ff_cdm_10y | cdm 10 y | -0.62        | -1.2        | 0.08563 ns, 0.003944 pF        | -0.3      | 0.3584 ns, 0.06193 pF          | -0.85         | -1.4       | 0.40              | 0.1      | -0.6      | covered           |             |
+| o311ai_2 | C1 to Y when A1&A2&!A3&B1    | fall | ff_vdm_10y | vdm 10 y | -1.48        | -4.1        | 0.04185 ns, 0.004558 pF        | -0.3      | 0.7332 ns, 0.1905 pF           | -3.20         | -4.5       | 6.50              | 2.2      | 9.1       | covered           |             |
+| o311ai_2 | B1 to Y when A1&A2&!A3&C1    | fall | ff_vdm_10y | vdm 10 y | -1.61        | -4.1        | 0.04185 ns, 0.004545 pF        | -0.3      | 0.7332 ns, 0.1891 pF           | -2.54         | -3.8       | 2.47              | 0.9      | 2.9       | covered           |             |
+| o311ai_2 | B1 to Y when !A1&A2&!A3&C1   | fall | ff_vdm_10y | vdm 10 y | -1.87        | -2.3        | 0.08563 ns, 0.01486 pF         | -0.3      | 0.9249 ns, 0.1891 pF           | -2.76         | -3.8       | 2.63              | 0.9      | 2.2       | covered           |             |
+| o311ai_2 | C1 to Y when !A1&A2&!A3&B1   | fall | ff_vdm_10y | vdm 10 y | -1.74        | -4.4        | 0.04185 ns, 0.004558 pF        | -0.3      | 0.7332 ns, 0.1905 pF           | -3.40         | -4.5       | 7.15              | 2.8      | 8.3       | covered           |             |
 | o311ai_2 | A1 to Y                      | fall | tt_10y     | cdm 10 y | -1.72        | -1.1        | 0.1752 ns, 0.01793 pF          | -0.4      | 0.7332 ns, 0.07505 pF          | -1.95         | -2.0       | -1.54             | -4.5     | -0.5      | covered           |             |
 | o311ai_2 | A1 to Y                      | fall | ff_cdm_10y | cdm 10 y | -1.07        | -0.7        | 0.1752 ns, 0.03121 pF          | -0.4      | 0.3584 ns, 0.06215 pF          | -1.79         | -2.5       | -0.53             | -0.2     | -0.5      | covered           |             |
+| o311ai_2 | C1 to Y when A1&!A2&!A3&B1   | fall | ff_vdm_10y | vdm 10 y | -2.92        | -12.8       | 0.02046 ns, 0.0005 pF          | -0.6      | 0.9249 ns, 0.1905 pF           | -5.36         | -7.1       | 2.59              | 0.8      | 6.1       | covered           |             |
 | mux2i_1  | S to Y when !A0&A1           | fall | ff_vdm_10y | vdm 10 y | -1.42        | -3.6        | 0.04185 ns, 0.003569 pF        | -0.6      | 0.3584 ns, 0.04904 pF          | -2.47         | -3.8       | 1.60              | 0.7      | 6.7       | open (wired view) |             |
-| mux2i_1  | A1 to Y when !A0&S           | fall | ff_vdm_10y | vdm 10 y | -1.52        | -3.9        | 0.04185 ns, 0.003547 pF        | -0.6      | 0.3584 ns, 0.04834 pF          | -3.14         | -4.1       | 3.72              | 1.3      | -1.8      | covered           |             |
-| mux2i_1  | A0 to Y when !A1&!S          | fall | ff_vdm_10y | vdm 10 y | -1.53        | -4.0        | 0.04185 ns, 0.003547 pF        | -0.6      | 0.3584 ns, 0.04834 pF          | -3.14         | -4.2       | 3.72              | 1.3      | 2.7       | covered           |             |
+| o311ai_2 | B1 to Y when A1&!A2&!A3&C1   | fall | ff_vdm_10y | vdm 10 y | -3.14        | -11.5       | 0.02046 ns, 0.0005 pF          | -0.6      | 0.9249 ns, 0.1891 pF           | -4.60         | -6.2       | -0.82             | -0.3     | -0.2      | covered           |             |
+| mux2i_1  | A1 to Y when !A0&S           | fall | ff_vdm_10y | vdm 10 y | -1.52        | -3.9        | 0.04185 ns, 0.003547 pF        | -0.6      | 0.3584 ns, 0.04834 pF          | -3.14         | -4.0       | 3.72              | 1.3      | -1.8      | covered           |             |
+| mux2i_1  | A0 to Y when !A1&!S          | fall | ff_vdm_10y | vdm 10 y | -1.53        | -4.0        | 0.04185 ns, 0.003547 pF        | -0.6      | 0.3584 ns, 0.04834 pF          | -3.14         | -4.0       | 3.72              | 1.3      | 2.7       | covered           |             |
+| o311ai_2 | A2 to Y                      | fall | ff_vdm_10y | vdm 10 y | -2.03        | -3.9        | 0.08563 ns, 0.003944 pF        | -0.9      | 0.5458 ns, 0.06193 pF          | -2.61         | -4.2       | -0.95             | -0.3     | -0.0      | covered           |             |
+| o311ai_2 | A1 to Y                      | fall | ff_vdm_10y | vdm 10 y | -3.26        | -10.6       | 0.02046 ns, 0.0005 pF          | -1.4      | 0.5458 ns, 0.06215 pF          | -5.33         | -7.2       | -2.63             | -10.5    | 0.7       | covered           |             |
 
 ## 3. Notes
 
-79 rows are covered, 305 are not covered and 12 are open until the wired view is built.
+96 rows are covered, 317 are not covered and 11 are open until the wired view is built.
 
 The following arcs age on an internal node, as read from the plain netlist of the fresh corner:
 
@@ -459,16 +487,16 @@ Loads of three-state outputs are given as external load.
 
 The following were left out on rows of the pending list:
 
-- ebufn_8 at ss left out, snag:liberty:sky130_fd_sc_hd__ebufn_8/ss/present on signoff/pending:9: kit median: ebufn_8 39.86% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)
-- a2bb2o_4 at ss left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss/present on signoff/pending:12: kit median: a2bb2o_4 32.35% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)
-- fa_1 at ss left out, snag:liberty:sky130_fd_sc_hd__fa_1/ss/present on signoff/pending:15: kit median: fa_1 36.13% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)
-- o311ai_2 at ss left out, snag:liberty:sky130_fd_sc_hd__o311ai_2/ss/present on signoff/pending:18: kit median: o311ai_2 35.52% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)
-- ebufn_8 at ss_cdm_10y left out, snag:liberty:sky130_fd_sc_hd__ebufn_8/ss_cdm_10y/present on signoff/pending:10: kit median: ebufn_8 39.86% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
-- a2bb2o_4 at ss_cdm_10y left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss_cdm_10y/present on signoff/pending:13: kit median: a2bb2o_4 32.35% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
-- fa_1 at ss_cdm_10y left out, snag:liberty:sky130_fd_sc_hd__fa_1/ss_cdm_10y/present on signoff/pending:16: kit median: fa_1 36.13% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
-- o311ai_2 at ss_cdm_10y left out, snag:liberty:sky130_fd_sc_hd__o311ai_2/ss_cdm_10y/present on signoff/pending:19: kit median: o311ai_2 35.52% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
-- ebufn_8 at ss_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__ebufn_8/ss_vdm_10y/present on signoff/pending:11: kit median: ebufn_8 39.86% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
-- a2bb2o_4 at ss_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss_vdm_10y/present on signoff/pending:14: kit median: a2bb2o_4 32.35% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
-- fa_1 at ss_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__fa_1/ss_vdm_10y/present on signoff/pending:17: kit median: fa_1 36.13% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
-- o311ai_2 at ss_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__o311ai_2/ss_vdm_10y/present on signoff/pending:20: kit median: o311ai_2 35.52% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
-- o311ai_2 at ff_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__o311ai_2/ff_vdm_10y/present on signoff/pending:21: the C1 to Y fall table of the group when A1&!A2&A3&B1 gives -10.6 ps between grid points (slew 1308 ps, load 8.518 fF) where ngspice gives -8.571 ps, 2.03 ps apart against the 2 ps allowed, in the arcs check of signoff run signoff/snag.toml in the release run at 606307b (bash tests/time_library 2-7), the same figures as at 800ee82 before the characterisation ran at gmin 1e-15 S; left out of the ff_vdm_10y library until the grid of that arc holds more points
+- ebufn_8 at ss left out, snag:liberty:sky130_fd_sc_hd__ebufn_8/ss/present on signoff/pending:10: kit median: ebufn_8 39.86% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)
+- a2bb2o_4 at ss left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss/present on signoff/pending:13: kit median: a2bb2o_4 32.35% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)
+- fa_1 at ss left out, snag:liberty:sky130_fd_sc_hd__fa_1/ss/present on signoff/pending:16: kit median: fa_1 36.13% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)
+- o311ai_2 at ss left out, snag:liberty:sky130_fd_sc_hd__o311ai_2/ss/present on signoff/pending:19: kit median: o311ai_2 35.52% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54)
+- ebufn_8 at ss_cdm_10y left out, snag:liberty:sky130_fd_sc_hd__ebufn_8/ss_cdm_10y/present on signoff/pending:11: kit median: ebufn_8 39.86% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
+- a2bb2o_4 at ss_cdm_10y left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss_cdm_10y/present on signoff/pending:14: kit median: a2bb2o_4 32.35% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
+- fa_1 at ss_cdm_10y left out, snag:liberty:sky130_fd_sc_hd__fa_1/ss_cdm_10y/present on signoff/pending:17: kit median: fa_1 36.13% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
+- o311ai_2 at ss_cdm_10y left out, snag:liberty:sky130_fd_sc_hd__o311ai_2/ss_cdm_10y/present on signoff/pending:20: kit median: o311ai_2 35.52% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
+- ebufn_8 at ss_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__ebufn_8/ss_vdm_10y/present on signoff/pending:12: kit median: ebufn_8 39.86% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
+- a2bb2o_4 at ss_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss_vdm_10y/present on signoff/pending:15: kit median: a2bb2o_4 32.35% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
+- fa_1 at ss_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__fa_1/ss_vdm_10y/present on signoff/pending:18: kit median: fa_1 36.13% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
+- o311ai_2 at ss_vdm_10y left out, snag:liberty:sky130_fd_sc_hd__o311ai_2/ss_vdm_10y/present on signoff/pending:21: kit median: o311ai_2 35.52% at ss against 25%, with the pooled median of every characterised cell 31.96% (signoff/measure.toml at b29ef54); left out with its fresh corner ss
+- ebufn_8 at ff_vdm_10y left out, *:liberty:sky130_fd_sc_hd__ebufn_8/ff_vdm_10y/present on signoff/pending:9: the TE_B to Z three_state_disable cell_fall table gives 52.50 ps between grid points (TE_B slew 55.19 ps) where ngspice gives 59.09 ps, 6.59 ps apart against the 2.95 ps allowed, after the refinement gave the slew axis its eight added points, in snag run --cells ci at 97af2f2; the measured disable time drops from 59.03 ps at 54.85 ps slew to 45.97 ps at 55.53 ps, a step that no added grid point resolves; left out of the ff_vdm_10y library until the disable time holds between its grid points

@@ -63,7 +63,7 @@ The three_state_disable tables of `build/lib` are compared with the kit's at eve
 
 ## 2. Whole library
 
-Written by `snag report reference --cells library` from `build/signoff/snag/report.json` and the reference tables of the run of `signoff run signoff/snag.toml` at commit 3124d04.
+Written by `snag report reference --cells library` from `build/signoff/snag/report.json` and the reference tables of the run of `signoff run signoff/snag.toml` at commit 5ead2d1.
 
 ### 2.1 tt
 
@@ -99,38 +99,38 @@ signoff reports a pooled median error of 21.64% at ss. The medians below are tak
 
 ### 2.3 ff
 
-signoff reports a pooled median error of 11.66% at ff. The medians below are taken from the 27572 entries of its reference table.
+signoff reports a pooled median error of 11.62% at ff. The medians below are taken from the 28792 entries of its reference table.
 
 | group | entries | median (%) |
 |---|---|---|
 | a2bb2o_4 | 3984 | 9.53 |
 | buf_1 | 480 | 8.25 |
-| ebufn_8 | 876 | 25.82 |
+| ebufn_8 | 1036 | 26.33 |
 | fa_1 | 6440 | 13.94 |
 | inv_1 | 576 | 15.35 |
-| mux2i_1 | 3456 | 10.35 |
-| nand2_1 | 1152 | 13.43 |
+| mux2i_1 | 3648 | 10.27 |
+| nand2_1 | 1348 | 13.29 |
 | nand3b_1 | 1584 | 11.84 |
-| o311ai_2 | 9024 | 10.73 |
-| output rising | 13786 | 11.06 |
-| output falling | 13786 | 12.17 |
+| o311ai_2 | 9696 | 10.58 |
+| output rising | 14396 | 10.99 |
+| output falling | 14396 | 12.18 |
 
 ### 2.4 Every characterised cell
 
-Written from `build/signoff/measure/report.json` and its reference tables, the run of `signoff run signoff/measure.toml --only reference` on `build/lib/measure`, which `snag measure` wrote at commit 3124d04 with every characterised cell, whatever the pending list leaves out. The median of each cell at each fresh corner is given below in percent, with signoff's pooled median of all of them. signoff's bound is 25%.
+Written from `build/signoff/measure/report.json` and its reference tables, the run of `signoff run signoff/measure.toml --only reference` on `build/lib/measure`, which `snag measure` wrote at commit 5ead2d1 with every characterised cell, whatever the pending list leaves out. The median of each cell at each fresh corner is given below in percent, with signoff's pooled median of all of them. signoff's bound is 25%.
 
 | cell             | tt    | ss    | ff    |
 |------------------|-------|-------|-------|
 | inv_1            | 11.27 | 17.24 | 15.35 |
 | buf_1            | 11.88 | 23.55 | 8.25  |
-| nand2_1          | 6.26  | 15.91 | 13.43 |
+| nand2_1          | 6.26  | 15.91 | 13.29 |
 | nand3b_1         | 7.17  | 22.82 | 11.84 |
-| ebufn_8          | 32.24 | 39.86 | 25.82 |
-| mux2i_1          | 8.18  | 24.66 | 10.35 |
+| ebufn_8          | 32.24 | 39.86 | 26.33 |
+| mux2i_1          | 8.18  | 24.66 | 10.27 |
 | a2bb2o_4         | 16.97 | 32.35 | 9.53  |
 | fa_1             | 20.83 | 36.13 | 13.94 |
-| o311ai_2         | 24.80 | 35.52 | 10.73 |
-| pooled (signoff) | 17.82 | 31.96 | 11.66 |
+| o311ai_2         | 24.80 | 35.52 | 10.58 |
+| pooled (signoff) | 17.82 | 31.96 | 11.62 |
 
 Where the pooled median misses, the cells above the bound are left out of the corner and its aged corners, and `signoff/snag.toml` judges the rest. The whole corner is left out only if the rest still misses. The rows of `signoff/pending` whose reason starts with "kit median:" take out what is given below.
 
@@ -138,4 +138,4 @@ Where the pooled median misses, the cells above the bound are left out of the co
 |--------|------------|--------|-----------------------------------|----------------------------------------------------------------|
 | tt     | 17.82      | passes | ebufn_8                           | none                                                           |
 | ss     | 31.96      | misses | ebufn_8, a2bb2o_4, fa_1, o311ai_2 | ebufn_8, a2bb2o_4, fa_1, o311ai_2 (ss, ss_cdm_10y, ss_vdm_10y) |
-| ff     | 11.66      | passes | ebufn_8                           | none                                                           |
+| ff     | 11.62      | passes | ebufn_8                           | none                                                           |

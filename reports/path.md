@@ -79,7 +79,7 @@ The sums of the median and of the worst Δ over their grids of the timing groups
 
 ## 2. Whole library
 
-Written by `snag report path` from `build/path/paths.csv` of `snag path --cells library` at commit 3124d04, design `tests/cases/designs/path.v`. Corners replayed: tt, ss, ff, tt_10y, ss_cdm_10y, ss_vdm_10y, ff_cdm_10y, ff_vdm_10y.
+Written by `snag report path` from `build/path/paths.csv` of `snag path --cells library` at commit 5ead2d1, design `tests/cases/designs/path.v`. Corners replayed: tt, ss, ff, tt_10y, ss_cdm_10y, ss_vdm_10y, ff_cdm_10y, ff_vdm_10y.
 
 Left out on the pending list:
 
@@ -95,7 +95,7 @@ Left out on the pending list:
 - ss_vdm_10y: path path_a2bb2o_4 left out with its cell, snag:liberty:sky130_fd_sc_hd__a2bb2o_4/ss_vdm_10y/present
 - ss_vdm_10y: path path_fa_1 left out with its cell, snag:liberty:sky130_fd_sc_hd__fa_1/ss_vdm_10y/present
 - ss_vdm_10y: path path_o311ai_2 left out with its cell, snag:liberty:sky130_fd_sc_hd__o311ai_2/ss_vdm_10y/present
-- ff_vdm_10y: path path_o311ai_2 left out with its cell, snag:liberty:sky130_fd_sc_hd__o311ai_2/ff_vdm_10y/present
+- ff_vdm_10y: path path_ebufn_8 left out with its cell, *:liberty:sky130_fd_sc_hd__ebufn_8/ff_vdm_10y/present
 
 ### 2.1 Accuracy
 
@@ -154,18 +154,18 @@ The slowdown of each path at each aged corner is given below, aged less fresh, b
 | path_o311ai_2 | fall       | ff_cdm_10y | 256.0         | 276.8        | 257.4        | 279.1       | 20.8      | 8.13          | 21.8     | 8.46         | no        |
 | path_nand3b_1 | rise       | ff_vdm_10y | 233.6         | 307.4        | 233.1        | 307.1       | 73.7      | 31.57         | 74.0     | 31.74        | no        |
 | path_nand3b_1 | fall       | ff_vdm_10y | 216.0         | 278.1        | 215.4        | 276.5       | 62.1      | 28.73         | 61.1     | 28.36        | no        |
-| path_ebufn_8  | rise       | ff_vdm_10y | 248.8         | 336.4        | 248.2        | 334.1       | 87.6      | 35.22         | 85.9     | 34.61        | no        |
-| path_ebufn_8  | fall       | ff_vdm_10y | 240.6         | 312.9        | 240.6        | 311.1       | 72.3      | 30.03         | 70.5     | 29.30        | no        |
 | path_mux2i_1  | rise       | ff_vdm_10y | 205.3         | 268.4        | 202.3        | 261.4       | 63.1      | 30.76         | 59.1     | 29.24        | no        |
 | path_mux2i_1  | fall       | ff_vdm_10y | 226.7         | 303.3        | 225.6        | 300.1       | 76.6      | 33.77         | 74.6     | 33.06        | no        |
 | path_a2bb2o_4 | rise       | ff_vdm_10y | 249.0         | 321.9        | 249.4        | 321.9       | 72.9      | 29.26         | 72.5     | 29.06        | no        |
 | path_a2bb2o_4 | fall       | ff_vdm_10y | 303.0         | 418.9        | 300.5        | 413.9       | 115.9     | 38.24         | 113.5    | 37.77        | no        |
 | path_fa_1     | rise       | ff_vdm_10y | 388.4         | 540.6        | 389.1        | 540.8       | 152.2     | 39.19         | 151.7    | 38.98        | no        |
 | path_fa_1     | fall       | ff_vdm_10y | 261.4         | 333.8        | 260.4        | 332.8       | 72.5      | 27.73         | 72.3     | 27.77        | no        |
+| path_o311ai_2 | rise       | ff_vdm_10y | 288.9         | 408.5        | 287.4        | 407.3       | 119.6     | 41.40         | 119.8    | 41.70        | no        |
+| path_o311ai_2 | fall       | ff_vdm_10y | 256.0         | 335.8        | 257.4        | 339.4       | 79.8      | 31.17         | 82.1     | 31.89        | no        |
 
 ### 2.3 Against the findings
 
-The sums of the median and of the worst Δ over their grids of the timing groups that the path's five stages use, from `reports/findings.csv` (written by python3 -m snag grade at commit 3124d04, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Where an arc has one group per side state, the stage uses the group of its tied inputs. Delays are in ps.
+The sums of the median and of the worst Δ over their grids of the timing groups that the path's five stages use, from `reports/findings.csv` (written by python3 -m snag grade at commit 5ead2d1, derate 0.05, noise 0.2 ps), are set beside the path slowdown below. Where an arc has one group per side state, the stage uses the group of its tied inputs. Delays are in ps.
 
 | path          | input edge | corner     | OpenSTA Δ | replay Δ | sum of median arc Δ | sum of worst arc Δ |
 |---------------|------------|------------|-----------|----------|---------------------|--------------------|
@@ -189,25 +189,25 @@ The sums of the median and of the worst Δ over their grids of the timing groups
 | path_nand3b_1 | fall       | ss_vdm_10y | 8.6       | 8.7      | 22.9                | 153.6              |
 | path_mux2i_1  | rise       | ss_vdm_10y | 9.7       | 8.8      | 24.7                | 130.3              |
 | path_mux2i_1  | fall       | ss_vdm_10y | 10.1      | 10.3     | 29.9                | 181.0              |
-| path_nand3b_1 | rise       | ff_cdm_10y | 18.6      | 18.8     | 54.7                | 374.5              |
-| path_nand3b_1 | fall       | ff_cdm_10y | 16.7      | 16.6     | 64.9                | 335.5              |
+| path_nand3b_1 | rise       | ff_cdm_10y | 18.6      | 18.8     | 57.5                | 374.5              |
+| path_nand3b_1 | fall       | ff_cdm_10y | 16.7      | 16.6     | 64.8                | 335.5              |
 | path_ebufn_8  | rise       | ff_cdm_10y | 22.1      | 21.8     | 51.2                | 396.0              |
 | path_ebufn_8  | fall       | ff_cdm_10y | 19.1      | 18.8     | 66.4                | 352.7              |
-| path_mux2i_1  | rise       | ff_cdm_10y | 15.7      | 14.3     | 63.8                | 291.4              |
-| path_mux2i_1  | fall       | ff_cdm_10y | 20.2      | 19.9     | 73.8                | 410.9              |
-| path_a2bb2o_4 | rise       | ff_cdm_10y | 18.0      | 17.9     | 63.2                | 318.0              |
-| path_a2bb2o_4 | fall       | ff_cdm_10y | 30.0      | 29.8     | 81.9                | 421.6              |
-| path_fa_1     | rise       | ff_cdm_10y | 38.0      | 37.8     | 67.2                | 398.6              |
-| path_fa_1     | fall       | ff_cdm_10y | 19.2      | 19.5     | 65.8                | 335.1              |
-| path_o311ai_2 | rise       | ff_cdm_10y | 29.0      | 28.8     | 86.2                | 334.0              |
-| path_o311ai_2 | fall       | ff_cdm_10y | 20.8      | 21.8     | 73.2                | 410.3              |
-| path_nand3b_1 | rise       | ff_vdm_10y | 73.7      | 74.0     | 200.4               | 1438.1             |
+| path_mux2i_1  | rise       | ff_cdm_10y | 15.7      | 14.3     | 62.6                | 291.4              |
+| path_mux2i_1  | fall       | ff_cdm_10y | 20.2      | 19.9     | 76.5                | 410.9              |
+| path_a2bb2o_4 | rise       | ff_cdm_10y | 18.0      | 17.9     | 63.1                | 318.0              |
+| path_a2bb2o_4 | fall       | ff_cdm_10y | 30.0      | 29.8     | 84.6                | 421.6              |
+| path_fa_1     | rise       | ff_cdm_10y | 38.0      | 37.8     | 70.0                | 398.6              |
+| path_fa_1     | fall       | ff_cdm_10y | 19.2      | 19.5     | 65.7                | 335.1              |
+| path_o311ai_2 | rise       | ff_cdm_10y | 29.0      | 28.8     | 86.1                | 334.0              |
+| path_o311ai_2 | fall       | ff_cdm_10y | 20.8      | 21.8     | 75.9                | 410.3              |
+| path_nand3b_1 | rise       | ff_vdm_10y | 73.7      | 74.0     | 208.8               | 1438.1             |
 | path_nand3b_1 | fall       | ff_vdm_10y | 62.1      | 61.1     | 231.8               | 1275.0             |
-| path_ebufn_8  | rise       | ff_vdm_10y | 87.6      | 85.9     | 188.6               | 1504.1             |
-| path_ebufn_8  | fall       | ff_vdm_10y | 72.3      | 70.5     | 247.8               | 1365.8             |
-| path_mux2i_1  | rise       | ff_vdm_10y | 63.1      | 59.1     | 232.4               | 1133.4             |
-| path_mux2i_1  | fall       | ff_vdm_10y | 76.6      | 74.6     | 267.3               | 1561.7             |
+| path_mux2i_1  | rise       | ff_vdm_10y | 63.1      | 59.1     | 225.9               | 1133.4             |
+| path_mux2i_1  | fall       | ff_vdm_10y | 76.6      | 74.6     | 275.7               | 1561.7             |
 | path_a2bb2o_4 | rise       | ff_vdm_10y | 72.9      | 72.5     | 229.2               | 1231.2             |
-| path_a2bb2o_4 | fall       | ff_vdm_10y | 115.9     | 113.5    | 299.1               | 1605.3             |
-| path_fa_1     | rise       | ff_vdm_10y | 152.2     | 151.7    | 253.5               | 1533.6             |
-| path_fa_1     | fall       | ff_vdm_10y | 72.5      | 72.3     | 236.6               | 1273.7             |
+| path_a2bb2o_4 | fall       | ff_vdm_10y | 115.9     | 113.5    | 307.5               | 1605.3             |
+| path_fa_1     | rise       | ff_vdm_10y | 152.2     | 151.7    | 261.9               | 1533.6             |
+| path_fa_1     | fall       | ff_vdm_10y | 72.5      | 72.3     | 236.5               | 1273.7             |
+| path_o311ai_2 | rise       | ff_vdm_10y | 119.6     | 119.8    | 314.1               | 1291.0             |
+| path_o311ai_2 | fall       | ff_vdm_10y | 79.8      | 82.1     | 273.5               | 1560.0             |
