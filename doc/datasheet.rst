@@ -21,7 +21,7 @@ Step                      Reads                                       Writes
 ``snag grade``            fresh and aged Liberty, ``grade.v``         ``reports/findings.*``
 ========================  ==========================================  ======================================
 
-This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. At a fresh corner whose kit median misses, the cells above the bound are left out of the written library by the rule of section 11.1, which takes ebufn_8, a2bb2o_4, fa_1 and o311ai_2 out of the ss corners, and o311ai_2 is left out of ff_vdm_10y, where one table entry between grid points misses signoff's arcs check (section 8.2). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, and grades it on ``grade.v`` reduced to its cells. The studies not built yet stand on ``signoff/pending``.
+This release builds the nine cells of the default library at all eight corners: the support cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1, and the graded cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__o311ai_2, sky130_fd_sc_hd__nand3b_1 and sky130_fd_sc_hd__ebufn_8 with its three-state arcs. The whole library is signed off by ``signoff run signoff/snag.toml`` outside CI, because it costs far more than the CI limit allows. At a fresh corner whose kit median misses, the cells above the bound are left out of the written library by the rule of section 11.1, which takes ebufn_8, a2bb2o_4, fa_1 and o311ai_2 out of the ss corners, and ebufn_8 is left out of ff_vdm_10y, where its 1→Z time steps between grid points that no refinement resolves (section 7.1). CI builds and signs off the CI sample (inv_1, buf_1, nand2_1, nand3b_1 and ebufn_8) at all eight corners with ``signoff/ci.toml``, ebufn_8 left out of ff_vdm_10y there too, and grades it on ``grade.v`` reduced to its cells. The studies not built yet stand on ``signoff/pending``.
 
 Two checks of SNAG's own run after the flow in CI. ``snag map`` maps ``tests/cases/designs/map.v`` onto every written library with Yosys and ABC and proves the mapped netlist equal to the design, and ``snag tristate`` holds every delay and slew table of a three-state output to direct runs (section 7.1). ``snag grade`` runs last in CI, after the sign-off run, and prints the findings of section 9. Its verdicts gate nothing, but a missing library, table or OpenSTA report fails it.
 
@@ -258,7 +258,7 @@ The disable criterion is checked at tt, 0.1 ns and 10 fF by ``tests/test_three_s
 
 The 1→Z table of the aged ff corner goes negative at slow slews. With A high, Z is pulled up through X0, whose gate is the inverted A, in series with X1, whose gate is TE_B itself, while the TE_B inverter drives only the NMOS leg. On a slow ramp the current out of Z therefore falls to the share once TE_B comes within about one X1 threshold of VDD. That threshold (0.94 um PMOS, section 3) is 0.9606 V at ff and 1.2094 V at ff_vdm_10y, after the law's shift of 248.78 mV. The share is reached with TE_B at 1.002 V fresh and at 0.785 V aged, 51% and 40% of the supply, so at 1.5 ns, where TE_B rises at 0.78 V/ns, the aged current is cut 243 ps before TE_B's 50% crossing. The value is physical and is kept. At the slow slews the current falls through the share only once, its enabled value had settled, and at 1.5 ns the cut comes 2.49 ns before the characterisation's window closes, so neither a rebound nor the settle nor the window sets it. In a probe on the same build, not repeated by the tests, the aged netlist with X1's shift alone set to zero gave +47.72 ps at 1.5 ns, and with X0's alone set to zero −245.76 ps.
 
-The figures below come from the hand decks of ``tests/test_three_state.py::test_one_to_z_against_hand_deck`` on the build of ``snag run --cells ci --no-grade`` at commit b29ef54, with the hand decks at the characterisation's gmin, which gave the same figures as the build at commit 4f48859. The TE_B ramp starts at 1 ns, Z drives 5 fF and 1 kΩ to ground, and the table value is the written cell_fall of that corner. The test requires agreement within 5% or 2 ps.
+The figures below come from the hand decks of ``tests/test_three_state.py::test_one_to_z_against_hand_deck`` on the build of ``snag run --cells ci --no-grade`` at commit b29ef54, with the hand decks at the characterisation's gmin, which gave the same figures as the build at commit 4f48859. The TE_B ramp starts at 1 ns, Z drives 5 fF and 1 kΩ to ground, and the table value is the written cell_fall of that corner, at ff_vdm_10y the one of the one-cell library that SNAG's writer makes of the characterised result. The test requires agreement within 5% or 2 ps.
 
 ==========  ========  ==========  =======  =======  ========  =========  =========  =========
 Corner      Slew ns   TE_B 50%    Enabled  Share    Cut ns    TE_B at    Hand ps    Table ps
@@ -275,7 +275,7 @@ ff_vdm_10y  1.5       2.2500      0.3645   0.0182   2.0070    0.785      −243.
 
 Before the edge the 1 kΩ pull holds Z at 0.603 V fresh and 0.365 V aged, and the share is 5% of that corner's own enabled current. At the cut the gate of X0 and X2 (a_116_47) lies within 11 mV of ground and Z within 40 mV of it at every point.
 
-The aged table also rises from 53.27 ps at 0.0205 ns to 58.66 ps at 0.0528 ns and then drops to 44.14 ps at 0.0637 ns. The TE_B inverter's output (a_301_47) falls after TE_B, and a_116_47 dips 10 to 20 mV below ground with that edge. X0, whose gate-source voltage then lies near its threshold, carries a few µA more (3.0 µA at 0.0637 ns). As the slew grows, this rebound comes closer to the time at which the current reaches the share of 18.2 µA and holds it above the share for longer. At 0.0637 ns the current reaches the share at 1.0973 ns, rises above it again at 1.1073 ns and falls for good at 1.1131 ns. The criterion takes the first crossing, which gives 44.14 ps, where the last crossing would give 59.94 ps. Probe decks at slews between the grid lines placed the step of the first crossing between 0.055 and 0.058 ns (59.05 to 44.86 ps) and that of the last crossing between 0.066 and 0.070 ns (59.47 to 42.97 ps). Any single threshold on this current therefore jumps by about 15 ps at some slew, and the criterion is not changed. The test also requires the one rebound at 0.0637 ns and a single crossing at every other point of the table above.
+The aged table also rises from 53.27 ps at 0.0205 ns to 58.66 ps at 0.0528 ns and then drops to 44.14 ps at 0.0637 ns. The TE_B inverter's output (a_301_47) falls after TE_B, and a_116_47 dips 10 to 20 mV below ground with that edge. X0, whose gate-source voltage then lies near its threshold, carries a few µA more (3.0 µA at 0.0637 ns). As the slew grows, this rebound comes closer to the time at which the current reaches the share of 18.2 µA and holds it above the share for longer. At 0.0637 ns the current reaches the share at 1.0973 ns, rises above it again at 1.1073 ns and falls for good at 1.1131 ns. The criterion takes the first crossing, which gives 44.14 ps, where the last crossing would give 59.94 ps. The refinement splits the interval of the step until the slew axis holds its eight added points, which puts the step of the first crossing between 0.05485 and 0.05553 ns, where the table falls from 59.03 to 45.97 ps. At the centre of that interval ngspice gives 59.09 ps against 52.50 ps in the table, 6.59 ps apart against the 2.95 ps allowed. Probe decks at slews between the grid lines placed the step of the last crossing between 0.066 and 0.070 ns (59.47 to 42.97 ps). Any single threshold on this current therefore steps by 13 to 17 ps at some slew, and the criterion is not changed. No table interpolates across such a step, so ebufn_8 is left out of ff_vdm_10y, in the CI sample and in the whole library, on a row of ``signoff/pending`` that gives the error. The test also requires the one rebound at 0.0637 ns and a single crossing at every other point of the table above.
 
 Z carries the capacitance measured by charge over swing with TE_B high, at both levels of A, and the larger is written. At tt it is 10.13 fF with A low and 12.25 fF with A high, each the mean of the rising and the falling value. An ngspice AC analysis averaged over the swing gives 10.50 fF and 12.45 fF. The falling value with A high was 12.12 fF in the characterisation and 11.77 fF in the test's run, whose window is longer. The cause of that difference was not measured.
 
@@ -289,24 +289,24 @@ The CI sample's results come from its CI run, and those of the whole library fro
 8.1 CI sample
 -------------
 
-The results below come from the steps of ``tests/run`` on cores 0 and 1 with an empty HOME: ``snag run --cells ci --no-grade`` at commit b29ef54, which ran all 109 batches in ngspice in 15.0 minutes and wrote the committed libraries of ``liberty/``, then ``snag map``, ``snag tristate``, ``snag path`` and ``snag report cost`` at aa204b3, and the tests, ``signoff run signoff/ci.toml``, ``snag report reference`` and ``snag grade`` at ebf49ab, as written to ``reports/kit_median.md``, ``reports/cost.md``, ``reports/tristate.md`` and ``reports/path.md``. The two later commits hold the same code as b29ef54 and differ from it in the committed libraries and in tests. The tests took 3.4 minutes and the sign-off ended ``SIGNOFF OPEN``. signoff's liberty (152 items), logic (40), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 720 of 820 items, and the 100 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 10). The spec check was open only on the two ring rows.
+The results below come from ``.ci/run`` on a clean clone of commit fb1eac7, on cores 0 and 1 with an empty HOME, as written to ``reports/kit_median.md``, ``reports/cost.md``, ``reports/tristate.md`` and ``reports/path.md``. ``snag run --cells ci --no-grade`` ran all 119 batches in ngspice in 13.9 minutes, and the libraries that it wrote equal the committed ones of ``liberty/``. The tests took 2.8 minutes and the sign-off ended ``SIGNOFF OPEN``. signoff's liberty check passed 149 of 150 items, and the one that failed is ebufn_8 at ff_vdm_10y, left out on its row (section 7.1). Its logic (39 items), reference (3), faults (3) and rebuilt (3) checks passed for the five cells at all eight corners. Its arcs check passed 712 of 798 items, and the 86 that failed are the delay and slew items of ebufn_8's Z tables, which stand on the two ``tool:`` rows of ``signoff/pending`` (section 10). The spec check was open only on the two ring rows.
 
 signoff's pooled kit median error over every comparable delay and slew entry of a fresh corner is given below against the specification's 25% for plain netlists. SNAG does not compute that median again. It groups the same entries by cell and by output edge, and these groups are reported, not judged.
 
 ===================  ==========  ==========  ==========
 Group                tt %        ss %        ff %
 ===================  ==========  ==========  ==========
-pooled (signoff)     9.74        22.95       14.31
+pooled (signoff)     9.74        22.95       14.59
 inv_1                11.27       17.24       15.35
 buf_1                11.88       23.55       8.25
-nand2_1              6.26        15.91       13.43
+nand2_1              6.26        15.91       13.29
 nand3b_1             7.17        22.82       11.84
-ebufn_8              32.24       39.86       25.82
-output rising        11.87       14.13       17.83
-output falling       7.78        26.44       11.15
+ebufn_8              32.24       39.86       26.33
+output rising        11.87       14.13       18.00
+output falling       7.78        26.44       11.59
 ===================  ==========  ==========  ==========
 
-The ss margin is thin, as the plan expected, at 2.05 points. ebufn_8 is the furthest cell at every corner. Its ours-minus-kit offsets are negative at every entry at tt and ss and at 98% of them at ff, in signoff's reference tables, so its plain netlist is faster than the kit's tables. Before its Z tables were indexed by total net capacitance, signoff read them at loads about 12 fF below the kit's for the same index, which hid part of that gap: at commit 5ee2663 ebufn_8 stood at 20.58%, 30.48% and 14.67%, and the pooled medians at 8.44%, 21.58% and 12.49%.
+The ss margin is thin, as the plan expected, at 2.05 points. ebufn_8 is the furthest cell at every corner. Its ours-minus-kit offsets are negative at every entry at tt and ss and at 1021 of 1036 at ff, in signoff's reference tables, so its plain netlist is faster than the kit's tables. Before its Z tables were indexed by total net capacitance, signoff read them at loads about 12 fF below the kit's for the same index, which hid part of that gap: at commit 5ee2663 ebufn_8 stood at 20.58%, 30.48% and 14.67%, and the pooled medians at 8.44%, 21.58% and 12.49%.
 
 The disable tables against the kit, from the disable section of ``reports/kit_median.md``, are given below. An offset is ours minus the kit's, and the kit's points outside the slew range of our table (14 at ss) are left out. The percentages of largest magnitude come from kit entries near zero, such as the kit's tt cell_fall of −0.5 ps at 0.65 ns.
 
@@ -323,66 +323,66 @@ ff       cell_fall   49        +7.87 (+20.50)    +74.48 (+1445)
 
 At the median, cell_rise (0 to Z) is early at tt and ss, by 28 ps at ss, and so optimistic for a bus hand-over check, while cell_fall is within 4 ps of the kit at tt and ss. At ff both tables are late by 7 to 8 ps at the median, which is pessimistic.
 
-``snag tristate`` checked 400 points of ebufn_8's Z tables at the eight corners, 50 at each, and none missed. The worst was 5.45 ps against a limit of 16.61 ps (0.33 of the limit), in the A to Z cell_rise at ss_cdm_10y. The disable tables came to at most 0.22 of their limit. ``map.v`` mapped onto every library as one each of buf_1, inv_1, nand2_1 and nand3b_1 and was proven equal to the design.
+``snag tristate`` checked 350 points of ebufn_8's Z tables at the seven corners that hold it, 50 at each, and none missed. The worst was 5.45 ps against a limit of 16.61 ps (0.33 of the limit), in the A to Z cell_rise at ss_cdm_10y. The disable tables came to at most 0.22 of their limit. ``map.v`` mapped onto every library as one each of buf_1, inv_1, nand2_1 and nand3b_1 and was proven equal to the design.
 
-The final grids run from 8 × 8 points (nand3b_1 A_N to Y and ebufn_8 A to Z at ss) to 12 × 12 (inv_1 at tt, ss and ff, among others), and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 A to Z at tt). The characterisation of the five cells at eight corners took 109 model loads and 17243 transients in 29.0 core-minutes (``reports/cost.md``, section 1). A model load took 0.15 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.100 core-seconds per transient on average (0.037 for inv_1 at ss_cdm_10y to 0.158 for ebufn_8 at ff_cdm_10y). ebufn_8 took 11.7 core-minutes of it and nand3b_1 9.3. ngspice's own peak was at most 32 MB, and no batch was reused.
+The final grids run from 8 × 8 points (nand3b_1 A_N to Y and ebufn_8 A to Z at ss) to 13 × 13 (nand2_1 A to Y at ff) and 16 × 10 (ebufn_8 TE_B to Z at ff, whose slew axis holds eight added points around the step of section 7.1), and the top loads from 70 fF (buf_1 at ss) to 473 fF (ebufn_8 A to Z at tt). The characterisation of the five cells at eight corners took 119 model loads and 18136 transients in 25.7 core-minutes (``reports/cost.md``, section 1). A model load took 0.12 s on average by ngspice's own netloadtime, which is elapsed time, not CPU time. The per-transient figure subtracts that elapsed time from the CPU time of each batch, so it is approximate. It comes to about 0.084 core-seconds per transient on average (0.024 for inv_1 at tt to 0.168 for ebufn_8 at ff_cdm_10y). ebufn_8 took 9.9 core-minutes of it and nand3b_1 9.1. ngspice's own peak was at most 33 MB, and no batch was reused.
 
-The figures of the second calculations below were printed by the tests' own functions on the build of ``snag run --cells ci --no-grade`` at commit b29ef54, with the hand decks at the characterisation's gmin. At tt, 0.1 ns and 10 fF the disable times were 101.441 ps (A low) and 48.996 ps (A high) against 101.440 ps and 48.996 ps from the hand deck's waveform, and the enable times 138.780 ps and 90.330 ps against 138.907 ps and 90.285 ps. At ff_vdm_10y inv_1's max_capacitance of 99.28 fF gave an output slew of 1.499 ns, and ebufn_8's 401.17 fF (390.80 fF external) 1.491 ns, and 20% more load gave 1.788 ns for both. Both limits lie at the top load of their grids, where the slowest row of the table stands at 1.499 ns and 1.491 ns.
+The figures of the second calculations below were printed by the tests' own functions on the build of ``snag run --cells ci --no-grade`` at commit b29ef54, with the hand decks at the characterisation's gmin. The max_capacitance and 1→Z figures, printed again on the build of the CI run at fb1eac7, were the same. At tt, 0.1 ns and 10 fF the disable times were 101.441 ps (A low) and 48.996 ps (A high) against 101.440 ps and 48.996 ps from the hand deck's waveform, and the enable times 138.780 ps and 90.330 ps against 138.907 ps and 90.285 ps. At ff_vdm_10y inv_1's max_capacitance of 99.28 fF gave an output slew of 1.499 ns, and ebufn_8's 401.17 fF (390.80 fF external) in its characterised result 1.491 ns, and 20% more load gave 1.788 ns for both. Both limits lie at the top load of their grids, where the slowest row of the table stands at 1.499 ns and 1.491 ns.
 
-The second calculations of the grading were printed by the tests' own functions on the build of ``snag run --cells ci --no-grade`` at commit b29ef54, and gave the same figures as on the build of the run at commit 0c87ba6. At the middle tt grid point of inv_1 A to Y (0.358 ns, 8.41 fF) the written tables gave a change of 25.919 ps rising and −0.350 ps falling, and direct runs of the tt and tt_10y netlists gave 25.919 ps and −0.349 ps. report_dcalc gave 73.875 ps for inv_1 A to Y rise at tt in ``grade_ci.v``, at an input slew of 18.522 ps and a load of 7.365 fF, against 73.900 ps from a direct run at that slew and load, and an output slew of 83.336 ps against 83.329 ps. The fall delay of the same arc (42.307 ps) and twice the rise delay both miss that bound by far. One batch deck run through ``run_deck`` (inv_1 at tt, its second round) took 2.178 core-seconds, equal to the CPU time timed around it.
+The second calculations of the grading were printed by the tests' own functions on the build of ``snag run --cells ci --no-grade`` at commit b29ef54, and gave the same figures as on the build of the run at commit 0c87ba6. The ageing change at the middle grid point, printed again on the build of the CI run at fb1eac7, was the same. At the middle tt grid point of inv_1 A to Y (0.358 ns, 8.41 fF) the written tables gave a change of 25.919 ps rising and −0.350 ps falling, and direct runs of the tt and tt_10y netlists gave 25.919 ps and −0.349 ps. report_dcalc gave 73.875 ps for inv_1 A to Y rise at tt in ``grade_ci.v``, at an input slew of 18.522 ps and a load of 7.365 fF, against 73.900 ps from a direct run at that slew and load, and an output slew of 83.336 ps against 83.329 ps. The fall delay of the same arc (42.307 ps) and twice the rise delay both miss that bound by far. One batch deck run through ``run_deck`` (inv_1 at tt, its second round) took 2.178 core-seconds, equal to the CPU time timed around it.
 
 8.2 Whole library
 -----------------
 
-The release of this version was made by ``SNAG_LIBRARY_TREE=/work/rel/snag bash tests/time_library 2-7`` at commit 3124d04, on 6 cores with an empty HOME, as written to ``reports/library_wall.csv``. It ran in the tree kept from the same command at commit b29ef54, which ran all 193 batches of the nine cells at the eight corners in ngspice in 73.7 minutes. At 3124d04 ``snag run`` reused all 193 batches, so the flow took 1.5 minutes. ``signoff run signoff/snag.toml`` took 1.0 minute and ended ``SIGNOFF OPEN``, and ``snag path --cells library`` passed every path at every corner (section 10.1). ``reports/release.md``, ``reports/findings.md``, section 2 of ``reports/kit_median.md``, section 2 of ``reports/path.md`` and section 2 of ``reports/cost.md`` come from this run. The run between them, at 606307b, held o311ai_2 at ff_vdm_10y to measure it again, and signoff's arcs check failed the same item as in the release run at 800ee82, o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 (−10.6 ps in the table, −8.571 ps in ngspice at 1308 ps and 8.518 fF, 2.03 ps apart against 2 ps allowed). So o311ai_2 stays out of ff_vdm_10y on a row of ``signoff/pending`` that gives the error. The committed sample of the rebuilt check is ``liberty/ff_cdm_10y/sky130_fd_sc_hd__o311ai_2.lib``, a cell with one group per side state.
+The release of this version was made by ``SNAG_LIBRARY_TREE=/work/rel/snag bash tests/time_library 2-7`` at commit 5ead2d1, on 6 cores with an empty HOME, as written to ``reports/library_wall.csv``. It ran in the tree kept from the same command at two earlier commits. At b29ef54 it ran all 193 batches of the nine cells at the eight corners in ngspice in 73.7 minutes. At 97af2f2, the first with the refinement past four points per axis, it ran the 18 batches that the refined ff grids changed or added and reused the other 185, in 7.2 minutes, and stopped in the Liberty step, because ebufn_8's 1→Z table at ff_vdm_10y still missed between its grid points (section 7.1). At 5ead2d1 ``snag run`` reused all 203 batches, so the flow took 1.3 minutes. ``signoff run signoff/snag.toml`` took 0.9 minutes and ended ``SIGNOFF OPEN``, and ``snag path --cells library`` passed every path at every corner (section 10.1). ``reports/release.md``, ``reports/findings.md``, section 2 of ``reports/kit_median.md``, section 2 of ``reports/path.md`` and section 2 of ``reports/cost.md`` come from this run. o311ai_2 is back in ff_vdm_10y: on the refined grid its C1 to Y fall, which crosses zero there, holds between grid points, and signoff's arcs check passed all 146 items of the cell at that corner. The committed sample of the rebuilt check is ``liberty/ff_cdm_10y/sky130_fd_sc_hd__o311ai_2.lib``, a cell with one group per side state.
 
-signoff's logic (64 items), reference (3), rebuilt (1) and faults (3) checks passed for the library at all eight corners. The liberty check passed 209 of 222 items, and the 13 that failed are the cells left out on their rows, twelve by the kit-median rule at the ss corners and o311ai_2 at ff_vdm_10y. The arcs check passed 3010 of 3072 items, and the 62 that failed are ebufn_8's Z delay and slew items on the two ``tool:`` rows. The spec check was open only on the two ring rows. The ageing bench swept every device size of the nine cells' netlists at all eight corners.
+signoff's logic (64 items), reference (3), rebuilt (1) and faults (3) checks passed for the library at all eight corners. The liberty check passed 209 of 222 items, and the 13 that failed are the cells left out on their rows, twelve by the kit-median rule at the ss corners and ebufn_8 at ff_vdm_10y. The arcs check passed 3148 of 3196 items, and the 48 that failed are ebufn_8's Z delay and slew items on the two ``tool:`` rows. The spec check was open only on the two ring rows. The ageing bench swept every device size of the nine cells' netlists at all eight corners.
 
 The kit median errors of this release are given below, as measured by ``signoff run signoff/measure.toml --only reference`` on libraries of all nine cells with one group per side state (section 11.1). The pooled row of the rest is signoff's figure from the sign-off run, whose ss libraries leave out the four cells above the bound.
 
 ==========================  =====  =====  =====
 Group                       tt %   ss %   ff %
 ==========================  =====  =====  =====
-pooled, nine cells          17.82  31.96  11.66
-pooled, library as written  17.82  21.64  11.66
-mux2i_1                     8.18   24.66  10.35
+pooled, nine cells          17.82  31.96  11.62
+pooled, library as written  17.82  21.64  11.62
+mux2i_1                     8.18   24.66  10.27
 a2bb2o_4                    16.97  32.35  9.53
 fa_1                        20.83  36.13  13.94
-o311ai_2                    24.80  35.52  10.73
-ebufn_8                     32.24  39.86  25.82
+o311ai_2                    24.80  35.52  10.58
+ebufn_8                     32.24  39.86  26.33
 nand3b_1                    7.17   22.82  11.84
 inv_1                       11.27  17.24  15.35
 buf_1                       11.88  23.55  8.25
-nand2_1                     6.26   15.91  13.43
+nand2_1                     6.26   15.91  13.29
 ==========================  =====  =====  =====
 
-Splitting the states raised the pooled tt figure from 13.62% to 17.79% and the ss figure from 28.40% to 32.03% (nine cells, run at c0080cf against the release at 1ae3c9c), because every state's table is now compared with the kit's single table of the arc, so a fast state counts against the kit as much as the slowest (R41). o311ai_2 moved most, from 18.45% to 24.85% at tt, because its B1 and C1 arcs have seven states each, while the cells of the CI sample did not move. At ss the nine cells miss the bound of 25%, so the rule leaves out ebufn_8, a2bb2o_4, fa_1 and o311ai_2, whose own medians lie above it, and the remaining five pass at 21.64%. The ss corners are therefore back in the whole library with those five cells. At tt and ff the pools pass and every cell is kept, ebufn_8 too at 32.24% and 25.82%, and o311ai_2 lies 0.20 points under the bound at tt and mux2i_1 0.34 points under it at ss. The CI sample keeps ebufn_8 at ss, where its own pool of five cells passes at 22.95%.
+Splitting the states raised the pooled tt figure from 13.62% to 17.79% and the ss figure from 28.40% to 32.03% (nine cells, run at c0080cf against the release at 1ae3c9c), because every state's table is now compared with the kit's single table of the arc, so a fast state counts against the kit as much as the slowest (R41). o311ai_2 moved most, from 18.45% to 24.85% at tt, because its B1 and C1 arcs have seven states each, while the cells of the CI sample did not move. At ss the nine cells miss the bound of 25%, so the rule leaves out ebufn_8, a2bb2o_4, fa_1 and o311ai_2, whose own medians lie above it, and the remaining five pass at 21.64%. The ss corners are therefore back in the whole library with those five cells. At tt and ff the pools pass and every cell is kept, ebufn_8 too at 32.24% and 26.33%, and o311ai_2 lies 0.20 points under the bound at tt and mux2i_1 0.34 points under it at ss. The CI sample keeps ebufn_8 at ss, where its own pool of five cells passes at 22.95%.
 
-The cost of the batches of this release, run at b29ef54, is given below by cell over the eight corners, from section 2 of ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
+The cost of the batches of this release, 185 run at b29ef54 and 18 at 97af2f2, is given below by cell over the eight corners, from section 2 of ``reports/cost.md``. Core-seconds are the CPU time of the ngspice processes, and the per-transient figure subtracts the elapsed model load time from each batch, so it is approximate.
 
 ========  ========  =======  ==========  ====================  ===========  =======
 Cell      Core-min  Share %  Transients  Core-s per transient  Model loads  Peak MB
 ========  ========  =======  ==========  ====================  ===========  =======
-fa_1      181.0     49.9     19736       0.550                 19           62
-o311ai_2  71.9      19.9     32841       0.131                 25           71
-a2bb2o_4  58.4      16.1     11648       0.301                 17           50
-mux2i_1   24.4      6.7      10358       0.141                 23           38
-ebufn_8   10.1      2.8      4762        0.126                 21           32
+fa_1      181.0     49.7     19736       0.550                 19           62
+o311ai_2  72.4      19.9     33961       0.128                 25           75
+a2bb2o_4  58.4      16.0     11648       0.301                 17           50
+mux2i_1   24.7      6.8      10646       0.139                 23           39
+ebufn_8   11.1      3.0      5346        0.124                 29           33
 nand3b_1  8.7       2.4      4965        0.104                 23           32
-nand2_1   4.1       1.1      4046        0.060                 23           30
+nand2_1   4.4       1.2      4355        0.059                 25           30
 buf_1     2.1       0.6      1311        0.096                 19           28
-inv_1     1.6       0.5      2159        0.044                 23           27
-total     362.3     100.0    91826       0.236                 193          71
+inv_1     1.6       0.4      2159        0.044                 23           27
+total     364.5     100.0    94127       0.232                 203          75
 ========  ========  =======  ==========  ====================  ===========  =======
 
-The whole library took 362.3 core-minutes, 62.3 over the plan's budget of 300, and 73.7 minutes on 6 cores against the plan's estimate of about 40 on 8. Nearly the same transients took 523.2 core-minutes and 104.3 minutes on 6 cores at 0ed3f26, while the two other cores ran test suites for most of the run, 415.1 core-minutes and 81.8 minutes at 78ffb9f, and 509.7 core-minutes on all 8 cores at c0080cf, so the core-seconds of a transient depend on how busy the machine is. At b29ef54 the two other cores ran the CI sample's flow and tests for the first 20 minutes. fa_1 dominates with 181.0 core-minutes (49.9%), as the plan expected, at 0.55 core-seconds per transient, twelve times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak of ngspice's own "Maximum ngspice program size" was 71 MB (o311ai_2 at ff_cdm_10y), under the plan's 400 MB.
+The whole library took 364.5 core-minutes, 64.5 over the plan's budget of 300. Its batches ran in 73.7 minutes on 6 cores at b29ef54 and 7.2 more at 97af2f2, against the plan's estimate of about 40 minutes on 8. Nearly the same transients took 523.2 core-minutes and 104.3 minutes on 6 cores at 0ed3f26, while the two other cores ran test suites for most of the run, 415.1 core-minutes and 81.8 minutes at 78ffb9f, and 509.7 core-minutes on all 8 cores at c0080cf, so the core-seconds of a transient depend on how busy the machine is. At b29ef54 the two other cores ran the CI sample's flow and tests for the first 20 minutes. fa_1 dominates with 181.0 core-minutes (49.7%), as the plan expected, at 0.55 core-seconds per transient, twelve times inv_1's. Its batches also set the wall time, because each of its rounds is one batch per corner and the rounds of a process run one after another. The budget stands on ``signoff/pending`` as ``plan:budget:library``. Splitting a batch by arc, which the plan allows, would shorten the wall time but not the core-minutes. The largest peak of ngspice's own "Maximum ngspice program size" was 75 MB (o311ai_2 at ff_cdm_10y), under the plan's 400 MB.
 
 9. Findings
 ===========
 
 ``snag grade`` compares each aged corner with the fresh corner of its process at the shared points of every delay and output slew table, three-state arcs included, and OpenSTA's ``report_dcalc`` gives a second slowdown of each arc in context. ``tests/cases/designs/grade.v`` places every cell once, each input driven by a support cell from a primary input with a 0.1 ns transition and each output loaded by four support-cell inputs (ebufn_8's Z by six and 50 fF). At each corner ``sta/dcalc.tcl`` times a copy of it in ``build/dcalc/CORNER/`` that keeps the graded instances of the cells graded there and every driver and load, so a subset run or a corner with a cell left out is timed on what its library holds. Each remaining cell sees the slews and loads of the whole design, and the CI sample gets the figures that ``grade_ci.v`` gave it (``tests/test_dcalc.py`` on the tt library of the CI flow). An arc with several side states is graded as one row per group, each with its ``when``. report_dcalc prints the groups of one pin pair and sense as blocks with equal headers and in no stated order, so ``sta/dcalc.tcl`` walks the timing edges of each instance and prints each edge's condition before its delays, as OpenSTA writes it (``(!A2_N*B1)*!B2``). The reader matches that condition to the group's ``when`` as a Boolean function, and a condition that matches no group or two fails with the cell and pin. The change at a point is Δ = aged − fresh in ps, and a percentage is given only where the fresh value is at least 10 ps. A flat late derate D covers a row when aged ≤ (1 + D)·fresh + ε at every point, with ε = 0.2 ps, the bound that the step-halving test holds on the noise of aged − fresh. An arc that passes through a stage holding a PMOS that drives an internal node gating another device ages on that node. It reads "open (wired view)" when its plain tables pass, until the wired view is built. The rules are stated in full in ``reports/findings.md``, which holds one row for every cell, arc, group, edge and aged corner, with the plot ``reports/findings.png``.
 
-The figures below come from ``snag grade`` in the release run of section 8.2 (commit 3124d04), with D = 0.05. The whole library is graded at all five aged corners. At ss_cdm_10y and ss_vdm_10y it holds inv_1, buf_1, nand2_1, nand3b_1 and mux2i_1, because the kit-median rule leaves the other four cells out of the ss corners (section 11.1), and o311ai_2 is left out of ff_vdm_10y (section 8.2). So 21 of the 30 pairs of a graded cell and an aged corner have findings, against 14 of 30 in the release at d36cd3c, which left out the ss corners, a2bb2o_4 and mux2i_1 at ff_vdm_10y. ``reports/findings.md`` holds 396 rows, of which 305 are not covered, 79 covered and 12 open (wired view). The worst row of each cell over its graded corners is given below, with its worst row at tt_10y where that is another. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same group and edge in ``grade.v``.
+The figures below come from ``snag grade`` in the release run of section 8.2 (commit 5ead2d1), with D = 0.05. The whole library is graded at all five aged corners. At ss_cdm_10y and ss_vdm_10y it holds inv_1, buf_1, nand2_1, nand3b_1 and mux2i_1, because the kit-median rule leaves the other four cells out of the ss corners (section 11.1), and ebufn_8 is left out of ff_vdm_10y (section 7.1). So 21 of the 30 pairs of a graded cell and an aged corner have findings, against 14 of 30 in the release at d36cd3c, which left out the ss corners, a2bb2o_4 and mux2i_1 at ff_vdm_10y. ``reports/findings.md`` holds 424 rows, of which 317 are not covered, 96 covered and 11 open (wired view). The worst row of each cell over its graded corners is given below, with its worst row at tt_10y where that is another. The worst percentage is given with its point. The dcalc column is report_dcalc's slowdown of the same group and edge in ``grade.v``.
 
 ========  ===============================  ==========  =======  ===============  ========  ========  =======  =========
 Cell      Arc, edge                        Corner      Worst %  At slew, load    Worst Δ   Median %  dcalc %  Margin ps
@@ -393,8 +393,9 @@ a2bb2o_4  B2 to X when A1_N&A2_N&B1 fall   ff_vdm_10y  69.6     1.5 ns, 0.5 fF  
 a2bb2o_4  B2 to X when A1_N&A2_N&B1 fall   tt_10y      19.6     1.5 ns, 0.5 fF   100.9 ps  11.6      11.3     73.8
 fa_1      CIN to SUM when !A&!B rise       ff_vdm_10y  53.1     10 ps, 99.7 fF   378.1 ps  30.6      33.6     341.1
 fa_1      CIN to SUM when A&B fall         tt_10y      17.1     1.5 ns, 0.5 fF   96.9 ps   10.4      9.2      66.5
+o311ai_2  C1 to Y when !A1&!A2&A3&B1 rise  ff_vdm_10y  86.6     1.5 ns, 0.5 fF   478.8 ps  49.5      43.8     415.6
 o311ai_2  C1 to Y when !A1&!A2&A3&B1 rise  tt_10y      28.7     1.5 ns, 0.5 fF   179.2 ps  14.2      12.0     99.9
-ebufn_8   TE_B to Z enable rise            ff_vdm_10y  283.6    1.5 ns, 0.5 fF   635.0 ps  60.0      59.8     575.9
+ebufn_8   TE_B to Z enable rise            ff_cdm_10y  92.9     1.5 ns, 0.5 fF   167.7 ps  15.0      14.7     108.6
 ebufn_8   TE_B to Z enable rise            tt_10y      53.2     1.5 ns, 0.5 fF   218.4 ps  15.6      14.8     142.3
 nand3b_1  B to Y rise                      ff_vdm_10y  78.2     1.5 ns, 0.5 fF   493.3 ps  49.0      48.2     428.9
 nand3b_1  B to Y rise                      tt_10y      24.8     1.5 ns, 0.5 fF   183.8 ps  14.3      13.7     103.0
@@ -406,7 +407,7 @@ nand2_1   A to Y rise                      ff_vdm_10y  81.2     1.5 ns, 0.5 fF  
 nand2_1   A to Y rise                      tt_10y      27.7     1.5 ns, 0.5 fF   183.0 ps  14.1      13.2     102.5
 ========  ===============================  ==========  =======  ===============  ========  ========  =======  =========
 
-The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. fa_1 is the exception: its worst percentage lies at the fastest slew and a large load (CIN to SUM when !A&!B rise at ff_vdm_10y), where most of the delay is that of its output inverter, whose aged PMOS pulls SUM up. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8's enable rise at 1.5 ns on TE_B and the smallest load goes from 119 ps to 458 ps there, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads. The states of one arc do not age alike. a2bb2o_4's A1_N to X fall at ff_vdm_10y slows by 36.0% at worst in the state that the path ties (!A2_N&!B1&!B2), against 43.0% and 45.5% in the other two, and fa_1's B to SUM fall there by 26.8% and 33.2% in its two falling states. The groups of mux2i_1 and o311ai_2 lie within 2.6 percentage points of each other.
+The largest percentages lie at the slowest input slew and the smallest load, where the output waits for the input ramp to reach the aged PMOS's higher threshold. fa_1 is the exception: its worst percentage lies at the fastest slew and a large load (CIN to SUM when !A&!B rise at ff_vdm_10y), where most of the delay is that of its output inverter, whose aged PMOS pulls SUM up. At ff_vdm_10y, whose VDM factor of 3 gives the largest shift, the rising delay of a single stage grows by about half at the median. ebufn_8, which is not graded there (section 7.1), has its worst percentage at ff_cdm_10y, where its enable rise at 1.5 ns on TE_B and the smallest load goes from 119 ps to 230 ps, because TE_B drives the aged series PMOS of the output stage directly. Loads of Z are external loads. The states of one arc do not age alike. a2bb2o_4's A1_N to X fall at ff_vdm_10y slows by 36.0% at worst in the state that the path ties (!A2_N&!B1&!B2), against 43.0% and 45.5% in the other two, and fa_1's B to SUM fall there by 26.8% and 33.2% in its two falling states. The A0 and A1 groups of mux2i_1 lie within 2.6 percentage points of each other at their worst, and the groups of o311ai_2 within 2.2 points, except at ff_vdm_10y, where its C1 rise groups span 5.5 points and its B1 rise groups 3.3.
 
 The ss aged corners hold the five cells that the rule keeps. Their worst row at each of the two corners is given below, from the same run, with the count of rows that a 5% derate does not cover.
 
@@ -436,8 +437,8 @@ mux2i_1   tt_10y, ff_cdm_10y, ff_vdm_10y  21 of 36     3     38.5 to 577.6
 mux2i_1   ss_cdm_10y, ss_vdm_10y          13 of 24     3     2.8 to 158.4
 a2bb2o_4  tt_10y, ff_cdm_10y, ff_vdm_10y  72 of 72     0     3.3 to 597.3
 fa_1      tt_10y, ff_cdm_10y, ff_vdm_10y  108 of 108   0     2.1 to 579.5
-o311ai_2  tt_10y, ff_cdm_10y              34 of 68     0     64.1 to 167.4
-ebufn_8   tt_10y, ff_cdm_10y, ff_vdm_10y  15 of 18     3     1.2 to 575.9
+o311ai_2  tt_10y, ff_cdm_10y, ff_vdm_10y  51 of 102    0     64.1 to 654.2
+ebufn_8   tt_10y, ff_cdm_10y              10 of 12     2     1.2 to 142.3
 nand3b_1  tt_10y, ff_cdm_10y, ff_vdm_10y  12 of 18     0     31.1 to 430.5
 nand3b_1  ss_cdm_10y, ss_vdm_10y          6 of 12      2     6.7 to 113.3
 inv_1     tt_10y, ff_cdm_10y, ff_vdm_10y  3 of 6       0     65.9 to 426.5
@@ -448,16 +449,16 @@ nand2_1   tt_10y, ff_cdm_10y, ff_vdm_10y  6 of 12      0     66.3 to 428.5
 nand2_1   ss_cdm_10y, ss_vdm_10y          4 of 8       0     8.7 to 117.2
 ========  ==============================  ===========  ====  =============
 
-Covered at every graded corner are the falling outputs whose pull-down NMOS does not age and whose arc passes through one stage: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1 in all four groups, and o311ai_2 A1, A2, A3 and every B1 and C1 group. o311ai_2 misses on every rise. a2bb2o_4 and fa_1 miss on every group and edge, because every arc passes through a first stage whose PMOS has aged. Their smallest margins are falls at ff_cdm_10y: fa_1's B to SUM when A&!CIN (2.1 ps) and a2bb2o_4's A1_N to X when !A2_N&!B1&!B2 (3.3 ps). Twelve rows read open (wired view), because their plain tables pass and their arc passes through an internal stage: ebufn_8's TE_B to Z disable rise at tt_10y, ff_cdm_10y and ff_vdm_10y, mux2i_1's S to Y when !A0&A1 fall at all five aged corners and its S to Y when A0&!A1 rise at ss_vdm_10y, and nand3b_1's A_N to Y both edges and buf_1's A to X rise at ss_vdm_10y. At ss_vdm_10y (VDM factor 0.3) the uncovered rising outputs miss by 6.3 to 10.8 ps and buf_1's A to X fall by 5.3 ps, and at ss_cdm_10y the uncovered rows miss by 69 to 158 ps.
+Covered at every graded corner are the falling outputs whose pull-down NMOS does not age and whose arc passes through one stage: inv_1 A, nand2_1 A and B, nand3b_1 B and C, mux2i_1 A0 and A1 in all four groups, and o311ai_2 A1, A2, A3 and every B1 and C1 group. o311ai_2 misses on every rise. a2bb2o_4 and fa_1 miss on every group and edge, because every arc passes through a first stage whose PMOS has aged. Their smallest margins are falls at ff_cdm_10y: fa_1's B to SUM when A&!CIN (2.1 ps) and a2bb2o_4's A1_N to X when !A2_N&!B1&!B2 (3.3 ps). Eleven rows read open (wired view), because their plain tables pass and their arc passes through an internal stage: ebufn_8's TE_B to Z disable rise at tt_10y and ff_cdm_10y, mux2i_1's S to Y when !A0&A1 fall at all five aged corners and its S to Y when A0&!A1 rise at ss_vdm_10y, and nand3b_1's A_N to Y both edges and buf_1's A to X rise at ss_vdm_10y. At ss_vdm_10y (VDM factor 0.3) the uncovered rising outputs miss by 6.3 to 10.8 ps and buf_1's A to X fall by 5.3 ps, and at ss_cdm_10y the uncovered rows miss by 69 to 158 ps.
 
-The CI sample is graded in CI at all five aged corners, ss included. In ``snag grade --cells ci`` at commit ebf49ab (section 8.1) the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 20.1 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output at any aged corner of the whole library or of the CI sample. The only rising rows of the whole library that are not "not covered" read open (wired view), at ss_vdm_10y.
+The CI sample is graded in CI at all five aged corners, ss included. In ``snag grade --cells ci`` of the CI run at commit fb1eac7 (section 8.1) the rising outputs of inv_1, nand2_1 and nand3b_1 B and C missed at ss_vdm_10y (VDM factor 0.3) by 6.7 to 10.8 ps, as did ebufn_8's TE_B to Z enable rise by 20.1 ps and buf_1's A to X fall by 5.3 ps. A 5% derate therefore covers no rising output at any aged corner of the whole library or of the CI sample. The only rising rows of the whole library that are not "not covered" read open (wired view), at ss_vdm_10y.
 
-report_dcalc's slowdown in context lies near the grader's median, because the grading designs drive each arc at low input slews (18 to 106 ps in ``grade_ci.v``) and small loads, inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc in ``grade_ci.v`` at commit ebf49ab, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
+report_dcalc's slowdown in context lies near the grader's median, because the grading designs drive each arc at low input slews (18 to 106 ps in ``grade_ci.v``) and small loads, inside the low-slew part of the tables. It also shows what a table comparison of one cell cannot: the input slew of an arc comes from an aged driver. inv_1's A to Y fall is unchanged in its own tables (Δ within ±0.03 ps at tt_10y) and reads +2.5% by report_dcalc in ``grade_ci.v`` in the CI run at commit fb1eac7, because the buf_1 that drives it rises more slowly. A derate verdict per arc therefore does not cover the slew that an aged driver passes on, and each row gives the slew change of its edge beside it.
 
 9.1 Path slowdown
 -----------------
 
-A whole timed path slows less than the sum of its arcs' findings, because its stages run at input slews of 11 to 100 ps and loads of 1 to 14 fF, where ageing adds least. The slowdown of the CI paths (section 10.1) at each aged corner is given below, aged less fresh, from the replays of ``snag path --cells ci`` at commit aa204b3 (``reports/path.md``, section 1), which gave the same figures as the CI run at commit 4e82e8e. OpenSTA's arrival gives the same slowdown within 1.8 ps (0.8 percentage points).
+A whole timed path slows less than the sum of its arcs' findings, because its stages run at input slews of 11 to 100 ps and loads of 1 to 14 fF, where ageing adds least. The slowdown of the CI paths (section 10.1) at each aged corner is given below, aged less fresh, from the replays of ``snag path --cells ci`` in the CI run at commit fb1eac7 (``reports/path.md``, section 1). ebufn_8 is left out of ff_vdm_10y, and with it its path. OpenSTA's arrival gives the same slowdown within 1.7 ps (0.4 percentage points).
 
 ==========  ===============  ===============  ===============  ===============
 Corner      nand3b_1 rise    nand3b_1 fall    ebufn_8 rise     ebufn_8 fall
@@ -466,7 +467,7 @@ tt_10y      28.0 ps (8.7%)   20.9 ps (7.4%)   30.0 ps (9.2%)   24.0 ps (7.6%)
 ss_cdm_10y  49.6 ps (9.9%)   31.7 ps (7.6%)   47.7 ps (9.9%)   36.5 ps (8.0%)
 ss_vdm_10y  13.5 ps (2.7%)   8.7 ps (2.1%)    13.0 ps (2.7%)   10.0 ps (2.2%)
 ff_cdm_10y  18.8 ps (8.1%)   16.6 ps (7.7%)   21.8 ps (8.8%)   18.8 ps (7.8%)
-ff_vdm_10y  74.0 ps (31.7%)  61.1 ps (28.4%)  85.9 ps (34.6%)  70.5 ps (29.3%)
+ff_vdm_10y  74.0 ps (31.7%)  61.1 ps (28.4%)  left out          left out
 ==========  ===============  ===============  ===============  ===============
 
 In the same run the path slowdown was 0.26 to 0.56 of the sum of the median Δ of the path's five arcs over their grids, and 0.04 to 0.08 of the sum of their worst Δ, which lie at 1.5 ns input slew. A flat 5% derate covers both CI paths only at ss_vdm_10y. At every other aged corner both paths slow by 7.4% to 34.6%, so the derate leaves each of them uncovered, as it leaves their rising arcs in the findings.
@@ -517,6 +518,8 @@ aged rise delay of inv_1       hand deck shifting the kit's global threshold    
 solved shift, 0.42 um PMOS     sweep of its own at ff_vdm_10y                   0.1 mV               ``test_age.py::test_ff_vdm_small_pmos_meets_law``
 disable time                   waveform of a hand-written deck, both levels     0.5 ps               ``test_three_state.py::test_disable_against_hand_calculation``
 1→Z time at ff, ff_vdm_10y     waveform of a hand-written deck, 3 or 4 slews    5% or 2 ps           ``test_three_state.py::test_one_to_z_against_hand_deck``
+refinement centre that misses  waveform of a hand-written deck at the            0.5 ps               ``test_three_state.py::test_refinement_miss_against_hand_deck``
+                               recorded slew, ebufn_8 1→Z at ff_vdm_10y
 enable time                    hand-written decks, same initial condition       0.5 ps               ``test_three_state.py::test_enable_starts_at_the_other_rail``
 Z off-state capacitance        AC analysis averaged over the swing              10%                  ``test_three_state.py::test_off_capacitance_against_ac``
 aged leakage by terminal       DC split of inv_1's supply currents              1%, fivefold fall    ``test_second_calculation.py::test_aged_leakage_by_terminal``
@@ -572,7 +575,7 @@ the arrival                              its arrival, so a slow replay loses its
 
 ngspice runs the edited deck with the kit's ``spinit`` in the run folder and measures the delay from the input's 50% crossing to the output's. The replayed delay must lie within 10% of OpenSTA's arrival for every path, edge and corner. This is an accuracy gate, so ``snag path`` fails, and CI with it, when a replay misses, when OpenSTA cannot time a path or writes no deck, when ngspice stops or does not produce the measure, and when a cell of a path is absent from the library without a pending row that leaves it out. A graded cell left out on its row removes only its own path (R13). The test that a wrong library fails the gate scales every delay table of nand3b_1 by a factor sized to the cell's share of each path, so that OpenSTA's arrival moves by at least 15%. At tt nand3b_1 is 31% of the path from a rising input and 21% from a falling one, so the factor is 1.79, and the arrival moves by 24.7% and 16.5% and misses the gate. Scaled by 1.3 instead, the tables move the path by 9.4% and 6.3%, which the gate passes.
 
-CI replays the paths of nand3b_1 and ebufn_8 at all eight corners. In ``snag path --cells ci`` at commit aa204b3 (section 8.1) every replay lay within 2% of OpenSTA's arrival, as below, with the same worst errors as the CI run at commit 4e82e8e. ``reports/path.md`` gives every path and edge.
+CI replays the paths of nand3b_1 and ebufn_8 at every corner that holds the cell, all eight for nand3b_1 and seven for ebufn_8, which is left out of ff_vdm_10y. In ``snag path --cells ci`` of the CI run at commit fb1eac7 (section 8.1) every replay lay within 2% of OpenSTA's arrival, as below. ``reports/path.md`` gives every path and edge.
 
 ==========  =============  ==========================
 Corner      Worst error    Path and input edge
@@ -584,17 +587,17 @@ tt_10y      +0.94%         ebufn_8, fall
 ss_cdm_10y  +1.84%         nand3b_1, fall
 ss_vdm_10y  +1.93%         nand3b_1, fall
 ff_cdm_10y  −0.33%         nand3b_1, fall
-ff_vdm_10y  −0.67%         ebufn_8, rise
+ff_vdm_10y  −0.58%         nand3b_1, fall
 ==========  =============  ==========================
 
-The release run replays all six paths of ``path.v`` at every corner where its graded cell is kept (section 8.2). In the run at 78ffb9f the a2bb2o_4 path from a falling input missed the gate at all five corners of that library, its replay 10.21% to 12.36% below OpenSTA's arrival, and so did the mux2i_1 path from a rising input at ff_vdm_10y (−11.77%). Each unate arc was then written as one table holding its slowest side state, while each path ties one state, and these two paths tie the fastest (design review R35). With one group per side state (section 7), OpenSTA takes the group of the tied state. In the release run at 3124d04 every path passed at every corner, the worst at −2.62% (mux2i_1 from a rising input at ff_vdm_10y), as section 2 of ``reports/path.md`` gives. The a2bb2o_4 path lay within −1.18% to +1.28% at its five corners, and the mux2i_1 path within −2.62% to +1.32% at all eight.
+The release run replays all six paths of ``path.v`` at every corner where its graded cell is kept (section 8.2). In the run at 78ffb9f the a2bb2o_4 path from a falling input missed the gate at all five corners of that library, its replay 10.21% to 12.36% below OpenSTA's arrival, and so did the mux2i_1 path from a rising input at ff_vdm_10y (−11.77%). Each unate arc was then written as one table holding its slowest side state, while each path ties one state, and these two paths tie the fastest (design review R35). With one group per side state (section 7), OpenSTA takes the group of the tied state. In the release run at 5ead2d1 every path passed at every corner that holds its cell, the worst at −2.62% (mux2i_1 from a rising input at ff_vdm_10y), as section 2 of ``reports/path.md`` gives. The a2bb2o_4 path lay within −1.18% to +1.28% at its five corners, and the mux2i_1 path within −2.62% to +1.32% at all eight.
 
 ``read_design`` in ``snag/path.py`` refuses a path design in which a stage has more than one input on a net or a side input that is not tied to 0 or 1 in a level that passes the path. ``tests/test_states_library.py`` checks on the per-state unit library (section 10) that OpenSTA times each tied path with its own state's group and that the deck written by ``write_path_spice`` holds the side inputs at that group's levels.
 
 11. Open items
 ==============
 
-Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list. A row applies to the configuration that its NAME gives, ``ci`` to the CI sample, ``snag`` to the whole library and a pattern such as ``*`` to every configuration that it matches, so a cell left out of the whole library stays in the CI sample. Rows whose reason starts with "kit median:" are written by ``snag reference-rule`` alone (section 11.1). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. A row ``NAME:liberty:CELL/CORNER/present`` that names a characterised graded cell exactly leaves that cell out of the corner's library, its findings and its path, as the kit-median rule's rows do at the ss corners (section 11.1) and the row of o311ai_2 at ff_vdm_10y does for its missed arcs item (section 8.2). A cell that failed to characterise is left out on any row that matches it, a wildcard such as ``ci:liberty:CELL/*/present`` included. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
+Every cell, row and study of the plan that is not built yet stands on ``signoff/pending``, which CI prints. ``snag liberty`` fails when a cell has no characterisation result at a corner, unless that cell and corner stand on the list, and when a result records a grid cell centre that still misses the bound after the refinement (section 7), unless an exact row names the graded cell and corner. A row applies to the configuration that its NAME gives, ``ci`` to the CI sample, ``snag`` to the whole library and a pattern such as ``*`` to every configuration that it matches, so a cell left out of the whole library stays in the CI sample. Rows whose reason starts with "kit median:" are written by ``snag reference-rule`` alone (section 11.1). A row ``library:corner:CORNER`` leaves its corner out of every file of the whole library, and never out of the CI sample. A row ``NAME:liberty:CELL/CORNER/present`` that names a characterised graded cell exactly leaves that cell out of the corner's library, its findings and its path, as the kit-median rule's rows do at the ss corners (section 11.1) and the row of ebufn_8 at ff_vdm_10y does for the step in its 1→Z table (section 7.1). A cell that failed to characterise is left out on any row that matches it, a wildcard such as ``ci:liberty:CELL/*/present`` included. The ring rows of the specification fail until the ring bench is built. Two rows hold signoff's arcs items of ebufn_8's Z delay and slew tables, which the tool drives at the wrong load (section 10). No release is cut while the list holds a row.
 
 Every step that reads a library (grading, report_dcalc, ``snag tristate``, ``snag path`` and the reports) takes the cells of a corner from one function, ``liberty.corner_cells``, whose rules are given below.
 
@@ -633,7 +636,7 @@ corner in ``signoff/snag.toml``
 
 Cells are never removed one by one until the figure passes. The rows depend on the pool, so the CI sample can keep a cell at ss that the whole library leaves out. Each row gives the cell's own median, the pooled figure, the bound, and the configuration and commit of the measurement, and every other line of the list is kept as it stands. The second stage reads the pool of ``signoff/snag.toml`` at a corner only where it holds exactly the rest, the measured cells less those above the bound and those that other rows leave out, so a run made before the rows is not taken for the rest. ``snag reference-rule`` fails when the measurement is missing or garbled, when signoff's reference check did not reach a verdict, when the report is not of the libraries that ``snag measure`` wrote, and when ``signoff/snag.toml`` names a lib for a corner that the rows leave out or names none for one that they keep. A corner left out whole therefore stops the release run until its lib is dropped from ``signoff/snag.toml``. ``bash tests/time_library`` measures and applies the rule before the sign-off, and writes the libraries and grades again when the rows changed. After the sign-off it applies the second stage (``--second-stage``), and signs off again when that changes the rows.
 
-The rule's figures of the release run at commit 3124d04 are given in section 8.2. At ss the nine cells pooled 31.96%, and ebufn_8 (39.86%), fa_1 (36.13%), o311ai_2 (35.52%) and a2bb2o_4 (32.35%) lie above the bound, so they are left out of ss, ss_cdm_10y and ss_vdm_10y. ``signoff run signoff/snag.toml`` then gave the remaining five cells 21.64% at ss, so the second stage kept the corner. The rows name the measurement at commit b29ef54, the first to give these figures on the library as it is written now, and the runs at 606307b and 3124d04 measured the same figures and left the rows as they stood. A cell above the bound at a corner whose pool passes stays in with its own figure, as ebufn_8 does at tt (32.24%) and ff (25.82%) in the whole library and at every fresh corner of the CI sample, whose own pool at ss is 22.95%.
+The rule's figures of the release run at commit 5ead2d1 are given in section 8.2. At ss the nine cells pooled 31.96%, and ebufn_8 (39.86%), fa_1 (36.13%), o311ai_2 (35.52%) and a2bb2o_4 (32.35%) lie above the bound, so they are left out of ss, ss_cdm_10y and ss_vdm_10y. ``signoff run signoff/snag.toml`` then gave the remaining five cells 21.64% at ss, so the second stage kept the corner. The rows name the measurement at commit b29ef54, the first to give these figures on the library as it is written now, and the later runs, the last at 5ead2d1, measured the same figures at ss and left the rows as they stood. A cell above the bound at a corner whose pool passes stays in with its own figure, as ebufn_8 does at tt (32.24%) and ff (26.33%) in the whole library and at every fresh corner of the CI sample, whose own pool at ss is 22.95%.
 
 The tests below are kept as listed misses. CI reports them and does not fail on them.
 
@@ -643,7 +646,7 @@ The tests below are kept as listed misses. CI reports them and does not fail on 
 
    * - Test
      - Miss
-   * - ``test_three_state.py::test_one_to_z_between_the_slews_of_the_step``
-     - The aged 1→Z table at ff_vdm_10y interpolates 54.41 ps at 0.056 ns across the step of its first crossing (section 7.1), against 45.48 ps by hand, beyond 5% or 2 ps. ``snag tristate`` places no point in that interval.
+   * - ``test_three_state.py::test_one_to_z_between_the_slews_of_the_step[0.0552]``
+     - ebufn_8's characterised aged 1→Z table at ff_vdm_10y interpolates 52.33 ps at 0.0552 ns across the step of its first crossing (section 7.1), against 59.09 ps by hand, beyond 5% or 2 ps, on the build of the CI run at fb1eac7. The cell is left out of that corner for it. At 0.056 ns, past the step on the refined grid, the same test passes (45.77 ps against 45.48 ps).
    * - ``test_second_calculation.py::test_recorded_cost_against_outside_runs``
      - The recorded core-seconds of one batch against the same deck timed alone outside the flow. The CI run at dbc252e recorded 4.592 core-seconds against 3.591 s alone (1.28 times, limit 20%), because batches share cores. Later CI runs passed it.

@@ -239,10 +239,10 @@ The table gives each finding with its severity, the fix and the test or run that
      - ``tests/test_states_library.py`` writes a small library with SNAG's own writer from planted records: a2bb2o_4 with three A1_N to X groups of one sense and fa_1 with A to SUM groups of both senses, every table value different, in both orders of the groups.
      - ``tests/test_states_library.py`` in CI (about 10 s): ``test_library_holds_same_and_mixed_sense_groups_in_its_order``, ``test_dcalc_gives_every_group_its_own_table_value``, ``test_a2bb2o_4_groups_keep_their_planted_scales``, ``test_tied_path_is_timed_with_its_state_group`` and ``test_tied_deck_holds_the_side_levels_of_the_group_used`` for each of the seven states in both orders, and ``test_map_design_maps_onto_the_state_library``.
    * - R45
-     - With one group per side state signoff's arcs check simulates each state's own table between grid points. o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 at ff_vdm_10y gives −10.6 ps at 1308 ps slew and 8.518 fF, where ngspice gives −8.571 ps, 2.03 ps apart against the 2 ps allowed. The delay crosses zero there, where the refinement floor of 1 ps stops adding points, and a table holding the slowest state did not show it.
+     - With one group per side state signoff's arcs check simulates each state's own table between grid points. o311ai_2's C1 to Y fall in the group when A1&!A2&A3&B1 at ff_vdm_10y gives −10.6 ps at 1308 ps slew and 8.518 fF, where ngspice gives −8.571 ps, 2.03 ps apart against the 2 ps allowed. The delay crosses zero there, where the refinement had used its four added points per axis, and a table holding the slowest state did not show it.
      - medium
-     - None yet. o311ai_2 is left out of ff_vdm_10y on the row ``snag:liberty:sky130_fd_sc_hd__o311ai_2/ff_vdm_10y/present``, which gives the error, until that arc's grid holds more points. The 2 ps bound is not eased.
-     - The arcs checks of the release runs at 800ee82 and 606307b, which gave the same miss, and the sign-off at 3124d04 without the cell at that corner (datasheet section 8.2).
+     - The refinement adds points past four per axis where a centre misses the bound (R48), and o311ai_2 is back in ff_vdm_10y. The 2 ps bound is not eased.
+     - The arcs checks of the release runs at 30b37df and 5ead2d1 passed all 146 items of o311ai_2 at ff_vdm_10y (datasheet section 8.2).
    * - R46
      - A batch key holds the deck's text, and with it the absolute paths of the netlists that the deck includes, so a copy of ``build/char`` in a new clone runs every batch again. ``bash tests/time_library`` always cloned afresh, so a release with unchanged batches still took the full characterisation time.
      - low

@@ -32,7 +32,7 @@ and the flow on the CI sample, SNAG's own checks, the cost report, the tests and
 
     bash tests/run
 
-The characterisation of the main job (`bash tests/time_library 2-7` at commit b29ef54) ran all 193 batches of the nine cells at the eight corners in 73.7 minutes on 6 cores and took 362.3 core-minutes (`reports/cost.md`, section 2). The kit-median leave-out rule of `snag reference-rule` decides which cells each fresh corner keeps (datasheet section 11.1), and a cell whose model misses a gate is left out on its row of `signoff/pending`. Its release sign-off is `signoff run signoff/snag.toml`, run after `snag run`, and its release paths are replayed by `snag path --cells library`. `bash tests/time_library` runs all three on a clean clone, or on a kept tree, and times the first two. The release at commit 3124d04 was made that way, in a tree kept from that run (datasheet section 8.2).
+The characterisation of the main job (`bash tests/time_library 2-7`) ran 193 batches of the nine cells at the eight corners in 73.7 minutes on 6 cores at commit b29ef54, and the 18 batches of the refined ff grids in 7.2 minutes at 97af2f2. The 203 batches of the release took 364.5 core-minutes (`reports/cost.md`, section 2). The kit-median leave-out rule of `snag reference-rule` decides which cells each fresh corner keeps (datasheet section 11.1), and a cell whose model misses a gate is left out on its row of `signoff/pending`. Its release sign-off is `signoff run signoff/snag.toml`, run after `snag run`, and its release paths are replayed by `snag path --cells library`. `bash tests/time_library` runs all three on a clean clone, or on a kept tree, and times the first two. The release at commit 5ead2d1 was made that way, in a tree kept from those runs (datasheet section 8.2).
 
 The tests need pytest (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the package and pytest into `build/venv`, prints `signoff/pending` and calls `bash tests/run`.
 
