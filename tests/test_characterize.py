@@ -231,42 +231,36 @@ def test_each_side_state_keeps_its_own_tables(tmp_path, function, inputs):
                 assert group["rise_power"][i][j] == group["states"][0]["rise_power"][i][j]
 
 
-def test_single_state_arc_keeps_one_group_without_when(tmp_path):
+def nand3b_document(tmp_path, misses=lambda arc: []):
+    """assemble's result for nand3b_1's function on a 2 by 2 grid, each arc with the misses given."""
     arcs = logic.cell_arcs({"Y": "!(!A_N&B&C)"}, ["A_N", "B", "C"])
     cell_plan = plan.CellPlan("case", ["A_N", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A_N", "B", "C"],
                               ["Y"], {"Y": "!(!A_N&B&C)"}, arcs)
     index_1, index_2 = [0.01, 1.5], [0.0005, 0.1]
     slow = {(arc.input, i, j): {} for arc in arcs for i in range(2) for j in range(2)}
-    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2, "misses": []} for a in arcs},
-                 "estimates": {plan.arc_key(a): deck.Estimate() for a in arcs},
-                 "path": tmp_path / "grid.json"}
-    leakage = [{"state": state, "power": 1.0} for state in logic.states(["A_N", "B", "C"])]
-    capacitance = {pin: {"rise_capacitance": 0.002, "fall_capacitance": 0.002} for pin in ("A_N", "B", "C")}
-    document = ch.assemble(cell_plan, TT, cell_grid, sum_values(cell_plan, index_1, index_2, slow),
-                           capacitance, leakage, {})
-    assert [(g["input"], g["sense"], g["when"], [s["when"] for s in g["states"]]) for g in document["arcs"]] == [
-        ("A_N", "positive_unate", None, ["B&C"]), ("B", "negative_unate", None, ["!A_N&C"]),
-        ("C", "negative_unate", None, ["!A_N&B"])]
-
-
-def test_result_keeps_the_misses_of_its_own_corner(tmp_path):
-    arcs = logic.cell_arcs({"Y": "!(!A_N&B&C)"}, ["A_N", "B", "C"])
-    cell_plan = plan.CellPlan("case", ["A_N", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A_N", "B", "C"],
-                              ["Y"], {"Y": "!(!A_N&B&C)"}, arcs)
-    index_1, index_2 = [0.01, 1.5], [0.0005, 0.1]
-    slow = {(arc.input, i, j): {} for arc in arcs for i in range(2) for j in range(2)}
-    own = {"table": "tt B&C cell_fall", "corner": "tt", "slew": 0.7, "load": 0.05, "direct": 0.05,
-           "estimate": 0.047}
-    other = {**own, "table": "tt_10y B&C cell_fall", "corner": "tt_10y"}
-    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2,
-                                            "misses": [own, other] if a.input == "A_N" else [other]}
+    cell_grid = {"arcs": {plan.arc_key(a): {"index_1": index_1, "index_2": index_2, "misses": misses(a)}
                           for a in arcs},
                  "estimates": {plan.arc_key(a): deck.Estimate() for a in arcs},
                  "path": tmp_path / "grid.json"}
     leakage = [{"state": state, "power": 1.0} for state in logic.states(["A_N", "B", "C"])]
     capacitance = {pin: {"rise_capacitance": 0.002, "fall_capacitance": 0.002} for pin in ("A_N", "B", "C")}
-    document = ch.assemble(cell_plan, TT, cell_grid, sum_values(cell_plan, index_1, index_2, slow),
-                           capacitance, leakage, {})
+    return ch.assemble(cell_plan, TT, cell_grid, sum_values(cell_plan, index_1, index_2, slow),
+                       capacitance, leakage, {})
+
+
+def test_single_state_arc_keeps_one_group_without_when(tmp_path):
+    document = nand3b_document(tmp_path)
+    assert [(g["input"], g["sense"], g["when"], [s["when"] for s in g["states"]]) for g in document["arcs"]] == [
+        ("A_N", "positive_unate", None, ["B&C"]), ("B", "negative_unate", None, ["!A_N&C"]),
+        ("C", "negative_unate", None, ["!A_N&B"])]
+    assert document["misses"] == []
+
+
+def test_result_keeps_the_misses_of_its_own_corner(tmp_path):
+    own = {"table": "tt B&C cell_fall", "corner": "tt", "slew": 0.7, "load": 0.05, "direct": 0.05,
+           "estimate": 0.047}
+    other = {**own, "table": "tt_10y B&C cell_fall", "corner": "tt_10y"}
+    document = nand3b_document(tmp_path, lambda arc: [own, other] if arc.input == "A_N" else [other])
     assert document["misses"] == [{"input": "A_N", "output": "Y", **own}]
 
 
