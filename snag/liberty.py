@@ -319,9 +319,9 @@ def check_cell(data, path, cell, corner, macro):
     # centres of the refinement that miss the bound at this corner
     need(isinstance(data["misses"], list), path, "misses is not a list")
     for miss in data["misses"]:
-        need(isinstance(miss, dict) and isinstance(miss.get("table"), str)
+        need(isinstance(miss, dict) and all(isinstance(miss.get(key), str) for key in ("input", "output", "table"))
              and all(finite(miss.get(key)) for key in ("slew", "load", "direct", "estimate")), path,
-             f"miss {miss!r} lacks its table, slew, load, direct or estimate")
+             f"miss {miss!r} lacks its input, output, table, slew, load, direct or estimate")
 
 
 def miss_text(cell, corner, misses):

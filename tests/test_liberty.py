@@ -570,10 +570,13 @@ def test_garbled_json_names_file_and_line(tmp_path, corners):
     (lambda d: d.update(cell_leakage_power=None), "cell_leakage_power is not a number"),
     (lambda d: d.pop("misses"), "missing 'misses'"),
     (lambda d: d.update(misses={}), "misses is not a list"),
-    (lambda d: d.update(misses=[{"table": "tt cell_fall", "slew": 0.9, "load": 0.006, "direct": 0.04}]),
-     "lacks its table, slew, load, direct or estimate"),
-    (lambda d: d.update(misses=[{"table": "tt cell_fall", "slew": 0.9, "load": float("nan"), "direct": 0.04,
-                                 "estimate": 0.043}]), "lacks its table, slew, load, direct or estimate"),
+    (lambda d: d.update(misses=[{"input": "A", "output": "Y", "table": "tt cell_fall", "slew": 0.9,
+                                 "load": 0.006, "direct": 0.04}]), "lacks its input, output, table, slew"),
+    (lambda d: d.update(misses=[{"input": "A", "output": "Y", "table": "tt cell_fall", "slew": 0.9,
+                                 "load": float("nan"), "direct": 0.04, "estimate": 0.043}]),
+     "lacks its input, output, table, slew"),
+    (lambda d: d.update(misses=[{"output": "Y", "table": "tt cell_fall", "slew": 0.9, "load": 0.006,
+                                 "direct": 0.04, "estimate": 0.043}]), "lacks its input, output, table, slew"),
 
     # impossible leakage, just past each limit
     (lambda d: d["leakage"][0].update(power=0.0), "leakage state !A has power 0.0 nW, not positive"),
