@@ -139,7 +139,7 @@ input waveform          linear ramp, full swing in slew/0.6
 units                   1 ns, 1 pF, 1 V, 1 nW, 1 mA, 1 kohm
 ======================  =====================================================
 
-The fresh netlist of a cell is the kit's SPICE view with parallel devices merged into one instance with ngspice's multiplier ``m``. Devices merge when model, size, gate and bulk are the same and source and drain join the same two nets. The view holds no junction areas or parasitics, so the merge is exact, and ebufn_8 is simulated as 8 instances instead of 38. Every run includes, in place from the PDK, the ``.param`` lines of the process's section of ``libs.tech/combined/sky130.lib.spice`` and five of its files (``parameters_fet_PROCESS``, ``parameters_res_nom``, ``parameters_cap_nom``, ``models_global`` and ``models_fet``). These load in about 0.2 s, against several seconds for the whole section. A netlist with a device that these files do not define is refused with the device's name. signoff loads the whole section.
+The fresh netlist of a cell is the kit's SPICE view with parallel devices merged into one instance with ngspice's multiplier ``m``. Devices merge when model, size, gate and bulk are the same and source and drain join the same two nets. The view holds no junction areas or parasitics, so the merge is exact in nominal runs, and ebufn_8 is simulated as 8 instances instead of 38. Under the kit's mismatch sampling a merged instance draws one sample for all of its fingers, so its spread is too wide. Every run includes, in place from the PDK, the ``.param`` lines of the process's section of ``libs.tech/combined/sky130.lib.spice`` and five of its files (``parameters_fet_PROCESS``, ``parameters_res_nom``, ``parameters_cap_nom``, ``models_global`` and ``models_fet``). These load in about 0.2 s, against several seconds for the whole section. A netlist with a device that these files do not define is refused with the device's name. signoff loads the whole section.
 
 6. Corners
 ==========
